@@ -1,0 +1,59 @@
+SHELL := /bin/bash
+CONFIG := signoff/isovane.toml
+BUILD := build
+JOBS ?= $(shell nproc)
+
+.PHONY: all build logic-vvp test unit-tests logic-tests measure-tests signoff loop loop-behavioural \
+        bench plot-lock clean loop-wrong dr2
+
+all: build
+
+build: logic-vvp
+
+logic-vvp: $(BUILD)/logic/isovane_cosim.vvp
+
+$(BUILD)/logic/isovane_cosim.vvp: $(wildcard logic/isovane_*.sv)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s isovane_cosim -o $@ $^
+
+# tests and sign-off, as CI runs them
+test: build unit-tests signoff
+
+unit-tests: logic-tests measure-tests
+
+logic-tests:
+	tclsh logic/run_tests.tcl $(BUILD)/logic/tests
+
+measure-tests:
+	tclsh tests/measure.test
+
+signoff:
+	signoff run $(CONFIG)
+
+# the closed loop at the typical corner, figures printed
+loop: build
+	signoff sim $(CONFIG) loop --corner tt
+
+# design-review runs at tt on the schematics, recorded in doc/design_review.rst
+loop-wrong: build
+	tclsh benches/loop.tcl loop wrong
+
+dr2: build
+	for delay in 0.3 1.0 2.0; do tclsh benches/loop.tcl align $$delay || exit 1; done
+
+# one bench at one corner while designing: make bench BENCH=osc CORNER=ss
+BENCH ?= osc
+CORNER ?= tt
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# development aid only: the loop on behavioural blocks
+loop-behavioural: build
+	mkdir -p $(BUILD)/behavioural
+	cd $(BUILD)/behavioural && ngspice -b -D logic_build=$(abspath $(BUILD)/logic) $(CURDIR)/benches/behavioural/loop.sp
+
+plot-lock:
+	tclsh scripts/plot_lock.tcl $(BUILD)/signoff/isovane.sim.loop/spec/loop/tt/lock.csv doc/lock_transient.png "Isovane lock transient, tt, settling run"
+
+clean:
+	rm -rf $(BUILD)

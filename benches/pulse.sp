@@ -1,0 +1,144 @@
+pulse path bench: ref_buffer, pulse_gen, det_delay
+
+.include ../circuits/ref_buffer.spice
+.include ../circuits/pulse_gen.spice
+.include ../circuits/det_delay.spice
+.include ../circuits/phase_buffer.spice
+
+.csparam vsupply = {vdd}
+
+* supplies, one for each measured block
+vrb vdd_rb 0 {vdd}
+vpg vdd_pg 0 {vdd}
+vrp vdd_rp 0 {vdd}
+vdd_det vdd_dd 0 {vdd}
+vrx vdd_rx 0 {vdd}
+
+* reference: 100 MHz, 150 ps edges, 50 ohm source
+vref ref_src 0 PULSE(0 {vdd} 1n 150p 150p 4.85n 10n)
+rref ref_src ref_in 50
+
+xrb vdd_rb 0 ref_in ref_clk ref_p ref_n ref_buffer
+
+* logic clock and replica A input pair
+cclk ref_clk 0 20f
+cap_p ref_p 0 8f
+cap_n ref_n 0 8f
+
+* receiver in place of replica A's: it resolves ref_p against ref_n and fires
+* pulse 1, the detector's replica pulse and the aligner's trigger (3 fF)
+vsleep sleep 0 0
+xrx vdd_rx 0 ref_p ref_n sleep trig phase_buffer
+ctrig trig 0 3f
+
+* pulse 1 and the detector's replica pulse
+xpg1 vdd_pg 0 trig vdd_pg pulse1 pulse_gen
+xpgr vdd_rp 0 trig vdd_rp pulse_rep pulse_gen
+
+* injection switch load on pulse 1: stage nodes near 0.6 V, a few fF each
+vmid ring_mid 0 0.6
+rsd ring_mid sw_d 20k
+rss ring_mid sw_s 20k
+csd sw_d 0 5f
+css sw_s 0 5f
+xmsw sw_d pulse1 sw_s 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+cw_pulse1 pulse1 0 5f
+
+* detector clock, trim code set from the control block
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+xdd vdd_dd 0 pulse_rep t0 t1 t2 t3 clk det_delay
+cw_rep pulse_rep 0 3f
+cclk_sa clk 0 12f
+
+.control
+set num_threads=1
+let vhi = vsupply
+let vth = vsupply/2
+let vlo = vsupply*0.1
+let vup = vsupply*0.9
+
+* code 0: two reference cycles, figures taken on the second
+tran 0.5p 17n 0 1p
+
+* reference buffer
+meas tran refbuf_delay_s trig v(ref_in) val=$&vth rise=1 td=10n targ v(ref_p) val=$&vth rise=1 td=10n
+meas tran skew_rise_s trig v(ref_p) val=$&vth rise=1 td=10n targ v(ref_n) val=$&vth fall=1 td=10n
+meas tran skew_fall_s trig v(ref_p) val=$&vth fall=1 td=5n targ v(ref_n) val=$&vth rise=1 td=5n
+meas tran refclk_delay_s trig v(ref_in) val=$&vth rise=1 td=10n targ v(ref_clk) val=$&vth rise=1 td=10n
+let refbuf_delay_ps = refbuf_delay_s*1e12
+let refclk_delay_ps = refclk_delay_s*1e12
+meas tran refp_rise_s trig v(ref_p) val=$&vlo rise=1 td=10n targ v(ref_p) val=$&vup rise=1 td=10n
+let refpn_skew_ps = max(abs(skew_rise_s), abs(skew_fall_s))*1e12
+let refp_rise_ps = refp_rise_s*1e12
+print refbuf_delay_ps refclk_delay_ps refpn_skew_ps refp_rise_ps
+
+* pulse 1
+meas tran pulse_width_s trig v(pulse1) val=$&vth rise=1 td=10n targ v(pulse1) val=$&vth fall=1 td=10n
+meas tran pulse_delay_s trig v(trig) val=$&vth rise=1 td=10n targ v(pulse1) val=$&vth rise=1 td=10n
+meas tran pulse_top_v max v(pulse1) from=10n to=12n
+meas tran pulse_rise_s trig v(pulse1) val=$&vlo rise=1 td=10n targ v(pulse1) val=$&vup rise=1 td=10n
+meas tran pulse_fall_s trig v(pulse1) val=$&vup fall=1 td=10n targ v(pulse1) val=$&vlo fall=1 td=10n
+meas tran trig_rise_s trig v(trig) val=$&vlo rise=1 td=10n targ v(trig) val=$&vup rise=1 td=10n
+meas tran rep_width_s trig v(pulse_rep) val=$&vth rise=1 td=10n targ v(pulse_rep) val=$&vth fall=1 td=10n
+meas tran rep_skew_s trig v(pulse1) val=$&vth fall=1 td=10n targ v(pulse_rep) val=$&vth fall=1 td=10n
+meas tran pulse_glitch_v max v(pulse1) from=3n to=10.5n
+let pulse_width_ps = pulse_width_s*1e12
+let pulse_delay_ps = pulse_delay_s*1e12
+let pulse_rise_ps = pulse_rise_s*1e12
+let pulse_fall_ps = pulse_fall_s*1e12
+let trig_rise_ps = trig_rise_s*1e12
+let rep_width_ps = rep_width_s*1e12
+let rep_skew_ps = rep_skew_s*1e12
+print pulse_width_ps pulse_delay_ps pulse_top_v pulse_glitch_v pulse_rise_ps pulse_fall_ps trig_rise_ps rep_width_ps rep_skew_ps
+
+* detector clock and its high and low times
+meas tran detclk_c0_s trig v(pulse_rep) val=$&vth fall=1 td=10n targ v(clk) val=$&vth rise=1 td=10n
+meas tran clk_high_s trig v(clk) val=$&vth rise=1 td=10n targ v(clk) val=$&vth fall=1 td=10n
+meas tran clk_low_s trig v(clk) val=$&vth fall=1 targ v(clk) val=$&vth rise=2
+meas tran clk_rise_s trig v(clk) val=$&vlo rise=1 td=10n targ v(clk) val=$&vup rise=1 td=10n
+let detclk_delay_c0_ps = detclk_c0_s*1e12
+let clk_high_ns = clk_high_s*1e9
+let clk_low_ns = clk_low_s*1e9
+let clk_rise_ps = clk_rise_s*1e12
+print detclk_delay_c0_ps clk_high_ns clk_low_ns clk_rise_ps
+
+* power over the first reference cycle
+meas tran refbuf_current_a avg i(vrb) from=0.5n to=10.5n
+meas tran pulse_current_a avg i(vpg) from=0.5n to=10.5n
+meas tran det_current_a avg i(vdd_det) from=0.5n to=10.5n
+let refbuf_power_mw = -refbuf_current_a*vhi*1e3
+let pulse_power_mw = -pulse_current_a*vhi*1e3
+let det_power_mw = -det_current_a*vhi*1e3
+let power_mw = refbuf_power_mw + pulse_power_mw + det_power_mw
+print refbuf_power_mw pulse_power_mw det_power_mw power_mw
+
+* codes 1, 8 and 15 on the first reference edge
+alter vt0 dc = $&vhi
+tran 0.5p 3n 0 1p
+meas tran detclk_c1_s trig v(pulse_rep) val=$&vth fall=1 targ v(clk) val=$&vth rise=1
+let detclk_delay_c1_ps = detclk_c1_s*1e12
+print detclk_delay_c1_ps
+
+alter vt0 dc = 0
+alter vt3 dc = $&vhi
+tran 0.5p 3n 0 1p
+meas tran detclk_c8_s trig v(pulse_rep) val=$&vth fall=1 targ v(clk) val=$&vth rise=1
+let detclk_delay_c8_ps = detclk_c8_s*1e12
+print detclk_delay_c8_ps
+
+alter vt0 dc = $&vhi
+alter vt1 dc = $&vhi
+alter vt2 dc = $&vhi
+tran 0.5p 3n 0 1p
+meas tran detclk_c15_s trig v(pulse_rep) val=$&vth fall=1 targ v(clk) val=$&vth rise=1
+let detclk_delay_c15_ps = detclk_c15_s*1e12
+let trim_lsb_ps = (detclk_c15_s - tran1.detclk_c0_s)/15*1e12
+let trim_range_ps = (detclk_c15_s - tran1.detclk_c0_s)*1e12
+let trim_step_max_ps = max(abs(tran2.detclk_c1_s - tran1.detclk_c0_s), abs(tran3.detclk_c8_s - tran1.detclk_c0_s)/8)*1e12
+print detclk_delay_c15_ps trim_lsb_ps trim_step_max_ps trim_range_ps
+.endc
+
+.end

@@ -1,0 +1,89 @@
+`timescale 1ns / 1ps
+
+module test_reset;
+
+    `include "checks.svh"
+
+    logic       ref_clk = 1'b0;
+    logic       rst_n;
+    logic       early;
+    logic       pol;
+    logic [4:0] band_preset;
+    logic [8:0] fine_preset;
+    logic [3:0] trim_preset;
+    logic [1:0] ratio_preset;
+    logic [4:0] band;
+    logic [8:0] fine;
+    logic       inj_en;
+    logic       inj2_en;
+    logic [1:0] div_sel;
+    logic       div_invert;
+    logic       div_align;
+    logic [3:0] det_trim;
+    logic       sleep;
+    logic       lock;
+    logic       cal_fail;
+
+    isovane_logic dut (.*);
+
+    always #5 ref_clk = !ref_clk;
+
+    // names of the outputs holding an x or z bit, as ", unknown: band fine"
+    task automatic unknown_outputs(output string names, output int count);
+        names = "";
+        count = 0;
+        if ($isunknown(band)) begin names = {names, " band"}; count++; end
+        if ($isunknown(fine)) begin names = {names, " fine"}; count++; end
+        if ($isunknown(inj_en)) begin names = {names, " inj_en"}; count++; end
+        if ($isunknown(inj2_en)) begin names = {names, " inj2_en"}; count++; end
+        if ($isunknown(div_sel)) begin names = {names, " div_sel"}; count++; end
+        if ($isunknown(div_invert)) begin names = {names, " div_invert"}; count++; end
+        if ($isunknown(div_align)) begin names = {names, " div_align"}; count++; end
+        if ($isunknown(det_trim)) begin names = {names, " det_trim"}; count++; end
+        if ($isunknown(sleep)) begin names = {names, " sleep"}; count++; end
+        if ($isunknown(lock)) begin names = {names, " lock"}; count++; end
+        if ($isunknown(cal_fail)) begin names = {names, " cal_fail"}; count++; end
+        if (count != 0)
+            names = {", unknown:", names};
+    endtask
+
+    initial begin
+        string names;
+        int    count;
+        int    worst;
+
+        // reset asserted from power-up with every other input unknown
+        #1 rst_n = 1'b0;
+        #1 unknown_outputs(names, count);
+        $display("unknown_outputs = %0d", count);
+        check({"all outputs known right after reset", names}, count == 0);
+
+        repeat (3) @(posedge ref_clk);
+        #1 unknown_outputs(names, count);
+        check({"all outputs known through clock edges in reset", names}, count == 0);
+        check("reset values", band === 5'd0 && fine === 9'd256 && !inj_en && !inj2_en && div_sel === 2'd0
+              && !div_invert && !div_align && det_trim === 4'd0 && !sleep && !lock && !cal_fail);
+
+        // release with known inputs and a loop that decides both ways
+        early = 1'b0;
+        pol = 1'b1;
+        band_preset = 5'd9;
+        fine_preset = 9'd140;
+        trim_preset = 4'd12;
+        ratio_preset = 2'b10;
+        @(negedge ref_clk) rst_n = 1'b1;
+        worst = 0;
+        repeat (60) begin
+            @(posedge ref_clk);
+            #1 early = !early;
+            unknown_outputs(names, count);
+            if (count > worst)
+                worst = count;
+        end
+        check($sformatf("all outputs known for 60 cycles after release (worst %0d unknown)", worst), worst == 0);
+        check("locked with a both-ways detector", lock === 1'b1);
+
+        summary();
+    end
+
+endmodule

@@ -1,0 +1,193 @@
+`timescale 1ns / 1ps
+
+module test_sequencer;
+
+    `include "checks.svh"
+
+    localparam int CYCLES = 400;
+
+    logic       ref_clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       early = 1'b1;
+    logic       pol = 1'b0;
+    logic [4:0] band_preset = 5'd22;
+    logic [8:0] fine_preset = 9'd300;
+    logic [3:0] trim_preset = 4'd5;
+    logic [1:0] ratio_preset = 2'b01;
+    logic [4:0] band;
+    logic [8:0] fine;
+    logic       inj_en;
+    logic       inj2_en;
+    logic [1:0] div_sel;
+    logic       div_invert;
+    logic       div_align;
+    logic [3:0] det_trim;
+    logic       sleep;
+    logic       lock;
+    logic       cal_fail;
+
+    // code-domain loop: the ring is fast when the fine code is above the target
+    bit         loop_closed = 1'b0;
+    int         target = 0;
+    int         jump_cycle = -1;
+    int         jump_target;
+    logic       jump_pol;
+
+    // per-cycle record, cycle 0 is the first edge after reset release
+    logic [8:0] fine_at [CYCLES];
+    logic [4:0] band_at [CYCLES];
+    logic [CYCLES-1:0] inj_at;
+    logic [CYCLES-1:0] align_at;
+    logic [CYCLES-1:0] invert_at;
+    logic [CYCLES-1:0] track_at;
+    logic [CYCLES-1:0] lock_at;
+    bit         quiet_outputs;
+    int         cycle;
+
+    isovane_logic dut (.*);
+
+    always #5 ref_clk = !ref_clk;
+
+    always @(posedge ref_clk) begin
+        #1;
+        if (rst_n && cycle < CYCLES) begin
+            fine_at[cycle] = fine;
+            band_at[cycle] = band;
+            inj_at[cycle] = inj_en;
+            align_at[cycle] = div_align;
+            invert_at[cycle] = div_invert;
+            track_at[cycle] = dut.sequencer.track;
+            lock_at[cycle] = lock;
+            quiet_outputs &= inj2_en === inj_en && sleep === 1'b0 && cal_fail === 1'b0;
+            cycle++;
+        end
+        if (rst_n && cycle == jump_cycle) begin
+            target = jump_target;
+            pol = jump_pol;
+        end
+        if (loop_closed)
+            early = fine > 9'(target);
+    end
+
+    task automatic run(input int cycles);
+        rst_n = 1'b0;
+        cycle = 0;
+        quiet_outputs = 1'b1;
+        repeat (2) @(posedge ref_clk);
+        #2;
+        rst_n = 1'b1;
+        repeat (cycles) @(posedge ref_clk);
+        #2;
+    endtask
+
+    function automatic int first_rise(input logic [CYCLES-1:0] trace, input int from);
+        for (int i = from; i < CYCLES; i++)
+            if (trace[i] === 1'b1)
+                return i;
+        return -1;
+    endfunction
+
+    function automatic int first_fall(input logic [CYCLES-1:0] trace, input int from);
+        for (int i = from; i < CYCLES; i++)
+            if (trace[i] === 1'b0)
+                return i;
+        return -1;
+    endfunction
+
+    // order of one start with the ring held fast
+    task automatic check_order(input logic pol_value);
+        int  injected;
+        int  aligned;
+        int  tracking;
+        bit  ok;
+
+        pol = pol_value;
+        early = 1'b1;
+        loop_closed = 1'b0;
+        run(40);
+        injected = first_rise(inj_at, 0);
+        aligned = first_rise(align_at, 0);
+        tracking = first_rise(track_at, 0);
+
+        check($sformatf("pol %0d: injection on after the power-up wait (cycle %0d)", pol_value, injected),
+              injected >= 8);
+        ok = 1'b1;
+        for (int i = 1; i < injected; i++)
+            ok &= band_at[i] === 5'd22 && fine_at[i] === 9'd300 && inj_at[i] === 1'b0;
+        check($sformatf("pol %0d: preset codes held through the power-up wait", pol_value), ok);
+        check($sformatf("pol %0d: preset trim and ratio applied", pol_value),
+              det_trim === 4'd5 && div_sel === 2'b01);
+        ok = 1'b1;
+        for (int i = injected; i < 40; i++)
+            ok &= inj_at[i] === 1'b1;
+        check($sformatf("pol %0d: injection stays on", pol_value), ok);
+        check($sformatf("pol %0d: div_align after the pull-in wait (cycle %0d)", pol_value, aligned),
+              aligned == injected + 4);
+        check($sformatf("pol %0d: div_align high for one cycle", pol_value),
+              first_fall(align_at, aligned) == aligned + 1 && first_rise(align_at, aligned + 1) == -1);
+        check($sformatf("pol %0d: div_invert = %0d from div_align on", pol_value, !pol_value),
+              invert_at[aligned] === !pol_value && invert_at[aligned - 1] === 1'b0);
+        check($sformatf("pol %0d: tracking two cycles after div_align falls (cycle %0d)", pol_value, tracking),
+              tracking == aligned + 3);
+        ok = 1'b1;
+        for (int i = injected - 1; i <= tracking; i++)
+            ok &= fine_at[i] === 9'd300;
+        check($sformatf("pol %0d: fine code frozen until tracking", pol_value), ok);
+        check($sformatf("pol %0d: first step after tracking starts", pol_value),
+              fine_at[tracking + 1] === 9'd298);
+        check($sformatf("pol %0d: inj2_en follows inj_en, sleep and cal_fail low", pol_value), quiet_outputs);
+    endtask
+
+    initial begin
+        int  tracking;
+        int  locked;
+        int  lost_at;
+        int  realigned;
+        int  relocked;
+        bit  ok;
+
+        // order, both polarities
+        check_order(1'b0);
+        check_order(1'b1);
+
+        // ratio codes
+        for (int i = 0; i < 4; i++) begin
+            ratio_preset = 2'(i);
+            run(12);
+            check($sformatf("ratio %b gives div_sel %b", ratio_preset, div_sel),
+                  div_sel === (i == 3 ? 2'b10 : 2'(i)));
+        end
+
+        // lock around the loop, then a target jump with the other polarity
+        pol = 1'b0;
+        target = 305;
+        jump_cycle = 90;
+        jump_target = 325;
+        jump_pol = 1'b1;
+        loop_closed = 1'b1;
+        run(CYCLES);
+        tracking = first_rise(track_at, 0);
+        locked = first_rise(lock_at, 0);
+        check($sformatf("lock %0d cycles after tracking starts", locked - tracking),
+              locked > tracking && locked - tracking <= 30 && locked < jump_cycle);
+        lost_at = first_fall(lock_at, locked);
+        check($sformatf("lock lost %0d cycles after the jump, within 64 decisions", lost_at - jump_cycle),
+              lost_at > jump_cycle && lost_at - jump_cycle <= 64);
+        check("tracking stops one cycle after the loss", first_fall(track_at, locked) == lost_at + 1);
+        realigned = first_rise(align_at, lost_at);
+        check($sformatf("restart armed again after the pull-in wait (cycle %0d)", realigned),
+              realigned == lost_at + 5);
+        check("div_invert follows the new pol, not the value held",
+              invert_at[realigned - 1] === 1'b1 && invert_at[realigned] === 1'b0);
+        ok = 1'b1;
+        for (int i = lost_at + 1; i <= realigned + 3; i++)
+            ok &= fine_at[i] === fine_at[lost_at + 1] && inj_at[i] === 1'b1;
+        check("fine code frozen and injection kept on until tracking restarts", ok);
+        relocked = first_rise(lock_at, realigned);
+        check($sformatf("lock again %0d cycles after tracking restarts, fine %0d",
+                        relocked - realigned - 3, fine_at[CYCLES - 1]),
+              relocked > 0 && fine_at[CYCLES - 1] >= 9'd324 && fine_at[CYCLES - 1] <= 9'd326);
+        summary();
+    end
+
+endmodule

@@ -1,0 +1,843 @@
+namespace eval loopdeck {
+    variable folder ""
+    variable waves waves.txt
+    variable header ""
+    variable netlist ""
+    variable top ""
+    variable vdd 1.8
+    variable fref 100e6
+
+    # logic pins of the analog top, in the order of the cosim vectors
+    variable logic_outputs {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
+        inj_en inj2_en div_sel0 div_sel1 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 sleep lock cal_fail}
+}
+
+proc loopdeck::build_logic {root vvp} {
+    set sources [lsort [glob -directory [file join $root logic] isovane_*.sv]]
+    if {[catch {exec iverilog -g2012 -s isovane_cosim -o $vvp {*}$sources 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+}
+
+proc loopdeck::bits {value count} {
+    set result {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend result [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+# ngspice in batch mode in the run folder; any error line or a bad exit fails the bench
+proc loopdeck::ngspice {name text} {
+    variable folder
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set begin [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    if {$failed} {
+        error "ngspice $name failed: [string range $message 0 300]; see $log"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error} $line]} {
+            error "ngspice $name: [string trim $line]; see $log"
+        }
+    }
+    set points 0
+    regexp {Transient timepoints = (\d+)} $output -> points
+    return [dict create log $output seconds $seconds points $points]
+}
+
+# name = value lines that the deck echoed
+proc loopdeck::values {log} {
+    set result {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# every name = value line, repeats kept, as {name value} pairs
+proc loopdeck::values_all {log} {
+    set result {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            lappend result [list $name $value]
+        }
+    }
+    return $result
+}
+
+proc loopdeck::require {values names what} {
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$what printed no $name"
+        }
+    }
+}
+
+proc loopdeck::deck_head {title} {
+    variable header
+    variable netlist
+    variable top
+    return [join [list $title \
+                      ".include \"$header\"" \
+                      ".include \"$netlist\"" \
+                      ".include \"$top\""] \n]
+}
+
+# the ring's start: a state the three stages cannot hold, so it leaves at once
+proc loopdeck::ring_kick {} {
+    return ".ic v(xdut.s1p)=0 v(xdut.s1n)=1.2 v(xdut.s2p)=1.2 v(xdut.s2n)=0 v(xdut.s3p)=0.6 v(xdut.s3n)=0.6"
+}
+
+# analog top with the loads and the reference of the bench
+proc loopdeck::dut_lines {ref_delay} {
+    variable vdd
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set edge 150e-12
+    set high [expr {$period / 2 - $edge}]
+    return [join [list \
+        "vsupply vdd 0 pwl(0 0 1n $vdd)" \
+        "vref ref_source 0 pulse(0 $vdd $ref_delay $edge $edge $high $period)" \
+        "rref ref_source ref_in 50" \
+        "xdut vdd 0 ref_in ph0 ph1 ph2 ph3 ph4 ph5 band0 band1 band2 band3 band4" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 inj_en inj2_en div_sel0 div_sel1 div_invert" \
+        "+ div_align det_trim0 det_trim1 det_trim2 det_trim3 sleep ref_clk div_out early pol isovane" \
+        "cph0 ph0 0 20f" "cph1 ph1 0 20f" "cph2 ph2 0 20f" "cph3 ph3 0 20f" "cph4 ph4 0 20f" "cph5 ph5 0 20f" \
+        "clogic_clk ref_clk 0 20f" "clogic_div div_out 0 5f" "clogic_early early 0 5f" "clogic_pol pol 0 5f"] \n]
+}
+
+# the analog top's wire estimates, for decks that rebuild part of it; nets that such a deck lacks are left out
+proc loopdeck::top_wires {missing} {
+    variable top
+    set handle [open $top]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(c\w+)\s+(\S+)\s+vss\s+(\S+)\s*$} $line -> name node value] && $node ni $missing} {
+            lappend lines "$name $node 0 $value"
+        }
+    }
+    if {[llength $lines] < 10} {
+        error "the analog top gave only [llength $lines] wire estimates"
+    }
+    return $lines
+}
+
+# free-running ring and the detector's pulse path, without the divider and detector latches, whose dc point
+# ngspice does not find; band search at mid fine, then two fine points and two trims, in one ngspice process
+proc loopdeck::tune {target} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2.0}]
+    set period [expr {1.0 / $fref}]
+    set lines [list [deck_head "isovane loop: free-running tuning"]]
+    lappend lines "vsupply vdd 0 $vdd" "vsleep sleep 0 0" "venable enable 0 0" \
+        "vref ref_source 0 pulse(0 $vdd 2n 150p 150p [expr {$period / 2 - 150e-12}] $period)" "rref ref_source ref_in 50" \
+        "xref vdd 0 ref_in ref_clk ref_p ref_n ref_buffer" \
+        "xbias vdd 0 sleep vbn bias" \
+        "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vring fine_dac" \
+        "xring vdd 0 vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n" \
+        "+ repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core" \
+        "xrxa vdd 0 repa_p repa_n sleep trig_a phase_buffer" "xrxb vdd 0 repb_p repb_n sleep trig_b phase_buffer" \
+        "xpulse1 vdd 0 trig_a enable inj1 pulse_gen" "xpulse2 vdd 0 trig_b enable inj2 pulse_gen" \
+        "xpulse3 vdd 0 trig_a vdd pulse_det pulse_gen" \
+        "xdet vdd 0 pulse_det det_trim0 det_trim1 det_trim2 det_trim3 det_clk det_delay" \
+        "cdet_load det_clk 0 15f" "cref_clk ref_clk 0 20f"
+    set index 0
+    foreach {inp inn} {s1p s1n s2n s2p s3p s3n s1n s1p s2p s2n s3n s3p} {
+        lappend lines "xph$index vdd 0 $inp $inn sleep ph$index phase_buffer" "cph$index ph$index 0 20f" \
+            "xtap$index vdd 0 $inp $inn sleep tap$index phase_buffer"
+        incr index
+    }
+    lappend lines {*}[top_wires {restart div_out div_outb}]
+    lappend lines ".ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=0.55 v(s3n)=0.55"
+    lappend lines ".param band=16 fine=256"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set low [expr {1 << $bit}]
+        lappend lines "vband$bit band$bit 0 \{$vdd*(floor(band/$low)-2*floor(band/[expr {2 * $low}]))\}"
+    }
+    for {set bit 0} {$bit < 9} {incr bit} {
+        set low [expr {1 << $bit}]
+        lappend lines "vfine$bit fine$bit 0 \{$vdd*(floor(fine/$low)-2*floor(fine/[expr {2 * $low}]))\}"
+    }
+    lappend lines ".param trim=8"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set low [expr {1 << $bit}]
+        lappend lines "vtrim$bit det_trim$bit 0 \{$vdd*(floor(trim/$low)-2*floor(trim/[expr {2 * $low}]))\}"
+    }
+    set target_mhz [expr {$target / 1e6}]
+    lappend lines [string map [list @HALF@ $half @TARGET@ $target_mhz] {
+.control
+let low = 0
+let high = 31
+while low < high
+  let middle = floor((low + high + 1) / 2)
+  alterparam band = $&middle
+  reset
+  tran 20p 36n 0 20p
+  meas tran first when v(ph0)=@HALF@ rise=1 td=12n
+  meas tran last when v(ph0)=@HALF@ rise=9 td=12n
+  let mhz = 8 / (last - first) / 1e6
+  echo "band_tried = $&middle"
+  echo "band_tried_mhz = $&mhz"
+  if mhz >= @TARGET@
+    let low = middle
+  else
+    let high = middle - 1
+  end
+end
+echo "band_chosen = $&low"
+alterparam band = $&low
+alterparam fine = 128
+reset
+tran 20p 36n 0 20p
+meas tran first when v(ph0)=@HALF@ rise=1 td=12n
+meas tran last when v(ph0)=@HALF@ rise=9 td=12n
+let mhz = 8 / (last - first) / 1e6
+echo "fine_low_mhz = $&mhz"
+alterparam fine = 384
+reset
+tran 20p 36n 0 20p
+meas tran first when v(ph0)=@HALF@ rise=1 td=12n
+meas tran last when v(ph0)=@HALF@ rise=9 td=12n
+let mhz = 8 / (last - first) / 1e6
+echo "fine_high_mhz = $&mhz"
+foreach code 0 15
+  alterparam trim = $code
+  reset
+  tran 20p 36n 0 20p
+  meas tran trailing when v(pulse_det)=@HALF@ fall=3
+  meas tran clock when v(det_clk)=@HALF@ rise=3
+  let delay = (clock - trailing) * 1e12
+  echo "detector_delay_ps = $&delay"
+end
+rusage tranpoints
+.endc
+.end}]
+    set run [ngspice tune [join $lines \n]]
+    set found [values [dict get $run log]]
+    require $found {band_chosen fine_low_mhz fine_high_mhz} "the tuning run"
+    set low [dict get $found fine_low_mhz]
+    set high [dict get $found fine_high_mhz]
+    if {$high <= $low} {
+        error "the fine code does not raise the frequency: $low MHz at 128, $high MHz at 384"
+    }
+    set slope [expr {($high - $low) / 256.0}]
+    set fine [expr {128 + ($target_mhz - $low) / $slope}]
+    if {$fine < 0 || $fine > 511} {
+        error "800 MHz needs fine code [format %.1f $fine], outside 0 to 511, at band [dict get $found band_chosen]"
+    }
+    set delays [lsearch -all -inline -index 0 [values_all [dict get $run log]] detector_delay_ps]
+    if {[llength $delays] != 2} {
+        error "the tuning run printed [llength $delays] detector delays, not 2"
+    }
+    set trim_lsb [expr {([lindex $delays 1 1] - [lindex $delays 0 1]) / 15.0}]
+    if {$trim_lsb <= 0} {
+        error "the detector trim does not add delay: [format %.1f $trim_lsb] ps a step"
+    }
+    return [dict create band [dict get $found band_chosen] fine $fine slope_mhz $slope low_mhz $low high_mhz $high \
+                lsb_pct [expr {100.0 * $slope / $target_mhz}] trim_lsb_ps $trim_lsb points [dict get $run points]]
+}
+
+# the logic through d_cosim, its pins bridged to the analog top
+proc loopdeck::logic_lines {settings} {
+    variable vdd
+    variable logic_outputs
+    set half [expr {$vdd / 2.0}]
+    set lines [list \
+        ".model logic_in adc_bridge(in_low=$half in_high=$half rise_delay=20p fall_delay=20p)" \
+        ".model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=50p t_fall=50p)" \
+        ".model logic_delay d_buffer(rise_delay=[dict get $settings logic_delay] fall_delay=[dict get $settings logic_delay])" \
+        ".model align_delay d_buffer(rise_delay=[dict get $settings align_delay] fall_delay=[dict get $settings align_delay])" \
+        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $settings vvp]\"\] delay=1p" \
+        "vreset reset_source 0 pwl(0 0 25n 0 25.1n $vdd)"]
+    set inputs {d_ref_clk d_rst_n d_early d_pol}
+    lappend lines "aref_clk \[ref_clk\] \[d_ref_clk\] logic_in" "arst_n \[reset_source\] \[d_rst_n\] logic_in" \
+        "aearly \[early\] \[d_early\] logic_in" "apol \[pol\] \[d_pol\] logic_in"
+    set presets [concat [bits [dict get $settings band] 5] [bits [dict get $settings fine] 9] \
+                     [bits [dict get $settings trim] 4] [bits [dict get $settings ratio_code] 2]]
+    set index 0
+    foreach value $presets {
+        lappend lines "vpreset$index preset$index 0 [expr {$value * $vdd}]" \
+            "apreset$index \[preset$index\] \[d_preset$index\] logic_in"
+        lappend inputs d_preset$index
+        incr index
+    }
+    set outputs {}
+    foreach name $logic_outputs {
+        lappend outputs q_$name
+        set model [expr {$name eq "div_align" ? "align_delay" : "logic_delay"}]
+        lappend lines "abuffer_$name q_$name r_$name $model" "adac_$name \[r_$name\] \[$name\] logic_out"
+    }
+    lappend lines "alogic \[[join $inputs]\] \[[join $outputs]\] logic"
+    lappend lines "clock_load lock 0 5f" "ccal_fail cal_fail 0 5f"
+    return [join $lines \n]
+}
+
+# the closed loop from power-up; the dc point of the latches is not found, so the run starts from zero with uic
+# and the supply ramps. A run stops at its first event (a pulse or lock) plus the time given for it.
+proc loopdeck::loop_deck {title settings stop saved event after} {
+    variable vdd
+    variable waves
+    set half [expr {$vdd / 2.0}]
+    set lines [list [deck_head $title] [dut_lines [dict get $settings ref_delay]] [ring_kick] [logic_lines $settings]]
+    # ngspice drops trtol to 1 where XSPICE parts are present, which doubles the points for nothing here
+    lappend lines ".option xtrtol=7" ".save [join $saved]" ".control" "set wr_singlescale" "set wr_vecnames"
+    if {$event ne ""} {
+        lappend lines "stop when $event > $half"
+    }
+    lappend lines "tran 2p $stop 0 25p uic" \
+        "let event_time = time\[length(time) - 1\]" \
+        "echo \"event_time = \$&event_time\"" \
+        "if event_time < [expr {$stop * 0.999}]" \
+        "  delete all" \
+        "  let end_time = event_time + $after" \
+        "  stop when time > \$&end_time" \
+        "  resume" \
+        "end" \
+        "let end_time = time\[length(time) - 1\]" \
+        "echo \"end_time = \$&end_time\"" \
+        "wrdata $waves [join $saved]" "rusage tranpoints" ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc loopdeck::wave {data name} {
+    if {![dict exists $data $name]} {
+        error "the waveform file has no vector $name"
+    }
+    return [dict get $data $name]
+}
+
+proc loopdeck::read_waves {} {
+    variable folder
+    variable waves
+    return [measure::read_wrdata [file join $folder $waves]]
+}
+
+# free-running up to the first injected pulse: its place on the ring, and the delays for the detector trim
+proc loopdeck::prerun {settings} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2.0}]
+    set saved {v(ref_in) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n) v(xdut.tap5) v(div_out)
+        v(xdut.det_clk) v(xdut.pulse_det) v(xdut.inj1) v(inj_en)}
+    set run [ngspice prerun [loop_deck "isovane loop: free-running prerun" $settings 300e-9 $saved v(xdut.inj1) 3e-9]]
+    return [dict merge [prerun_figures $settings] [dict create points [dict get $run points]]]
+}
+
+proc loopdeck::prerun_figures {settings} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2.0}]
+    set data [read_waves]
+    set time [wave $data time]
+    set pulses [measure::crossings $time [wave $data v(xdut.inj1)] $half rise]
+    if {![llength $pulses]} {
+        error "no injection pulse within the prerun"
+    }
+    set first [lindex $pulses 0]
+    set trailing [lindex [measure::crossings $time [wave $data v(xdut.inj1)] $half fall] 0]
+    set s1 [subtract [wave $data v(xdut.s1p)] [wave $data v(xdut.s1n)]]
+    set rising [measure::crossings $time $s1 0 rise]
+    set before [lmap edge $rising {expr {$edge < $first - 0.3e-9 && $edge > $first - 16e-9 ? $edge : [continue]}}]
+    if {[llength $before] < 10} {
+        error "the ring gave too few cycles before the first pulse"
+    }
+    set period [expr {([lindex $before end] - [lindex $before 0]) / ([llength $before] - 1)}]
+    set phase [expr {fmod(($trailing - [lindex $before end]) / $period, 1.0)}]
+    set cycle [expr {int(floor(($first - [dict get $settings ref_delay]) * $fref))}]
+    set skew [expr {[divided_lag $data $period] - [detector_lag $data]}]
+    return [dict create phase $phase period $period first_pulse $first inject_cycle $cycle skew $skew]
+}
+
+# reference delay that puts the first pulse's trailing edge at the wanted fraction of a ring period after an s1 rising crossing
+proc loopdeck::start_shift {pre period wanted} {
+    set ring [dict get $pre period]
+    set fraction [expr {fmod($wanted - [dict get $pre phase] + 2.0, 1.0)}]
+    return [expr {$fraction * $ring}]
+}
+
+proc loopdeck::subtract {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "vectors of unequal length"
+    }
+    return [lmap a $first b $second {expr {$a - $b}}]
+}
+
+proc loopdeck::last_before {edges time} {
+    set found ""
+    foreach edge $edges {
+        if {$edge >= $time} {
+            break
+        }
+        set found $edge
+    }
+    if {$found eq ""} {
+        error "no edge before [format %.3f [expr {$time * 1e9}]] ns"
+    }
+    return $found
+}
+
+proc loopdeck::first_after {edges time} {
+    foreach edge $edges {
+        if {$edge > $time} {
+            return $edge
+        }
+    }
+    error "no edge after [format %.3f [expr {$time * 1e9}]] ns"
+}
+
+proc loopdeck::mean {values} {
+    if {![llength $values]} {
+        error "mean of nothing"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# divided rising edge after the ring's lock point: s3n rises through s3p one stage before s1 at lock,
+# the tap and the divider add their own delays
+proc loopdeck::divided_lag {data period} {
+    variable vdd
+    set half [expr {$vdd / 2.0}]
+    set time [wave $data time]
+    set s3 [subtract [wave $data v(xdut.s3n)] [wave $data v(xdut.s3p)]]
+    set s3_edges [measure::crossings $time $s3 0 rise]
+    set tap_edges [measure::crossings $time [wave $data v(xdut.tap5)] $half rise]
+    set lags {}
+    foreach edge [measure::crossings $time [wave $data v(div_out)] $half rise] {
+        if {$edge < 60e-9} {
+            continue
+        }
+        set tap [last_before $tap_edges $edge]
+        set lock_point [expr {[last_before $s3_edges $tap] + $period / 6.0}]
+        lappend lags [expr {$edge - $lock_point}]
+    }
+    return [mean $lags]
+}
+
+# detector clock after the replica pulse's trailing edge, which stands for the lock point
+proc loopdeck::detector_lag {data} {
+    variable vdd
+    set half [expr {$vdd / 2.0}]
+    set time [wave $data time]
+    set trailing [measure::crossings $time [wave $data v(xdut.pulse_det)] $half fall]
+    set lags {}
+    foreach edge [measure::crossings $time [wave $data v(xdut.det_clk)] $half rise] {
+        if {$edge < 30e-9} {
+            continue
+        }
+        lappend lags [expr {$edge - [last_before $trailing $edge]}]
+    }
+    return [mean $lags]
+}
+
+# trim that moves the detector clock onto the divided edge, from the prerun's skew at its own trim
+proc loopdeck::trim_for_zero_skew {pre tune trim} {
+    set code [expr {$trim + round([dict get $pre skew] * 1e12 / [dict get $tune trim_lsb_ps])}]
+    return [expr {max(0, min(15, int($code)))}]
+}
+
+proc loopdeck::closed_loop {settings cycles {hold 0}} {
+    variable fref
+    set stop [expr {[dict get $settings ref_delay] + $cycles / $fref}]
+    set after [expr {($hold + 0.5) / $fref}]
+    set saved {v(ref_in) v(ph0) v(lock) v(early) v(div_out) v(div_invert) v(div_align) v(inj_en)
+        v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
+        v(xdut.det_clk) v(xdut.inj1) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
+        v(xdut.ref_p) v(xdut.ref_n) v(xdut.repa_p) v(xdut.repa_n) i(vsupply)}
+    set event [expr {$hold ? "v(lock)" : ""}]
+    set run [ngspice loop [loop_deck "isovane loop: closed loop" $settings $stop $saved $event $after]]
+    set found [values [dict get $run log]]
+    require $found {end_time} "the closed loop"
+    dict set run stop [dict get $found end_time]
+    return $run
+}
+
+proc loopdeck::fine_code {data index} {
+    variable vdd
+    set code 0
+    for {set bit 0} {$bit < 9} {incr bit} {
+        if {[lindex [wave $data v(fine$bit)] $index] > $vdd / 2.0} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+# one row a reference cycle from the first pulse: fine code, ph0's phase against its final value, lock
+proc loopdeck::write_trace {data reference phase_edges first_pulse} {
+    variable folder
+    variable vdd
+    set time [wave $data time]
+    set final [expr {[first_after $phase_edges [lindex $reference end-1]] - [lindex $reference end-1]}]
+    set ring_period [expr {([lindex $phase_edges end] - [lindex $phase_edges end-8]) / 8.0}]
+    set handle [open [file join $folder lock.csv] w]
+    puts $handle "time_ns,fine,phase_error_ps,lock"
+    foreach edge [lrange $reference 0 end-1] {
+        if {$edge < $first_pulse - 1e-9} {
+            continue
+        }
+        set offset [expr {[first_after $phase_edges $edge] - $edge - $final}]
+        set offset [expr {$offset - $ring_period * round($offset / $ring_period)}]
+        set index [lsearch -sorted -real -bisect $time [expr {$edge + 5e-9}]]
+        set locked [expr {[lindex [wave $data v(lock)] $index] > $vdd / 2.0}]
+        puts $handle [format "%.3f,%d,%.1f,%d" [expr {($edge - $first_pulse) * 1e9}] [fine_code $data $index] \
+                          [expr {$offset * 1e12}] $locked]
+    }
+    close $handle
+}
+
+# figures of the settling run, from its waveforms
+proc loopdeck::judge {run settings tune hold ratio} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2.0}]
+    set data [read_waves]
+    set time [wave $data time]
+    set stop [dict get $run stop]
+    set figures [dict create settle_points [dict get $run points] settle_cpu_s [format %.0f [dict get $run seconds]]]
+
+    set pulses [measure::crossings $time [wave $data v(xdut.inj1)] $half rise]
+    if {![llength $pulses]} {
+        error "the settling run injected no pulse"
+    }
+    set first_pulse [lindex $pulses 0]
+    set rises [measure::crossings $time [wave $data v(lock)] $half rise]
+    set falls [measure::crossings $time [wave $data v(lock)] $half fall]
+    if {![llength $rises] || ([llength $falls] && [lindex $falls end] > [lindex $rises end])} {
+        dict set figures settle_lock_declared 0
+        return $figures
+    }
+    set lock_time [lindex $rises end]
+    set held [expr {floor(($stop - $lock_time) * $fref)}]
+    dict set figures settle_lock_declared 1
+    dict set figures settle_lock_losses [llength $falls]
+    dict set figures settle_held_cycles [format %.0f $held]
+    set cycles [expr {int(ceil(($lock_time - $first_pulse) * $fref))}]
+    dict set figures settle_lock_cycles $cycles
+
+    # the ring on the waveforms, from lock to the end
+    set reference [measure::crossings $time [wave $data v(ref_in)] $half rise]
+    set phase_edges [measure::crossings $time [wave $data v(ph0)] $half rise]
+    set check [measure::lock_check $reference $phase_edges $lock_time $ratio]
+    dict set figures settle_waveform_locked [dict get $check locked]
+    dict set figures settle_phase_wander_ps [format %.2f [dict get $check max_phase_dev_ps]]
+    dict set figures settle_frequency_error_pct [format %.4f [dict get $check freq_error_pct]]
+    dict set figures settle_ok [expr {$held >= $hold && [dict get $check locked]}]
+
+    write_trace $data $reference $phase_edges $first_pulse
+
+    # settled code and the detector's skew over the last 16 cycles
+    set window_end [lindex $reference end]
+    set window_start [expr {$window_end - 16.0 / $fref}]
+    set codes {}
+    set index 0
+    foreach t $time {
+        if {$t >= $window_start && $t <= $window_end} {
+            lappend codes [fine_code $data $index]
+        }
+        incr index
+    }
+    set settled [mean $codes]
+    dict set figures settle_fine [format %.2f $settled]
+    dict set figures settle_detuning_pct [format %.3f [expr {($settled - [dict get $tune fine]) * [dict get $tune lsb_pct]}]]
+    set divided [measure::crossings $time [wave $data v(div_out)] $half rise]
+    set skews {}
+    foreach edge [measure::crossings $time [wave $data v(xdut.det_clk)] $half rise] {
+        if {$edge >= $window_start} {
+            set nearest [lindex $divided 0]
+            foreach candidate $divided {
+                if {abs($candidate - $edge) < abs($nearest - $edge)} {
+                    set nearest $candidate
+                }
+            }
+            lappend skews [expr {$nearest - $edge}]
+        }
+    }
+    dict set figures settle_detector_skew_ps [format %.1f [expr {[mean $skews] * 1e12}]]
+    return $figures
+}
+
+# header and netlist of the typical corner, for runs outside signoff
+proc loopdeck::standalone {root folder} {
+    global env
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set handle [open $header w]
+    puts $handle ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt"
+    puts $handle ".temp 27"
+    puts $handle ".param vdd=1.8"
+    close $handle
+    set netlist [file join $folder cells.spice]
+    set handle [open $netlist w]
+    foreach block {ref_buffer bias fine_dac ring_core pulse_gen det_delay aligner divider bbpd phase_buffer} {
+        puts $handle ".include \"[file join $root circuits $block.spice]\""
+    }
+    close $handle
+    set init [file join $folder .spiceinit]
+    set handle [open $init w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $handle
+    array set env [list SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8 \
+                       SIGNOFF_CORNER tt SPICE_USERINIT_DIR $folder]
+}
+
+# decisions after the restart at zero detuning: they must alternate
+proc loopdeck::decisions {run} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2.0}]
+    set data [read_waves]
+    set time [wave $data time]
+    set restart [measure::crossings $time [wave $data v(div_align)] $half fall]
+    if {![llength $restart]} {
+        error "div_align never fell"
+    }
+    set clock [measure::crossings $time [wave $data v(xdut.det_clk)] $half rise]
+    set picks {}
+    foreach edge $clock {
+        if {$edge > [lindex $restart 0] + 1.0 / $fref && [llength $picks] < 10} {
+            lappend picks [expr {[measure::value_at $time [wave $data v(early)] [expr {$edge + 2e-9}]] > $half}]
+        }
+    }
+    if {[llength $picks] < 10} {
+        error "only [llength $picks] decisions after the restart"
+    }
+    set changes 0
+    foreach previous [lrange $picks 0 end-1] next [lrange $picks 1 end] {
+        incr changes [expr {$previous != $next}]
+    }
+    return [dict create align_decisions [join $picks ""] align_changes $changes \
+                align_points [dict get $run points] align_cpu_s [format %.0f [dict get $run seconds]]]
+}
+
+# the settling run: behavioural oscillator and divider, the other blocks transistors
+
+namespace eval loopdeck {
+    variable behavioural_blocks {bias fine_dac ring_core phase_buffer divider}
+}
+
+# the corner's netlist without the blocks that the behavioural models replace, then those models,
+# the fine DAC's current refitted
+proc loopdeck::settling_netlist {root ibase span} {
+    variable folder
+    variable netlist
+    variable behavioural_blocks
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set kept {}
+    set skipping 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set skipping 0
+            foreach block $behavioural_blocks {
+                if {[string equal -nocase $name $block] || [string match -nocase ${block}_* $name]} {
+                    set skipping 1
+                }
+            }
+        }
+        if {!$skipping} {
+            lappend kept $line
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            set skipping 0
+        }
+    }
+    foreach block $behavioural_blocks {
+        set handle [open [file join $root benches behavioural $block.spice]]
+        set model [read $handle]
+        close $handle
+        if {$block eq "fine_dac"} {
+            if {![regsub -line {^\.param ibase=\S+ span=\S+$} $model ".param ibase=$ibase span=$span" model]} {
+                error "the behavioural fine_dac has no '.param ibase=... span=...' line to fit"
+            }
+        }
+        lappend kept $model
+    }
+    set path [file join $folder settling_cells.spice]
+    set handle [open $path w]
+    puts $handle [join $kept \n]
+    close $handle
+    return $path
+}
+
+proc loopdeck::behavioural_dac {root} {
+    set handle [open [file join $root benches behavioural fine_dac.spice]]
+    set model [read $handle]
+    close $handle
+    if {![regexp -line {^\.param ibase=(\S+) span=(\S+)$} $model -> ibase span]} {
+        error "the behavioural fine_dac has no '.param ibase=... span=...' line"
+    }
+    return [list [number $ibase] $span]
+}
+
+proc loopdeck::number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkg])?$} $text -> value suffix]} {
+        return [expr {$value * ($suffix eq "" ? 1 : [dict get $scale [string tolower $suffix]])}]
+    }
+    error "not a number: $text"
+}
+
+# the behavioural ring's frequency is kf times the DAC current; one run at fine 128 gives kf,
+# then ibase and span put the transistor ring's two tuning points on the line
+proc loopdeck::fit_oscillator {root tune} {
+    variable vdd
+    variable netlist
+    lassign [behavioural_dac $root] ibase span
+    set saved_netlist $netlist
+    set netlist [settling_netlist $root $ibase $span]
+    set half [expr {$vdd / 2.0}]
+    set lines [list [deck_head "isovane loop: behavioural oscillator fit"]]
+    lappend lines "vsupply vdd 0 $vdd" "vsleep sleep 0 0" \
+        "xbias vdd 0 sleep vbn bias" \
+        "xdac vdd 0 vbn sleep [join [lmap bit [bits 128 9] {expr {$bit * $vdd}}]] vring fine_dac" \
+        "xring vdd 0 vring vbn sleep [join [lmap bit [bits [dict get $tune band] 5] {expr {$bit * $vdd}}]] 0 0 0 $vdd" \
+        "+ repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core" \
+        "xph0 vdd 0 s1p s1n sleep ph0 phase_buffer" "cph0 ph0 0 20f" \
+        ".ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=0.55 v(s3n)=0.55" \
+        ".control" "tran 20p 40n 0 20p" \
+        "meas tran first when v(ph0)=$half rise=1 td=20n" "meas tran last when v(ph0)=$half rise=9 td=20n" \
+        "let mhz = 8 / (last - first) / 1e6" "echo \"fit_mhz = \$&mhz\"" ".endc" ".end"
+    set run [ngspice fit [join $lines \n]]
+    set netlist $saved_netlist
+    set found [values [dict get $run log]]
+    require $found {fit_mhz} "the oscillator fit"
+    set kf [expr {[dict get $found fit_mhz] / ($ibase * (1 + $span * 128 / 511.0))}]
+    set low [dict get $tune low_mhz]
+    set high [dict get $tune high_mhz]
+    set ratio [expr {$high / $low}]
+    set new_span [expr {($ratio - 1) / ((384 - $ratio * 128) / 511.0)}]
+    set new_ibase [expr {$low / ($kf * (1 + $new_span * 128 / 511.0))}]
+    return [dict create ibase $new_ibase span $new_span kf $kf]
+}
+
+# ten reference cycles on transistors alone: injection pulls the ring in, the divider restarts, and the
+# integrator tracks; the run ends ten cycles after tracking starts
+proc loopdeck::transistor_run {settings} {
+    variable fref
+    variable waves
+    set waves transistor_waves.txt
+    set saved {v(ref_in) v(ph0) v(lock) v(early) v(div_out) v(div_align) v(inj_en)
+        v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
+        v(xdut.det_clk) v(xdut.inj1) v(xdut.pulse_det) v(xdut.tap5) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n)
+        v(xdut.repa_p) v(xdut.repa_n) v(xdut.repb_p) v(xdut.repb_n) i(vsupply)}
+    # the restart, two settling cycles, then ten tracked cycles
+    set after [expr {13.5 / $fref}]
+    set run [ngspice transistor [loop_deck "isovane loop: ten cycles on transistors" $settings 400e-9 $saved v(div_align) $after]]
+    set found [values [dict get $run log]]
+    require $found {end_time event_time} "the transistor run"
+    if {[dict get $found event_time] >= 399e-9} {
+        error "the transistor run never restarted the divider"
+    }
+    dict set run stop [dict get $found end_time]
+    dict set run restart [dict get $found event_time]
+    return $run
+}
+
+proc loopdeck::transistor_figures {run settings tune ratio} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2.0}]
+    set data [read_waves]
+    set time [wave $data time]
+    set stop [dict get $run stop]
+    set ring_period [expr {1.0 / ($ratio * $fref)}]
+    set figures [dict create transistor_points [dict get $run points] transistor_cpu_s [format %.0f [dict get $run seconds]]]
+
+    # the ten tracked cycles: restart, two settling cycles, then tracking
+    set track_start [expr {[dict get $run restart] + 2.5 / $fref}]
+    set reference [lmap edge [measure::crossings $time [wave $data v(ref_in)] $half rise] {
+        expr {$edge >= $track_start - 1e-9 ? $edge : [continue]}}]
+    if {[llength $reference] < 10} {
+        error "the transistor run has [llength $reference] tracked cycles, not 10"
+    }
+
+    # right count: the divided edge once a reference cycle, on the detector clock
+    set divided [lmap edge [measure::crossings $time [wave $data v(div_out)] $half rise] {
+        expr {$edge >= $track_start ? $edge : [continue]}}]
+    set clock_edges [lmap edge [measure::crossings $time [wave $data v(xdut.det_clk)] $half rise] {
+        expr {$edge >= $track_start ? $edge : [continue]}}]
+    if {[llength $divided] < 9 || [llength $clock_edges] < 9} {
+        error "the transistor run has [llength $divided] divided edges and [llength $clock_edges] detector clocks in ten cycles"
+    }
+    set intervals [lmap a [lrange $divided 0 end-1] b [lrange $divided 1 end] {expr {($b - $a) / $ring_period}}]
+    set skews {}
+    foreach edge $clock_edges {
+        set nearest [lindex $divided 0]
+        foreach candidate $divided {
+            if {abs($candidate - $edge) < abs($nearest - $edge)} {
+                set nearest $candidate
+            }
+        }
+        lappend skews [expr {$nearest - $edge}]
+    }
+    set worst_interval [lindex [lsort -real [lmap value $intervals {expr {abs($value - $ratio)}}]] end]
+    set worst_skew [lindex [measure::worst $skews] 0]
+    dict set figures transistor_divided_cycles [format %.4f [mean $intervals]]
+    dict set figures transistor_skew_ps [format %.1f [expr {[mean $skews] * 1e12}]]
+    set count_ok [expr {$worst_interval < 0.05 && abs($worst_skew) < $ring_period / 4}]
+    dict set figures transistor_count_ok $count_ok
+
+    # right sign: preset fast, so the decisions are early and the code falls
+    set early_count 0
+    foreach edge $clock_edges {
+        if {[measure::value_at $time [wave $data v(early)] [expr {$edge + 2e-9}]] > $half} {
+            incr early_count
+        }
+    }
+    set first_index [lsearch -sorted -real -bisect $time $track_start]
+    set start_code [fine_code $data $first_index]
+    set end_code [fine_code $data [expr {[llength $time] - 1}]]
+    dict set figures transistor_early_share [format %.2f [expr {$early_count / double([llength $clock_edges])}]]
+    dict set figures transistor_fine_start $start_code
+    dict set figures transistor_fine_end $end_code
+    set sign_ok [expr {$end_code < $start_code && 2 * $early_count > [llength $clock_edges]}]
+    dict set figures transistor_sign_ok $sign_ok
+
+    # injection lock over the tracked cycles
+    set phase_edges [measure::crossings $time [wave $data v(ph0)] $half rise]
+    set check [measure::lock_check $reference $phase_edges $track_start $ratio]
+    dict set figures transistor_injection_locked [dict get $check locked]
+    dict set figures transistor_phase_wander_ps [format %.2f [dict get $check max_phase_dev_ps]]
+
+    # power and spur over the last eight whole cycles
+    set window_end [lindex $reference end]
+    set window_start [expr {$window_end - 8.0 / $fref}]
+    set spur [measure::spur_dbc $time [wave $data v(ph0)] [expr {$ratio * $fref}] $fref $window_start $window_end]
+    dict set figures spur_dbc [format %.2f [dict get $spur spur_dbc]]
+    set current [measure::average $time [wave $data i(vsupply)] $window_start $window_end]
+    dict set figures power_mw [format %.3f [expr {-$current * $vdd * 1e3}]]
+
+    # replica B against a ring stage: pulse 2 follows pulse 1 by replica B's delay
+    set first_pair [subtract [wave $data v(xdut.repa_p)] [wave $data v(xdut.repa_n)]]
+    set second_pair [subtract [wave $data v(xdut.repb_p)] [wave $data v(xdut.repb_n)]]
+    set second_edges [lsort -real [concat [measure::crossings $time $second_pair 0 rise] [measure::crossings $time $second_pair 0 fall]]]
+    set delays {}
+    foreach edge [lsort -real [concat [measure::crossings $time $first_pair 0 rise] [measure::crossings $time $first_pair 0 fall]]] {
+        if {$edge >= $window_start && $edge < [lindex $second_edges end]} {
+            lappend delays [expr {[first_after $second_edges $edge] - $edge}]
+        }
+    }
+    dict set figures replica_delay_ps [format %.1f [expr {[mean $delays] * 1e12}]]
+    dict set figures stage_delay_ps [format %.1f [expr {$ring_period / 6.0 * 1e12}]]
+    dict set figures replica_minus_stage_ps [format %.1f [expr {([mean $delays] - $ring_period / 6.0) * 1e12}]]
+    dict set figures transistor_ok [expr {$count_ok && $sign_ok && [dict get $check locked]}]
+    return $figures
+}
