@@ -26,6 +26,7 @@ logic-tests:
 
 measure-tests:
 	tclsh tests/measure.test
+	tclsh tests/loopdeck.test
 
 signoff:
 	signoff run $(CONFIG)

@@ -1,10 +1,11 @@
 .subckt pulse_gen vdd vss in en out
 
 * inverting delay line, sets the pulse width
-* each stage skewed toward the edge that ends the pulse; the first kept small for the load on in
+* about 200 ps at tt: the pulse holds stage 1 longer than the 150 ps of phase error that 1.5% detuning
+* gathers over eight ring cycles; the long devices slow the edges that end the pulse
 xmp1 d1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 mult=1 m=1
-xmn1 d1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-xmp2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
+xmn1 d1 in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+xmp2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 xmn2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 xmp3 late_b d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 xmn3 late_b d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1

@@ -25,16 +25,19 @@ First review
      - The aligner samples the divider's raw tap at pulse 1 (pol); the logic sets div_invert = not pol, so the divider
        always counts the same crossing.
      - Loop bench at tt from the quarter-period start (``make loop``) and from the wrong-polarity lock point
-       (``make loop-wrong``); both must lock within 100 cycles. Logic unit test of pol to div_invert for both values.
-       Not run yet at the other corners and at N = 6, 7.
+       (``make loop-wrong``), both settling runs; results in the README. Logic unit test of pol to div_invert for
+       both values. Not run yet at the other corners and at N = 6, 7.
    * - DR2
      - div_align leaves a logic flip-flop 0.5 to 1.8 ns after the reference edge, more than a ring period, so the
        restart cycle, and with it the divided edge, depends on the corner.
      - high
      - The logic arms div_align a reference cycle ahead; the aligner retimes it on pulse 1's trigger and the divider
        samples it on its own clock half a ring period later.
-     - ``make dr2``: the loop at tt with div_align delayed by 0.3, 1.0 and 2.0 ns; the decisions after the restart must
-       alternate. The full sweep at ss and ff in 50 ps steps is not run yet.
+     - ``make dr2``: the transistor run at tt at zero detuning with div_align delayed by 0.3, 1.0 and 2.0 ns. All
+       three gave the same ten decisions after the restart (1111111111), so the restart cycle does not follow the
+       logic delay. The decisions do not alternate, because the detector's zero sits 174 ps from the divided edge at
+       trim 8 (doc/notes/detector-zero-offset.md); that miss is listed. The sweep at ss and ff in 50 ps steps is not
+       run yet.
    * - DR3
      - The tuning range ignores the MIM corner and leaves no guard at the top band, so ff with low capacitance misses
        600 MHz and ss needs a fine code inside the lock guard.
@@ -53,14 +56,17 @@ First review
        depend on N and the detector zero moves.
      - high
      - Replicas run on a follower copy of the ring's virtual supply.
-     - The loop bench prints replica A's delay against a ring stage (replica_minus_stage_ps) at every corner it runs.
-       N = 6 and 7 wait for the inject bench.
+     - The loop bench's transistor run prints replica B's delay, which spaces pulse 2 from pulse 1, against a ring
+       stage (replica_minus_stage_ps, -6.5 ps at tt with N = 8) at every corner it runs. N = 6 and 7 wait for the
+       inject bench.
    * - DR6
      - The detector fired on the replica pulse's leading edge, while the ring is released at the trailing edge; the
        pulse width and thresholds move the loop's centre by 0.3%.
      - high
      - det_delay takes a full replica pulse with its switch load and fires on its trailing edge through a 4-bit trim.
-     - The loop bench prints the detector skew in lock (detector_skew_ps) beside the settled detuning and the spur.
+     - The loop bench's transistor run prints the skew of the divided edge against the detector clock
+       (transistor_skew_ps, -231 ps mean over its ten tracked cycles at tt, 174 ps at the last), and the settling run
+       prints its settled skew and detuning. The zero is outside the trim range at tt; listed as open.
    * - DR7
      - Switches across two stages and a divider buffer on one node load the ring unevenly, a 3.4 ps systematic
        spacing error.
@@ -83,8 +89,9 @@ First review
      - A waveform ring model through 2 ms and a transistor loop at 150 points a cycle exceed the run limit.
      - high
      - A phase-domain model, and the specification's two-run form for a corner whose loop exceeds 20 minutes.
-     - Every run of the loop bench prints its ngspice point count and CPU time (loop_points, loop_cpu_s); the README's
-       budget table carries them.
+     - Every run of the loop bench prints its ngspice point count and CPU time (transistor_points,
+       transistor_cpu_s, settle_points, settle_cpu_s); the README's budget table carries them. The whole loop on
+       transistors would take about 100 minutes of one core a corner, so the loop bench uses the two-run form.
 
 Second review
 -------------

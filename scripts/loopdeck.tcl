@@ -97,9 +97,14 @@ proc loopdeck::deck_head {title} {
                       ".include \"$top\""] \n]
 }
 
-# the ring's start: a state the three stages cannot hold, so it leaves at once
+# the ring's start: a state the three stages cannot hold, so it leaves at once; the off band plates start
+# where a long run leaves them, else the ring runs fast for hundreds of nanoseconds after power-up
 proc loopdeck::ring_kick {} {
-    return ".ic v(xdut.s1p)=0 v(xdut.s1n)=1.2 v(xdut.s2p)=1.2 v(xdut.s2n)=0 v(xdut.s3p)=0.6 v(xdut.s3n)=0.6"
+    set lines [list ".ic v(xdut.s1p)=0 v(xdut.s1n)=1.2 v(xdut.s2p)=1.2 v(xdut.s2n)=0 v(xdut.s3p)=0.6 v(xdut.s3n)=0.6"]
+    foreach {stage side level} {1 n 1.045 2 p 1.045 3 p 0.52 3 n 0.52} {
+        lappend lines ".ic [join [lmap bit {0 1 2 3 4} {string cat "v(xdut.xring.xst$stage.xbk$side.m$bit)=$level"}]]"
+    }
+    return [join $lines \n]
 }
 
 # analog top with the loads and the reference of the bench
@@ -166,6 +171,14 @@ proc loopdeck::tune {target} {
     }
     lappend lines {*}[top_wires {restart div_out div_outb}]
     lappend lines ".ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=0.55 v(s3n)=0.55"
+
+    # det_delay idle, else its latch leaves the operating point undecided and the first step fails
+    lappend lines ".ic v(xdet.arm_b)=$vdd v(xdet.armed)=0 v(xdet.clk)=0 v(xdet.hold)=$vdd v(xdet.hold_rc)=$vdd v(xdet.clear)=0 v(xdet.clear_b)=$vdd"
+
+    # off band plates start where a long run leaves them, as in the osc bench, else the ring reads up to 0.4% low
+    foreach {stage side level} {1 n 1.045 2 p 1.045 3 p 0.52 3 n 0.52} {
+        lappend lines ".ic [join [lmap bit {0 1 2 3 4} {string cat "v(xring.xst$stage.xbk$side.m$bit)=$level"}]]"
+    }
     lappend lines ".param band=16 fine=256"
     for {set bit 0} {$bit < 5} {incr bit} {
         set low [expr {1 << $bit}]
@@ -203,20 +216,15 @@ while low < high
 end
 echo "band_chosen = $&low"
 alterparam band = $&low
-alterparam fine = 128
-reset
-tran 20p 36n 0 20p
-meas tran first when v(ph0)=@HALF@ rise=1 td=12n
-meas tran last when v(ph0)=@HALF@ rise=9 td=12n
-let mhz = 8 / (last - first) / 1e6
-echo "fine_low_mhz = $&mhz"
-alterparam fine = 384
-reset
-tran 20p 36n 0 20p
-meas tran first when v(ph0)=@HALF@ rise=1 td=12n
-meas tran last when v(ph0)=@HALF@ rise=9 td=12n
-let mhz = 8 / (last - first) / 1e6
-echo "fine_high_mhz = $&mhz"
+foreach code 128 384
+  alterparam fine = $code
+  reset
+  tran 20p 36n 0 20p
+  meas tran first when v(ph0)=@HALF@ rise=1 td=12n
+  meas tran last when v(ph0)=@HALF@ rise=9 td=12n
+  let mhz = 8 / (last - first) / 1e6
+  echo "fine_point_mhz = $&mhz"
+end
 foreach code 0 15
   alterparam trim = $code
   reset
@@ -231,9 +239,13 @@ rusage tranpoints
 .end}]
     set run [ngspice tune [join $lines \n]]
     set found [values [dict get $run log]]
-    require $found {band_chosen fine_low_mhz fine_high_mhz} "the tuning run"
-    set low [dict get $found fine_low_mhz]
-    set high [dict get $found fine_high_mhz]
+    require $found {band_chosen} "the tuning run"
+    set points [lsearch -all -inline -index 0 [values_all [dict get $run log]] fine_point_mhz]
+    if {[llength $points] != 2} {
+        error "the tuning run printed [llength $points] fine points, not 2"
+    }
+    set low [lindex $points 0 1]
+    set high [lindex $points 1 1]
     if {$high <= $low} {
         error "the fine code does not raise the frequency: $low MHz at 128, $high MHz at 384"
     }
@@ -792,7 +804,8 @@ proc loopdeck::transistor_figures {run settings tune ratio} {
     set worst_skew [lindex [measure::worst $skews] 0]
     dict set figures transistor_divided_cycles [format %.4f [mean $intervals]]
     dict set figures transistor_skew_ps [format %.1f [expr {[mean $skews] * 1e12}]]
-    set count_ok [expr {$worst_interval < 0.05 && abs($worst_skew) < $ring_period / 4}]
+    # a wrong count puts the compared edge a whole ring period off; the static phase of the 1% preset moves it less
+    set count_ok [expr {$worst_interval < 0.05 && abs($worst_skew) < $ring_period / 2}]
     dict set figures transistor_count_ok $count_ok
 
     # right sign: preset fast, so the decisions are early and the code falls
@@ -811,9 +824,10 @@ proc loopdeck::transistor_figures {run settings tune ratio} {
     set sign_ok [expr {$end_code < $start_code && 2 * $early_count > [llength $clock_edges]}]
     dict set figures transistor_sign_ok $sign_ok
 
-    # injection lock over the tracked cycles
+    # injection lock over the tracked cycles; the code moves 2 LSB a cycle, and the static phase with it,
+    # so the phase may wander a quarter period, while a slipped cycle shows as a frequency error of 1.25%
     set phase_edges [measure::crossings $time [wave $data v(ph0)] $half rise]
-    set check [measure::lock_check $reference $phase_edges $track_start $ratio]
+    set check [measure::lock_check $reference $phase_edges $track_start $ratio -phase_tolerance 0.25]
     dict set figures transistor_injection_locked [dict get $check locked]
     dict set figures transistor_phase_wander_ps [format %.2f [dict get $check max_phase_dev_ps]]
 

@@ -51,15 +51,18 @@ module test_reset;
         string names;
         int    count;
         int    worst;
+        int    most;
 
         // reset asserted from power-up with every other input unknown
         #1 rst_n = 1'b0;
         #1 unknown_outputs(names, count);
-        $display("unknown_outputs = %0d", count);
+        most = count;
         check({"all outputs known right after reset", names}, count == 0);
 
         repeat (3) @(posedge ref_clk);
         #1 unknown_outputs(names, count);
+        if (count > most)
+            most = count;
         check({"all outputs known through clock edges in reset", names}, count == 0);
         check("reset values", band === 5'd0 && fine === 9'd256 && !inj_en && !inj2_en && div_sel === 2'd0
               && !div_invert && !div_align && det_trim === 4'd0 && !sleep && !lock && !cal_fail);
@@ -81,6 +84,9 @@ module test_reset;
                 worst = count;
         end
         check($sformatf("all outputs known for 60 cycles after release (worst %0d unknown)", worst), worst == 0);
+        if (worst > most)
+            most = worst;
+        $display("unknown_outputs = %0d", most);
         check("locked with a both-ways detector", lock === 1'b1);
 
         summary();

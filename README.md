@@ -15,16 +15,72 @@ ref_in -> ref_buffer -+-> replica A -> receiver -+-> pulse_gen 1 -> inj1 (stage 
                       +-> ref_clk -> logic
 bias -> fine_dac -> ring_core (3 stages, band banks, injection switches and dummy, replicas on a follower supply)
 ring_core -> 6 phase buffers -> ph0..ph5 (20 fF each)
-ring_core -> 6 tap buffers -> tap5 or tap2 (div_invert) -> divider /6,7,8 -> bbpd -> early -> logic
+ring_core -> 6 tap buffers -> tap5, or tap2 with div_invert -> divider /6,7,8 -> bbpd -> early -> logic
 logic: sequencer, ftl integrator, lock detection -> band, fine, inj_en, div_sel, div_invert, div_align, det_trim
 ```
 
+Every block is a hand-written SPICE subcircuit on the kit's devices (circuits/), with estimated wire loads and junction
+areas. The logic (logic/) is synthesisable SystemVerilog, simulated with the analog blocks through ngspice's d_cosim
+and Icarus Verilog. No block is drawn yet, so every transistor figure below is from the schematics.
+
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads (no layout is drawn yet), in the run
-named beside it. Rows not met yet are listed with their reasons in `signoff/pending`, which CI prints.
+The figures come from `make loop` and `make bench BENCH=NAME CORNER=C` on 2026-12-20, and are printed again by every
+sign-off run. Rows not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+Loop bench at tt (`tclsh benches/loop.tcl loop` outside signoff, which runs the same deck as `make loop`; schematic
+blocks, 2026-12-20):
+
+| Figure | Run | Value | Limit |
+|---|---|---|---|
+| band and fine code for 800 MHz | tuning run, transistors | band 8, fine 241.8 | |
+| fine LSB | tuning run, transistors | 0.054% | at most 0.06% (budget) |
+| divided edges a reference cycle, in ring periods | transistor run | 8.005 | 8 |
+| decisions early, fine code over ten tracked cycles | transistor run | 10 of 10, 260 to 240 | code falls from a fast preset |
+| ph0 against the reference over the tracked cycles | transistor run | locked, 122 ps wander | no slip |
+| skew of the divided edge against the detector clock | transistor run | -231 ps mean, -174 ps last | within the trim range (listed miss) |
+| replica B delay less a ring stage | transistor run | -6.5 ps | 5 ps (DR5 budget, listed miss) |
+| supply power of the analog blocks | transistor run, 8 cycles | 7.6 mW | 12 mW |
+| reference spur on ph0 | transistor run, 8 cycles, still tracking | -27.9 dBc | -32 dBc (listed miss) |
+| reference cycles to lock, held 100 cycles | settling run | SETTLE_LOCK | 100 |
+
+Block benches at tt, ss and ff (`make bench BENCH=NAME CORNER=C`, schematic blocks):
+
+| Bench | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| osc | lowest and highest frequency (MHz) | 401, 1239 | 370, 1156 | 470, 1394 |
+| osc | least band overlap (%) | 88.8 | 85.0 | 92.1 |
+| osc | fine span (%) | 27.8 | 23.1 | 31.3 |
+| osc | fine margin over -40 to 125 C (%) | -18.1 | -19.1 | -11.2 |
+| osc | ring, DAC, bias and follower power at 800 MHz (mW) | 3.35 | 3.13 | 3.62 |
+| pulse | pulse width, delay (ps) | 202, 65 | | |
+| pulse | detector clock after the trailing edge, trim 0 to 15 (ps) | 488 to 600 | | |
+| divider | clock to output at /8 (ps) | 525 | 696 | 407 |
+| buffer | delay, rise and fall into 20 fF (ps) | 187, 58, 56 | 244, 74, 75 | 142, 48, 46 |
+| detector | input-referred offset (ps) | -1.1 | 4.2 | -3.9 |
+| logic | outputs unknown after reset | 0 | | |
+
+The pulse figures at ss and ff were taken before the pulse was widened and are not repeated here.
+
+The whole loop on transistors would take about 100 minutes of one core a corner (0.25 ns of simulated time a second
+with the full analog top), so the loop bench uses the specification's two-run form:
+
+- the transistor run: the whole analog top on transistors with the logic, from power-up, through the injection
+  pull-in and the divider restart, to ten tracked reference cycles. It checks the count (one divided edge a reference
+  cycle, beside the detector clock) and the sign of the correction (preset 1% fast, the decisions read early and the
+  fine code falls), and gives power, spur and the replica's delay.
+- the settling run: the oscillator (bias, fine DAC, ring core and its fourteen buffers) and the divider are the
+  behavioural models of benches/behavioural, the oscillator's frequency against the fine code fitted to the transistor
+  tuning run at the same corner; ref_buffer, the three pulse generators, det_delay, the aligner and the detector stay
+  transistors. It starts with the fine code 1% high and the ring a quarter period from a lock point, and runs until
+  lock is declared and then held for 100 cycles, checked on the waveforms.
+
+`lock_cycles` is printed only when both runs pass. The behavioural ring's injection strength is not fitted yet: the
+inject bench, which measures the lock range, is on the pending list.
+
+![Lock transient](doc/lock_transient.png)
+
+The plot is made by `make plot-lock` (scripts/plot_lock.tcl) from the settling run of `make loop`.
 
 ## Sign-off
 
@@ -41,27 +97,44 @@ PDK_ROOT), two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the logic and runs the closed loop on transistors at tt, printing its figures |
+| `make loop` | builds the logic and runs the loop bench at tt (both runs), printing its figures |
 | `make test` | the logic and measurement unit tests, then `signoff run signoff/isovane.toml` (what CI runs) |
 
-Other targets: `make bench BENCH=osc CORNER=ss` runs one block bench at one corner, `make loop-behavioural` closes the
-loop on behavioural blocks (a development aid that never stands in for a block in a sign-off bench), `make loop-wrong`
-starts the loop at the wrong-polarity lock point, and `make dr2` runs the loop with div_align delayed by 0.3, 1.0 and
-2.0 ns. `make plot-lock` redraws the lock transient. `.ci/run` installs what the tests use (gnuplot-nox) and runs
-`make test`.
+Other targets:
 
-## Layout of the sources
+| Target | What it does |
+|---|---|
+| `make bench BENCH=osc CORNER=ss` | one block bench at one corner |
+| `make loop-behavioural` | the loop on behavioural blocks only, a development aid that never stands in for a block in a sign-off bench |
+| `make loop-wrong` | the loop bench at tt started at the wrong-polarity lock point |
+| `make dr2` | the transistor run at zero detuning with div_align delayed by 0.3, 1.0 and 2.0 ns |
+| `make plot-lock` | redraws doc/lock_transient.png from the last `make loop` |
+
+`.ci/run` installs what the tests use (gnuplot-nox) and runs `make test`.
+
+## Sources
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block; `isovane.spice` only connects them |
+| circuits/ | one subcircuit a block; `isovane.spice` only connects them |
 | benches/ | ngspice block benches, the loop bench (`loop.tcl`) and the behavioural blocks |
 | logic/ | SystemVerilog of the sequencer, integrator and lock detection, its unit tests and the d_cosim wrapper |
-| scripts/ | measurement library, loop deck generator, plot script |
+| scripts/ | measurement library, loop deck generator, lock plot |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes |
 | tests/ | measurement tests; tests/cases holds inputs the project wrote |
 
 ## CPU budget
 
-BUDGET_TABLE
+One thread a run, on this machine, at tt:
+
+| Run | Points | CPU |
+|---|---|---|
+| tuning run (band search, two fine points, two trims; one process) | 1861 a run | about 6 min |
+| transistor run, 285 ns of the whole analog top with the logic | 15438 | 526 s |
+| settling run, about 1.75 us | SETTLE_POINTS | SETTLE_CPU |
+| osc bench | | 8 min |
+| divider, detector, pulse, buffer benches | | under 2 min each |
+
+A sign-off run takes about 75 minutes on 8 cores, over the 30 minutes CI aims at, because the loop bench runs at each
+corner for about an hour.
