@@ -4,7 +4,7 @@ BUILD := build
 JOBS ?= $(shell nproc)
 
 .PHONY: all build logic-vvp test unit-tests logic-tests measure-tests signoff loop loop-behavioural \
-        bench plot-lock clean loop-wrong dr2
+        bench plot-lock clean loop-wrong loop-whole dr2
 
 all: build
 
@@ -38,6 +38,9 @@ loop: build
 # design-review runs at tt on the schematics, recorded in doc/design_review.rst
 loop-wrong: build
 	tclsh benches/loop.tcl loop wrong
+
+loop-whole: build
+	tclsh benches/loop.tcl whole
 
 dr2: build
 	for delay in 0.3 1.0 2.0; do tclsh benches/loop.tcl align $$delay || exit 1; done

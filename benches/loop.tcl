@@ -5,6 +5,7 @@ source [file join $root scripts loopdeck.tcl]
 
 # usage: tclsh benches/loop.tcl MODE ?ARGUMENT?
 #   loop ?quarter|wrong?   the closed loop from a start a quarter period from a lock point, or at the wrong one
+#   whole                  the settling run with every block on transistors, about an hour of one core
 #   align DELAY_NS         zero detuning with div_align delayed by the logic, first decisions after the restart
 # Outside signoff it runs at tt on the schematics, in build/loop-MODE.
 set mode [lindex $argv 0]
@@ -16,6 +17,9 @@ switch -- $mode {
             puts stderr "loop.tcl: unknown start '$start'"
             exit 2
         }
+    }
+    whole {
+        set start quarter
     }
     align {
         if {![string is double -strict $argument] || $argument <= 0} {
@@ -76,6 +80,21 @@ if {$mode eq "align"} {
     dict set settings align_delay [expr {$argument * 1e-9}]
     set run [loopdeck::transistor_run $settings]
     dict for {name value} [loopdeck::decisions $run] {
+        puts "$name = $value"
+    }
+    exit 0
+}
+
+# the whole loop on transistors from the quarter-period start
+if {$mode eq "whole"} {
+    set ::loopdeck::waves whole_prerun_waves.txt
+    set pre [loopdeck::prerun $settings]
+    dict set settings ref_delay [expr {2e-9 + [loopdeck::start_shift $pre $period 0.25]}]
+    dict set settings trim [loopdeck::trim_for_zero_skew $pre $tune 8]
+    puts "whole_trim = [dict get $settings trim]"
+    set ::loopdeck::waves whole_waves.txt
+    set cycles [expr {[dict get $pre inject_cycle] + 204}]
+    dict for {name value} [loopdeck::judge [loopdeck::closed_loop $settings $cycles 100] $settings $tune 100 $ratio whole] {
         puts "$name = $value"
     }
     exit 0

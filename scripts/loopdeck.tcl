@@ -515,42 +515,42 @@ proc loopdeck::write_trace {data reference phase_edges first_pulse} {
 }
 
 # figures of the settling run, from its waveforms
-proc loopdeck::judge {run settings tune hold ratio} {
+proc loopdeck::judge {run settings tune hold ratio {prefix settle}} {
     variable vdd
     variable fref
     set half [expr {$vdd / 2.0}]
     set data [read_waves]
     set time [wave $data time]
     set stop [dict get $run stop]
-    set figures [dict create settle_points [dict get $run points] settle_cpu_s [format %.0f [dict get $run seconds]]]
+    set figures [dict create ${prefix}_points [dict get $run points] ${prefix}_cpu_s [format %.0f [dict get $run seconds]]]
 
     set pulses [measure::crossings $time [wave $data v(xdut.inj1)] $half rise]
     if {![llength $pulses]} {
-        error "the settling run injected no pulse"
+        error "the $prefix run injected no pulse"
     }
     set first_pulse [lindex $pulses 0]
     set rises [measure::crossings $time [wave $data v(lock)] $half rise]
     set falls [measure::crossings $time [wave $data v(lock)] $half fall]
     if {![llength $rises] || ([llength $falls] && [lindex $falls end] > [lindex $rises end])} {
-        dict set figures settle_lock_declared 0
+        dict set figures ${prefix}_lock_declared 0
         return $figures
     }
     set lock_time [lindex $rises end]
     set held [expr {floor(($stop - $lock_time) * $fref)}]
-    dict set figures settle_lock_declared 1
-    dict set figures settle_lock_losses [llength $falls]
-    dict set figures settle_held_cycles [format %.0f $held]
+    dict set figures ${prefix}_lock_declared 1
+    dict set figures ${prefix}_lock_losses [llength $falls]
+    dict set figures ${prefix}_held_cycles [format %.0f $held]
     set cycles [expr {int(ceil(($lock_time - $first_pulse) * $fref))}]
-    dict set figures settle_lock_cycles $cycles
+    dict set figures ${prefix}_lock_cycles $cycles
 
     # the ring on the waveforms, from lock to the end
     set reference [measure::crossings $time [wave $data v(ref_in)] $half rise]
     set phase_edges [measure::crossings $time [wave $data v(ph0)] $half rise]
     set check [measure::lock_check $reference $phase_edges $lock_time $ratio]
-    dict set figures settle_waveform_locked [dict get $check locked]
-    dict set figures settle_phase_wander_ps [format %.2f [dict get $check max_phase_dev_ps]]
-    dict set figures settle_frequency_error_pct [format %.4f [dict get $check freq_error_pct]]
-    dict set figures settle_ok [expr {$held >= $hold && [dict get $check locked]}]
+    dict set figures ${prefix}_waveform_locked [dict get $check locked]
+    dict set figures ${prefix}_phase_wander_ps [format %.2f [dict get $check max_phase_dev_ps]]
+    dict set figures ${prefix}_frequency_error_pct [format %.4f [dict get $check freq_error_pct]]
+    dict set figures ${prefix}_ok [expr {$held >= $hold && [dict get $check locked]}]
 
     write_trace $data $reference $phase_edges $first_pulse
 
@@ -566,8 +566,8 @@ proc loopdeck::judge {run settings tune hold ratio} {
         incr index
     }
     set settled [mean $codes]
-    dict set figures settle_fine [format %.2f $settled]
-    dict set figures settle_detuning_pct [format %.3f [expr {($settled - [dict get $tune fine]) * [dict get $tune lsb_pct]}]]
+    dict set figures ${prefix}_fine [format %.2f $settled]
+    dict set figures ${prefix}_detuning_pct [format %.3f [expr {($settled - [dict get $tune fine]) * [dict get $tune lsb_pct]}]]
     set divided [measure::crossings $time [wave $data v(div_out)] $half rise]
     set skews {}
     foreach edge [measure::crossings $time [wave $data v(xdut.det_clk)] $half rise] {
@@ -581,7 +581,7 @@ proc loopdeck::judge {run settings tune hold ratio} {
             lappend skews [expr {$nearest - $edge}]
         }
     }
-    dict set figures settle_detector_skew_ps [format %.1f [expr {[mean $skews] * 1e12}]]
+    dict set figures ${prefix}_detector_skew_ps [format %.1f [expr {[mean $skews] * 1e12}]]
     return $figures
 }
 
@@ -598,7 +598,9 @@ proc loopdeck::standalone {root folder} {
     set netlist [file join $folder cells.spice]
     set handle [open $netlist w]
     foreach block {ref_buffer bias fine_dac ring_core pulse_gen det_delay aligner divider bbpd phase_buffer} {
-        puts $handle ".include \"[file join $root circuits $block.spice]\""
+        set source [open [file join $root circuits $block.spice]]
+        puts $handle [read $source]
+        close $source
     }
     close $handle
     set init [file join $folder .spiceinit]
@@ -708,7 +710,8 @@ proc loopdeck::number {text} {
 }
 
 # the behavioural ring's frequency is kf times the DAC current; one run at fine 128 gives kf,
-# then ibase and span put the transistor ring's two tuning points on the line
+# then ibase and span put the transistor ring's two tuning points on the line. The behavioural nodes
+# have no dc path while the ring's current is zero, so the run starts from zero with uic.
 proc loopdeck::fit_oscillator {root tune} {
     variable vdd
     variable netlist
@@ -716,16 +719,15 @@ proc loopdeck::fit_oscillator {root tune} {
     set saved_netlist $netlist
     set netlist [settling_netlist $root $ibase $span]
     set half [expr {$vdd / 2.0}]
-    set lines [list [deck_head "isovane loop: behavioural oscillator fit"]]
-    lappend lines "vsupply vdd 0 $vdd" "vsleep sleep 0 0" \
-        "xbias vdd 0 sleep vbn bias" \
-        "xdac vdd 0 vbn sleep [join [lmap bit [bits 128 9] {expr {$bit * $vdd}}]] vring fine_dac" \
-        "xring vdd 0 vring vbn sleep [join [lmap bit [bits [dict get $tune band] 5] {expr {$bit * $vdd}}]] 0 0 0 $vdd" \
-        "+ repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core" \
-        "xph0 vdd 0 s1p s1n sleep ph0 phase_buffer" "cph0 ph0 0 20f" \
-        ".ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=0.55 v(s3n)=0.55" \
-        ".control" "tran 20p 40n 0 20p" \
-        "meas tran first when v(ph0)=$half rise=1 td=20n" "meas tran last when v(ph0)=$half rise=9 td=20n" \
+    set lines [list [deck_head "isovane loop: behavioural oscillator fit"] [dut_lines 2e-9] [ring_kick]]
+    set codes [concat [bits [dict get $tune band] 5] [bits 128 9] {0 0 0 1 0 0 0 0 0 0 0 0 0}]
+    foreach name $::loopdeck::logic_outputs value $codes {
+        if {$name ni {lock cal_fail}} {
+            lappend lines "vcode_$name $name 0 [expr {$value * $vdd}]"
+        }
+    }
+    lappend lines ".control" "tran 2p 100n 0 25p uic" \
+        "meas tran first when v(ph0)=$half rise=1 td=80n" "meas tran last when v(ph0)=$half rise=9 td=80n" \
         "let mhz = 8 / (last - first) / 1e6" "echo \"fit_mhz = \$&mhz\"" ".endc" ".end"
     set run [ngspice fit [join $lines \n]]
     set netlist $saved_netlist
@@ -804,8 +806,9 @@ proc loopdeck::transistor_figures {run settings tune ratio} {
     set worst_skew [lindex [measure::worst $skews] 0]
     dict set figures transistor_divided_cycles [format %.4f [mean $intervals]]
     dict set figures transistor_skew_ps [format %.1f [expr {[mean $skews] * 1e12}]]
-    # a wrong count puts the compared edge a whole ring period off; the static phase of the 1% preset moves it less
-    set count_ok [expr {$worst_interval < 0.05 && abs($worst_skew) < $ring_period / 2}]
+    # a wrong count puts the compared edge, or the spacing of two, a whole ring period off; the static phase of
+    # the 1% preset and a code step move them by less than half a period
+    set count_ok [expr {$worst_interval < 0.5 && abs($worst_skew) < $ring_period / 2}]
     dict set figures transistor_count_ok $count_ok
 
     # right sign: preset fast, so the decisions are early and the code falls
