@@ -116,6 +116,18 @@ puts "fit_span = [format %.4f [dict get $fit span]]"
 set ::loopdeck::netlist [loopdeck::settling_netlist $root [dict get $fit ibase] [dict get $fit span]]
 set ::loopdeck::waves settling_prerun_waves.txt
 set pre [loopdeck::prerun $settings]
+
+# the fit's run starts at its codes, the prerun at the logic's; refit the current where the prerun's
+# free-running frequency at the preset misses the tuning run's line by more than 0.1%
+set wanted_mhz [expr {[dict get $tune low_mhz] + [dict get $tune slope_mhz] * ($fine_preset - 128)}]
+set found_mhz [expr {1e-6 / [dict get $pre period]}]
+puts "settle_prerun_mhz = [format %.2f $found_mhz]"
+if {abs($found_mhz / $wanted_mhz - 1) > 0.001} {
+    dict set fit ibase [expr {[dict get $fit ibase] * $wanted_mhz / $found_mhz}]
+    set ::loopdeck::netlist [loopdeck::settling_netlist $root [dict get $fit ibase] [dict get $fit span]]
+    set pre [loopdeck::prerun $settings]
+    puts "settle_refit_mhz = [format %.2f [expr {1e-6 / [dict get $pre period]}]]"
+}
 set wanted [expr {$start eq "quarter" ? 0.25 : 0.5}]
 set shift [loopdeck::start_shift $pre $period $wanted]
 puts "settle_start_phase = [format %.4f [dict get $pre phase]]"
