@@ -56,8 +56,11 @@ loop-behavioural: build
 	mkdir -p $(BUILD)/behavioural
 	cd $(BUILD)/behavioural && ngspice -b -D logic_build=$(abspath $(BUILD)/logic) $(CURDIR)/benches/behavioural/loop.sp
 
+# doc/lock_transient.png is generated: make plot-lock TRACE=<lock.csv of a loop run> TITLE="..."
+TRACE ?= $(BUILD)/loop-whole/lock.csv
+TITLE ?= Isovane lock transient, tt, every block on transistors
 plot-lock:
-	tclsh scripts/plot_lock.tcl $(BUILD)/signoff/isovane.sim.loop/spec/loop/tt/lock.csv doc/lock_transient.png "Isovane lock transient, tt, settling run"
+	tclsh scripts/plot_lock.tcl $(TRACE) doc/lock_transient.png "$(TITLE)"
 
 clean:
 	rm -rf $(BUILD)

@@ -91,7 +91,7 @@ First review
      - A phase-domain model, and the specification's two-run form for a corner whose loop exceeds 20 minutes.
      - Every run of the loop bench prints its ngspice point count and CPU time (transistor_points,
        transistor_cpu_s, settle_points, settle_cpu_s); the README's budget table carries them. The whole loop on
-       transistors would take about 100 minutes of one core a corner, so the loop bench uses the two-run form.
+       transistors takes about an hour of one core a corner, so the loop bench uses the two-run form.
 
 Second review
 -------------
