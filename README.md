@@ -25,26 +25,28 @@ and Icarus Verilog. No block is drawn yet, so every transistor figure below is f
 
 ## Results
 
-The figures come from `make loop` and `make bench BENCH=NAME CORNER=C` on 2026-12-20, and are printed again by every
-sign-off run. Rows not met yet are listed with their reasons in `signoff/pending`, which CI prints.
+The loop figures come from the sign-off run of `.ci/run` in a fresh clone on 2026-12-20 (`signoff run
+signoff/isovane.toml`, schematic blocks, corners of the specification); the block bench figures from `make bench` on
+the same day. Rows not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 
-Loop bench at tt (`tclsh benches/loop.tcl loop` outside signoff, which runs the same deck as `make loop`; schematic
-blocks, 2026-12-20):
+| Figure | Run | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| band and fine code for 800 MHz | tuning run, transistors | 8, 241.8 | 6, 221.7 | 13, 241.3 | |
+| fine LSB (%) | tuning run, transistors | 0.054 | 0.046 | 0.062 | 0.06 (budget) |
+| divided edge spacing (ring periods) | transistor run | 8.005 | 8.011 | 8.004 | 8 |
+| decisions early in ten tracked cycles, fine code | transistor run | 10, 260 to 240 | 10, 243 to 223 | 10, 258 to 238 | falls from the fast preset |
+| divided edge against the detector clock (ps, mean) | transistor run | -231 | -279 | -195 | within the trim range (open) |
+| replica B delay less a ring stage (ps) | transistor run | -6.5 | -21.2 | 8.7 | 5 (DR5 budget, open) |
+| supply power of the analog blocks (mW) | transistor run, 8 cycles | 7.61 | 6.81 | 9.01 | 12 at tt |
+| reference spur on ph0 (dBc) | transistor run, 8 cycles | -27.9 | -33.8 | -28.4 | -32 (open) |
+| reference cycles to lock, held 100 cycles | settling run | 81 | no lock | 52 | 100 |
+| settled detuning from the 800 MHz code (%) | settling run | -2.36 | | -0.75 | |
+| phase wander after lock (ps) | settling run | 12.5 | | 16.0 | |
 
-| Figure | Run | Value | Limit |
-|---|---|---|---|
-| band and fine code for 800 MHz | tuning run, transistors | band 8, fine 241.8 | |
-| fine LSB | tuning run, transistors | 0.054% | at most 0.06% (budget) |
-| divided edges a reference cycle, in ring periods | transistor run | 8.005 | 8 |
-| decisions early, fine code over ten tracked cycles | transistor run | 10 of 10, 260 to 240 | code falls from a fast preset |
-| ph0 against the reference over the tracked cycles | transistor run | locked, 122 ps wander | no slip |
-| skew of the divided edge against the detector clock | transistor run | -231 ps mean, -174 ps last | within the trim range (listed miss) |
-| replica B delay less a ring stage | transistor run | -6.5 ps | 5 ps (DR5 budget, listed miss) |
-| supply power of the analog blocks | transistor run, 8 cycles | 7.6 mW | 12 mW |
-| reference spur on ph0 | transistor run, 8 cycles, still tracking | -27.9 dBc | -32 dBc (listed miss) |
-| reference cycles to lock, held 100 cycles | settling run | SETTLE_LOCK | 100 |
+At ss the settling run declared no lock: its prerun put the detector's zero 244 ps from the divided edge, and the
+trim clamps at 0. The rows lock_corners, ref_spur and the trim are open for the reasons in signoff/pending.
 
-Block benches at tt, ss and ff (`make bench BENCH=NAME CORNER=C`, schematic blocks):
+Block benches (`make bench BENCH=NAME CORNER=C`, schematic blocks):
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -140,10 +142,11 @@ One thread a run, on this machine, at tt:
 | Run | Points | CPU |
 |---|---|---|
 | tuning run (band search, two fine points, two trims; one process) | 1861 a run | about 6 min |
-| transistor run, 285 ns of the whole analog top with the logic | 15438 | 526 s |
-| settling run, about 1.75 us | SETTLE_POINTS | SETTLE_CPU |
+| transistor run, 285 ns of the whole analog top with the logic | 15438 | 611 s |
+| whole loop on transistors, to lock and 100 cycles held | 94039 | 3355 s |
+| settling run at tt, to lock and 100 cycles held | 101876 | 1078 s |
 | osc bench | | 8 min |
 | divider, detector, pulse, buffer benches | | under 2 min each |
 
-A sign-off run takes about 75 minutes on 8 cores, over the 30 minutes CI aims at, because the loop bench runs at each
-corner for about an hour.
+The sign-off run took 40 minutes on 8 cores, over the 30 minutes CI aims at, because the loop bench runs for about 35
+minutes at each corner.
