@@ -24,9 +24,10 @@ First review
      - high
      - The aligner samples the divider's raw tap at pulse 1 (pol); the logic sets div_invert = not pol, so the divider
        always counts the same crossing.
-     - Loop bench at tt from the quarter-period start (``make loop``) and from the wrong-polarity lock point
-       (``make loop-wrong``), both settling runs; results in the README. Logic unit test of pol to div_invert for
-       both values. Not run yet at the other corners and at N = 6, 7.
+     - Loop bench at tt, settling runs: from the quarter-period start (sign-off run) lock in 81 cycles, and from
+       the wrong-polarity lock point (``make loop-wrong``) lock in 95 cycles with div_invert set to 1 by pol, each
+       held 100 cycles. Logic unit test of pol to div_invert for both values. Not run yet at the other corners and
+       at N = 6, 7.
    * - DR2
      - div_align leaves a logic flip-flop 0.5 to 1.8 ns after the reference edge, more than a ring period, so the
        restart cycle, and with it the divided edge, depends on the corner.

@@ -43,6 +43,9 @@ the same day. Rows not met yet are listed with their reasons in `signoff/pending
 | settled detuning from the 800 MHz code (%) | settling run | -2.36 | | -0.75 | |
 | phase wander after lock (ps) | settling run | 12.5 | | 16.0 | |
 
+Started at the wrong-polarity lock point (`make loop-wrong`, settling run at tt, outside signoff on the same day),
+the loop set div_invert from pol and locked in 95 cycles, held for 100.
+
 At ss the settling run declared no lock: its prerun put the detector's zero 244 ps from the divided edge, and the
 trim clamps at 0. The rows lock_corners, ref_spur and the trim are open for the reasons in signoff/pending.
 
