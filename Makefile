@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 CONFIG := signoff/isovane.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 JOBS ?= $(shell nproc)
 
@@ -27,9 +28,11 @@ logic-tests:
 measure-tests:
 	tclsh tests/measure.test
 	tclsh tests/loopdeck.test
+	tclsh tests/logic_bench.test
 
+# every configuration, each to its own verdict
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the closed loop at the typical corner, figures printed
 loop: build
@@ -48,8 +51,9 @@ dr2: build
 # one bench at one corner while designing: make bench BENCH=osc CORNER=ss
 BENCH ?= osc
 CORNER ?= tt
+BLOCK_BENCHES := pulse divider detector buffer
 bench: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(if $(filter $(BENCH),$(BLOCK_BENCHES)),benches/blocks.toml,$(CONFIG)) $(BENCH) --corner $(CORNER)
 
 # development aid only: the loop on behavioural blocks
 loop-behavioural: build

@@ -1,59 +1,88 @@
 `timescale 1ps / 1ps
 
 // Ascending ranges: d_cosim hands a vector port over leftmost bit first, so
-// node k of each d_cosim list is bit [k] here.
+// node k of each d_cosim list is bit [k] here. The Icarus shim carries at most
+// 32 bits a port, so each vector continues in a second port. d_cosim fills the
+// ports in order, which keeps node k on bit [k].
 module isovane_cosim (
-    input  logic [0:23] to_logic,
-    output logic [0:26] from_logic
+    input  logic [0:31]  to_logic,
+    input  logic [32:41] to_logic_upper,
+    output logic [0:31]  from_logic,
+    output logic [32:35] from_logic_upper
 );
 
+    logic [0:41] inputs;
+    logic [0:35] outputs;
+
+    assign inputs = {to_logic, to_logic_upper};
+    assign from_logic = outputs[0:31];
+    assign from_logic_upper = outputs[32:35];
+
+    logic [3:0] addr;
+    logic [7:0] wdata;
     logic [4:0] band_preset;
     logic [8:0] fine_preset;
-    logic [3:0] trim_preset;
+    logic [4:0] trim_preset;
     logic [1:0] ratio_preset;
     logic [4:0] band;
     logic [8:0] fine;
     logic [1:0] div_sel;
-    logic [3:0] det_trim;
+    logic [4:0] det_trim;
+    logic [7:0] rdata;
 
-    // codes, least significant bit first
+    // buses, least significant bit first
+    for (genvar k = 0; k < 4; k++) begin : addr_bits
+        assign addr[k] = inputs[7 + k];
+    end
+    for (genvar k = 0; k < 8; k++) begin : data_bits
+        assign wdata[k] = inputs[11 + k];
+        assign outputs[28 + k] = rdata[k];
+    end
     for (genvar k = 0; k < 5; k++) begin : band_bits
-        assign band_preset[k] = to_logic[4 + k];
-        assign from_logic[k] = band[k];
+        assign band_preset[k] = inputs[20 + k];
+        assign outputs[k] = band[k];
     end
     for (genvar k = 0; k < 9; k++) begin : fine_bits
-        assign fine_preset[k] = to_logic[9 + k];
-        assign from_logic[5 + k] = fine[k];
+        assign fine_preset[k] = inputs[25 + k];
+        assign outputs[5 + k] = fine[k];
     end
-    for (genvar k = 0; k < 4; k++) begin : trim_bits
-        assign trim_preset[k] = to_logic[18 + k];
-        assign from_logic[20 + k] = det_trim[k];
+    for (genvar k = 0; k < 5; k++) begin : trim_bits
+        assign trim_preset[k] = inputs[34 + k];
+        assign outputs[20 + k] = det_trim[k];
     end
     for (genvar k = 0; k < 2; k++) begin : ratio_bits
-        assign ratio_preset[k] = to_logic[22 + k];
-        assign from_logic[16 + k] = div_sel[k];
+        assign ratio_preset[k] = inputs[39 + k];
+        assign outputs[16 + k] = div_sel[k];
     end
 
     isovane_logic logic_top (
-        .ref_clk(to_logic[0]),
-        .rst_n(to_logic[1]),
-        .early(to_logic[2]),
-        .pol(to_logic[3]),
+        .ref_clk(inputs[0]),
+        .rst_n(inputs[1]),
+        .early(inputs[2]),
+        .pol(inputs[3]),
+        .div_out(inputs[4]),
+        .sleep_req(inputs[5]),
+        .wr(inputs[6]),
+        .addr,
+        .wdata,
+        .use_presets(inputs[19]),
         .band_preset,
         .fine_preset,
         .trim_preset,
         .ratio_preset,
+        .trim_search(inputs[41]),
         .band,
         .fine,
-        .inj_en(from_logic[14]),
-        .inj2_en(from_logic[15]),
+        .inj_en(outputs[14]),
+        .inj2_en(outputs[15]),
         .div_sel,
-        .div_invert(from_logic[18]),
-        .div_align(from_logic[19]),
+        .div_invert(outputs[18]),
+        .div_align(outputs[19]),
         .det_trim,
-        .sleep(from_logic[24]),
-        .lock(from_logic[25]),
-        .cal_fail(from_logic[26])
+        .sleep(outputs[25]),
+        .lock(outputs[26]),
+        .cal_fail(outputs[27]),
+        .rdata
     );
 
 endmodule

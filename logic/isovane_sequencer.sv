@@ -3,61 +3,142 @@
 module isovane_sequencer #(
     parameter int unsigned POWER_UP_CYCLES = 8,
     parameter int unsigned PULL_IN_CYCLES = 4,
-    parameter int unsigned SETTLE_CYCLES = 2
+    parameter int unsigned SETTLE_CYCLES = 2,
+    parameter int unsigned CODE_SETTLE_CYCLES = 8,
+    parameter int unsigned TRACK_SLIP = 1
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       pol,
+    input  logic       early,
     input  logic       lost,
+    input  logic       lock,
+    input  logic       sleep_request,
+    input  logic       use_presets,
     input  logic [4:0] band_preset,
-    input  logic [3:0] trim_preset,
+    input  logic [8:0] fine_preset,
+    input  logic [4:0] trim_preset,
     input  logic [1:0] ratio_preset,
+    input  logic       trim_search_preset,
+    input  logic [1:0] ratio,
+    input  logic       trim_search,
+    input  logic       single_injection,
+    input  logic       calibrate,
+    input  logic       band_override,
+    input  logic       fine_override,
+    input  logic       trim_override,
+    input  logic [4:0] band_code,
+    input  logic [8:0] fine_code,
+    input  logic [4:0] trim_code,
+    input  logic [7:0] wake_cycles,
+    input  logic       count_done,
+    input  logic [12:0] count_edges,
+    input  logic [12:0] count_cycles,
+    output logic       count_start,
+    output logic [1:0] count_length,
     output logic       load,
+    output logic [8:0] load_code,
     output logic       track,
     output logic [4:0] band,
-    output logic [3:0] det_trim,
+    output logic [4:0] det_trim,
     output logic [1:0] div_sel,
     output logic       inj_en,
     output logic       inj2_en,
     output logic       div_invert,
     output logic       div_align,
     output logic       sleep,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic [3:0] step,
+    output logic       calibrated,
+    output logic       trim_at_end,
+    output logic [7:0] recalibrations
 );
 
-    typedef enum logic [2:0] {
-        PRESET,
-        POWER_UP,
-        INJECT,
-        RESTART,
-        SETTLE,
-        TRACK
+    typedef enum logic [3:0] {
+        PRESET     = 4'd0,
+        POWER_UP   = 4'd1,
+        CAL_START  = 4'd2,
+        CODE_SETTLE = 4'd3,
+        COUNT      = 4'd4,
+        INJECT     = 4'd5,
+        RESTART    = 4'd6,
+        SETTLE     = 4'd7,
+        TRIM       = 4'd8,
+        TRACK      = 4'd9,
+        FAIL       = 4'd10,
+        PARK       = 4'd11,
+        ASLEEP     = 4'd12,
+        WAKE       = 4'd13
     } state_t;
 
-    localparam int unsigned LONGEST = POWER_UP_CYCLES > PULL_IN_CYCLES
-                                    ? (POWER_UP_CYCLES > SETTLE_CYCLES ? POWER_UP_CYCLES : SETTLE_CYCLES)
-                                    : (PULL_IN_CYCLES > SETTLE_CYCLES ? PULL_IN_CYCLES : SETTLE_CYCLES);
-    localparam int unsigned TIMER_BITS = $clog2(LONGEST);
+    localparam logic [8:0] GUARD_LOW = 9'd8;
+    localparam logic [8:0] GUARD_HIGH = 9'd503;
+    localparam logic [8:0] FINE_MID = 9'd256;
+    localparam logic [4:0] TRIM_MID = 5'd16;
 
-    state_t                state;
-    logic [TIMER_BITS-1:0] timer;
-    logic                  timer_done;
+    state_t     state;
+    logic [7:0] timer;
+    logic       timer_done;
+    logic       searching_fine;
+    logic [8:0] mask;
+    logic [8:0] fine_trial;
+    logic       moved_slower;
+    logic       moved_faster;
+    logic       trim_pending;
+    logic       trim_wait;
+    logic       trim_first;
+    logic       trim_direction;
+    logic       window_running;
+    logic       single_held;
+    logic       load_pending;
+
+    logic       ring_fast;
+    logic       ring_slow;
+    logic [4:0] band_kept;
+    logic [8:0] fine_kept;
+    logic       mismatch;
+    logic       leave_track;
+    logic       trim_stop;
+    logic       standby;
 
     always_comb begin
         case (state)
-            POWER_UP: timer_done = timer == TIMER_BITS'(POWER_UP_CYCLES - 1);
-            INJECT:   timer_done = timer == TIMER_BITS'(PULL_IN_CYCLES - 1);
-            SETTLE:   timer_done = timer == TIMER_BITS'(SETTLE_CYCLES - 1);
-            default:  timer_done = 1'b1;
+            POWER_UP:    timer_done = timer == 8'(POWER_UP_CYCLES - 1);
+            CODE_SETTLE: timer_done = timer == 8'(CODE_SETTLE_CYCLES - 1);
+            INJECT:      timer_done = timer == 8'(PULL_IN_CYCLES - 1);
+            SETTLE:      timer_done = timer == 8'(SETTLE_CYCLES - 1);
+            WAKE:        timer_done = timer + 8'd1 >= wake_cycles;
+            default:     timer_done = 1'b1;
         endcase
     end
 
-    // codes are applied first, so the bias and ring settle at them through the power-up wait
-    assign load = state == PRESET;
+    // The band search keeps the slowest band still at or above the target, and the
+    // fine search the highest code still at or below it.
+    assign ring_fast = count_edges > count_cycles;
+    assign ring_slow = count_edges < count_cycles;
+    assign band_kept = ring_slow ? band & ~mask[4:0] : band;
+    assign fine_kept = ring_fast ? fine_trial & ~mask : fine_trial;
+
+    // One edge either way is the synchroniser's sampling phase, not a slip. Windows
+    // run only in lock, because the ring may slip cycles while it is pulled in.
+    assign mismatch = count_edges + 13'(TRACK_SLIP) < count_cycles || count_edges > count_cycles + 13'(TRACK_SLIP);
+    assign leave_track = lost || (!use_presets && window_running && count_done && mismatch);
+
+    // a larger trim delays the detector clock, so early asks for a smaller one
+    assign trim_stop = (!trim_first && early != trim_direction)
+                    || (early && det_trim == 5'd0) || (!early && det_trim == 5'd31);
+
+    assign count_start = (state == CODE_SETTLE && timer_done)
+                      || (state == TRACK && lock && !leave_track && (!window_running || count_done));
+    // the band search needs only to put the target inside the fine range, so its
+    // windows stop at 256 cycles (0.4%), against band steps of 2 to 6%
+    assign count_length = state == TRACK ? 2'd0 : searching_fine ? 2'd2 : 2'd1;
+    assign load = load_pending || state == PRESET || state == CAL_START || state == CODE_SETTLE || state == COUNT;
+    assign load_code = state == PRESET ? (use_presets ? fine_preset : FINE_MID) : fine_trial;
     assign track = state == TRACK;
-    assign inj2_en = inj_en;
-    assign sleep = 1'b0;
-    assign cal_fail = 1'b0;
+    assign inj2_en = inj_en && !single_held;
+    assign step = state;
+    assign standby = state == PARK || state == ASLEEP || state == WAKE;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -69,42 +150,254 @@ module isovane_sequencer #(
             inj_en <= 1'b0;
             div_invert <= 1'b0;
             div_align <= 1'b0;
+            sleep <= 1'b0;
+            cal_fail <= 1'b0;
+            searching_fine <= 1'b0;
+            mask <= '0;
+            fine_trial <= FINE_MID;
+            moved_slower <= 1'b0;
+            moved_faster <= 1'b0;
+            calibrated <= 1'b0;
+            trim_pending <= 1'b0;
+            trim_wait <= 1'b0;
+            trim_first <= 1'b0;
+            trim_direction <= 1'b0;
+            trim_at_end <= 1'b0;
+            window_running <= 1'b0;
+            single_held <= 1'b0;
+            load_pending <= 1'b0;
+            recalibrations <= '0;
         end else begin
-            timer <= timer_done ? '0 : timer + 1'b1;
+            timer <= timer_done ? '0 : timer + 8'd1;
             div_align <= 1'b0;
-            case (state)
-                PRESET: begin
-                    band <= band_preset;
-                    det_trim <= trim_preset;
-                    div_sel <= ratio_preset == 2'b11 ? 2'b10 : ratio_preset;
-                    state <= POWER_UP;
-                end
-                POWER_UP:
-                    if (timer_done) begin
-                        inj_en <= 1'b1;
-                        state <= INJECT;
-                    end
-                INJECT:
-                    // pol is the raw tap t5 at pulse 1, taken ahead of the selection,
-                    // so div_invert = not pol holds whatever div_invert was. The
-                    // restart armed on the same edge clears any count disturbed by
-                    // the input change.
-                    if (timer_done) begin
-                        div_invert <= !pol;
-                        div_align <= 1'b1;
-                        state <= RESTART;
-                    end
-                RESTART:
-                    state <= SETTLE;
-                SETTLE:
-                    if (timer_done)
-                        state <= TRACK;
-                TRACK:
-                    if (lost)
-                        state <= INJECT;
-                default:
+            window_running <= 1'b0;
+            load_pending <= 1'b0;
+
+            if (sleep_request && !standby) begin
+                // injection off and the integrator frozen a cycle ahead of the gate
+                inj_en <= 1'b0;
+                timer <= '0;
+                state <= PARK;
+            end else if (calibrate && !standby) begin
+                inj_en <= 1'b0;
+                cal_fail <= 1'b0;
+                timer <= '0;
+                if (use_presets)
                     state <= PRESET;
-            endcase
+                else
+                    state <= CAL_START;
+            end else begin
+                case (state)
+                    PRESET: begin
+                        div_sel <= (use_presets ? ratio_preset : ratio) == 2'b11 ? 2'b10
+                                 : (use_presets ? ratio_preset : ratio);
+                        single_held <= !use_presets && single_injection;
+                        if (use_presets) begin
+                            band <= band_preset;
+                            det_trim <= trim_preset;
+                            fine_trial <= fine_preset;
+                            calibrated <= 1'b1;
+                            trim_pending <= trim_search_preset;
+                        end else begin
+                            calibrated <= 1'b0;
+                        end
+                        state <= POWER_UP;
+                    end
+
+                    POWER_UP:
+                        if (timer_done) begin
+                            inj_en <= use_presets;
+                            if (use_presets)
+                                state <= INJECT;
+                            else
+                                state <= CAL_START;
+                        end
+
+                    CAL_START: begin
+                        div_sel <= ratio == 2'b11 ? 2'b10 : ratio;
+                        single_held <= single_injection;
+                        inj_en <= 1'b0;
+                        cal_fail <= 1'b0;
+                        calibrated <= 1'b0;
+                        moved_slower <= 1'b0;
+                        moved_faster <= 1'b0;
+                        trim_at_end <= 1'b0;
+                        det_trim <= trim_override ? trim_code : TRIM_MID;
+                        trim_pending <= trim_search && !trim_override;
+                        timer <= '0;
+                        if (band_override && fine_override) begin
+                            band <= band_code;
+                            fine_trial <= fine_code;
+                            load_pending <= 1'b1;
+                            calibrated <= 1'b1;
+                            inj_en <= 1'b1;
+                            state <= INJECT;
+                        end else if (band_override) begin
+                            band <= band_code;
+                            searching_fine <= 1'b1;
+                            mask <= 9'h100;
+                            fine_trial <= FINE_MID;
+                            state <= CODE_SETTLE;
+                        end else begin
+                            band <= 5'h10;
+                            searching_fine <= 1'b0;
+                            mask <= 9'h010;
+                            fine_trial <= FINE_MID;
+                            state <= CODE_SETTLE;
+                        end
+                    end
+
+                    CODE_SETTLE:
+                        if (timer_done)
+                            state <= COUNT;
+
+                    COUNT:
+                        if (count_done) begin
+                            timer <= '0;
+                            state <= CODE_SETTLE;
+                            mask <= mask >> 1;
+                            if (!searching_fine) begin
+                                if (mask[0]) begin
+                                    band <= band_kept;
+                                    if (fine_override) begin
+                                        fine_trial <= fine_code;
+                                        load_pending <= 1'b1;
+                                        calibrated <= 1'b1;
+                                        inj_en <= 1'b1;
+                                        state <= INJECT;
+                                    end else begin
+                                        searching_fine <= 1'b1;
+                                        mask <= 9'h100;
+                                        fine_trial <= FINE_MID;
+                                    end
+                                end else begin
+                                    band <= band_kept | (mask[4:0] >> 1);
+                                end
+                            end else if (!mask[0]) begin
+                                fine_trial <= fine_kept | (mask >> 1);
+                            end else if (fine_kept < GUARD_LOW) begin
+                                // fast even at the bottom of the fine range, so one band slower
+                                if (band == 5'd31 || moved_faster) begin
+                                    cal_fail <= 1'b1;
+                                    state <= FAIL;
+                                end else begin
+                                    band <= band + 5'd1;
+                                    moved_slower <= 1'b1;
+                                    mask <= 9'h100;
+                                    fine_trial <= FINE_MID;
+                                end
+                            end else if (fine_kept > GUARD_HIGH) begin
+                                if (band == 5'd0 || moved_slower) begin
+                                    cal_fail <= 1'b1;
+                                    state <= FAIL;
+                                end else begin
+                                    band <= band - 5'd1;
+                                    moved_faster <= 1'b1;
+                                    mask <= 9'h100;
+                                    fine_trial <= FINE_MID;
+                                end
+                            end else begin
+                                fine_trial <= fine_kept;
+                                load_pending <= 1'b1;
+                                calibrated <= 1'b1;
+                                inj_en <= 1'b1;
+                                state <= INJECT;
+                            end
+                        end
+
+                    INJECT:
+                        // pol is the raw tap t5 at pulse 1, taken ahead of the selection,
+                        // so div_invert = not pol holds whatever div_invert was. The
+                        // restart armed on the same edge clears any count disturbed by
+                        // the input change.
+                        if (timer_done) begin
+                            div_invert <= !pol;
+                            div_align <= 1'b1;
+                            state <= RESTART;
+                        end
+
+                    RESTART:
+                        state <= SETTLE;
+
+                    SETTLE:
+                        if (timer_done) begin
+                            trim_wait <= 1'b1;
+                            trim_first <= 1'b1;
+                            if (trim_pending)
+                                state <= TRIM;
+                            else
+                                state <= TRACK;
+                        end
+
+                    // one step every other cycle, because the decision of the cycle
+                    // after a trim change can still be taken on the old trim
+                    TRIM:
+                        if (trim_wait) begin
+                            trim_wait <= 1'b0;
+                        end else if (trim_stop) begin
+                            trim_at_end <= trim_first || early == trim_direction;
+                            trim_pending <= 1'b0;
+                            state <= TRACK;
+                        end else begin
+                            if (trim_first)
+                                trim_direction <= early;
+                            trim_first <= 1'b0;
+                            det_trim <= early ? det_trim - 5'd1 : det_trim + 5'd1;
+                            trim_wait <= 1'b1;
+                        end
+
+                    TRACK:
+                        if (leave_track) begin
+                            if (recalibrations != 8'hff)
+                                recalibrations <= recalibrations + 8'd1;
+                            timer <= '0;
+                            if (use_presets) begin
+                                state <= INJECT;
+                            end else begin
+                                inj_en <= 1'b0;
+                                state <= CAL_START;
+                            end
+                        end else begin
+                            window_running <= lock;
+                        end
+
+                    FAIL: begin
+                        inj_en <= 1'b0;
+                        cal_fail <= 1'b1;
+                    end
+
+                    PARK: begin
+                        sleep <= 1'b1;
+                        state <= ASLEEP;
+                    end
+
+                    ASLEEP:
+                        if (!sleep_request) begin
+                            sleep <= 1'b0;
+                            timer <= '0;
+                            state <= WAKE;
+                        end
+
+                    WAKE:
+                        if (sleep_request) begin
+                            state <= PARK;
+                        end else if (timer_done) begin
+                            timer <= '0;
+                            if (calibrated) begin
+                                inj_en <= 1'b1;
+                                state <= INJECT;
+                            end else begin
+                                if (use_presets)
+                    state <= PRESET;
+                else
+                    state <= CAL_START;
+                            end
+                        end
+
+                    default:
+                        state <= PRESET;
+                endcase
+            end
         end
     end
 

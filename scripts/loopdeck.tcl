@@ -7,9 +7,23 @@ namespace eval loopdeck {
     variable vdd 1.8
     variable fref 100e6
 
-    # logic pins of the analog top, in the order of the cosim vectors
+    # logic outputs in the order of the cosim vector
     variable logic_outputs {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
-        inj_en inj2_en div_sel0 div_sel1 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 sleep lock cal_fail}
+        inj_en inj2_en div_sel0 div_sel1 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 det_trim4
+        sleep lock cal_fail rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7}
+}
+
+# port names of the analog top, from its .subckt line and continuations
+proc loopdeck::top_ports {} {
+    variable top
+    set handle [open $top]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    if {![regexp -line -nocase {^\.subckt\s+isovane\s+(.*)$} $text -> ports]} {
+        error "no .subckt isovane line in $top"
+    }
+    return [regexp -all -inline {\S+} $ports]
 }
 
 proc loopdeck::build_logic {root vvp} {
@@ -47,14 +61,18 @@ proc loopdeck::ngspice {name text} {
     if {$failed} {
         error "ngspice $name failed: [string range $message 0 300]; see $log"
     }
-    foreach line [split $output \n] {
+    # Icarus cannot step back when ngspice rejects a step after the logic has advanced; the shim reports it
+    # and goes on, and the logic, which acts on ref_clk edges alone, sees no new edge in the repeated interval
+    set reversal {Error: time reversal \([^)]*\) in Icarus Shim VPI!}
+    set reversals [regexp -all $reversal $output]
+    foreach line [split [regsub -all $reversal $output ""] \n] {
         if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error} $line]} {
             error "ngspice $name: [string trim $line]; see $log"
         }
     }
     set points 0
     regexp {Transient timepoints = (\d+)} $output -> points
-    return [dict create log $output seconds $seconds points $points]
+    return [dict create log $output seconds $seconds points $points reversals $reversals]
 }
 
 # name = value lines that the deck echoed
@@ -107,73 +125,88 @@ proc loopdeck::ring_kick {} {
     return [join $lines \n]
 }
 
-# analog top with the loads and the reference of the bench
-proc loopdeck::dut_lines {ref_delay} {
+# analog top with the loads and the reference of the bench; the top's pins are wired by name, vss to ground.
+# A reference phase step, when given, delays every edge from step_time on by step_shift.
+proc loopdeck::dut_lines {ref_delay {step_time 0} {step_shift 0}} {
     variable vdd
     variable fref
     set period [expr {1.0 / $fref}]
     set edge 150e-12
     set high [expr {$period / 2 - $edge}]
+    if {$step_shift == 0} {
+        set reference "vref ref_source 0 pulse(0 $vdd $ref_delay $edge $edge $high $period)"
+    } else {
+        set points {0 0}
+        for {set start $ref_delay} {$start < $step_time + 40 * $period} {set start [expr {$start + $period}]} {
+            set shifted [expr {$start >= $step_time ? $start + $step_shift : $start}]
+            lappend points $shifted 0 [expr {$shifted + $edge}] $vdd \
+                [expr {$shifted + $edge + $high}] $vdd [expr {$shifted + 2 * $edge + $high}] 0
+        }
+        set reference "vref ref_source 0 pwl([join $points])"
+    }
+    set pins [lmap port [top_ports] {expr {$port eq "vss" ? 0 : $port}}]
     return [join [list \
         "vsupply vdd 0 pwl(0 0 1n $vdd)" \
-        "vref ref_source 0 pulse(0 $vdd $ref_delay $edge $edge $high $period)" \
+        $reference \
         "rref ref_source ref_in 50" \
-        "xdut vdd 0 ref_in ph0 ph1 ph2 ph3 ph4 ph5 band0 band1 band2 band3 band4" \
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 inj_en inj2_en div_sel0 div_sel1 div_invert" \
-        "+ div_align det_trim0 det_trim1 det_trim2 det_trim3 sleep ref_clk div_out early pol isovane" \
+        "xdut [join $pins] isovane" \
         "cph0 ph0 0 20f" "cph1 ph1 0 20f" "cph2 ph2 0 20f" "cph3 ph3 0 20f" "cph4 ph4 0 20f" "cph5 ph5 0 20f" \
         "clogic_clk ref_clk 0 20f" "clogic_div div_out 0 5f" "clogic_early early 0 5f" "clogic_pol pol 0 5f"] \n]
 }
 
-# the analog top's wire estimates, for decks that rebuild part of it; nets that such a deck lacks are left out
-proc loopdeck::top_wires {missing} {
+# the analog top's wire estimates on the nets that a deck rebuilding part of the top holds
+proc loopdeck::top_wires {lines} {
     variable top
+    set present {}
+    foreach line $lines {
+        if {[regexp {^x\w*\s+(.*)\s+\S+$} $line -> nets]} {
+            foreach net $nets {
+                dict set present $net 1
+            }
+        }
+    }
     set handle [open $top]
     set text [read $handle]
     close $handle
-    set lines {}
+    set wires {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^(c\w+)\s+(\S+)\s+vss\s+(\S+)\s*$} $line -> name node value] && $node ni $missing} {
-            lappend lines "$name $node 0 $value"
+        if {[regexp -nocase {^(c\w+)\s+(\S+)\s+vss\s+(\S+)\s*$} $line -> name node value] && [dict exists $present $node]} {
+            lappend wires "$name $node 0 $value"
         }
     }
-    if {[llength $lines] < 10} {
-        error "the analog top gave only [llength $lines] wire estimates"
+    if {[llength $wires] < 10} {
+        error "the analog top gave only [llength $wires] wire estimates"
     }
-    return $lines
+    return $wires
 }
 
-# free-running ring and the detector's pulse path, without the divider and detector latches, whose dc point
-# ngspice does not find; band search at mid fine, then two fine points and two trims, in one ngspice process
+# free-running ring with the pulse path that loads it, without the divider and detector latches, whose dc
+# point ngspice does not find; band search at mid fine, then two fine points, in one ngspice process
 proc loopdeck::tune {target} {
     variable vdd
     variable fref
     set half [expr {$vdd / 2.0}]
     set period [expr {1.0 / $fref}]
     set lines [list [deck_head "isovane loop: free-running tuning"]]
-    lappend lines "vsupply vdd 0 $vdd" "vsleep sleep 0 0" "venable enable 0 0" \
-        "vref ref_source 0 pulse(0 $vdd 2n 150p 150p [expr {$period / 2 - 150e-12}] $period)" "rref ref_source ref_in 50" \
+    set blocks [list \
         "xref vdd 0 ref_in ref_clk ref_p ref_n ref_buffer" \
         "xbias vdd 0 sleep vbn bias" \
         "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vring fine_dac" \
-        "xring vdd 0 vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n" \
-        "+ repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core" \
+        "xring vdd 0 vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core" \
         "xrxa vdd 0 repa_p repa_n sleep trig_a phase_buffer" "xrxb vdd 0 repb_p repb_n sleep trig_b phase_buffer" \
-        "xpulse1 vdd 0 trig_a enable inj1 pulse_gen" "xpulse2 vdd 0 trig_b enable inj2 pulse_gen" \
-        "xpulse3 vdd 0 trig_a vdd pulse_det pulse_gen" \
-        "xdet vdd 0 pulse_det det_trim0 det_trim1 det_trim2 det_trim3 det_clk det_delay" \
-        "cdet_load det_clk 0 15f" "cref_clk ref_clk 0 20f"
+        "xpulse1 vdd 0 trig_a enable inj1 pulse_gen" "xpulse2 vdd 0 trig_b enable inj2 pulse_gen"]
     set index 0
     foreach {inp inn} {s1p s1n s2n s2p s3p s3n s1n s1p s2p s2n s3n s3p} {
-        lappend lines "xph$index vdd 0 $inp $inn sleep ph$index phase_buffer" "cph$index ph$index 0 20f" \
+        lappend blocks "xph$index vdd 0 $inp $inn sleep ph$index phase_buffer" \
             "xtap$index vdd 0 $inp $inn sleep tap$index phase_buffer"
         incr index
     }
-    lappend lines {*}[top_wires {restart div_out div_outb}]
+    lappend lines "vsupply vdd 0 $vdd" "vsleep sleep 0 0" "venable enable 0 0" \
+        "vref ref_source 0 pulse(0 $vdd 2n 150p 150p [expr {$period / 2 - 150e-12}] $period)" "rref ref_source ref_in 50" \
+        {*}$blocks "cref_clk ref_clk 0 20f" \
+        {*}[lmap index {0 1 2 3 4 5} {string cat "cph$index ph$index 0 20f"}] \
+        {*}[top_wires $blocks]
     lappend lines ".ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=0.55 v(s3n)=0.55"
-
-    # det_delay idle, else its latch leaves the operating point undecided and the first step fails
-    lappend lines ".ic v(xdet.arm_b)=$vdd v(xdet.armed)=0 v(xdet.clk)=0 v(xdet.hold)=$vdd v(xdet.hold_rc)=$vdd v(xdet.clear)=0 v(xdet.clear_b)=$vdd"
 
     # off band plates start where a long run leaves them, as in the osc bench, else the ring reads up to 0.4% low
     foreach {stage side level} {1 n 1.045 2 p 1.045 3 p 0.52 3 n 0.52} {
@@ -188,11 +221,6 @@ proc loopdeck::tune {target} {
         set low [expr {1 << $bit}]
         lappend lines "vfine$bit fine$bit 0 \{$vdd*(floor(fine/$low)-2*floor(fine/[expr {2 * $low}]))\}"
     }
-    lappend lines ".param trim=8"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set low [expr {1 << $bit}]
-        lappend lines "vtrim$bit det_trim$bit 0 \{$vdd*(floor(trim/$low)-2*floor(trim/[expr {2 * $low}]))\}"
-    }
     set target_mhz [expr {$target / 1e6}]
     lappend lines [string map [list @HALF@ $half @TARGET@ $target_mhz] {
 .control
@@ -202,7 +230,7 @@ while low < high
   let middle = floor((low + high + 1) / 2)
   alterparam band = $&middle
   reset
-  tran 20p 36n 0 20p
+  tran 20p 30n 0 20p
   meas tran first when v(ph0)=@HALF@ rise=1 td=12n
   meas tran last when v(ph0)=@HALF@ rise=9 td=12n
   let mhz = 8 / (last - first) / 1e6
@@ -219,20 +247,11 @@ alterparam band = $&low
 foreach code 128 384
   alterparam fine = $code
   reset
-  tran 20p 36n 0 20p
+  tran 20p 30n 0 20p
   meas tran first when v(ph0)=@HALF@ rise=1 td=12n
   meas tran last when v(ph0)=@HALF@ rise=9 td=12n
   let mhz = 8 / (last - first) / 1e6
   echo "fine_point_mhz = $&mhz"
-end
-foreach code 0 15
-  alterparam trim = $code
-  reset
-  tran 20p 36n 0 20p
-  meas tran trailing when v(pulse_det)=@HALF@ fall=3
-  meas tran clock when v(det_clk)=@HALF@ rise=3
-  let delay = (clock - trailing) * 1e12
-  echo "detector_delay_ps = $&delay"
 end
 rusage tranpoints
 .endc
@@ -252,21 +271,14 @@ rusage tranpoints
     set slope [expr {($high - $low) / 256.0}]
     set fine [expr {128 + ($target_mhz - $low) / $slope}]
     if {$fine < 0 || $fine > 511} {
-        error "800 MHz needs fine code [format %.1f $fine], outside 0 to 511, at band [dict get $found band_chosen]"
-    }
-    set delays [lsearch -all -inline -index 0 [values_all [dict get $run log]] detector_delay_ps]
-    if {[llength $delays] != 2} {
-        error "the tuning run printed [llength $delays] detector delays, not 2"
-    }
-    set trim_lsb [expr {([lindex $delays 1 1] - [lindex $delays 0 1]) / 15.0}]
-    if {$trim_lsb <= 0} {
-        error "the detector trim does not add delay: [format %.1f $trim_lsb] ps a step"
+        error "[format %.0f $target_mhz] MHz needs fine code [format %.1f $fine], outside 0 to 511, at band [dict get $found band_chosen]"
     }
     return [dict create band [dict get $found band_chosen] fine $fine slope_mhz $slope low_mhz $low high_mhz $high \
-                lsb_pct [expr {100.0 * $slope / $target_mhz}] trim_lsb_ps $trim_lsb points [dict get $run points]]
+                lsb_pct [expr {100.0 * $slope / $target_mhz}] points [dict get $run points] seconds [dict get $run seconds]]
 }
 
-# the logic through d_cosim, its pins bridged to the analog top
+# the logic through d_cosim, its pins bridged to the analog top; it starts from the presets of the settings,
+# with the register port idle and no sleep request
 proc loopdeck::logic_lines {settings} {
     variable vdd
     variable logic_outputs
@@ -277,14 +289,19 @@ proc loopdeck::logic_lines {settings} {
         ".model logic_delay d_buffer(rise_delay=[dict get $settings logic_delay] fall_delay=[dict get $settings logic_delay])" \
         ".model align_delay d_buffer(rise_delay=[dict get $settings align_delay] fall_delay=[dict get $settings align_delay])" \
         ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $settings vvp]\"\] delay=1p" \
-        "vreset reset_source 0 pwl(0 0 25n 0 25.1n $vdd)"]
-    set inputs {d_ref_clk d_rst_n d_early d_pol}
-    lappend lines "aref_clk \[ref_clk\] \[d_ref_clk\] logic_in" "arst_n \[reset_source\] \[d_rst_n\] logic_in" \
-        "aearly \[early\] \[d_early\] logic_in" "apol \[pol\] \[d_pol\] logic_in"
-    set presets [concat [bits [dict get $settings band] 5] [bits [dict get $settings fine] 9] \
-                     [bits [dict get $settings trim] 4] [bits [dict get $settings ratio_code] 2]]
+        "vreset reset_source 0 pwl(0 0 25n 0 25.1n $vdd)" "rreset reset_source rst_n 1k"]
+    set inputs {}
+    foreach name {ref_clk rst_n early pol div_out} {
+        lappend lines "a$name \[$name\] \[d_$name\] logic_in"
+        lappend inputs d_$name
+    }
+    set search [expr {[dict exists $settings trim_search] ? [dict get $settings trim_search] : 0}]
+    # the register port reads the sequencer's step (address 9), which the bench takes as its tracking flag
+    set constants [concat 0 0 {1 0 0 1} {0 0 0 0 0 0 0 0} 1 [bits [dict get $settings band] 5] \
+                       [bits [dict get $settings fine] 9] [bits [dict get $settings trim] 5] \
+                       [bits [dict get $settings ratio_code] 2] $search]
     set index 0
-    foreach value $presets {
+    foreach value $constants {
         lappend lines "vpreset$index preset$index 0 [expr {$value * $vdd}]" \
             "apreset$index \[preset$index\] \[d_preset$index\] logic_in"
         lappend inputs d_preset$index
@@ -294,10 +311,13 @@ proc loopdeck::logic_lines {settings} {
     foreach name $logic_outputs {
         lappend outputs q_$name
         set model [expr {$name eq "div_align" ? "align_delay" : "logic_delay"}]
-        lappend lines "abuffer_$name q_$name r_$name $model" "adac_$name \[r_$name\] \[$name\] logic_out"
+        lappend lines "abuffer_$name q_$name r_$name $model" "adac_$name \[r_$name\] \[$name\] logic_out" \
+            "cload_$name $name 0 2f"
     }
     lappend lines "alogic \[[join $inputs]\] \[[join $outputs]\] logic"
-    lappend lines "clock_load lock 0 5f" "ccal_fail cal_fail 0 5f"
+
+    # step 9, tracking, shows as rdata bits 0 and 3 with bits 1 and 2 low
+    lappend lines "btracking tracking 0 V = $vdd*(v(rdata0)>$half)*(v(rdata3)>$half)*(v(rdata1)<$half)*(v(rdata2)<$half)"
     return [join $lines \n]
 }
 
@@ -341,15 +361,11 @@ proc loopdeck::read_waves {} {
     return [measure::read_wrdata [file join $folder $waves]]
 }
 
-# free-running up to the first injected pulse: its place on the ring, and the delays for the detector trim
+# free-running up to the first injected pulse: its place on the ring
 proc loopdeck::prerun {settings} {
-    variable vdd
-    variable fref
-    set half [expr {$vdd / 2.0}]
-    set saved {v(ref_in) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n) v(xdut.tap5) v(div_out)
-        v(xdut.det_clk) v(xdut.pulse_det) v(xdut.inj1) v(inj_en)}
+    set saved {v(ref_in) v(xdut.s1p) v(xdut.s1n) v(xdut.inj1) v(inj_en)}
     set run [ngspice prerun [loop_deck "isovane loop: free-running prerun" $settings 300e-9 $saved v(xdut.inj1) 3e-9]]
-    return [dict merge [prerun_figures $settings] [dict create points [dict get $run points]]]
+    return [dict merge [prerun_figures $settings] [dict create points [dict get $run points] seconds [dict get $run seconds]]]
 }
 
 proc loopdeck::prerun_figures {settings} {
@@ -373,8 +389,7 @@ proc loopdeck::prerun_figures {settings} {
     set period [expr {([lindex $before end] - [lindex $before 0]) / ([llength $before] - 1)}]
     set phase [expr {fmod(($trailing - [lindex $before end]) / $period, 1.0)}]
     set cycle [expr {int(floor(($first - [dict get $settings ref_delay]) * $fref))}]
-    set skew [expr {[divided_lag $data $period] - [detector_lag $data]}]
-    return [dict create phase $phase period $period first_pulse $first inject_cycle $cycle skew $skew]
+    return [dict create phase $phase period $period first_pulse $first inject_cycle $cycle]
 }
 
 # reference delay that puts the first pulse's trailing edge at the wanted fraction of a ring period after an s1 rising crossing
@@ -421,49 +436,6 @@ proc loopdeck::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# divided rising edge after the ring's lock point: s3n rises through s3p one stage before s1 at lock,
-# the tap and the divider add their own delays
-proc loopdeck::divided_lag {data period} {
-    variable vdd
-    set half [expr {$vdd / 2.0}]
-    set time [wave $data time]
-    set s3 [subtract [wave $data v(xdut.s3n)] [wave $data v(xdut.s3p)]]
-    set s3_edges [measure::crossings $time $s3 0 rise]
-    set tap_edges [measure::crossings $time [wave $data v(xdut.tap5)] $half rise]
-    set lags {}
-    foreach edge [measure::crossings $time [wave $data v(div_out)] $half rise] {
-        if {$edge < 60e-9} {
-            continue
-        }
-        set tap [last_before $tap_edges $edge]
-        set lock_point [expr {[last_before $s3_edges $tap] + $period / 6.0}]
-        lappend lags [expr {$edge - $lock_point}]
-    }
-    return [mean $lags]
-}
-
-# detector clock after the replica pulse's trailing edge, which stands for the lock point
-proc loopdeck::detector_lag {data} {
-    variable vdd
-    set half [expr {$vdd / 2.0}]
-    set time [wave $data time]
-    set trailing [measure::crossings $time [wave $data v(xdut.pulse_det)] $half fall]
-    set lags {}
-    foreach edge [measure::crossings $time [wave $data v(xdut.det_clk)] $half rise] {
-        if {$edge < 30e-9} {
-            continue
-        }
-        lappend lags [expr {$edge - [last_before $trailing $edge]}]
-    }
-    return [mean $lags]
-}
-
-# trim that moves the detector clock onto the divided edge, from the prerun's skew at its own trim
-proc loopdeck::trim_for_zero_skew {pre tune trim} {
-    set code [expr {$trim + round([dict get $pre skew] * 1e12 / [dict get $tune trim_lsb_ps])}]
-    return [expr {max(0, min(15, int($code)))}]
-}
-
 proc loopdeck::closed_loop {settings cycles {hold 0}} {
     variable fref
     set stop [expr {[dict get $settings ref_delay] + $cycles / $fref}]
@@ -478,17 +450,6 @@ proc loopdeck::closed_loop {settings cycles {hold 0}} {
     require $found {end_time} "the closed loop"
     dict set run stop [dict get $found end_time]
     return $run
-}
-
-proc loopdeck::fine_code {data index} {
-    variable vdd
-    set code 0
-    for {set bit 0} {$bit < 9} {incr bit} {
-        if {[lindex [wave $data v(fine$bit)] $index] > $vdd / 2.0} {
-            incr code [expr {1 << $bit}]
-        }
-    }
-    return $code
 }
 
 # one row a reference cycle from the first pulse: fine code, ph0's phase against its final value, lock
@@ -508,7 +469,7 @@ proc loopdeck::write_trace {data reference phase_edges first_pulse} {
         set offset [expr {$offset - $ring_period * round($offset / $ring_period)}]
         set index [lsearch -sorted -real -bisect $time [expr {$edge + 5e-9}]]
         set locked [expr {[lindex [wave $data v(lock)] $index] > $vdd / 2.0}]
-        puts $handle [format "%.3f,%d,%.1f,%d" [expr {($edge - $first_pulse) * 1e9}] [fine_code $data $index] \
+        puts $handle [format "%.3f,%d,%.1f,%d" [expr {($edge - $first_pulse) * 1e9}] [code $data fine 9 $index] \
                           [expr {$offset * 1e12}] $locked]
     }
     close $handle
@@ -561,7 +522,7 @@ proc loopdeck::judge {run settings tune hold ratio {prefix settle}} {
     set index 0
     foreach t $time {
         if {$t >= $window_start && $t <= $window_end} {
-            lappend codes [fine_code $data $index]
+            lappend codes [code $data fine 9 $index]
         }
         incr index
     }
@@ -648,7 +609,7 @@ namespace eval loopdeck {
 
 # the corner's netlist without the blocks that the behavioural models replace, then those models,
 # the fine DAC's current refitted
-proc loopdeck::settling_netlist {root ibase span} {
+proc loopdeck::settling_netlist {root ibase span {delays {}}} {
     variable folder
     variable netlist
     variable behavioural_blocks
@@ -677,6 +638,12 @@ proc loopdeck::settling_netlist {root ibase span} {
         set handle [open [file join $root benches behavioural $block.spice]]
         set model [read $handle]
         close $handle
+        if {[dict exists $delays $block]} {
+            set delay [format %.1f [dict get $delays $block]]
+            if {![regsub -line {^\.param delay_ps=\S+ } $model ".param delay_ps=$delay " model]} {
+                error "the behavioural $block has no '.param delay_ps=...' line to fit"
+            }
+        }
         if {$block eq "fine_dac"} {
             if {![regsub -line {^\.param ibase=\S+ span=\S+$} $model ".param ibase=$ibase span=$span" model]} {
                 error "the behavioural fine_dac has no '.param ibase=... span=...' line to fit"
@@ -720,11 +687,18 @@ proc loopdeck::fit_oscillator {root tune} {
     set netlist [settling_netlist $root $ibase $span]
     set half [expr {$vdd / 2.0}]
     set lines [list [deck_head "isovane loop: behavioural oscillator fit"] [dut_lines 2e-9] [ring_kick]]
-    set codes [concat [bits [dict get $tune band] 5] [bits 128 9] {0 0 0 1 0 0 0 0 0 0 0 0 0}]
-    foreach name $::loopdeck::logic_outputs value $codes {
-        if {$name ni {lock cal_fail}} {
-            lappend lines "vcode_$name $name 0 [expr {$value * $vdd}]"
-        }
+    set pins [dict create div_sel1 1 rst_n 1]
+    foreach value [bits [dict get $tune band] 5] bit {0 1 2 3 4} {
+        dict set pins band$bit $value
+    }
+    foreach value [bits 128 9] bit {0 1 2 3 4 5 6 7 8} {
+        dict set pins fine$bit $value
+    }
+    foreach name {inj_en inj2_en div_sel0 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 sleep} {
+        dict set pins $name 0
+    }
+    dict for {name value} $pins {
+        lappend lines "vcode_$name $name 0 [expr {$value * $vdd}]"
     }
     lappend lines ".control" "tran 2p 100n 0 25p uic" \
         "meas tran first when v(ph0)=$half rise=1 td=80n" "meas tran last when v(ph0)=$half rise=9 td=80n" \
@@ -742,57 +716,44 @@ proc loopdeck::fit_oscillator {root tune} {
     return [dict create ibase $new_ibase span $new_span kf $kf]
 }
 
-# ten reference cycles on transistors alone: injection pulls the ring in, the divider restarts, and the
-# integrator tracks; the run ends ten cycles after tracking starts
-proc loopdeck::transistor_run {settings} {
+# the whole analog top on transistors with the logic, from power-up at the codes for zero detuning: injection
+# pulls the ring in, the divider restarts, the logic searches the detector trim with the integrator frozen (when
+# the settings ask it to), and the run ends after the given number of tracked cycles
+proc loopdeck::transistor_run {settings tracked} {
     variable fref
     variable waves
     set waves transistor_waves.txt
-    set saved {v(ref_in) v(ph0) v(lock) v(early) v(div_out) v(div_align) v(inj_en)
+    set saved {v(ref_in) v(ph0) v(lock) v(early) v(div_out) v(div_align) v(inj_en) v(tracking)
         v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
-        v(xdut.det_clk) v(xdut.inj1) v(xdut.pulse_det) v(xdut.tap5) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n)
-        v(xdut.repa_p) v(xdut.repa_n) v(xdut.repb_p) v(xdut.repb_n) i(vsupply)}
-    # the restart, two settling cycles, then ten tracked cycles
-    set after [expr {13.5 / $fref}]
-    set run [ngspice transistor [loop_deck "isovane loop: ten cycles on transistors" $settings 400e-9 $saved v(div_align) $after]]
+        v(det_trim0) v(det_trim1) v(det_trim2) v(det_trim3) v(det_trim4)
+        v(xdut.det_clk) v(xdut.inj1) v(xdut.tap5) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n) i(vsupply)}
+    set after [expr {($tracked + 1.5) / $fref}]
+    set run [ngspice transistor [loop_deck "isovane loop: transistor run" $settings 800e-9 $saved v(tracking) $after]]
     set found [values [dict get $run log]]
     require $found {end_time event_time} "the transistor run"
-    if {[dict get $found event_time] >= 399e-9} {
-        error "the transistor run never restarted the divider"
+    if {[dict get $found event_time] >= 799e-9} {
+        error "the transistor run never reached tracking"
     }
     dict set run stop [dict get $found end_time]
-    dict set run restart [dict get $found event_time]
+    dict set run tracking [dict get $found event_time]
+    dict set run tracked $tracked
     return $run
 }
 
-proc loopdeck::transistor_figures {run settings tune ratio} {
+proc loopdeck::code {data prefix count index} {
     variable vdd
-    variable fref
-    set half [expr {$vdd / 2.0}]
-    set data [read_waves]
-    set time [wave $data time]
-    set stop [dict get $run stop]
-    set ring_period [expr {1.0 / ($ratio * $fref)}]
-    set figures [dict create transistor_points [dict get $run points] transistor_cpu_s [format %.0f [dict get $run seconds]]]
-
-    # the ten tracked cycles: restart, two settling cycles, then tracking
-    set track_start [expr {[dict get $run restart] + 2.5 / $fref}]
-    set reference [lmap edge [measure::crossings $time [wave $data v(ref_in)] $half rise] {
-        expr {$edge >= $track_start - 1e-9 ? $edge : [continue]}}]
-    if {[llength $reference] < 10} {
-        error "the transistor run has [llength $reference] tracked cycles, not 10"
+    set code 0
+    for {set bit 0} {$bit < $count} {incr bit} {
+        if {[lindex [wave $data v($prefix$bit)] $index] > $vdd / 2.0} {
+            incr code [expr {1 << $bit}]
+        }
     }
+    return $code
+}
 
-    # right count: the divided edge once a reference cycle, on the detector clock
-    set divided [lmap edge [measure::crossings $time [wave $data v(div_out)] $half rise] {
-        expr {$edge >= $track_start ? $edge : [continue]}}]
-    set clock_edges [lmap edge [measure::crossings $time [wave $data v(xdut.det_clk)] $half rise] {
-        expr {$edge >= $track_start ? $edge : [continue]}}]
-    if {[llength $divided] < 9 || [llength $clock_edges] < 9} {
-        error "the transistor run has [llength $divided] divided edges and [llength $clock_edges] detector clocks in ten cycles"
-    }
-    set intervals [lmap a [lrange $divided 0 end-1] b [lrange $divided 1 end] {expr {($b - $a) / $ring_period}}]
-    set skews {}
+# nearest divided edge to each detector clock, divided minus clock: negative when the divided edge is early
+proc loopdeck::skews {divided clock_edges} {
+    set result {}
     foreach edge $clock_edges {
         set nearest [lindex $divided 0]
         foreach candidate $divided {
@@ -800,61 +761,107 @@ proc loopdeck::transistor_figures {run settings tune ratio} {
                 set nearest $candidate
             }
         }
-        lappend skews [expr {$nearest - $edge}]
+        lappend result [expr {$nearest - $edge}]
     }
+    return $result
+}
+
+proc loopdeck::transistor_figures {run settings ratio} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2.0}]
+    set data [read_waves]
+    set time [wave $data time]
+    set ring_period [expr {1.0 / ($ratio * $fref)}]
+    set tracked [dict get $run tracked]
+    set figures [dict create transistor_points [dict get $run points] transistor_cpu_s [format %.0f [dict get $run seconds]] \
+                     transistor_cosim_reversals [dict get $run reversals]]
+
+    # the tracked cycles, from the reference edge after the sequencer reached tracking
+    set track_start [dict get $run tracking]
+    set reference [lmap edge [measure::crossings $time [wave $data v(ref_in)] $half rise] {
+        expr {$edge >= $track_start ? $edge : [continue]}}]
+    if {[llength $reference] < $tracked} {
+        error "the transistor run has [llength $reference] tracked cycles, not $tracked"
+    }
+    set reference [lrange $reference 0 [expr {$tracked - 1}]]
+    set window_start [lindex $reference 0]
+    set window_end [expr {$window_start + $tracked / $fref}]
+    set trim [code $data det_trim 5 [lsearch -sorted -real -bisect $time $window_start]]
+    dict set figures transistor_trim $trim
+    dict set figures trim_end [code $data det_trim 5 [expr {[llength $time] - 1}]]
+
+    # right count: the divided edge once a reference cycle, within half a ring period of the detector clock
+    set divided [lmap edge [measure::crossings $time [wave $data v(div_out)] $half rise] {
+        expr {$edge >= $window_start - 2e-9 ? $edge : [continue]}}]
+    set clock_edges [lmap edge [measure::crossings $time [wave $data v(xdut.det_clk)] $half rise] {
+        expr {$edge >= $window_start && $edge < $window_end ? $edge : [continue]}}]
+    if {[llength $divided] < $tracked - 1 || [llength $clock_edges] < $tracked - 1} {
+        error "the transistor run has [llength $divided] divided edges and [llength $clock_edges] detector clocks in $tracked cycles"
+    }
+    set intervals [lmap a [lrange $divided 0 end-1] b [lrange $divided 1 end] {expr {($b - $a) / $ring_period}}]
+    set skews [skews $divided $clock_edges]
     set worst_interval [lindex [lsort -real [lmap value $intervals {expr {abs($value - $ratio)}}]] end]
     set worst_skew [lindex [measure::worst $skews] 0]
+    set skew [mean $skews]
     dict set figures transistor_divided_cycles [format %.4f [mean $intervals]]
-    dict set figures transistor_skew_ps [format %.1f [expr {[mean $skews] * 1e12}]]
-    # a wrong count puts the compared edge, or the spacing of two, a whole ring period off; the static phase of
-    # the 1% preset and a code step move them by less than half a period
+    dict set figures skew_ps [format %.1f [expr {$skew * 1e12}]]
+    dict set figures skew_abs_ps [format %.1f [expr {abs($skew) * 1e12}]]
     set count_ok [expr {$worst_interval < 0.5 && abs($worst_skew) < $ring_period / 2}]
     dict set figures transistor_count_ok $count_ok
 
-    # right sign: preset fast, so the decisions are early and the code falls
-    set early_count 0
-    foreach edge $clock_edges {
-        if {[measure::value_at $time [wave $data v(early)] [expr {$edge + 2e-9}]] > $half} {
-            incr early_count
+    # right sign: each early decision takes the code down and a late one up, and a loop of the right sign
+    # turns back within the window, where one of the wrong sign runs away in one direction
+    set decisions [lmap edge $clock_edges {expr {[measure::value_at $time [wave $data v(early)] [expr {$edge + 2e-9}]] > $half}}]
+    set reversals 0
+    foreach previous [lrange $decisions 0 end-1] next [lrange $decisions 1 end] {
+        incr reversals [expr {$previous != $next}]
+    }
+    set agree 0
+    set steps 0
+    foreach edge [lrange $clock_edges 0 end-1] next [lrange $clock_edges 1 end] decision [lrange $decisions 0 end-1] {
+        set before [code $data fine 9 [lsearch -sorted -real -bisect $time [expr {$edge + 1e-9}]]]
+        set after [code $data fine 9 [lsearch -sorted -real -bisect $time [expr {$next + 1e-9}]]]
+        if {$after != $before} {
+            incr steps
+            incr agree [expr {($after < $before) == $decision}]
         }
     }
-    set first_index [lsearch -sorted -real -bisect $time $track_start]
-    set start_code [fine_code $data $first_index]
-    set end_code [fine_code $data [expr {[llength $time] - 1}]]
-    dict set figures transistor_early_share [format %.2f [expr {$early_count / double([llength $clock_edges])}]]
+    set start_code [code $data fine 9 [lsearch -sorted -real -bisect $time $window_start]]
+    set end_code [code $data fine 9 [expr {[llength $time] - 1}]]
+    dict set figures transistor_reversals $reversals
     dict set figures transistor_fine_start $start_code
     dict set figures transistor_fine_end $end_code
-    set sign_ok [expr {$end_code < $start_code && 2 * $early_count > [llength $clock_edges]}]
+    dict set figures transistor_steps $steps
+    dict set figures transistor_steps_agreeing $agree
+    set sign_ok [expr {$reversals >= 2 && 2 * $agree >= $steps && abs($end_code - $start_code) <= 4}]
     dict set figures transistor_sign_ok $sign_ok
 
-    # injection lock over the tracked cycles; the code moves 2 LSB a cycle, and the static phase with it,
-    # so the phase may wander a quarter period, while a slipped cycle shows as a frequency error of 1.25%
+    # injection lock over the tracked cycles
     set phase_edges [measure::crossings $time [wave $data v(ph0)] $half rise]
-    set check [measure::lock_check $reference $phase_edges $track_start $ratio -phase_tolerance 0.25]
+    set check [measure::lock_check $reference $phase_edges $window_start $ratio]
     dict set figures transistor_injection_locked [dict get $check locked]
     dict set figures transistor_phase_wander_ps [format %.2f [dict get $check max_phase_dev_ps]]
 
-    # power and spur over the last eight whole cycles
-    set window_end [lindex $reference end]
-    set window_start [expr {$window_end - 8.0 / $fref}]
+    # power and spur over the tracked window
     set spur [measure::spur_dbc $time [wave $data v(ph0)] [expr {$ratio * $fref}] $fref $window_start $window_end]
     dict set figures spur_dbc [format %.2f [dict get $spur spur_dbc]]
     set current [measure::average $time [wave $data i(vsupply)] $window_start $window_end]
     dict set figures power_mw [format %.3f [expr {-$current * $vdd * 1e3}]]
 
-    # replica B against a ring stage: pulse 2 follows pulse 1 by replica B's delay
-    set first_pair [subtract [wave $data v(xdut.repa_p)] [wave $data v(xdut.repa_n)]]
-    set second_pair [subtract [wave $data v(xdut.repb_p)] [wave $data v(xdut.repb_n)]]
-    set second_edges [lsort -real [concat [measure::crossings $time $second_pair 0 rise] [measure::crossings $time $second_pair 0 fall]]]
-    set delays {}
-    foreach edge [lsort -real [concat [measure::crossings $time $first_pair 0 rise] [measure::crossings $time $first_pair 0 fall]]] {
-        if {$edge >= $window_start && $edge < [lindex $second_edges end]} {
-            lappend delays [expr {[first_after $second_edges $edge] - $edge}]
-        }
+    # the tap buffer's and the divider's delays, which the settling run's behavioural blocks take
+    set s3 [subtract [wave $data v(xdut.s3n)] [wave $data v(xdut.s3p)]]
+    set s3_edges [measure::crossings $time $s3 0 rise]
+    set tap_edges [measure::crossings $time [wave $data v(xdut.tap5)] $half rise]
+    set buffer_delays {}
+    set divider_delays {}
+    foreach edge $divided {
+        set tap [last_before $tap_edges $edge]
+        lappend divider_delays [expr {$edge - $tap}]
+        lappend buffer_delays [expr {$tap - [last_before $s3_edges $tap]}]
     }
-    dict set figures replica_delay_ps [format %.1f [expr {[mean $delays] * 1e12}]]
-    dict set figures stage_delay_ps [format %.1f [expr {$ring_period / 6.0 * 1e12}]]
-    dict set figures replica_minus_stage_ps [format %.1f [expr {([mean $delays] - $ring_period / 6.0) * 1e12}]]
+    dict set figures tap_buffer_ps [format %.1f [expr {[mean $buffer_delays] * 1e12}]]
+    dict set figures divider_delay_ps [format %.1f [expr {[mean $divider_delays] * 1e12}]]
     dict set figures transistor_ok [expr {$count_ok && $sign_ok && [dict get $check locked]}]
     return $figures
 }

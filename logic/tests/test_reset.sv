@@ -8,10 +8,17 @@ module test_reset;
     logic       rst_n;
     logic       early;
     logic       pol;
+    logic       div_out;
+    logic       sleep_req;
+    logic       wr;
+    logic [3:0] addr;
+    logic [7:0] wdata;
+    logic       use_presets;
     logic [4:0] band_preset;
     logic [8:0] fine_preset;
-    logic [3:0] trim_preset;
+    logic [4:0] trim_preset;
     logic [1:0] ratio_preset;
+    logic       trim_search;
     logic [4:0] band;
     logic [8:0] fine;
     logic       inj_en;
@@ -19,10 +26,11 @@ module test_reset;
     logic [1:0] div_sel;
     logic       div_invert;
     logic       div_align;
-    logic [3:0] det_trim;
+    logic [4:0] det_trim;
     logic       sleep;
     logic       lock;
     logic       cal_fail;
+    logic [7:0] rdata;
 
     isovane_logic dut (.*);
 
@@ -43,6 +51,7 @@ module test_reset;
         if ($isunknown(sleep)) begin names = {names, " sleep"}; count++; end
         if ($isunknown(lock)) begin names = {names, " lock"}; count++; end
         if ($isunknown(cal_fail)) begin names = {names, " cal_fail"}; count++; end
+        if ($isunknown(rdata)) begin names = {names, " rdata"}; count++; end
         if (count != 0)
             names = {", unknown:", names};
     endtask
@@ -65,15 +74,22 @@ module test_reset;
             most = count;
         check({"all outputs known through clock edges in reset", names}, count == 0);
         check("reset values", band === 5'd0 && fine === 9'd256 && !inj_en && !inj2_en && div_sel === 2'd0
-              && !div_invert && !div_align && det_trim === 4'd0 && !sleep && !lock && !cal_fail);
+              && !div_invert && !div_align && det_trim === 5'd0 && rdata === 8'd0 && !sleep && !lock && !cal_fail);
 
         // release with known inputs and a loop that decides both ways
         early = 1'b0;
         pol = 1'b1;
         band_preset = 5'd9;
         fine_preset = 9'd140;
-        trim_preset = 4'd12;
+        trim_preset = 5'd12;
         ratio_preset = 2'b10;
+        div_out = 1'b0;
+        sleep_req = 1'b0;
+        wr = 1'b0;
+        addr = 4'd8;
+        wdata = 8'd0;
+        use_presets = 1'b1;
+        trim_search = 1'b0;
         @(negedge ref_clk) rst_n = 1'b1;
         worst = 0;
         repeat (60) begin
@@ -86,8 +102,34 @@ module test_reset;
         check($sformatf("all outputs known for 60 cycles after release (worst %0d unknown)", worst), worst == 0);
         if (worst > most)
             most = worst;
-        $display("unknown_outputs = %0d", most);
         check("locked with a both-ways detector", lock === 1'b1);
+
+        // reset again with every input unknown, then release into the count with use_presets low
+        {early, pol, div_out, sleep_req, wr, addr, wdata, use_presets, trim_search} = 'x;
+        {band_preset, fine_preset, trim_preset, ratio_preset} = 'x;
+        rst_n = 1'b0;
+        #1 unknown_outputs(names, count);
+        if (count > most)
+            most = count;
+        check({"all outputs known in a second reset", names}, count == 0);
+        repeat (3) @(posedge ref_clk);
+        {early, pol, div_out, sleep_req, wr, use_presets, trim_search} = '0;
+        addr = 4'd9;
+        wdata = 8'd0;
+        @(negedge ref_clk) rst_n = 1'b1;
+        worst = 0;
+        repeat (300) begin
+            @(posedge ref_clk);
+            #1 div_out = !div_out;
+            unknown_outputs(names, count);
+            if (count > worst)
+                worst = count;
+        end
+        check($sformatf("all outputs known for 300 cycles of the count (worst %0d unknown)", worst), worst == 0);
+        if (worst > most)
+            most = worst;
+        check($sformatf("counting with injection off (step %0d)", rdata), rdata === 8'd3 || rdata === 8'd4);
+        $display("unknown_outputs = %0d", most);
 
         summary();
     end

@@ -10,9 +10,16 @@ module test_sequencer;
     logic       rst_n = 1'b0;
     logic       early = 1'b1;
     logic       pol = 1'b0;
+    logic       div_out = 1'b0;
+    logic       sleep_req = 1'b0;
+    logic       wr = 1'b0;
+    logic [3:0] addr = 4'd0;
+    logic [7:0] wdata = 8'd0;
+    logic       use_presets = 1'b1;
+    logic       trim_search = 1'b0;
     logic [4:0] band_preset = 5'd22;
     logic [8:0] fine_preset = 9'd300;
-    logic [3:0] trim_preset = 4'd5;
+    logic [4:0] trim_preset = 5'd21;
     logic [1:0] ratio_preset = 2'b01;
     logic [4:0] band;
     logic [8:0] fine;
@@ -21,10 +28,11 @@ module test_sequencer;
     logic [1:0] div_sel;
     logic       div_invert;
     logic       div_align;
-    logic [3:0] det_trim;
+    logic [4:0] det_trim;
     logic       sleep;
     logic       lock;
     logic       cal_fail;
+    logic [7:0] rdata;
 
     // code-domain loop: the ring is fast when the fine code is above the target
     bit         loop_closed = 1'b0;
@@ -116,7 +124,7 @@ module test_sequencer;
             ok &= band_at[i] === 5'd22 && fine_at[i] === 9'd300 && inj_at[i] === 1'b0;
         check($sformatf("pol %0d: preset codes held through the power-up wait", pol_value), ok);
         check($sformatf("pol %0d: preset trim and ratio applied", pol_value),
-              det_trim === 4'd5 && div_sel === 2'b01);
+              det_trim === 5'd21 && div_sel === 2'b01);
         ok = 1'b1;
         for (int i = injected; i < 40; i++)
             ok &= inj_at[i] === 1'b1;

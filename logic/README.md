@@ -1,31 +1,150 @@
 # Isovane logic
 
-Synthesisable SystemVerilog clocked by ref_clk (100 MHz) with an asynchronous active-low reset rst_n.
+Synthesisable SystemVerilog clocked by ref_clk (100 MHz) with an asynchronous active-low reset rst_n. The logic
+calibrates the ring by counting, turns injection on, tracks with the ftl integrator, declares and loses lock, puts the
+analog blocks to sleep and wakes them, and holds a small register block.
 
 | File | Module | Function |
 |---|---|---|
-| isovane_logic.sv | isovane_logic | top: sequencer, ftl integrator and lock detection |
-| isovane_sequencer.sv | isovane_sequencer | power-up, presets, injection, polarity, divider restart, tracking |
+| isovane_logic.sv | isovane_logic | top: sleep_req synchroniser, sequencer, counter, integrator, lock detection, registers |
+| isovane_sequencer.sv | isovane_sequencer | power-up, band and fine search, injection, polarity and restart, trim search, tracking, standby |
+| isovane_counter.sv | isovane_counter | Gray counter clocked by div_out, two-flop synchroniser, count windows |
 | isovane_ftl.sv | isovane_ftl | frequency-tracking integrator driving the fine code |
-| isovane_lock.sv | isovane_lock | lock declaration and loss |
-| isovane_cosim.sv | isovane_cosim | ngspice d_cosim wrapper, one input and one output vector |
+| isovane_lock.sv | isovane_lock | lock declaration and loss on the decisions |
+| isovane_registers.sv | isovane_registers | register port |
+| isovane_cosim.sv | isovane_cosim | ngspice d_cosim wrapper |
+
+## Ports
+
+| Port | Dir | Width | Use |
+|---|---|---|---|
+| ref_clk, rst_n | in | 1 | clock, asynchronous reset |
+| early | in | 1 | detector decision: 1 when the divided edge came before the detector clock (ring fast) |
+| pol | in | 1 | raw divider tap sampled by the aligner at pulse 1 |
+| div_out | in | 1 | divided ring, counted by the Gray counter |
+| sleep_req | in | 1 | standby request, synchronised by two flops |
+| wr, addr, wdata | in | 1, 4, 8 | register write, sampled on ref_clk |
+| use_presets | in | 1 | start from the preset inputs and skip the count (tie low in the product) |
+| band_preset, fine_preset, trim_preset, ratio_preset, trim_search | in | 5, 9, 5, 2, 1 | presets for use_presets |
+| band, fine | out | 5, 9 | band and fine codes |
+| inj_en, inj2_en | out | 1 | injection enables; inj2_en is low in single injection |
+| div_sel | out | 2 | 00, 01, 10 divide by 6, 7, 8 |
+| div_invert, div_align | out | 1 | divider tap selection, restart armed a cycle ahead |
+| det_trim | out | 5 | detector clock trim, a larger code delays the detector clock |
+| sleep | out | 1 | gates bias, ring, divider and detector |
+| lock, cal_fail | out | 1 | status |
+| rdata | out | 8 | register read data, one cycle after addr |
 
 ## Sequencer
 
-| Step | Cycles | Outputs |
+With use_presets low the sequencer calibrates by counting.
+
+| Step | Cycles | Action |
 |---|---|---|
-| preset | 1 | band, fine, det_trim and div_sel from the preset inputs, injection off |
-| power-up wait | 8 | the bias and ring settle at the preset codes |
+| preset | 1 | div_sel from the ratio register, injection off |
+| power-up wait | 8 | the bias and ring settle |
+| calibration start | 1 | band 16, fine 256, det_trim 16 (or the trim override), div_sel from the ratio register |
+| band search | 5 windows | successive approximation from the band MSB with the fine code at 256; a bit is kept while the ring runs at or above the target |
+| fine search | 9 windows | successive approximation from the fine MSB; a bit is kept while the ring runs at or below the target |
 | pull-in | 4 | inj_en and inj2_en high |
 | restart | 1 | div_invert = not pol, div_align high for this cycle only |
-| settle | 2 | integrator still frozen |
-| tracking | until lock is lost | integrator enabled, lock detection running |
+| settle | 2 | integrator frozen |
+| trim search | 2 a code | in lock with the integrator frozen (below) |
+| tracking | until loss | integrator enabled, lock detection, count windows of 64 cycles in lock |
 
-pol is the raw divider tap t5 sampled by the aligner at pulse 1, ahead of the div_invert selection, so div_invert = not pol
-does not depend on the div_invert held. div_align leaves a flip-flop one reference cycle before the aligner retimes it.
-From inj_en rising to the first integrator update is 7 cycles. On loss of lock the sequencer returns to the pull-in step
-with injection kept on, checks the polarity and restarts the divider again. ratio_preset 00, 01, 10 gives /6, /7, /8;
-11 is taken as 10. sleep and cal_fail are held low.
+Each code change waits 8 cycles before its count window. A window counts div_out edges against reference cycles over
+2048 cycles, which resolves 0.05%, so the target needs no ratio term: the ring is on target when the divided clock
+makes one edge a reference cycle. The window ends early, after 256, 512 or 1024 cycles, once the count lies more than
+two edges from the cycles elapsed, which no sampling phase can produce. A search at the 800 MHz codes of the
+architecture takes about 12500 cycles.
+
+The fine search can end within 8 LSB of either end of the fine range (below 8 or above 503). Below 8 the ring is fast
+even at the bottom of the range, so the band is raised by one (slower) and the fine search repeated; above 503 it is
+lowered by one. With no band left in that direction (band 31 or band 0), or after a move the other way, the sequencer
+stops with cal_fail high and injection off. A target that no band reaches ends the same way at band 0 or band 31.
+cal_fail holds until a calibrate write, a sleep and wake, or reset.
+
+The trim search starts from mid scale (or from trim_preset with use_presets). Each code is held for two cycles and the
+second decision is used, because the decision of the cycle after a change can still be taken on the old trim. early
+lowers the trim and a late decision raises it, one step at a time, until the decision reverses or the trim reaches
+an end (status bit trim at end). From mid scale it takes at most about 32 cycles.
+
+With use_presets high at reset release the searches are skipped: band, fine and det_trim come from the presets and
+div_sel from ratio_preset (11 is taken as 10), then power-up wait, pull-in, restart, the trim search only when
+trim_search is high, and tracking. From inj_en rising to the first integrator update is 7 cycles.
+
+pol is the raw divider tap sampled by the aligner at pulse 1, ahead of the div_invert selection, so div_invert = not
+pol does not depend on the div_invert held. div_align leaves a flip-flop one reference cycle before the aligner
+retimes it.
+
+## Lock and recalibration
+
+| Condition | Rule |
+|---|---|
+| declared | two consecutive windows of 8 decisions, counted from the last gear change, each with decisions both ways and the fine code within 8 to 503 throughout |
+| lost | 64 equal decisions in a row, fine at 0 or 511, or a count window of 64 cycles more than one edge from 64 |
+
+Count windows of 64 cycles run back to back from the cycle lock is declared, and only while it holds, because the ring
+may slip cycles while it is pulled in. One edge either way is the synchroniser's sampling phase.
+
+On loss the sequencer turns injection off and calibrates again from the calibration start. With use_presets high it
+returns to the pull-in step with injection kept on and the codes held, and the count windows are not judged, so a
+bench that leaves div_out unconnected tracks as before.
+
+## Standby
+
+| Step | Cycles | Action |
+|---|---|---|
+| request | 2 | sleep_req through the synchroniser |
+| park | 1 | injection off, integrator frozen, lock low |
+| asleep | while sleep_req | sleep high; band, fine and det_trim held |
+| wake wait | wake register, 10 after reset | sleep low, the bias and ring settle |
+| pull-in, restart, settle | 7 | as in the sequencer, without the trim search |
+| tracking | | from the 2 LSB step |
+
+A sleep request is taken in any step. A wake before the calibration finished starts it again.
+
+## Registers
+
+Writes take effect on the ref_clk edge that samples wr. rdata is registered and shows the register addressed on the
+previous cycle. Unused addresses and bits read 0.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | control | read, write | [1:0] ratio (00 /6, 01 /7, 10 /8, 11 as /8), [2] trim search, [3] single injection (inj2_en low), [7] calibrate (write 1: calibrate again now, reads 0) | 0x06 |
+| 1 | override | read, write | [0] band, [1] fine, [2] trim: skip that search and use the code below | 0x00 |
+| 2 | band code | read, write | [4:0] | 0 |
+| 3 | fine code low | read, write | [7:0] fine code bits 7 to 0 | 0x00 |
+| 4 | fine code high | read, write | [0] fine code bit 8 | 0x01 |
+| 5 | trim code | read, write | [4:0] | 16 |
+| 6 | wake wait | read, write | [7:0] cycles from sleep low to injection on | 10 |
+| 8 | status | read | [0] lock, [1] cal_fail, [2] sleep, [3] inj_en, [4] calibrated, [5] trim at end | |
+| 9 | step | read | [3:0] sequencer step (below) | |
+| 10 | band | read | [4:0] band output | |
+| 11 | fine low | read | [7:0] fine output bits 7 to 0 | |
+| 12 | fine high | read | [0] fine output bit 8 | |
+| 13 | trim | read | [4:0] det_trim output | |
+| 14 | recalibrations | read | [7:0] losses of lock, saturating at 255 | 0 |
+
+The ratio, single injection and trim search fields are taken when a calibration starts. The override codes apply
+with use_presets low.
+
+| Step code | Step |
+|---|---|
+| 0 | preset |
+| 1 | power-up wait |
+| 2 | calibration start |
+| 3 | code settle |
+| 4 | count window |
+| 5 | pull-in |
+| 6 | restart |
+| 7 | settle |
+| 8 | trim search |
+| 9 | tracking |
+| 10 | calibration failed |
+| 11 | park |
+| 12 | asleep |
+| 13 | wake wait |
 
 ## Integrator
 
@@ -36,13 +155,6 @@ reversal, with one point only, the half step lands on the midpoint of the two co
 for one cycle after each halving. While not enabled the code is held, the step returns to 2 LSB and the reversal history
 is cleared. load takes the preset with fraction 0 and returns the step to 2 LSB.
 
-## Lock
-
-| Condition | Rule |
-|---|---|
-| declared | two consecutive windows of 8 decisions, counted from the last gear change, each with decisions both ways and the fine code within 8 to 503 throughout |
-| lost | 64 equal decisions in a row, or fine at 0 or 511; lost pulses for one cycle |
-
 ## Co-simulation
 
 Build, from the project root:
@@ -52,6 +164,8 @@ iverilog -g2012 -s isovane_cosim -o build/logic/isovane_cosim.vvp logic/isovane_
 ```
 
 d_cosim (simulation="ivlng") maps its input list onto to_logic and its output list onto from_logic, node k to bit [k].
+ngspice's Icarus shim carries at most 32 bits a port, so each vector continues in a second port (to_logic_upper,
+from_logic_upper); d_cosim fills the ports in order, so the node lists are unchanged.
 
 | to_logic bit | Signal |
 |---|---|
@@ -59,10 +173,17 @@ d_cosim (simulation="ivlng") maps its input list onto to_logic and its output li
 | 1 | rst_n |
 | 2 | early |
 | 3 | pol |
-| 4 to 8 | band_preset[0] to band_preset[4] |
-| 9 to 17 | fine_preset[0] to fine_preset[8] |
-| 18 to 21 | trim_preset[0] to trim_preset[3] |
-| 22, 23 | ratio_preset[0], ratio_preset[1] |
+| 4 | div_out |
+| 5 | sleep_req |
+| 6 | wr |
+| 7 to 10 | addr[0] to addr[3] |
+| 11 to 18 | wdata[0] to wdata[7] |
+| 19 | use_presets |
+| 20 to 24 | band_preset[0] to band_preset[4] |
+| 25 to 33 | fine_preset[0] to fine_preset[8] |
+| 34 to 38 | trim_preset[0] to trim_preset[4] |
+| 39, 40 | ratio_preset[0], ratio_preset[1] |
+| 41 | trim_search |
 
 | from_logic bit | Signal |
 |---|---|
@@ -73,10 +194,11 @@ d_cosim (simulation="ivlng") maps its input list onto to_logic and its output li
 | 16, 17 | div_sel[0], div_sel[1] |
 | 18 | div_invert |
 | 19 | div_align |
-| 20 to 23 | det_trim[0] to det_trim[3] |
-| 24 | sleep |
-| 25 | lock |
-| 26 | cal_fail |
+| 20 to 24 | det_trim[0] to det_trim[4] |
+| 25 | sleep |
+| 26 | lock |
+| 27 | cal_fail |
+| 28 to 35 | rdata[0] to rdata[7] |
 
 The adc_bridge feeding ref_clk needs in_low = in_high: a bridge output passing through x gives the logic two rising
 edges. The vvp file name in sim_args is opened from ngspice's working folder. cosim_smoke.sp changes to that folder
@@ -86,8 +208,9 @@ before the transient, taken from `ngspice -D logic_build=DIR` or else build/logi
 ngspice -b logic/cosim_smoke.sp
 ```
 
-It prints the fine code and inj_en after reset, after injection on, and after 30 reference cycles (fine 256, then the
-preset 300 with inj_en high, then 276 after twelve 2 LSB steps with early held high).
+It prints the codes after reset, after injection on and after 30 reference cycles (fine 256, then band 22, fine 300,
+trim 5 and rdata 22 from the band register with inj_en high, then fine 276 after twelve 2 LSB steps with early held
+high).
 
 ## Tests
 
@@ -102,6 +225,50 @@ cannot be compiled or run. Each test prints PASS and FAIL lines and ends with `N
 |---|---|
 | test_ftl | frozen until enabled, 2 LSB steps, halvings to 1/8 LSB, midpoint loads, gear pulses, saturation, a static loop |
 | test_lock | declaration after two windows, restart at a gear change, guard, loss after 64 equal decisions and at either end |
-| test_sequencer | step order for pol = 0 and 1, one-cycle div_align, tracking only after the restart, ratio codes, lock, loss and relock |
+| test_sequencer | the preset start: step order for pol = 0 and 1, one-cycle div_align, tracking only after the restart, ratio codes, lock, loss and relock |
+| test_calibration | around a ring whose divided clock follows the codes: cold starts at N = 6, 7, 8, a slow and a fast target that no band reaches, the guard at the top of band 0, a guard move to the next band, a gap between bands, overrides, a frequency step with loss by count mismatch and recalibration, sleep and wake with the codes held, reset in the middle of the search |
+| test_counter | early ends at 256, 512 and 1024 cycles, whole windows near the target, 64-cycle windows, a stopped div_out, a restart mid-window, counter wrap, one bit a step of the Gray code |
+| test_registers | reset values, write and read-back with reserved bits, the calibrate pulse, status and read-only fields, unused addresses |
 | test_reset | every output known in reset with unknown inputs and after release |
-| test_cosim | bit order of both vectors |
+| test_cosim | bit order of both vectors and their second ports, a register write, sleep, the preset trim search |
+
+`tclsh logic/reset_bench.tcl FOLDER` runs test_reset alone and prints `unknown_outputs = N`.
+
+## Bench
+
+`tclsh benches/logic_bench.tcl FOLDER [CASE ...]` closes the logic's loops around the phase-domain model in ngspice
+through d_cosim, one ngspice process a case, and prints each check, each case's pass or fail, and `failures = N`, the
+number of failed checks. A failing check stays in the count. When a case cannot be simulated (an ngspice error, a
+missing trace), the other cases still run and the bench then exits non-zero without the figure.
+
+| Case | Run |
+|---|---|
+| cold6, cold7 | the ratio written through the register port, cold start by counting, lock, the control register read back |
+| reset_cold8 | reset asserted during the band search, then a cold start at N = 8 |
+| unreachable | the ring at 0.35 of its speed: cal_fail at band 0 and fine 511, injection never on |
+| guard | 800 MHz at fine 507 of band 0, inside the guard: cal_fail |
+| standby_step | a start from the override registers, two sleeps in which the die warms by 5 C and cools back (0.5% each), each wake with the codes held, lock within 50 cycles of sleep_req falling and held for 1000, then a 3% frequency step: loss, recalibration by counting, lock at the new band |
+
+The model runs with a fixed ring law rather than a corner's fit (f_band0 1.504 GHz, band_slope 0.06, fine_span
+0.27), so the expected band and fine code of each case follow from that law, and with a pull of 0.12 ring cycles a
+reference edge, which holds the specification's 1.5% of detuning at N = 8. The standby case adds a temperature slope of 0.1% a
+degree. The bench limits ngspice's time step to 1 ns, so that div_out, up to about 240 MHz during a search, is
+resolved for the count. The reset test prints `unknown_outputs = N` first, from `logic/reset_bench.tcl`.
+
+The last run of the whole bench (`tclsh benches/logic_bench.tcl build/logic_bench/final2`, model, 2026-12-20)
+printed `failures = 2`:
+
+| Case | Checks | Failed | Simulated | Points | Analysis time (s) |
+|---|---|---|---|---|---|
+| cold6 | 9 | settled detuning -1.11% against 0.13% | 145 us | 149739 | 34.4 |
+| cold7 | 9 | | 145 us | 149028 | 27.6 |
+| reset_cold8 | 11 | | 150 us | 154100 | 29.6 |
+| unreachable | 5 | | 45 us | 45098 | 12.2 |
+| guard | 5 | | 125 us | 125098 | 25.5 |
+| standby_step | 21 | relock 52 cycles after the wake warmed by 5 C, against 50 | 190 us | 200957 | 45.5 |
+
+The cold6 miss comes from the model's divider restart after a long search, and the relock miss is analysed in the
+design notes "Trim search ran to its end after a cold start at N = 6" and "Relock after a wake with a temperature
+shift". The whole bench took 210 s of CPU (173 s user, 37 s system), above the 3 minutes planned for it, because one
+search takes 110 to 145 us of simulated time and the model with the logic costs about 0.2 s of CPU a simulated
+microsecond.
