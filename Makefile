@@ -5,7 +5,7 @@ BUILD := build
 JOBS ?= $(shell nproc)
 
 .PHONY: all build logic-vvp test unit-tests logic-tests measure-tests signoff loop loop-behavioural \
-        bench plot-lock clean loop-wrong loop-whole dr2
+        bench plot-lock plot-noise clean loop-wrong loop-whole dr2
 
 all: build
 
@@ -29,6 +29,8 @@ measure-tests:
 	tclsh tests/measure.test
 	tclsh tests/loopdeck.test
 	tclsh tests/logic_bench.test
+	python3 tests/test_noise_budget.py
+	tclsh benches/dac_step.tcl test
 
 # every configuration, each to its own verdict
 signoff:
@@ -65,6 +67,11 @@ TRACE ?= $(BUILD)/loop-whole/lock.csv
 TITLE ?= Isovane lock transient, tt, every block on transistors
 plot-lock:
 	tclsh scripts/plot_lock.tcl $(TRACE) doc/lock_transient.png "$(TITLE)"
+
+# doc/phase_noise.png is generated: make plot-noise NOISE_TABLE=<phase_noise.csv of a noise budget run at ss>
+NOISE_TABLE ?= $(BUILD)/noise/phase_noise.csv
+plot-noise:
+	python3 model/noise/plot.py $(NOISE_TABLE) doc/phase_noise.png
 
 clean:
 	rm -rf $(BUILD)

@@ -27,6 +27,9 @@ vf6 f6 0 0
 vf7 f7 0 0
 vf8 f8 0 0
 
+* die temperature of the run, read back for the slope figure
+btemp deck_temp 0 v=temper
+
 * replicas held still, reference low
 vref_p ref_p 0 0
 vref_n ref_n 0 {vdd}
@@ -82,7 +85,7 @@ ctap5 tap5 vss 5f
 .control
 set num_threads=1
 option noinit
-save v(s1p) v(s1n) v(vddr) i(vring_supply) v(xring.vrail)
+save v(s1p) v(s1n) v(vddr) i(vring_supply) v(xring.vrail) v(deck_temp)
 
 * frequencies at fine 0 and 511 by band, 0 while unmeasured
 let fz = vector(32)*0
@@ -102,13 +105,19 @@ let tpower = 0
 let rcold = 0
 let rhot = 0
 let trail = 0
+let tsupply = 0
 
-* a run: 3 cycles settle from the kick (4 at -40 and 125 C), then one is
-* measured, within 0.01% of a long run; 125 steps a cycle keep the step
-* error near 0.015%
+* a run: 2 cycles settle from the kick (3 at -40 and 125 C), then one is
+* measured, within 0.02% of a long run; 100 steps a cycle keep the step
+* error near 0.025%. The walk over the bands only feeds the overlap and the
+* first guesses of the codes, so it settles 2 cycles at 40 steps, within 0.3%.
 let cycles = 1
-let steps = 125
-let first = 4
+let steps = 100
+let first = 3
+let coarse = 0
+let run_steps = 100
+let run_first = 3
+let deck_t = 27
 
 * a vector made after a tran lives in that tran's plot and is gone after the
 * next, so every vector the loop sets is made here
@@ -186,6 +195,7 @@ while busy > 0
         else
           let nb = 16
           let nf = 256
+          let coarse = 1
           let kind = 3
           let fe = 2/(1/fz[31]+1/ft[0])
           let unc = 0.2
@@ -212,6 +222,7 @@ while busy > 0
           let nb = p
           let nf = 0
           let kind = 1
+          let coarse = 1
           let fe = 1/(1/f_top+(1/fz[31]-1/f_top)*p/31)
           let unc = 0.1
           let need = 1
@@ -239,6 +250,7 @@ while busy > 0
           let nb = p
           let nf = 0
           let kind = 1
+          let coarse = 1
           let fe = 800
           let unc = 0.05
           let need = 1
@@ -260,6 +272,7 @@ while busy > 0
                 let nb = q
                 let nf = 0
                 let kind = 1
+                let coarse = 1
                 let fe = 800
                 let unc = 0.05
                 let need = 1
@@ -287,6 +300,7 @@ while busy > 0
           let nb = k
           let nf = 511
           let kind = 2
+          let coarse = 1
           let fe = 1.3*fz[k]
           let unc = 0.1
           if k > btop
@@ -308,6 +322,7 @@ while busy > 0
               let nb = k
               let nf = 0
               let kind = 1
+              let coarse = 1
               let q = k-1
               let fe = ft[k]*fz[q]/ft[q]
               let unc = 0.02
@@ -332,7 +347,7 @@ while busy > 0
         if ti = 3
           let ti = 0
           let stage = 8
-          let first = 5
+          let first = 4
           option temp=-40
         else
           if tband[ti] < 0
@@ -399,7 +414,8 @@ while busy > 0
     end
 
 * the same codes at both ends of the temperature range; the first run at
-* each end spans 0.4 to 1.6 times the frequency, later ones scale from it
+* each end spans 0.8 to 1.2 times the frequency, later ones scale from it.
+* An end at the run's own temperature reuses the code's own run.
     if need = 0
       if stage = 8
         if ti = 3
@@ -410,12 +426,15 @@ while busy > 0
           if tband[ti] < 0
             let ti = ti+1
           else
+            if deck_t < -39
+              let tcold[ti] = tf2[ti]
+            end
             if tcold[ti] = 0
               let nb = tband[ti]
               let nf = tc2[ti]
               let kind = 6
               let fe = tf2[ti]
-              let unc = 0.6
+              let unc = 0.2
               if rcold > 0
                 let fe = tf2[ti]*rcold
                 let unc = 0.03
@@ -437,12 +456,15 @@ while busy > 0
           if tband[ti] < 0
             let ti = ti+1
           else
+            if deck_t > 124
+              let thot[ti] = tf2[ti]
+            end
             if thot[ti] = 0
               let nb = tband[ti]
               let nf = tc2[ti]
               let kind = 7
               let fe = tf2[ti]
-              let unc = 0.6
+              let unc = 0.2
               if rhot > 0
                 let fe = tf2[ti]*rhot
                 let unc = 0.03
@@ -459,8 +481,15 @@ while busy > 0
 
 * run it
   if busy > 0
-    let hstep = 1/(fe*(1+unc)*1e6*steps)
-    let hstop = (first+cycles-0.5)/(fe*(1-unc)*1e6)
+    let run_steps = steps
+    let run_first = first
+    if coarse > 0
+      let run_steps = 40
+      let run_first = 2
+    end
+    let coarse = 0
+    let hstep = 1/(fe*(1+unc)*1e6*run_steps)
+    let hstop = (run_first+cycles-0.5)/(fe*(1-unc)*1e6)
 
 * codes onto the bit sources, lsb first
     let rest = nb
@@ -487,8 +516,8 @@ while busy > 0
     let t_a = 1
     let t_c = 2
     let t_b = 3
-    meas tran t_a when v(s1p)=v(s1n) rise=$&first
-    let edge = first+1
+    meas tran t_a when v(s1p)=v(s1n) rise=$&run_first
+    let edge = run_first+1
     meas tran t_c when v(s1p)=v(s1n) rise=$&edge
     let fm = 0
     if t_c > t_a
@@ -500,7 +529,7 @@ while busy > 0
         if count < 1
           let count = 1
         end
-        let edge = count+first
+        let edge = count+run_first
         meas tran t_b when v(s1p)=v(s1n) rise=$&edge
         if t_b < 1e-6
           let fm = count/(t_b-t_a)/1e6
@@ -531,6 +560,8 @@ while busy > 0
         let tpower = -iavg*v(vddr)[0]*1e3
         meas tran vavg avg v(xring.vrail) from=$&t_a to=$&t_b
         let trail = vavg
+        let tsupply = -iavg*1e3
+        let deck_t = v(deck_temp)[0]
       end
     end
     if kind = 6
@@ -622,6 +653,33 @@ if margin > -1e9
   echo "fine_margin_pct = $&margin"
 end
 
+* temperature slope at fixed codes, in % of the target a C: the steeper of
+* cold to the run's own temperature and that to hot, or cold to hot where the
+* run sits at either end
+let ti = 0
+while ti < 3
+  let tv = target[ti]
+  set target_text = "$&tv"
+  if tband[ti] > -1
+    let slope = 100*abs(thot[ti]-tcold[ti])/165/target[ti]
+    if deck_t > -39
+      if deck_t < 124
+        let slope = 100*abs(tf2[ti]-tcold[ti])/(deck_t+40)/target[ti]
+        let part = 100*abs(thot[ti]-tf2[ti])/(125-deck_t)/target[ti]
+        if part > slope
+          let slope = part
+        end
+      end
+    end
+    if ti = 2
+      echo "slope_pct_per_c = $&slope"
+    else
+      echo "slope_{$target_text}_pct_per_c = $&slope"
+    end
+  end
+  let ti = ti+1
+end
+
 * the 800 MHz point
 let k = tband[2]
 if k > -1
@@ -637,6 +695,7 @@ if k > -1
     echo "band_gain_mhz_per_step = $&band_gain"
   end
   echo "ring_power_mw = $&tpower"
+  echo "ring_supply_ma = $&tsupply"
   echo "vring_800_v = $&trail"
   if code > 0
     let gain = (tf2[2]-fz[k])/code

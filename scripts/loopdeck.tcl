@@ -61,18 +61,23 @@ proc loopdeck::ngspice {name text} {
     if {$failed} {
         error "ngspice $name failed: [string range $message 0 300]; see $log"
     }
-    # Icarus cannot step back when ngspice rejects a step after the logic has advanced; the shim reports it
-    # and goes on, and the logic, which acts on ref_clk edges alone, sees no new edge in the repeated interval
-    set reversal {Error: time reversal \([^)]*\) in Icarus Shim VPI!}
-    set reversals [regexp -all $reversal $output]
-    foreach line [split [regsub -all $reversal $output ""] \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error} $line]} {
-            error "ngspice $name: [string trim $line]; see $log"
-        }
-    }
+    set reversals [check_log $name $output $log]
     set points 0
     regexp {Transient timepoints = (\d+)} $output -> points
     return [dict create log $output seconds $seconds points $points reversals $reversals]
+}
+
+# any error line fails the run, except the Icarus shim's time reversal reports, which are counted: Icarus
+# cannot step back when ngspice rejects a step after the logic has advanced (doc/notes/cosim-time-reversal.md)
+proc loopdeck::check_log {name output log} {
+    set reversal {Error: time reversal \([^)]*\) in Icarus Shim VPI!}
+    set reversals [regexp -all $reversal $output]
+    foreach line [split [regsub -all $reversal $output ""] \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|interrupted due to error} $line]} {
+            error "ngspice $name: [string trim $line]; see $log"
+        }
+    }
+    return $reversals
 }
 
 # name = value lines that the deck echoed
@@ -723,7 +728,7 @@ proc loopdeck::transistor_run {settings tracked} {
     variable fref
     variable waves
     set waves transistor_waves.txt
-    set saved {v(ref_in) v(ph0) v(lock) v(early) v(div_out) v(div_align) v(inj_en) v(tracking)
+    set saved {v(ref_in) v(ph0) v(lock) v(early) v(div_out) v(div_align) v(div_invert) v(inj_en) v(tracking) v(xdut.tap2)
         v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
         v(det_trim0) v(det_trim1) v(det_trim2) v(det_trim3) v(det_trim4)
         v(xdut.det_clk) v(xdut.inj1) v(xdut.tap5) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n) i(vsupply)}
@@ -810,8 +815,8 @@ proc loopdeck::transistor_figures {run settings ratio} {
     set count_ok [expr {$worst_interval < 0.5 && abs($worst_skew) < $ring_period / 2}]
     dict set figures transistor_count_ok $count_ok
 
-    # right sign: each early decision takes the code down and a late one up, and a loop of the right sign
-    # turns back within the window, where one of the wrong sign runs away in one direction
+    # right sign: the code follows the decisions, early down and late up, and the divided edge moves onto the
+    # detector clock; a loop of the wrong sign moves it away
     set decisions [lmap edge $clock_edges {expr {[measure::value_at $time [wave $data v(early)] [expr {$edge + 2e-9}]] > $half}}]
     set reversals 0
     foreach previous [lrange $decisions 0 end-1] next [lrange $decisions 1 end] {
@@ -829,12 +834,16 @@ proc loopdeck::transistor_figures {run settings ratio} {
     }
     set start_code [code $data fine 9 [lsearch -sorted -real -bisect $time $window_start]]
     set end_code [code $data fine 9 [expr {[llength $time] - 1}]]
+    set first_skew [mean [lmap value [lrange $skews 0 3] {expr {abs($value)}}]]
+    set last_skew [mean [lmap value [lrange $skews end-3 end] {expr {abs($value)}}]]
     dict set figures transistor_reversals $reversals
     dict set figures transistor_fine_start $start_code
     dict set figures transistor_fine_end $end_code
     dict set figures transistor_steps $steps
     dict set figures transistor_steps_agreeing $agree
-    set sign_ok [expr {$reversals >= 2 && 2 * $agree >= $steps && abs($end_code - $start_code) <= 4}]
+    dict set figures transistor_skew_first_ps [format %.1f [expr {$first_skew * 1e12}]]
+    dict set figures transistor_skew_last_ps [format %.1f [expr {$last_skew * 1e12}]]
+    set sign_ok [expr {2 * $agree >= $steps && $last_skew <= $first_skew + 2e-12}]
     dict set figures transistor_sign_ok $sign_ok
 
     # injection lock over the tracked cycles
@@ -850,9 +859,11 @@ proc loopdeck::transistor_figures {run settings ratio} {
     dict set figures power_mw [format %.3f [expr {-$current * $vdd * 1e3}]]
 
     # the tap buffer's and the divider's delays, which the settling run's behavioural blocks take
-    set s3 [subtract [wave $data v(xdut.s3n)] [wave $data v(xdut.s3p)]]
-    set s3_edges [measure::crossings $time $s3 0 rise]
-    set tap_edges [measure::crossings $time [wave $data v(xdut.tap5)] $half rise]
+    set invert [expr {[lindex [wave $data v(div_invert)] end] > $half}]
+    set pair [expr {$invert ? [subtract [wave $data v(xdut.s3p)] [wave $data v(xdut.s3n)]] : [subtract [wave $data v(xdut.s3n)] [wave $data v(xdut.s3p)]]}]
+    set s3_edges [measure::crossings $time $pair 0 rise]
+    set tap_edges [measure::crossings $time [wave $data [expr {$invert ? "v(xdut.tap2)" : "v(xdut.tap5)"}]] $half rise]
+    dict set figures transistor_div_invert $invert
     set buffer_delays {}
     set divider_delays {}
     foreach edge $divided {

@@ -34,67 +34,19 @@ proc sine {period delay amplitude t_end} {
     return $values
 }
 
-# a locked ring at 800 MHz whose s1 crosses upward at 0, 1.25, 2.5 ns ...; s3n rises one stage (T/6) before,
-# the tap 150 ps after it; the pulse ends on the lock point at 10 ns and every 10 ns after
-proc lag_data {divided_after_lock detector_after_trailing} {
-    set ring 1.25e-9
-    set t_end 80e-9
-    lassign [square 10e-9 $divided_after_lock 0.5 $t_end] time divided
-    lassign [square 10e-9 -0.2e-9 0.02 $t_end] - pulse
-    lassign [square 10e-9 $detector_after_trailing 0.2 $t_end] - clock
-    lassign [square $ring [expr {-$ring / 6 + 0.15e-9}] 0.5 $t_end] - tap
-    set s3n [sine $ring [expr {-$ring / 6}] 0.5 $t_end]
-    set s3p [lmap value $s3n {expr {-$value}}]
-    return [dict create time $time v(div_out) $divided v(xdut.pulse_det) $pulse v(xdut.det_clk) $clock \
-                v(xdut.tap5) $tap v(xdut.s3n) $s3n v(xdut.s3p) $s3p]
-}
+# skew of the divided edge against the detector clock, and the start
 
-# skew of the divided edge against the detector clock
+test skew-1.1 {divided minus clock from the nearest divided edge} -body {
+    lmap value [loopdeck::skews {9.9e-9 20.05e-9 30e-9} {10e-9 20e-9}] {format %.0f [expr {$value * 1e12}]}
+} -result {-100 50}
 
-# the square waves step between 5 ps samples, so an edge reads within 2.5 ps
-proc near {value expected} {
-    expr {abs($value * 1e12 - $expected) <= 3.0}
-}
+test skew-1.2 {unequal skews in the other order} -body {
+    lmap value [loopdeck::skews {10.05e-9 19.9e-9} {10e-9 20e-9}] {format %.0f [expr {$value * 1e12}]}
+} -result {50 -100}
 
-test lag-1.1 {divided edge after the lock point} -body {
-    near [loopdeck::divided_lag [lag_data 500e-12 300e-12] 1.25e-9] 500
-} -result 1
-
-test lag-1.2 {detector clock after the pulse's trailing edge} -body {
-    near [loopdeck::detector_lag [lag_data 500e-12 300e-12]] 300
-} -result 1
-
-test lag-1.3 {unequal delays in the other order} -body {
-    set data [lag_data 250e-12 620e-12]
-    list [near [loopdeck::divided_lag $data 1.25e-9] 250] [near [loopdeck::detector_lag $data] 620]
-} -result {1 1}
-
-test lag-2.1 {no divided edge fails} -body {
-    set data [lag_data 500e-12 300e-12]
-    dict set data v(div_out) [lrepeat [llength [dict get $data time]] 0.0]
-    loopdeck::divided_lag $data 1.25e-9
-} -returnCodes error -result {mean of nothing}
-
-test lag-2.2 {a missing vector fails} -body {
-    set data [lag_data 500e-12 300e-12]
-    dict unset data v(xdut.det_clk)
-    loopdeck::detector_lag $data
-} -returnCodes error -result {the waveform file has no vector v(xdut.det_clk)}
-
-# trim and start
-
-test trim-1.1 {a late divided edge needs a later clock, so a higher code} -body {
-    loopdeck::trim_for_zero_skew {skew 30e-12} {trim_lsb_ps 7.5} 8
-} -result 12
-
-test trim-1.2 {an early divided edge needs a lower code} -body {
-    loopdeck::trim_for_zero_skew {skew -30e-12} {trim_lsb_ps 7.5} 8
-} -result 4
-
-test trim-1.3 {the code stays within 0 to 15} -body {
-    list [loopdeck::trim_for_zero_skew {skew -200e-12} {trim_lsb_ps 7.5} 8] \
-        [loopdeck::trim_for_zero_skew {skew 200e-12} {trim_lsb_ps 7.5} 8]
-} -result {0 15}
+test skew-2.1 {no divided edge fails} -body {
+    loopdeck::skews {} {10e-9}
+} -returnCodes error -match glob -result *
 
 test start-1.1 {shift moves the pulse from its phase to the wanted one} -body {
     format %.1f [expr {[loopdeck::start_shift {phase 0.1 period 1.25e-9} 1.25e-9 0.25] * 1e12}]
@@ -106,11 +58,27 @@ test start-1.2 {a phase past the wanted one wraps forward} -body {
 
 # codes and small helpers
 
-test code-1.1 {fine code from the bit levels, LSB first} -body {
+test code-1.1 {codes from the bit levels, LSB first} -body {
     set data [dict create time {0 1} v(fine0) {1.8 0} v(fine1) {0 0} v(fine2) {1.8 0} v(fine3) {0 0} \
                   v(fine4) {0 0} v(fine5) {0 0} v(fine6) {0 0} v(fine7) {0 0} v(fine8) {1.8 1.8}]
-    list [loopdeck::fine_code $data 0] [loopdeck::fine_code $data 1]
+    list [loopdeck::code $data fine 9 0] [loopdeck::code $data fine 9 1]
 } -result {261 256}
+
+test code-2.1 {a missing bit fails} -body {
+    loopdeck::code [dict create time {0} v(det_trim0) {1.8}] det_trim 5 0
+} -returnCodes error -result {the waveform file has no vector v(det_trim1)}
+
+# the analog top's pins
+
+test ports-1.1 {pins from the subcircuit line and its continuations} -body {
+    set ::loopdeck::top [tcltest::makeFile ".subckt isovane vdd vss ref_in\n+ det_trim0 rst_n\n+ early pol\nr1 vdd vss 1k\n.ends" top.spice]
+    loopdeck::top_ports
+} -result {vdd vss ref_in det_trim0 rst_n early pol}
+
+test ports-2.1 {a file without the top fails} -body {
+    set ::loopdeck::top [tcltest::makeFile "* nothing here" top.spice]
+    loopdeck::top_ports
+} -returnCodes error -match glob -result {no .subckt isovane line*}
 
 test bits-1.1 {bits LSB first} -body {
     loopdeck::bits 22 5
@@ -132,6 +100,18 @@ test number-2.1 {garbled number fails} -body {
     loopdeck::number 0.8x7m
 } -returnCodes error -result {not a number: 0.8x7m}
 
+test log-1.1 {time reversal reports are counted, mid-line too} -body {
+    loopdeck::check_log t " Reference value :  4.2e-08Error: time reversal (4.2326e-08->4.23e-08) in Icarus Shim VPI!\nError: time reversal (1e-08->9e-09) in Icarus Shim VPI!\nend_time = 1e-07\n" t.log
+} -result 2
+
+test log-2.1 {any other error fails} -body {
+    loopdeck::check_log t "Error: time reversal (1e-08->9e-09) in Icarus Shim VPI!\nError: no such vector v(x)\n" t.log
+} -returnCodes error -result {ngspice t: Error: no such vector v(x); see t.log}
+
+test log-2.2 {a step failure fails} -body {
+    loopdeck::check_log t "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n" t.log
+} -returnCodes error -match glob -result {ngspice t: doAnalyses*}
+
 test values-1.1 {echoed figures, a failed one left out} -body {
     loopdeck::values "fine_point_mhz = 801.5\nband_tried_mhz = \nfirst = 1.2e-08 at= 3\nband_chosen = 8\n"
 } -result {fine_point_mhz 801.5 band_chosen 8}
@@ -147,15 +127,16 @@ test settling-1.1 {transistor blocks and their private cells are dropped, the re
         ".subckt aligner_flop a b" "r1 a b 4k" ".ends"} \n] cells.spice]
     set ::loopdeck::netlist $cells
     set ::loopdeck::folder $scratch
-    set path [loopdeck::settling_netlist [file join $here ..] 0.5m 0.3]
+    set path [loopdeck::settling_netlist [file join $here ..] 0.5m 0.3 {divider 612.34 phase_buffer 150}]
     set handle [open $path]
     set text [read $handle]
     close $handle
     file delete $path
     list [regexp {r1 a b 1k} $text] [regexp {r1 a b 2k} $text] [regexp {r1 a b 3k} $text] \
         [regexp {r1 a b 4k} $text] [regexp -line {^\.param ibase=0.5m span=0.3$} $text] \
-        [regexp -nocase {\.subckt ring_core } $text]
-} -result {0 1 0 1 1 1}
+        [regexp -nocase {\.subckt ring_core } $text] [regexp -line {^\.param delay_ps=612.3 edge_ps=} $text] \
+        [regexp -line {^\.param delay_ps=150.0 edge_ps=} $text]
+} -result {0 1 0 1 1 1 1 1}
 
 # summary
 

@@ -1,0 +1,310 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from noise import decks, spectra  # noqa: E402
+
+CARRIER = 800e6
+REFERENCE = 100e6
+
+
+def synthetic_isf(phase):
+    return 3e12 * numpy.cos(2 * math.pi * phase) + 1e12 * numpy.sin(4 * math.pi * phase) + 0.4e12
+
+
+def kicked_edges(kicks, charge, period, drift=0.0, count=160):
+    """rising edges of a ring whose phase steps by synthetic_isf(phase) * charge at each kick, with a period
+    that lengthens by drift each cycle"""
+    edges = []
+    shift = 0.0
+    time = 0.0
+    kick_index = 0
+    for cycle in range(count):
+        step = period * (1 + drift * cycle)
+        while kick_index < len(kicks) and kicks[kick_index][0] < time + step:
+            centre, live = kicks[kick_index]
+            if live:
+                phase = ((centre - (time - shift)) / step) % 1.0
+                shift += synthetic_isf(phase) * charge * step / (2 * math.pi)
+            kick_index += 1
+        time += step
+        edges.append(time - shift)
+    return numpy.array(edges)
+
+
+class Integration(unittest.TestCase):
+    def test_flat_density(self):
+        offsets = spectra.offset_grid()
+        density = numpy.full(len(offsets), 2e-10)
+        expected = math.sqrt(2e-10 * (5e7 - 1e4)) / (2 * math.pi * CARRIER)
+        self.assertAlmostEqual(spectra.jitter_seconds(offsets, density, CARRIER) / expected, 1.0, places=6)
+        self.assertAlmostEqual(expected * 1e12, 19.89, places=2)
+
+    def test_power_laws(self):
+        offsets = spectra.offset_grid(per_decade=7)
+        self.assertAlmostEqual(spectra.integrate(offsets, 1.0 / offsets ** 2) / (1 / 1e4 - 1 / 5e7), 1.0, places=9)
+        self.assertAlmostEqual(spectra.integrate(offsets, 1.0 / offsets) / math.log(5e7 / 1e4), 1.0, places=9)
+
+    def test_bad_input_fails(self):
+        offsets = spectra.offset_grid()
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.integrate(offsets, numpy.full(len(offsets), numpy.nan))
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.integrate(offsets[::-1], numpy.ones(len(offsets)))
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.integrate(offsets, -numpy.ones(len(offsets)))
+
+
+class Crossings(unittest.TestCase):
+    def test_sine(self):
+        time = numpy.linspace(0, 10e-9, 501)
+        value = 0.6 + 0.5 * numpy.sin(2 * math.pi * 0.8e9 * time)
+        rising = spectra.crossings(time, value, 0.6, rising=True)
+        falling = spectra.crossings(time, value, 0.6, rising=False)
+        numpy.testing.assert_allclose(rising[:3], [1.25e-9, 2.5e-9, 3.75e-9], atol=1e-15)
+        numpy.testing.assert_allclose(falling[:3], [0.625e-9, 1.875e-9, 3.125e-9], atol=1e-15)
+
+    def test_grid(self):
+        edges = 0.3e-9 + 1.25e-9 * numpy.arange(20)
+        period, start = spectra.fit_grid(edges)
+        self.assertAlmostEqual(period / 1.25e-9, 1.0, places=9)
+        self.assertAlmostEqual(start / 0.3e-9, 1.0, places=6)
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.fit_grid(edges[:3])
+
+
+class ImpulseSensitivity(unittest.TestCase):
+    def extract(self, drift):
+        period = 1.25e-9
+        schedule = decks.kick_schedule(period, 20, 2, 4, 12)
+        kicks = [(start + 0.05 * period, live) for start, live in schedule]
+        charge = 4e-15
+        edges = kicked_edges(kicks, charge, period, drift)
+        grid_period, start = spectra.fit_grid(edges[4:12])
+        return spectra.isf_from_kicks(edges, kicks, charge, grid_period, start)
+
+    def test_known_shape(self):
+        phases, isf, nulls = self.extract(0.0)
+        self.assertEqual(len(phases), 20)
+        numpy.testing.assert_allclose(isf, synthetic_isf(phases), rtol=0, atol=0.02e12)
+        numpy.testing.assert_allclose(nulls, 0.0, atol=1e9)
+        self.assertTrue(numpy.all(numpy.diff(phases) > 0.03))
+
+    def test_drifting_period(self):
+        phases, isf, nulls = self.extract(2e-6)
+        numpy.testing.assert_allclose(isf, synthetic_isf(phases), rtol=0, atol=0.05e12)
+
+    def test_sign_and_scale(self):
+        phases, isf, _ = self.extract(0.0)
+        peak = numpy.argmin(numpy.abs(phases - 0.0))
+        self.assertGreater(isf[peak], 3e12)
+        self.assertLess(isf[peak], 4.5e12)
+
+    def test_too_few_edges_fails(self):
+        period = 1.25e-9
+        kicks = [(10 * period, True), (10.5 * period, True)]
+        edges = period * numpy.arange(1, 20)
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.isf_from_kicks(edges, kicks, 1e-15, period, 0.0)
+
+
+class Sources(unittest.TestCase):
+    def test_white_through_rms(self):
+        offsets = numpy.array([1e6, 1e7])
+        phases = numpy.arange(40) / 40
+        isf = numpy.full(40, 2e12)
+        white, flicker, effective, _ = spectra.free_running(offsets, phases, numpy.full(40, 1e-22), numpy.zeros(40),
+                                                            phases, isf, 6)
+        expected = 6 * 4e24 * 1e-22 / (2 * math.pi * 1e6) ** 2
+        self.assertAlmostEqual(white[0] / expected, 1.0, places=6)
+        numpy.testing.assert_allclose(flicker, 0.0)
+
+    def test_flicker_through_dc_value(self):
+        offsets = numpy.array([1e5])
+        phases = (numpy.arange(40) + 0.5) / 40
+        flicker = numpy.full(40, 1e-16)
+        _, balanced, _, _ = spectra.free_running(offsets, phases, numpy.zeros(40), flicker, phases,
+                                                 1e12 * numpy.cos(2 * math.pi * phases), 6)
+        _, offset, _, _ = spectra.free_running(offsets, phases, numpy.zeros(40), flicker, phases,
+                                               1e12 * numpy.cos(2 * math.pi * phases) + 0.5e12, 6)
+        self.assertLess(balanced[0], 1e-6 * offset[0])
+        expected = 6 * (0.5e12) ** 2 * 1e-16 / (1e5 * (2 * math.pi * 1e5) ** 2)
+        self.assertAlmostEqual(offset[0] / expected, 1.0, places=6)
+
+    def test_white_flicker_fit(self):
+        frequency = numpy.logspace(3, 9, 31)
+        density = 1e-22 + 1e-16 / frequency
+        white, flicker = spectra.white_flicker_fit(frequency, density)
+        self.assertAlmostEqual(white / 1e-22, 1.0, places=3)
+        self.assertAlmostEqual(flicker / 1e-16, 1.0, places=3)
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.white_flicker_fit(frequency, -density)
+
+    def test_reference(self):
+        density = spectra.reference_noise(numpy.array([1e4, 1e9]))
+        self.assertAlmostEqual(10 * math.log10(density[0] / 2), -150.0, places=6)
+        self.assertAlmostEqual(10 * math.log10(density[1] / 2), -160.0, places=3)
+
+    def test_white_timing(self):
+        offsets = numpy.logspace(3, math.log10(5e7), 50)
+        density = spectra.white_timing(offsets, 1e-12, CARRIER, REFERENCE)
+        rms = math.sqrt(spectra.integrate(numpy.concatenate([[1e-3], offsets]),
+                                          numpy.concatenate([[density[0]], density]))) / (2 * math.pi * CARRIER)
+        self.assertAlmostEqual(rms / 1e-12, 1.0, places=3)
+
+
+class Shaping(unittest.TestCase):
+    def test_corner(self):
+        beta = 0.3
+        corner = spectra.corner_frequency(beta, REFERENCE)
+        self.assertAlmostEqual(corner / (0.3 * 1e8 / (2 * math.pi)), 1.0, places=9)
+        low = corner / 100
+        ratio = spectra.ring_transfer([low], beta, REFERENCE)[0] / (low / corner) ** 2
+        self.assertAlmostEqual(ratio, 1.0, delta=0.01)
+
+    def test_factor_of_two_in_corner(self):
+        low = 1e4
+        weak = spectra.ring_transfer([low], 0.2, REFERENCE)[0]
+        strong = spectra.ring_transfer([low], 0.4, REFERENCE)[0]
+        self.assertAlmostEqual(weak / strong, 4.0, delta=0.02)
+        self.assertAlmostEqual(spectra.injection_transfer([low], 0.2, REFERENCE)[0], 1.0, delta=1e-3)
+
+    def test_high_offsets_pass(self):
+        edge = spectra.ring_transfer([REFERENCE / 2], 0.5, REFERENCE)[0]
+        self.assertAlmostEqual(edge, 4 / (1 + 0.25 + 2 * 0.5), places=9)
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.ring_transfer([1e6], 0.0, REFERENCE)
+
+
+class InjectionCorrection(unittest.TestCase):
+    KICK_TIMES = [49.2e-9, 69.6e-9, 90.0e-9]
+    PULSES = 2e-9 + 5.8e-9 + 10e-9 * numpy.arange(11)
+
+    def locked_edges(self, kicks, beta, lock_drift=0.0, pull_in=0.0):
+        """a ring locked at 8 cycles a reference period; each kick moves it and each pulse removes beta of the
+        error, while the lock itself moves by lock_drift a reference period"""
+        output = 1.25e-9
+        error = pull_in
+        events = sorted([(time, "pulse", 0.0) for time in self.PULSES] + [(time, "kick", size) for time, size in kicks])
+        edges = []
+        for cycle in range(110 * 8 // 10):
+            time = 2e-9 + 0.3e-9 + cycle * output
+            while events and events[0][0] < time:
+                _, kind, size = events.pop(0)
+                error = error * (1 - beta) if kind == "pulse" else error + size
+            edges.append(time + error + lock_drift * time / 10e-9)
+        return numpy.array(edges)
+
+    def measure(self, edges, pulses=None):
+        return spectra.injection_correction(edges, self.PULSES if pulses is None else pulses, 1.25e-9,
+                                            self.KICK_TIMES, 1e-12)
+
+    def test_known_correction(self):
+        for beta in (0.3, 0.75, 0.95):
+            kicks = list(zip(self.KICK_TIMES, [1.5e-12, -9e-12, 2e-12]))
+            found, kicked, misfit = self.measure(self.locked_edges(kicks, beta))
+            self.assertAlmostEqual(found, beta, places=4)
+            self.assertAlmostEqual(kicked, -9e-12, delta=0.01e-12)
+            self.assertLess(misfit, 0.01e-12)
+
+    def test_largest_kick_in_any_order(self):
+        for sizes in ((8e-12, 1e-12, -2e-12), (1e-12, -2e-12, 8e-12), (-2e-12, 8e-12, 1e-12)):
+            found, kicked, _ = self.measure(self.locked_edges(list(zip(self.KICK_TIMES, sizes)), 0.6))
+            self.assertAlmostEqual(kicked, 8e-12, delta=0.01e-12)
+            self.assertAlmostEqual(found, 0.6, places=4)
+
+    def test_pull_in_tail_and_drift(self):
+        kicks = list(zip(self.KICK_TIMES, [1.5e-12, -9e-12, 2e-12]))
+        found, _, misfit = self.measure(self.locked_edges(kicks, 0.4, lock_drift=0.3e-12, pull_in=200e-12))
+        self.assertAlmostEqual(found, 0.4, places=4)
+        self.assertLess(misfit, 0.01e-12)
+
+    def test_weak_kicks_fail(self):
+        edges = self.locked_edges(list(zip(self.KICK_TIMES, [0.2e-12, -0.3e-12, 0.1e-12])), 0.6)
+        with self.assertRaises(spectra.AnalysisError):
+            self.measure(edges)
+
+    def test_unlocked_fails(self):
+        edges = self.locked_edges(list(zip(self.KICK_TIMES, [1e-12, 8e-12, 1e-12])), 0.6, lock_drift=50e-12)
+        with self.assertRaises(spectra.AnalysisError):
+            self.measure(edges)
+
+    def test_kick_beside_a_pulse_fails(self):
+        edges = self.locked_edges(list(zip(self.KICK_TIMES, [1e-12, 8e-12, 1e-12])), 0.6)
+        with self.assertRaises(spectra.AnalysisError):
+            self.measure(edges, self.PULSES + 1.5e-9)
+
+    def test_short_run_fails(self):
+        edges = self.locked_edges(list(zip(self.KICK_TIMES, [1e-12, 8e-12, 1e-12])), 0.6)
+        with self.assertRaises(spectra.AnalysisError):
+            self.measure(edges, self.PULSES[:9])
+
+
+class SimulatorOutput(unittest.TestCase):
+    def test_good_table(self):
+        scale, values = decks.read_table(os.path.join(CASES, "noise_table_good.txt"), 1)
+        self.assertEqual(len(scale), 4)
+        self.assertAlmostEqual(values[2, 0], 1.7e-22)
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(decks.SimulationError):
+            decks.read_table(os.path.join(CASES, "noise_table_garbled.txt"), 1)
+
+    def test_short_row_fails(self):
+        with self.assertRaises(decks.SimulationError):
+            decks.read_table(os.path.join(CASES, "noise_table_good.txt"), 2)
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(decks.SimulationError):
+            decks.read_table(os.path.join(CASES, "no_such_table.txt"), 1)
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(decks.SimulationError):
+            decks.read_subcircuits(os.path.join(CASES, "no_such_netlist.spice"))
+
+    def test_unknown_port_fails(self):
+        ports = {"bias": ["vdd", "vss", "sleep", "vbn", "trim"]}
+        with self.assertRaises(decks.SimulationError):
+            decks.instance("xbias", "bias", ports, {"vdd": "vdd", "vss": "0", "sleep": "sleep", "vbn": "vbn"})
+
+    def test_failed_simulation_fails(self):
+        self.assertIsNotNone(shutil.which("ngspice"), "ngspice is not installed")
+        folder = tempfile.mkdtemp()
+        try:
+            with self.assertRaises(decks.SimulationError):
+                decks.run_ngspice(folder, "broken", "broken deck\nr1 a 0 1k\n.control\nset num_threads=1\n"
+                                                    "tran 1n 10n\nwrdata out.txt v(nowhere)\n.endc\n.end\n")
+        finally:
+            shutil.rmtree(folder)
+
+    def test_script_without_environment_fails(self):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        folder = tempfile.mkdtemp()
+        try:
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "noise_budget.py"), "--corner", "ss",
+                                     "--out", folder], env=environment, capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("jitter_ps", result.stdout)
+            environment["SIGNOFF_HEADER"] = os.path.join(CASES, "no_such_header.spice")
+            environment["SIGNOFF_NETLIST"] = os.path.join(CASES, "no_such_netlist.spice")
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "noise_budget.py"), "--corner", "ss",
+                                     "--out", folder], env=environment, capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("jitter_ps", result.stdout)
+        finally:
+            shutil.rmtree(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()
