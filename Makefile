@@ -29,6 +29,12 @@ measure-tests:
 	tclsh tests/measure.test
 	tclsh tests/loopdeck.test
 	tclsh tests/logic_bench.test
+	tclsh tests/inject.test
+	tclsh tests/standby.test
+	tclsh tests/model.test
+	tclsh tests/spacing.test
+	tclsh tests/skew.test
+	tclsh tests/det_delay_copies.test
 	python3 tests/test_noise_budget.py
 	tclsh benches/dac_step.tcl test
 

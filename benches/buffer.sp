@@ -26,7 +26,8 @@ rinn_parked inn_parked_source inn_parked {rsource}
 xparked vdd_parked vss inp_parked inn_parked asleep out_parked phase_buffer
 cload_parked out_parked vss 20f
 
-.tran 2p 10n
+* the power and capacitance windows end at nine periods, inside the run
+.tran 2p 12n
 
 .control
 set num_threads=1
@@ -38,6 +39,11 @@ let high = supply*0.9
 let period = 1/800e6
 let t0 = 5*period
 let t1 = 9*period
+let t_end = time[length(time)-1]
+if t1 > t_end
+  echo buffer.sp: the measurement window ends after the transient
+  quit 1
+end
 let vdiff = v(inp) - v(inn)
 
 * edges after the fifth rising input crossing

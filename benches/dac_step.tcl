@@ -267,7 +267,7 @@ if {$failed} {
     exit 1
 }
 foreach line [split $output \n] {
-    if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error} $line]} {
+    if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|interrupted due to error} $line]} {
         puts stderr "dac_step.tcl: [string trim $line]; see $log"
         exit 1
     }

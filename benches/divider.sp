@@ -38,8 +38,20 @@ vsleep_low sleep_low_src 0 pwl(0 {vdd} {twake_low} {vdd} {twake_low+50p} 0)
 rsleep_low sleep_low_src sleep_low 500
 
 * aligners in the two lock states: t5 rising at trig, so high at the sample point, and t5 falling there
-xalign_a valign vss trig tap_a div_align pol_a restart aligner
-xalign_b valign vss trig tap_b div_align pol_b restart_b aligner
+* both are cleared while their dividers sleep, as in the analog top; the logic's reset is released at 1 ns
+vreset reset_src 0 pwl(0 0 1n 0 1.1n {vdd})
+rreset reset_src rst_n 500
+xalign_a valign vss trig tap_a div_align rst_n sleep pol_a restart aligner
+xalign_b valign vss trig tap_b div_align rst_n sleep_low pol_b restart_b aligner
+
+* power-up: an aligner on its own supply ramp, the reference already running, the logic in reset until 5 ns
+* and div_align low; its restart must stay low throughout, whatever state its latches power up in
+vpower vdd_power 0 pwl(0 0 2n {vdd})
+vreset_power reset_power_src 0 pwl(0 0 5n 0 5.1n {vdd})
+rreset_power reset_power_src rst_power 500
+xpower vdd_power vss trig tap_a vss rst_power vss pol_power restart_power aligner
+cpol_power pol_power vss 5f
+crestart_power restart_power vss 3f
 cpol_a pol_a vss 5f
 cpol_b pol_b vss 5f
 crestart_b restart_b vss 5f
@@ -203,5 +215,14 @@ foreach fmhz 1500 2000 1200
   end
 end
 echo "fmax_div_mhz = $fmax"
+
+* power-up from zero: the restart's highest level before div_align is first sampled
+alterparam ftap=800e6
+reset
+tran 25p 14n uic
+meas tran power_restart_max max v(restart_power) from=0 to=14n
+meas tran power_pol_max max v(pol_power) from=0 to=5n
+let power_restart_high = power_restart_max gt $half
+print power_restart_max power_pol_max power_restart_high
 .endc
 .end

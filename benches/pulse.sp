@@ -10,7 +10,6 @@ pulse path bench: ref_buffer, pulse_gen, det_delay
 * supplies, one for each measured block
 vrb vdd_rb 0 {vdd}
 vpg vdd_pg 0 {vdd}
-vrp vdd_rp 0 {vdd}
 vdd_det vdd_dd 0 {vdd}
 vrx vdd_rx 0 {vdd}
 
@@ -25,15 +24,14 @@ cclk ref_clk 0 20f
 cap_p ref_p 0 8f
 cap_n ref_n 0 8f
 
-* receiver in place of replica A's: it resolves ref_p against ref_n and fires
-* pulse 1, the detector's replica pulse and the aligner's trigger (3 fF)
+* receiver in place of replica A's, which inverts: it resolves ref_n against ref_p and fires
+* pulse 1 and the aligner's trigger (3 fF) on the reference's falling edge
 vsleep sleep 0 0
-xrx vdd_rx 0 ref_p ref_n sleep trig phase_buffer
+xrx vdd_rx 0 ref_n ref_p sleep trig phase_buffer
 ctrig trig 0 3f
 
-* pulse 1 and the detector's replica pulse
+* pulse 1
 xpg1 vdd_pg 0 trig vdd_pg pulse1 pulse_gen
-xpgr vdd_rp 0 trig vdd_rp pulse_rep pulse_gen
 
 * injection switch load on pulse 1: stage nodes near 0.6 V, a few fF each
 vmid ring_mid 0 0.6
@@ -44,14 +42,14 @@ css sw_s 0 5f
 xmsw sw_d pulse1 sw_s 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 cw_pulse1 pulse1 0 5f
 
-* detector clock, trim code set from the control block
+* detector clock from replica a's input pair, trim code set from the control block
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
-xdd vdd_dd 0 pulse_rep t0 t1 t2 t3 clk det_delay
-cw_rep pulse_rep 0 3f
-cclk_sa clk 0 12f
+vt4 t4 0 0
+xdd vdd_dd 0 ref_p ref_n sleep t0 t1 t2 t3 t4 clk det_delay
+cclk_sa clk 0 23f
 
 .control
 set num_threads=1
@@ -61,7 +59,7 @@ let vlo = vsupply*0.1
 let vup = vsupply*0.9
 
 * code 0: two reference cycles, figures taken on the second
-tran 0.5p 17n 0 1p
+tran 0.5p 19n 0 5p
 
 * reference buffer
 meas tran refbuf_delay_s trig v(ref_in) val=$&vth rise=1 td=10n targ v(ref_p) val=$&vth rise=1 td=10n
@@ -78,32 +76,30 @@ print refbuf_delay_ps refclk_delay_ps refpn_skew_ps refp_rise_ps
 * pulse 1
 meas tran pulse_width_s trig v(pulse1) val=$&vth rise=1 td=10n targ v(pulse1) val=$&vth fall=1 td=10n
 meas tran pulse_delay_s trig v(trig) val=$&vth rise=1 td=10n targ v(pulse1) val=$&vth rise=1 td=10n
-meas tran pulse_top_v max v(pulse1) from=10n to=12n
+meas tran pulse_top_v max v(pulse1) from=16n to=17n
 meas tran pulse_rise_s trig v(pulse1) val=$&vlo rise=1 td=10n targ v(pulse1) val=$&vup rise=1 td=10n
 meas tran pulse_fall_s trig v(pulse1) val=$&vup fall=1 td=10n targ v(pulse1) val=$&vlo fall=1 td=10n
 meas tran trig_rise_s trig v(trig) val=$&vlo rise=1 td=10n targ v(trig) val=$&vup rise=1 td=10n
-meas tran rep_width_s trig v(pulse_rep) val=$&vth rise=1 td=10n targ v(pulse_rep) val=$&vth fall=1 td=10n
-meas tran rep_skew_s trig v(pulse1) val=$&vth fall=1 td=10n targ v(pulse_rep) val=$&vth fall=1 td=10n
-meas tran pulse_glitch_v max v(pulse1) from=3n to=10.5n
+meas tran pulse_glitch_v max v(pulse1) from=7.5n to=15.5n
 let pulse_width_ps = pulse_width_s*1e12
 let pulse_delay_ps = pulse_delay_s*1e12
 let pulse_rise_ps = pulse_rise_s*1e12
 let pulse_fall_ps = pulse_fall_s*1e12
 let trig_rise_ps = trig_rise_s*1e12
-let rep_width_ps = rep_width_s*1e12
-let rep_skew_ps = rep_skew_s*1e12
-print pulse_width_ps pulse_delay_ps pulse_top_v pulse_glitch_v pulse_rise_ps pulse_fall_ps trig_rise_ps rep_width_ps rep_skew_ps
+print pulse_width_ps pulse_delay_ps pulse_top_v pulse_glitch_v pulse_rise_ps pulse_fall_ps trig_rise_ps
 
-* detector clock and its high and low times
-meas tran detclk_c0_s trig v(pulse_rep) val=$&vth fall=1 td=10n targ v(clk) val=$&vth rise=1 td=10n
-meas tran clk_high_s trig v(clk) val=$&vth rise=1 td=10n targ v(clk) val=$&vth fall=1 td=10n
-meas tran clk_low_s trig v(clk) val=$&vth fall=1 targ v(clk) val=$&vth rise=2
-meas tran clk_rise_s trig v(clk) val=$&vlo rise=1 td=10n targ v(clk) val=$&vup rise=1 td=10n
+* detector clock after the reference pair and after pulse 1's trailing edge, its high and low times
+meas tran detclk_ref_s trig v(ref_p) val=$&vth fall=1 td=10n targ v(clk) val=$&vth rise=1 td=10n
+meas tran detclk_c0_s trig v(pulse1) val=$&vth fall=1 td=10n targ v(clk) val=$&vth rise=1 td=10n
+meas tran clk_high_s trig v(clk) val=$&vth rise=1 td=5n targ v(clk) val=$&vth fall=1 td=5n
+meas tran clk_low_s trig v(clk) val=$&vth fall=1 td=5n targ v(clk) val=$&vth rise=2 td=5n
+meas tran clk_rise_s trig v(clk) val=$&vlo rise=1 td=5n targ v(clk) val=$&vup rise=1 td=5n
+let detclk_ref_ps = detclk_ref_s*1e12
 let detclk_delay_c0_ps = detclk_c0_s*1e12
 let clk_high_ns = clk_high_s*1e9
 let clk_low_ns = clk_low_s*1e9
 let clk_rise_ps = clk_rise_s*1e12
-print detclk_delay_c0_ps clk_high_ns clk_low_ns clk_rise_ps
+print detclk_ref_ps detclk_delay_c0_ps clk_high_ns clk_low_ns clk_rise_ps
 
 * power over the first reference cycle
 meas tran refbuf_current_a avg i(vrb) from=0.5n to=10.5n
@@ -115,30 +111,43 @@ let det_power_mw = -det_current_a*vhi*1e3
 let power_mw = refbuf_power_mw + pulse_power_mw + det_power_mw
 print refbuf_power_mw pulse_power_mw det_power_mw power_mw
 
-* codes 1, 8 and 15 on the first reference edge
+* codes 1, 15, 16 and 31 on the first falling reference edge, against code 0 on the same edge
+tran 0.5p 9n 0 5p
+meas tran first_c0_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
+set first_c0 = "$&first_c0_s"
 alter vt0 dc = $&vhi
-tran 0.5p 3n 0 1p
-meas tran detclk_c1_s trig v(pulse_rep) val=$&vth fall=1 targ v(clk) val=$&vth rise=1
-let detclk_delay_c1_ps = detclk_c1_s*1e12
-print detclk_delay_c1_ps
-
-alter vt0 dc = 0
+tran 0.5p 9n 0 5p
+meas tran first_c1_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
+set first_c1 = "$&first_c1_s"
+alter vt1 dc = $&vhi
+alter vt2 dc = $&vhi
 alter vt3 dc = $&vhi
-tran 0.5p 3n 0 1p
-meas tran detclk_c8_s trig v(pulse_rep) val=$&vth fall=1 targ v(clk) val=$&vth rise=1
-let detclk_delay_c8_ps = detclk_c8_s*1e12
-print detclk_delay_c8_ps
-
+tran 0.5p 9n 0 5p
+meas tran first_c15_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
+set first_c15 = "$&first_c15_s"
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+alter vt4 dc = $&vhi
+tran 0.5p 9n 0 5p
+meas tran first_c16_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
+set first_c16 = "$&first_c16_s"
 alter vt0 dc = $&vhi
 alter vt1 dc = $&vhi
 alter vt2 dc = $&vhi
-tran 0.5p 3n 0 1p
-meas tran detclk_c15_s trig v(pulse_rep) val=$&vth fall=1 targ v(clk) val=$&vth rise=1
-let detclk_delay_c15_ps = detclk_c15_s*1e12
-let trim_lsb_ps = (detclk_c15_s - tran1.detclk_c0_s)/15*1e12
-let trim_range_ps = (detclk_c15_s - tran1.detclk_c0_s)*1e12
-let trim_step_max_ps = max(abs(tran2.detclk_c1_s - tran1.detclk_c0_s), abs(tran3.detclk_c8_s - tran1.detclk_c0_s)/8)*1e12
-print detclk_delay_c15_ps trim_lsb_ps trim_step_max_ps trim_range_ps
+alter vt3 dc = $&vhi
+tran 0.5p 9n 0 5p
+meas tran first_c31_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
+set first_c31 = "$&first_c31_s"
+let trim_lsb_ps = ($first_c31 - $first_c0)/31*1e12
+let trim_range_ps = ($first_c31 - $first_c0)*1e12
+let trim_step_first_ps = ($first_c1 - $first_c0)*1e12
+let trim_carry_step_ps = ($first_c16 - $first_c15)*1e12
+let trim_step_max_ps = max(trim_step_first_ps, trim_carry_step_ps)
+let trim_step_max_ps = max(trim_step_max_ps, trim_lsb_ps)
+let trim_step_min_ps = min(trim_step_first_ps, trim_carry_step_ps)
+print trim_lsb_ps trim_step_first_ps trim_carry_step_ps trim_step_max_ps trim_step_min_ps trim_range_ps
 .endc
 
 .end

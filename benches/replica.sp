@@ -80,25 +80,18 @@ ctap5 tap5 vss 5f
 set num_threads=1
 tran 10p 41n
 
-* ring stage delay from 8 cycles
+* ring stage delay from 6 cycles
 meas tran t_a when v(s1p)=v(s1n) rise=1 td=30n
-meas tran t_b when v(s1p)=v(s1n) rise=9 td=30n
-let stage_ps = (t_b-t_a)/8/6*1e12
-let ring_mhz = 8/(t_b-t_a)/1e6
+meas tran t_b when v(s1p)=v(s1n) rise=7 td=30n
+let stage_ps = (t_b-t_a)/6/6*1e12
+let ring_mhz = 6/(t_b-t_a)/1e6
 
-* replicas at the reference edges of 33 and 38 ns, once the follower has settled
-meas tran r_rise when v(ref_p)=0.9 rise=1 td=32n
-meas tran a_rise when v(repa_p)=v(repa_n) fall=1 td=$&r_rise
-meas tran b_rise when v(repb_p)=v(repb_n) rise=1 td=$&a_rise
-meas tran r_fall when v(ref_p)=0.9 fall=1 td=37n
-meas tran a_fall when v(repa_p)=v(repa_n) rise=1 td=$&r_fall
-meas tran b_fall when v(repb_p)=v(repb_n) fall=1 td=$&a_fall
-let repa_rise_ps = (a_rise-r_rise)*1e12
-let repa_fall_ps = (a_fall-r_fall)*1e12
-let repb_rise_ps = (b_rise-a_rise)*1e12
-let repb_fall_ps = (b_fall-a_fall)*1e12
-let repa_ps = (repa_rise_ps+repa_fall_ps)/2
-let repb_ps = (repb_rise_ps+repb_fall_ps)/2
+* replicas at the reference's falling edge of 38 ns, the one the pulses follow, once the follower has settled
+meas tran r_fall when v(ref_p)=v(ref_n) fall=1 td=32n
+meas tran a_rise when v(repa_p)=v(repa_n) rise=1 td=$&r_fall
+meas tran b_rise when v(repb_p)=v(repb_n) rise=1 td=$&r_fall
+let repa_ps = (a_rise-r_fall)*1e12
+let repb_ps = (b_rise-a_rise)*1e12
 let repa_minus_stage_ps = repa_ps-stage_ps
 let repb_minus_stage_ps = repb_ps-stage_ps
 meas tran vrail_v avg v(xring.vrail) from=30n
@@ -108,10 +101,6 @@ let power_mw = -iring*v(vddr)[0]*1e3
 
 echo "ring_mhz = $&ring_mhz"
 echo "stage_delay_ps = $&stage_ps"
-echo "repa_rise_ps = $&repa_rise_ps"
-echo "repa_fall_ps = $&repa_fall_ps"
-echo "repb_rise_ps = $&repb_rise_ps"
-echo "repb_fall_ps = $&repb_fall_ps"
 echo "repa_delay_ps = $&repa_ps"
 echo "repb_delay_ps = $&repb_ps"
 echo "repa_minus_stage_ps = $&repa_minus_stage_ps"

@@ -1,8 +1,9 @@
 ring core bench, fastest band at the least full-scale current
 .include ../circuits/ring_core.spice
 
-* least full-scale current of bias and fine DAC over tt, ss and ff, from the osc bench
-.param iring=1.93m
+* least full-scale current of bias and fine DAC over tt, ss and ff: 1.74 mA at ss, from a dc run of the
+* two blocks at code 511 into 1.15 V (2.11 mA at tt, 2.49 mA at ff)
+.param iring=1.74m
 
 * supplies
 vsupply vdd 0 {vdd}

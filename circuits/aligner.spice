@@ -1,4 +1,14 @@
-.subckt aligner vdd vss trig tap div_align pol restart
+.subckt aligner vdd vss trig tap div_align rst_n sleep pol restart
+
+* clear while the logic is in reset or the block sleeps, so no restart reaches the divider before the logic's own
+xmsleepbp sleep_b sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmsleepbn sleep_b sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+xmclearp1 clear rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmclearp2 clear sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmclearn1 clear rst_n clear_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmclearn2 clear_mid sleep_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmclearbp clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 m=1
+xmclearbn clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 m=1
 
 * pol clock; with the flop's own clock inverters tap is sampled about 330 ps after trig at tt,
 * a quarter ring period past t5's rise in lock: pol = 1 when t5 was high (it rose just before trig),
@@ -15,18 +25,22 @@ xmdelay4p trig_late delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad
 
 * tap sampled late; div_align on trig itself, so restart moves about 0.2 ns after trig,
 * clear of the counted tap's falling edge where the divider takes it
-xpol vdd vss tap trig_late pol aligner_flop
-xrestart vdd vss div_align trig restart aligner_flop
+xpol vdd vss tap trig_late clear clear_b pol aligner_flop
+xrestart vdd vss div_align trig clear clear_b restart aligner_flop
 
 * wire
 cdelay1 delay1 vss 2f
 cdelay2 delay2 vss 2f
 cdelay3 delay3 vss 2f
 ctrig_late trig_late vss 1f
+csleep_b sleep_b vss 1f
+cclear clear vss 2f
+cclear_mid clear_mid vss 0.5f
+cclear_b clear_b vss 2f
 .ends
 
-.subckt aligner_flop vdd vss d clk q
-* static master-slave, it holds a whole reference period
+.subckt aligner_flop vdd vss d clk clear clear_b q
+* static master-slave, it holds a whole reference period; clear forces both latches to q = 0
 * local clock phases
 xmckbn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 xmckbp ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
@@ -36,8 +50,11 @@ xmckp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 * master, open while clk is low
 xmmaster_n m ckb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 xmmaster_p m ck d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-xmmbn mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* mb = nand(m, clear_b)
+xmmbn mb m mb_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmmbn2 mb_mid clear_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 xmmbp mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmmbp2 mb clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 * long weak keeper, overridden by the pass gate
 xmmfn mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 xmmfp mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
@@ -47,8 +64,11 @@ xmmkeep_p m ckb mf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 * slave, open while clk is high
 xmslave_n s ck mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 xmslave_p s ckb mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* q = nor(s, clear)
 xmqn q s vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 m=1
-xmqp q s vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 m=1
+xmqn2 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 m=1
+xmqp q s q_mid vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 mult=1 m=1
+xmqp2 q_mid clear vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 mult=1 m=1
 xmsfn sf q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 xmsfp sf q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 xmskeep_n s ckb sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
@@ -62,4 +82,6 @@ cmb mb vss 1f
 cmf mf vss 0.5f
 cs s vss 1f
 csf sf vss 0.5f
+cmb_mid mb_mid vss 0.5f
+cq_mid q_mid vss 0.5f
 .ends

@@ -7,11 +7,7 @@ xsel_a vdd vss invert sleep sel_a divider_nor2
 xsel_b vdd vss invertb sleep sel_b divider_nor2
 
 * clock mux, held low asleep
-xmux_a vdd vss tap_a sel_a mux_a divider_nand2
-xmux_b vdd vss tap_b sel_b mux_b divider_nand2
-xmux vdd vss mux_a mux_b clk_sel divider_nand2
-xclk_drive1 vdd vss clk_sel clk_n divider_inv2
-xclk_drive2 vdd vss clk_n clk divider_inv4
+xclock vdd vss tap_a sel_a tap_b sel_b clk divider_clock
 xclk_fall vdd vss clk sleep clkb divider_nor2
 
 * ratio enables, 11 counts as 10
@@ -43,30 +39,14 @@ xgate4 vdd vss q3 loadb d4b divider_nand2
 xgate4i vdd vss d4b d4 divider_inv1
 xflop4 vdd vss d4 clk sleepb q4 divider_tspc
 
-* complementary outputs; split isolates q1 from the pass gate and keepers
-xsplit_drive vdd vss q1 split divider_inv2
-xsplit vdd vss split split_n divider_inv2
-* pass gate sized to the inverter's delay, rising out within 1 ps of falling outb
-xmpass_n split_p vdd split vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-xmpass_p split_p vss split vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1 m=1
-* cross-couple pulls the two crossings together
-xmkeep_n1 split_p split_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 m=1
-xmkeep_p1 split_p split_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 m=1
-xmkeep_n2 split_n split_p vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 m=1
-xmkeep_p2 split_n split_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 m=1
-* drives a comparator input and a logic input
-xout vdd vss split_p out divider_inv2
-xoutb vdd vss split_n outb divider_inv2
+* complementary outputs
+xoutput vdd vss q1 out outb divider_output
 
 * wire
 csleepb sleepb vss 2f
 cinvertb invertb vss 1f
 csel_a sel_a vss 1f
 csel_b sel_b vss 1f
-cmux_a mux_a vss 1f
-cmux_b mux_b vss 1f
-cclk_sel clk_sel vss 1f
-cclk_n clk_n vss 2f
 cclk clk vss 5f
 cclkb clkb vss 1f
 cen3 en3 vss 2f
@@ -89,6 +69,39 @@ cq3 q3 vss 2f
 cd4b d4b vss 1f
 cd4 d4 vss 1f
 cq4 q4 vss 1f
+.ends
+
+.subckt divider_clock vdd vss tap_a sel_a tap_b sel_b clk
+xmux_a vdd vss tap_a sel_a mux_a divider_nand2
+xmux_b vdd vss tap_b sel_b mux_b divider_nand2
+xmux vdd vss mux_a mux_b clk_sel divider_nand2
+xclk_drive1 vdd vss clk_sel clk_n divider_inv2
+xclk_drive2 vdd vss clk_n clk divider_inv4
+
+* wire
+cmux_a mux_a vss 1f
+cmux_b mux_b vss 1f
+cclk_sel clk_sel vss 1f
+cclk_n clk_n vss 2f
+.ends
+
+.subckt divider_output vdd vss q out outb
+* split isolates q from the pass gate and keepers
+xsplit_drive vdd vss q split divider_inv2
+xsplit vdd vss split split_n divider_inv2
+* pass gate sized to the inverter's delay, rising out within 1 ps of falling outb
+xmpass_n split_p vdd split vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmpass_p split_p vss split vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1 m=1
+* cross-couple pulls the two crossings together
+xmkeep_n1 split_p split_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 m=1
+xmkeep_p1 split_p split_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 m=1
+xmkeep_n2 split_n split_p vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 m=1
+xmkeep_p2 split_n split_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 m=1
+* drives a comparator input and a logic input
+xout vdd vss split_p out divider_inv2
+xoutb vdd vss split_n outb divider_inv2
+
+* wire
 csplit split vss 1f
 csplit_n split_n vss 1f
 csplit_p split_p vss 1f

@@ -2,7 +2,7 @@
 
 .subckt isovane vdd vss ref_in ph0 ph1 ph2 ph3 ph4 ph5
 + band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
-+ inj_en inj2_en div_sel0 div_sel1 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 sleep
++ inj_en inj2_en div_sel0 div_sel1 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 sleep rst_n
 + ref_clk div_out early pol
 
 * reference and bias
@@ -19,11 +19,11 @@ xrxa vdd vss repa_p repa_n sleep trig_a phase_buffer
 xrxb vdd vss repb_p repb_n sleep trig_b phase_buffer
 
 * injection pulses
-* the detector's pulse replica is always enabled, so its timing never depends on inj_en
 xpulse1 vdd vss trig_a inj_en inj1 pulse_gen
 xpulse2 vdd vss trig_b inj2_en inj2 pulse_gen
-xpulse3 vdd vss trig_a vdd pulse_det pulse_gen
-xdet vdd vss pulse_det det_trim0 det_trim1 det_trim2 det_trim3 det_clk det_delay
+
+* detector clock, from replica a's input
+xdet vdd vss ref_p ref_n sleep det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 det_clk det_delay
 
 * phases
 xph0 vdd vss s1p s1n sleep ph0 phase_buffer
@@ -42,7 +42,7 @@ xtap4 vdd vss s2p s2n sleep tap4 phase_buffer
 xtap5 vdd vss s3n s3p sleep tap5 phase_buffer
 
 * divider path
-xalign vdd vss trig_a tap5 div_align pol restart aligner
+xalign vdd vss trig_a tap5 div_align rst_n sleep pol restart aligner
 xdiv vdd vss tap5 tap2 div_invert div_sel0 div_sel1 restart sleep div_out div_outb divider
 xbbpd vdd vss det_clk div_out div_outb early bbpd
 
@@ -53,7 +53,6 @@ cw_trig_a trig_a vss 12f
 cw_trig_b trig_b vss 6f
 cw_inj1 inj1 vss 5f
 cw_inj2 inj2 vss 5f
-cw_pulse_det pulse_det vss 5f
 cw_det_clk det_clk vss 8f
 cw_s1p s1p vss 4f
 cw_s1n s1n vss 4f

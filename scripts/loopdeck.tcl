@@ -186,7 +186,7 @@ proc loopdeck::top_wires {lines} {
 }
 
 # free-running ring with the pulse path that loads it, without the divider and detector latches, whose dc
-# point ngspice does not find; band search at mid fine, then two fine points, in one ngspice process
+# point ngspice does not find; two bands, then two fine points on the chosen band, in one ngspice process
 proc loopdeck::tune {target} {
     variable vdd
     variable fref
@@ -227,34 +227,47 @@ proc loopdeck::tune {target} {
         lappend lines "vfine$bit fine$bit 0 \{$vdd*(floor(fine/$low)-2*floor(fine/[expr {2 * $low}]))\}"
     }
     set target_mhz [expr {$target / 1e6}]
-    lappend lines [string map [list @HALF@ $half @TARGET@ $target_mhz] {
+    set stop [format %.3gn [expr {5 + 10e3 / $target_mhz}]]
+    set slow_stop [format %.3gn [expr {5 + 6e3 / (0.5 * $target_mhz)}]]
+
+    # bands 0 and 16 at mid fine, the band from 1/f linear in the band code, then two fine points on it;
+    # eight cycles after 5 ns read within 0.05% of a longer run
+    lappend lines [string map [list @HALF@ $half @TARGET@ $target_mhz @STOP@ $stop @SLOW@ $slow_stop] {
 .control
-let low = 0
-let high = 31
-while low < high
-  let middle = floor((low + high + 1) / 2)
-  alterparam band = $&middle
-  reset
-  tran 20p 30n 0 20p
-  meas tran first when v(ph0)=@HALF@ rise=1 td=12n
-  meas tran last when v(ph0)=@HALF@ rise=9 td=12n
-  let mhz = 8 / (last - first) / 1e6
-  echo "band_tried = $&middle"
-  echo "band_tried_mhz = $&mhz"
-  if mhz >= @TARGET@
-    let low = middle
-  else
-    let high = middle - 1
-  end
+let f_fast = 0
+let f_slow = 0
+let chosen = 0
+let mhz = 0
+alterparam fine = 256
+alterparam band = 0
+reset
+tran 20p @STOP@ 0 20p
+meas tran first when v(ph0)=@HALF@ rise=1 td=5n
+meas tran last when v(ph0)=@HALF@ rise=9 td=5n
+let f_fast = 8 / (last - first) / 1e6
+echo "band_point_mhz = $&f_fast"
+alterparam band = 16
+reset
+tran 20p @SLOW@ 0 20p
+meas tran first when v(ph0)=@HALF@ rise=1 td=5n
+meas tran last when v(ph0)=@HALF@ rise=5 td=5n
+let f_slow = 4 / (last - first) / 1e6
+echo "band_point_mhz = $&f_slow"
+let chosen = floor(16 * (1/@TARGET@ - 1/f_fast) / (1/f_slow - 1/f_fast))
+if chosen < 0
+  let chosen = 0
 end
-echo "band_chosen = $&low"
-alterparam band = $&low
+if chosen > 31
+  let chosen = 31
+end
+echo "band_chosen = $&chosen"
+alterparam band = $&chosen
 foreach code 128 384
   alterparam fine = $code
   reset
-  tran 20p 30n 0 20p
-  meas tran first when v(ph0)=@HALF@ rise=1 td=12n
-  meas tran last when v(ph0)=@HALF@ rise=9 td=12n
+  tran 20p @STOP@ 0 20p
+  meas tran first when v(ph0)=@HALF@ rise=1 td=5n
+  meas tran last when v(ph0)=@HALF@ rise=9 td=5n
   let mhz = 8 / (last - first) / 1e6
   echo "fine_point_mhz = $&mhz"
 end
@@ -264,9 +277,13 @@ rusage tranpoints
     set run [ngspice tune [join $lines \n]]
     set found [values [dict get $run log]]
     require $found {band_chosen} "the tuning run"
+    set bands [lsearch -all -inline -index 0 [values_all [dict get $run log]] band_point_mhz]
     set points [lsearch -all -inline -index 0 [values_all [dict get $run log]] fine_point_mhz]
-    if {[llength $points] != 2} {
-        error "the tuning run printed [llength $points] fine points, not 2"
+    if {[llength $bands] != 2 || [llength $points] != 2} {
+        error "the tuning run printed [llength $bands] band points and [llength $points] fine points, not 2 and 2"
+    }
+    if {[lindex $bands 1 1] >= [lindex $bands 0 1]} {
+        error "band 16 runs at [lindex $bands 1 1] MHz, not below band 0 at [lindex $bands 0 1] MHz"
     }
     set low [lindex $points 0 1]
     set high [lindex $points 1 1]

@@ -1,0 +1,466 @@
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts spacing.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "phases.tcl: $name is not set"
+        exit 2
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+
+# with the argument systematic, the ring runs free on its fastest codes without
+# pulses, for the systematic spacing of the loads alone (run it without mismatch)
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "spacing"}]
+if {$mode ni {spacing systematic}} {
+    puts stderr "phases.tcl: unknown mode \"$mode\""
+    exit 2
+}
+
+set fref 100e6
+set ratios {8 7 6}
+
+# timeline of the one transient, seconds
+# 24 free-running cycles at 800 MHz, then both pulses on; each ratio gets its
+# codes, settles locked and is measured over three reference cycles. The
+# ring locks within 10 ns of the first pulse. After a band change its phase
+# keeps drifting: at ss, 30 ns after the change to 600 MHz, the period still
+# read 0.1% long, while 700 MHz had settled.
+set free_start 6e-9
+set inject_on 37e-9
+set settle {20e-9 40e-9 60e-9}
+set window [expr {3.0 / $fref}]
+set locked_start {}
+set switch_time {}
+set time $inject_on
+foreach ratio $ratios wait $settle {
+    lappend switch_time [expr {$ratio == 8 ? 0.0 : $time}]
+    lappend locked_start [expr {$time + $wait}]
+    set time [expr {$time + $wait + $window + 2e-9}]
+}
+set stop $time
+
+# search: 1/f is near linear in the band code at mid fine; the fine code is
+# stepped twice by a nominal 0.054% a code. No secant: a few codes apart, two
+# 12 ns runs differ by less than their own error.
+set search_bands {4 16}
+set fine_slope 0.00054
+
+proc deck {} {
+    global env vdd ratios switch_time inject_on stop search_bands fine_slope fref mode
+    set bits {}
+    foreach bit {0 1 2 3 4} {
+        lappend bits "vb$bit b$bit 0 pwl(0 {vdd*bit(band_8,$bit)} {t_7} {vdd*bit(band_8,$bit)}\
+            {t_7+20p} {vdd*bit(band_7,$bit)} {t_6} {vdd*bit(band_7,$bit)} {t_6+20p} {vdd*bit(band_6,$bit)})"
+    }
+    foreach bit {0 1 2 3 4 5 6 7 8} {
+        lappend bits "vf$bit f$bit 0 pwl(0 {vdd*bit(fine_8,$bit)} {t_7} {vdd*bit(fine_8,$bit)}\
+            {t_7+20p} {vdd*bit(fine_7,$bit)} {t_6} {vdd*bit(fine_7,$bit)} {t_6+20p} {vdd*bit(fine_6,$bit)})"
+    }
+    set bits [join $bits \n]
+    lassign $switch_time - t7 t6
+    set targets [join [lmap ratio $ratios {expr {$ratio * $fref}}] " "]
+    set text [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @BITS@ $bits \
+        @T7@ $t7 @T6@ $t6 @INJECT@ $inject_on @STOP@ $stop @BAND_A@ [lindex $search_bands 0] \
+        @BAND_B@ [lindex $search_bands 1] @SLOPE@ $fine_slope @TARGETS@ $targets] {phases: ring, buffers and pulse path, free-running and locked
+.include @HEADER@
+.include @NETLIST@
+
+.func bit(value, place) {floor(value/pow(2, place)) - 2*floor(value/pow(2, place+1))}
+.param band_8=8 fine_8=256 band_7=8 fine_7=256 band_6=8 fine_6=256
+.param t_7=@T7@ t_6=@T6@ t_inject=@INJECT@
+
+* supplies, ring path apart from the buffers
+vring_supply vddr 0 {vdd}
+vbuffer_supply vddb 0 {vdd}
+vss vss 0 0
+vsleep sleep 0 0
+
+* codes, switched between the ratios within the transient
+@BITS@
+
+* 100 MHz reference through 50 ohm, 50 ps edges
+vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+rref ref_source ref_in 50
+cref_pad ref_in vss 50f
+
+* both pulses enabled by a 100 ps edge
+vinject inject 0 pwl(0 0 {t_inject} 0 {t_inject+100p} {vdd})
+
+* reference buffer and oscillator
+xref vddr vss ref_in ref_clk ref_p ref_n ref_buffer
+xbias vddr vss sleep vbn bias
+xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 vring fine_dac
+xring vddr vss vring vbn sleep b0 b1 b2 b3 b4 inj1 inj2 ref_p ref_n repa_p repa_n repb_p repb_n
++ s1p s1n s2p s2n s3p s3n ring_core
+
+* replica receivers and pulses
+xrxa vddb vss repa_p repa_n sleep trig_a phase_buffer
+xrxb vddb vss repb_p repb_n sleep trig_b phase_buffer
+xpulse1 vddr vss trig_a inject inj1 pulse_gen
+xpulse2 vddr vss trig_b inject inj2 pulse_gen
+
+* phases and taps, four buffer inputs on every ring node
+xph0 vddb vss s1p s1n sleep ph0 phase_buffer
+xph1 vddb vss s2n s2p sleep ph1 phase_buffer
+xph2 vddb vss s3p s3n sleep ph2 phase_buffer
+xph3 vddb vss s1n s1p sleep ph3 phase_buffer
+xph4 vddb vss s2p s2n sleep ph4 phase_buffer
+xph5 vddb vss s3n s3p sleep ph5 phase_buffer
+xtap0 vddb vss s1p s1n sleep tap0 phase_buffer
+xtap1 vddb vss s2n s2p sleep tap1 phase_buffer
+xtap2 vddb vss s3p s3n sleep tap2 phase_buffer
+xtap3 vddb vss s1n s1p sleep tap3 phase_buffer
+xtap4 vddb vss s2p s2n sleep tap4 phase_buffer
+xtap5 vddb vss s3n s3p sleep tap5 phase_buffer
+
+* loads
+* sampling flops on the phases
+cph0 ph0 vss 20f
+cph1 ph1 vss 20f
+cph2 ph2 vss 20f
+cph3 ph3 vss 20f
+cph4 ph4 vss 20f
+cph5 ph5 vss 20f
+* the divider's clock mux gates on tap2 and tap5, the aligner's flop input on tap5
+xload2p load2 tap2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xload2n load2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xload5p load5 tap5 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xload5n load5 tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xflop5p flop5 tap5 vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+xflop5n flop5 tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* the aligner's clock input on trig_a
+xalignp align trig_a vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xalignn align trig_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* logic clock
+cref_clk ref_clk vss 20f
+
+* wire, as in the analog top
+cw_refp ref_p vss 6f
+cw_refn ref_n vss 6f
+cw_trig_a trig_a vss 12f
+cw_trig_b trig_b vss 6f
+cw_inj1 inj1 vss 5f
+cw_inj2 inj2 vss 5f
+cw_s1p s1p vss 4f
+cw_s1n s1n vss 4f
+cw_s2p s2p vss 4f
+cw_s2n s2n vss 4f
+cw_s3p s3p vss 4f
+cw_s3n s3n vss 4f
+cw_tap0 tap0 vss 5f
+cw_tap1 tap1 vss 5f
+cw_tap2 tap2 vss 5f
+cw_tap3 tap3 vss 5f
+cw_tap4 tap4 vss 5f
+cw_tap5 tap5 vss 5f
+cw_load2 load2 vss 1f
+cw_load5 load5 vss 1f
+cw_flop5 flop5 vss 1f
+cw_align align vss 1f
+cw_vring vring vss 10f
+cw_vbn vbn vss 10f
+
+* kick: stage 1 split, stage 3 at mid rail
+.ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=0.55 v(s3n)=0.55
+
+* Off band plates start where a long run leaves them, at 0.95 of their node.
+* From 0 V they are pumped through the off switch and the ring reads up to
+* 0.4% slow, which is as large as the search's fine steps.
+.ic v(xring.xst1.xbkn.m0)=1.045 v(xring.xst1.xbkn.m1)=1.045 v(xring.xst1.xbkn.m2)=1.045
++ v(xring.xst1.xbkn.m3)=1.045 v(xring.xst1.xbkn.m4)=1.045
+.ic v(xring.xst2.xbkp.m0)=1.045 v(xring.xst2.xbkp.m1)=1.045 v(xring.xst2.xbkp.m2)=1.045
++ v(xring.xst2.xbkp.m3)=1.045 v(xring.xst2.xbkp.m4)=1.045
+.ic v(xring.xst3.xbkp.m0)=0.52 v(xring.xst3.xbkp.m1)=0.52 v(xring.xst3.xbkp.m2)=0.52
++ v(xring.xst3.xbkp.m3)=0.52 v(xring.xst3.xbkp.m4)=0.52
+.ic v(xring.xst3.xbkn.m0)=0.52 v(xring.xst3.xbkn.m1)=0.52 v(xring.xst3.xbkn.m2)=0.52
++ v(xring.xst3.xbkn.m3)=0.52 v(xring.xst3.xbkn.m4)=0.52
+
+.control
+set num_threads=1
+option noinit
+save v(s1p) v(s1n)
+
+* search runs: no pulses, one code for the whole run
+alterparam t_inject=1
+alterparam t_7=1
+alterparam t_6=2
+
+* vectors set inside the loops are made here, since a vector made after a
+* tran lives in that tran's plot
+compose targets values @TARGETS@
+let bands = vector(3)
+let fines = vector(3)
+let band_try = 0
+let fine_try = 0
+let f_meas = 0
+let mhz = 0
+let f_a = 0
+let f_b = 0
+let code = 0
+let a = 0
+let c = 0
+let k = 0
+let t_first = 0
+let t_last = 0
+
+* band fit at mid fine
+let band_try = @BAND_A@
+let fine_try = 256
+let step = 0
+while step lt 2
+  if step eq 1
+    let band_try = @BAND_B@
+  end
+  alterparam band_8=$&band_try
+  alterparam fine_8=$&fine_try
+  reset
+  tran 20p 12n
+  let vd = v(s1p) - v(s1n)
+  meas tran t_first when vd=0 rise=4
+  meas tran t_last when vd=0 rise=6
+  let f_meas = 2/(t_last - t_first)
+  echo search_band = $&band_try
+  echo search_fine = $&fine_try
+  let mhz = f_meas/1e6
+echo search_mhz = $&mhz
+  if step eq 0
+    let f_a = f_meas
+  else
+    let f_b = f_meas
+  end
+  let step = step + 1
+end
+let c = (1/f_b - 1/f_a)/(@BAND_B@ - @BAND_A@)
+let a = 1/f_a - c*@BAND_A@
+
+* each target: band from the fit, then two fine steps
+let k = 0
+while k lt 3
+  let band_try = floor((1/targets[k] - a)/c + 0.5)
+  if band_try lt 0
+    let band_try = 0
+  end
+  if band_try gt 31
+    let band_try = 31
+  end
+  let fine_try = 256
+  let step = 0
+  while step lt 2
+    alterparam band_8=$&band_try
+    alterparam fine_8=$&fine_try
+    reset
+    tran 20p 12n
+    let vd = v(s1p) - v(s1n)
+    meas tran t_first when vd=0 rise=4
+    meas tran t_last when vd=0 rise=6
+    let f_meas = 2/(t_last - t_first)
+    echo search_band = $&band_try
+    echo search_fine = $&fine_try
+    let mhz = f_meas/1e6
+echo search_mhz = $&mhz
+    let code = floor(fine_try + (targets[k]/f_meas - 1)/@SLOPE@ + 0.5)
+    if code lt 0
+      let code = 0
+    end
+    if code gt 511
+      let code = 511
+    end
+    let fine_try = code
+    let step = step + 1
+  end
+  let bands[k] = band_try
+  let fines[k] = fine_try
+  let k = k + 1
+end
+let code = bands[0]
+echo code_band_8 = $&code
+let code = fines[0]
+echo code_fine_8 = $&code
+let code = bands[1]
+echo code_band_7 = $&code
+let code = fines[1]
+echo code_fine_7 = $&code
+let code = bands[2]
+echo code_band_6 = $&code
+let code = fines[2]
+echo code_fine_6 = $&code
+
+* the measured transient
+let code = bands[0]
+alterparam band_8=$&code
+let code = fines[0]
+alterparam fine_8=$&code
+let code = bands[1]
+alterparam band_7=$&code
+let code = fines[1]
+alterparam fine_7=$&code
+let code = bands[2]
+alterparam band_6=$&code
+let code = fines[2]
+alterparam fine_6=$&code
+alterparam t_inject=@INJECT@
+alterparam t_7=@T7@
+alterparam t_6=@T6@
+reset
+save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(s1p) v(s1n)
+tran 20p @STOP@
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)
+.endc
+.end
+}]
+    if {$mode eq "systematic"} {
+        set start [string first "\n.control\n" $text]
+        set text "[string range $text 0 $start].control
+set num_threads=1
+option noinit
+alterparam band_8=0
+alterparam fine_8=511
+alterparam t_inject=1
+alterparam t_7=1
+alterparam t_6=2
+reset
+save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)
+tran 20p 36n
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)
+.endc
+.end
+"
+    }
+    return $text
+}
+
+proc ngspice {name text} {
+    global folder env
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+    close $handle
+    set env(SPICE_USERINIT_DIR) $folder
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    # bash's times gives the CPU time of the ngspice child
+    set failed [catch {exec bash -c {ngspice -b "$1" > "$2" 2>&1; status=$?; times > "$2.cpu"; exit $status} \
+                           phases $path $log} message]
+    cd $here
+    global cpu_seconds
+    set cpu_seconds 0
+    if {![catch {open $log.cpu} handle]} {
+        set lines [split [string trim [read $handle]] \n]
+        close $handle
+        if {[regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s} [lindex $lines end] -> um us sm ss]} {
+            set cpu_seconds [expr {60 * $um + $us + 60 * $sm + $ss}]
+        }
+    }
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    if {$failed} {
+        error "ngspice $name failed: [string range $message 0 300]; see $log"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|interrupted due to error|no such vector} $line]} {
+            error "ngspice $name: [string trim $line]; see $log"
+        }
+    }
+    return $output
+}
+
+proc values {output} {
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict lappend result $name $value
+        }
+    }
+    return $result
+}
+
+if {[catch {
+    set output [ngspice phases [deck]]
+    set found [values $output]
+    if {$mode eq "systematic"} {
+        puts "cpu_s = [format %.1f $cpu_seconds]"
+        set data [measure::read_wrdata [file join $folder phases.txt]]
+        set time [dict get $data time]
+        set edges [lmap k {0 1 2 3 4 5} {measure::crossings $time [dict get $data v(ph$k)] [expr {$vdd / 2.0}] rise}]
+        set span [spacing::window [lindex $edges 0] $free_start 24]
+        dict with span {}
+        set result [spacing::errors $edges [expr {$first - $period / 4.0}] 24 $period]
+        puts "fastest_mhz = [format %.2f [expr {1e-6 / $period}]]"
+        puts "systematic_spacing_ps = [format %.3f [expr {abs([dict get $result worst]) * 1e12}]]"
+        puts "systematic spacing errors (ps): [lmap e [dict get $result errors] {format %.2f [expr {$e * 1e12}]}]"
+        exit 0
+    }
+    foreach ratio $ratios {
+        foreach kind {band fine} {
+            if {![dict exists $found code_${kind}_$ratio]} {
+                error "the search printed no $kind code for N = $ratio"
+            }
+            puts "${kind}_$ratio = [lindex [dict get $found code_${kind}_$ratio] end]"
+        }
+    }
+    puts "cpu_s = [format %.1f $cpu_seconds]"
+
+    set data [measure::read_wrdata [file join $folder phases.txt]]
+    set time [dict get $data time]
+    set half [expr {$vdd / 2.0}]
+    set edges {}
+    foreach k {0 1 2 3 4 5} {
+        lappend edges [measure::crossings $time [dict get $data v(ph$k)] $half rise]
+    }
+    set phase0 [lindex $edges 0]
+
+    # free running: 24 cycles from free_start, the period from the phase 0 edges
+    set cycles 24
+    set span [spacing::window $phase0 $free_start $cycles]
+    dict with span {}
+    if {$last >= $inject_on} {
+        error "the ring gave fewer than $cycles cycles before the pulses"
+    }
+    set free [spacing::errors $edges [expr {$first - $period / 4.0}] $cycles $period]
+    puts "free_mhz = [format %.2f [expr {1e-6 / $period}]]"
+    if {abs($period * 8 * $fref - 1.0) > 0.01} {
+        error "the search left the free-running ring more than 1% from 800 MHz"
+    }
+    puts "spacing_free_ps = [format %.3f [expr {abs([dict get $free worst]) * 1e12}]]"
+    puts "free-running spacing errors (ps): [lmap e [dict get $free errors] {format %.2f [expr {$e * 1e12}]}]"
+
+    # locked: three whole reference cycles; the ring must run at exactly N fref
+    foreach ratio $ratios start $locked_start {
+        set ideal [expr {1.0 / ($ratio * $fref)}]
+        set cycles [expr {3 * $ratio}]
+        set span [spacing::window $phase0 $start $cycles]
+        dict with span {}
+        set detuning [expr {($period / $ideal - 1.0) * 100.0}]
+        puts "locked_detuning_${ratio}_pct = [format %.4f $detuning]"
+        if {abs($detuning) > 0.05} {
+            error "the ring is not locked at N = $ratio: its period is [format %.3f $detuning]% from 1/(N fref)"
+        }
+        set locked [spacing::errors $edges [expr {$first - $period / 4.0}] $cycles $period]
+        set figure [expr {abs([dict get $locked worst]) * 1e12}]
+        set name [expr {$ratio == 8 ? "spacing_locked_ps" : "spacing_locked_[expr {$ratio * 100}]_ps"}]
+        puts "$name = [format %.3f $figure]"
+        puts "locked spacing errors at N = $ratio (ps): [lmap e [dict get $locked errors] {format %.2f [expr {$e * 1e12}]}]"
+        if {$ratio == 8} {
+            set locked800 $figure
+        }
+    }
+    set free_figure [expr {abs([dict get $free worst]) * 1e12}]
+    puts "spacing_error_ps = [format %.3f [expr {max($free_figure, $locked800)}]]"
+} message]} {
+    puts stderr "phases.tcl: $message"
+    exit 1
+}

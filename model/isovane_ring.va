@@ -1,0 +1,144 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
+                    band0, band1, band2, band3, band4,
+                    fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8,
+                    div_sel0, div_sel1, div_invert, div_align,
+                    trim0, trim1, trim2, trim3, trim4,
+                    ref_clk, early, pol, div_out, phase, detuning);
+    input ref_delay, temp, sleep, inj_en, inj2_en;
+    input band0, band1, band2, band3, band4;
+    input fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8;
+    input div_sel0, div_sel1, div_invert, div_align;
+    input trim0, trim1, trim2, trim3, trim4;
+    output ref_clk, early, pol, div_out, phase, detuning;
+    electrical ref_delay, temp, sleep, inj_en, inj2_en;
+    electrical band0, band1, band2, band3, band4;
+    electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8;
+    electrical div_sel0, div_sel1, div_invert, div_align;
+    electrical trim0, trim1, trim2, trim3, trim4;
+    electrical ref_clk, early, pol, div_out, phase, detuning;
+    electrical ring, held, count, awake_time;
+
+    parameter real vdd = 1.8;
+    parameter real fref = 100e6;
+
+    // free-running frequency
+    parameter real f_band0 = 1.05e9;
+    parameter real band_slope = 0.06;
+    parameter real fine_span = 0.27;
+    parameter real temp_linear = 0;
+    parameter real temp_square = 0;
+    parameter real frequency_scale = 1;
+
+    // injection: phase pull at each reference edge in ring cycles, a function of the phase that repeats
+    // every half cycle; single_share is the pull of pulse 1 alone as a share of both
+    parameter real pull_offset = 0;
+    parameter real pull_sin1 = 0.06;
+    parameter real pull_cos1 = 0;
+    parameter real pull_sin2 = 0;
+    parameter real pull_cos2 = 0;
+    parameter real single_share = 0.6;
+
+    // detector: skew of the divided edge ahead of the detector clock at zero phase, at 27 C
+    parameter real skew_offset = -80e-12;
+    parameter real skew_trim_step = 5e-12;
+    parameter real skew_slope = 0;
+    parameter real skew_width = 0.5e-12;
+
+    // wake: no ring until wake_delay after sleep falls, then the frequency ratio 1 + wake_step exp(-(t - wake_delay) / wake_tau)
+    parameter real wake_delay = 10e-9;
+    parameter real wake_step = 0.3;
+    parameter real wake_tau = 20e-9;
+
+    // starting state, ring cycles
+    parameter real phase_start = 0.2;
+    parameter real count_start = 3;
+
+    // sampled = 1 applies each pull at its reference edge; 0 spreads it evenly over the cycle
+    parameter integer sampled = 0;
+    parameter real edge_share = 0.02;
+    parameter real hold_tau = 20e-12;
+    parameter real divider_points = 0;
+    parameter real state_scale = 1e-9;
+
+    real awake, band, fine, trim, ratio, invert, align, enable, celsius;
+    real free_hz, wake_ratio, ring_now, relative, at_edge, pull, target, divided, skew;
+    real cycle, cycle_part, kick, tracking, step, next_edge;
+
+    analog begin
+        awake = 1 - min(max(V(sleep) / vdd, 0), 1);
+        band = (V(band0) + 2 * V(band1) + 4 * V(band2) + 8 * V(band3) + 16 * V(band4)) / vdd;
+        fine = (V(fine0) + 2 * V(fine1) + 4 * V(fine2) + 8 * V(fine3) + 16 * V(fine4)
+              + 32 * V(fine5) + 64 * V(fine6) + 128 * V(fine7) + 256 * V(fine8)) / vdd;
+        trim = (V(trim0) + 2 * V(trim1) + 4 * V(trim2) + 8 * V(trim3) + 16 * V(trim4)) / vdd;
+        ratio = min(6 + min(max(V(div_sel0) / vdd, 0), 1) + 2 * min(max(V(div_sel1) / vdd, 0), 1), 8);
+        invert = min(max(V(div_invert) / vdd, 0), 1);
+        align = min(max(V(div_align) / vdd, 0), 1);
+        enable = min(max(V(inj_en) / vdd, 0), 1)
+               * (single_share + (1 - single_share) * min(max(V(inj2_en) / vdd, 0), 1));
+        celsius = V(temp) - 27;
+
+        // free-running frequency and its wake curve
+        free_hz = frequency_scale * f_band0 * (1 + fine_span * fine / 511) / (1 + band_slope * band)
+                * (1 + temp_linear * celsius + temp_square * celsius * celsius);
+        wake_ratio = V(awake_time) * 1e-6 < wake_delay ? 0 : 1 + wake_step * exp(-(V(awake_time) * 1e-6 - wake_delay) / wake_tau);
+        I(awake_time) <+ state_scale * ddt(V(awake_time))
+                       - state_scale * (awake * 1e6 - (1 - awake) * V(awake_time) / 1e-9);
+
+        // ring phase against a fixed grid, and against the (delayed) reference, ring cycles
+        ring_now = V(ring) + phase_start;
+        relative = ring_now + ratio * fref * V(ref_delay) * 1e-9;
+
+        // reference edges: cycle counts them, and the pull's rate is a pulse of unit area over the first
+        // edge_share of each; the phase is held from just before the edge
+        cycle = fref * $abstime - 0.25 - fref * V(ref_delay) * 1e-9;
+        cycle_part = cycle - floor(cycle);
+        kick = cycle_part < edge_share ? 6 * fref / edge_share * (cycle_part / edge_share) * (1 - cycle_part / edge_share) : 0;
+        tracking = (cycle_part > 1 - 3 * edge_share && cycle_part < 1 - edge_share) ? 1 : 0;
+        step = 1;
+        if (sampled) begin
+            I(held) <+ state_scale * ddt(V(held)) - state_scale * tracking * (relative - V(held)) / hold_tau;
+            at_edge = V(held);
+            if (cycle_part > 1 - 3 * edge_share || cycle_part < edge_share)
+                step = 0.05 * edge_share;
+            else
+                step = max(1 - 3 * edge_share - cycle_part, 0.05 * edge_share);
+        end else begin
+            I(held) <+ V(held);
+            at_edge = relative;
+            kick = fref;
+        end
+        pull = pull_offset + pull_sin1 * sin(4 * `M_PI * at_edge) + pull_cos1 * cos(4 * `M_PI * at_edge)
+             + pull_sin2 * sin(8 * `M_PI * at_edge) + pull_cos2 * cos(8 * `M_PI * at_edge);
+
+        // phase equation: free-running detuning less the injection's pull
+        I(ring) <+ state_scale * ddt(V(ring))
+                 - state_scale * (awake * (free_hz * wake_ratio - ratio * fref) - enable * pull * kick);
+
+        // divider count: a restart puts the divided edge on the crossing nearest the reference edge
+        target = floor(relative - 0.5 * invert + 0.5);
+        I(count) <+ state_scale * ddt(V(count)) - state_scale * 10 * fref * align * (target - V(count) - count_start);
+
+        // the reference as the logic's clock; the time step lands on each of its edges
+        V(ref_clk) <+ cycle_part < 0.5 ? vdd : 0;
+        next_edge = cycle_part < 0.5 ? 0.5 - cycle_part : 1 - cycle_part;
+        if (next_edge < 1e-6)
+            next_edge = next_edge + 0.5;
+        step = min(step, next_edge);
+        if (divider_points > 0)
+            step = min(step, 1 / divider_points);
+        $bound_step(step / fref);
+
+        // detector decision, pol (the raw tap at pulse 1) and the divided clock
+        divided = relative - V(count) - count_start - 0.5 * invert;
+        divided = divided - ratio * floor(divided / ratio + 0.5);
+        skew = skew_offset + skew_trim_step * trim + skew_slope * celsius;
+        V(early) <+ awake * vdd * 0.5 * (1 + tanh((divided / (ratio * fref) + skew) / skew_width));
+        V(pol) <+ awake * vdd * 0.5 * (1 + tanh(10 * cos(2 * `M_PI * relative)));
+        V(div_out) <+ awake * vdd * 0.5 * (1 + tanh(2 * sin(2 * `M_PI * (cycle + divided / ratio))));
+        V(phase) <+ ring_now;
+        V(detuning) <+ 100 * (free_hz * wake_ratio / (ratio * fref) - 1);
+    end
+endmodule

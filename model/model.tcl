@@ -1,0 +1,288 @@
+namespace eval model {
+    variable vdd 1.8
+    variable fref 100e6
+
+    # parameters before any fit: a ring near the transistors' tt tuning, for decks that need no fit
+    variable defaults {
+        f_band0 1.05e9 band_slope 0.06 fine_span 0.27 temp_linear 0 temp_square 0 frequency_scale 1
+        pull_offset 0 pull_sin1 0.06 pull_cos1 0 pull_sin2 0 pull_cos2 0 single_share 0.6
+        skew_offset -80e-12 skew_trim_step 5e-12 skew_slope 0
+        wake_delay 10e-9 wake_step 0.3 wake_tau 20e-9 phase_start 0.2 count_start 3
+    }
+
+    # wrapper inputs in the order of to_logic, and outputs in the order of from_logic
+    variable logic_inputs {ref_clk rst_n early pol div_out sleep_req wr addr0 addr1 addr2 addr3
+        wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 use_presets
+        band_preset0 band_preset1 band_preset2 band_preset3 band_preset4
+        fine_preset0 fine_preset1 fine_preset2 fine_preset3 fine_preset4 fine_preset5 fine_preset6 fine_preset7
+        fine_preset8 trim_preset0 trim_preset1 trim_preset2 trim_preset3 trim_preset4 ratio_preset0 ratio_preset1
+        trim_search}
+    variable logic_outputs {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
+        inj_en inj2_en div_sel0 div_sel1 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 det_trim4
+        sleep lock cal_fail rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7}
+}
+
+proc model::bits {value count} {
+    set result {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend result [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+# the Verilog-A ring and the logic, compiled from source into the run folder
+proc model::build {root folder} {
+    file mkdir $folder
+    set osdi [file join $folder isovane_ring.osdi]
+    set vvp [file join $folder isovane_cosim.vvp]
+    if {[catch {exec openvaf [file join $root model isovane_ring.va] -o $osdi 2>@1} message]} {
+        error "openvaf failed: $message"
+    }
+    set sources [lsort [glob -directory [file join $root logic] isovane_*.sv]]
+    if {[catch {exec iverilog -g2012 -s isovane_cosim -o $vvp {*}$sources 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    return [dict create osdi $osdi vvp $vvp]
+}
+
+# ngspice in batch mode in the folder; an error line or a bad exit fails the run. cpu is user and system
+# time of the process and its threads (the logic runs in one), or the wall time where /usr/bin/time is absent
+proc model::ngspice {folder name text} {
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set here [pwd]
+    cd $folder
+    set begin [clock milliseconds]
+    set timer [expr {[file executable /usr/bin/time] ? [list /usr/bin/time -f "ngspice_cpu_seconds = %U %S"] : {}}]
+    set failed [catch {exec {*}$timer ngspice -b $deck >& $log} message]
+    set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+    cd $here
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    if {$failed} {
+        error "ngspice $name failed: [string range $message 0 300]; see $log"
+    }
+    foreach line [split $output \n] {
+        # a measure that finds nothing leaves its value cleared, and the caller judges it
+        if {[regexp {^\s*Error: measure|failed!$} $line]} {
+            continue
+        }
+        # Icarus cannot step back when ngspice rejects a step (doc/notes/cosim-time-reversal.md)
+        if {[regexp {^\s*Error: time reversal \([^)]*\) in Icarus Shim VPI!\s*$} $line]} {
+            continue
+        }
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|interrupted due to error} $line]} {
+            error "ngspice $name: [string trim $line]; see $log"
+        }
+    }
+    set points 0
+    regexp {Transient timepoints = (\d+)} $output -> points
+    set cpu $seconds
+    if {[regexp {ngspice_cpu_seconds = ([0-9.]+) ([0-9.]+)} $output -> user system]} {
+        set cpu [expr {$user + $system}]
+    }
+    return [dict create log $output seconds $seconds points $points cpu $cpu]
+}
+
+# name = value lines, the last of each name kept
+proc model::values {log} {
+    set result {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc model::require {values names what} {
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$what printed no $name"
+        }
+        if {![fit::is_number [dict get $values $name]]} {
+            error "$what printed $name = [dict get $values $name], not a number"
+        }
+    }
+}
+
+# the model deck: the ring model and the logic through d_cosim.
+# settings: osdi vvp stop, and optionally parameters (of the model), inputs (logic input name to a level in
+# volts or a source such as pwl(...)), temperature and ref_delay (levels or sources, in C and ns), step (the
+# largest time step), saved, control (lines run after the transient), rdata (1 bridges rdata out)
+proc model::deck {title settings} {
+    variable vdd
+    variable fref
+    variable defaults
+    variable logic_inputs
+    variable logic_outputs
+    set half [expr {$vdd / 2.0}]
+    set parameters [dict merge $defaults [expr {[dict exists $settings parameters] ? [dict get $settings parameters] : {}}]]
+    set inputs [dict create rst_n "pwl(0 0 20n 0 20.1n $vdd)" use_presets $vdd trim_search 0 sleep_req 0]
+    foreach name [lrange $logic_inputs 1 end] {
+        if {$name ni {ref_clk early pol div_out} && ![dict exists $inputs $name]} {
+            dict set inputs $name 0
+        }
+    }
+    if {[dict exists $settings inputs]} {
+        set inputs [dict merge $inputs [dict get $settings inputs]]
+    }
+
+    # div_out is tied low unless the logic must count: each of its edges costs the solver time points
+    set counting [expr {[dict exists $settings count] && [dict get $settings count]}]
+    if {!$counting} {
+        dict set inputs div_out 0
+    }
+    set temperature [expr {[dict exists $settings temperature] ? [dict get $settings temperature] : 27}]
+    set delay [expr {[dict exists $settings ref_delay] ? [dict get $settings ref_delay] : 0}]
+    set step [expr {[dict exists $settings step] ? [dict get $settings step] : "5n"}]
+
+    set lines [list $title "vref_delay ref_delay 0 $delay" "vtemp temp 0 $temperature"]
+
+    # ring model
+    set model_line ".model isovane_ring_model isovane_ring vdd=$vdd fref=$fref"
+    dict for {name value} $parameters {
+        append model_line " $name=$value"
+    }
+    lappend lines "nring ref_delay temp sleep inj_en inj2_en band0 band1 band2 band3 band4" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 div_sel0 div_sel1 div_invert div_align" \
+        "+ det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 ref_clk early pol div_out phase detuning isovane_ring_model" \
+        $model_line
+
+    # logic: the adc_bridge needs in_low = in_high, else a slow input passes through x and clocks twice.
+    # Inputs held at a level are tied digitally, because every bridge is evaluated at each time point.
+    # The outputs change 2.5 ns after the reference edge and ramp for 2.45 ns, so the solver, which restarts
+    # from a tenth of its last step at each breakpoint, has recovered by the falling edge.
+    lappend lines \
+        ".model logic_in adc_bridge(in_low=$half in_high=$half rise_delay=20p fall_delay=20p)" \
+        ".model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=2.45n t_fall=2.45n)" \
+        ".model logic_high d_pullup(load=1f)" ".model logic_low d_pulldown(load=1f)" \
+        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $settings vvp]\"\] delay=2.5n"
+    set digital {}
+    foreach name $logic_inputs {
+        set value [expr {[dict exists $inputs $name] ? [dict get $inputs $name] : ""}]
+        if {[string is double -strict $value]} {
+            lappend lines "a$name d_$name [expr {$value > $half ? "logic_high" : "logic_low"}]"
+        } else {
+            if {$value ne ""} {
+                lappend lines "v$name $name 0 $value"
+            }
+            lappend lines "a$name \[$name\] \[d_$name\] logic_in"
+        }
+        lappend digital d_$name
+    }
+    set outputs {}
+    set bridged [expr {[dict exists $settings rdata] && [dict get $settings rdata] ? $logic_outputs : [lrange $logic_outputs 0 end-8]}]
+    foreach name $logic_outputs {
+        lappend outputs d_$name
+        if {$name in $bridged} {
+            lappend lines "adac_$name \[d_$name\] \[$name\] logic_out"
+        }
+    }
+    lappend lines "alogic \[[join $digital]\] \[[join $outputs]\] logic"
+
+    set saved [expr {[dict exists $settings saved] ? [dict get $settings saved] : {v(phase) v(detuning) v(lock)}}]
+    lappend lines ".option xtrtol=7" ".save [join $saved]" ".control" "set num_threads=1" \
+        "pre_osdi [dict get $settings osdi]" \
+        "tran 0.1n [dict get $settings stop] 0 $step uic"
+    if {[dict exists $settings control]} {
+        lappend lines {*}[dict get $settings control]
+    }
+    lappend lines "rusage tranpoints" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# logic inputs for a start from presets
+proc model::presets {band fine trim ratio {search 0}} {
+    variable vdd
+    set ratio_code [dict get {6 0 7 1 8 2} $ratio]
+    set inputs [dict create use_presets $vdd trim_search [expr {$search * $vdd}]]
+    foreach {prefix value count} [list band_preset $band 5 fine_preset $fine 9 trim_preset $trim 5 ratio_preset $ratio_code 2] {
+        set bit 0
+        foreach level [bits $value $count] {
+            dict set inputs $prefix$bit [expr {$level * $vdd}]
+            incr bit
+        }
+    }
+    return $inputs
+}
+
+# response of the ring model alone to a reference phase step, codes held and the injection on: the output's
+# delay (ps) against its place before the step, just before each of the reference edges that follow it.
+# The ring runs exactly at ratio x fref, and each pull is applied at its edge.
+proc model::step_response {folder osdi parameters {ratio 8} {step_fraction 0.125} {cycles 20}} {
+    variable vdd
+    variable fref
+    variable defaults
+    set parameters [dict merge $defaults $parameters]
+    set ring_period [expr {1.0 / ($ratio * $fref)}]
+    set step_s [expr {$step_fraction * $ring_period}]
+    dict set parameters frequency_scale [expr {$ratio * $fref / [dict get $parameters f_band0]}]
+    dict set parameters sampled 1
+    dict set parameters wake_delay 0
+    dict set parameters wake_step 0
+
+    # the step is taken in the middle of the reference cycle before edge 10
+    set first 10
+    set step_time [expr {($first - 1 + 0.25 + 0.5) / $fref}]
+    set select [dict get {6 {0 0} 7 {1 0} 8 {0 1}} $ratio]
+    set levels [dict create sleep 0 inj_en $vdd inj2_en $vdd div_sel0 [expr {[lindex $select 0] * $vdd}] \
+                    div_sel1 [expr {[lindex $select 1] * $vdd}] div_invert 0 div_align 0]
+    set lines [list "isovane model: reference phase step" \
+                   "vref_delay ref_delay 0 pwl(0 0 $step_time 0 [expr {$step_time + 0.1e-9}] [expr {$step_s * 1e9}])" \
+                   "vtemp temp 0 27"]
+    dict for {name level} $levels {
+        lappend lines "v$name $name 0 $level"
+    }
+    foreach name {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
+        det_trim0 det_trim1 det_trim2 det_trim3 det_trim4} {
+        lappend lines "v$name $name 0 0"
+    }
+    set model_line ".model isovane_ring_model isovane_ring vdd=$vdd fref=$fref"
+    dict for {name value} $parameters {
+        append model_line " $name=$value"
+    }
+    lappend lines "nring ref_delay temp sleep inj_en inj2_en band0 band1 band2 band3 band4" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 div_sel0 div_sel1 div_invert div_align" \
+        "+ det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 ref_clk early pol div_out phase detuning isovane_ring_model" \
+        $model_line ".control" "set num_threads=1" "pre_osdi $osdi" \
+        "tran 0.1n [expr {($first + $cycles + 1) / $fref}] 0 1n uic"
+    set times {}
+    for {set edge [expr {$first - 1}]} {$edge < $first + $cycles} {incr edge} {
+        set delay [expr {$edge >= $first ? $step_s : 0}]
+        set time [expr {($edge + 0.25 - 0.05) / $fref + $delay}]
+        lappend times $time
+        lappend lines "let phase_at = 0" "meas tran phase_at find v(phase) at=$time" "echo \"edge_phase = \$&phase_at\""
+    }
+    lappend lines "rusage tranpoints" ".endc" ".end"
+    set run [ngspice $folder step_response [join $lines \n]]
+    set phases {}
+    foreach line [split [dict get $run log] \n] {
+        if {[regexp {^edge_phase = (\S+)$} [string trim $line] -> value]} {
+            lappend phases $value
+        }
+    }
+    if {[llength $phases] != $cycles + 1} {
+        error "the step response printed [llength $phases] phases, not [expr {$cycles + 1}]"
+    }
+    return [dict create step_ps [expr {$step_s * 1e12}] \
+                delay_ps [step_delays $phases $ring_period] cpu [dict get $run cpu] points [dict get $run points]]
+}
+
+# output delays (ps) after a step, from the ring phase (cycles) sampled before it and at each edge after it
+proc model::step_delays {phases ring_period} {
+    if {[llength $phases] < 2} {
+        error "step_delays needs the phase before the step and at least one after it"
+    }
+    foreach value $phases {
+        if {![fit::is_number $value]} {
+            error "step_delays: '$value' is not a phase"
+        }
+    }
+    set before [lindex $phases 0]
+    return [lmap value [lrange $phases 1 end] {expr {($before - $value) * $ring_period * 1e12}}]
+}

@@ -1,0 +1,180 @@
+package require Tcl 8.6
+package require tcltest
+namespace import tcltest::test
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts inject.tcl]
+tcltest::configure -verbose {pass error} {*}$argv
+
+# a locked ring: phase steps that shrink to a fixed point
+proc settling {start target factor count} {
+    set phases {}
+    set phase $start
+    for {set index 0} {$index < $count} {incr index} {
+        lappend phases [expr {$phase - floor($phase)}]
+        set phase [expr {$target + ($phase - $target) * $factor}]
+    }
+    return $phases
+}
+
+# a slipping ring: a constant drift per reference cycle
+proc slipping {start drift count} {
+    set phases {}
+    for {set index 0} {$index < $count} {incr index} {
+        set phase [expr {$start + $index * $drift}]
+        lappend phases [expr {$phase - floor($phase)}]
+    }
+    return $phases
+}
+
+# lock test
+
+test judge-settled {a run settling to its lock point holds} -body {
+    dict get [inject::judge_lock [settling 0.40 0.25 0.3 5] 0.01] held
+} -result 1
+
+test judge-wrapped {a lock point across the wrap holds} -body {
+    dict get [inject::judge_lock [settling 1.05 0.99 0.3 5] 0.01] held
+} -result 1
+
+test judge-recorded {phases of a held transistor run at tt and of one that slipped} -body {
+    list [dict get [inject::judge_lock {0.250148 0.131523 0.0803042 0.0708529 0.0680844} 0.01] held] \
+        [dict get [inject::judge_lock {0.250148 0.031523 0.0593462 0.841811 0.581581} 0.01] held]
+} -result {1 0}
+
+test judge-slip {a drift of 2% of a period a cycle is lost} -body {
+    dict get [inject::judge_lock [slipping 0.2 0.02 5] 0.01] held
+} -result 0
+
+test judge-slip-negative {a negative drift is lost too} -body {
+    dict get [inject::judge_lock [slipping 0.2 -0.02 5] 0.01] held
+} -result 0
+
+test judge-steady-drift {a steady drift of 0.5% a cycle, inside the tolerance, is lost: it does not shrink} -body {
+    dict get [inject::judge_lock [slipping 0.2 0.005 5] 0.01] held
+} -result 0
+
+test judge-growing {a step that grows is lost, a step that shrinks by half holds} -body {
+    list [dict get [inject::judge_lock {0.2 0.2 0.204 0.212} 0.01] held] \
+        [dict get [inject::judge_lock {0.2 0.2 0.212 0.216} 0.01] held]
+} -result {0 1}
+
+test judge-step {the step is the signed last change, wrapped} -body {
+    format %.3f [dict get [inject::judge_lock {0.5 0.98 0.01} 0.01] step]
+} -result 0.030
+
+test judge-short {fewer than three phases fail} -body {
+    inject::judge_lock {0.1 0.2} 0.01
+} -returnCodes error -match glob -result {*at least 3 phases*}
+
+test judge-garbled {a phase outside a period fails} -body {
+    inject::judge_lock {0.1 0.2 1.3 0.2} 0.01
+} -returnCodes error -match glob -result {*must lie in*}
+
+# records and sides
+
+proc run_pairs {pulses side detuning phases held} {
+    set pairs [list [list lock_pulses $pulses] [list lock_side $side] [list lock_detuning $detuning]]
+    foreach phase $phases {
+        lappend pairs [list lock_phase $phase]
+    }
+    lappend pairs {lock_step 0.001} [list lock_held $held]
+    return $pairs
+}
+
+set log_pairs [concat \
+    [run_pairs 2 1 0.03 {0.3 0.3 0.3 0.3} 0] \
+    [run_pairs 2 1 0.015 {0.3 0.3 0.3 0.3} 1] \
+    [run_pairs 2 1 0.0225 {0.3 0.3 0.3 0.3} 1] \
+    [run_pairs 2 1 0.02625 {0.3 0.3 0.3 0.3} 0] \
+    [run_pairs 2 -1 -0.03 {0.3 0.3 0.3 0.3} 1] \
+    [run_pairs 2 -1 -0.045 {0.3 0.3 0.3 0.3} 0] \
+    {{edge_pulses 2} {edge_side 1} {lock_low 0.0225} {lock_high 0.02625}}]
+
+test records {runs and edges are read in order} -body {
+    lassign [inject::lock_records $log_pairs] runs edges
+    list [llength $runs] [llength $edges] [dict get [lindex $runs 1] detuning] [llength [dict get [lindex $runs 0] phases]]
+} -result {6 1 0.015 4}
+
+test side-plus {the largest held and the least lost detuning of one side} -body {
+    lassign [inject::lock_records $log_pairs] runs edges
+    inject::side_range $runs 2 1 0.06
+} -result {0.0225 0.02625}
+
+test side-minus {sizes on the negative side are positive} -body {
+    lassign [inject::lock_records $log_pairs] runs edges
+    inject::side_range $runs 2 -1 0.06
+} -result {0.03 0.045}
+
+test side-order {the held and lost runs in the other order give the same edge} -body {
+    lassign [inject::lock_records $log_pairs] runs edges
+    inject::side_range [lreverse $runs] 2 1 0.06
+} -result {0.0225 0.02625}
+
+test side-none-held {a side where nothing held gives zero} -body {
+    lassign [inject::lock_records [run_pairs 1 1 0.02 {0.1 0.2 0.3 0.4} 0]] runs edges
+    inject::side_range $runs 1 1 0.04
+} -result {0.0 0.02}
+
+test side-all-held {a side where every run held fails: the edge is beyond the bracket} -body {
+    lassign [inject::lock_records [run_pairs 1 1 0.02 {0.1 0.1 0.1 0.1} 1]] runs edges
+    inject::side_range $runs 1 1 0.04
+} -returnCodes error -match glob -result {*every run held*}
+
+test side-contradiction {a held run beyond a lost one fails} -body {
+    lassign [inject::lock_records [concat [run_pairs 2 1 0.03 {0.3 0.3 0.3 0.3} 1] \
+        [run_pairs 2 1 0.02 {0.3 0.3 0.3 0.3} 0]]] runs edges
+    inject::side_range $runs 2 1 0.06
+} -returnCodes error -match glob -result {*held at 0.03 but one was lost at 0.02*}
+
+test side-missing {no run of that kind fails} -body {
+    lassign [inject::lock_records $log_pairs] runs edges
+    inject::side_range $runs 1 1 0.04
+} -returnCodes error -match glob -result {*no lock run*}
+
+test records-truncated {a log that stops inside a run fails} -body {
+    inject::lock_records [lrange [run_pairs 2 1 0.03 {0.3 0.3 0.3 0.3} 0] 0 end-1]
+} -returnCodes error -match glob -result {*ends inside a lock run*}
+
+test records-fault {a missed crossing fails} -body {
+    inject::lock_records [concat [lrange [run_pairs 2 1 0.03 {0.3 0.3} 0] 0 end-1] {{lock_fault 1}}]
+} -returnCodes error -match glob -result {*missed a ring crossing*}
+
+# phase response
+
+test response-known {a run with a known step at each phase returns it, net of the drift} -body {
+    # ring 1% fast at N = 8 drifts -0.08 of a period a cycle; the pulse pulls 0.05 back at phases
+    # below a quarter and 0.10 back above
+    set phases {0.10}
+    for {set index 0} {$index < 12} {incr index} {
+        set phase [lindex $phases end]
+        set half [expr {2 * $phase - floor(2 * $phase)}]
+        set pull [expr {$half < 0.5 ? 0.05 : 0.10}]
+        set next [expr {$phase - 0.08 + $pull}]
+        lappend phases [expr {$next - floor($next)}]
+    }
+    set runs [list [dict create pulses 2 side 1 detuning 0.01 phases $phases held 0]]
+    set response [inject::phase_response $runs 2 8 2]
+    lmap value $response {format %.3f $value}
+} -result {0.050 0.100}
+
+test response-sign {a ring slow by 1% with no pulse effect reads zero} -body {
+    set runs [list [dict create pulses 1 side -1 detuning -0.01 phases [slipping 0.1 0.08 10] held 0]]
+    expr {abs([lindex [inject::phase_response $runs 1 8 1] 0]) < 1e-12}
+} -result 1
+
+# log values
+
+test values-garbled {an unreadable value fails} -body {
+    inject::values "replica_stage_ps = 2x08\n"
+} -returnCodes error -match glob -result {*unreadable*}
+
+test values-missing {a value that was never printed fails} -body {
+    inject::one [inject::values "free_mhz = 800\n"] replica_stage_ps
+} -returnCodes error -match glob -result {*printed no replica_stage_ps*}
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

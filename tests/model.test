@@ -1,0 +1,386 @@
+package require Tcl 8.6
+package require tcltest
+namespace import tcltest::test
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root model model.tcl]
+source [file join $root model fit.tcl]
+source [file join $root model figures.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_test_[pid]]
+file mkdir $scratch
+tcltest::configure -verbose {pass error} -tmpdir $scratch {*}$argv
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# the tuning law, evaluated the way the fit run samples it (MHz)
+proc law_points {law band corner} {
+    set points {}
+    foreach {b fine temperature} [list 0 256 $corner 16 256 $corner $band 128 $corner $band 384 $corner \
+                                      $band 256 27 $band 256 -40 $band 256 125] {
+        lappend points [expr {[fit::frequency $law $b $fine $temperature] / 1e6}]
+    }
+    return $points
+}
+
+set law {f_band0 1.5e9 band_slope 0.06 fine_span 0.27 temp_linear 2e-3 temp_square 1e-6}
+
+# line
+
+test line-known {a line through three points} -body {
+    lassign [fit::line {0 1 2} {1 3 5}] intercept slope
+    list [near $intercept 1 1e-12] [near $slope 2 1e-12]
+} -result {1 1}
+
+test line-order {the same line whatever the order of the points} -body {
+    lassign [fit::line {2 0 1} {5 1 3}] intercept slope
+    list [near $intercept 1 1e-12] [near $slope 2 1e-12]
+} -result {1 1}
+
+test line-one-point {one point is no line} -body {
+    fit::line {1} {2}
+} -returnCodes error -match glob -result {a line needs two points*}
+
+test line-equal-x {equal x give no slope} -body {
+    fit::line {1 1} {2 3}
+} -returnCodes error -match glob -result {*two different x}
+
+# tuning law
+
+test tuning-known {the law is recovered from its own points at 27 C} -body {
+    set found [fit::tuning [law_points $law 8 27] 8 27]
+    lmap name {f_band0 band_slope fine_span temp_linear temp_square} {
+        near [dict get $found $name] [dict get $law $name] [expr {1e-6 * abs([dict get $law $name])}]
+    }
+} -result {1 1 1 1 1}
+
+test tuning-hot-corner {points 0 to 3 taken at 125 C are referred to 27 C} -body {
+    set found [fit::tuning [law_points $law 8 125] 8 125]
+    near [dict get $found f_band0] 1.5e9 1e3
+} -result 1
+
+test tuning-double-span {a span twice as large is found twice as large} -body {
+    set wide [dict replace $law fine_span 0.54]
+    set found [fit::tuning [law_points $wide 8 27] 8 27]
+    near [dict get $found fine_span] 0.54 1e-6
+} -result 1
+
+test tuning-garbled {a point that is not a number fails} -body {
+    fit::tuning {1035 644 751 x 809 631 985} 8 27
+} -returnCodes error -match glob -result {a tuning point failed*}
+
+test tuning-failed-point {a zero frequency (a failed measure) fails} -body {
+    fit::tuning {1035 644 751 862 0 631 985} 8 27
+} -returnCodes error -match glob -result {a tuning point failed*}
+
+test tuning-missing {six points are too few} -body {
+    fit::tuning {1035 644 751 862 809 631} 8 27
+} -returnCodes error -match glob -result {*6 points, not 7}
+
+test codes-mid {the band chosen puts the code nearest mid scale} -body {
+    lassign [fit::codes $law 800e6 27] band fine
+    set here [fit::frequency $law $band $fine 27]
+    list [near $here 800e6 1] [expr {abs($fine - 255.5) < 0.5 * 511 / 2}]
+} -result {1 1}
+
+test codes-unreachable {a target no band reaches fails} -body {
+    fit::codes $law 5e9 27
+} -returnCodes error -match glob -result {no band reaches*}
+
+# phase response
+
+proc synthetic_samples {amplitude zero} {
+    set samples {}
+    foreach step {0 1 2 3 4 5 6 7} {
+        set x [expr {0.03 + $step / 16.0}]
+        lappend samples [list $x [expr {-$amplitude * sin(4 * acos(-1) * ($x - $zero))}]]
+    }
+    return $samples
+}
+
+test response-pull {a sine response gives its amplitude as pull_sin1 about its stable zero} -body {
+    set pull [fit::pull_terms [fit::harmonics [synthetic_samples 0.1 0.3]]]
+    list [near [dict get $pull phase_zero] 0.3 1e-3] [near [dict get $pull pull_sin1] 0.1 1e-6] \
+        [near [dict get $pull pull_cos1] 0 1e-4] [near [dict get $pull pull_offset] 0 1e-9]
+} -result {1 1 1 1}
+
+test response-sign {a response of the other sign has its stable zero a quarter cycle away} -body {
+    set pull [fit::pull_terms [fit::harmonics [synthetic_samples -0.1 0.3]]]
+    list [near [dict get $pull phase_zero] 0.05 1e-3] [near [dict get $pull pull_sin1] 0.1 1e-6]
+} -result {1 1}
+
+test response-lock-range {the lock range is the pull over N} -body {
+    set pull [fit::pull_terms [fit::harmonics [synthetic_samples 0.1 0.3]]]
+    near [fit::lock_range $pull 8] 1.25 1e-3
+} -result 1
+
+test response-lock-range-uneven {an offset pull is judged on its weaker side, whichever it is} -body {
+    set strong {pull_offset 0.02 pull_sin1 0.1 pull_cos1 0 pull_sin2 0 pull_cos2 0}
+    set weak {pull_offset -0.02 pull_sin1 0.1 pull_cos1 0 pull_sin2 0 pull_cos2 0}
+    list [near [fit::lock_range $strong 8] 1.0 1e-3] [near [fit::lock_range $weak 8] 1.0 1e-3]
+} -result {1 1}
+
+test response-bunched {samples at too few phases fail} -body {
+    fit::harmonics [lrepeat 8 {0.1 0.01}]
+} -returnCodes error -match glob -result {*do not fix the fit*}
+
+test response-no-lock {a response that never falls through zero holds no lock point} -body {
+    fit::pull_terms {0.2 0.01 0 0 0}
+} -returnCodes error -match glob -result {*no stable zero*}
+
+# crossings of a ring that gains a known phase at each reference edge
+proc synthetic_crossings {edges period gains} {
+    set crossings {}
+    set phase 0.0
+    set time 0.0
+    set step [expr {$period / 200}]
+    set next 0
+    set origin 0.37
+    while {$time < [lindex $edges end] + 8 * $period} {
+        set time [expr {$time + $step}]
+        set phase [expr {$phase + $step / $period}]
+        if {$next < [llength $edges] && $time >= [lindex $edges $next] + 0.5e-9} {
+            set phase [expr {$phase + [lindex $gains $next]}]
+            incr next
+        }
+        if {floor($phase + $origin) > floor($phase + $origin - $step / $period)} {
+            lappend crossings $time
+        }
+    }
+    return $crossings
+}
+
+test response-samples {the gain at each edge is read back from the crossings} -body {
+    set period 1.25e-9
+    set edges [fit::response_edges $period]
+    set gains {0.05 -0.03 0.1 -0.08 0.02 0.0 -0.11 0.07}
+    set samples [fit::response_samples [synthetic_crossings $edges $period $gains] $edges $period]
+    set result {}
+    foreach sample $samples gain $gains {
+        lappend result [near [lindex $sample 1] $gain 0.01]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
+test response-samples-half {a gain past a quarter cycle is read as the same pull from the other crossing} -body {
+    set period 1.25e-9
+    set edges [fit::response_edges $period]
+    set samples [fit::response_samples [synthetic_crossings $edges $period {0 0 0.378 0 0 0 0 0}] $edges $period]
+    near [lindex $samples 2 1] -0.122 0.01
+} -result 1
+
+test response-samples-short {a run that ends before the last edge has settled fails} -body {
+    set period 1.25e-9
+    set edges [fit::response_edges $period]
+    set crossings [synthetic_crossings $edges $period {0 0 0 0 0 0 0 0}]
+    fit::response_samples [lrange $crossings 0 end-8] $edges $period
+} -returnCodes error -match glob -result {edge 8 at*}
+
+# wake curve
+
+# a ring that starts after a delay at 1 + step times its end frequency and settles with tau
+proc wake_crossings {delay step tau frequency released stop} {
+    set crossings {}
+    set phase 0.0
+    set time_step 2e-12
+    for {set time $released} {$time < $stop} {set time [expr {$time + $time_step}]} {
+        set age [expr {$time - $released - $delay}]
+        set rate [expr {$age >= 0 ? $frequency * (1 + $step * exp(-$age / $tau)) : 0}]
+        set before $phase
+        set phase [expr {$phase + $rate * $time_step}]
+        if {floor($phase) > floor($before)} {
+            lappend crossings $time
+        }
+    }
+    return $crossings
+}
+
+test wake-known {delay, step and time constant are read back} -body {
+    set found [fit::wake [wake_crossings 20e-9 0.4 12e-9 800e6 5e-9 160e-9] 5e-9]
+    list [near [dict get $found wake_tau] 12e-9 1e-9] [near [dict get $found wake_delay] 20e-9 1.5e-9] \
+        [near [dict get $found wake_step] 0.4 0.05]
+} -result {1 1 1}
+
+test wake-slow-start {a ring that starts slow has a negative step} -body {
+    set found [fit::wake [wake_crossings 20e-9 -0.2 12e-9 800e6 5e-9 160e-9] 5e-9]
+    near [dict get $found wake_step] -0.2 0.03
+} -result 1
+
+test wake-double-tau {a time constant twice as long is found twice as long} -body {
+    set found [fit::wake [wake_crossings 20e-9 0.4 24e-9 800e6 5e-9 300e-9] 5e-9]
+    near [dict get $found wake_tau] 24e-9 2e-9
+} -result 1
+
+test wake-too-short {a wake with too few cycles fails} -body {
+    fit::wake [wake_crossings 8e-9 0.4 12e-9 800e6 5e-9 30e-9] 5e-9
+} -returnCodes error -match glob -result {*cycles after wake, 30 needed}
+
+# wrdata files
+
+test columns-garbled {a field that is not a number fails} -body {
+    set path [file join $scratch garbled.txt]
+    set handle [open $path w]
+    puts $handle " time v(ph0)"
+    for {set row 0} {$row < 12} {incr row} {
+        puts $handle "$row [lindex {0.5 nan} [expr {$row == 5}]]"
+    }
+    close $handle
+    fit::read_columns $path
+} -returnCodes error -match glob -result {*'nan' under v(ph0) is not a number}
+
+test columns-missing {a missing file fails} -body {
+    fit::read_columns [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {no *absent.txt}
+
+# ramp and relock figures
+
+test ramp-worst {the larger detuning either way, in both orders} -body {
+    set first [fit_ramp 0.3 -0.5]
+    set second [fit_ramp 0.5 -0.3]
+    list [dict get $first detuning_pct] [dict get $second detuning_pct] [dict get $first held]
+} -setup {
+    proc fit_ramp {high low} {
+        figures::ramp [dict create lock_at 1e-6 lock_low 1.8 detuning_high $high detuning_low $low] 3e-6
+    }
+} -result {0.5 0.5 1}
+
+test ramp-late-lock {lock after the ramp's start does not hold} -body {
+    dict get [figures::ramp {lock_at 4e-6 lock_low 1.8 detuning_high 0.1 detuning_low -0.1} 3e-6] held
+} -result 0
+
+test ramp-lost {lock that falls during the ramp does not hold} -body {
+    dict get [figures::ramp {lock_at 1e-6 lock_low 0 detuning_high 0.1 detuning_low -0.1} 3e-6] held
+} -result 0
+
+test ramp-never-locked {a lock that never rose (cleared measure) does not hold} -body {
+    dict get [figures::ramp {lock_at -1000 lock_low 0 detuning_high 0.1 detuning_low -0.1} 3e-6] held
+} -result 0
+
+test ramp-missing {a missing measure fails} -body {
+    figures::ramp {lock_at 1e-6 lock_low 1.8 detuning_high 0.1} 3e-6
+} -returnCodes error -match glob -result {the ramp printed no detuning_low}
+
+test ramp-garbled {a measure that is not a number fails} -body {
+    figures::ramp {lock_at 1e-6 lock_low 1.8 detuning_high x detuning_low 0.1} 3e-6
+} -returnCodes error -match glob -result {the ramp printed no detuning_high}
+
+proc relock_values {plan first second} {
+    lassign [dict get $plan wakes] wake1 wake2
+    dict create locked1 1.8 asleep_lock1 0 relock1 [expr {$wake1 + $first}] \
+        locked2 1.8 asleep_lock2 0 relock2 [expr {$wake2 + $second}]
+}
+
+test relock-worst {the worse wake, in both orders} -body {
+    set plan [figures::relock_plan 27 10]
+    list [dict get [figures::relock [relock_values $plan 300e-9 450e-9] $plan 100e6] relock_cycles] \
+        [dict get [figures::relock [relock_values $plan 450e-9 300e-9] $plan 100e6] relock_cycles]
+} -result {45.0 45.0}
+
+test relock-not-locked {no lock before sleep fails} -body {
+    set plan [figures::relock_plan 27 10]
+    figures::relock [dict replace [relock_values $plan 300e-9 450e-9] locked2 0] $plan 100e6
+} -returnCodes error -match glob -result {the loop was not locked before sleep 2}
+
+test relock-held-asleep {lock high while asleep is no relock} -body {
+    set plan [figures::relock_plan 27 10]
+    figures::relock [dict replace [relock_values $plan 300e-9 450e-9] asleep_lock1 1.8] $plan 100e6
+} -returnCodes error -match glob -result {lock stayed high while asleep (1)*}
+
+test relock-never {no lock after wake fails} -body {
+    set plan [figures::relock_plan 27 10]
+    figures::relock [dict replace [relock_values $plan 300e-9 450e-9] relock1 -1000] $plan 100e6
+} -returnCodes error -match glob -result {no lock after wake 1}
+
+test relock-missing {a missing measure fails} -body {
+    set plan [figures::relock_plan 27 10]
+    figures::relock [dict remove [relock_values $plan 300e-9 450e-9] relock2] $plan 100e6
+} -returnCodes error -match glob -result {the standby run printed no relock2}
+
+# step response
+
+test step-delays {delays from the phase before the step, in ps} -body {
+    lmap value [model::step_delays {0.2 0.2 0.1 0.075} 1.25e-9] {format %.2f $value}
+} -result {0.00 125.00 156.25}
+
+test step-delays-garbled {a phase that is not a number fails} -body {
+    model::step_delays {0.2 x 0.1} 1.25e-9
+} -returnCodes error -match glob -result {*'x' is not a phase}
+
+test named-garbled {a value that is not a number fails} -body {
+    figures::named "point_mhz = 800\npoint_mhz = nan" point_mhz
+} -returnCodes error -match glob -result {point_mhz = nan is not a number}
+
+# the model itself, in ngspice
+
+set device_folder [file join $scratch device]
+file mkdir $device_folder
+
+proc static_phase {sampled {extra {}}} {
+    global device_folder
+    set osdi [file join $device_folder isovane_ring.osdi]
+    if {![file exists $osdi]} {
+        if {[catch {exec openvaf [file join $::root model isovane_ring.va] -o $osdi} message] && ![file exists $osdi]} {
+            error "openvaf failed: $message"
+        }
+    }
+    set lines [list "isovane model test: static phase" "vdelay ref_delay 0 0" "vtemp temp 0 27" "vzero zero 0 0" \
+                   "vhigh high 0 1.8" \
+                   "nring ref_delay temp zero high high zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
+                   "+ zero high zero zero zero zero zero zero zero ref_clk early pol div_out phase detuning ring" \
+                   ".model ring isovane_ring f_band0=802e6 pull_sin1=0.05 wake_delay=0 wake_tau=1p phase_start=0.1 sampled=$sampled $extra" \
+                   ".control" "pre_osdi $osdi" "tran 0.1n 1u 0 1n uic" \
+                   "let phase_end = 0" "meas tran phase_end find v(phase) at=0.992u" "echo \"phase_end = \$&phase_end\"" \
+                   "let early_end = -1" "meas tran early_end find v(early) at=0.992u" "echo \"early_end = \$&early_end\"" \
+                   ".endc" ".end"]
+    model::values [dict get [model::ngspice $device_folder static$sampled[string length $extra] [join $lines \n]] log]
+}
+
+# 802 MHz against 800 MHz at N = 8 drifts 0.02 cycles a reference cycle, which the pull 0.05 sin(4 pi theta)
+# holds at theta = asin(0.4) / (4 pi) = 0.03275 cycles
+test device-static-phase {the averaged model holds the phase where the pull meets the drift} -body {
+    near [dict get [static_phase 0] phase_end] 0.03275 2e-4
+} -result 1
+
+test device-static-sampled {the sampled model holds it too, just before each edge} -body {
+    near [dict get [static_phase 1] phase_end] 0.0322 1e-3
+} -result 1
+
+# theta = 0.0327 cycles puts the divided edge 41 ps ahead; the detector's zero is moved by skew_offset
+test device-early {the decision turns with the skew: early when the divided edge leads, late when it trails} -body {
+    list [dict get [static_phase 0 "count_start=0 skew_offset=-20e-12"] early_end] \
+        [dict get [static_phase 0 "count_start=0 skew_offset=-60e-12"] early_end]
+} -result {1.8 0}
+
+test device-step {the first pull after a step of T/8 is the pull at T/8, 0.06 cycles or 75 ps} -body {
+    set response [model::step_response $device_folder [file join $device_folder isovane_ring.osdi] {pull_sin1 0.06}]
+    set delays [dict get $response delay_ps]
+    list [near [lindex $delays 0] 0 0.5] [near [lindex $delays 1] 75 1.5] [near [lindex $delays end] 156.25 0.5]
+} -result {1 1 1}
+
+# a ring 1% fast of 8 x 100 MHz, injection off: div_out rises 101 times in 1 us where the reference rises 100 times
+test device-divider-count {the divided clock counts the ring's phase} -body {
+    set osdi [file join $device_folder isovane_ring.osdi]
+    set lines [list "isovane model test: divider count" "vdelay ref_delay 0 0" "vtemp temp 0 27" "vzero zero 0 0" \
+                   "vhigh high 0 1.8" \
+                   "nring ref_delay temp zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
+                   "+ zero high zero zero zero zero zero zero zero ref_clk early pol div_out phase detuning ring" \
+                   ".model ring isovane_ring f_band0=808e6 wake_delay=0 wake_step=0 divider_points=8" \
+                   ".control" "pre_osdi $osdi" "tran 0.1n 1u 0 1n uic" "set wr_singlescale" "set wr_vecnames" \
+                   "wrdata divider.txt v(div_out) v(ref_clk)" ".endc" ".end"]
+    model::ngspice $device_folder divider [join $lines \n]
+    set columns [fit::read_columns [file join $device_folder divider.txt]]
+    set times [dict get $columns time]
+    list [llength [fit::rising $times [dict get $columns v(div_out)] 0.9]] \
+        [llength [fit::rising $times [dict get $columns v(ref_clk)] 0.9]]
+} -result {101 100}
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+flush stdout
+exit [expr {$failed > 0}]

@@ -1,0 +1,303 @@
+package require Tcl 8.6
+package require tcltest
+namespace import tcltest::test
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts wake.tcl]
+tcltest::configure -verbose {pass error} {*}$argv
+
+# signal generators
+
+# Irregular sampling, each step mean_step times a seeded uniform 0.5 to 1.5.
+proc sample {function t_end mean_step seed} {
+    expr {srand($seed)}
+    set times {}
+    set values {}
+    set time 0.0
+    while {$time < $t_end} {
+        lappend times $time
+        lappend values [{*}$function $time]
+        set time [expr {$time + $mean_step * (0.5 + rand())}]
+    }
+    lappend times $t_end
+    lappend values [{*}$function $t_end]
+    return [list $times $values]
+}
+
+# A ring waking at t_wake: still until then, then a sine whose frequency is
+# f0 (1 + a exp(-(t - t_wake) / tau)), so it is within p of f0 after
+# tau ln(|a| / p).
+proc waking {f0 a tau t_wake} {
+    list apply {{f0 a tau t_wake time} {
+        if {$time < $t_wake} {
+            return -0.2
+        }
+        set t [expr {$time - $t_wake}]
+        set phase [expr {$f0 * ($t + $a * $tau * (1 - exp(-$t / $tau)))}]
+        expr {sin(2 * acos(-1) * $phase)}
+    }} $f0 $a $tau $t_wake
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Cycles given directly: a ring at 1 GHz whose cycle k has the given detuning
+# in %, starting at t = 0.
+proc given_cycles {detunings} {
+    set starts {}
+    set ends {}
+    set frequencies {}
+    set time 0.0
+    foreach detuning $detunings {
+        set frequency [expr {1e9 * (1 + $detuning / 100.0)}]
+        lappend starts $time
+        set time [expr {$time + 1.0 / $frequency}]
+        lappend ends $time
+        lappend frequencies $frequency
+    }
+    return [dict create starts $starts ends $ends frequencies $frequencies]
+}
+
+# cycles
+
+test cycles-1.1 {800 MHz sine: every cycle 800 MHz, the first from the rising crossing at 1.25 ns} -body {
+    lassign [sample [list apply {{time} {expr {sin(2 * acos(-1) * 800e6 * $time)}}}] 20e-9 20e-12 3] times values
+    set cycles [wake::cycles $times $values]
+    set frequencies [dict get $cycles frequencies]
+    set worst 0.0
+    foreach frequency $frequencies {
+        set worst [expr {max($worst, abs($frequency / 800e6 - 1))}]
+    }
+    list [llength $frequencies] [expr {$worst < 2e-4}] [near [lindex [dict get $cycles starts] 0] 1.25e-9 1e-12]
+} -result {14 1 1}
+
+test cycles-1.2 {the level is honoured: a sine offset by 0.5 crosses 0.5 at its own zero} -body {
+    lassign [sample [list apply {{time} {expr {0.5 + sin(2 * acos(-1) * 500e6 * $time)}}}] 10e-9 10e-12 4] times values
+    set cycles [wake::cycles $times $values 0.5]
+    list [near [lindex [dict get $cycles starts] 0] 2e-9 1e-12] [near [lindex [dict get $cycles frequencies] 0] 500e6 1e5]
+} -result {1 1}
+
+test cycles-1.3 {with a hysteresis, small wobbles around the level make no cycle} -body {
+    set function [list apply {{time} {
+        if {$time < 10e-9} {
+            return [expr {0.02 * sin(2 * acos(-1) * 3e9 * $time)}]
+        }
+        expr {sin(2 * acos(-1) * 500e6 * ($time - 10e-9))}
+    }}]
+    lassign [sample $function 20e-9 10e-12 12] times values
+    set plain [wake::cycles $times $values]
+    set cycles [wake::cycles $times $values 0 0.2]
+    list [expr {[lindex [dict get $plain starts] 0] < 10e-9}] [near [lindex [dict get $cycles starts] 0] 12e-9 1e-12] \
+        [llength [dict get $cycles starts]] [near [lindex [dict get $cycles frequencies] 0] 500e6 1e5]
+} -result {1 1 3 1}
+
+test cycles-1.4 {a dip that turns back before the hysteresis is not an edge} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    set values {-1 1 -1 0.1 -1 1 -1 1 -1 0.5 1}
+    lmap edge [dict get [wake::cycles $times $values 0 0.2] starts] {format %.3f $edge}
+} -result {0.500 4.500 6.500}
+
+test cycles-2.1 {a still ring fails} -body {
+    wake::cycles {0 1e-9 2e-9} {-0.2 -0.2 -0.2}
+} -returnCodes error -match glob -result {*0 rising crossings*}
+
+test cycles-2.2 {one crossing is no cycle} -body {
+    wake::cycles {0 1e-9 2e-9} {-1 1 1}
+} -returnCodes error -match glob -result {*1 rising crossings*}
+
+test cycles-2.3 {garbled sample fails} -body {
+    wake::cycles {0 1e-9 2e-9} {-1 1x 1}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test cycles-2.4 {unequal lengths fail} -body {
+    wake::cycles {0 1e-9 2e-9} {-1 1}
+} -returnCodes error -match glob -result {*values*}
+
+test cycles-2.5 {a negative hysteresis fails} -body {
+    wake::cycles {0 1e-9 2e-9} {-1 1 -1} 0 -0.1
+} -returnCodes error -match glob -result {*must not be negative*}
+
+# settled frequency and wake time on a waking ring
+
+test wake-1.1 {a fast start settles to 800 MHz, within 0.3% after 10 ln(33.3) = 35.1 ns} -body {
+    lassign [sample [waking 800e6 0.1 10e-9 5e-9] 205e-9 20e-12 5] times values
+    set cycles [wake::cycles $times $values]
+    set settled [wake::settled $cycles 205e-9 40e-9 0.05]
+    set frequency [dict get $settled frequency]
+    set time [wake::wake_time $cycles 5e-9 $frequency 0.3]
+    list [near $frequency 800e6 0.0001e6] [near $time 35.1e-9 1.3e-9]
+} -result {1 1}
+
+test wake-1.2 {a slow start: the same time, a negative detuning of 10 exp(-1) = 3.68% at 10 ns} -body {
+    lassign [sample [waking 800e6 -0.1 10e-9 5e-9] 205e-9 20e-12 6] times values
+    set cycles [wake::cycles $times $values]
+    set frequency [dict get [wake::settled $cycles 205e-9 40e-9 0.05] frequency]
+    set time [wake::wake_time $cycles 5e-9 $frequency 0.3]
+    set detuning [wake::detuning $cycles 5e-9 $frequency {10e-9 30e-9 100e-9}]
+    list [near $time 35.1e-9 1.3e-9] [near [lindex $detuning 0] -3.68 0.25] [near [lindex $detuning 1] -0.50 0.05] \
+        [near [lindex $detuning 2] 0 0.01]
+} -result {1 1 1 1}
+
+test wake-1.3 {twice the time constant gives twice the wake time} -body {
+    lassign [sample [waking 800e6 0.1 20e-9 5e-9] 305e-9 20e-12 7] times values
+    set cycles [wake::cycles $times $values]
+    set frequency [dict get [wake::settled $cycles 305e-9 40e-9 0.05] frequency]
+    near [wake::wake_time $cycles 5e-9 $frequency 0.3] 70.1e-9 1.3e-9
+} -result 1
+
+test wake-1.4 {the tolerance is honoured: 1% is reached after 10 ln(10) = 23.0 ns} -body {
+    lassign [sample [waking 800e6 0.1 10e-9 5e-9] 205e-9 20e-12 5] times values
+    set cycles [wake::cycles $times $values]
+    set frequency [dict get [wake::settled $cycles 205e-9 40e-9 0.05] frequency]
+    near [wake::wake_time $cycles 5e-9 $frequency 1.0] 23.0e-9 1.3e-9
+} -result 1
+
+test wake-1.5 {a ring still moving at the end has no settled frequency} -body {
+    lassign [sample [waking 800e6 0.1 100e-9 5e-9] 205e-9 20e-12 8] times values
+    wake::settled [wake::cycles $times $values] 205e-9 40e-9 0.05
+} -returnCodes error -match glob -result {*not settled*}
+
+test wake-1.6 {detuning reads -100 before the ring's first crossing, 2 ns after the wake} -body {
+    lassign [sample [waking 800e6 0.1 10e-9 5e-9] 105e-9 20e-12 9] times values
+    set cycles [wake::cycles $times $values]
+    lindex [wake::detuning $cycles 3e-9 800e6 {0.5e-9 50e-9}] 0
+} -result -100.0
+
+# the last excursion counts, whichever side
+
+test wake_time-1.1 {high, in, low, in: from the cycle after the low one} -body {
+    wake::wake_time [given_cycles {5 0.1 0.2 -0.5 0.1 0 0.1}] 0 1e9 0.3
+} -result [expr {(1 / 1.05 + 1 / 1.001 + 1 / 1.002 + 1 / 0.995) * 1e-9}]
+
+test wake_time-1.2 {low, in, high, in: from the cycle after the high one} -body {
+    wake::wake_time [given_cycles {-5 0.1 0.2 0.5 0.1 0 0.1}] 0 1e9 0.3
+} -result [expr {(1 / 0.95 + 1 / 1.001 + 1 / 1.002 + 1 / 1.005) * 1e-9}]
+
+test wake_time-1.3 {in band from the first cycle: the wake time is its start} -body {
+    wake::wake_time [given_cycles {0.1 0 0.1}] 0 1e9 0.3
+} -result 0.0
+
+test wake_time-1.4 {cycles before the wake are not counted} -body {
+    set time [expr {(1 / 0.9 + 1 / 0.99) * 1e-9}]
+    expr {abs([wake::wake_time [given_cycles {-10 -1 0 0 0}] $time 1e9 0.3]) < 1e-18}
+} -result 1
+
+test wake_time-2.1 {the last cycle out of band fails} -body {
+    wake::wake_time [given_cycles {0 0 0.5}] 0 1e9 0.3
+} -returnCodes error -match glob -result {*still outside*}
+
+test wake_time-2.2 {no cycle after the wake fails} -body {
+    wake::wake_time [given_cycles {0 0 0}] 1e-6 1e9 0.3
+} -returnCodes error -match glob -result {*no whole cycle*}
+
+test wake_time-2.3 {a zero settled frequency fails} -body {
+    wake::wake_time [given_cycles {0 0 0}] 0 0 0.3
+} -returnCodes error -match glob -result {*must be positive*}
+
+test wake_time-2.4 {garbled cycles fail} -body {
+    wake::wake_time [dict create starts {0 1e-9} ends {1e-9 2e-9} frequencies {1e9 nan}] 0 1e9 0.3
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test wake_time-2.5 {cycles with a missing list fail} -body {
+    wake::wake_time [dict create starts {0 1e-9} ends {1e-9 2e-9}] 0 1e9 0.3
+} -returnCodes error -match glob -result {*no frequencies*}
+
+test detuning-2.1 {a delay past the last cycle fails} -body {
+    wake::detuning [given_cycles {0 0 0}] 0 1e9 {10e-9}
+} -returnCodes error -match glob -result {*past the last cycle*}
+
+test settled-2.1 {too few cycles in a window fail} -body {
+    wake::settled [given_cycles {0 0 0 0}] 4e-9 1.5e-9 0.05
+} -returnCodes error -match glob -result {*whole cycles*}
+
+# settling of a level
+
+proc exponential {final step tau t_wake} {
+    list apply {{final step tau t_wake time} {
+        if {$time < $t_wake} {
+            return [expr {$final - $step}]
+        }
+        expr {$final - $step * exp(-($time - $t_wake) / $tau)}
+    }} $final $step $tau $t_wake
+}
+
+test level_settle-1.1 {a rise of 1 V with 10 ns settles within 5 mV after 10 ln(200) = 53.0 ns} -body {
+    lassign [sample [exponential 1.14 1.0 10e-9 5e-9] 200e-9 0.1e-9 13] times values
+    set result [wake::level_settle $times $values 5e-9 30e-9 0.005]
+    list [near [dict get $result final] 1.14 1e-4] [near [dict get $result time] 53.0e-9 0.2e-9]
+} -result {1 1}
+
+test level_settle-1.2 {a fall from above takes the same time} -body {
+    lassign [sample [exponential 1.14 -1.0 10e-9 5e-9] 200e-9 0.1e-9 14] times values
+    near [dict get [wake::level_settle $times $values 5e-9 30e-9 0.005] time] 53.0e-9 0.2e-9
+} -result 1
+
+test level_settle-1.3 {the last excursion counts: a level that leaves the band again} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    set values {0 1 1 1.1 1 1 1 1 1 1 1}
+    dict get [wake::level_settle $times $values 0 4 0.05] time
+} -result 4
+
+test level_settle-2.1 {a level still moving in the last window fails} -body {
+    lassign [sample [exponential 1.14 1.0 100e-9 5e-9] 200e-9 0.1e-9 15] times values
+    wake::level_settle $times $values 5e-9 30e-9 0.005
+} -returnCodes error -match glob -result {*not settled*}
+
+test level_settle-2.2 {a garbled sample fails} -body {
+    wake::level_settle {0 1 2} {0 x 1} 0 1 0.1
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# supply current
+
+test supply_current-1.1 {a source delivering 2 uA reads +2 uA} -body {
+    format %.3f [expr {1e6 * [wake::supply_current {0 1e-9 2e-9} {-2e-6 -2e-6 -2e-6} 0 2e-9]}]
+} -result 2.000
+
+test supply_current-1.2 {a 10 uA pulse a quarter of the time averages 2.5 uA} -body {
+    set times {0 1e-9 1e-9 4e-9}
+    set currents {-10e-6 -10e-6 0 0}
+    format %.3f [expr {1e6 * [wake::supply_current $times $currents 0 4e-9]}]
+} -result 2.500
+
+test supply_current-2.1 {a window outside the data fails} -body {
+    wake::supply_current {0 1e-9} {-1e-6 -1e-6} 0 2e-9
+} -returnCodes error -match glob -result {*outside the data*}
+
+# parking and clamping
+
+set times {0 1e-9 2e-9 3e-9 4e-9}
+set nodes [dict create time $times \
+    low {0.01 0.02 0.0 0.01 0.02} high {1.79 1.8 1.78 1.8 1.8} \
+    toggling {0 1.8 0 1.8 0} middle {0.9 0.9 0.9 0.9 0.9}]
+
+test rail_state-1.1 {low, high, toggling and mid-level nodes} -body {
+    lmap name {low high toggling middle} {wake::rail_state $times [dict get $nodes $name] 1.8 0 4e-9}
+} -result {low high free free}
+
+test rail_state-1.2 {only the window counts} -body {
+    wake::rail_state {0 1e-9 2e-9 3e-9} {1.8 1.8 0 0} 1.8 2e-9 3e-9
+} -result low
+
+test unclamped-1.1 {a phase must be low; an output may sit at either rail} -body {
+    list [wake::unclamped $nodes {low high} {} 1.8 0 4e-9] [wake::unclamped $nodes {} {low high} 1.8 0 4e-9] \
+        [wake::unclamped $nodes {high low} {toggling middle} 1.8 0 4e-9]
+} -result {high {} {high toggling middle}}
+
+test unclamped-2.1 {a missing waveform fails} -body {
+    wake::unclamped $nodes {low absent} {} 1.8 0 4e-9
+} -returnCodes error -match glob -result {*no waveform of absent*}
+
+test unclamped-2.2 {nothing to check fails} -body {
+    wake::unclamped $nodes {} {} 1.8 0 4e-9
+} -returnCodes error -match glob -result {*no node*}
+
+# summary
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+puts "$passed passed, $failed failed"
+flush stdout
+exit [expr {$failed > 0}]

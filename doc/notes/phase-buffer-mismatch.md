@@ -1,0 +1,30 @@
+# Phase buffer mismatch set by the first inverter
+
+The architecture's locked spacing budget allows 2.4 ps at 3 sigma for ring and buffer mismatch, and assumed that
+twice the first cut's input area would reach it. Doubling the input pair did not reduce the buffer's timing spread.
+
+The buffer alone was driven by a recorded tt ring node pair (a free-running ring at band 8 and fine 242, swinging 0 to
+1.17 V, 10.6 mV/ps differential at the crossing) into 20 fF, with the kit's mismatch models and fixed seeds. The
+figure is the rising-edge delay from the input crossing, its mean and its sigma over the seeds.
+
+| Buffer | Seeds | Delay (ps) | Sigma (ps) |
+|---|---|---|---|
+| first cut: pair 2/0.15, mirror 0.8/0.15, first inverter 2.4/1, output 7/2.5 | 24 | 170 | 5.5 |
+| pair 4/0.15 | 24 | 169 | 6.7 |
+| pair 4/0.15, mirror 1.6/0.3 | 24 | 182 | 4.0 |
+| pair 4/0.3, mirror 1.6/0.3 | 24 | 215 | 4.9 |
+| pair 8/0.15, mirror 1.6/0.3 | 20 | 192 | 5.3 |
+| pair 4/0.15, mirror 3.2/0.3 | 20 | 196 | 3.3 |
+| pair 4/0.15, mirror 1.6/0.3, first inverter 4.8/2, output 10/3.6 | 24 | 183 | 3.3 |
+| the same with the tail at l=0.2 | 24 | 150 | 2.0 |
+
+Sizes are width/length in um, and the sigma of a sigma from 20 to 24 seeds is about 15%. Timing each node of the
+buffer with the pair at 4/0.15 and the mirror at 1.6/0.3 (16 seeds) showed the cause: the amp node crosses 0.7 V with
+a sigma of 1.5 ps, but the first inverter's output follows 85 ps later with 4.3 ps. The transimpedance feedback holds
+the amp node near that inverter's threshold, so the node approaches it slowly and the inverter's own threshold
+mismatch is read over a shallow slope.
+
+Fix, in part: the first inverter has twice the first cut's area and the output stage is widened for 40 ps edges, for
+3.3 ps sigma. A shorter tail (l=0.2) speeds the amp node and gives 2.0 ps, but it raises the input capacitance by
+0.4 fF on inp and 0.3 fF on inn and the power by about 70 uW, so it is not taken while the ring's tuning rests on the
+present input load. Neither figure reaches the budget's share, and the phases bench's samples carry the result.

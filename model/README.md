@@ -1,0 +1,199 @@
+# Behavioural model
+
+The model is a phase-domain ring written in Verilog-A (isovane_ring.va), compiled by OpenVAF and loaded into ngspice as
+an OSDI device. Its state is the ring's phase in ring cycles, with no carrier, so a run costs a few time points a
+reference cycle whatever the ring's frequency. The logic runs beside it through d_cosim and Icarus Verilog with the
+wrapper logic/isovane_cosim.sv. The model bench (run.tcl) fits the model at its corner from short transistor runs of the
+blocks and then runs the temperature ramp and the standby relock on it.
+
+## Equations
+
+The free-running frequency follows the band code B, the fine code F and the temperature T (C):
+
+f = f_band0 (1 + fine_span F/511) / (1 + band_slope B) (1 + temp_linear (T - 27) + temp_square (T - 27)^2) x frequency_scale
+
+After the sleep input falls the ring stands still until wake_delay, and its frequency is then multiplied by the wake
+curve 1 + wake_step exp(-(t - wake_delay)/wake_tau). While sleep is high the phase stands still and the outputs to the
+logic are low.
+
+The ring phase against the reference (theta, ring cycles) moves by the detuning f - N fref and is pulled back by the
+injection at each reference edge. The pull is a function of the phase that repeats every half ring cycle, because a
+pulse shorts a stage's true and complement nodes alike at both of its crossings (DR1):
+
+pull(theta) = pull_offset + pull_sin1 sin(4 pi theta) + pull_cos1 cos(4 pi theta) + pull_sin2 sin(8 pi theta) + pull_cos2 cos(8 pi theta)
+
+theta = 0 is the stable lock point at zero detuning. With inj2_en low the pull is scaled by single_share. Two forms of
+the phase equation are selected by the parameter sampled:
+
+| sampled | Phase equation | Use |
+|---|---|---|
+| 0 | d theta/dt = f - N fref - fref pull(theta) | long runs with the logic: the pull is spread evenly over the cycle, which keeps the lock points, the lock range and the static phase exact but not the cycle-by-cycle settling |
+| 1 | theta jumps by -pull(theta before the edge) at each reference edge, spread over the first edge_share of the cycle while the phase before the edge is held | the reference phase step, compared with the transistors cycle by cycle |
+
+The divider counts the ring's phase. Its count offset c (ring cycles) is loaded at a reference edge while div_align is
+high with the crossing nearest the edge, round(theta - div_invert/2). The divided edge's lead on the detector clock is
+then (theta - c - div_invert/2), wrapped into one divided period, divided by N fref, plus the detector skew
+
+skew = skew_offset + skew_trim_step x det_trim + skew_slope (T - 27)
+
+and early is high while that sum is positive (the ring is fast). pol is the raw tap at pulse 1, high while
+cos(2 pi theta) > 0, so div_invert = not pol makes the divider count the same crossing from either lock point (DR17).
+div_out is a smooth square wave at the divided clock's phase, ref_clk a square wave on the reference's edges.
+
+## Ports
+
+| Port | Dir | Unit | Use |
+|---|---|---|---|
+| ref_delay | in | ns | delay of the reference against its own grid (first rising edge at 2.5 ns, then every 10 ns); a step here is a reference phase step |
+| temp | in | V = C | die temperature, so a ramp is a PWL source |
+| sleep | in | V | power gating from the logic |
+| inj_en, inj2_en | in | V | injection enables |
+| band0 to band4, fine0 to fine8 | in | V | codes, bit k weighted 2^k, read as level/vdd |
+| div_sel0, div_sel1, div_invert, div_align | in | V | ratio (00 /6, 01 /7, 10 and 11 /8), tap complement, divider restart |
+| trim0 to trim4 | in | V | det_trim |
+| ref_clk | out | V | the reference as the logic's clock; the time step lands on each edge |
+| early, pol, div_out | out | V | to the logic, low in sleep |
+| phase | out | V = ring cycles | ring phase against a fixed grid (theta before the reference delay is added); ph(k) lags it by k/6 cycle |
+| detuning | out | V = % | free-running detuning f/(N fref) - 1 with the wake curve |
+
+Digital inputs are read continuously, so a code changing through the dac_bridge's ramp moves the frequency linearly
+between its two values. The device has four internal nodes (ring, held, count, awake_time) and needs `uic`.
+
+## Parameters
+
+| Parameter | Unit | Default | Meaning | From |
+|---|---|---|---|---|
+| vdd, fref | V, Hz | 1.8, 100e6 | logic level and reference frequency | bench |
+| f_band0 | Hz | 1.05e9 | frequency at band 0, fine 0, 27 C | tuning fit |
+| band_slope | 1/code | 0.06 | 1/f grows by this share of its band-0 value a band code | tuning fit |
+| fine_span | | 0.27 | fine span over the whole code, a share of the fine-0 frequency | tuning fit |
+| temp_linear, temp_square | 1/C, 1/C^2 | 0, 0 | temperature law at fixed codes | tuning fit |
+| frequency_scale | | 1 | multiplies the frequency (a target no band reaches in the logic bench) | bench |
+| pull_offset, pull_sin1, pull_cos1, pull_sin2, pull_cos2 | ring cycles | 0, 0.06, 0, 0, 0 | phase response to one reference edge, both pulses | response fit |
+| single_share | | 0.6 | pull of pulse 1 alone over both (not fitted) | assumed |
+| skew_offset | s | -80e-12 | detector skew at det_trim 0 and 27 C | assumed (see fits) |
+| skew_trim_step | s | 5e-12 | detector skew a trim code | detector fit |
+| skew_slope | s/C | 0 | detector skew against temperature, trim frozen | detector fit |
+| skew_width | s | 0.5e-12 | width of the decision's threshold | |
+| wake_delay, wake_step, wake_tau | s, , s | 10e-9, 0.3, 20e-9 | wake curve | wake fit |
+| phase_start, count_start | ring cycles | 0.2, 3 | phase and divider count at time 0 | bench |
+| sampled | | 0 | phase equation (table above) | bench |
+| edge_share, hold_tau | cycles, s | 0.02, 20e-12 | span of the pull and hold of the phase when sampled = 1 | |
+| divider_points | | 0 | with a value above 0, at least this many time points a reference cycle, so that div_out's edges are resolved for the logic's counter | bench |
+
+## Tcl procs
+
+model.tcl holds the deck generator (namespace model), fit.tcl the transistor fits (namespace fit).
+
+| Proc | Returns |
+|---|---|
+| `model::build ROOT FOLDER` | compiles isovane_ring.va and the logic into FOLDER; a dict with osdi and vvp |
+| `model::deck TITLE SETTINGS` | the text of a deck of the model with the logic through d_cosim |
+| `model::presets BAND FINE TRIM RATIO ?SEARCH?` | the logic inputs (a dict for SETTINGS inputs) of a start from presets, use_presets high and trim_search = SEARCH |
+| `model::ngspice FOLDER NAME TEXT` | runs a deck in FOLDER; a dict with log, seconds, points and cpu (ngspice's analysis time); fails on any error line or a bad exit |
+| `model::values LOG` | the name = value lines of a log as a dict |
+| `model::step_response FOLDER OSDI PARAMETERS ?RATIO? ?STEP? ?CYCLES?` | the model alone, codes held at exactly N fref, after a reference step of STEP ring periods (default 1/8, N = 8, 20 cycles): a dict with step_ps and delay_ps, the output's delay against its place before the step, taken just before each reference edge from the first delayed one on (the first value is 0) |
+| `fit::corner FOLDER TEMPERATURE` | runs the transistor fits (below) in FOLDER; a dict with parameters (for `model::deck` and `model::step_response`), law (the tuning law), figures and cpu. `fit::header`, `fit::netlist`, `fit::top`, `fit::vdd` and `fit::temperature` are set first |
+| `fit::codes LAW TARGET TEMPERATURE` | the band whose code for TARGET (Hz) lies nearest mid scale at TEMPERATURE, and that code |
+
+SETTINGS of `model::deck` is a dict:
+
+| Key | Default | Meaning |
+|---|---|---|
+| osdi, vvp | | from `model::build` |
+| stop | | transient stop time |
+| parameters | | model parameters over the defaults (a dict) |
+| inputs | rst_n low until 20 ns, use_presets high, the rest low | logic inputs by wrapper name (ref_clk, early, pol and div_out come from the model), each a level in volts or a source such as `pwl(...)`; a level is tied digitally |
+| temperature, ref_delay | 27, 0 | a level or a source (C, ns) |
+| step | 5n | largest time step |
+| saved | v(phase) v(detuning) v(lock) | vectors kept |
+| control | | lines run after the transient (meas, echo) |
+| rdata | 0 | 1 bridges rdata out |
+| count | 0 | 1 bridges div_out to the logic; otherwise its input is tied low, which saves two time points a cycle and is right only while the logic does not count (use_presets high). A counting run also sets the parameter divider_points (for example 8) |
+
+Every logic output is bridged to a node of its own name (band0, fine3, lock, ...). The logic's outputs reach the model
+2.5 ns after the reference edge and ramp over 2.45 ns. The model does not depend on where in the cycle a code
+changes, and this timing lets the solver's step recover from each code change before the reference's falling edge.
+
+## Fits
+
+run.tcl makes one ngspice run of the transistor blocks at its corner from $SIGNOFF_HEADER and $SIGNOFF_NETLIST: bias,
+fine_dac and ring_core with its twelve buffers and their loads (as the osc bench), ref_buffer, the two replica
+receivers and both pulse generators, with the analog top's wire estimates. The inputs of the aligner, the divider
+and det_delay are left off their nets.
+
+| Quantity | Run | Fit |
+|---|---|---|
+| band_slope | band 0 and band 16 at fine 256, then the band that puts 800 MHz nearest mid scale, at the corner's temperature | a line of 1/f against the band code |
+| fine_span | that band at fine 128 and 384 | the ratio of the two frequencies |
+| temp_linear, temp_square | that band at fine 256 at -40, 27 and 125 C | a quadratic through the three |
+| f_band0 | the above | the law referred to band 0, fine 0, 27 C |
+| pull coefficients | the ring free at its 800 MHz code, both pulses on, eight single reference edges whose gaps are whole ring periods and sixteenths more, so they fall across half a ring period | the ring's phase shift at each edge against its phase there, from ph0's crossings before and after, taken within a quarter cycle since the pulses act alike at both crossings; least squares of the five terms, then theta = 0 moved to the stable zero |
+| skew_slope | replica A's delay from ref_p against a ring stage (T/6) at -40, 27 and 125 C | the slope of the difference, with sign reversed: det_delay copies the pulse path, tap buffer and divider, so what is left to drift is replica A against the stage that the tap's T/6 stands for |
+| wake_delay, wake_step, wake_tau | sleep released at 5 ns with the 800 MHz codes held, 140 ns | the frequency of each ring cycle against its end value (the last ten cycles): wake_delay where the cycles become regular, the other two from a line through the log of the error between 0.3% and 30% |
+
+skew_offset is not fitted: the model puts the detector's zero at det_trim 16 at 27 C (skew_offset = -16
+skew_trim_step) and the bench searches the trim in lock (trim_search). skew_trim_step is the det_delay step of the
+architecture (5 ps). single_share is not fitted either.
+
+## Use from the loop bench
+
+The loop bench compares the model with the transistors after a reference phase step. At its corner it sources
+model/model.tcl, model/fit.tcl and model/figures.tcl, sets the fit's header, netlist, top, vdd and temperature from
+the signoff environment as run.tcl does, and calls
+
+```
+set fitted [fit::corner $folder $temperature]
+set built [model::build $root $folder]
+set response [model::step_response $folder [dict get $built osdi] [dict get $fitted parameters]]
+```
+
+`dict get $response delay_ps` is the output's delay after the step, one value a reference cycle over 20 cycles, for
+a step of `dict get $response step_ps` (T/8 at N = 8, 156.25 ps). The model runs exactly at 800 MHz with the codes
+held, so the tracking loop, which moves the code by at most 2 LSB a cycle, is left out of the comparison.
+
+## Model bench
+
+`tclsh model/run.tcl` as the signoff bench `model` (outside signoff it runs at tt on the circuits, in build/model/run).
+
+| Figure | Definition |
+|---|---|
+| ramp_detuning_pct | for N = 6, 7 and 8: the logic starts from presets at -40 C (the band and fine code that the fitted law gives for N fref at -40 C, trim searched in lock), holds -40 C until 3 us, then the temperature ramps to 125 C in 2 ms. The largest free-running detuning (the detuning output) during the ramp, over the three ratios, printed only if lock stayed high from the ramp's start to its end at every ratio |
+| relock_cycles | N = 8 from presets at the corner's temperature: lock, then 1 ms asleep (sleep_req high) with the temperature moved by 10 C (down at ss, where 125 C is the top), wake, relock, then 1 ms asleep moving it back, wake and relock. Reference cycles from sleep_req falling to lock rising, the worse of the two wakes. Not printed when the loop does not lock again within 3 us of a wake, or when the wake fit failed |
+| jitter_ps | what `python3 model/noise_budget.py --corner C --out DIR` prints as jitter_ps; nothing when the budget is absent |
+| lock_range_pct | from the fitted pull: the smaller of the largest pull and the largest push, over N = 8 |
+
+The ramp and the standby run start from presets rather than from a cold calibration: the band and fine searches by
+counting take about fourteen windows of 2048 reference cycles, some 0.3 ms of model time and a minute of CPU more for
+each run, and the presets are the codes that the calibration aims at. The trim is still searched in lock.
+
+The fit's own figures are printed too (f_band0, band_slope, fine_span, temp_linear, temp_square, the pull terms,
+skew_slope, wake_delay and wake_tau, the 800 MHz codes).
+
+## What the model leaves out
+
+The pull is fitted once, at the 800 MHz code of the corner and N = 8, and used at every code and ratio. The fine
+DAC is taken as linear, so its carry kicks (DR13, DR22) are absent, and 1/f is taken as linear in the band code. In
+the averaged form (sampled = 0) a phase error settles as a continuous first-order decay rather than cycle by cycle, and
+the detector sees the phase at the logic's sampling edge rather than one reference cycle earlier. skew_offset and
+single_share are not fitted, and the detector's drift is replica A's alone (Fits). The wake curve starts at its fitted
+line, so cycles more than 30% away from the end frequency in the first nanoseconds after wake_delay are not followed.
+
+
+## CPU
+
+CPU time (user and system, one thread for ngspice and one for Icarus) of the model bench at tt, measured on this
+machine while other runs shared it, with the committed blocks. A model run takes about 7 time points in a reference
+cycle where a logic output changes and 2 where none does, about 4 on average.
+
+| Run | Time points | CPU (s) |
+|---|---|---|
+| block fits (seven tuning points, the phase response, the wake) | 14388 | 273 |
+| ramp at N = 6, 7, 8, 2 ms each | 788168, 796093, 698116 | 200, 202, 182 |
+| standby run, 2 ms asleep in two parts | 407236 | 134 |
+| noise budget (model/noise_budget.py) | | about 410 |
+| whole bench | | 1403 (1608 s wall) |
+
+At ff, on the blocks with the temperature-flat bias, the bench without the noise budget took 1484 s, its ramps
+1.6 million time points each. This is three times the architecture's 8 minutes a corner, for the reasons given in the design note "CPU time of the
+model bench with the logic in Icarus".
