@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build logic-vvp test unit-tests logic-tests measure-tests signoff loop loop-behavioural \
+.PHONY: all build logic-vvp test unit-tests logic-tests measure-tests signoff loop \
         bench plot-lock plot-noise clean loop-wrong loop-whole dr2
 
 all: build
@@ -59,14 +59,9 @@ dr2: build
 # one bench at one corner while designing: make bench BENCH=osc CORNER=ss
 BENCH ?= osc
 CORNER ?= tt
-BLOCK_BENCHES := pulse divider detector buffer
+BLOCK_BENCHES := pulse divider detector buffer inject phases phases_systematic model skew dac_step standby
 bench: build
 	signoff sim $(if $(filter $(BENCH),$(BLOCK_BENCHES)),benches/blocks.toml,$(CONFIG)) $(BENCH) --corner $(CORNER)
-
-# development aid only: the loop on behavioural blocks
-loop-behavioural: build
-	mkdir -p $(BUILD)/behavioural
-	cd $(BUILD)/behavioural && ngspice -b -D logic_build=$(abspath $(BUILD)/logic) $(CURDIR)/benches/behavioural/loop.sp
 
 # doc/lock_transient.png is generated: make plot-lock TRACE=<lock.csv of a loop run> TITLE="..."
 TRACE ?= $(BUILD)/loop-whole/lock.csv

@@ -68,9 +68,10 @@ puts "fine_lsb_pct = [format %.4f $lsb_pct]"
 puts "tune_points = $points"
 puts "tune_cpu_s = [format %.0f $seconds]"
 
-# the logic's presets
+# the logic's presets; the trim stays at mid scale, because det_delay's zero lies beyond the trim range and the
+# search would run to its end, 32 cycles more on transistors (the logic bench runs the search around the model)
 set zero [expr {int(round($fine))}]
-set settings [dict create vvp $vvp band $band fine $zero trim 16 trim_search 1 \
+set settings [dict create vvp $vvp band $band fine $zero trim 16 trim_search 0 \
                   ratio $ratio ratio_code 2 ref_delay 2e-9 logic_delay 0.5e-9 align_delay 0.5e-9]
 
 # zero detuning, restart through a late div_align, on transistors
@@ -85,8 +86,8 @@ if {$mode eq "align"} {
 }
 
 # The whole loop on transistors would take over 30 minutes a corner, so two runs stand in its place (the
-# specification's two-run form). The transistor run starts at the codes for zero detuning, lets the logic
-# search the detector trim in lock and tracks 16 cycles. The settling run starts 1% fast with that trim.
+# specification's two-run form). The transistor run starts at the codes for zero detuning and tracks 16 cycles.
+# The settling run starts 1% fast with the same trim.
 set tracked 16
 set transistor [loopdeck::transistor_figures [loopdeck::transistor_run $settings $tracked] $settings $ratio]
 dict for {name value} $transistor {
@@ -94,7 +95,7 @@ dict for {name value} $transistor {
 }
 set trim [dict get $transistor transistor_trim]
 
-# preset 1% high, the trim the logic found
+# preset 1% high, the transistor run's trim
 set fine_preset [expr {int(round($fine + 1.0 / $lsb_pct))}]
 if {$fine_preset > 511} {
     puts stderr "loop.tcl: the 1% preset needs fine code $fine_preset, past full scale"
@@ -102,7 +103,6 @@ if {$fine_preset > 511} {
 }
 dict set settings fine $fine_preset
 dict set settings trim $trim
-dict set settings trim_search 0
 set hold 100
 set limit 100
 

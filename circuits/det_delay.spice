@@ -8,14 +8,12 @@
 * replica a inverts, so pulse 1 follows the reference's falling edge, and so does this copy
 xrx vdd vss ref_n ref_p sleep trig det_delay_buffer
 
-* gate that holds fire high from the pulse's leading edge until trig falls
+* hold gate, trig delayed by two inverters
 * its first inverter also copies the load of the aligner's delay line on trig
 xmgate1p gate1 trig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 xmgate1n gate1 trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-xmgate2p gate2 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-xmgate2n gate2 gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-xmgate3p late_b gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-xmgate3n late_b gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+xmgate2p hold gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmgate2n hold gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * the aligner's restart flop clock inverter on trig
 xmtrigp trig_load trig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 xmtrign trig_load trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
@@ -29,14 +27,15 @@ xrdb dummy_d vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 mult=1 m=1
 xrst vdd dummy_s vss sky130_fd_pr__res_xhigh_po_0p35 l=35 mult=1 m=1
 xrsb dummy_s vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 mult=1 m=1
 
-* fire: nand of the inverted pulse and late_b
-* the ring is released some 55 ps after the pulse's leading edge at tt, well before its trailing edge, so
-* fire starts from the leading edge, two gates on; late_b holds it until trig falls, for the copy flop's clear
-xpulse_b vdd vss pulse pulse_b det_delay_inv1
-xfire vdd vss pulse_b late_b fire det_delay_nand2
+* fire_b: nor of pulse and hold, falls about 50 ps after the pulse rises and rises half a reference period later
+* the ring is released some 55 ps into the pulse, not at its trailing edge, so the copy starts from the leading
+* edge; hold keeps fire_b low after the pulse, as the copy flop's clear needs
+xfire vdd vss hold pulse fire_b det_delay_nor2
 
-* tap buffer, driven as a ring node crossing the mid level
-xtap vdd vss fire mid sleep tap det_delay_buffer
+* tap buffer, its inn falling through the ring's mid level
+* with inp held at mid the pair's tail already sits where a ring crossing puts it; a full-swing rise on inp
+* would first have to lift the tail, which cost about 80 ps at tt
+xtap vdd vss mid fire_b sleep tap det_delay_buffer
 xrmt vdd mid vss sky130_fd_pr__res_xhigh_po_0p35 l=35 mult=1 m=1
 xrmb mid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 mult=1 m=1
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1
@@ -57,16 +56,18 @@ xload3 vdd vss vss div_clk vdd load_q3 det_delay_tspc
 xload4 vdd vss vss div_clk vdd load_q4 det_delay_tspc
 xload5 vdd vss vss div_clk vdd load_q5 det_delay_tspc
 
-* q carries the divider output stage, as q1 does
-* the detector clock leaves from q through two inverters in place of the output stage's three, which takes
-* back the time the full-swing fire costs the tap buffer copy over a ring-driven tap
+* q carries the divider output stage, as q1 does, but the detector clock leaves from q
+* the trim inverter and the clock driver take the output stage's place, about 90 ps faster at tt; that offset and
+* the start ahead of the release are fixed by design and put the zero near mid-trim
 xoutput vdd vss q out outb det_delay_output
 
 * trim: binary loads on the node that falls as q rises
-* about 3 ps a unit at tt; its gate stands in for the counter gate on q1, about 2 fF more
+* about 2.3 ps a unit at tt; the nmos is wide enough to hold the carry into bit 4 under 5 ps at ss
+* its gate stands in for the counter gate on q1, about 3 fF more
 * the switch in the bottom plate sees full overdrive
-xmtrimp trim_node q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-xmtrimn trim_node q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* the pmos only restores the node while the detector clock is low
+xmtrimp trim_node q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+xmtrimn trim_node q vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
 xc0 trim_node trim0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1 m=1
 xms0 trim0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1 m=1
 xc1 trim_node trim1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2
@@ -86,10 +87,8 @@ xmclkn clk trim_node vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=
 cw_trig trig vss 12f
 cw_trig_load trig_load vss 1f
 cw_gate1 gate1 vss 2f
-cw_gate2 gate2 vss 2f
-cw_late_b late_b vss 2f
-cw_pulse_b pulse_b vss 1f
-cw_fire fire vss 2f
+cw_hold hold vss 2f
+cw_fire_b fire_b vss 2f
 cw_pulse pulse vss 5f
 cw_dummy_d dummy_d vss 4f
 cw_dummy_s dummy_s vss 4f

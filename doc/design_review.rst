@@ -45,47 +45,55 @@ First review
      - high
      - Transistor speed and MIM corner are budgeted apart; cal_fail is raised when the fine search ends inside the
        guard with no band left.
-     - The osc bench at every corner prints fmin and fmax. The cal_fail case of the logic bench is not built yet.
+     - The osc bench at every corner prints fmin and fmax (band_low and band_high met at tt, ss and ff). The logic
+       bench's unreachable-target and guard cases expect cal_fail with injection off, and pass.
    * - DR4
      - Binary band steps of 7 to 8.5% near the fast end exceed what a 22% fine range can carry through the
        temperature ramp.
      - high
      - Five band bits and a nine-bit fine DAC with at least 26% span and an LSB of at most 0.06%.
-     - The osc bench prints the fine span. The model ramp from -40 C calibrations is not built yet.
+     - The osc bench prints the fine span and LSB (own rows fine_span and fine_lsb): 27.8, 25.8 and 30.5% with LSBs
+       of 0.058, 0.055 and 0.063% at tt, ss and ff, so nine bits miss both at the corners (listed,
+       doc/notes/fine-span-corners.md). The model's ramp at N = 6, 7, 8 held lock at ff with 0.18% of detuning;
+       it is not run in CI (listed).
    * - DR5
      - Replicas fed from a scaled copy of the DAC current switch twice a reference period, so their rail and delay
        depend on N and the detector zero moves.
      - high
      - Replicas run on a follower copy of the ring's virtual supply.
-     - The loop bench's transistor run prints replica B's delay, which spaces pulse 2 from pulse 1, against a ring
-       stage (replica_minus_stage_ps, -6.5 ps at tt with N = 8) at every corner it runs. N = 6 and 7 wait for the
-       inject bench.
+     - The inject bench prints replicas A and B against a ring stage at N = 6, 7 and 8 (run outside CI, schematic):
+       45.7 to 48.6 ps off at the worst N and corner; open and listed (replica_tracking, DR19).
    * - DR6
      - The detector fired on the replica pulse's leading edge, while the ring is released at the trailing edge; the
        pulse width and thresholds move the loop's centre by 0.3%.
      - high
-     - det_delay takes a full replica pulse with its switch load and fires on its trailing edge through a 4-bit trim.
-     - The loop bench's transistor run prints the skew of the divided edge against the detector clock
-       (transistor_skew_ps, -231 ps mean over its ten tracked cycles at tt, 174 ps at the last), and the settling run
-       prints its settled skew and detuning. The zero is outside the trim range at tt; listed as open.
+     - det_delay copies the path from replica A's input to the divided edge, starting its tap copy where the ring is
+       released rather than at the pulse's trailing edge, then a 5-bit trim (DR12).
+     - The loop bench's transistor run prints the skew of the divided edge against the detector clock, and the
+       settling run its settled detuning (@SKEW6@). The zero is outside the trim range; listed (trim_search).
    * - DR7
      - Switches across two stages and a divider buffer on one node load the ring unevenly, a 3.4 ps systematic
        spacing error.
      - high
      - An off dummy switch across stage 3 and twelve identical buffers, two on each node as phases and taps.
-     - By construction in the analog top; the phases bench without mismatch is not built yet.
+     - The phases bench in its systematic mode at ss on the fastest codes without mismatch: 0.50 ps (run outside CI,
+       schematic).
    * - DR8
      - A small first buffer inverter has a threshold sigma of 7 mV, 1.3 to 1.9 ps an edge on a slow ss ring edge.
      - high
      - The first buffer stage is differential and resolves each node against its complement.
-     - By construction in phase_buffer; the phases bench with 16 samples is not built yet.
+     - The phases bench with fixed-seed samples (run outside CI, schematic, 5 of 16 samples at tt): 11.15 ps worst at
+       tt; the buffer's edge spread is 3.3 ps sigma against about 0.6 ps in the budget. Open and listed
+       (doc/notes/phase-buffer-mismatch.md).
    * - DR9
      - A fixed 16-cycle fast gear leaves the code 1.2 LSB off at the gear change, and decisions taken before the
        restart push it the wrong way; lock comes 60 cycles after wake.
      - high
      - The integrator is frozen until the restart, starts at 2 LSB and halves at each reversal to 1/8 LSB, loading
        the midpoint of the last two reversals; lock windows count from the last gear change.
-     - Logic unit tests of the step sequence and of the freeze. The wake runs of the logic bench are not built yet.
+     - Logic unit tests of the step sequence and of the freeze. The logic bench's sleep and wake case relocks in 52
+       cycles after a 5 C rise against 50 (listed, doc/notes/logic-wake-relock.md); the 0 to 2 cycles of code-path
+       lag are not run.
    * - DR10
      - A waveform ring model through 2 ms and a transistor loop at 150 points a cycle exceed the run limit.
      - high
@@ -93,6 +101,100 @@ First review
      - Every run of the loop bench prints its ngspice point count and CPU time (transistor_points,
        transistor_cpu_s, settle_points, settle_cpu_s); the README's budget table carries them. The whole loop on
        transistors takes about an hour of one core a corner, so the loop bench uses the two-run form.
+
+Review of the first loop
+------------------------
+
+DR11 to DR17 come from the first transistor loop's netlists and runs, DR18 to DR22 from a further reading of the
+revised plan with the first loop's measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR11
+     - The beta multiplier's current rises with temperature and the ring follows it, 44 to 46% from -40 to 125 C at
+       fixed codes, against a 28% fine span.
+     - high
+     - The bias sums the beta multiplier's current with a gate-source voltage over a resistor, about one fifth and
+       four fifths, weighted from the ring's slope at constant current (+0.06% per C).
+     - osc bench at tt, ss and ff: slope 0.027, 0.015 and 0.021% per C at the 800 MHz codes (own row ring_slope,
+       0.05), fine_drift met with 26.8, 22.6 and 27.2% of margin.
+   * - DR12
+     - det_delay's fixed delay copied neither the tap buffer nor the divider, so the detector's zero sat 174 to 244 ps
+       from the divided edge, beyond the trim.
+     - high
+     - det_delay starts at replica A's input and copies the receiver, pulse 1 with its switch, a tap buffer and the
+       divider's clock path, flop and output stage, then a 5-bit trim; the logic searches the trim in lock.
+     - The skew bench at tt (run outside CI) put the detector clock 531 ps after the divided edge with the first
+       copy, and about 90 ps before it at trim 16 once the copy's fixed path was shortened
+       (doc/notes/det-delay-fixed-delay.md). The zero is still outside the trim, so the loop bench's transistor run
+       holds the trim at 16 and prints the skew there (@SKEW@); open and listed (trim_search, trim_drift).
+   * - DR13
+     - The fine DAC's binary carry 256 to 254 kicked ph0 by 120 ps.
+     - high
+     - Steering cells: every bit's current is switched between the ring and a dump diode, so no source turns off,
+       and every bit has equal drivers and gate loads.
+     - dac_step bench at tt, ss and ff (run outside CI for its CPU share): 2.47, 3.90 and 1.74 ps across 255 and 256
+       against 3 ps; ss is open and listed (fine_kick, doc/notes/fine-dac-carry-steering.md).
+   * - DR14
+     - CI took 42 minutes on 8 cores with the first loop alone, and the plan adds as much again.
+     - high
+     - A CPU budget for the whole of CI; .ci/run prints its CPU and wall time.
+     - .ci/run prints its time; the benches that exceed their share (inject, phases, model, skew, standby,
+       dac_step) are not in the sign-off configuration and are listed, with their logged CPU in the README.
+   * - DR15
+     - The model woke its ring at once, but no bench woke the bias, DAC, replica supply and ring on transistors.
+     - high
+     - A transistor wake with held codes at each corner records frequency against time.
+     - standby bench (run outside CI for its CPU share): 71.0, 98.7 and 65.4 ns to within 0.3% at tt, ss and ff
+       against 100 ns; the curve rings, which the model's wake fit of a dead time and one exponential does not follow
+       (listed, wake_fit).
+   * - DR16
+     - Phase spacing judged free-running hides the pulses' disturbance next to stage 3.
+     - medium
+     - The figure is the larger of free-running and locked with both pulses, over whole reference cycles.
+     - The phases bench prints both from one transient a sample; run outside CI (listed).
+   * - DR17
+     - pol sampled after the div_invert selection would make a part that sleeps with div_invert at 1 count the wrong
+       crossing.
+     - high
+     - pol is the raw tap, sampled ahead of the selection, and the logic sets div_invert = not pol.
+     - Logic unit tests for both values. The transistor wake with div_invert held at 1 is not run (listed).
+   * - DR18
+     - A temperature-flat bias lifts the ff cold bottom over 600 MHz.
+     - high
+     - The fixed node capacitors shrink and the band unit grows (2.2 um square), re-deriving the tuning with the flat
+       bias.
+     - osc bench: 364 to 1277 MHz at tt, 285 to 1053 MHz at ss hot, 472 to 1562 MHz at ff cold with cap low, inside
+       the revised budget (375, 840 and 580 MHz).
+   * - DR19
+     - Replica B runs 35 ps slow at 591 MHz, and the spacing was judged at 800 MHz only.
+     - high
+     - Replicas A and B both from the reference, on stages scaled from the ring's, with the ring's loads and the
+       follower supply; the phases bench runs locked at 600, 700 and 800 MHz.
+     - inject bench (run outside CI): replicas 45.7 to 48.6 ps off a ring stage at the worst N and corner, against
+       3 ps; open and listed (doc/notes/replica-corner-drift.md).
+   * - DR20
+     - The locked spacing budget kept only the free-running terms.
+     - high
+     - A locked budget line, with the buffer inputs at twice the first cut's area.
+     - phases bench (run outside CI): 11.15 ps worst at tt over 5 samples; open and listed.
+   * - DR21
+     - The plan's own CPU table exceeded the cap once the measured loop was counted.
+     - high
+     - Every bench has a share of the cap, taken from its logged time.
+     - The README's budget table gives each bench's logged CPU; .ci/run prints the total.
+   * - DR22
+     - 32-LSB thermometer cells over binary bits still switch 63 LSB at each cell boundary.
+     - high
+     - Steering cells (DR13), so no step turns a source on or off.
+     - dac_step bench, as DR13.
 
 Second review
 -------------
@@ -110,16 +212,18 @@ Second review
      - The detector trim is set at one temperature. Gate delay in the detector path drifts by about 20% from -40 to
        125 C while the lock point stays at T/6, so the loop settles about 0.34% off and the spur reaches -29 dBc.
      - high
-     - Not built yet. The detector delay must be made to track a ring stage, and the skew against temperature fitted
-       into the model with the trim frozen through the ramp.
-     - Pending (temperature_trim).
+     - det_delay copies the divided path from replica A's input (DR12); the model carries a skew slope against
+       temperature with the trim frozen.
+     - The skew bench's -40 and 125 C cases are not run (one case costs 13 minutes of one core); listed
+       (temperature_trim).
    * - R2
      - The relock row assumes 10 cycles for the bias, DAC and ring to wake; a slow wake at ss would inject into a
        ring outside its lock range.
      - high
-     - Not built yet. A transistor wake run at each corner records frequency against time, and the model's relock
-       run applies it.
-     - Pending (relock, standby).
+     - The standby bench wakes the bias, fine DAC, ring core with its replica supply and buffers on transistors with
+       the 800 MHz codes held, and prints the detuning against time for the model's relock run.
+     - standby bench: within 0.3% 71.0, 98.7 and 65.4 ns after the wake at tt, ss and ff; replica supply within
+       5 mV at 90, 120 and 70 ns (listed: replica_wake, relock).
    * - R3
      - If pol were sampled after the div_invert selection while the logic took it as raw, a wake with div_invert held
        at 1 would select the wrong crossing and recalibrate.
@@ -132,5 +236,5 @@ Second review
      - Phase spacing judged free-running hides the disturbance that the pulses add to stages 1 and 2, about 1.6 ps
        next to stage 3.
      - medium
-     - Not built yet. The phases bench must also run locked at 800 MHz with both pulses, over whole reference cycles.
-     - Pending (phases_bench).
+     - The phases bench runs free-running and locked with both pulses over whole reference cycles in one transient.
+     - phases bench, run outside CI (listed, phase_spacing).

@@ -110,9 +110,13 @@ if {[llength $codes]} {
     }
 }
 
-# noise budget, when it is there
+# noise budget, at the slow corner where the specification judges jitter
 set budget [file join $root model noise_budget.py]
-if {[file exists $budget]} {
+if {![file exists $budget]} {
+    puts stderr "run.tcl: model/noise_budget.py is missing"
+    exit 1
+}
+if {$corner eq "ss"} {
     set begin [clock milliseconds]
     if {[catch {exec python3 $budget --corner $corner --out [file join $folder noise] 2>@1} output]} {
         puts stderr "run.tcl: the noise budget failed: $output"
@@ -124,7 +128,5 @@ if {[file exists $budget]} {
         exit 1
     }
     report jitter_ps $jitter
-} else {
-    puts stderr "run.tcl: model/noise_budget.py is absent, so jitter_ps is not printed"
 }
 report model_seconds $cpu %.0f

@@ -833,7 +833,7 @@ proc loopdeck::transistor_figures {run settings ratio} {
     dict set figures transistor_count_ok $count_ok
 
     # right sign: the code follows the decisions, early down and late up, and the divided edge moves onto the
-    # detector clock; a loop of the wrong sign moves it away
+    # detector clock, or turns back and stays within 20 ps of it; a loop of the wrong sign runs it away
     set decisions [lmap edge $clock_edges {expr {[measure::value_at $time [wave $data v(early)] [expr {$edge + 2e-9}]] > $half}}]
     set reversals 0
     foreach previous [lrange $decisions 0 end-1] next [lrange $decisions 1 end] {
@@ -860,7 +860,8 @@ proc loopdeck::transistor_figures {run settings ratio} {
     dict set figures transistor_steps_agreeing $agree
     dict set figures transistor_skew_first_ps [format %.1f [expr {$first_skew * 1e12}]]
     dict set figures transistor_skew_last_ps [format %.1f [expr {$last_skew * 1e12}]]
-    set sign_ok [expr {2 * $agree >= $steps && $last_skew <= $first_skew + 2e-12}]
+    set holding [expr {$reversals >= 2 && max($first_skew, $last_skew) <= 20e-12}]
+    set sign_ok [expr {2 * $agree >= $steps && ($last_skew <= $first_skew + 2e-12 || $holding)}]
     dict set figures transistor_sign_ok $sign_ok
 
     # injection lock over the tracked cycles

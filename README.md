@@ -8,148 +8,163 @@ Design of Wideband Injection-Locked Ring Oscillators With Multiple-Input Injecti
 A bang-bang tracking loop keeps the free-running frequency centred in the lock range.
 
 ```
-ref_in -> ref_buffer -+-> replica A -> receiver -+-> pulse_gen 1 -> inj1 (stage 1)
-                      |                          +-> pulse_gen (replica) -> det_delay -> bbpd clk
-                      |                          +-> aligner (pol, restart)
-                      |                          +-> replica B -> receiver -> pulse_gen 2 -> inj2 (stage 2)
+ref_in -> ref_buffer -+-> replica A (1 stage)  -> receiver -+-> pulse_gen 1 -> inj1 (stage 1)
+                      |                                      +-> aligner (pol, restart)
+                      +-> replica B (2 stages) -> receiver --> pulse_gen 2 -> inj2 (stage 2)
+                      +-> det_delay (copies of receiver, pulse, tap buffer, divider; 5-bit trim) -> bbpd clk
                       +-> ref_clk -> logic
 bias -> fine_dac -> ring_core (3 stages, band banks, injection switches and dummy, replicas on a follower supply)
 ring_core -> 6 phase buffers -> ph0..ph5 (20 fF each)
 ring_core -> 6 tap buffers -> tap5, or tap2 with div_invert -> divider /6,7,8 -> bbpd -> early -> logic
-logic: sequencer, ftl integrator, lock detection -> band, fine, inj_en, div_sel, div_invert, div_align, det_trim
+logic: sequencer, counter, ftl integrator, lock detection, standby, registers
+       -> band, fine, inj_en, inj2_en, div_sel, div_invert, div_align, det_trim, sleep
 ```
 
 Every block is a hand-written SPICE subcircuit on the kit's devices (circuits/), with estimated wire loads and junction
-areas. The logic (logic/) is synthesisable SystemVerilog, simulated with the analog blocks through ngspice's d_cosim
-and Icarus Verilog. No block is drawn yet, so every transistor figure below is from the schematics.
+areas. The pulses fire on the reference's falling edge, which replica A's inversion brings to the ring's counted
+crossing. The logic (logic/) is synthesisable SystemVerilog, simulated with the analog blocks through ngspice's d_cosim
+and Icarus Verilog. The model (model/) is a phase-domain Verilog-A ring compiled by OpenVAF, with the same logic beside
+it. No block is drawn yet, so every transistor figure below is from the schematics.
 
 ## Results
 
-The loop figures come from the sign-off run of `.ci/run` in a fresh clone on 2026-12-20 (`signoff run
-signoff/isovane.toml`, schematic blocks, corners of the specification); the block bench figures from `make bench` on
-the same day. Rows not met yet are listed with their reasons in `signoff/pending`, which CI prints.
+Figures from the sign-off configuration's benches, each run with `signoff sim signoff/isovane.toml BENCH --corner C`
+on 2026-12-20 in a clean copy of the committed tree (schematic blocks). Rows not met yet are listed with their reasons
+in `signoff/pending`, which CI prints.
+
+| Figure | Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| lowest and highest frequency (MHz) | osc | 364, 1277 | 285, 1053 | 472, 1562 | at most 600, at least 800 |
+| least band overlap (%) | osc | 86.7 | 80.7 | 90.9 | 10 |
+| fine span less the drift from -40 to 125 C (%) | osc | 26.8 | 22.6 | 27.2 | 0 |
+| ring slope at the 800 MHz codes (% per C) | osc | 0.027 | 0.014 | 0.021 | 0.05 (own row) |
+| fine span (%), LSB (%) | osc | 27.8, 0.058 | 25.8, 0.055 | 30.5, 0.063 | 26, 0.06 (own rows) |
+@LOOP_ROWS@
+| failed checks of the logic bench; outputs unknown after reset | logic | 2; 0 | | | 0; 0 |
+| ring core alone, band 0, 1.74 mA (MHz) | ring (ring_core configuration) | 1253 | 1172 | 1347 | 800 |
+
+The loop bench uses the specification's two-run form, because the whole loop on transistors takes over an hour of
+one core a corner:
+
+- the transistor run: the whole analog top on transistors with the logic, from power-up at the codes for zero
+  detuning that the bench's own tuning run finds, through the injection pull-in and the divider restart, to 16
+  tracked reference cycles. It checks the count (one divided edge a reference cycle, within half a ring period of the
+  detector clock) and the sign of the correction (the code follows the decisions and the divided edge moves onto the
+  detector clock), and gives power and spur over the 16 tracked cycles and the detector's skew. The trim is held at
+  mid scale: det_delay's zero lies outside the trim range (signoff/pending, trim_search), so the logic's search, which
+  the logic bench runs around the model, would only run to the end of the range.
+- the settling run: the oscillator (bias, fine DAC, ring core and its fourteen buffers) and the divider are the
+  behavioural models of benches/behavioural, the oscillator fitted to the tuning run at the same corner and the tap
+  buffer's and divider's delays to the transistor run; ref_buffer, the pulse generators, det_delay, the aligner and
+  the detector stay transistors. It starts with the fine code 1% high, the transistor run's trim, and the ring a
+  quarter period from a lock point, and runs until lock is declared and then held for 100 cycles,
+  checked on the waveforms.
+
+`lock_cycles` is printed only when both runs pass.
+
+### Benches run outside CI
+
+These benches measure rows of the specification but take many times their share of CI's CPU (table below), so they
+are run by hand (`make bench BENCH=NAME CORNER=C`, configuration benches/blocks.toml) and their rows stay listed.
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| band and fine code for 800 MHz | tuning run, transistors | 8, 241.8 | 6, 221.7 | 13, 241.3 | |
-| fine LSB (%) | tuning run, transistors | 0.054 | 0.046 | 0.062 | 0.06 (budget) |
-| divided edge spacing (ring periods) | transistor run | 8.005 | 8.011 | 8.004 | 8 |
-| decisions early in ten tracked cycles, fine code | transistor run | 10, 260 to 240 | 10, 243 to 223 | 10, 258 to 238 | falls from the fast preset |
-| divided edge against the detector clock (ps, mean) | transistor run | -231 | -279 | -195 | within the trim range (open) |
-| replica B delay less a ring stage (ps) | transistor run | -6.5 | -21.2 | 8.7 | 5 (DR5 budget, open) |
-| supply power of the analog blocks (mW) | transistor run, 8 cycles | 7.61 | 6.81 | 9.01 | 12 at tt |
-| reference spur on ph0 (dBc) | transistor run, 8 cycles | -27.9 | -33.8 | -28.4 | -32 (open) |
-| reference cycles to lock, held 100 cycles | settling run | 81 | no lock | 52 | 100 |
-| settled detuning from the 800 MHz code (%) | settling run | -2.36 | | -0.75 | |
-| phase wander after lock (ps) | settling run | 12.5 | | 16.0 | |
+| largest ph0 kick of a fine step across 255/256 (ps) | dac_step | 2.47 | 3.90 | 1.74 | 3 (own row) |
+| wake to within 0.3% of the held frequency (ns) | standby | 71.0 | 98.7 | 65.4 | 100 (own row) |
+| phases not parked, outputs not clamped asleep | standby | 0 | 0 | 0 | 0 (own row) |
+| supply current asleep (uA) | standby | 139.6 | 128.4 | 187.4 | 5 at tt (stretch) |
+| lock range, N = 8, both pulses (%) | inject, schematic, replicas then on the rising edge | 1.25 | 0.94 | 1.25 | 1.5 |
+| lock range with both pulses over pulse 1 alone | inject, same run | 2.5 | | | 1.6 (stretch) |
+| worst replica error against a ring stage, N = 6, 7, 8 (ps) | inject, replicas mode | 45.7 | 47.1 | 48.6 | 3 (own row) |
+| phase spacing error, worst sample (ps) | phases, 5, 2 and 2 of 16 samples | 11.2 | 6.4 | 6.9 | 6 |
+| phase spacing without mismatch, locked at 800, 700, 600 MHz (ps) | phases | 1.7, 3.0, 3.4 | 2.0, 2.5, 2.7 | 1.8, 3.3, 5.8 | 6 |
+| detector clock after the divided edge at trim 16 (ps) | skew, N = 8 | about -90 | not run | not run | 10 after the search |
+| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | lock dropped | not run | 0.18 | 0.75 |
+| cycles to lock after 1 ms asleep and 10 C (worst of +10, -10 C) | model | no lock | not run | 52.9 | 50 |
+| rms jitter, 10 kHz to 50 MHz (ps, estimate) | noise budget | 13.5 | 12.3 | 22.7 | 8 at ss |
 
-Started at the wrong-polarity lock point (`make loop-wrong`, settling run at tt, outside signoff on the same day),
-the loop set div_invert from pol and locked in 95 cycles, held for 100.
+The noise budget is an estimate from the impulse sensitivity of 20 charge kicks in one transient and .noise at 12
+points of the cycle, shaped by the injection's measured correction; ngspice has no periodic noise analysis and its
+devices are silent in transient. Almost all of it is the current noise that the bias and fine DAC feed into the
+ring (doc/notes/noise-supply-current.md). doc/phase_noise.png shows it by source at ss.
 
-At ss the settling run declared no lock: its prerun put the detector's zero 244 ps from the divided edge, and the
-trim clamps at 0. The rows lock_corners, ref_spur and the trim are open for the reasons in signoff/pending.
+![Phase noise by source at ss](doc/phase_noise.png)
+
+The model's figures ran on the working tree of the same day, partly before the bias was damped (model/README.md).
 
 Block benches (`make bench BENCH=NAME CORNER=C`, schematic blocks):
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| osc | lowest and highest frequency (MHz) | 401, 1239 | 370, 1156 | 470, 1394 |
-| osc | least band overlap (%) | 88.8 | 85.0 | 92.1 |
-| osc | fine span (%) | 27.8 | 23.1 | 31.3 |
-| osc | fine margin over -40 to 125 C (%) | -18.1 | -19.1 | -11.2 |
-| osc | ring, DAC, bias and follower power at 800 MHz (mW) | 3.35 | 3.13 | 3.62 |
-| pulse | pulse width, delay (ps) | 202, 65 | | |
-| pulse | detector clock after the trailing edge, trim 0 to 15 (ps) | 488 to 600 | | |
-| divider | clock to output at /8 (ps) | 525 | 696 | 407 |
-| buffer | delay, rise and fall into 20 fF (ps) | 187, 58, 56 | 244, 74, 75 | 142, 48, 46 |
+| pulse | detector clock after pulse 1's trailing edge, trim 0, 16 and 31 (ps) | 474, 511, 541 | 644, 705, 755 | 366, 388, 406 |
+| pulse | trim step, mean and largest (ps) | 2.17, 3.16 | 3.58, 4.90 | 1.31, 2.08 |
+| divider | clock to output at /8 (ps) | 525 | 697 | 408 |
+| buffer | delay, rise and fall into 20 fF (ps) | 202, 46, 41 | 256, 59, 54 | 154, 37, 33 |
 | detector | input-referred offset (ps) | -1.1 | 4.2 | -3.9 |
-| logic | outputs unknown after reset | 0 | | |
 
-The pulse figures at ss and ff were taken before the pulse was widened and are not repeated here.
-
-The whole loop on transistors takes about an hour of one core a corner (`make loop-whole` runs it at tt, and its
-result is below), so the loop bench in the sign-off run uses the specification's two-run form:
-
-- the transistor run: the whole analog top on transistors with the logic, from power-up, through the injection
-  pull-in and the divider restart, to ten tracked reference cycles. It checks the count (one divided edge a reference
-  cycle, within half a ring period of the detector clock) and the sign of the correction (preset 1% fast, the
-  decisions read early and the fine code falls), and gives power, spur and the replica's delay.
-- the settling run: the oscillator (bias, fine DAC, ring core and its fourteen buffers) and the divider are the
-  behavioural models of benches/behavioural, the oscillator's frequency against the fine code fitted to the transistor
-  tuning run at the same corner and refitted at the preset code from its own free-running prerun; ref_buffer, the three
-  pulse generators, det_delay, the aligner and the detector stay transistors. It starts with the fine code 1% high and
-  the ring a quarter period from a lock point, and runs until lock is declared and then held for 100 cycles, checked on
-  the waveforms.
-
-`lock_cycles` is printed only when both runs pass. The behavioural ring's injection strength is not fitted yet: the
-inject bench, which measures the lock range, is on the pending list.
-
-![Lock transient](doc/lock_transient.png)
-
-The plot is generated by `make plot-lock` (scripts/plot_lock.tcl) from the lock.csv that a loop run writes. The one
-shown is from a run of the loop bench's settling flow at tt outside signoff on 2026-12-20 in which every block stayed
-a transistor, through the netlist fault described in doc/notes/settling-netlist.md; `make loop-whole` now runs the
-same on purpose. Its preset was fine code 267, 1.4% above the 800 MHz code (241.8) of the tuning run, its trim code 1
-from the prerun. Lock was declared 63 reference cycles after the first pulse and held for 100 cycles, with 14.8 ps of
-phase wander and a frequency error of 0.0037% on the waveforms (94039 points, 3355 s of one core). The code settled
-at 216.5, 1.4% below the 800 MHz code, because the detector's zero lies outside the trim range
-(doc/notes/detector-zero-offset.md). This is a record of one run, not a sign-off figure.
+The detector bench was not run again after this work; bbpd is unchanged.
 
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`); it is a tool the
-project needs, not part of it. `signoff run signoff/isovane.toml` runs every bench at the typical, slow and fast
-corners and holds each figure to the specification's limits, which `signoff/isovane.limits.toml` carries unchanged.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list.
+project needs, not part of it. `make test` runs `signoff run` on each configuration in signoff/:
+
+| Configuration | Kind | Holds |
+|---|---|---|
+| signoff/isovane.toml | models | every row of the specification on the schematic blocks, the loop and the logic, at tt, ss and ff; it includes signoff/isovane.limits.toml, which carries the specification's limits unchanged, and adds the project's own rows |
+| signoff/ring_core.toml | analog | the ring core alone, band_high_drawn on the drawn block; it includes signoff/ring_core.limits.toml. The ring core is not drawn yet, so the row is listed |
+
+The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 ## Use
 
-On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, Yosys, Tcl and the SKY130 kit under
-PDK_ROOT), two commands do all the set-up:
+On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, Yosys, Tcl, Python 3 with NumPy and
+the SKY130 kit under PDK_ROOT):
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the logic and runs the loop bench at tt (both runs), printing its figures |
-| `make test` | the logic and measurement unit tests, then `signoff run signoff/isovane.toml` (what CI runs) |
-
-Other targets:
-
-| Target | What it does |
-|---|---|
-| `make bench BENCH=osc CORNER=ss` | one block bench at one corner |
-| `make loop-behavioural` | the loop on behavioural blocks only, a development aid that never stands in for a block in a sign-off bench |
+| `make test` | the logic and measurement unit tests, then `signoff run` on each configuration (what CI runs) |
+| `make loop` | builds the logic and runs the loop bench at tt, printing its figures |
+| `make bench BENCH=osc CORNER=ss` | one bench at one corner, from the sign-off configuration or benches/blocks.toml |
 | `make loop-wrong` | the loop bench at tt started at the wrong-polarity lock point |
 | `make loop-whole` | the settling run at tt with every block on transistors, about an hour |
 | `make dr2` | the transistor run at zero detuning with div_align delayed by 0.3, 1.0 and 2.0 ns |
 | `make plot-lock` | redraws doc/lock_transient.png from the lock.csv of `make loop-whole` (TRACE= names another) |
+| `make plot-noise` | redraws doc/phase_noise.png from a noise budget's table (NOISE_TABLE=) |
 
-`.ci/run` installs what the tests use (gnuplot-nox) and runs `make test`.
+`.ci/run` installs what the tests use (gnuplot-nox, Tcl), runs `make test` and prints its CPU and wall time.
 
 ## Sources
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block; `isovane.spice` only connects them |
-| benches/ | ngspice block benches, the loop bench (`loop.tcl`) and the behavioural blocks |
-| logic/ | SystemVerilog of the sequencer, integrator and lock detection, its unit tests and the d_cosim wrapper |
-| scripts/ | measurement library, loop deck generator, lock plot |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| benches/ | ngspice and Tcl benches, the loop bench (`loop.tcl`), the behavioural blocks of the settling run, and benches/blocks.toml |
+| logic/ | SystemVerilog of the sequencer, counter, integrator, lock detection, standby and registers, its unit tests and the d_cosim wrapper |
+| model/ | the phase-domain Verilog-A ring, its fits and bench, and the Python noise budget |
+| scripts/ | measurement library and deck generators |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design notes, plots |
 | tests/ | measurement tests; tests/cases holds inputs the project wrote |
 
 ## CPU budget
 
-One thread a run, on this machine, at tt:
+CI must finish within 200 minutes of CPU, so that it also ends inside its 120 minutes on a 2-core machine. Logged CPU of
+one core a corner, from the runs above and the notes they name:
 
-| Run | Points | CPU |
-|---|---|---|
-| tuning run (band search, two fine points, two trims; one process) | 1861 a run | about 6 min |
-| transistor run, 285 ns of the whole analog top with the logic | 15438 | 611 s |
-| whole loop on transistors, to lock and 100 cycles held | 94039 | 3355 s |
-| settling run at tt, to lock and 100 cycles held | 101876 | 1078 s |
-| osc bench | | 8 min |
-| divider, detector, pulse, buffer benches | | under 2 min each |
+| Bench | tt | ss | ff | In CI |
+|---|---|---|---|---|
+| osc | 409 to 481 s | 245 to 263 s | 513 to 586 s | yes |
+| dac_step | 146 s | 146 s | 160 s | no |
+| standby | 362 s | 311 s | 436 s | no |
+| loop | @LOOP_CPU@ | yes |
+| logic (once) | 210 s | | | yes |
+| ring (ring_core configuration) | about 30 s | about 30 s | about 30 s | yes |
+| inject, both searches | 1232 s | 648 s (both pulses only) | 971 s (both pulses only) | no |
+| phases, one of 16 samples | 304 to 378 s | 302 to 323 s | 422 to 426 s | no |
+| model, fits and runs | 1403 s | not run | 1484 s (no noise budget) | no |
+| noise budget | 312 s | 239 s | 388 s | no (inside model) |
+| skew, one case | 802 s | not run | not run | no |
 
-The sign-off run took 40 minutes on 8 cores, over the 30 minutes CI aims at, because the loop bench runs for about 35
-minutes at each corner.
+.ci/run printed @CI_TIME@ for the whole of CI.
