@@ -42,9 +42,9 @@ measure-tests:
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the closed loop at the typical corner, figures printed
+# the closed loop at the typical corner in the two-run form, about an hour, figures printed
 loop: build
-	signoff sim $(CONFIG) loop --corner tt
+	tclsh benches/loop.tcl loop
 
 # design-review runs at tt on the schematics, recorded in doc/design_review.rst
 loop-wrong: build

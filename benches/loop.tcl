@@ -4,14 +4,18 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts loopdeck.tcl]
 
 # usage: tclsh benches/loop.tcl MODE ?ARGUMENT?
-#   loop ?quarter|wrong?   the loop bench: transistor run, then the settling run from a start a quarter period from
-#                          a lock point, or at the wrong one
+#   transistor             the sign-off run: tuning and the transistor run
+#   loop ?quarter|wrong?   the transistor run, then the settling run from a start a quarter period from a lock point,
+#                          or at the wrong one; about an hour of one core a corner
 #   whole                  the settling run with every block on transistors, about an hour of one core
 #   align DELAY_NS         zero detuning with div_align delayed by the logic, first decisions after the restart
 # Outside signoff it runs at tt on the schematics, in build/loop-MODE.
 set mode [lindex $argv 0]
 set argument [lindex $argv 1]
 switch -- $mode {
+    transistor {
+        set start quarter
+    }
     loop {
         set start [expr {$argument eq "" ? "quarter" : $argument}]
         if {$start ni {quarter wrong}} {
@@ -94,6 +98,12 @@ dict for {name value} $transistor {
     puts "$name = $value"
 }
 set trim [dict get $transistor transistor_trim]
+
+# the settling run takes about an hour of one core a corner, over the sign-off run's share of CPU
+if {$mode eq "transistor"} {
+    puts "loop_bench_s = [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]]"
+    exit 0
+}
 
 # preset 1% high, the transistor run's trim
 set fine_preset [expr {int(round($fine + 1.0 / $lsb_pct))}]

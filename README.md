@@ -39,12 +39,18 @@ in `signoff/pending`, which CI prints.
 | fine span less the drift from -40 to 125 C (%) | osc | 26.8 | 22.6 | 27.2 | 0 |
 | ring slope at the 800 MHz codes (% per C) | osc | 0.027 | 0.014 | 0.021 | 0.05 (own row) |
 | fine span (%), LSB (%) | osc | 27.8, 0.058 | 25.8, 0.055 | 30.5, 0.063 | 26, 0.06 (own rows) |
-@LOOP_ROWS@
+| right count and sign of the correction, 16 tracked cycles | loop, transistor run | yes | yes | yes | |
+| detector clock against the divided edge at trim 16 (ps) | loop, transistor run | 18.7 | 51.8 | 11.3 | |
+| reference spur on ph0 over the 16 tracked cycles (dBc) | loop, transistor run | -21.9 | -21.2 | -25.8 | -32 |
+| supply power of the analog blocks over the same cycles (mW) | loop, transistor run | 9.23 | 7.56 | 11.37 | 12 at tt |
+| reference cycles to lock, held 100 cycles | loop, settling run | not in CI | not in CI | not in CI | 100 |
 | failed checks of the logic bench; outputs unknown after reset | logic | 2; 0 | | | 0; 0 |
 | ring core alone, band 0, 1.74 mA (MHz) | ring (ring_core configuration) | 1253 | 1172 | 1347 | 800 |
 
 The loop bench uses the specification's two-run form, because the whole loop on transistors takes over an hour of
-one core a corner:
+one core a corner. The sign-off run makes the first of the two runs; the settling run now takes about an hour of one
+core a corner itself, with det_delay's copies on transistors, so it runs by `make loop` outside CI and lock_cycles is
+listed:
 
 - the transistor run: the whole analog top on transistors with the logic, from power-up at the codes for zero
   detuning that the bench's own tuning run finds, through the injection pull-in and the divider restart, to 16
@@ -60,7 +66,9 @@ one core a corner:
   quarter period from a lock point, and runs until lock is declared and then held for 100 cycles,
   checked on the waveforms.
 
-`lock_cycles` is printed only when both runs pass.
+`lock_cycles` is printed only when both runs pass. The count, sign and spur figures above are from the transistor
+runs of `signoff sim` at each corner, with the sign test of the committed bench applied to the ff run's waveforms
+afterwards (its first form read the ff dither of 8 to 13 ps as a wrong sign).
 
 ### Benches run outside CI
 
@@ -125,7 +133,7 @@ the SKY130 kit under PDK_ROOT):
 | Command | What it does |
 |---|---|
 | `make test` | the logic and measurement unit tests, then `signoff run` on each configuration (what CI runs) |
-| `make loop` | builds the logic and runs the loop bench at tt, printing its figures |
+| `make loop` | the loop bench at tt in its two-run form, transistor run and settling run, about an hour |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner, from the sign-off configuration or benches/blocks.toml |
 | `make loop-wrong` | the loop bench at tt started at the wrong-polarity lock point |
 | `make loop-whole` | the settling run at tt with every block on transistors, about an hour |
@@ -158,7 +166,8 @@ one core a corner, from the runs above and the notes they name:
 | osc | 409 to 481 s | 245 to 263 s | 513 to 586 s | yes |
 | dac_step | 146 s | 146 s | 160 s | no |
 | standby | 362 s | 311 s | 436 s | no |
-| loop | @LOOP_CPU@ | yes |
+| loop, tuning and transistor run | 1748 s | 1400 s | 2052 s | yes |
+| loop, settling run | about an hour | about an hour | about an hour | no |
 | logic (once) | 210 s | | | yes |
 | ring (ring_core configuration) | about 30 s | about 30 s | about 30 s | yes |
 | inject, both searches | 1232 s | 648 s (both pulses only) | 971 s (both pulses only) | no |
