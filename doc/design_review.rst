@@ -24,10 +24,11 @@ First review
      - high
      - The aligner samples the divider's raw tap at pulse 1 (pol); the logic sets div_invert = not pol, so the divider
        always counts the same crossing.
-     - Loop bench at tt, settling runs: from the quarter-period start (sign-off run) lock in 81 cycles, and from
-       the wrong-polarity lock point (``make loop-wrong``) lock in 95 cycles with div_invert set to 1 by pol, each
-       held 100 cycles. Logic unit test of pol to div_invert for both values. Not run yet at the other corners and
-       at N = 6, 7.
+     - Loop bench at tt on the first-cut blocks, settling runs: from the quarter-period start lock in 81 cycles, and
+       from the wrong-polarity lock point (``make loop-wrong``) lock in 95 cycles with div_invert set to 1 by pol,
+       each held 100 cycles. On the present blocks the sign-off run's transistor runs at ss and ff came up at the
+       other lock point, set div_invert to 1 and counted right. Logic unit test of pol to div_invert for both
+       values. Not run at N = 6, 7.
    * - DR2
      - div_align leaves a logic flip-flop 0.5 to 1.8 ns after the reference edge, more than a ring period, so the
        restart cycle, and with it the divided edge, depends on the corner.
@@ -69,8 +70,8 @@ First review
      - high
      - det_delay copies the path from replica A's input to the divided edge, starting its tap copy where the ring is
        released rather than at the pulse's trailing edge, then a 5-bit trim (DR12).
-     - The loop bench's transistor run prints the skew of the divided edge against the detector clock, and the
-       settling run its settled detuning (@SKEW6@). The zero is outside the trim range; listed (trim_search).
+     - The loop bench's transistor run prints the skew of the divided edge against the detector clock at trim 16:
+       18.7, 51.8 and 11.3 ps at tt, ss and ff. The zero is outside the trim range at tt; listed (trim_search).
    * - DR7
      - Switches across two stages and a divider buffer on one node load the ring unevenly, a 3.4 ps systematic
        spacing error.
@@ -134,7 +135,7 @@ revised plan with the first loop's measured figures.
      - The skew bench at tt (run outside CI) put the detector clock 531 ps after the divided edge with the first
        copy, and about 90 ps before it at trim 16 once the copy's fixed path was shortened
        (doc/notes/det-delay-fixed-delay.md). The zero is still outside the trim, so the loop bench's transistor run
-       holds the trim at 16 and prints the skew there (@SKEW@); open and listed (trim_search, trim_drift).
+       holds the trim at 16 and prints the skew there (18.7, 51.8 and 11.3 ps at tt, ss and ff); open and listed (trim_search, trim_drift).
    * - DR13
      - The fine DAC's binary carry 256 to 254 kicked ph0 by 120 ps.
      - high

@@ -89,12 +89,16 @@ are run by hand (`make bench BENCH=NAME CORNER=C`, configuration benches/blocks.
 | detector clock after the divided edge at trim 16 (ps) | skew, N = 8 | about -90 | not run | not run | 10 after the search |
 | residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | lock dropped | not run | 0.18 | 0.75 |
 | cycles to lock after 1 ms asleep and 10 C (worst of +10, -10 C) | model | no lock | not run | 52.9 | 50 |
-| rms jitter, 10 kHz to 50 MHz (ps, estimate) | noise budget | 13.5 | 12.3 | 22.7 | 8 at ss |
+| rms jitter, 10 kHz to 50 MHz (ps, estimate) | noise budget, first-cut bias and fine DAC | 13.5 | 12.3 | 22.7 | 8 at ss |
+| the same, present bias and fine DAC | noise budget | | 11.7 | | 8 at ss |
+| the same, with a filtered copy of the fine DAC | noise budget | 2.75 | 2.57 | not run | 8 at ss |
 
 The noise budget is an estimate from the impulse sensitivity of 20 charge kicks in one transient and .noise at 12
 points of the cycle, shaped by the injection's measured correction; ngspice has no periodic noise analysis and its
 devices are silent in transient. Almost all of it is the current noise that the bias and fine DAC feed into the
-ring (doc/notes/noise-supply-current.md). doc/phase_noise.png shows it by source at ss.
+ring (doc/notes/noise-supply-current.md). A low-pass filter on the base mirror's gate with a wake bypass, run on a
+copy of the fine DAC, brings it to 2.6 ps at ss; it is not in circuits/ until the osc, dac_step and loop benches have
+been run with it. doc/phase_noise.png shows the budget by source from its ss run on the first-cut bias and fine DAC.
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
