@@ -180,4 +180,5 @@ one core a corner, from the runs above and the notes they name:
 | noise budget | 312 s | 239 s | 388 s | no (inside model) |
 | skew, one case | 802 s | not run | not run | no |
 
-.ci/run printed @CI_TIME@ for the whole of CI.
+.ci/run printed 2347 s of wall time and 6579 s of CPU (110 minutes, user and system) for the whole of CI, in a fresh
+clone on this 8-core machine on 2026-12-20, with both configurations ending in SIGNOFF OPEN.
