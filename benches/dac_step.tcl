@@ -196,7 +196,7 @@ set vdd $env(SIGNOFF_VDD)
 # Codes across the major carry both ways, and the two-step carry that the loop once made. The band puts the
 # ring near 800 MHz at tt. The fine mirror settles within 3 ns of a step.
 set band 8
-set codes {255 256 255 256 254}
+set codes {511 512 511 512 510}
 set first_step 6e-9
 set spacing 7e-9
 set before 4e-9
@@ -214,7 +214,7 @@ set lines [list "fine DAC code steps across the major carry" \
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend lines "vb$bit b$bit 0 [expr {($band >> $bit) & 1 ? $vdd : 0}]"
 }
-for {set bit 0} {$bit < 9} {incr bit} {
+for {set bit 0} {$bit < 10} {incr bit} {
     set level [expr {([lindex $codes 0] >> $bit) & 1}]
     set points [list 0 [expr {$level ? 0 : $vdd}]]
     for {set index 1} {$index < [llength $codes]} {incr index} {
@@ -233,7 +233,7 @@ for {set bit 0} {$bit < 9} {incr bit} {
 }
 lappend lines \
     "xbias vddr vss sleep vbn bias" \
-    "xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 vring fine_dac" \
+    "xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 vring fine_dac" \
     "xring vddr vss vring vbn sleep b0 b1 b2 b3 b4 inj inj ref_p ref_n repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core"
 set index 0
 foreach {name plus minus} {ph0 s1p s1n ph1 s2n s2p ph2 s3p s3n ph3 s1n s1p ph4 s2p s2n ph5 s3n s3p} {
@@ -243,9 +243,9 @@ foreach {name plus minus} {ph0 s1p s1n ph1 s2n s2p ph2 s3p s3n ph3 s1n s1p ph4 s
 }
 lappend lines \
     ".ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=0.55 v(s3n)=0.55" \
-    ".control" "set num_threads=1" "option noinit" "save v(ph0) v(f8)" \
+    ".control" "set num_threads=1" "option noinit" "save v(ph0) v(f9)" \
     "tran 10p [format %.4g $stop]" \
-    "wrdata [file join $folder dac_step.txt] v(ph0) v(f8)" \
+    "wrdata [file join $folder dac_step.txt] v(ph0) v(f9)" \
     ".endc" ".end"
 set deck [file join $folder dac_step.sp]
 set handle [open $deck w]
@@ -275,14 +275,14 @@ foreach line [split $output \n] {
 
 # edges and steps
 if {[catch {
-    set data [measure::read_wrdata [file join $folder dac_step.txt] {v(ph0) v(f8)}]
+    set data [measure::read_wrdata [file join $folder dac_step.txt] {v(ph0) v(f9)}]
     set times [dict get $data time]
     set half [expr {$vdd / 2}]
     set edges [measure::crossings $times [dict get $data v(ph0)] $half rise]
-    set steps [lsort -real [concat [measure::crossings $times [dict get $data v(f8)] $half rise] \
-                                [measure::crossings $times [dict get $data v(f8)] $half fall]]]
+    set steps [lsort -real [concat [measure::crossings $times [dict get $data v(f9)] $half rise] \
+                                [measure::crossings $times [dict get $data v(f9)] $half fall]]]
     if {[llength $steps] != [llength $codes] - 1} {
-        error "f8 switched [llength $steps] times, [expr {[llength $codes] - 1}] expected"
+        error "f9 switched [llength $steps] times, [expr {[llength $codes] - 1}] expected"
     }
     set kicks {}
     for {set index 1} {$index < [llength $codes]} {incr index} {
@@ -292,7 +292,7 @@ if {[catch {
         set change [expr {100 * ($early / $late - 1)}]
         puts "kick_${from}_${to}_ps = [format %.3f [expr {$shift * 1e12}]]"
         puts "frequency_change_${from}_${to}_pct = [format %.4f $change]"
-        # a step that moved the frequency the wrong way, or by more than five LSB, did not switch the DAC as coded
+        # a step that moved the frequency the wrong way, or by more than ten LSB, did not switch the DAC as coded
         set lsb [expr {$change / ($to - $from)}]
         if {$lsb <= 0 || $lsb > 0.3} {
             error "step $from to $to changed the frequency by $change%, not $to-$from LSB"

@@ -20,12 +20,19 @@ set cycles 5
 set tolerance 0.01
 set ratio 8
 
-# bisection steps and first bracket of each search; while designing, the argument dual leaves pulse 1
-# alone out (no dual_gain) and replicas leaves the lock range out
+# bisection steps and first bracket of each search; the argument dual leaves pulse 1 alone out (no
+# dual_gain), single leaves both pulses out (no lock_range_pct), and replicas leaves the lock range out.
+# The two halves run apart where the whole bench would exceed 30 minutes of one core.
 set searches {dual 4 0.05 single 3 0.04}
 switch -- [lindex $argv 0] {
     dual {set searches {dual 4 0.05}}
+    single {set searches {single 3 0.04}}
     replicas {set searches {}}
+    "" {}
+    default {
+        puts stderr "inject.tcl: unknown argument [lindex $argv 0]"
+        exit 2
+    }
 }
 
 set begin [clock milliseconds]
@@ -87,12 +94,14 @@ foreach {name steps bracket} $searches {
         puts "lock_${name}_${word}_lost_pct = [format %.3f [expr {100 * $high}]]"
     }
 }
-set dual [expr {100 * min([dict get $ranges dual plus], [dict get $ranges dual minus])}]
-puts "lock_range_pct = [format %.3f $dual]"
+if {[dict exists $ranges dual]} {
+    set dual [expr {100 * min([dict get $ranges dual plus], [dict get $ranges dual minus])}]
+    puts "lock_range_pct = [format %.3f $dual]"
+}
 if {[dict exists $ranges single]} {
     set single [expr {100 * min([dict get $ranges single plus], [dict get $ranges single minus])}]
     puts "lock_single_pct = [format %.3f $single]"
-    if {$single > 0} {
+    if {[dict exists $ranges dual] && $single > 0} {
         puts "dual_gain = [format %.3f [expr {$dual / $single}]]"
     }
 }

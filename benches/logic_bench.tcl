@@ -89,7 +89,7 @@ proc logicbench::flag {values name} {
 # codes expected from the ring law
 proc logicbench::free_hz {parameters band fine} {
     dict with parameters {
-        return [expr {$frequency_scale * $f_band0 * (1 + $fine_span * $fine / 511.0) / (1 + $band_slope * $band)
+        return [expr {$frequency_scale * $f_band0 * (1 + $fine_span * $fine / 1023.0) / (1 + $band_slope * $band)
                       * (1 + $temp_linear * ($temperature - $temp_fit))}]
     }
 }
@@ -99,11 +99,11 @@ proc logicbench::expected_codes {parameters ratio} {
     set target [expr {$ratio * $fref}]
     set band 0
     for {set bit 4} {$bit >= 0} {incr bit -1} {
-        if {[free_hz $parameters [expr {$band | (1 << $bit)}] 256] >= $target} {
+        if {[free_hz $parameters [expr {$band | (1 << $bit)}] 512] >= $target} {
             set band [expr {$band | (1 << $bit)}]
         }
     }
-    set fine [expr {511.0 * ($target / [free_hz $parameters $band 0] - 1) / [dict get $parameters fine_span]}]
+    set fine [expr {1023.0 * ($target / [free_hz $parameters $band 0] - 1) / [dict get $parameters fine_span]}]
     return [list $band $fine]
 }
 
@@ -115,13 +115,13 @@ proc logicbench::band_acceptable {parameters band ratio} {
     if {$band < 0 || $band > 31} {
         return 0
     }
-    return [expr {[free_hz $parameters $band 256] >= 0.992 * $target
-                  && ($band == 31 || [free_hz $parameters [expr {$band + 1}] 256] < 1.008 * $target)}]
+    return [expr {[free_hz $parameters $band 512] >= 0.992 * $target
+                  && ($band == 31 || [free_hz $parameters [expr {$band + 1}] 512] < 1.008 * $target)}]
 }
 
 proc logicbench::fine_for {parameters band ratio} {
     variable fref
-    return [expr {511.0 * ($ratio * $fref / [free_hz $parameters $band 0] - 1) / [dict get $parameters fine_span]}]
+    return [expr {1023.0 * ($ratio * $fref / [free_hz $parameters $band 0] - 1) / [dict get $parameters fine_span]}]
 }
 
 # one bit of a bus from events {time value ...}
@@ -174,7 +174,7 @@ proc logicbench::trace_lines {file} {
     variable vdd
     set half [expr {$vdd / 2}]
     set lines {}
-    foreach {name prefix width} {band band 5 fine fine 9 trim det_trim 5 rdata rdata 8} {
+    foreach {name prefix width} {band band 5 fine fine 10 trim det_trim 5 rdata rdata 8} {
         set terms {}
         for {set bit 0} {$bit < $width} {incr bit} {
             lappend terms "[expr {1 << $bit}]*(v($prefix$bit) gt $half)"
@@ -191,7 +191,7 @@ proc logicbench::trace_lines {file} {
 
 proc logicbench::saved {} {
     set names {v(inj_en) v(lock) v(cal_fail) v(sleep) v(div_sel0) v(div_sel1) v(detuning)}
-    foreach {prefix width} {band 5 fine 9 det_trim 5 rdata 8} {
+    foreach {prefix width} {band 5 fine 10 det_trim 5 rdata 8} {
         for {set bit 0} {$bit < $width} {incr bit} {
             lappend names v($prefix$bit)
         }
@@ -266,7 +266,7 @@ proc logicbench::cold_start {folder built name ratio stop {reset_at 0}} {
     if {$reset_at > 0} {
         check "searching before the reset, injection off" [holds $times $injected == 0 [lindex $times 0] $reset_at]
         set values [lmap trace {band fine trim} {sample $times [dict get $data $trace] [expr {$reset_at + 20e-9}]}]
-        check "reset values in reset: band, fine, trim $values" [expr {$values eq {0 256 0}}]
+        check "reset values in reset: band, fine, trim $values" [expr {$values eq {0 512 0}}]
     }
     set on [first $times $injected == 1 $begin]
     set band [expr {$on < 0 ? -1 : [sample $times [dict get $data band] [expr {$on + 2 * $cycle}]]}]
@@ -275,7 +275,7 @@ proc logicbench::cold_start {folder built name ratio stop {reset_at 0}} {
     check "no cal_fail" [holds $times $failed == 0 [lindex $times 0] $end]
     check [format "band %d, %d by exact count" $band $band_expected] [band_acceptable $parameters $band $ratio]
     set fine_expected [fine_for $parameters [expr {max($band, 0)}] $ratio]
-    check [format "fine %d, %.1f expected in that band" $fine $fine_expected] [expr {abs($fine - $fine_expected) <= 2}]
+    check [format "fine %d, %.1f expected in that band" $fine $fine_expected] [expr {abs($fine - $fine_expected) <= 4}]
     set lock_at [expr {$on < 0 ? -1 : [first $times $locked == 1 $on]}]
     check [format "lock %s after injection on" [expr {$lock_at < 0 ? "never" : "[expr {round(($lock_at - $on) / $cycle)}] cycles"}]] \
         [expr {$lock_at > 0 && $lock_at - $on <= 150 * $cycle}]
@@ -410,14 +410,14 @@ proc logicbench::run {folder cases} {
     file mkdir $folder
     set built [model::build $root $folder]
 
-    # the scale at which 800 MHz needs fine code 507 of band 0, 4 LSB from the top
-    set guard_scale [expr {800e6 / ([dict get $ring f_band0] * (1 + [dict get $ring fine_span] * 507 / 511.0))}]
+    # the scale at which 800 MHz needs fine code 1019 of band 0, 4 LSB from the top
+    set guard_scale [expr {800e6 / ([dict get $ring f_band0] * (1 + [dict get $ring fine_span] * 1019 / 1023.0))}]
     set all [dict create \
         cold6 [list cold_start $folder $built cold6 6 145u] \
         cold7 [list cold_start $folder $built cold7 7 145u] \
         reset_cold8 [list cold_start $folder $built reset_cold8 8 150u 5e-6] \
-        unreachable [list no_band $folder $built unreachable 0.35 511 511 45u] \
-        guard [list no_band $folder $built guard $guard_scale 504 511 125u] \
+        unreachable [list no_band $folder $built unreachable 0.35 1023 1023 45u] \
+        guard [list no_band $folder $built guard $guard_scale 1016 1023 125u] \
         standby_step [list standby_step $folder $built]]
     if {[llength $cases] == 0} {
         set cases [dict keys $all]

@@ -2,9 +2,12 @@
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts loopdeck.tcl]
+source [file join $root model model.tcl]
+source [file join $root model fit.tcl]
 
 # usage: tclsh benches/loop.tcl MODE ?ARGUMENT?
-#   transistor             the sign-off run: tuning and the transistor run
+#   transistor ?step?      the sign-off run: tuning and the transistor run; with step, the reference then steps by
+#                          T/8 and the model's response is compared, which takes the run past 30 minutes
 #   loop ?quarter|wrong?   the transistor run, then the settling run from a start a quarter period from a lock point,
 #                          or at the wrong one; about an hour of one core a corner
 #   whole                  the settling run with every block on transistors, about an hour of one core
@@ -15,6 +18,10 @@ set argument [lindex $argv 1]
 switch -- $mode {
     transistor {
         set start quarter
+        if {$argument ni {"" step}} {
+            puts stderr "loop.tcl: unknown transistor argument '$argument'"
+            exit 2
+        }
     }
     loop {
         set start [expr {$argument eq "" ? "quarter" : $argument}]
@@ -64,13 +71,19 @@ set vvp [file join $env(SIGNOFF_DIR) isovane_cosim.vvp]
 loopdeck::build_logic $root $vvp
 
 # codes for 800 MHz, free running
-set tune [loopdeck::tune $target]
+set stepped [expr {$mode eq "transistor" && $argument eq "step"}]
+set tune [loopdeck::tune $target $stepped]
 dict with tune {}
 puts "band800 = $band"
 puts "fine800 = [format %.2f $fine]"
 puts "fine_lsb_pct = [format %.4f $lsb_pct]"
 puts "tune_points = $points"
 puts "tune_cpu_s = [format %.0f $seconds]"
+if {$stepped} {
+    dict for {name value} $pull {
+        puts "pull_$name = [format %.5g $value]"
+    }
+}
 
 # the logic's presets; the trim stays at mid scale, because det_delay's zero lies beyond the trim range and the
 # search would run to its end, 32 cycles more on transistors (the logic bench runs the search around the model)
@@ -90,14 +103,38 @@ if {$mode eq "align"} {
 }
 
 # The whole loop on transistors would take over 30 minutes a corner, so two runs stand in its place (the
-# specification's two-run form). The transistor run starts at the codes for zero detuning and tracks 16 cycles.
-# The settling run starts 1% fast with the same trim.
+# specification's two-run form). The transistor run starts at the codes for zero detuning and tracks 16 cycles,
+# and with a step the reference then steps by T/8 and the run follows ph0 for 20 reference cycles. The settling
+# run starts 1% fast with the same trim.
 set tracked 16
-set transistor [loopdeck::transistor_figures [loopdeck::transistor_run $settings $tracked] $settings $ratio]
+set step_fraction 0.125
+set step_cycles 20
+set step [expr {$stepped ? [list [expr {$step_fraction * $period}] $step_cycles] : {}}]
+set transistor [loopdeck::transistor_figures [loopdeck::transistor_run $settings $tracked $step] $settings $ratio]
 dict for {name value} $transistor {
-    puts "$name = $value"
+    if {$name ne "step_delays_ps"} {
+        puts "$name = $value"
+    }
 }
 set trim [dict get $transistor transistor_trim]
+
+if {$stepped} {
+    puts "step_delays_ps: [dict get $transistor step_delays_ps]"
+
+    # the model's ring alone after the same step, its pull from the tuning run's phase response at this corner.
+    # The model's step runs at zero detuning, and the transistor ring holds its own detuning in lock; in the phase
+    # equation a detuning is a drift of N times it in each reference cycle, so it is taken off the pull's offset.
+    set pull [dict remove [dict get $tune pull] phase_zero]
+    dict set pull pull_offset [expr {[dict get $pull pull_offset] - $ratio * [dict get $transistor step_detuning_pct] / 100.0}]
+    set built [model::build $root [file join $env(SIGNOFF_DIR) model]]
+    set response [model::step_response [file join $env(SIGNOFF_DIR) model] [dict get $built osdi] $pull $ratio \
+                      $step_fraction $step_cycles]
+    puts "model_step_delays_ps: [lmap value [dict get $response delay_ps] {format %.2f $value}]"
+    puts "model_step_cpu_s = [format %.0f [dict get $response cpu]]"
+    set error_pct [measure::step_error_pct [dict get $response delay_ps] [dict get $transistor step_delays_ps] \
+                       [dict get $response step_ps]]
+    puts "model_error_pct = [format %.2f $error_pct]"
+}
 
 # the settling run takes about an hour of one core a corner, over the sign-off run's share of CPU
 if {$mode eq "transistor"} {
@@ -107,7 +144,7 @@ if {$mode eq "transistor"} {
 
 # preset 1% high, the transistor run's trim
 set fine_preset [expr {int(round($fine + 1.0 / $lsb_pct))}]
-if {$fine_preset > 511} {
+if {$fine_preset > 1023} {
     puts stderr "loop.tcl: the 1% preset needs fine code $fine_preset, past full scale"
     exit 1
 }
@@ -140,7 +177,7 @@ set pre [loopdeck::prerun $settings]
 
 # the fit's run starts at its codes, the prerun at the logic's; refit the current where the prerun's
 # free-running frequency at the preset misses the tuning run's line by more than 0.1%
-set wanted_mhz [expr {[dict get $tune low_mhz] + [dict get $tune slope_mhz] * ($fine_preset - 128)}]
+set wanted_mhz [expr {[dict get $tune low_mhz] + [dict get $tune slope_mhz] * ($fine_preset - 256)}]
 set found_mhz [expr {1e-6 / [dict get $pre period]}]
 puts "settle_prerun_mhz = [format %.2f $found_mhz]"
 if {abs($found_mhz / $wanted_mhz - 1) > 0.001} {

@@ -26,6 +26,7 @@ vf5 f5 0 0
 vf6 f6 0 0
 vf7 f7 0 0
 vf8 f8 0 0
+vf9 f9 0 0
 
 * die temperature of the run, read back for the slope figure
 btemp deck_temp 0 v=temper
@@ -36,7 +37,7 @@ vref_n ref_n 0 {vdd}
 
 * oscillator
 xbias vddr vss sleep vbn bias
-xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 vring fine_dac
+xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 vring fine_dac
 xring vddr vss vring vbn sleep b0 b1 b2 b3 b4 inj inj ref_p ref_n repa_p repa_n repb_p repb_n
 + s1p s1n s2p s2n s3p s3n ring_core
 
@@ -87,7 +88,7 @@ set num_threads=1
 option noinit
 save v(s1p) v(s1n) v(vddr) i(vring_supply) v(xring.vrail) v(deck_temp)
 
-* frequencies at fine 0 and 511 by band, 0 while unmeasured
+* frequencies at fine 0 and 1023 by band, 0 while unmeasured
 let fz = vector(32)*0
 let ft = vector(32)*0
 let f_mid = 0
@@ -180,7 +181,7 @@ while busy > 0
           let stage = 2
         else
           let nb = 0
-          let nf = 511
+          let nf = 1023
           let kind = 2
           let fe = 1200
           let unc = 0.3
@@ -194,7 +195,7 @@ while busy > 0
           let stage = 3
         else
           let nb = 16
-          let nf = 256
+          let nf = 512
           let coarse = 1
           let kind = 3
           let fe = 2/(1/fz[31]+1/ft[0])
@@ -205,7 +206,7 @@ while busy > 0
     end
 
 * first band with fine 0 at or under 800 MHz: 1/f linear in band, guessed
-* from fine 0 near 0.76 of fine 511, then from a measured band
+* from fine 0 near 0.76 of fine 1023, then from a measured band
     if need = 0
       if stage = 3
         let f_top = 0.76*ft[0]
@@ -293,12 +294,12 @@ while busy > 0
       end
     end
 
-* walk to slower bands until fine 511 falls under 600 MHz
+* walk to slower bands until fine 1023 falls under 600 MHz
     if need = 0
       if stage = 6
         if ft[k] = 0
           let nb = k
-          let nf = 511
+          let nf = 1023
           let kind = 2
           let coarse = 1
           let fe = 1.3*fz[k]
@@ -370,7 +371,7 @@ while busy > 0
               let tf2[ti] = -1
             else
               let k = tband[ti]
-              let tc1[ti] = floor(511*(target[ti]-fz[k])/(ft[k]-fz[k])+0.5)
+              let tc1[ti] = floor(1023*(target[ti]-fz[k])/(ft[k]-fz[k])+0.5)
             end
           end
           if tf1[ti] = 0
@@ -385,7 +386,7 @@ while busy > 0
               let k = tband[ti]
               let code = tc1[ti]
               let fc = tf1[ti]
-              let c_end = 511
+              let c_end = 1023
               let f_end = ft[k]
               if fc > target[ti]
                 let c_end = 0
@@ -395,8 +396,8 @@ while busy > 0
               if code < 0
                 let code = 0
               end
-              if code > 511
-                let code = 511
+              if code > 1023
+                let code = 1023
               end
               let tc2[ti] = code
               let nb = k
@@ -503,7 +504,7 @@ while busy > 0
     end
     let rest = nf
     let bit = 0
-    while bit < 9
+    while bit < 10
       let level = vsup*(rest-2*floor(rest/2))
       let rest = floor(rest/2)
       set source = vf$&bit

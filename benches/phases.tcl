@@ -48,7 +48,7 @@ set stop $time
 # stepped twice by a nominal 0.054% a code. No secant: a few codes apart, two
 # 12 ns runs differ by less than their own error.
 set search_bands {4 16}
-set fine_slope 0.00054
+set fine_slope 0.00030
 
 proc deck {} {
     global env vdd ratios switch_time inject_on stop search_bands fine_slope fref mode
@@ -57,7 +57,7 @@ proc deck {} {
         lappend bits "vb$bit b$bit 0 pwl(0 {vdd*bit(band_8,$bit)} {t_7} {vdd*bit(band_8,$bit)}\
             {t_7+20p} {vdd*bit(band_7,$bit)} {t_6} {vdd*bit(band_7,$bit)} {t_6+20p} {vdd*bit(band_6,$bit)})"
     }
-    foreach bit {0 1 2 3 4 5 6 7 8} {
+    foreach bit {0 1 2 3 4 5 6 7 8 9} {
         lappend bits "vf$bit f$bit 0 pwl(0 {vdd*bit(fine_8,$bit)} {t_7} {vdd*bit(fine_8,$bit)}\
             {t_7+20p} {vdd*bit(fine_7,$bit)} {t_6} {vdd*bit(fine_7,$bit)} {t_6+20p} {vdd*bit(fine_6,$bit)})"
     }
@@ -71,7 +71,7 @@ proc deck {} {
 .include @NETLIST@
 
 .func bit(value, place) {floor(value/pow(2, place)) - 2*floor(value/pow(2, place+1))}
-.param band_8=8 fine_8=256 band_7=8 fine_7=256 band_6=8 fine_6=256
+.param band_8=8 fine_8=512 band_7=8 fine_7=512 band_6=8 fine_6=512
 .param t_7=@T7@ t_6=@T6@ t_inject=@INJECT@
 
 * supplies, ring path apart from the buffers
@@ -94,7 +94,7 @@ vinject inject 0 pwl(0 0 {t_inject} 0 {t_inject+100p} {vdd})
 * reference buffer and oscillator
 xref vddr vss ref_in ref_clk ref_p ref_n ref_buffer
 xbias vddr vss sleep vbn bias
-xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 vring fine_dac
+xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 vring fine_dac
 xring vddr vss vring vbn sleep b0 b1 b2 b3 b4 inj1 inj2 ref_p ref_n repa_p repa_n repb_p repb_n
 + s1p s1n s2p s2n s3p s3n ring_core
 
@@ -210,7 +210,7 @@ let t_last = 0
 
 * band fit at mid fine
 let band_try = @BAND_A@
-let fine_try = 256
+let fine_try = 512
 let step = 0
 while step lt 2
   if step eq 1
@@ -248,7 +248,7 @@ while k lt 3
   if band_try gt 31
     let band_try = 31
   end
-  let fine_try = 256
+  let fine_try = 512
   let step = 0
   while step lt 2
     alterparam band_8=$&band_try
@@ -267,8 +267,8 @@ echo search_mhz = $&mhz
     if code lt 0
       let code = 0
     end
-    if code gt 511
-      let code = 511
+    if code gt 1023
+      let code = 1023
     end
     let fine_try = code
     let step = step + 1
@@ -321,7 +321,7 @@ wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)
 set num_threads=1
 option noinit
 alterparam band_8=0
-alterparam fine_8=511
+alterparam fine_8=1023
 alterparam t_inject=1
 alterparam t_7=1
 alterparam t_6=2

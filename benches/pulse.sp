@@ -6,6 +6,7 @@ pulse path bench: ref_buffer, pulse_gen, det_delay
 .include ../circuits/phase_buffer.spice
 
 .csparam vsupply = {vdd}
+.param sleep_level = 0
 
 * supplies, one for each measured block
 vrb vdd_rb 0 {vdd}
@@ -26,7 +27,8 @@ cap_n ref_n 0 8f
 
 * receiver in place of replica A's, which inverts: it resolves ref_n against ref_p and fires
 * pulse 1 and the aligner's trigger (3 fF) on the reference's falling edge
-vsleep sleep 0 0
+* asleep from 50 ps to 40 ns while sleep_level is high
+vsleep sleep 0 pulse(0 {sleep_level} 0 50p 50p 40n 1)
 xrx vdd_rx 0 ref_n ref_p sleep trig phase_buffer
 ctrig trig 0 3f
 
@@ -39,7 +41,7 @@ rsd ring_mid sw_d 20k
 rss ring_mid sw_s 20k
 csd sw_d 0 5f
 css sw_s 0 5f
-xmsw sw_d pulse1 sw_s 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+xmsw sw_d pulse1 sw_s 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
 cw_pulse1 pulse1 0 5f
 
 * detector clock from replica a's input pair, trim code set from the control block
@@ -148,6 +150,26 @@ let trim_step_max_ps = max(trim_step_first_ps, trim_carry_step_ps)
 let trim_step_max_ps = max(trim_step_max_ps, trim_lsb_ps)
 let trim_step_min_ps = min(trim_step_first_ps, trim_carry_step_ps)
 print trim_lsb_ps trim_step_first_ps trim_carry_step_ps trim_step_max_ps trim_step_min_ps trim_range_ps
+
+* asleep with the reference running, then woken at 40 ns; reset returns the trim to code 0
+alterparam sleep_level = $&vhi
+reset
+tran 5p 200n 0 5p
+meas tran det_sleep_a avg i(vdd_det) from=25n to=35n
+let det_sleep_ua = -det_sleep_a*1e6
+* the detector clock 16 and 106 ns after the wake, against its settled delay at 190 ns
+meas tran settled_ref_s when v(ref_p)=$&vth fall=1 td=185n
+meas tran settled_clk_s when v(clk)=$&vth rise=1 td=$&settled_ref_s
+let settled_ps = (settled_clk_s - settled_ref_s)*1e12
+meas tran wake16_ref_s when v(ref_p)=$&vth fall=1 td=50n
+meas tran wake16_clk_s when v(clk)=$&vth rise=1 td=$&wake16_ref_s
+meas tran wake106_ref_s when v(ref_p)=$&vth fall=1 td=140n
+meas tran wake106_clk_s when v(clk)=$&vth rise=1 td=$&wake106_ref_s
+let wake_16ns_error_ps = (wake16_clk_s - wake16_ref_s)*1e12 - settled_ps
+let wake_106ns_error_ps = (wake106_clk_s - wake106_ref_s)*1e12 - settled_ps
+meas tran mid_asleep_v find v(xdd.mid) at=39n
+meas tran mid_settled_v find v(xdd.mid) at=195n
+print det_sleep_ua settled_ps wake_16ns_error_ps wake_106ns_error_ps mid_asleep_v mid_settled_v
 .endc
 
 .end

@@ -5,7 +5,7 @@ replica stages against the free-running ring
 .include ../circuits/ring_core.spice
 .include ../circuits/phase_buffer.spice
 
-.param vdd=1.8 band=9 fine=272
+.param vdd=1.8 band=9 fine=502
 
 * supplies
 vring_supply vddr 0 {vdd}
@@ -29,6 +29,7 @@ vf5 f5 0 {vdd*(floor(fine/32)-2*floor(fine/64))}
 vf6 f6 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
 vf7 f7 0 {vdd*(floor(fine/128)-2*floor(fine/256))}
 vf8 f8 0 {vdd*(floor(fine/256)-2*floor(fine/512))}
+vf9 f9 0 {vdd*(floor(fine/512)-2*floor(fine/1024))}
 
 * 100 MHz complementary reference, 50 ohm and 30 ps edges
 vref_p ref_p_source 0 pulse(0 {vdd} 3n 30p 30p 4.97n 10n)
@@ -38,7 +39,7 @@ rref_n ref_n_source ref_n 50
 
 * oscillator
 xbias vddr vss sleep vbn bias
-xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 vring fine_dac
+xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 vring fine_dac
 xring vddr vss vring vbn sleep b0 b1 b2 b3 b4 inj inj ref_p ref_n repa_p repa_n repb_p repb_n
 + s1p s1n s2p s2n s3p s3n ring_core
 

@@ -1,9 +1,9 @@
 ring core bench, fastest band at the least full-scale current
 .include ../circuits/ring_core.spice
 
-* least full-scale current of bias and fine DAC over tt, ss and ff: 1.74 mA at ss, from a dc run of the
-* two blocks at code 511 into 1.15 V (2.11 mA at tt, 2.49 mA at ff)
-.param iring=1.74m
+* least full-scale current of bias and fine DAC over tt, ss and ff: 1.79 mA at ss, from an operating point
+* of the two blocks at code 1023 into 1.15 V (2.17 mA at tt, 2.55 mA at ff)
+.param iring=1.79m
 
 * supplies
 vsupply vdd 0 {vdd}

@@ -73,22 +73,22 @@ if {[catch {
 
 set main [dict get $results main n8]
 dict with main {}
-puts "skew.trim = $code"
-puts "skew.skew_ps = [format %.2f $searched]"
-puts "skew.skew_abs_ps = [format %.2f [expr {abs($searched)}]]"
-puts "skew.start_skew_ps = [format %.2f $measured]"
-puts "skew.start_early = $early"
-puts "skew.trim_step_ps = [format %.2f $step]"
-puts "skew.trim_residual_ps = [format %.2f $residual]"
-puts "skew.band = $band"
-puts "skew.fine = [format %.0f $fine]"
+puts "trim = $code"
+puts "skew_ps = [format %.2f $searched]"
+puts "skew_abs_ps = [format %.2f [expr {abs($searched)}]]"
+puts "start_skew_ps = [format %.2f $measured]"
+puts "start_early = $early"
+puts "trim_step_ps = [format %.2f $step]"
+puts "trim_residual_ps = [format %.2f $residual]"
+puts "band = $band"
+puts "fine = [format %.0f $fine]"
 foreach ratio {7 6} {
     if {[dict exists $results main n$ratio]} {
         set other [dict get $results main n$ratio]
-        puts "skew.n${ratio}_trim = [dict get $other code]"
-        puts "skew.n${ratio}_skew_ps = [format %.2f [dict get $other searched]]"
-        puts "skew.n${ratio}_skew_abs_ps = [format %.2f [expr {abs([dict get $other searched])}]]"
-        puts "skew.n${ratio}_start_skew_ps = [format %.2f [dict get $other measured]]"
+        puts "n${ratio}_trim = [dict get $other code]"
+        puts "n${ratio}_skew_ps = [format %.2f [dict get $other searched]]"
+        puts "n${ratio}_skew_abs_ps = [format %.2f [expr {abs([dict get $other searched])}]]"
+        puts "n${ratio}_start_skew_ps = [format %.2f [dict get $other measured]]"
     }
 }
 if {[dict exists $results cold]} {
@@ -98,9 +98,9 @@ if {[dict exists $results cold]} {
         lappend frozen [skew::skew_at [dict get $case table] $skew::start_code [dict get $case measured] $code]
     }
     lassign $frozen cold hot
-    puts "skew.cold_skew_ps = [format %.2f $cold]"
-    puts "skew.hot_skew_ps = [format %.2f $hot]"
-    puts "skew.drift_ps = [format %.2f [expr {abs([skew::larger_change $searched $cold $hot])}]]"
-    puts "skew.temperature_slope_ps_per_c = [format %.4f [expr {($hot - $cold) / 165.0}]]"
+    puts "cold_skew_ps = [format %.2f $cold]"
+    puts "hot_skew_ps = [format %.2f $hot]"
+    puts "drift_ps = [format %.2f [expr {abs([skew::larger_change $searched $cold $hot])}]]"
+    puts "temperature_slope_ps_per_c = [format %.4f [expr {($hot - $cold) / 165.0}]]"
 }
-puts "skew.cpu_s = [format %.0f $cpu]"
+puts "cpu_s = [format %.0f $cpu]"

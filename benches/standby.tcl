@@ -1,7 +1,72 @@
 #!/usr/bin/env tclsh
-set root [pwd]
+set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts wake.tcl]
+
+namespace eval standby {}
+
+# Count of the divider after its restart, from edge times. Each divided edge is clocked by the last rise of the
+# counted tap before it, because the divider's clock to output is shorter than a ring period. The count is right
+# when every divided edge follows the one before by ratio ring periods and its clocking edge is the crossing that
+# the polarity check designates, the one that rose within half a ring period before the aligner sampled the tap.
+# The other crossing, or the same one a ring period late, falls outside that window.
+proc standby::divided_count {divided taps samples after ring_period ratio} {
+    foreach {name values minimum} [list divided $divided 1 taps $taps 1 samples $samples 1] {
+        measure::check_numbers divided_count $name $values $minimum
+        measure::check_ascending divided_count $name $values
+    }
+    foreach {name value} [list after $after ring_period $ring_period ratio $ratio] {
+        measure::check_number divided_count $name $value
+    }
+    if {$ring_period <= 0 || $ratio <= 0} {
+        error "standby::divided_count: ring_period and ratio must be positive, not $ring_period and $ratio"
+    }
+    set edges [lmap edge $divided {expr {$edge > $after ? $edge : [continue]}}]
+    if {[llength $edges] < 3} {
+        error "standby::divided_count: [llength $edges] divided edges after the restart, at least 3 needed"
+    }
+    set leads {}
+    foreach edge $edges {
+        set clocking ""
+        foreach tap $taps {
+            if {$tap >= $edge} {
+                break
+            }
+            set clocking $tap
+        }
+        if {$clocking eq "" || $edge - $clocking > $ring_period} {
+            error "standby::divided_count: no tap rise within a ring period before the divided edge at $edge"
+        }
+        set nearest ""
+        foreach sample $samples {
+            if {$nearest eq "" || abs($sample - $clocking) < abs($nearest - $clocking)} {
+                set nearest $sample
+            }
+        }
+        lappend leads [expr {$nearest - $clocking}]
+    }
+    set cycles [lmap first [lrange $edges 0 end-1] next [lrange $edges 1 end] {expr {($next - $first) / $ring_period}}]
+    set worst_cycles [lindex $cycles 0]
+    foreach value $cycles {
+        if {abs($value - $ratio) > abs($worst_cycles - $ratio)} {
+            set worst_cycles $value
+        }
+    }
+    set middle [expr {$ring_period / 4.0}]
+    set worst_lead [lindex $leads 0]
+    foreach value $leads {
+        if {abs($value - $middle) > abs($worst_lead - $middle)} {
+            set worst_lead $value
+        }
+    }
+    set right [expr {abs($worst_cycles - $ratio) < 0.5 && $worst_lead > 0 && $worst_lead < 2 * $middle}]
+    return [dict create edges [llength $edges] cycles $cycles leads $leads worst_cycles $worst_cycles \
+        worst_lead $worst_lead right $right]
+}
+
+if {[info exists standby_procedures_only]} {
+    return
+}
 
 set blocks {ref_buffer bias fine_dac ring_core pulse_gen det_delay aligner divider bbpd phase_buffer}
 
@@ -44,6 +109,11 @@ set replica_tolerance 0.005
 set delays_ns {10 20 30 40 50 60 80 100 150}
 set asleep_from 25e-9
 set asleep_to 45e-9
+set ratio 8
+set invert_injection 112.5e-9
+set invert_load 152.5e-9
+set invert_align 152.5e-9
+set invert_stop 190e-9
 
 # CPU time of the finished child processes, from the kernel's account of this process
 proc children_seconds {} {
@@ -195,6 +265,16 @@ proc port_lines {ports codes} {
     return $lines
 }
 
+# fine codes from the width of the top's fine port, so the search follows the DAC
+proc fine_scale {top point} {
+    set bits [llength [lsearch -all -regexp [dict get $top ports] {^fine\d+$}]]
+    if {$bits < 2} {
+        error "the analog top has $bits fine ports"
+    }
+    set full [expr {(1 << $bits) - 1}]
+    return [expr {round([dict get {quarter 0.25 middle 0.5 three_quarters 0.75 full 1.0} $point] * ($full + 1)) - ($point eq "full")}]
+}
+
 proc reference_lines {level} {
     global vdd
     return [list "vref ref_source 0 pulse(0 $level 2n 150p 150p 4.85n 10n)" "rref ref_source ref_in 50"]
@@ -218,14 +298,15 @@ proc wake_deck {top} {
         }
         lappend lines $line
     }
-    lappend lines ".param band=16 fine=256"
+    lappend lines ".param band=16 fine=[fine_scale $top middle]"
 
     # The search runs start from this kick. The wake run holds the ring nodes at their parked level instead, so
     # its operating point asleep is the state after a long sleep; a kick there would leave the gated rail charged.
     lappend lines ".ic v(s1p)=0 v(s1n)=\{1.1*kick\} v(s2p)=\{1.1*kick\} v(s2n)=0 v(s3p)=\{0.55*kick\} v(s3n)=\{0.55*kick\}"
     set saved {v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(vbn) v(vring) v(xring.vrail) v(xring.vrep) i(vsupply)}
     lappend lines ".save [join $saved]"
-    lappend lines [string map [list @TARGET@ $target_mhz @STOP@ $stop @SAVED@ [join $saved]] {
+    set scale [list @LOW@ [fine_scale $top quarter] @HIGH@ [fine_scale $top three_quarters] @FULL@ [fine_scale $top full]]
+    lappend lines [string map [list @TARGET@ $target_mhz @STOP@ $stop @SAVED@ [join $saved] {*}$scale] {
 .control
 set wr_singlescale
 set wr_vecnames
@@ -260,27 +341,27 @@ echo "band_chosen = $&low"
 alterparam band = $&low
 
 * fine code by interpolation between two points
-alterparam fine = 128
+alterparam fine = @LOW@
 reset
 tran 25p 5.5n 0 25p
 meas tran first when v(s1p)=v(s1n) rise=2
 meas tran last when v(s1p)=v(s1n) rise=3
 let f_low = 1 / (last - first) / 1e6
 echo "fine_point_mhz = $&f_low"
-alterparam fine = 384
+alterparam fine = @HIGH@
 reset
 tran 25p 5.5n 0 25p
 meas tran first when v(s1p)=v(s1n) rise=2
 meas tran last when v(s1p)=v(s1n) rise=3
 let f_high = 1 / (last - first) / 1e6
 echo "fine_point_mhz = $&f_high"
-let code = floor(128 + 256 * (@TARGET@ - f_low) / (f_high - f_low) + 0.5)
+let code = floor(@LOW@ + (@HIGH@ - @LOW@) * (@TARGET@ - f_low) / (f_high - f_low) + 0.5)
 echo "fine_wanted = $&code"
 if code < 0
   let code = 0
 end
-if code > 511
-  let code = 511
+if code > @FULL@
+  let code = @FULL@
 end
 echo "fine_chosen = $&code"
 
@@ -310,7 +391,7 @@ proc top_deck {top band fine} {
     set ports [dict get $top ports]
     lappend lines {*}[port_lines $ports [dict create band $band fine $fine det_trim 8 div_sel 2]]
     lappend lines "xdut [lmap port $ports {expr {$port eq "vss" ? 0 : $port}}] isovane"
-    set saved {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(div_out) v(early) v(pol) v(ref_clk) i(vsupply)}
+    set saved {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(div_out) v(early) v(pol) v(ref_clk) v(xdut.restart) i(vsupply)}
     lappend lines ".save [join $saved]"
     lappend lines [string map [list @STOP@ $asleep_to @SAVED@ [join $saved]] {
 .control
@@ -328,6 +409,60 @@ rusage tranpoints
     return [join $lines \n]
 }
 
+# The same wake with the divider path and div_invert held at 1, as a part that slept counting the complement
+# tap. Injection comes on after the wake wait, a bench register standing in for the logic loads div_invert with
+# the inverse of pol, and div_align is armed one reference cycle ahead of the restart. det_delay is left out for
+# its CPU time, so the detector's clock is held low and the detector is only the divider's load.
+proc invert_deck {top band fine} {
+    global vdd wake_at invert_injection invert_load invert_align invert_stop env
+    set oscillator [oscillator $top {det_delay}]
+    set lines [list "isovane standby: wake with div_invert at 1" \
+        ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+    lappend lines {*}[lrange [dict get $oscillator lines] 1 end-1]
+    lappend lines "vsupply vdd 0 $vdd" "vground vss 0 0" {*}[reference_lines $vdd] \
+        "vsleep sleep_source 0 pwl(0 $vdd $wake_at $vdd [expr {$wake_at + 100e-12}] 0)" "rsleep sleep_source sleep 500"
+    foreach line [port_lines [dict get $oscillator ports] [dict create band $band fine $fine div_sel 2]] {
+        if {![regexp {^v(inj_en|inj2_en|div_invert|div_align)\s} $line]} {
+            lappend lines $line
+        }
+    }
+    set injection [expr {$invert_injection + 100e-12}]
+    set align_end [expr {$invert_align + 10e-9}]
+    lappend lines \
+        "vinj_en injection_source 0 pwl(0 0 $invert_injection 0 $injection $vdd)" \
+        "rinj_en injection_source inj_en 500" "rinj2_en injection_source inj2_en 500" \
+        "valign align_source 0 pwl(0 0 $invert_align 0 [expr {$invert_align + 100e-12}] $vdd $align_end $vdd [expr {$align_end + 100e-12}] 0)" \
+        "ralign align_source div_align 500" \
+        "vdet_clk det_clk 0 0"
+
+    # polarity register of the logic, cleared (div_invert = 1) until it loads pol
+    set clear_end [expr {$invert_load - 2e-9}]
+    lappend lines \
+        "vlogic_clear clear_source 0 pwl(0 $vdd $clear_end $vdd [expr {$clear_end + 100e-12}] 0)" \
+        "rlogic_clear clear_source logic_clear 500" \
+        "vlogic_clear_b clear_b_source 0 pwl(0 0 $clear_end 0 [expr {$clear_end + 100e-12}] $vdd)" \
+        "rlogic_clear_b clear_b_source logic_clear_b 500" \
+        "vlogic_clock clock_source 0 pwl(0 0 $invert_load 0 [expr {$invert_load + 100e-12}] $vdd)" \
+        "rlogic_clock clock_source logic_clock 500" \
+        "xlogic_polarity vdd vss pol logic_clock logic_clear logic_clear_b polarity aligner_flop" \
+        "xlogic_invert vdd vss polarity div_invert divider_inv1" \
+        "cw_polarity polarity vss 1f" "cw_div_invert div_invert vss 5f"
+    lappend lines ".ic v(s1p)=0 v(s1n)=0 v(s2p)=0 v(s2n)=0 v(s3p)=0 v(s3n)=0"
+    set saved {v(s1p) v(s1n) v(trig_a) v(xalign.xpol.ck) v(tap5) v(tap2) v(div_out) v(pol) v(restart) v(div_invert)
+        v(div_align) v(inj_en)}
+    lappend lines ".save [join $saved]"
+    lappend lines [string map [list @STOP@ $invert_stop @SAVED@ [join $saved]] {
+.control
+set wr_singlescale
+set wr_vecnames
+tran 25p @STOP@ 0 25p
+wrdata invert_waves.txt @SAVED@
+rusage tranpoints
+.endc
+.end}]
+    return [join $lines \n]
+}
+
 # wake
 set top [read_top [file join $root circuits isovane.spice]]
 set run [ngspice wake [wake_deck $top]]
@@ -335,8 +470,8 @@ set log [dict get $run log]
 set values [printed $log]
 set band [found $values band_chosen "the band search"]
 set wanted [found $values fine_wanted "the fine search"]
-if {$wanted < 0 || $wanted > 511} {
-    error "$target_mhz MHz needs fine code $wanted at band $band, outside 0 to 511"
+if {$wanted < 0 || $wanted > [fine_scale $top full]} {
+    error "$target_mhz MHz needs fine code $wanted at band $band, outside 0 to [fine_scale $top full]"
 }
 set fine [found $values fine_chosen "the fine search"]
 puts "band = $band"
@@ -395,6 +530,51 @@ foreach delay $delays_ns detuning [wake::detuning $cycles $wake_at $frequency $d
     puts "wake_f_${delay}ns_pct = [format %.3f $detuning]"
 }
 
+# wake with div_invert at 1: pol, the logic's inverse of it, no restart before the logic's, and the count
+set run [ngspice invert [invert_deck $top $band $fine]]
+puts "invert_cpu_s = [format %.2f [dict get $run seconds]]"
+set data [measure::read_wrdata [file join $folder invert_waves.txt]]
+set times [dict get $data time]
+set half [expr {$vdd / 2.0}]
+set restarts [measure::crossings $times [dict get $data v(restart)] $half rise]
+set foreign [llength [lmap edge $restarts {expr {$edge < $invert_align ? $edge : [continue]}}]]
+set own [lmap edge $restarts {expr {$edge >= $invert_align ? $edge : [continue]}}]
+if {[llength $own] == 0} {
+    error "the aligner gave no restart after div_align rose at [expr {$invert_align * 1e9}] ns"
+}
+set polarity [expr {[measure::value_at $times [dict get $data v(pol)] $invert_load] > $half}]
+set inverted [expr {[measure::value_at $times [dict get $data v(div_invert)] [expr {$invert_load + 2e-9}]] > $half}]
+set held [wake::rail_state $times [dict get $data v(div_invert)] $vdd 0 [expr {$invert_load - 1e-9}]]
+if {$held ne "high"} {
+    error "div_invert is $held before the logic loads pol, not held at 1"
+}
+if {$inverted == $polarity} {
+    error "the logic's register loaded div_invert = $inverted from pol = $polarity"
+}
+set counted [expr {$inverted ? "v(tap2)" : "v(tap5)"}]
+set ring_period [expr {10e-9 / $ratio}]
+set count [standby::divided_count [measure::crossings $times [dict get $data v(div_out)] $half rise] \
+    [measure::crossings $times [dict get $data $counted] $half rise] \
+    [measure::crossings $times [dict get $data v(xalign.xpol.ck)] $half rise] \
+    [expr {[lindex $own 0] + 3 * $ring_period}] $ring_period $ratio]
+set difference [lmap p [dict get $data v(s1p)] n [dict get $data v(s1n)] {expr {$p - $n}}]
+set locked [wake::cycles $times $difference 0 0.2]
+set first [lindex [measure::crossings $times [dict get $data v(div_out)] $half rise] end-2]
+set last [lindex [measure::crossings $times [dict get $data v(div_out)] $half rise] end]
+set spanned [lmap start [dict get $locked starts] {expr {$start >= $first && $start < $last ? $start : [continue]}}]
+if {[llength $spanned] < 2} {
+    error "the ring made [llength $spanned] cycles between the last divided edges"
+}
+puts "invert_pol = $polarity"
+puts "invert_div_invert = $inverted"
+puts "invert_restart_ns = [format %.2f [expr {[lindex $own 0] * 1e9}]]"
+puts "invert_foreign_restarts = $foreign"
+puts "invert_divided_edges = [dict get $count edges]"
+puts "invert_worst_cycles = [format %.4f [dict get $count worst_cycles]]"
+puts "invert_sample_lead_ps = [format %.1f [expr {[dict get $count worst_lead] * 1e12}]]"
+puts "invert_ring_mhz = [format %.3f [expr {[llength $spanned] / ($last - $first) / 1e6}]]"
+puts "invert_count_right = [dict get $count right]"
+
 # asleep: supply current and parking in the analog top
 set run [ngspice top [top_deck $top $band $fine]]
 puts "top_cpu_s = [format %.2f [dict get $run seconds]]"
@@ -410,6 +590,8 @@ foreach file {top_waves.txt top_still_waves.txt} name {current_ua leakage_ua} {
         if {$clock ne "free"} {
             error "ref_clk stays $clock asleep, so the reference did not reach the logic"
         }
+        set restarts [measure::crossings [dict get $data time] [dict get $data v(xdut.restart)] [expr {$vdd / 2.0}] rise]
+        puts "powerup_restarts = [llength $restarts]"
         puts "unparked = [llength $free]"
         foreach name $free {
             puts "unparked_node: $name"

@@ -18,13 +18,18 @@ xmgate2n hold gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 xmtrigp trig_load trig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 xmtrign trig_load trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 
+* divider supply, off asleep
+* the three dividers draw 18 uA; 4 um drops about 5 mV of it
+xmdivider vdd_divider sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xsleep vdd vss sleep sleepb det_delay_inv1
+
 * pulse 1 and its injection switch
 * the switch channel sits near the ring's mid level, as across a stage
 xpulse vdd vss trig vdd pulse det_delay_pulse
-xmsw dummy_d pulse dummy_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-xrdt vdd dummy_d vss sky130_fd_pr__res_xhigh_po_0p35 l=35 mult=1 m=1
+xmsw dummy_d pulse dummy_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
+xrdt vdd_divider dummy_d vss sky130_fd_pr__res_xhigh_po_0p35 l=35 mult=1 m=1
 xrdb dummy_d vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 mult=1 m=1
-xrst vdd dummy_s vss sky130_fd_pr__res_xhigh_po_0p35 l=35 mult=1 m=1
+xrst vdd_divider dummy_s vss sky130_fd_pr__res_xhigh_po_0p35 l=35 mult=1 m=1
 xrsb dummy_s vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 mult=1 m=1
 
 * fire_b: nor of pulse and hold, falls about 50 ps after the pulse rises and rises half a reference period later
@@ -36,7 +41,7 @@ xfire vdd vss hold pulse fire_b det_delay_nor2
 * with inp held at mid the pair's tail already sits where a ring crossing puts it; a full-swing rise on inp
 * would first have to lift the tail, which cost about 80 ps at tt
 xtap vdd vss mid fire_b sleep tap det_delay_buffer
-xrmt vdd mid vss sky130_fd_pr__res_xhigh_po_0p35 l=35 mult=1 m=1
+xrmt vdd_divider mid vss sky130_fd_pr__res_xhigh_po_0p35 l=35 mult=1 m=1
 xrmb mid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 mult=1 m=1
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1
 * pol sampler on the counted tap: the aligner's input pass gate and master latch
@@ -50,24 +55,35 @@ xclk_fall vdd vss div_clk sleep div_clkb det_delay_nor2
 xclear1 vdd vss tap clear_b det_delay_inv1
 xclear2 vdd vss clear_b clear_late det_delay_inv1
 xflop vdd vss vdd div_clk clear_late q det_delay_tspc
-xload1 vdd vss vss div_clk vdd load_q1 det_delay_tspc
-xload2 vdd vss vss div_clk vdd load_q2 det_delay_tspc
-xload3 vdd vss vss div_clk vdd load_q3 det_delay_tspc
-xload4 vdd vss vss div_clk vdd load_q4 det_delay_tspc
-xload5 vdd vss vss div_clk vdd load_q5 det_delay_tspc
+xload1 vdd vss vss div_clk sleepb load_q1 det_delay_tspc
+xload2 vdd vss vss div_clk sleepb load_q2 det_delay_tspc
+xload3 vdd vss vss div_clk sleepb load_q3 det_delay_tspc
+xload4 vdd vss vss div_clk sleepb load_q4 det_delay_tspc
+xload5 vdd vss vss div_clk sleepb load_q5 det_delay_tspc
 
-* q carries the divider output stage, as q1 does, but the detector clock leaves from q
-* the trim inverter and the clock driver take the output stage's place, about 90 ps faster at tt; that offset and
-* the start ahead of the release are fixed by design and put the zero near mid-trim
+* q carries the divider output stage and the counter's gate, as q1 does
+* out and outb carry the strongarm's data input inverters, as the divider's outputs do
 xoutput vdd vss q out outb det_delay_output
+xcount_gate vdd vss q vss count_gate det_delay_nor2
+xmoutp out_load out vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=1 m=1
+xmoutn out_load out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+xmoutbp outb_load outb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=1 m=1
+xmoutbn outb_load outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+
+* fixed delay of four gates, which the divided path does not have
+* without them the clock ran about 150 ps ahead of the divided edge at code 16 at tt (skew bench), and further ahead
+* at ss; being gates, they scale with that offset over corners
+xdelay1 vdd vss q delay1 det_delay_inv1
+xdelay2 vdd vss delay1 delay2 det_delay_inv2
+xdelay3 vdd vss delay2 delay3 det_delay_inv1
+xdelay4 vdd vss delay3 late det_delay_inv2
 
 * trim: binary loads on the node that falls as q rises
 * about 2.3 ps a unit at tt; the nmos is wide enough to hold the carry into bit 4 under 5 ps at ss
-* its gate stands in for the counter gate on q1, about 3 fF more
 * the switch in the bottom plate sees full overdrive
 * the pmos only restores the node while the detector clock is low
-xmtrimp trim_node q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-xmtrimn trim_node q vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
+xmtrimp trim_node late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+xmtrimn trim_node late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
 xc0 trim_node trim0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1 m=1
 xms0 trim0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=1 m=1
 xc1 trim_node trim1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2
@@ -113,6 +129,15 @@ cw_load_q2 load_q2 vss 1f
 cw_load_q3 load_q3 vss 1f
 cw_load_q4 load_q4 vss 1f
 cw_load_q5 load_q5 vss 1f
+cw_vdd_divider vdd_divider vss 2f
+cw_sleepb sleepb vss 2f
+cw_count_gate count_gate vss 1f
+cw_outb_load outb_load vss 1f
+cw_out_load out_load vss 1f
+cw_delay1 delay1 vss 1f
+cw_delay2 delay2 vss 1f
+cw_delay3 delay3 vss 1f
+cw_late late vss 1f
 
 .ends det_delay
 

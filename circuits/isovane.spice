@@ -1,14 +1,14 @@
 * isovane analog top
 
 .subckt isovane vdd vss ref_in ph0 ph1 ph2 ph3 ph4 ph5
-+ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
++ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + inj_en inj2_en div_sel0 div_sel1 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 sleep rst_n
 + ref_clk div_out early pol
 
 * reference and bias
 xref vdd vss ref_in ref_clk ref_p ref_n ref_buffer
 xbias vdd vss sleep vbn bias
-xdac vdd vss vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vring fine_dac
+xdac vdd vss vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac
 
 * ring with replicas
 xring vdd vss vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n

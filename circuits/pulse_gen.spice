@@ -21,7 +21,7 @@ xmn7 stack2 en stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87
 xmp7 pulse_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=1 m=1
 
 * switch gate driver
-* about 12 fF of switch gate and wire, edges near 25 ps
+* about 16 fF of 6 um switch gate and wire
 xmp6 out pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
 xmn6 out pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 mult=1 m=1
 

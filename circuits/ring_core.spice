@@ -62,8 +62,8 @@ xsln sleep_n sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 * their drive is cut until replica a takes one ring-stage delay from that edge and replica b two.
 * Both outputs rise on the reference's falling edge, which det_delay's receiver also follows, so pulse 2
 * follows pulse 1 whatever the reference's duty cycle.
-xrepa ref_p ref_n repa_p repa_n vrep vss b0 b1 b2 b3 b4 ring_core_replica_stage drive=0.2096
-xrepb ref_p ref_n repb_p repb_n vrep vss b0 b1 b2 b3 b4 ring_core_replica_stage drive=0.1027
+xrepa ref_p ref_n repa_p repa_n vrep vss b0 b1 b2 b3 b4 ring_core_replica_stage drive=0.192
+xrepb ref_p ref_n repb_p repb_n vrep vss b0 b1 b2 b3 b4 ring_core_replica_stage drive=0.091
 
 * node loads as on a ring node, but a smaller fixed capacitor
 * 2 um keeps the replicas' delay in proportion to the band bank's, as the ring's is
@@ -123,7 +123,7 @@ xxnp on op vr vr sky130_fd_pr__pfet_01v8 w={12.5*drive} l=0.15 nf=1 ad={3.625*dr
 xxnn on op vss vss sky130_fd_pr__nfet_01v8 w={5*drive} l=0.15 nf=1 ad={1.45*drive} as={1.45*drive} pd={10*drive+0.58} ps={10*drive+0.58} mult=1 m=1
 
 * off injection switch and band banks as in a ring stage
-xinj op vss on vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+xinj op vss on vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
 xbkp op vss b0 b1 b2 b3 b4 ring_core_bank
 xbkn on vss b0 b1 b2 b3 b4 ring_core_bank
 
@@ -149,7 +149,8 @@ xxnp on op vr vr sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=1 ad=3.625 as=3.625 pd
 xxnn on op vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
 
 * injection switch, or the off dummy
-xinj op inj on vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* 6 um holds the stage against its inverters: at 2 um a late ring was advanced by at most 61 ps a pulse
+xinj op inj on vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
 
 * band banks
 xbkp op vss b0 b1 b2 b3 b4 ring_core_bank

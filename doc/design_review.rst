@@ -26,8 +26,10 @@ First review
        always counts the same crossing.
      - Loop bench at tt on the first-cut blocks, settling runs: from the quarter-period start lock in 81 cycles, and
        from the wrong-polarity lock point (``make loop-wrong``) lock in 95 cycles with div_invert set to 1 by pol,
-       each held 100 cycles. On the present blocks the sign-off run's transistor runs at ss and ff came up at the
-       other lock point, set div_invert to 1 and counted right. Logic unit test of pol to div_invert for both
+       each held 100 cycles. With the 6 um injection switches the sign-off run's transistor runs counted the right
+       crossing at tt and ff, but at ss set div_invert to 0 and counted the other one, 448 to 586 ps from the
+       detector clock, the failing case itself: the pol sample lies within about 140 ps of a tap edge (open and
+       listed, loop_polarity, doc/notes/loop-polarity-ss.md). Logic unit test of pol to div_invert for both
        values. Not run at N = 6, 7.
    * - DR2
      - div_align leaves a logic flip-flop 0.5 to 1.8 ns after the reference edge, more than a ring period, so the
@@ -52,26 +54,29 @@ First review
      - Binary band steps of 7 to 8.5% near the fast end exceed what a 22% fine range can carry through the
        temperature ramp.
      - high
-     - Five band bits and a nine-bit fine DAC with at least 26% span and an LSB of at most 0.06%.
-     - The osc bench prints the fine span and LSB (own rows fine_span and fine_lsb): 27.8, 25.8 and 30.5% with LSBs
-       of 0.058, 0.055 and 0.063% at tt, ss and ff, so nine bits miss both at the corners (listed,
-       doc/notes/fine-span-corners.md). The model's ramp at N = 6, 7, 8 held lock at ff with 0.18% of detuning;
-       it is not run in CI (listed).
+     - Five band bits and a fine DAC with at least 26% span and an LSB of at most 0.06%. Nine bits could not give
+       both over the corners, so the DAC and the integrator are ten bits wide (doc/notes/fine-span-corners.md).
+     - The osc bench prints the fine span and LSB (own rows fine_span and fine_lsb): 29.6, 27.6 and 32.4% with LSBs
+       of 0.031, 0.029 and 0.034% at tt, ss and ff, met. The model's ramp at N = 6, 7, 8 held lock at tt with 0.244%
+       of detuning and at ff with 0.18% (nine bits); at ss the model's pull fit failed and no ramp locked. The model
+       bench is not run in CI (listed).
    * - DR5
      - Replicas fed from a scaled copy of the DAC current switch twice a reference period, so their rail and delay
        depend on N and the detector zero moves.
      - high
      - Replicas run on a follower copy of the ring's virtual supply.
      - The inject bench prints replicas A and B against a ring stage at N = 6, 7 and 8 (run outside CI, schematic):
-       45.7 to 48.6 ps off at the worst N and corner; open and listed (replica_tracking, DR19).
+       with the drives set for the falling edge, 15.6, 36.0 and 18.9 ps off at the worst N at tt, ss and ff; open and
+       listed (replica_tracking, DR19).
    * - DR6
      - The detector fired on the replica pulse's leading edge, while the ring is released at the trailing edge; the
        pulse width and thresholds move the loop's centre by 0.3%.
      - high
      - det_delay copies the path from replica A's input to the divided edge, starting its tap copy where the ring is
        released rather than at the pulse's trailing edge, then a 5-bit trim (DR12).
-     - The loop bench's transistor run prints the skew of the divided edge against the detector clock at trim 16:
-       18.7, 51.8 and 11.3 ps at tt, ss and ff. The zero is outside the trim range at tt; listed (trim_search).
+     - The skew bench (run outside CI) puts the zero at trim code 14 at tt, near code 16 at ss, and just beyond
+       code 0 at ff (+9.5 ps left at code 0); listed (trim_search). The loop bench's transistor run prints the skew
+       at trim 16.
    * - DR7
      - Switches across two stages and a divider buffer on one node load the ring unevenly, a 3.4 ps systematic
        spacing error.
@@ -132,30 +137,32 @@ revised plan with the first loop's measured figures.
      - high
      - det_delay starts at replica A's input and copies the receiver, pulse 1 with its switch, a tap buffer and the
        divider's clock path, flop and output stage, then a 5-bit trim; the logic searches the trim in lock.
-     - The skew bench at tt (run outside CI) put the detector clock 531 ps after the divided edge with the first
-       copy, and about 90 ps before it at trim 16 once the copy's fixed path was shortened
-       (doc/notes/det-delay-fixed-delay.md). The zero is still outside the trim, so the loop bench's transistor run
-       holds the trim at 16 and prints the skew there (18.7, 51.8 and 11.3 ps at tt, ss and ff); open and listed (trim_search, trim_drift).
+     - The skew bench (run outside CI) put the detector clock 531 ps after the divided edge with the first copy,
+       about 90 ps before it at trim 16 with a shorter fixed path, and with four inverters added to that path +2.4 ps
+       at code 16 at tt (-1.5 ps after the search, at code 14), near zero at code 16 at ss, and +9.5 ps at code 0 at
+       ff, just beyond the trim (doc/notes/det-delay-fixed-delay.md). The loop bench's transistor run holds the trim
+       at 16; open and listed (trim_search, trim_drift).
    * - DR13
      - The fine DAC's binary carry 256 to 254 kicked ph0 by 120 ps.
      - high
      - Steering cells: every bit's current is switched between the ring and a dump diode, so no source turns off,
        and every bit has equal drivers and gate loads.
-     - dac_step bench at tt, ss and ff (run outside CI for its CPU share): 2.47, 3.90 and 1.74 ps across 255 and 256
-       against 3 ps; ss is open and listed (fine_kick, doc/notes/fine-dac-carry-steering.md).
+     - dac_step bench at tt, ss and ff, in the sign-off run (own row fine_kick): with ten bits and a carry dummy,
+       2.70, 2.54 and 2.54 ps across 511 and 512 and from 512 to 510, against 3 ps
+       (doc/notes/fine-dac-carry-steering.md, doc/notes/fine-dac-carry-dummies.md).
    * - DR14
      - CI took 42 minutes on 8 cores with the first loop alone, and the plan adds as much again.
      - high
      - A CPU budget for the whole of CI; .ci/run prints its CPU and wall time.
-     - .ci/run prints its time; the benches that exceed their share (inject, phases, model, skew, standby,
-       dac_step) are not in the sign-off configuration and are listed, with their logged CPU in the README.
+     - .ci/run prints its time; the benches that exceed their share (inject, phases, model, skew, standby) are not
+       in the sign-off configuration and are listed, with their logged CPU in the README.
    * - DR15
      - The model woke its ring at once, but no bench woke the bias, DAC, replica supply and ring on transistors.
      - high
      - A transistor wake with held codes at each corner records frequency against time.
-     - standby bench (run outside CI for its CPU share): 71.0, 98.7 and 65.4 ns to within 0.3% at tt, ss and ff
-       against 100 ns; the curve rings, which the model's wake fit of a dead time and one exponential does not follow
-       (listed, wake_fit).
+     - standby bench (run outside CI for its CPU share): 75.6, 94.7 and 55.4 ns to within 0.3% at tt, ss and ff
+       against 100 ns (ss before the fine DAC's filter); the curve rings, which the model's wake fit of a dead
+       time and one exponential does not follow (listed, wake_fit).
    * - DR16
      - Phase spacing judged free-running hides the pulses' disturbance next to stage 3.
      - medium
@@ -166,7 +173,9 @@ revised plan with the first loop's measured figures.
        crossing.
      - high
      - pol is the raw tap, sampled ahead of the selection, and the logic sets div_invert = not pol.
-     - Logic unit tests for both values. The transistor wake with div_invert held at 1 is not run (listed).
+     - Logic unit tests for both values. The standby bench wakes the top with div_invert held at 1 at tt, ss and ff
+       (run outside CI): pol was read raw, div_invert written as its inverse, and every divided edge came N ring
+       periods apart on the designated crossing, with no restart but the logic's.
    * - DR18
      - A temperature-flat bias lifts the ff cold bottom over 600 MHz.
      - high
@@ -179,8 +188,8 @@ revised plan with the first loop's measured figures.
      - high
      - Replicas A and B both from the reference, on stages scaled from the ring's, with the ring's loads and the
        follower supply; the phases bench runs locked at 600, 700 and 800 MHz.
-     - inject bench (run outside CI): replicas 45.7 to 48.6 ps off a ring stage at the worst N and corner, against
-       3 ps; open and listed (doc/notes/replica-corner-drift.md).
+     - inject bench (run outside CI): replicas 15.6 to 36.0 ps off a ring stage at the worst N and corner, against
+       3 ps; open and listed (doc/notes/replica-corner-drift.md, doc/notes/replica-falling-edge.md).
    * - DR20
      - The locked spacing budget kept only the free-running terms.
      - high
@@ -215,24 +224,24 @@ Second review
      - high
      - det_delay copies the divided path from replica A's input (DR12); the model carries a skew slope against
        temperature with the trim frozen.
-     - The skew bench's -40 and 125 C cases are not run (one case costs 13 minutes of one core); listed
-       (temperature_trim).
+     - The skew bench's -40 and 125 C cases are not run (one case costs 11 to 24 minutes of one core); listed
+       (trim_drift, temperature_trim).
    * - R2
      - The relock row assumes 10 cycles for the bias, DAC and ring to wake; a slow wake at ss would inject into a
        ring outside its lock range.
      - high
      - The standby bench wakes the bias, fine DAC, ring core with its replica supply and buffers on transistors with
        the 800 MHz codes held, and prints the detuning against time for the model's relock run.
-     - standby bench: within 0.3% 71.0, 98.7 and 65.4 ns after the wake at tt, ss and ff; replica supply within
-       5 mV at 90, 120 and 70 ns (listed: replica_wake, relock).
+     - standby bench: within 0.3% 75.6, 94.7 and 55.4 ns after the wake at tt, ss and ff; replica supply within
+       5 mV at 90, 130 and 70 ns (listed: replica_wake, relock).
    * - R3
      - If pol were sampled after the div_invert selection while the logic took it as raw, a wake with div_invert held
        at 1 would select the wrong crossing and recalibrate.
      - high
      - pol is the raw tap t5, sampled ahead of the selection, and the logic sets div_invert = not pol whatever it
        held before.
-     - Logic unit test for pol = 0 and 1 from either held div_invert; the transistor wake with div_invert at 1 waits
-       for standby (pending).
+     - Logic unit test for pol = 0 and 1 from either held div_invert; the standby bench's transistor wake with
+       div_invert at 1 counted right at tt, ss and ff (as DR17).
    * - R4
      - Phase spacing judged free-running hides the disturbance that the pulses add to stages 1 and 2, about 1.6 ps
        next to stage 3.

@@ -11,7 +11,7 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * inputs: ref_clk rst_n early pol div_out sleep_req wr, addr 10 (band read back), wdata,
-* then use_presets high, band 22, fine 300, trim 5, ratio 8 and trim_search low (LSB first)
+* then use_presets high, band 22, fine 812, trim 5, ratio 8, trim_search low and fine bit 9 (LSB first)
 * early held high (ring fast) and pol low (wrong crossing, so div_invert = 1)
 ain [ref rst_n hi lo lo lo lo
 + lo hi lo hi
@@ -21,7 +21,8 @@ ain [ref rst_n hi lo lo lo lo
 + lo lo hi hi lo hi lo lo hi
 + hi lo hi lo lo
 + lo hi
-+ lo]
++ lo
++ hi]
 + [d_ref d_rst d_early d_pol d_div_out d_sleep_req d_wr
 + d_addr0 d_addr1 d_addr2 d_addr3
 + d_wdata0 d_wdata1 d_wdata2 d_wdata3 d_wdata4 d_wdata5 d_wdata6 d_wdata7
@@ -30,7 +31,8 @@ ain [ref rst_n hi lo lo lo lo
 + d_fpre0 d_fpre1 d_fpre2 d_fpre3 d_fpre4 d_fpre5 d_fpre6 d_fpre7 d_fpre8
 + d_tpre0 d_tpre1 d_tpre2 d_tpre3 d_tpre4
 + d_ratio0 d_ratio1
-+ d_trim_search] in_bridge
++ d_trim_search
++ d_fpre9] in_bridge
 * one threshold: a bridge output passing through x would give the logic two
 * rising clock edges, 0 to x and x to 1
 .model in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
@@ -44,12 +46,14 @@ alogic [d_ref d_rst d_early d_pol d_div_out d_sleep_req d_wr
 + d_fpre0 d_fpre1 d_fpre2 d_fpre3 d_fpre4 d_fpre5 d_fpre6 d_fpre7 d_fpre8
 + d_tpre0 d_tpre1 d_tpre2 d_tpre3 d_tpre4
 + d_ratio0 d_ratio1
-+ d_trim_search]
++ d_trim_search
++ d_fpre9]
 + [q_band0 q_band1 q_band2 q_band3 q_band4
 + q_fine0 q_fine1 q_fine2 q_fine3 q_fine4 q_fine5 q_fine6 q_fine7 q_fine8
 + q_inj_en q_inj2_en q_div_sel0 q_div_sel1 q_div_invert q_div_align
 + q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_sleep q_lock q_cal_fail
-+ q_rdata0 q_rdata1 q_rdata2 q_rdata3 q_rdata4 q_rdata5 q_rdata6 q_rdata7] logic_model
++ q_rdata0 q_rdata1 q_rdata2 q_rdata3 q_rdata4 q_rdata5 q_rdata6 q_rdata7
++ q_fine9] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["isovane_cosim.vvp"] delay=500p
 
 * outputs
@@ -57,12 +61,14 @@ aout [q_band0 q_band1 q_band2 q_band3 q_band4
 + q_fine0 q_fine1 q_fine2 q_fine3 q_fine4 q_fine5 q_fine6 q_fine7 q_fine8
 + q_inj_en q_inj2_en q_div_sel0 q_div_sel1 q_div_invert q_div_align
 + q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_sleep q_lock q_cal_fail
-+ q_rdata0 q_rdata1 q_rdata2 q_rdata3 q_rdata4 q_rdata5 q_rdata6 q_rdata7]
++ q_rdata0 q_rdata1 q_rdata2 q_rdata3 q_rdata4 q_rdata5 q_rdata6 q_rdata7
++ q_fine9]
 + [band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
 + inj_en inj2_en div_sel0 div_sel1 div_invert div_align
 + trim0 trim1 trim2 trim3 trim4 sleep lock cal_fail
-+ rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7] out_bridge
++ rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7
++ fine9] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 .control
@@ -81,6 +87,7 @@ let high = vdd/2
 let fine_code = (v(fine0) gt high) + 2*(v(fine1) gt high) + 4*(v(fine2) gt high)
 + + 8*(v(fine3) gt high) + 16*(v(fine4) gt high) + 32*(v(fine5) gt high)
 + + 64*(v(fine6) gt high) + 128*(v(fine7) gt high) + 256*(v(fine8) gt high)
++ + 512*(v(fine9) gt high)
 let band_code = (v(band0) gt high) + 2*(v(band1) gt high) + 4*(v(band2) gt high)
 + + 8*(v(band3) gt high) + 16*(v(band4) gt high)
 let trim_code = (v(trim0) gt high) + 2*(v(trim1) gt high) + 4*(v(trim2) gt high)

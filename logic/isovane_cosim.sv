@@ -6,26 +6,26 @@
 // ports in order, which keeps node k on bit [k].
 module isovane_cosim (
     input  logic [0:31]  to_logic,
-    input  logic [32:41] to_logic_upper,
+    input  logic [32:42] to_logic_upper,
     output logic [0:31]  from_logic,
-    output logic [32:35] from_logic_upper
+    output logic [32:36] from_logic_upper
 );
 
-    logic [0:41] inputs;
-    logic [0:35] outputs;
+    logic [0:42] inputs;
+    logic [0:36] outputs;
 
     assign inputs = {to_logic, to_logic_upper};
     assign from_logic = outputs[0:31];
-    assign from_logic_upper = outputs[32:35];
+    assign from_logic_upper = outputs[32:36];
 
     logic [3:0] addr;
     logic [7:0] wdata;
     logic [4:0] band_preset;
-    logic [8:0] fine_preset;
+    logic [9:0] fine_preset;
     logic [4:0] trim_preset;
     logic [1:0] ratio_preset;
     logic [4:0] band;
-    logic [8:0] fine;
+    logic [9:0] fine;
     logic [1:0] div_sel;
     logic [4:0] det_trim;
     logic [7:0] rdata;
@@ -46,6 +46,11 @@ module isovane_cosim (
         assign fine_preset[k] = inputs[25 + k];
         assign outputs[5 + k] = fine[k];
     end
+
+    // fine bit 9 sits at the end of each vector, so every other node keeps its place
+    assign fine_preset[9] = inputs[42];
+    assign outputs[36] = fine[9];
+
     for (genvar k = 0; k < 5; k++) begin : trim_bits
         assign trim_preset[k] = inputs[34 + k];
         assign outputs[20 + k] = det_trim[k];

@@ -4,34 +4,35 @@ module isovane_ftl (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       load,
-    input  logic [8:0] preset,
+    input  logic [9:0] preset,
     input  logic       enable,
     input  logic       early,
-    output logic [8:0] fine,
-    output logic [5:0] step,
+    output logic [9:0] fine,
+    output logic [6:0] step,
     output logic       gear_change
 );
 
-    // accumulator and step in 1/16 LSB
-    localparam logic [12:0] ACC_RESET = 13'd4096;
-    localparam logic [12:0] ACC_MAX = 13'h1fff;
-    localparam logic [5:0] STEP_FIRST = 6'd32;
-    localparam logic [5:0] STEP_LAST = 6'd2;
+    // accumulator and step in 1/16 LSB; the gears run from 4 LSB (about 0.12% of
+    // f) down to 1/4 LSB
+    localparam logic [13:0] ACC_RESET = 14'd8192;
+    localparam logic [13:0] ACC_MAX = 14'h3fff;
+    localparam logic [6:0] STEP_FIRST = 7'd64;
+    localparam logic [6:0] STEP_LAST = 7'd4;
 
-    logic [12:0] acc;
-    logic [12:0] reversal_point;
+    logic [13:0] acc;
+    logic [13:0] reversal_point;
     logic        reversal_held;
     logic        last_early;
     logic        decided;
 
     logic        reversal;
     logic        halve;
-    logic [5:0]  step_next;
-    logic [13:0] raised;
-    logic [12:0] stepped;
-    logic [13:0] reversal_sum;
+    logic [6:0]  step_next;
+    logic [14:0] raised;
+    logic [13:0] stepped;
+    logic [14:0] reversal_sum;
 
-    assign fine = acc[12:4];
+    assign fine = acc[13:4];
 
     // gear
     assign reversal = decided && (early != last_early);
@@ -41,7 +42,7 @@ module isovane_ftl (
     // step with the new gear, saturating at either end
     assign raised = {1'b0, acc} + {8'd0, step_next};
     assign stepped = early ? (acc > {7'd0, step_next} ? acc - {7'd0, step_next} : '0)
-                           : (raised[13] ? ACC_MAX : raised[12:0]);
+                           : (raised[14] ? ACC_MAX : raised[13:0]);
 
     assign reversal_sum = {1'b0, acc} + {1'b0, reversal_point};
 
@@ -65,7 +66,7 @@ module isovane_ftl (
             gear_change <= 1'b0;
         end else begin
             if (halve && reversal_held)
-                acc <= reversal_sum[13:1];
+                acc <= reversal_sum[14:1];
             else
                 acc <= stepped;
             if (reversal) begin

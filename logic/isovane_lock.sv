@@ -6,15 +6,15 @@ module isovane_lock (
     input  logic       enable,
     input  logic       early,
     input  logic       gear_change,
-    input  logic [8:0] fine,
+    input  logic [9:0] fine,
     output logic       lock,
     output logic       lost
 );
 
     localparam int unsigned WINDOW = 8;
     localparam int unsigned RUN_LIMIT = 64;
-    localparam logic [8:0] GUARD_LOW = 9'd8;
-    localparam logic [8:0] GUARD_HIGH = 9'd503;
+    localparam logic [9:0] GUARD_LOW = 10'd8;
+    localparam logic [9:0] GUARD_HIGH = 10'd1015;
 
     logic [2:0] window_position;
     logic       seen_early;
@@ -48,7 +48,7 @@ module isovane_lock (
     assign run_next = (!decided || early != last_early) ? 7'd1
                     : (run_length == 7'(RUN_LIMIT)) ? run_length : run_length + 7'd1;
     assign run_full = run_next == 7'(RUN_LIMIT);
-    assign at_end = fine == 9'd0 || fine == 9'd511;
+    assign at_end = fine == 10'd0 || fine == 10'd1023;
     assign loss = run_full || at_end;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin

@@ -12,12 +12,12 @@ module isovane_logic (
     input  logic [7:0] wdata,
     input  logic       use_presets,
     input  logic [4:0] band_preset,
-    input  logic [8:0] fine_preset,
+    input  logic [9:0] fine_preset,
     input  logic [4:0] trim_preset,
     input  logic [1:0] ratio_preset,
     input  logic       trim_search,
     output logic [4:0] band,
-    output logic [8:0] fine,
+    output logic [9:0] fine,
     output logic       inj_en,
     output logic       inj2_en,
     output logic [1:0] div_sel,
@@ -33,7 +33,7 @@ module isovane_logic (
     logic        sleep_meta;
     logic        sleep_request;
     logic        load;
-    logic [8:0]  load_code;
+    logic [9:0]  load_code;
     logic        track;
     logic        lost;
     logic        gear_change;
@@ -55,7 +55,7 @@ module isovane_logic (
     logic        fine_override;
     logic        trim_override;
     logic [4:0]  band_code;
-    logic [8:0]  fine_code;
+    logic [9:0]  fine_code;
     logic [4:0]  trim_code;
     logic [7:0]  wake_cycles;
 

@@ -15,7 +15,7 @@ module isovane_registers (
     output logic       fine_override,
     output logic       trim_override,
     output logic [4:0] band_code,
-    output logic [8:0] fine_code,
+    output logic [9:0] fine_code,
     output logic [4:0] trim_code,
     output logic [7:0] wake_cycles,
     input  logic [3:0] step,
@@ -26,7 +26,7 @@ module isovane_registers (
     input  logic       calibrated,
     input  logic       trim_at_end,
     input  logic [4:0] band,
-    input  logic [8:0] fine,
+    input  logic [9:0] fine,
     input  logic [4:0] det_trim,
     input  logic [7:0] recalibrations
 );
@@ -48,14 +48,14 @@ module isovane_registers (
 
     logic [7:0] read_value;
     logic [7:0] fine_code_low;
-    logic       fine_code_high;
+    logic [1:0] fine_code_high;
     logic [7:0] fine_low;
-    logic       fine_high;
+    logic [1:0] fine_high;
 
     assign fine_code_low = fine_code[7:0];
-    assign fine_code_high = fine_code[8];
+    assign fine_code_high = fine_code[9:8];
     assign fine_low = fine[7:0];
-    assign fine_high = fine[8];
+    assign fine_high = fine[9:8];
 
     // writes
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -68,7 +68,7 @@ module isovane_registers (
             fine_override <= 1'b0;
             trim_override <= 1'b0;
             band_code <= 5'd0;
-            fine_code <= 9'd256;
+            fine_code <= 10'd512;
             trim_code <= 5'd16;
             wake_cycles <= 8'd10;
         end else begin
@@ -87,7 +87,7 @@ module isovane_registers (
                     end
                     BAND_SET: band_code <= wdata[4:0];
                     FINE_SET_LOW: fine_code[7:0] <= wdata;
-                    FINE_SET_HIGH: fine_code[8] <= wdata[0];
+                    FINE_SET_HIGH: fine_code[9:8] <= wdata[1:0];
                     TRIM_SET: trim_code <= wdata[4:0];
                     WAKE: wake_cycles <= wdata;
                     default: ;
@@ -103,14 +103,14 @@ module isovane_registers (
             OVERRIDE: read_value = {5'd0, trim_override, fine_override, band_override};
             BAND_SET: read_value = {3'd0, band_code};
             FINE_SET_LOW: read_value = fine_code_low;
-            FINE_SET_HIGH: read_value = {7'd0, fine_code_high};
+            FINE_SET_HIGH: read_value = {6'd0, fine_code_high};
             TRIM_SET: read_value = {3'd0, trim_code};
             WAKE: read_value = wake_cycles;
             STATUS: read_value = {2'd0, trim_at_end, calibrated, inj_en, sleep, cal_fail, lock};
             STEP: read_value = {4'd0, step};
             BAND: read_value = {3'd0, band};
             FINE_LOW: read_value = fine_low;
-            FINE_HIGH: read_value = {7'd0, fine_high};
+            FINE_HIGH: read_value = {6'd0, fine_high};
             TRIM: read_value = {3'd0, det_trim};
             RECALIBRATIONS: read_value = recalibrations;
             default: read_value = 8'd0;

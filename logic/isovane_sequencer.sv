@@ -16,7 +16,7 @@ module isovane_sequencer #(
     input  logic       sleep_request,
     input  logic       use_presets,
     input  logic [4:0] band_preset,
-    input  logic [8:0] fine_preset,
+    input  logic [9:0] fine_preset,
     input  logic [4:0] trim_preset,
     input  logic [1:0] ratio_preset,
     input  logic       trim_search_preset,
@@ -28,7 +28,7 @@ module isovane_sequencer #(
     input  logic       fine_override,
     input  logic       trim_override,
     input  logic [4:0] band_code,
-    input  logic [8:0] fine_code,
+    input  logic [9:0] fine_code,
     input  logic [4:0] trim_code,
     input  logic [7:0] wake_cycles,
     input  logic       count_done,
@@ -37,7 +37,7 @@ module isovane_sequencer #(
     output logic       count_start,
     output logic [1:0] count_length,
     output logic       load,
-    output logic [8:0] load_code,
+    output logic [9:0] load_code,
     output logic       track,
     output logic [4:0] band,
     output logic [4:0] det_trim,
@@ -71,17 +71,17 @@ module isovane_sequencer #(
         WAKE       = 4'd13
     } state_t;
 
-    localparam logic [8:0] GUARD_LOW = 9'd8;
-    localparam logic [8:0] GUARD_HIGH = 9'd503;
-    localparam logic [8:0] FINE_MID = 9'd256;
+    localparam logic [9:0] GUARD_LOW = 10'd8;
+    localparam logic [9:0] GUARD_HIGH = 10'd1015;
+    localparam logic [9:0] FINE_MID = 10'd512;
     localparam logic [4:0] TRIM_MID = 5'd16;
 
     state_t     state;
     logic [7:0] timer;
     logic       timer_done;
     logic       searching_fine;
-    logic [8:0] mask;
-    logic [8:0] fine_trial;
+    logic [9:0] mask;
+    logic [9:0] fine_trial;
     logic       moved_slower;
     logic       moved_faster;
     logic       trim_pending;
@@ -95,7 +95,8 @@ module isovane_sequencer #(
     logic       ring_fast;
     logic       ring_slow;
     logic [4:0] band_kept;
-    logic [8:0] fine_kept;
+    logic [9:0] fine_kept;
+    logic [9:0] fine_found;
     logic       mismatch;
     logic       leave_track;
     logic       trim_stop;
@@ -118,6 +119,10 @@ module isovane_sequencer #(
     assign ring_slow = count_edges < count_cycles;
     assign band_kept = ring_slow ? band & ~mask[4:0] : band;
     assign fine_kept = ring_fast ? fine_trial & ~mask : fine_trial;
+
+    // A 2048-cycle window resolves 0.05%, about 1.6 LSB, so the fine search stops
+    // after bit 1 and takes the middle of the pair it resolved; tracking does the rest.
+    assign fine_found = fine_kept | 10'd1;
 
     // One edge either way is the synchroniser's sampling phase, not a slip. Windows
     // run only in lock, because the ring may slip cycles while it is pulled in.
@@ -235,13 +240,13 @@ module isovane_sequencer #(
                         end else if (band_override) begin
                             band <= band_code;
                             searching_fine <= 1'b1;
-                            mask <= 9'h100;
+                            mask <= 10'h200;
                             fine_trial <= FINE_MID;
                             state <= CODE_SETTLE;
                         end else begin
                             band <= 5'h10;
                             searching_fine <= 1'b0;
-                            mask <= 9'h010;
+                            mask <= 10'h010;
                             fine_trial <= FINE_MID;
                             state <= CODE_SETTLE;
                         end
@@ -267,37 +272,41 @@ module isovane_sequencer #(
                                         state <= INJECT;
                                     end else begin
                                         searching_fine <= 1'b1;
-                                        mask <= 9'h100;
+                                        mask <= 10'h200;
                                         fine_trial <= FINE_MID;
                                     end
                                 end else begin
                                     band <= band_kept | (mask[4:0] >> 1);
                                 end
-                            end else if (!mask[0]) begin
+                            end else if (!mask[1]) begin
                                 fine_trial <= fine_kept | (mask >> 1);
-                            end else if (fine_kept < GUARD_LOW) begin
+                            end else if (fine_found < GUARD_LOW) begin
                                 // fast even at the bottom of the fine range, so one band slower
                                 if (band == 5'd31 || moved_faster) begin
+                                    fine_trial <= fine_found;
+                                    load_pending <= 1'b1;
                                     cal_fail <= 1'b1;
                                     state <= FAIL;
                                 end else begin
                                     band <= band + 5'd1;
                                     moved_slower <= 1'b1;
-                                    mask <= 9'h100;
+                                    mask <= 10'h200;
                                     fine_trial <= FINE_MID;
                                 end
-                            end else if (fine_kept > GUARD_HIGH) begin
+                            end else if (fine_found > GUARD_HIGH) begin
                                 if (band == 5'd0 || moved_slower) begin
+                                    fine_trial <= fine_found;
+                                    load_pending <= 1'b1;
                                     cal_fail <= 1'b1;
                                     state <= FAIL;
                                 end else begin
                                     band <= band - 5'd1;
                                     moved_faster <= 1'b1;
-                                    mask <= 9'h100;
+                                    mask <= 10'h200;
                                     fine_trial <= FINE_MID;
                                 end
                             end else begin
-                                fine_trial <= fine_kept;
+                                fine_trial <= fine_found;
                                 load_pending <= 1'b1;
                                 calibrated <= 1'b1;
                                 inj_en <= 1'b1;
@@ -388,9 +397,9 @@ module isovane_sequencer #(
                                 state <= INJECT;
                             end else begin
                                 if (use_presets)
-                    state <= PRESET;
-                else
-                    state <= CAL_START;
+                                    state <= PRESET;
+                                else
+                                    state <= CAL_START;
                             end
                         end
 

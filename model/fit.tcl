@@ -102,11 +102,11 @@ proc fit::deck {} {
         "rref ref_source ref_in 50" "vinject inj_en 0 0" \
         "vsleep_source sleep_source 0 pwl(0 $vdd 5n $vdd 5.05n 0)" \
         "vwake wake 0 0" "bsleep sleep 0 v = v(wake)*v(sleep_source)"
-    lappend lines {*}[code_sources band 5] {*}[code_sources fine 9]
+    lappend lines {*}[code_sources band 5] {*}[code_sources fine 10]
 
     lappend lines "xref vdd 0 ref_in ref_clk ref_p ref_n ref_buffer" "cref_clk ref_clk 0 20f" \
         "xbias vdd 0 sleep vbn bias" \
-        "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vring fine_dac" \
+        "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac" \
         "xring vdd 0 vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n" \
         "+ repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core" \
         "xrxa vdd 0 repa_p repa_n sleep trig_a phase_buffer" "xrxb vdd 0 repb_p repb_n sleep trig_b phase_buffer" \
@@ -130,7 +130,7 @@ proc fit::deck {} {
     set response_stop [expr {[lindex $edges end] + 8 * $ring_period}]
     set target_mhz [expr {$target / 1e6}]
     lappend lines [string map [list @HALF@ $half @TARGET@ $target_mhz @TEMP@ $temperature @RESPONSE_STOP@ $response_stop \
-        @SET_BAND@ [code_setter band 5] @SET_FINE@ [code_setter fine 9] @VDD@ $vdd] {
+        @SET_BAND@ [code_setter band 5] @SET_FINE@ [code_setter fine 10] @VDD@ $vdd] {
 .control
 set num_threads=1
 set wr_singlescale
@@ -155,7 +155,7 @@ let point = 0
 while point < 7
   if point = 0
     let band = 0
-    let fine = 256
+    let fine = 512
   end
   if point = 1
     let band = 16
@@ -169,13 +169,13 @@ while point < 7
       let chosen = 31
     end
     let band = chosen
-    let fine = 128
+    let fine = 256
   end
   if point = 3
-    let fine = 384
+    let fine = 768
   end
   if point = 4
-    let fine = 256
+    let fine = 512
     option temp=27
   end
   if point = 5
@@ -212,7 +212,7 @@ echo "band_chosen = $&chosen"
 option temp=@TEMP@
 
 * fine code for the target at the corner's temperature, from the points above
-let slope = (fits[3] - fits[2]) / 256
+let slope = (fits[3] - fits[2]) / 512
 let mid = fits[4]
 let cold = fits[5]
 let hot = fits[6]
@@ -223,12 +223,12 @@ end
 if @TEMP@ > 100
   let here = hot
 end
-let code = floor(256 + (@TARGET@ - here) / (slope * here / mid) + 0.5)
+let code = floor(512 + (@TARGET@ - here) / (slope * here / mid) + 0.5)
 if code < 0
   let code = 0
 end
-if code > 511
-  let code = 511
+if code > 1023
+  let code = 1023
 end
 echo "fine_chosen = $&code"
 let fine = code
@@ -252,9 +252,9 @@ rusage tranpoints
     return [join $lines \n]
 }
 
-# the tuning law from the points: f = f_band0 (1 + fine_span fine/511) / (1 + band_slope band)
+# the tuning law from the points: f = f_band0 (1 + fine_span fine/1023) / (1 + band_slope band)
 # (1 + temp_linear dT + temp_square dT^2), dT from 27 C. Points 0 to 3 are at the corner's temperature,
-# 4 to 6 at 27, -40 and 125 C, all at fine 256 unless named.
+# 4 to 6 at 27, -40 and 125 C, all at fine 512 unless named.
 proc fit::tuning {values band corner_temperature} {
     if {[llength $values] != 7} {
         error "the tuning run gave [llength $values] points, not 7"
@@ -266,11 +266,11 @@ proc fit::tuning {values band corner_temperature} {
     }
     lassign $values band0 band16 low high mid cold hot
     set ratio [expr {double($high) / $low}]
-    set span [expr {($ratio - 1) / (384 / 511.0 - $ratio * 128 / 511.0)}]
+    set span [expr {($ratio - 1) / (768 / 1023.0 - $ratio * 256 / 1023.0)}]
     if {$span <= 0} {
-        error "the fine code does not raise the frequency: $low MHz at 128, $high MHz at 384"
+        error "the fine code does not raise the frequency: $low MHz at 256, $high MHz at 768"
     }
-    set gain [expr {1 + $span * 256 / 511.0}]
+    set gain [expr {1 + $span * 512 / 1023.0}]
 
     # 1/f is linear in the band code: a line through bands 0, 16 and the chosen one at the corner
     set bands [list 0 16 $band]
@@ -318,7 +318,7 @@ proc fit::line {xs ys} {
 proc fit::frequency {law band fine temperature} {
     dict with law {}
     set shift [expr {$temperature - 27.0}]
-    return [expr {$f_band0 * (1 + $fine_span * $fine / 511.0) / (1 + $band_slope * $band)
+    return [expr {$f_band0 * (1 + $fine_span * $fine / 1023.0) / (1 + $band_slope * $band)
                   * (1 + $temp_linear * $shift + $temp_square * $shift * $shift)}]
 }
 
@@ -327,9 +327,9 @@ proc fit::codes {law target temperature} {
     set best {}
     for {set band 0} {$band < 32} {incr band} {
         set f0 [frequency $law $band 0 $temperature]
-        set f511 [frequency $law $band 511 $temperature]
-        set code [expr {511.0 * ($target - $f0) / ($f511 - $f0)}]
-        if {$code >= 8 && $code <= 503 && ($best eq "" || abs($code - 255.5) < abs([lindex $best 1] - 255.5))} {
+        set f1023 [frequency $law $band 1023 $temperature]
+        set code [expr {1023.0 * ($target - $f0) / ($f1023 - $f0)}]
+        if {$code >= 8 && $code <= 1015 && ($best eq "" || abs($code - 511.5) < abs([lindex $best 1] - 511.5))} {
             set best [list $band $code]
         }
     }

@@ -3,19 +3,19 @@
 
 module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
                     band0, band1, band2, band3, band4,
-                    fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8,
+                    fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8, fine9,
                     div_sel0, div_sel1, div_invert, div_align,
                     trim0, trim1, trim2, trim3, trim4,
                     ref_clk, early, pol, div_out, phase, detuning);
     input ref_delay, temp, sleep, inj_en, inj2_en;
     input band0, band1, band2, band3, band4;
-    input fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8;
+    input fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8, fine9;
     input div_sel0, div_sel1, div_invert, div_align;
     input trim0, trim1, trim2, trim3, trim4;
     output ref_clk, early, pol, div_out, phase, detuning;
     electrical ref_delay, temp, sleep, inj_en, inj2_en;
     electrical band0, band1, band2, band3, band4;
-    electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8;
+    electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8, fine9;
     electrical div_sel0, div_sel1, div_invert, div_align;
     electrical trim0, trim1, trim2, trim3, trim4;
     electrical ref_clk, early, pol, div_out, phase, detuning;
@@ -64,14 +64,14 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
     parameter real state_scale = 1e-9;
 
     real awake, band, fine, trim, ratio, invert, align, enable, celsius;
-    real free_hz, wake_ratio, ring_now, relative, at_edge, pull, target, divided, skew;
+    real free_hz, wake_ratio, ring_now, relative, at_edge, pull, target, jump, divided, skew;
     real cycle, cycle_part, kick, tracking, step, next_edge;
 
     analog begin
         awake = 1 - min(max(V(sleep) / vdd, 0), 1);
         band = (V(band0) + 2 * V(band1) + 4 * V(band2) + 8 * V(band3) + 16 * V(band4)) / vdd;
         fine = (V(fine0) + 2 * V(fine1) + 4 * V(fine2) + 8 * V(fine3) + 16 * V(fine4)
-              + 32 * V(fine5) + 64 * V(fine6) + 128 * V(fine7) + 256 * V(fine8)) / vdd;
+              + 32 * V(fine5) + 64 * V(fine6) + 128 * V(fine7) + 256 * V(fine8) + 512 * V(fine9)) / vdd;
         trim = (V(trim0) + 2 * V(trim1) + 4 * V(trim2) + 8 * V(trim3) + 16 * V(trim4)) / vdd;
         ratio = min(6 + min(max(V(div_sel0) / vdd, 0), 1) + 2 * min(max(V(div_sel1) / vdd, 0), 1), 8);
         invert = min(max(V(div_invert) / vdd, 0), 1);
@@ -81,7 +81,7 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
         celsius = V(temp) - 27;
 
         // free-running frequency and its wake curve
-        free_hz = frequency_scale * f_band0 * (1 + fine_span * fine / 511) / (1 + band_slope * band)
+        free_hz = frequency_scale * f_band0 * (1 + fine_span * fine / 1023) / (1 + band_slope * band)
                 * (1 + temp_linear * celsius + temp_square * celsius * celsius);
         wake_ratio = V(awake_time) * 1e-6 < wake_delay ? 0 : 1 + wake_step * exp(-(V(awake_time) * 1e-6 - wake_delay) / wake_tau);
         I(awake_time) <+ state_scale * ddt(V(awake_time))
@@ -117,9 +117,14 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
         I(ring) <+ state_scale * ddt(V(ring))
                  - state_scale * (awake * (free_hz * wake_ratio - ratio * fref) - enable * pull * kick);
 
-        // divider count: a restart puts the divided edge on the crossing nearest the reference edge
+        // divider count: a restart puts the divided edge on the crossing nearest the reference edge.
+        // The divided clock sees the count only modulo the ratio, so the jump is taken modulo the
+        // ratio too. Unwrapped, a restart after a long free run relaxed over a thousand ring cycles
+        // and its e^-10 residue left the count 0.05 ring cycle short.
         target = floor(relative - 0.5 * invert + 0.5);
-        I(count) <+ state_scale * ddt(V(count)) - state_scale * 10 * fref * align * (target - V(count) - count_start);
+        jump = target - V(count) - count_start;
+        jump = jump - ratio * floor(jump / ratio + 0.5);
+        I(count) <+ state_scale * ddt(V(count)) - state_scale * 10 * fref * align * jump;
 
         // the reference as the logic's clock; the time step lands on each of its edges
         V(ref_clk) <+ cycle_part < 0.5 ? vdd : 0;

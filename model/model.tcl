@@ -16,10 +16,10 @@ namespace eval model {
         band_preset0 band_preset1 band_preset2 band_preset3 band_preset4
         fine_preset0 fine_preset1 fine_preset2 fine_preset3 fine_preset4 fine_preset5 fine_preset6 fine_preset7
         fine_preset8 trim_preset0 trim_preset1 trim_preset2 trim_preset3 trim_preset4 ratio_preset0 ratio_preset1
-        trim_search}
+        trim_search fine_preset9}
     variable logic_outputs {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
         inj_en inj2_en div_sel0 div_sel1 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 det_trim4
-        sleep lock cal_fail rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7}
+        sleep lock cal_fail rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 fine9}
 }
 
 proc model::bits {value count} {
@@ -149,7 +149,7 @@ proc model::deck {title settings} {
         append model_line " $name=$value"
     }
     lappend lines "nring ref_delay temp sleep inj_en inj2_en band0 band1 band2 band3 band4" \
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 div_sel0 div_sel1 div_invert div_align" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 div_sel0 div_sel1 div_invert div_align" \
         "+ det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 ref_clk early pol div_out phase detuning isovane_ring_model" \
         $model_line
 
@@ -176,7 +176,8 @@ proc model::deck {title settings} {
         lappend digital d_$name
     }
     set outputs {}
-    set bridged [expr {[dict exists $settings rdata] && [dict get $settings rdata] ? $logic_outputs : [lrange $logic_outputs 0 end-8]}]
+    set bridged [expr {[dict exists $settings rdata] && [dict get $settings rdata] ? $logic_outputs
+                       : [lsearch -all -inline -not -glob $logic_outputs rdata*]}]
     foreach name $logic_outputs {
         lappend outputs d_$name
         if {$name in $bridged} {
@@ -201,7 +202,7 @@ proc model::presets {band fine trim ratio {search 0}} {
     variable vdd
     set ratio_code [dict get {6 0 7 1 8 2} $ratio]
     set inputs [dict create use_presets $vdd trim_search [expr {$search * $vdd}]]
-    foreach {prefix value count} [list band_preset $band 5 fine_preset $fine 9 trim_preset $trim 5 ratio_preset $ratio_code 2] {
+    foreach {prefix value count} [list band_preset $band 5 fine_preset $fine 10 trim_preset $trim 5 ratio_preset $ratio_code 2] {
         set bit 0
         foreach level [bits $value $count] {
             dict set inputs $prefix$bit [expr {$level * $vdd}]
@@ -238,7 +239,7 @@ proc model::step_response {folder osdi parameters {ratio 8} {step_fraction 0.125
     dict for {name level} $levels {
         lappend lines "v$name $name 0 $level"
     }
-    foreach name {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
+    foreach name {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
         det_trim0 det_trim1 det_trim2 det_trim3 det_trim4} {
         lappend lines "v$name $name 0 0"
     }
@@ -247,7 +248,7 @@ proc model::step_response {folder osdi parameters {ratio 8} {step_fraction 0.125
         append model_line " $name=$value"
     }
     lappend lines "nring ref_delay temp sleep inj_en inj2_en band0 band1 band2 band3 band4" \
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 div_sel0 div_sel1 div_invert div_align" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 div_sel0 div_sel1 div_invert div_align" \
         "+ det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 ref_clk early pol div_out phase detuning isovane_ring_model" \
         $model_line ".control" "set num_threads=1" "pre_osdi $osdi" \
         "tran 0.1n [expr {($first + $cycles + 1) / $fref}] 0 1n uic"

@@ -85,13 +85,13 @@ proc inject::top_wires {missing} {
 # with the twelve ring buffers; codes, reference period and pulse enables are parameters
 proc inject::circuit {} {
     variable vdd
-    set lines [list ".param band=16 fine=256 tref=10n tdelay=5n en1=1 en2=1" \
+    set lines [list ".param band=16 fine=512 tref=10n tdelay=5n en1=1 en2=1" \
         "vsupply vdd 0 $vdd" "vsleep sleep 0 0" \
         "venable1 inj_en 0 {$vdd*en1}" "venable2 inj2_en 0 {$vdd*en2}" \
         "vref ref_source 0 pulse(0 $vdd {tdelay} 150p 150p {tref/2-150p} {tref})" "rref ref_source ref_in 50" \
         "xref vdd 0 ref_in ref_clk ref_p ref_n ref_buffer" \
         "xbias vdd 0 sleep vbn bias" \
-        "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vring fine_dac" \
+        "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac" \
         "xring vdd 0 vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n" \
         "+ repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core" \
         "xrxa vdd 0 repa_p repa_n sleep trig_a phase_buffer" "xrxb vdd 0 repb_p repb_n sleep trig_b phase_buffer" \
@@ -110,7 +110,7 @@ proc inject::circuit {} {
         set low [expr {1 << $bit}]
         lappend lines "vband$bit band$bit 0 \{$vdd*(floor(band/$low)-2*floor(band/[expr {2 * $low}]))\}"
     }
-    for {set bit 0} {$bit < 9} {incr bit} {
+    for {set bit 0} {$bit < 10} {incr bit} {
         set low [expr {1 << $bit}]
         lappend lines "vfine$bit fine$bit 0 \{$vdd*(floor(fine/$low)-2*floor(fine/[expr {2 * $low}]))\}"
     }
@@ -141,10 +141,10 @@ proc inject::code_lines {target} {
     return [list \
         "let band_now = floor((1 / $target - 1 / band_a_mhz) / ((1 / band_b_mhz - 1 / band_a_mhz) / 12))" \
         "if band_now < 0" "  let band_now = 0" "end" "if band_now > 31" "  let band_now = 31" "end" \
-        "let fine_now = 256" "alterparam band = \$&band_now" "alterparam fine = 256" \
+        "let fine_now = 512" "alterparam band = \$&band_now" "alterparam fine = 512" \
         {*}[frequency_lines mid_mhz] \
-        "let fine_now = floor(256 + ($target / mid_mhz - 1) / fine_gain + 0.5)" \
-        "if fine_now < 0" "  let fine_now = 0" "end" "if fine_now > 511" "  let fine_now = 511" "end" \
+        "let fine_now = floor(512 + ($target / mid_mhz - 1) / fine_gain + 0.5)" \
+        "if fine_now < 0" "  let fine_now = 0" "end" "if fine_now > 1023" "  let fine_now = 1023" "end" \
         "alterparam fine = \$&fine_now"]
 }
 
@@ -222,14 +222,14 @@ proc inject::deck {cycles tolerance searches} {
         ".control" "set num_threads=1" "alterparam en1 = 0" "alterparam en2 = 0" "alterparam tdelay = 200n"
 
     # tuning line and fine gain
-    lappend lines "let band_now = 0" "let fine_now = 256" "alterparam band = 0" "alterparam fine = 256" \
+    lappend lines "let band_now = 0" "let fine_now = 512" "alterparam band = 0" "alterparam fine = 512" \
         {*}[frequency_lines band_a_mhz] \
         "let band_now = 12" "alterparam band = 12" {*}[frequency_lines band_b_mhz] \
         "let band_now = floor((1 / 800 - 1 / band_a_mhz) / ((1 / band_b_mhz - 1 / band_a_mhz) / 12))" \
         "if band_now < 0" "  let band_now = 0" "end" "if band_now > 31" "  let band_now = 31" "end" \
         "alterparam band = \$&band_now" {*}[frequency_lines mid_mhz] \
-        "let fine_now = 384" "alterparam fine = 384" {*}[frequency_lines high_mhz] \
-        "let fine_gain = (high_mhz / mid_mhz - 1) / 128" "echo \"fine_gain_pct = \$&fine_gain\""
+        "let fine_now = 768" "alterparam fine = 768" {*}[frequency_lines high_mhz] \
+        "let fine_gain = (high_mhz / mid_mhz - 1) / 256" "echo \"fine_gain_pct = \$&fine_gain\""
 
     # replicas at 600 and 700 MHz, then 800 MHz, whose run also gives the free-running ring for the lock runs
     foreach ratio {6 7 8} {

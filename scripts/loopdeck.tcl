@@ -10,7 +10,7 @@ namespace eval loopdeck {
     # logic outputs in the order of the cosim vector
     variable logic_outputs {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
         inj_en inj2_en div_sel0 div_sel1 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 det_trim4
-        sleep lock cal_fail rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7}
+        sleep lock cal_fail rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 fine9}
 }
 
 # port names of the analog top, from its .subckt line and continuations
@@ -186,17 +186,20 @@ proc loopdeck::top_wires {lines} {
 }
 
 # free-running ring with the pulse path that loads it, without the divider and detector latches, whose dc
-# point ngspice does not find; two bands, then two fine points on the chosen band, in one ngspice process
-proc loopdeck::tune {target} {
+# point ngspice does not find; two bands, then two fine points on the chosen band, and when asked the phase
+# response of the injection at the code for the target, in one ngspice process
+proc loopdeck::tune {target {response 0}} {
     variable vdd
     variable fref
+    variable folder
     set half [expr {$vdd / 2.0}]
     set period [expr {1.0 / $fref}]
+    set ring_period [expr {1.0 / $target}]
     set lines [list [deck_head "isovane loop: free-running tuning"]]
     set blocks [list \
         "xref vdd 0 ref_in ref_clk ref_p ref_n ref_buffer" \
         "xbias vdd 0 sleep vbn bias" \
-        "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vring fine_dac" \
+        "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac" \
         "xring vdd 0 vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core" \
         "xrxa vdd 0 repa_p repa_n sleep trig_a phase_buffer" "xrxb vdd 0 repb_p repb_n sleep trig_b phase_buffer" \
         "xpulse1 vdd 0 trig_a enable inj1 pulse_gen" "xpulse2 vdd 0 trig_b enable inj2 pulse_gen"]
@@ -206,8 +209,18 @@ proc loopdeck::tune {target} {
             "xtap$index vdd 0 $inp $inn sleep tap$index phase_buffer"
         incr index
     }
+
+    # reference: the clock, or the single edges of the phase response run, each gap a sixteenth of a ring
+    # period longer than a whole number of them (as the model's block fit)
+    set pwl {0 0}
+    foreach edge [fit::response_edges $ring_period] {
+        lappend pwl [expr {$edge - 75e-12}] 0 [expr {$edge + 75e-12}] $vdd [expr {$edge + 3e-9}] $vdd [expr {$edge + 3.15e-9}] 0
+    }
+    set response_stop [expr {[lindex [fit::response_edges $ring_period] end] + 8 * $ring_period}]
     lappend lines "vsupply vdd 0 $vdd" "vsleep sleep 0 0" "venable enable 0 0" \
-        "vref ref_source 0 pulse(0 $vdd 2n 150p 150p [expr {$period / 2 - 150e-12}] $period)" "rref ref_source ref_in 50" \
+        "vclock clock_source 0 pulse(0 $vdd 2n 150p 150p [expr {$period / 2 - 150e-12}] $period)" \
+        "vedges edge_source 0 pwl([join $pwl])" "vmode mode 0 0" \
+        "bref ref_source 0 v = v(mode)*v(edge_source) + (1-v(mode))*v(clock_source)" "rref ref_source ref_in 50" \
         {*}$blocks "cref_clk ref_clk 0 20f" \
         {*}[lmap index {0 1 2 3 4 5} {string cat "cph$index ph$index 0 20f"}] \
         {*}[top_wires $blocks]
@@ -217,12 +230,12 @@ proc loopdeck::tune {target} {
     foreach {stage side level} {1 n 1.045 2 p 1.045 3 p 0.52 3 n 0.52} {
         lappend lines ".ic [join [lmap bit {0 1 2 3 4} {string cat "v(xring.xst$stage.xbk$side.m$bit)=$level"}]]"
     }
-    lappend lines ".param band=16 fine=256"
+    lappend lines ".param band=16 fine=512"
     for {set bit 0} {$bit < 5} {incr bit} {
         set low [expr {1 << $bit}]
         lappend lines "vband$bit band$bit 0 \{$vdd*(floor(band/$low)-2*floor(band/[expr {2 * $low}]))\}"
     }
-    for {set bit 0} {$bit < 9} {incr bit} {
+    for {set bit 0} {$bit < 10} {incr bit} {
         set low [expr {1 << $bit}]
         lappend lines "vfine$bit fine$bit 0 \{$vdd*(floor(fine/$low)-2*floor(fine/[expr {2 * $low}]))\}"
     }
@@ -232,16 +245,26 @@ proc loopdeck::tune {target} {
 
     # bands 0 and 16 at mid fine, the band from 1/f linear in the band code, then two fine points on it;
     # eight cycles after 5 ns read within 0.05% of a longer run
-    lappend lines [string map [list @HALF@ $half @TARGET@ $target_mhz @STOP@ $stop @SLOW@ $slow_stop] {
+    set response_run [expr {$response ? [join [list "echo \"response_fine = \$&code\"" "alterparam fine = \$&code" \
+        reset "alter vmode dc = 1" "alter venable dc = $vdd" "tran 20p $response_stop 0 20p" \
+        "wrdata response.txt v(ph0) v(ref_in)"] \n] : ""}]
+    lappend lines [string map [list @HALF@ $half @TARGET@ $target_mhz @STOP@ $stop @SLOW@ $slow_stop \
+                                  @RESPONSE_RUN@ $response_run] {
 .control
+set wr_singlescale
+set wr_vecnames
 let f_fast = 0
 let f_slow = 0
 let chosen = 0
-let mhz = 0
-alterparam fine = 256
+let f_low = 0
+let f_high = 0
+let code = 0
+alterparam fine = 512
 alterparam band = 0
 reset
 tran 20p @STOP@ 0 20p
+let first = 0
+let last = 0
 meas tran first when v(ph0)=@HALF@ rise=1 td=5n
 meas tran last when v(ph0)=@HALF@ rise=9 td=5n
 let f_fast = 8 / (last - first) / 1e6
@@ -262,15 +285,34 @@ if chosen > 31
 end
 echo "band_chosen = $&chosen"
 alterparam band = $&chosen
-foreach code 128 384
-  alterparam fine = $code
-  reset
-  tran 20p @STOP@ 0 20p
-  meas tran first when v(ph0)=@HALF@ rise=1 td=5n
-  meas tran last when v(ph0)=@HALF@ rise=9 td=5n
-  let mhz = 8 / (last - first) / 1e6
-  echo "fine_point_mhz = $&mhz"
+alterparam fine = 256
+reset
+tran 20p @STOP@ 0 20p
+let first = 0
+let last = 0
+meas tran first when v(ph0)=@HALF@ rise=1 td=5n
+meas tran last when v(ph0)=@HALF@ rise=9 td=5n
+let f_low = 8 / (last - first) / 1e6
+echo "fine_point_mhz = $&f_low"
+alterparam fine = 768
+reset
+tran 20p @STOP@ 0 20p
+let first = 0
+let last = 0
+meas tran first when v(ph0)=@HALF@ rise=1 td=5n
+meas tran last when v(ph0)=@HALF@ rise=9 td=5n
+let f_high = 8 / (last - first) / 1e6
+echo "fine_point_mhz = $&f_high"
+
+* code for the target, where the phase response of both pulses runs when asked
+let code = floor(256 + (@TARGET@ - f_low) / ((f_high - f_low) / 512) + 0.5)
+if code < 0
+  let code = 0
 end
+if code > 1023
+  let code = 1023
+end
+@RESPONSE_RUN@
 rusage tranpoints
 .endc
 .end}]
@@ -288,15 +330,26 @@ rusage tranpoints
     set low [lindex $points 0 1]
     set high [lindex $points 1 1]
     if {$high <= $low} {
-        error "the fine code does not raise the frequency: $low MHz at 128, $high MHz at 384"
+        error "the fine code does not raise the frequency: $low MHz at 256, $high MHz at 768"
     }
-    set slope [expr {($high - $low) / 256.0}]
-    set fine [expr {128 + ($target_mhz - $low) / $slope}]
-    if {$fine < 0 || $fine > 511} {
-        error "[format %.0f $target_mhz] MHz needs fine code [format %.1f $fine], outside 0 to 511, at band [dict get $found band_chosen]"
+    set slope [expr {($high - $low) / 512.0}]
+    set fine [expr {256 + ($target_mhz - $low) / $slope}]
+    if {$fine < 0 || $fine > 1023} {
+        error "[format %.0f $target_mhz] MHz needs fine code [format %.1f $fine], outside 0 to 1023, at band [dict get $found band_chosen]"
     }
-    return [dict create band [dict get $found band_chosen] fine $fine slope_mhz $slope low_mhz $low high_mhz $high \
-                lsb_pct [expr {100.0 * $slope / $target_mhz}] points [dict get $run points] seconds [dict get $run seconds]]
+
+    set result [dict create band [dict get $found band_chosen] fine $fine slope_mhz $slope low_mhz $low high_mhz $high \
+                    lsb_pct [expr {100.0 * $slope / $target_mhz}] points [dict get $run points] seconds [dict get $run seconds]]
+    if {!$response} {
+        return $result
+    }
+
+    # the injection's pull on the ring against its phase, for the model's step response
+    require $found {response_fine} "the tuning run"
+    set columns [fit::read_columns [file join $folder response.txt]]
+    set crossings [fit::rising [dict get $columns time] [dict get $columns v(ph0)] $half]
+    set pull [fit::pull_terms [fit::harmonics [fit::response_samples $crossings [fit::response_edges $ring_period] $ring_period]]]
+    return [dict merge $result [dict create pull $pull response_fine [dict get $found response_fine]]]
 }
 
 # the logic through d_cosim, its pins bridged to the analog top; it starts from the presets of the settings,
@@ -321,7 +374,7 @@ proc loopdeck::logic_lines {settings} {
     # the register port reads the sequencer's step (address 9), which the bench takes as its tracking flag
     set constants [concat 0 0 {1 0 0 1} {0 0 0 0 0 0 0 0} 1 [bits [dict get $settings band] 5] \
                        [bits [dict get $settings fine] 9] [bits [dict get $settings trim] 5] \
-                       [bits [dict get $settings ratio_code] 2] $search]
+                       [bits [dict get $settings ratio_code] 2] $search [expr {([dict get $settings fine] >> 9) & 1}]]
     set index 0
     foreach value $constants {
         lappend lines "vpreset$index preset$index 0 [expr {$value * $vdd}]" \
@@ -344,10 +397,13 @@ proc loopdeck::logic_lines {settings} {
 }
 
 # the closed loop from power-up; the dc point of the latches is not found, so the run starts from zero with uic
-# and the supply ramps. A run stops at its first event (a pulse or lock) plus the time given for it.
-proc loopdeck::loop_deck {title settings stop saved event after} {
+# and the supply ramps. A run stops at its first event (a pulse or lock) plus the time given for it. With a step
+# {shift cycles}, the reference is then delayed by shift from the middle of the next low half cycle on, and the
+# run goes on for the given number of reference cycles.
+proc loopdeck::loop_deck {title settings stop saved event after {step {}}} {
     variable vdd
     variable waves
+    variable fref
     set half [expr {$vdd / 2.0}]
     set lines [list [deck_head $title] [dut_lines [dict get $settings ref_delay]] [ring_kick] [logic_lines $settings]]
     # ngspice drops trtol to 1 where XSPICE parts are present, which doubles the points for nothing here
@@ -363,11 +419,45 @@ proc loopdeck::loop_deck {title settings stop saved event after} {
         "  let end_time = event_time + $after" \
         "  stop when time > \$&end_time" \
         "  resume" \
+        {*}[step_lines [dict get $settings ref_delay] $step] \
         "end" \
         "let end_time = time\[length(time) - 1\]" \
         "echo \"end_time = \$&end_time\"" \
         "wrdata $waves [join $saved]" "rusage tranpoints" ".endc" ".end"
     return [join $lines \n]
+}
+
+# the reference's pulse source moved by the step's shift in the middle of a low half cycle, where the old and
+# the new waveform are both low, so the source does not jump
+proc loopdeck::step_lines {ref_delay step} {
+    variable vdd
+    variable fref
+    if {![llength $step]} {
+        return {}
+    }
+    lassign $step shift cycles
+    set period [expr {1.0 / $fref}]
+    set edge 150e-12
+    set high [expr {$period / 2 - $edge}]
+    if {$shift <= 0 || $shift > $period / 4 - 2 * $edge} {
+        error "a reference step of [format %.1f [expr {$shift * 1e12}]] ps does not fit the low half cycle"
+    }
+    return [list \
+        "  let cycle_index = floor((end_time - $ref_delay) * $fref)" \
+        "  let step_at = $ref_delay + (cycle_index + 0.75) * $period" \
+        "  if step_at < end_time + 1e-10" \
+        "    let step_at = step_at + $period" \
+        "  end" \
+        "  delete all" \
+        "  stop when time > \$&step_at" \
+        "  resume" \
+        "  alter @vref\[pulse\] = \[ [join [lmap value [list 0 $vdd [expr {$ref_delay + $shift}] $edge $edge $high $period] {format %.6g $value}]] \]" \
+        "  let step_time = time\[length(time) - 1\]" \
+        "  echo \"step_time = \$&step_time\"" \
+        "  let step_end = step_time + [expr {$cycles * $period}]" \
+        "  delete all" \
+        "  stop when time > \$&step_end" \
+        "  resume"]
 }
 
 proc loopdeck::wave {data name} {
@@ -463,7 +553,7 @@ proc loopdeck::closed_loop {settings cycles {hold 0}} {
     set stop [expr {[dict get $settings ref_delay] + $cycles / $fref}]
     set after [expr {($hold + 0.5) / $fref}]
     set saved {v(ref_in) v(ph0) v(lock) v(early) v(div_out) v(div_invert) v(div_align) v(inj_en)
-        v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
+        v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
         v(xdut.det_clk) v(xdut.inj1) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
         v(xdut.ref_p) v(xdut.ref_n) v(xdut.repa_p) v(xdut.repa_n) i(vsupply)}
     set event [expr {$hold ? "v(lock)" : ""}]
@@ -491,7 +581,7 @@ proc loopdeck::write_trace {data reference phase_edges first_pulse} {
         set offset [expr {$offset - $ring_period * round($offset / $ring_period)}]
         set index [lsearch -sorted -real -bisect $time [expr {$edge + 5e-9}]]
         set locked [expr {[lindex [wave $data v(lock)] $index] > $vdd / 2.0}]
-        puts $handle [format "%.3f,%d,%.1f,%d" [expr {($edge - $first_pulse) * 1e9}] [code $data fine 9 $index] \
+        puts $handle [format "%.3f,%d,%.1f,%d" [expr {($edge - $first_pulse) * 1e9}] [code $data fine 10 $index] \
                           [expr {$offset * 1e12}] $locked]
     }
     close $handle
@@ -544,7 +634,7 @@ proc loopdeck::judge {run settings tune hold ratio {prefix settle}} {
     set index 0
     foreach t $time {
         if {$t >= $window_start && $t <= $window_end} {
-            lappend codes [code $data fine 9 $index]
+            lappend codes [code $data fine 10 $index]
         }
         incr index
     }
@@ -698,7 +788,7 @@ proc loopdeck::number {text} {
     error "not a number: $text"
 }
 
-# the behavioural ring's frequency is kf times the DAC current; one run at fine 128 gives kf,
+# the behavioural ring's frequency is kf times the DAC current; one run at fine 256 gives kf,
 # then ibase and span put the transistor ring's two tuning points on the line. The behavioural nodes
 # have no dc path while the ring's current is zero, so the run starts from zero with uic.
 proc loopdeck::fit_oscillator {root tune} {
@@ -713,7 +803,7 @@ proc loopdeck::fit_oscillator {root tune} {
     foreach value [bits [dict get $tune band] 5] bit {0 1 2 3 4} {
         dict set pins band$bit $value
     }
-    foreach value [bits 128 9] bit {0 1 2 3 4 5 6 7 8} {
+    foreach value [bits 256 10] bit {0 1 2 3 4 5 6 7 8 9} {
         dict set pins fine$bit $value
     }
     foreach name {inj_en inj2_en div_sel0 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 sleep} {
@@ -729,37 +819,60 @@ proc loopdeck::fit_oscillator {root tune} {
     set netlist $saved_netlist
     set found [values [dict get $run log]]
     require $found {fit_mhz} "the oscillator fit"
-    set kf [expr {[dict get $found fit_mhz] / ($ibase * (1 + $span * 128 / 511.0))}]
+    set kf [expr {[dict get $found fit_mhz] / ($ibase * (1 + $span * 256 / 1023.0))}]
     set low [dict get $tune low_mhz]
     set high [dict get $tune high_mhz]
     set ratio [expr {$high / $low}]
-    set new_span [expr {($ratio - 1) / ((384 - $ratio * 128) / 511.0)}]
-    set new_ibase [expr {$low / ($kf * (1 + $new_span * 128 / 511.0))}]
+    set new_span [expr {($ratio - 1) / ((768 - $ratio * 256) / 1023.0)}]
+    set new_ibase [expr {$low / ($kf * (1 + $new_span * 256 / 1023.0))}]
     return [dict create ibase $new_ibase span $new_span kf $kf]
 }
 
 # the whole analog top on transistors with the logic, from power-up at the codes for zero detuning: injection
 # pulls the ring in, the divider restarts, the logic searches the detector trim with the integrator frozen (when
-# the settings ask it to), and the run ends after the given number of tracked cycles
-proc loopdeck::transistor_run {settings tracked} {
+# the settings ask it to), and the run ends after the given number of tracked cycles, or with a step {shift
+# cycles} that many reference cycles after a reference phase step that follows them
+proc loopdeck::transistor_run {settings tracked {step {}}} {
     variable fref
     variable waves
     set waves transistor_waves.txt
     set saved {v(ref_in) v(ph0) v(lock) v(early) v(div_out) v(div_align) v(div_invert) v(inj_en) v(tracking) v(xdut.tap2)
-        v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8)
+        v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
         v(det_trim0) v(det_trim1) v(det_trim2) v(det_trim3) v(det_trim4)
         v(xdut.det_clk) v(xdut.inj1) v(xdut.tap5) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n) i(vsupply)}
     set after [expr {($tracked + 1.5) / $fref}]
-    set run [ngspice transistor [loop_deck "isovane loop: transistor run" $settings 800e-9 $saved v(tracking) $after]]
+    set limit 800e-9
+    set stop [expr {$limit + $after + ([llength $step] ? [lindex $step 1] + 2 : 0) / $fref}]
+    set run [ngspice transistor [loop_deck "isovane loop: transistor run" $settings $stop $saved v(tracking) $after $step]]
     set found [values [dict get $run log]]
     require $found {end_time event_time} "the transistor run"
-    if {[dict get $found event_time] >= 799e-9} {
+    if {[dict get $found event_time] >= $limit} {
         error "the transistor run never reached tracking"
     }
     dict set run stop [dict get $found end_time]
     dict set run tracking [dict get $found event_time]
     dict set run tracked $tracked
+    if {[llength $step]} {
+        require $found {step_time} "the transistor run"
+        dict set run step_time [dict get $found step_time]
+        dict set run step_shift [lindex $step 0]
+        dict set run step_cycles [lindex $step 1]
+    }
     return $run
+}
+
+# the ring's mean period between the pulses of the given pairs of pulse edges, from the output's rising
+# crossings that lie clear of the pulses (from 1.5 ns after one to 0.1 ns before the next)
+proc loopdeck::between_pulses {crossings pulses} {
+    set periods {}
+    foreach start [lrange $pulses 0 end-1] stop [lrange $pulses 1 end] {
+        set inside [lmap edge $crossings {expr {$edge > $start + 1.5e-9 && $edge < $stop - 0.1e-9 ? $edge : [continue]}}]
+        if {[llength $inside] < 3} {
+            error "[llength $inside] output crossings clear of the pulses at [format %.3f [expr {$start * 1e9}]] ns, 3 needed"
+        }
+        lappend periods [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
+    }
+    return [mean $periods]
 }
 
 proc loopdeck::code {data prefix count index} {
@@ -811,11 +924,11 @@ proc loopdeck::transistor_figures {run settings ratio} {
     set window_end [expr {$window_start + $tracked / $fref}]
     set trim [code $data det_trim 5 [lsearch -sorted -real -bisect $time $window_start]]
     dict set figures transistor_trim $trim
-    dict set figures trim_end [code $data det_trim 5 [expr {[llength $time] - 1}]]
+    dict set figures trim_end [code $data det_trim 5 [lsearch -sorted -real -bisect $time $window_end]]
 
     # right count: the divided edge once a reference cycle, within half a ring period of the detector clock
     set divided [lmap edge [measure::crossings $time [wave $data v(div_out)] $half rise] {
-        expr {$edge >= $window_start - 2e-9 ? $edge : [continue]}}]
+        expr {$edge >= $window_start - 2e-9 && $edge < $window_end + 5e-9 ? $edge : [continue]}}]
     set clock_edges [lmap edge [measure::crossings $time [wave $data v(xdut.det_clk)] $half rise] {
         expr {$edge >= $window_start && $edge < $window_end ? $edge : [continue]}}]
     if {[llength $divided] < $tracked - 1 || [llength $clock_edges] < $tracked - 1} {
@@ -842,15 +955,15 @@ proc loopdeck::transistor_figures {run settings ratio} {
     set agree 0
     set steps 0
     foreach edge [lrange $clock_edges 0 end-1] next [lrange $clock_edges 1 end] decision [lrange $decisions 0 end-1] {
-        set before [code $data fine 9 [lsearch -sorted -real -bisect $time [expr {$edge + 1e-9}]]]
-        set after [code $data fine 9 [lsearch -sorted -real -bisect $time [expr {$next + 1e-9}]]]
+        set before [code $data fine 10 [lsearch -sorted -real -bisect $time [expr {$edge + 1e-9}]]]
+        set after [code $data fine 10 [lsearch -sorted -real -bisect $time [expr {$next + 1e-9}]]]
         if {$after != $before} {
             incr steps
             incr agree [expr {($after < $before) == $decision}]
         }
     }
-    set start_code [code $data fine 9 [lsearch -sorted -real -bisect $time $window_start]]
-    set end_code [code $data fine 9 [expr {[llength $time] - 1}]]
+    set start_code [code $data fine 10 [lsearch -sorted -real -bisect $time $window_start]]
+    set end_code [code $data fine 10 [lsearch -sorted -real -bisect $time $window_end]]
     set first_skew [mean [lmap value [lrange $skews 0 3] {expr {abs($value)}}]]
     set last_skew [mean [lmap value [lrange $skews end-3 end] {expr {abs($value)}}]]
     dict set figures transistor_reversals $reversals
@@ -891,6 +1004,21 @@ proc loopdeck::transistor_figures {run settings ratio} {
     }
     dict set figures tap_buffer_ps [format %.1f [expr {[mean $buffer_delays] * 1e12}]]
     dict set figures divider_delay_ps [format %.1f [expr {[mean $divider_delays] * 1e12}]]
+
+    # ph0 after the reference phase step, before each firing (falling) reference edge
+    if {[dict exists $run step_time]} {
+        set falling [measure::crossings $time [wave $data v(ref_in)] $half fall]
+        set delays [measure::step_delays $time [wave $data v(ph0)] $half $falling [dict get $run step_time] \
+                        [expr {1.0 / $fref}] $ring_period 0.5e-9 [dict get $run step_cycles]]
+        dict set figures step_delays_ps [lmap value $delays {format %.2f [expr {$value * 1e12}]}]
+
+        # the ring's own detuning in lock before the step, from its period between the last five pulses
+        set pulses [lmap edge [measure::crossings $time [wave $data v(xdut.inj1)] $half rise] {
+            expr {$edge < [dict get $run step_time] ? $edge : [continue]}}]
+        set free [between_pulses $phase_edges [lrange $pulses end-4 end]]
+        dict set figures step_detuning_pct [format %.3f [expr {100.0 * ($ring_period / $free - 1)}]]
+        dict set figures step_final_ps [format %.2f [expr {[lindex $delays end] * 1e12}]]
+    }
     dict set figures transistor_ok [expr {$count_ok && $sign_ok && [dict get $check locked]}]
     return $figures
 }

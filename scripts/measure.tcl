@@ -582,4 +582,74 @@ proc measure::worst {values} {
     return [list $worst_value $worst_index]
 }
 
+# reference phase step
+
+# Output delay after a reference phase step, sampled a lead before each firing edge: the last rising crossing
+# of the output before the sample, against the unshifted reference grid, wrapped to within half an output
+# period of its place before the step (the mean of the last samples_before edges ahead of step_time).
+# Returns count delays, positive when the output is later.
+proc measure::step_delays {times values level edges step_time ref_period ring_period lead {count 20} {samples_before 4}} {
+    check_waveform step_delays $times $values 2
+    check_number step_delays level $level
+    check_numbers step_delays edges $edges 1
+    check_ascending step_delays edges $edges
+    foreach name {step_time ref_period ring_period lead} {
+        check_number step_delays $name [set $name]
+    }
+    if {$ref_period <= 0 || $ring_period <= 0 || $lead < 0} {
+        fail step_delays "periods must be positive and the lead not negative"
+    }
+    set before [lmap edge $edges {expr {$edge < $step_time ? $edge : [continue]}}]
+    set after [lmap edge $edges {expr {$edge > $step_time ? $edge : [continue]}}]
+    if {[llength $before] < $samples_before} {
+        fail step_delays "[llength $before] edges before the step, $samples_before needed"
+    }
+    if {[llength $after] < $count} {
+        fail step_delays "[llength $after] edges after the step, $count needed"
+    }
+    set output [crossings $times $values $level rise]
+    set origin [lindex $before end]
+    set phases {}
+    foreach edge [concat [lrange $before end-[expr {$samples_before - 1}] end] [lrange $after 0 [expr {$count - 1}]]] {
+        set sample [expr {$edge - $lead}]
+        set crossing ""
+        foreach candidate $output {
+            if {$candidate >= $sample} {
+                break
+            }
+            set crossing $candidate
+        }
+        if {$crossing eq "" || $sample - $crossing > 1.5 * $ring_period} {
+            fail step_delays "no output crossing within 1.5 periods before [format %.3f [expr {$sample * 1e9}]] ns"
+        }
+        set grid [expr {$origin + round(($edge - $origin) / $ref_period) * $ref_period}]
+        lappend phases [expr {$crossing - $grid}]
+    }
+    set first [lindex $phases 0]
+    set unwrapped [lmap phase $phases {expr {$phase - $ring_period * round(($phase - $first) / $ring_period)}}]
+    set base [expr {[tcl::mathop::+ {*}[lrange $unwrapped 0 [expr {$samples_before - 1}]]] / double($samples_before)}]
+    return [lmap phase [lrange $unwrapped $samples_before end] {
+        set delay [expr {$phase - $base}]
+        expr {$delay - $ring_period * round($delay / $ring_period)}
+    }]
+}
+
+# largest difference of two step responses, in % of the step
+proc measure::step_error_pct {model transistor step} {
+    check_numbers step_error_pct model $model 1
+    check_numbers step_error_pct transistor $transistor 1
+    check_number step_error_pct step $step
+    if {[llength $model] != [llength $transistor]} {
+        fail step_error_pct "[llength $model] model samples against [llength $transistor] transistor samples"
+    }
+    if {$step == 0} {
+        fail step_error_pct "the step is zero"
+    }
+    set largest 0.0
+    foreach a $model b $transistor {
+        set largest [expr {max($largest, abs($a - $b))}]
+    }
+    return [expr {100.0 * $largest / abs($step)}]
+}
+
 package provide measure 1.0

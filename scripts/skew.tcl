@@ -106,17 +106,17 @@ proc skew::deck {header netlist top vdd temp cases} {
     if {$temp ne ""} {
         lappend lines ".temp $temp"
     }
-    lappend lines ".option noinit" ".param vsupply=$vdd band=16 fine=256 trim=$start_code table=0 inject=0 sel0=0 sel1=1" \
+    lappend lines ".option noinit" ".param vsupply=$vdd band=16 fine=512 trim=$start_code table=0 inject=0 sel0=0 sel1=1" \
         ".param tref=3e-9 talign=1 tstop=14e-9"
     lappend lines "vsupply vdd 0 $vdd" \
         "vref ref_source 0 pulse(0 $vdd \{tref\} $edge $edge [expr {$period / 2 - $edge}] $period)" \
         "rref ref_source ref_in 50" \
         "xdut vdd 0 ref_in ph0 ph1 ph2 ph3 ph4 ph5 band0 band1 band2 band3 band4" \
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 inj_en inj2_en div_sel0 div_sel1 div_invert" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 inj_en inj2_en div_sel0 div_sel1 div_invert" \
         "+ div_align det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 sleep rst_n ref_clk div_out early pol isovane" \
         "cph0 ph0 0 20f" "cph1 ph1 0 20f" "cph2 ph2 0 20f" "cph3 ph3 0 20f" "cph4 ph4 0 20f" "cph5 ph5 0 20f" \
         "cref_clk ref_clk 0 20f" "cdiv_out div_out 0 5f" "cearly early 0 5f"
-    lappend lines {*}[bits band 5 band] {*}[bits fine 9 fine] {*}[bits det_trim 5 trim]
+    lappend lines {*}[bits band 5 band] {*}[bits fine 10 fine] {*}[bits det_trim 5 trim]
 
     # logic pins: set through 500 ohm with real edges; div_invert follows pol as the logic sets it
     lappend lines "vinject inject_source 0 \{vsupply*inject\}" "rinject inject_source inj_en 500" \
@@ -164,12 +164,12 @@ proc skew::deck {header netlist top vdd temp cases} {
         lappend lines "echo \"case_$index = $name\"" \
             "alterparam sel0 = [expr {$ratio == 7}]" "alterparam sel1 = [expr {$ratio == 8}]" \
             "alterparam inject = 0" "alterparam talign = 1" "alterparam tref = 3e-9" "alterparam tstop = $tune_stop" \
-            "alterparam trim = $start_code" "alterparam fine = 256"
+            "alterparam trim = $start_code" "alterparam fine = 512"
         # band search at mid fine, five halvings of 32 bands, then two fine points; det_delay alone is
         # timed at one table code in each of these seven runs. Values that outlive a run are kept in
         # variables, because each run's vectors belong to its own plot.
         lappend lines "set low = 0" "set high = 31"
-        foreach code $table_codes step {0 1 2 3 4 fine128 fine384} {
+        foreach code $table_codes step {0 1 2 3 4 fine256 fine768} {
             lappend lines "alterparam table = $code"
             if {[string is integer $step]} {
                 lappend lines "let middle = floor((\$low + \$high + 1) / 2)" "set middle = \"\$&middle\"" \
@@ -195,8 +195,8 @@ proc skew::deck {header netlist top vdd temp cases} {
             }
         }
         lappend lines "echo \"case_${index}_band = \$low\"" \
-            "let fine_exact = 128 + ($target_mhz - \$fine128) / (\$fine384 - \$fine128) * 256" \
-            "let fine_code = min(max(floor(fine_exact + 0.5), 0), 511)" \
+            "let fine_exact = 256 + ($target_mhz - \$fine256) / (\$fine768 - \$fine256) * 512" \
+            "let fine_code = min(max(floor(fine_exact + 0.5), 0), 1023)" \
             "echo \"case_${index}_fine_exact = \$&fine_exact\"" \
             "echo \"case_${index}_fine = \$&fine_code\"" "alterparam fine = \$&fine_code" "alterparam table = 0"
 

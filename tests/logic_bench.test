@@ -71,16 +71,16 @@ test flag-1.1 {flag bits} -body {
         [logicbench::flag $flags sleep]
 } -result {{0 1 1 0 0 1} {0 0 1 1 0 1} {0 0 0 1 0 1} {0 0 0 0 1 1}}
 
-# the search's expected codes against a ring law worked by hand: 1.5 GHz x 1.13526 / (1 + 0.06 b) is
-# 818.7 MHz at band 18 and 795.7 MHz at band 19, so 800 MHz is band 18, where fine 0 gives 721.15 MHz
-# and 800 MHz needs 511 x (800 / 721.15 - 1) / 0.27 = 206.9
+# the search's expected codes against a ring law worked by hand: 1.5 GHz x 1.13513 / (1 + 0.06 b) is
+# 818.6 MHz at band 18 and 795.7 MHz at band 19, so 800 MHz is band 18, where fine 0 gives 721.15 MHz
+# and 800 MHz needs 1023 x (800 / 721.15 - 1) / 0.27 = 414.3
 
 set law {f_band0 1.5e9 band_slope 0.06 fine_span 0.27 frequency_scale 1 temp_linear 0 temp_fit 27 temperature 27}
 
 test expected-1.1 {band and fine code for 800 MHz} -body {
     lassign [logicbench::expected_codes $law 8] band fine
     list $band [format %.1f $fine]
-} -result {18 206.9}
+} -result {18 414.3}
 
 test expected-1.2 {a faster ring takes a slower band: 2043.5 MHz / (1 + 0.06 b) at least 800 MHz up to band 25} -body {
     lindex [logicbench::expected_codes [dict replace $law frequency_scale 1.2] 8] 0
@@ -95,7 +95,7 @@ test expected-1.4 {temperature moves the choice: 3% faster at 57 C, band 19} -bo
 } -result 19
 
 test acceptable-1.1 {bands either side of the target within the band windows' resolution} -body {
-    # 1.5 GHz x 1.13526 / 2.44 = 697.9 MHz at band 24, 0.3% under 700 MHz, so bands 23 and 24 both pass
+    # 1.5 GHz x 1.13513 / 2.44 = 697.8 MHz at band 24, 0.3% under 700 MHz, so bands 23 and 24 both pass
     list [logicbench::band_acceptable $law 22 7] [logicbench::band_acceptable $law 23 7] \
         [logicbench::band_acceptable $law 24 7] [logicbench::band_acceptable $law 25 7]
 } -result {0 1 1 0}
@@ -146,8 +146,8 @@ test file-1.2 {a garbled trace file fails} -setup {
     set path [file join [tcltest::temporaryDirectory] logic_trace_garbled.txt]
     set handle [open $path w]
     puts $handle " time band fine trim rdata flags detuning"
-    puts $handle " 1e-12 0 256 0 6 32 -100"
-    puts $handle " 2e-12 0 256 zero 6 32 -100"
+    puts $handle " 1e-12 0 512 0 6 32 -100"
+    puts $handle " 2e-12 0 512 zero 6 32 -100"
     close $handle
 } -body {
     measure::read_wrdata $path

@@ -56,6 +56,61 @@ test start-1.2 {a phase past the wanted one wraps forward} -body {
     format %.1f [expr {[loopdeck::start_shift {phase 0.4 period 1.25e-9} 1.25e-9 0.25] * 1e12}]
 } -result 1062.5
 
+# the reference phase step
+
+test step-1.1 {the step moves the pulse source's delay by the shift, mid low half cycle} -body {
+    set lines [loopdeck::step_lines 2e-9 {156.25e-12 20}]
+    list [lsearch -inline -glob $lines {*alter @vref*}] [lsearch -inline -glob $lines {*let step_at = *}] \
+        [lsearch -inline -glob $lines {*let step_end = *}]
+} -result {{  alter @vref[pulse] = [ 0 1.8 2.15625e-09 1.5e-10 1.5e-10 4.85e-09 1e-08 ]} {  let step_at = 2e-9 + (cycle_index + 0.75) * 1e-8} {  let step_end = step_time + 2e-7}}
+
+test step-1.2 {no step, no lines} -body {
+    loopdeck::step_lines 2e-9 {}
+} -result {}
+
+test step-2.1 {a step past the low half cycle fails} -body {
+    loopdeck::step_lines 2e-9 {2.4e-9 20}
+} -returnCodes error -result {a reference step of 2400.0 ps does not fit the low half cycle}
+
+test step-2.2 {a backward step is refused} -body {
+    loopdeck::step_lines 2e-9 {-156.25e-12 20}
+} -returnCodes error -match glob -result {a reference step of -156.2 ps*}
+
+test code-1.2 {a ten-bit code with bit 9 set} -body {
+    set data [dict create time {0} v(fine0) {1.8} v(fine1) {0} v(fine2) {0} v(fine3) {0} v(fine4) {0} \
+                  v(fine5) {0} v(fine6) {0} v(fine7) {0} v(fine8) {0} v(fine9) {1.8}]
+    loopdeck::code $data fine 10 0
+} -result 513
+
+test logic-1.1 {fine_preset9 is the last input node and fine9 the last output node} -body {
+    set lines [split [loopdeck::logic_lines {vvp x.vvp band 3 fine 700 trim 16 ratio_code 2 trim_search 0
+        logic_delay 0.5e-9 align_delay 0.5e-9}] \n]
+    set cosim [lsearch -inline -glob $lines {alogic *}]
+    regexp {^alogic \[([^]]*)\] \[([^]]*)\]} $cosim -> inputs outputs
+    set inputs [regexp -all -inline {\S+} $inputs]
+    set outputs [regexp -all -inline {\S+} $outputs]
+    set levels [lmap node [lrange $inputs 25 33] {
+        set name [string range $node 2 end]
+        lindex [lsearch -inline -glob $lines "v$name $name 0 *"] 3
+    }]
+    list [llength $inputs] [llength $outputs] [lindex $outputs end] [lindex $outputs 13] [lindex $inputs 42] \
+        [lindex [lsearch -inline -glob $lines "vpreset37 *"] 3] $levels
+} -result {43 37 q_fine9 q_fine8 d_preset37 1.8 {0.0 0.0 1.8 1.8 1.8 1.8 0.0 1.8 0.0}}
+
+test between-1.1 {ring period clear of the pulses} -body {
+    set crossings {}
+    foreach start {0 10e-9 20e-9} {
+        for {set k 0} {$k < 8} {incr k} {
+            lappend crossings [expr {$start + 0.3e-9 + $k * 1.24e-9}]
+        }
+    }
+    format %.4f [expr {[loopdeck::between_pulses $crossings {0.2e-9 10.2e-9 20.2e-9}] * 1e9}]
+} -result 1.2400
+
+test between-2.1 {a stopped output fails} -body {
+    loopdeck::between_pulses {0.3e-9 1.5e-9} {0.5e-9 10.5e-9}
+} -returnCodes error -result {0 output crossings clear of the pulses at 0.500 ns, 3 needed}
+
 # codes and small helpers
 
 test code-1.1 {codes from the bit levels, LSB first} -body {

@@ -556,6 +556,112 @@ test worst-2.2 {garbled value fails} -body {
     measure::worst {1 2x 3}
 } -returnCodes error -match glob -result {*values\[1\] is not a finite number*}
 
+# step_delays and step_error_pct
+
+# an output at 800 MHz whose delay after edge m of the step follows delays(m), before it base plus the
+# given wobble; rising crossings exact at the 0.9 V level
+proc stepped_output {base wobble delays step_time} {
+    set ring 1.25e-9
+    set times {}
+    set values {}
+    for {set cycle 0} {$cycle < 240} {incr cycle} {
+        set nominal [expr {$cycle * $ring}]
+        set reference_cycle [expr {int(floor(($nominal - 5e-9) / 10e-9))}]
+        if {$nominal < $step_time} {
+            set delay [expr {$base + [lindex $wobble [expr {$reference_cycle % [llength $wobble]}]]}]
+        } else {
+            set after [expr {$reference_cycle - int(floor(($step_time - 5e-9) / 10e-9))}]
+            set delay [expr {$base + [lindex $delays [expr {min($after, [llength $delays] - 1)}]]}]
+        }
+        set crossing [expr {$nominal + $delay}]
+        lappend times [expr {$crossing - 1e-12}] [expr {$crossing + 1e-12}] \
+            [expr {$crossing + 0.5 * $ring - 1e-12}] [expr {$crossing + 0.5 * $ring + 1e-12}]
+        lappend values 0.0 1.8 1.8 0.0
+    }
+    return [list $times $values]
+}
+
+proc step_edges {step_time shift} {
+    set edges {}
+    for {set index 0} {$index < 30} {incr index} {
+        set edge [expr {5e-9 + $index * 10e-9}]
+        lappend edges [expr {$edge > $step_time ? $edge + $shift : $edge}]
+    }
+    return $edges
+}
+
+proc settling {step share count} {
+    lmap m [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12} 0 [expr {$count - 1}]] {expr {$step * (1 - pow($share, $m))}}
+}
+
+test step_delays-1.1 {delays of a known settling, in ps} -body {
+    set expected [settling 156.25e-12 0.3 8]
+    lassign [stepped_output 100e-12 {0} $expected 82.5e-9] times values
+    set delays [measure::step_delays $times $values 0.9 [step_edges 82.5e-9 156.25e-12] 82.5e-9 10e-9 1.25e-9 0.5e-9 8]
+    lmap value $delays {format %.1f [expr {$value * 1e12}]}
+} -result {0.0 109.4 142.2 152.0 155.0 155.9 156.1 156.2}
+
+test step_delays-1.2 {a negative step gives negative delays} -body {
+    set expected [lmap value [settling 156.25e-12 0.5 4] {expr {-$value}}]
+    lassign [stepped_output 100e-12 {0} $expected 82.5e-9] times values
+    set delays [measure::step_delays $times $values 0.9 [step_edges 82.5e-9 -156.25e-12] 82.5e-9 10e-9 1.25e-9 0.5e-9 4]
+    lmap value $delays {format %.1f [expr {$value * 1e12}]}
+} -result {0.0 -78.1 -117.2 -136.7}
+
+test step_delays-1.3 {the base is the mean of the last four cycles before the step, either order of the wobble} -body {
+    set result {}
+    foreach wobble {{-3e-12 1e-12 3e-12 -1e-12} {3e-12 -1e-12 -3e-12 1e-12}} {
+        lassign [stepped_output 100e-12 $wobble {0 50e-12 80e-12} 82.5e-9] times values
+        set delays [measure::step_delays $times $values 0.9 [step_edges 82.5e-9 156.25e-12] 82.5e-9 10e-9 1.25e-9 0.5e-9 3]
+        lappend result [lmap value $delays {format %.2f [expr {$value * 1e12}]}]
+    }
+    set result
+} -result {{0.00 50.00 80.00} {0.00 50.00 80.00}}
+
+test step_delays-1.4 {an output near the wrap of its period is followed across it} -body {
+    lassign [stepped_output 1.2e-9 {0} {0 100e-12 150e-12} 82.5e-9] times values
+    set delays [measure::step_delays $times $values 0.9 [step_edges 82.5e-9 156.25e-12] 82.5e-9 10e-9 1.25e-9 0.5e-9 3]
+    lmap value $delays {format %.2f [expr {$value * 1e12}]}
+} -result {0.00 100.00 150.00}
+
+test step_delays-2.1 {too few edges after the step fail} -body {
+    lassign [stepped_output 100e-12 {0} {0} 82.5e-9] times values
+    measure::step_delays $times $values 0.9 [step_edges 82.5e-9 0] 82.5e-9 10e-9 1.25e-9 0.5e-9 25
+} -returnCodes error -result {measure::step_delays: 22 edges after the step, 25 needed}
+
+test step_delays-2.2 {an output that stops fails} -body {
+    lassign [stepped_output 100e-12 {0} {0} 82.5e-9] times values
+    set cut [lsearch -sorted -real -bisect $times 150e-9]
+    measure::step_delays [lrange $times 0 $cut] [lrange $values 0 $cut] 0.9 [step_edges 82.5e-9 0] 82.5e-9 10e-9 1.25e-9 0.5e-9 20
+} -returnCodes error -match glob -result {measure::step_delays: no output crossing within 1.5 periods before *}
+
+test step_delays-2.3 {a garbled edge fails} -body {
+    lassign [stepped_output 100e-12 {0} {0} 82.5e-9] times values
+    measure::step_delays $times $values 0.9 {5e-9 15e-9 2x5e-9} 82.5e-9 10e-9 1.25e-9 0.5e-9 3
+} -returnCodes error -match glob -result {measure::step_delays: edges*not a finite number*}
+
+test step_delays-2.4 {no edges before the step fail} -body {
+    lassign [stepped_output 100e-12 {0} {0} 82.5e-9] times values
+    measure::step_delays $times $values 0.9 [step_edges 82.5e-9 0] 2e-9 10e-9 1.25e-9 0.5e-9 3
+} -returnCodes error -result {measure::step_delays: 0 edges before the step, 4 needed}
+
+test step_error-1.1 {largest difference in % of the step, either order} -body {
+    list [format %.2f [measure::step_error_pct {0 100e-12 150e-12} {0 90e-12 160e-12} 156.25e-12]] \
+        [format %.2f [measure::step_error_pct {0 90e-12 160e-12} {0 100e-12 140e-12} 156.25e-12]]
+} -result {6.40 12.80}
+
+test step_error-2.1 {unequal lengths fail} -body {
+    measure::step_error_pct {0 1} {0} 1
+} -returnCodes error -result {measure::step_error_pct: 2 model samples against 1 transistor samples}
+
+test step_error-2.2 {a zero step fails} -body {
+    measure::step_error_pct {0 1} {0 1} 0
+} -returnCodes error -result {measure::step_error_pct: the step is zero}
+
+test step_error-2.3 {a garbled sample fails} -body {
+    measure::step_error_pct {0 1} {0 nan} 1
+} -returnCodes error -match glob -result {measure::step_error_pct: transistor*not a finite number*}
+
 # ngspice end to end
 
 test ngspice-1.1 {wrdata of an RC driven at 125 MHz, all three layouts} -body {

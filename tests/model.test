@@ -19,8 +19,8 @@ proc near {value expected tolerance} {
 # the tuning law, evaluated the way the fit run samples it (MHz)
 proc law_points {law band corner} {
     set points {}
-    foreach {b fine temperature} [list 0 256 $corner 16 256 $corner $band 128 $corner $band 384 $corner \
-                                      $band 256 27 $band 256 -40 $band 256 125] {
+    foreach {b fine temperature} [list 0 512 $corner 16 512 $corner $band 256 $corner $band 768 $corner \
+                                      $band 512 27 $band 512 -40 $band 512 125] {
         lappend points [expr {[fit::frequency $law $b $fine $temperature] / 1e6}]
     }
     return $points
@@ -83,7 +83,7 @@ test tuning-missing {six points are too few} -body {
 test codes-mid {the band chosen puts the code nearest mid scale} -body {
     lassign [fit::codes $law 800e6 27] band fine
     set here [fit::frequency $law $band $fine 27]
-    list [near $here 800e6 1] [expr {abs($fine - 255.5) < 0.5 * 511 / 2}]
+    list [near $here 800e6 1] [expr {abs($fine - 511.5) < 0.5 * 1023 / 2}]
 } -result {1 1}
 
 test codes-unreachable {a target no band reaches fails} -body {
@@ -328,7 +328,7 @@ proc static_phase {sampled {extra {}}} {
     }
     set lines [list "isovane model test: static phase" "vdelay ref_delay 0 0" "vtemp temp 0 27" "vzero zero 0 0" \
                    "vhigh high 0 1.8" \
-                   "nring ref_delay temp zero high high zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
+                   "nring ref_delay temp zero high high zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
                    "+ zero high zero zero zero zero zero zero zero ref_clk early pol div_out phase detuning ring" \
                    ".model ring isovane_ring f_band0=802e6 pull_sin1=0.05 wake_delay=0 wake_tau=1p phase_start=0.1 sampled=$sampled $extra" \
                    ".control" "pre_osdi $osdi" "tran 0.1n 1u 0 1n uic" \
@@ -365,7 +365,7 @@ test device-divider-count {the divided clock counts the ring's phase} -body {
     set osdi [file join $device_folder isovane_ring.osdi]
     set lines [list "isovane model test: divider count" "vdelay ref_delay 0 0" "vtemp temp 0 27" "vzero zero 0 0" \
                    "vhigh high 0 1.8" \
-                   "nring ref_delay temp zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
+                   "nring ref_delay temp zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
                    "+ zero high zero zero zero zero zero zero zero ref_clk early pol div_out phase detuning ring" \
                    ".model ring isovane_ring f_band0=808e6 wake_delay=0 wake_step=0 divider_points=8" \
                    ".control" "pre_osdi $osdi" "tran 0.1n 1u 0 1n uic" "set wr_singlescale" "set wr_vecnames" \
@@ -376,6 +376,35 @@ test device-divider-count {the divided clock counts the ring's phase} -body {
     list [llength [fit::rising $times [dict get $columns v(div_out)] 0.9]] \
         [llength [fit::rising $times [dict get $columns v(ref_clk)] 0.9]]
 } -result {101 100}
+
+# A ring 50% fast (77 C at 1% a degree) runs free for 2.5 us, about 1000 ring cycles ahead of its count, then holds
+# still at 27 C; a restart at 3 us must put the divided edge on the crossing nearest the reference edge, whatever
+# the jump. The edge then leads by d = theta - round(theta) ring cycles, and early turns where the skew is -d / (N fref).
+# phase_start puts d near a quarter cycle, clear of the rounding at a half, and the jump off a multiple of N.
+proc restart_run {name skew} {
+    global device_folder
+    set osdi [file join $device_folder isovane_ring.osdi]
+    set lines [list "isovane model test: restart after a free run" "vdelay ref_delay 0 0" \
+                   "vtemp temp 0 pwl(0 77 2.5u 77 2.501u 27)" "vzero zero 0 0" "vhigh high 0 1.8" \
+                   "valign align 0 pwl(0 0 3.005u 0 3.00745u 1.8 3.015u 1.8 3.01745u 0)" \
+                   "nring ref_delay temp zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
+                   "+ zero zero zero high zero align zero zero zero zero zero ref_clk early pol div_out phase detuning ring" \
+                   ".model ring isovane_ring f_band0=800e6 temp_linear=0.01 wake_delay=0 wake_step=0 phase_start=3.05 count_start=0 skew_offset=$skew skew_trim_step=0" \
+                   ".control" "pre_osdi $osdi" "tran 0.1n 3.4u 0 1n uic" \
+                   "let phase_end = 0" "meas tran phase_end find v(phase) at=3.35u" "echo \"phase_end = \$&phase_end\"" \
+                   "let early_end = -1" "meas tran early_end find v(early) at=3.35u" "echo \"early_end = \$&early_end\"" \
+                   ".endc" ".end"]
+    model::values [dict get [model::ngspice $device_folder $name [join $lines \n]] log]
+}
+
+test device-restart-free-run {a restart after a long free run lands on the crossing, early turning within 20 ps of it} -body {
+    set first [restart_run restart0 0]
+    set theta [dict get $first phase_end]
+    set lead [expr {($theta - round($theta)) / 800e6}]
+    set ahead [restart_run restart1 [expr {-$lead + 20e-12}]]
+    set behind [restart_run restart2 [expr {-$lead - 20e-12}]]
+    list [expr {$theta > 900}] [dict get $ahead early_end] [dict get $behind early_end]
+} -result {1 1.8 0}
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)

@@ -96,6 +96,19 @@ test change-1.3 {the larger change when it is positive} -body {
     skew::larger_change 0.0 9.0 -2.0
 } -result 9.0
 
+# deck
+
+test deck-1.1 {the deck drives the ten fine bits and the top's fine9 port} -body {
+    set deck [skew::deck header.spice cells.spice isovane.spice 1.8 "" [list [dict create name n8 ratio 8]]]
+    list [regexp {\nvfine9 fine9 0 } $deck] [regexp {\nvfine10 } $deck] [regexp {fine8 fine9 inj_en} $deck]
+} -result {1 0 1}
+
+test deck-1.2 {the fine points sit at a quarter and three quarters of 1024 codes} -body {
+    set deck [skew::deck header.spice cells.spice isovane.spice 1.8 "" [list [dict create name n8 ratio 8]]]
+    list [regexp {alterparam fine = 256\n} $deck] [regexp {alterparam fine = 768\n} $deck] \
+        [regexp {fine=512 } $deck] [regexp {0\), 1023\)} $deck]
+} -result {1 1 1 1}
+
 # log reading
 
 test values-1.1 {reads name = value lines and skips words} -body {

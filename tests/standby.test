@@ -5,6 +5,8 @@ namespace import tcltest::test
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts wake.tcl]
+set standby_procedures_only 1
+source [file join $here .. benches standby.tcl]
 tcltest::configure -verbose {pass error} {*}$argv
 
 # signal generators
@@ -292,6 +294,103 @@ test unclamped-2.1 {a missing waveform fails} -body {
 test unclamped-2.2 {nothing to check fails} -body {
     wake::unclamped $nodes {} {} 1.8 0 4e-9
 } -returnCodes error -match glob -result {*no node*}
+
+# divider count after the restart
+
+# An 800 MHz ring locked to 100 MHz: pulse 1's trigger at 7.3 ns + k 10 ns, the aligner's sample 330 ps after it,
+# the counted tap rising shift after the trigger, and from 17 ns on a divided edge 500 ps after the tap edge next
+# to each trigger, every spacing ring periods.
+proc locked_edges {shift {spacing 8} {late 0}} {
+    set period 1.25e-9
+    set samples [lmap k {0 1 2 3 4 5 6} {expr {7.63e-9 + $k * 10e-9}}]
+    set taps {}
+    for {set m 0} {$m < 60} {incr m} {
+        lappend taps [expr {7.3e-9 + $shift + ($m - 4) * $period}]
+    }
+    set divided {}
+    for {set k 0} {$k < 5} {incr k} {
+        set edge [expr {17.3e-9 + $shift + $late * $period + $k * $spacing * $period + 500e-12}]
+        if {$edge < 70e-9} {
+            lappend divided $edge
+        }
+    }
+    list $divided $taps $samples
+}
+
+proc lead_ps {count} {
+    format %.1f [expr {[dict get $count worst_lead] * 1e12}]
+}
+
+test divided_count-1.1 {the designated crossing, every 8 ring periods: right, 310 ps ahead of the sample} -body {
+    lassign [locked_edges 20e-12] divided taps samples
+    set count [standby::divided_count $divided $taps $samples 15e-9 1.25e-9 8]
+    list [dict get $count edges] [format %.3f [dict get $count worst_cycles]] [lead_ps $count] [dict get $count right]
+} -result {5 8.000 310.0 1}
+
+test divided_count-1.2 {a tap rising 80 ps before the trigger is still the designated crossing} -body {
+    lassign [locked_edges -80e-12] divided taps samples
+    set count [standby::divided_count $divided $taps $samples 15e-9 1.25e-9 8]
+    list [lead_ps $count] [dict get $count right]
+} -result {410.0 1}
+
+test divided_count-1.3 {the other crossing, half a ring period away, is wrong} -body {
+    lassign [locked_edges [expr {20e-12 + 625e-12}]] divided taps samples
+    set count [standby::divided_count $divided $taps $samples 15e-9 1.25e-9 8]
+    list [lead_ps $count] [dict get $count right]
+} -result {-315.0 0}
+
+test divided_count-1.4 {an edge one ring period late, clocked by the next tap edge, is wrong} -body {
+    lassign [locked_edges 20e-12 8 1] divided taps samples
+    set count [standby::divided_count $divided $taps $samples 15e-9 1.25e-9 8]
+    list [lead_ps $count] [dict get $count right]
+} -result {-940.0 0}
+
+test divided_count-1.5 {a count of 7 against a ratio of 8 is wrong} -body {
+    lassign [locked_edges 20e-12 7] divided taps samples
+    set count [standby::divided_count $divided $taps $samples 15e-9 1.25e-9 8]
+    list [format %.3f [dict get $count worst_cycles]] [dict get $count right]
+} -result {7.000 0}
+
+test divided_count-1.6 {a ring period twice the true one reads 4 cycles and is wrong} -body {
+    lassign [locked_edges 20e-12] divided taps samples
+    set count [standby::divided_count $divided $taps $samples 15e-9 2.5e-9 8]
+    list [format %.3f [dict get $count worst_cycles]] [dict get $count right]
+} -result {4.000 0}
+
+test divided_count-1.7 {the worst lead and spacing are found in either order} -body {
+    set samples {10.33e-9 20.33e-9 30.33e-9 40.33e-9}
+    set taps {9.9e-9 10.0e-9 20.1e-9 30.3e-9 40.0e-9}
+    set forward [standby::divided_count {10.5e-9 20.5e-9 30.8e-9 40.8e-9} $taps $samples 5e-9 1.25e-9 8]
+    set taps {9.9e-9 10.3e-9 20.1e-9 30.0e-9 40.0e-9}
+    set backward [standby::divided_count {10.9e-9 20.6e-9 30.6e-9 40.6e-9} $taps $samples 5e-9 1.25e-9 8]
+    lmap count [list $forward $backward] {
+        list [lead_ps $count] [format %.2f [dict get $count worst_cycles]] [dict get $count right]
+    }
+} -result {{30.0 8.24 1} {30.0 7.76 1}}
+
+test divided_count-2.1 {two divided edges after the restart fail} -body {
+    lassign [locked_edges 20e-12] divided taps samples
+    standby::divided_count $divided $taps $samples 40e-9 1.25e-9 8
+} -returnCodes error -match glob -result {*2 divided edges*}
+
+test divided_count-2.2 {a divided edge with no tap rise a ring period before it fails} -body {
+    standby::divided_count {10e-9 20e-9 30e-9} {1e-9 2e-9} {10e-9} 5e-9 1.25e-9 8
+} -returnCodes error -match glob -result {*no tap rise*}
+
+test divided_count-2.3 {a garbled edge fails} -body {
+    lassign [locked_edges 20e-12] divided taps samples
+    standby::divided_count [lreplace $divided 1 1 x] $taps $samples 15e-9 1.25e-9 8
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test divided_count-2.4 {no sample fails} -body {
+    lassign [locked_edges 20e-12] divided taps samples
+    standby::divided_count $divided $taps {} 15e-9 1.25e-9 8
+} -returnCodes error -match glob -result {*samples has 0 values*}
+
+test divided_count-2.5 {a zero ring period fails} -body {
+    lassign [locked_edges 20e-12] divided taps samples
+    standby::divided_count $divided $taps $samples 15e-9 0 8
+} -returnCodes error -match glob -result {*must be positive*}
 
 # summary
 

@@ -6,7 +6,7 @@
 .param kf=1.554e12 cunit=4.5f cnode=78f
 .param rload=1.3k period=2.2562
 * period is the ring's period in units of cnode/(alpha*vring), measured on this model
-.param alpha={kf*cnode*period/rload} gon={1/300}
+.param alpha={kf*cnode*period/rload} gon={1/100}
 .func hi(x) {smooth((x/v(vdd,vss) - 0.3)/0.4)}
 .func smooth(u) {min(max(u,0),1)*min(max(u,0),1)*(3 - 2*min(max(u,0),1))}
 
@@ -25,11 +25,11 @@ xs2n vss s2n s1n s2p istage scale asleep ring_core_node
 xs3p vss s3p s2p s3n istage scale asleep ring_core_node
 xs3n vss s3n s2n s3p istage scale asleep ring_core_node
 
-* injection switches, nfet w=2 from the node common mode; the stage 3 dummy is only its junctions
+* injection switches, nfet w=6 from the node common mode; the stage 3 dummy is only its junctions
 binj1 s1p s1n I = gon*0.5*(1+tanh((v(inj1,vss)-0.5*v(scale,vss)-0.55)/0.12))*v(s1p,s1n)
 binj2 s2p s2n I = gon*0.5*(1+tanh((v(inj2,vss)-0.5*v(scale,vss)-0.55)/0.12))*v(s2p,s2n)
-cgate1 inj1 vss 3f
-cgate2 inj2 vss 3f
+cgate1 inj1 vss 9f
+cgate2 inj2 vss 9f
 
 * replica stages on the ring's band and current
 xrap vss repa_p ref_n repa_n istage scale asleep ring_core_node

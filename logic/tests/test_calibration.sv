@@ -15,12 +15,12 @@ module test_calibration;
     logic [7:0] wdata = 8'd0;
     logic       use_presets = 1'b0;
     logic [4:0] band_preset = 5'd0;
-    logic [8:0] fine_preset = 9'd0;
+    logic [9:0] fine_preset = 10'd0;
     logic [4:0] trim_preset = 5'd0;
     logic [1:0] ratio_preset = 2'b10;
     logic       trim_search = 1'b0;
     logic [4:0] band;
-    logic [8:0] fine;
+    logic [9:0] fine;
     logic       inj_en;
     logic       inj2_en;
     logic [1:0] div_sel;
@@ -51,12 +51,12 @@ module test_calibration;
     endfunction
 
     function automatic real free_hz(input int band_code, input real fine_code);
-        return top_hz * (1.0 + span * fine_code / 511.0) / (1.0 + slope * band_code);
+        return top_hz * (1.0 + span * fine_code / 1023.0) / (1.0 + slope * band_code);
     endfunction
 
     // fine code at which the ring runs at the target, as a real number
     function automatic real fine_for_target(input int band_code, input real target_hz);
-        return 511.0 * (target_hz * (1.0 + slope * band_code) / top_hz - 1.0) / span;
+        return 1023.0 * (target_hz * (1.0 + slope * band_code) / top_hz - 1.0) / span;
     endfunction
 
     function automatic bit ring_locked();
@@ -70,7 +70,7 @@ module test_calibration;
         if (sleep === 1'b1 || rst_n !== 1'b1)
             half = 5.0;
         else if (slipping)
-            half = 5.0 / 1.03;
+            half = 5.0 / 1.05;
         else if (ring_locked())
             half = 5.0;
         else
@@ -85,7 +85,7 @@ module test_calibration;
         real error;
         #1;
         cycle++;
-        error = (fine - fine_for_target(band, ratio_of(div_sel) * 100e6)) + 2.0 * (det_trim - trim_zero);
+        error = (fine - fine_for_target(band, ratio_of(div_sel) * 100e6)) + 4.0 * (det_trim - trim_zero);
         if (!ring_locked())
             error = free_hz(band, fine) > ratio_of(div_sel) * 100e6 ? 1.0 : -1.0;
         early = slipping ? cycle % 2 : error > 0.0;
@@ -134,7 +134,7 @@ module test_calibration;
     function automatic int band_expected(input real target_hz);
         int chosen = 0;
         for (int bit_index = 4; bit_index >= 0; bit_index--)
-            if (free_hz(chosen | (1 << bit_index), 256) >= target_hz)
+            if (free_hz(chosen | (1 << bit_index), 512) >= target_hz)
                 chosen |= 1 << bit_index;
         return chosen;
     endfunction
@@ -142,8 +142,8 @@ module test_calibration;
     // the band windows resolve 0.8% (two edges in 256), so a band whose mid-scale frequency lies
     // that close to the target may go either way
     function automatic bit band_acceptable(input int band_code, input real target_hz);
-        return free_hz(band_code, 256) >= 0.992 * target_hz
-            && (band_code == 31 || free_hz(band_code + 1, 256) < 1.008 * target_hz);
+        return free_hz(band_code, 512) >= 0.992 * target_hz
+            && (band_code == 31 || free_hz(band_code + 1, 512) < 1.008 * target_hz);
     endfunction
 
     task automatic cold_start(input logic [1:0] ratio_code);
@@ -164,7 +164,7 @@ module test_calibration;
         fine_target = fine_for_target(band, target_hz);
         check($sformatf("N = %0.0f: band %0d (%0d by exact count), fine %0d for %.1f, in %0d cycles, %0d windows",
                         ratio_of(ratio_code), band, band_chosen, fine, fine_target, calibration_cycles, windows_seen),
-              cycles > 0 && band_acceptable(band, target_hz) && fine >= fine_target - 1.5 && fine <= fine_target + 1.5
+              cycles > 0 && band_acceptable(band, target_hz) && fine >= fine_target - 3.0 && fine <= fine_target + 3.0
               && div_sel === ratio_code && !injected_during_search);
         wait_for("track", 100, cycles);
         check($sformatf("N = %0.0f: trim search %0d cycles, det_trim %0d (zero at %.1f)",
@@ -178,7 +178,7 @@ module test_calibration;
     initial begin
         int   cycles;
         logic [4:0] band_held;
-        logic [8:0] fine_held;
+        logic [9:0] fine_held;
         logic [4:0] trim_held;
         int   sleep_seen;
         int   inject_seen;
@@ -194,8 +194,9 @@ module test_calibration;
         top_hz = 0.6e9;
         reset_logic();
         wait_for("cal_fail", 40000, cycles);
-        check($sformatf("slow ring: cal_fail after %0d cycles at band %0d, fine %0d", cycles, band, fine),
-              cycles > 0 && band == 5'd0 && inj_en === 1'b0);
+        repeat (2) @(posedge ref_clk);
+        #2 check($sformatf("slow ring: cal_fail after %0d cycles at band %0d, fine %0d", cycles, band, fine),
+              cycles > 0 && band == 5'd0 && fine == 10'd1023 && inj_en === 1'b0);
         repeat (100) @(posedge ref_clk);
         #2 check("slow ring: cal_fail held with injection off", cal_fail === 1'b1 && inj_en === 1'b0 && lock === 1'b0);
 
@@ -203,15 +204,25 @@ module test_calibration;
         top_hz = 3.0e9;
         reset_logic();
         wait_for("cal_fail", 40000, cycles);
-        check($sformatf("fast ring: cal_fail after %0d cycles at band %0d, fine %0d", cycles, band, fine),
-              cycles > 0 && band == 5'd31 && inj_en === 1'b0);
+        repeat (2) @(posedge ref_clk);
+        #2 check($sformatf("fast ring: cal_fail after %0d cycles at band %0d, fine %0d", cycles, band, fine),
+              cycles > 0 && band == 5'd31 && fine == 10'd1 && inj_en === 1'b0);
 
         // the target 4 LSB from the top of band 0, inside the guard, with no band left
-        top_hz = 800e6 / (1.0 + span * 507.0 / 511.0);
+        top_hz = 800e6 / (1.0 + span * 1019.0 / 1023.0);
         reset_logic();
         wait_for("cal_fail", 40000, cycles);
-        check($sformatf("guard at the top of band 0: cal_fail after %0d cycles, fine %0d", cycles, fine),
-              cycles > 0 && band == 5'd0 && inj_en === 1'b0);
+        repeat (2) @(posedge ref_clk);
+        #2 check($sformatf("guard at the top of band 0: cal_fail after %0d cycles, fine %0d", cycles, fine),
+              cycles > 0 && band == 5'd0 && inj_en === 1'b0 && fine == 10'd1019);
+
+        // the target 12 LSB from the top, just outside the guard: injection on
+        top_hz = 800e6 / (1.0 + span * 1011.0 / 1023.0);
+        reset_logic();
+        wait_for("inject", 40000, cycles);
+        @(posedge ref_clk);
+        #2 check($sformatf("12 LSB from the top of band 0: injection after %0d cycles, fine %0d", cycles, fine),
+                 cycles > 0 && band == 5'd0 && fine >= 10'd1008 && fine <= 10'd1014 && cal_fail === 1'b0);
 
         // band steps of 23%, wider than half the fine span: band 0 is fast at fine 0, so the
         // search moves to band 1
@@ -222,30 +233,31 @@ module test_calibration;
         @(posedge ref_clk);
         #2 check($sformatf("guard at the bottom of band 0: band %0d, fine %0d for %.1f, cal_fail %0d",
                            band, fine, fine_for_target(1, 800e6), cal_fail),
-                 cycles > 0 && band == 5'd1 && fine >= fine_for_target(1, 800e6) - 1.5
-                 && fine <= fine_for_target(1, 800e6) + 1.5 && cal_fail === 1'b0);
+                 cycles > 0 && band == 5'd1 && fine >= fine_for_target(1, 800e6) - 3.0
+                 && fine <= fine_for_target(1, 800e6) + 3.0 && cal_fail === 1'b0);
 
         // a gap between bands: band 0 fast at fine 0, band 1 slow at full scale
         slope = 0.5;
         reset_logic();
         wait_for("cal_fail", 60000, cycles);
-        check($sformatf("gap between bands 0 and 1: cal_fail after %0d cycles at band %0d, fine %0d", cycles, band, fine),
-              cycles > 0 && band == 5'd1 && inj_en === 1'b0);
+        repeat (2) @(posedge ref_clk);
+        #2 check($sformatf("gap between bands 0 and 1: cal_fail after %0d cycles at band %0d, fine %0d", cycles, band, fine),
+              cycles > 0 && band == 5'd1 && fine == 10'd1023 && inj_en === 1'b0);
         slope = 0.06;
 
         // overrides: band and fine from the registers, no count window
         top_hz = 1.5e9;
         reset_logic();
         write(4'd2, 8'd18);
-        write(4'd3, 8'd207);
-        write(4'd4, 8'd0);
+        write(4'd3, 8'd158);
+        write(4'd4, 8'd1);
         write(4'd1, 8'h03);
         write(4'd0, 8'h86);
         wait_for("inject", 100, cycles);
         @(posedge ref_clk);
         #2 check($sformatf("overrides: injection %0d cycles after the write, band %0d, fine %0d, %0d windows",
                         cycles, band, fine, windows_seen),
-              cycles > 0 && cycles < 10 && band == 5'd18 && fine == 9'd207 && windows_seen == 0);
+              cycles > 0 && cycles < 10 && band == 5'd18 && fine == 10'd414 && windows_seen == 0);
         wait_for("lock", 300, cycles);
         check($sformatf("overrides: lock after %0d cycles", cycles), cycles > 0);
 
@@ -266,7 +278,8 @@ module test_calibration;
               cycles > 0 && band_acceptable(band, 800e6) && recalibrations == 1);
         addr = 4'd8;
 
-        // a divided clock 3% off while the decisions still alternate: loss on the count alone
+        // a divided clock 5% off while the decisions still alternate: loss on the count alone. At 3%
+        // a 64-cycle window holds 1.9 extra edges, which the sampling phase can read as one.
         repeat (50) @(posedge ref_clk);
         slipping = 1'b1;
         wait_for("unlock", 300, cycles);
@@ -319,7 +332,7 @@ module test_calibration;
         check("reset mid-calibration: in the fine search after 3000 cycles", cycles < 0 && dut.sequencer.searching_fine);
         rst_n = 1'b0;
         #1 check("reset mid-calibration: codes return to reset values",
-                 band === 5'd0 && fine === 9'd256 && inj_en === 1'b0 && det_trim === 5'd0);
+                 band === 5'd0 && fine === 10'd512 && inj_en === 1'b0 && det_trim === 5'd0);
         #20 rst_n = 1'b1;
         windows_seen = 0;
         wait_for("lock", 40000, cycles);

@@ -4,14 +4,14 @@ module test_cosim;
 
     `include "checks.svh"
 
-    logic [0:41] to_logic;
-    logic [0:35] from_logic;
+    logic [0:42] to_logic;
+    logic [0:36] from_logic;
 
     isovane_cosim dut (
         .to_logic(to_logic[0:31]),
-        .to_logic_upper(to_logic[32:41]),
+        .to_logic_upper(to_logic[32:42]),
         .from_logic(from_logic[0:31]),
-        .from_logic_upper(from_logic[32:35])
+        .from_logic_upper(from_logic[32:36])
     );
 
     task automatic clock(input int cycles);
@@ -21,11 +21,16 @@ module test_cosim;
         end
     endtask
 
-    function automatic int field(input logic [0:35] bits, input int first, input int width);
+    function automatic int field(input logic [0:36] bits, input int first, input int width);
         int value = 0;
         for (int k = 0; k < width; k++)
             value += int'(bits[first + k]) << k;
         return value;
+    endfunction
+
+    // fine[8:0] on bits 5..13, fine[9] on bit 36
+    function automatic int fine_out();
+        return field(from_logic, 5, 9) + (int'(from_logic[36]) << 9);
     endfunction
 
     task automatic put(input int first, input int width, input int value);
@@ -36,24 +41,27 @@ module test_cosim;
     initial begin
         logic [12:0] counted;
 
-        // presets: band 22, fine 300, trim 21, ratio 01; early high, pol low
+        // presets: band 22, fine 812, trim 21, ratio 01; early high, pol low
         to_logic = '0;
         to_logic[2] = 1'b1;
         to_logic[19] = 1'b1;
         put(20, 5, 22);
         put(25, 9, 300);
+        to_logic[42] = 1'b1;
         put(34, 5, 21);
         put(39, 2, 1);
         put(7, 4, 4'd8);
         #1000;
-        check("vector width: 42 in, 36 out", $bits(to_logic) == 42 && $bits(from_logic) == 36);
+        check("vector width: 43 in, 37 out", $bits(to_logic) == 43 && $bits(from_logic) == 37);
         check("no unknown output bit in reset", !$isunknown(from_logic));
-        check("fine bits 5..13 hold mid scale in reset", field(from_logic, 5, 9) == 256);
+        check("fine bits 5..13 low and bit 36 high, mid scale, in reset",
+              field(from_logic, 5, 9) == 0 && from_logic[36] === 1'b1);
 
         to_logic[1] = 1'b1;
         clock(8);
         check($sformatf("band bits 0..4 give %0d", field(from_logic, 0, 5)), field(from_logic, 0, 5) == 22);
         check($sformatf("fine bits 5..13 give %0d", field(from_logic, 5, 9)), field(from_logic, 5, 9) == 300);
+        check("fine bit 9 on bit 36 from fine_preset bit 9 on input 42", from_logic[36] === 1'b1);
         check($sformatf("det_trim bits 20..24 give %0d", field(from_logic, 20, 5)), field(from_logic, 20, 5) == 21);
         check($sformatf("div_sel bits 16..17 give %0d", field(from_logic, 16, 2)), field(from_logic, 16, 2) == 1);
         check("inj_en bit 14 and inj2_en bit 15 low before injection", from_logic[14:15] === 2'b00);
@@ -68,8 +76,7 @@ module test_cosim;
 
         // early bit 2 high lowers the fine code once tracking
         clock(3);
-        check($sformatf("fine tracks down with early high (%0d)", field(from_logic, 5, 9)),
-              field(from_logic, 5, 9) == 298);
+        check($sformatf("fine tracks down with early high (%0d)", fine_out()), fine_out() == 808);
 
         // status through addr bits 7..10 and rdata bits 28..35: inj_en and calibrated
         clock(1);

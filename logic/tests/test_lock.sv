@@ -9,7 +9,7 @@ module test_lock;
     logic       enable = 1'b0;
     logic       early = 1'b0;
     logic       gear_change = 1'b0;
-    logic [8:0] fine = 9'd200;
+    logic [9:0] fine = 10'd400;
     logic       lock;
     logic       lost;
     int         lost_pulses = 0;
@@ -40,7 +40,7 @@ module test_lock;
     task automatic restart();
         enable = 1'b0;
         gear_change = 1'b0;
-        fine = 9'd200;
+        fine = 10'd400;
         decide(1'b0);
         enable = 1'b1;
     endtask
@@ -82,27 +82,31 @@ module test_lock;
 
         // guard
         restart();
-        fine = 9'd7;
+        fine = 10'd7;
         alternate_until_lock(64, taken);
         check("no lock at fine 7", !lock);
         restart();
-        fine = 9'd504;
+        fine = 10'd1016;
         alternate_until_lock(64, taken);
-        check("no lock at fine 504", !lock);
+        check("no lock at fine 1016", !lock);
         restart();
-        fine = 9'd8;
+        fine = 10'd8;
         alternate_until_lock(64, taken);
         check($sformatf("lock at fine 8 (%0d)", taken), lock && taken == 16);
         restart();
-        fine = 9'd503;
+        fine = 10'd1015;
         alternate_until_lock(64, taken);
-        check($sformatf("lock at fine 503 (%0d)", taken), lock && taken == 16);
+        check($sformatf("lock at fine 1015 (%0d)", taken), lock && taken == 16);
+        restart();
+        fine = 10'd516;
+        alternate_until_lock(64, taken);
+        check($sformatf("lock at fine 516, low nine bits 4 (%0d)", taken), lock && taken == 16);
         restart();
         for (int i = 0; i < 12; i++) begin
-            fine = i == 10 ? 9'd4 : 9'd200;
+            fine = i == 10 ? 10'd4 : 10'd400;
             decide(i % 2 == 0);
         end
-        fine = 9'd200;
+        fine = 10'd400;
         for (int i = 12; i < 16; i++)
             decide(i % 2 == 0);
         check("one cycle out of the guard spoils its window", !lock);
@@ -137,15 +141,23 @@ module test_lock;
         // loss at either end
         restart();
         alternate_until_lock(100, taken);
-        fine = 9'd511;
+        fine = 10'd1022;
         decide(1'b0);
-        check("lock lost at fine 511", !lock && lost);
+        check("lock held at fine 1022", lock);
+        fine = 10'd1023;
+        decide(1'b0);
+        check("lock lost at fine 1023", !lock && lost);
         restart();
         alternate_until_lock(100, taken);
-        fine = 9'd1;
+        fine = 10'd511;
+        decide(1'b0);
+        check("lock held at fine 511, the old top", lock);
+        restart();
+        alternate_until_lock(100, taken);
+        fine = 10'd1;
         decide(1'b1);
         check("lock held at fine 1", lock);
-        fine = 9'd0;
+        fine = 10'd0;
         decide(1'b0);
         check("lock lost at fine 0", !lock && lost);
 

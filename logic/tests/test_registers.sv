@@ -18,7 +18,7 @@ module test_registers;
     logic       fine_override;
     logic       trim_override;
     logic [4:0] band_code;
-    logic [8:0] fine_code;
+    logic [9:0] fine_code;
     logic [4:0] trim_code;
     logic [7:0] wake_cycles;
     logic [3:0] step = 4'd9;
@@ -29,7 +29,7 @@ module test_registers;
     logic       calibrated = 1'b1;
     logic       trim_at_end = 1'b0;
     logic [4:0] band = 5'd19;
-    logic [8:0] fine = 9'd301;
+    logic [9:0] fine = 10'd557;
     logic [4:0] det_trim = 5'd23;
     logic [7:0] recalibrations = 8'd3;
     int         calibrate_pulses = 0;
@@ -76,11 +76,11 @@ module test_registers;
         // reset values
         expect_read("control after reset (ratio /8, trim search on)", 4'd0, 8'h06);
         expect_read("overrides after reset", 4'd1, 8'h00);
-        expect_read("fine override high after reset (mid scale)", 4'd4, 8'h01);
+        expect_read("fine override high after reset (mid scale)", 4'd4, 8'h02);
         expect_read("trim override after reset (mid scale)", 4'd5, 8'h10);
         expect_read("wake wait after reset", 4'd6, 8'd10);
         check("fields after reset", ratio === 2'b10 && trim_search && !single_injection && !band_override
-              && !fine_override && !trim_override && fine_code === 9'd256 && trim_code === 5'd16
+              && !fine_override && !trim_override && fine_code === 10'd512 && trim_code === 5'd16
               && wake_cycles === 8'd10);
 
         // writes and read-back, reserved bits read 0
@@ -98,9 +98,12 @@ module test_registers;
         expect_read("band override written 0xed", 4'd2, 8'h0d);
         write(4'd3, 8'h5a);
         write(4'd4, 8'h00);
-        check($sformatf("fine override 0x05a (%0d)", fine_code), fine_code === 9'h05a);
+        check($sformatf("fine override 0x05a (%0d)", fine_code), fine_code === 10'h05a);
+        write(4'd4, 8'h02);
+        check($sformatf("fine override 0x25a, bit 9 alone (%0d)", fine_code), fine_code === 10'h25a);
         write(4'd4, 8'hff);
-        expect_read("fine override high written 0xff", 4'd4, 8'h01);
+        expect_read("fine override high written 0xff", 4'd4, 8'h03);
+        check($sformatf("fine override 0x35a (%0d)", fine_code), fine_code === 10'h35a);
         expect_read("fine override low", 4'd3, 8'h5a);
         write(4'd5, 8'h27);
         expect_read("trim override written 0x27", 4'd5, 8'h07);
@@ -118,7 +121,10 @@ module test_registers;
         expect_read("sequencer step", 4'd9, 8'd9);
         expect_read("band", 4'd10, 8'd19);
         expect_read("fine low", 4'd11, 8'd45);
-        expect_read("fine high", 4'd12, 8'd1);
+        expect_read("fine high, bit 9 alone", 4'd12, 8'd2);
+        fine = 10'd301;
+        expect_read("fine low", 4'd11, 8'd45);
+        expect_read("fine high, bit 8 alone", 4'd12, 8'd1);
         expect_read("det_trim", 4'd13, 8'd23);
         expect_read("recalibrations", 4'd14, 8'd3);
         write(4'd10, 8'h00);
@@ -130,7 +136,7 @@ module test_registers;
         // reset returns every field
         rst_n = 1'b0;
         #1;
-        check("fields return to reset values", ratio === 2'b10 && trim_search && fine_code === 9'd256
+        check("fields return to reset values", ratio === 2'b10 && trim_search && fine_code === 10'd512
               && wake_cycles === 8'd10 && rdata === 8'd0);
         summary();
     end

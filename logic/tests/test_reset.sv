@@ -15,12 +15,12 @@ module test_reset;
     logic [7:0] wdata;
     logic       use_presets;
     logic [4:0] band_preset;
-    logic [8:0] fine_preset;
+    logic [9:0] fine_preset;
     logic [4:0] trim_preset;
     logic [1:0] ratio_preset;
     logic       trim_search;
     logic [4:0] band;
-    logic [8:0] fine;
+    logic [9:0] fine;
     logic       inj_en;
     logic       inj2_en;
     logic [1:0] div_sel;
@@ -73,14 +73,14 @@ module test_reset;
         if (count > most)
             most = count;
         check({"all outputs known through clock edges in reset", names}, count == 0);
-        check("reset values", band === 5'd0 && fine === 9'd256 && !inj_en && !inj2_en && div_sel === 2'd0
+        check("reset values", band === 5'd0 && fine === 10'd512 && !inj_en && !inj2_en && div_sel === 2'd0
               && !div_invert && !div_align && det_trim === 5'd0 && rdata === 8'd0 && !sleep && !lock && !cal_fail);
 
         // release with known inputs and a loop that decides both ways
         early = 1'b0;
         pol = 1'b1;
         band_preset = 5'd9;
-        fine_preset = 9'd140;
+        fine_preset = 10'd640;
         trim_preset = 5'd12;
         ratio_preset = 2'b10;
         div_out = 1'b0;

@@ -18,11 +18,11 @@ module test_sequencer;
     logic       use_presets = 1'b1;
     logic       trim_search = 1'b0;
     logic [4:0] band_preset = 5'd22;
-    logic [8:0] fine_preset = 9'd300;
+    logic [9:0] fine_preset = 10'd600;
     logic [4:0] trim_preset = 5'd21;
     logic [1:0] ratio_preset = 2'b01;
     logic [4:0] band;
-    logic [8:0] fine;
+    logic [9:0] fine;
     logic       inj_en;
     logic       inj2_en;
     logic [1:0] div_sel;
@@ -42,7 +42,7 @@ module test_sequencer;
     logic       jump_pol;
 
     // per-cycle record, cycle 0 is the first edge after reset release
-    logic [8:0] fine_at [CYCLES];
+    logic [9:0] fine_at [CYCLES];
     logic [4:0] band_at [CYCLES];
     logic [CYCLES-1:0] inj_at;
     logic [CYCLES-1:0] align_at;
@@ -74,7 +74,7 @@ module test_sequencer;
             pol = jump_pol;
         end
         if (loop_closed)
-            early = fine > 9'(target);
+            early = fine > 10'(target);
     end
 
     task automatic run(input int cycles);
@@ -121,7 +121,7 @@ module test_sequencer;
               injected >= 8);
         ok = 1'b1;
         for (int i = 1; i < injected; i++)
-            ok &= band_at[i] === 5'd22 && fine_at[i] === 9'd300 && inj_at[i] === 1'b0;
+            ok &= band_at[i] === 5'd22 && fine_at[i] === 10'd600 && inj_at[i] === 1'b0;
         check($sformatf("pol %0d: preset codes held through the power-up wait", pol_value), ok);
         check($sformatf("pol %0d: preset trim and ratio applied", pol_value),
               det_trim === 5'd21 && div_sel === 2'b01);
@@ -139,10 +139,10 @@ module test_sequencer;
               tracking == aligned + 3);
         ok = 1'b1;
         for (int i = injected - 1; i <= tracking; i++)
-            ok &= fine_at[i] === 9'd300;
+            ok &= fine_at[i] === 10'd600;
         check($sformatf("pol %0d: fine code frozen until tracking", pol_value), ok);
         check($sformatf("pol %0d: first step after tracking starts", pol_value),
-              fine_at[tracking + 1] === 9'd298);
+              fine_at[tracking + 1] === 10'd596);
         check($sformatf("pol %0d: inj2_en follows inj_en, sleep and cal_fail low", pol_value), quiet_outputs);
     endtask
 
@@ -168,9 +168,9 @@ module test_sequencer;
 
         // lock around the loop, then a target jump with the other polarity
         pol = 1'b0;
-        target = 305;
+        target = 610;
         jump_cycle = 90;
-        jump_target = 325;
+        jump_target = 650;
         jump_pol = 1'b1;
         loop_closed = 1'b1;
         run(CYCLES);
@@ -194,7 +194,7 @@ module test_sequencer;
         relocked = first_rise(lock_at, realigned);
         check($sformatf("lock again %0d cycles after tracking restarts, fine %0d",
                         relocked - realigned - 3, fine_at[CYCLES - 1]),
-              relocked > 0 && fine_at[CYCLES - 1] >= 9'd324 && fine_at[CYCLES - 1] <= 9'd326);
+              relocked > 0 && fine_at[CYCLES - 1] >= 10'd648 && fine_at[CYCLES - 1] <= 10'd652);
         summary();
     end
 

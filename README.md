@@ -29,23 +29,24 @@ it. No block is drawn yet, so every transistor figure below is from the schemati
 ## Results
 
 Figures from the sign-off configuration's benches, each run with `signoff sim signoff/isovane.toml BENCH --corner C`
-on 2026-12-20 in a clean copy of the committed tree (schematic blocks). Rows not met yet are listed with their reasons
+on 2026-12-21 on the tree of this release (schematic blocks). Rows not met yet are listed with their reasons
 in `signoff/pending`, which CI prints.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| lowest and highest frequency (MHz) | osc | 364, 1277 | 285, 1053 | 472, 1562 | at most 600, at least 800 |
-| least band overlap (%) | osc | 86.7 | 80.7 | 90.9 | 10 |
-| fine span less the drift from -40 to 125 C (%) | osc | 26.8 | 22.6 | 27.2 | 0 |
-| ring slope at the 800 MHz codes (% per C) | osc | 0.027 | 0.014 | 0.021 | 0.05 (own row) |
-| fine span (%), LSB (%) | osc | 27.8, 0.058 | 25.8, 0.055 | 30.5, 0.063 | 26, 0.06 (own rows) |
-| right count and sign of the correction, 16 tracked cycles | loop, transistor run | yes | yes | yes | |
-| detector clock against the divided edge at trim 16 (ps) | loop, transistor run | 18.7 | 51.8 | 11.3 | |
-| reference spur on ph0 over the 16 tracked cycles (dBc) | loop, transistor run | -21.9 | -21.2 | -25.8 | -32 |
-| supply power of the analog blocks over the same cycles (mW) | loop, transistor run | 9.23 | 7.56 | 11.37 | 12 at tt |
+| lowest and highest frequency (MHz) | osc | 362, 1280 | 284, 1054 | 469, 1570 | at most 600, at least 800 |
+| least band overlap (%) | osc | 87.8 | 82.4 | 91.6 | 10 |
+| fine span less the drift from -40 to 125 C (%) | osc | 28.8 | 24.3 | 29.0 | 0 |
+| ring slope at the 800 MHz codes (% per C) | osc | 0.025 | 0.014 | 0.022 | 0.05 (own row) |
+| fine span (%), LSB (%), ten bits | osc | 29.6, 0.031 | 27.6, 0.029 | 32.4, 0.034 | 26, 0.06 (own rows) |
+| largest ph0 kick of a fine step across 511/512 and 512/510 (ps) | dac_step | 2.70 | 2.54 | 2.54 | 3 (own row) |
+| right count and sign of the correction, 16 tracked cycles | loop, transistor run | yes | yes, on the wrong crossing | yes | |
+| detector clock against the divided edge at trim 16 (ps) | loop, transistor run | 9.3 | 516 | 11.6 | |
+| reference spur on ph0 over the 16 tracked cycles (dBc) | loop, transistor run | -33.4 | -22.5 | -37.7 | -32 |
+| supply power of the analog blocks over the same cycles (mW) | loop, transistor run | 9.27 | 7.56 | 11.52 | 12 at tt |
 | reference cycles to lock, held 100 cycles | loop, settling run | not in CI | not in CI | not in CI | 100 |
 | failed checks of the logic bench; outputs unknown after reset | logic | 2; 0 | | | 0; 0 |
-| ring core alone, band 0, 1.74 mA (MHz) | ring (ring_core configuration) | 1253 | 1172 | 1347 | 800 |
+| ring core alone, band 0, 1.79 mA (MHz) | ring (ring_core configuration) | 1259 | 1175 | 1357 | 800 |
 
 The loop bench uses the specification's two-run form, because the whole loop on transistors takes over an hour of
 one core a corner. The sign-off run makes the first of the two runs; the settling run now takes about an hour of one
@@ -67,8 +68,9 @@ listed:
   checked on the waveforms.
 
 `lock_cycles` is printed only when both runs pass. The count, sign and spur figures above are from the transistor
-runs of `signoff sim` at each corner, with the sign test of the committed bench applied to the ff run's waveforms
-afterwards (its first form read the ff dither of 8 to 13 ps as a wrong sign).
+runs of `signoff sim` at each corner. At ss the run set div_invert to 0
+and counted tap5's crossing, half a ring period from the one the detector clock is set for, so the decisions all
+went one way and the code walked from 386 to 322 (doc/notes/loop-polarity-ss.md, listed as loop_polarity).
 
 ### Benches run outside CI
 
@@ -77,44 +79,47 @@ are run by hand (`make bench BENCH=NAME CORNER=C`, configuration benches/blocks.
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| largest ph0 kick of a fine step across 255/256 (ps) | dac_step | 2.47 | 3.90 | 1.74 | 3 (own row) |
-| wake to within 0.3% of the held frequency (ns) | standby | 71.0 | 98.7 | 65.4 | 100 (own row) |
+| wake to within 0.3% of the held frequency (ns) | standby | 75.6 | 94.7 | 55.4 | 100 (own row) |
+| wake with div_invert held at 1: right count, restarts other than the logic's | standby | yes, 0 | yes, 0 | yes, 0 | yes, 0 (own rows) |
 | phases not parked, outputs not clamped asleep | standby | 0 | 0 | 0 | 0 (own row) |
-| supply current asleep (uA) | standby | 139.6 | 128.4 | 187.4 | 5 at tt (stretch) |
-| lock range, N = 8, both pulses (%) | inject, schematic, replicas then on the rising edge | 1.25 | 0.94 | 1.25 | 1.5 |
-| lock range with both pulses over pulse 1 alone | inject, same run | 2.5 | | | 1.6 (stretch) |
-| worst replica error against a ring stage, N = 6, 7, 8 (ps) | inject, replicas mode | 45.7 | 47.1 | 48.6 | 3 (own row) |
-| phase spacing error, worst sample (ps) | phases, 5, 2 and 2 of 16 samples | 11.2 | 6.4 | 6.9 | 6 |
+| supply current asleep, reference running and held low (uA) | standby | 35.5, 1.10 | | | 5 at tt (stretch) |
+| lock range, N = 8, both pulses (%) | inject, 6 um injection switches | 2.19 | 1.56 | 2.19 | 1.5 |
+| lock range with both pulses over pulse 1 alone | inject, same runs | 2.19 | 1.56 | 2.19 | 1.6 (stretch) |
+| worst replica error against a ring stage, N = 6, 7, 8 (ps) | inject, drives set for the falling edge | 15.6 | 36.0 | 18.9 | 3 (own row) |
+| phase spacing error, worst sample (ps) | phases, 5, 2 and 2 of 16 samples, 2 um switches, nine-bit DAC | 11.2 | 6.4 | 6.9 | 6 |
 | phase spacing without mismatch, locked at 800, 700, 600 MHz (ps) | phases | 1.7, 3.0, 3.4 | 2.0, 2.5, 2.7 | 1.8, 3.3, 5.8 | 6 |
-| detector clock after the divided edge at trim 16 (ps) | skew, N = 8 | about -90 | not run | not run | 10 after the search |
-| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | lock dropped | not run | 0.18 | 0.75 |
-| cycles to lock after 1 ms asleep and 10 C (worst of +10, -10 C) | model | no lock | not run | 52.9 | 50 |
+| detector clock after the divided edge at trim 16; after the search (ps) | skew, N = 8 | +2.4; -1.5 at code 14 | +7.8 and +1.7 on two cycles; not settled | +27.4; +9.5 at code 0 | 10 after the search |
+| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.244 | no lock (pull fit) | 0.18 (nine bits) | 0.75 |
+| cycles to lock after 1 ms asleep and 10 C (worst of +10, -10 C) | model | 48 | no lock (pull fit) | 52.9 (nine bits) | 50 |
 | rms jitter, 10 kHz to 50 MHz (ps, estimate) | noise budget, first-cut bias and fine DAC | 13.5 | 12.3 | 22.7 | 8 at ss |
-| the same, present bias and fine DAC | noise budget | | 11.7 | | 8 at ss |
-| the same, with a filtered copy of the fine DAC | noise budget | 2.75 | 2.57 | not run | 8 at ss |
+| the same, ten-bit fine DAC with its filter | noise budget alone; model bench at ss | 2.58 | 2.55; 2.92 | not run | 8 at ss |
+| model against transistors after a reference step of T/8 (%) | loop, transistor run with the step | 99.6 | 2412 | not run | 20 |
 
 The noise budget is an estimate from the impulse sensitivity of 20 charge kicks in one transient and .noise at 12
 points of the cycle, shaped by the injection's measured correction; ngspice has no periodic noise analysis and its
 devices are silent in transient. Almost all of it is the current noise that the bias and fine DAC feed into the
-ring (doc/notes/noise-supply-current.md). A low-pass filter on the base mirror's gate with a wake bypass, run on a
-copy of the fine DAC, brings it to 2.6 ps at ss; it is not in circuits/ until the osc, dac_step and loop benches have
-been run with it. doc/phase_noise.png shows the budget by source from its ss run on the first-cut bias and fine DAC.
+ring (doc/notes/noise-supply-current.md). The ten-bit fine DAC carries a low-pass filter on the base mirror's gate
+with a wake bypass, which brings it to 2.6 ps at ss (doc/notes/fine-dac-noise-filter.md). doc/phase_noise.png shows
+the budget by source from its ss run on the first-cut bias and fine DAC, before the filter.
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
-The model's figures ran on the working tree of the same day, partly before the bias was damped (model/README.md).
+The model's figures at tt and ss ran on the ten-bit fine code on 2026-12-21; at ss the pull that the model fits from
+the inject runs is not a phase response (doc/notes/model-pull-fit-ss.md), so no ramp locked there. The ff figures are
+from the nine-bit code of the previous release. The step comparison ran with `tclsh benches/loop.tcl transistor step`
+(doc/notes/loop-model-step.md).
 
 Block benches (`make bench BENCH=NAME CORNER=C`, schematic blocks):
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| pulse | detector clock after pulse 1's trailing edge, trim 0, 16 and 31 (ps) | 474, 511, 541 | 644, 705, 755 | 366, 388, 406 |
-| pulse | trim step, mean and largest (ps) | 2.17, 3.16 | 3.58, 4.90 | 1.31, 2.08 |
+| pulse | trim span and largest step (ps) | 62.2, 2.95 | 105.2, 4.69 | not run |
+| pulse | det_delay power (mW), current asleep (uA) | 0.563, 0.074 | 0.470, 0.261 | not run |
 | divider | clock to output at /8 (ps) | 525 | 697 | 408 |
 | buffer | delay, rise and fall into 20 fF (ps) | 202, 46, 41 | 256, 59, 54 | 154, 37, 33 |
 | detector | input-referred offset (ps) | -1.1 | 4.2 | -3.9 |
 
-The detector bench was not run again after this work; bbpd is unchanged.
+The divider, buffer and detector benches were not run again in this release; the divider, the phase buffer and bbpd are unchanged.
 
 ## Sign-off
 
@@ -163,22 +168,23 @@ the SKY130 kit under PDK_ROOT):
 ## CPU budget
 
 CI must finish within 200 minutes of CPU, so that it also ends inside its 120 minutes on a 2-core machine. Logged CPU of
-one core a corner, from the runs above and the notes they name:
+one core a corner (user and system), from the runs above and the notes they name, on a loaded 8-core machine:
 
 | Bench | tt | ss | ff | In CI |
 |---|---|---|---|---|
-| osc | 409 to 481 s | 245 to 263 s | 513 to 586 s | yes |
-| dac_step | 146 s | 146 s | 160 s | no |
-| standby | 362 s | 311 s | 436 s | no |
-| loop, tuning and transistor run | 1748 s | 1400 s | 2052 s | yes |
+| osc | 432 s | 317 s | 656 s | yes |
+| dac_step | 92 s | 75 s | 104 s | yes |
+| loop, tuning and transistor run | 1670 s | 1370 s | 1979 s | yes |
+| loop, transistor run with the T/8 step | 2918 s | 2181 s | not run | no |
 | loop, settling run | about an hour | about an hour | about an hour | no |
-| logic (once) | 210 s | | | yes |
-| ring (ring_core configuration) | about 30 s | about 30 s | about 30 s | yes |
-| inject, both searches | 1232 s | 648 s (both pulses only) | 971 s (both pulses only) | no |
+| logic (once) | 247 s | | | yes |
+| ring (ring_core configuration) | 38 s | 30 s | 36 s | yes |
+| standby, with the div_invert wake | 962 s | 935 s | about 1400 s | no |
+| inject, both searches | 1573 s | 1290 s | 1243 s and 927 s in two runs | no |
 | phases, one of 16 samples | 304 to 378 s | 302 to 323 s | 422 to 426 s | no |
-| model, fits and runs | 1403 s | not run | 1484 s (no noise budget) | no |
-| noise budget | 312 s | 239 s | 388 s | no (inside model) |
-| skew, one case | 802 s | not run | not run | no |
+| model, fits and runs | 1716 s | 1598 s | 1484 s (nine bits, no noise budget) | no |
+| noise budget | 589 s | 544 s | not run | no (inside model) |
+| skew, one case | 752 s | 642 s | 1414 s | no |
 
 .ci/run printed 2347 s of wall time and 6579 s of CPU (110 minutes, user and system) for the whole of CI, in a fresh
 clone on this 8-core machine on 2026-12-20, with both configurations ending in SIGNOFF OPEN.

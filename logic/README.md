@@ -25,8 +25,8 @@ analog blocks to sleep and wakes them, and holds a small register block.
 | sleep_req | in | 1 | standby request, synchronised by two flops |
 | wr, addr, wdata | in | 1, 4, 8 | register write, sampled on ref_clk |
 | use_presets | in | 1 | start from the preset inputs and skip the count (tie low in the product) |
-| band_preset, fine_preset, trim_preset, ratio_preset, trim_search | in | 5, 9, 5, 2, 1 | presets for use_presets |
-| band, fine | out | 5, 9 | band and fine codes |
+| band_preset, fine_preset, trim_preset, ratio_preset, trim_search | in | 5, 10, 5, 2, 1 | presets for use_presets |
+| band, fine | out | 5, 10 | band and fine codes |
 | inj_en, inj2_en | out | 1 | injection enables; inj2_en is low in single injection |
 | div_sel | out | 2 | 00, 01, 10 divide by 6, 7, 8 |
 | div_invert, div_align | out | 1 | divider tap selection, restart armed a cycle ahead |
@@ -43,9 +43,9 @@ With use_presets low the sequencer calibrates by counting.
 |---|---|---|
 | preset | 1 | div_sel from the ratio register, injection off |
 | power-up wait | 8 | the bias and ring settle |
-| calibration start | 1 | band 16, fine 256, det_trim 16 (or the trim override), div_sel from the ratio register |
-| band search | 5 windows | successive approximation from the band MSB with the fine code at 256; a bit is kept while the ring runs at or above the target |
-| fine search | 9 windows | successive approximation from the fine MSB; a bit is kept while the ring runs at or below the target |
+| calibration start | 1 | band 16, fine 512, det_trim 16 (or the trim override), div_sel from the ratio register |
+| band search | 5 windows | successive approximation from the band MSB with the fine code at 512; a bit is kept while the ring runs at or above the target |
+| fine search | 9 windows | successive approximation from the fine MSB down to bit 1; a bit is kept while the ring runs at or below the target, and bit 0 is then set |
 | pull-in | 4 | inj_en and inj2_en high |
 | restart | 1 | div_invert = not pol, div_align high for this cycle only |
 | settle | 2 | integrator frozen |
@@ -56,13 +56,15 @@ Each code change waits 8 cycles before its count window. A window counts div_out
 2048 cycles, which resolves 0.05%, so the target needs no ratio term: the ring is on target when the divided clock
 makes one edge a reference cycle. The window ends early, after 256, 512 or 1024 cycles, once the count lies more than
 two edges from the cycles elapsed, which no sampling phase can produce. A search at the 800 MHz codes of the
-architecture takes about 12500 cycles.
+architecture takes about 12500 cycles. One LSB of the fine code is about 0.03% of f, below what a window resolves, so
+the search stops after bit 1 and takes the odd code of the pair it found; tracking settles the rest.
 
-The fine search can end within 8 LSB of either end of the fine range (below 8 or above 503). Below 8 the ring is fast
-even at the bottom of the range, so the band is raised by one (slower) and the fine search repeated; above 503 it is
+The fine search can end within 8 LSB of either end of the fine range (below 8 or above 1015). Below 8 the ring is fast
+even at the bottom of the range, so the band is raised by one (slower) and the fine search repeated; above 1015 it is
 lowered by one. With no band left in that direction (band 31 or band 0), or after a move the other way, the sequencer
 stops with cal_fail high and injection off. A target that no band reaches ends the same way at band 0 or band 31.
-cal_fail holds until a calibrate write, a sleep and wake, or reset.
+The fine output then holds the search's result (1023 for a ring slow at the top of band 0, 1 for one fast at the
+bottom of band 31). cal_fail holds until a calibrate write, a sleep and wake, or reset.
 
 The trim search starts from mid scale (or from trim_preset with use_presets). Each code is held for two cycles and the
 second decision is used, because the decision of the cycle after a change can still be taken on the old trim. early
@@ -71,7 +73,8 @@ an end (status bit trim at end). From mid scale it takes at most about 32 cycles
 
 With use_presets high at reset release the searches are skipped: band, fine and det_trim come from the presets and
 div_sel from ratio_preset (11 is taken as 10), then power-up wait, pull-in, restart, the trim search only when
-trim_search is high, and tracking. From inj_en rising to the first integrator update is 7 cycles.
+trim_search is high, and tracking. The integrator is enabled 7 cycles after inj_en rises, and its first update lands
+on the next edge.
 
 pol is the raw divider tap sampled by the aligner at pulse 1, ahead of the div_invert selection, so div_invert = not
 pol does not depend on the div_invert held. div_align leaves a flip-flop one reference cycle before the aligner
@@ -81,8 +84,8 @@ retimes it.
 
 | Condition | Rule |
 |---|---|
-| declared | two consecutive windows of 8 decisions, counted from the last gear change, each with decisions both ways and the fine code within 8 to 503 throughout |
-| lost | 64 equal decisions in a row, fine at 0 or 511, or a count window of 64 cycles more than one edge from 64 |
+| declared | two consecutive windows of 8 decisions, counted from the last gear change, each with decisions both ways and the fine code within 8 to 1015 throughout |
+| lost | 64 equal decisions in a row, fine at 0 or 1023, or a count window of 64 cycles more than one edge from 64 |
 
 Count windows of 64 cycles run back to back from the cycle lock is declared, and only while it holds, because the ring
 may slip cycles while it is pulled in. One edge either way is the synchroniser's sampling phase.
@@ -100,7 +103,7 @@ bench that leaves div_out unconnected tracks as before.
 | asleep | while sleep_req | sleep high; band, fine and det_trim held |
 | wake wait | wake register, 10 after reset | sleep low, the bias and ring settle |
 | pull-in, restart, settle | 7 | as in the sequencer, without the trim search |
-| tracking | | from the 2 LSB step |
+| tracking | | from the 4 LSB step |
 
 A sleep request is taken in any step. A wake before the calibration finished starts it again.
 
@@ -115,14 +118,14 @@ previous cycle. Unused addresses and bits read 0.
 | 1 | override | read, write | [0] band, [1] fine, [2] trim: skip that search and use the code below | 0x00 |
 | 2 | band code | read, write | [4:0] | 0 |
 | 3 | fine code low | read, write | [7:0] fine code bits 7 to 0 | 0x00 |
-| 4 | fine code high | read, write | [0] fine code bit 8 | 0x01 |
+| 4 | fine code high | read, write | [1:0] fine code bits 9 and 8 | 0x02 |
 | 5 | trim code | read, write | [4:0] | 16 |
 | 6 | wake wait | read, write | [7:0] cycles from sleep low to injection on | 10 |
 | 8 | status | read | [0] lock, [1] cal_fail, [2] sleep, [3] inj_en, [4] calibrated, [5] trim at end | |
 | 9 | step | read | [3:0] sequencer step (below) | |
 | 10 | band | read | [4:0] band output | |
 | 11 | fine low | read | [7:0] fine output bits 7 to 0 | |
-| 12 | fine high | read | [0] fine output bit 8 | |
+| 12 | fine high | read | [1:0] fine output bits 9 and 8 | |
 | 13 | trim | read | [4:0] det_trim output | |
 | 14 | recalibrations | read | [7:0] losses of lock, saturating at 255 | 0 |
 
@@ -148,12 +151,13 @@ with use_presets low.
 
 ## Integrator
 
-The accumulator holds 9 integer and 4 fraction bits; fine is its integer part, saturating at 0 and 511. Each enabled
-cycle, early = 1 subtracts the step and early = 0 adds it. The step starts at 2 LSB and halves at each reversal of the
-decisions down to 1/8 LSB. A halving loads the midpoint of the accumulator values at the last two reversals; at the first
-reversal, with one point only, the half step lands on the midpoint of the two codes either side of it. gear_change pulses
-for one cycle after each halving. While not enabled the code is held, the step returns to 2 LSB and the reversal history
-is cleared. load takes the preset with fraction 0 and returns the step to 2 LSB.
+The accumulator holds 10 integer and 4 fraction bits; fine is its integer part, saturating at 0 and 1023. Each enabled
+cycle, early = 1 subtracts the step and early = 0 adds it. The step starts at 4 LSB and halves at each reversal of the
+decisions down to 1/4 LSB. One LSB is about 0.03% of f, so the steps run from about 0.12% to 0.008% of f, the
+architecture's schedule of 2 to 1/8 LSB of a nine-bit code of the same span. A halving loads the midpoint of the
+accumulator values at the last two reversals; at the first reversal, with one point only, the half step lands on the
+midpoint of the two codes either side of it. gear_change pulses for one cycle after each halving. While not enabled the code is held, the step returns to 4 LSB and the reversal history
+is cleared. load takes the preset with fraction 0 and returns the step to 4 LSB.
 
 ## Co-simulation
 
@@ -165,7 +169,8 @@ iverilog -g2012 -s isovane_cosim -o build/logic/isovane_cosim.vvp logic/isovane_
 
 d_cosim (simulation="ivlng") maps its input list onto to_logic and its output list onto from_logic, node k to bit [k].
 ngspice's Icarus shim carries at most 32 bits a port, so each vector continues in a second port (to_logic_upper,
-from_logic_upper); d_cosim fills the ports in order, so the node lists are unchanged.
+bits 32 to 42, and from_logic_upper, bits 32 to 36); d_cosim fills the ports in order, so the node lists are unchanged.
+Fine bit 9 is the last node of each list, so every other node keeps the place it had with a nine-bit code.
 
 | to_logic bit | Signal |
 |---|---|
@@ -184,6 +189,7 @@ from_logic_upper); d_cosim fills the ports in order, so the node lists are uncha
 | 34 to 38 | trim_preset[0] to trim_preset[4] |
 | 39, 40 | ratio_preset[0], ratio_preset[1] |
 | 41 | trim_search |
+| 42 | fine_preset[9] |
 
 | from_logic bit | Signal |
 |---|---|
@@ -199,6 +205,7 @@ from_logic_upper); d_cosim fills the ports in order, so the node lists are uncha
 | 26 | lock |
 | 27 | cal_fail |
 | 28 to 35 | rdata[0] to rdata[7] |
+| 36 | fine[9] |
 
 The adc_bridge feeding ref_clk needs in_low = in_high: a bridge output passing through x gives the logic two rising
 edges. The vvp file name in sim_args is opened from ngspice's working folder. cosim_smoke.sp changes to that folder
@@ -208,8 +215,8 @@ before the transient, taken from `ngspice -D logic_build=DIR` or else build/logi
 ngspice -b logic/cosim_smoke.sp
 ```
 
-It prints the codes after reset, after injection on and after 30 reference cycles (fine 256, then band 22, fine 300,
-trim 5 and rdata 22 from the band register with inj_en high, then fine 276 after twelve 2 LSB steps with early held
+It prints the codes after reset, after injection on and after 30 reference cycles (fine 512, then band 22, fine 812,
+trim 5 and rdata 22 from the band register with inj_en high, then fine 764 after twelve 4 LSB steps with early held
 high).
 
 ## Tests
@@ -223,10 +230,10 @@ cannot be compiled or run. Each test prints PASS and FAIL lines and ends with `N
 
 | Test | Covers |
 |---|---|
-| test_ftl | frozen until enabled, 2 LSB steps, halvings to 1/8 LSB, midpoint loads, gear pulses, saturation, a static loop |
-| test_lock | declaration after two windows, restart at a gear change, guard, loss after 64 equal decisions and at either end |
+| test_ftl | frozen until enabled, 4 LSB steps, halvings to 1/4 LSB, midpoint loads, gear pulses, carries through bit 9, saturation, a static loop |
+| test_lock | declaration after two windows, restart at a gear change, guard on all ten bits, loss after 64 equal decisions and at either end |
 | test_sequencer | the preset start: step order for pol = 0 and 1, one-cycle div_align, tracking only after the restart, ratio codes, lock, loss and relock |
-| test_calibration | around a ring whose divided clock follows the codes: cold starts at N = 6, 7, 8, a slow and a fast target that no band reaches, the guard at the top of band 0, a guard move to the next band, a gap between bands, overrides, a frequency step with loss by count mismatch and recalibration, sleep and wake with the codes held, reset in the middle of the search |
+| test_calibration | around a ring whose divided clock follows the codes: cold starts at N = 6, 7, 8, a slow and a fast target that no band reaches, the guard at the top of band 0 and a code just outside it, a guard move to the next band, a gap between bands, overrides, a frequency step with loss by count mismatch and recalibration, sleep and wake with the codes held, reset in the middle of the search |
 | test_counter | early ends at 256, 512 and 1024 cycles, whole windows near the target, 64-cycle windows, a stopped div_out, a restart mid-window, counter wrap, one bit a step of the Gray code |
 | test_registers | reset values, write and read-back with reserved bits, the calibrate pulse, status and read-only fields, unused addresses |
 | test_reset | every output known in reset with unknown inputs and after release |
@@ -245,8 +252,8 @@ missing trace), the other cases still run and the bench then exits non-zero with
 |---|---|
 | cold6, cold7 | the ratio written through the register port, cold start by counting, lock, the control register read back |
 | reset_cold8 | reset asserted during the band search, then a cold start at N = 8 |
-| unreachable | the ring at 0.35 of its speed: cal_fail at band 0 and fine 511, injection never on |
-| guard | 800 MHz at fine 507 of band 0, inside the guard: cal_fail |
+| unreachable | the ring at 0.35 of its speed: cal_fail at band 0 and fine 1023, injection never on |
+| guard | 800 MHz at fine 1019 of band 0, inside the guard: cal_fail |
 | standby_step | a start from the override registers, two sleeps in which the die warms by 5 C and cools back (0.5% each), each wake with the codes held, lock within 50 cycles of sleep_req falling and held for 1000, then a 3% frequency step: loss, recalibration by counting, lock at the new band |
 
 The model runs with a fixed ring law rather than a corner's fit (f_band0 1.504 GHz, band_slope 0.06, fine_span
@@ -255,20 +262,21 @@ reference edge, which holds the specification's 1.5% of detuning at N = 8. The s
 degree. The bench limits ngspice's time step to 1 ns, so that div_out, up to about 240 MHz during a search, is
 resolved for the count. The reset test prints `unknown_outputs = N` first, from `logic/reset_bench.tcl`.
 
-The last run of the whole bench (`tclsh benches/logic_bench.tcl build/logic_bench/final2`, model, 2026-12-20)
-printed `failures = 2`:
+The last run of the whole bench (`signoff sim signoff/isovane.toml logic`, model, 2026-12-21, with the 10-bit fine
+code) printed `unknown_outputs = 0` and `failures = 2`:
 
-| Case | Checks | Failed | Simulated | Points | Analysis time (s) |
+| Case | Checks | Failed | Simulated | Points | CPU (s) |
 |---|---|---|---|---|---|
-| cold6 | 9 | settled detuning -1.11% against 0.13% | 145 us | 149739 | 34.4 |
-| cold7 | 9 | | 145 us | 149028 | 27.6 |
-| reset_cold8 | 11 | | 150 us | 154100 | 29.6 |
-| unreachable | 5 | | 45 us | 45098 | 12.2 |
-| guard | 5 | | 125 us | 125098 | 25.5 |
-| standby_step | 21 | relock 52 cycles after the wake warmed by 5 C, against 50 | 190 us | 200957 | 45.5 |
+| cold6 | 9 | | 145 us | 152873 | 43.6 |
+| cold7 | 9 | | 145 us | 149033 | 43.1 |
+| reset_cold8 | 11 | | 150 us | 153338 | 46.8 |
+| unreachable | 5 | | 45 us | 45101 | 17.6 |
+| guard | 5 | | 125 us | 125101 | 37.5 |
+| standby_step | 21 | relock 52 cycles after each wake (warmed and cooled by 5 C), against 50 | 190 us | 205181 | 60.9 |
 
-The cold6 miss comes from the model's divider restart after a long search, and the relock miss is analysed in the
-design notes "Trim search ran to its end after a cold start at N = 6" and "Relock after a wake with a temperature
-shift". The whole bench took 210 s of CPU (173 s user, 37 s system), above the 3 minutes planned for it, because one
-search takes 110 to 145 us of simulated time and the model with the logic costs about 0.2 s of CPU a simulated
-microsecond.
+The cold starts settled at 0.062%, 0.072% and 0.094% of detuning at N = 6, 7 and 8. The relock miss is analysed in
+the design notes "Relock after a wake with a temperature shift" and "Relock after a wake against the wake budget":
+the logic runs the architecture's wake sequence and gear schedule without an idle cycle, and they add up to 52
+cycles for a 0.5% shift. The bench's simulations took 250 s of CPU, and the whole sign-off run 287 s (197 s user,
+90 s system) on a shared machine, above the 3 minutes planned for it, because one search takes 110 to 145 us of
+simulated time and the model with the logic costs about 0.3 s of CPU a simulated microsecond.

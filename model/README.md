@@ -10,7 +10,7 @@ blocks and then runs the temperature ramp and the standby relock on it.
 
 The free-running frequency follows the band code B, the fine code F and the temperature T (C):
 
-f = f_band0 (1 + fine_span F/511) / (1 + band_slope B) (1 + temp_linear (T - 27) + temp_square (T - 27)^2) x frequency_scale
+f = f_band0 (1 + fine_span F/1023) / (1 + band_slope B) (1 + temp_linear (T - 27) + temp_square (T - 27)^2) x frequency_scale
 
 After the sleep input falls the ring stands still until wake_delay, and its frequency is then multiplied by the wake
 curve 1 + wake_step exp(-(t - wake_delay)/wake_tau). While sleep is high the phase stands still and the outputs to the
@@ -31,7 +31,9 @@ the phase equation are selected by the parameter sampled:
 | 1 | theta jumps by -pull(theta before the edge) at each reference edge, spread over the first edge_share of the cycle while the phase before the edge is held | the reference phase step, compared with the transistors cycle by cycle |
 
 The divider counts the ring's phase. Its count offset c (ring cycles) is loaded at a reference edge while div_align is
-high with the crossing nearest the edge, round(theta - div_invert/2). The divided edge's lead on the detector clock is
+high with the crossing nearest the edge, round(theta - div_invert/2). The count relaxes toward that crossing modulo N,
+because the divided clock sees it only modulo N, so a restart after a long free run lands on the crossing as exactly
+as one in lock. The divided edge's lead on the detector clock is
 then (theta - c - div_invert/2), wrapped into one divided period, divided by N fref, plus the detector skew
 
 skew = skew_offset + skew_trim_step x det_trim + skew_slope (T - 27)
@@ -48,7 +50,7 @@ div_out is a smooth square wave at the divided clock's phase, ref_clk a square w
 | temp | in | V = C | die temperature, so a ramp is a PWL source |
 | sleep | in | V | power gating from the logic |
 | inj_en, inj2_en | in | V | injection enables |
-| band0 to band4, fine0 to fine8 | in | V | codes, bit k weighted 2^k, read as level/vdd |
+| band0 to band4, fine0 to fine9 | in | V | codes, bit k weighted 2^k, read as level/vdd |
 | div_sel0, div_sel1, div_invert, div_align | in | V | ratio (00 /6, 01 /7, 10 and 11 /8), tap complement, divider restart |
 | trim0 to trim4 | in | V | det_trim |
 | ref_clk | out | V | the reference as the logic's clock; the time step lands on each edge |
@@ -124,9 +126,9 @@ and det_delay are left off their nets.
 
 | Quantity | Run | Fit |
 |---|---|---|
-| band_slope | band 0 and band 16 at fine 256, then the band that puts 800 MHz nearest mid scale, at the corner's temperature | a line of 1/f against the band code |
-| fine_span | that band at fine 128 and 384 | the ratio of the two frequencies |
-| temp_linear, temp_square | that band at fine 256 at -40, 27 and 125 C | a quadratic through the three |
+| band_slope | band 0 and band 16 at fine 512, then the band that puts 800 MHz nearest mid scale, at the corner's temperature | a line of 1/f against the band code |
+| fine_span | that band at fine 256 and 768 | the ratio of the two frequencies |
+| temp_linear, temp_square | that band at fine 512 at -40, 27 and 125 C | a quadratic through the three |
 | f_band0 | the above | the law referred to band 0, fine 0, 27 C |
 | pull coefficients | the ring free at its 800 MHz code, both pulses on, eight single reference edges whose gaps are whole ring periods and sixteenths more, so they fall across half a ring period | the ring's phase shift at each edge against its phase there, from ph0's crossings before and after, taken within a quarter cycle since the pulses act alike at both crossings; least squares of the five terms, then theta = 0 moved to the stable zero |
 | skew_slope | replica A's delay from ref_p against a ring stage (T/6) at -40, 27 and 125 C | the slope of the difference, with sign reversed: det_delay copies the pulse path, tap buffer and divider, so what is left to drift is replica A against the stage that the tap's T/6 stands for |
@@ -176,7 +178,9 @@ The pull is fitted once, at the 800 MHz code of the corner and N = 8, and used a
 DAC is taken as linear, so its carry kicks (DR13, DR22) are absent, and 1/f is taken as linear in the band code. In
 the averaged form (sampled = 0) a phase error settles as a continuous first-order decay rather than cycle by cycle, and
 the detector sees the phase at the logic's sampling edge rather than one reference cycle earlier. skew_offset and
-single_share are not fitted, and the detector's drift is replica A's alone (Fits). The wake curve starts at its fitted
+single_share are not fitted, and the detector's drift is replica A's alone (Fits). The pull fit needs samples spread
+over the half cycle, and at ss the response run's samples bunch and the response falls too steeply for two harmonics,
+so the fitted pull is not valid there (design note "Phase response fit at the slow corner"). The wake curve starts at its fitted
 line, so cycles more than 30% away from the end frequency in the first nanoseconds after wake_delay are not followed.
 
 
@@ -195,5 +199,8 @@ cycle where a logic output changes and 2 where none does, about 4 on average.
 | whole bench | | 1403 (1608 s wall) |
 
 At ff, on the blocks with the temperature-flat bias, the bench without the noise budget took 1484 s, its ramps
-1.6 million time points each. This is three times the architecture's 8 minutes a corner, for the reasons given in the design note "CPU time of the
+1.6 million time points each. At tt, with the 10-bit fine DAC, the bench took 1716 s: the block fits 453 s, the
+ramps 371, 346 and 382 s (1.8 million time points each, every ramp locked), the standby run 164 s. At ss it took
+1598 s: the block fits 376 s, the ramps 163, 177 and 172 s (about 403000 time points each, none locked, design note
+"Phase response fit at the slow corner"), the standby run 159 s and the noise budget about 550 s. This is three times the architecture's 8 minutes a corner, for the reasons given in the design note "CPU time of the
 model bench with the logic in Icarus".

@@ -10,8 +10,8 @@ trim inverter and the two clock drivers after the output stage copy added about 
 
 ## Attempt with a shorter fixed path
 
-The attempt below is the det_delay in the tree. The skew bench finds it about 90 ps early at tt, against 531 ps
-late before, so it is kept as the nearer of the two while the zero is still outside the trim. det_delay keeps its
+The attempt below was the second det_delay. The skew bench found it about 90 ps early at tt, against 531 ps
+late before. det_delay keeps its
 copies of the receiver, pulse_gen with its switch load, the tap buffer, the divider's clock path and
 counting flop, and the output stage on the flop's q, at the loads they see in the analog top. Three things changed.
 
@@ -52,13 +52,48 @@ the two differ by more than its settling limit. It took 730 s of CPU. With 67 ps
 measured with the committed ring_core beside the present phase_buffer, and the ring_core, divider and phase_buffer
 of the present tree differ from those, so a target taken from it fell about 90 ps short.
 
+## Third attempt, plain gates of fixed delay
+
+The skew bench on the tree with the 10-bit fine DAC put the detector clock 79.1 and 81.3 ps before the divided edge
+at code 16 at tt (N = 8, band 7, fine code 409), and its search ran to code 31, still 50.3 ps early. det_delay alone,
+timed by its own edges, showed where the copy is short. From q the trim inverter and the clock driver reach the
+detector clock in 135 ps at code 16, while the output stage copy takes 191 ps from q to out, most of it in the
+cross-coupled pair flipping. The rest lies ahead of q and was not split further.
+
+A detector clock taken from the output stage copy's out, with the trim inverter and clock driver behind it, follows
+the divided edge itself but adds those 135 ps to it, and ran about 95 ps late alone at tt. The delay is therefore
+made of plain inverters (the divider's inv1 and inv2 cells) between q and the trim inverter. q now carries what q1
+carries in the divider (the output stage and a copy of the counter's nor gate), and out and outb carry copies of
+the strongarm's data input inverters.
+
+Two inverters added 80.4 ps at code 16 at tt alone. During the same runs the ring's injection switches were widened
+from 2 to 6 um, which moved the divided edge about 72 ps later at tt, so a second pair was added and det_delay's
+copy of the switch follows to 6 um. The runs below are on the tree of their start time.
+
+| Corner | det_delay | Ring switch | Skew at code 16, two locked cycles | Search | Skew after it | Trim span | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | no added delay | 2 um | -79.1, -81.3 ps | 31 | -50.3 ps | 63.5 ps | 739 s |
+| ff | two inverters | 2 um | +8.3, +5.2 ps | 11 | -0.6 ps | 34.7 ps | 1597 s |
+| ss | two inverters | 6 um | -98.0, -104.1 ps | 31 | -54.4 ps | 102.2 ps | 659 s |
+| tt | two inverters | 6 um | -69.0, -72.7 ps | 31 | -43.7 ps | 59.2 ps | 751 s |
+| tt | four inverters, 6 um copy | 6 um | +6.2, +2.4 ps | 14 | -1.5 ps | 59.9 ps | 752 s |
+
+Every figure is from the schematic, N = 8, on the skew bench at the corner's own temperature. The bench failed its own
+settling check in the four runs after the first, because the two locked cycles differ by 3.1 to 6.1 ps against its
+3 ps, so it printed no figure and these runs count as failed. The search columns are the bench's own search procedure applied to the second cycle
+in the log. det_delay alone moved 74.9 ps later from two to four inverters and 3.4 ps from the wider switch copy at
+tt. The offsets at ss and tt in the two-inverter runs (-101 and -71 ps) differ by about the ratio of gate delays
+between the corners, so the four-inverter det_delay is expected near code 16 at ss as well; ss and ff were not run
+with it.
+
 ## Status
 
-Open. A next attempt can start from the one above with about 90 ps more in the fixed path at tt, and must take its target from a skew run of the present tree. It stays open until the skew
-bench shows the skew after the trim search within 10 ps at tt, ss and ff and N = 6, 7 and 8, and the drift from -40
-to 125 C with the trim frozen within 10 ps more. The zero at ss and ff was not measured. The trim spans 111 ps at
-ss but only 41 ps at ff, so at ff the copy must follow the divided path to within about 20 ps of its tt offset. The
-largest step at ss, 4.90 ps, leaves little margin under the 5 ps limit.
+Open. At tt the zero now sits at code 14 with the switch widths of the present tree, but the four-inverter
+det_delay was run at tt only. ss and ff must be run with it (the ff figure above predates the 6 um switches), the
+cases at N = 6 and 7 and at -40 and 125 C with the trim frozen were not run, and the skew bench's two locked cycles
+differ by more than its 3 ps settling limit at every corner but the first tt run. Three attempts are recorded here
+(the first det_delay 531 ps late, the shorter path 81 to 90 ps early, plain gates); the best figure over the three
+corners is the four-inverter one at tt, -1.5 ps after the search. The pulse bench gave the largest trim step as
+2.95 ps at tt and 4.69 ps at ss, at the carry into bit 4, with four inverters.
 
-Until then the loop bench's transistor run holds the trim at mid scale rather than letting the logic search it: the
-search would run to the end of the range, 32 cycles more on transistors, and find no zero.
+Until ss and ff are run, the loop bench's transistor run holds the trim at mid scale.

@@ -1,7 +1,7 @@
 # Fine DAC wake release kicked the bias
 
 This was met on the copy of the fine DAC that carries the noise filter (the note "Jitter set by the noise of the
-ring's supply current"), which is not in circuits/ yet. The filter is charged at wake by a copy of the base branch, twice its size, which is switched onto
+ring's supply current"), which is now in the ten-bit DAC. The filter is charged at wake by a copy of the base branch, twice its size, which is switched onto
 the filter node for about 90 ns after sleep falls. In its first form the copy's sink (200 units off vbn) was switched
 at its drain. At release the drain fell to vss, and the sink's gate overlap pulled vbn down by 20 mV for about 20 ns.
 The code cells' mirror and the ring's own vbn devices are not filtered, so the ring's frequency fell 0.2% at 100 ns

@@ -13,9 +13,8 @@ that corner reaches the output almost whole, and the white part above 100 kHz ca
 
 ## Filter on the base mirror
 
-The filter below was built and run on a copy of the fine DAC. It is not in circuits/ yet: carrying it there needs the
-osc, dac_step and loop benches re-run at every corner, which did not fit this work, so the tree's fine DAC is still
-unfiltered and the jitter row stays listed. In the copy, the base mirror's output gates (pfilter) are fed from its
+The filter below was first built and run on a copy of the nine-bit fine DAC, and is now in the ten-bit DAC (the note
+"Noise filter in the ten-bit fine DAC"). In the copy, the base mirror's output gates (pfilter) are fed from its
 diode through a low-pass filter, while the code cells' mirror stays as it was, so a code step still settles within a
 reference cycle.
 
