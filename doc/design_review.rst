@@ -28,7 +28,7 @@ First review
        from the wrong-polarity lock point (``make loop-wrong``) lock in 95 cycles with div_invert set to 1 by pol,
        each held 100 cycles. With the 6 um injection switches the sign-off run's transistor runs counted the right
        crossing at tt and ff, but at ss set div_invert to 0 and counted the other one, 448 to 586 ps from the
-       detector clock, the failing case itself: the pol sample lies within about 140 ps of a tap edge (open and
+       detector clock, the failing case itself: the pol sample is timed by gate delay and reaches the next tap edge at ss (open and
        listed, loop_polarity, doc/notes/loop-polarity-ss.md). Logic unit test of pol to div_invert for both
        values. Not run at N = 6, 7.
    * - DR2

@@ -186,5 +186,5 @@ one core a corner (user and system), from the runs above and the notes they name
 | noise budget | 589 s | 544 s | not run | no (inside model) |
 | skew, one case | 752 s | 642 s | 1414 s | no |
 
-.ci/run printed 2347 s of wall time and 6579 s of CPU (110 minutes, user and system) for the whole of CI, in a fresh
-clone on this 8-core machine on 2026-12-20, with both configurations ending in SIGNOFF OPEN.
+.ci/run printed 1960 s of wall time and 6557 s of CPU (109 minutes, user and system) for the whole of CI, in a fresh
+clone on this 8-core machine on 2026-12-21, with both configurations ending in SIGNOFF OPEN.
