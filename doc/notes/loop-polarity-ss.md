@@ -29,3 +29,33 @@ its timing should come from the ring rather than from gate delay, for example a 
 another tap after trig, or a shorter fixed delay with the tap chosen so that the window's centre sits at the sample's
 tt time. Either needs the loop's transistor run at tt, ss and ff again. The skew bench, which sets its own polarity,
 put the zero near trim 16 at ss, so the detector path itself is not the cause.
+
+## Attempt with the sample timed from replica B
+
+In a copy of the tree, the aligner's pol flop was clocked from replica B's trigger (trig_b, one replica stage after
+trig_a, so about a sixth of the locked ring's period at every corner) through two of its 0.19 um inverters in place of
+four from trig_a. The restart flop stays on trig_a. The aligner gains a port for the sample clock:
+
+```
+.subckt aligner vdd vss trig sample tap div_align rst_n sleep pol restart
+* pol clock: replica B's trigger, one ring stage after trig, then two inverters
+xmdelay1n delay1 sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+xmdelay1p delay1 sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmdelay4n trig_late delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+xmdelay4p trig_late delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+```
+
+and the top places it as `xalign vdd vss trig_a trig_b tap5 div_align rst_n sleep pol restart aligner`. The loop
+bench's transistor run in that copy (`signoff sim signoff/isovane.toml loop --corner C`, schematic, trim held at 16):
+
+| Corner | div_invert | Detector clock after the divided edge, first and last tracked cycle (ps) | Fine code over the 16 cycles | Spur (dBc) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 8.1, 15.1 | 446 | -32.9 | 9.27 | 1535 |
+| ss | 1 | 11.8, 17.9 | 394 | -32.2 | 7.59 | 1249 |
+| ff | 0 | 10.5, 11.8 | 504 to 500 | -39.4 | 11.51 | 1821 |
+
+Every corner now counts the crossing the detector clock is set for, and the reference spur meets -32 dBc at all three,
+with little margin at ss and tt. The change is not in circuits/ yet: it came after this release's verification run,
+and the divider bench, which places the aligner, must take the new port with it. The spur margin should grow once
+the trim search runs in lock (trim_search), since the detector clock still sits 8 to 18 ps from the divided edge at
+trim 16.
