@@ -98,7 +98,7 @@ First review
      - The integrator is frozen until the restart, starts at 2 LSB and halves at each reversal to 1/8 LSB, loading
        the midpoint of the last two reversals; lock windows count from the last gear change.
      - Logic unit tests of the step sequence and of the freeze. The logic bench's sleep and wake case relocks in 52
-       cycles after a 5 C rise against 50 (listed, doc/notes/logic-wake-relock.md); the 0 to 2 cycles of code-path
+       cycles after a 5 C rise against 50 (listed, doc/notes/logic-wake-relock-budget.md); the 0 to 2 cycles of code-path
        lag are not run.
    * - DR10
      - A waveform ring model through 2 ms and a transistor loop at 150 points a cycle exceed the run limit.
@@ -129,8 +129,8 @@ revised plan with the first loop's measured figures.
      - high
      - The bias sums the beta multiplier's current with a gate-source voltage over a resistor, about one fifth and
        four fifths, weighted from the ring's slope at constant current (+0.06% per C).
-     - osc bench at tt, ss and ff: slope 0.027, 0.015 and 0.021% per C at the 800 MHz codes (own row ring_slope,
-       0.05), fine_drift met with 26.8, 22.6 and 27.2% of margin.
+     - osc bench in the sign-off run at tt, ss and ff: slope 0.025, 0.014 and 0.022% per C at the 800 MHz codes
+       (own row ring_slope, 0.05), fine_drift met with 28.8, 24.3 and 29.0% of margin (schematic).
    * - DR12
      - det_delay's fixed delay copied neither the tap buffer nor the divider, so the detector's zero sat 174 to 244 ps
        from the divided edge, beyond the trim.
@@ -181,7 +181,7 @@ revised plan with the first loop's measured figures.
      - high
      - The fixed node capacitors shrink and the band unit grows (2.2 um square), re-deriving the tuning with the flat
        bias.
-     - osc bench: 364 to 1277 MHz at tt, 285 to 1053 MHz at ss hot, 472 to 1562 MHz at ff cold with cap low, inside
+     - osc bench (schematic): 362 to 1280 MHz at tt, 284 to 1054 MHz at ss hot, 469 to 1570 MHz at ff cold with cap low, inside
        the revised budget (375, 840 and 580 MHz).
    * - DR19
      - Replica B runs 35 ps slow at 591 MHz, and the spacing was judged at 800 MHz only.

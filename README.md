@@ -76,6 +76,8 @@ went one way and the code walked from 386 to 322 (doc/notes/loop-polarity-ss.md,
 
 These benches measure rows of the specification but take many times their share of CI's CPU (table below), so they
 are run by hand (`make bench BENCH=NAME CORNER=C`, configuration benches/blocks.toml) and their rows stay listed.
+Every figure in this table is from the schematic blocks except the model rows and the noise budget, which are model
+and estimate; the Run column names the bench.
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
