@@ -26,6 +26,11 @@ vtrig_p trig_p 0 pulse(0.05 1.25 2.35n 100p 100p 4.9n 10n)
 vtrig_n trig_n 0 pulse(1.25 0.05 2.35n 100p 100p 4.9n 10n)
 xtrig vdd_trig vss trig_p trig_n vss trig phase_buffer
 ctrig trig vss 15f
+* replica b's trigger, a ring stage later
+vsample_p sample_p 0 pulse(0.05 1.25 {2.35n+1/(6*ftap)} 100p 100p 4.9n 10n)
+vsample_n sample_n 0 pulse(1.25 0.05 {2.35n+1/(6*ftap)} 100p 100p 4.9n 10n)
+xsample vdd_trig vss sample_p sample_n vss sample phase_buffer
+csample sample vss 10f
 
 * div_align 0.5 ns after the reference edge at 2.5 ns, held one period
 valign_in div_align_src 0 pwl(0 0 {talign} 0 {talign+0.1n} {vdd} {talign+10n} {vdd} {talign+10.1n} 0)
@@ -41,15 +46,15 @@ rsleep_low sleep_low_src sleep_low 500
 * both are cleared while their dividers sleep, as in the analog top; the logic's reset is released at 1 ns
 vreset reset_src 0 pwl(0 0 1n 0 1.1n {vdd})
 rreset reset_src rst_n 500
-xalign_a valign vss trig tap_a div_align rst_n sleep pol_a restart aligner
-xalign_b valign vss trig tap_b div_align rst_n sleep_low pol_b restart_b aligner
+xalign_a valign vss trig sample tap_a div_align rst_n sleep pol_a restart aligner
+xalign_b valign vss trig sample tap_b div_align rst_n sleep_low pol_b restart_b aligner
 
 * power-up: an aligner on its own supply ramp, the reference already running, the logic in reset until 5 ns
 * and div_align low; its restart must stay low throughout, whatever state its latches power up in
 vpower vdd_power 0 pwl(0 0 2n {vdd})
 vreset_power reset_power_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rreset_power reset_power_src rst_power 500
-xpower vdd_power vss trig tap_a vss rst_power vss pol_power restart_power aligner
+xpower vdd_power vss trig sample tap_a vss rst_power vss pol_power restart_power aligner
 cpol_power pol_power vss 5f
 crestart_power restart_power vss 3f
 cpol_a pol_a vss 5f

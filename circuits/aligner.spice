@@ -1,4 +1,4 @@
-.subckt aligner vdd vss trig tap div_align rst_n sleep pol restart
+.subckt aligner vdd vss trig sample tap div_align rst_n sleep pol restart
 
 * clear while the logic is in reset or the block sleeps, so no restart reaches the divider before the logic's own
 xmsleepbp sleep_b sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
@@ -10,18 +10,14 @@ xmclearn2 clear_mid sleep_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 a
 xmclearbp clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1 m=1
 xmclearbn clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 mult=1 m=1
 
-* pol clock; with the flop's own clock inverters tap is sampled about 330 ps after trig at tt,
-* a quarter ring period past t5's rise in lock: pol = 1 when t5 was high (it rose just before trig),
-* pol = 0 when it was low (t5 fell there and t2 rose)
+* pol clock from replica b's trigger, one ring stage after trig at every corner, then two inverters
+* a gate-delay timing from trig landed on tap5's next edge at ss, where the locked ring is no slower but
+* the gates are; pol = 1 when t5 was high there (it rose just before trig), 0 when it was low
 * 0.19 long for about 70 ps a stage
-xmdelay1n delay1 trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-xmdelay1p delay1 trig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-xmdelay2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-xmdelay2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-xmdelay3n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-xmdelay3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-xmdelay4n trig_late delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-xmdelay4p trig_late delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmdelay1n delay1 sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+xmdelay1p delay1 sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmdelay2n trig_late delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+xmdelay2p trig_late delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 
 * tap sampled late; div_align on trig itself, so restart moves about 0.2 ns after trig,
 * clear of the counted tap's falling edge where the divider takes it
@@ -30,8 +26,6 @@ xrestart vdd vss div_align trig clear clear_b restart aligner_flop
 
 * wire
 cdelay1 delay1 vss 2f
-cdelay2 delay2 vss 2f
-cdelay3 delay3 vss 2f
 ctrig_late trig_late vss 1f
 csleep_b sleep_b vss 1f
 cclear clear vss 2f

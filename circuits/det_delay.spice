@@ -9,7 +9,6 @@
 xrx vdd vss ref_n ref_p sleep trig det_delay_buffer
 
 * hold gate, trig delayed by two inverters
-* its first inverter also copies the load of the aligner's delay line on trig
 xmgate1p gate1 trig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 xmgate1n gate1 trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 xmgate2p hold gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1

@@ -42,7 +42,7 @@ xtap4 vdd vss s2p s2n sleep tap4 phase_buffer
 xtap5 vdd vss s3n s3p sleep tap5 phase_buffer
 
 * divider path
-xalign vdd vss trig_a tap5 div_align rst_n sleep pol restart aligner
+xalign vdd vss trig_a trig_b tap5 div_align rst_n sleep pol restart aligner
 xdiv vdd vss tap5 tap2 div_invert div_sel0 div_sel1 restart sleep div_out div_outb divider
 xbbpd vdd vss det_clk div_out div_outb early bbpd
 
