@@ -37,6 +37,20 @@ module test_lock;
         end
     endtask
 
+    // lock held one code inside an end, lost at the end itself
+    task automatic end_case(input logic [9:0] inner, input logic inner_decision,
+                            input logic [9:0] edge_code, input logic edge_decision);
+        int taken;
+        restart();
+        alternate_until_lock(100, taken);
+        fine = inner;
+        decide(inner_decision);
+        check($sformatf("lock held at fine %0d", inner), lock);
+        fine = edge_code;
+        decide(edge_decision);
+        check($sformatf("lock lost at fine %0d", edge_code), !lock && lost);
+    endtask
+
     task automatic restart();
         enable = 1'b0;
         gear_change = 1'b0;
@@ -139,27 +153,13 @@ module test_lock;
         check("63 equal decisions and a change keep lock", ok && lock);
 
         // loss at either end
-        restart();
-        alternate_until_lock(100, taken);
-        fine = 10'd1022;
-        decide(1'b0);
-        check("lock held at fine 1022", lock);
-        fine = 10'd1023;
-        decide(1'b0);
-        check("lock lost at fine 1023", !lock && lost);
+        end_case(10'd1022, 1'b0, 10'd1023, 1'b0);
         restart();
         alternate_until_lock(100, taken);
         fine = 10'd511;
         decide(1'b0);
         check("lock held at fine 511, the old top", lock);
-        restart();
-        alternate_until_lock(100, taken);
-        fine = 10'd1;
-        decide(1'b1);
-        check("lock held at fine 1", lock);
-        fine = 10'd0;
-        decide(1'b0);
-        check("lock lost at fine 0", !lock && lost);
+        end_case(10'd1, 1'b1, 10'd0, 1'b0);
 
         restart();
         alternate_until_lock(100, taken);

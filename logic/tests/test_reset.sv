@@ -37,6 +37,24 @@ module test_reset;
     always #5 ref_clk = !ref_clk;
 
     // names of the outputs holding an x or z bit, as ", unknown: band fine"
+    // most unknown outputs over some cycles, toggling the detector or the divided clock
+    task automatic watch(input int cycles, input logic toggle_divider, output int worst);
+        string names;
+        int count;
+        worst = 0;
+        repeat (cycles) begin
+            @(posedge ref_clk);
+            #1;
+            if (toggle_divider)
+                div_out = !div_out;
+            else
+                early = !early;
+            unknown_outputs(names, count);
+            if (count > worst)
+                worst = count;
+        end
+    endtask
+
     task automatic unknown_outputs(output string names, output int count);
         names = "";
         count = 0;
@@ -91,14 +109,7 @@ module test_reset;
         use_presets = 1'b1;
         trim_search = 1'b0;
         @(negedge ref_clk) rst_n = 1'b1;
-        worst = 0;
-        repeat (60) begin
-            @(posedge ref_clk);
-            #1 early = !early;
-            unknown_outputs(names, count);
-            if (count > worst)
-                worst = count;
-        end
+        watch(60, 1'b0, worst);
         check($sformatf("all outputs known for 60 cycles after release (worst %0d unknown)", worst), worst == 0);
         if (worst > most)
             most = worst;
@@ -117,14 +128,7 @@ module test_reset;
         addr = 4'd9;
         wdata = 8'd0;
         @(negedge ref_clk) rst_n = 1'b1;
-        worst = 0;
-        repeat (300) begin
-            @(posedge ref_clk);
-            #1 div_out = !div_out;
-            unknown_outputs(names, count);
-            if (count > worst)
-                worst = count;
-        end
+        watch(300, 1'b1, worst);
         check($sformatf("all outputs known for 300 cycles of the count (worst %0d unknown)", worst), worst == 0);
         if (worst > most)
             most = worst;
