@@ -70,6 +70,13 @@ if {[info exists standby_procedures_only]} {
 
 set blocks {ref_buffer bias fine_dac ring_core pulse_gen det_delay aligner divider bbpd phase_buffer}
 
+# usage: tclsh benches/standby.tcl ?asleep?, the whole bench or the analog top asleep alone
+set mode [lindex $argv 0]
+if {$mode ni {"" asleep}} {
+    puts stderr "standby.tcl: unknown mode '$mode'"
+    exit 2
+}
+
 # Outside signoff it runs at tt on the schematics, in build/standby-tt.
 if {![info exists env(SIGNOFF_DIR)]} {
     set folder [file join $root build standby-tt]
@@ -463,8 +470,45 @@ rusage tranpoints
     return [join $lines \n]
 }
 
-# wake
+# asleep: supply current and parking in the analog top
+proc asleep_figures {top band fine} {
+    global folder vdd asleep_from asleep_to
+    set run [ngspice top [top_deck $top $band $fine]]
+    puts "top_cpu_s = [format %.2f [dict get $run seconds]]"
+    set parked {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)}
+    set clamped {v(div_out) v(early) v(pol)}
+    foreach file {top_waves.txt top_still_waves.txt} name {current_ua leakage_ua} {
+        set data [measure::read_wrdata [file join $folder $file]]
+        set current [wake::supply_current [dict get $data time] [dict get $data i(vsupply)] $asleep_from $asleep_to]
+        puts "$name = [format %.3f [expr {$current * 1e6}]]"
+        set free [wake::unclamped $data $parked $clamped $vdd $asleep_from $asleep_to]
+        if {$file eq "top_waves.txt"} {
+            set clock [wake::rail_state [dict get $data time] [dict get $data v(ref_clk)] $vdd $asleep_from $asleep_to]
+            if {$clock ne "free"} {
+                error "ref_clk stays $clock asleep, so the reference did not reach the logic"
+            }
+            set restarts [measure::crossings [dict get $data time] [dict get $data v(xdut.restart)] [expr {$vdd / 2.0}] rise]
+            puts "powerup_restarts = [llength $restarts]"
+            puts "unparked = [llength $free]"
+            foreach name $free {
+                puts "unparked_node: $name"
+            }
+        } elseif {[llength $free] > 0} {
+            puts "unparked_still_nodes: $free"
+        }
+    }
+}
+
 set top [read_top [file join $root circuits isovane.spice]]
+
+# asleep alone, the sign-off run's part, at mid-scale codes: asleep the bias and the fine DAC are off whatever
+# codes they hold
+if {$mode eq "asleep"} {
+    asleep_figures $top 8 512
+    exit 0
+}
+
+# wake
 set run [ngspice wake [wake_deck $top]]
 set log [dict get $run log]
 set values [printed $log]
@@ -575,29 +619,5 @@ puts "invert_sample_lead_ps = [format %.1f [expr {[dict get $count worst_lead] *
 puts "invert_ring_mhz = [format %.3f [expr {[llength $spanned] / ($last - $first) / 1e6}]]"
 puts "invert_count_right = [dict get $count right]"
 
-# asleep: supply current and parking in the analog top
-set run [ngspice top [top_deck $top $band $fine]]
-puts "top_cpu_s = [format %.2f [dict get $run seconds]]"
-set parked {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)}
-set clamped {v(div_out) v(early) v(pol)}
-foreach file {top_waves.txt top_still_waves.txt} name {current_ua leakage_ua} {
-    set data [measure::read_wrdata [file join $folder $file]]
-    set current [wake::supply_current [dict get $data time] [dict get $data i(vsupply)] $asleep_from $asleep_to]
-    puts "$name = [format %.3f [expr {$current * 1e6}]]"
-    set free [wake::unclamped $data $parked $clamped $vdd $asleep_from $asleep_to]
-    if {$file eq "top_waves.txt"} {
-        set clock [wake::rail_state [dict get $data time] [dict get $data v(ref_clk)] $vdd $asleep_from $asleep_to]
-        if {$clock ne "free"} {
-            error "ref_clk stays $clock asleep, so the reference did not reach the logic"
-        }
-        set restarts [measure::crossings [dict get $data time] [dict get $data v(xdut.restart)] [expr {$vdd / 2.0}] rise]
-        puts "powerup_restarts = [llength $restarts]"
-        puts "unparked = [llength $free]"
-        foreach name $free {
-            puts "unparked_node: $name"
-        }
-    } elseif {[llength $free] > 0} {
-        puts "unparked_still_nodes: $free"
-    }
-}
+asleep_figures $top $band $fine
 exit 0
