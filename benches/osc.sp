@@ -83,6 +83,10 @@ ctap5 tap5 vss 5f
 .ic v(xring.xst3.xbkn.m0)=0.52 v(xring.xst3.xbkn.m1)=0.52 v(xring.xst3.xbkn.m2)=0.52
 + v(xring.xst3.xbkn.m3)=0.52 v(xring.xst3.xbkn.m4)=0.52
 
+* every operating point at -40 C needs gmin stepping, so the direct attempt is
+* skipped; KLU for the transients
+.options klu noopiter
+
 .control
 set num_threads=1
 option noinit
@@ -108,16 +112,16 @@ let rhot = 0
 let trail = 0
 let tsupply = 0
 
-* a run: 2 cycles settle from the kick (3 at -40 and 125 C), then one is
-* measured, within 0.02% of a long run; 100 steps a cycle keep the step
-* error near 0.025%. The walk over the bands only feeds the overlap and the
-* first guesses of the codes, so it settles 2 cycles at 40 steps, within 0.3%.
-let cycles = 1
+* A run measures one half cycle of stage 1, which the ring's symmetry makes
+* exactly half its period once settled (no mismatch). Fall 2 to rise 3 at 100
+* steps a cycle reads within 0.015% of a long run at tt, ss and ff. The walk over
+* the bands, the mid-scale point and a first 800 MHz code take rise 2 to fall 2
+* at 40 steps a cycle with device bypass, within 0.1% at tt and ff; at ss fine
+* full scale settles slowest and reads up to 0.4% low.
 let steps = 100
-let first = 3
 let coarse = 0
 let run_steps = 100
-let run_first = 3
+let run_end = 3
 let deck_t = 27
 
 * a vector made after a tran lives in that tran's plot and is gone after the
@@ -126,6 +130,10 @@ let stage = 0
 let busy = 1
 let need = 0
 let ti = 0
+let tn = 0
+let xl = 0
+let bow = 0
+let bowed = 0
 let nb = 0
 let nf = 0
 let kind = 0
@@ -152,17 +160,23 @@ let hstep = 0
 let hstop = 0
 let t_a = 0
 let t_b = 0
-let t_c = 0
-let count = 0
-let edge = 0
 let fm = 0
+let tries = 0
+let above = 0
+let last = 0
+let prev = 0
+let rises = 0
+let rise_count = 0
+let falls = 0
+let fall_count = 0
 while busy > 0
 
 * choose the next point
   let need = 0
   while need = 0
 
-* ends of the bank and mid scale
+* ends of the bank and mid scale, guessed from the ratios at tt, ss and ff;
+* a run that misses its crossings is made again
     if stage = 0
       if fz[31] > 0
         let stage = 1
@@ -171,7 +185,7 @@ while busy > 0
         let nf = 0
         let kind = 1
         let fe = 420
-        let unc = 0.3
+        let unc = 0.15
         let need = 1
       end
     end
@@ -183,8 +197,8 @@ while busy > 0
           let nb = 0
           let nf = 1023
           let kind = 2
-          let fe = 1200
-          let unc = 0.3
+          let fe = 3.53*fz[31]
+          let unc = 0.06
           let need = 1
         end
       end
@@ -198,8 +212,8 @@ while busy > 0
           let nf = 512
           let coarse = 1
           let kind = 3
-          let fe = 2/(1/fz[31]+1/ft[0])
-          let unc = 0.2
+          let fe = 2.18/(1/fz[31]+1/ft[0])
+          let unc = 0.05
           let need = 1
         end
       end
@@ -341,16 +355,27 @@ while busy > 0
       end
     end
 
-* per target, the band nearest its mid range, a code by interpolation, then
-* one secant step
+* per target, the band nearest its mid range and a code from the fine curve's
+* bow, its rise over the straight line at mid scale. The bow comes from the
+* mid-scale point where the walk holds band 16, otherwise from a coarse run at
+* the 800 MHz band, which goes first.
     if need = 0
       if stage = 7
-        if ti = 3
+        if bowed = 0
+          if fz[16] > 0
+            if ft[16] > 0
+              let xl = 512/1023
+              let bow = ((f_mid-fz[16])/(ft[16]-fz[16])-xl)/(xl*(1-xl))
+              let bowed = 1
+            end
+          end
+        end
+        if tn = 3
           let ti = 0
           let stage = 8
-          let first = 4
           option temp=-40
         else
+          let ti = tn+2-3*floor((tn+2)/3)
           if tband[ti] < 0
             let best = 1e9
             let k = btop
@@ -371,28 +396,41 @@ while busy > 0
               let tf2[ti] = -1
             else
               let k = tband[ti]
-              let tc1[ti] = floor(1023*(target[ti]-fz[k])/(ft[k]-fz[k])+0.5)
+              let xl = (target[ti]-fz[k])/(ft[k]-fz[k])
+              let tc1[ti] = floor(1023*xl+0.5)
+              if bowed > 0
+                let xl = 2*xl/(1+bow+sqrt((1+bow)*(1+bow)-4*bow*xl))
+                let tc2[ti] = floor(1023*xl+0.5)
+                let tf1[ti] = -2
+              end
             end
           end
           if tf1[ti] = 0
             let nb = tband[ti]
             let nf = tc1[ti]
             let kind = 4
+            let coarse = 1
             let fe = target[ti]
             let unc = 0.02
             let need = 1
           else
             if tf2[ti] = 0
               let k = tband[ti]
-              let code = tc1[ti]
-              let fc = tf1[ti]
-              let c_end = 1023
-              let f_end = ft[k]
-              if fc > target[ti]
-                let c_end = 0
-                let f_end = fz[k]
+              let code = tc2[ti]
+              if tf1[ti] > 0
+                let code = tc1[ti]
+                let fc = tf1[ti]
+                if code > 0
+                  if code < 1023
+                    let xl = code/1023
+                    let bow = ((fc-fz[k])/(ft[k]-fz[k])-xl)/(xl*(1-xl))
+                    let bowed = 1
+                  end
+                end
+                let xl = (target[ti]-fz[k])/(ft[k]-fz[k])
+                let xl = 2*xl/(1+bow+sqrt((1+bow)*(1+bow)-4*bow*xl))
+                let code = floor(1023*xl+0.5)
               end
-              let code = floor(code+(target[ti]-fc)*(c_end-code)/(f_end-fc)+0.5)
               if code < 0
                 let code = 0
               end
@@ -407,7 +445,7 @@ while busy > 0
               let unc = 0.01
               let need = 1
             else
-              let ti = ti+1
+              let tn = tn+1
             end
           end
         end
@@ -415,7 +453,7 @@ while busy > 0
     end
 
 * the same codes at both ends of the temperature range; the first run at
-* each end spans 0.8 to 1.2 times the frequency, later ones scale from it.
+* each end spans 0.95 to 1.05 times the frequency, later ones scale from it.
 * An end at the run's own temperature reuses the code's own run.
     if need = 0
       if stage = 8
@@ -435,7 +473,7 @@ while busy > 0
               let nf = tc2[ti]
               let kind = 6
               let fe = tf2[ti]
-              let unc = 0.2
+              let unc = 0.05
               if rcold > 0
                 let fe = tf2[ti]*rcold
                 let unc = 0.03
@@ -465,7 +503,7 @@ while busy > 0
               let nf = tc2[ti]
               let kind = 7
               let fe = tf2[ti]
-              let unc = 0.2
+              let unc = 0.05
               if rhot > 0
                 let fe = tf2[ti]*rhot
                 let unc = 0.03
@@ -483,14 +521,14 @@ while busy > 0
 * run it
   if busy > 0
     let run_steps = steps
-    let run_first = first
+    let run_end = 3
+    option bypass=0
     if coarse > 0
       let run_steps = 40
-      let run_first = 2
+      let run_end = 2.5
+      option bypass=1
     end
     let coarse = 0
-    let hstep = 1/(fe*(1+unc)*1e6*run_steps)
-    let hstop = (run_first+cycles-0.5)/(fe*(1-unc)*1e6)
 
 * codes onto the bit sources, lsb first
     let rest = nb
@@ -511,34 +549,43 @@ while busy > 0
       alter $source dc = $&level
       let bit = bit+1
     end
-    tran $&hstep $&hstop
 
-* crossings 3 to 3+cycles, or as many as the run holds
-    let t_a = 1
-    let t_c = 2
-    let t_b = 3
-    meas tran t_a when v(s1p)=v(s1n) rise=$&run_first
-    let edge = run_first+1
-    meas tran t_c when v(s1p)=v(s1n) rise=$&edge
+* the run ends about 0.15 cycle after the crossing it needs, as rise 1 comes
+* 0.2 cycle after the kick. A run that holds too few crossings is made again
+* over a wider span, so no measure looks past its end.
     let fm = 0
-    if t_c > t_a
-      if t_c < 1e-6
-        let count = floor((hstop-t_a)/(t_c-t_a)-0.2)
-        if count > cycles
-          let count = cycles
+    let tries = 0
+    while fm = 0
+      let hstep = 1/(fe*(1+unc)*1e6*run_steps)
+      let hstop = (run_end-0.65)/(fe*(1-unc)*1e6)
+      tran $&hstep $&hstop
+      let above = v(s1p) gt v(s1n)
+      let last = length(above)-1
+      let prev = last-1
+      let rises = above[1,$&last] gt above[0,$&prev]
+      let falls = above[0,$&prev] gt above[1,$&last]
+      let rise_count = mean(rises)*last
+      let fall_count = mean(falls)*last
+      if run_end > 2.9
+        if rise_count > 2.5
+          meas tran t_a when v(s1p)=v(s1n) fall=2
+          meas tran t_b when v(s1p)=v(s1n) rise=3
+          let fm = 0.5/(t_b-t_a)/1e6
         end
-        if count < 1
-          let count = 1
-        end
-        let edge = count+run_first
-        meas tran t_b when v(s1p)=v(s1n) rise=$&edge
-        if t_b < 1e-6
-          let fm = count/(t_b-t_a)/1e6
+      else
+        if fall_count > 1.5
+          meas tran t_a when v(s1p)=v(s1n) rise=2
+          meas tran t_b when v(s1p)=v(s1n) fall=2
+          let fm = 0.5/(t_b-t_a)/1e6
         end
       end
-    end
-    if fm = 0
-      let fm = -1
+      if fm = 0
+        let tries = tries+1
+        let unc = 2*unc+0.1
+        if tries > 2
+          let fm = -1
+        end
+      end
     end
 
 * store
