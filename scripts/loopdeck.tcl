@@ -185,6 +185,30 @@ proc loopdeck::top_wires {lines} {
     return $wires
 }
 
+# one free-running frequency point of the tuning run: the parameter changes, a run, and ph0's mean frequency
+# over the given number of cycles after 5 ns, echoed under the label. first and last are cleared before the
+# measures, because a failed meas keeps its old value and would repeat the previous point.
+proc loopdeck::frequency_lines {changes stop cycles result label} {
+    variable vdd
+    if {![string is integer -strict $cycles] || $cycles < 1} {
+        error "a frequency point needs a whole number of cycles, not '$cycles'"
+    }
+    if {![llength $changes] || [llength $changes] % 2} {
+        error "a frequency point needs parameter and value pairs, not '$changes'"
+    }
+    set half [expr {$vdd / 2.0}]
+    set lines {}
+    foreach {name value} $changes {
+        lappend lines "alterparam $name = $value"
+    }
+    lappend lines reset "tran 20p $stop 0 20p" "let first = 0" "let last = 0" \
+        "meas tran first when v(ph0)=$half rise=1 td=5n" \
+        "meas tran last when v(ph0)=$half rise=[expr {$cycles + 1}] td=5n" \
+        "let $result = $cycles / (last - first) / 1e6" \
+        "echo \"$label = \$&$result\""
+    return [join $lines \n]
+}
+
 # free-running ring with the pulse path that loads it, without the divider and detector latches, whose dc
 # point ngspice does not find; two bands, then two fine points on the chosen band, and when asked the phase
 # response of the injection at the code for the target, in one ngspice process
@@ -248,8 +272,12 @@ proc loopdeck::tune {target {response 0}} {
     set response_run [expr {$response ? [join [list "echo \"response_fine = \$&code\"" "alterparam fine = \$&code" \
         reset "alter vmode dc = 1" "alter venable dc = $vdd" "tran 20p $response_stop 0 20p" \
         "wrdata response.txt v(ph0) v(ref_in)"] \n] : ""}]
-    lappend lines [string map [list @HALF@ $half @TARGET@ $target_mhz @STOP@ $stop @SLOW@ $slow_stop \
-                                  @RESPONSE_RUN@ $response_run] {
+    set measures [list \
+        @FAST@ [frequency_lines {fine 512 band 0} $stop 8 f_fast band_point_mhz] \
+        @SLOW@ [frequency_lines {band 16} $slow_stop 4 f_slow band_point_mhz] \
+        @LOW@ [frequency_lines {band $&chosen fine 256} $stop 8 f_low fine_point_mhz] \
+        @HIGH@ [frequency_lines {fine 768} $stop 8 f_high fine_point_mhz]]
+    lappend lines [string map [list {*}$measures @TARGET@ $target_mhz @RESPONSE_RUN@ $response_run] {
 .control
 set wr_singlescale
 set wr_vecnames
@@ -259,23 +287,8 @@ let chosen = 0
 let f_low = 0
 let f_high = 0
 let code = 0
-alterparam fine = 512
-alterparam band = 0
-reset
-tran 20p @STOP@ 0 20p
-let first = 0
-let last = 0
-meas tran first when v(ph0)=@HALF@ rise=1 td=5n
-meas tran last when v(ph0)=@HALF@ rise=9 td=5n
-let f_fast = 8 / (last - first) / 1e6
-echo "band_point_mhz = $&f_fast"
-alterparam band = 16
-reset
-tran 20p @SLOW@ 0 20p
-meas tran first when v(ph0)=@HALF@ rise=1 td=5n
-meas tran last when v(ph0)=@HALF@ rise=5 td=5n
-let f_slow = 4 / (last - first) / 1e6
-echo "band_point_mhz = $&f_slow"
+@FAST@
+@SLOW@
 let chosen = floor(16 * (1/@TARGET@ - 1/f_fast) / (1/f_slow - 1/f_fast))
 if chosen < 0
   let chosen = 0
@@ -284,25 +297,8 @@ if chosen > 31
   let chosen = 31
 end
 echo "band_chosen = $&chosen"
-alterparam band = $&chosen
-alterparam fine = 256
-reset
-tran 20p @STOP@ 0 20p
-let first = 0
-let last = 0
-meas tran first when v(ph0)=@HALF@ rise=1 td=5n
-meas tran last when v(ph0)=@HALF@ rise=9 td=5n
-let f_low = 8 / (last - first) / 1e6
-echo "fine_point_mhz = $&f_low"
-alterparam fine = 768
-reset
-tran 20p @STOP@ 0 20p
-let first = 0
-let last = 0
-meas tran first when v(ph0)=@HALF@ rise=1 td=5n
-meas tran last when v(ph0)=@HALF@ rise=9 td=5n
-let f_high = 8 / (last - first) / 1e6
-echo "fine_point_mhz = $&f_high"
+@LOW@
+@HIGH@
 
 * code for the target, where the phase response of both pulses runs when asked
 let code = floor(256 + (@TARGET@ - f_low) / ((f_high - f_low) / 512) + 0.5)
@@ -323,6 +319,11 @@ rusage tranpoints
     set points [lsearch -all -inline -index 0 [values_all [dict get $run log]] fine_point_mhz]
     if {[llength $bands] != 2 || [llength $points] != 2} {
         error "the tuning run printed [llength $bands] band points and [llength $points] fine points, not 2 and 2"
+    }
+    foreach point [concat $bands $points] {
+        if {[lindex $point 1] <= 0} {
+            error "the tuning run measured [lindex $point 1] MHz for a [lindex $point 0]"
+        }
     }
     if {[lindex $bands 1 1] >= [lindex $bands 0 1]} {
         error "band 16 runs at [lindex $bands 1 1] MHz, not below band 0 at [lindex $bands 0 1] MHz"

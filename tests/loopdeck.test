@@ -171,6 +171,44 @@ test values-1.1 {echoed figures, a failed one left out} -body {
     loopdeck::values "fine_point_mhz = 801.5\nband_tried_mhz = \nfirst = 1.2e-08 at= 3\nband_chosen = 8\n"
 } -result {fine_point_mhz 801.5 band_chosen 8}
 
+# the tuning run's frequency points
+
+test frequency-1.1 {changes, run, cleared measures and the frequency over the cycles} -body {
+    split [loopdeck::frequency_lines {band $&chosen fine 256} 17.5n 8 f_low fine_point_mhz] \n
+} -result {{alterparam band = $&chosen} {alterparam fine = 256} reset {tran 20p 17.5n 0 20p} {let first = 0} {let last = 0} {meas tran first when v(ph0)=0.9 rise=1 td=5n} {meas tran last when v(ph0)=0.9 rise=9 td=5n} {let f_low = 8 / (last - first) / 1e6} {echo "fine_point_mhz = $&f_low"}}
+
+test frequency-1.2 {four cycles end on the fifth rise} -body {
+    lsearch -inline -glob [split [loopdeck::frequency_lines {band 16} 17n 4 f_slow band_point_mhz] \n] {meas tran last*}
+} -result {meas tran last when v(ph0)=0.9 rise=5 td=5n}
+
+test frequency-2.1 {no cycle fails} -body {
+    loopdeck::frequency_lines {band 16} 17n 0 f_slow band_point_mhz
+} -returnCodes error -result {a frequency point needs a whole number of cycles, not '0'}
+
+test frequency-2.2 {a parameter without its value fails} -body {
+    loopdeck::frequency_lines {band} 17n 8 f_slow band_point_mhz
+} -returnCodes error -result {a frequency point needs parameter and value pairs, not 'band'}
+
+# ph0 from a pulse source whose period follows the parameter: 800 MHz at band 0 and 400 MHz at band 16, then
+# band 16 again with a stop that eight cycles do not fit, whose failed measure must not repeat the point before
+test frequency-3.1 {points in one ngspice process, a failed point not repeated} -body {
+    set run [tcltest::makeDirectory frequency_run]
+    set deck [file join $run points.cir]
+    set handle [open $deck w]
+    puts $handle [join [list "frequency points" ".param band=0 fine=512" \
+        "vph0 ph0 0 pulse(0 1.8 0.3n 20p 20p \{0.625n*(1+band/16) - 20p\} \{1.25n*(1+band/16)\})" \
+        "rph0 ph0 0 1k" ".control" \
+        [loopdeck::frequency_lines {band 0} 17.5n 8 f_fast band_point_mhz] \
+        [loopdeck::frequency_lines {band 16} 27.5n 8 f_slow band_point_mhz] \
+        [loopdeck::frequency_lines {band 16} 17.5n 8 f_short band_point_mhz] \
+        ".endc" ".end"] \n]
+    close $handle
+    catch {exec ngspice -b $deck 2>@1} log
+    set points [lmap pair [lsearch -all -inline -index 0 [loopdeck::values_all $log] band_point_mhz] {lindex $pair 1}]
+    list [format %.1f [lindex $points 0]] [format %.1f [lindex $points 1]] \
+        [expr {[llength $points] == 2 || [lindex $points 2] <= 0}]
+} -result {800.0 400.0 1}
+
 # the settling netlist drops exactly the blocks that the behavioural models replace
 
 test settling-1.1 {transistor blocks and their private cells are dropped, the rest kept} -body {
