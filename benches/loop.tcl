@@ -6,10 +6,11 @@ source [file join $root model model.tcl]
 source [file join $root model fit.tcl]
 
 # usage: tclsh benches/loop.tcl MODE ?ARGUMENT?
-#   transistor ?step?      the sign-off run: tuning and the transistor run; with step, the reference then steps by
-#                          T/8 and the model's response is compared, which takes the run past 30 minutes
+#   transistor ?step?      the sign-off run: tuning and the transistor run with the trim search; with step, the
+#                          reference then steps by T/8 and the model's response is compared, which takes the run
+#                          past 30 minutes
 #   loop ?quarter|wrong?   the transistor run, then the settling run from a start a quarter period from a lock point,
-#                          or at the wrong one; about an hour of one core a corner
+#                          or at the wrong one; about 45 minutes of one core at ss
 #   whole                  the settling run with every block on transistors, about an hour of one core
 #   align DELAY_NS         zero detuning with div_align delayed by the logic, first decisions after the restart
 # Outside signoff it runs at tt on the schematics, in build/loop-MODE.
@@ -85,10 +86,9 @@ if {$stepped} {
     }
 }
 
-# the logic's presets; the trim stays at mid scale, because det_delay's zero lies beyond the trim range and the
-# search would run to its end, 32 cycles more on transistors (the logic bench runs the search around the model)
+# the logic's presets; the trim starts at mid scale and is searched in lock with the integrator frozen
 set zero [expr {int(round($fine))}]
-set settings [dict create vvp $vvp band $band fine $zero trim 16 trim_search 0 \
+set settings [dict create vvp $vvp band $band fine $zero trim 16 trim_search 1 \
                   ratio $ratio ratio_code 2 ref_delay 2e-9 logic_delay 0.5e-9 align_delay 0.5e-9]
 
 # zero detuning, restart through a late div_align, on transistors
@@ -103,9 +103,9 @@ if {$mode eq "align"} {
 }
 
 # The whole loop on transistors would take over 30 minutes a corner, so two runs stand in its place (the
-# specification's two-run form). The transistor run starts at the codes for zero detuning and tracks 16 cycles,
-# and with a step the reference then steps by T/8 and the run follows ph0 for 20 reference cycles. The settling
-# run starts 1% fast with the same trim.
+# specification's two-run form). The transistor run starts at the codes for zero detuning, searches the trim and
+# tracks 16 cycles, and with a step the reference then steps by T/8 and the run follows ph0 for 20 reference
+# cycles. The settling run starts 1% fast on the searched trim.
 set tracked 16
 set step_fraction 0.125
 set step_cycles 20
@@ -136,7 +136,8 @@ if {$stepped} {
     puts "model_error_pct = [format %.2f $error_pct]"
 }
 
-# the settling run takes about an hour of one core a corner, over the sign-off run's share of CPU
+# the settling run takes about 25 minutes of one core a corner, which with the transistor run is over the loop's
+# share of CPU
 if {$mode eq "transistor"} {
     puts "loop_bench_s = [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]]"
     exit 0
@@ -150,6 +151,7 @@ if {$fine_preset > 1023} {
 }
 dict set settings fine $fine_preset
 dict set settings trim $trim
+dict set settings trim_search 0
 set hold 100
 set limit 100
 
@@ -166,11 +168,12 @@ if {$mode eq "whole"} {
     exit 0
 }
 
-# settling run: the oscillator and the divider behavioural, fitted to this corner's tuning run, with the tap
-# buffer's and the divider's delays from the transistor run
-set fit [loopdeck::fit_oscillator $root $tune]
+# settling run: the oscillator, the divider and det_delay behavioural, fitted to this corner's tuning run, with
+# the tap buffer's, the divider's and the detector clock's delays from the transistor run
+set delays [dict create phase_buffer [dict get $transistor tap_buffer_ps] divider [dict get $transistor divider_delay_ps] \
+                det_delay [dict get $transistor det_delay_ps]]
+set fit [loopdeck::fit_oscillator $root $tune $delays]
 puts "fit_span = [format %.4f [dict get $fit span]]"
-set delays [dict create phase_buffer [dict get $transistor tap_buffer_ps] divider [dict get $transistor divider_delay_ps]]
 set ::loopdeck::netlist [loopdeck::settling_netlist $root [dict get $fit ibase] [dict get $fit span] $delays]
 set ::loopdeck::waves settling_prerun_waves.txt
 set pre [loopdeck::prerun $settings]

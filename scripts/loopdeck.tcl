@@ -6,6 +6,7 @@ namespace eval loopdeck {
     variable top ""
     variable vdd 1.8
     variable fref 100e6
+    variable solver klu
 
     # logic outputs in the order of the cosim vector
     variable logic_outputs {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
@@ -402,13 +403,15 @@ proc loopdeck::logic_lines {settings} {
 # {shift cycles}, the reference is then delayed by shift from the middle of the next low half cycle on, and the
 # run goes on for the given number of reference cycles.
 proc loopdeck::loop_deck {title settings stop saved event after {step {}}} {
+    variable solver
     variable vdd
     variable waves
     variable fref
     set half [expr {$vdd / 2.0}]
     set lines [list [deck_head $title] [dut_lines [dict get $settings ref_delay]] [ring_kick] [logic_lines $settings]]
     # ngspice drops trtol to 1 where XSPICE parts are present, which doubles the points for nothing here
-    lappend lines ".option xtrtol=7" ".save [join $saved]" ".control" "set wr_singlescale" "set wr_vecnames"
+    lappend lines ".option xtrtol=7" {*}[expr {$solver eq "klu" ? {".option klu"} : {}}] \
+        ".save [join $saved]" ".control" "set wr_singlescale" "set wr_vecnames"
     if {$event ne ""} {
         lappend lines "stop when $event > $half"
     }
@@ -495,13 +498,29 @@ proc loopdeck::prerun_figures {settings} {
     set trailing [lindex [measure::crossings $time [wave $data v(xdut.inj1)] $half fall] 0]
     set s1 [subtract [wave $data v(xdut.s1p)] [wave $data v(xdut.s1n)]]
     set rising [measure::crossings $time $s1 0 rise]
-    set before [lmap edge $rising {expr {$edge < $first - 0.3e-9 && $edge > $first - 16e-9 ? $edge : [continue]}}]
+
+    # the period ends before injection is enabled: that edge kicked the behavioural ring by about 165 ps at ss,
+    # a 1% error in a 16 ns window that turned the current's refit the wrong way; the phase is the pulse's own
+    set end $first
+    foreach edge [measure::crossings $time [wave $data v(inj_en)] $half rise] {
+        if {$edge < $end} {
+            set end $edge
+        }
+    }
+    set before [lmap edge $rising {expr {$edge < $end - 0.3e-9 && $edge > $end - 16e-9 ? $edge : [continue]}}]
     if {[llength $before] < 10} {
         error "the ring gave too few cycles before the first pulse"
     }
     set period [expr {([lindex $before end] - [lindex $before 0]) / ([llength $before] - 1)}]
-    set phase [expr {fmod(($trailing - [lindex $before end]) / $period, 1.0)}]
+    set phase [expr {fmod(($trailing - [last_before $rising [expr {$first - 0.3e-9}]]) / $period, 1.0)}]
     set cycle [expr {int(floor(($first - [dict get $settings ref_delay]) * $fref))}]
+
+    # pulse 1 follows the reference's falling edge by about a replica stage, as on transistors
+    set falling [measure::crossings $time [wave $data v(ref_in)] $half fall]
+    set after [expr {$first - [last_before $falling $first]}]
+    if {$after > 3e-9} {
+        error "pulse 1 comes [format %.2f [expr {$after * 1e9}]] ns after the reference's falling edge, not within 3 ns"
+    }
     return [dict create phase $phase period $period first_pulse $first inject_cycle $cycle]
 }
 
@@ -726,6 +745,10 @@ proc loopdeck::settling_netlist {root ibase span {delays {}}} {
     variable folder
     variable netlist
     variable behavioural_blocks
+    set replaced $behavioural_blocks
+    if {[dict exists $delays det_delay]} {
+        lappend replaced det_delay
+    }
     set handle [open $netlist]
     set text [read $handle]
     close $handle
@@ -734,7 +757,7 @@ proc loopdeck::settling_netlist {root ibase span {delays {}}} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
             set skipping 0
-            foreach block $behavioural_blocks {
+            foreach block $replaced {
                 if {[string equal -nocase $name $block] || [string match -nocase ${block}_* $name]} {
                     set skipping 1
                 }
@@ -757,6 +780,11 @@ proc loopdeck::settling_netlist {root ibase span {delays {}}} {
                 error "the behavioural $block has no '.param delay_ps=...' line to fit"
             }
         }
+        # the transistor replicas rise on the reference's falling edge, the behavioural replica a on its rising one,
+        # which would put pulse 1 half a reference period from the detector clock
+        if {$block eq "ring_core"} {
+            set model [replica_on_falling_edge $model]
+        }
         if {$block eq "fine_dac"} {
             if {![regsub -line {^\.param ibase=\S+ span=\S+$} $model ".param ibase=$ibase span=$span" model]} {
                 error "the behavioural fine_dac has no '.param ibase=... span=...' line to fit"
@@ -764,11 +792,53 @@ proc loopdeck::settling_netlist {root ibase span {delays {}}} {
         }
         lappend kept $model
     }
+    if {[dict exists $delays det_delay]} {
+        lappend kept [behavioural_det_delay [dict get $delays det_delay]]
+    }
     set path [file join $folder settling_cells.spice]
     set handle [open $path w]
     puts $handle [join $kept \n]
     close $handle
     return $path
+}
+
+# det_delay as a fixed delay from the reference's falling crossing at ref_p and ref_n to clk rising, the delay
+# measured on the transistor run at its searched trim. A lossless line gives the delay exactly, which poles cannot
+# over 1 to 3 ns. It is the lossy line model with no loss and its breakpoints off (rel above 2): the plain T line
+# sets a breakpoint a delay after every point where its ports bend, which nearly doubled the settling run's points.
+# Both ends are matched, so the level arrives once. The trim pins only load.
+proc loopdeck::behavioural_det_delay {delay_ps} {
+    if {![string is double -strict $delay_ps] || $delay_ps <= 0 || $delay_ps >= 10000} {
+        error "the detector clock's delay must lie inside the reference period, not '$delay_ps' ps"
+    }
+    return [join [list \
+        ".subckt det_delay vdd vss ref_p ref_n sleep t0 t1 t2 t3 t4 clk" \
+        ".func hi(x) {smooth((x/v(vdd,vss) - 0.3)/0.4)}" \
+        ".func smooth(u) {min(max(u,0),1)*min(max(u,0),1)*(3 - 2*min(max(u,0),1))}" \
+        "cref_p ref_p vss 2f" "cref_n ref_n vss 2f" "csleep sleep vss 1f" \
+        {*}[lmap index {0 1 2 3 4} {string cat "ct$index t$index vss 1f"}] \
+        "bfire drive vss V = 1+tanh(v(ref_n,ref_p)/0.4)" \
+        "rsource drive fire 50" \
+        "oline fire vss late vss det_delay_line" \
+        ".model det_delay_line ltra r=0 g=0 l=[format %.6g [expr {50 * $delay_ps * 1e-12}]] c=[format %.6g [expr {$delay_ps * 1e-12 / 50}]] len=1 rel=10 abs=1e12 nosteplimit" \
+        "rline late vss 50" \
+        "bclk clk vss V = v(vdd,vss)*0.5*(1+tanh((v(late,vss)-0.5)/0.15))*(1-hi(v(sleep,vss)))" \
+        "cw_clk clk vss 8f" \
+        ".ends"] \n]
+}
+
+proc loopdeck::replica_on_falling_edge {model} {
+    set rising {xrap vss repa_p ref_n repa_n istage scale asleep ring_core_node
+xran vss repa_n ref_p repa_p istage scale asleep ring_core_node}
+    set falling {xrap vss repa_p ref_p repa_n istage scale asleep ring_core_node
+xran vss repa_n ref_n repa_p istage scale asleep ring_core_node}
+    if {[string first $falling $model] >= 0} {
+        return $model
+    }
+    if {[string first $rising $model] < 0} {
+        error "the behavioural ring_core's replica a lines are neither of the two known forms"
+    }
+    return [string map [list $rising $falling] $model]
 }
 
 proc loopdeck::behavioural_dac {root} {
@@ -792,12 +862,12 @@ proc loopdeck::number {text} {
 # the behavioural ring's frequency is kf times the DAC current; one run at fine 256 gives kf,
 # then ibase and span put the transistor ring's two tuning points on the line. The behavioural nodes
 # have no dc path while the ring's current is zero, so the run starts from zero with uic.
-proc loopdeck::fit_oscillator {root tune} {
+proc loopdeck::fit_oscillator {root tune {delays {}}} {
     variable vdd
     variable netlist
     lassign [behavioural_dac $root] ibase span
     set saved_netlist $netlist
-    set netlist [settling_netlist $root $ibase $span]
+    set netlist [settling_netlist $root $ibase $span $delays]
     set half [expr {$vdd / 2.0}]
     set lines [list [deck_head "isovane loop: behavioural oscillator fit"] [dut_lines 2e-9] [ring_kick]]
     set pins [dict create div_sel1 1 rst_n 1]
@@ -813,7 +883,8 @@ proc loopdeck::fit_oscillator {root tune} {
     dict for {name value} $pins {
         lappend lines "vcode_$name $name 0 [expr {$value * $vdd}]"
     }
-    lappend lines ".control" "tran 2p 100n 0 25p uic" \
+    variable solver
+    lappend lines {*}[expr {$solver eq "klu" ? {".option klu"} : {}}] ".control" "tran 2p 100n 0 25p uic" \
         "meas tran first when v(ph0)=$half rise=1 td=80n" "meas tran last when v(ph0)=$half rise=9 td=80n" \
         "let mhz = 8 / (last - first) / 1e6" "echo \"fit_mhz = \$&mhz\"" ".endc" ".end"
     set run [ngspice fit [join $lines \n]]
@@ -840,7 +911,8 @@ proc loopdeck::transistor_run {settings tracked {step {}}} {
     set saved {v(ref_in) v(ph0) v(lock) v(early) v(div_out) v(div_align) v(div_invert) v(inj_en) v(tracking) v(xdut.tap2)
         v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
         v(det_trim0) v(det_trim1) v(det_trim2) v(det_trim3) v(det_trim4)
-        v(xdut.det_clk) v(xdut.inj1) v(xdut.tap5) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n) i(vsupply)}
+        v(xdut.det_clk) v(xdut.inj1) v(xdut.tap5) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n)
+        v(xdut.ref_p) v(xdut.ref_n) i(vsupply)}
     set after [expr {($tracked + 1.5) / $fref}]
     set limit 800e-9
     set stop [expr {$limit + $after + ([llength $step] ? [lindex $step 1] + 2 : 0) / $fref}]
@@ -902,6 +974,40 @@ proc loopdeck::skews {divided clock_edges} {
     return $result
 }
 
+# the skew left by the trim search: mean of the last two detector clocks before tracking that ran on the final
+# trim, with the integrator still frozen; divided minus clock
+proc loopdeck::search_skew {data divided clocks window_start trim} {
+    set time [wave $data time]
+    set picked {}
+    foreach edge $clocks {
+        if {$edge >= $window_start} {
+            break
+        }
+        if {[code $data det_trim 5 [lsearch -sorted -real -bisect $time $edge]] == $trim} {
+            lappend picked $edge
+        } else {
+            set picked {}
+        }
+    }
+    if {![llength $picked]} {
+        error "no detector clock on the searched trim $trim before tracking"
+    }
+    return [mean [skews $divided [lrange $picked end-1 end]]]
+}
+
+# mean delay from each reference crossing to the next detector clock, which must come within a period
+proc loopdeck::detector_delay {crossings clocks period} {
+    set delays {}
+    foreach edge $clocks {
+        set start [last_before $crossings $edge]
+        if {$edge - $start >= $period} {
+            error "a detector clock at [format %.3f [expr {$edge * 1e9}]] ns lies a period or more after the reference"
+        }
+        lappend delays [expr {$edge - $start}]
+    }
+    return [mean $delays]
+}
+
 proc loopdeck::transistor_figures {run settings ratio} {
     variable vdd
     variable fref
@@ -926,6 +1032,12 @@ proc loopdeck::transistor_figures {run settings ratio} {
     set trim [code $data det_trim 5 [lsearch -sorted -real -bisect $time $window_start]]
     dict set figures transistor_trim $trim
     dict set figures trim_end [code $data det_trim 5 [lsearch -sorted -real -bisect $time $window_end]]
+    set all_divided [measure::crossings $time [wave $data v(div_out)] $half rise]
+    set all_clocks [measure::crossings $time [wave $data v(xdut.det_clk)] $half rise]
+    if {[dict exists $settings trim_search] && [dict get $settings trim_search]} {
+        dict set figures trim_start [dict get $settings trim]
+        dict set figures trim_search_skew_ps [format %.1f [expr {[search_skew $data $all_divided $all_clocks $window_start $trim] * 1e12}]]
+    }
 
     # right count: the divided edge once a reference cycle, within half a ring period of the detector clock
     set divided [lmap edge [measure::crossings $time [wave $data v(div_out)] $half rise] {
@@ -1005,6 +1117,10 @@ proc loopdeck::transistor_figures {run settings ratio} {
     }
     dict set figures tap_buffer_ps [format %.1f [expr {[mean $buffer_delays] * 1e12}]]
     dict set figures divider_delay_ps [format %.1f [expr {[mean $divider_delays] * 1e12}]]
+
+    # the detector clock's delay from the reference's falling crossing, for the settling run's det_delay
+    set reference_falls [measure::crossings $time [subtract [wave $data v(xdut.ref_n)] [wave $data v(xdut.ref_p)]] 0 rise]
+    dict set figures det_delay_ps [format %.1f [expr {[detector_delay $reference_falls $clock_edges [expr {1.0 / $fref}]] * 1e12}]]
 
     # ph0 after the reference phase step, before each firing (falling) reference edge
     if {[dict exists $run step_time]} {

@@ -56,6 +56,60 @@ test start-1.2 {a phase past the wanted one wraps forward} -body {
     format %.1f [expr {[loopdeck::start_shift {phase 0.4 period 1.25e-9} 1.25e-9 0.25] * 1e12}]
 } -result 1062.5
 
+# the prerun's ring period and the first pulse's place on it
+
+# s1 rising every 1.25 ns from 0.3 ns, 160 ps late from the injection enable at 112.9 ns on, the first pulse from
+# 122.95 to 123.15 ns, the reference falling every 10 ns from 12.1 ns. The last rise before the pulse reads
+# 121.7125 ns on the 5 ps grid and the trailing edge 123.1475 ns, a phase of 0.148; the kick inside the window would
+# read a period of 1263 ps.
+proc prerun_waves {path enable {reference_fall 12.1e-9}} {
+    set handle [open $path w]
+    puts $handle "time v(ref_in) v(xdut.s1p) v(xdut.s1n) v(xdut.inj1) v(inj_en)"
+    for {set step 0} {$step <= 25000} {incr step} {
+        set time [expr {$step * 5e-12}]
+        set shift [expr {$enable ne "" && $time > $enable ? 160e-12 : 0}]
+        set phase [expr {fmod($time - 0.3e-9 - $shift + 100 * 1.25e-9, 1.25e-9) / 1.25e-9}]
+        set s1 [expr {$phase < 0.5 ? 0.6 : -0.6}]
+        set pulse [expr {$time > 122.95e-9 && $time < 123.15e-9 ? 1.8 : 0}]
+        set inj [expr {$enable ne "" && $time > $enable ? 1.8 : 0}]
+        set reference [expr {fmod($time - $reference_fall + 5e-9 + 100e-9, 10e-9) < 5e-9 ? 1.8 : 0}]
+        puts $handle [format "%.6e %.1f %.3f %.3f %.1f %.1f" $time $reference [expr {0.6 + $s1 / 2}] [expr {0.6 - $s1 / 2}] $pulse $inj]
+    }
+    close $handle
+}
+
+test prerun-1.1 {the period ends before the injection enable's kick, the phase after it} -body {
+    set ::loopdeck::folder $scratch
+    set ::loopdeck::waves prerun_test.txt
+    prerun_waves [file join $scratch prerun_test.txt] 112.9e-9
+    set figures [loopdeck::prerun_figures {ref_delay 2e-9}]
+    list [format %.1f [expr {[dict get $figures period] * 1e12}]] [format %.3f [dict get $figures phase]] \
+        [dict get $figures inject_cycle]
+} -result {1250.0 0.148 12}
+
+test prerun-1.2 {without an enable edge the window ends at the first pulse} -body {
+    set ::loopdeck::folder $scratch
+    set ::loopdeck::waves prerun_test.txt
+    prerun_waves [file join $scratch prerun_test.txt] ""
+    format %.1f [expr {[dict get [loopdeck::prerun_figures {ref_delay 2e-9}] period] * 1e12}]
+} -result 1250.0
+
+test prerun-2.2 {a pulse after the reference's rising edge fails} -body {
+    set ::loopdeck::folder $scratch
+    set ::loopdeck::waves prerun_test.txt
+    prerun_waves [file join $scratch prerun_test.txt] 112.9e-9 7.1e-9
+    loopdeck::prerun_figures {ref_delay 2e-9}
+} -returnCodes error -result {pulse 1 comes 5.85 ns after the reference's falling edge, not within 3 ns}
+
+test prerun-2.1 {no pulse fails} -body {
+    set ::loopdeck::folder $scratch
+    set ::loopdeck::waves prerun_empty.txt
+    set handle [open [file join $scratch prerun_empty.txt] w]
+    puts $handle "time v(ref_in) v(xdut.s1p) v(xdut.s1n) v(xdut.inj1) v(inj_en)\n0 0 0 1 0 0\n1e-9 0 1 0 0 0"
+    close $handle
+    loopdeck::prerun_figures {ref_delay 2e-9}
+} -returnCodes error -result {no injection pulse within the prerun}
+
 # the reference phase step
 
 test step-1.1 {the step moves the pulse source's delay by the shift, mid low half cycle} -body {
@@ -230,6 +284,118 @@ test settling-1.1 {transistor blocks and their private cells are dropped, the re
         [regexp -nocase {\.subckt ring_core } $text] [regexp -line {^\.param delay_ps=612.3 edge_ps=} $text] \
         [regexp -line {^\.param delay_ps=150.0 edge_ps=} $text]
 } -result {0 1 0 1 1 1 1 1}
+
+test settling-1.2 {det_delay and its private cells replaced by the line with the measured delay} -body {
+    set cells [tcltest::makeFile [join {
+        ".subckt det_delay a b" "xbuffer a b det_delay_buffer" ".ends"
+        ".subckt det_delay_buffer a b" "r1 a b 5k" ".ends"
+        ".subckt bbpd a b" "r1 a b 6k" ".ends"} \n] cells.spice]
+    set ::loopdeck::netlist $cells
+    set ::loopdeck::folder $scratch
+    set path [loopdeck::settling_netlist [file join $here ..] 0.5m 0.3 {divider 612.34 det_delay 2412.3}]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    file delete $path
+    list [regexp {r1 a b 5k} $text] [regexp {r1 a b 6k} $text] [regexp -all -line {^\.subckt det_delay } $text] \
+        [regexp -line {^\.model det_delay_line ltra r=0 g=0 l=1.20615e-07 c=4.8246e-11 len=1 } $text]
+} -result {0 1 1 1}
+
+test settling-1.3 {without its delay det_delay stays on transistors} -body {
+    set cells [tcltest::makeFile ".subckt det_delay a b\nxbuffer a b det_delay_buffer\n.ends\n.subckt det_delay_buffer a b\nr1 a b 5k\n.ends" cells.spice]
+    set ::loopdeck::netlist $cells
+    set ::loopdeck::folder $scratch
+    set path [loopdeck::settling_netlist [file join $here ..] 0.5m 0.3 {divider 612.34}]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    file delete $path
+    list [regexp {r1 a b 5k} $text] [regexp {ltra} $text]
+} -result {1 0}
+
+test replica-1.1 {replica a moved onto the reference's falling edge, replica b left on replica a} -body {
+    set model "xrap vss repa_p ref_n repa_n istage scale asleep ring_core_node\nxran vss repa_n ref_p repa_p istage scale asleep ring_core_node\nxrbp vss repb_p repa_n repb_n istage scale asleep ring_core_node"
+    split [loopdeck::replica_on_falling_edge $model] \n
+} -result {{xrap vss repa_p ref_p repa_n istage scale asleep ring_core_node} {xran vss repa_n ref_n repa_p istage scale asleep ring_core_node} {xrbp vss repb_p repa_n repb_n istage scale asleep ring_core_node}}
+
+test replica-1.2 {a model already on the falling edge is kept} -body {
+    set model "xrap vss repa_p ref_p repa_n istage scale asleep ring_core_node\nxran vss repa_n ref_n repa_p istage scale asleep ring_core_node"
+    expr {[loopdeck::replica_on_falling_edge $model] eq $model}
+} -result 1
+
+test replica-2.1 {replica lines of another form fail} -body {
+    loopdeck::replica_on_falling_edge "xrap vss repa_p ref_n repa_n istage scale ring_core_node"
+} -returnCodes error -result {the behavioural ring_core's replica a lines are neither of the two known forms}
+
+test settling-2.1 {a delay past the reference period fails} -body {
+    loopdeck::behavioural_det_delay 12000
+} -returnCodes error -result {the detector clock's delay must lie inside the reference period, not '12000' ps}
+
+test settling-2.2 {a garbled delay fails} -body {
+    loopdeck::behavioural_det_delay 2.4n
+} -returnCodes error -match glob -result {the detector clock's delay must lie*}
+
+# the stand-in det_delay in ngspice: the reference's falling crossing (ref_n rising through mid supply, as both
+# edges are equal) to clk at mid supply, 2400 ps and 1200 ps, which a factor of 2 or a rising crossing would miss
+test settling-3.1 {the line delays clk from the falling crossing by the fitted delay} -body {
+    set results {}
+    foreach delay {2400 1200} {
+        set run [tcltest::makeDirectory det_delay_run_$delay]
+        set deck [file join $run det_delay.cir]
+        set handle [open $deck w]
+        puts $handle [join [list "det_delay stand-in" [loopdeck::behavioural_det_delay $delay] \
+            "vdd vdd 0 1.8" "vsleep sleep 0 0" \
+            "vp ref_p 0 pulse(1.8 0 3n 100p 100p 4.9n 10n)" "vn ref_n 0 pulse(0 1.8 3n 100p 100p 4.9n 10n)" \
+            "xdet vdd 0 ref_p ref_n sleep 0 0 0 0 0 clk det_delay" \
+            ".control" "tran 5p 30n 0 10p" \
+            "meas tran fall when v(ref_n)=0.9 rise=2" "meas tran clock when v(clk)=0.9 rise=2" \
+            "let delay = (clock - fall) * 1e12" "echo \"delay_ps = \$&delay\"" ".endc" ".end"] \n]
+        close $handle
+        catch {exec ngspice -b $deck 2>@1} log
+        lappend results [format %.1f [dict get [loopdeck::values $log] delay_ps]]
+    }
+    set results
+} -result {2400.0 1200.0}
+
+# the detector clock's delay and the skew the search leaves
+
+test delay-1.1 {each clock from the crossing before it} -body {
+    format %.1f [expr {[loopdeck::detector_delay {5e-9 15e-9 25e-9} {7.4e-9 17.6e-9} 10e-9] * 1e12}]
+} -result 2500.0
+
+test delay-2.1 {a clock a period after its crossing fails} -body {
+    loopdeck::detector_delay {5e-9 25e-9} {7.4e-9 16e-9} 10e-9
+} -returnCodes error -result {a detector clock at 16.000 ns lies a period or more after the reference}
+
+test delay-2.2 {a clock before any crossing fails} -body {
+    loopdeck::detector_delay {5e-9} {4e-9} 10e-9
+} -returnCodes error -match glob -result {no edge before*}
+
+proc trim_data {levels} {
+    set data [dict create time {0 10e-9 20e-9 30e-9 40e-9}]
+    foreach bit {0 1 2 3 4} {
+        dict set data v(det_trim$bit) [lmap code $levels {expr {($code >> $bit) & 1 ? 1.8 : 0.0}}]
+    }
+    return $data
+}
+
+test search-1.1 {the last two clocks on the final trim before tracking} -body {
+    set data [trim_data {16 15 13 13 13}]
+    set clocks {5e-9 15e-9 25e-9 35e-9 45e-9}
+    set divided {4.9e-9 14.95e-9 24.992e-9 34.996e-9 44.9e-9}
+    format %.1f [expr {[loopdeck::search_skew $data $divided $clocks 40e-9 13] * 1e12}]
+} -result -6.0
+
+test search-1.2 {a trim that came back is counted from its last arrival} -body {
+    set data [trim_data {13 14 13 13 13}]
+    set clocks {5e-9 15e-9 25e-9 35e-9}
+    set divided {4.9e-9 15.1e-9 25.004e-9 35.002e-9}
+    format %.1f [expr {[loopdeck::search_skew $data $divided $clocks 40e-9 13] * 1e12}]
+} -result 3.0
+
+test search-2.1 {no clock on the final trim fails} -body {
+    loopdeck::search_skew [trim_data {16 15 14 14 14}] {5e-9 15e-9} {5e-9 15e-9} 40e-9 13
+} -returnCodes error -result {no detector clock on the searched trim 13 before tracking}
 
 # summary
 
