@@ -59,3 +59,13 @@ with little margin at ss and tt. The change is not in circuits/ yet: it came aft
 and the divider bench, which places the aligner, must take the new port with it. The spur margin should grow once
 the trim search runs in lock (trim_search), since the detector clock still sits 8 to 18 ps from the divided edge at
 trim 16.
+
+## In the tree
+
+With the sample clock from replica B in circuits/, the loop bench's transistor run at ss with the trim held at 16
+(`signoff sim signoff/isovane.toml loop --corner ss`, schematic) set div_invert to 1 and repeated the copy's figures:
+the detector clock 11.8 ps from the divided edge over the first four tracked cycles and 17.9 ps over the last four
+(mean skew +18.4 ps, the divided edge after the clock), the fine code at 394 at both ends of the window after 11
+steps, each the way its decision asked, -32.16 dBc of spur, 7.586 mW, the divider delay 740.3 ps. ngspice took 1083 s
+(18758 time points) and the bench 1169 s (1164 s of user CPU). The trim search that the transistor run now makes is in
+the note "Trim search in lock on transistors".

@@ -1,0 +1,68 @@
+# CPU time of the settling run
+
+The settling run holds the oscillator and the divider as behavioural blocks and every other block on transistors.
+Once det_delay carried copies of pulse_gen with its switch, the tap buffer, the divider's clock path and flops and the
+output stage, it held about 200 of the run's 340 transistors, and the run fell to about 30 ns of simulated time a
+minute at tt. The settling run needs about 2 us (the pulses start near the 12th reference cycle, lock was declared
+near the 80th, and 100 cycles must then hold), so it took about an hour of one core a corner.
+
+## Form
+
+det_delay in the settling run is a fixed delay from the reference's falling crossing at ref_p and ref_n to the
+detector clock, set to the transistor run's mean over its 16 tracked cycles on the searched trim. det_delay's input is
+the same transistor reference buffer in both runs and its trim is held, so that delay is all that the transistor
+det_delay gives the settling run. Its clock edge is about 15 ps from 10 to 90%, against 63 to 77 ps on transistors.
+The delay is an ideal lossless line. ngspice's T element sets a breakpoint one delay after every time point at which
+its ports bend, and those breakpoints cascaded through the run. The lossy line model with no loss and its breakpoints
+turned off gives the same delay with no added points.
+
+All loop decks also use the KLU solver.
+
+## Attempts
+
+Each row is the first 50 ns of the settling deck at ss, the logic in reset and then counting down its power-up wait,
+run alone in ngspice on the shared machine; the loop bench's netlist and header of that corner, blocks schematic.
+
+| det_delay | Solver | Time points | CPU (s) |
+|---|---|---|---|
+| transistors | KLU | 2949 | 56 |
+| T line, matched at the far end | KLU | 4997 | 30 |
+| T line, matched at both ends | KLU | 5049 | 42 |
+| lossy line model, no loss, breakpoints off | KLU | 2948 | 37 |
+| a plain wire in place of the line | KLU | 2947 | 31 |
+
+The T line's extra points came in two bursts of about a nanosecond after each edge of the detector clock, every
+reference cycle, with steps under 5 ps. The delay through the line model read 1484 to 1496 ps against the 1490 ps set,
+within the interpolation of the saved waveforms. On the transistor deck alone KLU took 77 s against 122 s of the
+default solver for its first 50 ns at ss, at the same time points. The CPU times of this table moved by up to a third
+with the machine's load; the time points did not.
+
+## Figures
+
+The settling run at ss in this form was run from a copy of the loop bench in which the transistor run's figures of
+`signoff sim signoff/isovane.toml loop --corner ss` (trim 21 after the search, tap buffer 225.5 ps, divider 739.9 ps,
+detector clock 1493.5 ps) stand in for the transistor run, with that run's header and netlist; blocks schematic.
+
+| Part | Simulated | CPU |
+|---|---|---|
+| tuning run | 4 free-running points | 97 s |
+| behavioural ring's fit, from zero | 100 ns | 169 s |
+| prerun to pulse 1, 808.12 MHz at the 1% preset against 808.0 MHz, no refit | 126 ns | 109 s |
+| closed loop to the lock declaration | 634 ns | under 13 minutes |
+| closed loop, 100 held cycles after it | 1005 ns | not finished |
+
+Pulse 1 came 0.73 ns after the reference's falling edge. The start put pulse 1's trailing edge 0.581 of a ring period
+after an s1 crossing, and the reference was shifted by 827.9 ps to start a quarter period from a lock point. The logic
+declared lock 633.7 ns into the run, about 52 reference cycles after pulse 1 (118.6 ns). The run up to 453 ns went at
+about 76 ns of simulated time a minute, and from there to the lock declaration, with the integrator moving the fine
+code every cycle, at about 25 ns a minute.
+
+## Status
+
+Open. The transistor run with the trim search takes about 19 minutes at ss (1053 s of ngspice and 75 s of tuning),
+which leaves the settling run about 9 of the loop's 28 minutes. In this form the settling run reached the lock
+declaration about 18 minutes after its tuning run began, before any of its 100 held cycles, so lock_cycles stays
+outside the sign-off run (the bench's loop mode). The behavioural ring's fit run can go, since the ring's tuning law
+is exact and the prerun already refits its current, which saves about 150 s. The rest needs the aligner, the pulse
+generators or the detector behavioural as well, which the specification's two-run form does not name, or fewer
+time points while the integrator moves the code, where each change of a logic output is a breakpoint.
