@@ -10,7 +10,7 @@ source [file join $root model fit.tcl]
 #                          reference then steps by T/8 and the model's response is compared, which takes the run
 #                          past 30 minutes
 #   loop ?quarter|wrong?   the transistor run, then the settling run from a start a quarter period from a lock point,
-#                          or at the wrong one; about 45 minutes of one core at ss
+#                          or at the wrong one; about 40 minutes of one core at ss
 #   whole                  the settling run with every block on transistors, about an hour of one core
 #   align DELAY_NS         zero detuning with div_align delayed by the logic, first decisions after the restart
 # Outside signoff it runs at tt on the schematics, in build/loop-MODE.
@@ -136,8 +136,8 @@ if {$stepped} {
     puts "model_error_pct = [format %.2f $error_pct]"
 }
 
-# the settling run takes about 25 minutes of one core a corner, which with the transistor run is over the loop's
-# share of CPU
+# the settling run takes about 21 minutes of one core at ss, which with the transistor run is over the loop's share
+# of CPU
 if {$mode eq "transistor"} {
     puts "loop_bench_s = [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]]"
     exit 0

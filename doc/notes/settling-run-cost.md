@@ -43,26 +43,25 @@ The settling run at ss in this form was run from a copy of the loop bench in whi
 `signoff sim signoff/isovane.toml loop --corner ss` (trim 21 after the search, tap buffer 225.5 ps, divider 739.9 ps,
 detector clock 1493.5 ps) stand in for the transistor run, with that run's header and netlist; blocks schematic.
 
-| Part | Simulated | CPU |
-|---|---|---|
-| tuning run | 4 free-running points | 97 s |
-| behavioural ring's fit, from zero | 100 ns | 169 s |
-| prerun to pulse 1, 808.12 MHz at the 1% preset against 808.0 MHz, no refit | 126 ns | 109 s |
-| closed loop to the lock declaration | 634 ns | under 13 minutes |
-| closed loop, 100 held cycles after it | 1005 ns | not finished |
+| Part | Simulated | Time points | CPU (s) |
+|---|---|---|---|
+| tuning run | 4 free-running points | 934 | 97 |
+| behavioural ring's fit, from zero | 100 ns | | 169 |
+| prerun to pulse 1, 808.12 MHz at the 1% preset against 808.0 MHz, no refit | 126 ns | 6230 | 109 |
+| closed loop to the lock declaration and 100 held cycles | 1639 ns | 84558 | 901 |
+| the whole settling part | | | 1281 (1235 user, 9 system) |
 
-Pulse 1 came 0.73 ns after the reference's falling edge. The start put pulse 1's trailing edge 0.581 of a ring period
-after an s1 crossing, and the reference was shifted by 827.9 ps to start a quarter period from a lock point. The logic
-declared lock 633.7 ns into the run, about 52 reference cycles after pulse 1 (118.6 ns). The run up to 453 ns went at
-about 76 ns of simulated time a minute, and from there to the lock declaration, with the integrator moving the fine
-code every cycle, at about 25 ns a minute.
+The closed loop ran at about 109 ns of simulated time a minute. The rate recorded with det_delay on transistors was
+about 30 ns a minute at tt; no full run of that form was made at ss. Pulse 1 came 0.73 ns after the reference's falling edge, and the reference was shifted by 827.9 ps so
+that the run started a quarter period from a lock point. The run itself did not lock, as the note "Settling run
+counted the other crossing at ss" records, so it gave no lock_cycles.
 
 ## Status
 
-Open. The transistor run with the trim search takes about 19 minutes at ss (1053 s of ngspice and 75 s of tuning),
-which leaves the settling run about 9 of the loop's 28 minutes. In this form the settling run reached the lock
-declaration about 18 minutes after its tuning run began, before any of its 100 held cycles, so lock_cycles stays
-outside the sign-off run (the bench's loop mode). The behavioural ring's fit run can go, since the ring's tuning law
-is exact and the prerun already refits its current, which saves about 150 s. The rest needs the aligner, the pulse
-generators or the detector behavioural as well, which the specification's two-run form does not name, or fewer
-time points while the integrator moves the code, where each change of a logic output is a breakpoint.
+Open. At ss the transistor run with the trim search took 1053 s of ngspice after a 75 s tuning run, about 19 minutes,
+and the settling part 1281 s, so the loop mode takes about 40 minutes a corner against the loop's 28. The settling
+run would have to fall to about 9 minutes for lock_cycles to print in the sign-off run, so the sign-off command stays
+the transistor run alone. The behavioural ring's fit run can go, since the ring's tuning law is exact and the prerun
+already refits its current, which saves about 170 s. The rest needs fewer time points in the closed loop (52 a
+nanosecond now, against 40 from the step limit) or the aligner, the pulse generators or the detector behavioural as
+well, which the specification's two-run form does not name.
