@@ -18,19 +18,14 @@ CORNERS = {"tt": (1.8, 27.0), "ss": (1.71, 125.0), "ff": (1.89, -40.0)}
 REFERENCE_AT_10K_DBC = -150.0
 REFERENCE_FLOOR_DBC = -160.0
 
-# White timing error of the injection path (reference buffer, replica stages, receivers, pulse generators) per
-# reference edge. It is not simulated: about fifteen switching nodes of some 10 to 20 fF each at 30 to 40 mV/ps
-# give near 0.015 ps each from kT/C, 0.06 ps in all, and the figure leaves three times that for flicker.
-INJECTION_JITTER_S = 0.2e-12
-
 ISF_KICKS = 20
 ISF_NULLS = 2
 ISF_CHARGE = 4e-15
 STEP_CURRENT = 20e-6
 CYCLE_POINTS = 12
 
-# the locked run pulls in for four reference cycles, then takes kicks of up to 0.1 rad two cycles apart
-LOCK_CYCLES = 4
+# the locked run pulls in for three reference cycles, then takes kicks of up to 0.1 rad two cycles apart
+LOCK_CYCLES = 3
 LOCKED_KICK_RAD = 0.1
 
 
@@ -76,10 +71,10 @@ def environment(corner):
 def waveform_analysis(run, period_guess):
     time_axis = run["time"]
     node = run["waves"][:, 0]
-    settled = (time_axis > run["settle"] - 4.5 * period_guess) & (time_axis < run["kicks"][0][0])
+    settled = (time_axis > run["settle"] - 5 * period_guess) & (time_axis < run["kicks"][0][0])
     level = 0.5 * (node[settled].max() + node[settled].min())
     edges = spectra.crossings(time_axis, node, level)
-    reference = edges[(edges > run["settle"] - 4.5 * period_guess) & (edges < run["kicks"][0][0] - 0.1 * period_guess)]
+    reference = edges[(edges > run["settle"] - 5 * period_guess) & (edges < run["kicks"][0][0] - 0.1 * period_guess)]
     period, start = spectra.fit_grid(reference)
     return edges, level, period, start, reference
 
@@ -104,6 +99,70 @@ def cycle_points(run, reference, period):
         points.append({name: float(numpy.interp(moment, run["time"], run["waves"][:, index]))
                        for index, name in enumerate(decks.WAVE_NODES)})
     return phases, points
+
+
+def injection_points(locked, kick_time, ring_period):
+    """the edges of each pulse's path in the last locked reference cycle before the first kick, each with the
+    voltages of every held net at its crossing"""
+    time_axis = locked["time"]
+    held = ["ref_in"] + decks.path_nets() + decks.RING_NODES + ["vring"]
+    window = 1 / REFERENCE_HZ
+    points = []
+
+    def add(net, event, pulse, chains):
+        moment, slope, swing = spectra.edge_before(time_axis, locked[net], event, window)
+        for point in points:
+            if point["net"] == net and abs(point["moment"] - moment) < 1e-12:
+                point["chains"] |= chains
+                return
+        bias = {name: float(numpy.interp(moment, time_axis, locked[name])) for name in held}
+        points.append({"net": net, "moment": moment, "slope": slope, "swing": swing, "pulse": pulse,
+                       "chains": set(chains), "bias": bias})
+
+    for pulse, path in decks.PULSE_PATHS.items():
+        level = 0.5 * (locked[pulse].max() + locked[pulse].min())
+        rising = spectra.crossings(time_axis, locked[pulse], level, rising=True)
+        falling = spectra.crossings(time_axis, locked[pulse], level, rising=False)
+        rising = rising[rising < kick_time]
+        if len(rising) < 3:
+            raise spectra.AnalysisError(f"the locked run has too few {pulse} pulses before its first kick")
+        lead = rising[-1]
+        later = falling[falling > lead]
+        if len(later) == 0 or later[0] - lead > 0.5 * window:
+            raise spectra.AnalysisError(f"the {pulse} pulse before the first kick does not end")
+        trail = later[0]
+        for net in decks.SHARED_PATH + path["front"]:
+            add(net, lead, pulse, {(pulse, "lead"), (pulse, "trail")})
+        for net in path["lead"]:
+            add(net, lead, pulse, {(pulse, "lead")})
+        for net in path["trail"]:
+            add(net, trail, pulse, {(pulse, "trail")})
+        for net in path["switch"]:
+            add(net, trail + ring_period / 4, pulse, {(pulse, "lead"), (pulse, "trail")})
+    return points
+
+
+def injection_timing(points, noise):
+    """white variance (s^2) an edge and flicker coefficient (s^2) of the worst of the four chains, each a pulse's
+    leading or trailing edge with the path before it"""
+    chains = {}
+    for point, result in zip(points, noise["edges"]):
+        white, flicker = spectra.white_flicker_fit(result["frequency"], result["density"])
+        if not result["current"] * point["slope"] > 0:
+            raise spectra.AnalysisError(f"the held current of {point['net']} ({result['current'] * 1e6:.1f} uA) does "
+                                        f"not charge it the way it moves ({point['slope'] * 1e-9:.2f} V/ns)")
+        point["window"] = 0.5 * point["swing"] / abs(point["slope"])
+        point["current"] = result["current"]
+        point["white"], point["flicker"] = white, flicker
+        point["variance"], point["coefficient"] = spectra.edge_timing(white, flicker, result["current"],
+                                                                      point["window"])
+        for chain in point["chains"]:
+            total = chains.setdefault(chain, [0.0, 0.0])
+            total[0] += point["variance"]
+            total[1] += point["coefficient"]
+    if not chains:
+        raise spectra.AnalysisError("the injection path has no edges")
+    return max(value[0] for value in chains.values()), max(value[1] for value in chains.values()), chains
 
 
 def main():
@@ -166,6 +225,13 @@ def main():
         locked_edges = spectra.crossings(locked["time"], locked["s1p"], locked_level)
         pulses = spectra.crossings(locked["time"], locked["inj1"], vdd / 2)
         beta, kicked, misfit = spectra.injection_correction(locked_edges, pulses, 1 / carrier, kick_times, 1e-12)
+
+        # injection path noise at its edges in the last locked cycle before the kicks
+        edge_points = injection_points(locked, kick_times[0], 1 / carrier)
+        edge_noise = decks.injection_noise_run(folder, header, netlist, top, ports, vdd, codes, REFERENCE_HZ,
+                                               edge_points)
+        cpu["edges"] = edge_noise["cpu"]
+        path_variance, path_flicker, path_chains = injection_timing(edge_points, edge_noise)
     except (decks.SimulationError, spectra.AnalysisError) as error:
         fail(str(error))
 
@@ -181,7 +247,8 @@ def main():
         "ring_thermal": ring_white * high_pass,
         "ring_flicker": ring_flicker * high_pass,
         "ring_supply": rail * high_pass,
-        "injection_path": spectra.white_timing(offsets, INJECTION_JITTER_S, carrier, REFERENCE_HZ) * low_pass,
+        "injection_path": (spectra.white_timing(offsets, math.sqrt(path_variance), carrier, REFERENCE_HZ)
+                           + spectra.flicker_timing(offsets, path_flicker, carrier)) * low_pass,
         "reference": options.ratio ** 2 * spectra.reference_noise(offsets, REFERENCE_AT_10K_DBC,
                                                                    REFERENCE_FLOOR_DBC) * low_pass,
     }
@@ -200,11 +267,20 @@ def main():
             values = [sources[name][index] for name in names] + [total[index], free_total[index]]
             handle.write(f"{offset:.6e}," + ",".join(f"{10 * math.log10(value / 2):.2f}" for value in values) + "\n")
 
+    edge_table = os.path.join(folder, "injection_edges.csv")
+    with open(edge_table, "w") as handle:
+        handle.write("net,pulse,time_ns,slope_v_per_ns,swing_v,window_ps,current_ua,white_a2_per_hz,flicker_a2,"
+                     "white_ps\n")
+        for point in edge_points:
+            handle.write(f"{point['net']},{point['pulse']},{point['moment'] * 1e9:.4f},{point['slope'] * 1e-9:.4f},"
+                         f"{point['swing']:.4f},{point['window'] * 1e12:.2f},{point['current'] * 1e6:.3f},"
+                         f"{point['white']:.4e},{point['flicker']:.4e},{math.sqrt(point['variance']) * 1e12:.5f}\n")
+
     print("Estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so this")
     print("jitter comes from the ring's impulse sensitivity (charge kicks in one transient), device noise from")
-    print(".noise at points of the cycle, the injection's correction from a short locked run, and the assumed")
-    print(f"reference ({REFERENCE_AT_10K_DBC:.0f} dBc/Hz at 10 kHz, {REFERENCE_FLOOR_DBC:.0f} dBc/Hz floor) and "
-          f"injection path ({INJECTION_JITTER_S * 1e12:.2f} ps rms an edge, not simulated).")
+    print(".noise at points of the cycle, the injection's correction from a short locked run, the injection path")
+    print("from .noise at its edges in that run, and the assumed reference "
+          f"({REFERENCE_AT_10K_DBC:.0f} dBc/Hz at 10 kHz, {REFERENCE_FLOOR_DBC:.0f} dBc/Hz floor).")
     print(f"{options.blocks.capitalize()} blocks at corner {options.corner}; rms over 10 kHz to 50 MHz at "
           f"{carrier / 1e6:.0f} MHz.")
     figures = {
@@ -213,6 +289,7 @@ def main():
         "isf_null_rad_per_fc": null_rms * 1e-15, "supply_gain_mhz_per_ma": gain * 1e-9,
         "injection_correction": beta, "injection_corner_mhz": spectra.corner_frequency(beta, REFERENCE_HZ) * 1e-6,
         "locked_kick_ps": kicked * 1e12, "locked_misfit_ps": misfit * 1e12,
+        "injection_path_edge_ps": math.sqrt(path_variance) * 1e12,
         "free_running_dbc_1mhz": 10 * math.log10(numpy.interp(1e6, offsets, free_total) / 2),
         "locked_dbc_1mhz": 10 * math.log10(numpy.interp(1e6, offsets, total) / 2),
     }

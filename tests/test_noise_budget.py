@@ -14,6 +14,7 @@ CASES = os.path.join(HERE, "cases")
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from noise import decks, spectra  # noqa: E402
+import noise_budget  # noqa: E402
 
 CARRIER = 800e6
 REFERENCE = 100e6
@@ -85,9 +86,9 @@ class Crossings(unittest.TestCase):
 
 
 class ImpulseSensitivity(unittest.TestCase):
-    def extract(self, drift):
+    def extract(self, drift, spacing=3):
         period = 1.25e-9
-        schedule = decks.kick_schedule(period, 20, 2, 4, 12)
+        schedule = decks.kick_schedule(period, 20, 2, spacing, 7)
         kicks = [(start + 0.05 * period, live) for start, live in schedule]
         charge = 4e-15
         edges = kicked_edges(kicks, charge, period, drift)
@@ -110,6 +111,23 @@ class ImpulseSensitivity(unittest.TestCase):
         peak = numpy.argmin(numpy.abs(phases - 0.0))
         self.assertGreater(isf[peak], 3e12)
         self.assertLess(isf[peak], 4.5e12)
+
+    def test_wider_spacing_agrees(self):
+        phases, isf, nulls = self.extract(0.0, spacing=4)
+        numpy.testing.assert_allclose(isf, synthetic_isf(phases), rtol=0, atol=0.02e12)
+        numpy.testing.assert_allclose(nulls, 0.0, atol=1e9)
+
+    def test_schedule_leaves_a_settled_edge(self):
+        for kicks in (20, 21, 33, 50):
+            times = numpy.array([start for start, _ in decks.kick_schedule(1.0, kicks, 2, 3, 7)])
+            self.assertEqual(len(times), kicks + 2)
+            self.assertGreaterEqual(numpy.diff(times).min(), 2.6 - 1e-9)
+            live = [start % 1.0 for start, charged in decks.kick_schedule(1.0, kicks, 2, 3, 7) if charged]
+            self.assertEqual(len(set(numpy.round(live, 6))), kicks)
+
+    def test_crowded_kicks_fail(self):
+        with self.assertRaises(spectra.AnalysisError):
+            self.extract(0.0, spacing=2)
 
     def test_too_few_edges_fails(self):
         period = 1.25e-9
@@ -249,6 +267,127 @@ class InjectionCorrection(unittest.TestCase):
         edges = self.locked_edges(list(zip(self.KICK_TIMES, [1e-12, 8e-12, 1e-12])), 0.6)
         with self.assertRaises(spectra.AnalysisError):
             self.measure(edges, self.PULSES[:9])
+
+
+TUNING_LOG = """band_tried = 16
+band_tried_mhz = 481.309
+band_tried = 8
+band_tried_mhz = 635.107
+band_tried = 4
+band_tried_mhz = 753.548
+band_tried = 2
+band_tried_mhz = 829.1
+band_tried = 3
+band_tried_mhz = 790.365
+band_chosen = 2
+fine_reused_mhz = 829.1
+fine_tried = 255
+fine_tried_mhz = 769.672
+"""
+
+
+class Tuning(unittest.TestCase):
+    def test_known_codes(self):
+        codes = decks.tuned_codes(TUNING_LOG, 5, 10, 800e6)
+        self.assertEqual(codes["band"], 2)
+        # 255 + (800 - 769.672) / ((829.1 - 769.672) / 257)
+        self.assertEqual(codes["fine"], 386)
+        self.assertAlmostEqual(codes["slope_mhz"], 59.428 / 257, places=6)
+
+    def test_two_fine_runs_in_either_order(self):
+        base = TUNING_LOG.replace("fine_reused_mhz = 829.1\n", "")
+        for extra in ("fine_tried = 512\nfine_tried_mhz = 829.2\n", None):
+            if extra is None:
+                log = base.replace("fine_tried = 255\nfine_tried_mhz = 769.672\n",
+                                   "fine_tried = 512\nfine_tried_mhz = 829.2\nfine_tried = 255\n"
+                                   "fine_tried_mhz = 769.672\n")
+            else:
+                log = base + extra
+            self.assertEqual(decks.tuned_codes(log, 5, 10, 800e6)["fine"], 386)
+
+    def test_garbled_logs_fail(self):
+        broken = [TUNING_LOG.replace("fine_tried_mhz = 769.672", "fine_tried_mhz = 76x.672"),
+                  TUNING_LOG.replace("fine_reused_mhz = 829.1", "fine_reused_mhz = 829.3"),
+                  TUNING_LOG.replace("fine_tried_mhz = 769.672", "fine_tried_mhz = 790.365"),
+                  TUNING_LOG.replace("band_chosen = 2\n", ""),
+                  TUNING_LOG.replace("fine_reused_mhz = 829.1\n", ""),
+                  TUNING_LOG.replace("fine_tried_mhz = 769.672", "fine_tried_mhz = 869.672")]
+        for log in broken:
+            with self.assertRaises(decks.SimulationError):
+                decks.tuned_codes(log, 5, 10, 800e6)
+
+
+class InjectionPath(unittest.TestCase):
+    def ramp(self, rising):
+        time = numpy.linspace(0, 4e-9, 4001)
+        start, end = (1.0e-9, 1.1e-9) if rising else (2.0e-9, 2.05e-9)
+        value = numpy.clip((time - start) / (end - start), 0, 1) * 1.8
+        return time, (value if rising else 1.8 - value)
+
+    def test_edge_before(self):
+        time, value = self.ramp(True)
+        moment, slope, swing = spectra.edge_before(time, value, 3e-9, 3e-9)
+        self.assertAlmostEqual(moment / 1.05e-9, 1.0, places=6)
+        self.assertAlmostEqual(slope / 18e9, 1.0, places=6)
+        self.assertAlmostEqual(swing, 1.8, places=9)
+        time, value = self.ramp(False)
+        moment, slope, _ = spectra.edge_before(time, value, 3e-9, 3e-9)
+        self.assertAlmostEqual(moment / 2.025e-9, 1.0, places=6)
+        self.assertAlmostEqual(slope / -36e9, 1.0, places=6)
+
+    def test_edge_before_picks_the_last(self):
+        time = numpy.linspace(0, 4e-9, 4001)
+        value = 0.9 + 0.9 * numpy.sin(2 * math.pi * 1e9 * time)
+        moment, _, _ = spectra.edge_before(time, value, 2.7e-9, 2e-9)
+        self.assertAlmostEqual(moment / 2.5e-9, 1.0, places=5)
+
+    def test_flat_or_late_net_fails(self):
+        time = numpy.linspace(0, 4e-9, 4001)
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.edge_before(time, numpy.full(len(time), 0.9), 3e-9, 3e-9)
+        time, value = self.ramp(True)
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.edge_before(time, value, 0.9e-9, 0.8e-9)
+
+    def test_edge_timing(self):
+        variance, coefficient = spectra.edge_timing(1.6e-23, 1e-17, 80e-6, 25e-12)
+        self.assertAlmostEqual(math.sqrt(variance) * 1e12, 0.17678, places=4)
+        self.assertAlmostEqual(coefficient / (1e-17 * 25e-12 ** 2 / 80e-6 ** 2), 1.0, places=9)
+        self.assertEqual(spectra.edge_timing(1.6e-23, 1e-17, -80e-6, 25e-12)[0], variance)
+        double, _ = spectra.edge_timing(1.6e-23, 1e-17, 40e-6, 25e-12)
+        self.assertAlmostEqual(double / variance, 4.0, places=9)
+        for arguments in ((1.6e-23, 1e-17, 0.0, 25e-12), (float("nan"), 1e-17, 80e-6, 25e-12),
+                          (1.6e-23, 1e-17, 80e-6, float("inf")), (-1e-23, 1e-17, 80e-6, 25e-12)):
+            with self.assertRaises(spectra.AnalysisError):
+                spectra.edge_timing(*arguments)
+
+    def test_flicker_timing(self):
+        density = spectra.flicker_timing(numpy.array([1e4, 1e5]), 1e-30, CARRIER)
+        self.assertAlmostEqual(density[0] / ((2 * math.pi * CARRIER) ** 2 * 1e-34), 1.0, places=9)
+        self.assertAlmostEqual(density[0] / density[1], 10.0, places=9)
+
+    def worst(self, first, second, slope=18e9):
+        frequency = numpy.logspace(3, 8, 11)
+        points, results = [], []
+        for pulse, white in (("inj1", first), ("inj2", second)):
+            for chain in ("lead", "trail"):
+                points.append({"net": pulse, "chains": {(pulse, chain)}, "swing": 1.8, "slope": slope})
+                level = white * (2 if chain == "trail" else 1)
+                results.append({"current": 100e-6, "frequency": frequency, "density": numpy.full(11, level)})
+        return noise_budget.injection_timing(points, {"edges": results})
+
+    def test_worst_pulse_and_edge_in_either_order(self):
+        # 0.05 ns window, 100 uA: variance = white * 5e-11 / 2e-8
+        for first, second in ((1e-23, 3e-23), (3e-23, 1e-23)):
+            variance, flicker, chains = self.worst(first, second)
+            self.assertAlmostEqual(variance / (6e-23 * 5e-11 / 2e-8), 1.0, places=3)
+            self.assertEqual(len(chains), 4)
+
+    def test_current_against_the_edge_fails(self):
+        with self.assertRaises(spectra.AnalysisError):
+            self.worst(1e-23, 3e-23, slope=-18e9)
+        with self.assertRaises(spectra.AnalysisError):
+            self.worst(1e-23, 3e-23, slope=0.0)
 
 
 class SimulatorOutput(unittest.TestCase):

@@ -216,8 +216,9 @@ def tuning_deck(title, header, netlist, top, ports, vdd, target_hz, fine_bits, b
     half = vdd / 2
     target_mhz = target_hz / 1e6
 
-    # Each run settles for three cycles from the start state and times four. It stops soon after, judged from
-    # the slowest frequency that the bands left to try can have: every step costs about 13 ms of one core.
+    # Each run times two cycles after the first and stops soon after, judged from the slowest frequency that
+    # the bands left to try can have: every step costs about 25 ms of one core. The chosen band's run at mid-scale
+    # is one of the two fine points, so a second run is needed only when that band was never tried.
     lines.append(f"""
 .control
 set num_threads=1
@@ -225,21 +226,23 @@ let low = 0
 let high = {full_band}
 let middle = 0
 let mhz = 0
+let low_mhz = 0
 let bound = {SLOWEST_BAND_MHZ}
 let stop = 0
 while low < high
   let middle = floor((low + high + 1) / 2)
-  let stop = 8.5 / bound / 1e6
+  let stop = 4.5 / bound / 1e6
   alterparam band = $&middle
   reset
   tran {step:.9e} $&stop 0 {step:.9e}
-  meas tran first when v(ph0)={half} rise=3
-  meas tran last when v(ph0)={half} rise=7
-  let mhz = 4 / (last - first) / 1e6
+  meas tran first when v(ph0)={half} rise=2
+  meas tran last when v(ph0)={half} rise=4
+  let mhz = 2 / (last - first) / 1e6
   echo "band_tried = $&middle"
   echo "band_tried_mhz = $&mhz"
   if mhz >= {target_mhz}
     let low = middle
+    let low_mhz = mhz
   else
     let high = middle - 1
     let bound = mhz
@@ -247,14 +250,20 @@ while low < high
 end
 echo "band_chosen = $&low"
 alterparam band = $&low
-let stop = 8.5 / {0.8 * target_mhz} / 1e6
-foreach code {full_fine // 4} {3 * full_fine // 4}
+let stop = 4.5 / {0.8 * target_mhz} / 1e6
+if low_mhz > 0
+  echo "fine_reused_mhz = $&low_mhz"
+  set codes = ( {full_fine // 4} )
+else
+  set codes = ( {full_fine // 4} {(full_fine + 1) // 2} )
+end
+foreach code $codes
   alterparam fine = $code
   reset
   tran {step:.9e} $&stop 0 {step:.9e}
-  meas tran first when v(ph0)={half} rise=3
-  meas tran last when v(ph0)={half} rise=7
-  let mhz = 4 / (last - first) / 1e6
+  meas tran first when v(ph0)={half} rise=2
+  meas tran last when v(ph0)={half} rise=4
+  let mhz = 2 / (last - first) / 1e6
   echo "fine_tried = $code"
   echo "fine_tried_mhz = $&mhz"
 end
@@ -266,21 +275,32 @@ end
 
 def tune(folder, header, netlist, top, ports, vdd, target_hz):
     band_bits, fine_bits = code_widths(ports)
-    full_fine = (1 << fine_bits) - 1
     run = run_ngspice(folder, "tune", tuning_deck("isovane noise budget: 800 MHz codes", header, netlist, top, ports,
                                                  vdd, target_hz, fine_bits, band_bits))
-    chosen = echoed(run["log"], "band_chosen")
-    tried = echoed(run["log"], "band_tried")
-    tried_mhz = echoed(run["log"], "band_tried_mhz")
+    return dict(tuned_codes(run["log"], band_bits, fine_bits, target_hz), cpu=run["cpu"])
+
+
+def tuned_codes(log, band_bits, fine_bits, target_hz):
+    """band and fine code for the target from the tuning run's printout"""
+    full_fine = (1 << fine_bits) - 1
+    chosen = echoed(log, "band_chosen")
+    tried = echoed(log, "band_tried")
+    tried_mhz = echoed(log, "band_tried_mhz")
     if len(tried) != len(tried_mhz) or len(tried) < band_bits or any(not value > 0 for value in tried_mhz):
         raise SimulationError("the band search printed a missing or unreadable frequency")
 
     # a failed measure keeps the value of the run before it, so a repeated frequency means one failed
-    printed = tried_mhz + echoed(run["log"], "fine_tried_mhz")
+    printed = tried_mhz + echoed(log, "fine_tried_mhz")
     if len(set(printed)) != len(printed):
         raise SimulationError("the code search printed one frequency twice; a measure failed")
-    codes = echoed(run["log"], "fine_tried")
-    frequencies = echoed(run["log"], "fine_tried_mhz")
+    codes = echoed(log, "fine_tried")
+    frequencies = echoed(log, "fine_tried_mhz")
+    reused = echoed(log, "fine_reused_mhz")
+    if reused:
+        if len(reused) != 1 or reused[0] not in tried_mhz:
+            raise SimulationError("the tuning run reused a mid-scale frequency that the band search did not print")
+        codes.append((full_fine + 1) // 2)
+        frequencies.append(reused[0])
     if len(chosen) != 1 or len(codes) != 2 or len(frequencies) != 2:
         raise SimulationError("the tuning run printed no band or not two fine points")
     slope = (frequencies[1] - frequencies[0]) / (codes[1] - codes[0])
@@ -291,7 +311,7 @@ def tune(folder, header, netlist, top, ports, vdd, target_hz):
     if fine < 0 or fine > full_fine:
         raise SimulationError(f"800 MHz needs fine code {fine:.1f}, outside 0 to {full_fine}, at band {chosen[0]:.0f}")
     return {"band": int(chosen[0]), "fine": int(round(fine)), "fine_bits": fine_bits, "band_bits": band_bits,
-            "slope_mhz": slope, "cpu": run["cpu"]}
+            "slope_mhz": slope}
 
 
 def oscillator_deck(title, header, netlist, top, ports, vdd, codes, extra, control):
@@ -309,19 +329,24 @@ def oscillator_deck(title, header, netlist, top, ports, vdd, codes, extra, contr
 
 
 def kick_schedule(period, kicks, nulls, spacing, settle):
-    """kick start times at spread phases of the cycle, in scrambled order; null kicks carry no charge"""
+    """kick start times at spread phases of the cycle, in scrambled order; null kicks carry no charge
+
+    Each kick is placed about 0.65 of a cycle later in phase than the one before, and a null kick takes the
+    phase that the next live kick will have, so no two kicks lie closer than spacing - 0.4 cycles. At a spacing of
+    3 every stretch between kicks keeps a settled edge."""
     total = kicks + nulls
     null_slots = {int((slot + 0.5) * total / nulls) for slot in range(nulls)} if nulls else set()
-    stride = next(value for value in range(7, 7 + kicks) if math.gcd(value, kicks) == 1)
+    stride = min((value for value in range(1, kicks) if math.gcd(value, kicks) == 1),
+                 key=lambda value: abs(value / kicks - 0.65))
     schedule = []
     live = 0
     for slot in range(total):
+        fraction = ((live * stride) % kicks + 0.5) / kicks
         if slot in null_slots:
-            fraction, charged = 0.37, False
+            schedule.append(((settle + spacing * slot + fraction) * period, False))
         else:
-            fraction, charged = ((live * stride) % kicks + 0.5) / kicks, True
+            schedule.append(((settle + spacing * slot + fraction) * period, True))
             live += 1
-        schedule.append(((settle + spacing * slot + fraction) * period, charged))
     return schedule
 
 
@@ -340,13 +365,13 @@ def kick_source(name, node, schedule, charge, width):
 WAVE_NODES = RING_NODES + ["vring"]
 
 
-def isf_run(folder, header, netlist, top, ports, vdd, codes, period, kicks=20, nulls=2, spacing=4, charge=4e-15,
-            step_current=20e-6, steps_per_cycle=50, settle=10, tail=10):
+def isf_run(folder, header, netlist, top, ports, vdd, codes, period, kicks=20, nulls=2, spacing=3, charge=4e-15,
+            step_current=20e-6, steps_per_cycle=50, settle=7, tail=9):
     """one transient: settle, kicks into s1p at spread phases, then a current step into the ring's supply"""
     schedule = kick_schedule(period, kicks, nulls, spacing, settle)
     step = period / steps_per_cycle
     width = 0.02 * period
-    step_time = schedule[-1][0] + 5 * period
+    step_time = schedule[-1][0] + 4.5 * period
     stop = step_time + tail * period
     extra = kick_source("kick", "s1p", schedule, charge, width)
     extra.append(f"bstep 0 vring i={{{step_current / 2:.6e}*(1+tanh((time-{step_time:.9e})/{4 * width:.4e}))}}")
@@ -371,7 +396,7 @@ CALIBRATION_OHMS = 10e3
 FORCED_NODES = RING_NODES + ["vring"]
 
 
-def noise_deck(header, netlist, top, ports, vdd, codes, points, frequencies):
+def noise_deck(header, netlist, top, ports, vdd, codes, points, sweeps):
     """the oscillator with each ring node and the ring's supply held at a point of the cycle; each hold passes
     through a zero-volt probe whose current a unity transresistance reads out, so .noise gives the
     short-circuit noise current into a node. A resistor of known thermal noise is read the same way."""
@@ -386,33 +411,43 @@ def noise_deck(header, netlist, top, ports, vdd, codes, points, frequencies):
     lines += code_sources("band", codes["band_bits"], "band", vdd)
     lines += code_sources("fine", codes["fine_bits"], "fine", vdd)
     for node in RING_NODES:
-        lines += [f".param hold_{node}={points[0][node]:.6f}", f"vprobe_{node} {node} held_{node} 0",
-                  f"vhold_{node} held_{node} 0 {{hold_{node}}}", f"hread_{node} read_{node} 0 vprobe_{node} 1"]
-    lines += [f".param hold_vring={points[0]['vring']:.6f}", "vprobe_ring vring held_vring 0",
-              "vprobe_dac vring_dac held_vring 0", "vhold_vring held_vring 0 {hold_vring}",
-              "hread_dac read_dac 0 vprobe_dac 1"]
+        lines += [f"vprobe_{node} {node} held_{node} 0", f"vhold_{node} held_{node} 0 dc {points[0][node]:.6f}",
+                  f"hread_{node} read_{node} 0 vprobe_{node} 1"]
+    lines += ["vprobe_ring vring held_vring 0", "vprobe_dac vring_dac held_vring 0",
+              f"vhold_vring held_vring 0 dc {points[0]['vring']:.6f}", "hread_dac read_dac 0 vprobe_dac 1"]
     lines += [f"rcalibration calibration 0 {CALIBRATION_OHMS:g}", "vprobe_calibration calibration held_calibration 0",
               "vhold_calibration held_calibration 0 0.5", "hread_calibration read_calibration 0 vprobe_calibration 1"]
-    sweep = f"dec {frequencies[2]} {frequencies[0]:g} {frequencies[1]:g}"
-    control = [".control", "set num_threads=1", "set sqrnoise"]
+
     # each noise analysis makes a spectrum plot and an integrated one, so the k-th spectrum is noise(2k-1)
-    control += [f"noise v(read_calibration) vsupply {sweep}", "wrdata noise_calibration.txt noise1.onoise_spectrum",
-                f"noise v(read_dac) vsupply {sweep}", "wrdata noise_dac.txt noise3.onoise_spectrum"]
+    # The holds are changed by alter, which keeps the circuit as built, so each point costs one operating point
+    # and its sweep.
+    def sweep(name):
+        low, high, per_decade = sweeps[name]
+        return f"dec {per_decade} {low:g} {high:g}"
+
+    control = [".control", "set num_threads=1", "set sqrnoise"]
+    control += [f"noise v(read_calibration) vsupply {sweep('calibration')}",
+                "wrdata noise_calibration.txt noise1.onoise_spectrum",
+                f"noise v(read_dac) vsupply {sweep('dac')}", "wrdata noise_dac.txt noise3.onoise_spectrum"]
     for index, point in enumerate(points):
-        for node in FORCED_NODES:
-            control.append(f"alterparam hold_{node} = {point[node]:.6f}")
-        control += ["reset", f"noise v(read_s1p) vsupply {sweep}",
+        if index:
+            for node in FORCED_NODES:
+                control.append(f"alter vhold_{node} dc = {point[node]:.6f}")
+        control += [f"noise v(read_s1p) vsupply {sweep('node')}",
                     f"wrdata noise_s1p_{index}.txt noise{2 * index + 5}.onoise_spectrum"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def noise_run(folder, header, netlist, top, ports, vdd, codes, points, temperature_c,
-              frequencies=(1e3, 1e9, 5)):
+# calibration and the DAC's output from 1 kHz to 100 MHz; a node needs only its white and flicker parts
+NOISE_SWEEPS = {"calibration": (1e3, 1e8, 1), "dac": (1e3, 1e8, 5), "node": (1e3, 1e8, 2)}
+
+
+def noise_run(folder, header, netlist, top, ports, vdd, codes, points, temperature_c, sweeps=NOISE_SWEEPS):
     for name in os.listdir(folder):
         if name.startswith("noise_") and name.endswith(".txt"):
             os.remove(os.path.join(folder, name))
-    run = run_ngspice(folder, "noise", noise_deck(header, netlist, top, ports, vdd, codes, points, frequencies))
+    run = run_ngspice(folder, "noise", noise_deck(header, netlist, top, ports, vdd, codes, points, sweeps))
     if "Using SPARSE" not in run["log"]:
         raise SimulationError("the noise run did not use the sparse solver")
     frequency, calibration = read_table(os.path.join(folder, "noise_calibration.txt"), 1)
@@ -422,29 +457,51 @@ def noise_run(folder, header, netlist, top, ports, vdd, codes, points, temperatu
         raise SimulationError(f"the probe read {ratio.min():.3f} to {ratio.max():.3f} of a resistor's thermal noise")
     dac_frequency, dac = read_table(os.path.join(folder, "noise_dac.txt"), 1)
     nodes = []
+    node_frequency = None
     for index in range(len(points)):
-        node_frequency, density = read_table(os.path.join(folder, f"noise_s1p_{index}.txt"), 1)
-        if len(node_frequency) != len(frequency) or numpy.any(density[:, 0] <= 0):
+        this_frequency, density = read_table(os.path.join(folder, f"noise_s1p_{index}.txt"), 1)
+        if node_frequency is None:
+            node_frequency = this_frequency
+        if len(this_frequency) != len(node_frequency) or numpy.any(density[:, 0] <= 0):
             raise SimulationError(f"the noise of point {index} is not a positive spectrum; a device may give "
                                   f"negative thermal noise")
         nodes.append(density[:, 0])
-    return {"frequency": frequency, "node": numpy.array(nodes), "dac_frequency": dac_frequency, "dac": dac[:, 0],
+    return {"frequency": node_frequency, "node": numpy.array(nodes), "dac_frequency": dac_frequency, "dac": dac[:, 0],
             "calibration_ratio": ratio, "cpu": run["cpu"]}
 
 
-def locked_run(folder, header, netlist, top, ports, vdd, codes, reference_hz, charge, kick_times,
-               stop, steps_per_cycle=40, ratio=8):
-    """the ring locked to the reference by both pulses and kicked once it has locked"""
+# The injection path of each pulse, from the reference buffer to the switch, as the nets that carry its edges.
+# Internal nets of a block are named through its instance (xref.mid). An edge of the path is the last crossing of
+# a net before the pulse's leading or trailing edge; the switch is read on the two ring nodes it joins.
+SHARED_PATH = ["xref.in_b", "xref.mid", "xref.p_b", "xref.n_b", "ref_p", "ref_n"]
+PULSE_PATHS = {
+    "inj1": {"front": ["repa_p", "repa_n", "xrxa.amp", "xrxa.a1", "trig_a"], "lead": ["xpulse1.pulse_b", "inj1"],
+             "trail": ["xpulse1.d1", "xpulse1.d2", "xpulse1.late_b", "xpulse1.pulse_b", "inj1"],
+             "switch": ["s1p", "s1n"]},
+    "inj2": {"front": ["repb_p", "repb_n", "xrxb.amp", "xrxb.a1", "trig_b"], "lead": ["xpulse2.pulse_b", "inj2"],
+             "trail": ["xpulse2.d1", "xpulse2.d2", "xpulse2.late_b", "xpulse2.pulse_b", "inj2"],
+             "switch": ["s2p", "s2n"]},
+}
+
+
+def path_nets():
+    nets = list(SHARED_PATH)
+    for path in PULSE_PATHS.values():
+        for group in ("front", "lead", "trail"):
+            nets += [net for net in path[group] if net not in nets]
+    return nets
+
+
+def locked_lines(header, netlist, top, ports, vdd, codes, reference_hz, reference_source, title, supply_ac=False):
+    """the ring with its bias and fine DAC, the reference buffer, both replica receivers and the three pulse
+    generators, fed from reference_source through 50 ohm"""
     for cell in ("ref_buffer", "pulse_gen"):
         if cell not in ports:
             raise SimulationError(f"the netlist has no subcircuit {cell}")
-    period = 1 / reference_hz
-    edge = 150e-12
     common = {"vdd": "vdd", "vss": "0", "sleep": "sleep"}
-    lines = ["isovane noise budget: locked ring, kicked", f'.include "{header}"', f'.include "{netlist}"',
-             f"vsupply vdd 0 {vdd}", "vsleep sleep 0 0",
-             f"vref ref_source 0 pulse(0 {vdd} 2n {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})",
-             "rref ref_source ref_in 50"]
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"',
+             f"vsupply vdd 0 dc {vdd}" + (" ac 1" if supply_ac else ""), "vsleep sleep 0 0",
+             f"vref ref_source 0 {reference_source}", "rref ref_source ref_in 50"]
     lines += oscillator_lines(ports, vdd, injection_nets=("inj1", "inj2"))
     lines.append(instance("xref", "ref_buffer", ports, dict(common, ref_in="ref_in", ref_clk="ref_clk", ref_p="ref_p",
                                                              ref_n="ref_n")))
@@ -457,23 +514,87 @@ def locked_run(folder, header, netlist, top, ports, vdd, codes, reference_hz, ch
     lines.append("cref_clk ref_clk 0 20f")
     lines += wire_estimates(top, set(RING_NODES + ["vring", "vbn", "ref_p", "ref_n", "trig_a", "trig_b", "inj1", "inj2",
                                                    "pulse_det"] + [f"tap{i}" for i in range(6)]))
-    lines += ring_start(vdd)
     lines.append(f".param band={codes['band']} fine={codes['fine']}")
     lines += code_sources("band", codes["band_bits"], "band", vdd)
     lines += code_sources("fine", codes["fine_bits"], "fine", vdd)
+    return lines
+
+
+LOCKED_NETS = ["s1p", "inj1"] + [net for net in RING_NODES + ["vring", "ref_in"] + path_nets()
+                                 if net not in ("s1p", "inj1")]
+
+
+def locked_run(folder, header, netlist, top, ports, vdd, codes, reference_hz, charge, kick_times,
+               stop, steps_per_cycle=40, ratio=8):
+    """the ring locked to the reference by both pulses and kicked once it has locked"""
+    period = 1 / reference_hz
+    edge = 150e-12
+    source = f"pulse(0 {vdd} 2n {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})"
+    lines = locked_lines(header, netlist, top, ports, vdd, codes, reference_hz, source,
+                         "isovane noise budget: locked ring, kicked")
+    lines += ring_start(vdd)
     width = 0.02 / (ratio * reference_hz)
     lines += kick_source("kick", "s1p", [(time - 2 * width, True) for time in kick_times], charge, width)
     step = 1 / (ratio * reference_hz * steps_per_cycle)
+    names = " ".join(f"v({net})" for net in LOCKED_NETS)
     lines.append(f"""
 .control
 set num_threads=1
-save v(s1p) v(inj1)
+save {names}
 tran {step:.9e} {stop:.9e} 0 {step:.9e}
-wrdata locked_waves.txt v(s1p) v(inj1)
+wrdata locked_waves.txt {names}
 rusage tranpoints
 .endc
 .end
 """)
     run = run_ngspice(folder, "locked", "\n".join(lines))
-    time_axis, waves = read_table(os.path.join(folder, "locked_waves.txt"), 2)
-    return {"time": time_axis, "s1p": waves[:, 0], "inj1": waves[:, 1], "cpu": run["cpu"], "first_edge": 2e-9}
+    time_axis, waves = read_table(os.path.join(folder, "locked_waves.txt"), len(LOCKED_NETS))
+    result = {net: waves[:, index] for index, net in enumerate(LOCKED_NETS)}
+    result.update({"time": time_axis, "cpu": run["cpu"], "first_edge": 2e-9})
+    return result
+
+
+def injection_noise_deck(header, netlist, top, ports, vdd, codes, reference_hz, points, sweep):
+    """the locked circuit with every net of the injection path, the ring and its supply held at an edge of the
+    path; each point prints its net's held current and writes its net's short-circuit noise current"""
+    lines = locked_lines(header, netlist, top, ports, vdd, codes, reference_hz, "dc 0",
+                         "isovane noise budget: injection path noise at its edges", supply_ac=True)
+    lines.insert(3, ".option sparse")
+    held = ["ref_in"] + path_nets() + [net for net in RING_NODES + ["vring"]]
+    for number, net in enumerate(held):
+        level = points[0]["bias"][net]
+        lines += [f"vprobe{number} {net} held{number} 0", f"vhold{number} held{number} 0 dc {level:.6f}",
+                  f"hread{number} read{number} 0 vprobe{number} 1"]
+    low, high, per_decade = sweep
+    control = [".control", "set num_threads=1", "set sqrnoise"]
+    for index, point in enumerate(points):
+        for number, net in enumerate(held):
+            if index:
+                control.append(f"alter vhold{number} dc = {point['bias'][net]:.6f}")
+        number = held.index(point["net"])
+        control += ["op", f"let held = i(vprobe{number})", f'echo "edge_current_{index} = $&held"']
+        control += [f"noise v(read{number}) vsupply dec {per_decade} {low:g} {high:g}",
+                    f"wrdata edge_noise_{index}.txt noise{2 * index + 1}.onoise_spectrum"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def injection_noise_run(folder, header, netlist, top, ports, vdd, codes, reference_hz, points,
+                        sweep=(1e3, 1e8, 1)):
+    for name in os.listdir(folder):
+        if name.startswith("edge_noise_") and name.endswith(".txt"):
+            os.remove(os.path.join(folder, name))
+    run = run_ngspice(folder, "edges", injection_noise_deck(header, netlist, top, ports, vdd, codes, reference_hz,
+                                                            points, sweep))
+    if "Using SPARSE" not in run["log"]:
+        raise SimulationError("the injection path's noise run did not use the sparse solver")
+    results = []
+    for index in range(len(points)):
+        current = echoed(run["log"], f"edge_current_{index}")
+        if len(current) != 1:
+            raise SimulationError(f"the injection path's noise run printed no held current for edge {index}")
+        frequency, density = read_table(os.path.join(folder, f"edge_noise_{index}.txt"), 1)
+        if numpy.any(density[:, 0] <= 0):
+            raise SimulationError(f"the noise at edge {index} is not a positive spectrum")
+        results.append({"current": current[0], "frequency": frequency, "density": density[:, 0]})
+    return {"edges": results, "cpu": run["cpu"]}

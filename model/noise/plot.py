@@ -11,7 +11,7 @@ LABELS = {
     "ring_thermal": "ring, thermal",
     "ring_flicker": "ring, flicker",
     "ring_supply": "bias and fine DAC current",
-    "injection_path": "injection path (assumed)",
+    "injection_path": "injection path",
     "reference": "reference x N^2 (assumed)",
     "total": "locked total",
     "free_running": "free running",

@@ -52,36 +52,58 @@ def fit_grid(times):
     return slope, intercept
 
 
-def isf_from_kicks(edges, kicks, charge, period, start, settle_cycles=1.5):
+def isf_from_kicks(edges, kicks, charge, period, start, settle_cycles=1.5, lead_cycles=4.0, corner_cycles=24.0,
+                   guard_cycles=0.1):
     """phase shift per unit charge of each kick, against its phase after the reference crossing
 
     edges: rising crossings of the kicked node; kicks: (centre time, live) in time order; period and start: the
-    unperturbed grid. The grid offsets of the settled edges on either side of a kick are fitted by one line with a
-    step at the kick, so a slow drift of the period drops out, and the step is the kick's shift. Returns phases in
+    unperturbed grid. The grid offsets of the settled edges from lead_cycles before the first kick to lead_cycles
+    after the last are fitted by one least-squares model: a step at every kick and a slow drift, piecewise linear
+    with corners every corner_cycles. An edge less than settle_cycles after a kick, or guard_cycles before it, is
+    left out. Returns phases in
     [0, 1) and sensitivities in rad/C of the live kicks, sorted by phase, and the sensitivities of the null kicks."""
     edges = numpy.asarray(edges, dtype=float)
     if charge <= 0:
         raise AnalysisError("the kick charge must be positive")
-    offsets = edges - (start + numpy.round((edges - start) / period) * period)
-    times = [centre for centre, _ in kicks]
-    bounds = [times[0] - 4 * period] + times + [times[-1] + 4 * period]
+    times = numpy.array([centre for centre, _ in kicks], dtype=float)
+    if len(times) == 0 or numpy.any(numpy.diff(times) <= 0):
+        raise AnalysisError("the kicks must be given in time order")
+    begin = times[0] - lead_cycles * period
+    end = times[-1] + lead_cycles * period
+    chosen = (edges > begin) & (edges < end)
+    for centre in times:
+        chosen &= ~((edges > centre - guard_cycles * period) & (edges < centre + settle_cycles * period))
+
+    # every stretch between kicks must hold a settled edge, or two steps cannot be told apart
+    bounds = numpy.concatenate([[begin], times, [end]])
+    for index in range(len(bounds) - 1):
+        count = numpy.count_nonzero(chosen & (edges > bounds[index]) & (edges < bounds[index + 1]))
+        if count < (2 if index in (0, len(bounds) - 2) else 1):
+            raise AnalysisError(f"too few settled edges around kick {min(index, len(times) - 1)}")
+
+    settled = edges[chosen]
+    offsets = settled - (start + numpy.round((settled - start) / period) * period)
+    cycles = (settled - begin) / period
+    corners = numpy.arange(corner_cycles, (end - begin) / period, corner_cycles)
+    columns = [numpy.ones_like(cycles), cycles, cycles ** 2] + [numpy.maximum(cycles - corner, 0.0) ** 2
+                                                                  for corner in corners]
+    drift_terms = len(columns)
+    columns += [(settled > centre).astype(float) for centre in times]
+    matrix = numpy.vstack(columns).T
+    solution, _, rank, _ = numpy.linalg.lstsq(matrix, offsets, rcond=None)
+    if rank < matrix.shape[1]:
+        raise AnalysisError("the kick fit is singular")
+    steps = solution[drift_terms:]
+
     phases, sensitivities, nulls = [], [], []
     for index, (centre, live) in enumerate(kicks):
-        before = (edges > bounds[index] + settle_cycles * period) & (edges < centre)
-        if index == 0:
-            before = (edges > bounds[0]) & (edges < centre)
-        after = (edges > centre + settle_cycles * period) & (edges < bounds[index + 2])
-        if numpy.count_nonzero(before) < 1 or numpy.count_nonzero(after) < 1 or \
-                numpy.count_nonzero(before) + numpy.count_nonzero(after) < 3:
-            raise AnalysisError(f"too few settled edges around kick {index}")
-        chosen = before | after
-        matrix = numpy.vstack([numpy.ones(numpy.count_nonzero(chosen)), (edges[chosen] - centre) / period,
-                               after[chosen].astype(float)]).T
-        (level, drift, step), *_ = numpy.linalg.lstsq(matrix, offsets[chosen], rcond=None)
-        shift = -2 * math.pi * step / period
-        phase = ((centre - start - level) / period) % 1.0
+        cycle = (centre - begin) / period
+        drift = solution[0] + solution[1] * cycle + solution[2] * cycle ** 2 + sum(
+            solution[3 + number] * max(cycle - corner, 0.0) ** 2 for number, corner in enumerate(corners))
+        level = drift + numpy.sum(steps[:index])
+        shift = -2 * math.pi * steps[index] / period
         if live:
-            phases.append(phase)
+            phases.append(((centre - start - level) / period) % 1.0)
             sensitivities.append(shift / charge)
         else:
             nulls.append(shift / charge)
@@ -273,3 +295,50 @@ def injection_correction(edges, pulses, output_period, kick_times, smallest_kick
                             f"a pulse with {misfit * 1e12:.2f} ps rms misfit against a kick of {largest * 1e12:.2f} ps; "
                             f"it may not have locked")
     return beta, largest, misfit
+
+
+def edge_before(time, values, event, window, slope_step=2e-12, tolerance=10e-12):
+    """the last crossing of a net's mid level before event, or within tolerance after it (the net that defines the
+    event crosses its own mid level there); returns its time, slope (V/s) and the net's swing over window before
+    event"""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    chosen = (time > event - window) & (time <= event)
+    if numpy.count_nonzero(chosen) < 8:
+        raise AnalysisError("too few samples before the edge")
+    low, high = values[chosen].min(), values[chosen].max()
+    if not high - low > 0.2:
+        raise AnalysisError(f"the net swings only {high - low:.3f} V")
+    level = 0.5 * (low + high)
+
+    # the search runs a little past the event, so that a crossing just before it keeps its bracket
+    searched = (time > event - window) & (time <= event + 0.01 * window)
+    found = numpy.concatenate([crossings(time[searched], values[searched], level, rising=True),
+                               crossings(time[searched], values[searched], level, rising=False)])
+    found = found[found <= event + tolerance]
+    if len(found) == 0:
+        raise AnalysisError("the net does not cross its mid level before the edge")
+    moment = float(found.max())
+    slope = (numpy.interp(moment + slope_step, time, values) - numpy.interp(moment - slope_step, time, values)) / \
+        (2 * slope_step)
+    return moment, slope, high - low
+
+
+def edge_timing(white, flicker, current, window):
+    """timing error of an edge from the short-circuit noise current into its net: white (A^2/Hz) and flicker (A^2)
+    parts, the net's charging current (A) at the crossing and the time it has spent on its way from its rail (s)
+
+    The net integrates its noise current over the window, and the charge reaches the crossing divided by the
+    charging current. Returns the variance (s^2) of the white part an edge and the timing error's flicker
+    coefficient (s^2, density coefficient / f)."""
+    if not (math.isfinite(current) and math.isfinite(window) and math.isfinite(white) and math.isfinite(flicker)):
+        raise AnalysisError("an edge's current, window or noise is not finite")
+    if current == 0 or window <= 0 or white < 0 or flicker < 0:
+        raise AnalysisError(f"an edge has current {current:.3e} A, window {window:.3e} s and noise {white:.3e}, "
+                            f"{flicker:.3e}")
+    return white * window / (2 * current ** 2), flicker * window ** 2 / current ** 2
+
+
+def flicker_timing(offsets, coefficient, carrier_hz):
+    """a timing error of density coefficient / f (s^2/Hz), as one-sided phase noise of the carrier"""
+    return (2 * math.pi * carrier_hz) ** 2 * coefficient / numpy.asarray(offsets, dtype=float)
