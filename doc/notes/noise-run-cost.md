@@ -1,16 +1,50 @@
 # CPU time of the noise budget's transients
 
-The oscillator with its twelve buffers costs about 13 ms of one core a time step, and the locked run, with the
-reference buffer, replica receivers and pulse generators added, about 20 ms. The first version of the 800 MHz code
-search ran seven transients of 40 cycles at 100 steps a cycle and took 324 s at ss, more than the noise budget's
-whole allowance of 4 minutes a corner.
+The oscillator with its twelve buffers and the ten-bit fine DAC costs about 24 ms of one core a time point, and the
+locked run, with the reference buffer, replica receivers and pulse generators added, about 26 ms. Nearly all of the
+budget's CPU time goes into three transients: the 800 MHz code search, the impulse-sensitivity run and the locked
+run. Their lengths, not the `.noise` runs, set it.
 
-The search now runs each transient for three settling cycles and four timed ones at 50 steps a cycle, and stops each
-run soon after its eighth edge, judged from the slowest frequency that the bands left to try can have. It takes 53 s
-at ss and finds the same band and a fine code within 3 LSB of the earlier one. The impulse-sensitivity run uses 50
-steps a cycle with Gaussian kicks, which keeps the null kicks at 3% of the rms sensitivity, and the locked run 40.
+## Changes
 
-The whole budget takes 239 s at ss. At tt (312 s) and ff (388 s) it is still over its allowance: there the solver's
-error control, not the step limit, sets the step in the impulse-sensitivity and locked runs (7416 against 5700
-points at tt), and those two runs take 230 s at tt and 290 s at ff. Open. A looser truncation tolerance for those two
-runs, checked against the null kicks and the locked run's misfit, is the next thing to try.
+| Part | Before | Now |
+|---|---|---|
+| code search | 5 band runs and 2 fine runs, 4 cycles timed after 2, 8.5 cycles of the slowest band left | 5 band runs and 1 fine run, 2 cycles timed after 1, 4.5 cycles; the chosen band's mid-scale run is the other fine point |
+| impulse sensitivity | 10 settling cycles, kicks 4 cycles apart, fitted kick by kick, supply step 5 cycles after the last kick, 10 after it | 7 settling cycles, kicks 3 cycles apart, one joint fit with a guard before each kick, step 4.5 cycles after the last kick, 9 after it |
+| node noise | 12 points, each after `alterparam` and `reset`, 31 frequencies | 12 points moved by `alter`, 11 frequencies (26 for the DAC, 6 for the calibration) |
+| locked run | 4 cycles of pull-in | 3 cycles of pull-in |
+| injection path | assumed | 34 edges, one operating point and 6 frequencies each |
+
+The joint fit and its guard are described in the note "Kicks at the measured crossing". Without the guard the
+3-cycle spacing failed on its null kicks.
+
+## Results
+
+Schematic blocks, N = 8, one `signoff sim` run of a command bench that calls
+`python3 model/noise_budget.py --corner C --out "$SIGNOFF_DIR"`, one thread. CPU seconds of the ngspice runs as
+the budget prints them.
+
+| CPU (s) | ss before | ss now | tt before | tt now |
+|---|---|---|---|---|
+| code search | 100.5 | 49.6 | 99.4 | 63.2 |
+| impulse sensitivity | 175.7 | 103.5 | 194.6 | 154.9 |
+| node noise | 18.9 | 10.7 | 16.1 | 16.2 |
+| locked run | 141.6 | 133.5 | 167.1 | 156.7 |
+| injection path edges | | 34.0 | | 38.2 |
+| total | 436.7 | 331.3 | 477.2 | 429.1 |
+
+The budget is still over its 240 s. The impulse-sensitivity and locked runs alone take 237 s at ss.
+
+## Attempts that were not kept
+
+- The locked run at 30 steps a cycle took 120 s at ss instead of 134 s, but the correction per edge moved from 1.021
+  to 1.135 on the same codes and kicks, so the run stays at 40 steps a cycle.
+- Kicks 3 cycles apart with the fit of one kick at a time left 1 to 2 settled edges on each side of a kick, and the
+  ring's tail of about two cycles after a kick put the null kicks at 42% of the rms.
+- A pull-in of two reference cycles was not run: at ss the ring's last edge before the pulse still moved by 47 ps
+  and then 5 ps at the second and third pulses of the locked run, which the fit's single decay would not follow.
+
+The code search is the part that the budget does not need when the codes are known. The model bench fits a tuning
+law at the corner from its own transistor runs. Passing the 800 MHz codes of that law at the corner's temperature
+as `--band` and `--fine` would leave about 280 s at ss. The law picks the code nearest mid-scale, so its band can
+be one above the search's, and the figures would have to be compared once on both codes.
