@@ -12,26 +12,34 @@ python3 model/noise_budget.py --corner ss --out DIR [--ratio 8] [--band B --fine
 
 ## Method
 
-The 800 MHz codes come from a band search at mid-scale fine code and two fine points, in one ngspice process, unless
-`--band` and `--fine` are given. `--kicks` sets the number of ISF kicks (20 to 50), and `--blocks` says whether the
-netlist holds schematic or extracted blocks, for the labels. The oscillator in every deck is the bias, the fine DAC and the ring core, with the
+The 800 MHz codes come from a band search at mid-scale fine code and one more fine point, in one ngspice process,
+unless `--band` and `--fine` are given. Each search run times two cycles after the first. The chosen band's run at
+mid-scale is the first fine point and a run at quarter scale the second, and the fine code is interpolated between
+them. `--kicks` sets the number of ISF kicks (20 to 50), and `--blocks` says whether the netlist holds schematic or
+extracted blocks, for the labels. The oscillator in every deck is the bias, the fine DAC and the ring core, with the
 six phase buffers into 20 fF, the six tap buffers and the analog top's wire estimates.
 
-The impulse sensitivity function (ISF) of node s1p comes from one transient. After 10 cycles of settling, 20
-Gaussian kicks of 4 fC (width 2% of a cycle) are placed four cycles apart at phases spread over the cycle, with two
-kicks of no charge among them. The grid offsets of the settled edges on either side of a kick are fitted by one line
-with a step at the kick, so a slow drift of the period drops out, and the step gives the phase shift. Behavioural
-current sources carry the kicks, because breakpoints would themselves shift the phase. The run fails when the null
-kicks exceed 10% of the rms ISF. The six ring nodes are taken as equal, each a sixth of a period from the next.
+The impulse sensitivity function (ISF) of node s1p comes from one transient at 50 steps a cycle. After 7 cycles of
+settling, 20 Gaussian kicks of 4 fC (width 2% of a cycle) are placed three cycles apart, with two kicks of no charge
+among them. Each kick lands about 0.65 of a cycle later in phase than the one before, so the kicks cover the cycle
+and no two lie closer than 2.6 cycles. The grid offsets of all settled rising edges are fitted at once by a step at
+every kick and a slow drift (quadratic, with a change of curvature every 24 cycles), and each step gives its kick's
+phase shift. An edge less than 1.5 cycles after a kick, or less than 0.1 cycle before its centre, is left out,
+because the ring takes more than a cycle to settle after a kick and a kick's leading half already moves an edge just
+before its centre (the note "Kicks at the measured crossing"). The fit fails when a stretch between kicks holds no
+settled edge. Behavioural current sources carry the kicks, because breakpoints would themselves shift the phase.
+The run fails when the null kicks exceed 10% of the rms ISF. The six ring nodes are taken as equal, each a sixth of
+a period from the next.
 
 A 20 uA step into the ring's supply (vring) at the end of the same transient gives the frequency gain of the supply
 current.
 
 Device noise comes from `.noise` with the sparse solver at 12 points of one unperturbed cycle. At each point the six
 ring nodes and vring are held at their voltages through zero-volt probes, and a unity transresistance reads each
-probe's current, so the output is the short-circuit noise current into s1p. Each point's spectrum is fitted as a
-white part plus a flicker part falling as 1/f between 1 kHz and 100 MHz. The fine DAC's output is read the same way
-into the held supply, which gives the current noise of the bias and fine DAC together. A 10 kOhm resistor read the same
+probe's current, so the output is the short-circuit noise current into s1p. The holds are moved from point to point
+by `alter`, so the circuit is built once. Each point's spectrum, two points a decade from 1 kHz to 100 MHz, is fitted
+as a white part plus a flicker part falling as 1/f. The fine DAC's output is read the same way
+into the held supply, five points a decade, which gives the current noise of the bias and fine DAC together. A 10 kOhm resistor read the same
 way must give 4kT/R within 2%.
 
 The free-running phase noise follows Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators",
@@ -63,17 +71,37 @@ error, so
 
 The ring's transfer rises as (f / fc)^2 below the corner fc = beta fref / (2 pi).
 
+The injection path's noise comes from `.noise` at its edges in the locked run's last reference cycle before the
+kicks. Each pulse's path is taken edge by edge: the reference buffer's four inner nets and its two outputs, the
+pulse's replica outputs, its receiver's amplifier, inverter and output, the pulse generator's nets for the leading
+edge (pulse_b, the output) and for the trailing edge (d1, d2, late_b, pulse_b, the output), and the two ring nodes
+that its switch joins. For each net, the edge is its last crossing of its mid level before the pulse's leading or
+trailing edge, and for the ring nodes before a quarter period after the pulse. At each edge the locked circuit, with
+its reference held, has every net of both paths, the ring nodes and vring held at their voltages of that moment.
+The held net's probe gives the current I that charges the net at its crossing and its short-circuit noise current,
+fitted as white W plus flicker K/f. The net integrates its noise current from its rail to its crossing, a time
+t = swing / (2 |slope|), and the charge reaches the crossing divided by I, so
+
+| Part | Timing error of one edge |
+|---|---|
+| white | variance W t / (2 I^2), white from edge to edge |
+| flicker | density K t^2 / (I^2 f) |
+
+The edges of each chain (a pulse's leading or trailing edge with the path before it) add, and the worse of the four
+chains is taken for the whole injection. Both pulses set the ring's phase together, so this bounds any weighting of
+their two errors. The ring node of an injection edge also carries the ring's own devices, which the ring's part
+already counts. The held current must charge the net in the direction it moves.
+
 The reference is assumed at -150 dBc/Hz at 10 kHz, falling at 10 dB a decade to a -160 dBc/Hz floor, and multiplied
-by N^2. The injection path is not simulated. It is assumed to add 0.2 ps rms of white timing error to each reference
-edge, about three times what kT/C on its fifteen or so switching nodes gives. The phase buffers' own jitter is not
-included.
+by N^2. The phase buffers' own jitter is not included.
 
 Each density is integrated over 10 kHz to 50 MHz, each interval between grid points taken as a power law.
 
 ## Output
 
 The script prints its caveat, then `name = value` lines, and writes `phase_noise.csv` (single-sideband phase noise in
-dBc/Hz by source against offset) into the run folder.
+dBc/Hz by source against offset) and `injection_edges.csv` (each edge of the injection path with its slope, window,
+held current, noise and timing error) into the run folder.
 
 | Name | Unit | Meaning |
 |---|---|---|
@@ -85,9 +113,10 @@ dBc/Hz by source against offset) into the run folder.
 | injection_correction | | beta |
 | injection_corner_mhz | MHz | fc |
 | locked_kick_ps, locked_misfit_ps | ps | largest fitted kick and the rms misfit of the locked run's samples |
+| injection_path_edge_ps | ps | white timing error of the injection path an edge, worst chain |
 | free_running_dbc_1mhz, locked_dbc_1mhz | dBc/Hz | total phase noise at 1 MHz |
 | jitter_SOURCE_ps | ps | rms jitter of each source alone |
-| cpu_s | s | CPU time of the ngspice runs |
+| cpu_PART_s, cpu_s | s | CPU time of each ngspice run (tune, isf, noise, locked, edges) and of all |
 | jitter_ps | ps | rms jitter of all sources |
 
 `model/noise/plot.py TABLE IMAGE` draws a table with gnuplot. doc/phase_noise.png is drawn from the ss run below.
@@ -96,30 +125,32 @@ dBc/Hz by source against offset) into the run folder.
 
 Schematic blocks, N = 8, an estimate. Each column is one run of a command bench that calls
 `python3 model/noise_budget.py --corner C --out "$SIGNOFF_DIR"` under `signoff sim ... --corner C`, on the circuits of
-the last commit. CPU time is that of the ngspice runs, one thread.
+the last commit. CPU time is that of the ngspice runs, one thread. The ff corner was not run on this version.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band, fine | 8, 241 | 6, 222 | 13, 239 |
-| ring_mhz | 802.3 | 803.5 | 802.0 |
-| isf_rms_rad_per_fc | 0.00173 | 0.00154 | 0.00163 |
-| isf_null_rad_per_fc | 0.00001 | 0.00005 | 0.00005 |
-| supply_gain_mhz_per_ma | 348 | 291 | 376 |
-| injection_correction | 0.93 | 0.77 | 0.48 |
-| injection_corner_mhz | 14.9 | 12.2 | 7.7 |
-| free_running_dbc_1mhz | -74.3 | -76.3 | -73.2 |
-| locked_dbc_1mhz | -97.7 | -98.0 | -91.0 |
-| jitter_ring_thermal_ps | 0.55 | 0.55 | 0.81 |
-| jitter_ring_flicker_ps | 0.10 | 0.001 | 0.20 |
-| jitter_ring_supply_ps | 13.53 | 12.28 | 22.73 |
-| jitter_injection_path_ps | 0.19 | 0.16 | 0.11 |
-| jitter_reference_ps | 0.15 | 0.13 | 0.09 |
-| jitter_ps | 13.5 | 12.3 | 22.7 |
-| cpu_s | 312 | 239 | 388 |
+| Figure | tt | ss |
+|---|---|---|
+| band, fine | 7, 434 | 2, 387 |
+| ring_mhz | 800.4 | 800.8 |
+| isf_rms_rad_per_fc | 0.00170 | 0.00203 |
+| isf_dc_rad_per_fc | 0.00100 | 0.00118 |
+| isf_null_rad_per_fc | 0.00005 | 0.00006 |
+| supply_gain_mhz_per_ma | 345 | 392 |
+| injection_correction | 0.81 | 1.02 |
+| injection_corner_mhz | 13.0 | 16.3 |
+| injection_path_edge_ps | 1.20 | 1.48 |
+| free_running_dbc_1mhz | -91.7 | -91.9 |
+| locked_dbc_1mhz | -113.5 | -115.1 |
+| jitter_ring_thermal_ps | 0.54 | 0.63 |
+| jitter_ring_flicker_ps | 0.07 | 0.002 |
+| jitter_ring_supply_ps | 2.84 | 2.42 |
+| jitter_injection_path_ps | 1.01 | 1.53 |
+| jitter_reference_ps | 0.13 | 0.16 |
+| jitter_ps | 3.07 | 2.94 |
+| cpu_s | 429 | 331 |
 
-The bias and fine DAC current sets the jitter at every corner and puts the slow corner over the specification's
-8 ps, for the reasons in the note "Jitter set by the noise of the ring's supply current". At ff the correction rests on kicks of only
-3.5 ps, and an earlier form of the locked run, with its kicks before the pulse, gave 0.69 there (0.73 to 0.77 at ss),
-so the ff figure is the least certain. The budget takes more than its 4 minutes of CPU at tt and ff, where the
-solver's error control shortens the steps of the two long transients, as the note "CPU time of the noise budget's
-transients" records.
+The bias and fine DAC current sets the jitter at both corners, and the injection path comes next, from replica b
+and its receiver (the note "Noise of the injection path"). The correction at tt rests on the ring's locked phase,
+which moves with the fine code. On the earlier search's codes (band 7, fine 443, 802.6 MHz) this version gave a
+correction of 1.03 and a supply part of 2.48 ps, where the earlier version gave 1.02 and 2.51 ps, against 0.81 and
+2.84 ps on the present search's codes at 800.4 MHz. The budget takes more than its 4 minutes of CPU
+at both corners (the note "CPU time of the noise budget's transients").
