@@ -33,6 +33,20 @@ the budget prints them.
 | injection path edges | | 34.0 | | 38.2 |
 | total | 436.7 | 331.3 | 477.2 | 429.1 |
 
+The estimate is the same within a few percent where the codes are the same. The tt column below is a run of this
+version with `--band 7 --fine 443`, the codes of the earlier search, since on its own search's codes (fine 434,
+800.4 MHz against 802.6) the correction moves to 0.81 with the ring's locked phase. At ss the two searches give
+fine 392 and 387. The jitter without the injection path leaves out the one source that changed its method.
+
+| Figure | ss before | ss now | tt before | tt now, same codes |
+|---|---|---|---|---|
+| isf_rms_rad_per_fc | 0.00191 | 0.00203 | 0.00152 | 0.00161 |
+| supply_gain_mhz_per_ma | 392.3 | 392.2 | 344.9 | 342.0 |
+| injection_correction | 1.013 | 1.021 | 1.024 | 1.033 |
+| jitter_ring_thermal_ps | 0.61 | 0.63 | 0.52 | 0.53 |
+| jitter_ring_supply_ps | 2.45 | 2.42 | 2.51 | 2.48 |
+| jitter without the injection path (ps) | 2.53 | 2.51 | 2.57 | 2.54 |
+
 The budget is still over its 240 s. The impulse-sensitivity and locked runs alone take 237 s at ss.
 
 ## Attempts that were not kept
