@@ -365,7 +365,7 @@ def kick_source(name, node, schedule, charge, width):
 WAVE_NODES = RING_NODES + ["vring"]
 
 
-def isf_run(folder, header, netlist, top, ports, vdd, codes, period, kicks=20, nulls=2, spacing=3, charge=4e-15,
+def isf_run(folder, header, netlist, top, ports, vdd, codes, period, kicks=20, nulls=2, spacing=4, charge=4e-15,
             step_current=20e-6, steps_per_cycle=50, settle=7, tail=9):
     """one transient: settle, kicks into s1p at spread phases, then a current step into the ring's supply"""
     schedule = kick_schedule(period, kicks, nulls, spacing, settle)
