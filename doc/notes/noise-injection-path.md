@@ -36,11 +36,11 @@ switch also carry the ring's own devices, which the ring's part of the budget co
 
 ## Results
 
-| Figure | tt | ss |
-|---|---|---|
-| injection_path_edge_ps | 1.20 | 1.48 |
-| jitter_injection_path_ps | 1.01 | 1.53 |
-| jitter_ps | 3.07 | 2.94 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| injection_path_edge_ps | 1.20 | 1.48 | 1.36 |
+| jitter_injection_path_ps | 0.98 | 1.55 | 1.58 |
+| jitter_ps | 3.13 | 2.93 | 3.01 |
 
 Below the injection's corner the path's error reaches the output whole. It stays inside the architecture's budget of
 3 ps for the injection path and the total inside the specification's 8 ps, but the stretch row's 6 ps leaves less

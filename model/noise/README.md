@@ -125,32 +125,34 @@ held current, noise and timing error) into the run folder.
 
 Schematic blocks, N = 8, an estimate. Each column is one run of a command bench that calls
 `python3 model/noise_budget.py --corner C --out "$SIGNOFF_DIR"` under `signoff sim ... --corner C`, on the circuits of
-the last commit. CPU time is that of the ngspice runs, one thread. The ff corner was not run on this version.
+the last commit. CPU time is that of the ngspice runs, one thread, and moves by a quarter or more with the load of
+the machine.
 
-| Figure | tt | ss |
-|---|---|---|
-| band, fine | 7, 434 | 2, 387 |
-| ring_mhz | 800.4 | 800.8 |
-| isf_rms_rad_per_fc | 0.00170 | 0.00203 |
-| isf_dc_rad_per_fc | 0.00100 | 0.00118 |
-| isf_null_rad_per_fc | 0.00005 | 0.00006 |
-| supply_gain_mhz_per_ma | 345 | 392 |
-| injection_correction | 0.81 | 1.02 |
-| injection_corner_mhz | 13.0 | 16.3 |
-| injection_path_edge_ps | 1.20 | 1.48 |
-| free_running_dbc_1mhz | -91.7 | -91.9 |
-| locked_dbc_1mhz | -113.5 | -115.1 |
-| jitter_ring_thermal_ps | 0.54 | 0.63 |
-| jitter_ring_flicker_ps | 0.07 | 0.002 |
-| jitter_ring_supply_ps | 2.84 | 2.42 |
-| jitter_injection_path_ps | 1.01 | 1.53 |
-| jitter_reference_ps | 0.13 | 0.16 |
-| jitter_ps | 3.07 | 2.94 |
-| cpu_s | 429 | 331 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, fine | 7, 434 | 2, 387 | 15, 490 |
+| ring_mhz | 800.4 | 800.8 | 800.0 |
+| isf_rms_rad_per_fc | 0.00173 | 0.00204 | 0.00150 |
+| isf_dc_rad_per_fc | 0.00105 | 0.00117 | 0.00080 |
+| isf_null_rad_per_fc | 0.00004 | 0.00007 | 0.00012 |
+| supply_gain_mhz_per_ma | 345 | 390 | 311 |
+| injection_correction | 0.79 | 1.03 | 1.14 |
+| injection_corner_mhz | 12.5 | 16.4 | 18.1 |
+| injection_path_edge_ps | 1.20 | 1.48 | 1.36 |
+| free_running_dbc_1mhz | -91.6 | -91.9 | -90.8 |
+| locked_dbc_1mhz | -113.2 | -115.2 | -115.1 |
+| jitter_ring_thermal_ps | 0.55 | 0.64 | 0.51 |
+| jitter_ring_flicker_ps | 0.08 | 0.02 | 0.09 |
+| jitter_ring_supply_ps | 2.91 | 2.40 | 2.51 |
+| jitter_injection_path_ps | 0.98 | 1.55 | 1.58 |
+| jitter_reference_ps | 0.13 | 0.17 | 0.18 |
+| jitter_ps | 3.13 | 2.93 | 3.01 |
+| cpu_s | 367 | 454 | 752 |
 
-The bias and fine DAC current sets the jitter at both corners, and the injection path comes next, from replica b
-and its receiver (the note "Noise of the injection path"). The correction at tt rests on the ring's locked phase,
-which moves with the fine code. On the earlier search's codes (band 7, fine 443, 802.6 MHz) this version gave a
-correction of 1.03 and a supply part of 2.48 ps, where the earlier version gave 1.02 and 2.51 ps, against 0.81 and
-2.84 ps on the present search's codes at 800.4 MHz. The budget takes more than its 4 minutes of CPU
-at both corners (the note "CPU time of the noise budget's transients").
+The bias and fine DAC current sets the jitter at every corner, and the injection path comes next, from replica b
+and its receiver (the note "Noise of the injection path"). The correction rests on the ring's locked phase, which
+moves with the fine code. At tt on the earlier search's codes (band 7, fine 443, 802.6 MHz) a run with kicks three
+cycles apart gave a correction of 1.03 and a supply part of 2.48 ps, where the earlier version of the budget gave
+1.02 and 2.51 ps, against 0.79 and 2.91 ps on the present search's codes at 800.4 MHz. At ff the null kicks are at
+8% of the rms, near the budget's 10%. The budget takes more than its 4 minutes of CPU at every corner (the note "CPU
+time of the noise budget's transients"), and at ff its injection path edges alone took 145 s.
