@@ -56,7 +56,7 @@ Below the supply's pole the DAC fixes the ring's mean current, so the ring's own
 rather than its current, and that path is left out.
 
 The injection's correction per reference edge, beta, comes from a short locked run with both pulses (reference buffer,
-both replica receivers, the three pulse generators, the oscillator). After four reference cycles of pull-in the ring
+both replica receivers, the three pulse generators, the oscillator). After three reference cycles of pull-in the ring
 takes three kicks of up to 0.1 rad, two reference cycles apart and a third of a ring period apart in phase, each
 1.2 ns after a pulse has ended. The ring's last edge before each pulse is sampled. The samples are fitted by a constant,
 a slow linear drift of the lock, what the pull-in left and each kick, the last two falling by 1 - beta a pulse, with
