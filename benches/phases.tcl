@@ -92,7 +92,7 @@ cref_pad ref_in vss 50f
 vinject inject 0 pwl(0 0 {t_inject} 0 {t_inject+100p} {vdd})
 
 * reference buffer and oscillator
-xref vddr vss ref_in ref_clk ref_p ref_n ref_buffer
+xref vddr vss ref_in vss ref_clk ref_p ref_n ref_buffer
 xbias vddr vss sleep vbn bias
 xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 vring fine_dac
 xring vddr vss vring vbn sleep b0 b1 b2 b3 b4 inj1 inj2 ref_p ref_n repa_p repa_n repb_p repb_n

@@ -18,7 +18,7 @@ vrx vdd_rx 0 {vdd}
 vref ref_src 0 PULSE(0 {vdd} 1n 150p 150p 4.85n 10n)
 rref ref_src ref_in 50
 
-xrb vdd_rb 0 ref_in ref_clk ref_p ref_n ref_buffer
+xrb vdd_rb 0 ref_in 0 ref_clk ref_p ref_n ref_buffer
 
 * logic clock and replica A input pair
 cclk ref_clk 0 20f

@@ -6,7 +6,7 @@
 + ref_clk div_out early pol
 
 * reference and bias
-xref vdd vss ref_in ref_clk ref_p ref_n ref_buffer
+xref vdd vss ref_in sleep ref_clk ref_p ref_n ref_buffer
 xbias vdd vss sleep vbn bias
 xdac vdd vss vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac
 

@@ -104,7 +104,7 @@ proc fit::deck {} {
         "vwake wake 0 0" "bsleep sleep 0 v = v(wake)*v(sleep_source)"
     lappend lines {*}[code_sources band 5] {*}[code_sources fine 10]
 
-    lappend lines "xref vdd 0 ref_in ref_clk ref_p ref_n ref_buffer" "cref_clk ref_clk 0 20f" \
+    lappend lines "xref vdd 0 ref_in 0 ref_clk ref_p ref_n ref_buffer" "cref_clk ref_clk 0 20f" \
         "xbias vdd 0 sleep vbn bias" \
         "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac" \
         "xring vdd 0 vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n" \

@@ -89,7 +89,7 @@ proc inject::circuit {} {
         "vsupply vdd 0 $vdd" "vsleep sleep 0 0" \
         "venable1 inj_en 0 {$vdd*en1}" "venable2 inj2_en 0 {$vdd*en2}" \
         "vref ref_source 0 pulse(0 $vdd {tdelay} 150p 150p {tref/2-150p} {tref})" "rref ref_source ref_in 50" \
-        "xref vdd 0 ref_in ref_clk ref_p ref_n ref_buffer" \
+        "xref vdd 0 ref_in 0 ref_clk ref_p ref_n ref_buffer" \
         "xbias vdd 0 sleep vbn bias" \
         "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac" \
         "xring vdd 0 vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n" \

@@ -222,7 +222,7 @@ proc loopdeck::tune {target {response 0}} {
     set ring_period [expr {1.0 / $target}]
     set lines [list [deck_head "isovane loop: free-running tuning"]]
     set blocks [list \
-        "xref vdd 0 ref_in ref_clk ref_p ref_n ref_buffer" \
+        "xref vdd 0 ref_in 0 ref_clk ref_p ref_n ref_buffer" \
         "xbias vdd 0 sleep vbn bias" \
         "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac" \
         "xring vdd 0 vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core" \

@@ -131,7 +131,7 @@ proc skew::deck {header netlist top vdd temp cases} {
 
     # det_delay alone on its own reference buffer, its inputs loaded as replica a's are
     lappend lines "ralone ref_source alone_in 50" \
-        "xalone_ref vdd 0 alone_in alone_clk_ref alone_p alone_n ref_buffer" \
+        "xalone_ref vdd 0 alone_in 0 alone_clk_ref alone_p alone_n ref_buffer" \
         "calone_clk_ref alone_clk_ref 0 20f" "calone_p alone_p 0 60f" "calone_n alone_n 0 60f" \
         {*}[bits alone_trim 5 table] \
         "xalone vdd 0 alone_p alone_n 0 alone_trim0 alone_trim1 alone_trim2 alone_trim3 alone_trim4 alone_clk det_delay" \

@@ -35,5 +35,12 @@ What remains asleep is the logic clock branch, which charges the logic's 20 fF c
 100 MHz, about 4.5 uA of the 6.9. The specification's stretch row of 5 uA can therefore be met asleep with the
 reference running only if the logic's clock is also stopped asleep, which the architecture does not provide.
 
-The gated buffer adds a port (sleep, after ref_in), so the analog top and every bench that places the buffer must
-change with it. It is not in circuits/ until they do.
+The gated buffer is now in circuits/, with the sleep port after ref_in; the analog top wires it to sleep and every
+bench that places the buffer alone holds it low. Its logic clock branch was halved at the same time (first inverter
+0.84/0.42 um, driver 2/1 um), which keeps the edge into the 20 fF clock load near 50 ps. On a copy of the tree, the
+standby bench's top asleep at tt (`signoff sim signoff/isovane.toml standby --corner tt`, schematic) read 8.03 uA
+with the former clock branch and 6.69 uA with the halved one (1.10 uA with the reference held low), and the pulse
+bench at tt gave ref_in to ref_p and ref_n 205.9 ps with 1.75 ps of skew and ref_in to ref_clk 151.4 ps.
+
+About 4 uA of what remains is the 20 fF clock load itself at 100 MHz, so the stretch row of 5 uA stays unmet
+while the logic's clock runs asleep.
