@@ -9,13 +9,11 @@
 xrx vdd vss ref_n ref_p sleep trig det_delay_buffer
 
 * hold gate, trig delayed by two inverters
-xmgate1p gate1 trig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-xmgate1n gate1 trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-xmgate2p hold gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-xmgate2n hold gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-* the aligner's restart flop clock inverter on trig
+* they copy the clock inverters of the aligner's restart flop, the only gate load on trig a
 xmtrigp trig_load trig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 xmtrign trig_load trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+xmgate2p hold trig_load vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+xmgate2n hold trig_load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 
 * divider supply, off asleep
 * the three dividers draw 18 uA; 4 um drops about 5 mV of it
@@ -101,7 +99,6 @@ xmclkn clk trim_node vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=
 * wire, copied from the analog top where the path has a counterpart
 cw_trig trig vss 12f
 cw_trig_load trig_load vss 1f
-cw_gate1 gate1 vss 2f
 cw_hold hold vss 2f
 cw_fire_b fire_b vss 2f
 cw_pulse pulse vss 5f
