@@ -241,10 +241,55 @@ echo "case_@K@_pol_@C@ = $&pol_level"
 }]
         }
         lappend lines "let count_value = (divided_1 - divided_0) / $ring" "echo \"case_${index}_count = \$&count_value\""
+        lappend lines {*}[path_lines $index $half [expr {4.5 * $period - 0.5e-9}]]
         incr index
     }
     lappend lines "rusage totiter" ".endc" ".end"
     return [join $lines \n]
+}
+
+# stage times of the divided path and of det_delay's copy of it on the second compared cycle, from the
+# reference's falling edge; printed to the log only, to show where the two paths part over corners
+set skew::real_path {
+    repa {v(xdut.repa_p)=v(xdut.repa_n) cross=1}
+    trig_a {v(xdut.trig_a)=@HALF@ rise=1}
+    inj1_rise {v(xdut.inj1)=@HALF@ rise=1}
+    inj1_fall {v(xdut.inj1)=@HALF@ fall=1}
+    s3_rise {v(xdut.s3n)=v(xdut.s3p) rise=1}
+    s3_fall {v(xdut.s3n)=v(xdut.s3p) fall=1}
+    tap5_rise {v(xdut.tap5)=@HALF@ rise=1}
+    tap2_rise {v(xdut.tap2)=@HALF@ rise=1}
+    div_clk {v(xdut.xdiv.clk)=@HALF@ rise=1}
+    q1 {v(xdut.xdiv.q1)=@HALF@ rise=1}
+    div_out {v(div_out)=@HALF@ rise=1}
+}
+set skew::copy_path {
+    trig {v(xdut.xdet.trig)=@HALF@ rise=1}
+    pulse {v(xdut.xdet.pulse)=@HALF@ rise=1}
+    fire_b {v(xdut.xdet.fire_b)=v(xdut.xdet.mid) fall=1}
+    tap {v(xdut.xdet.tap)=@HALF@ rise=1}
+    copy_clk {v(xdut.xdet.div_clk)=@HALF@ rise=1}
+    q {v(xdut.xdet.q)=@HALF@ rise=1}
+    late {v(xdut.xdet.late)=@HALF@ rise=1}
+    trim_node {v(xdut.xdet.trim_node)=@HALF@ fall=1}
+    det_clk {v(xdut.det_clk)=@HALF@ rise=1}
+}
+
+proc skew::path_lines {index half from} {
+    variable real_path
+    variable copy_path
+    set lines [list "let path_from = \$tref_locked + $from" \
+                   "meas tran path_ref when v(xdut.ref_p)=$half fall=1 td=\$&path_from"]
+    foreach {name condition} [concat $real_path $copy_path] {
+        lappend lines "meas tran path_$name when [string map [list @HALF@ $half] $condition] td=\$&path_ref" \
+            "let path_$name = (path_$name - path_ref) * 1e12" "echo \"case_${index}_path_$name = \$&path_$name\""
+    }
+    lappend lines "let path_to = path_ref + 1e-9"
+    foreach {name node} {vring xdut.vring vrep xdut.xring.vrep mid xdut.xdet.mid} {
+        lappend lines "meas tran level_$name avg v($node) from=\$&path_ref to=\$&path_to" \
+            "echo \"case_${index}_level_$name = \$&level_$name\""
+    }
+    return $lines
 }
 
 # ngspice in batch mode; an error line, a failed run or a missing figure fails the bench
