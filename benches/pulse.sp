@@ -113,7 +113,12 @@ let det_power_mw = -det_current_a*vhi*1e3
 let power_mw = refbuf_power_mw + pulse_power_mw + det_power_mw
 print refbuf_power_mw pulse_power_mw det_power_mw power_mw
 
-* codes 1, 15, 16 and 31 on the first falling reference edge, against code 0 on the same edge
+* codes either side of every carry, and 31, on the first falling reference edge against code 0 on the same edge
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+alter vt4 dc = 0
 tran 0.5p 9n 0 5p
 meas tran first_c0_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
 set first_c0 = "$&first_c0_s"
@@ -121,9 +126,36 @@ alter vt0 dc = $&vhi
 tran 0.5p 9n 0 5p
 meas tran first_c1_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
 set first_c1 = "$&first_c1_s"
+alter vt0 dc = 0
+alter vt1 dc = $&vhi
+tran 0.5p 9n 0 5p
+meas tran first_c2_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
+set first_c2 = "$&first_c2_s"
+alter vt0 dc = $&vhi
+tran 0.5p 9n 0 5p
+meas tran first_c3_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
+set first_c3 = "$&first_c3_s"
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = $&vhi
+tran 0.5p 9n 0 5p
+meas tran first_c4_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
+set first_c4 = "$&first_c4_s"
+alter vt0 dc = $&vhi
+alter vt1 dc = $&vhi
+tran 0.5p 9n 0 5p
+meas tran first_c7_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
+set first_c7 = "$&first_c7_s"
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = $&vhi
+tran 0.5p 9n 0 5p
+meas tran first_c8_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
+set first_c8 = "$&first_c8_s"
+alter vt0 dc = $&vhi
 alter vt1 dc = $&vhi
 alter vt2 dc = $&vhi
-alter vt3 dc = $&vhi
 tran 0.5p 9n 0 5p
 meas tran first_c15_s trig v(ref_p) val=$&vth fall=1 targ v(clk) val=$&vth rise=1 td=6n
 set first_c15 = "$&first_c15_s"
@@ -145,11 +177,24 @@ set first_c31 = "$&first_c31_s"
 let trim_lsb_ps = ($first_c31 - $first_c0)/31*1e12
 let trim_range_ps = ($first_c31 - $first_c0)*1e12
 let trim_step_first_ps = ($first_c1 - $first_c0)*1e12
+let trim_step_2_ps = ($first_c2 - $first_c1)*1e12
+let trim_step_3_ps = ($first_c3 - $first_c2)*1e12
+let trim_step_4_ps = ($first_c4 - $first_c3)*1e12
+let trim_step_8_ps = ($first_c8 - $first_c7)*1e12
 let trim_carry_step_ps = ($first_c16 - $first_c15)*1e12
 let trim_step_max_ps = max(trim_step_first_ps, trim_carry_step_ps)
+let trim_step_max_ps = max(trim_step_max_ps, trim_step_2_ps)
+let trim_step_max_ps = max(trim_step_max_ps, trim_step_3_ps)
+let trim_step_max_ps = max(trim_step_max_ps, trim_step_4_ps)
+let trim_step_max_ps = max(trim_step_max_ps, trim_step_8_ps)
 let trim_step_max_ps = max(trim_step_max_ps, trim_lsb_ps)
 let trim_step_min_ps = min(trim_step_first_ps, trim_carry_step_ps)
-print trim_lsb_ps trim_step_first_ps trim_carry_step_ps trim_step_max_ps trim_step_min_ps trim_range_ps
+let trim_step_min_ps = min(trim_step_min_ps, trim_step_2_ps)
+let trim_step_min_ps = min(trim_step_min_ps, trim_step_3_ps)
+let trim_step_min_ps = min(trim_step_min_ps, trim_step_4_ps)
+let trim_step_min_ps = min(trim_step_min_ps, trim_step_8_ps)
+print trim_lsb_ps trim_step_first_ps trim_step_2_ps trim_step_3_ps trim_step_4_ps trim_step_8_ps trim_carry_step_ps
+print trim_step_max_ps trim_step_min_ps trim_range_ps
 
 * asleep with the reference running, then woken at 40 ns; reset returns the trim to code 0
 alterparam sleep_level = $&vhi

@@ -75,9 +75,12 @@ xdelay2 vdd vss delay1 delay2 det_delay_inv2
 xdelay3 vdd vss delay2 delay3 det_delay_inv1
 xdelay4 vdd vss delay3 late det_delay_inv2
 
-* trim: binary loads on the node that falls as q rises
-* about 2.3 ps a unit at tt; the nmos is wide enough to hold the carry into bit 4 under 5 ps at ss
+* trim: loads of 1, 2, 4, 7 and 14 units on the node that falls as q rises
+* about 2.3 ps a unit at tt; the nmos is wide enough to hold every carry under 5 ps at ss
 * the switch in the bottom plate sees full overdrive
+* an off bit still loads the node through its bottom plate's junction and wire, a larger share for a small
+* bit, so binary weights made each carry step about 1.5 times the mean; 7 and 14 bring the carries down
+* to the others, and the search still reaches every code because each bit is at most the sum below it
 * the pmos only restores the node while the detector clock is low
 xmtrimp trim_node late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 xmtrimn trim_node late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
@@ -87,10 +90,10 @@ xc1 trim_node trim1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2
 xms1 trim1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=2 m=2
 xc2 trim_node trim2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4
 xms2 trim2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=4 m=4
-xc3 trim_node trim3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=8 m=8
-xms3 trim3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=8 m=8
-xc4 trim_node trim4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=16 m=16
-xms4 trim4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=16 m=16
+xc3 trim_node trim3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=7 m=7
+xms3 trim3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=7 m=7
+xc4 trim_node trim4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=14 m=14
+xms4 trim4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=14 m=14
 
 * clock driver into the strongarm's tail and wire, about 15 fF
 xmclkp clk trim_node vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1

@@ -1,6 +1,8 @@
 namespace eval skew {
     variable fref 100e6
     variable trim_bits 5
+    # det_delay's trim loads in units, bit 0 first
+    variable trim_weights {1 2 4 7 14}
     # det_delay alone is timed at these codes during the tuning runs; 31 checks that the steps add up
     variable table_codes {0 1 2 4 8 16 31}
     variable start_code 16
@@ -27,15 +29,31 @@ proc skew::search {early_of} {
     return [dict create code $code visited $visited]
 }
 
-# straight line through the codes timed alone: the loads are binary multiples of one unit, so the delay is
-# linear in the code, and a fit over seven codes averages the timing scatter of single runs (about 2 ps)
+# load of a trim code in units
+proc skew::units {code} {
+    variable trim_bits
+    variable trim_weights
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $trim_bits)} {
+        error "skew::units: code \"$code\" is outside 0 to [expr {(1 << $trim_bits) - 1}]"
+    }
+    set total 0
+    for {set bit 0} {$bit < $trim_bits} {incr bit} {
+        if {$code & (1 << $bit)} {
+            incr total [lindex $trim_weights $bit]
+        }
+    }
+    return $total
+}
+
+# straight line through the codes timed alone against their load in units: the delay is linear in the load,
+# and a fit over seven codes averages the timing scatter of single runs (about 2 ps)
 proc skew::fit {table} {
     variable trim_bits
     if {[dict size $table] < 3} {
         error "skew::fit: the trim table has [dict size $table] codes, at least 3 needed"
     }
     set count 0
-    set sum_code 0.0
+    set sum_load 0.0
     set sum_delay 0.0
     dict for {code delay} $table {
         if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $trim_bits)} {
@@ -45,36 +63,33 @@ proc skew::fit {table} {
             error "skew::fit: the delay at code $code is \"$delay\""
         }
         incr count
-        set sum_code [expr {$sum_code + $code}]
+        set sum_load [expr {$sum_load + [units $code]}]
         set sum_delay [expr {$sum_delay + $delay}]
     }
-    set mean_code [expr {$sum_code / $count}]
+    set mean_load [expr {$sum_load / $count}]
     set mean_delay [expr {$sum_delay / $count}]
     set covariance 0.0
     set variance 0.0
     dict for {code delay} $table {
-        set covariance [expr {$covariance + ($code - $mean_code) * ($delay - $mean_delay)}]
-        set variance [expr {$variance + ($code - $mean_code) ** 2}]
+        set load [units $code]
+        set covariance [expr {$covariance + ($load - $mean_load) * ($delay - $mean_delay)}]
+        set variance [expr {$variance + ($load - $mean_load) ** 2}]
     }
     if {$variance == 0} {
         error "skew::fit: the trim table holds one code only"
     }
     set step [expr {$covariance / $variance}]
-    set intercept [expr {$mean_delay - $step * $mean_code}]
+    set intercept [expr {$mean_delay - $step * $mean_load}]
     set residual 0.0
     dict for {code delay} $table {
-        set residual [expr {max($residual, abs($delay - $intercept - $step * $code))}]
+        set residual [expr {max($residual, abs($delay - $intercept - $step * [units $code]))}]
     }
     return [dict create step $step intercept $intercept residual $residual]
 }
 
 # skew at a code from the skew of the locked run at its own code; positive when the detector clock is late
 proc skew::skew_at {table measured_code measured_skew code} {
-    variable trim_bits
-    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $trim_bits)} {
-        error "skew::skew_at: code \"$code\" is outside 0 to [expr {(1 << $trim_bits) - 1}]"
-    }
-    return [expr {$measured_skew + [dict get [fit $table] step] * ($code - $measured_code)}]
+    return [expr {$measured_skew + [dict get [fit $table] step] * ([units $code] - [units $measured_code])}]
 }
 
 # the larger change of two, with its sign

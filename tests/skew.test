@@ -10,7 +10,7 @@ tcltest::configure -verbose {pass error} {*}$argv
 proc linear_table {{unit 3.2}} {
     set table {}
     foreach code {0 1 2 4 8 16 31} {
-        dict set table $code [expr {100.0 + $unit * $code}]
+        dict set table $code [expr {100.0 + $unit * [skew::units $code]}]
     }
     return $table
 }
@@ -44,6 +44,32 @@ test search-1.5 {visits one code a bit, from the top} -body {
 test search-1.6 {a decision that is not 0 or 1 fails} -body {
     skew::search {apply {{code} {return maybe}}}
 } -returnCodes error -match glob -result {*not 0 or 1*}
+
+# trim loads
+
+test units-1.1 {codes weigh 1, 2, 4, 7 and 14 units} -body {
+    lmap code {0 1 3 8 15 16 31} {skew::units $code}
+} -result {0 1 3 7 14 14 28}
+
+test units-1.2 {a code outside the trim fails} -body {
+    skew::units 32
+} -returnCodes error -match glob -result {*outside*}
+
+test units-1.3 {a garbled code fails} -body {
+    skew::units 1x
+} -returnCodes error -match glob -result {*outside*}
+
+test units-1.4 {every bit weighs at most one unit more than the bits below it, so the search leaves no gap} -body {
+    set below 0
+    set gaps 0
+    foreach weight $skew::trim_weights {
+        if {$weight > $below + 1} {
+            incr gaps
+        }
+        incr below $weight
+    }
+    set gaps
+} -result 0
 
 # trim table
 
@@ -128,7 +154,7 @@ test values-1.3 {a figure the run did not print fails} -body {
 proc case_log {skew0 skew1 count} {
     set lines {}
     foreach code {0 1 2 4 8 16 31} {
-        lappend lines "case_0_table_$code = [expr {(1400.0 + 3.2 * $code) * 1e-12}]"
+        lappend lines "case_0_table_$code = [expr {(1400.0 + 3.2 * [skew::units $code]) * 1e-12}]"
     }
     lappend lines "case_0_skew_0 = [expr {$skew0 * 1e-12}]" "case_0_skew_1 = [expr {$skew1 * 1e-12}]" \
         "case_0_count = $count" "case_0_early_1 = 0.01" "case_0_band = 8" "case_0_fine = 242"
@@ -138,7 +164,7 @@ proc case_log {skew0 skew1 count} {
 test case-1.1 {the searched skew lies within a step below zero} -body {
     set figures [skew::case_figures [case_log -31.0 -30.0 8.002] 0 8]
     list [dict get $figures code] [format %.1f [dict get $figures searched]] [format %.2f [dict get $figures step]]
-} -result {25 -1.2 3.20}
+} -result {26 -1.2 3.20}
 
 test case-1.2 {a divided edge a ring period off fails the count} -body {
     skew::case_figures [case_log -31.0 -30.0 9.0] 0 8
