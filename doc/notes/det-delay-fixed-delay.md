@@ -86,14 +86,57 @@ tt. The offsets at ss and tt in the two-inverter runs (-101 and -71 ps) differ b
 between the corners, so the four-inverter det_delay is expected near code 16 at ss as well; ss and ff were not run
 with it.
 
+## Stage times over corners
+
+With det_delay's hold gate moved onto the copy of the restart flop's clock inverters (trig_a lost the aligner's
+delay line when the pol sample moved to replica B's trigger), the skew bench was run at the three corners with every
+stage of both paths timed from ref_p's falling edge on the second compared cycle. Schematic, N = 8, trim at code 16,
+`signoff sim benches/blocks.toml skew --corner C --out build/skew_C`. The ss run held an early form of the buffer
+duty cycle described in the power note, which moves det_delay alone about 1.6 ps later at ss, and its tuning runs
+timed no trim table, so that run printed no figure. The tt run failed the settling check and the ff run a log
+measure since removed, so neither printed one either. CPU: 627 s at tt, 559 s at ss, 1163 s at ff.
+
+| Stage (ps from ref_p falling) | tt | ss | ff |
+|---|---|---|---|
+| replica A crossing | 201.8 | 214.1 | 191.7 |
+| trig_a | 406.3 | 476.8 | 345.8 |
+| pulse 1 rise, fall | 476.2, 677.1 | 571.2, 828.9 | 397.9, 551.6 |
+| counted s3 crossing | 373.1 | 526.1 | 247.4 |
+| tap5 | 547.9 | 754.6 | 378.0 |
+| divider clock, q1 | 760.4, 882.4 | 1031.2, 1190.8 | 546.1, 640.6 |
+| div_out | 1089.6 | 1474.5 | 799.2 |
+| copy trig, pulse | 179.4, 250.2 | 232.8, 327.4 | 135.6, 188.2 |
+| copy fire_b at mid | 300.9 | 403.4 | 225.1 |
+| copy tap, clock, q | 456.8, 669.8, 803.0 | 616.1, 893.5, 1069.8 | 341.5, 510.1, 613.6 |
+| after the four inverters | 974.8 | 1309.6 | 743.7 |
+| detector clock | 1081.6 | 1462.2 | 819.8 |
+| skew, first and second cycle | -4.2, -8.0 | -6.3, -12.4 | +23.5, +20.6 |
+
+The counted crossing comes 304.0, 302.8 and 304.2 ps before pulse 1's trailing edge at tt, ss and ff, so the lock
+point follows the trailing edge to within 1.5 ps, as the architecture states, and lies about 96 ps before it. The
+divided path is therefore gate delay (receiver, pulse 1's delay and width, tap buffer, divider) plus a ring-time term
+of replica A less 304 ps, which is -102.2, -88.7 and -112.5 ps. Replica A is 6 ps faster than a ring stage (208.3 ps)
+at tt, 16 ps faster at ff and 6 ps slower at ss.
+
+det_delay's copy is gates only, so it must hold about 100 ps less gate delay than the divided path to cancel that
+term. It is shorter by 110.2, 101.0 and 91.9 ps. The delay in the copy that tracks badly is its stand-in for the
+stretch from the reference edge to the ring's release: the NOR from pulse 1's leading edge and the four inverters,
+222.5, 315.8 and 167.0 ps (1.42 and 0.75 of tt), for a real stretch of replica A plus the pulse width less 304 ps,
+98.7, 168.9 and 41.4 ps (1.71 and 0.42 of tt). Between tt and ff the skew moves +28.6 ps: replica A's drift gives
+10.1, the copy's gate deficit shrinking with the gates 9.7, the receiver copy (driven by the full-swing reference
+instead of replica levels) 6.7 and the tap copy (fire_b against mid instead of a ring crossing) 4.6. Between tt and
+ss the same terms nearly cancel (-4.4 ps), because replica A and the gates move the other way.
+
+The stages of the copy scale between 0.71 (the trim) and 0.79 (the clock path) from tt to ff. Matching ff without
+moving tt would take removing about 335 ps of delay that scales like the clock path and adding 343 ps that scales
+like the trim, so no choice of gates from these cells centres all three corners. A copy that tracks needs a delay
+referred to the ring: a replica stage on the replica supply in place of the stretch above, with the receiver copy
+on its levels, which needs the replica supply as a port of det_delay in the analog top.
+
 ## Status
 
-Open. At tt the zero now sits at code 14 with the switch widths of the present tree, but the four-inverter
-det_delay was run at tt only. ss and ff must be run with it (the ff figure above predates the 6 um switches), the
-cases at N = 6 and 7 and at -40 and 125 C with the trim frozen were not run, and the skew bench's two locked cycles
-differ by more than its 3 ps settling limit at every corner but the first tt run. Three attempts are recorded here
-(the first det_delay 531 ps late, the shorter path 81 to 90 ps early, plain gates); the best figure over the three
-corners is the four-inverter one at tt, -1.5 ps after the search. The pulse bench gave the largest trim step as
-2.95 ps at tt and 4.69 ps at ss, at the carry into bit 4, with four inverters.
-
-Until ss and ff are run, the loop bench's transistor run holds the trim at mid scale.
+Open. Zero, from the skew at code 16 and the trim tables of these runs: about code 20 at tt and ss, and beyond
+code 0 at ff (+20.6 ps at code 16, 1.1 ps a code). Attempts: the first det_delay (531 ps late), the shorter path
+(81 to 90 ps early), plain gates (four inverters, above). The cases at N = 6 and 7 and at -40 and 125 C with the
+trim frozen were not run, and the two locked cycles differ by 2.9 to 6.1 ps against the bench's 3 ps. Until the
+copy tracks, the loop bench's transistor run holds the trim at mid scale.

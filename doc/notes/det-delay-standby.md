@@ -15,6 +15,7 @@ The pulse bench puts det_delay to sleep 50 ps after its operating point, with th
 |---|---|---|---|---|
 | tt | 0.074 uA | 27.2 ps late | 0.2 ps late | pulse bench, four inverters, 224 s of CPU |
 | ss | 0.261 uA | 44.7 ps late | 0.7 ps late | pulse bench, four inverters, 241 s of CPU |
+| ff | 0.056 uA | 15.5 ps late | 0.0 ps late | pulse bench, trim of 1, 2, 4, 7 and 14 units, 434 s of CPU |
 
 The detector clock is compared with its own delay at 190 ns. The architecture's wake waits 100 ns for the bias
 before injection is turned on, and the detector's decisions are used after the divider restart that follows, by
