@@ -1,7 +1,8 @@
 # det_delay power over its budget
 
 The pulse bench gives det_delay 0.563 mW at tt against the architecture's 0.3 mW. Its receiver and tap buffer
-copies are phase_buffers, whose tails run whenever the block is awake, and they draw about 0.4 mW of it. Both copies
+copies are phase_buffers, whose tails run whenever the block is awake, and they draw about 0.4 mW of it (the power
+saved below, scaled to the time asleep). Both copies
 must equal their originals, so their current cannot be cut by sizing. They time one edge a reference cycle, so the
 attempts below put them to sleep through their own sleep pin for the rest of the cycle.
 
@@ -24,7 +25,7 @@ and third cycles against the same netlist with both copies always awake.
 The single rc does not settle within half a reference period, so its state depends on how long the reference was
 low. After a long low at the start of a run it woke the buffers too late for the first edge at ss, and the skew
 bench's tuning runs, which time det_delay alone on that edge, found no detector clock (`signoff sim
-benches/blocks.toml skew --corner ss`). The four-stage form settles every half period, but at tt its transient
+benches/blocks.toml skew --corner ss`, with a 20 um resistor). The four-stage form settles every half period, but at tt its transient
 failed at the first time point ("timestep too small" on the tap buffer copy's mirror node): the operating point
 holds the tap copy asleep with its tail off. Waking only the receiver copy that way ran, at 0.485 mW and +1.9 ps.
 
