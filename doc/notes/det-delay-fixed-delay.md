@@ -135,8 +135,10 @@ on its levels, which needs the replica supply as a port of det_delay in the anal
 
 ## Status
 
-Open. Zero, from the skew at code 16 and the trim tables of these runs: about code 20 at tt and ss, and beyond
-code 0 at ff (+20.6 ps at code 16, 1.1 ps a code). Attempts: the first det_delay (531 ps late), the shorter path
+Open. Zero, from the skew at code 16 and the binary trim tables of these runs: about code 20 at tt and ss, and
+beyond code 0 at ff (+20.6 ps at code 16, 1.1 ps a code). With the trim of 1, 2, 4, 7 and 14 units the skew bench
+at tt gave -9.5 and -13.3 ps at code 16 (560 s of CPU, settling check failed), and its search procedure applied to
+the second cycle ends at code 22 with -1.4 ps (1.99 ps a unit, fit residual 1.7 ps). Attempts: the first det_delay (531 ps late), the shorter path
 (81 to 90 ps early), plain gates (four inverters, above). The cases at N = 6 and 7 and at -40 and 125 C with the
 trim frozen were not run, and the two locked cycles differ by 2.9 to 6.1 ps against the bench's 3 ps. Until the
 copy tracks, the loop bench's transistor run holds the trim at mid scale.
