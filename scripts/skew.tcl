@@ -1,6 +1,8 @@
 namespace eval skew {
     variable fref 100e6
     variable trim_bits 5
+    # det_delay's trim loads in units, bit 0 first
+    variable trim_weights {1 2 4 7 14}
     # det_delay alone is timed at these codes during the tuning runs; 31 checks that the steps add up
     variable table_codes {0 1 2 4 8 16 31}
     variable start_code 16
@@ -27,15 +29,31 @@ proc skew::search {early_of} {
     return [dict create code $code visited $visited]
 }
 
-# straight line through the codes timed alone: the loads are binary multiples of one unit, so the delay is
-# linear in the code, and a fit over seven codes averages the timing scatter of single runs (about 2 ps)
+# load of a trim code in units
+proc skew::units {code} {
+    variable trim_bits
+    variable trim_weights
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $trim_bits)} {
+        error "skew::units: code \"$code\" is outside 0 to [expr {(1 << $trim_bits) - 1}]"
+    }
+    set total 0
+    for {set bit 0} {$bit < $trim_bits} {incr bit} {
+        if {$code & (1 << $bit)} {
+            incr total [lindex $trim_weights $bit]
+        }
+    }
+    return $total
+}
+
+# straight line through the codes timed alone against their load in units: the delay is linear in the load,
+# and a fit over seven codes averages the timing scatter of single runs (about 2 ps)
 proc skew::fit {table} {
     variable trim_bits
     if {[dict size $table] < 3} {
         error "skew::fit: the trim table has [dict size $table] codes, at least 3 needed"
     }
     set count 0
-    set sum_code 0.0
+    set sum_load 0.0
     set sum_delay 0.0
     dict for {code delay} $table {
         if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $trim_bits)} {
@@ -45,36 +63,33 @@ proc skew::fit {table} {
             error "skew::fit: the delay at code $code is \"$delay\""
         }
         incr count
-        set sum_code [expr {$sum_code + $code}]
+        set sum_load [expr {$sum_load + [units $code]}]
         set sum_delay [expr {$sum_delay + $delay}]
     }
-    set mean_code [expr {$sum_code / $count}]
+    set mean_load [expr {$sum_load / $count}]
     set mean_delay [expr {$sum_delay / $count}]
     set covariance 0.0
     set variance 0.0
     dict for {code delay} $table {
-        set covariance [expr {$covariance + ($code - $mean_code) * ($delay - $mean_delay)}]
-        set variance [expr {$variance + ($code - $mean_code) ** 2}]
+        set load [units $code]
+        set covariance [expr {$covariance + ($load - $mean_load) * ($delay - $mean_delay)}]
+        set variance [expr {$variance + ($load - $mean_load) ** 2}]
     }
     if {$variance == 0} {
         error "skew::fit: the trim table holds one code only"
     }
     set step [expr {$covariance / $variance}]
-    set intercept [expr {$mean_delay - $step * $mean_code}]
+    set intercept [expr {$mean_delay - $step * $mean_load}]
     set residual 0.0
     dict for {code delay} $table {
-        set residual [expr {max($residual, abs($delay - $intercept - $step * $code))}]
+        set residual [expr {max($residual, abs($delay - $intercept - $step * [units $code]))}]
     }
     return [dict create step $step intercept $intercept residual $residual]
 }
 
 # skew at a code from the skew of the locked run at its own code; positive when the detector clock is late
 proc skew::skew_at {table measured_code measured_skew code} {
-    variable trim_bits
-    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $trim_bits)} {
-        error "skew::skew_at: code \"$code\" is outside 0 to [expr {(1 << $trim_bits) - 1}]"
-    }
-    return [expr {$measured_skew + [dict get [fit $table] step] * ($code - $measured_code)}]
+    return [expr {$measured_skew + [dict get [fit $table] step] * ([units $code] - [units $measured_code])}]
 }
 
 # the larger change of two, with its sign
@@ -241,10 +256,55 @@ echo "case_@K@_pol_@C@ = $&pol_level"
 }]
         }
         lappend lines "let count_value = (divided_1 - divided_0) / $ring" "echo \"case_${index}_count = \$&count_value\""
+        lappend lines {*}[path_lines $index $half [expr {4.5 * $period - 0.5e-9}]]
         incr index
     }
     lappend lines "rusage totiter" ".endc" ".end"
     return [join $lines \n]
+}
+
+# stage times of the divided path and of det_delay's copy of it on the second compared cycle, from the
+# reference's falling edge; printed to the log only, to show where the two paths part over corners
+set skew::real_path {
+    repa {v(xdut.repa_p)=v(xdut.repa_n) cross=1}
+    trig_a {v(xdut.trig_a)=@HALF@ rise=1}
+    inj1_rise {v(xdut.inj1)=@HALF@ rise=1}
+    inj1_fall {v(xdut.inj1)=@HALF@ fall=1}
+    s3_rise {v(xdut.s3n)=v(xdut.s3p) rise=1}
+    s3_fall {v(xdut.s3n)=v(xdut.s3p) fall=1}
+    tap5_rise {v(xdut.tap5)=@HALF@ rise=1}
+    tap2_rise {v(xdut.tap2)=@HALF@ rise=1}
+    div_clk {v(xdut.xdiv.clk)=@HALF@ rise=1}
+    q1 {v(xdut.xdiv.q1)=@HALF@ rise=1}
+    div_out {v(div_out)=@HALF@ rise=1}
+}
+set skew::copy_path {
+    trig {v(xdut.xdet.trig)=@HALF@ rise=1}
+    pulse {v(xdut.xdet.pulse)=@HALF@ rise=1}
+    fire_b {v(xdut.xdet.fire_b)=v(xdut.xdet.mid) fall=1}
+    tap {v(xdut.xdet.tap)=@HALF@ rise=1}
+    copy_clk {v(xdut.xdet.div_clk)=@HALF@ rise=1}
+    q {v(xdut.xdet.q)=@HALF@ rise=1}
+    late {v(xdut.xdet.late)=@HALF@ rise=1}
+    trim_node {v(xdut.xdet.trim_node)=@HALF@ fall=1}
+    det_clk {v(xdut.det_clk)=@HALF@ rise=1}
+}
+
+proc skew::path_lines {index half from} {
+    variable real_path
+    variable copy_path
+    set lines [list "let path_from = \$tref_locked + $from" \
+                   "meas tran path_ref when v(xdut.ref_p)=$half fall=1 td=\$&path_from"]
+    foreach {name condition} [concat $real_path $copy_path] {
+        lappend lines "meas tran path_$name when [string map [list @HALF@ $half] $condition] td=\$&path_ref" \
+            "let path_$name = (path_$name - path_ref) * 1e12" "echo \"case_${index}_path_$name = \$&path_$name\""
+    }
+    lappend lines "let path_to = path_ref + 1e-9"
+    foreach {name node} {vring xdut.vring vrep xdut.xring.vrep mid xdut.xdet.mid} {
+        lappend lines "meas tran level_$name avg v($node) from=\$&path_ref to=\$&path_to" \
+            "echo \"case_${index}_level_$name = \$&level_$name\""
+    }
+    return $lines
 }
 
 # ngspice in batch mode; an error line, a failed run or a missing figure fails the bench
