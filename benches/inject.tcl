@@ -15,18 +15,18 @@ set inject::netlist $env(SIGNOFF_NETLIST)
 set inject::top [file join $root circuits isovane.spice]
 set inject::vdd $env(SIGNOFF_VDD)
 
-# five reference cycles a lock run; the last phase step must be under 1% of a ring period and shrinking
-set cycles 5
+# the last phase step of a probe must be under 1% of a ring period and shrinking
 set tolerance 0.01
 set ratio 8
 
-# bisection steps and first bracket of each search; the argument dual leaves pulse 1 alone out (no
+# mode, probes, bracket and first probe of each search. Both pulses are probed first at the
+# specification's 1.5%, so that the figure is judged on a run at the limit. Pulse 1 alone is bracketed by
+# the detuning that both pulses lost on the same side. The argument dual leaves pulse 1 alone out (no
 # dual_gain), single leaves both pulses out (no lock_range_pct), and replicas leaves the lock range out.
-# The two halves run apart where the whole bench would exceed 30 minutes of one core.
-set searches {dual 4 0.05 single 3 0.04}
+set searches {dual 4 0 0.04 0.015 single 4 0 dual ""}
 switch -- [lindex $argv 0] {
-    dual {set searches {dual 4 0.05}}
-    single {set searches {single 3 0.04}}
+    dual {set searches {dual 4 0 0.04 0.015}}
+    single {set searches {single 4 0 0.04 ""}}
     replicas {set searches {}}
     "" {}
     default {
@@ -36,7 +36,7 @@ switch -- [lindex $argv 0] {
 }
 
 set begin [clock milliseconds]
-set log [inject::ngspice inject [inject::deck $cycles $tolerance $searches]]
+set log [inject::ngspice inject [inject::deck $tolerance $searches]]
 set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
 set pairs [inject::values $log]
 
@@ -85,13 +85,17 @@ foreach run $runs {
     }
 }
 set ranges {}
-foreach {name steps bracket} $searches {
+set transients 0
+foreach {name steps low high first} $searches {
     set pulses [expr {$name eq "dual" ? 2 : 1}]
     foreach side {1 -1} word {plus minus} {
-        lassign [inject::side_range $runs $pulses $side $bracket] low high
-        dict set ranges $name $word $low
-        puts "lock_${name}_${word}_pct = [format %.3f [expr {100 * $low}]]"
-        puts "lock_${name}_${word}_lost_pct = [format %.3f [expr {100 * $high}]]"
+        set top [expr {$high eq "dual" ? [dict get $ranges dual ${word}_lost] : $high}]
+        incr transients [inject::check_search $runs $pulses $side $low $top $first]
+        lassign [inject::side_range $runs $pulses $side $top] held lost
+        dict set ranges $name $word $held
+        dict set ranges $name ${word}_lost $lost
+        puts "lock_${name}_${word}_pct = [format %.3f [expr {100 * $held}]]"
+        puts "lock_${name}_${word}_lost_pct = [format %.3f [expr {100 * $lost}]]"
     }
 }
 if {[dict exists $ranges dual]} {
@@ -108,7 +112,7 @@ if {[dict exists $ranges single]} {
 
 # phase response, in ps, sixteen bins of the half period
 set period_ps [expr {1e6 / $free_mhz}]
-foreach {name steps bracket} $searches {
+foreach {name steps low high first} $searches {
     set pulses [expr {$name eq "dual" ? 2 : 1}]
     set bin 0
     foreach step [inject::phase_response $runs $pulses $ratio 16] {
@@ -122,4 +126,5 @@ foreach {name steps bracket} $searches {
 set points 0
 regexp {Transient timepoints\s*=\s*(\d+)} $log -> points
 puts "lock_runs = [llength $runs]"
+puts "lock_transients = $transients"
 puts "wall_s = [format %.1f $seconds]"

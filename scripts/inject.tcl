@@ -82,13 +82,11 @@ proc inject::top_wires {missing} {
 }
 
 # ring core, bias, fine DAC, reference buffer, replica receivers and the three pulse generators of the top,
-# with the twelve ring buffers; codes, reference period and pulse enables are parameters
+# with the twelve ring buffers; codes, enables and the reference are sources that the control block alters
 proc inject::circuit {} {
     variable vdd
-    set lines [list ".param band=16 fine=512 tref=10n tdelay=5n en1=1 en2=1" \
-        "vsupply vdd 0 $vdd" "vsleep sleep 0 0" \
-        "venable1 inj_en 0 {$vdd*en1}" "venable2 inj2_en 0 {$vdd*en2}" \
-        "vref ref_source 0 pulse(0 $vdd {tdelay} 150p 150p {tref/2-150p} {tref})" "rref ref_source ref_in 50" \
+    set lines [list "vsupply vdd 0 $vdd" "vsleep sleep 0 0" "venable1 inj_en 0 0" "venable2 inj2_en 0 0" \
+        "vref ref_source 0 pulse(0 $vdd 200n 150p 150p 4.85n 10n)" "rref ref_source ref_in 50" \
         "xref vdd 0 ref_in ref_clk ref_p ref_n ref_buffer" \
         "xbias vdd 0 sleep vbn bias" \
         "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac" \
@@ -107,12 +105,10 @@ proc inject::circuit {} {
     }
     lappend lines {*}[top_wires {restart div_out div_outb det_clk}]
     for {set bit 0} {$bit < 5} {incr bit} {
-        set low [expr {1 << $bit}]
-        lappend lines "vband$bit band$bit 0 \{$vdd*(floor(band/$low)-2*floor(band/[expr {2 * $low}]))\}"
+        lappend lines "vband$bit band$bit 0 0"
     }
     for {set bit 0} {$bit < 10} {incr bit} {
-        set low [expr {1 << $bit}]
-        lappend lines "vfine$bit fine$bit 0 \{$vdd*(floor(fine/$low)-2*floor(fine/[expr {2 * $low}]))\}"
+        lappend lines "vfine$bit fine$bit 0 0"
     }
     lappend lines ".ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=0.55 v(s3n)=0.55"
     foreach {stage side level} {1 n 1.045 2 p 1.045 3 p 0.52 3 n 0.52} {
@@ -127,9 +123,46 @@ proc inject::head {title} {
     return [list $title ".include \"$header\"" ".include \"$netlist\""]
 }
 
-# free-running frequency at the current codes, three periods from 3 ns on
-proc inject::frequency_lines {name} {
-    return [list "reset" "tran 20p 11n 0 20p" \
+# Sources are set with alter, so that no code or reference change reloads the circuit (a reset costs
+# 6 to 7 s of CPU). A reset restores the sources, so apply_lines sets them all again after one.
+proc inject::code_set_lines {} {
+    variable vdd
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set low [expr {1 << $bit}]
+        lappend lines "let level = $vdd * (floor(band_now / $low) - 2 * floor(band_now / [expr {2 * $low}]))" \
+            "alter vband$bit dc = \$&level"
+    }
+    for {set bit 0} {$bit < 10} {incr bit} {
+        set low [expr {1 << $bit}]
+        lappend lines "let level = $vdd * (floor(fine_now / $low) - 2 * floor(fine_now / [expr {2 * $low}]))" \
+            "alter vfine$bit dc = \$&level"
+    }
+    return $lines
+}
+
+# the reference's rising edge starts at tdelay_now and its falling edge half a period later
+proc inject::reference_lines {} {
+    variable vdd
+    return [list "let width_now = tref_now / 2 - 150p" \
+        "alter @vref\[pulse\] = \[ 0 $vdd \$&tdelay_now 150p 150p \$&width_now \$&tref_now \]"]
+}
+
+proc inject::enable_lines {} {
+    variable vdd
+    return [list "let level = $vdd * enable1_now" "alter venable1 dc = \$&level" \
+        "let level = $vdd * enable2_now" "alter venable2 dc = \$&level"]
+}
+
+proc inject::apply_lines {} {
+    return [list {*}[code_set_lines] {*}[enable_lines] {*}[reference_lines]]
+}
+
+# free-running frequency at the current codes, three periods from 3 ns on; the run stops once a ring
+# at the lowest frequency expected there has made them
+proc inject::frequency_lines {name lowest_mhz} {
+    set stop [format %.3gn [expr {3 + 4.2e3 / $lowest_mhz}]]
+    return [list {*}[code_set_lines] "tran 20p $stop 0 20p" \
         "meas tran first when v(s1p)=v(s1n) rise=1 td=3n" "meas tran last when v(s1p)=v(s1n) rise=4 td=3n" \
         "let $name = 3 / (last - first) / 1e6" "echo \"search_band = \$&band_now\"" "echo \"search_fine = \$&fine_now\"" \
         "echo \"search_mhz = \$&$name\""]
@@ -137,24 +170,25 @@ proc inject::frequency_lines {name} {
 
 # band and fine codes for a target: the band whose mid-code frequency lies nearest above it, from a line of
 # 1/f against band through bands 0 and 12, then the fine code from the fine gain
-proc inject::code_lines {target} {
+proc inject::band_lines {target} {
     return [list \
         "let band_now = floor((1 / $target - 1 / band_a_mhz) / ((1 / band_b_mhz - 1 / band_a_mhz) / 12))" \
         "if band_now < 0" "  let band_now = 0" "end" "if band_now > 31" "  let band_now = 31" "end" \
-        "let fine_now = 512" "alterparam band = \$&band_now" "alterparam fine = 512" \
-        {*}[frequency_lines mid_mhz] \
-        "let fine_now = floor(512 + ($target / mid_mhz - 1) / fine_gain + 0.5)" \
-        "if fine_now < 0" "  let fine_now = 0" "end" "if fine_now > 1023" "  let fine_now = 1023" "end" \
-        "alterparam fine = \$&fine_now"]
+        "let fine_now = 512"]
+}
+
+proc inject::fine_lines {target} {
+    return [list "let fine_now = floor(512 + ($target / mid_mhz - 1) / fine_gain + 0.5)" \
+        "if fine_now < 0" "  let fine_now = 0" "end" "if fine_now > 1023" "  let fine_now = 1023" "end"]
 }
 
 # one run with the reference on and injection off: the ring stage from the period, both replicas from
 # the reference's falling edge, the one the pulses follow; the follower starts where the ring's rail settles
 proc inject::replica_lines {ratio} {
-    return [list "alterparam en1 = 0" "alterparam en2 = 0" "alterparam tref = 10n" \
-        "alterparam vstart = 1.15" "alterparam tdelay = 1n" "reset" "tran 20p 4n 0 20p" \
-        "meas tran rail avg v(xring.vrail) from=2n to=4n" "alterparam vstart = \$&rail" \
-        "alterparam tdelay = 3.5n" "reset" "tran 20p 13n 0 20p" \
+    return [list "let enable1_now = 0" "let enable2_now = 0" "let tref_now = 10n" "let tdelay_now = 1n" \
+        {*}[apply_lines] "tran 20p 4n 0 20p" \
+        "meas tran rail avg v(xring.vrail) from=2n to=4n" "alterparam vstart = \$&rail" "reset" \
+        "let tdelay_now = 3.5n" {*}[apply_lines] "tran 20p 13n 0 20p" \
         "meas tran first when v(s1p)=v(s1n) rise=1 td=3n" "meas tran last when v(s1p)=v(s1n) rise=5 td=3n" \
         "let period = (last - first) / 4" "let stage = period / 6" \
         "meas tran edge when v(ref_p)=v(ref_n) fall=1 td=8n" \
@@ -172,29 +206,47 @@ proc inject::replica_lines {ratio} {
         "echo \"replica_follower_offset_mv = \$&offset_mv\"" "echo \"replica_follower_droop_mv = \$&droop_mv\""]
 }
 
-# Bisection of one side of the lock range. Each run starts the reference where the ring's free-running
-# phase puts the first falling edge, which the pulses follow, at the last locked phase, so a run near the edge starts close to its lock
-# point, and judges lock on the ring's phase steps at the last two reference edges (judge_lock).
-proc inject::bisection_lines {mode side steps high cycles tolerance} {
+# Bisection of one side of the lock range in as few transients as it can. A probe that follows a held one
+# continues the same transient: the run is stopped shortly after the last reference edge, while the
+# reference is low, and the reference's next rising edge and period are set to the new detuning, so the
+# ring starts the probe at the lock point that it holds. Such a probe lasts two reference cycles. After a
+# lost probe the next starts a new transient, whose first falling edge meets the ring's free-running phase
+# at the last locked phase, and lasts three. Each probe judges lock on its last two phase steps (judge_lock).
+# The first probe is at first, or at the middle of the bracket where first is empty.
+proc inject::search_lines {mode side steps low high first tolerance} {
     set enable2 [expr {$mode eq "dual" ? 1 : 0}]
     set sign [expr {$side eq "plus" ? 1 : -1}]
-    set lines [list "alterparam en1 = 1" "alterparam en2 = $enable2" "let low = 0" "let high = $high" "let step = 0" \
+    set start [expr {$first eq "" ? "(low + high) / 2" : $first}]
+    set lines [list "let enable1_now = 1" "let enable2_now = $enable2" {*}[enable_lines] \
+        "let low = $low" "let high = $high" "let detuning = $start" "let step = 0" "let fresh = 1" \
+        "let longest = 8 * (1 + 0.06) / (free_mhz * 1e6)" \
         "while step < $steps" \
-        "  let detuning = (low + high) / 2" \
         "  let tref_now = 8 * (1 + $sign * detuning) / (free_mhz * 1e6)" \
-        "  let first_edge = free_first + (5 - start_phase) * free_period" \
-        "  let tdelay_now = first_edge - tref_now / 2" \
-        "  let tstop = first_edge + $cycles * tref_now + free_period" \
-        "  alterparam tref = \$&tref_now" "  alterparam tdelay = \$&tdelay_now" "  reset" \
-        "  tran 20p \$&tstop 0 20p" \
-        "  echo \"lock_pulses = [expr {$enable2 + 1}]\"" "  echo \"lock_side = $sign\"" "  let signed = $sign * detuning" "  echo \"lock_detuning = \$&signed\"" \
-        "  let index = 0" "  let previous = 0" "  let last_step = 0" "  let before_step = 0" "  let fault = 0" \
-        "  while index < $cycles" \
-        "    let edge_time = first_edge + index * tref_now" \
-        "    meas tran crossing when v(s1p)=v(s1n) rise=1 td=\$&edge_time" \
-        "    if crossing < edge_time" "      let fault = 1" "    end" \
-        "    if crossing > edge_time + 1.5 * free_period" "      let fault = 1" "    end" \
-        "    let phase = (crossing - edge_time) / free_period" \
+        "  if fresh > 0" \
+        "    let edge_time = free_first + (3 - start_phase) * free_period" \
+        "    let tdelay_now = edge_time - tref_now / 2" \
+        {*}[lmap line [reference_lines] {string cat "    " $line}] \
+        "    let cycles_now = 3" "    let index = 0" \
+        "    let stop_time = edge_time + 3 * tref_now + 1.5 * free_period + 50p" \
+        "    let tstop = edge_time + (3 + 2 * $steps) * longest + 2 * free_period" \
+        "    delete all" "    stop when time > \$&stop_time" "    tran 20p \$&tstop 0 20p" \
+        "  else" \
+        "    let tdelay_now = edge_time + tref_now / 2" \
+        {*}[lmap line [reference_lines] {string cat "    " $line}] \
+        "    let cycles_now = 2" "    let index = 1" \
+        "    let stop_time = edge_time + 2 * tref_now + 1.5 * free_period + 50p" \
+        "    delete all" "    stop when time > \$&stop_time" "    resume" \
+        "  end" \
+        "  echo \"lock_pulses = [expr {$enable2 + 1}]\"" "  echo \"lock_side = $sign\"" "  let signed = $sign * detuning" \
+        "  echo \"lock_detuning = \$&signed\"" "  echo \"lock_fresh = \$&fresh\"" \
+        "  let last_step = 0" "  let before_step = 0" "  let fault = 0" \
+        "  if fresh < 1" "    echo \"lock_phase = \$&previous\"" "  end" \
+        "  while index <= cycles_now" \
+        "    let now = edge_time + index * tref_now" \
+        "    meas tran crossing when v(s1p)=v(s1n) rise=1 td=\$&now" \
+        "    if crossing < now" "      let fault = 1" "    end" \
+        "    if crossing > now + 1.5 * free_period" "      let fault = 1" "    end" \
+        "    let phase = (crossing - now) / free_period" \
         "    let phase = phase - floor(phase)" \
         "    echo \"lock_phase = \$&phase\"" \
         "    if index > 0" \
@@ -203,44 +255,56 @@ proc inject::bisection_lines {mode side steps high cycles tolerance} {
         "    end" \
         "    let previous = phase" "    let index = index + 1" \
         "  end" \
+        "  let edge_time = edge_time + cycles_now * tref_now" \
         "  if fault > 0" "    echo \"lock_fault = 1\"" "  end" \
         "  let locked = 0" \
         "  if abs(last_step) <= $tolerance" \
         "    if abs(last_step) <= 0.9 * abs(before_step) + 0.0003" "      let locked = 1" "    end" \
         "  end" \
         "  echo \"lock_step = \$&last_step\"" "  echo \"lock_held = \$&locked\"" \
-        "  if locked > 0" "    let low = detuning" "    let start_phase = previous" "  else" "    let high = detuning" "  end" \
+        "  if locked > 0" "    let low = detuning" "    let start_phase = previous" "    let fresh = 0" \
+        "  else" "    let high = detuning" "    let fresh = 1" "  end" \
+        "  let detuning = (low + high) / 2" \
         "  let step = step + 1" \
         "end" \
-        "echo \"edge_pulses = [expr {$enable2 + 1}]\"" "echo \"edge_side = $sign\"" "echo \"lock_low = \$&low\"" "echo \"lock_high = \$&high\""]
+        "echo \"edge_pulses = [expr {$enable2 + 1}]\"" "echo \"edge_side = $sign\"" "echo \"lock_low = \$&low\"" \
+        "echo \"lock_high = \$&high\"" "let ${mode}_${side}_high = high"]
     return $lines
 }
 
-proc inject::deck {cycles tolerance searches} {
+# searches is a list of mode, steps, low, high and first probe; the single searches take the dual
+# search's lost detuning on their side as their upper bound where high is "dual"
+proc inject::deck {tolerance searches} {
     set lines [head "isovane inject: replicas and lock range"]
     lappend lines ".param vstart=1.15" {*}[circuit] ".ic v(xring.vrail)={vstart} v(xring.vrep)={vstart}" \
-        ".control" "set num_threads=1" "alterparam en1 = 0" "alterparam en2 = 0" "alterparam tdelay = 200n"
+        ".control" "set num_threads=1" "let enable1_now = 0" "let enable2_now = 0"
 
     # tuning line and fine gain
-    lappend lines "let band_now = 0" "let fine_now = 512" "alterparam band = 0" "alterparam fine = 512" \
-        {*}[frequency_lines band_a_mhz] \
-        "let band_now = 12" "alterparam band = 12" {*}[frequency_lines band_b_mhz] \
-        "let band_now = floor((1 / 800 - 1 / band_a_mhz) / ((1 / band_b_mhz - 1 / band_a_mhz) / 12))" \
-        "if band_now < 0" "  let band_now = 0" "end" "if band_now > 31" "  let band_now = 31" "end" \
-        "alterparam band = \$&band_now" {*}[frequency_lines mid_mhz] \
-        "let fine_now = 768" "alterparam fine = 768" {*}[frequency_lines high_mhz] \
-        "let fine_gain = (high_mhz / mid_mhz - 1) / 256" "echo \"fine_gain_pct = \$&fine_gain\""
+    lappend lines "let band_now = 0" "let fine_now = 512" {*}[frequency_lines band_a_mhz 900] \
+        "let band_now = 12" {*}[frequency_lines band_b_mhz 450] \
+        {*}[band_lines 800] {*}[frequency_lines mid_mhz 650] \
+        "let fine_now = 768" {*}[frequency_lines high_mhz 650] \
+        "let fine_gain = (high_mhz / mid_mhz - 1) / 256" "echo \"fine_gain_pct = \$&fine_gain\"" \
+        "let band_800 = band_now" "let mid_800 = mid_mhz"
 
     # replicas at 600 and 700 MHz, then 800 MHz, whose run also gives the free-running ring for the lock runs
     foreach ratio {6 7 8} {
-        lappend lines {*}[code_lines [expr {$ratio * 100}]] {*}[replica_lines $ratio]
+        set target [expr {$ratio * 100}]
+        if {$ratio == 8} {
+            lappend lines "let band_now = band_800" "let mid_mhz = mid_800" {*}[fine_lines $target]
+        } else {
+            lappend lines {*}[band_lines $target] {*}[frequency_lines mid_mhz [expr {0.8 * $target}]] \
+                {*}[fine_lines $target]
+        }
+        lappend lines {*}[replica_lines $ratio]
     }
     lappend lines "let free_mhz = ring_mhz" "let free_period = period" "let free_first = first" "let start_phase = 0.25" \
         "echo \"free_mhz = \$&free_mhz\""
 
-    foreach {mode steps high} $searches {
+    foreach {mode steps low high first} $searches {
         foreach side {plus minus} {
-            lappend lines {*}[bisection_lines $mode $side $steps $high $cycles $tolerance]
+            set top [expr {$high eq "dual" ? "dual_${side}_high" : $high}]
+            lappend lines {*}[search_lines $mode $side $steps $low $top $first $tolerance]
         }
     }
     lappend lines "rusage everything" ".endc" ".end"
@@ -295,7 +359,7 @@ proc inject::lock_records {pairs} {
                 }
                 set run [dict create pulses $value phases {}]
             }
-            lock_side - lock_detuning - lock_step {
+            lock_side - lock_detuning - lock_step - lock_fresh {
                 dict set run [string range $name 5 end] $value
             }
             lock_phase {
@@ -329,6 +393,42 @@ proc inject::lock_records {pairs} {
         error "the log ends inside a lock run"
     }
     return [list $runs $edges]
+}
+
+# The probes of one side replayed as the deck's bisection makes them: the first at first (or the middle
+# of the bracket), each later one at the middle of what the verdicts before it left, and a new transient
+# for the first probe and after each lost one. Returns the number of transients.
+proc inject::check_search {runs pulses side low high first} {
+    set probe [expr {$first eq "" ? ($low + $high) / 2.0 : $first}]
+    set fresh 1
+    set transients 0
+    set count 0
+    foreach run $runs {
+        if {[dict get $run pulses] != $pulses || [dict get $run side] != $side} {
+            continue
+        }
+        set size [expr {abs([dict get $run detuning])}]
+        if {abs($size - $probe) > 1e-6} {
+            error "probe [incr count] with $pulses pulses on side $side is at $size, not $probe"
+        }
+        if {![dict exists $run fresh] || [dict get $run fresh] != $fresh} {
+            error "probe [incr count] with $pulses pulses on side $side should [expr {$fresh ? "start" : "continue"}] a transient"
+        }
+        incr transients $fresh
+        incr count
+        if {[dict get $run held]} {
+            set low $size
+            set fresh 0
+        } else {
+            set high $size
+            set fresh 1
+        }
+        set probe [expr {($low + $high) / 2.0}]
+    }
+    if {$count == 0} {
+        error "no probe with $pulses pulses on side $side"
+    }
+    return $transients
 }
 
 # largest detuning held on one side, checked against the runs: one run at that detuning held (unless it

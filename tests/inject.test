@@ -140,6 +140,52 @@ test records-fault {a missed crossing fails} -body {
     inject::lock_records [concat [lrange [run_pairs 2 1 0.03 {0.3 0.3} 0] 0 end-1] {{lock_fault 1}}]
 } -returnCodes error -match glob -result {*missed a ring crossing*}
 
+# probe sequence of one side
+
+proc probe {pulses side detuning held fresh} {
+    return [dict create pulses $pulses side $side detuning $detuning phases {0.3 0.3 0.3} held $held fresh $fresh]
+}
+
+set probes [list [probe 2 1 0.015 1 1] [probe 2 1 0.0275 0 0] [probe 1 1 0.01 1 1] [probe 2 1 0.02125 1 1] \
+    [probe 2 1 0.024375 0 0]]
+
+test search-known {a held probe continues its transient and a lost one ends it} -body {
+    inject::check_search $probes 2 1 0 0.04 0.015
+} -result 2
+
+test search-middle {without a first probe the search starts at the middle of the bracket} -body {
+    inject::check_search [list [probe 1 -1 -0.0125 0 1] [probe 1 -1 -0.00625 1 1] [probe 1 -1 -0.009375 1 0]] \
+        1 -1 0 0.025 ""
+} -result 2
+
+test search-swapped {probes in the wrong order fail} -body {
+    inject::check_search [list [lindex $probes 0] [lindex $probes 3] [lindex $probes 1]] 2 1 0 0.04 0.015
+} -returnCodes error -match glob -result {*is at 0.02125, not 0.0275*}
+
+test search-fresh {a probe after a held one that starts a new transient fails} -body {
+    inject::check_search [list [probe 2 1 0.015 1 1] [probe 2 1 0.0275 0 1]] 2 1 0 0.04 0.015
+} -returnCodes error -match glob -result {*should continue a transient*}
+
+test search-unmarked {a probe that does not say how it started fails} -body {
+    inject::check_search [list [dict remove [probe 2 1 0.015 1 1] fresh]] 2 1 0 0.04 0.015
+} -returnCodes error -match glob -result {*should start a transient*}
+
+test search-missing {a side with no probe fails} -body {
+    inject::check_search $probes 2 -1 0 0.04 0.015
+} -returnCodes error -match glob -result {*no probe*}
+
+test judge-continued {a continued probe of three phases: settling holds, a steady slip is lost} -body {
+    list [dict get [inject::judge_lock {0.30 0.32 0.325} 0.01] held] \
+        [dict get [inject::judge_lock {0.30 0.308 0.316} 0.01] held] \
+        [dict get [inject::judge_lock {0.30 0.292 0.284} 0.01] held]
+} -result {1 0 0}
+
+test records-fresh {a probe's start is read with it} -body {
+    set pairs [linsert [run_pairs 2 1 0.015 {0.3 0.31 0.312} 1] 3 {lock_fresh 0}]
+    lassign [inject::lock_records $pairs] runs edges
+    dict get [lindex $runs 0] fresh
+} -result 0
+
 # phase response
 
 test response-known {a run with a known step at each phase returns it, net of the drift} -body {
