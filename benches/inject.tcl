@@ -19,16 +19,19 @@ set inject::vdd $env(SIGNOFF_VDD)
 set tolerance 0.01
 set ratio 8
 
-# mode, probes, bracket and first probe of each search. Both pulses are probed first at the
-# specification's 1.5%, so that the figure is judged on a run at the limit. Pulse 1 alone is bracketed by
-# the detuning that both pulses lost on the same side. The argument dual leaves pulse 1 alone out (no
-# dual_gain), single leaves both pulses out (no lock_range_pct), and replicas leaves the lock range out.
-set searches {dual 4 0 0.04 0.015 single 4 0 dual ""}
+# Each search: mode, side, probes, bracket, first probe and confirm. The ring-slow side, the narrower
+# one at every corner so far, is searched first, and both pulses are first probed there at the
+# specification's 1.5%. The other side is probed once at what the first side held and is searched only
+# if that probe is lost, because the figure is the smaller side. Pulse 1 alone is bracketed by the
+# detuning that both pulses lost. The argument dual leaves pulse 1 alone out (no dual_gain), single leaves
+# both pulses out (no lock_range_pct), and replicas leaves the lock range out.
+set dual {dual minus 5 0 0.04 0.015 0 dual plus 4 0 dual_minus dual_minus 1}
+set single {single minus 5 0 dual_minus "" 0 single plus 4 0 single_minus single_minus 1}
 switch -- [lindex $argv 0] {
-    dual {set searches {dual 4 0 0.04 0.015}}
-    single {set searches {single 4 0 0.04 ""}}
+    dual {set searches $dual}
+    single {set searches [lreplace $single 4 4 0.04]}
     replicas {set searches {}}
-    "" {}
+    "" {set searches [concat $dual $single]}
     default {
         puts stderr "inject.tcl: unknown argument [lindex $argv 0]"
         exit 2
@@ -86,16 +89,25 @@ foreach run $runs {
 }
 set ranges {}
 set transients 0
-foreach {name steps low high first} $searches {
+foreach {name side steps low high first confirm} $searches {
     set pulses [expr {$name eq "dual" ? 2 : 1}]
-    foreach side {1 -1} word {plus minus} {
-        set top [expr {$high eq "dual" ? [dict get $ranges dual ${word}_lost] : $high}]
-        incr transients [inject::check_search $runs $pulses $side $low $top $first]
-        lassign [inject::side_range $runs $pulses $side $top] held lost
-        dict set ranges $name $word $held
-        dict set ranges $name ${word}_lost $lost
-        puts "lock_${name}_${word}_pct = [format %.3f [expr {100 * $held}]]"
-        puts "lock_${name}_${word}_lost_pct = [format %.3f [expr {100 * $lost}]]"
+    set sign [expr {$side eq "plus" ? 1 : -1}]
+    foreach bound {high first} key {lost held} {
+        if {[regexp {^([a-z]+)_([a-z]+)$} [set $bound] -> mode word]} {
+            set $bound [dict get $ranges $mode ${word}_$key]
+        }
+    }
+    if {$confirm} {
+        set high $first
+    }
+    incr transients [inject::check_search $runs $pulses $sign $low $high $first $confirm]
+    lassign [inject::side_range $runs $pulses $sign $high $confirm] held lost
+    dict set ranges $name $side $held
+    dict set ranges $name ${side}_held $held
+    dict set ranges $name ${side}_lost $lost
+    puts "lock_${name}_${side}_pct = [format %.3f [expr {100 * $held}]]"
+    if {$lost ne ""} {
+        puts "lock_${name}_${side}_lost_pct = [format %.3f [expr {100 * $lost}]]"
     }
 }
 if {[dict exists $ranges dual]} {
@@ -112,7 +124,7 @@ if {[dict exists $ranges single]} {
 
 # phase response, in ps, sixteen bins of the half period
 set period_ps [expr {1e6 / $free_mhz}]
-foreach {name steps low high first} $searches {
+foreach name [lsort -unique [lmap {name side steps low high first confirm} $searches {set name}]] {
     set pulses [expr {$name eq "dual" ? 2 : 1}]
     set bin 0
     foreach step [inject::phase_response $runs $pulses $ratio 16] {

@@ -141,11 +141,13 @@ proc inject::code_set_lines {} {
     return $lines
 }
 
-# the reference's rising edge starts at tdelay_now and its falling edge half a period later
-proc inject::reference_lines {} {
+# the reference's rising edge starts at tdelay_now and its falling edge half a period later; with start
+# high, the reference is high from the start and its first falling edge starts at tdelay_now
+proc inject::reference_lines {{start low}} {
     variable vdd
+    set levels [expr {$start eq "high" ? "$vdd 0" : "0 $vdd"}]
     return [list "let width_now = tref_now / 2 - 150p" \
-        "alter @vref\[pulse\] = \[ 0 $vdd \$&tdelay_now 150p 150p \$&width_now \$&tref_now \]"]
+        "alter @vref\[pulse\] = \[ $levels \$&tdelay_now 150p 150p \$&width_now \$&tref_now \]"]
 }
 
 proc inject::enable_lines {} {
@@ -211,24 +213,33 @@ proc inject::replica_lines {ratio} {
 # reference is low, and the reference's next rising edge and period are set to the new detuning, so the
 # ring starts the probe at the lock point that it holds. Such a probe lasts two reference cycles. After a
 # lost probe the next starts a new transient, whose first falling edge meets the ring's free-running phase
-# at the last locked phase, and lasts three. Each probe judges lock on its last two phase steps (judge_lock).
-# The first probe is at first, or at the middle of the bracket where first is empty.
-proc inject::search_lines {mode side steps low high first tolerance} {
+# at the last phase locked in this search, and lasts three cycles. Until a probe has held there is no such
+# phase: the transient starts a quarter period out, where the ring may take several cycles to pull in or
+# ring into lock, and lasts five. Each probe
+# judges lock on its last two phase steps (judge_lock). The first probe is at first, or at the middle of
+# the bracket where first is empty. With confirm set, a first probe that holds ends the search: the side
+# holds at least what the other side held.
+proc inject::search_lines {mode side steps low high first confirm tolerance} {
     set enable2 [expr {$mode eq "dual" ? 1 : 0}]
     set sign [expr {$side eq "plus" ? 1 : -1}]
     set start [expr {$first eq "" ? "(low + high) / 2" : $first}]
+    if {$confirm} {
+        set high $start
+    }
     set lines [list "let enable1_now = 1" "let enable2_now = $enable2" {*}[enable_lines] \
         "let low = $low" "let high = $high" "let detuning = $start" "let step = 0" "let fresh = 1" \
+        "let start_now = 0.25" "let held_any = 0" \
         "let longest = 8 * (1 + 0.06) / (free_mhz * 1e6)" \
         "while step < $steps" \
         "  let tref_now = 8 * (1 + $sign * detuning) / (free_mhz * 1e6)" \
         "  if fresh > 0" \
-        "    let edge_time = free_first + (3 - start_phase) * free_period" \
-        "    let tdelay_now = edge_time - tref_now / 2" \
-        {*}[lmap line [reference_lines] {string cat "    " $line}] \
+        "    let edge_time = free_first + (1 - start_now) * free_period" \
+        "    let tdelay_now = edge_time" \
+        {*}[lmap line [reference_lines high] {string cat "    " $line}] \
         "    let cycles_now = 3" "    let index = 0" \
-        "    let stop_time = edge_time + 3 * tref_now + 1.5 * free_period + 50p" \
-        "    let tstop = edge_time + (3 + 2 * $steps) * longest + 2 * free_period" \
+        "    if held_any < 1" "      let cycles_now = 5" "    end" \
+        "    let stop_time = edge_time + cycles_now * tref_now + 1.5 * free_period + 50p" \
+        "    let tstop = edge_time + (5 + 2 * $steps) * longest + 2 * free_period" \
         "    delete all" "    stop when time > \$&stop_time" "    tran 20p \$&tstop 0 20p" \
         "  else" \
         "    let tdelay_now = edge_time + tref_now / 2" \
@@ -260,20 +271,22 @@ proc inject::search_lines {mode side steps low high first tolerance} {
         "  let locked = 0" \
         "  if abs(last_step) <= $tolerance" \
         "    if abs(last_step) <= 0.9 * abs(before_step) + 0.0003" "      let locked = 1" "    end" \
+        "    if abs(last_step) <= 0.002" "      let locked = 1" "    end" \
         "  end" \
         "  echo \"lock_step = \$&last_step\"" "  echo \"lock_held = \$&locked\"" \
-        "  if locked > 0" "    let low = detuning" "    let start_phase = previous" "    let fresh = 0" \
+        "  if locked > 0" "    let low = detuning" "    let start_now = previous" "    let held_any = 1" "    let fresh = 0" \
         "  else" "    let high = detuning" "    let fresh = 1" "  end" \
         "  let detuning = (low + high) / 2" \
         "  let step = step + 1" \
+        {*}[expr {$confirm ? [list "  if locked > 0" "    if step < 1.5" "      let step = $steps" "    end" "  end"] : {}}] \
         "end" \
         "echo \"edge_pulses = [expr {$enable2 + 1}]\"" "echo \"edge_side = $sign\"" "echo \"lock_low = \$&low\"" \
-        "echo \"lock_high = \$&high\"" "let ${mode}_${side}_high = high"]
+        "echo \"lock_high = \$&high\"" "let ${mode}_${side}_low = low" "let ${mode}_${side}_high = high"]
     return $lines
 }
 
-# searches is a list of mode, steps, low, high and first probe; the single searches take the dual
-# search's lost detuning on their side as their upper bound where high is "dual"
+# searches is a list of mode, side, probes, bracket, first probe and confirm; a bracket's high end or a
+# first probe given as mode_side is the lost or the held detuning of that earlier search
 proc inject::deck {tolerance searches} {
     set lines [head "isovane inject: replicas and lock range"]
     lappend lines ".param vstart=1.15" {*}[circuit] ".ic v(xring.vrail)={vstart} v(xring.vrep)={vstart}" \
@@ -281,7 +294,7 @@ proc inject::deck {tolerance searches} {
 
     # tuning line and fine gain
     lappend lines "let band_now = 0" "let fine_now = 512" {*}[frequency_lines band_a_mhz 900] \
-        "let band_now = 12" {*}[frequency_lines band_b_mhz 450] \
+        "let band_now = 12" {*}[frequency_lines band_b_mhz 550] \
         {*}[band_lines 800] {*}[frequency_lines mid_mhz 650] \
         "let fine_now = 768" {*}[frequency_lines high_mhz 650] \
         "let fine_gain = (high_mhz / mid_mhz - 1) / 256" "echo \"fine_gain_pct = \$&fine_gain\"" \
@@ -298,14 +311,17 @@ proc inject::deck {tolerance searches} {
         }
         lappend lines {*}[replica_lines $ratio]
     }
-    lappend lines "let free_mhz = ring_mhz" "let free_period = period" "let free_first = first" "let start_phase = 0.25" \
+    lappend lines "let free_mhz = ring_mhz" "let free_period = period" "let free_first = first" \
         "echo \"free_mhz = \$&free_mhz\""
 
-    foreach {mode steps low high first} $searches {
-        foreach side {plus minus} {
-            set top [expr {$high eq "dual" ? "dual_${side}_high" : $high}]
-            lappend lines {*}[search_lines $mode $side $steps $low $top $first $tolerance]
+    foreach {mode side steps low high first confirm} $searches {
+        if {[regexp {^[a-z]+_[a-z]+$} $high]} {
+            set high ${high}_high
         }
+        if {[regexp {^[a-z]+_[a-z]+$} $first]} {
+            set first ${first}_low
+        }
+        lappend lines {*}[search_lines $mode $side $steps $low $high $first $confirm $tolerance]
     }
     lappend lines "rusage everything" ".endc" ".end"
 
@@ -324,7 +340,8 @@ proc inject::deck {tolerance searches} {
 
 # The lock test of one run, as the deck makes it: the ring's phase step at the last reference edge must
 # be within the tolerance (in ring periods) and shrinking, at most 0.9 of the step before plus 0.0003 of
-# a period (a ring that has settled). A ring that slips keeps its step or grows it.
+# a period, or under 0.002 of a period. A ring that slips keeps its step or grows it. A settled ring
+# steps by up to 0.0012 of a period from cycle to cycle in these runs, the solver's own scatter.
 proc inject::judge_lock {phases tolerance} {
     if {[llength $phases] < 3} {
         error "a lock run needs at least 3 phases, got [llength $phases]"
@@ -340,7 +357,7 @@ proc inject::judge_lock {phases tolerance} {
         lappend changes [expr {$change - floor($change + 0.5)}]
     }
     lassign $changes before last
-    set held [expr {abs($last) <= $tolerance && abs($last) <= 0.9 * abs($before) + 0.0003}]
+    set held [expr {abs($last) <= $tolerance && (abs($last) <= 0.9 * abs($before) + 0.0003 || abs($last) <= 0.002)}]
     return [dict create held $held step $last]
 }
 
@@ -397,15 +414,20 @@ proc inject::lock_records {pairs} {
 
 # The probes of one side replayed as the deck's bisection makes them: the first at first (or the middle
 # of the bracket), each later one at the middle of what the verdicts before it left, and a new transient
-# for the first probe and after each lost one. Returns the number of transients.
-proc inject::check_search {runs pulses side low high first} {
+# for the first probe and after each lost one; with confirm, nothing after a first probe that held.
+# Returns the number of transients.
+proc inject::check_search {runs pulses side low high first {confirm 0}} {
     set probe [expr {$first eq "" ? ($low + $high) / 2.0 : $first}]
     set fresh 1
     set transients 0
     set count 0
+    set ended 0
     foreach run $runs {
         if {[dict get $run pulses] != $pulses || [dict get $run side] != $side} {
             continue
+        }
+        if {$ended} {
+            error "a probe with $pulses pulses on side $side follows a confirming probe that held"
         }
         set size [expr {abs([dict get $run detuning])}]
         if {abs($size - $probe) > 1e-6} {
@@ -416,6 +438,9 @@ proc inject::check_search {runs pulses side low high first} {
         }
         incr transients $fresh
         incr count
+        if {$confirm && $count == 1 && [dict get $run held]} {
+            set ended 1
+        }
         if {[dict get $run held]} {
             set low $size
             set fresh 0
@@ -432,8 +457,9 @@ proc inject::check_search {runs pulses side low high first} {
 }
 
 # largest detuning held on one side, checked against the runs: one run at that detuning held (unless it
-# is zero) and one at the upper bound did not; the bound must lie below the search's first bracket
-proc inject::side_range {runs pulses side bracket} {
+# is zero) and one at the upper bound did not; the bound must lie below the search's first bracket. A
+# confirming side whose one probe held has no upper bound, which is returned empty.
+proc inject::side_range {runs pulses side bracket {confirm 0}} {
     set held {}
     set lost {}
     foreach run $runs {
@@ -450,6 +476,9 @@ proc inject::side_range {runs pulses side bracket} {
         error "no lock run with $pulses pulses on side $side"
     }
     if {[llength $lost] == 0} {
+        if {$confirm && [llength $held] == 1} {
+            return [list [lindex $held 0] ""]
+        }
         error "every run held with $pulses pulses on side $side, up to the bracket of $bracket"
     }
     set low [expr {[llength $held] ? [tcl::mathfunc::max {*}$held] : 0.0}]

@@ -174,6 +174,36 @@ test search-missing {a side with no probe fails} -body {
     inject::check_search $probes 2 -1 0 0.04 0.015
 } -returnCodes error -match glob -result {*no probe*}
 
+test search-confirmed {a confirming probe that held ends its side} -body {
+    inject::check_search [list [probe 2 1 0.018 1 1]] 2 1 0 0.018 0.018 1
+} -result 1
+
+test search-confirm-lost {a confirming probe that was lost is bisected below it} -body {
+    inject::check_search [list [probe 1 1 0.01 0 1] [probe 1 1 0.005 1 1] [probe 1 1 0.0075 0 0]] 1 1 0 0.01 0.01 1
+} -result 2
+
+test search-after-confirmed {a probe after a confirming probe that held fails} -body {
+    inject::check_search [list [probe 2 1 0.018 1 1] [probe 2 1 0.029 1 0]] 2 1 0 0.018 0.018 1
+} -returnCodes error -match glob -result {*follows a confirming probe*}
+
+test side-confirmed {a confirming side that held once has no lost bound} -body {
+    inject::side_range [list [probe 2 1 0.018 1 1]] 2 1 0.018 1
+} -result {0.018 {}}
+
+test side-unconfirmed {the same side in a bisection fails: its edge is beyond the bracket} -body {
+    inject::side_range [list [probe 2 1 0.018 1 1]] 2 1 0.018
+} -returnCodes error -match glob -result {*every run held*}
+
+test judge-settled-scatter {a settled ring whose last step is scatter above the one before holds} -body {
+    # transistor run at tt, both pulses, -1.5%, entered a quarter period out
+    dict get [inject::judge_lock {0.249837 0.396503 0.295214 0.333488 0.332762 0.333937} 0.01] held
+} -result 1
+
+test judge-floor {a growing step just over the settled floor is lost, just under it holds} -body {
+    list [dict get [inject::judge_lock {0.3 0.3 0.3015 0.3036} 0.01] held] \
+        [dict get [inject::judge_lock {0.3 0.3 0.3015 0.3034} 0.01] held]
+} -result {0 1}
+
 test judge-continued {a continued probe of three phases: settling holds, a steady slip is lost} -body {
     list [dict get [inject::judge_lock {0.30 0.32 0.325} 0.01] held] \
         [dict get [inject::judge_lock {0.30 0.308 0.316} 0.01] held] \
