@@ -15,20 +15,23 @@ set inject::netlist $env(SIGNOFF_NETLIST)
 set inject::top [file join $root circuits isovane.spice]
 set inject::vdd $env(SIGNOFF_VDD)
 
-# five reference cycles a lock run; the last phase step must be under 1% of a ring period and shrinking
-set cycles 5
+# the last phase step of a probe must be under 1% of a ring period and shrinking
 set tolerance 0.01
 set ratio 8
 
-# bisection steps and first bracket of each search; the argument dual leaves pulse 1 alone out (no
-# dual_gain), single leaves both pulses out (no lock_range_pct), and replicas leaves the lock range out.
-# The two halves run apart where the whole bench would exceed 30 minutes of one core.
-set searches {dual 4 0.05 single 3 0.04}
+# Each search: mode, side, probes, bracket, first probe and confirm. The ring-slow side, the narrower
+# one at every corner so far, is searched first, and both pulses are first probed there at the
+# specification's 1.5%. The other side is probed once at what the first side held and is searched only
+# if that probe is lost, because the figure is the smaller side. Pulse 1 alone is bracketed by the
+# detuning that both pulses lost. The argument dual leaves pulse 1 alone out (no dual_gain), single leaves
+# both pulses out (no lock_range_pct), and replicas leaves the lock range out.
+set dual {dual minus 5 0 0.04 0.015 0 dual plus 4 0 dual_minus dual_minus 1}
+set single {single minus 5 0 dual_minus "" 0 single plus 4 0 single_minus single_minus 1}
 switch -- [lindex $argv 0] {
-    dual {set searches {dual 4 0.05}}
-    single {set searches {single 3 0.04}}
+    dual {set searches $dual}
+    single {set searches [lreplace $single 4 4 0.04]}
     replicas {set searches {}}
-    "" {}
+    "" {set searches [concat $dual $single]}
     default {
         puts stderr "inject.tcl: unknown argument [lindex $argv 0]"
         exit 2
@@ -36,7 +39,7 @@ switch -- [lindex $argv 0] {
 }
 
 set begin [clock milliseconds]
-set log [inject::ngspice inject [inject::deck $cycles $tolerance $searches]]
+set log [inject::ngspice inject [inject::deck $tolerance $searches]]
 set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
 set pairs [inject::values $log]
 
@@ -85,13 +88,26 @@ foreach run $runs {
     }
 }
 set ranges {}
-foreach {name steps bracket} $searches {
+set transients 0
+foreach {name side steps low high first confirm} $searches {
     set pulses [expr {$name eq "dual" ? 2 : 1}]
-    foreach side {1 -1} word {plus minus} {
-        lassign [inject::side_range $runs $pulses $side $bracket] low high
-        dict set ranges $name $word $low
-        puts "lock_${name}_${word}_pct = [format %.3f [expr {100 * $low}]]"
-        puts "lock_${name}_${word}_lost_pct = [format %.3f [expr {100 * $high}]]"
+    set sign [expr {$side eq "plus" ? 1 : -1}]
+    foreach bound {high first} key {lost held} {
+        if {[regexp {^([a-z]+)_([a-z]+)$} [set $bound] -> mode word]} {
+            set $bound [dict get $ranges $mode ${word}_$key]
+        }
+    }
+    if {$confirm} {
+        set high $first
+    }
+    incr transients [inject::check_search $runs $pulses $sign $low $high $first $confirm]
+    lassign [inject::side_range $runs $pulses $sign $high $confirm] held lost
+    dict set ranges $name $side $held
+    dict set ranges $name ${side}_held $held
+    dict set ranges $name ${side}_lost $lost
+    puts "lock_${name}_${side}_pct = [format %.3f [expr {100 * $held}]]"
+    if {$lost ne ""} {
+        puts "lock_${name}_${side}_lost_pct = [format %.3f [expr {100 * $lost}]]"
     }
 }
 if {[dict exists $ranges dual]} {
@@ -108,7 +124,7 @@ if {[dict exists $ranges single]} {
 
 # phase response, in ps, sixteen bins of the half period
 set period_ps [expr {1e6 / $free_mhz}]
-foreach {name steps bracket} $searches {
+foreach name [lsort -unique [lmap {name side steps low high first confirm} $searches {set name}]] {
     set pulses [expr {$name eq "dual" ? 2 : 1}]
     set bin 0
     foreach step [inject::phase_response $runs $pulses $ratio 16] {
@@ -122,4 +138,5 @@ foreach {name steps bracket} $searches {
 set points 0
 regexp {Transient timepoints\s*=\s*(\d+)} $log -> points
 puts "lock_runs = [llength $runs]"
+puts "lock_transients = $transients"
 puts "wall_s = [format %.1f $seconds]"

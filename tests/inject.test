@@ -140,6 +140,82 @@ test records-fault {a missed crossing fails} -body {
     inject::lock_records [concat [lrange [run_pairs 2 1 0.03 {0.3 0.3} 0] 0 end-1] {{lock_fault 1}}]
 } -returnCodes error -match glob -result {*missed a ring crossing*}
 
+# probe sequence of one side
+
+proc probe {pulses side detuning held fresh} {
+    return [dict create pulses $pulses side $side detuning $detuning phases {0.3 0.3 0.3} held $held fresh $fresh]
+}
+
+set probes [list [probe 2 1 0.015 1 1] [probe 2 1 0.0275 0 0] [probe 1 1 0.01 1 1] [probe 2 1 0.02125 1 1] \
+    [probe 2 1 0.024375 0 0]]
+
+test search-known {a held probe continues its transient and a lost one ends it} -body {
+    inject::check_search $probes 2 1 0 0.04 0.015
+} -result 2
+
+test search-middle {without a first probe the search starts at the middle of the bracket} -body {
+    inject::check_search [list [probe 1 -1 -0.0125 0 1] [probe 1 -1 -0.00625 1 1] [probe 1 -1 -0.009375 1 0]] \
+        1 -1 0 0.025 ""
+} -result 2
+
+test search-swapped {probes in the wrong order fail} -body {
+    inject::check_search [list [lindex $probes 0] [lindex $probes 3] [lindex $probes 1]] 2 1 0 0.04 0.015
+} -returnCodes error -match glob -result {*is at 0.02125, not 0.0275*}
+
+test search-fresh {a probe after a held one that starts a new transient fails} -body {
+    inject::check_search [list [probe 2 1 0.015 1 1] [probe 2 1 0.0275 0 1]] 2 1 0 0.04 0.015
+} -returnCodes error -match glob -result {*should continue a transient*}
+
+test search-unmarked {a probe that does not say how it started fails} -body {
+    inject::check_search [list [dict remove [probe 2 1 0.015 1 1] fresh]] 2 1 0 0.04 0.015
+} -returnCodes error -match glob -result {*should start a transient*}
+
+test search-missing {a side with no probe fails} -body {
+    inject::check_search $probes 2 -1 0 0.04 0.015
+} -returnCodes error -match glob -result {*no probe*}
+
+test search-confirmed {a confirming probe that held ends its side} -body {
+    inject::check_search [list [probe 2 1 0.018 1 1]] 2 1 0 0.018 0.018 1
+} -result 1
+
+test search-confirm-lost {a confirming probe that was lost is bisected below it} -body {
+    inject::check_search [list [probe 1 1 0.01 0 1] [probe 1 1 0.005 1 1] [probe 1 1 0.0075 0 0]] 1 1 0 0.01 0.01 1
+} -result 2
+
+test search-after-confirmed {a probe after a confirming probe that held fails} -body {
+    inject::check_search [list [probe 2 1 0.018 1 1] [probe 2 1 0.029 1 0]] 2 1 0 0.018 0.018 1
+} -returnCodes error -match glob -result {*follows a confirming probe*}
+
+test side-confirmed {a confirming side that held once has no lost bound} -body {
+    inject::side_range [list [probe 2 1 0.018 1 1]] 2 1 0.018 1
+} -result {0.018 {}}
+
+test side-unconfirmed {the same side in a bisection fails: its edge is beyond the bracket} -body {
+    inject::side_range [list [probe 2 1 0.018 1 1]] 2 1 0.018
+} -returnCodes error -match glob -result {*every run held*}
+
+test judge-settled-scatter {a settled ring whose last step is scatter above the one before holds} -body {
+    # transistor run at tt, both pulses, -1.5%, entered a quarter period out
+    dict get [inject::judge_lock {0.249837 0.396503 0.295214 0.333488 0.332762 0.333937} 0.01] held
+} -result 1
+
+test judge-floor {a growing step just over the settled floor is lost, just under it holds} -body {
+    list [dict get [inject::judge_lock {0.3 0.3 0.3015 0.3036} 0.01] held] \
+        [dict get [inject::judge_lock {0.3 0.3 0.3015 0.3034} 0.01] held]
+} -result {0 1}
+
+test judge-continued {a continued probe of three phases: settling holds, a steady slip is lost} -body {
+    list [dict get [inject::judge_lock {0.30 0.32 0.325} 0.01] held] \
+        [dict get [inject::judge_lock {0.30 0.308 0.316} 0.01] held] \
+        [dict get [inject::judge_lock {0.30 0.292 0.284} 0.01] held]
+} -result {1 0 0}
+
+test records-fresh {a probe's start is read with it} -body {
+    set pairs [linsert [run_pairs 2 1 0.015 {0.3 0.31 0.312} 1] 3 {lock_fresh 0}]
+    lassign [inject::lock_records $pairs] runs edges
+    dict get [lindex $runs 0] fresh
+} -result 0
+
 # phase response
 
 test response-known {a run with a known step at each phase returns it, net of the drift} -body {
