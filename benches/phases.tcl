@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts spacing.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
         puts stderr "phases.tcl: $name is not set"
         exit 2
@@ -23,56 +23,45 @@ if {$mode ni {spacing systematic}} {
 
 set fref 100e6
 set ratios {8 7 6}
+set step 20p
 
-# timeline of the one transient, seconds
-# 24 free-running cycles at 800 MHz, then both pulses on; each ratio gets its
-# codes, settles locked and is measured over three reference cycles. The
-# ring locks within 10 ns of the first pulse. After a band change its phase
-# keeps drifting: at ss, 30 ns after the change to 600 MHz, the period still
-# read 0.1% long, while 700 MHz had settled.
-set free_start 6e-9
-set inject_on 37e-9
-set settle {20e-9 40e-9 60e-9}
+# timeline, seconds
+# N = 8 runs free for 24 cycles from free_start, then both pulses come on.
+# N = 7 and 6 get their own transients with the pulses on from the start, so
+# that no band plate or DAC filter has to settle after a code change.
+set free_start 3e-9
+set inject_on 35e-9
+set inject_low 0.5e-9
+set settle_8 12e-9
+set settle_low 30e-9
 set window [expr {3.0 / $fref}]
-set locked_start {}
-set switch_time {}
-set time $inject_on
-foreach ratio $ratios wait $settle {
-    lappend switch_time [expr {$ratio == 8 ? 0.0 : $time}]
-    lappend locked_start [expr {$time + $wait}]
-    set time [expr {$time + $wait + $window + 2e-9}]
-}
-set stop $time
+set locked_start [dict create 8 [expr {$inject_on + $settle_8}] 7 $settle_low 6 $settle_low]
+set stop [dict map {ratio start} $locked_start {format %.6g [expr {$start + $window + 2e-9}]}]
 
-# search: 1/f is near linear in the band code at mid fine; the fine code is
-# stepped twice by a nominal 0.054% a code. No secant: a few codes apart, two
-# 12 ns runs differ by less than their own error.
+# corner search: 1/f is near linear in the band code at mid fine, and the fine
+# code is stepped twice by a nominal 0.054% a code. No secant: a few codes
+# apart, two 12 ns runs differ by less than their own error.
 set search_bands {4 16}
 set fine_slope 0.00030
 
-proc deck {} {
-    global env vdd ratios switch_time inject_on stop search_bands fine_slope fref mode
+# buffer inputs of each phase, so that the ring's own spacing can be read
+set phase_inputs {{s1p s1n} {s2n s2p} {s3p s3n} {s1n s1p} {s2p s2n} {s3n s3p}}
+
+proc circuit {} {
+    global env
     set bits {}
     foreach bit {0 1 2 3 4} {
-        lappend bits "vb$bit b$bit 0 pwl(0 {vdd*bit(band_8,$bit)} {t_7} {vdd*bit(band_8,$bit)}\
-            {t_7+20p} {vdd*bit(band_7,$bit)} {t_6} {vdd*bit(band_7,$bit)} {t_6+20p} {vdd*bit(band_6,$bit)})"
+        lappend bits "vb$bit b$bit 0 {vdd*bit(band,$bit)}"
     }
     foreach bit {0 1 2 3 4 5 6 7 8 9} {
-        lappend bits "vf$bit f$bit 0 pwl(0 {vdd*bit(fine_8,$bit)} {t_7} {vdd*bit(fine_8,$bit)}\
-            {t_7+20p} {vdd*bit(fine_7,$bit)} {t_6} {vdd*bit(fine_7,$bit)} {t_6+20p} {vdd*bit(fine_6,$bit)})"
+        lappend bits "vf$bit f$bit 0 {vdd*bit(fine,$bit)}"
     }
-    set bits [join $bits \n]
-    lassign $switch_time - t7 t6
-    set targets [join [lmap ratio $ratios {expr {$ratio * $fref}}] " "]
-    set text [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @BITS@ $bits \
-        @T7@ $t7 @T6@ $t6 @INJECT@ $inject_on @STOP@ $stop @BAND_A@ [lindex $search_bands 0] \
-        @BAND_B@ [lindex $search_bands 1] @SLOPE@ $fine_slope @TARGETS@ $targets] {phases: ring, buffers and pulse path, free-running and locked
-.include @HEADER@
+    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @BITS@ [join $bits \n]] {.include @HEADER@
 .include @NETLIST@
 
 .func bit(value, place) {floor(value/pow(2, place)) - 2*floor(value/pow(2, place+1))}
-.param band_8=8 fine_8=512 band_7=8 fine_7=512 band_6=8 fine_6=512
-.param t_7=@T7@ t_6=@T6@ t_inject=@INJECT@
+.param band=8 fine=512 t_inject=1
 
 * supplies, ring path apart from the buffers
 vring_supply vddr 0 {vdd}
@@ -80,7 +69,7 @@ vbuffer_supply vddb 0 {vdd}
 vss vss 0 0
 vsleep sleep 0 0
 
-* codes, switched between the ratios within the transient
+* codes, one pair a transient
 @BITS@
 
 * 100 MHz reference through 50 ohm, 50 ps edges
@@ -182,15 +171,21 @@ cw_vbn vbn vss 10f
 .ic v(xring.xst3.xbkn.m0)=0.52 v(xring.xst3.xbkn.m1)=0.52 v(xring.xst3.xbkn.m2)=0.52
 + v(xring.xst3.xbkn.m3)=0.52 v(xring.xst3.xbkn.m4)=0.52
 
-.control
+}]
+}
+
+# the search runs on the corner's models with mismatch switched off, so that
+# every sample of a corner starts from the same codes
+proc search_deck {} {
+    global search_bands fine_slope fref ratios
+    set targets [join [lmap ratio $ratios {expr {$ratio * $fref}}] " "]
+    return "phases: code search of the corner\n[circuit]\n[string map [list @BAND_A@ [lindex $search_bands 0] \
+        @BAND_B@ [lindex $search_bands 1] @SLOPE@ $fine_slope @TARGETS@ $targets] {.control
 set num_threads=1
 option noinit
 save v(s1p) v(s1n)
-
-* search runs: no pulses, one code for the whole run
+alterparam mc_mm_switch=0
 alterparam t_inject=1
-alterparam t_7=1
-alterparam t_6=2
 
 * vectors set inside the loops are made here, since a vector made after a
 * tran lives in that tran's plot
@@ -218,18 +213,16 @@ while step lt 2
   if step eq 1
     let band_try = @BAND_B@
   end
-  alterparam band_8=$&band_try
-  alterparam fine_8=$&fine_try
+  alterparam band=$&band_try
+  alterparam fine=$&fine_try
   reset
   tran 20p 12n
   let vd = v(s1p) - v(s1n)
   meas tran t_first when vd=0 rise=4
   meas tran t_last when vd=0 rise=6
   let f_meas = 2/(t_last - t_first)
-  echo search_band = $&band_try
-  echo search_fine = $&fine_try
   let mhz = f_meas/1e6
-echo search_mhz = $&mhz
+  echo search_mhz = $&mhz
   if step eq 0
     let f_a = f_meas
   else
@@ -253,18 +246,16 @@ while k lt 3
   let fine_try = 512
   let step = 0
   while step lt 2
-    alterparam band_8=$&band_try
-    alterparam fine_8=$&fine_try
+    alterparam band=$&band_try
+    alterparam fine=$&fine_try
     reset
     tran 20p 12n
     let vd = v(s1p) - v(s1n)
     meas tran t_first when vd=0 rise=4
     meas tran t_last when vd=0 rise=6
     let f_meas = 2/(t_last - t_first)
-    echo search_band = $&band_try
-    echo search_fine = $&fine_try
     let mhz = f_meas/1e6
-echo search_mhz = $&mhz
+    echo search_mhz = $&mhz
     let code = floor(fine_try + (targets[k]/f_meas - 1)/@SLOPE@ + 0.5)
     if code lt 0
       let code = 0
@@ -291,53 +282,125 @@ let code = bands[2]
 echo code_band_6 = $&code
 let code = fines[2]
 echo code_fine_6 = $&code
-
-* the measured transient
-let code = bands[0]
-alterparam band_8=$&code
-let code = fines[0]
-alterparam fine_8=$&code
-let code = bands[1]
-alterparam band_7=$&code
-let code = fines[1]
-alterparam fine_7=$&code
-let code = bands[2]
-alterparam band_6=$&code
-let code = fines[2]
-alterparam fine_6=$&code
-alterparam t_inject=@INJECT@
-alterparam t_7=@T7@
-alterparam t_6=@T6@
-reset
-save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(s1p) v(s1n)
-tran 20p @STOP@
-set wr_singlescale
-set wr_vecnames
-wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)
 .endc
 .end
-}]
-    if {$mode eq "systematic"} {
-        set start [string first "\n.control\n" $text]
-        set text "[string range $text 0 $start].control
+}]"
+}
+
+# Two fine steps on the sample's own 800 MHz ring give the fine shift of this
+# sample, and each other ratio takes one more step from its corner code moved
+# by that shift. Then one transient a ratio, saving only the phases and the
+# ring nodes that drive them.
+proc sample_deck {codes} {
+    global fine_slope inject_on inject_low stop step ratios
+    set nodes {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n)}
+    set text "phases: ring, buffers and pulse path, free-running and locked\n[circuit]\n"
+    append text [string map [list @SLOPE@ $fine_slope @STEP@ $step \
+        @BANDS@ [join [lmap ratio $ratios {dict get $codes band_$ratio}] " "] \
+        @FINES@ [join [lmap ratio $ratios {dict get $codes fine_$ratio}] " "] \
+        @TARGETS@ [join [lmap ratio $ratios {expr {$ratio * 100e6}}] " "]] {.control
 set num_threads=1
 option noinit
-alterparam band_8=0
-alterparam fine_8=1023
+set wr_singlescale
+set wr_vecnames
+compose bands values @BANDS@
+compose fines values @FINES@
+compose targets values @TARGETS@
+let f_meas = 0
+let mhz = 0
+let shift = 0
+let code = 0
+let band = 0
+let k = 0
+let steps = 0
+let step = 0
+let t_first = 0
+let t_last = 0
+
+* fine steps of this sample
+let k = 0
+while k lt 3
+  let steps = 1
+  if k eq 0
+    let steps = 2
+  end
+  let step = 0
+  while step lt steps
+    let code = fines[k] + shift
+    if code lt 0
+      let code = 0
+    end
+    if code gt 1023
+      let code = 1023
+    end
+    let band = bands[k]
+    alterparam band=$&band
+    alterparam fine=$&code
+    alterparam t_inject=1
+    reset
+    save v(s1p) v(s1n)
+    tran @STEP@ 8n
+    let vd = v(s1p) - v(s1n)
+    meas tran t_first when vd=0 rise=2
+    meas tran t_last when vd=0 rise=5
+    let f_meas = 3/(t_last - t_first)
+    let mhz = f_meas/1e6
+    echo trim_mhz = $&mhz
+    let code = code + floor((targets[k]/f_meas - 1)/@SLOPE@ + 0.5)
+    if k eq 0
+      let shift = code - fines[0]
+    end
+    let step = step + 1
+  end
+  if code lt 0
+    let code = 0
+  end
+  if code gt 1023
+    let code = 1023
+  end
+  let fines[k] = code
+  let k = k + 1
+end
+echo fine_shift = $&shift
+}]
+    set index 0
+    foreach ratio $ratios {
+        set start [expr {$ratio == 8 ? $inject_on : $inject_low}]
+        append text [string map [list @N@ $ratio @K@ $index @BAND@ [dict get $codes band_$ratio] \
+            @INJECT@ $start @STEP@ $step @STOP@ [dict get $stop $ratio] @NODES@ [join $nodes " "]] {
+* N = @N@
+let code = fines[@K@]
+echo fine_@N@ = $&code
+alterparam band=@BAND@
+alterparam fine=$&code
+alterparam t_inject=@INJECT@
+reset
+save @NODES@
+tran @STEP@ @STOP@
+wrdata phases_@N@.txt @NODES@
+}]
+        incr index
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc systematic_deck {} {
+    return "phases: fastest codes, free-running\n[circuit]\n.control
+set num_threads=1
+option noinit
+alterparam band=0
+alterparam fine=1023
 alterparam t_inject=1
-alterparam t_7=1
-alterparam t_6=2
 reset
 save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)
 tran 20p 36n
 set wr_singlescale
 set wr_vecnames
-wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)
+wrdata phases_8.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)
 .endc
 .end
 "
-    }
-    return $text
 }
 
 proc ngspice {name text} {
@@ -390,78 +453,147 @@ proc values {output} {
     return $result
 }
 
-if {[catch {
-    set output [ngspice phases [deck]]
-    set found [values $output]
-    if {$mode eq "systematic"} {
-        puts "cpu_s = [format %.1f $cpu_seconds]"
-        set data [measure::read_wrdata [file join $folder phases.txt]]
-        set time [dict get $data time]
-        set edges [lmap k {0 1 2 3 4 5} {measure::crossings $time [dict get $data v(ph$k)] [expr {$vdd / 2.0}] rise}]
-        set span [spacing::window [lindex $edges 0] $free_start 24]
-        dict with span {}
-        set result [spacing::errors $edges [expr {$first - $period / 4.0}] 24 $period]
-        puts "fastest_mhz = [format %.2f [expr {1e-6 / $period}]]"
-        puts "systematic_spacing_ps = [format %.3f [expr {abs([dict get $result worst]) * 1e12}]]"
-        puts "systematic spacing errors (ps): [lmap e [dict get $result errors] {format %.2f [expr {$e * 1e12}]}]"
-        exit 0
+# The corner's codes are kept beside the samples' folders under a key of the
+# netlist, the models without their seed and the search deck, and are searched
+# again whenever the key differs.
+proc corner_codes {} {
+    global env folder ratios cpu_seconds
+    set handle [open $env(SIGNOFF_HEADER)]
+    set header [regsub -all -line {^.*\y(seed|sample)\y.*$} [read $handle] ""]
+    close $handle
+    set handle [open $env(SIGNOFF_NETLIST)]
+    set netlist [read $handle]
+    close $handle
+    set deck [search_deck]
+    set key [lindex [exec sha256sum << "$header\n$netlist\n$deck"] 0]
+    set path [file join [file dirname $folder] codes_$env(SIGNOFF_CORNER).txt]
+
+    if {[file exists $path]} {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        set codes [spacing::read_codes $text $ratios]
+        if {[dict get $codes key] eq $key} {
+            return $codes
+        }
     }
+
+    set found [values [ngspice search $deck]]
+    set text "key = $key\n"
     foreach ratio $ratios {
         foreach kind {band fine} {
             if {![dict exists $found code_${kind}_$ratio]} {
                 error "the search printed no $kind code for N = $ratio"
             }
-            puts "${kind}_$ratio = [lindex [dict get $found code_${kind}_$ratio] end]"
+            set value [lindex [dict get $found code_${kind}_$ratio] end]
+            if {![string is double -strict $value]} {
+                error "the search printed $kind code \"$value\" for N = $ratio"
+            }
+            append text "${kind}_$ratio = [expr {int(round($value))}]\n"
         }
     }
-    puts "cpu_s = [format %.1f $cpu_seconds]"
+    puts "search_cpu_s = [format %.1f $cpu_seconds]"
+    set temporary $path.[pid]
+    set handle [open $temporary w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $temporary $path
+    return [spacing::read_codes $text $ratios]
+}
 
-    set data [measure::read_wrdata [file join $folder phases.txt]]
+# rising edges of the six phases, and of their buffers' inputs
+proc edges {path} {
+    global vdd phase_inputs
+    set data [measure::read_wrdata $path]
     set time [dict get $data time]
-    set half [expr {$vdd / 2.0}]
-    set edges {}
-    foreach k {0 1 2 3 4 5} {
-        lappend edges [measure::crossings $time [dict get $data v(ph$k)] $half rise]
+    set outputs [lmap k {0 1 2 3 4 5} {measure::crossings $time [dict get $data v(ph$k)] [expr {$vdd / 2.0}] rise}]
+    if {![dict exists $data v(s1p)]} {
+        return [list $outputs {}]
     }
-    set phase0 [lindex $edges 0]
+    set inputs {}
+    foreach pair $phase_inputs {
+        lassign $pair plus minus
+        set difference [lmap a [dict get $data v($plus)] b [dict get $data v($minus)] {expr {$a - $b}}]
+        lappend inputs [measure::crossings $time $difference 0.0 rise]
+    }
+    return [list $outputs $inputs]
+}
 
-    # free running: 24 cycles from free_start, the period from the phase 0 edges
-    set cycles 24
-    set span [spacing::window $phase0 $free_start $cycles]
-    dict with span {}
-    if {$last >= $inject_on} {
-        error "the ring gave fewer than $cycles cycles before the pulses"
-    }
-    set free [spacing::errors $edges [expr {$first - $period / 4.0}] $cycles $period]
-    puts "free_mhz = [format %.2f [expr {1e-6 / $period}]]"
-    if {abs($period * 8 * $fref - 1.0) > 0.01} {
-        error "the search left the free-running ring more than 1% from 800 MHz"
-    }
-    puts "spacing_free_ps = [format %.3f [expr {abs([dict get $free worst]) * 1e12}]]"
-    puts "free-running spacing errors (ps): [lmap e [dict get $free errors] {format %.2f [expr {$e * 1e12}]}]"
+proc ps {values} {
+    lmap value $values {format %.2f [expr {$value * 1e12}]}
+}
 
-    # locked: three whole reference cycles; the ring must run at exactly N fref
-    foreach ratio $ratios start $locked_start {
-        set ideal [expr {1.0 / ($ratio * $fref)}]
-        set cycles [expr {3 * $ratio}]
-        set span [spacing::window $phase0 $start $cycles]
-        dict with span {}
-        set detuning [expr {($period / $ideal - 1.0) * 100.0}]
-        puts "locked_detuning_${ratio}_pct = [format %.4f $detuning]"
-        if {abs($detuning) > 0.05} {
-            error "the ring is not locked at N = $ratio: its period is [format %.3f $detuning]% from 1/(N fref)"
+if {[catch {
+    if {$mode eq "systematic"} {
+        ngspice phases [systematic_deck]
+        puts "cpu_s = [format %.1f $cpu_seconds]"
+        lassign [edges [file join $folder phases_8.txt]] outputs
+        set span [spacing::window [lindex $outputs 0] $free_start 24]
+        set result [spacing::errors $outputs [expr {[dict get $span first] - [dict get $span period] / 4.0}] 24 \
+            [dict get $span period]]
+        puts "fastest_mhz = [format %.2f [expr {1e-6 / [dict get $span period]}]]"
+        puts "systematic_spacing_ps = [format %.3f [expr {abs([dict get $result worst]) * 1e12}]]"
+        puts "systematic spacing errors (ps): [ps [dict get $result errors]]"
+        exit 0
+    }
+
+    set codes [corner_codes]
+    set found [values [ngspice phases [sample_deck $codes]]]
+    puts "cpu_s = [format %.1f $cpu_seconds]"
+    foreach name {trim_mhz fine_shift} {
+        if {![dict exists $found $name]} {
+            error "the sample's fine step printed no $name"
         }
-        set locked [spacing::errors $edges [expr {$first - $period / 4.0}] $cycles $period]
-        set figure [expr {abs([dict get $locked worst]) * 1e12}]
-        set name [expr {$ratio == 8 ? "spacing_locked_ps" : "spacing_locked_[expr {$ratio * 100}]_ps"}]
-        puts "$name = [format %.3f $figure]"
-        puts "locked spacing errors at N = $ratio (ps): [lmap e [dict get $locked errors] {format %.2f [expr {$e * 1e12}]}]"
+    }
+    set trims [dict get $found trim_mhz]
+    if {[llength $trims] != 4} {
+        error "the fine steps printed [llength $trims] frequencies, 4 expected"
+    }
+    puts "corner_codes_mhz = [format %.2f [lindex $trims 0]]"
+    puts "fine_shift = [dict get $found fine_shift]"
+    puts "trim runs (MHz): [lmap value $trims {format %.2f $value}]"
+    foreach ratio $ratios {
+        puts "band_$ratio = [dict get $codes band_$ratio]"
+        puts "fine_$ratio = [lindex [dict get $found fine_$ratio] end]"
+    }
+
+    set figures {}
+    foreach ratio $ratios {
+        lassign [edges [file join $folder phases_$ratio.txt]] outputs inputs
+        set parts [list locked [dict get $locked_start $ratio] [expr {3 * $ratio}]]
         if {$ratio == 8} {
-            set locked800 $figure
+            set parts [linsert $parts 0 free $free_start 24]
+        }
+        foreach {part start cycles} $parts {
+            set result [spacing::parts $outputs $inputs $start $cycles]
+            set period [dict get $result period]
+            set ideal [expr {1.0 / ($ratio * $fref)}]
+            set detuning [expr {($period / $ideal - 1.0) * 100.0}]
+            if {$part eq "free"} {
+                if {[dict get $result last] >= $inject_on} {
+                    error "the ring gave fewer than $cycles cycles before the pulses"
+                }
+                puts "free_mhz = [format %.2f [expr {1e-6 / $period}]]"
+                if {abs($detuning) > 1.0} {
+                    error "the free-running ring is [format %.2f $detuning]% from 800 MHz"
+                }
+                set name free
+            } else {
+                puts "locked_detuning_${ratio}_pct = [format %.4f $detuning]"
+                if {abs($detuning) > 0.05} {
+                    error "the ring is not locked at N = $ratio: its period is [format %.3f $detuning]% from 1/(N fref)"
+                }
+                set name [expr {$ratio == 8 ? "locked" : "locked_[expr {$ratio * 100}]"}]
+            }
+            foreach {kind label} {phases "" ring ring_ buffers buffer_} {
+                set figure [expr {abs([dict get $result $kind worst]) * 1e12}]
+                puts "${label}spacing_${name}_ps = [format %.3f $figure]"
+                puts "  $kind spacing errors, $name (ps): [ps [dict get $result $kind errors]]"
+                dict set figures $label$name $figure
+            }
         }
     }
-    set free_figure [expr {abs([dict get $free worst]) * 1e12}]
-    puts "spacing_error_ps = [format %.3f [expr {max($free_figure, $locked800)}]]"
+    puts "spacing_error_ps = [format %.3f [expr {max([dict get $figures free], [dict get $figures locked])}]]"
 } message]} {
     puts stderr "phases.tcl: $message"
     exit 1

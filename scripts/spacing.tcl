@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval spacing {
-    namespace export errors window
+    namespace export errors window parts read_codes
 }
 
 proc spacing::fail {message {caller errors}} {
@@ -107,6 +107,66 @@ proc spacing::errors {edges t0 cycles period} {
         }
     }
     return [dict create errors $result worst [lindex $result $worst] worst_index $worst period $period]
+}
+
+# The spacing errors at the buffer outputs over the cycles from start, those of
+# the ring nodes that drive them over the same cycles, and the difference,
+# which is the buffers' own part. Each input edge list holds the rising
+# crossings of one buffer's inp - inn, and precedes its output by less than
+# half a period.
+proc spacing::parts {outputs inputs start cycles} {
+    if {[catch {llength $inputs} count] || $count != 6} {
+        fail "six input edge lists needed" parts
+    }
+    set span [window [lindex $outputs 0] $start $cycles]
+    set period [dict get $span period]
+    set phases [errors $outputs [expr {[dict get $span first] - $period / 4.0}] $cycles $period]
+    set ring_span [window [lindex $inputs 0] [expr {[dict get $span first] - $period / 2.0}] $cycles]
+    if {[dict get $ring_span first] > [dict get $span first]} {
+        fail "the buffer inputs do not lead their outputs" parts
+    }
+    set ring [errors $inputs [expr {[dict get $ring_span first] - $period / 4.0}] $cycles \
+        [dict get $ring_span period]]
+    set buffers [lmap out [dict get $phases errors] in [dict get $ring errors] {expr {$out - $in}}]
+    set worst 0
+    for {set k 1} {$k < 6} {incr k} {
+        if {abs([lindex $buffers $k]) > abs([lindex $buffers $worst])} {
+            set worst $k
+        }
+    }
+    return [dict create period $period first [dict get $span first] last [dict get $span last] \
+        phases $phases ring $ring \
+        buffers [dict create errors $buffers worst [lindex $buffers $worst] worst_index $worst]]
+}
+
+# Codes of a corner as "name = value" lines: the key and a band and fine code
+# for each ratio, in their ranges.
+proc spacing::read_codes {text ratios} {
+    set codes {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            fail "unread line \"$line\"" read_codes
+        }
+        dict set codes $name $value
+    }
+    if {![dict exists $codes key] || ![regexp {^[0-9a-f]{64}$} [dict get $codes key]]} {
+        fail "no key" read_codes
+    }
+    foreach ratio $ratios {
+        foreach {kind top} {band 31 fine 1023} {
+            if {![dict exists $codes ${kind}_$ratio]} {
+                fail "no ${kind}_$ratio" read_codes
+            }
+            set value [dict get $codes ${kind}_$ratio]
+            if {![string is integer -strict $value] || $value < 0 || $value > $top} {
+                fail "${kind}_$ratio is not a code from 0 to $top: \"$value\"" read_codes
+            }
+        }
+    }
+    return $codes
 }
 
 package provide spacing 1.0

@@ -133,6 +133,76 @@ test spacing-4.5 {an empty start fails} -body {
     spacing::window {1e-9 2e-9 3e-9} {} 1
 } -returnCodes error -match glob -result {*start is not a number*}
 
+# split: the ring's part and the buffers' part of each spacing
+
+# buffer inputs as phases, each output later by its buffer's delay in ps
+proc delayed {edges delays} {
+    lmap list $edges delay $delays {lmap edge $list {expr {$edge + $delay * 1e-12}}}
+}
+
+test spacing-5.1 {ring errors at the inputs, buffer delays at the outputs} {
+    set inputs [phases {2 -1 0 0 -1 0} 30]
+    set outputs [delayed $inputs {200 203 201 200 200 200}]
+    set result [spacing::parts $outputs $inputs 1.5e-9 24]
+    list [rounded [dict get $result phases errors]] [rounded [dict get $result ring errors]] \
+        [rounded [dict get $result buffers errors]] [dict get $result buffers worst_index]
+} {{5.000 -3.000 -1.000 0.000 -1.000 0.000} {2.000 -1.000 0.000 0.000 -1.000 0.000} {3.000 -2.000 -1.000 0.000 0.000 0.000} 0}
+
+test spacing-5.2 {a late buffer on phase 4 is the buffers' worst, not the ring's} {
+    set inputs [phases {0 0 3 0 -1 -2} 30]
+    set outputs [delayed $inputs {200 200 200 200 204 201}]
+    set result [spacing::parts $outputs $inputs 1.5e-9 24]
+    list [dict get $result ring worst_index] [dict get $result buffers worst_index] \
+        [format %.3f [expr {[dict get $result buffers worst] * 1e12}]]
+} {2 3 4.000}
+
+test spacing-5.3 {an early buffer gives a negative part} {
+    set inputs [phases {0 0 0 0 0 0} 30]
+    set outputs [delayed $inputs {200 200 200 200 196 199}]
+    set result [spacing::parts $outputs $inputs 1.5e-9 24]
+    list [dict get $result buffers worst_index] [format %.3f [expr {[dict get $result buffers worst] * 1e12}]]
+} {3 -4.000}
+
+test spacing-5.4 {inputs after their outputs fail} -body {
+    set outputs [phases {0 0 0 0 0 0} 30]
+    set inputs [delayed $outputs {100 100 100 100 100 100}]
+    spacing::parts $outputs $inputs 1.5e-9 24
+} -returnCodes error -result {spacing::parts: the buffer inputs do not lead their outputs}
+
+test spacing-5.5 {five input lists fail} -body {
+    set edges [phases {0 0 0 0 0 0} 30]
+    spacing::parts $edges [lrange $edges 0 4] 1.5e-9 24
+} -returnCodes error -result {spacing::parts: six input edge lists needed}
+
+# read_codes: a corner's codes
+
+set key [string repeat 0123456789abcdef 4]
+
+test spacing-6.1 {codes read back} {
+    set codes [spacing::read_codes "key = $key\nband_8 = 9\nfine_8 = 242\nband_7 = 13\nfine_7 = 1023\n\nband_6 = 17\nfine_6 = 0\n" {8 7 6}]
+    list [dict get $codes band_7] [dict get $codes fine_7] [dict get $codes fine_6]
+} {13 1023 0}
+
+test spacing-6.2 {a missing code fails} -body {
+    spacing::read_codes "key = $key\nband_8 = 9\nfine_8 = 242\nband_7 = 13\nfine_7 = 300\nband_6 = 17\n" {8 7 6}
+} -returnCodes error -result {spacing::read_codes: no fine_6}
+
+test spacing-6.3 {a fine code beyond ten bits fails} -body {
+    spacing::read_codes "key = $key\nband_8 = 9\nfine_8 = 1024\n" {8}
+} -returnCodes error -match glob -result {*fine_8 is not a code from 0 to 1023*}
+
+test spacing-6.4 {a garbled line fails} -body {
+    spacing::read_codes "key = $key\nband_8 9\nfine_8 = 242\n" {8}
+} -returnCodes error -match glob -result {*unread line*}
+
+test spacing-6.5 {a fractional code fails} -body {
+    spacing::read_codes "key = $key\nband_8 = 9.5\nfine_8 = 242\n" {8}
+} -returnCodes error -match glob -result {*band_8 is not a code*}
+
+test spacing-6.6 {no key fails} -body {
+    spacing::read_codes "band_8 = 9\nfine_8 = 242\n" {8}
+} -returnCodes error -result {spacing::read_codes: no key}
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
