@@ -28,7 +28,10 @@ set step 20p
 # timeline, seconds
 # N = 8 runs free for 24 cycles from free_start, then both pulses come on.
 # N = 7 and 6 get their own transients with the pulses on from the start, so
-# that no band plate or DAC filter has to settle after a code change.
+# that no band plate or DAC filter has to settle after a code change. From a
+# free-running ring the locked spacing is within 0.05 ps of its final value
+# 5 ns after the first pulse (at 42 ns), while a cold ring at 700 MHz locks
+# about 20 ns in.
 set free_start 3e-9
 set inject_on 35e-9
 set inject_low 0.5e-9
@@ -39,7 +42,7 @@ set locked_start [dict create 8 [expr {$inject_on + $settle_8}] 7 $settle_low 6 
 set stop [dict map {ratio start} $locked_start {format %.6g [expr {$start + $window + 2e-9}]}]
 
 # corner search: 1/f is near linear in the band code at mid fine, and the fine
-# code is stepped twice by a nominal 0.054% a code. No secant: a few codes
+# code is stepped twice by a nominal 0.03% a code. No secant: a few codes
 # apart, two 12 ns runs differ by less than their own error.
 set search_bands {4 16}
 set fine_slope 0.00030
@@ -465,7 +468,8 @@ proc corner_codes {} {
     set netlist [read $handle]
     close $handle
     set deck [search_deck]
-    set key [lindex [exec sha256sum << "$header\n$netlist\n$deck"] 0]
+    set paths [list $env(SIGNOFF_HEADER) header $env(SIGNOFF_NETLIST) netlist]
+    set key [lindex [exec sha256sum << "$header\n$netlist\n[string map $paths $deck]"] 0]
     set path [file join [file dirname $folder] codes_$env(SIGNOFF_CORNER).txt]
 
     if {[file exists $path]} {
