@@ -28,3 +28,36 @@ Fix, in part: the first inverter has twice the first cut's area and the output s
 3.3 ps sigma. A shorter tail (l=0.2) speeds the amp node and gives 2.0 ps, but it raises the input capacitance by
 0.4 fF on inp and 0.3 fF on inn and the power by about 70 uW, so it is not taken while the ring's tuning rests on the
 present input load. Neither figure reaches the budget's share, and the phases bench's samples carry the result.
+
+## Share of the buffers in the phases bench
+
+The phases bench reads the spacing of the ring nodes that drive the buffers (the rising zero crossings of each
+buffer's differential input) beside the spacing of the phases, and gives the difference as the buffers' part. Over 5
+of 16 samples at tt (phases bench, `signoff sim benches/blocks.toml phases --corner tt --samples 8`, stopped after 5
+samples for CPU, schematic, 6 um injection switches and ten-bit fine DAC), the worst of each sample ranged:
+
+| Ring | Phases (ps) | Ring nodes (ps) | Buffers' part (ps) |
+|---|---|---|---|
+| free-running, 800 MHz | 7.8 to 11.8 | 1.0 to 3.0 | 6.2 to 9.7 |
+| locked, 800 MHz | 6.5 to 11.8 | 6.9 to 10.2 | 7.0 to 12.4 |
+| locked, 700 MHz | 9.1 to 13.1 | 8.0 to 12.8 | 7.1 to 13.4 |
+| locked, 600 MHz | 9.2 to 19.6 | 7.6 to 15.2 | 6.3 to 14.8 |
+
+Free-running, the buffers' mismatch is the whole of the error, and it alone exceeds 6 ps in every sample. Locked, the
+ring's part is mostly the injection's systematic error (7.2 to 10.4 ps without mismatch, described in the note on the
+locked spacing without mismatch), and the buffers' part adds their mismatch to the share by which they offset it. A
+buffer change can bring the free-running figure within the limit, but not the locked one while the ring's locked error
+stays as it is.
+
+## Variants on the buffer bench
+
+Copies of the buffer were run on the buffer bench at tt with 16 mismatch samples (`signoff sim benches/blocks.toml
+buffer --corner tt --samples 16`, schematic). Its sine drive crosses at 6.0 mV/ps differential, slower than the ring's
+10.6 mV/ps, so its sigma is larger than in the ring.
+
+| Buffer | Delay (ps) | Sigma (ps) | Power (uW) | Input capacitance (fF) |
+|---|---|---|---|---|
+| present: tail 4/0.5, pair 4/0.15, mirror 1.6/0.3, first inverter 4.8/2, feedback 25 kohm | 194 to 211 | 4.22 | 326 | 4.9 |
+| tail 4/0.2 | 168 to 182 | 3.23 | 392 | 5.2 |
+| tail 8/0.5 | 170 to 184 | 3.29 | 385 | 5.2 |
+| no feedback resistor | 232 to 247 | 3.98 | 285 | 5.0 |

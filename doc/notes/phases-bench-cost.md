@@ -1,23 +1,50 @@
 # Phases bench over its CPU budget
 
-The architecture gives the phases bench 0.5 minutes of one core a sample. One sample of benches/phases.tcl takes about
-five minutes at tt, run alone on one thread. Its single ngspice process holds the bias, fine DAC, ring core with its
-replicas, reference buffer, both receivers and pulse generators and all fourteen phase buffers, and it runs:
+The architecture gives the phases bench 0.5 minutes of one core a sample. The circuit holds the bias, fine DAC, ring
+core with its replicas, reference buffer, both receivers and pulse generators and all fourteen phase buffers, about 600
+BSIM4 devices. At the 20 ps step limit ngspice takes 1.2 to 1.4 s of CPU for each nanosecond of simulated time on this
+machine with the other cores busy. The figure's own windows (24 free-running cycles at 800 MHz and three reference
+cycles locked at each of 800, 700 and 600 MHz) are 120 ns, so the budget cannot be met by cutting settling alone.
 
-| Part | Simulated time |
-|---|---|
-| code search, eight free-running runs of 12 ns | 96 ns |
-| measured transient: 24 free-running cycles, then locked at 800, 700 and 600 MHz | 213 ns |
+## Present form
 
-The two parts are not timed apart.
+| Part | Runs | Simulated time |
+|---|---|---|
+| code search, once a corner, mismatch switched off | 8 free-running runs of 12 ns | 96 ns |
+| fine steps of the sample: two at 800 MHz, one at 700 and one at 600 MHz from the 800 MHz shift | 4 runs of 8 ns | 32 ns |
+| N = 8: 24 free-running cycles from 3 ns, pulses enabled at 35 ns, locked window from 47 ns | 1 | 79 ns |
+| N = 7 and N = 6: pulses from the first reference edge, locked window from 30 ns | 2 | 62 ns each |
 
-The measured transient takes about 11,000 time points at a 20 ps step limit. A first version with a 10 ps limit (8 ps in
-the search) and 50 ns of settling took 565 s at tt without mismatch, against 271 s now; its free-running figure was
-0.458 ps against 0.456 ps, and its locked 800 MHz figure 1.89 ps against 1.71 ps, where the search also ended on fine
-code 241 in place of 242. Lock is reached within 10 ns of the first pulse, and after a code change the spacing
-settles to within 0.05 ps of its final value in 30 ns, so the settling times are near their least.
+The search's codes are kept beside the samples' run folders under a key of the netlist, the models without their seed
+and the search deck. The search with the mismatch switch at zero gave the same codes in a sample run as in a run
+without mismatch (band 8, 11 and 16, fine 570, 461 and 466 at tt). A sample at those codes ran 3.85% fast (830.8 MHz
+in the second tt sample), so each sample still finds its own fine shift. The shift found at 800 MHz left 700 and 600
+MHz within 0.13% before their own step.
 
-The 700 and 600 MHz figures share the transient, but they still more than double the simulated time (309 ns against
-about 137 ns for 800 MHz alone). With 16 samples at three corners the bench needs about 4 hours of one core, against
-24 minutes in the budget, so the CI budget of the architecture does not hold with this bench. The samples are the
-specification's, so the budget stays open until the bench itself is made cheaper.
+## Settling
+
+A run without mismatch at tt with long windows (phases bench, `signoff sim benches/blocks.toml phases --corner tt
+--samples 0`, schematic) gave the least settling. The free-running figure was the same from 2 ns as from 6 ns (0.22
+ps). With the pulses enabled on a free-running ring the locked figure was 4.16 ps in the window that starts 3 ns
+after the first pulse and 4.20 to 4.21 ps in every later one. A cold ring at 700 MHz with the pulses on from the first
+reference edge ran 0.23% slow in windows starting up to 16 ns and locked in those from 20 ns (4.62 ps), settling to
+4.52 to 4.54 ps from 28 ns.
+
+## Step limit
+
+The same run with a 40 ps limit took 4791 time points for the N = 8 transient against 6527 at 20 ps, because trap's
+error control already holds the step near 25 ps. The figures lost their accuracy: the free-running figure read 0.85
+ps against 0.22 ps, and the locked one wandered from 3.90 to 4.62 ps between windows where the 20 ps run stayed within
+0.05 ps. The limit stays at 20 ps.
+
+## CPU
+
+| Bench form | Corner | CPU a sample | Search once a corner |
+|---|---|---|---|
+| one transient with the codes switched inside it, search in every sample | tt, sample 2 | 446 s | (in the sample) |
+| present form | tt, samples 1 to 5 | 325 to 387 s | 143 to 150 s |
+
+The present form still takes about ten times the budget, and 16 samples at three corners take about 4.5 hours of one
+core. The remaining cost is the transistor count and the windows, not the settling. Ways not tried: a locked window of
+two reference cycles, which would change the figure's definition, and a reduced copy of the fine DAC, which would put
+a second, unverified DAC in the bench.

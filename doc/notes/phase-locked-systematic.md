@@ -1,0 +1,34 @@
+# Locked spacing without mismatch over the limit at 600 MHz
+
+With the 6 um injection switches the pulses move the ring's own spacing far more than the architecture's 1.6 ps of
+pulse disturbance. A run without mismatch at tt (phases bench, `signoff sim benches/blocks.toml phases --corner tt
+--samples 0`, schematic, 20 ps step) gave:
+
+| Ring | Phases (ps) | Ring nodes (ps) | Buffers' part (ps) |
+|---|---|---|---|
+| free-running, 800 MHz | 0.22 | 0.02 | 0.24 |
+| locked, 800 MHz | 4.21 | 7.17 | -3.15 |
+| locked, 700 MHz | 4.53 | 8.00 | -3.53 |
+| locked, 600 MHz | 6.62 | 10.36 | -4.47 |
+
+The ring nodes' figure is the spacing of the rising zero crossings of each buffer's differential input, and the
+buffers' part is the phases' error less the ring nodes' error for the same spacing. The error sits on the two spacings
+either side of stage 3 (+4.2 and -3.9 ps at 800 MHz), the stage that no pulse shorts. The buffers take back about 40%
+of the ring's error, because the pulse bends the node waveform near its crossing and the buffer's delay follows the
+slope, so the differential crossing overstates what the phases see. The README's figures for the 2 um switches were
+1.7, 3.0 and 3.4 ps at tt.
+
+The locked figure without mismatch leaves no room for the mismatch share at 600 MHz and little at 800 MHz. It is a
+property of the injection, not of the buffers: a buffer with less slope dependence would pass more of the ring's 7 to
+10 ps to the phases.
+
+Not fixed here, since the ring core and its switches are outside this bench's files. The pulse width, a narrower
+switch or a dummy pulse on stage 3 are the candidates, each against the lock range that set the 6 um width.
+
+## Lock polarity
+
+The pulses short the stage's two outputs, so the ring can lock with either node of a pair leading. The N = 7 and N = 6
+transients start cold and may lock the other way from the N = 8 ring, which moves the ring's error from spacings 1 and
+5 to spacings 2 and 4. Without mismatch the worst figure is unchanged, but with mismatch each buffer's own delay then
+adds to a different ring spacing, so the two polarities give different figures for one sample (at tt, sample 2, the
+600 MHz window locked the other way and read 19.6 ps where 800 and 700 MHz read 11.1 and 13.1 ps).
