@@ -28,15 +28,15 @@ set step 20p
 # timeline, seconds
 # N = 8 runs free for 24 cycles from free_start, then both pulses come on.
 # N = 7 and 6 get their own transients with the pulses on from the start, so
-# that no band plate or DAC filter has to settle after a code change. From a
-# free-running ring the locked spacing is within 0.05 ps of its final value
-# 5 ns after the first pulse (at 42 ns), while a cold ring at 700 MHz locks
-# about 20 ns in.
+# that no band plate or DAC filter has to settle after a code change. At tt a
+# free-running ring's locked spacing settles 5 ns after the first pulse (at
+# 42 ns) and a cold ring at 700 MHz locks about 20 ns in, but at ss the ring
+# still ran 0.06% fast 5 ns after the first pulse, so both wait 15 ns longer.
 set free_start 3e-9
 set inject_on 35e-9
 set inject_low 0.5e-9
-set settle_8 12e-9
-set settle_low 30e-9
+set settle_8 22e-9
+set settle_low 40e-9
 set window [expr {3.0 / $fref}]
 set locked_start [dict create 8 [expr {$inject_on + $settle_8}] 7 $settle_low 6 $settle_low]
 set stop [dict map {ratio start} $locked_start {format %.6g [expr {$start + $window + 2e-9}]}]
@@ -562,6 +562,7 @@ if {[catch {
     }
 
     set figures {}
+    set unlocked {}
     foreach ratio $ratios {
         lassign [edges [file join $folder phases_$ratio.txt]] outputs inputs
         set parts [list locked [dict get $locked_start $ratio] [expr {3 * $ratio}]]
@@ -585,7 +586,9 @@ if {[catch {
             } else {
                 puts "locked_detuning_${ratio}_pct = [format %.4f $detuning]"
                 if {abs($detuning) > 0.05} {
-                    error "the ring is not locked at N = $ratio: its period is [format %.3f $detuning]% from 1/(N fref)"
+                    lappend unlocked "the ring is not locked at N = $ratio: its period is [format %.3f $detuning]% from\
+                        1/(N fref)"
+                    continue
                 }
                 set name [expr {$ratio == 8 ? "locked" : "locked_[expr {$ratio * 100}]"}]
             }
@@ -596,6 +599,9 @@ if {[catch {
                 dict set figures $label$name $figure
             }
         }
+    }
+    if {[llength $unlocked]} {
+        error [join $unlocked "; "]
     }
     puts "spacing_error_ps = [format %.3f [expr {max([dict get $figures free], [dict get $figures locked])}]]"
 } message]} {

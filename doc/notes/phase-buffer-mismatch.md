@@ -43,6 +43,10 @@ samples for CPU, schematic, 6 um injection switches and ten-bit fine DAC), the w
 | locked, 700 MHz | 9.1 to 13.1 | 8.0 to 12.8 | 7.1 to 13.4 |
 | locked, 600 MHz | 9.2 to 19.6 | 7.6 to 15.2 | 6.3 to 14.8 |
 
+Two samples at ss and two at ff (`--corner ss,ff --samples 2`, locked windows 10 ns later) gave free-running 10.1 and
+10.8 ps at ss (buffers 10.9 and 9.7) and 7.0 and 6.3 ps at ff (buffers 7.0 and 4.9), and locked at 800, 700 and 600
+MHz up to 13.4, 23.9 and 27.9 ps at ss and 6.9, 7.7 and 12.3 ps at ff.
+
 Free-running, the buffers' mismatch is the whole of the error, and it alone exceeds 6 ps in every sample. Locked, the
 ring's part is mostly the injection's systematic error (7.2 to 10.4 ps without mismatch, described in the note on the
 locked spacing without mismatch), and the buffers' part adds their mismatch to the share by which they offset it. A
@@ -61,3 +65,13 @@ buffer --corner tt --samples 16`, schematic). Its sine drive crosses at 6.0 mV/p
 | tail 4/0.2 | 168 to 182 | 3.23 | 392 | 5.2 |
 | tail 8/0.5 | 170 to 184 | 3.29 | 385 | 5.2 |
 | no feedback resistor | 232 to 247 | 3.98 | 285 | 5.0 |
+| tail 4/0.2, feedback 50 kohm | 179 to 193 | 3.12 | 372 | 5.3 |
+| tail 4/0.2, feedback 12.5 kohm | 156 to 171 | 3.69 | 424 | 5.1 |
+| tail 4/0.2, mirror 3.2/0.6 | 196 to 208 | 2.96 | 410 | 5.2 |
+
+The best, a shorter tail with a mirror of four times the area, takes 30% off the sigma for 84 uW more a buffer. Scaled
+by that, the buffers' part of the free-running figure at tt would be about 4.3 to 6.8 ps, still not inside 6 ps with
+margin for the ring's 1 to 3 ps, and it moves the buffer further from its power share. It was not run in the phases
+bench and is not in the circuit. The spread that remains is about three times what the budget's mismatch share
+allows, so the structure rather than its sizes has to change: the first inverter's threshold must be read on a node
+that slews at the full tail current, or the spacing must be trimmed.
