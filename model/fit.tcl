@@ -7,6 +7,9 @@ namespace eval fit {
     variable folder ""
     variable fref 100e6
     variable target 800e6
+    variable response_start 3e-9
+    variable response_settle 2.0
+    variable response_cycles 2
 }
 
 # header and netlist of the typical corner, for runs outside signoff
@@ -24,6 +27,9 @@ proc fit::standalone {root folder} {
         puts $handle [read $source]
         close $source
     }
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
     close $handle
     array set env [list SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8 \
                        SIGNOFF_TEMP 27 SIGNOFF_CORNER tt]
@@ -64,14 +70,13 @@ proc fit::code_setter {name count} {
     return [join $lines \n]
 }
 
-# reference edges of the phase response run: eight single edges, each gap a whole number of ring periods
-# and a sixteenth more than the last, so the edges fall across half a ring period
-proc fit::response_edges {period} {
+# falling reference edges of the phase response runs, one a run, spread evenly over half a ring period.
+# The replicas fire on the falling edge. Run 0 has no edge and gives the free ring's crossings.
+proc fit::response_edges {period {count 12}} {
+    variable response_start
     set edges {}
-    set time 4e-9
-    for {set index 1} {$index <= 8} {incr index} {
-        lappend edges $time
-        set time [expr {$time + (6 + $index / 16.0) * $period}]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend edges [expr {$response_start + $index * $period / (2.0 * $count)}]
     }
     return $edges
 }
@@ -90,14 +95,10 @@ proc fit::deck {} {
     set ring_period [expr {1.0 / $target}]
     set lines [list "isovane model: block fits" ".include \"$header\"" ".include \"$netlist\"" ".option klu"]
 
-    # reference: a 100 MHz clock, or the single edges of the phase response run
-    set pwl {0 0}
-    foreach edge [response_edges $ring_period] {
-        lappend pwl [expr {$edge - 75e-12}] 0 [expr {$edge + 75e-12}] $vdd [expr {$edge + 3e-9}] $vdd [expr {$edge + 3.15e-9}] 0
-    }
+    # reference: a 100 MHz clock, or held high with one falling edge at edge_at for the phase response
     lappend lines "vsupply vdd 0 $vdd" \
         "vclock clock_source 0 pulse(0 $vdd 4n 150p 150p [expr {$period / 2 - 150e-12}] $period)" \
-        "vedges edge_source 0 pwl([join $pwl])" \
+        "vedge_at edge_at 0 1" "bedge edge_source 0 v = $vdd * min(max((v(edge_at) - time) / 150e-12 + 0.5, 0), 1)" \
         "vmode mode 0 0" "bref ref_source 0 v = v(mode)*v(edge_source) + (1-v(mode))*v(clock_source)" \
         "rref ref_source ref_in 50" "vinject inj_en 0 0" \
         "vsleep_source sleep_source 0 pwl(0 $vdd 5n $vdd 5.05n 0)" \
@@ -126,10 +127,8 @@ proc fit::deck {} {
         lappend lines ".ic [join [lmap bit {0 1 2 3 4} {string cat "v(xring.xst$stage.xbk$side.m$bit)=$level"}]]"
     }
 
-    set edges [response_edges $ring_period]
-    set response_stop [expr {[lindex $edges end] + 8 * $ring_period}]
     set target_mhz [expr {$target / 1e6}]
-    lappend lines [string map [list @HALF@ $half @TARGET@ $target_mhz @TEMP@ $temperature @RESPONSE_STOP@ $response_stop \
+    lappend lines [string map [list @HALF@ $half @TARGET@ $target_mhz @TEMP@ $temperature @RESPONSE@ [response_control $ring_period] \
         @SET_BAND@ [code_setter band 5] @SET_FINE@ [code_setter fine 10] @VDD@ $vdd] {
 .control
 set num_threads=1
@@ -186,7 +185,7 @@ while point < 7
   end
 @SET_BAND@
 @SET_FINE@
-  tran 20p 9n 0 20p
+  tran 20p 7n 0 20p
   let first = 0
   let last = 0
   let edge = 0
@@ -234,21 +233,38 @@ echo "fine_chosen = $&code"
 let fine = code
 @SET_FINE@
 
-* phase response: single reference edges with both pulses on
+* phase response: both pulses on, the ring free, then one falling reference edge a run
 alter vmode dc = 1
 alter vinject dc = @VDD@
-tran 20p @RESPONSE_STOP@ 0 20p
-wrdata response.txt v(ph0) v(ref_in)
+@RESPONSE@
 
 * wake: sleep released at 5 ns with the codes held, injection off
 alter vmode dc = 0
 alter vinject dc = 0
+alter vedge_at dc = 1
 alter vwake dc = 1
-tran 20p 140n 0 20p
+tran 20p 120n 0 20p
 wrdata wake.txt v(ph0) v(sleep)
 rusage tranpoints
 .endc
 .end}]
+    return [join $lines \n]
+}
+
+# control lines of the response runs: the free ring, then one run for each edge, each long enough for the
+# ring to settle after the pulses and give response_cycles crossings
+proc fit::response_control {period} {
+    variable response_settle
+    variable response_cycles
+    set edges [response_edges $period]
+    set tail [expr {($response_settle + $response_cycles + 0.5) * $period}]
+    set lines [list "alter vedge_at dc = 1" "tran 20p [expr {[lindex $edges end] + $tail + $period}] 0 20p" \
+                   "wrdata response_free.txt v(ph0)"]
+    set index 0
+    foreach edge $edges {
+        lappend lines "alter vedge_at dc = $edge" "tran 20p [expr {$edge + $tail}] 0 20p" "wrdata response_$index.txt v(ph0)"
+        incr index
+    }
     return [join $lines \n]
 }
 
@@ -391,150 +407,239 @@ proc fit::rising {times values level} {
     return $result
 }
 
-# the mean of the crossings' offsets from a grid of period T, and the grid's origin, from crossings in a window
-proc fit::grid_origin {crossings period} {
-    set origin [lindex $crossings 0]
-    set sum 0.0
-    foreach crossing $crossings {
-        set cycles [expr {round(($crossing - $origin) / $period)}]
-        set sum [expr {$sum + $crossing - $cycles * $period}]
+# the ring's mean period from its crossings
+proc fit::mean_period {crossings} {
+    if {[llength $crossings] < 3} {
+        error "[llength $crossings] ring crossings give no period"
     }
-    return [expr {$sum / [llength $crossings]}]
+    return [expr {([lindex $crossings end] - [lindex $crossings 0]) / ([llength $crossings] - 1)}]
 }
 
-# phase response samples: for each reference edge, the ring's phase there (cycles, any origin) and the phase
-# it gained from the pulses (cycles, advance positive, within a quarter cycle), from ph0's rising crossings
-proc fit::response_samples {crossings edges period} {
-    set samples {}
-    set count [llength $edges]
-    for {set index 0} {$index < $count} {incr index} {
-        set edge [lindex $edges $index]
-        set start [expr {$index == 0 ? 1.5e-9 : [lindex $edges $index-1] + 3 * $period}]
-        set stop [expr {$index + 1 < $count ? [lindex $edges $index+1] + 0.3e-9 : 1}]
-        set before [lmap crossing $crossings {expr {$crossing > $start && $crossing <= $edge + 0.3e-9 ? $crossing : [continue]}}]
-        set after [lmap crossing $crossings {expr {$crossing >= $edge + 2.5 * $period && $crossing <= $stop ? $crossing : [continue]}}]
-        if {[llength $before] < 2 || [llength $after] < 2} {
-            error "edge [expr {$index + 1}] at [format %.3f [expr {$edge * 1e9}]] ns has [llength $before] ring crossings before it and [llength $after] after"
+# one phase response sample from the free ring's crossings and those of a run with one edge: the ring's phase at
+# the edge (cycles from the free ring's last rising crossing), and the phase that the pulses gave it (cycles,
+# advance positive), the mean over the first crossings once the ring has settled, as {phase gained spread}
+proc fit::response_sample {free run edge period} {
+    variable response_settle
+    variable response_cycles
+    set last [lmap crossing $free {expr {$crossing <= $edge ? $crossing : [continue]}}]
+    if {![llength $last] || $edge - [lindex $last end] > 1.2 * $period} {
+        error "no ring crossing of the free run within a cycle before the edge at [format %.3f [expr {$edge * 1e9}]] ns"
+    }
+    set phase [expr {($edge - [lindex $last end]) / $period}]
+    set phase [expr {$phase - floor($phase)}]
+
+    set after [lmap crossing $run {expr {$crossing >= $edge + $response_settle * $period ? $crossing : [continue]}}]
+    if {[llength $after] < $response_cycles} {
+        error "the run with the edge at [format %.3f [expr {$edge * 1e9}]] ns has [llength $after] crossings after\
+            it has settled, $response_cycles needed"
+    }
+    set shifts {}
+    foreach crossing [lrange $after 0 $response_cycles-1] {
+        set nearest ""
+        foreach candidate $free {
+            if {$nearest eq "" || abs($candidate - $crossing) < abs($nearest - $crossing)} {
+                set nearest $candidate
+            }
         }
-        set old [grid_origin $before $period]
-        set new [grid_origin $after $period]
-        set cycles [expr {round(($new - $old) / $period)}]
-        set gained [expr {($old + $cycles * $period - $new) / $period}]
-
-        # the pulses act alike at both crossings of a stage, so a gain is known only within half a cycle
-        set gained [expr {$gained - 0.5 * round(2 * $gained)}]
-        set phase [expr {($edge - $old) / $period}]
-        set phase [expr {$phase - floor($phase)}]
-        lappend samples [list $phase $gained]
+        if {abs($nearest - $crossing) > 0.75 * $period} {
+            error "the free run ends before the run with the edge at [format %.3f [expr {$edge * 1e9}]] ns"
+        }
+        set shift [expr {($nearest - $crossing) / $period}]
+        if {[llength $shifts]} {
+            set shift [expr {$shift - round($shift - [lindex $shifts 0])}]
+        }
+        lappend shifts $shift
     }
-    return $samples
+    set gained [expr {[tcl::mathop::+ {*}$shifts] / [llength $shifts]}]
+    set spread [expr {[tcl::mathfunc::max {*}$shifts] - [tcl::mathfunc::min {*}$shifts]}]
+
+    # the pulses act alike at both crossings of a stage, so a gain is known only within half a cycle
+    set gained [expr {$gained - 0.5 * round(2 * $gained)}]
+    return [list $phase $gained $spread]
 }
 
-# least squares of gained = c0 + a1 sin(4 pi x) + b1 cos(4 pi x) + a2 sin(8 pi x) + b2 cos(8 pi x)
-proc fit::harmonics {samples} {
-    if {[llength $samples] < 5} {
-        error "[llength $samples] phase response samples, at least 5 needed"
+# the samples of the response runs in a folder: response_free.txt and response_0.txt on, one for each edge
+proc fit::response_read {folder edges level} {
+    set columns [read_columns [file join $folder response_free.txt]]
+    set free [rising [dict get $columns time] [dict get $columns v(ph0)] $level]
+    set period [mean_period [lmap crossing $free {expr {$crossing > 1.5e-9 ? $crossing : [continue]}}]]
+    set samples {}
+    set spread 0.0
+    set index 0
+    foreach edge $edges {
+        set columns [read_columns [file join $folder response_$index.txt]]
+        set run [rising [dict get $columns time] [dict get $columns v(ph0)] $level]
+        lassign [response_sample $free $run $edge $period] phase gained worst
+        lappend samples [list $phase $gained]
+        set spread [expr {max($spread, $worst)}]
+        incr index
     }
-    set size 5
-    set normal [lrepeat $size [lrepeat $size 0.0]]
-    set right [lrepeat $size 0.0]
-    set pi [expr {acos(-1)}]
+    if {$spread > 0.03} {
+        error "the ring's phase still moved by [format %.3f $spread] cycle over the crossings after an edge"
+    }
+    return [dict create samples $samples spread $spread period $period]
+}
+
+# the widest gap (cycles) between the samples' phases over the response's period of half a cycle; the fit needs
+# eight samples or more and no gap over a fifth of the period
+proc fit::coverage {samples} {
+    if {[llength $samples] < 8} {
+        error "[llength $samples] phase response samples, at least 8 needed"
+    }
+    set phases {}
+    foreach sample $samples {
+        if {[llength $sample] != 2 || ![is_number [lindex $sample 0]] || ![is_number [lindex $sample 1]]} {
+            error "phase response sample '$sample' is not a phase and a gain"
+        }
+        set phase [expr {[lindex $sample 0] - 0.5 * floor(2 * [lindex $sample 0])}]
+        lappend phases $phase
+    }
+    set phases [lsort -real $phases]
+    set widest [expr {[lindex $phases 0] + 0.5 - [lindex $phases end]}]
+    foreach x0 [lrange $phases 0 end-1] x1 [lrange $phases 1 end] {
+        set widest [expr {max($widest, $x1 - $x0)}]
+    }
+    if {$widest > 0.1} {
+        error "the phase response samples leave a gap of [format %.3f $widest] cycle, more than 0.1"
+    }
+    return $widest
+}
+
+# gained = offset - amplitude sin u / (1 + steepness cos u), u = 4 pi (x - center): a response that repeats every
+# half cycle, is bounded, and falls through a zero for any steepness within 1 (the steep side is the unstable one
+# for a positive steepness, as in a ring that the pulse resets to its end)
+proc fit::shape_value {shape x} {
+    dict with shape {}
+    set u [expr {4 * acos(-1) * ($x - $center)}]
+    return [expr {$offset - $amplitude * sin($u) / (1 + $steepness * cos($u))}]
+}
+
+# least squares of offset and amplitude at one center and steepness, as {error offset amplitude}
+proc fit::shape_line {samples center steepness} {
+    set four_pi [expr {4 * acos(-1)}]
+    set count 0
+    set sz 0.0
+    set szz 0.0
+    set sy 0.0
+    set szy 0.0
+    set terms {}
     foreach sample $samples {
         lassign $sample x y
-        set row [list 1.0 [expr {sin(4 * $pi * $x)}] [expr {cos(4 * $pi * $x)}] [expr {sin(8 * $pi * $x)}] [expr {cos(8 * $pi * $x)}]]
-        for {set i 0} {$i < $size} {incr i} {
-            lset right $i [expr {[lindex $right $i] + [lindex $row $i] * $y}]
-            for {set j 0} {$j < $size} {incr j} {
-                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+        set u [expr {$four_pi * ($x - $center)}]
+        set z [expr {-sin($u) / (1 + $steepness * cos($u))}]
+        lappend terms $z $y
+        incr count
+        set sz [expr {$sz + $z}]
+        set szz [expr {$szz + $z * $z}]
+        set sy [expr {$sy + $y}]
+        set szy [expr {$szy + $z * $y}]
+    }
+    set denominator [expr {$count * $szz - $sz * $sz}]
+    if {$denominator <= 1e-12} {
+        return {}
+    }
+    set amplitude [expr {($count * $szy - $sz * $sy) / $denominator}]
+    set offset [expr {($sy - $amplitude * $sz) / $count}]
+    set error 0.0
+    foreach {z y} $terms {
+        set error [expr {$error + ($y - $offset - $amplitude * $z) ** 2}]
+    }
+    return [list $error $offset $amplitude]
+}
+
+# the shape fitted to the samples: a grid over center and steepness, then a finer one about the best, with
+# offset and amplitude by least squares at each point. The samples must cover the period, and the fit must stay
+# within half as much again as the largest sample and follow them within a quarter of it.
+proc fit::shape {samples} {
+    set gap [coverage $samples]
+    set largest 0.0
+    foreach sample $samples {
+        set largest [expr {max($largest, abs([lindex $sample 1]))}]
+    }
+    set best [shape_search $samples [steps 0 0.0025 200] [steps -0.9 0.05 38] {}]
+    if {![llength $best]} {
+        error "the phase response samples fit no shape with a stable zero"
+    }
+    lassign $best - center steepness
+    set centers [steps [expr {$center - 0.003}] 0.0002 31]
+    set steepnesses [lmap value [steps [expr {$steepness - 0.05}] 0.005 21] {expr {min(max($value, -0.95), 0.95)}}]
+    lassign [shape_search $samples $centers $steepnesses $best] error center steepness offset amplitude
+    set shape [dict create offset $offset amplitude $amplitude steepness $steepness \
+                   center [expr {$center - 0.5 * floor(2 * $center)}]]
+
+    set residual [expr {sqrt($error / [llength $samples])}]
+    set peak 0.0
+    for {set step 0} {$step < 2000} {incr step} {
+        set peak [expr {max($peak, abs([shape_value $shape [expr {0.5 * $step / 2000}]]))}]
+    }
+    if {$peak > 1.5 * $largest + 0.005} {
+        error "the fitted phase response reaches [format %.3f $peak] cycle between samples of at most [format %.3f $largest]"
+    }
+    if {$residual > 0.25 * $largest + 0.003} {
+        error "the fitted phase response misses the samples by [format %.4f $residual] cycle rms, against samples of at\
+            most [format %.3f $largest]"
+    }
+    return [dict merge $shape [dict create residual $residual gap $gap peak $peak]]
+}
+
+proc fit::steps {first step count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$first + $index * $step}]
+    }
+    return $values
+}
+
+proc fit::shape_search {samples centers steepnesses best} {
+    foreach center $centers {
+        foreach steepness $steepnesses {
+            set found [shape_line $samples $center $steepness]
+            if {[llength $found] && [lindex $found 2] > 0 && (![llength $best] || [lindex $found 0] < [lindex $best 0])} {
+                set best [list [lindex $found 0] $center $steepness [lindex $found 1] [lindex $found 2]]
             }
         }
     }
-    return [solve $normal $right]
+    return $best
 }
 
-# Gaussian elimination with partial pivoting
-proc fit::solve {matrix vector} {
-    set size [llength $vector]
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) < 1e-12} {
-            error "the phase response samples do not fix the fit (they bunch at too few phases)"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-            set swap [lindex $vector $pivot]
-            lset vector $pivot [lindex $vector $column]
-            lset vector $column $swap
-        }
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
-        }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $result
-}
-
-proc fit::gained {terms x} {
-    lassign $terms c0 a1 b1 a2 b2
-    set pi [expr {acos(-1)}]
-    return [expr {$c0 + $a1 * sin(4 * $pi * $x) + $b1 * cos(4 * $pi * $x) + $a2 * sin(8 * $pi * $x) + $b2 * cos(8 * $pi * $x)}]
-}
-
-# the model's pull terms: the gain's stable zero (falling through zero) becomes theta = 0 and the sign is turned,
-# since the model subtracts the pull
-proc fit::pull_terms {terms} {
+# the model's pull from the fitted shape: the stable zero (the gain falling through zero) becomes theta = 0 and
+# the sign is turned, since the model subtracts the pull:
+# pull(theta) = pull_offset + pull_sin1 sin v / (1 + pull_steepness cos v), v = 4 pi (theta + pull_shift)
+proc fit::pull_terms {shape} {
+    set steps 4000
     set zero ""
-    set steps 2000
+    set center [dict get $shape center]
     for {set step 0} {$step < $steps} {incr step} {
-        set x0 [expr {0.5 * $step / $steps}]
-        set x1 [expr {0.5 * ($step + 1) / $steps}]
-        set g0 [gained $terms $x0]
-        set g1 [gained $terms $x1]
+        set x0 [expr {$center - 0.25 + 0.5 * $step / $steps}]
+        set x1 [expr {$center - 0.25 + 0.5 * ($step + 1) / $steps}]
+        set g0 [shape_value $shape $x0]
+        set g1 [shape_value $shape $x1]
         if {$g0 > 0 && $g1 <= 0} {
-            set zero [expr {$x0 + 0.5 / $steps * $g0 / ($g0 - $g1)}]
+            set zero [expr {$x0 + ($x1 - $x0) * $g0 / ($g0 - $g1)}]
             break
         }
     }
     if {$zero eq ""} {
         error "the phase response has no stable zero: the injection holds no lock point"
     }
-    lassign $terms c0 a1 b1 a2 b2
-    set pi [expr {acos(-1)}]
-    set alpha [expr {4 * $pi * $zero}]
-    set result [dict create phase_zero $zero pull_offset [expr {-$c0}] \
-                    pull_sin1 [expr {-($a1 * cos($alpha) - $b1 * sin($alpha))}] \
-                    pull_cos1 [expr {-($a1 * sin($alpha) + $b1 * cos($alpha))}] \
-                    pull_sin2 [expr {-($a2 * cos(2 * $alpha) - $b2 * sin(2 * $alpha))}] \
-                    pull_cos2 [expr {-($a2 * sin(2 * $alpha) + $b2 * cos(2 * $alpha))}]]
-    return $result
+    return [dict create phase_zero [expr {$zero - 0.5 * floor(2 * $zero)}] \
+                pull_offset [expr {-[dict get $shape offset]}] pull_sin1 [dict get $shape amplitude] \
+                pull_steepness [dict get $shape steepness] pull_shift [expr {$zero - $center}]]
+}
+
+# the model's pull at a phase (ring cycles), as the Verilog-A ring computes it
+proc fit::pull_value {pull theta} {
+    set v [expr {4 * acos(-1) * ($theta + [dict get $pull pull_shift])}]
+    return [expr {[dict get $pull pull_offset]
+                  + [dict get $pull pull_sin1] * sin($v) / (1 + [dict get $pull pull_steepness] * cos($v))}]
 }
 
 # lock range (%) at a ratio from the pull: the smaller of the largest pull and the largest push, over N
 proc fit::lock_range {pull ratio} {
-    set terms [list [expr {-[dict get $pull pull_offset]}] [expr {-[dict get $pull pull_sin1]}] \
-                   [expr {-[dict get $pull pull_cos1]}] [expr {-[dict get $pull pull_sin2]}] [expr {-[dict get $pull pull_cos2]}]]
     set most -1e9
     set least 1e9
-    for {set step 0} {$step < 1000} {incr step} {
-        set value [expr {-[gained $terms [expr {0.5 * $step / 1000}]]}]
+    for {set step 0} {$step < 2000} {incr step} {
+        set value [pull_value $pull [expr {0.5 * $step / 2000}]]
         set most [expr {max($most, $value)}]
         set least [expr {min($least, $value)}]
     }
@@ -637,13 +742,19 @@ proc fit::corner {folder corner_temperature} {
     dict set figures fit_band800 [dict get $found band_chosen]
     dict set figures fit_fine800 [dict get $found fine_chosen]
 
-    set columns [read_columns [file join $folder response.txt]]
-    set ring_period [expr {1.0 / $target}]
-    set crossings [rising [dict get $columns time] [dict get $columns v(ph0)] [expr {$vdd / 2}]]
-    set pull [pull_terms [harmonics [response_samples $crossings [response_edges $ring_period] $ring_period]]]
+    set response [response_read $folder [response_edges [expr {1.0 / $target}]] [expr {$vdd / 2}]]
+    set shape [shape [dict get $response samples]]
+    set pull [pull_terms $shape]
+    foreach sample [dict get $response samples] {
+        lassign $sample phase gained
+        puts "fit_response_sample: [format %.4f $phase] [format %.4f $gained]"
+    }
     dict for {name value} $pull {
         dict set figures fit_$name $value
     }
+    dict set figures fit_pull_residual [dict get $shape residual]
+    dict set figures fit_pull_gap [dict get $shape gap]
+    dict set figures fit_response_spread [dict get $response spread]
     dict set figures lock_range_pct [lock_range $pull 8]
     dict unset pull phase_zero
 

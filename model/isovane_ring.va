@@ -36,9 +36,8 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
     // every half cycle; single_share is the pull of pulse 1 alone as a share of both
     parameter real pull_offset = 0;
     parameter real pull_sin1 = 0.06;
-    parameter real pull_cos1 = 0;
-    parameter real pull_sin2 = 0;
-    parameter real pull_cos2 = 0;
+    parameter real pull_steepness = 0 from (-1:1);
+    parameter real pull_shift = 0;
     parameter real single_share = 0.6;
 
     // detector: skew of the divided edge ahead of the detector clock at zero phase, at 27 C
@@ -64,7 +63,7 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
     parameter real state_scale = 1e-9;
 
     real awake, band, fine, trim, ratio, invert, align, enable, celsius;
-    real free_hz, wake_ratio, ring_now, relative, at_edge, pull, target, jump, divided, skew;
+    real free_hz, wake_ratio, ring_now, relative, at_edge, pull_angle, pull, target, jump, divided, skew;
     real cycle, cycle_part, kick, tracking, step, next_edge;
 
     analog begin
@@ -110,8 +109,8 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
             at_edge = relative;
             kick = fref;
         end
-        pull = pull_offset + pull_sin1 * sin(4 * `M_PI * at_edge) + pull_cos1 * cos(4 * `M_PI * at_edge)
-             + pull_sin2 * sin(8 * `M_PI * at_edge) + pull_cos2 * cos(8 * `M_PI * at_edge);
+        pull_angle = 4 * `M_PI * (at_edge + pull_shift);
+        pull = pull_offset + pull_sin1 * sin(pull_angle) / (1 + pull_steepness * cos(pull_angle));
 
         // phase equation: free-running detuning less the injection's pull
         I(ring) <+ state_scale * ddt(V(ring))

@@ -5,7 +5,7 @@ namespace eval model {
     # parameters before any fit: a ring near the transistors' tt tuning, for decks that need no fit
     variable defaults {
         f_band0 1.05e9 band_slope 0.06 fine_span 0.27 temp_linear 0 temp_square 0 frequency_scale 1
-        pull_offset 0 pull_sin1 0.06 pull_cos1 0 pull_sin2 0 pull_cos2 0 single_share 0.6
+        pull_offset 0 pull_sin1 0.06 pull_steepness 0 pull_shift 0 single_share 0.6
         skew_offset -80e-12 skew_trim_step 5e-12 skew_slope 0
         wake_delay 10e-9 wake_step 0.3 wake_tau 20e-9 phase_start 0.2 count_start 3
     }

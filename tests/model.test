@@ -92,92 +92,209 @@ test codes-unreachable {a target no band reaches fails} -body {
 
 # phase response
 
-proc synthetic_samples {amplitude zero} {
+# samples of a response shape at count phases spread over the half cycle
+proc shape_samples {shape {count 12} {start 0.013}} {
     set samples {}
-    foreach step {0 1 2 3 4 5 6 7} {
-        set x [expr {0.03 + $step / 16.0}]
-        lappend samples [list $x [expr {-$amplitude * sin(4 * acos(-1) * ($x - $zero))}]]
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {$start + $index * 0.5 / $count}]
+        lappend samples [list $x [fit::shape_value $shape $x]]
     }
     return $samples
 }
 
-test response-pull {a sine response gives its amplitude as pull_sin1 about its stable zero} -body {
-    set pull [fit::pull_terms [fit::harmonics [synthetic_samples 0.1 0.3]]]
-    list [near [dict get $pull phase_zero] 0.3 1e-3] [near [dict get $pull pull_sin1] 0.1 1e-6] \
-        [near [dict get $pull pull_cos1] 0 1e-4] [near [dict get $pull pull_offset] 0 1e-9]
-} -result {1 1 1 1}
+# a ring that the pulse resets by share of the way to zero, a sawtooth with its jump at the unstable point
+proc reset_samples {share zero count} {
+    set samples {}
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {0.01 + $index * 0.5 / $count}]
+        set offset [expr {$x - $zero}]
+        set offset [expr {$offset - 0.5 * round(2 * $offset)}]
+        lappend samples [list $x [expr {-$share * $offset}]]
+    }
+    return $samples
+}
 
-test response-sign {a response of the other sign has its stable zero a quarter cycle away} -body {
-    set pull [fit::pull_terms [fit::harmonics [synthetic_samples -0.1 0.3]]]
-    list [near [dict get $pull phase_zero] 0.05 1e-3] [near [dict get $pull pull_sin1] 0.1 1e-6]
-} -result {1 1}
+test shape-sine {a sine response gives its amplitude as pull_sin1 about its stable zero} -body {
+    set pull [fit::pull_terms [fit::shape [shape_samples {offset 0 amplitude 0.1 steepness 0 center 0.3}]]]
+    list [near [dict get $pull phase_zero] 0.3 1e-3] [near [dict get $pull pull_sin1] 0.1 1e-3] \
+        [near [dict get $pull pull_steepness] 0 0.01] [near [dict get $pull pull_offset] 0 1e-4] \
+        [near [fit::pull_value $pull 0] 0 1e-4] [near [fit::pull_value $pull 0.125] 0.1 1e-3]
+} -result {1 1 1 1 1 1}
+
+test shape-double {an amplitude twice as large is found twice as large} -body {
+    set pull [fit::pull_terms [fit::shape [shape_samples {offset 0 amplitude 0.2 steepness 0 center 0.3}]]]
+    near [dict get $pull pull_sin1] 0.2 2e-3
+} -result 1
+
+test shape-sign {a response of the other sign has its stable zero a quarter cycle away} -body {
+    set samples [lmap sample [shape_samples {offset 0 amplitude 0.1 steepness 0 center 0.3}] {
+        list [lindex $sample 0] [expr {-[lindex $sample 1]}]
+    }]
+    set pull [fit::pull_terms [fit::shape $samples]]
+    list [near [dict get $pull phase_zero] 0.05 1e-3] [expr {[fit::pull_value $pull 0.05] > 0}] \
+        [expr {[fit::pull_value $pull -0.05] < 0}]
+} -result {1 1 1}
+
+test shape-steep {a steep offset response is read back, and the model's pull is zero at its stable zero} -body {
+    set shape {offset 0.01 amplitude 0.05 steepness 0.8 center 0.12}
+    set found [fit::shape [shape_samples $shape 16]]
+    set pull [fit::pull_terms $found]
+    set zero [dict get $pull phase_zero]
+    list [near [dict get $found steepness] 0.8 0.01] [near [dict get $found amplitude] 0.05 1e-3] \
+        [near [dict get $found offset] 0.01 1e-3] [near [fit::shape_value $shape $zero] 0 1e-4] \
+        [near [fit::pull_value $pull 0.07] [expr {-[fit::shape_value $shape [expr {$zero + 0.07}]]}] 1e-3]
+} -result {1 1 1 1 1}
+
+test shape-reset {a reset response keeps its zero and slope, and jumps a quarter cycle away} -body {
+    set found [fit::shape [reset_samples 0.45 0.2 24]]
+    set pull [fit::pull_terms $found]
+    list [near [dict get $pull phase_zero] 0.2 0.01] [expr {[dict get $found steepness] > 0.5}] \
+        [near [fit::pull_value $pull 0.05] 0.0225 0.01] [near [fit::pull_value $pull -0.05] -0.0225 0.01] \
+        [expr {[dict get $found peak] < 0.15}]
+} -result {1 1 1 1 1}
+
+test shape-bunched {samples bunched over part of the half cycle fail, whatever their values} -body {
+    fit::shape {{0.220 -0.064} {0.357 -0.113} {0.363 -0.068} {0.369 -0.112} {0.374 0.035} {0.387 0.049}
+        {0.442 0.055} {0.444 0.026}}
+} -returnCodes error -match glob -result {*leave a gap of 0.276 cycle*}
+
+test shape-gap-wrap {a gap across the period's end counts} -body {
+    fit::coverage [lmap x {0.12 0.15 0.19 0.22 0.26 0.29 0.33 0.36 0.40} {list $x 0.0}]
+} -returnCodes error -match glob -result {*gap of 0.220 cycle*}
+
+test shape-covered {evenly spread samples pass, in any order} -body {
+    set samples [shape_samples {offset 0 amplitude 0.1 steepness 0 center 0.3}]
+    list [format %.4f [fit::coverage $samples]] [format %.4f [fit::coverage [lreverse $samples]]]
+} -result {0.0417 0.0417}
+
+test shape-few {seven samples are too few} -body {
+    fit::shape [shape_samples {offset 0 amplitude 0.1 steepness 0 center 0.3} 7]
+} -returnCodes error -match glob -result {7 phase response samples, at least 8 needed}
+
+test shape-garbled {a sample that is not a number fails} -body {
+    fit::shape [lreplace [shape_samples {offset 0 amplitude 0.1 steepness 0 center 0.3}] 3 3 {0.13 nan}]
+} -returnCodes error -match glob -result {phase response sample '0.13 nan' is not a phase and a gain}
+
+test shape-short-sample {a sample without its gain fails} -body {
+    fit::coverage [lreplace [shape_samples {offset 0 amplitude 0.1 steepness 0 center 0.3}] 0 0 {0.013}]
+} -returnCodes error -match glob -result {*'0.013' is not a phase and a gain}
+
+test shape-scattered {samples that no phase response follows fail} -body {
+    set samples {}
+    for {set index 0} {$index < 12} {incr index} {
+        lappend samples [list [expr {$index / 24.0}] [expr {$index % 2 ? 0.1 : -0.1}]]
+    }
+    fit::shape $samples
+} -returnCodes error -match glob -result {the fitted phase response misses the samples*}
+
+test shape-no-lock {a response that never falls through zero holds no lock point} -body {
+    fit::pull_terms {offset 0.2 amplitude 0.01 steepness 0 center 0.1}
+} -returnCodes error -match glob -result {*no stable zero*}
 
 test response-lock-range {the lock range is the pull over N} -body {
-    set pull [fit::pull_terms [fit::harmonics [synthetic_samples 0.1 0.3]]]
-    near [fit::lock_range $pull 8] 1.25 1e-3
+    near [fit::lock_range {pull_offset 0 pull_sin1 0.1 pull_steepness 0 pull_shift 0} 8] 1.25 1e-3
 } -result 1
 
 test response-lock-range-uneven {an offset pull is judged on its weaker side, whichever it is} -body {
-    set strong {pull_offset 0.02 pull_sin1 0.1 pull_cos1 0 pull_sin2 0 pull_cos2 0}
-    set weak {pull_offset -0.02 pull_sin1 0.1 pull_cos1 0 pull_sin2 0 pull_cos2 0}
+    set strong {pull_offset 0.02 pull_sin1 0.1 pull_steepness 0 pull_shift 0}
+    set weak {pull_offset -0.02 pull_sin1 0.1 pull_steepness 0 pull_shift 0}
     list [near [fit::lock_range $strong 8] 1.0 1e-3] [near [fit::lock_range $weak 8] 1.0 1e-3]
 } -result {1 1}
 
-test response-bunched {samples at too few phases fail} -body {
-    fit::harmonics [lrepeat 8 {0.1 0.01}]
-} -returnCodes error -match glob -result {*do not fix the fit*}
+test response-lock-range-steep {a steep pull reaches a / sqrt(1 - b^2) either way} -body {
+    near [fit::lock_range {pull_offset 0 pull_sin1 0.06 pull_steepness 0.8 pull_shift 0} 8] 1.25 2e-3
+} -result 1
 
-test response-no-lock {a response that never falls through zero holds no lock point} -body {
-    fit::pull_terms {0.2 0.01 0 0 0}
-} -returnCodes error -match glob -result {*no stable zero*}
-
-# crossings of a ring that gains a known phase at each reference edge
-proc synthetic_crossings {edges period gains} {
+# rising crossings of a ring of the given period from 1 ns to stop, moved by gain cycles (advance positive)
+# from the time after the edge at which the pulses act
+proc ring_crossings {period stop {edge 1} {gain 0} {drift 0}} {
     set crossings {}
-    set phase 0.0
-    set time 0.0
-    set step [expr {$period / 200}]
-    set next 0
-    set origin 0.37
-    while {$time < [lindex $edges end] + 8 * $period} {
-        set time [expr {$time + $step}]
-        set phase [expr {$phase + $step / $period}]
-        if {$next < [llength $edges] && $time >= [lindex $edges $next] + 0.5e-9} {
-            set phase [expr {$phase + [lindex $gains $next]}]
-            incr next
-        }
-        if {floor($phase + $origin) > floor($phase + $origin - $step / $period)} {
+    set index 0
+    for {set time 1e-9} {$time < $stop} {set time [expr {1e-9 + [incr index] * $period}]} {
+        if {$time > $edge + 0.8e-9} {
+            set moved [expr {$time - ($gain + $drift * ($time - $edge - 0.8e-9) / $period) * $period}]
+            lappend crossings $moved
+        } else {
             lappend crossings $time
         }
     }
     return $crossings
 }
 
-test response-samples {the gain at each edge is read back from the crossings} -body {
+test response-sample {phase at the edge and gain are read back, an advance positive} -body {
     set period 1.25e-9
-    set edges [fit::response_edges $period]
-    set gains {0.05 -0.03 0.1 -0.08 0.02 0.0 -0.11 0.07}
-    set samples [fit::response_samples [synthetic_crossings $edges $period $gains] $edges $period]
-    set result {}
-    foreach sample $samples gain $gains {
-        lappend result [near [lindex $sample 1] $gain 0.01]
-    }
-    set result
-} -result {1 1 1 1 1 1 1 1}
+    set free [ring_crossings $period 12e-9]
+    set edge 3.3e-9
+    lassign [fit::response_sample $free [ring_crossings $period 9e-9 $edge 0.07] $edge $period] phase gained spread
+    lassign [fit::response_sample $free [ring_crossings $period 9e-9 $edge -0.04] $edge $period] - delayed
+    list [near $phase 0.84 1e-6] [near $gained 0.07 1e-6] [near $delayed -0.04 1e-6] [near $spread 0 1e-9]
+} -result {1 1 1 1}
 
-test response-samples-half {a gain past a quarter cycle is read as the same pull from the other crossing} -body {
+test response-sample-half {a gain past a quarter cycle is read as the same pull from the other crossing} -body {
     set period 1.25e-9
-    set edges [fit::response_edges $period]
-    set samples [fit::response_samples [synthetic_crossings $edges $period {0 0 0.378 0 0 0 0 0}] $edges $period]
-    near [lindex $samples 2 1] -0.122 0.01
+    set free [ring_crossings $period 12e-9]
+    lassign [fit::response_sample $free [ring_crossings $period 9e-9 3.3e-9 0.378] 3.3e-9 $period] - gained
+    near $gained -0.122 1e-6
 } -result 1
 
-test response-samples-short {a run that ends before the last edge has settled fails} -body {
+test response-sample-drift {a ring still moving after the edge shows as spread} -body {
     set period 1.25e-9
+    set free [ring_crossings $period 12e-9]
+    lassign [fit::response_sample $free [ring_crossings $period 9e-9 3.3e-9 0.05 0.02] 3.3e-9 $period] - - spread
+    near $spread 0.02 1e-6
+} -result 1
+
+test response-sample-short {a run that ends before the ring has settled fails} -body {
+    set period 1.25e-9
+    fit::response_sample [ring_crossings $period 12e-9] [ring_crossings $period 6.5e-9 3.3e-9 0.05] 3.3e-9 $period
+} -returnCodes error -match glob -result {*crossings after it has settled, 2 needed}
+
+test response-sample-no-free {an edge without a free crossing before it fails} -body {
+    set period 1.25e-9
+    fit::response_sample [ring_crossings $period 12e-9] [ring_crossings $period 9e-9 0.5e-9 0] 0.5e-9 $period
+} -returnCodes error -match glob -result {no ring crossing of the free run*}
+
+# a free run and twelve edge runs as wrdata files, the ring gaining gain(x) at each edge
+proc response_files {folder period gains {skip -1}} {
     set edges [fit::response_edges $period]
-    set crossings [synthetic_crossings $edges $period {0 0 0 0 0 0 0 0}]
-    fit::response_samples [lrange $crossings 0 end-8] $edges $period
-} -returnCodes error -match glob -result {edge 8 at*}
+    set runs [list free [ring_crossings $period 14e-9]]
+    set index 0
+    foreach edge $edges gain $gains {
+        lappend runs $index [ring_crossings $period [expr {$edge + 4.5 * $period}] $edge $gain]
+        incr index
+    }
+    foreach {name crossings} $runs {
+        if {$name eq $skip} {
+            continue
+        }
+        set handle [open [file join $folder response_$name.txt] w]
+        puts $handle " time v(ph0)"
+        foreach crossing $crossings {
+            foreach {offset level} {-0.3e-9 0 -0.01e-9 0.8 0.01e-9 1.0 0.3e-9 1.8} {
+                puts $handle "[expr {$crossing + $offset}] $level"
+            }
+        }
+        close $handle
+    }
+    return $edges
+}
+
+test response-read {twelve runs give twelve samples spread over the half cycle} -body {
+    set folder [file join $scratch response]
+    file mkdir $folder
+    set gains {0.02 0.04 0.06 0.08 0.1 -0.1 -0.08 -0.06 -0.04 -0.02 0 0.01}
+    set read [fit::response_read $folder [response_files $folder 1.25e-9 $gains] 0.9]
+    set samples [dict get $read samples]
+    list [llength $samples] [near [lindex $samples 4 1] 0.1 1e-6] [near [lindex $samples 5 1] -0.1 1e-6] \
+        [near [expr {[lindex $samples 1 0] - [lindex $samples 0 0]}] [expr {1 / 24.0}] 1e-6] \
+        [format %.4f [fit::coverage $samples]]
+} -result {12 1 1 1 0.0417}
+
+test response-read-missing {a missing run fails} -body {
+    set folder [file join $scratch response_missing]
+    file mkdir $folder
+    fit::response_read $folder [response_files $folder 1.25e-9 [lrepeat 12 0.0] 7] 0.9
+} -returnCodes error -match glob -result {no *response_7.txt}
 
 # wake curve
 
@@ -347,6 +464,13 @@ test device-static-phase {the averaged model holds the phase where the pull meet
 test device-static-sampled {the sampled model holds it too, just before each edge} -body {
     near [dict get [static_phase 1] phase_end] 0.0322 1e-3
 } -result 1
+
+# with pull_steepness 0.5 the pull 0.05 sin v / (1 + 0.5 cos v) meets the drift at v / (4 pi) = 0.04778 cycles,
+# and pull_shift moves the phase back by as much as it adds to v
+test device-static-steep {the steep pull and its shift hold the phase where they meet the drift} -body {
+    list [near [dict get [static_phase 0 "pull_steepness=0.5"] phase_end] 0.04778 2e-4] \
+        [near [dict get [static_phase 0 "pull_steepness=0.5 pull_shift=0.01"] phase_end] 0.03778 2e-4]
+} -result {1 1}
 
 # theta = 0.0327 cycles puts the divided edge 41 ps ahead; the detector's zero is moved by skew_offset
 test device-early {the decision turns with the skew: early when the divided edge leads, late when it trails} -body {

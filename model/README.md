@@ -20,7 +20,12 @@ The ring phase against the reference (theta, ring cycles) moves by the detuning 
 injection at each reference edge. The pull is a function of the phase that repeats every half ring cycle, because a
 pulse shorts a stage's true and complement nodes alike at both of its crossings (DR1):
 
-pull(theta) = pull_offset + pull_sin1 sin(4 pi theta) + pull_cos1 cos(4 pi theta) + pull_sin2 sin(8 pi theta) + pull_cos2 cos(8 pi theta)
+pull(theta) = pull_offset + pull_sin1 sin(v) / (1 + pull_steepness cos(v)), v = 4 pi (theta + pull_shift)
+
+The shape is bounded by |pull_offset| + pull_sin1 / sqrt(1 - pull_steepness^2) and crosses zero once each way in a
+half cycle. With pull_steepness 0 it is the sine of a weak injection. Toward 1 it becomes the sawtooth of a pulse that
+resets the stage to the pulse's end: a nearly straight fall through the lock point and a steep return at the unstable
+point a quarter cycle away.
 
 theta = 0 is the stable lock point at zero detuning. With inj2_en low the pull is scaled by single_share. Two forms of
 the phase equation are selected by the parameter sampled:
@@ -71,7 +76,8 @@ between its two values. The device has four internal nodes (ring, held, count, a
 | fine_span | | 0.27 | fine span over the whole code, a share of the fine-0 frequency | tuning fit |
 | temp_linear, temp_square | 1/C, 1/C^2 | 0, 0 | temperature law at fixed codes | tuning fit |
 | frequency_scale | | 1 | multiplies the frequency (a target no band reaches in the logic bench) | bench |
-| pull_offset, pull_sin1, pull_cos1, pull_sin2, pull_cos2 | ring cycles | 0, 0.06, 0, 0, 0 | phase response to one reference edge, both pulses | response fit |
+| pull_offset, pull_sin1 | ring cycles | 0, 0.06 | offset and amplitude of the pull at one reference edge, both pulses | response fit |
+| pull_steepness, pull_shift | , ring cycles | 0, 0 | shape of the pull (from -1 to 1) and its phase, so that pull(0) = 0 | response fit |
 | single_share | | 0.6 | pull of pulse 1 alone over both (not fitted) | assumed |
 | skew_offset | s | -80e-12 | detector skew at det_trim 0 and 27 C | assumed (see fits) |
 | skew_trim_step | s | 5e-12 | detector skew a trim code | detector fit |
@@ -97,6 +103,11 @@ model.tcl holds the deck generator (namespace model), fit.tcl the transistor fit
 | `model::step_response FOLDER OSDI PARAMETERS ?RATIO? ?STEP? ?CYCLES?` | the model alone, codes held at exactly N fref, after a reference step of STEP ring periods (default 1/8, N = 8, 20 cycles): a dict with step_ps and delay_ps, the output's delay against its place before the step, taken just before each reference edge from the first delayed one on (the first value is 0) |
 | `fit::corner FOLDER TEMPERATURE` | runs the transistor fits (below) in FOLDER; a dict with parameters (for `model::deck` and `model::step_response`), law (the tuning law), figures and cpu. `fit::header`, `fit::netlist`, `fit::top`, `fit::vdd` and `fit::temperature` are set first |
 | `fit::codes LAW TARGET TEMPERATURE` | the band whose code for TARGET (Hz) lies nearest mid scale at TEMPERATURE, and that code |
+| `fit::response_edges PERIOD ?COUNT?` | the falling edge times of the response runs, one a run (default 12) |
+| `fit::response_control PERIOD` | the control lines of the response runs, for a deck that has the sources vedge_at and vmode of `fit::deck` |
+| `fit::response_read FOLDER EDGES LEVEL` | a dict with samples (a list of {phase gained}), spread and period, from the runs' wrdata files |
+| `fit::shape SAMPLES` | the fitted shape (offset, amplitude, steepness, center) with residual, gap and peak; fails as listed under Fits |
+| `fit::pull_terms SHAPE` | the model's pull_offset, pull_sin1, pull_steepness and pull_shift, and phase_zero |
 
 SETTINGS of `model::deck` is a dict:
 
@@ -130,9 +141,16 @@ and det_delay are left off their nets.
 | fine_span | that band at fine 256 and 768 | the ratio of the two frequencies |
 | temp_linear, temp_square | that band at fine 512 at -40, 27 and 125 C | a quadratic through the three |
 | f_band0 | the above | the law referred to band 0, fine 0, 27 C |
-| pull coefficients | the ring free at its 800 MHz code, both pulses on, eight single reference edges whose gaps are whole ring periods and sixteenths more, so they fall across half a ring period | the ring's phase shift at each edge against its phase there, from ph0's crossings before and after, taken within a quarter cycle since the pulses act alike at both crossings; least squares of the five terms, then theta = 0 moved to the stable zero |
+| pull terms | the ring at its 800 MHz code with both pulses on and the reference held high: one run without an edge, then twelve runs from the same start, each with one falling reference edge (the edge that fires the replicas), 3 ns plus k/24 of a ring period, so the edges fall across half a ring period | each run's ph0 crossings from two ring periods after the edge against the free run's give the phase gained, taken within a quarter cycle since the pulses act alike at both crossings, and the free run gives the phase at the edge; the shape of the Equations by least squares, then theta = 0 moved to the stable zero (below) |
 | skew_slope | replica A's delay from ref_p against a ring stage (T/6) at -40, 27 and 125 C | the slope of the difference, with sign reversed: det_delay copies the pulse path, tap buffer and divider, so what is left to drift is replica A against the stage that the tap's T/6 stands for |
-| wake_delay, wake_step, wake_tau | sleep released at 5 ns with the 800 MHz codes held, 140 ns | the frequency of each ring cycle against its end value (the last ten cycles): wake_delay where the cycles become regular, the other two from a line through the log of the error between 0.3% and 30% |
+| wake_delay, wake_step, wake_tau | sleep released at 5 ns with the 800 MHz codes held, 120 ns | the frequency of each ring cycle against its end value (the last ten cycles): wake_delay where the cycles become regular, the other two from a line through the log of the error between 0.3% and 30% |
+
+The response fit fails the bench, and with it every model figure, when the samples cannot support it: fewer than
+eight samples, a gap between their phases wider than 0.1 ring cycle (a fifth of the response's period), a ring whose
+phase still moves by more than 0.03 cycle over the crossings read after an edge, a fitted shape that reaches more than
+1.5 times the largest sample (plus 0.005 cycle) between the samples, a fit that misses them by more than a quarter of
+the largest sample rms, or a shape with no stable zero. The samples, the residual (fit_pull_residual), the widest gap
+(fit_pull_gap) and the spread after the edges (fit_response_spread) are printed with the fit.
 
 skew_offset is not fitted: the model puts the detector's zero at det_trim 16 at 27 C (skew_offset = -16
 skew_trim_step) and the bench searches the trim in lock (trim_search). skew_trim_step is the det_delay step of the
@@ -178,9 +196,9 @@ The pull is fitted once, at the 800 MHz code of the corner and N = 8, and used a
 DAC is taken as linear, so its carry kicks (DR13, DR22) are absent, and 1/f is taken as linear in the band code. In
 the averaged form (sampled = 0) a phase error settles as a continuous first-order decay rather than cycle by cycle, and
 the detector sees the phase at the logic's sampling edge rather than one reference cycle earlier. skew_offset and
-single_share are not fitted, and the detector's drift is replica A's alone (Fits). The pull fit needs samples spread
-over the half cycle, and at ss the response run's samples bunch and the response falls too steeply for two harmonics,
-so the fitted pull is not valid there (design note "Phase response fit at the slow corner"). The wake curve starts at its fitted
+single_share are not fitted, and the detector's drift is replica A's alone (Fits). The pull is read from single
+edges on a free ring, so what a pulse does to a ring that a pulse moved one reference cycle earlier is taken to be the
+same. The wake curve starts at its fitted
 line, so cycles more than 30% away from the end frequency in the first nanoseconds after wake_delay are not followed.
 
 
