@@ -33,6 +33,7 @@ proc report {name value {format %.4g}} {
 # block fits on transistors
 set fitted [fit::corner $folder $corner_temperature]
 set cpu [expr {$cpu + [dict get $fitted cpu]}]
+report fit_cpu_s [dict get $fitted cpu] %.0f
 dict for {name value} [dict get $fitted figures] {
     report $name $value
 }
@@ -61,6 +62,8 @@ foreach ratio {6 7 8} {
         control [figures::ramp_control $ramp_start $ramp_end]]]
     set run [model::ngspice $folder ramp$ratio [model::deck "isovane model: temperature ramp at N = $ratio" $settings]]
     set cpu [expr {$cpu + [dict get $run cpu]}]
+    report ramp${ratio}_cpu_s [dict get $run cpu] %.0f
+    report ramp${ratio}_points [dict get $run points] %d
     set result [figures::ramp [model::values [dict get $run log]] $ramp_start]
     report ramp${ratio}_band $band %d
     report ramp${ratio}_fine $fine %d
@@ -96,6 +99,8 @@ if {[llength $codes]} {
         temperature [dict get $plan temperature] control [dict get $plan control]]]
     set run [model::ngspice $folder relock [model::deck "isovane model: standby and relock" $settings]]
     set cpu [expr {$cpu + [dict get $run cpu]}]
+    report relock_cpu_s [dict get $run cpu] %.0f
+    report relock_points [dict get $run points] %d
     # a loop that does not lock again is a result, printed as no figure; a measure that did not run fails the bench
     if {[catch {figures::relock [model::values [dict get $run log]] $plan $fref} relock]} {
         if {![regexp {^(no lock after wake|the loop was not locked|lock stayed high)} $relock]} {
@@ -118,11 +123,18 @@ if {![file exists $budget]} {
 }
 if {$corner eq "ss"} {
     set begin [clock milliseconds]
-    if {[catch {exec python3 $budget --corner $corner --out [file join $folder noise] 2>@1} output]} {
+    set timer [expr {[file executable /usr/bin/time] ? [list /usr/bin/time -f "noise_cpu_seconds = %U %S"] : {}}]
+    if {[catch {exec {*}$timer python3 $budget --corner $corner --out [file join $folder noise] 2>@1} output]} {
         puts stderr "run.tcl: the noise budget failed: $output"
         exit 1
     }
-    set cpu [expr {$cpu + ([clock milliseconds] - $begin) / 1000.0}]
+    set noise_seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+    regexp {noise_cpu_seconds = ([0-9.]+) ([0-9.]+)} $output -> user system
+    if {[info exists user]} {
+        set noise_seconds [expr {$user + $system}]
+    }
+    set cpu [expr {$cpu + $noise_seconds}]
+    report noise_cpu_s $noise_seconds %.0f
     if {![regexp -line {^\s*jitter_ps\s*=\s*([-+0-9.eE]+)\s*$} $output -> jitter]} {
         puts stderr "run.tcl: the noise budget printed no jitter_ps"
         exit 1
