@@ -159,6 +159,7 @@ proc model::deck {title settings} {
     # from a tenth of its last step at each breakpoint, has recovered by the falling edge.
     lappend lines \
         ".model logic_in adc_bridge(in_low=$half in_high=$half rise_delay=20p fall_delay=20p)" \
+        ".model logic_clock adc_bridge(in_low=$half in_high=$half rise_delay=100p fall_delay=100p)" \
         ".model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=2.45n t_fall=2.45n)" \
         ".model logic_high d_pullup(load=1f)" ".model logic_low d_pulldown(load=1f)" \
         ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $settings vvp]\"\] delay=2.5n"
@@ -171,7 +172,7 @@ proc model::deck {title settings} {
             if {$value ne ""} {
                 lappend lines "v$name $name 0 $value"
             }
-            lappend lines "a$name \[$name\] \[d_$name\] logic_in"
+            lappend lines "a$name \[$name\] \[d_$name\] [expr {$name eq "ref_clk" ? "logic_clock" : "logic_in"}]"
         }
         lappend digital d_$name
     }
