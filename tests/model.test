@@ -416,6 +416,15 @@ test relock-missing {a missing measure fails} -body {
     figures::relock [dict remove [relock_values $plan 300e-9 450e-9] relock2] $plan 100e6
 } -returnCodes error -match glob -result {the standby run printed no relock2}
 
+# model deck
+
+test deck-clock-after-decision {the logic's clock reaches it after a decision made on the same time point} -body {
+    set text [model::deck "test deck" {osdi ring.osdi vvp logic.vvp stop 1u}]
+    list [regexp {aref_clk \[ref_clk\] \[d_ref_clk\] logic_clock} $text] \
+        [regexp {aearly \[early\] \[d_early\] logic_in} $text] \
+        [regexp {logic_clock adc_bridge\([^)]*rise_delay=100p} $text] [regexp {logic_in adc_bridge\([^)]*rise_delay=20p} $text]
+} -result {1 1 1 1}
+
 # step response
 
 test step-delays {delays from the phase before the step, in ps} -body {

@@ -124,8 +124,10 @@ SETTINGS of `model::deck` is a dict:
 | rdata | 0 | 1 bridges rdata out |
 | count | 0 | 1 bridges div_out to the logic; otherwise its input is tied low, which saves two time points a cycle and is right only while the logic does not count (use_presets high). A counting run also sets the parameter divider_points (for example 8) |
 
-Every logic output is bridged to a node of its own name (band0, fine3, lock, ...). The logic's outputs reach the model
-2.5 ns after the reference edge and ramp over 2.45 ns. The model does not depend on where in the cycle a code
+Every logic output is bridged to a node of its own name (band0, fine3, lock, ...). The reference reaches the logic as
+its clock 100 ps after the edge and every other input 20 ps after it changes, so a decision made on the edge's time
+point is registered on that edge (design note "Detector decision racing the logic's clock"). The logic's outputs reach
+the model 2.5 ns after the reference edge and ramp over 2.45 ns. The model does not depend on where in the cycle a code
 changes, and this timing lets the solver's step recover from each code change before the reference's falling edge.
 
 ## Fits
@@ -204,21 +206,21 @@ line, so cycles more than 30% away from the end frequency in the first nanosecon
 
 ## CPU
 
-CPU time (user and system, one thread for ngspice and one for Icarus) of the model bench at tt, measured on this
-machine while other runs shared it, with the committed blocks. A model run takes about 7 time points in a reference
-cycle where a logic output changes and 2 where none does, about 4 on average.
+CPU time (user and system, one thread for ngspice and one for Icarus) of the model bench on the schematic blocks,
+from `signoff sim benches/blocks.toml model --corner C`, measured on this machine while other runs shared it. The
+bench prints each part as fit_cpu_s, rampN_cpu_s, relock_cpu_s and noise_cpu_s, with the time points of each model run.
 
-| Run | Time points | CPU (s) |
-|---|---|---|
-| block fits (seven tuning points, the phase response, the wake) | 14388 | 273 |
-| ramp at N = 6, 7, 8, 2 ms each | 788168, 796093, 698116 | 200, 202, 182 |
-| standby run, 2 ms asleep in two parts | 407236 | 134 |
-| noise budget (model/noise_budget.py) | | about 410 |
-| whole bench | | 1403 (1608 s wall) |
+| Run | ss | tt | ff |
+|---|---|---|---|
+| block fits (seven tuning points, thirteen response runs, the wake) | 338 | 417 | 604 |
+| ramp at N = 6, 7, 8, 2 ms each | 224, 189, 200 | 199, 174, 234 | 317, 261, 210 |
+| time points a ramp | 1.36 million | 1.32 million | 1.34 million |
+| standby run, 2 ms asleep in two parts (406000 time points) | 109 | 155 | 116 |
+| noise budget (model/noise_budget.py, at ss only) | 422 | | |
+| whole bench | 1482 | 1179 | 1508 |
 
-At ff, on the blocks with the temperature-flat bias, the bench without the noise budget took 1484 s, its ramps
-1.6 million time points each. At tt, with the 10-bit fine DAC, the bench took 1716 s: the block fits 453 s, the
-ramps 371, 346 and 382 s (1.8 million time points each, every ramp locked), the standby run 164 s. At ss it took
-1598 s: the block fits 376 s, the ramps 163, 177 and 172 s (about 403000 time points each, none locked, design note
-"Phase response fit at the slow corner"), the standby run 159 s and the noise budget about 550 s. This is three times the architecture's 8 minutes a corner, for the reasons given in the design note "CPU time of the
-model bench with the logic in Icarus".
+The table is from the sign-off runs before the clock bridge's delay was set apart (design note "Detector decision
+racing the logic's clock"). With it, the N = 6 ramp at ff took 971000 time points and 193 s. A locked model run takes
+2 time points a reference cycle without a change of a logic output and 7 to 12 with one, at about 0.15 ms each
+(design note "CPU time of the model bench with the logic in Icarus"). The bench stays over the architecture's
+8 minutes a corner. Before the response fit and the shorter fit runs, the bench took 1716 s at tt and 1598 s at ss.
