@@ -17,3 +17,14 @@ Fix: ref_clk reaches the logic through its own adc_bridge with 100 ps of delay, 
 arrives before the clock. This puts the logic's outputs 80 ps later in the cycle, well inside the 2.5 ns before they
 change, and the model still compares the phase at the logic's sampling edge. The 50 us rerun then held lock to its
 end, with 27327 time points against 33946.
+
+Full ramps at ff with the change, on the sign-off run's fitted parameters (recomputed from its fit files by the
+same procedures, build/dev, model):
+
+| N | Lock held | Largest detuning | Time points | CPU (s) |
+|---|---|---|---|---|
+| 6 | yes | 0.0895% | 970844 | 193 |
+| 7 | yes | 0.0908% | 966279 | 221 |
+| 8 | yes | 0.0904% | 965459 | 236 |
+
+The standby run on the same fits relocked in 46 and 47 cycles, against 48 and 56.9 before.

@@ -1,0 +1,32 @@
+# Relock of the model bench at the three corners
+
+The model bench's standby run locks from presets at N = 8, sleeps 1 ms while the die moves by 10 C, wakes, and sleeps
+again while it moves back. With the pull fitted from single edges (design note "Phase response fit at the slow
+corner") the sign-off runs (`signoff sim benches/blocks.toml model --corner C`, schematic blocks, model) gave, in
+reference cycles from sleep_req falling to lock:
+
+| Corner | First wake | Second wake | Wake fit: dead time, start, time constant |
+|---|---|---|---|
+| ss (cooled by 10 C, then back) | 58 | 62 | 45 ns, -69%, 9.2 ns |
+| tt | 62 | 52.9 | 35 ns, -53%, 7.4 ns |
+| ff | 48 | 56.9 | 28 ns, -39%, 6.0 ns |
+
+The specification asks for 50. The earlier fit gave 44.9 and 48 at tt, with a five-term pull that over-corrected.
+
+The logic's own bench already misses 50 by two cycles with a fixed ring (design note "Relock after a wake against the
+wake budget"): the architecture's wake sequence and gear schedule take 52 cycles for a 0.5% shift. The model adds the
+transistor wake of each corner, in which the ring stands still for 28 to 45 ns after sleep falls and then starts 39 to
+69% slow. These runs were made before the logic's clock was bridged apart from the decision (design note "Detector
+decision racing the logic's clock"); dev reruns with that change, on the same fits, are listed below.
+
+| Corner | First wake | Second wake |
+|---|---|---|
+| ss | 50 | 55 |
+| tt | 44 | 48.9 |
+| ff | 46 | 47 |
+
+With the clock set apart, tt and ff relock within 50 and ss misses by 5 cycles, its wake being the slowest: the ring
+stands still for 45 ns and starts 69% slow.
+
+Not met at ss. A shorter wake sequence in the architecture (the logic's note) or a faster wake of the bias and ring
+at ss would close it, and neither is the model's to change. The dev figures are to be confirmed by sign-off runs.
