@@ -26,11 +26,13 @@ First review
        always counts the same crossing.
      - Loop bench at tt on the first-cut blocks, settling runs: from the quarter-period start lock in 81 cycles, and
        from the wrong-polarity lock point (``make loop-wrong``) lock in 95 cycles with div_invert set to 1 by pol,
-       each held 100 cycles. With the 6 um injection switches the sign-off run's transistor runs counted the right
-       crossing at tt and ff, but at ss set div_invert to 0 and counted the other one, 448 to 586 ps from the
-       detector clock, the failing case itself: the pol sample is timed by gate delay and reaches the next tap edge at ss (open and
-       listed, loop_polarity, doc/notes/loop-polarity-ss.md). Logic unit test of pol to div_invert for both
-       values. Not run at N = 6, 7.
+       each held 100 cycles. With the 6 um injection switches the transistor run at ss set div_invert to 0 and
+       counted the other crossing, the failing case itself, because the pol sample was timed by gate delay from
+       pulse 1 and reached the next tap edge; the aligner now clocks pol from replica B's trigger, one ring stage
+       later at every corner (doc/notes/loop-polarity-ss.md). Sign-off run's transistor runs of this release:
+       div_invert 1, 1 and 0 at tt, ss and ff, each counting the crossing the detector clock is set for, 11 to 16 ps
+       from it after the trim search. Logic unit test of pol to div_invert for both values. The settling run at ss
+       counted the wrong crossing from its 1% preset (listed, settling_polarity). Not run at N = 6, 7.
    * - DR2
      - div_align leaves a logic flip-flop 0.5 to 1.8 ns after the reference edge, more than a ring period, so the
        restart cycle, and with it the divided edge, depends on the corner.
@@ -74,9 +76,10 @@ First review
      - high
      - det_delay copies the path from replica A's input to the divided edge, starting its tap copy where the ring is
        released rather than at the pulse's trailing edge, then a 5-bit trim (DR12).
-     - The skew bench (run outside CI) puts the zero at trim code 14 at tt, near code 16 at ss, and just beyond
-       code 0 at ff (+9.5 ps left at code 0); listed (trim_search). The loop bench's transistor run prints the skew
-       at trim 16.
+     - The skew bench (run outside CI) puts equal crossings near trim code 22 at tt and 20 at ss and below code 0 at
+       ff. The sign-off run's transistor loop searches the trim in lock: it ends at code 31 at tt, 28 at ss and 29 at
+       ff, with the crossings 13.7, 15.6 and 11.4 ps apart, the detector's own zero lying off equal crossings; listed
+       (trim_search, detector_offset).
    * - DR7
      - Switches across two stages and a divider buffer on one node load the ring unevenly, a 3.4 ps systematic
        spacing error.
@@ -140,8 +143,10 @@ revised plan with the first loop's measured figures.
      - The skew bench (run outside CI) put the detector clock 531 ps after the divided edge with the first copy,
        about 90 ps before it at trim 16 with a shorter fixed path, and with four inverters added to that path +2.4 ps
        at code 16 at tt (-1.5 ps after the search, at code 14), near zero at code 16 at ss, and +9.5 ps at code 0 at
-       ff, just beyond the trim (doc/notes/det-delay-fixed-delay.md). The loop bench's transistor run holds the trim
-       at 16; open and listed (trim_search, trim_drift).
+       ff, just beyond the trim (doc/notes/det-delay-fixed-delay.md). With the trim's bits at 1, 2, 4, 7 and 14
+       units equal crossings lie near code 22 at tt, 20 at ss and below code 0 at ff: the copy is gates only and
+       does not track the ring-time part of the divided path over process. The loop bench's transistor run now
+       searches the trim in lock (DR6); open and listed (trim_search, trim_drift).
    * - DR13
      - The fine DAC's binary carry 256 to 254 kicked ph0 by 120 ps.
      - high

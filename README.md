@@ -35,42 +35,42 @@ in `signoff/pending`, which CI prints.
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | lowest and highest frequency (MHz) | osc | 362, 1280 | 284, 1054 | 469, 1570 | at most 600, at least 800 |
-| least band overlap (%) | osc | 87.8 | 82.4 | 91.6 | 10 |
-| fine span less the drift from -40 to 125 C (%) | osc | 28.8 | 24.3 | 29.0 | 0 |
-| ring slope at the 800 MHz codes (% per C) | osc | 0.025 | 0.014 | 0.022 | 0.05 (own row) |
-| fine span (%), LSB (%), ten bits | osc | 29.6, 0.031 | 27.6, 0.029 | 32.4, 0.034 | 26, 0.06 (own rows) |
+| least band overlap (%) | osc | 87.7 | 82.1 | 91.5 | 10 |
+| fine span less the drift from -40 to 125 C (%) | osc | 28.7 | 24.2 | 29.1 | 0 |
+| ring slope at the 800 MHz codes (% per C) | osc | 0.025 | 0.014 | 0.021 | 0.05 (own row) |
+| fine span (%), LSB (%), ten bits | osc | 29.5, 0.031 | 27.5, 0.029 | 32.4, 0.034 | 26, 0.06 (own rows) |
 | largest ph0 kick of a fine step across 511/512 and 512/510 (ps) | dac_step | 2.70 | 2.54 | 2.54 | 3 (own row) |
-| right count and sign of the correction, 16 tracked cycles | loop, transistor run | yes | yes, on the wrong crossing | yes | |
-| detector clock against the divided edge at trim 16 (ps) | loop, transistor run | 9.3 | 516 | 11.6 | |
-| reference spur on ph0 over the 16 tracked cycles (dBc) | loop, transistor run | -33.4 | -22.5 | -37.7 | -32 |
-| supply power of the analog blocks over the same cycles (mW) | loop, transistor run | 9.27 | 7.56 | 11.52 | 12 at tt |
+| div_invert set from pol; right count and sign of the correction | loop, transistor run | 1; yes | 1; yes | 0; yes | |
+| detector trim after the in-lock search from 16; crossings apart there (ps) | loop, transistor run | 31; 13.7 | 28; 15.6 | 29; 11.4 | |
+| reference spur on ph0 over the 16 tracked cycles (dBc) | loop, transistor run | -38.6 | -35.0 | -35.2 | -32 |
+| supply power of the analog blocks over the same cycles (mW) | loop, transistor run | 9.25 | 7.60 | 11.53 | 12 at tt |
 | reference cycles to lock, held 100 cycles | loop, settling run | not in CI | not in CI | not in CI | 100 |
-| failed checks of the logic bench; outputs unknown after reset | logic | 2; 0 | | | 0; 0 |
+| supply current asleep, reference running and held low (uA) | standby, analog top asleep | 6.69, 1.10 | 7.35, 2.02 | 6.68, 0.85 | 5 at tt (stretch) |
+| phases not parked and outputs not clamped asleep; restarts at power-up | standby, analog top asleep | 0; 0 | 0; 0 | 0; 0 | 0; 0 (own rows) |
+| failed checks of the logic bench; outputs unknown after reset | logic | 1; 0 | | | 0; 0 |
 | ring core alone, band 0, 1.79 mA (MHz) | ring (ring_core configuration) | 1259 | 1175 | 1357 | 800 |
 
 The loop bench uses the specification's two-run form, because the whole loop on transistors takes over an hour of
-one core a corner. The sign-off run makes the first of the two runs; the settling run now takes about an hour of one
-core a corner itself, with det_delay's copies on transistors, so it runs by `make loop` outside CI and lock_cycles is
-listed:
+one core a corner. The sign-off run makes the first of the two runs. The settling run took 1281 s of one
+core at ss in its present form and the transistor run takes 1531 to 2191 s a corner, together over the loop's share,
+so the settling run is made by `make loop` outside CI and lock_cycles is listed.
 
 - the transistor run: the whole analog top on transistors with the logic, from power-up at the codes for zero
-  detuning that the bench's own tuning run finds, through the injection pull-in and the divider restart, to 16
-  tracked reference cycles. It checks the count (one divided edge a reference cycle, within half a ring period of the
-  detector clock) and the sign of the correction (the code follows the decisions and the divided edge moves onto the
-  detector clock), and gives power and spur over the 16 tracked cycles and the detector's skew. The trim is held at
-  mid scale: det_delay's zero lies outside the trim range (signoff/pending, trim_search), so the logic's search, which
-  the logic bench runs around the model, would only run to the end of the range.
+  detuning that the bench's own tuning run finds, through the injection pull-in, the polarity read and the divider
+  restart, the logic's search of the detector trim in lock with the integrator frozen, and 16 tracked reference
+  cycles. It checks the count (one divided edge a reference cycle, within half a ring period of the detector clock)
+  and the sign of the correction (the code follows the decisions and the divided edge moves onto the detector
+  clock), and gives power and spur over the 16 tracked cycles and the detector's skew.
 - the settling run: the oscillator (bias, fine DAC, ring core and its fourteen buffers) and the divider are the
-  behavioural models of benches/behavioural, the oscillator fitted to the tuning run at the same corner and the tap
-  buffer's and divider's delays to the transistor run; ref_buffer, the pulse generators, det_delay, the aligner and
-  the detector stay transistors. It starts with the fine code 1% high, the transistor run's trim, and the ring a
-  quarter period from a lock point, and runs until lock is declared and then held for 100 cycles,
-  checked on the waveforms.
+  behavioural models of benches/behavioural, fitted to the tuning run at the same corner, and det_delay is a fixed
+  delay at the transistor run's measured delay; ref_buffer, the pulse generators, the aligner and the detector stay
+  transistors. It starts with the fine code 1% high, the transistor run's trim, and the ring a quarter period from
+  a lock point, and runs until lock is declared and then held for 100 cycles, checked on the waveforms.
 
-`lock_cycles` is printed only when both runs pass. The count, sign and spur figures above are from the transistor
-runs of `signoff sim` at each corner. At ss the run set div_invert to 0
-and counted tap5's crossing, half a ring period from the one the detector clock is set for, so the decisions all
-went one way and the code walked from 386 to 322 (doc/notes/loop-polarity-ss.md, listed as loop_polarity).
+The aligner reads pol on a clock taken from replica B's trigger, one ring stage after pulse 1's, so that the sample
+keeps clear of the counted tap's edges at every corner (doc/notes/loop-polarity-ss.md). The trim search ends at the
+range's end at tt, because the detector's decision turns with the crossings 11 to 16 ps apart (listed, trim_search
+and detector_offset).
 
 ### Benches run outside CI
 
@@ -83,45 +83,50 @@ and estimate; the Run column names the bench.
 |---|---|---|---|---|---|
 | wake to within 0.3% of the held frequency (ns) | standby | 75.6 | 94.7 | 55.4 | 100 (own row) |
 | wake with div_invert held at 1: right count, restarts other than the logic's | standby | yes, 0 | yes, 0 | yes, 0 | yes, 0 (own rows) |
-| phases not parked, outputs not clamped asleep | standby | 0 | 0 | 0 | 0 (own row) |
-| supply current asleep, reference running and held low (uA) | standby | 35.5, 1.10 | | | 5 at tt (stretch) |
-| lock range, N = 8, both pulses (%) | inject, 6 um injection switches | 2.19 | 1.56 | 2.19 | 1.5 |
-| lock range with both pulses over pulse 1 alone | inject, same runs | 2.19 | 1.56 | 2.19 | 1.6 (stretch) |
-| worst replica error against a ring stage, N = 6, 7, 8 (ps) | inject, drives set for the falling edge | 15.6 | 36.0 | 18.9 | 3 (own row) |
-| phase spacing error, worst sample (ps) | phases, 5, 2 and 2 of 16 samples, 2 um switches, nine-bit DAC | 11.2 | 6.4 | 6.9 | 6 |
-| phase spacing without mismatch, locked at 800, 700, 600 MHz (ps) | phases | 1.7, 3.0, 3.4 | 2.0, 2.5, 2.7 | 1.8, 3.3, 5.8 | 6 |
-| detector clock after the divided edge at trim 16; after the search (ps) | skew, N = 8 | +2.4; -1.5 at code 14 | +7.8 and +1.7 on two cycles; not settled | +27.4; +9.5 at code 0 | 10 after the search |
-| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.244 | no lock (pull fit) | 0.18 (nine bits) | 0.75 |
-| cycles to lock after 1 ms asleep and 10 C (worst of +10, -10 C) | model | 48 | no lock (pull fit) | 52.9 (nine bits) | 50 |
-| rms jitter, 10 kHz to 50 MHz (ps, estimate) | noise budget, first-cut bias and fine DAC | 13.5 | 12.3 | 22.7 | 8 at ss |
-| the same, ten-bit fine DAC with its filter | noise budget alone; model bench at ss | 2.58 | 2.55; 2.92 | not run | 8 at ss |
-| model against transistors after a reference step of T/8 (%) | loop, transistor run with the step | 99.6 | 2412 | not run | 20 |
+| lock range, N = 8, both pulses (%) | inject, probes entered from the last held phase | 0 (probe judged lost at 0.094) | at least 1.50 | at least 1.50 | 1.5 |
+| the same, each probe from a reload (%) | inject, previous release | 2.19 | 1.56 | 2.19 | 1.5 |
+| lock range with both pulses over pulse 1 alone | inject, probes from the last held phase | 0 | 1.81 | 1.26 | 1.6 (stretch) |
+| worst replica error against a ring stage, N = 6, 7, 8 (ps) | inject | 15.7 | 35.9 | 19.1 | 3 (own row) |
+| phase spacing error, worst sample (ps) | phases, 5, 2 and 2 of 16 samples | 11.8 | 13.4 | 7.0 | 6 |
+| phase spacing locked at 700 and 600 MHz, worst sample (ps) | phases, same samples | 13.1, 19.6 | 23.9, 27.9 | 7.7, 12.3 | 6 (own row) |
+| phase spacing without mismatch, locked at 800, 700, 600 MHz (ps) | phases | 4.2, 4.5, 6.6 | | | 6 |
+| equal crossings of detector clock and divided edge, trim code | skew, N = 8, trim of 1, 2, 4, 7, 14 units | near 22 | near 20 | below 0 | |
+| largest trim step, trim range (ps) | pulse | 2.51, 56.7 | 4.15, 95.9 | 1.53, 33.0 | 5 (own row) |
+| det_delay power (mW), current asleep (uA) | pulse | 0.561, 0.075 | 0.468, 0.261 | 0.723, 0.056 | 0.3 at tt (own row) |
+| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.084 | 0.365 | lost lock (clock race, since fixed) | 0.75 |
+| cycles to lock after 1 ms asleep and 10 C (worst of +10, -10 C) | model | 62 | 62 | 56.9 | 50 |
+| rms jitter, 10 kHz to 50 MHz (ps, estimate) | model bench | not run | 2.54 | not run | 8 at ss |
+| the same, with the injection path from .noise (ps, estimate) | noise budget alone | 3.13 | 2.93 | 3.01 | 8 at ss |
+| model against transistors after a reference step of T/8 (%) | loop, transistor run with the step, previous release | 99.6 | 2412 | not run | 20 |
 
-The noise budget is an estimate from the impulse sensitivity of 20 charge kicks in one transient and .noise at 12
-points of the cycle, shaped by the injection's measured correction; ngspice has no periodic noise analysis and its
-devices are silent in transient. Almost all of it is the current noise that the bias and fine DAC feed into the
-ring (doc/notes/noise-supply-current.md). The ten-bit fine DAC carries a low-pass filter on the base mirror's gate
-with a wake bypass, which brings it to 2.6 ps at ss (doc/notes/fine-dac-noise-filter.md). doc/phase_noise.png shows
-the budget by source from its ss run on the first-cut bias and fine DAC, before the filter.
+The lock range row's probes after a lost one start from the last held phase, read after the pulses, so the ring
+slips or rings and the next probe can be judged lost (doc/notes/inject-lock-probes.md): the figures of this release
+are lower bounds, and the tt figure is that bench's fault, not the ring's.
+
+The noise budget is an estimate from the impulse sensitivity of charge kicks in one transient and .noise at points of
+the cycle, shaped by the injection's measured correction; ngspice has no periodic noise analysis and its devices are
+silent in transient. Almost all of it is the current noise that the bias and fine DAC feed into the ring
+(doc/notes/noise-supply-current.md), and the injection path adds 1.2 to 1.5 ps an edge (doc/notes/noise-injection-path.md).
+doc/phase_noise.png shows the budget by source from its ss run.
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
-The model's figures at tt and ss ran on the ten-bit fine code on 2026-12-21; at ss the pull that the model fits from
-the inject runs is not a phase response (doc/notes/model-pull-fit-ss.md), so no ramp locked there. The ff figures are
-from the nine-bit code of the previous release. The step comparison ran with `tclsh benches/loop.tcl transistor step`
-(doc/notes/loop-model-step.md).
+The model's figures are from `signoff sim benches/blocks.toml model --corner C` on 2026-12-21, with the pull fitted
+from single edges on a free-running ring. The ff ramps lost lock because a decision reached the logic at the same
+instant as its clock; with a 100 ps clock bridge, runs from the same fits held every ff ramp with 0.091% and relocked
+in 44 to 55 cycles (doc/notes/model-decision-clock-race.md, doc/notes/model-relock-corners.md), which no sign-off
+run has repeated yet.
 
 Block benches (`make bench BENCH=NAME CORNER=C`, schematic blocks):
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| pulse | trim span and largest step (ps) | 62.2, 2.95 | 105.2, 4.69 | not run |
-| pulse | det_delay power (mW), current asleep (uA) | 0.563, 0.074 | 0.470, 0.261 | not run |
 | divider | clock to output at /8 (ps) | 525 | 697 | 408 |
+| divider | pol sample after the tap's rise (ps), aligner clocked from replica B | 365 | | |
 | buffer | delay, rise and fall into 20 fF (ps) | 202, 46, 41 | 256, 59, 54 | 154, 37, 33 |
 | detector | input-referred offset (ps) | -1.1 | 4.2 | -3.9 |
 
-The divider, buffer and detector benches were not run again in this release; the divider, the phase buffer and bbpd are unchanged.
+The buffer and detector benches were not run again in this release; the phase buffer and bbpd are unchanged.
 
 ## Sign-off
 
@@ -144,7 +149,7 @@ the SKY130 kit under PDK_ROOT):
 | Command | What it does |
 |---|---|
 | `make test` | the logic and measurement unit tests, then `signoff run` on each configuration (what CI runs) |
-| `make loop` | the loop bench at tt in its two-run form, transistor run and settling run, about an hour |
+| `make loop` | the loop bench at tt in its two-run form, transistor run and settling run, about 40 minutes of one core |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner, from the sign-off configuration or benches/blocks.toml |
 | `make loop-wrong` | the loop bench at tt started at the wrong-polarity lock point |
 | `make loop-whole` | the settling run at tt with every block on transistors, about an hour |
@@ -174,19 +179,20 @@ one core a corner (user and system), from the runs above and the notes they name
 
 | Bench | tt | ss | ff | In CI |
 |---|---|---|---|---|
-| osc | 432 s | 317 s | 656 s | yes |
-| dac_step | 92 s | 75 s | 104 s | yes |
-| loop, tuning and transistor run | 1670 s | 1370 s | 1979 s | yes |
+| osc | 151 s | 118 s | 206 s | yes |
+| dac_step | 81 s | 81 s | 87 s | yes |
+| loop, tuning, trim search and transistor run | 2024 s | 1531 s | 2191 s | yes |
+| standby, analog top asleep | 44 s | 44 s | 45 s | yes |
+| logic (once) | 182 s | | | yes |
+| ring (ring_core configuration) | 38 s | 36 s | 37 s | yes |
 | loop, transistor run with the T/8 step | 2918 s | 2181 s | not run | no |
-| loop, settling run | about an hour | about an hour | about an hour | no |
-| logic (once) | 247 s | | | yes |
-| ring (ring_core configuration) | 38 s | 30 s | 36 s | yes |
-| standby, with the div_invert wake | 962 s | 935 s | about 1400 s | no |
-| inject, both searches | 1573 s | 1290 s | 1243 s and 927 s in two runs | no |
-| phases, one of 16 samples | 304 to 378 s | 302 to 323 s | 422 to 426 s | no |
-| model, fits and runs | 1716 s | 1598 s | 1484 s (nine bits, no noise budget) | no |
-| noise budget | 589 s | 544 s | not run | no (inside model) |
-| skew, one case | 752 s | 642 s | 1414 s | no |
+| loop, settling run | | 1281 s | | no |
+| standby, with the wakes | 962 s | 935 s | about 1400 s | no |
+| inject, both searches | 935 s | 712 to 735 s | 1116 s | no |
+| phases, one of 16 samples, and the code search once a corner | 325 to 387 s, 141 to 189 s | 225 to 274 s | 400 to 562 s | no |
+| model, fits, ramps and standby run | 1179 s | 1060 s | 1508 s | no |
+| noise budget, inside the model bench at ss | 367 s | 422 to 454 s | 752 s | no |
+| skew, one case | 560 to 627 s | 559 s | 1163 s | no |
 
 .ci/run printed 1960 s of wall time and 6557 s of CPU (109 minutes, user and system) for the whole of CI, in a fresh
 clone on this 8-core machine on 2026-12-21, with both configurations ending in SIGNOFF OPEN.
