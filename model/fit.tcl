@@ -770,15 +770,14 @@ proc fit::corner {folder corner_temperature} {
     }
 
     # replica a against a ring stage at 27, -40 and 125 C (points 4 to 6); the detector's zero is put at
-    # det_trim 16 at 27 C, and the trim step is the architecture's 5 ps
+    # det_trim 16 at 27 C, and the trim is det_delay's weighted load at the model's tt unit
     if {[llength $replica] != 7 || [llength $periods] != 7} {
         error "the fit run printed [llength $replica] replica delays and [llength $periods] periods, not 7"
     }
     set lags [lmap delay [lrange $replica 4 6] period [lrange $periods 4 6] {expr {($delay - $period / 6.0) * 1e-12}}]
     lassign [line {27 -40 125} $lags] lag_intercept lag_slope
-    set trim_step 5e-12
     dict set figures fit_skew_slope_ps_per_c [expr {-$lag_slope * 1e12}]
     set parameters [dict merge $law $pull [dict filter $wake key wake_delay wake_step wake_tau] \
-        [dict create skew_slope [expr {-$lag_slope}] skew_trim_step $trim_step skew_offset [expr {-16 * $trim_step}]]]
+        [model::trim_parameters] [dict create skew_slope [expr {-$lag_slope}]]]
     return [dict create law $law parameters $parameters figures $figures cpu [dict get $run cpu] wake_problem $wake_problem]
 }

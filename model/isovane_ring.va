@@ -40,9 +40,15 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
     parameter real pull_shift = 0;
     parameter real single_share = 0.6;
 
-    // detector: skew of the divided edge ahead of the detector clock at zero phase, at 27 C
+    // detector: skew of the divided edge ahead of the detector clock at zero phase, at 27 C. The trim
+    // adds load in units (weights of bits 0 to 4), not a binary code
     parameter real skew_offset = -80e-12;
-    parameter real skew_trim_step = 5e-12;
+    parameter real skew_trim_unit = 2.025e-12;
+    parameter integer trim_weight0 = 1 from [1:inf);
+    parameter integer trim_weight1 = 2 from [1:inf);
+    parameter integer trim_weight2 = 4 from [1:inf);
+    parameter integer trim_weight3 = 7 from [1:inf);
+    parameter integer trim_weight4 = 14 from [1:inf);
     parameter real skew_slope = 0;
     parameter real skew_width = 0.5e-12;
 
@@ -71,7 +77,8 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
         band = (V(band0) + 2 * V(band1) + 4 * V(band2) + 8 * V(band3) + 16 * V(band4)) / vdd;
         fine = (V(fine0) + 2 * V(fine1) + 4 * V(fine2) + 8 * V(fine3) + 16 * V(fine4)
               + 32 * V(fine5) + 64 * V(fine6) + 128 * V(fine7) + 256 * V(fine8) + 512 * V(fine9)) / vdd;
-        trim = (V(trim0) + 2 * V(trim1) + 4 * V(trim2) + 8 * V(trim3) + 16 * V(trim4)) / vdd;
+        trim = (trim_weight0 * V(trim0) + trim_weight1 * V(trim1) + trim_weight2 * V(trim2)
+              + trim_weight3 * V(trim3) + trim_weight4 * V(trim4)) / vdd;
         ratio = min(6 + min(max(V(div_sel0) / vdd, 0), 1) + 2 * min(max(V(div_sel1) / vdd, 0), 1), 8);
         invert = min(max(V(div_invert) / vdd, 0), 1);
         align = min(max(V(div_align) / vdd, 0), 1);
@@ -138,7 +145,7 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
         // detector decision, pol (the raw tap at pulse 1) and the divided clock
         divided = relative - V(count) - count_start - 0.5 * invert;
         divided = divided - ratio * floor(divided / ratio + 0.5);
-        skew = skew_offset + skew_trim_step * trim + skew_slope * celsius;
+        skew = skew_offset + skew_trim_unit * trim + skew_slope * celsius;
         V(early) <+ awake * vdd * 0.5 * (1 + tanh((divided / (ratio * fref) + skew) / skew_width));
         V(pol) <+ awake * vdd * 0.5 * (1 + tanh(10 * cos(2 * `M_PI * relative)));
         V(div_out) <+ awake * vdd * 0.5 * (1 + tanh(2 * sin(2 * `M_PI * (cycle + divided / ratio))));

@@ -2,11 +2,18 @@ namespace eval model {
     variable vdd 1.8
     variable fref 100e6
 
+    # det_delay's trim loads in units, bit 0 first
+    variable trim_weights {1 2 4 7 14}
+
+    # delay of one trim unit at tt: the pulse bench's range over the 28 units of code 31 (56.7 ps, schematic).
+    # Its printed mean step, 1.83 ps, is that range over 31 codes and is not a unit
+    variable trim_unit 2.025e-12
+
     # parameters before any fit: a ring near the transistors' tt tuning, for decks that need no fit
     variable defaults {
         f_band0 1.05e9 band_slope 0.06 fine_span 0.27 temp_linear 0 temp_square 0 frequency_scale 1
         pull_offset 0 pull_sin1 0.06 pull_steepness 0 pull_shift 0 single_share 0.6
-        skew_offset -80e-12 skew_trim_step 5e-12 skew_slope 0
+        skew_slope 0
         wake_delay 10e-9 wake_step 0.3 wake_tau 20e-9 phase_start 0.2 count_start 3
     }
 
@@ -20,6 +27,65 @@ namespace eval model {
     variable logic_outputs {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
         inj_en inj2_en div_sel0 div_sel1 div_invert div_align det_trim0 det_trim1 det_trim2 det_trim3 det_trim4
         sleep lock cal_fail rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 fine9}
+}
+
+# the model's trim parameters for a weight list and a unit, with the detector's zero at code 16 at 27 C.
+# Every weight must be at most one more than the sum below it, else the sequencer's search from the top
+# leaves loads it cannot reach
+proc model::trim_parameters {{weights {}} {unit {}}} {
+    variable trim_weights
+    variable trim_unit
+    if {$weights eq {}} {
+        set weights $trim_weights
+    }
+    if {$unit eq {}} {
+        set unit $trim_unit
+    }
+    if {![string is list $weights] || [llength $weights] != 5} {
+        error "model::trim_parameters: \"$weights\" is not a list of five trim weights"
+    }
+    if {![string is double -strict $unit] || $unit <= 0 || $unit > 1e-10} {
+        error "model::trim_parameters: trim unit \"$unit\" is not a delay between 0 and 100 ps"
+    }
+    set parameters [dict create skew_trim_unit $unit]
+    set below 0
+    set bit 0
+    foreach weight $weights {
+        if {![string is integer -strict $weight] || $weight < 1} {
+            error "model::trim_parameters: weight \"$weight\" of bit $bit is not a positive integer"
+        }
+        if {$weight > $below + 1} {
+            error "model::trim_parameters: weight $weight of bit $bit leaves a gap above the $below units below it"
+        }
+        dict set parameters trim_weight$bit $weight
+        incr below $weight
+        incr bit
+    }
+    dict set parameters skew_offset [expr {-[trim_units 16 $weights] * $unit}]
+    return $parameters
+}
+
+# load of a trim code in units
+proc model::trim_units {code {weights {}}} {
+    variable trim_weights
+    if {$weights eq {}} {
+        set weights $trim_weights
+    }
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "model::trim_units: code \"$code\" is outside 0 to 31"
+    }
+    set total 0
+    foreach weight $weights level [bits $code 5] {
+        incr total [expr {$level * $weight}]
+    }
+    return $total
+}
+
+# detector skew that a trim code adds, s
+proc model::trim_skew {code {weights {}} {unit {}}} {
+    set parameters [trim_parameters $weights $unit]
+    set weights [lmap bit {0 1 2 3 4} {dict get $parameters trim_weight$bit}]
+    return [expr {[trim_units $code $weights] * [dict get $parameters skew_trim_unit]}]
 }
 
 proc model::bits {value count} {
@@ -98,6 +164,8 @@ proc model::values {log} {
     }
     return $result
 }
+
+set model::defaults [dict merge $model::defaults [model::trim_parameters]]
 
 proc model::require {values names what} {
     foreach name $names {

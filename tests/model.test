@@ -439,12 +439,69 @@ test named-garbled {a value that is not a number fails} -body {
     figures::named "point_mhz = 800\npoint_mhz = nan" point_mhz
 } -returnCodes error -match glob -result {point_mhz = nan is not a number}
 
+# trim weights
+
+test trim-known {code 21 (bits 0, 2 and 4) is 19 units, 38.475 ps at the tt unit} -body {
+    list [model::trim_units 21] [near [model::trim_skew 21] 38.475e-12 1e-16]
+} -result {19 1}
+
+test trim-ends {code 0 adds nothing and code 31 the whole 28 units} -body {
+    list [model::trim_units 0] [model::trim_units 31] [near [model::trim_skew 31 {} 3.09e-12] 86.52e-12 1e-16]
+} -result {0 28 1}
+
+test trim-top-bits {each top bit carries its own weight, 7 and 14, not 8 and 16} -body {
+    list [model::trim_units 8] [model::trim_units 16] [model::trim_units 15] [model::trim_units 24]
+} -result {7 14 14 21}
+
+test trim-parameters {the model's parameters carry the weights and put the zero at code 16} -body {
+    set parameters [model::trim_parameters]
+    list [lmap bit {0 1 2 3 4} {dict get $parameters trim_weight$bit}] [dict get $parameters skew_trim_unit] \
+        [near [dict get $parameters skew_offset] [expr {-14 * 2.025e-12}] 1e-18]
+} -result {{1 2 4 7 14} 2.025e-12 1}
+
+test trim-defaults {decks without a fit use the same trim} -body {
+    list [dict get $model::defaults trim_weight4] [dict get $model::defaults skew_trim_unit]
+} -result {14 2.025e-12}
+
+test trim-code-high {code 32 is beyond five bits} -body {
+    model::trim_units 32
+} -returnCodes error -result {model::trim_units: code "32" is outside 0 to 31}
+
+test trim-code-negative {a negative code fails} -body {
+    model::trim_skew -1
+} -returnCodes error -result {model::trim_units: code "-1" is outside 0 to 31}
+
+test trim-code-garbled {a code that is not an integer fails} -body {
+    model::trim_units 3.5
+} -returnCodes error -result {model::trim_units: code "3.5" is outside 0 to 31}
+
+test trim-weights-short {four weights are too few} -body {
+    model::trim_parameters {1 2 4 7}
+} -returnCodes error -result {model::trim_parameters: "1 2 4 7" is not a list of five trim weights}
+
+test trim-weights-garbled {a weight that is not a number fails} -body {
+    model::trim_parameters {1 2 x 7 14}
+} -returnCodes error -result {model::trim_parameters: weight "x" of bit 2 is not a positive integer}
+
+test trim-weights-zero {a zero weight fails} -body {
+    model::trim_parameters {1 2 4 0 14}
+} -returnCodes error -result {model::trim_parameters: weight "0" of bit 3 is not a positive integer}
+
+test trim-weights-gap {a weight more than one over the sum below it leaves loads the search cannot reach} -body {
+    model::trim_parameters {1 2 4 7 16}
+} -returnCodes error -result {model::trim_parameters: weight 16 of bit 4 leaves a gap above the 14 units below it}
+
+test trim-unit-garbled {a unit that is not a delay fails} -body {
+    list [catch {model::trim_parameters {} abc}] [catch {model::trim_parameters {} -2e-12}] \
+        [catch {model::trim_parameters {} 2.025}]
+} -result {1 1 1}
+
 # the model itself, in ngspice
 
 set device_folder [file join $scratch device]
 file mkdir $device_folder
 
-proc static_phase {sampled {extra {}}} {
+proc static_phase {sampled {extra {}} {trim 0}} {
     global device_folder
     set osdi [file join $device_folder isovane_ring.osdi]
     if {![file exists $osdi]} {
@@ -455,13 +512,14 @@ proc static_phase {sampled {extra {}}} {
     set lines [list "isovane model test: static phase" "vdelay ref_delay 0 0" "vtemp temp 0 27" "vzero zero 0 0" \
                    "vhigh high 0 1.8" \
                    "nring ref_delay temp zero high high zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
-                   "+ zero high zero zero zero zero zero zero zero ref_clk early pol div_out phase detuning ring" \
+                   "+ zero high zero zero [lmap level [model::bits $trim 5] {expr {$level ? "high" : "zero"}}]" \
+                   "+ ref_clk early pol div_out phase detuning ring" \
                    ".model ring isovane_ring f_band0=802e6 pull_sin1=0.05 wake_delay=0 wake_tau=1p phase_start=0.1 sampled=$sampled $extra" \
                    ".control" "pre_osdi $osdi" "tran 0.1n 1u 0 1n uic" \
                    "let phase_end = 0" "meas tran phase_end find v(phase) at=0.992u" "echo \"phase_end = \$&phase_end\"" \
                    "let early_end = -1" "meas tran early_end find v(early) at=0.992u" "echo \"early_end = \$&early_end\"" \
                    ".endc" ".end"]
-    model::values [dict get [model::ngspice $device_folder static$sampled[string length $extra] [join $lines \n]] log]
+    model::values [dict get [model::ngspice $device_folder static$sampled[string length $extra]_$trim [join $lines \n]] log]
 }
 
 # 802 MHz against 800 MHz at N = 8 drifts 0.02 cycles a reference cycle, which the pull 0.05 sin(4 pi theta)
@@ -486,6 +544,13 @@ test device-early {the decision turns with the skew: early when the divided edge
     list [dict get [static_phase 0 "count_start=0 skew_offset=-20e-12"] early_end] \
         [dict get [static_phase 0 "count_start=0 skew_offset=-60e-12"] early_end]
 } -result {1.8 0}
+
+# the divided edge leads by 41 ps, so with 4 ps a unit and skew_offset -130 ps the decision turns between 22 and
+# 23 units: code 24 (7 + 14 units) is late, code 27 (1 + 2 + 7 + 14) early. Binary weights would make 24 early.
+test device-trim-weights {the trim moves the detector's zero by its weighted units} -body {
+    set extra "count_start=0 skew_offset=-130e-12 skew_trim_unit=4e-12"
+    list [near [dict get [static_phase 0 $extra 24] early_end] 0 1e-3] [near [dict get [static_phase 0 $extra 27] early_end] 1.8 1e-3]
+} -result {1 1}
 
 test device-step {the first pull after a step of T/8 is the pull at T/8, 0.06 cycles or 75 ps} -body {
     set response [model::step_response $device_folder [file join $device_folder isovane_ring.osdi] {pull_sin1 0.06}]
@@ -522,7 +587,7 @@ proc restart_run {name skew} {
                    "valign align 0 pwl(0 0 3.005u 0 3.00745u 1.8 3.015u 1.8 3.01745u 0)" \
                    "nring ref_delay temp zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
                    "+ zero zero zero high zero align zero zero zero zero zero ref_clk early pol div_out phase detuning ring" \
-                   ".model ring isovane_ring f_band0=800e6 temp_linear=0.01 wake_delay=0 wake_step=0 phase_start=3.05 count_start=0 skew_offset=$skew skew_trim_step=0" \
+                   ".model ring isovane_ring f_band0=800e6 temp_linear=0.01 wake_delay=0 wake_step=0 phase_start=3.05 count_start=0 skew_offset=$skew skew_trim_unit=0" \
                    ".control" "pre_osdi $osdi" "tran 0.1n 3.4u 0 1n uic" \
                    "let phase_end = 0" "meas tran phase_end find v(phase) at=3.35u" "echo \"phase_end = \$&phase_end\"" \
                    "let early_end = -1" "meas tran early_end find v(early) at=3.35u" "echo \"early_end = \$&early_end\"" \

@@ -41,9 +41,10 @@ because the divided clock sees it only modulo N, so a restart after a long free 
 as one in lock. The divided edge's lead on the detector clock is
 then (theta - c - div_invert/2), wrapped into one divided period, divided by N fref, plus the detector skew
 
-skew = skew_offset + skew_trim_step x det_trim + skew_slope (T - 27)
+skew = skew_offset + skew_trim_unit x units(det_trim) + skew_slope (T - 27)
 
-and early is high while that sum is positive (the ring is fast). pol is the raw tap at pulse 1, high while
+where units(det_trim) is the sum of trim_weight0 to trim_weight4 over the set bits (1, 2, 4, 7 and 14, as in
+det_delay), and early is high while that sum is positive (the ring is fast). pol is the raw tap at pulse 1, high while
 cos(2 pi theta) > 0, so div_invert = not pol makes the divider count the same crossing from either lock point (DR17).
 div_out is a smooth square wave at the divided clock's phase, ref_clk a square wave on the reference's edges.
 
@@ -79,8 +80,9 @@ between its two values. The device has four internal nodes (ring, held, count, a
 | pull_offset, pull_sin1 | ring cycles | 0, 0.06 | offset and amplitude of the pull at one reference edge, both pulses | response fit |
 | pull_steepness, pull_shift | , ring cycles | 0, 0 | shape of the pull (from -1 to 1) and its phase, so that pull(0) = 0 | response fit |
 | single_share | | 0.6 | pull of pulse 1 alone over both (not fitted) | assumed |
-| skew_offset | s | -80e-12 | detector skew at det_trim 0 and 27 C | assumed (see fits) |
-| skew_trim_step | s | 5e-12 | detector skew a trim code | detector fit |
+| skew_offset | s | -28.35e-12 | detector skew at det_trim 0 and 27 C, -14 units | assumed (see fits) |
+| skew_trim_unit | s | 2.025e-12 | detector skew a trim unit, tt | pulse bench, tt |
+| trim_weight0 to trim_weight4 | units | 1, 2, 4, 7, 14 | trim load of each bit | det_delay |
 | skew_slope | s/C | 0 | detector skew against temperature, trim frozen | detector fit |
 | skew_width | s | 0.5e-12 | width of the decision's threshold | |
 | wake_delay, wake_step, wake_tau | s, , s | 10e-9, 0.3, 20e-9 | wake curve | wake fit |
@@ -154,9 +156,14 @@ phase still moves by more than 0.03 cycle over the crossings read after an edge,
 the largest sample rms, or a shape with no stable zero. The samples, the residual (fit_pull_residual), the widest gap
 (fit_pull_gap) and the spread after the edges (fit_response_spread) are printed with the fit.
 
-skew_offset is not fitted: the model puts the detector's zero at det_trim 16 at 27 C (skew_offset = -16
-skew_trim_step) and the bench searches the trim in lock (trim_search). skew_trim_step is the det_delay step of the
-architecture (5 ps). single_share is not fitted either.
+skew_offset is not fitted: the model puts the detector's zero at det_trim 16 at 27 C (skew_offset = -14
+skew_trim_unit, code 16 being 14 units) and the bench searches the trim in lock (trim_search). skew_trim_unit is
+det_delay's delay a unit of trim load at tt, the pulse bench's range from code 0 to code 31 (56.7 ps on the
+schematic) over the 28 units of code 31. The same run prints 1.83 ps as its mean step, which is that range over 31
+codes. The unit is about 3.4 ps at ss and 1.2 ps at ff, and the model keeps the tt value at every corner.
+`model::trim_parameters` checks a weight list (five positive integers, each at most one more than the sum below it,
+so that the search from the top reaches every load) and gives the model's trim parameters. single_share is not fitted
+either.
 
 ## Use from the loop bench
 
