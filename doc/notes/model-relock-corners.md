@@ -30,3 +30,18 @@ stands still for 45 ns and starts 69% slow.
 
 Not met at ss. A shorter wake sequence in the architecture (the logic's note) or a faster wake of the bias and ring
 at ss would close it, and neither is the model's to change. The dev figures are to be confirmed by sign-off runs.
+
+## Sign-off run at ff with the clock set apart
+
+The ff sign-off run (`signoff sim benches/blocks.toml model --corner ff --out build/model_ff`, schematic blocks,
+model, with det_delay's weighted trim of 1, 2, 4, 7 and 14 units) confirms the dev figures. Its fit gave a lock range
+of 2.90% at N = 8 and a wake that stands still for 27.6 ns and starts 39% slow.
+
+| Run | Result | CPU (s) |
+|---|---|---|
+| ramp, N = 6 | lock held, largest detuning 0.0672% | 188 |
+| ramp, N = 7 | lock held, largest detuning 0.0674% | 166 |
+| ramp, N = 8 | lock held, largest detuning 0.0827% | 177 |
+| standby | relock in 46 and 47 cycles | 96 |
+
+The whole bench took 1169 s of CPU, the fit 534 s of it. Every ramp declared lock within 0.56 us and never lost it.
