@@ -213,10 +213,12 @@ proc inject::replica_lines {ratio} {
 # reference is low, and the reference's next rising edge and period are set to the new detuning, so the
 # ring starts the probe at the lock point that it holds. Such a probe lasts two reference cycles. After a
 # lost probe the next starts a new transient, whose first falling edge meets the ring's free-running phase
-# at the last phase locked in this search, and lasts three cycles. Until a probe has held there is no such
-# phase: the transient starts a quarter period out, where the ring may take several cycles to pull in or
-# ring into lock, and lasts five. Each probe
-# judges lock on its last two phase steps (judge_lock). The first probe is at first, or at the middle of
+# at the phase it had before the pulses at the last edge locked in this search, and lasts three cycles.
+# The phase after the pulses must not be used there: at lock the pulses move the ring by a cycle's drift,
+# eight times the detuning, and a ring entered that far out slips or rings into lock. The phase before
+# the pulses is read from the ring's last crossing ahead of the edge. Until a probe has held there is no
+# such phase: the transient starts a quarter period out, where the ring may take several cycles to pull
+# in or ring into lock, and lasts five. Each probe judges lock on its last two phase steps (judge_lock). The first probe is at first, or at the middle of
 # the bracket where first is empty. With confirm set, a first probe that holds ends the search: the side
 # holds at least what the other side held.
 proc inject::search_lines {mode side steps low high first confirm tolerance} {
@@ -260,6 +262,12 @@ proc inject::search_lines {mode side steps low high first confirm tolerance} {
         "    let phase = (crossing - now) / free_period" \
         "    let phase = phase - floor(phase)" \
         "    echo \"lock_phase = \$&phase\"" \
+        "    let ahead = now - 1.1 * free_period" \
+        "    meas tran before when v(s1p)=v(s1n) rise=1 td=\$&ahead" \
+        "    if before >= now" "      let fault = 1" "    end" \
+        "    let entry = (before - now) / free_period" \
+        "    let entry = entry - floor(entry)" \
+        "    echo \"lock_before = \$&entry\"" \
         "    if index > 0" \
         "      let change = phase - previous" "      let change = change - floor(change + 0.5)" \
         "      let before_step = last_step" "      let last_step = change" \
@@ -274,7 +282,7 @@ proc inject::search_lines {mode side steps low high first confirm tolerance} {
         "    if abs(last_step) <= 0.002" "      let locked = 1" "    end" \
         "  end" \
         "  echo \"lock_step = \$&last_step\"" "  echo \"lock_held = \$&locked\"" \
-        "  if locked > 0" "    let low = detuning" "    let start_now = previous" "    let held_any = 1" "    let fresh = 0" \
+        "  if locked > 0" "    let low = detuning" "    let start_now = entry" "    let held_any = 1" "    let fresh = 0" \
         "  else" "    let high = detuning" "    let fresh = 1" "  end" \
         "  let detuning = (low + high) / 2" \
         "  let step = step + 1" \
@@ -382,6 +390,9 @@ proc inject::lock_records {pairs} {
             lock_phase {
                 dict lappend run phases $value
             }
+            lock_before {
+                dict lappend run befores $value
+            }
             lock_fault {
                 error "a lock run missed a ring crossing after a reference edge"
             }
@@ -414,14 +425,16 @@ proc inject::lock_records {pairs} {
 
 # The probes of one side replayed as the deck's bisection makes them: the first at first (or the middle
 # of the bracket), each later one at the middle of what the verdicts before it left, and a new transient
-# for the first probe and after each lost one; with confirm, nothing after a first probe that held.
-# Returns the number of transients.
-proc inject::check_search {runs pulses side low high first {confirm 0}} {
+# for the first probe and after each lost one; with confirm, nothing after a first probe that held. A
+# new transient after a held probe must meet its first edge at the phase that the ring had before the
+# pulses at the held probe's last edge, within entry_limit of a period. Returns the number of transients.
+proc inject::check_search {runs pulses side low high first {confirm 0} {entry_limit 0.03}} {
     set probe [expr {$first eq "" ? ($low + $high) / 2.0 : $first}]
     set fresh 1
     set transients 0
     set count 0
     set ended 0
+    set entry ""
     foreach run $runs {
         if {[dict get $run pulses] != $pulses || [dict get $run side] != $side} {
             continue
@@ -436,12 +449,27 @@ proc inject::check_search {runs pulses side low high first {confirm 0}} {
         if {![dict exists $run fresh] || [dict get $run fresh] != $fresh} {
             error "probe [incr count] with $pulses pulses on side $side should [expr {$fresh ? "start" : "continue"}] a transient"
         }
+        if {$fresh && $entry ne ""} {
+            if {![dict exists $run befores] || [llength [dict get $run befores]] == 0} {
+                error "probe [expr {$count + 1}] with $pulses pulses on side $side printed no phase before its pulses"
+            }
+            set miss [expr {[lindex [dict get $run befores] 0] - $entry}]
+            set miss [expr {$miss - floor($miss + 0.5)}]
+            if {abs($miss) > $entry_limit} {
+                error "probe [expr {$count + 1}] with $pulses pulses on side $side met its first edge at\
+                    [lindex [dict get $run befores] 0], not at $entry"
+            }
+        }
         incr transients $fresh
         incr count
         if {$confirm && $count == 1 && [dict get $run held]} {
             set ended 1
         }
         if {[dict get $run held]} {
+            if {![dict exists $run befores] || [llength [dict get $run befores]] == 0} {
+                error "probe $count with $pulses pulses on side $side held but printed no phase before its pulses"
+            }
+            set entry [lindex [dict get $run befores] end]
             set low $size
             set fresh 0
         } else {

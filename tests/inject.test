@@ -142,8 +142,9 @@ test records-fault {a missed crossing fails} -body {
 
 # probe sequence of one side
 
-proc probe {pulses side detuning held fresh} {
-    return [dict create pulses $pulses side $side detuning $detuning phases {0.3 0.3 0.3} held $held fresh $fresh]
+proc probe {pulses side detuning held fresh {befores {0.4 0.4 0.4}}} {
+    return [dict create pulses $pulses side $side detuning $detuning phases {0.3 0.3 0.3} befores $befores \
+        held $held fresh $fresh]
 }
 
 set probes [list [probe 2 1 0.015 1 1] [probe 2 1 0.0275 0 0] [probe 1 1 0.01 1 1] [probe 2 1 0.02125 1 1] \
