@@ -175,6 +175,35 @@ test search-missing {a side with no probe fails} -body {
     inject::check_search $probes 2 -1 0 0.04 0.015
 } -returnCodes error -match glob -result {*no probe*}
 
+test search-entry {a new transient after a held probe meets the phase before that probe's pulses} -body {
+    # held at 1.5% with the ring at 0.005 before its pulses and 0.885 after, lost at 2.75%
+    inject::check_search [list [probe 2 -1 -0.015 1 1 {0.25 0.98 0.005}] [probe 2 -1 -0.0275 0 0 {0.01 0.02}] \
+        [probe 2 -1 -0.02125 1 1 {0.004 0.006 0.005}]] 2 -1 0 0.04 0.015
+} -result 2
+
+test search-entry-wrap {an entry across the wrap is on time} -body {
+    inject::check_search [list [probe 2 -1 -0.015 1 1 {0.25 0.98 0.995}] [probe 2 -1 -0.0275 0 0 {0.01 0.02}] \
+        [probe 2 -1 -0.02125 1 1 {0.01 0.006 0.005}]] 2 -1 0 0.04 0.015
+} -result 2
+
+test search-entry-after {a new transient that meets the phase after the pulses fails} -body {
+    inject::check_search [list [probe 2 -1 -0.015 1 1 {0.25 0.98 0.005}] [probe 2 -1 -0.0275 0 0 {0.01 0.02}] \
+        [probe 2 -1 -0.02125 1 1 {0.885 0.9 0.95}]] 2 -1 0 0.04 0.015
+} -returnCodes error -match glob -result {*met its first edge at 0.885, not at 0.005*}
+
+test search-entry-first {the entry is the held probe's last edge, not its first} -body {
+    inject::check_search [list [probe 2 1 0.015 1 1 {0.25 0.6 0.7}] [probe 2 1 0.0275 0 0 {0.5 0.3}] \
+        [probe 2 1 0.02125 1 1 {0.25 0.7 0.7}]] 2 1 0 0.04 0.015
+} -returnCodes error -match glob -result {*met its first edge at 0.25, not at 0.7*}
+
+test search-entry-missing {a held probe or a new transient without phases before the pulses fails} -body {
+    list [catch {inject::check_search [list [dict remove [probe 2 1 0.015 1 1] befores]] 2 1 0 0.04 0.015} message] \
+        [string match {*held but printed no phase*} $message] \
+        [catch {inject::check_search [list [probe 2 1 0.015 1 1] [probe 2 1 0.0275 0 0] \
+            [probe 2 1 0.02125 1 1 {}]] 2 1 0 0.04 0.015} message] \
+        [string match {*printed no phase before*} $message]
+} -result {1 1 1 1}
+
 test search-confirmed {a confirming probe that held ends its side} -body {
     inject::check_search [list [probe 2 1 0.018 1 1]] 2 1 0 0.018 0.018 1
 } -result 1
@@ -211,11 +240,29 @@ test judge-continued {a continued probe of three phases: settling holds, a stead
         [dict get [inject::judge_lock {0.30 0.292 0.284} 0.01] held]
 } -result {1 0 0}
 
+test records-before {the phases before the pulses are read with their run} -body {
+    set pairs [linsert [run_pairs 2 1 0.015 {0.3 0.31 0.312} 1] 4 {lock_before 0.2} {lock_before 0.21}]
+    lassign [inject::lock_records $pairs] runs edges
+    dict get [lindex $runs 0] befores
+} -result {0.2 0.21}
+
 test records-fresh {a probe's start is read with it} -body {
     set pairs [linsert [run_pairs 2 1 0.015 {0.3 0.31 0.312} 1] 3 {lock_fresh 0}]
     lassign [inject::lock_records $pairs] runs edges
     dict get [lindex $runs 0] fresh
 } -result 0
+
+# deck
+
+test deck-entry {a held probe hands on the phase read ahead of its edge, not the one after} -body {
+    set inject::top [file join $here .. circuits isovane.spice]
+    set lines [split [inject::deck 0.01 {dual minus 5 0 0.04 0.015 0}] \n]
+    set at [lsearch -exact $lines {  if locked > 0}]
+    set held [join [lrange $lines $at [expr {$at + 3}]] " "]
+    list [string match {*let start_now = entry*} $held] \
+        [expr {[lsearch -exact $lines {    meas tran before when v(s1p)=v(s1n) rise=1 td=$&ahead}] > 0}] \
+        [expr {[lsearch -exact $lines {    let ahead = now - 1.1 * free_period}] > 0}]
+} -result {1 1 1}
 
 # phase response
 
