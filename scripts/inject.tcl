@@ -213,12 +213,13 @@ proc inject::replica_lines {ratio} {
 # reference is low, and the reference's next rising edge and period are set to the new detuning, so the
 # ring starts the probe at the lock point that it holds. Such a probe lasts two reference cycles. After a
 # lost probe the next starts a new transient, whose first falling edge meets the ring's free-running phase
-# at the phase it had before the pulses at the last edge locked in this search, and lasts three cycles.
-# The phase after the pulses must not be used there: at lock the pulses move the ring by a cycle's drift,
-# eight times the detuning, and a ring entered that far out slips or rings into lock. The phase before
-# the pulses is read from the ring's last crossing ahead of the edge. Until a probe has held there is no
-# such phase: the transient starts a quarter period out, where the ring may take several cycles to pull
-# in or ring into lock, and lasts five. Each probe judges lock on its last two phase steps (judge_lock). The first probe is at first, or at the middle of
+# at the phase it had before the pulses at the last edge locked in this search. The phase after the
+# pulses must not be used there: at lock the pulses move the ring by a cycle's drift, eight times the
+# detuning. The phase before the pulses is read from the ring's last crossing ahead of the edge. Until a
+# probe has held there is no such phase, and the transient starts a quarter period out. Every new
+# transient lasts five cycles, because near the edge of the range a ring entered even at the held lock
+# point overshoots into the lock state half a period away and is still settling after three. Each probe
+# judges lock on its last two phase steps (judge_lock). The first probe is at first, or at the middle of
 # the bracket where first is empty. With confirm set, a first probe that holds ends the search: the side
 # holds at least what the other side held.
 proc inject::search_lines {mode side steps low high first confirm tolerance} {
@@ -230,7 +231,7 @@ proc inject::search_lines {mode side steps low high first confirm tolerance} {
     }
     set lines [list "let enable1_now = 1" "let enable2_now = $enable2" {*}[enable_lines] \
         "let low = $low" "let high = $high" "let detuning = $start" "let step = 0" "let fresh = 1" \
-        "let start_now = 0.25" "let held_any = 0" \
+        "let start_now = 0.25" \
         "let longest = 8 * (1 + 0.06) / (free_mhz * 1e6)" \
         "while step < $steps" \
         "  let tref_now = 8 * (1 + $sign * detuning) / (free_mhz * 1e6)" \
@@ -238,8 +239,7 @@ proc inject::search_lines {mode side steps low high first confirm tolerance} {
         "    let edge_time = free_first + (1 - start_now) * free_period" \
         "    let tdelay_now = edge_time" \
         {*}[lmap line [reference_lines high] {string cat "    " $line}] \
-        "    let cycles_now = 3" "    let index = 0" \
-        "    if held_any < 1" "      let cycles_now = 5" "    end" \
+        "    let cycles_now = 5" "    let index = 0" \
         "    let stop_time = edge_time + cycles_now * tref_now + 1.5 * free_period + 50p" \
         "    let tstop = edge_time + (5 + 2 * $steps) * longest + 2 * free_period" \
         "    delete all" "    stop when time > \$&stop_time" "    tran 20p \$&tstop 0 20p" \
@@ -282,7 +282,7 @@ proc inject::search_lines {mode side steps low high first confirm tolerance} {
         "    if abs(last_step) <= 0.002" "      let locked = 1" "    end" \
         "  end" \
         "  echo \"lock_step = \$&last_step\"" "  echo \"lock_held = \$&locked\"" \
-        "  if locked > 0" "    let low = detuning" "    let start_now = entry" "    let held_any = 1" "    let fresh = 0" \
+        "  if locked > 0" "    let low = detuning" "    let start_now = entry" "    let fresh = 0" \
         "  else" "    let high = detuning" "    let fresh = 1" "  end" \
         "  let detuning = (low + high) / 2" \
         "  let step = step + 1" \

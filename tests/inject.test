@@ -264,6 +264,11 @@ test deck-entry {a held probe hands on the phase read ahead of its edge, not the
         [expr {[lsearch -exact $lines {    let ahead = now - 1.1 * free_period}] > 0}]
 } -result {1 1 1}
 
+test deck-cycles {a new transient lasts five reference cycles and a continued probe two} -body {
+    set lines [split [inject::deck 0.01 {dual minus 5 0 0.04 0.015 0}] \n]
+    lsort -unique [lsearch -all -inline -regexp $lines {^\s+let cycles_now = \d}]
+} -result {{    let cycles_now = 2} {    let cycles_now = 5}}
+
 # phase response
 
 test response-known {a run with a known step at each phase returns it, net of the drift} -body {
