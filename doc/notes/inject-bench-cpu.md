@@ -18,12 +18,19 @@ reference cycles, about 60 ns.
 | Frequency runs stop once the slowest ring expected there has made its periods; the 800 MHz code run is not repeated | about 15 ns less |
 | A probe after a held one continues the same transient for two reference cycles (inject-lock-probes.md) | 2 cycles a probe in place of 5 and a start |
 | A new transient sends its first reference edge one ring period after the third nanosecond, not five | about 5 ns a transient |
+| A new transient after a lost probe runs five reference cycles, not three (inject-lock-probes.md) | about 20 s more a transient |
 | The wider side is probed once at what the narrower side held, and searched only if that probe is lost | 3 to 4 probes fewer a mode |
 
 The bench now takes 935 s of CPU at tt, 735 s at ss and 1116 s at ff (inject bench, schematic, `signoff sim
 benches/blocks.toml inject --corner C`), against 1573, 1290 and 2170 s (1243 and 927 s in two runs at ff). At tt the
 tuning line, the codes and the replicas take about 163 s, and the 12 lock probes in 7 transients the rest. The narrower
 side is resolved to 0.16% of detuning with both pulses (was 0.31%) and to 0.08% with pulse 1 alone (was 0.5%).
+
+With every new transient after a lost probe run for five cycles and entered at the phase before the pulses
+(inject-lock-probes.md), the bench took 776 s at ss (12 probes in 10 transients) and 1054 s at ff (12 probes in 7
+transients), user and system time of the whole `signoff sim` run with other simulations on the machine. The ff run is
+cheaper than before because fewer of its probes were lost. At tt the run was stopped without figures
+(inject-tt-start.md).
 
 ## What was not changed
 
