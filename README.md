@@ -83,9 +83,9 @@ and estimate; the Run column names the bench.
 |---|---|---|---|---|---|
 | wake to within 0.3% of the held frequency (ns) | standby | 75.6 | 94.7 | 55.4 | 100 (own row) |
 | wake with div_invert held at 1: right count, restarts other than the logic's | standby | yes, 0 | yes, 0 | yes, 0 | yes, 0 (own rows) |
-| lock range, N = 8, both pulses (%) | inject, probes entered from the last held phase | 0 (probe judged lost at 0.094) | at least 1.50 | at least 1.50 | 1.5 |
-| the same, each probe from a reload (%) | inject, previous release | 2.19 | 1.56 | 2.19 | 1.5 |
-| lock range with both pulses over pulse 1 alone | inject, probes from the last held phase | 0 | 1.81 | 1.26 | 1.6 (stretch) |
+| lock range, N = 8, both pulses (%) | inject, probes entered before the pulses, five cycles | no lock (injection_start) | 1.66 | 2.28 | 1.5 |
+| the same, blocks before the reference buffer's sleep gate (%) | inject, probes from the last held phase | 2.28 | | | 1.5 |
+| lock range with both pulses over pulse 1 alone | inject, the runs above | 2.00 (before the gate) | 1.83 | 2.00 | 1.6 (stretch) |
 | worst replica error against a ring stage, N = 6, 7, 8 (ps) | inject | 15.7 | 35.9 | 19.1 | 3 (own row) |
 | phase spacing error, worst sample (ps) | phases, 5, 2 and 2 of 16 samples | 11.8 | 13.4 | 7.0 | 6 |
 | phase spacing locked at 700 and 600 MHz, worst sample (ps) | phases, same samples | 13.1, 19.6 | 23.9, 27.9 | 7.7, 12.3 | 6 (own row) |
@@ -99,9 +99,10 @@ and estimate; the Run column names the bench.
 | the same, with the injection path from .noise (ps, estimate) | noise budget alone | 3.13 | 2.93 | 3.01 | 8 at ss |
 | model against transistors after a reference step of T/8 (%) | loop, transistor run with the step, previous release | 99.6 | 2412 | not run | 20 |
 
-The lock range row's probes after a lost one start from the last held phase, read after the pulses, so the ring
-slips or rings and the next probe can be judged lost (doc/notes/inject-lock-probes.md): the figures of this release
-are lower bounds, and the tt figure is that bench's fault, not the ring's.
+The inject bench's probes after a lost one now start at the ring's phase before the pulses and run five cycles
+(doc/notes/inject-lock-probes.md). At tt on the present blocks its lock transients, which start with the reference
+high, find the receiver behind replica A stuck with trig_a high, so no pulse fires (doc/notes/inject-tt-start.md,
+listed as injection_start).
 
 The noise budget is an estimate from the impulse sensitivity of charge kicks in one transient and .noise at points of
 the cycle, shaped by the injection's measured correction; ngspice has no periodic noise analysis and its devices are
@@ -189,7 +190,7 @@ one core a corner (user and system), from the runs above and the notes they name
 | loop, transistor run with the T/8 step | 2918 s | 2181 s | not run | no |
 | loop, settling run | | 1281 s | | no |
 | standby, with the wakes | 962 s | 935 s | about 1400 s | no |
-| inject, both searches | 935 s | 712 to 735 s | 1116 s | no |
+| inject, both searches | 935 s (before the five-cycle entries) | 776 s | 1054 s | no |
 | phases, one of 16 samples, and the code search once a corner | 325 to 387 s, 141 to 189 s | 225 to 274 s | 400 to 562 s | no |
 | model, fits, ramps and standby run | 1179 s | 1060 s | 1508 s | no |
 | noise budget, inside the model bench at ss | 367 s | 422 to 454 s | 752 s | no |
