@@ -81,8 +81,14 @@ puts "fine_lsb_pct = [format %.4f $lsb_pct]"
 puts "tune_points = $points"
 puts "tune_cpu_s = [format %.0f $seconds]"
 if {$stepped} {
+    foreach sample [dict get $tune response samples] {
+        puts "response_sample: [format %.4f [lindex $sample 0]] [format %.4f [lindex $sample 1]]"
+    }
+    puts "response_spread = [format %.4f [dict get $tune response spread]]"
+    puts "response_residual = [format %.4f [dict get $tune shape residual]]"
+    puts "response_gap = [format %.4f [dict get $tune shape gap]]"
     dict for {name value} $pull {
-        puts "pull_$name = [format %.5g $value]"
+        puts "[expr {[string match pull_* $name] ? $name : "pull_$name"}] = [format %.5g $value]"
     }
 }
 

@@ -235,16 +235,22 @@ proc loopdeck::tune {target {response 0}} {
         incr index
     }
 
-    # reference: the clock, or the single edges of the phase response run, each gap a sixteenth of a ring
-    # period longer than a whole number of them (as the model's block fit)
-    set pwl {0 0}
-    foreach edge [fit::response_edges $ring_period] {
-        lappend pwl [expr {$edge - 75e-12}] 0 [expr {$edge + 75e-12}] $vdd [expr {$edge + 3e-9}] $vdd [expr {$edge + 3.15e-9}] 0
+    # reference: the clock, or for the phase response held high with one falling edge a run at edge_at, where
+    # the pulses fire, as in the model's block fit. Without the response the deck keeps the idle edge train of
+    # its sign-off runs, so that the transistor mode simulates exactly what it did.
+    if {$response} {
+        set edges [list "vedge_at edge_at 0 1" \
+                       "bedge edge_source 0 v = $vdd * min(max((v(edge_at) - time) / 150e-12 + 0.5, 0), 1)"]
+    } else {
+        set pwl {0 0}
+        foreach edge [fit::response_edges $ring_period] {
+            lappend pwl [expr {$edge - 75e-12}] 0 [expr {$edge + 75e-12}] $vdd [expr {$edge + 3e-9}] $vdd [expr {$edge + 3.15e-9}] 0
+        }
+        set edges [list "vedges edge_source 0 pwl([join $pwl])"]
     }
-    set response_stop [expr {[lindex [fit::response_edges $ring_period] end] + 8 * $ring_period}]
     lappend lines "vsupply vdd 0 $vdd" "vsleep sleep 0 0" "venable enable 0 0" \
         "vclock clock_source 0 pulse(0 $vdd 2n 150p 150p [expr {$period / 2 - 150e-12}] $period)" \
-        "vedges edge_source 0 pwl([join $pwl])" "vmode mode 0 0" \
+        {*}$edges "vmode mode 0 0" \
         "bref ref_source 0 v = v(mode)*v(edge_source) + (1-v(mode))*v(clock_source)" "rref ref_source ref_in 50" \
         {*}$blocks "cref_clk ref_clk 0 20f" \
         {*}[lmap index {0 1 2 3 4 5} {string cat "cph$index ph$index 0 20f"}] \
@@ -271,8 +277,7 @@ proc loopdeck::tune {target {response 0}} {
     # bands 0 and 16 at mid fine, the band from 1/f linear in the band code, then two fine points on it;
     # eight cycles after 5 ns read within 0.05% of a longer run
     set response_run [expr {$response ? [join [list "echo \"response_fine = \$&code\"" "alterparam fine = \$&code" \
-        reset "alter vmode dc = 1" "alter venable dc = $vdd" "tran 20p $response_stop 0 20p" \
-        "wrdata response.txt v(ph0) v(ref_in)"] \n] : ""}]
+        reset "alter vmode dc = 1" "alter venable dc = $vdd" [fit::response_control $ring_period]] \n] : ""}]
     set measures [list \
         @FAST@ [frequency_lines {fine 512 band 0} $stop 8 f_fast band_point_mhz] \
         @SLOW@ [frequency_lines {band 16} $slow_stop 4 f_slow band_point_mhz] \
@@ -348,10 +353,10 @@ rusage tranpoints
 
     # the injection's pull on the ring against its phase, for the model's step response
     require $found {response_fine} "the tuning run"
-    set columns [fit::read_columns [file join $folder response.txt]]
-    set crossings [fit::rising [dict get $columns time] [dict get $columns v(ph0)] $half]
-    set pull [fit::pull_terms [fit::harmonics [fit::response_samples $crossings [fit::response_edges $ring_period] $ring_period]]]
-    return [dict merge $result [dict create pull $pull response_fine [dict get $found response_fine]]]
+    set samples [fit::response_read $folder [fit::response_edges $ring_period] $half]
+    set shape [fit::shape [dict get $samples samples]]
+    return [dict merge $result [dict create pull [fit::pull_terms $shape] response_fine [dict get $found response_fine] \
+                                    response $samples shape $shape]]
 }
 
 # the logic through d_cosim, its pins bridged to the analog top; it starts from the presets of the settings,
