@@ -5,6 +5,7 @@ namespace import tcltest::test
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts loopdeck.tcl]
+source [file join $here .. model fit.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] loopdeck_test_[pid]]
 file mkdir $scratch
@@ -396,6 +397,138 @@ test search-1.2 {a trim that came back is counted from its last arrival} -body {
 test search-2.1 {no clock on the final trim fails} -body {
     loopdeck::search_skew [trim_data {16 15 14 14 14}] {5e-9 15e-9} {5e-9 15e-9} 40e-9 13
 } -returnCodes error -result {no detector clock on the searched trim 13 before tracking}
+
+# the tuning run's decks, and its phase response read from files, with ngspice replaced by a stub that writes the
+# deck and answers with the given log
+
+proc tune_stub {log} {
+    set ::stub_log $log
+    rename loopdeck::ngspice loopdeck::real_ngspice
+    proc loopdeck::ngspice {name text} {
+        set handle [open [file join $::loopdeck::folder $name.sp] w]
+        puts -nonewline $handle $text
+        close $handle
+        return [dict create log $::stub_log seconds 1 points 100 reversals 0]
+    }
+}
+
+proc tune_restore {} {
+    rename loopdeck::ngspice {}
+    rename loopdeck::real_ngspice loopdeck::ngspice
+}
+
+proc tune_deck {response} {
+    global here scratch
+    set ::loopdeck::folder [file join $scratch tune$response]
+    file mkdir $::loopdeck::folder
+    set ::loopdeck::header header.spice
+    set ::loopdeck::netlist cells.spice
+    set ::loopdeck::top [file join $here .. circuits isovane.spice]
+    tune_stub "band_point_mhz = 1000\nband_point_mhz = 700\nband_chosen = 5\nfine_point_mhz = 790\nfine_point_mhz = 810\n"
+    catch {loopdeck::tune 800e6 $response}
+    tune_restore
+    set handle [open [file join $::loopdeck::folder tune.sp]]
+    set text [read $handle]
+    close $handle
+    file delete -force $::loopdeck::folder
+    return [split $text \n]
+}
+
+test tune-1.1 {the response deck holds the reference high with one falling edge a run, at the fit's edges} -body {
+    set lines [tune_deck 1]
+    set edges [lmap line [lsearch -all -inline -glob $lines {alter vedge_at dc = *}] {lindex $line end}]
+    list [llength [lsearch -all -glob $lines {vedges *}]] [lsearch -inline -glob $lines {vedge_at *}] \
+        [lindex $edges 0] [format %.4f [expr {[lindex $edges 1] * 1e9}]] [format %.4f [expr {[lindex $edges end] * 1e9}]] \
+        [llength $edges] [lsearch -inline -glob $lines {wrdata response_11.txt *}]
+} -result {0 {vedge_at edge_at 0 1} 1 3.0000 3.5729 13 {wrdata response_11.txt v(ph0)}}
+
+test tune-1.3 {the response reference falls at edge_at and stays high without an edge} -body {
+    set source [lsearch -inline -glob [tune_deck 1] {bedge *}]
+    set formula [string range $source [string first = $source]+1 end]
+    lmap {edge time} {3e-9 2.9e-9 3e-9 3.1e-9 1 8e-9} {
+        format %.2f [expr [string map [list v(edge_at) $edge time $time] $formula]]
+    }
+} -result {1.80 0.00 1.80}
+
+test tune-1.2 {without the response the deck is the response deck less its edge source and response runs} -body {
+    set plain [tune_deck 0]
+    set stepped [tune_deck 1]
+    set first [lsearch -exact $stepped {echo "response_fine = $&code"}]
+    set last [lsearch -exact $stepped {wrdata response_11.txt v(ph0)}]
+    set stepped [lreplace $stepped $first $last {}]
+    set at [lsearch -glob $stepped {vedge_at *}]
+    set stepped [lreplace $stepped $at $at+1 [lsearch -inline -glob $plain {vedges *}]]
+    list [expr {$plain eq $stepped}] [llength [lsearch -all -glob $plain {*vedge_at*}]] \
+        [lrange [regexp -inline {pwl\((\S+ \S+ \S+ \S+ \S+ \S+)} [lsearch -inline -glob $plain {vedges *}]] 1 1]
+} -result {1 0 {{0 0 2.925e-9 0 3.075e-9 1.8}}}
+
+# a free ring rising every 1.25 ns from 0.4 ns, and runs whose crossings after the edge move by the gain
+# 0.01 - 0.05 sin(4 pi (x - 0.13)) of a cycle, x the ring's phase at the edge
+proc response_files {folder {garble 0}} {
+    set period 1.25e-9
+    set edges [fit::response_edges $period]
+    set runs [list free 1]
+    set index 0
+    foreach edge $edges {
+        lappend runs $index $edge
+        incr index
+    }
+    foreach {name edge} $runs {
+        set stop [expr {$name eq "free" ? 12e-9 : $edge + 5 * $period}]
+        set shift 0.0
+        if {$name ne "free"} {
+            set phase [expr {fmod($edge - 0.4e-9, $period) / $period}]
+            set shift [expr {0.01 - 0.05 * sin(4 * acos(-1) * ($phase - 0.13))}]
+        }
+        set handle [open [file join $folder response_$name.txt] w]
+        puts $handle "time v(ph0)"
+        for {set cycle 0} {0.4e-9 + $cycle * $period < $stop} {incr cycle} {
+            set crossing [expr {0.4e-9 + $cycle * $period}]
+            if {$crossing > $edge} {
+                set crossing [expr {$crossing - $shift * $period}]
+            }
+            foreach offset {-0.1 0.1 0.4 0.6} level {0 1.8 1.8 0} {
+                puts $handle "[expr {$crossing + $offset * $period}] $level"
+            }
+        }
+        if {$garble && $name eq "3"} {
+            puts $handle "1e-8 nan"
+        }
+        close $handle
+    }
+}
+
+proc tune_response {files} {
+    global scratch
+    set ::loopdeck::folder [file join $scratch response]
+    file delete -force $::loopdeck::folder
+    file mkdir $::loopdeck::folder
+    set ::loopdeck::top [file join $::here .. circuits isovane.spice]
+    if {$files ne "none"} {
+        response_files $::loopdeck::folder [expr {$files eq "garbled"}]
+    }
+    tune_stub "band_point_mhz = 1000\nband_point_mhz = 700\nband_chosen = 5\nfine_point_mhz = 790\nfine_point_mhz = 810\nresponse_fine = 512\n"
+    set failed [catch {loopdeck::tune 800e6 1} result]
+    tune_restore
+    file delete -force $::loopdeck::folder
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+test tune-2.1 {the pull from the response runs: its zero, amplitude and offset} -body {
+    set pull [dict get [tune_response good] pull]
+    lmap name {phase_zero pull_sin1 pull_offset pull_steepness} {format %.3f [dict get $pull $name]}
+} -result {0.146 0.050 -0.010 0.000}
+
+test tune-2.2 {a missing response file fails} -body {
+    tune_response none
+} -returnCodes error -match glob -result {no */response_free.txt}
+
+test tune-2.3 {a garbled response file fails} -body {
+    tune_response garbled
+} -returnCodes error -match glob -result {*response_3.txt: 'nan' under v(ph0) is not a number}
 
 # summary
 
