@@ -10,10 +10,24 @@ samples before the step. The model's ring alone (model::step_response, codes hel
 loop.model_error_pct is the largest difference of the two over the 20 cycles, in % of the step.
 
 The model's response depends on the injection's pull against the ring's phase, and at T/8 that is a large signal
-(a quarter of the pull's half-cycle period). The pull is fitted at the same corner from a run that the tuning deck
-makes in its own ngspice process: eight single reference edges at the code for 800 MHz, each gap a sixteenth of a
-ring period longer than a whole number of periods, read by the model's own fit procedures. The model bench's block
-fit, which also runs seven tuning points and a wake, is not needed.
+(a quarter of the pull's half-cycle period). The pull is fitted at the same corner from response runs that the tuning
+deck makes in its own ngspice process, at the code for 800 MHz with both pulses enabled, and read by the model's own
+fit procedures (fit::response_read, fit::shape, fit::pull_terms). The model bench's block fit, which also runs seven
+tuning points and a wake, is not needed.
+
+The response runs are those of the model's block fit. The reference is held high, so no pulse fires, and one run
+without an edge gives the free ring's crossings. Twelve runs from the same start each have one falling reference edge,
+at 3 ns plus k/24 of a ring period, and the pulses fire on it. Every crossing before the edge is the free run's, and
+the crossings read after it start two ring periods later. Without the step the tuning deck is unchanged, so the
+sign-off run simulates what it did before.
+
+## Response run with rising edges
+
+The first form of this run drove eight edges in one transient through a pulse train made for replicas that fire on
+the rising reference edge. With the replicas on the falling edge the pulses came 3.15 ns after each rising edge,
+inside the window read as "after the edge" and inside the next edge's "before" window, so every sample was read
+against a ring that the pulses had already moved. After the model's fit moved to single edges its procedures no
+longer fitted that train, and the step mode stopped with a missing procedure. The runs above replaced it.
 
 ## The ring is not at zero detuning in lock
 
@@ -42,7 +56,7 @@ waveforms and response run, with the same procedures.
 | ss | transistors | | 42.2, 186.5, 276.0, -426.0, -104.0 | |
 | ss | five terms | -1.651 | 221.6, 584.2, 728.9, 812.1, 1114.6 | 2412 |
 
-The five-term fit is the model's own (fit::harmonics). At tt its eight samples leave no sample between phases
+The five-term fit was the model's own before its refit. At tt its eight samples leave no sample between phases
 0.18 and 0.38 of the half cycle, and it put the stable zero at 0.204 with a slope of 2.7, so the model's map
 over-corrects and swings by up to 150 ps from one reference cycle to the next. The samples themselves fall from
 +0.07 to -0.05 cycles between 0.18 and 0.38, about a quarter of that slope, and jump from -0.09 to +0.10 near 0.05,
@@ -55,16 +69,46 @@ trim 16 (52 ps in the last sign-off run), the integrator walked the code from 38
 ring ran 1.65% slow, beyond the lock range. The step then slipped the ring to the other lock point, and the model at
 that detuning held no lock at all. No figure at ss compares the model with a loop in lock.
 
-Not met after these attempts. The next attempt needs the detector's zero on the lock point first (trim_search), so
-that the transistor ring sits near zero detuning, and a pull fit from a denser response run with a shape that can
-fall steeply through the lock point.
+These attempts did not meet the limit. The rows below come after the trim search and the single-edge response fit.
+
+## Results with the single-edge response
+
+`signoff sim benches/blocks.toml loop_step --corner tt --out build/step_tt`, schematic blocks, KLU in the loop decks.
+The tuning run chose band 7 and fine 442.27. The response run's twelve samples (phase at the edge against phase
+gained, ring cycles) were:
+
+| Phase | 0.080 | 0.122 | 0.164 | 0.206 | 0.247 | 0.289 | 0.331 | 0.373 | 0.414 | 0.456 | 0.498 | 0.540 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Gained | 0.047 | 0.007 | -0.031 | -0.068 | -0.107 | -0.148 | -0.195 | -0.229 | 0.235 | 0.231 | 0.148 | 0.092 |
+
+The fit gave pull_sin1 0.115, pull_steepness 0.90, pull_offset 0.0017 and pull_shift -0.0022 ring cycle, with the
+stable zero at 0.141, an rms error of 0.013 cycle, a widest gap of 0.042 cycle and a spread after the edges of
+0.0003 cycle. The response falls almost linearly through the lock point and resets between 0.373 and 0.414.
+
+The trim search ended at trim 31 with the divided edge 15.0 ps late, and the integrator moved the code from 446 to 443
+over the 16 tracked cycles. Between the last five pulses before the step the ring ran 0.135% fast, and that detuning
+was handed to the model.
+
+| Run | ph0 delay after the step, reference cycles 0 to 9 (ps) |
+|---|---|
+| transistors | -1.41, 159.21, 154.92, 158.88, 157.98, 156.37, 160.33, 159.13, 160.88, 161.35 |
+| model | 0.00, 152.94, 155.47, 156.07, 156.21, 156.24, 156.25, 156.25, 156.25, 156.25 |
+
+Cycles 10 to 19 of the transistor run lie between 156.08 and 158.93 ps, and the model holds 156.25 ps. Both rings
+take most of the step at the first pulse pair (159.2 ps on transistors, 152.9 ps in the model). The largest
+difference is 6.3 ps in cycle 1, so loop.model_error_pct is 4.02% against the limit of 20%. After cycle 1 the transistor
+samples wander by a few picoseconds while the model settles. The tracking loop moves the code on transistors, but
+the model holds its codes.
 
 ## Cost
 
-The step adds 20 reference cycles to the transistor run, about 200 ns. At tt the run took 3100 s of ngspice at
-about 5 s of CPU a nanosecond (34995 time points), and the whole bench 2918 s of user CPU. At ss the run took
-2115 s and the bench 2181 s. Both are over the 30-minute limit of a run and the loop's 25-minute share. So the sign-off command stays `transistor` without the step, and
-model_agreement stays listed. The step can move out of the transistor run into the tuning deck's process: the
-ring, its bias and DAC, the replicas, the pulse path and the buffers at the transistor run's final code, injected
-from the start, pulled in over 8 reference cycles and stepped, with the codes held as in the model's side. At the
-response run's 1.4 s of CPU a nanosecond that is about 7 minutes for 280 ns, and no logic runs in it.
+The step adds 20 reference cycles to the transistor run, about 200 ns. In the run above the transistor run took
+2278 s of ngspice for 55824 time points (the logic in Icarus, 105 time reversals counted), the tuning deck with its
+response runs 248 s for 7474 points, the model's step run under a second, and the bench 2534 s. The signoff run took
+2499 s of user CPU. Before the trim search and KLU the run at tt took 3100 s and the bench 2918 s, and at ss 2115 s and
+2181 s. These are over the 30-minute limit of a run and the loop's 25-minute share. So the sign-off command stays
+`transistor` without the step, and model_agreement is not printed by a CI bench. The step could move out of the
+transistor run into the tuning deck's process: the ring, its bias and DAC, the replicas, the pulse path and the
+buffers at the transistor run's final code, injected from the start, pulled in over 8 reference cycles and stepped,
+with the codes held as in the model's side. At the response run's 1.4 s of CPU a nanosecond that is about 7 minutes
+for 280 ns, and no logic runs in it.
