@@ -97,7 +97,7 @@ and estimate; the Run column names the bench.
 | cycles to lock after 1 ms asleep and 10 C (worst of +10, -10 C) | model | 62 | 62 | 47 | 50 |
 | rms jitter, 10 kHz to 50 MHz (ps, estimate) | model bench | not run | 2.54 | not run | 8 at ss |
 | the same, with the injection path from .noise (ps, estimate) | noise budget alone | 3.13 | 2.93 | 3.01 | 8 at ss |
-| model against transistors after a reference step of T/8 (%) | loop, transistor run with the step, previous release | 99.6 | 2412 | not run | 20 |
+| model against transistors after a reference step of T/8 (%) | loop, transistor run with the step | 4.02 | 2412 (before the single-edge fit) | not run | 20 |
 
 The inject bench's probes after a lost one now start at the ring's phase before the pulses and run five cycles
 (doc/notes/inject-lock-probes.md). At tt on the present blocks its lock transients, which start with the reference
@@ -187,7 +187,7 @@ one core a corner (user and system), from the runs above and the notes they name
 | standby, analog top asleep | 44 s | 44 s | 45 s | yes |
 | logic (once) | 182 s | | | yes |
 | ring (ring_core configuration) | 38 s | 36 s | 37 s | yes |
-| loop, transistor run with the T/8 step | 2918 s | 2181 s | not run | no |
+| loop, transistor run with the T/8 step | 2534 s | 2181 s (before the single-edge fit) | not run | no |
 | loop, settling run | | 1281 s | | no |
 | standby, with the wakes | 962 s | 935 s | about 1400 s | no |
 | inject, both searches | 935 s (before the five-cycle entries) | 776 s | 1054 s | no |
