@@ -59,16 +59,16 @@ First review
      - Five band bits and a fine DAC with at least 26% span and an LSB of at most 0.06%. Nine bits could not give
        both over the corners, so the DAC and the integrator are ten bits wide (doc/notes/fine-span-corners.md).
      - The osc bench prints the fine span and LSB (own rows fine_span and fine_lsb): 29.6, 27.6 and 32.4% with LSBs
-       of 0.031, 0.029 and 0.034% at tt, ss and ff, met. The model's ramp at N = 6, 7, 8 held lock at tt with 0.244%
-       of detuning and at ff with 0.18% (nine bits); at ss the model's pull fit failed and no ramp locked. The model
-       bench is not run in CI (listed).
+       of 0.031, 0.029 and 0.034% at tt, ss and ff, met. The model's ramps at N = 6, 7, 8 held lock with 0.084, 0.365
+       and 0.083% of detuning at tt, ss and ff, with the pull fitted from single edges (model bench, outside CI,
+       listed).
    * - DR5
      - Replicas fed from a scaled copy of the DAC current switch twice a reference period, so their rail and delay
        depend on N and the detector zero moves.
      - high
      - Replicas run on a follower copy of the ring's virtual supply.
      - The inject bench prints replicas A and B against a ring stage at N = 6, 7 and 8 (run outside CI, schematic):
-       with the drives set for the falling edge, 15.6, 36.0 and 18.9 ps off at the worst N at tt, ss and ff; open and
+       with the drives set for the falling edge, 15.7, 35.9 and 19.1 ps off at the worst N at tt, ss and ff; open and
        listed (replica_tracking, DR19).
    * - DR6
      - The detector fired on the replica pulse's leading edge, while the ring is released at the trailing edge; the
@@ -91,9 +91,10 @@ First review
      - A small first buffer inverter has a threshold sigma of 7 mV, 1.3 to 1.9 ps an edge on a slow ss ring edge.
      - high
      - The first buffer stage is differential and resolves each node against its complement.
-     - The phases bench with fixed-seed samples (run outside CI, schematic, 5 of 16 samples at tt): 11.15 ps worst at
-       tt; the buffer's edge spread is 3.3 ps sigma against about 0.6 ps in the budget. Open and listed
-       (doc/notes/phase-buffer-mismatch.md).
+     - The phases bench with fixed-seed samples (run outside CI, schematic, 6 um injection switches, 5 of 16
+       samples at tt, 2 at ss and ff): 11.77, 13.42 and 7.01 ps worst; free-running the buffers' mismatch is nearly
+       all of it, and the buffer bench gives 4.22 ps of delay sigma a buffer against about 0.6 ps in the budget. Open
+       and listed (doc/notes/phase-buffer-mismatch.md).
    * - DR9
      - A fixed 16-cycle fast gear leaves the code 1.2 LSB off at the gear change, and decisions taken before the
        restart push it the wrong way; lock comes 60 cycles after wake.
@@ -193,13 +194,15 @@ revised plan with the first loop's measured figures.
      - high
      - Replicas A and B both from the reference, on stages scaled from the ring's, with the ring's loads and the
        follower supply; the phases bench runs locked at 600, 700 and 800 MHz.
-     - inject bench (run outside CI): replicas 15.6 to 36.0 ps off a ring stage at the worst N and corner, against
+     - inject bench (run outside CI): replicas 15.7 to 35.9 ps off a ring stage at the worst N and corner, against
        3 ps; open and listed (doc/notes/replica-corner-drift.md, doc/notes/replica-falling-edge.md).
    * - DR20
      - The locked spacing budget kept only the free-running terms.
      - high
      - A locked budget line, with the buffer inputs at twice the first cut's area.
-     - phases bench (run outside CI): 11.15 ps worst at tt over 5 samples; open and listed.
+     - phases bench (run outside CI): locked at 800, 700 and 600 MHz, 11.77, 13.10 and 19.57 ps worst at tt over 5
+       samples, and 4.21, 4.53 and 6.62 ps without mismatch, the injection's own error on the 6 um switches; open and
+       listed (doc/notes/phase-locked-systematic.md).
    * - DR21
      - The plan's own CPU table exceeded the cap once the measured loop was counted.
      - high
