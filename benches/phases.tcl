@@ -260,12 +260,8 @@ while k lt 3
     let mhz = f_meas/1e6
     echo search_mhz = $&mhz
     let code = floor(fine_try + (targets[k]/f_meas - 1)/@SLOPE@ + 0.5)
-    if code lt 0
-      let code = 0
-    end
-    if code gt 1023
-      let code = 1023
-    end
+    let code = code*(code gt 0)
+    let code = code + (1023 - code)*(code gt 1023)
     let fine_try = code
     let step = step + 1
   end
@@ -330,12 +326,8 @@ while k lt 3
   let step = 0
   while step lt steps
     let code = fines[k] + shift
-    if code lt 0
-      let code = 0
-    end
-    if code gt 1023
-      let code = 1023
-    end
+    let code = code*(code gt 0)
+    let code = code + (1023 - code)*(code gt 1023)
     let band = bands[k]
     alterparam band=$&band
     alterparam fine=$&code
@@ -355,12 +347,8 @@ while k lt 3
     end
     let step = step + 1
   end
-  if code lt 0
-    let code = 0
-  end
-  if code gt 1023
-    let code = 1023
-  end
+  let code = code*(code gt 0)
+  let code = code + (1023 - code)*(code gt 1023)
   let fines[k] = code
   let k = k + 1
 end
