@@ -196,5 +196,6 @@ one core a corner (user and system), from the runs above and the notes they name
 | noise budget, inside the model bench at ss | 367 s | 422 to 454 s | 752 s | no |
 | skew, one case | 560 to 627 s | 559 s | 1163 s | no |
 
-.ci/run printed 1960 s of wall time and 6557 s of CPU (109 minutes, user and system) for the whole of CI, in a fresh
-clone on this 8-core machine on 2026-12-21, with both configurations ending in SIGNOFF OPEN.
+.ci/run printed 2195 s of wall time and 6559 s of CPU (109 minutes, user and system) for the whole of CI, in a fresh
+clone of commit e743ea4 on this 8-core machine on 2026-12-21, with both configurations ending in SIGNOFF OPEN
+(isovane: 13 of 25 specification items passed). The commits after it change documents and a bench run outside CI.
