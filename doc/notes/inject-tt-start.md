@@ -67,11 +67,11 @@ change for it.
 
 ## Proposed fix
 
-Not applied, because the benches and their scripts are frozen for this release.
+Not applied in this release, whose benches are frozen.
 
 The inject bench's circuit should set fb of both replica receivers near 0.3 V as a nodeset, which the study deck shows
 to start the reference-high transient on the physical solution. The same nodeset belongs on every phase buffer in any
-bench that starts a transient from its own operating point (the phases, skew and loop benches place the same cell). To
+bench that starts a transient from its own operating point (the phases, skew, loop, standby and fine DAC step benches place the same cell). To
 keep the next such solution from passing silently, each bench should also check, after every operating point, that no
 node lies more than 0.3 V outside the supply, and fail if one does. No change to the phase buffer is needed, because
 the stuck state requires 57 V across the resistor.
