@@ -60,3 +60,13 @@ N = 8. The bench's own figures at ss are in the model's README.
 The response near the unstable point is not smooth (0.200 at 0.227 between two samples of 0.231), and the fit misses
 the sample at 0.269 by 0.076 cycle. Within 0.1 cycle of the lock point it follows the samples within 0.02 cycle, with
 a slope of -0.8 against the samples' -0.96.
+
+## Fit check failing on the present blocks
+
+A model bench run at ss on this release's blocks after its verification run (`signoff sim benches/blocks.toml model
+--corner ss`, schematic, reference buffer gated asleep, trim of weighted bits) stopped at the fit's own check: the
+fitted response missed the samples by 0.0938 cycle rms against samples of at most 0.245. The check did what it is for,
+and no figure was printed. The samples of that run were not saved in its log, so whether the response run met the
+non-physical starting point of the receivers that the inject bench meets at tt (the note on the inject bench's tt
+start) was not read. The response run also starts with the reference held high, so the same start is the first
+thing to check.
