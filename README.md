@@ -93,8 +93,8 @@ and estimate; the Run column names the bench.
 | equal crossings of detector clock and divided edge, trim code | skew, N = 8, trim of 1, 2, 4, 7, 14 units | near 22 | near 20 | below 0 | |
 | largest trim step, trim range (ps) | pulse | 2.51, 56.7 | 4.15, 95.9 | 1.53, 33.0 | 5 (own row) |
 | det_delay power (mW), current asleep (uA) | pulse | 0.561, 0.075 | 0.468, 0.261 | 0.723, 0.056 | 0.3 at tt (own row) |
-| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.084 | 0.365 | 0.083 | 0.75 |
-| cycles to lock after 1 ms asleep and 10 C (worst of +10, -10 C) | model | 62 | 62 | 47 | 50 |
+| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.077 | 0.365 (earlier blocks; fit check fails now) | 0.083 | 0.75 |
+| cycles to lock after 1 ms asleep and 10 C (worst of +10, -10 C) | model | 47 | 62 (earlier blocks, before the clock bridge) | 47 | 50 |
 | rms jitter, 10 kHz to 50 MHz (ps, estimate) | model bench | not run | 2.54 | not run | 8 at ss |
 | the same, with the injection path from .noise (ps, estimate) | noise budget alone | 3.13 | 2.93 | 3.01 | 8 at ss |
 | model against transistors after a reference step of T/8 (%) | loop, transistor run with the step | 4.02 | 2412 (before the single-edge fit) | not run | 20 |
@@ -113,11 +113,12 @@ doc/phase_noise.png shows the budget by source from its ss run.
 ![Phase noise by source at ss](doc/phase_noise.png)
 
 The model's figures are from `signoff sim benches/blocks.toml model --corner C` on 2026-12-21, with the pull fitted
-from single edges on a free-running ring. The tt and ss runs were made before two changes: a 100 ps bridge on the
-logic's clock, so that a decision no longer reaches the logic at the same instant as its clock (it had made every ff
-ramp lose lock, doc/notes/model-decision-clock-race.md), and the trim's weighted bits in the model. The ff run has
-both. Runs from the tt and ss fits with the clock bridge relocked in 44 to 55 cycles
-(doc/notes/model-relock-corners.md), which no sign-off run has repeated yet.
+from single edges on a free-running ring. The tt and ff runs were made on this release's blocks after the verification
+run, with a 100 ps bridge on the logic's clock, so that a decision no longer reaches the logic at the same instant as
+its clock (it had made every ff ramp lose lock, doc/notes/model-decision-clock-race.md), and with the trim's weighted
+bits. The ss figures are from the blocks before the reference buffer's sleep gate and before the clock bridge; on
+this release's blocks the ss run stopped at the fit's own check, the response missing its samples by 0.094 cycle rms
+(doc/notes/model-pull-fit-ss.md).
 
 Block benches (`make bench BENCH=NAME CORNER=C`, schematic blocks):
 
