@@ -193,7 +193,7 @@ one core a corner (user and system), from the runs above and the notes they name
 | standby, with the wakes | 962 s | 935 s | about 1400 s | no |
 | inject, both searches | 935 s (before the five-cycle entries) | 776 s | 1054 s | no |
 | phases, one of 16 samples, and the code search once a corner | 325 to 387 s, 141 to 189 s | 225 to 274 s | 400 to 562 s | no |
-| model, fits, ramps and standby run | 1179 s | 1060 s | 1508 s | no |
+| model, fits, ramps and standby run | 1075 s | 1060 s | 1169 s | no |
 | noise budget, inside the model bench at ss | 367 s | 422 to 454 s | 752 s | no |
 | skew, one case | 560 to 627 s | 559 s | 1163 s | no |
 
