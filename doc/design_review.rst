@@ -101,9 +101,10 @@ First review
      - high
      - The integrator is frozen until the restart, starts at 2 LSB and halves at each reversal to 1/8 LSB, loading
        the midpoint of the last two reversals; lock windows count from the last gear change.
-     - Logic unit tests of the step sequence and of the freeze. The logic bench's sleep and wake case relocks in 52
-       cycles after a 5 C rise against 50 (listed, doc/notes/logic-wake-relock-budget.md); the 0 to 2 cycles of code-path
-       lag are not run.
+     - Logic unit tests of the step sequence and of the freeze. The logic bench's sleep and wake case (sign-off run,
+       model) relocks in 48 and 49 cycles after a 5 C rise and fall against 50, since the model's 100 ps clock bridge
+       (52 before, doc/notes/logic-wake-relock-budget.md, doc/notes/model-decision-clock-race.md); the 0 to 2 cycles
+       of code-path lag are not run.
    * - DR10
      - A waveform ring model through 2 ms and a transistor loop at 150 points a cycle exceed the run limit.
      - high
@@ -160,13 +161,14 @@ revised plan with the first loop's measured figures.
      - CI took 42 minutes on 8 cores with the first loop alone, and the plan adds as much again.
      - high
      - A CPU budget for the whole of CI; .ci/run prints its CPU and wall time.
-     - .ci/run prints its time; the benches that exceed their share (inject, phases, model, skew, standby) are not
-       in the sign-off configuration and are listed, with their logged CPU in the README.
+     - .ci/run prints its time: 2195 s of wall time and 6559 s of CPU on this release's verification run. The
+       benches that exceed their share (inject, phases, model, skew, the standby wakes) are not in the sign-off
+       configuration and are listed, with their logged CPU in the README; the standby bench's asleep part is.
    * - DR15
      - The model woke its ring at once, but no bench woke the bias, DAC, replica supply and ring on transistors.
      - high
      - A transistor wake with held codes at each corner records frequency against time.
-     - standby bench (run outside CI for its CPU share): 75.6, 94.7 and 55.4 ns to within 0.3% at tt, ss and ff
+     - standby bench's wakes (run outside CI for its CPU share, blocks before the reference buffer's sleep gate): 75.6, 94.7 and 55.4 ns to within 0.3% at tt, ss and ff
        against 100 ns (ss before the fine DAC's filter); the curve rings, which the model's wake fit of a dead
        time and one exponential does not follow (listed, wake_fit).
    * - DR16

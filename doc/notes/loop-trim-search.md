@@ -44,3 +44,13 @@ The transistor run took 1053 s of ngspice with the search (25195 time points, 48
 simulations, so their CPU time a point differs by more than the solver alone. On the first 50 ns of the same deck at ss KLU took
 77 s against 122 s of the default solver, at the same time points and with every edge of ph0, div_out and the detector
 clock within 1 fs.
+
+## Weighted trim bits, at three corners
+
+With det_delay's trim bits at 1, 2, 4, 7 and 14 units, the transistor runs of the release's verification
+(`signoff sim signoff/isovane.toml loop --corner C`, schematic, the runs behind the README's loop rows) searched
+from code 16 to 31 at tt, 28 at ss and 29 at ff, with the crossings 13.7, 15.6 and 11.4 ps apart where the search
+ended, and a spur of -38.6, -35.0 and -35.2 dBc over the tracked cycles. At tt the search stopped at the range's
+end: the detector's decision turns 11 to 16 ps off equal crossings at every corner, and at tt the range no longer
+reaches that point. Not fixed; the cause of the detector's offset is the open item (detector_offset), and the copy's
+tracking over process the other (trim_search).
