@@ -47,8 +47,9 @@ clock within 1 fs.
 
 ## Weighted trim bits, at three corners
 
-With det_delay's trim bits at 1, 2, 4, 7 and 14 units, the transistor runs of the release's verification
-(`signoff sim signoff/isovane.toml loop --corner C`, schematic, the runs behind the README's loop rows) searched
+With det_delay's trim bits at 1, 2, 4, 7 and 14 units, the transistor runs on this release's tree
+(`signoff sim signoff/isovane.toml loop --corner C`, schematic, the runs behind the README's loop rows; the
+verification run printed the same spur and power) searched
 from code 16 to 31 at tt, 28 at ss and 29 at ff, with the crossings 13.7, 15.6 and 11.4 ps apart where the search
 ended, and a spur of -38.6, -35.0 and -35.2 dBc over the tracked cycles. At tt the search stopped at the range's
 end: the detector's decision turns 11 to 16 ps off equal crossings at every corner, and at tt the range no longer
