@@ -258,3 +258,94 @@ Second review
      - medium
      - The phases bench runs free-running and locked with both pulses over whole reference cycles in one transient.
      - phases bench, run outside CI (listed, phase_spacing).
+
+Review of the corners
+---------------------
+
+DR23 to DR29 come from the schematic runs of the replicas, the phase buffer, the detector path and the benches' CPU at
+three corners, and DR30 to DR35 from a further reading of the plan revised by them, with the figures measured so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR23
+     - Replicas at 0.192 and 0.091 of a ring stage's drive, fed by the reference buffer's sharp edge, miss a ring stage
+       by up to 15.7 ps at tt, 35.9 at ss and 19.1 at ff, and replica B moves 30 to 52 ps from N = 6 to 8.
+     - high
+     - A replica chain of full-size ring stages with the ring's loads on the follower supply, one or two shaping
+       stages from the reference, then the stages that trigger pulse 1 and pulse 2.
+     - Not built yet; open and listed (replica_tracking). @DR23@
+   * - DR24
+     - Pulses that land at different points of the ring's cycle pull it in opposite directions every reference cycle
+       and move two spacings by about 4 ps, 4.2, 4.5 and 6.6 ps at 800, 700 and 600 MHz without mismatch.
+     - high
+     - The replica chain (DR23); stage 3's dummy is pulsed as a third input if pulse 1 alone still moves the spacing.
+     - @DR24@
+   * - DR25
+     - The phase buffer's first inverter decides on a node held near its threshold by the feedback resistor, 4.2 ps
+       of delay sigma a buffer, and draws 326 uW.
+     - high
+     - An inverter-chain buffer whose first decision is made on a node that slews at the ring's own rate.
+     - Not built yet; open and listed (phase_buffer_speed, phase_spacing). @DR25@
+   * - DR26
+     - det_delay copies gates only, while the divided edge carries ring time that grows with the period, so the
+       search ends at the trim's end and cannot follow N.
+     - high
+     - det_delay starts from the replica chain at the stage that matches the counted crossing.
+     - Not built yet; open and listed (trim_search). @DR26@
+   * - DR27
+     - The settling run left CI for its CPU and stood on an ideal delay line for det_delay.
+     - high
+     - The settling run's oscillator and divider are the model's phase-domain ring fitted at the corner, every other
+       block transistors; the transistor run starts in lock and carries the T/8 step.
+     - @DR27@
+   * - DR28
+     - A 3% step of the ring's frequency, just beyond the lock range, was declared lost after 185 cycles.
+     - medium
+     - The count check keeps the signed count error across windows: two edges of slip one way within three 64-cycle
+       windows is loss.
+     - @DR28@
+   * - DR29
+     - The inject, phases, model, loop and standby benches took five to twenty times their CPU shares.
+     - high
+     - Each bench measures its rows with the shortest transient that decides them, on the blocks the rows name.
+     - @DR29@
+   * - DR30
+     - No whole chain stage matches the counted crossing, 1.46 stage delays before pulse 1's trailing edge at N = 8.
+     - high
+     - An interpolator between two chain stages for the part of the skew that scales with the period.
+     - Not built yet; open and listed (trim_search). @DR30@
+   * - DR31
+     - The trim searched away from zero detuning reads the phase offset of the detuning as skew.
+     - high
+     - The trim is searched only at the counted zero-detuning code, and the last fine count runs over 8192 cycles.
+     - @DR31@
+   * - DR32
+     - The CPU shares were taken from smaller decks than the plan builds.
+     - high
+     - Each share is re-cut from a timed run at the bench's real size; runs that only a finding needs are make
+       targets outside CI.
+     - @DR32@
+   * - DR33
+     - The locked spacing was judged only at zero detuning, while 0.13% of detuning moves the pulsed spacings by about
+       0.5 ps.
+     - medium
+     - The run without mismatch is taken at -0.13%, 0 and +0.13% of detuning and held to 1.5 ps.
+     - @DR33@
+   * - DR34
+     - The settling run's divided clock came from a behavioural path whose error shifts the trim and the settled code.
+     - medium
+     - The model's divided clock carries the tap buffer's and divider's delays fitted on transistors, fit error
+       printed; the transistor run prints the ring's free-running detuning at its codes.
+     - @DR34@
+   * - DR35
+     - A detuned pull-in read pol while the ring still slipped, counted the wrong crossing, and never recovered.
+     - high
+     - pol is read only from two agreeing reads once injection holds the ring, and a watchdog recalibrates.
+     - @DR35@
