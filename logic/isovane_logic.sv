@@ -40,8 +40,10 @@ module isovane_logic (
     logic        count_start;
     logic [1:0]  count_length;
     logic        count_done;
-    logic [12:0] count_cycles;
-    logic [12:0] count_edges;
+    logic [13:0] count_cycles;
+    logic [13:0] count_edges;
+    logic        count_slip;
+    logic        count_watch;
     logic [3:0]  step;
     logic        calibrated;
     logic        trim_at_end;
@@ -95,11 +97,14 @@ module isovane_logic (
         .fine_code,
         .trim_code,
         .wake_cycles,
+        .fine,
         .count_done,
         .count_edges,
         .count_cycles,
+        .count_slip,
         .count_start,
         .count_length,
+        .count_watch,
         .load,
         .load_code,
         .track,
@@ -124,9 +129,11 @@ module isovane_logic (
         .div_out,
         .start(count_start),
         .length(count_length),
+        .watch(count_watch),
         .done(count_done),
         .edges(count_edges),
-        .cycles(count_cycles)
+        .cycles(count_cycles),
+        .slip(count_slip)
     );
 
     isovane_ftl ftl (

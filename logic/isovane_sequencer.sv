@@ -5,7 +5,8 @@ module isovane_sequencer #(
     parameter int unsigned PULL_IN_CYCLES = 4,
     parameter int unsigned SETTLE_CYCLES = 2,
     parameter int unsigned CODE_SETTLE_CYCLES = 8,
-    parameter int unsigned TRACK_SLIP = 1
+    parameter int unsigned WATCHDOG_CYCLES = 256,
+    parameter int unsigned WATCHDOG_CODES = 64
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -31,11 +32,14 @@ module isovane_sequencer #(
     input  logic [9:0] fine_code,
     input  logic [4:0] trim_code,
     input  logic [7:0] wake_cycles,
+    input  logic [9:0] fine,
     input  logic       count_done,
-    input  logic [12:0] count_edges,
-    input  logic [12:0] count_cycles,
+    input  logic [13:0] count_edges,
+    input  logic [13:0] count_cycles,
+    input  logic       count_slip,
     output logic       count_start,
     output logic [1:0] count_length,
+    output logic       count_watch,
     output logic       load,
     output logic [9:0] load_code,
     output logic       track,
@@ -88,7 +92,11 @@ module isovane_sequencer #(
     logic       trim_wait;
     logic       trim_first;
     logic       trim_direction;
-    logic       window_running;
+    logic       pol_held;
+    logic [1:0] pol_reads;
+    logic [8:0] watchdog;
+    logic       watchdog_armed;
+    logic [9:0] fine_start;
     logic       single_held;
     logic       load_pending;
 
@@ -97,8 +105,10 @@ module isovane_sequencer #(
     logic [4:0] band_kept;
     logic [9:0] fine_kept;
     logic [9:0] fine_found;
-    logic       mismatch;
     logic       leave_track;
+    logic       pol_settled;
+    logic [9:0] fine_offset;
+    logic       watchdog_fired;
     logic       trim_stop;
     logic       standby;
 
@@ -106,7 +116,7 @@ module isovane_sequencer #(
         case (state)
             POWER_UP:    timer_done = timer == 8'(POWER_UP_CYCLES - 1);
             CODE_SETTLE: timer_done = timer == 8'(CODE_SETTLE_CYCLES - 1);
-            INJECT:      timer_done = timer == 8'(PULL_IN_CYCLES - 1);
+            INJECT:      timer_done = timer >= 8'(PULL_IN_CYCLES - 1) && pol_settled;
             SETTLE:      timer_done = timer == 8'(SETTLE_CYCLES - 1);
             WAKE:        timer_done = timer + 8'd1 >= wake_cycles;
             default:     timer_done = 1'b1;
@@ -120,24 +130,35 @@ module isovane_sequencer #(
     assign band_kept = ring_slow ? band & ~mask[4:0] : band;
     assign fine_kept = ring_fast ? fine_trial & ~mask : fine_trial;
 
-    // A 2048-cycle window resolves 0.05%, about 1.6 LSB, so the fine search stops
-    // after bit 1 and takes the middle of the pair it resolved; tracking does the rest.
+    // The last window resolves 0.012%, about half an LSB, so the fine search stops after bit 1 and
+    // takes the middle of the pair it resolved.
     assign fine_found = fine_kept | 10'd1;
 
-    // One edge either way is the synchroniser's sampling phase, not a slip. Windows
-    // run only in lock, because the ring may slip cycles while it is pulled in.
-    assign mismatch = count_edges + 13'(TRACK_SLIP) < count_cycles || count_edges > count_cycles + 13'(TRACK_SLIP);
-    assign leave_track = lost || (!use_presets && window_running && count_done && mismatch);
+    // The slip count runs only in lock, because the ring may slip cycles while it is pulled in.
+    assign count_watch = state == TRACK && lock && !use_presets;
+    assign leave_track = lost || (count_watch && count_slip);
+
+    // pol counts once three reads in a row agree, the first one after a pulse has acted, so a ring
+    // still slipping through the pulses is not read
+    assign pol_settled = timer != '0 && pol_reads == 2'd2 && pol == pol_held;
+
+    // Until the first lock after a restart, the code may leave the one it restarted at by about the
+    // lock range (64 LSB, 1.5 to 1.9%) at most. Further out the divider counts the other crossing.
+    assign fine_offset = fine > fine_start ? fine - fine_start : fine_start - fine;
+    assign watchdog_fired = watchdog_armed && !lock && !standby
+                         && (watchdog == 9'(WATCHDOG_CYCLES - 1)
+                             || (state != INJECT && fine_offset > 10'(WATCHDOG_CODES)));
 
     // a larger trim delays the detector clock, so early asks for a smaller one
     assign trim_stop = (!trim_first && early != trim_direction)
                     || (early && det_trim == 5'd0) || (!early && det_trim == 5'd31);
 
-    assign count_start = (state == CODE_SETTLE && timer_done)
-                      || (state == TRACK && lock && !leave_track && (!window_running || count_done));
-    // the band search needs only to put the target inside the fine range, so its
-    // windows stop at 256 cycles (0.4%), against band steps of 2 to 6%
-    assign count_length = state == TRACK ? 2'd0 : searching_fine ? 2'd2 : 2'd1;
+    assign count_start = state == CODE_SETTLE && timer_done;
+
+    // The band search needs only to put the target inside the fine range, so its windows stop at
+    // 256 cycles (0.4%), against band steps of 2 to 6%. The last fine count runs 8192 cycles
+    // (0.012%), because the trim is searched at the code it leaves.
+    assign count_length = !searching_fine ? 2'd1 : mask[1] ? 2'd3 : 2'd2;
     assign load = load_pending || state == PRESET || state == CAL_START || state == CODE_SETTLE || state == COUNT;
     assign load_code = state == PRESET ? (use_presets ? fine_preset : FINE_MID) : fine_trial;
     assign track = state == TRACK;
@@ -168,21 +189,43 @@ module isovane_sequencer #(
             trim_first <= 1'b0;
             trim_direction <= 1'b0;
             trim_at_end <= 1'b0;
-            window_running <= 1'b0;
+            pol_held <= 1'b0;
+            pol_reads <= '0;
+            watchdog <= '0;
+            watchdog_armed <= 1'b0;
+            fine_start <= '0;
             single_held <= 1'b0;
             load_pending <= 1'b0;
             recalibrations <= '0;
         end else begin
             timer <= timer_done ? '0 : timer + 8'd1;
             div_align <= 1'b0;
-            window_running <= 1'b0;
             load_pending <= 1'b0;
+
+            // watchdog, from injection on and again from the restart until lock
+            if (state == INJECT && (timer == '0 || timer_done)) begin
+                watchdog <= '0;
+                watchdog_armed <= 1'b1;
+            end else if (lock || !inj_en || standby) begin
+                watchdog_armed <= 1'b0;
+            end else if (watchdog_armed) begin
+                watchdog <= watchdog + 9'd1;
+            end
 
             if (sleep_request && !standby) begin
                 // injection off and the integrator frozen a cycle ahead of the gate
                 inj_en <= 1'b0;
                 timer <= '0;
                 state <= PARK;
+            end else if (watchdog_fired) begin
+                if (recalibrations != 8'hff)
+                    recalibrations <= recalibrations + 8'd1;
+                inj_en <= 1'b0;
+                timer <= '0;
+                if (use_presets)
+                    state <= PRESET;
+                else
+                    state <= CAL_START;
             end else if (calibrate && !standby) begin
                 inj_en <= 1'b0;
                 cal_fail <= 1'b0;
@@ -314,16 +357,20 @@ module isovane_sequencer #(
                             end
                         end
 
-                    INJECT:
-                        // pol is the raw tap t5 at pulse 1, taken ahead of the selection,
-                        // so div_invert = not pol holds whatever div_invert was. The
-                        // restart armed on the same edge clears any count disturbed by
-                        // the input change.
+                    INJECT: begin
+                        pol_held <= pol;
+                        pol_reads <= timer == '0 ? 2'd0 : pol != pol_held ? 2'd1 : pol_reads == 2'd2 ? 2'd2 : pol_reads + 2'd1;
+
+                        // pol is the raw tap t5 at pulse 1, taken ahead of the selection, so
+                        // div_invert = not pol holds whatever div_invert was. The restart armed on
+                        // the same edge clears any count disturbed by the input change.
                         if (timer_done) begin
                             div_invert <= !pol;
                             div_align <= 1'b1;
+                            fine_start <= fine;
                             state <= RESTART;
                         end
+                    end
 
                     RESTART:
                         state <= SETTLE;
@@ -366,8 +413,6 @@ module isovane_sequencer #(
                                 inj_en <= 1'b0;
                                 state <= CAL_START;
                             end
-                        end else begin
-                            window_running <= lock;
                         end
 
                     FAIL: begin

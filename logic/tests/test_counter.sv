@@ -9,12 +9,21 @@ module test_counter;
     logic        div_out = 1'b0;
     logic        start = 1'b0;
     logic [1:0]  length = 2'd2;
+    logic        watch = 1'b0;
     logic        done;
-    logic [12:0] edges;
-    logic [12:0] cycles;
+    logic [13:0] edges;
+    logic [13:0] cycles;
+    logic        slip;
 
-    real         div_half = 5.0;
+    // divided clock: rising edges on a schedule of div_period, with optional jitter about it,
+    // an edge added half a period after one, or one edge left out
+    real         div_period = 10.0;
+    real         div_jitter = 0.0;
+    real         next_rise = 5.0;
+    real         jitter = 0.0;
     bit          div_running = 1'b1;
+    bit          adding = 1'b0;
+    bit          dropping = 1'b0;
     int          gray_steps_bad = 0;
 
     isovane_counter counter (.*);
@@ -22,17 +31,31 @@ module test_counter;
     always #5 ref_clk = !ref_clk;
 
     always begin
-        #(div_half);
-        if (div_running)
-            div_out = !div_out;
+        #(next_rise + jitter - $realtime);
+        if (dropping) begin
+            dropping = 1'b0;
+        end else if (div_running) begin
+            div_out = 1'b1;
+            #(div_period / 4);
+            div_out = 1'b0;
+        end
+        if (adding) begin
+            adding = 1'b0;
+            #(div_period / 4);
+            div_out = 1'b1;
+            #(div_period / 4);
+            div_out = 1'b0;
+        end
+        next_rise += div_period;
+        jitter = div_jitter * ($urandom_range(2000) / 1000.0 - 1.0);
     end
 
     // a gray code changes exactly one bit an edge
-    logic [12:0] gray_before;
+    logic [13:0] gray_before;
 
-    function automatic int ones(input logic [12:0] bits);
+    function automatic int ones(input logic [13:0] bits);
         int count = 0;
-        for (int k = 0; k < 13; k++)
+        for (int k = 0; k < 14; k++)
             count += int'(bits[k]);
         return count;
     endfunction
@@ -51,7 +74,7 @@ module test_counter;
         @(negedge ref_clk) start = 1'b1;
         @(negedge ref_clk) start = 1'b0;
         taken = 1;
-        while (!done && taken < 5000) begin
+        while (!done && taken < 9000) begin
             @(negedge ref_clk);
             taken++;
         end
@@ -60,19 +83,62 @@ module test_counter;
     task automatic expect_window(input string name, input real ratio, input logic [1:0] select, input int counted,
                                  input int low, input int high);
         int taken;
-        div_half = 5.0 / ratio;
+        div_period = 10.0 / ratio;
         repeat (4) @(posedge ref_clk);
         window(select, taken);
         check($sformatf("%s: %0d edges in %0d cycles, done after %0d", name, edges, cycles, taken),
-              taken == counted + 1 && cycles == 13'(counted) && edges >= 13'(low) && edges <= 13'(high));
+              taken == counted + 1 && cycles == 14'(counted) && edges >= 14'(low) && edges <= 14'(high));
+    endtask
+
+    // slip watch from the next falling edge; returns the first cycle with slip high, or -1
+    task automatic watch_for(input int cycles, output int slipped);
+        slipped = -1;
+        @(negedge ref_clk) watch = 1'b1;
+        for (int i = 0; i < cycles; i++) begin
+            @(negedge ref_clk);
+            if (slip === 1'b1 && slipped < 0)
+                slipped = i;
+        end
+        watch = 1'b0;
+        repeat (2) @(negedge ref_clk);
+    endtask
+
+    // an added (+1) or left-out (-1) edge at each listed cycle of a watch
+    task automatic watch_events(input int cycles, input int first_at, input int first_sign, input int second_at,
+                                input int second_sign, output int slipped);
+        slipped = -1;
+        @(negedge ref_clk) watch = 1'b1;
+        for (int i = 0; i < cycles; i++) begin
+            if (i == first_at || i == second_at) begin
+                adding = (i == first_at ? first_sign : second_sign) > 0;
+                dropping = (i == first_at ? first_sign : second_sign) < 0;
+            end
+            @(negedge ref_clk);
+            if (slip === 1'b1 && slipped < 0)
+                slipped = i;
+        end
+        watch = 1'b0;
+        repeat (2) @(negedge ref_clk);
+    endtask
+
+    // edges back on the rising reference edge, as in lock, then the given period
+    task automatic lock_edges(input real period);
+        div_period = 10.0;
+        div_jitter = 0.0;
+        repeat (3) @(negedge ref_clk);
+        next_rise = 10.0 * $ceil($realtime / 10.0) + 5.0;
+        repeat (3) @(negedge ref_clk);
+        div_period = period;
     endtask
 
     initial begin
         int taken;
+        int slipped;
 
         repeat (2) @(posedge ref_clk);
-        rst_n = 1'b1;
+        #2 rst_n = 1'b1;
 
+        // windows
         expect_window("ring 10% fast, decided after 256 cycles", 1.10, 2'd2, 256, 280, 283);
         expect_window("ring 10% slow, decided after 256 cycles", 0.90, 2'd2, 256, 229, 232);
         expect_window("ring twice the target", 2.0, 2'd2, 256, 511, 513);
@@ -82,10 +148,13 @@ module test_counter;
         expect_window("ring 0.1% fast runs the whole window", 1.001, 2'd2, 2048, 2049, 2051);
         expect_window("ring 0.1% slow runs the whole window", 0.999, 2'd2, 2048, 2045, 2047);
         expect_window("ring on target", 1.0, 2'd2, 2048, 2047, 2049);
-        expect_window("short window on target", 1.0, 2'd0, 64, 63, 65);
-        expect_window("short window, ring twice the target, no early end", 2.0, 2'd0, 64, 127, 129);
         expect_window("band window, ring 0.1% fast, ends at 256", 1.001, 2'd1, 256, 255, 257);
         expect_window("band window, ring 10% slow", 0.90, 2'd1, 256, 229, 232);
+        expect_window("last window, ring 0.1% fast, decided after 4096 cycles", 1.001, 2'd3, 4096, 4099, 4101);
+        expect_window("last window, ring 0.05% slow, decided after 8192 cycles", 0.9995, 2'd3, 8192, 8187, 8189);
+        expect_window("last window, ring 0.02% fast", 1.0002, 2'd3, 8192, 8193, 8195);
+        expect_window("last window on target", 1.0, 2'd3, 8192, 8191, 8193);
+        expect_window("last window, ring 2% slow, decided after 256 cycles", 0.98, 2'd3, 256, 250, 252);
         check($sformatf("gray counter steps one bit an edge (%0d bad)", gray_steps_bad), gray_steps_bad == 0);
 
         // a stopped divider counts nothing
@@ -94,20 +163,64 @@ module test_counter;
 
         // a new start aborts the window running
         div_running = 1'b1;
-        div_half = 5.0;
+        div_period = 10.0;
         length = 2'd2;
         @(negedge ref_clk) start = 1'b1;
         @(negedge ref_clk) start = 1'b0;
         repeat (100) @(negedge ref_clk);
-        window(2'd0, taken);
-        check($sformatf("restart mid-window gives a short window (%0d cycles, %0d edges)", taken, edges),
-              taken == 65 && cycles == 13'd64 && edges >= 13'd63 && edges <= 13'd65);
+        window(2'd1, taken);
+        check($sformatf("restart mid-window gives a band window (%0d cycles, %0d edges)", taken, edges),
+              taken == 257 && cycles == 14'd256 && edges >= 14'd255 && edges <= 14'd257);
 
-        // the count survives the wrap of the 13-bit counter
-        div_half = 5.0 / 3.5;
-        repeat (10)
-            window(2'd0, taken);
-        expect_window("after wraps, 3.5 times the target", 3.5, 2'd0, 64, 223, 225);
+        // the count survives the wrap of the 14-bit counter
+        div_period = 10.0 / 3.5;
+        repeat (9)
+            window(2'd2, taken);
+        expect_window("after wraps, 3.5 times the target", 3.5, 2'd1, 256, 895, 897);
+
+        // slip watch, divided edges on the rising reference edge as in lock
+        lock_edges(10.0);
+        watch_for(600, slipped);
+        check($sformatf("slip: none on target in 600 cycles (%0d)", slipped), slipped < 0);
+        watch_events(300, 50, 1, -1, 0, slipped);
+        check($sformatf("slip: one added edge is not a slip (%0d)", slipped), slipped < 0);
+        watch_events(300, 50, 1, 150, 1, slipped);
+        check($sformatf("slip: a second added edge 100 cycles later is (cycle %0d)", slipped),
+              slipped >= 150 && slipped <= 154);
+        watch_events(300, 50, -1, 150, -1, slipped);
+        check($sformatf("slip: two edges left out 100 cycles apart (cycle %0d)", slipped),
+              slipped >= 150 && slipped <= 154);
+        watch_events(300, 50, 1, 120, -1, slipped);
+        check($sformatf("slip: an added and a left-out edge cancel (%0d)", slipped), slipped < 0);
+        watch_events(500, 20, 1, 300, 1, slipped);
+        check($sformatf("slip: added edges 280 cycles apart, beyond three windows (%0d)", slipped), slipped < 0);
+
+        // edges jittered about the sampling edge, where each end of a span can gain or lose one
+        next_rise += 5.0;
+        div_jitter = 0.3;
+        repeat (3) @(negedge ref_clk);
+        watch_for(2000, slipped);
+        check($sformatf("slip: none with edges jittered about the sampling edge (%0d)", slipped), slipped < 0);
+        div_jitter = 0.0;
+
+        // A ring slipping steadily from lock is caught after 1.5 edges, because the sampling edge is
+        // half a cycle from the divided edge.
+        lock_edges(10.0 / 1.02);
+        watch_for(300, slipped);
+        check($sformatf("slip: ring 2%% fast caught at cycle %0d", slipped), slipped >= 72 && slipped <= 80);
+        lock_edges(10.0 / 0.98);
+        watch_for(300, slipped);
+        check($sformatf("slip: ring 2%% slow caught at cycle %0d", slipped), slipped >= 72 && slipped <= 80);
+        lock_edges(10.0 / 1.05);
+        watch_for(300, slipped);
+        check($sformatf("slip: ring 5%% fast caught at cycle %0d", slipped), slipped >= 27 && slipped <= 33);
+        lock_edges(10.0 / 1.005);
+        watch_for(300, slipped);
+        check($sformatf("slip: ring 0.5%% fast for 300 cycles, under two edges in three windows (%0d)", slipped),
+              slipped < 0);
+        div_running = 1'b0;
+        watch_for(20, slipped);
+        check($sformatf("slip: stopped div_out caught at cycle %0d", slipped), slipped >= 1 && slipped <= 4);
 
         summary();
     end

@@ -125,10 +125,11 @@ module test_sequencer;
         check($sformatf("pol %0d: preset codes held through the power-up wait", pol_value), ok);
         check($sformatf("pol %0d: preset trim and ratio applied", pol_value),
               det_trim === 5'd21 && div_sel === 2'b01);
+        // with early held the code leaves the restart code by 64 LSB after 16 steps
         ok = 1'b1;
-        for (int i = injected; i < 40; i++)
+        for (int i = injected; i < injected + 22; i++)
             ok &= inj_at[i] === 1'b1;
-        check($sformatf("pol %0d: injection stays on", pol_value), ok);
+        check($sformatf("pol %0d: injection stays on while the code is inside the watchdog range", pol_value), ok);
         check($sformatf("pol %0d: div_align after the pull-in wait (cycle %0d)", pol_value, aligned),
               aligned == injected + 4);
         check($sformatf("pol %0d: div_align high for one cycle", pol_value),
