@@ -80,9 +80,9 @@ proc logicbench::holds {times values relation level t0 t1} {
     return 1
 }
 
-# flag bits, then div_sel in bits 4 and 5
+# flag bits, div_sel in bits 4 and 5
 proc logicbench::flag {values name} {
-    set bit [dict get {inj_en 0 lock 1 cal_fail 2 sleep 3} $name]
+    set bit [dict get {inj_en 0 lock 1 cal_fail 2 sleep 3 div_invert 6 div_align 7 pol 8} $name]
     return [lmap value $values {expr {(int($value) >> $bit) & 1}}]
 }
 
@@ -119,9 +119,21 @@ proc logicbench::band_acceptable {parameters band ratio} {
                   && ($band == 31 || [free_hz $parameters [expr {$band + 1}] 512] < 1.008 * $target)}]
 }
 
-proc logicbench::fine_for {parameters band ratio} {
+proc logicbench::fine_for {parameters band ratio {percent 0}} {
     variable fref
-    return [expr {1023.0 * ($ratio * $fref / [free_hz $parameters $band 0] - 1) / [dict get $parameters fine_span]}]
+    return [expr {1023.0 * ((1 + $percent / 100.0) * $ratio * $fref / [free_hz $parameters $band 0] - 1)
+                  / [dict get $parameters fine_span]}]
+}
+
+# frequency error of a code against the target, and half an LSB at that code, both in percent
+proc logicbench::count_error {parameters band fine ratio} {
+    variable fref
+    return [expr {100 * ([free_hz $parameters $band $fine] / ($ratio * $fref) - 1)}]
+}
+
+proc logicbench::half_lsb {parameters fine} {
+    set span [dict get $parameters fine_span]
+    return [expr {50 * $span / 1023.0 / (1 + $span * $fine / 1023.0)}]
 }
 
 # one bit of a bus from events {time value ...}
@@ -182,7 +194,8 @@ proc logicbench::trace_lines {file} {
         lappend lines "let $name = [join $terms { + }]"
     }
     lappend lines "let flags = (v(inj_en) gt $half) + 2*(v(lock) gt $half) + 4*(v(cal_fail) gt $half)\
-        + 8*(v(sleep) gt $half) + 16*(v(div_sel0) gt $half) + 32*(v(div_sel1) gt $half)" \
+        + 8*(v(sleep) gt $half) + 16*(v(div_sel0) gt $half) + 32*(v(div_sel1) gt $half)\
+        + 64*(v(div_invert) gt $half) + 128*(v(div_align) gt $half) + 256*(v(pol) gt $half)" \
         "let detuning = v(detuning)" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
         "wrdata $file band fine trim rdata flags detuning"
@@ -190,7 +203,7 @@ proc logicbench::trace_lines {file} {
 }
 
 proc logicbench::saved {} {
-    set names {v(inj_en) v(lock) v(cal_fail) v(sleep) v(div_sel0) v(div_sel1) v(detuning)}
+    set names {v(inj_en) v(lock) v(cal_fail) v(sleep) v(div_sel0) v(div_sel1) v(div_invert) v(div_align) v(pol) v(detuning)}
     foreach {prefix width} {band 5 fine 10 det_trim 5 rdata 8} {
         for {set bit 0} {$bit < $width} {incr bit} {
             lappend names v($prefix$bit)
@@ -200,12 +213,12 @@ proc logicbench::saved {} {
 }
 
 # one case in its own ngspice process
-proc logicbench::simulate {folder built name parameters inputs stop {temperature 27}} {
+proc logicbench::simulate {folder built name parameters inputs stop {temperature 27} {ref_delay 0}} {
     variable root
     set model_parameters [dict remove $parameters temperature]
     # div_out must be resolved for the count: at least four points a period up to 250 MHz
     set settings [dict create osdi [dict get $built osdi] vvp [dict get $built vvp] parameters $model_parameters \
-                      inputs $inputs stop $stop step 1n saved [saved] temperature $temperature \
+                      inputs $inputs stop $stop step 1n saved [saved] temperature $temperature ref_delay $ref_delay \
                       control [trace_lines $name.txt] rdata 1 count 1]
     set run [model::ngspice $folder $name [model::deck "logic bench $name" $settings]]
     set data [measure::read_wrdata [file join $folder $name.txt]]
@@ -276,6 +289,11 @@ proc logicbench::cold_start {folder built name ratio stop {reset_at 0}} {
     check [format "band %d, %d by exact count" $band $band_expected] [band_acceptable $parameters $band $ratio]
     set fine_expected [fine_for $parameters [expr {max($band, 0)}] $ratio]
     check [format "fine %d, %.1f expected in that band" $fine $fine_expected] [expr {abs($fine - $fine_expected) <= 4}]
+
+    # the last count resolves 0.012%, and the code is the middle of the pair it leaves
+    set error [count_error $parameters [expr {max($band, 0)}] $fine $ratio]
+    set limit [expr {0.0122 + [half_lsb $parameters $fine]}]
+    check [format "final count error %.4f%%, limit %.4f%%" $error $limit] [expr {abs($error) <= $limit}]
     set lock_at [expr {$on < 0 ? -1 : [first $times $locked == 1 $on]}]
     check [format "lock %s after injection on" [expr {$lock_at < 0 ? "never" : "[expr {round(($lock_at - $on) / $cycle)}] cycles"}]] \
         [expr {$lock_at > 0 && $lock_at - $on <= 150 * $cycle}]
@@ -385,7 +403,7 @@ proc logicbench::standby_step {folder built} {
             [expr {$relock > 0 && $relock + 1000 * $cycle < $next && [holds $times $locked == 1 $relock [expr {$relock + 1000 * $cycle}]]}]
     }
 
-    # frequency step, caught by 64 equal decisions or by the second count window after it at the latest
+    # frequency step
     set lost [first $times $locked == 0 $step_at]
     check "lock lost [expr {$lost < 0 ? "never" : "[expr {round(($lost - $step_at) / $cycle)}] cycles"}] after a 3% step" \
         [expr {$lost > 0 && $lost - $step_at <= 130 * $cycle}]
@@ -395,6 +413,108 @@ proc logicbench::standby_step {folder built} {
     check "lock again at [time_text $back]" [expr {$lost > 0 && $back > $lost && [holds $times $locked == 1 $back $end]}]
     set band_now [sample $times [dict get $data band] $end]
     check "band $band_now after the step, $band_after by exact count" [band_acceptable $stepped $band_now 8]
+    return [list $results $data]
+}
+
+# Two count slips within three 64-cycle windows lose lock after a step of the die's temperature by
+# celsius (0.1% a degree). The override registers then hold the codes for the new temperature, so the
+# recalibration relocks without a count, which the standby case covers.
+proc logicbench::step_case {folder built name celsius} {
+    variable ring
+    variable cycle
+    set parameters [dict merge $ring {temp_linear 1e-3 temperature 27}]
+    lassign [expected_codes $parameters 8] band fine_real
+    set fine [expr {round($fine_real)}]
+    set stepped [dict replace $parameters temperature [expr {27 + $celsius}]]
+    lassign [expected_codes $stepped 8] band_after fine_after_real
+    set fine_after [expr {round($fine_after_real)}]
+    set step_at 4e-6
+    set writes [list [list 3 2 $band] [list 4 3 [expr {$fine & 255}]] [list 5 4 [expr {$fine >> 8}]] [list 6 1 3] \
+                    [list 200 2 $band_after] [list 201 3 [expr {$fine_after & 255}]] [list 202 4 [expr {$fine_after >> 8}]]]
+    set inputs [dict merge [dict create use_presets 0] [register_inputs $writes 14]]
+    set temperature "pwl(0 27 $step_at 27 [expr {$step_at + 1e-9}] [expr {27 + $celsius}])"
+    set data [simulate $folder $built $name $parameters $inputs 7u $temperature]
+    set times [dict get $data time]
+    set flags [dict get $data flags]
+    set injected [flag $flags inj_en]
+    set locked [flag $flags lock]
+    set end [lindex $times end]
+    set results {}
+    set percent [expr {round(0.1 * $celsius)}]
+
+    set lock_at [first $times $locked == 1 [lindex $times 0]]
+    check "lock at [time_text $lock_at], held to the step" \
+        [expr {$lock_at > 0 && $lock_at < $step_at - 1e-6 && [holds $times $locked == 1 $lock_at $step_at]}]
+    set lost [first $times $locked == 0 $step_at]
+    check "lock lost [expr {$lost < 0 ? "never" : "[expr {round(($lost - $step_at) / $cycle)}] cycles"}] after a $percent% step" \
+        [expr {$lost > 0 && $lost - $step_at <= 130 * $cycle}]
+    set off [first $times $injected == 0 $step_at]
+    check "injection off for the recalibration at [time_text $off]" [expr {$off > 0}]
+    set back [first $times $locked == 1 [expr {max($lost, $step_at)}]]
+    check "lock again [expr {$back < 0 ? "never" : "[expr {round(($back - $step_at) / $cycle)}] cycles after the step"}], held to the end" \
+        [expr {$lost > 0 && $back > $lost && [holds $times $locked == 1 $back $end]}]
+    set codes [lmap trace {band fine} {sample $times [dict get $data $trace] [expr {max($back, $step_at)}]}]
+    check "codes at the relock, band and fine $codes (registers $band_after $fine_after)" \
+        [expr {[lindex $codes 0] == $band_after && abs([lindex $codes 1] - $fine_after) <= 64}]
+    set count [sample $times [dict get $data rdata] $end]
+    check "recalibrations register $count" [expr {$count == 1}]
+    return [list $results $data]
+}
+
+# A start from the override registers with the fine code detuned by percent, the reference then delayed
+# by half a ring period (or advanced, with sign -1) after the restart and before lock, which leaves the divider counting the other
+# crossing with the ring held. The watchdog must calibrate again from the same codes. The trim search is
+# off, because a search at a detuned code would absorb the detuning.
+proc logicbench::wrong_crossing {folder built name percent {sign 1}} {
+    variable ring
+    variable cycle
+    variable fref
+    set parameters [dict merge $ring {temperature 27}]
+    lassign [expected_codes $parameters 8] band fine_real
+    set fine [expr {round([fine_for $parameters $band 8 $percent])}]
+    set delay_at 0.17e-6
+    set half_period [expr {$sign * 1e9 / (2 * 8 * $fref)}]
+    set writes [list [list 3 0 0x02] [list 4 2 $band] [list 5 3 [expr {$fine & 255}]] [list 6 4 [expr {$fine >> 8}]] \
+                    [list 7 1 3]]
+    set inputs [dict merge [dict create use_presets 0] [register_inputs $writes 14]]
+    set delay "pwl(0 0 $delay_at 0 [expr {$delay_at + 1e-9}] $half_period)"
+    set data [simulate $folder $built $name $parameters $inputs 5u 27 $delay]
+    set times [dict get $data time]
+    set flags [dict get $data flags]
+    set injected [flag $flags inj_en]
+    set locked [flag $flags lock]
+    set aligned [flag $flags div_align]
+    set inverted [flag $flags div_invert]
+    set tap [flag $flags pol]
+    set end [lindex $times end]
+    set results {}
+
+    # pol is read by the logic a cycle ahead of div_align
+    set on [first $times $injected == 1 [lindex $times 0]]
+    set restart [expr {$on < 0 ? -1 : [first $times $aligned == 1 $on]}]
+    set invert [expr {$restart < 0 ? -1 : [sample $times $inverted [expr {$restart + $cycle}]]}]
+    set pol [expr {$restart < 0 ? -1 : [sample $times $tap [expr {$restart - $cycle / 2}]]}]
+    check [format "fine %d (%+.1f%%), restart at %s with pol %d, div_invert %d" $fine $percent [time_text $restart] \
+               $pol $invert] [expr {$restart > 0 && $restart < $delay_at && $invert == 1 - $pol}]
+    set pol_after [sample $times $tap [expr {$delay_at + 5 * $cycle}]]
+    check [format "reference delayed %.3f ns at %s, before lock: pol %d, the divider on the other crossing" \
+               $half_period [time_text $delay_at] $pol_after] \
+        [expr {[holds $times $locked == 0 [lindex $times 0] $delay_at] && $pol_after == $invert}]
+    set off [first $times $injected == 0 $delay_at]
+    check "watchdog: injection off [expr {$off < 0 ? "never" : "[expr {round(($off - $restart) / $cycle)}] cycles after the restart"}], no lock before" \
+        [expr {$off > 0 && $off - $restart <= 257 * $cycle && [holds $times $locked == 0 $delay_at $off]}]
+    set again [expr {$off < 0 ? -1 : [first $times $aligned == 1 $off]}]
+    set invert_again [expr {$again < 0 ? -1 : [sample $times $inverted [expr {$again + $cycle}]]}]
+    set pol_again [expr {$again < 0 ? -1 : [sample $times $tap [expr {$again - $cycle / 2}]]}]
+    check "second restart at [time_text $again] with pol $pol_again, div_invert $invert_again" \
+        [expr {$again > 0 && $invert_again == 1 - $pol_again}]
+    set lock_at [expr {$again < 0 ? -1 : [first $times $locked == 1 $again]}]
+    check "lock [expr {$lock_at < 0 ? "never" : "[expr {round(($lock_at - $again) / $cycle)}] cycles after the second restart"}], held to the end" \
+        [expr {$lock_at > 0 && [holds $times $locked == 1 $lock_at $end]}]
+    set detuning [sample $times [dict get $data detuning] $end]
+    check [format "detuning %.3f%% at the end" $detuning] [expr {abs($detuning) <= 0.13}]
+    set count [sample $times [dict get $data rdata] $end]
+    check "recalibrations register $count" [expr {$count == 1}]
     return [list $results $data]
 }
 
@@ -413,12 +533,20 @@ proc logicbench::run {folder cases} {
     # the scale at which 800 MHz needs fine code 1019 of band 0, 4 LSB from the top
     set guard_scale [expr {800e6 / ([dict get $ring f_band0] * (1 + [dict get $ring fine_span] * 1019 / 1023.0))}]
     set all [dict create \
-        cold6 [list cold_start $folder $built cold6 6 145u] \
-        cold7 [list cold_start $folder $built cold7 7 145u] \
-        reset_cold8 [list cold_start $folder $built reset_cold8 8 150u 5e-6] \
+        cold6 [list cold_start $folder $built cold6 6 200u] \
+        cold7 [list cold_start $folder $built cold7 7 200u] \
+        reset_cold8 [list cold_start $folder $built reset_cold8 8 205u 5e-6] \
         unreachable [list no_band $folder $built unreachable 0.35 1023 1023 45u] \
-        guard [list no_band $folder $built guard $guard_scale 1016 1023 125u] \
-        standby_step [list standby_step $folder $built]]
+        guard [list no_band $folder $built guard $guard_scale 1016 1023 190u] \
+        standby_step [list standby_step $folder $built] \
+        step2 [list step_case $folder $built step2 20] \
+        step5 [list step_case $folder $built step5 50] \
+        wrong_high [list wrong_crossing $folder $built wrong_high 1.0] \
+        wrong_low [list wrong_crossing $folder $built wrong_low -1.0] \
+        wrong_high_ahead [list wrong_crossing $folder $built wrong_high_ahead 1.0 -1] \
+        wrong_low_ahead [list wrong_crossing $folder $built wrong_low_ahead -1.0 -1] \
+        wrong_small [list wrong_crossing $folder $built wrong_small 0.3] \
+        wrong_large_ahead [list wrong_crossing $folder $built wrong_large_ahead -1.4 -1]]
     if {[llength $cases] == 0} {
         set cases [dict keys $all]
     }

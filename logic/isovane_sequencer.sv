@@ -84,6 +84,7 @@ module isovane_sequencer #(
     logic [7:0] timer;
     logic       timer_done;
     logic       searching_fine;
+    logic       final_count;
     logic [9:0] mask;
     logic [9:0] fine_trial;
     logic       moved_slower;
@@ -105,6 +106,9 @@ module isovane_sequencer #(
     logic [4:0] band_kept;
     logic [9:0] fine_kept;
     logic [9:0] fine_found;
+    logic signed [14:0] count_error;
+    logic signed [14:0] correction;
+    logic [9:0] fine_corrected;
     logic       leave_track;
     logic       pol_settled;
     logic [9:0] fine_offset;
@@ -130,9 +134,26 @@ module isovane_sequencer #(
     assign band_kept = ring_slow ? band & ~mask[4:0] : band;
     assign fine_kept = ring_fast ? fine_trial & ~mask : fine_trial;
 
-    // The last window resolves 0.012%, about half an LSB, so the fine search stops after bit 1 and
-    // takes the middle of the pair it resolved.
+    // The fine search stops after bit 1 and takes the middle of the pair it resolved.
     assign fine_found = fine_kept | 10'd1;
+
+    // A 2048-cycle decision near the target can leave the search a few LSB off, so the code found
+    // is counted once more over 8192 cycles (0.012%) and moved by the error, at 2 edges an LSB
+    // (0.024%). A window that ends early scales the error up.
+    assign count_error = $signed({1'b0, count_edges}) - $signed({1'b0, count_cycles});
+    always_comb begin
+        case (count_cycles)
+            14'd8192: correction = (count_error + 15'(count_error < 0)) >>> 1;
+            14'd4096: correction = count_error;
+            14'd2048: correction = count_error <<< 1;
+            default:  correction = count_error <<< 2;
+        endcase
+        if (correction > 15'sd8)
+            correction = 15'sd8;
+        else if (correction < -15'sd8)
+            correction = -15'sd8;
+    end
+    assign fine_corrected = fine_trial - correction[9:0];
 
     // The slip count runs only in lock, because the ring may slip cycles while it is pulled in.
     assign count_watch = state == TRACK && lock && !use_presets;
@@ -156,9 +177,8 @@ module isovane_sequencer #(
     assign count_start = state == CODE_SETTLE && timer_done;
 
     // The band search needs only to put the target inside the fine range, so its windows stop at
-    // 256 cycles (0.4%), against band steps of 2 to 6%. The last fine count runs 8192 cycles
-    // (0.012%), because the trim is searched at the code it leaves.
-    assign count_length = !searching_fine ? 2'd1 : mask[1] ? 2'd3 : 2'd2;
+    // 256 cycles (0.4%), against band steps of 2 to 6%.
+    assign count_length = final_count ? 2'd3 : searching_fine ? 2'd2 : 2'd1;
     assign load = load_pending || state == PRESET || state == CAL_START || state == CODE_SETTLE || state == COUNT;
     assign load_code = state == PRESET ? (use_presets ? fine_preset : FINE_MID) : fine_trial;
     assign track = state == TRACK;
@@ -179,6 +199,7 @@ module isovane_sequencer #(
             sleep <= 1'b0;
             cal_fail <= 1'b0;
             searching_fine <= 1'b0;
+            final_count <= 1'b0;
             mask <= '0;
             fine_trial <= FINE_MID;
             moved_slower <= 1'b0;
@@ -218,6 +239,7 @@ module isovane_sequencer #(
                 timer <= '0;
                 state <= PARK;
             end else if (watchdog_fired) begin
+                watchdog_armed <= 1'b0;
                 if (recalibrations != 8'hff)
                     recalibrations <= recalibrations + 8'd1;
                 inj_en <= 1'b0;
@@ -272,6 +294,7 @@ module isovane_sequencer #(
                         trim_at_end <= 1'b0;
                         det_trim <= trim_override ? trim_code : TRIM_MID;
                         trim_pending <= trim_search && !trim_override;
+                        final_count <= 1'b0;
                         timer <= '0;
                         if (band_override && fine_override) begin
                             band <= band_code;
@@ -304,7 +327,14 @@ module isovane_sequencer #(
                             timer <= '0;
                             state <= CODE_SETTLE;
                             mask <= mask >> 1;
-                            if (!searching_fine) begin
+                            if (final_count) begin
+                                fine_trial <= fine_corrected;
+                                final_count <= 1'b0;
+                                load_pending <= 1'b1;
+                                calibrated <= 1'b1;
+                                inj_en <= 1'b1;
+                                state <= INJECT;
+                            end else if (!searching_fine) begin
                                 if (mask[0]) begin
                                     band <= band_kept;
                                     if (fine_override) begin
@@ -350,10 +380,7 @@ module isovane_sequencer #(
                                 end
                             end else begin
                                 fine_trial <= fine_found;
-                                load_pending <= 1'b1;
-                                calibrated <= 1'b1;
-                                inj_en <= 1'b1;
-                                state <= INJECT;
+                                final_count <= 1'b1;
                             end
                         end
 

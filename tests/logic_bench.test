@@ -71,6 +71,11 @@ test flag-1.1 {flag bits} -body {
         [logicbench::flag $flags sleep]
 } -result {{0 1 1 0 0 1} {0 0 1 1 0 1} {0 0 0 1 0 1} {0 0 0 0 1 1}}
 
+test flag-1.2 {divider and polarity bits above div_sel} -body {
+    set flags {64 128 256 448 63}
+    list [logicbench::flag $flags div_invert] [logicbench::flag $flags div_align] [logicbench::flag $flags pol]
+} -result {{1 0 0 1 0} {0 1 0 1 0} {0 0 1 1 0}}
+
 # the search's expected codes against a ring law worked by hand: 1.5 GHz x 1.13513 / (1 + 0.06 b) is
 # 818.6 MHz at band 18 and 795.7 MHz at band 19, so 800 MHz is band 18, where fine 0 gives 721.15 MHz
 # and 800 MHz needs 1023 x (800 / 721.15 - 1) / 0.27 = 414.3
@@ -93,6 +98,18 @@ test expected-1.3 {600 MHz} -body {
 test expected-1.4 {temperature moves the choice: 3% faster at 57 C, band 19} -body {
     lindex [logicbench::expected_codes [dict replace $law temp_linear 1e-3 temperature 57] 8] 0
 } -result 19
+
+test detuned-1.1 {codes 1% either side of 800 MHz in band 18: 1023 x (808 / 721.15 - 1) / 0.27 and with 792} -body {
+    list [format %.1f [logicbench::fine_for $law 18 8 1.0]] [format %.1f [logicbench::fine_for $law 18 8 -1.0]]
+} -result {456.3 372.2}
+
+test count-error-1.1 {codes 415 and 400 in band 18: 721.154 MHz x (1 + 0.27 x 415 / 1023) is 800.142 MHz, with 400 797.287 MHz} -body {
+    list [format %.4f [logicbench::count_error $law 18 415 8]] [format %.4f [logicbench::count_error $law 18 400 8]]
+} -result {0.0178 -0.3391}
+
+test count-error-1.2 {half an LSB at codes 0 and 1023: 50 x 0.27 / 1023 and that over 1.27} -body {
+    list [format %.5f [logicbench::half_lsb $law 0]] [format %.5f [logicbench::half_lsb $law 1023]]
+} -result {0.01320 0.01039}
 
 test acceptable-1.1 {bands either side of the target within the band windows' resolution} -body {
     # 1.5 GHz x 1.13513 / 2.44 = 697.8 MHz at band 24, 0.3% under 700 MHz, so bands 23 and 24 both pass

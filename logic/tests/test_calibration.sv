@@ -42,6 +42,10 @@ module test_calibration;
     int         windows_seen;
     bit         slipping = 1'b0;
 
+    // a ring running fast by bias during the counts of bits 2 and 1 only
+    real        bias = 1.0;
+    int         searched = -1;
+
     isovane_logic dut (.*);
 
     always #5 ref_clk = !ref_clk;
@@ -73,6 +77,8 @@ module test_calibration;
             half = 5.0 / 1.05;
         else if (ring_locked())
             half = 5.0;
+        else if (windows_seen == 12 || windows_seen == 13)
+            half = 0.5e9 * ratio_of(div_sel) / (bias * free_hz(band, fine));
         else
             half = 0.5e9 * ratio_of(div_sel) / free_hz(band, fine);
         #(half);
@@ -93,6 +99,8 @@ module test_calibration;
             injected_during_search = 1'b1;
         if (dut.counter.done)
             windows_seen++;
+        if (dut.sequencer.final_count && searched < 0)
+            searched = fine;
     end
 
     task automatic reset_logic();
@@ -164,7 +172,7 @@ module test_calibration;
         fine_target = fine_for_target(band, target_hz);
         check($sformatf("N = %0.0f: band %0d (%0d by exact count), fine %0d for %.1f, in %0d cycles, %0d windows",
                         ratio_of(ratio_code), band, band_chosen, fine, fine_target, calibration_cycles, windows_seen),
-              cycles > 0 && band_acceptable(band, target_hz) && fine >= fine_target - 3.0 && fine <= fine_target + 3.0
+              cycles > 0 && band_acceptable(band, target_hz) && fine >= fine_target - 1.0 && fine <= fine_target + 1.0
               && div_sel === ratio_code && !injected_during_search);
         wait_for("track", 100, cycles);
         check($sformatf("N = %0.0f: trim search %0d cycles, det_trim %0d (zero at %.1f)",
@@ -189,6 +197,20 @@ module test_calibration;
         cold_start(2'b10);
         cold_start(2'b00);
         cold_start(2'b01);
+
+        // the last count corrects a search misled by 0.1% during bits 2 and 1
+        bias = 1.001;
+        searched = -1;
+        reset_logic();
+        write(4'd0, 8'h06);
+        wait_for("inject", 40000, cycles);
+        @(posedge ref_clk);
+        #2 check($sformatf("search misled by 0.1%%: fine %0d after the search, %0d after the last count, %.1f wanted",
+                           searched, fine, fine_for_target(band, 800e6)),
+                 cycles > 0 && (real'(searched) > fine_for_target(band, 800e6) + 1.5
+                                || real'(searched) < fine_for_target(band, 800e6) - 1.5)
+                 && fine >= fine_for_target(band, 800e6) - 1.0 && fine <= fine_for_target(band, 800e6) + 1.0);
+        bias = 1.0;
 
         // a target that no band reaches: slow at band 0 with the fine code at full scale
         top_hz = 0.6e9;

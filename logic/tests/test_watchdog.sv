@@ -111,6 +111,13 @@ module test_watchdog;
         return code > from ? int'(code) - int'(from) : int'(from) - int'(code);
     endfunction
 
+    function automatic int count_falls(input logic [CYCLES-1:0] trace, input int from);
+        int falls = 0;
+        for (int i = from + 1; i < cycle; i++)
+            falls += int'(trace[i - 1] === 1'b1 && trace[i] === 1'b0);
+        return falls;
+    endfunction
+
     // pol read only once three reads agree
     task automatic pol_slipping(input logic pol_value, input int steady);
         int injected;
@@ -151,7 +158,8 @@ module test_watchdog;
         check($sformatf("decisions all %s, pol %0d: presets reloaded, fine %0d, injection on %0d cycles later", side,
                         pol_value, fine_at[again], again - dropped),
               again > dropped && fine_at[again] === 10'd600 && invert_at[first_rise(align_at, again)] === !pol_value);
-        check($sformatf("decisions all %s, pol %0d: recalibrations %0d", side, pol_value, rdata), rdata >= 8'd1);
+        check($sformatf("decisions all %s, pol %0d: recalibrations %0d, one a firing", side, pol_value, rdata),
+              rdata == 8'(count_falls(inj_at, aligned)));
     endtask
 
     initial begin

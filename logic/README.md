@@ -8,7 +8,7 @@ analog blocks to sleep and wakes them, and holds a small register block.
 |---|---|---|
 | isovane_logic.sv | isovane_logic | top: sleep_req synchroniser, sequencer, counter, integrator, lock detection, registers |
 | isovane_sequencer.sv | isovane_sequencer | power-up, band and fine search, injection, polarity and restart, trim search, tracking, standby |
-| isovane_counter.sv | isovane_counter | Gray counter clocked by div_out, two-flop synchroniser, count windows |
+| isovane_counter.sv | isovane_counter | Gray counter clocked by div_out, two-flop synchroniser, count windows, slip count in lock |
 | isovane_ftl.sv | isovane_ftl | frequency-tracking integrator driving the fine code |
 | isovane_lock.sv | isovane_lock | lock declaration and loss on the decisions |
 | isovane_registers.sv | isovane_registers | register port |
@@ -46,18 +46,20 @@ With use_presets low the sequencer calibrates by counting.
 | calibration start | 1 | band 16, fine 512, det_trim 16 (or the trim override), div_sel from the ratio register |
 | band search | 5 windows | successive approximation from the band MSB with the fine code at 512; a bit is kept while the ring runs at or above the target |
 | fine search | 9 windows | successive approximation from the fine MSB down to bit 1; a bit is kept while the ring runs at or below the target, and bit 0 is then set |
-| pull-in | 4 | inj_en and inj2_en high |
+| pull-in | 4 or more | inj_en and inj2_en high, until three pol reads in a row agree |
 | restart | 1 | div_invert = not pol, div_align high for this cycle only |
 | settle | 2 | integrator frozen |
 | trim search | 2 a code | in lock with the integrator frozen (below) |
 | tracking | until loss | integrator enabled, lock detection, count windows of 64 cycles in lock |
 
-Each code change waits 8 cycles before its count window. A window counts div_out edges against reference cycles over
-2048 cycles, which resolves 0.05%, so the target needs no ratio term: the ring is on target when the divided clock
-makes one edge a reference cycle. The window ends early, after 256, 512 or 1024 cycles, once the count lies more than
-two edges from the cycles elapsed, which no sampling phase can produce. A search at the 800 MHz codes of the
-architecture takes about 12500 cycles. One LSB of the fine code is about 0.03% of f, below what a window resolves, so
-the search stops after bit 1 and takes the odd code of the pair it found; tracking settles the rest.
+Each code change waits 8 cycles before its count window. A window counts div_out edges against reference cycles, so
+the target needs no ratio term: the ring is on target when the divided clock makes one edge a reference cycle. Band
+windows run 256 cycles. Fine windows run 2048 cycles (0.05%), except the last one, for bit 1, which runs 8192 cycles
+(0.012%) because the trim is searched at the code it leaves. A window ends early, at any power of two from 256 cycles,
+once the count lies more than two edges from the cycles elapsed, which no sampling phase can produce. One LSB of the
+fine code is about 0.03% of f, so the search stops after bit 1 and takes the odd code of the pair it found, which
+leaves at most 0.012% plus half an LSB. The earlier bits are decided over 2048 cycles, so a target within 0.05% of one
+of their trial codes can still leave the code up to about 2 LSB off.
 
 The fine search can end within 8 LSB of either end of the fine range (below 8 or above 1015). Below 8 the ring is fast
 even at the bottom of the range, so the band is raised by one (slower) and the fine search repeated; above 1015 it is
@@ -73,26 +75,42 @@ an end (status bit trim at end). From mid scale it takes at most about 32 cycles
 
 With use_presets high at reset release the searches are skipped: band, fine and det_trim come from the presets and
 div_sel from ratio_preset (11 is taken as 10), then power-up wait, pull-in, restart, the trim search only when
-trim_search is high, and tracking. The integrator is enabled 7 cycles after inj_en rises, and its first update lands
-on the next edge.
+trim_search is high, and tracking. The integrator is enabled 7 cycles after inj_en rises when pol agrees at once, and its first
+update lands on the next edge.
 
 pol is the raw divider tap sampled by the aligner at pulse 1, ahead of the div_invert selection, so div_invert = not
-pol does not depend on the div_invert held. div_align leaves a flip-flop one reference cycle before the aligner
-retimes it.
+pol does not depend on the div_invert held. It is taken only once the injection holds the ring. The read of the first
+pull-in cycle is dropped, because no pulse has acted on the ring yet, and the restart waits for three reads in a row
+that agree, two cycles apart at the ends. A ring that still slips through the pulses changes pol every half ring
+period of slip, so it keeps the sequencer in the pull-in step. With the ring held, the restart comes on the fourth
+pull-in cycle as before, so the wake spends no cycle on the check. div_align leaves a flip-flop one reference cycle
+before the aligner retimes it.
 
 ## Lock and recalibration
 
 | Condition | Rule |
 |---|---|
 | declared | two consecutive windows of 8 decisions, counted from the last gear change, each with decisions both ways and the fine code within 8 to 1015 throughout |
-| lost | 64 equal decisions in a row, fine at 0 or 1023, or a count window of 64 cycles more than one edge from 64 |
+| lost | 64 equal decisions in a row, fine at 0 or 1023, or a count error of two edges in one direction within three 64-cycle windows |
+| watchdog | no lock within 256 cycles of the restart, or, before that lock, the fine code more than 64 LSB from the code at the restart |
 
-Count windows of 64 cycles run back to back from the cycle lock is declared, and only while it holds, because the ring
-may slip cycles while it is pulled in. One edge either way is the synchroniser's sampling phase.
+The slip count runs from the cycle lock is declared, and only while it holds, because the ring may slip cycles while
+it is pulled in. Each cycle it adds the edges counted less one to the error of the current 64-cycle window, and keeps
+the errors of the two windows before it. Loss is declared in the cycle the sum of the three reaches two edges either
+way, so it is not held back to a window's end. The sum covers one span of counts with two ends, so the synchroniser's
+sampling phase can add or drop at most one edge. The Gray count is sampled first on the falling reference edge, half
+a cycle from the divided edge of a locked ring, so a slip is read as two edges after 1.5 divided cycles in either
+direction.
 
-On loss the sequencer turns injection off and calibrates again from the calibration start. With use_presets high it
-returns to the pull-in step with injection kept on and the codes held, and the count windows are not judged, so a
-bench that leaves div_out unconnected tracks as before.
+The watchdog runs from injection on, restarts its count at the divider restart and stops at lock. Its code range is
+about the lock range (1.5 to 1.9% at 0.024 to 0.03% an LSB). A divider left on the wrong crossing sees the divided
+edge half a ring period from the detector clock, so the decisions run one way, and the watchdog catches either the
+code leaving the range or the missing lock. Once locked, tracking moves the code freely.
+
+On loss, or when the watchdog fires, the sequencer turns injection off and calibrates again from the calibration start.
+With use_presets high a loss returns to the pull-in step with injection kept on and the codes held, and the slip count
+is not judged, so a bench that leaves div_out unconnected tracks as before. The watchdog with use_presets high returns
+to the preset step and reloads the presets.
 
 ## Standby
 
@@ -102,7 +120,7 @@ bench that leaves div_out unconnected tracks as before.
 | park | 1 | injection off, integrator frozen, lock low |
 | asleep | while sleep_req | sleep high; band, fine and det_trim held |
 | wake wait | wake register, 10 after reset | sleep low, the bias and ring settle |
-| pull-in, restart, settle | 7 | as in the sequencer, without the trim search |
+| pull-in, restart, settle | 7 with pol held | as in the sequencer, without the trim search |
 | tracking | | from the 4 LSB step |
 
 A sleep request is taken in any step. A wake before the calibration finished starts it again.
@@ -127,7 +145,7 @@ previous cycle. Unused addresses and bits read 0.
 | 11 | fine low | read | [7:0] fine output bits 7 to 0 | |
 | 12 | fine high | read | [1:0] fine output bits 9 and 8 | |
 | 13 | trim | read | [4:0] det_trim output | |
-| 14 | recalibrations | read | [7:0] losses of lock, saturating at 255 | 0 |
+| 14 | recalibrations | read | [7:0] losses of lock and watchdog firings, saturating at 255 | 0 |
 
 The ratio, single injection and trim search fields are taken when a calibration starts. The override codes apply
 with use_presets low.
@@ -233,8 +251,9 @@ cannot be compiled or run. Each test prints PASS and FAIL lines and ends with `N
 | test_ftl | frozen until enabled, 4 LSB steps, halvings to 1/4 LSB, midpoint loads, gear pulses, carries through bit 9, saturation, a static loop |
 | test_lock | declaration after two windows, restart at a gear change, guard on all ten bits, loss after 64 equal decisions and at either end |
 | test_sequencer | the preset start: step order for pol = 0 and 1, one-cycle div_align, tracking only after the restart, ratio codes, lock, loss and relock |
-| test_calibration | around a ring whose divided clock follows the codes: cold starts at N = 6, 7, 8, a slow and a fast target that no band reaches, the guard at the top of band 0 and a code just outside it, a guard move to the next band, a gap between bands, overrides, a frequency step with loss by count mismatch and recalibration, sleep and wake with the codes held, reset in the middle of the search |
-| test_counter | early ends at 256, 512 and 1024 cycles, whole windows near the target, 64-cycle windows, a stopped div_out, a restart mid-window, counter wrap, one bit a step of the Gray code |
+| test_watchdog | pol = 0 and 1 read after three agreeing reads with the ring held or slipping for 3 and 9 cycles, the code leaving the range both ways with either pol and the presets reloaded, no lock within 256 cycles, a ramp tracked beyond the range once locked, wakes with div_invert held at 0 and 1 restarting on the fourth pull-in cycle |
+| test_calibration | around a ring whose divided clock follows the codes: cold starts at N = 6, 7, 8, a slow and a fast target that no band reaches, the guard at the top of band 0 and a code just outside it, a guard move to the next band, a gap between bands, overrides, a frequency step with loss by the slip count and recalibration, sleep and wake with the codes held, reset in the middle of the search |
+| test_counter | early ends at 256 to 4096 cycles, whole 2048 and 8192-cycle windows near the target, a stopped div_out, a restart mid-window, counter wrap, one bit a step of the Gray code, the slip count (none on target or with edges jittered about the sampling edge, one added edge, two added or two dropped within three windows, an added and a dropped edge, two added 280 cycles apart, rings 2% fast and slow and 5% fast, 0.5% fast, a stopped div_out) |
 | test_registers | reset values, write and read-back with reserved bits, the calibrate pulse, status and read-only fields, unused addresses |
 | test_reset | every output known in reset with unknown inputs and after release |
 | test_cosim | bit order of both vectors and their second ports, a register write, sleep, the preset trim search |
