@@ -356,7 +356,7 @@ proc logicbench::standby_step {folder built} {
     lappend temperature $step_at 27 [expr {$step_at + 1e-9}] 57
     set inputs [dict merge [dict create use_presets 0] [register_inputs $writes 8] \
                     [dict create sleep_req "pwl($request)"]]
-    set data [simulate $folder $built standby $parameters $inputs 190u "pwl($temperature)"]
+    set data [simulate $folder $built standby $parameters $inputs 240u "pwl($temperature)"]
     set times [dict get $data time]
     set flags [dict get $data flags]
     set injected [flag $flags inj_en]
@@ -533,11 +533,11 @@ proc logicbench::run {folder cases} {
     # the scale at which 800 MHz needs fine code 1019 of band 0, 4 LSB from the top
     set guard_scale [expr {800e6 / ([dict get $ring f_band0] * (1 + [dict get $ring fine_span] * 1019 / 1023.0))}]
     set all [dict create \
-        cold6 [list cold_start $folder $built cold6 6 200u] \
-        cold7 [list cold_start $folder $built cold7 7 200u] \
-        reset_cold8 [list cold_start $folder $built reset_cold8 8 205u 5e-6] \
+        cold6 [list cold_start $folder $built cold6 6 212u] \
+        cold7 [list cold_start $folder $built cold7 7 212u] \
+        reset_cold8 [list cold_start $folder $built reset_cold8 8 232u 5e-6] \
         unreachable [list no_band $folder $built unreachable 0.35 1023 1023 45u] \
-        guard [list no_band $folder $built guard $guard_scale 1016 1023 190u] \
+        guard [list no_band $folder $built guard $guard_scale 1016 1023 115u] \
         standby_step [list standby_step $folder $built] \
         step2 [list step_case $folder $built step2 20] \
         step5 [list step_case $folder $built step5 50] \

@@ -46,6 +46,7 @@ With use_presets low the sequencer calibrates by counting.
 | calibration start | 1 | band 16, fine 512, det_trim 16 (or the trim override), div_sel from the ratio register |
 | band search | 5 windows | successive approximation from the band MSB with the fine code at 512; a bit is kept while the ring runs at or above the target |
 | fine search | 9 windows | successive approximation from the fine MSB down to bit 1; a bit is kept while the ring runs at or below the target, and bit 0 is then set |
+| last count | 1 window | the code found, counted over 8192 cycles and moved by the error |
 | pull-in | 4 or more | inj_en and inj2_en high, until three pol reads in a row agree |
 | restart | 1 | div_invert = not pol, div_align high for this cycle only |
 | settle | 2 | integrator frozen |
@@ -54,12 +55,16 @@ With use_presets low the sequencer calibrates by counting.
 
 Each code change waits 8 cycles before its count window. A window counts div_out edges against reference cycles, so
 the target needs no ratio term: the ring is on target when the divided clock makes one edge a reference cycle. Band
-windows run 256 cycles. Fine windows run 2048 cycles (0.05%), except the last one, for bit 1, which runs 8192 cycles
-(0.012%) because the trim is searched at the code it leaves. A window ends early, at any power of two from 256 cycles,
+windows run 256 cycles and fine windows 2048 cycles (0.05%). A window ends early, at any power of two from 256 cycles,
 once the count lies more than two edges from the cycles elapsed, which no sampling phase can produce. One LSB of the
-fine code is about 0.03% of f, so the search stops after bit 1 and takes the odd code of the pair it found, which
-leaves at most 0.012% plus half an LSB. The earlier bits are decided over 2048 cycles, so a target within 0.05% of one
-of their trial codes can still leave the code up to about 2 LSB off.
+fine code is about 0.03% of f, so the search stops after bit 1 and takes the odd code of the pair it found.
+
+A decision taken over 2048 cycles with the target within 0.05% of its trial code can go either way and leave the
+search up to about 2 LSB off. The trim is searched at the counted code, where a count error reads as skew, so the code
+found is counted once more over 8192 cycles (0.012%). The count error e, in edges, moves the code by e/2 LSB, rounded
+toward zero and limited to 8 LSB, which takes an LSB as 2 edges of 8192 (0.024%). A last window that ends early at
+4096 cycles or less scales the error by the cycles it missed. The calibrated code is then within about 0.012% plus
+half an LSB of the target.
 
 The fine search can end within 8 LSB of either end of the fine range (below 8 or above 1015). Below 8 the ring is fast
 even at the bottom of the range, so the band is raised by one (slower) and the fine search repeated; above 1015 it is
