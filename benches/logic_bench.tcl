@@ -356,7 +356,7 @@ proc logicbench::standby_step {folder built} {
     lappend temperature $step_at 27 [expr {$step_at + 1e-9}] 57
     set inputs [dict merge [dict create use_presets 0] [register_inputs $writes 8] \
                     [dict create sleep_req "pwl($request)"]]
-    set data [simulate $folder $built standby $parameters $inputs 240u "pwl($temperature)"]
+    set data [simulate $folder $built standby $parameters $inputs 245u "pwl($temperature)"]
     set times [dict get $data time]
     set flags [dict get $data flags]
     set injected [flag $flags inj_en]

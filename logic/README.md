@@ -274,11 +274,14 @@ missing trace), the other cases still run and the bench then exits non-zero with
 
 | Case | Run |
 |---|---|
-| cold6, cold7 | the ratio written through the register port, cold start by counting, lock, the control register read back |
+| cold6, cold7 | the ratio written through the register port, cold start by counting, the last count's error, lock, the control register read back |
 | reset_cold8 | reset asserted during the band search, then a cold start at N = 8 |
 | unreachable | the ring at 0.35 of its speed: cal_fail at band 0 and fine 1023, injection never on |
 | guard | 800 MHz at fine 1019 of band 0, inside the guard: cal_fail |
-| standby_step | a start from the override registers, two sleeps in which the die warms by 5 C and cools back (0.5% each), each wake with the codes held, lock within 50 cycles of sleep_req falling and held for 1000, then a 3% frequency step: loss, recalibration by counting, lock at the new band |
+| standby_step | a start from the override registers, two sleeps in which the die warms by 5 C and cools back (0.5% each), each wake with the codes held, lock within 50 cycles of sleep_req falling and held for 1000, then a 3% frequency step: loss within 130 cycles, recalibration by counting, lock at the new band |
+| step2, step5 | a start from the override registers, a step of 2% or 5%, loss within 130 cycles, and a relock from override codes written for the new temperature before the step |
+| wrong_high, wrong_low, wrong_small | a start from the override registers with the fine code 1% high, 1% low or 0.3% high and the trim search off, then the reference delayed by half a ring period after the restart, which leaves the divider on the other crossing with the ring held: the watchdog calibrates again within 257 cycles, the next restart follows pol, lock, detuning within 0.13% |
+| wrong_high_ahead, wrong_low_ahead, wrong_large_ahead | as above with the reference advanced by half a ring period, which turns the decisions the other way, from 1% high, 1% low and 1.4% low |
 
 The model runs with a fixed ring law rather than a corner's fit (f_band0 1.504 GHz, band_slope 0.06, fine_span
 0.27), so the expected band and fine code of each case follow from that law, and with a pull of 0.12 ring cycles a
@@ -286,21 +289,26 @@ reference edge, which holds the specification's 1.5% of detuning at N = 8. The s
 degree. The bench limits ngspice's time step to 1 ns, so that div_out, up to about 240 MHz during a search, is
 resolved for the count. The reset test prints `unknown_outputs = N` first, from `logic/reset_bench.tcl`.
 
-The last run of the whole bench (`signoff sim signoff/isovane.toml logic`, model, 2026-12-21, with the 10-bit fine
-code) printed `unknown_outputs = 0` and `failures = 2`:
+The last run of the whole bench (`signoff sim signoff/isovane.toml logic --out build/full3`, model) printed
+`unknown_outputs = 0` and `failures = 1`:
 
 | Case | Checks | Failed | Simulated | Points | CPU (s) |
 |---|---|---|---|---|---|
-| cold6 | 9 | | 145 us | 152873 | 43.6 |
-| cold7 | 9 | | 145 us | 149033 | 43.1 |
-| reset_cold8 | 11 | | 150 us | 153338 | 46.8 |
-| unreachable | 5 | | 45 us | 45101 | 17.6 |
-| guard | 5 | | 125 us | 125101 | 37.5 |
-| standby_step | 21 | relock 52 cycles after each wake (warmed and cooled by 5 C), against 50 | 190 us | 205181 | 60.9 |
+| cold6 | 10 | | 212 us | 213779 | 23.8 |
+| cold7 | 10 | | 212 us | 213776 | 23.9 |
+| reset_cold8 | 12 | | 232 us | 233784 | 27.4 |
+| unreachable | 5 | | 45 us | 45101 | 7.3 |
+| guard | 5 | | 115 us | 115101 | 15.2 |
+| standby_step | 21 | | 240 us | 243950 | 31.2 |
+| step2 | 6 | lock lost 140 cycles after the step, against 130 | 7 us | 8090 | 1.0 |
+| step5 | 6 | | 7 us | 8137 | 1.0 |
+| wrong_high, wrong_low, wrong_small | 7 each | | 5 us each | 5935, 6025, 5917 | 0.8, 0.7, 0.8 |
+| wrong_high_ahead, wrong_low_ahead, wrong_large_ahead | 7 each | | 5 us each | 5868, 5982, 5985 | 0.8, 0.8, 0.7 |
 
-The cold starts settled at 0.062%, 0.072% and 0.094% of detuning at N = 6, 7 and 8. The relock miss is analysed in
-the design notes "Relock after a wake with a temperature shift" and "Relock after a wake against the wake budget":
-the logic runs the architecture's wake sequence and gear schedule without an idle cycle, and they add up to 52
-cycles for a 0.5% shift. The bench's simulations took 250 s of CPU, and the whole sign-off run 287 s (197 s user,
-90 s system) on a shared machine, above the 3 minutes planned for it, because one search takes 110 to 145 us of
-simulated time and the model with the logic costs about 0.3 s of CPU a simulated microsecond.
+Injection came on 201 us after reset in the cold starts, of which the last count takes 82 us. The last count left
+errors of 0.0146%, 0.0019% and 0.0001% at N = 6, 7 and 8, and the loops settled at 0.038%, 0.048% and -0.023% of
+detuning. The wakes relocked in 49 and 48 cycles. Lock was lost 140, 60 and 34 cycles after steps of 2, 3 and 5%,
+and the 2% miss is analysed in the design note "Late loss of lock after a frequency step". The watchdog turned
+injection off 21 cycles after the restart when the decisions drove the code through zero detuning, and 73 cycles
+after it when they drove the code away and the ring slipped. The bench's simulations took 135 s of CPU, and the whole
+sign-off run 162 s (132 s user, 30 s system) on a shared machine.

@@ -44,13 +44,33 @@ divided cycles a window, that is a step of about 3.5% or more at this pull.
 The counter also leaves one reference cycle uncounted between windows (a window of 64 cycles every 65), which does
 not change the reading above.
 
-## Attempts and status
+## Fix
 
-The logic was not changed. Detection within 130 cycles of this step needs a different rule in the architecture, for
-example no tolerance on a count whose boundaries are sampled away from the divided edge, or a mismatch of two edges
-over 128 cycles. The case stays in the bench, with its limit and step, and fails until the rule is settled.
+The count check now keeps the signed count error across windows, as the architecture's loss rule asks (DR28). The
+slip count adds, each cycle in lock, the edges counted less one, keeps the sums of the current 64-cycle window and
+of the two before it, and declares loss in the cycle their total reaches two edges either way. The total covers one
+span of counts with two ends, so the synchroniser's sampling phase can move it by one edge at most. The windows also
+follow each other without the uncounted cycle.
 
-Figures are from the model, logic bench at tt, `signoff sim signoff/isovane.toml logic --corner tt --out
-build/logic_new` (158 s CPU for the bench), and from a rerun of its standby deck (42 s) that also saved the ring
-phase, the decision and div_out, with a copy of the logic that printed each window's count. Decisions were read 0.3 ns
-before each reference edge.
+The first flop of the synchroniser now samples on the falling reference edge. A locked divided edge sits near the
+rising edge, so the count at the start of the span is exact, and two edges of error appear after 1.5 divided cycles
+of slip in either direction. Sampled on the rising edge, the same count needed nearly two divided cycles when the
+ring ran fast, as in the table above.
+
+## Results
+
+Logic bench at tt, model, `signoff sim signoff/isovane.toml logic --out build/full3`:
+
+| Case | Step | Lost after | Relock |
+|---|---|---|---|
+| step2 | 20 C, 2% | 140 cycles | 174 cycles after the step, from the override codes for the new temperature |
+| standby_step | 30 C, 3% | 60 cycles | by counting, at band 20 |
+| step5 | 50 C, 5% | 34 cycles | 71 cycles after the step, from the override codes |
+
+The 2% step still misses the bench's 130 cycles. At the bench's pull (lock range 1.5%) a 2% step slips at about
+0.013 divided cycles a cycle, and tracking at the 1/4 LSB gear lowers the detuning to between 1.7 and 1.96% while
+the decisions run one way for about 45 cycles, so the slip reaches 1.5 divided cycles only after 140 cycles. The
+decisions change sign every 45 to 50 cycles and never reach 64 in a row. A count of two edges cannot be certain of a
+slip of less than one divided cycle, so a step this close to the lock range is caught after 1.5 divided cycles at
+best. DR28 judged the step against the model's 2.8% lock range, inside which a 2% step holds lock. The case stays in
+the bench with its 130-cycle limit.
