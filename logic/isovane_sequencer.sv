@@ -159,8 +159,8 @@ module isovane_sequencer #(
     assign count_watch = state == TRACK && lock && !use_presets;
     assign leave_track = lost || (count_watch && count_slip);
 
-    // pol counts once three reads in a row agree, the first one after a pulse has acted, so a ring
-    // still slipping through the pulses is not read
+    // pol is taken only once three reads in a row agree, the first after a pulse has acted, so a
+    // ring still slipping through the pulses is not read.
     assign pol_settled = timer != '0 && pol_reads == 2'd2 && pol == pol_held;
 
     // Until the first lock after a restart, the code may leave the one it restarted at by about the

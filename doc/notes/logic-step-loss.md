@@ -59,7 +59,7 @@ ring ran fast, as in the table above.
 
 ## Results
 
-Logic bench at tt, model, `signoff sim signoff/isovane.toml logic --out build/full3`:
+Logic bench at tt, model, `signoff sim signoff/isovane.toml logic --out build/full4`:
 
 | Case | Step | Lost after | Relock |
 |---|---|---|---|

@@ -1,7 +1,7 @@
 # Watchdog and last count in the logic bench
 
 Three faults were met while the watchdog, the pol reads and the last fine count were brought up in the logic bench
-(model, tt).
+(model, tt). The figures after each fix are from `signoff sim signoff/isovane.toml logic --out build/full4`.
 
 ## One firing counted twice
 
