@@ -164,7 +164,8 @@ module isovane_sequencer #(
     assign pol_settled = timer != '0 && pol_reads == 2'd2 && pol == pol_held;
 
     // Until the first lock after a restart, the code may leave the one it restarted at by about the
-    // lock range (64 LSB, 1.5 to 1.9%) at most. Further out the divider counts the other crossing.
+    // lock range (64 LSB, about 2% at the 800 MHz codes) at most. Further out the divider counts the
+    // other crossing.
     assign fine_offset = fine > fine_start ? fine - fine_start : fine_start - fine;
     assign watchdog_fired = watchdog_armed && !lock && !standby
                          && (watchdog == 9'(WATCHDOG_CYCLES - 1)

@@ -107,8 +107,9 @@ sampling phase can add or drop at most one edge. The Gray count is sampled first
 a cycle from the divided edge of a locked ring, so a slip is read as two edges after 1.5 divided cycles in either
 direction.
 
-The watchdog runs from injection on, restarts its count at the divider restart and stops at lock. Its code range is
-about the lock range (1.5 to 1.9% at 0.024 to 0.03% an LSB). A divider left on the wrong crossing sees the divided
+The watchdog runs from injection on, restarts its count at the divider restart and stops at lock. Its code range of
+64 LSB is about 2% of f at the 800 MHz codes (1.5% at the logic bench's ring law), near the lock range, and leaves
+room for a start 1% from the code counted. A divider left on the wrong crossing sees the divided
 edge half a ring period from the detector clock, so the decisions run one way, and the watchdog catches either the
 code leaving the range or the missing lock. Once locked, tracking moves the code freely.
 
