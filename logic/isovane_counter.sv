@@ -36,9 +36,16 @@ module isovane_counter #(
     logic        at_check;
     logic        decided;
 
+    logic [13:0] gray_rise_meta;
+    logic [13:0] gray_rise_sync;
+    logic [13:0] rise_sampled;
+    logic [13:0] rise_last;
     logic [13:0] sampled_last;
     logic [13:0] advance;
-    logic signed [2:0] cycle_error;
+    logic [13:0] rise_advance;
+    logic signed [2:0] fall_error;
+    logic signed [2:0] rise_error;
+    logic signed [3:0] cycle_error;
     logic signed [3:0] error_now;
     logic signed [3:0] error_one;
     logic signed [3:0] error_two;
@@ -61,8 +68,8 @@ module isovane_counter #(
         end
     end
 
-    // The first flop samples on the falling reference edge, half a cycle away from the divided edge
-    // in lock, so a locked ring is counted without the one edge of sampling phase.
+    // Two synchronisers sample the count half a reference cycle apart, on the falling and on the
+    // rising edge. Wherever the divided edge sits, at most one of them can be near it.
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             gray_meta <= '0;
@@ -71,15 +78,22 @@ module isovane_counter #(
     end
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             gray_sync <= '0;
-        else
+            gray_rise_meta <= '0;
+            gray_rise_sync <= '0;
+        end else begin
             gray_sync <= gray_meta;
+            gray_rise_meta <= gray;
+            gray_rise_sync <= gray_rise_meta;
+        end
     end
 
     assign sampled[13] = gray_sync[13];
+    assign rise_sampled[13] = gray_rise_sync[13];
     for (genvar k = 0; k < 13; k++) begin : gray_to_binary
         assign sampled[k] = sampled[k + 1] ^ gray_sync[k];
+        assign rise_sampled[k] = rise_sampled[k + 1] ^ gray_rise_sync[k];
     end
 
     // A window also ends at each power of two from 256 cycles once the count lies more than two
@@ -122,21 +136,26 @@ module isovane_counter #(
         end
     end
 
-    // slip in lock
+    // slip in lock, both samplers summed
     assign advance = sampled - sampled_last;
-    assign cycle_error = advance == 14'd0 ? -3'sd1 : advance == 14'd1 ? 3'sd0 : advance == 14'd2 ? 3'sd1 : 3'sd2;
+    assign rise_advance = rise_sampled - rise_last;
+    assign fall_error = advance == 14'd0 ? -3'sd1 : advance == 14'd1 ? 3'sd0 : advance == 14'd2 ? 3'sd1 : 3'sd2;
+    assign rise_error = rise_advance == 14'd0 ? -3'sd1 : rise_advance == 14'd1 ? 3'sd0
+                      : rise_advance == 14'd2 ? 3'sd1 : 3'sd2;
+    assign cycle_error = 4'(fall_error) + 4'(rise_error);
     assign error_added = 5'(error_now) + 5'(cycle_error);
     assign error_next = error_added > 5'sd7 ? 4'sd7 : error_added < -5'sd7 ? -4'sd7 : 4'(error_added);
     assign error_sum = 6'(error_next) + 6'(error_one) + 6'(error_two);
 
-    // The error is kept over the window running and the two before it, so a slip of two edges in
-    // one direction is caught within three windows, while the edge the synchroniser can add or
-    // drop at either end of that span is not.
+    // The error is kept over the window running and the two before it. A divided edge that stays
+    // on one sampling edge moves only that sampler's count, by one at most over the span, so two
+    // edges in one direction need a slip of half a divided cycle at least and one cycle at most.
     assign slip = watching && (error_sum >= 6'sd2 || error_sum <= -6'sd2);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             sampled_last <= '0;
+            rise_last <= '0;
             error_now <= '0;
             error_one <= '0;
             error_two <= '0;
@@ -144,6 +163,7 @@ module isovane_counter #(
             watching <= 1'b0;
         end else begin
             sampled_last <= sampled;
+            rise_last <= rise_sampled;
             watching <= watch;
             if (!watching) begin
                 error_now <= '0;

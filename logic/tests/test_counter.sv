@@ -121,12 +121,30 @@ module test_counter;
         repeat (2) @(negedge ref_clk);
     endtask
 
-    // edges back on the rising reference edge, as in lock, then the given period
-    task automatic lock_edges(input real period);
+    // phase steps of the divided edge, in ns, at two cycles of a watch
+    task automatic watch_steps(input int cycles, input int first_at, input real first_step, input int second_at,
+                               input real second_step, output int slipped);
+        slipped = -1;
+        @(negedge ref_clk) watch = 1'b1;
+        for (int i = 0; i < cycles; i++) begin
+            if (i == first_at)
+                next_rise += first_step;
+            if (i == second_at)
+                next_rise += second_step;
+            @(negedge ref_clk);
+            if (slip === 1'b1 && slipped < 0)
+                slipped = i;
+        end
+        watch = 1'b0;
+        repeat (2) @(negedge ref_clk);
+    endtask
+
+    // edges offset ns after the rising reference edge, then the given period
+    task automatic lock_edges(input real period, input real offset);
         div_period = 10.0;
         div_jitter = 0.0;
         repeat (3) @(negedge ref_clk);
-        next_rise = 10.0 * $ceil($realtime / 10.0) + 5.0;
+        next_rise = 10.0 * $ceil($realtime / 10.0) + 5.0 + offset;
         repeat (3) @(negedge ref_clk);
         div_period = period;
     endtask
@@ -178,49 +196,84 @@ module test_counter;
             window(2'd2, taken);
         expect_window("after wraps, 3.5 times the target", 3.5, 2'd1, 256, 895, 897);
 
-        // slip watch, divided edges on the rising reference edge as in lock
-        lock_edges(10.0);
+        // slip watch on target, the divided edge on either sampling edge or between them
+        lock_edges(10.0, 0.0);
         watch_for(600, slipped);
-        check($sformatf("slip: none on target in 600 cycles (%0d)", slipped), slipped < 0);
-        watch_events(300, 50, 1, -1, 0, slipped);
-        check($sformatf("slip: one added edge is not a slip (%0d)", slipped), slipped < 0);
-        watch_events(300, 50, 1, 150, 1, slipped);
-        check($sformatf("slip: a second added edge 100 cycles later is (cycle %0d)", slipped),
-              slipped >= 150 && slipped <= 154);
-        watch_events(300, 50, -1, 150, -1, slipped);
-        check($sformatf("slip: two edges left out 100 cycles apart (cycle %0d)", slipped),
-              slipped >= 150 && slipped <= 154);
-        watch_events(300, 50, 1, 120, -1, slipped);
-        check($sformatf("slip: an added and a left-out edge cancel (%0d)", slipped), slipped < 0);
-        watch_events(500, 20, 1, 300, 1, slipped);
-        check($sformatf("slip: added edges 280 cycles apart, beyond three windows (%0d)", slipped), slipped < 0);
+        check($sformatf("slip: none on target, edges on the rising edge (%0d)", slipped), slipped < 0);
+        lock_edges(10.0, 5.0);
+        watch_for(600, slipped);
+        check($sformatf("slip: none on target, edges on the falling edge (%0d)", slipped), slipped < 0);
+        lock_edges(10.0, 6.0);
+        watch_for(600, slipped);
+        check($sformatf("slip: none on target, edges 1 ns after the falling edge (%0d)", slipped), slipped < 0);
 
-        // edges jittered about the sampling edge, where each end of a span can gain or lose one
-        next_rise += 5.0;
+        // edges jittered about one sampling edge, where that sampler can gain or lose one at each end
+        lock_edges(10.0, 0.0);
         div_jitter = 0.3;
-        repeat (3) @(negedge ref_clk);
         watch_for(2000, slipped);
-        check($sformatf("slip: none with edges jittered about the sampling edge (%0d)", slipped), slipped < 0);
+        check($sformatf("slip: none with edges jittered about the rising edge (%0d)", slipped), slipped < 0);
+        lock_edges(10.0, 5.0);
+        div_jitter = 0.3;
+        watch_for(2000, slipped);
+        check($sformatf("slip: none with edges jittered about the falling edge (%0d)", slipped), slipped < 0);
         div_jitter = 0.0;
 
-        // A ring slipping steadily from lock is caught after 1.5 edges, because the sampling edge is
-        // half a cycle from the divided edge.
-        lock_edges(10.0 / 1.02);
+        // a whole divided cycle is read by both samplers
+        lock_edges(10.0, 2.0);
+        watch_events(300, 50, 1, -1, 0, slipped);
+        check($sformatf("slip: one added edge caught at cycle %0d", slipped), slipped >= 50 && slipped <= 53);
+        lock_edges(10.0, 2.0);
+        watch_events(300, 50, -1, -1, 0, slipped);
+        check($sformatf("slip: one left-out edge caught at cycle %0d", slipped), slipped >= 50 && slipped <= 53);
+
+        // half-cycle phase steps cross one sampling edge each
+        lock_edges(10.0, 2.0);
+        watch_steps(300, 50, 5.0, 150, -5.0, slipped);
+        check($sformatf("slip: half a cycle late and back is not a slip (%0d)", slipped), slipped < 0);
+        lock_edges(10.0, 2.0);
+        watch_steps(300, 50, 5.0, 150, 5.0, slipped);
+        check($sformatf("slip: two half-cycle steps late 100 cycles apart (cycle %0d)", slipped),
+              slipped >= 150 && slipped <= 154);
+        lock_edges(10.0, 2.0);
+        watch_steps(300, 50, -5.0, 150, -5.0, slipped);
+        check($sformatf("slip: two half-cycle steps early 100 cycles apart (cycle %0d)", slipped),
+              slipped >= 150 && slipped <= 154);
+        lock_edges(10.0, 2.0);
+        watch_steps(500, 20, 5.0, 300, 5.0, slipped);
+        check($sformatf("slip: two half-cycle steps 280 cycles apart, beyond three windows (%0d)", slipped),
+              slipped < 0);
+
+        // A ring slipping steadily is caught once its edge has crossed both sampling edges, so after
+        // half a divided cycle at best and one at worst.
+        lock_edges(10.0 / 1.02, 0.2);
         watch_for(300, slipped);
-        check($sformatf("slip: ring 2%% fast caught at cycle %0d", slipped), slipped >= 72 && slipped <= 80);
-        lock_edges(10.0 / 0.98);
+        check($sformatf("slip: ring 2%% fast from the rising edge caught at cycle %0d", slipped),
+              slipped >= 24 && slipped <= 28);
+        lock_edges(10.0 / 0.98, 0.2);
         watch_for(300, slipped);
-        check($sformatf("slip: ring 2%% slow caught at cycle %0d", slipped), slipped >= 72 && slipped <= 80);
-        lock_edges(10.0 / 1.05);
+        check($sformatf("slip: ring 2%% slow from the rising edge caught at cycle %0d", slipped),
+              slipped >= 48 && slipped <= 52);
+        lock_edges(10.0 / 1.02, 6.0);
         watch_for(300, slipped);
-        check($sformatf("slip: ring 5%% fast caught at cycle %0d", slipped), slipped >= 27 && slipped <= 33);
-        lock_edges(10.0 / 1.005);
+        check($sformatf("slip: ring 2%% fast from the falling edge caught at cycle %0d", slipped),
+              slipped >= 28 && slipped <= 32);
+        lock_edges(10.0 / 0.98, 6.0);
         watch_for(300, slipped);
-        check($sformatf("slip: ring 0.5%% fast for 300 cycles, under two edges in three windows (%0d)", slipped),
+        check($sformatf("slip: ring 2%% slow from the falling edge caught at cycle %0d", slipped),
+              slipped >= 43 && slipped <= 47);
+        lock_edges(10.0 / 1.05, 0.2);
+        watch_for(300, slipped);
+        check($sformatf("slip: ring 5%% fast caught at cycle %0d", slipped), slipped >= 9 && slipped <= 13);
+        lock_edges(10.0 / 1.005, 0.2);
+        watch_for(300, slipped);
+        check($sformatf("slip: ring 0.5%% fast caught at cycle %0d", slipped), slipped >= 102 && slipped <= 106);
+        lock_edges(10.0 / 1.002, 0.2);
+        watch_for(600, slipped);
+        check($sformatf("slip: ring 0.2%% fast, half a cycle in 250 cycles, beyond three windows (%0d)", slipped),
               slipped < 0);
         div_running = 1'b0;
         watch_for(20, slipped);
-        check($sformatf("slip: stopped div_out caught at cycle %0d", slipped), slipped >= 1 && slipped <= 4);
+        check($sformatf("slip: stopped div_out caught at cycle %0d", slipped), slipped >= 0 && slipped <= 3);
 
         summary();
     end

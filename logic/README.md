@@ -8,7 +8,7 @@ analog blocks to sleep and wakes them, and holds a small register block.
 |---|---|---|
 | isovane_logic.sv | isovane_logic | top: sleep_req synchroniser, sequencer, counter, integrator, lock detection, registers |
 | isovane_sequencer.sv | isovane_sequencer | power-up, band and fine search, injection, polarity and restart, trim search, tracking, standby |
-| isovane_counter.sv | isovane_counter | Gray counter clocked by div_out, two-flop synchroniser, count windows, slip count in lock |
+| isovane_counter.sv | isovane_counter | Gray counter clocked by div_out, synchronisers on both reference edges, count windows, slip count in lock |
 | isovane_ftl.sv | isovane_ftl | frequency-tracking integrator driving the fine code |
 | isovane_lock.sv | isovane_lock | lock declaration and loss on the decisions |
 | isovane_registers.sv | isovane_registers | register port |
@@ -96,16 +96,21 @@ before the aligner retimes it.
 | Condition | Rule |
 |---|---|
 | declared | two consecutive windows of 8 decisions, counted from the last gear change, each with decisions both ways and the fine code within 8 to 1015 throughout |
-| lost | 64 equal decisions in a row, fine at 0 or 1023, or a count error of two edges in one direction within three 64-cycle windows |
+| lost | 64 equal decisions in a row, fine at 0 or 1023, or a slip count of two in one direction within three 64-cycle windows |
 | watchdog | no lock within 256 cycles of the restart, or, before that lock, the fine code more than 64 LSB from the code at the restart |
 
-The slip count runs from the cycle lock is declared, and only while it holds, because the ring may slip cycles while
-it is pulled in. Each cycle it adds the edges counted less one to the error of the current 64-cycle window, and keeps
-the errors of the two windows before it. Loss is declared in the cycle the sum of the three reaches two edges either
-way, so it is not held back to a window's end. The sum covers one span of counts with two ends, so the synchroniser's
-sampling phase can add or drop at most one edge. The Gray count is sampled first on the falling reference edge, half
-a cycle from the divided edge of a locked ring, so a slip is read as two edges after 1.5 divided cycles in either
-direction.
+The Gray count is read by two synchronisers, one whose first flop samples on the falling reference edge and one on
+the rising edge. The count windows of the calibration use the first. The slip count uses both and runs from the
+cycle lock is declared, and only while it holds, because the ring may slip cycles while it is pulled in. Each cycle
+it adds the edges each synchroniser counted less one to the error of the current 64-cycle window, and keeps the
+errors of the two windows before it. Loss is declared in the cycle the sum of the three reaches two either way, so it
+is not held back to a window's end.
+
+A divided edge that sits on one sampling edge can move that synchroniser's count by one at each end of the span, and
+the two ends together by one at most, while the other synchroniser, half a cycle away, reads it exactly. The
+sampling phase therefore never reaches two. A ring that slips is read once its divided edge has crossed both
+sampling edges, which takes at least half and at most one divided cycle of slip in either direction, wherever the
+locked edge sits against the reference. An added or a missing divided edge is read by both and is a loss at once.
 
 The watchdog runs from injection on, restarts its count at the divider restart and stops at lock. Its code range of
 64 LSB is about 2% of f at the 800 MHz codes (1.5% at the logic bench's ring law), near the lock range, and leaves
@@ -259,7 +264,7 @@ cannot be compiled or run. Each test prints PASS and FAIL lines and ends with `N
 | test_sequencer | the preset start: step order for pol = 0 and 1, one-cycle div_align, tracking only after the restart, ratio codes, lock, loss and relock |
 | test_watchdog | pol = 0 and 1 read after three agreeing reads with the ring held or slipping for 3 and 9 cycles, the code leaving the range both ways with either pol and the presets reloaded, no lock within 256 cycles, a ramp tracked beyond the range once locked, wakes with div_invert held at 0 and 1 restarting on the fourth pull-in cycle |
 | test_calibration | around a ring whose divided clock follows the codes: cold starts at N = 6, 7, 8, a slow and a fast target that no band reaches, the guard at the top of band 0 and a code just outside it, a guard move to the next band, a gap between bands, overrides, a frequency step with loss by the slip count and recalibration, sleep and wake with the codes held, reset in the middle of the search |
-| test_counter | early ends at 256 to 4096 cycles, whole 2048 and 8192-cycle windows near the target, a stopped div_out, a restart mid-window, counter wrap, one bit a step of the Gray code, the slip count (none on target or with edges jittered about the sampling edge, one added edge, two added or two dropped within three windows, an added and a dropped edge, two added 280 cycles apart, rings 2% fast and slow and 5% fast, 0.5% fast, a stopped div_out) |
+| test_counter | early ends at 256 to 4096 cycles, whole 2048 and 8192-cycle windows near the target, a stopped div_out, a restart mid-window, counter wrap, one bit a step of the Gray code, the slip count (none on target with edges on either reference edge or 1 ns after the falling one, none with edges jittered about either reference edge, one added and one dropped edge, half-cycle phase steps late and back, two late or two early within three windows and two 280 cycles apart, rings 2% fast and slow from either reference edge, 5% and 0.5% fast, 0.2% fast beyond three windows, a stopped div_out) |
 | test_registers | reset values, write and read-back with reserved bits, the calibrate pulse, status and read-only fields, unused addresses |
 | test_reset | every output known in reset with unknown inputs and after release |
 | test_cosim | bit order of both vectors and their second ports, a register write, sleep, the preset trim search |
