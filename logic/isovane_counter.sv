@@ -148,8 +148,8 @@ module isovane_counter #(
     assign error_sum = 6'(error_next) + 6'(error_one) + 6'(error_two);
 
     // The error is kept over the window running and the two before it. A divided edge that stays
-    // on one sampling edge moves only that sampler's count, by one at most over the span, so two
-    // edges in one direction need a slip of half a divided cycle at least and one cycle at most.
+    // on one sampling edge moves only that sampler's count, and by one at most over the span, so a
+    // sum of two needs a slip of at least half a divided cycle and at most one.
     assign slip = watching && (error_sum >= 6'sd2 || error_sum <= -6'sd2);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin

@@ -295,26 +295,28 @@ reference edge, which holds the specification's 1.5% of detuning at N = 8. The s
 degree. The bench limits ngspice's time step to 1 ns, so that div_out, up to about 240 MHz during a search, is
 resolved for the count. The reset test prints `unknown_outputs = N` first, from `logic/reset_bench.tcl`.
 
-The last run of the whole bench (`signoff sim signoff/isovane.toml logic --out build/full4`, model) printed
-`unknown_outputs = 0` and `failures = 1`:
+The last run of the whole bench (`signoff sim signoff/isovane.toml logic --out build/full5`, model) printed
+`unknown_outputs = 0` and `failures = 0`:
 
 | Case | Checks | Failed | Simulated | Points | CPU (s) |
 |---|---|---|---|---|---|
-| cold6 | 10 | | 212 us | 213779 | 24.9 |
-| cold7 | 10 | | 212 us | 213776 | 25.8 |
-| reset_cold8 | 12 | | 232 us | 233784 | 28.0 |
-| unreachable | 5 | | 45 us | 45101 | 7.7 |
-| guard | 5 | | 115 us | 115101 | 15.0 |
-| standby_step | 21 | | 245 us | 249700 | 37.3 |
-| step2 | 6 | lock lost 140 cycles after the step, against 130 | 7 us | 8090 | 1.0 |
-| step5 | 6 | | 7 us | 8137 | 0.9 |
-| wrong_high, wrong_low, wrong_small | 7 each | | 5 us each | 5935, 6025, 5917 | 0.7, 0.7, 0.7 |
-| wrong_high_ahead, wrong_low_ahead, wrong_large_ahead | 7 each | | 5 us each | 5868, 5982, 5985 | 0.7, 0.9, 1.2 |
+| cold6 | 10 | | 212 us | 213779 | 32.4 |
+| cold7 | 10 | | 212 us | 213776 | 41.6 |
+| reset_cold8 | 12 | | 232 us | 233784 | 47.5 |
+| unreachable | 5 | | 45 us | 45101 | 12.5 |
+| guard | 5 | | 115 us | 115101 | 22.9 |
+| standby_step | 21 | | 245 us | 251272 | 46.7 |
+| step2 | 6 | | 7 us | 8145 | 1.7 |
+| step5 | 6 | | 7 us | 8033 | 1.7 |
+| wrong_high, wrong_low, wrong_small | 7 each | | 5 us each | 5935, 6025, 5917 | 1.3, 1.1, 1.1 |
+| wrong_high_ahead, wrong_low_ahead, wrong_large_ahead | 7 each | | 5 us each | 5868, 5982, 5985 | 1.2, 1.2, 1.2 |
 
 Injection came on 201 us after reset in the cold starts, of which the last count takes 82 us. The last count left
 errors of 0.0146%, 0.0019% and 0.0001% at N = 6, 7 and 8, and the loops settled at 0.038%, 0.048% and -0.023% of
-detuning. The wakes relocked in 49 and 48 cycles. Lock was lost 140, 60 and 34 cycles after steps of 2, 3 and 5%,
-and the 2% miss is analysed in the design note "Late loss of lock after a frequency step". The watchdog turned
-injection off 21 cycles after the restart when the decisions drove the code through zero detuning, and 73 cycles
-after it when they drove the code away and the ring slipped. The bench's simulations took 145 s of CPU, and the whole
-sign-off run 173 s (139 s user, 33 s system) on a shared machine.
+detuning. The wakes relocked in 49 and 48 cycles. Lock was lost 42, 41 and 12 cycles after steps of 2, 3 and 5%,
+and the design note "Late loss of lock after a frequency step" gives the loss rule's figures over the sampling
+phase. The watchdog turned injection off 21 cycles after the restart when the decisions drove the code through zero
+detuning, and 73 cycles after it when they drove the code away and the ring slipped. The bench's simulations took
+214 s of CPU, and the whole sign-off run 253 s (210 s user, 42 s system) on a machine shared with about a dozen other
+ngspice runs. Every case ran the points of the run before, within 1.3% where the loss came earlier, so the rise
+from 145 s comes from the machine's load.
