@@ -9,9 +9,10 @@ lost within 130 cycles.
 
 ## What the ring does
 
-With 0.24 ring cycles of drift a reference cycle against a pull of at most 0.12, the phase slips at about
-sqrt(0.24^2 - 0.12^2) = 0.21 ring cycles a reference cycle, or 13 ring cycles in 64. Tracking moved the fine code by
-only 4 LSB and the detuning stayed near 2.9%, so the slip stayed near that rate until the recalibration.
+After the standby case's 3% step (model, under the first rules), with 0.24 ring cycles of drift a reference cycle
+against a pull of at most 0.12, the phase slips at about sqrt(0.24^2 - 0.12^2) = 0.21 ring cycles a reference cycle,
+or 13 ring cycles in 64. Tracking moved the fine code by only 4 LSB and the detuning stayed near 2.9%, so the slip
+stayed near that rate until the recalibration.
 
 | Cycles after the step | Ring slip (ring cycles) | Divided cycles | Fine code | Detuning |
 |---|---|---|---|---|
@@ -61,8 +62,8 @@ rises at the injection. In the transistor top the pulses fire on the reference's
 buffer gives the logic its clock without inversion. The skew bench's stage times (schematic, N = 8, trim code 16, in
 the design note "Detector clock 500 ps behind the divided edge", section Stage times over corners) put div_out
 1089.6 ps after the falling reference edge at tt, 1474.5 ps at ss and 799.2 ps at ff. The falling sample therefore
-lies within about a nanosecond of the locked divided edge, and closer once the logic's clock tree delays it, so on
-silicon its sampling phase could declare loss on a one-edge rule. The falling-edge sampling does not remove the
+comes 0.8 to 1.5 ns ahead of the locked divided edge, and the logic's clock tree delays it further toward that edge,
+so on silicon its sampling phase could declare loss on a one-edge rule. The falling-edge sampling does not remove the
 one-edge ambiguity in lock in general.
 
 Counting the falling edge of div_out as well would halve the slip the rule needs, but it needs a second Gray counter
