@@ -110,3 +110,8 @@ after the wakes and the 250 cycles of lock before the first sleep. With div_out 
 lies on the falling sampling edge, and that synchroniser's count alternated by one edge in lock. The 3% step was lost after 28 to 42 cycles. With the logic
 clock 4.1 and 2.6 ns late the wakes relocked in up to 52 cycles, because the logic's whole wake sequence moves
 against the model's ring. The counter of the first fix gives the same 52 and 50 cycles at 2.6 ns.
+
+The model bench at tt (`signoff sim benches/blocks.toml model --corner tt --out build/model_tt`, model fitted to the
+schematic blocks, lock range 2.825%) ran its three -40 to 125 C ramps with this counter. Every ramp held lock, with
+0.077%, 0.060% and 0.061% of largest detuning at N = 6, 7 and 8, and the wakes relocked in 44 and 47 cycles. The run
+took 929 s of CPU (804 s user, 125 s system).
