@@ -15,33 +15,47 @@ set inject::netlist $env(SIGNOFF_NETLIST)
 set inject::top [file join $root circuits isovane.spice]
 set inject::vdd $env(SIGNOFF_VDD)
 
-# the last phase step of a probe must be under 1% of a ring period and shrinking
+# the last phase step of a locked run must be under 1% of a ring period and shrinking
 set tolerance 0.01
 set ratio 8
 
-# Each search: mode, side, probes, bracket, first probe and confirm. The ring-slow side, the narrower
-# one at every corner so far, is searched first, and both pulses are first probed there at the
-# specification's 1.5%. The other side is probed once at what the first side held and is searched only
-# if that probe is lost, because the figure is the smaller side. Pulse 1 alone is bracketed by the
-# detuning that both pulses lost. The argument dual leaves pulse 1 alone out (no dual_gain), single leaves
-# both pulses out (no lock_range_pct), and replicas leaves the lock range out.
-set dual {dual minus 5 0 0.04 0.015 0 dual plus 4 0 dual_minus dual_minus 1}
-set single {single minus 5 0 dual_minus "" 0 single plus 4 0 single_minus single_minus 1}
-switch -- [lindex $argv 0] {
-    dual {set searches $dual}
-    single {set searches [lreplace $single 4 4 0.04]}
-    replicas {set searches {}}
-    "" {set searches [concat $dual $single]}
-    default {
-        puts stderr "inject.tcl: unknown argument [lindex $argv 0]"
-        exit 2
-    }
+proc fail {message} {
+    puts stderr "inject.tcl: $message"
+    exit 1
+}
+
+# CPU of this process and of the simulators it waited for, in seconds
+proc cpu_seconds {} {
+    set handle [open /proc/self/stat]
+    set text [read $handle]
+    close $handle
+    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 1}] end]]]
+    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / 100.0}]
 }
 
 set begin [clock milliseconds]
-set log [inject::ngspice inject [inject::deck $tolerance $searches]]
-set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
-set pairs [inject::values $log]
+if {[catch {
+    set dac_pairs [inject::values [inject::ngspice dac [inject::dac_deck]]]
+    lassign [inject::dac_output $dac_pairs] dac_current dac_resistance
+    set log [inject::ngspice inject [inject::deck $dac_current $dac_resistance]]
+    set pairs [inject::values $log]
+} message]} {
+    fail $message
+}
+puts "dac_current_ma = [format %.4f [expr {1e3 * $dac_current}]]"
+puts "dac_resistance_kohm = [format %.3f [expr {1e-3 * $dac_resistance}]]"
+
+# every transient must start inside the supply
+if {[catch {
+    if {[inject::one $pairs bench_faults] != 0} {
+        error "[inject::one $pairs bench_faults] ring crossings were missing or out of place"
+    }
+    set starts [inject::check_starts $log [expr {int([inject::one $pairs bench_starts])}] $inject::vdd \
+        $inject::start_margin]
+} message]} {
+    fail $message
+}
+puts "start_points = $starts"
 
 # replicas against a ring stage
 set ratios [inject::all $pairs replica_ratio]
@@ -53,8 +67,7 @@ set droops [inject::all $pairs replica_follower_droop_mv]
 set frequencies [inject::all $pairs replica_ring_mhz]
 foreach list [list $stages $delays_a $delays_b $offsets $droops $frequencies] {
     if {[llength $list] != [llength $ratios] || [llength $ratios] != 3} {
-        puts stderr "inject.tcl: the replica runs printed [llength $ratios] ratios and [llength $list] values"
-        exit 1
+        fail "the replica runs printed [llength $ratios] ratios and [llength $list] values"
     }
 }
 set errors {}
@@ -72,71 +85,78 @@ foreach n $ratios stage $stages a $delays_a b $delays_b offset $offsets droop $d
 }
 puts "replica_worst_ps = [format %.2f [expr {abs([lindex [measure::worst $errors] 0])}]]"
 
-if {[llength $searches] == 0} {
-    exit 0
+# phase response of each mode; the crossing ahead of each edge is the one after the pulses of the edge
+# before, and the first locked run's entry follows the last sample
+set period [inject::one $pairs free_period_ps]
+puts "free_mhz = [format %.2f [inject::one $pairs free_mhz]]"
+set modes [inject::all $pairs response_mode]
+set leads [inject::all $pairs response_lead_ps]
+set spans [inject::all $pairs response_span_ps]
+set periods [inject::all $pairs response_period_ps]
+if {[llength $leads] != [llength $modes] || [llength $spans] != [llength $modes] \
+        || [llength $periods] != [llength $modes] || [llength $modes] < 4} {
+    fail "the phase response printed [llength $modes] modes, [llength $leads] leads and [llength $spans] spans"
+}
+set samples [dict create 1 {} 2 {}]
+set settle 0.0
+if {[catch {
+    foreach mode $modes lead $leads span $spans last $periods {
+        dict lappend samples [expr {int($mode)}] [inject::response_sample $lead $span $period]
+        set settle [expr {max($settle, abs($last - $period))}]
+    }
+    lassign [inject::lock_range [dict get $samples 2] $ratio] dual_slow dual_fast dual
+    lassign [inject::lock_range [dict get $samples 1] $ratio] single_slow single_fast single
+} message]} {
+    fail $message
+}
+puts "response_samples_dual = [llength [dict get $samples 2]]"
+puts "response_samples_single = [llength [dict get $samples 1]]"
+puts "response_settle_ps = [format %.2f $settle]"
+foreach name {dual single} mode {2 1} {
+    set index 0
+    foreach sample [inject::half_period [dict get $samples $mode]] {
+        lassign $sample half step
+        puts "response_${name}_phase_$index = [format %.4f $half]"
+        puts "response_${name}_step_ps_$index = [format %.2f [expr {$step * $period}]]"
+        incr index
+    }
+}
+foreach name {dual_slow dual_fast single_slow single_fast} {
+    puts "lock_${name}_pct = [format %.3f [expr {100 * [set $name]}]]"
+}
+puts "lock_single_pct = [format %.3f [expr {100 * $single}]]"
+
+# locked runs at plus and minus the confirming detuning
+set sides [inject::all $pairs confirm_side]
+set confirm_leads [inject::all $pairs confirm_lead_ps]
+set count $inject::confirm_edges
+if {$sides ne {1 -1} || [llength $confirm_leads] != 2 * $count} {
+    fail "the locked runs printed sides {$sides} with [llength $confirm_leads] edges"
+}
+set confirmed 1
+foreach side $sides first [list 0 $count] {
+    set phases [lmap lead [lrange $confirm_leads $first [expr {$first + $count - 1}]] {
+        expr {-$lead / $period - floor(-$lead / $period)}
+    }]
+    set verdict [inject::judge_lock $phases $tolerance]
+    set name [expr {$side > 0 ? "fast" : "slow"}]
+    puts "confirm_${name}_step = [format %.5f [dict get $verdict step]]"
+    puts "confirm_${name}_held = [dict get $verdict held]"
+    puts stderr "inject.tcl: locked run at [expr {$side * 100 * $inject::confirm}]%: phases [join [lmap phase $phases {format %.4f $phase}] {, }]"
+    if {![dict get $verdict held]} {
+        set confirmed 0
+    }
 }
 
-# lock range at 800 MHz
-set free_mhz [inject::one $pairs free_mhz]
-puts "free_mhz = [format %.2f $free_mhz]"
-lassign [inject::lock_records $pairs] runs edges
-foreach run $runs {
-    set verdict [inject::judge_lock [dict get $run phases] $tolerance]
-    if {[dict get $verdict held] != [dict get $run held]} {
-        puts stderr "inject.tcl: the deck and the script judge the run at [dict get $run detuning] apart"
-        exit 1
-    }
-}
-set ranges {}
-set transients 0
-foreach {name side steps low high first confirm} $searches {
-    set pulses [expr {$name eq "dual" ? 2 : 1}]
-    set sign [expr {$side eq "plus" ? 1 : -1}]
-    foreach bound {high first} key {lost held} {
-        if {[regexp {^([a-z]+)_([a-z]+)$} [set $bound] -> mode word]} {
-            set $bound [dict get $ranges $mode ${word}_$key]
-        }
-    }
-    if {$confirm} {
-        set high $first
-    }
-    incr transients [inject::check_search $runs $pulses $sign $low $high $first $confirm]
-    lassign [inject::side_range $runs $pulses $sign $high $confirm] held lost
-    dict set ranges $name $side $held
-    dict set ranges $name ${side}_held $held
-    dict set ranges $name ${side}_lost $lost
-    puts "lock_${name}_${side}_pct = [format %.3f [expr {100 * $held}]]"
-    if {$lost ne ""} {
-        puts "lock_${name}_${side}_lost_pct = [format %.3f [expr {100 * $lost}]]"
-    }
-}
-if {[dict exists $ranges dual]} {
-    set dual [expr {100 * min([dict get $ranges dual plus], [dict get $ranges dual minus])}]
-    puts "lock_range_pct = [format %.3f $dual]"
-}
-if {[dict exists $ranges single]} {
-    set single [expr {100 * min([dict get $ranges single plus], [dict get $ranges single minus])}]
-    puts "lock_single_pct = [format %.3f $single]"
-    if {[dict exists $ranges dual] && $single > 0} {
+# the figures stand only where both locked runs held
+if {$confirmed} {
+    puts "lock_range_pct = [format %.3f [expr {100 * $dual}]]"
+    if {$single > 0} {
         puts "dual_gain = [format %.3f [expr {$dual / $single}]]"
     }
+} else {
+    puts stderr "inject.tcl: a locked run at [expr {100 * $inject::confirm}]% detuning was lost, so no lock range is given"
 }
 
-# phase response, in ps, sixteen bins of the half period
-set period_ps [expr {1e6 / $free_mhz}]
-foreach name [lsort -unique [lmap {name side steps low high first confirm} $searches {set name}]] {
-    set pulses [expr {$name eq "dual" ? 2 : 1}]
-    set bin 0
-    foreach step [inject::phase_response $runs $pulses $ratio 16] {
-        if {$step ne ""} {
-            puts "phase_step_${name}_ps_$bin = [format %.2f [expr {$step * $period_ps}]]"
-        }
-        incr bin
-    }
-}
-
-set points 0
-regexp {Transient timepoints\s*=\s*(\d+)} $log -> points
-puts "lock_runs = [llength $runs]"
-puts "lock_transients = $transients"
-puts "wall_s = [format %.1f $seconds]"
+puts "wall_s = [format %.1f [expr {([clock milliseconds] - $begin) / 1000.0}]]"
+puts "cpu_s = [format %.1f [cpu_seconds]]"

@@ -6,6 +6,27 @@ namespace eval inject {
     variable netlist ""
     variable top ""
     variable vdd 1.8
+
+    # phase response plan: coarse phases over the half period, then rounds of two samples either side of
+    # each extreme at these offsets
+    variable coarse 16
+    variable refine {0.015625 0.0078125}
+
+    # a sample's edge comes at least this many ring periods after the last, and the reference is high
+    # for 3 ns before every falling edge
+    variable spacing 4.5
+    variable high_ns 3.0
+
+    # confirming runs at the specification's detuning, four edges each
+    variable confirm 0.015
+    variable confirm_edges 4
+
+    # a starting point with a node further than this outside the supply fails the bench
+    variable start_margin 0.3
+
+    # the fine DAC's output is taken at this rail voltage, and its resistance between the two below
+    variable dac_rail 1.15
+    variable dac_sweep {1.10 1.20}
 }
 
 # ngspice in batch mode in the run folder; any error line or a bad exit fails the bench
@@ -30,7 +51,7 @@ proc inject::ngspice {name text} {
         error "ngspice $name failed: [string range $message 0 300]; see $log"
     }
     foreach line [split $output \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|interrupted due to error} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|interrupted due to error|failed!} $line]} {
             error "ngspice $name: [string trim $line]; see $log"
         }
     }
@@ -63,6 +84,167 @@ proc inject::one {pairs name} {
     return [lindex $found end]
 }
 
+# starting points
+
+# The node voltages of every "Initial Transient Solution" table that batch ngspice prints, in order, each
+# as a dict of node and volts. Branch currents are left out. A table with an unreadable row fails.
+proc inject::start_points {log} {
+    set points {}
+    set point {}
+    set state outside
+    foreach line [split $log \n] {
+        set text [string trim $line]
+        switch -- $state {
+            outside {
+                if {$text eq "Initial Transient Solution"} {
+                    set state title
+                    set point [dict create]
+                }
+            }
+            title {
+                if {[regexp {^Node\s+Voltage$} $text]} {
+                    set state rule
+                } elseif {![regexp {^-+$} $text] && $text ne ""} {
+                    error "a starting point's table has no header: \"$text\""
+                }
+            }
+            rule {
+                if {[regexp {^-+\s+-+$} $text]} {
+                    set state rows
+                } else {
+                    error "a starting point's table has no rule under its header: \"$text\""
+                }
+            }
+            rows {
+                if {$text eq ""} {
+                    if {[dict size $point] == 0} {
+                        error "a starting point's table is empty"
+                    }
+                    lappend points $point
+                    set state outside
+                } elseif {[regexp {^(\S+)\s+(\S+)$} $text -> node value] && [string is double -strict $value]} {
+                    if {![string match *#branch $node]} {
+                        dict set point $node $value
+                    }
+                } else {
+                    error "unreadable row of a starting point: \"$text\""
+                }
+            }
+        }
+    }
+    if {$state eq "rows" && [dict size $point] > 0} {
+        lappend points $point
+    } elseif {$state ne "outside"} {
+        error "the log ends inside a starting point's table"
+    }
+    return $points
+}
+
+# nodes of one starting point that lie more than margin outside 0 to vdd, furthest first, as {node volts}
+proc inject::outside_supply {point vdd margin} {
+    set outside {}
+    dict for {node value} $point {
+        set beyond [expr {max(-$value, $value - $vdd)}]
+        if {$beyond > $margin} {
+            lappend outside [list $node $value $beyond]
+        }
+    }
+    return [lmap entry [lsort -real -decreasing -index 2 $outside] {lrange $entry 0 1}]
+}
+
+# fails unless exactly count starting points were printed and all of them lie within the supply
+proc inject::check_starts {log count vdd margin} {
+    set points [start_points $log]
+    if {[llength $points] != $count} {
+        error "the log holds [llength $points] starting points, not the $count transients run"
+    }
+    set index 0
+    foreach point $points {
+        set outside [outside_supply $point $vdd $margin]
+        if {[llength $outside] > 0} {
+            set named [lmap entry [lrange $outside 0 4] {format "%s at %.3g V" {*}$entry}]
+            error "transient [incr index] starts with [llength $outside] nodes outside the supply: [join $named {, }]"
+        }
+        incr index
+    }
+    return [llength $points]
+}
+
+# phase response
+
+proc inject::wrap {value} {
+    return [expr {$value - floor($value + 0.5)}]
+}
+
+# One sample of the phase response, from the lead of the ring's last crossing ahead of the reference's
+# falling edge and the span from that crossing to one after the pulses have settled, all in ps. Returns
+# the phase of the crossing ahead of the edge in ring periods, in [0, 1), and the step that the pulses
+# gave the ring, positive when they delay it.
+proc inject::response_sample {lead span period} {
+    foreach {name value} [list lead $lead span $span period $period] {
+        if {![string is double -strict $value]} {
+            error "a response sample's $name is not a number: \"$value\""
+        }
+    }
+    if {$period <= 0} {
+        error "a ring period must be positive, not $period"
+    }
+    if {$lead <= 0 || $lead > 1.2 * $period} {
+        error "the crossing ahead of an edge leads it by $lead ps, not by up to a period"
+    }
+    if {$span < 2 * $period} {
+        error "the crossing after the pulses comes $span ps after the one ahead of them, before the ring has settled"
+    }
+    set phase [expr {-double($lead) / $period}]
+    return [list [expr {$phase - floor($phase)}] [wrap [expr {double($span) / $period}]]]
+}
+
+# largest advance and largest delay of a list of {phase step} samples, in ring periods, each positive
+# when the response reaches that way
+proc inject::extremes {samples} {
+    if {[llength $samples] < 2} {
+        error "a phase response needs at least 2 samples, got [llength $samples]"
+    }
+    set steps [lmap sample $samples {lindex $sample 1}]
+    return [list [expr {-[tcl::mathfunc::min {*}$steps]}] [expr {[tcl::mathfunc::max {*}$steps]}]]
+}
+
+# Lock range of one pulse mode at ratio N from its response, as fractions of the frequency: a slow ring
+# needs an advance of N times its detuning each reference cycle, a fast one a delay. Returns the slow
+# side, the fast side and the smaller of the two.
+proc inject::lock_range {samples ratio} {
+    lassign [extremes $samples] advance delay
+    set slow [expr {$advance / $ratio}]
+    set fast [expr {$delay / $ratio}]
+    return [list $slow $fast [expr {min($slow, $fast)}]]
+}
+
+# the samples by phase within the half period, the pulse's own period, as {half step}
+proc inject::half_period {samples} {
+    set folded [lmap sample $samples {
+        lassign $sample phase step
+        list [expr {(2 * $phase - floor(2 * $phase)) / 2.0}] $step
+    }]
+    return [lsort -real -index 0 $folded]
+}
+
+# the DAC's output from its sweep: current at the rail voltage and the resistance between the sweep's ends
+proc inject::dac_output {pairs} {
+    set currents [all $pairs dac_current]
+    set voltages [all $pairs dac_voltage]
+    if {[llength $currents] != 3 || [llength $voltages] != 3} {
+        error "the DAC run printed [llength $currents] currents and [llength $voltages] voltages, not 3"
+    }
+    lassign $currents at low high
+    lassign $voltages rail low_voltage high_voltage
+    if {$at <= 0 || $low <= $high} {
+        error "the DAC's output does not fall as its voltage rises: [join $currents {, }] A"
+    }
+    return [list $at [expr {($high_voltage - $low_voltage) / ($low - $high)}]]
+}
+
+# circuits
+
 # the analog top's wire estimates on the nets that the bench builds
 proc inject::top_wires {missing} {
     variable top
@@ -81,20 +263,54 @@ proc inject::top_wires {missing} {
     return $lines
 }
 
-# ring core, bias, fine DAC, reference buffer, replica receivers and the three pulse generators of the top,
-# with the twelve ring buffers; codes, enables and the reference are sources that the control block alters
-proc inject::circuit {} {
+proc inject::head {title} {
+    variable header
+    variable netlist
+    return [list $title ".include \"$header\"" ".include \"$netlist\""]
+}
+
+# bias and fine DAC at mid code into a rail held by the bench
+proc inject::dac_deck {} {
     variable vdd
-    set lines [list "vsupply vdd 0 $vdd" "vsleep sleep 0 0" "venable1 inj_en 0 0" "venable2 inj2_en 0 0" \
-        "vref ref_source 0 pulse(0 $vdd 200n 150p 150p 4.85n 10n)" "rref ref_source ref_in 50" \
-        "xref vdd 0 ref_in 0 ref_clk ref_p ref_n ref_buffer" \
+    variable dac_rail
+    variable dac_sweep
+    set lines [head "isovane inject: fine DAC output at mid code"]
+    lappend lines "vsupply vdd 0 $vdd" "vsleep sleep 0 0" "vrail vring 0 $dac_rail" \
         "xbias vdd 0 sleep vbn bias" \
         "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac" \
+        "cw_vbn vbn 0 10f"
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend lines "vfine$bit fine$bit 0 [expr {$bit == 9 ? $vdd : 0}]"
+    }
+    lappend lines ".control" "set num_threads=1"
+    foreach voltage [list $dac_rail {*}$dac_sweep] {
+        lappend lines "alter vrail dc = $voltage" "op" "let current = i(vrail)" \
+            "echo \"dac_voltage = $voltage\"" "echo \"dac_current = \$&current\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Ring core, bias, reference buffer, replica receivers and the three pulse generators of the top, with the
+# twelve ring buffers. The fine DAC is a bench current source with its measured output resistance, which
+# halves the cost of a time point. Codes, enables and the reference are sources that the control block
+# alters.
+proc inject::circuit {dac_current dac_resistance} {
+    variable vdd
+    variable dac_rail
+    set source [expr {$dac_current - ($vdd - $dac_rail) / $dac_resistance}]
+    set lines [list "vsupply vdd 0 $vdd" "vsleep sleep 0 0" \
+        "venable1 inj_en 0 pulse(0 0 1 100p 100p 1 2)" "venable2 inj2_en 0 pulse(0 0 1 100p 100p 1 2)" \
+        "vref ref_source 0 pulse(0 $vdd 1 150p 150p 1n 2)" "rref ref_source ref_in 50" \
+        "xref vdd 0 ref_in 0 ref_clk ref_p ref_n ref_buffer" \
+        "xbias vdd 0 sleep vbn bias" \
+        "idac vdd vring dc $source" "rdac vdd vring $dac_resistance" \
         "xring vdd 0 vring vbn sleep band0 band1 band2 band3 band4 inj1 inj2 ref_p ref_n" \
         "+ repa_p repa_n repb_p repb_n s1p s1n s2p s2n s3p s3n ring_core" \
         "xrxa vdd 0 repa_p repa_n sleep trig_a phase_buffer" "xrxb vdd 0 repb_p repb_n sleep trig_b phase_buffer" \
         "xpulse1 vdd 0 trig_a inj_en inj1 pulse_gen" "xpulse2 vdd 0 trig_b inj2_en inj2 pulse_gen" \
         "xpulse3 vdd 0 trig_a vdd pulse_det pulse_gen"]
+
     # det_delay's input, its first inverter, stands for the block
     lappend lines "cdet_input pulse_det 0 5f" "cref_clk ref_clk 0 20f"
     set index 0
@@ -107,25 +323,32 @@ proc inject::circuit {} {
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "vband$bit band$bit 0 0"
     }
-    for {set bit 0} {$bit < 10} {incr bit} {
-        lappend lines "vfine$bit fine$bit 0 0"
-    }
-    lappend lines ".ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=0.55 v(s3n)=0.55"
+
+    # ring start, band plates where a long run leaves them
+    set start {s1p 0 s1n 1.1 s2p 1.1 s2n 0 s3p 0.55 s3n 0.55}
+    lappend lines ".ic [join [lmap {node level} $start {string cat "v($node)=$level"}]]"
     foreach {stage side level} {1 n 1.045 2 p 1.045 3 p 0.52 3 n 0.52} {
         lappend lines ".ic [join [lmap bit {0 1 2 3 4} {string cat "v(xring.xst$stage.xbk$side.m$bit)=$level"}]]"
     }
+
+    # The feedback resistor of every phase buffer is guessed near its level for the buffer's input.
+    # Newton's method from the initial conditions alone can land on a second solution of the resistor's
+    # model with tens of volts across it, which holds the receiver's output at a rail.
+    set guesses {"v(xrxa.fb)=0.69" "v(xrxb.fb)=0.69"}
+    set index 0
+    foreach {inp inn} {s1p s1n s2n s2p s3p s3n s1n s1p s2p s2n s3n s3p} {
+        set difference [expr {[dict get $start $inp] - [dict get $start $inn]}]
+        set level [expr {$difference > 0 ? 0.69 : ($difference < 0 ? 0.29 : 0.49)}]
+        lappend guesses "v(xph$index.fb)=$level" "v(xtap$index.fb)=$level"
+        incr index
+    }
+    lappend lines ".nodeset [join $guesses]"
     return $lines
 }
 
-proc inject::head {title} {
-    variable header
-    variable netlist
-    return [list $title ".include \"$header\"" ".include \"$netlist\""]
-}
+# control block
 
-# Sources are set with alter, so that no code or reference change reloads the circuit (a reset costs
-# 6 to 7 s of CPU). A reset restores the sources, so apply_lines sets them all again after one.
-proc inject::code_set_lines {} {
+proc inject::band_set_lines {} {
     variable vdd
     set lines {}
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -133,205 +356,296 @@ proc inject::code_set_lines {} {
         lappend lines "let level = $vdd * (floor(band_now / $low) - 2 * floor(band_now / [expr {2 * $low}]))" \
             "alter vband$bit dc = \$&level"
     }
-    for {set bit 0} {$bit < 10} {incr bit} {
-        set low [expr {1 << $bit}]
-        lappend lines "let level = $vdd * (floor(fine_now / $low) - 2 * floor(fine_now / [expr {2 * $low}]))" \
-            "alter vfine$bit dc = \$&level"
-    }
     return $lines
 }
 
-# the reference's rising edge starts at tdelay_now and its falling edge half a period later; with start
-# high, the reference is high from the start and its first falling edge starts at tdelay_now
-proc inject::reference_lines {{start low}} {
+# the DAC's current at its rail voltage, as the bench source and its resistance give it
+proc inject::current_set_lines {} {
     variable vdd
-    set levels [expr {$start eq "high" ? "$vdd 0" : "0 $vdd"}]
-    return [list "let width_now = tref_now / 2 - 150p" \
-        "alter @vref\[pulse\] = \[ $levels \$&tdelay_now 150p 150p \$&width_now \$&tref_now \]"]
+    variable dac_rail
+    return [list "let source = current_now - ($vdd - $dac_rail) / dac_resistance" "alter idac dc = \$&source"]
 }
 
-proc inject::enable_lines {} {
-    variable vdd
-    return [list "let level = $vdd * enable1_now" "alter venable1 dc = \$&level" \
-        "let level = $vdd * enable2_now" "alter venable2 dc = \$&level"]
+# A crossing of stage 1 rising, the first after a time, checked to lie after it and within a period and
+# a half. A failed measure keeps its old value, which lies before the time and fails the check.
+proc inject::crossing_lines {name from} {
+    return [list "meas tran $name when v(s1p)=v(s1n) rise=1 td=\$&$from" \
+        "if $name < $from" "  let faults = faults + 1" "end" \
+        "if $name > $from + 1.5 * period_guess" "  let faults = faults + 1" "end"]
 }
 
-proc inject::apply_lines {} {
-    return [list {*}[code_set_lines] {*}[enable_lines] {*}[reference_lines]]
-}
-
-# free-running frequency at the current codes, three periods from 3 ns on; the run stops once a ring
-# at the lowest frequency expected there has made them
+# Free-running frequency at the present codes, three periods from 2.5 ns; the run stops once a ring at
+# the lowest frequency expected has made them. The rail's mean starts the next transient's rail.
 proc inject::frequency_lines {name lowest_mhz} {
-    set stop [format %.3gn [expr {3 + 4.2e3 / $lowest_mhz}]]
-    return [list {*}[code_set_lines] "tran 20p $stop 0 20p" \
-        "meas tran first when v(s1p)=v(s1n) rise=1 td=3n" "meas tran last when v(s1p)=v(s1n) rise=4 td=3n" \
-        "let $name = 3 / (last - first) / 1e6" "echo \"search_band = \$&band_now\"" "echo \"search_fine = \$&fine_now\"" \
+    set stop [format %.3gn [expr {3.5 + 3.3e3 / $lowest_mhz}]]
+    return [list {*}[band_set_lines] {*}[current_set_lines] "tran 20p $stop 0 20p" "let starts = starts + 1" \
+        "let period_guess = 1e-6 / $lowest_mhz" "let from = 2.5n" {*}[crossing_lines first from] \
+        "meas tran last when v(s1p)=v(s1n) rise=4 td=2.5n" \
+        "let $name = 3 / (last - first) / 1e6" "meas tran rail_now avg v(xring.vrail) from=2.5n to=$stop" \
+        "echo \"search_band = \$&band_now\"" "echo \"search_current = \$&current_now\"" \
         "echo \"search_mhz = \$&$name\""]
 }
 
-# band and fine codes for a target: the band whose mid-code frequency lies nearest above it, from a line of
-# 1/f against band through bands 0 and 12, then the fine code from the fine gain
+# band whose frequency at the DAC's mid-code current lies nearest above the target, from a line of 1/f
+# against band through bands 0 and 12
 proc inject::band_lines {target} {
     return [list \
         "let band_now = floor((1 / $target - 1 / band_a_mhz) / ((1 / band_b_mhz - 1 / band_a_mhz) / 12))" \
-        "if band_now < 0" "  let band_now = 0" "end" "if band_now > 31" "  let band_now = 31" "end" \
-        "let fine_now = 512"]
+        "if band_now < 0" "  let band_now = 0" "end" "if band_now > 31" "  let band_now = 31" "end"]
 }
 
-proc inject::fine_lines {target} {
-    return [list "let fine_now = floor(512 + ($target / mid_mhz - 1) / fine_gain + 0.5)" \
-        "if fine_now < 0" "  let fine_now = 0" "end" "if fine_now > 1023" "  let fine_now = 1023" "end"]
+# Current for a target from one run at the mid-code current and one at the current that a ring whose
+# frequency followed the current would need: a power law through the two.
+proc inject::current_lines {target} {
+    return [list "let current_now = dac_current" {*}[frequency_lines mid_mhz [expr {0.8 * $target}]] \
+        "let current_now = dac_current * $target / mid_mhz" {*}[frequency_lines near_mhz [expr {0.9 * $target}]] \
+        "let exponent = ln(near_mhz / mid_mhz) / ln(current_now / dac_current)" \
+        "if exponent < 0.3" "  let exponent = 0.3" "end" "if exponent > 1.5" "  let exponent = 1.5" "end" \
+        "let current_now = current_now * exp(ln($target / near_mhz) / exponent)"]
 }
 
-# one run with the reference on and injection off: the ring stage from the period, both replicas from
-# the reference's falling edge, the one the pulses follow; the follower starts where the ring's rail settles
+# The replica transient at the present codes, injection off: the ring's period from crossings after
+# 3.5 ns, both replicas from the reference's falling edge at 8.5 ns, the one the pulses follow. The
+# follower and the rail start where the last run left the rail. For N = 8 the transient goes on into the
+# phase response, so it is stopped at 11.5 ns and not ended.
 proc inject::replica_lines {ratio} {
-    return [list "let enable1_now = 0" "let enable2_now = 0" "let tref_now = 10n" "let tdelay_now = 1n" \
-        {*}[apply_lines] "tran 20p 4n 0 20p" \
-        "meas tran rail avg v(xring.vrail) from=2n to=4n" "alterparam vstart = \$&rail" "reset" \
-        "let tdelay_now = 3.5n" {*}[apply_lines] "tran 20p 13n 0 20p" \
-        "meas tran first when v(s1p)=v(s1n) rise=1 td=3n" "meas tran last when v(s1p)=v(s1n) rise=5 td=3n" \
+    variable vdd
+    set stop [expr {$ratio == 8 ? "500n" : "11n"}]
+    set lines [list "alterparam vstart = \$&rail_now" "reset" {*}[band_set_lines] {*}[current_set_lines] \
+        "alter @vref\[pulse\] = \[ 0 $vdd 3.5n 150p 150p 4.85n 1 \]"]
+    if {$ratio == 8} {
+        lappend lines "stop when time > 11.5n" "tran 20p $stop 0 20p"
+    } else {
+        lappend lines "tran 20p $stop 0 20p"
+    }
+    lappend lines "let starts = starts + 1" \
+        "meas tran first when v(s1p)=v(s1n) rise=1 td=3.5n" "meas tran last when v(s1p)=v(s1n) rise=5 td=3.5n" \
         "let period = (last - first) / 4" "let stage = period / 6" \
         "meas tran edge when v(ref_p)=v(ref_n) fall=1 td=8n" \
         "meas tran edge_a when v(repa_p)=v(repa_n) rise=1 td=8n" \
         "meas tran edge_b when v(repb_p)=v(repb_n) rise=1 td=8n" \
         "meas tran rail_mean avg v(xring.vrail) from=5n to=8.5n" \
         "meas tran follower_mean avg v(xring.vrep) from=5n to=8.5n" \
-        "meas tran follower_low min v(xring.vrep) from=8.5n to=13n" \
+        "meas tran follower_low min v(xring.vrep) from=8.5n to=11n" \
         "let delay_a = (edge_a - edge) * 1e12" "let delay_b = (edge_b - edge_a) * 1e12" \
         "let stage_ps = stage * 1e12" "let ring_mhz = 1e-6 / period" \
         "let offset_mv = (follower_mean - rail_mean) * 1e3" "let droop_mv = (follower_mean - follower_low) * 1e3" \
-        "echo \"replica_ratio = $ratio\"" "echo \"replica_band = \$&band_now\"" "echo \"replica_fine = \$&fine_now\"" \
+        "echo \"replica_ratio = $ratio\"" "echo \"replica_band = \$&band_now\"" \
+        "echo \"replica_current = \$&current_now\"" \
         "echo \"replica_ring_mhz = \$&ring_mhz\"" "echo \"replica_stage_ps = \$&stage_ps\"" \
         "echo \"replica_delay_a_ps = \$&delay_a\"" "echo \"replica_delay_b_ps = \$&delay_b\"" \
-        "echo \"replica_follower_offset_mv = \$&offset_mv\"" "echo \"replica_follower_droop_mv = \$&droop_mv\""]
-}
-
-# Bisection of one side of the lock range in as few transients as it can. A probe that follows a held one
-# continues the same transient: the run is stopped shortly after the last reference edge, while the
-# reference is low, and the reference's next rising edge and period are set to the new detuning, so the
-# ring starts the probe at the lock point that it holds. Such a probe lasts two reference cycles. After a
-# lost probe the next starts a new transient, whose first falling edge meets the ring's free-running phase
-# at the phase it had before the pulses at the last edge locked in this search. The phase after the
-# pulses must not be used there: at lock the pulses move the ring by a cycle's drift, eight times the
-# detuning. The phase before the pulses is read from the ring's last crossing ahead of the edge. Until a
-# probe has held there is no such phase, and the transient starts a quarter period out. Every new
-# transient lasts five cycles, because near the edge of the range a ring entered even at the held lock
-# point overshoots into the lock state half a period away and is still settling after three. Each probe
-# judges lock on its last two phase steps (judge_lock). The first probe is at first, or at the middle of
-# the bracket where first is empty. With confirm set, a first probe that holds ends the search: the side
-# holds at least what the other side held.
-proc inject::search_lines {mode side steps low high first confirm tolerance} {
-    set enable2 [expr {$mode eq "dual" ? 1 : 0}]
-    set sign [expr {$side eq "plus" ? 1 : -1}]
-    set start [expr {$first eq "" ? "(low + high) / 2" : $first}]
-    if {$confirm} {
-        set high $start
-    }
-    set lines [list "let enable1_now = 1" "let enable2_now = $enable2" {*}[enable_lines] \
-        "let low = $low" "let high = $high" "let detuning = $start" "let step = 0" "let fresh = 1" \
-        "let start_now = 0.25" \
-        "let longest = 8 * (1 + 0.06) / (free_mhz * 1e6)" \
-        "while step < $steps" \
-        "  let tref_now = 8 * (1 + $sign * detuning) / (free_mhz * 1e6)" \
-        "  if fresh > 0" \
-        "    let edge_time = free_first + (1 - start_now) * free_period" \
-        "    let tdelay_now = edge_time" \
-        {*}[lmap line [reference_lines high] {string cat "    " $line}] \
-        "    let cycles_now = 5" "    let index = 0" \
-        "    let stop_time = edge_time + cycles_now * tref_now + 1.5 * free_period + 50p" \
-        "    let tstop = edge_time + (5 + 2 * $steps) * longest + 2 * free_period" \
-        "    delete all" "    stop when time > \$&stop_time" "    tran 20p \$&tstop 0 20p" \
-        "  else" \
-        "    let tdelay_now = edge_time + tref_now / 2" \
-        {*}[lmap line [reference_lines] {string cat "    " $line}] \
-        "    let cycles_now = 2" "    let index = 1" \
-        "    let stop_time = edge_time + 2 * tref_now + 1.5 * free_period + 50p" \
-        "    delete all" "    stop when time > \$&stop_time" "    resume" \
-        "  end" \
-        "  echo \"lock_pulses = [expr {$enable2 + 1}]\"" "  echo \"lock_side = $sign\"" "  let signed = $sign * detuning" \
-        "  echo \"lock_detuning = \$&signed\"" "  echo \"lock_fresh = \$&fresh\"" \
-        "  let last_step = 0" "  let before_step = 0" "  let fault = 0" \
-        "  if fresh < 1" "    echo \"lock_phase = \$&previous\"" "  end" \
-        "  while index <= cycles_now" \
-        "    let now = edge_time + index * tref_now" \
-        "    meas tran crossing when v(s1p)=v(s1n) rise=1 td=\$&now" \
-        "    if crossing < now" "      let fault = 1" "    end" \
-        "    if crossing > now + 1.5 * free_period" "      let fault = 1" "    end" \
-        "    let phase = (crossing - now) / free_period" \
-        "    let phase = phase - floor(phase)" \
-        "    echo \"lock_phase = \$&phase\"" \
-        "    let ahead = now - 1.1 * free_period" \
-        "    meas tran before when v(s1p)=v(s1n) rise=1 td=\$&ahead" \
-        "    if before >= now" "      let fault = 1" "    end" \
-        "    let entry = (before - now) / free_period" \
-        "    let entry = entry - floor(entry)" \
-        "    echo \"lock_before = \$&entry\"" \
-        "    if index > 0" \
-        "      let change = phase - previous" "      let change = change - floor(change + 0.5)" \
-        "      let before_step = last_step" "      let last_step = change" \
-        "    end" \
-        "    let previous = phase" "    let index = index + 1" \
-        "  end" \
-        "  let edge_time = edge_time + cycles_now * tref_now" \
-        "  if fault > 0" "    echo \"lock_fault = 1\"" "  end" \
-        "  let locked = 0" \
-        "  if abs(last_step) <= $tolerance" \
-        "    if abs(last_step) <= 0.9 * abs(before_step) + 0.0003" "      let locked = 1" "    end" \
-        "    if abs(last_step) <= 0.002" "      let locked = 1" "    end" \
-        "  end" \
-        "  echo \"lock_step = \$&last_step\"" "  echo \"lock_held = \$&locked\"" \
-        "  if locked > 0" "    let low = detuning" "    let start_now = entry" "    let fresh = 0" \
-        "  else" "    let high = detuning" "    let fresh = 1" "  end" \
-        "  let detuning = (low + high) / 2" \
-        "  let step = step + 1" \
-        {*}[expr {$confirm ? [list "  if locked > 0" "    if step < 1.5" "      let step = $steps" "    end" "  end"] : {}}] \
-        "end" \
-        "echo \"edge_pulses = [expr {$enable2 + 1}]\"" "echo \"edge_side = $sign\"" "echo \"lock_low = \$&low\"" \
-        "echo \"lock_high = \$&high\"" "let ${mode}_${side}_low = low" "let ${mode}_${side}_high = high"]
+        "echo \"replica_follower_offset_mv = \$&offset_mv\"" "echo \"replica_follower_droop_mv = \$&droop_mv\""
     return $lines
 }
 
-# searches is a list of mode, side, probes, bracket, first probe and confirm; a bracket's high end or a
-# first probe given as mode_side is the lost or the held detuning of that earlier search
-proc inject::deck {tolerance searches} {
-    set lines [head "isovane inject: replicas and lock range"]
-    lappend lines ".param vstart=1.15" {*}[circuit] ".ic v(xring.vrail)={vstart} v(xring.vrep)={vstart}" \
-        ".control" "set num_threads=1" "let enable1_now = 0" "let enable2_now = 0"
+# Places the next falling edge so that the ring's last crossing ahead of it lies at target_phase of a
+# period before it, no earlier than earliest, from the last crossing before the present stop. The
+# reference rises high_ns before the edge and falls once, or every period_now when that is set.
+proc inject::place_lines {} {
+    variable vdd
+    variable high_ns
+    return [list "let from = stop_time - 1.05 * period" {*}[crossing_lines last_crossing from] \
+        "let offset = last_crossing + (1 - target_phase) * period" \
+        "let count = ceil((earliest - offset) / period)" "if count < 0" "  let count = 0" "end" \
+        "let edge_now = offset + count * period" \
+        "let rise_now = edge_now - ${high_ns}n" "let width_now = ${high_ns}n - 150p" \
+        "alter @vref\[pulse\] = \[ 0 $vdd \$&rise_now 150p 150p \$&width_now \$&period_now \]" \
+        "let level_now = $vdd * enable2_now" "let switch_time = stop_time + 50p" \
+        "alter @venable2\[pulse\] = \[ \$&level_was \$&level_now \$&switch_time 100p 100p 1 2 \]" \
+        "let level_was = level_now"]
+}
 
-    # tuning line and fine gain
-    lappend lines "let band_now = 0" "let fine_now = 512" {*}[frequency_lines band_a_mhz 900] \
-        "let band_now = 12" {*}[frequency_lines band_b_mhz 550] \
-        {*}[band_lines 800] {*}[frequency_lines mid_mhz 650] \
-        "let fine_now = 768" {*}[frequency_lines high_mhz 650] \
-        "let fine_gain = (high_mhz / mid_mhz - 1) / 256" "echo \"fine_gain_pct = \$&fine_gain\"" \
-        "let band_800 = band_now" "let mid_800 = mid_mhz"
+# runs on to a time and stops there
+proc inject::run_to_lines {time} {
+    return [list "delete all" "let stop_time = $time" "stop when time > \$&stop_time" "resume" \
+        "let stop_time = time\[length(time) - 1\]"]
+}
 
-    # replicas at 600 and 700 MHz, then 800 MHz, whose run also gives the free-running ring for the lock runs
+# Phase response of both pulses and of pulse 1 alone in the free-running transient at 800 MHz. Each
+# sample is one falling edge placed at a chosen phase of the ring, with the modes taking turns, and the
+# crossing ahead of the next edge is the one after the pulses. Coarse samples alternate between the two
+# halves of the period, and each refining round adds samples either side of each mode's extremes as far
+# as the samples so far show them.
+proc inject::response_lines {} {
+    variable vdd
+    variable coarse
+    variable refine
+    variable spacing
+    variable high_ns
+    set lines [list "let stop_time = time\[length(time) - 1\]" \
+        "meas tran free_first when v(s1p)=v(s1n) rise=1 td=3.5n" \
+        "meas tran free_last when v(s1p)=v(s1n) rise=6 td=3.5n" \
+        "let free_period = (free_last - free_first) / 5" "let period = free_period" \
+        "let period_guess = period" "let free_mhz = 1e-6 / free_period" "echo \"free_mhz = \$&free_mhz\"" \
+        "let free_period_ps = free_period * 1e12" "echo \"free_period_ps = \$&free_period_ps\"" \
+        "let enable1_now = $vdd" "let switch_time = stop_time + 50p" \
+        "alter @venable1\[pulse\] = \[ 0 $vdd \$&switch_time 100p 100p 1 2 \]" \
+        "let period_now = 1" "let level_was = 0" "let sample = 0" "let previous_edge = 0" \
+        "let earliest = stop_time + ${high_ns}n + 50p"]
+
+    # plan: mode (1 pulse 1 alone, 2 both) and half-period phase of each coarse sample; refining samples
+    # get their phase when they are reached
+    set plan {}
+    for {set index 0} {$index < $coarse} {incr index} {
+        set half [expr {($index + 0.5) / (2.0 * $coarse)}]
+        foreach mode {2 1} {
+            lappend plan [list $mode [expr {$half + ($index % 2) * 0.5}] ""]
+        }
+    }
+    foreach offset $refine {
+        foreach extreme {delay advance} {
+            foreach side {-1 1} {
+                foreach mode {2 1} {
+                    lappend plan [list $mode "" [list $extreme [expr {$side * $offset}]]]
+                }
+            }
+        }
+    }
+    set total [llength $plan]
+    lappend lines "let samples = $total"
+
+    set index 0
+    foreach entry $plan {
+        lassign $entry mode phase refining
+        lappend lines "let enable2_now = [expr {$mode == 2 ? 1 : 0}]" "let mode_now = $mode"
+        if {$phase ne ""} {
+            lappend lines "let target_phase = $phase"
+        } else {
+            lassign $refining extreme offset
+            lappend lines {*}[extreme_lines $extreme] \
+                "let target_phase = best_half + $offset + 0.5 * (sample - 2 * floor(sample / 2))" \
+                "let target_phase = target_phase - floor(target_phase)"
+        }
+        lappend lines {*}[place_lines] {*}[run_to_lines "edge_now + 2 * period"] \
+            "let from = edge_now - 1.1 * period" {*}[crossing_lines crossing_now from] \
+            "if crossing_now >= edge_now" "  let faults = faults + 1" "end" \
+            "let from = edge_now - 2.1 * period" {*}[crossing_lines crossing_early from] \
+            "let sample_mode\[sample\] = mode_now" "let sample_edge\[sample\] = edge_now" \
+            "let sample_before\[sample\] = crossing_now" \
+            "if sample > 0" \
+            "  let last_sample = sample - 1" \
+            "  let change = (crossing_now - sample_before\[last_sample\]) / period" \
+            "  let sample_step\[last_sample\] = change - floor(change + 0.5)" \
+            "  let sample_known\[last_sample\] = 1" \
+            {*}[span_lines] \
+            "end" \
+            "let lead_ps = (edge_now - crossing_now) * 1e12" \
+            "echo \"response_mode = \$&mode_now\"" "echo \"response_lead_ps = \$&lead_ps\"" \
+            "let earliest = edge_now + $spacing * period" \
+            "if earliest < stop_time + ${high_ns}n + 50p" "  let earliest = stop_time + ${high_ns}n + 50p" "end" \
+            "let sample = sample + 1"
+        incr index
+    }
+    return $lines
+}
+
+# the last sample's span from its own crossing ahead of the edge to the one ahead of this edge, and the
+# period between this crossing and the one before it, which shows whether the ring had settled
+proc inject::span_lines {} {
+    return [list "  let span_ps = (crossing_now - sample_before\[last_sample\]) * 1e12" \
+        "  let settled_ps = (crossing_now - crossing_early) * 1e12" \
+        "  echo \"response_span_ps = \$&span_ps\"" "  echo \"response_period_ps = \$&settled_ps\""]
+}
+
+# The sample of mode_now's known samples that reaches furthest one way, as best_half, its phase within
+# the half period.
+proc inject::extreme_lines {extreme} {
+    set sign [expr {$extreme eq "delay" ? 1 : -1}]
+    return [list "let best_value = -1" "let best_half = 0" "let scan = 0" \
+        "while scan < sample" \
+        "  if sample_known\[scan\] > 0" \
+        "    if sample_mode\[scan\] = mode_now" \
+        "      if $sign * sample_step\[scan\] > best_value" \
+        "        let best_value = $sign * sample_step\[scan\]" \
+        "        let best_phase = (sample_before\[scan\] - sample_edge\[scan\]) / period" \
+        "        let best_half = (2 * best_phase - floor(2 * best_phase)) / 2" \
+        "      end" \
+        "    end" \
+        "  end" \
+        "  let scan = scan + 1" \
+        "end"]
+}
+
+# Locked runs with both pulses at plus and minus the confirming detuning. Each enters at the phase of
+# the sample of both pulses whose step lies nearest the drift that the detuning asks for, taken from the
+# stable branch of the response (from its largest delay on to its largest advance).
+proc inject::confirm_lines {} {
+    variable confirm
+    variable confirm_edges
+    variable spacing
+    variable high_ns
+    set lines [list "let enable2_now = 1" "let mode_now = 2"]
+    set remaining [llength {1 -1}]
+    foreach side {1 -1} {
+        incr remaining -1
+        lappend lines {*}[extreme_lines delay] "let delay_half = best_half" \
+            {*}[extreme_lines advance] "let advance_half = best_half" \
+            "let branch = advance_half - delay_half" "let branch = branch - 0.5 * floor(2 * branch)" \
+            "let wanted = 8 * $side * $confirm" "let best_error = 1" "let target_phase = 0.25" "let scan = 0" \
+            "while scan < sample" \
+            "  if sample_known\[scan\] > 0" \
+            "    if sample_mode\[scan\] = 2" \
+            "      let scan_phase = (sample_before\[scan\] - sample_edge\[scan\]) / period" \
+            "      let scan_phase = scan_phase - floor(scan_phase)" \
+            "      let along = scan_phase - delay_half" "      let along = along - 0.5 * floor(2 * along)" \
+            "      if along <= branch" \
+            "        if abs(sample_step\[scan\] - wanted) < best_error" \
+            "          let best_error = abs(sample_step\[scan\] - wanted)" "          let target_phase = scan_phase" \
+            "        end" \
+            "      end" \
+            "    end" \
+            "  end" \
+            "  let scan = scan + 1" \
+            "end" \
+            "let period_now = 8 * (1 + $side * $confirm) * free_period" \
+            {*}[place_lines] "let first_edge = edge_now" \
+            "echo \"confirm_side = $side\"" "echo \"confirm_entry = \$&target_phase\"" \
+            "let edge_index = 0" \
+            "while edge_index < $confirm_edges" \
+            "  let edge_now = first_edge + edge_index * period_now" \
+            {*}[lmap line [run_to_lines "edge_now - 0.05 * period"] {string cat "  " $line}] \
+            "  let from = edge_now - 1.1 * period" \
+            {*}[lmap line [crossing_lines crossing_now from] {string cat "  " $line}] \
+            "  if crossing_now >= edge_now" "    let faults = faults + 1" "  end" \
+            "  let lead_ps = (edge_now - crossing_now) * 1e12" "  echo \"confirm_lead_ps = \$&lead_ps\"" \
+            {*}[expr {$side == 1 ? [list "  if edge_index = 0" "    let last_sample = sample - 1" \
+                "    let from = edge_now - 2.1 * period" {*}[lmap line [crossing_lines crossing_early from] {string cat "    " $line}] \
+                {*}[lmap line [span_lines] {string cat "  " $line}] "  end"] : {}}] \
+            "  let edge_index = edge_index + 1" \
+            "end"
+
+        # the run's last pulse fires, and the next run is placed once the ring has settled from it
+        if {$remaining > 0} {
+            lappend lines {*}[run_to_lines "edge_now + 2 * period"] \
+                "let earliest = edge_now + $spacing * period" \
+                "if earliest < stop_time + ${high_ns}n + 50p" "  let earliest = stop_time + ${high_ns}n + 50p" "end"
+        }
+    }
+    return $lines
+}
+
+proc inject::deck {dac_current dac_resistance} {
+    set lines [head "isovane inject: replicas, phase response and lock range"]
+    lappend lines ".param vstart=1.15" {*}[circuit $dac_current $dac_resistance] \
+        ".ic v(xring.vrail)={vstart} v(xring.vrep)={vstart}" \
+        ".control" "set num_threads=1" "let dac_current = $dac_current" "let dac_resistance = $dac_resistance" \
+        "let faults = 0" "let starts = 0" "let rail_now = 1.15"
+    foreach name {sample_mode sample_edge sample_before sample_step sample_known} {
+        lappend lines "let $name = vector(64) * 0"
+    }
+
+    # tuning line
+    lappend lines "let current_now = dac_current" \
+        "let band_now = 0" {*}[frequency_lines band_a_mhz 900] \
+        "let band_now = 12" {*}[frequency_lines band_b_mhz 550]
+
+    # replicas at 600 and 700 MHz, then 800 MHz, whose transient runs on into the phase response
     foreach ratio {6 7 8} {
         set target [expr {$ratio * 100}]
-        if {$ratio == 8} {
-            lappend lines "let band_now = band_800" "let mid_mhz = mid_800" {*}[fine_lines $target]
-        } else {
-            lappend lines {*}[band_lines $target] {*}[frequency_lines mid_mhz [expr {0.8 * $target}]] \
-                {*}[fine_lines $target]
-        }
-        lappend lines {*}[replica_lines $ratio]
+        lappend lines {*}[band_lines $target] {*}[current_lines $target] {*}[replica_lines $ratio]
     }
-    lappend lines "let free_mhz = ring_mhz" "let free_period = period" "let free_first = first" \
-        "echo \"free_mhz = \$&free_mhz\""
-
-    foreach {mode side steps low high first confirm} $searches {
-        if {[regexp {^[a-z]+_[a-z]+$} $high]} {
-            set high ${high}_high
-        }
-        if {[regexp {^[a-z]+_[a-z]+$} $first]} {
-            set first ${first}_low
-        }
-        lappend lines {*}[search_lines $mode $side $steps $low $high $first $confirm $tolerance]
-    }
-    lappend lines "rusage everything" ".endc" ".end"
+    lappend lines {*}[response_lines] {*}[confirm_lines] \
+        "echo \"bench_faults = \$&faults\"" "echo \"bench_starts = \$&starts\"" "rusage everything" ".endc" ".end"
 
     # a vector made after a tran lives in that tran's plot and is gone after the next, so every vector
     # that the control block sets is made before the first run
@@ -346,10 +660,10 @@ proc inject::deck {tolerance searches} {
     return [join $lines \n]
 }
 
-# The lock test of one run, as the deck makes it: the ring's phase step at the last reference edge must
-# be within the tolerance (in ring periods) and shrinking, at most 0.9 of the step before plus 0.0003 of
-# a period, or under 0.002 of a period. A ring that slips keeps its step or grows it. A settled ring
-# steps by up to 0.0012 of a period from cycle to cycle in these runs, the solver's own scatter.
+# The lock test of one run: the ring's phase step at the last reference edge must be within the
+# tolerance (in ring periods) and shrinking, at most 0.9 of the step before plus 0.0003 of a period, or
+# under 0.002 of a period. A ring that slips keeps its step or grows it. A settled ring steps by up to
+# 0.0012 of a period from cycle to cycle in these runs, the solver's own scatter.
 proc inject::judge_lock {phases tolerance} {
     if {[llength $phases] < 3} {
         error "a lock run needs at least 3 phases, got [llength $phases]"
@@ -367,175 +681,4 @@ proc inject::judge_lock {phases tolerance} {
     lassign $changes before last
     set held [expr {abs($last) <= $tolerance && (abs($last) <= 0.9 * abs($before) + 0.0003 || abs($last) <= 0.002)}]
     return [dict create held $held step $last]
-}
-
-# runs and edges from the log, in order; a run is {pulses side detuning phases span held}
-proc inject::lock_records {pairs} {
-    set runs {}
-    set edges {}
-    set run {}
-    set edge {}
-    foreach pair $pairs {
-        lassign $pair name value
-        switch -- $name {
-            lock_pulses {
-                if {[dict size $run] > 0} {
-                    error "a lock run ended without its verdict"
-                }
-                set run [dict create pulses $value phases {}]
-            }
-            lock_side - lock_detuning - lock_step - lock_fresh {
-                dict set run [string range $name 5 end] $value
-            }
-            lock_phase {
-                dict lappend run phases $value
-            }
-            lock_before {
-                dict lappend run befores $value
-            }
-            lock_fault {
-                error "a lock run missed a ring crossing after a reference edge"
-            }
-            lock_held {
-                dict set run held $value
-                foreach key {side detuning step} {
-                    if {![dict exists $run $key]} {
-                        error "a lock run printed no $key"
-                    }
-                }
-                lappend runs $run
-                set run {}
-            }
-            edge_pulses {
-                set edge [dict create pulses $value]
-            }
-            edge_side - lock_low - lock_high {
-                dict set edge $name $value
-                if {$name eq "lock_high"} {
-                    lappend edges $edge
-                }
-            }
-        }
-    }
-    if {[dict size $run] > 0} {
-        error "the log ends inside a lock run"
-    }
-    return [list $runs $edges]
-}
-
-# The probes of one side replayed as the deck's bisection makes them: the first at first (or the middle
-# of the bracket), each later one at the middle of what the verdicts before it left, and a new transient
-# for the first probe and after each lost one; with confirm, nothing after a first probe that held. A
-# new transient after a held probe must meet its first edge at the phase that the ring had before the
-# pulses at the held probe's last edge, within entry_limit of a period. Returns the number of transients.
-proc inject::check_search {runs pulses side low high first {confirm 0} {entry_limit 0.03}} {
-    set probe [expr {$first eq "" ? ($low + $high) / 2.0 : $first}]
-    set fresh 1
-    set transients 0
-    set count 0
-    set ended 0
-    set entry ""
-    foreach run $runs {
-        if {[dict get $run pulses] != $pulses || [dict get $run side] != $side} {
-            continue
-        }
-        if {$ended} {
-            error "a probe with $pulses pulses on side $side follows a confirming probe that held"
-        }
-        set size [expr {abs([dict get $run detuning])}]
-        if {abs($size - $probe) > 1e-6} {
-            error "probe [incr count] with $pulses pulses on side $side is at $size, not $probe"
-        }
-        if {![dict exists $run fresh] || [dict get $run fresh] != $fresh} {
-            error "probe [incr count] with $pulses pulses on side $side should [expr {$fresh ? "start" : "continue"}] a transient"
-        }
-        if {$fresh && $entry ne ""} {
-            if {![dict exists $run befores] || [llength [dict get $run befores]] == 0} {
-                error "probe [expr {$count + 1}] with $pulses pulses on side $side printed no phase before its pulses"
-            }
-            set miss [expr {[lindex [dict get $run befores] 0] - $entry}]
-            set miss [expr {$miss - floor($miss + 0.5)}]
-            if {abs($miss) > $entry_limit} {
-                error "probe [expr {$count + 1}] with $pulses pulses on side $side met its first edge at\
-                    [lindex [dict get $run befores] 0], not at $entry"
-            }
-        }
-        incr transients $fresh
-        incr count
-        if {$confirm && $count == 1 && [dict get $run held]} {
-            set ended 1
-        }
-        if {[dict get $run held]} {
-            if {![dict exists $run befores] || [llength [dict get $run befores]] == 0} {
-                error "probe $count with $pulses pulses on side $side held but printed no phase before its pulses"
-            }
-            set entry [lindex [dict get $run befores] end]
-            set low $size
-            set fresh 0
-        } else {
-            set high $size
-            set fresh 1
-        }
-        set probe [expr {($low + $high) / 2.0}]
-    }
-    if {$count == 0} {
-        error "no probe with $pulses pulses on side $side"
-    }
-    return $transients
-}
-
-# largest detuning held on one side, checked against the runs: one run at that detuning held (unless it
-# is zero) and one at the upper bound did not; the bound must lie below the search's first bracket. A
-# confirming side whose one probe held has no upper bound, which is returned empty.
-proc inject::side_range {runs pulses side bracket {confirm 0}} {
-    set held {}
-    set lost {}
-    foreach run $runs {
-        if {[dict get $run pulses] == $pulses && [dict get $run side] == $side} {
-            set size [expr {abs([dict get $run detuning])}]
-            if {[dict get $run held]} {
-                lappend held $size
-            } else {
-                lappend lost $size
-            }
-        }
-    }
-    if {[llength $held] + [llength $lost] == 0} {
-        error "no lock run with $pulses pulses on side $side"
-    }
-    if {[llength $lost] == 0} {
-        if {$confirm && [llength $held] == 1} {
-            return [list [lindex $held 0] ""]
-        }
-        error "every run held with $pulses pulses on side $side, up to the bracket of $bracket"
-    }
-    set low [expr {[llength $held] ? [tcl::mathfunc::max {*}$held] : 0.0}]
-    set high [tcl::mathfunc::min {*}$lost]
-    if {$low >= $high} {
-        error "with $pulses pulses on side $side a run held at $low but one was lost at $high"
-    }
-    return [list $low $high]
-}
-
-# phase step per pulse against the ring's phase at the pulse, in half-period bins (the pulse shorts a
-# stage, so the response repeats every half period); in ring periods, positive for a ring pulled late
-proc inject::phase_response {runs pulses ratio bins} {
-    set sums [lrepeat $bins 0.0]
-    set counts [lrepeat $bins 0]
-    foreach run $runs {
-        if {[dict get $run pulses] != $pulses} {
-            continue
-        }
-        set drift [expr {$ratio * [dict get $run detuning]}]
-        set phases [dict get $run phases]
-        foreach previous [lrange $phases 0 end-1] phase [lrange $phases 1 end] {
-            set change [expr {$phase - $previous}]
-            set change [expr {$change - floor($change + 0.5)}]
-            set half [expr {2 * $previous - floor(2 * $previous)}]
-            set bin [expr {min($bins - 1, int($half * $bins))}]
-            lset sums $bin [expr {[lindex $sums $bin] + $change + $drift}]
-            lset counts $bin [expr {[lindex $counts $bin] + 1}]
-        }
-    }
-    return [lmap sum $sums count $counts {expr {$count ? $sum / $count : ""}}]
 }

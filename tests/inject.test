@@ -71,159 +71,6 @@ test judge-garbled {a phase outside a period fails} -body {
     inject::judge_lock {0.1 0.2 1.3 0.2} 0.01
 } -returnCodes error -match glob -result {*must lie in*}
 
-# records and sides
-
-proc run_pairs {pulses side detuning phases held} {
-    set pairs [list [list lock_pulses $pulses] [list lock_side $side] [list lock_detuning $detuning]]
-    foreach phase $phases {
-        lappend pairs [list lock_phase $phase]
-    }
-    lappend pairs {lock_step 0.001} [list lock_held $held]
-    return $pairs
-}
-
-set log_pairs [concat \
-    [run_pairs 2 1 0.03 {0.3 0.3 0.3 0.3} 0] \
-    [run_pairs 2 1 0.015 {0.3 0.3 0.3 0.3} 1] \
-    [run_pairs 2 1 0.0225 {0.3 0.3 0.3 0.3} 1] \
-    [run_pairs 2 1 0.02625 {0.3 0.3 0.3 0.3} 0] \
-    [run_pairs 2 -1 -0.03 {0.3 0.3 0.3 0.3} 1] \
-    [run_pairs 2 -1 -0.045 {0.3 0.3 0.3 0.3} 0] \
-    {{edge_pulses 2} {edge_side 1} {lock_low 0.0225} {lock_high 0.02625}}]
-
-test records {runs and edges are read in order} -body {
-    lassign [inject::lock_records $log_pairs] runs edges
-    list [llength $runs] [llength $edges] [dict get [lindex $runs 1] detuning] [llength [dict get [lindex $runs 0] phases]]
-} -result {6 1 0.015 4}
-
-test side-plus {the largest held and the least lost detuning of one side} -body {
-    lassign [inject::lock_records $log_pairs] runs edges
-    inject::side_range $runs 2 1 0.06
-} -result {0.0225 0.02625}
-
-test side-minus {sizes on the negative side are positive} -body {
-    lassign [inject::lock_records $log_pairs] runs edges
-    inject::side_range $runs 2 -1 0.06
-} -result {0.03 0.045}
-
-test side-order {the held and lost runs in the other order give the same edge} -body {
-    lassign [inject::lock_records $log_pairs] runs edges
-    inject::side_range [lreverse $runs] 2 1 0.06
-} -result {0.0225 0.02625}
-
-test side-none-held {a side where nothing held gives zero} -body {
-    lassign [inject::lock_records [run_pairs 1 1 0.02 {0.1 0.2 0.3 0.4} 0]] runs edges
-    inject::side_range $runs 1 1 0.04
-} -result {0.0 0.02}
-
-test side-all-held {a side where every run held fails: the edge is beyond the bracket} -body {
-    lassign [inject::lock_records [run_pairs 1 1 0.02 {0.1 0.1 0.1 0.1} 1]] runs edges
-    inject::side_range $runs 1 1 0.04
-} -returnCodes error -match glob -result {*every run held*}
-
-test side-contradiction {a held run beyond a lost one fails} -body {
-    lassign [inject::lock_records [concat [run_pairs 2 1 0.03 {0.3 0.3 0.3 0.3} 1] \
-        [run_pairs 2 1 0.02 {0.3 0.3 0.3 0.3} 0]]] runs edges
-    inject::side_range $runs 2 1 0.06
-} -returnCodes error -match glob -result {*held at 0.03 but one was lost at 0.02*}
-
-test side-missing {no run of that kind fails} -body {
-    lassign [inject::lock_records $log_pairs] runs edges
-    inject::side_range $runs 1 1 0.04
-} -returnCodes error -match glob -result {*no lock run*}
-
-test records-truncated {a log that stops inside a run fails} -body {
-    inject::lock_records [lrange [run_pairs 2 1 0.03 {0.3 0.3 0.3 0.3} 0] 0 end-1]
-} -returnCodes error -match glob -result {*ends inside a lock run*}
-
-test records-fault {a missed crossing fails} -body {
-    inject::lock_records [concat [lrange [run_pairs 2 1 0.03 {0.3 0.3} 0] 0 end-1] {{lock_fault 1}}]
-} -returnCodes error -match glob -result {*missed a ring crossing*}
-
-# probe sequence of one side
-
-proc probe {pulses side detuning held fresh {befores {0.4 0.4 0.4}}} {
-    return [dict create pulses $pulses side $side detuning $detuning phases {0.3 0.3 0.3} befores $befores \
-        held $held fresh $fresh]
-}
-
-set probes [list [probe 2 1 0.015 1 1] [probe 2 1 0.0275 0 0] [probe 1 1 0.01 1 1] [probe 2 1 0.02125 1 1] \
-    [probe 2 1 0.024375 0 0]]
-
-test search-known {a held probe continues its transient and a lost one ends it} -body {
-    inject::check_search $probes 2 1 0 0.04 0.015
-} -result 2
-
-test search-middle {without a first probe the search starts at the middle of the bracket} -body {
-    inject::check_search [list [probe 1 -1 -0.0125 0 1] [probe 1 -1 -0.00625 1 1] [probe 1 -1 -0.009375 1 0]] \
-        1 -1 0 0.025 ""
-} -result 2
-
-test search-swapped {probes in the wrong order fail} -body {
-    inject::check_search [list [lindex $probes 0] [lindex $probes 3] [lindex $probes 1]] 2 1 0 0.04 0.015
-} -returnCodes error -match glob -result {*is at 0.02125, not 0.0275*}
-
-test search-fresh {a probe after a held one that starts a new transient fails} -body {
-    inject::check_search [list [probe 2 1 0.015 1 1] [probe 2 1 0.0275 0 1]] 2 1 0 0.04 0.015
-} -returnCodes error -match glob -result {*should continue a transient*}
-
-test search-unmarked {a probe that does not say how it started fails} -body {
-    inject::check_search [list [dict remove [probe 2 1 0.015 1 1] fresh]] 2 1 0 0.04 0.015
-} -returnCodes error -match glob -result {*should start a transient*}
-
-test search-missing {a side with no probe fails} -body {
-    inject::check_search $probes 2 -1 0 0.04 0.015
-} -returnCodes error -match glob -result {*no probe*}
-
-test search-entry {a new transient after a held probe meets the phase before that probe's pulses} -body {
-    # held at 1.5% with the ring at 0.005 before its pulses and 0.885 after, lost at 2.75%
-    inject::check_search [list [probe 2 -1 -0.015 1 1 {0.25 0.98 0.005}] [probe 2 -1 -0.0275 0 0 {0.01 0.02}] \
-        [probe 2 -1 -0.02125 1 1 {0.004 0.006 0.005}]] 2 -1 0 0.04 0.015
-} -result 2
-
-test search-entry-wrap {an entry across the wrap is on time} -body {
-    inject::check_search [list [probe 2 -1 -0.015 1 1 {0.25 0.98 0.995}] [probe 2 -1 -0.0275 0 0 {0.01 0.02}] \
-        [probe 2 -1 -0.02125 1 1 {0.01 0.006 0.005}]] 2 -1 0 0.04 0.015
-} -result 2
-
-test search-entry-after {a new transient that meets the phase after the pulses fails} -body {
-    inject::check_search [list [probe 2 -1 -0.015 1 1 {0.25 0.98 0.005}] [probe 2 -1 -0.0275 0 0 {0.01 0.02}] \
-        [probe 2 -1 -0.02125 1 1 {0.885 0.9 0.95}]] 2 -1 0 0.04 0.015
-} -returnCodes error -match glob -result {*met its first edge at 0.885, not at 0.005*}
-
-test search-entry-first {the entry is the held probe's last edge, not its first} -body {
-    inject::check_search [list [probe 2 1 0.015 1 1 {0.25 0.6 0.7}] [probe 2 1 0.0275 0 0 {0.5 0.3}] \
-        [probe 2 1 0.02125 1 1 {0.25 0.7 0.7}]] 2 1 0 0.04 0.015
-} -returnCodes error -match glob -result {*met its first edge at 0.25, not at 0.7*}
-
-test search-entry-missing {a held probe or a new transient without phases before the pulses fails} -body {
-    list [catch {inject::check_search [list [dict remove [probe 2 1 0.015 1 1] befores]] 2 1 0 0.04 0.015} message] \
-        [string match {*held but printed no phase*} $message] \
-        [catch {inject::check_search [list [probe 2 1 0.015 1 1] [probe 2 1 0.0275 0 0] \
-            [probe 2 1 0.02125 1 1 {}]] 2 1 0 0.04 0.015} message] \
-        [string match {*printed no phase before*} $message]
-} -result {1 1 1 1}
-
-test search-confirmed {a confirming probe that held ends its side} -body {
-    inject::check_search [list [probe 2 1 0.018 1 1]] 2 1 0 0.018 0.018 1
-} -result 1
-
-test search-confirm-lost {a confirming probe that was lost is bisected below it} -body {
-    inject::check_search [list [probe 1 1 0.01 0 1] [probe 1 1 0.005 1 1] [probe 1 1 0.0075 0 0]] 1 1 0 0.01 0.01 1
-} -result 2
-
-test search-after-confirmed {a probe after a confirming probe that held fails} -body {
-    inject::check_search [list [probe 2 1 0.018 1 1] [probe 2 1 0.029 1 0]] 2 1 0 0.018 0.018 1
-} -returnCodes error -match glob -result {*follows a confirming probe*}
-
-test side-confirmed {a confirming side that held once has no lost bound} -body {
-    inject::side_range [list [probe 2 1 0.018 1 1]] 2 1 0.018 1
-} -result {0.018 {}}
-
-test side-unconfirmed {the same side in a bisection fails: its edge is beyond the bracket} -body {
-    inject::side_range [list [probe 2 1 0.018 1 1]] 2 1 0.018
-} -returnCodes error -match glob -result {*every run held*}
-
 test judge-settled-scatter {a settled ring whose last step is scatter above the one before holds} -body {
     # transistor run at tt, both pulses, -1.5%, entered a quarter period out
     dict get [inject::judge_lock {0.249837 0.396503 0.295214 0.333488 0.332762 0.333937} 0.01] held
@@ -240,57 +87,145 @@ test judge-continued {a continued probe of three phases: settling holds, a stead
         [dict get [inject::judge_lock {0.30 0.292 0.284} 0.01] held]
 } -result {1 0 0}
 
-test records-before {the phases before the pulses are read with their run} -body {
-    set pairs [linsert [run_pairs 2 1 0.015 {0.3 0.31 0.312} 1] 4 {lock_before 0.2} {lock_before 0.21}]
-    lassign [inject::lock_records $pairs] runs edges
-    dict get [lindex $runs 0] befores
-} -result {0.2 0.21}
+# starting points
 
-test records-fresh {a probe's start is read with it} -body {
-    set pairs [linsert [run_pairs 2 1 0.015 {0.3 0.31 0.312} 1] 3 {lock_fresh 0}]
-    lassign [inject::lock_records $pairs] runs edges
-    dict get [lindex $runs 0] fresh
-} -result 0
+set cases [file join $here cases]
+proc read_case {name} {
+    global cases
+    set handle [open [file join $cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
 
-# deck
+test start-read {every starting point is read in order, without branch currents} -body {
+    set points [inject::start_points [read_case inject_start_physical.log]]
+    list [llength $points] [dict get [lindex $points 0] xrxa.fb] [dict get [lindex $points 1] xrxa.fb] \
+        [dict exists [lindex $points 0] vsupply#branch] [dict size [lindex $points 1]]
+} -result {2 0.694 0.286 0 8}
 
-test deck-entry {a held probe hands on the phase read ahead of its edge, not the one after} -body {
-    set inject::top [file join $here .. circuits isovane.spice]
-    set lines [split [inject::deck 0.01 {dual minus 5 0 0.04 0.015 0}] \n]
-    set at [lsearch -exact $lines {  if locked > 0}]
-    set held [join [lrange $lines $at [expr {$at + 3}]] " "]
-    list [string match {*let start_now = entry*} $held] \
-        [expr {[lsearch -exact $lines {    meas tran before when v(s1p)=v(s1n) rise=1 td=$&ahead}] > 0}] \
-        [expr {[lsearch -exact $lines {    let ahead = now - 1.1 * free_period}] > 0}]
-} -result {1 1 1}
+test start-physical {a physical start passes the check} -body {
+    inject::check_starts [read_case inject_start_physical.log] 2 1.8 0.3
+} -result 2
 
-test deck-cycles {a new transient lasts five reference cycles and a continued probe two} -body {
-    set lines [split [inject::deck 0.01 {dual minus 5 0 0.04 0.015 0}] \n]
-    lsort -unique [lsearch -all -inline -regexp $lines {^\s+let cycles_now = \d}]
-} -result {{    let cycles_now = 2} {    let cycles_now = 5}}
+test start-stuck {the receiver's second solution, fb at 74 V and a1 below ground, fails} -body {
+    inject::check_starts [read_case inject_start_stuck.log] 2 1.8 0.3
+} -returnCodes error -match glob -result {transient 2 starts with 2 nodes outside the supply: xrxa.fb at 74.1 V, xrxa.a1 at -1.43 V}
+
+test start-count {a transient without its starting point fails} -body {
+    inject::check_starts [read_case inject_start_physical.log] 3 1.8 0.3
+} -returnCodes error -match glob -result {*holds 2 starting points, not the 3*}
+
+test start-garbled {an unreadable row fails} -body {
+    inject::start_points [read_case inject_start_garbled.log]
+} -returnCodes error -match glob -result {*unreadable row*0.6x4*}
+
+test start-truncated {a log that ends inside a table fails} -body {
+    set text [read_case inject_start_physical.log]
+    inject::start_points [string range $text 0 [string first "xring.vrail" $text]]
+} -returnCodes error -match glob -result {*unreadable row*}
+
+test start-headless {a table without its header fails} -body {
+    inject::start_points "Initial Transient Solution\n---\n\nvdd 1.8\n"
+} -returnCodes error -match glob -result {*no header*}
+
+test outside-order {the furthest node comes first, in both orders of the input} -body {
+    set point [dict create a 0.9 b -0.5 c 2.2 d 74.0]
+    list [inject::outside_supply $point 1.8 0.3] \
+        [inject::outside_supply [dict create d 74.0 c 2.2 b -0.5 a 0.9] 1.8 0.3]
+} -result {{{d 74.0} {b -0.5} {c 2.2}} {{d 74.0} {b -0.5} {c 2.2}}}
+
+test outside-margin {the margin holds either side of the supply, and the supply is the corner's} -body {
+    list [inject::outside_supply [dict create low -0.29 high 2.09] 1.8 0.3] \
+        [inject::outside_supply [dict create low -0.31 high 2.11] 1.8 0.3] \
+        [inject::outside_supply [dict create high 2.0] 1.71 0.3] \
+        [inject::outside_supply [dict create high 2.0] 1.89 0.3]
+} -result {{} {{low -0.31} {high 2.11}} {} {}}
+
+test outside-rail {a node 0.3 V over a 1.71 V supply fails where it passes at 1.89 V} -body {
+    list [inject::outside_supply [dict create node 2.05] 1.71 0.3] [inject::outside_supply [dict create node 2.05] 1.89 0.3]
+} -result {{{node 2.05}} {}}
 
 # phase response
 
-test response-known {a run with a known step at each phase returns it, net of the drift} -body {
-    # ring 1% fast at N = 8 drifts -0.08 of a period a cycle; the pulse pulls 0.05 back at phases
-    # below a quarter and 0.10 back above
-    set phases {0.10}
-    for {set index 0} {$index < 12} {incr index} {
-        set phase [lindex $phases end]
-        set half [expr {2 * $phase - floor(2 * $phase)}]
-        set pull [expr {$half < 0.5 ? 0.05 : 0.10}]
-        set next [expr {$phase - 0.08 + $pull}]
-        lappend phases [expr {$next - floor($next)}]
-    }
-    set runs [list [dict create pulses 2 side 1 detuning 0.01 phases $phases held 0]]
-    set response [inject::phase_response $runs 2 8 2]
-    lmap value $response {format %.3f $value}
-} -result {0.050 0.100}
+test sample-known {a crossing 300 ps ahead of the edge and a step of a tenth of a period late} -body {
+    lmap value [inject::response_sample 300 [expr {5 * 1250 + 125}] 1250] {format %.4f $value}
+} -result {0.7600 0.1000}
 
-test response-sign {a ring slow by 1% with no pulse effect reads zero} -body {
-    set runs [list [dict create pulses 1 side -1 detuning -0.01 phases [slipping 0.1 0.08 10] held 0]]
-    expr {abs([lindex [inject::phase_response $runs 1 8 1] 0]) < 1e-12}
-} -result 1
+test sample-advance {a step that advances the ring is negative} -body {
+    lmap value [inject::response_sample 1000 [expr {5 * 1250 - 250}] 1250] {format %.4f $value}
+} -result {0.2000 -0.2000}
+
+test sample-garbled {a missing or unreadable value fails} -body {
+    list [catch {inject::response_sample 300 {} 1250} message] [string match {*span is not a number*} $message] \
+        [catch {inject::response_sample 3x0 6000 1250} message] [string match {*lead is not a number*} $message]
+} -result {1 1 1 1}
+
+test sample-order {a crossing after the edge or a span within the pulses fails} -body {
+    list [catch {inject::response_sample -20 6000 1250}] [catch {inject::response_sample 1600 6000 1250}] \
+        [catch {inject::response_sample 300 2000 1250}]
+} -result {1 1 1}
+
+set response {{0.10 0.20} {0.30 -0.16} {0.45 0.05} {0.70 -0.02}}
+
+test extremes-known {largest advance and delay, each positive} -body {
+    list [inject::extremes $response] [inject::extremes [lreverse $response]]
+} -result {{0.16 0.2} {0.16 0.2}}
+
+test range-known {a slow ring takes the advance over N and a fast one the delay; the smaller is the figure} -body {
+    lmap value [inject::lock_range $response 8] {format %.4f $value}
+} -result {0.0200 0.0250 0.0200}
+
+test range-other-side {with the sign of every step turned, the sides trade and the figure is the same} -body {
+    lmap value [inject::lock_range [lmap sample $response {list [lindex $sample 0] [expr {-[lindex $sample 1]}]}] 8] \
+        {format %.4f $value}
+} -result {0.0250 0.0200 0.0200}
+
+test range-short {a response of one sample fails} -body {
+    inject::lock_range {{0.1 0.2}} 8
+} -returnCodes error -match glob -result {*at least 2 samples*}
+
+test half-period {phases fold onto the half period and sort} -body {
+    lmap sample [inject::half_period {{0.80 0.1} {0.25 0.2} {0.55 -0.1}}] {format "%.2f %.1f" {*}$sample}
+} -result {{0.05 -0.1} {0.25 0.2} {0.30 0.1}}
+
+# fine DAC output
+
+test dac-known {current at the rail voltage and resistance across the sweep} -body {
+    set pairs {{dac_voltage 1.15} {dac_current 0.0018} {dac_voltage 1.10} {dac_current 0.00182} {dac_voltage 1.20}
+        {dac_current 0.00178}}
+    lmap value [inject::dac_output $pairs] {format %.5g $value}
+} -result {0.0018 2500}
+
+test dac-rising {an output that rises with its voltage fails} -body {
+    inject::dac_output {{dac_voltage 1.15} {dac_current 0.0018} {dac_voltage 1.10} {dac_current 0.00178}
+        {dac_voltage 1.20} {dac_current 0.00182}}
+} -returnCodes error -match glob -result {*does not fall*}
+
+test dac-missing {a sweep with a point missing fails} -body {
+    inject::dac_output {{dac_voltage 1.15} {dac_current 0.0018} {dac_voltage 1.10} {dac_current 0.00182}}
+} -returnCodes error -match glob -result {*not 3*}
+
+# deck
+
+test deck-guesses {every phase buffer's feedback node is guessed near its own level} -body {
+    set inject::top [file join $here .. circuits isovane.spice]
+    set lines [split [inject::deck 1.8e-3 2800] \n]
+    set guess [lsearch -inline -glob $lines {.nodeset *}]
+    list [llength [regexp -all -inline {v\(x\w+\.fb\)=} $guess]] [string match {*v(xrxa.fb)=0.69*} $guess] \
+        [string match {*v(xph0.fb)=0.29*} $guess] [string match {*v(xph3.fb)=0.69*} $guess] \
+        [string match {*v(xph2.fb)=0.49*} $guess]
+} -result {14 1 1 1 1}
+
+test deck-starts {every transient counts itself, so that each starting point is checked} -body {
+    set lines [split [inject::deck 1.8e-3 2800] \n]
+    list [llength [lsearch -all -regexp $lines {^\s*tran }]] [llength [lsearch -all -exact $lines {let starts = starts + 1}]]
+} -result {11 11}
+
+test deck-source {the bench source gives the DAC's current at its rail voltage} -body {
+    set lines [split [inject::deck 1.8e-3 2800] \n]
+    list [lsearch -inline -glob $lines {idac *}] [lsearch -inline -glob $lines {rdac *}]
+} -result {{idac vdd vring dc 0.0015678571428571428} {rdac vdd vring 2800}}
 
 # log values
 
