@@ -87,7 +87,7 @@ puts "replica_worst_ps = [format %.2f [expr {abs([lindex [measure::worst $errors
 
 # phase response of each mode; the crossing ahead of each edge is the one after the pulses of the edge
 # before, and the first locked run's entry follows the last sample
-set period [inject::one $pairs free_period_ps]
+set period [expr {double([inject::one $pairs free_period_ps])}]
 puts "free_mhz = [format %.2f [inject::one $pairs free_mhz]]"
 set modes [inject::all $pairs response_mode]
 set leads [inject::all $pairs response_lead_ps]
@@ -136,7 +136,7 @@ if {$sides ne {1 -1} || [llength $confirm_leads] != 2 * $count} {
 set confirmed 1
 foreach side $sides first [list 0 $count] {
     set phases [lmap lead [lrange $confirm_leads $first [expr {$first + $count - 1}]] {
-        expr {-$lead / $period - floor(-$lead / $period)}
+        inject::lead_phase $lead $period
     }]
     set verdict [inject::judge_lock $phases $tolerance]
     set name [expr {$side > 0 ? "fast" : "slow"}]

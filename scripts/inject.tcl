@@ -195,8 +195,13 @@ proc inject::response_sample {lead span period} {
     if {$span < 2 * $period} {
         error "the crossing after the pulses comes $span ps after the one ahead of them, before the ring has settled"
     }
+    return [list [lead_phase $lead $period] [wrap [expr {double($span) / $period}]]]
+}
+
+# phase of a crossing that leads an edge, in ring periods, in [0, 1)
+proc inject::lead_phase {lead period} {
     set phase [expr {-double($lead) / $period}]
-    return [list [expr {$phase - floor($phase)}] [wrap [expr {double($span) / $period}]]]
+    return [expr {$phase - floor($phase)}]
 }
 
 # largest advance and largest delay of a list of {phase step} samples, in ring periods, each positive

@@ -152,6 +152,10 @@ test sample-known {a crossing 300 ps ahead of the edge and a step of a tenth of 
     lmap value [inject::response_sample 300 [expr {5 * 1250 + 125}] 1250] {format %.4f $value}
 } -result {0.7600 0.1000}
 
+test sample-whole {values printed without a decimal point are not divided as integers} -body {
+    list [format %.4f [inject::lead_phase 300 1250]] [lmap value [inject::response_sample 300 6375 1250] {format %.4f $value}]
+} -result {0.7600 {0.7600 0.1000}}
+
 test sample-advance {a step that advances the ring is negative} -body {
     lmap value [inject::response_sample 1000 [expr {5 * 1250 - 250}] 1250] {format %.4f $value}
 } -result {0.2000 -0.2000}

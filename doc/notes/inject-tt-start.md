@@ -65,13 +65,17 @@ So the transient's operating point has two solutions with the reference high, an
 physical one. A real power-up with the reference high does not reach the stuck state, and the wake sequence needs no
 change for it.
 
-## Proposed fix
+## Fix
 
-Not applied in this release, whose benches are frozen.
+The inject bench now guesses the feedback node of every phase buffer in its circuit with a nodeset: 0.69 V on
+both receivers, whose transients start with the reference low, and 0.29, 0.49 or 0.69 V on each ring buffer as its
+inputs start low, equal or high. Its transients start with the reference low. After the run the bench reads every
+starting point that ngspice prints ("Initial Transient Solution") and fails if a transient's table is missing or
+unreadable, or if any node of it lies more than 0.3 V outside 0 V to the corner's supply. The check has its own
+cases in the measurement tests, among them this stuck state (fb 74.08 V, a1 -1.434 V). At tt, ss and ff every one
+of the bench's 11 starting points lies inside the supply (`signoff sim benches/blocks.toml inject --corner C`,
+schematic), and the pulses fire in every sample of the phase response.
 
-The inject bench's circuit should set fb of both replica receivers near 0.3 V as a nodeset, which the study deck shows
-to start the reference-high transient on the physical solution. The same nodeset belongs on every phase buffer in any
-bench that starts a transient from its own operating point (the phases, skew, loop, standby and fine DAC step benches place the same cell). To
-keep the next such solution from passing silently, each bench should also check, after every operating point, that no
-node lies more than 0.3 V outside the supply, and fail if one does. No change to the phase buffer is needed, because
-the stuck state requires 57 V across the resistor.
+The other benches that place the phase buffer (phases, skew, loop, standby and the fine DAC step) start their
+transients from their own operating points and have neither the guess nor the check. No change to the phase buffer
+is needed, because the stuck state requires 57 V across the resistor.
