@@ -7,10 +7,14 @@ namespace eval inject {
     variable top ""
     variable vdd 1.8
 
-    # phase response plan: coarse phases over the half period, then rounds of two samples either side of
-    # each extreme at these offsets
+    # phase response plan: coarse phases over the half period, then rounds of one sample either side of
+    # the end of each mode's narrower side, at these offsets
     variable coarse 16
-    variable refine {0.015625 0.0078125}
+    variable refine {0.015625 0.0078125 0.00390625}
+
+    # samples closer than this along the half period are not joined by a chord, because their scatter
+    # would dominate its slope
+    variable chord_gap 0.01
 
     # a sample's edge comes at least this many ring periods after the last, and the reference is high
     # for 3 ns before every falling edge
@@ -204,8 +208,8 @@ proc inject::lead_phase {lead period} {
     return [expr {$phase - floor($phase)}]
 }
 
-# largest advance and largest delay of a list of {phase step} samples, in ring periods, each positive
-# when the response reaches that way
+# largest advance and largest delay of a list of {phase step} samples, stable or not, in ring periods,
+# each positive when the response reaches that way
 proc inject::extremes {samples} {
     if {[llength $samples] < 2} {
         error "a phase response needs at least 2 samples, got [llength $samples]"
@@ -214,11 +218,59 @@ proc inject::extremes {samples} {
     return [list [expr {-[tcl::mathfunc::min {*}$steps]}] [expr {[tcl::mathfunc::max {*}$steps]}]]
 }
 
+# Largest advance and delay at which the response leaves a stable lock point, in ring periods, each
+# positive when the response reaches that way. Each sample is joined to the next one at least chord_gap
+# further along the half period by a chord. A lock point on a chord is stable when the chord's slope lies between -2 and 0, because a
+# phase error e becomes (1 + slope) e a reference cycle later. The stable chords' steps are merged into
+# ranges, and the range that holds zero is returned. Near the largest advance the response can steepen
+# beyond -2, where the ring alternates about its lock point and slips.
+proc inject::stable_extremes {samples} {
+    set folded [half_period $samples]
+    if {[llength $folded] < 2} {
+        error "a phase response needs at least 2 samples, got [llength $folded]"
+    }
+    variable chord_gap
+    set ranges {}
+    set count [llength $folded]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $folded $index] half step
+        set gap 0.0
+        for {set ahead 1} {$ahead < $count && $gap <= $chord_gap} {incr ahead} {
+            set next [expr {$index + $ahead}]
+            lassign [lindex $folded [expr {$next % $count}]] next_half next_step
+            set gap [expr {$next_half - $half + ($next >= $count ? 0.5 : 0.0)}]
+        }
+        if {$gap <= $chord_gap} {
+            continue
+        }
+        set slope [expr {($next_step - $step) / $gap}]
+        if {$slope > -2 && $slope < 0} {
+            lappend ranges [list $next_step $step]
+        }
+    }
+    set merged {}
+    foreach range [lsort -real -index 0 $ranges] {
+        lassign $range low high
+        if {[llength $merged] > 0 && $low <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max($high, [lindex $merged end 1])}]
+        } else {
+            lappend merged $range
+        }
+    }
+    foreach range $merged {
+        lassign $range low high
+        if {$low <= 0 && $high >= 0} {
+            return [list [expr {-$low}] $high]
+        }
+    }
+    error "the phase response has no stable lock point at zero detuning"
+}
+
 # Lock range of one pulse mode at ratio N from its response, as fractions of the frequency: a slow ring
 # needs an advance of N times its detuning each reference cycle, a fast one a delay. Returns the slow
 # side, the fast side and the smaller of the two.
 proc inject::lock_range {samples ratio} {
-    lassign [extremes $samples] advance delay
+    lassign [stable_extremes $samples] advance delay
     set slow [expr {$advance / $ratio}]
     set fast [expr {$delay / $ratio}]
     return [list $slow $fast [expr {min($slow, $fast)}]]
@@ -498,11 +550,9 @@ proc inject::response_lines {} {
         }
     }
     foreach offset $refine {
-        foreach extreme {delay advance} {
-            foreach side {-1 1} {
-                foreach mode {2 1} {
-                    lappend plan [list $mode "" [list $extreme [expr {$side * $offset}]]]
-                }
+        foreach side {-1 1} {
+            foreach mode {2 1} {
+                lappend plan [list $mode "" [expr {$side * $offset}]]
             }
         }
     }
@@ -516,17 +566,18 @@ proc inject::response_lines {} {
         if {$phase ne ""} {
             lappend lines "let target_phase = $phase"
         } else {
-            lassign $refining extreme offset
-            lappend lines {*}[extreme_lines $extreme] \
-                "let target_phase = best_half + $offset + 0.5 * (sample - 2 * floor(sample / 2))" \
+            lappend lines {*}[narrower_lines] \
+                "let target_phase = best_half + $refining + 0.5 * (sample - 2 * floor(sample / 2))" \
                 "let target_phase = target_phase - floor(target_phase)"
         }
         lappend lines {*}[place_lines] {*}[run_to_lines "edge_now + 2 * period"] \
             "let from = edge_now - 1.1 * period" {*}[crossing_lines crossing_now from] \
             "if crossing_now >= edge_now" "  let faults = faults + 1" "end" \
             "let from = edge_now - 2.1 * period" {*}[crossing_lines crossing_early from] \
-            "let sample_mode\[sample\] = mode_now" "let sample_edge\[sample\] = edge_now" \
-            "let sample_before\[sample\] = crossing_now" \
+            "let sample_mode\[sample\] = mode_now" "let sample_before\[sample\] = crossing_now" \
+            "let phase_now = (crossing_now - edge_now) / period" \
+            "let sample_half\[sample\] = (2 * phase_now - floor(2 * phase_now)) / 2" \
+            "let sample_phase\[sample\] = phase_now - floor(phase_now)" \
             "if sample > 0" \
             "  let last_sample = sample - 1" \
             "  let change = (crossing_now - sample_before\[last_sample\]) / period" \
@@ -552,18 +603,45 @@ proc inject::span_lines {} {
         "  echo \"response_span_ps = \$&span_ps\"" "  echo \"response_period_ps = \$&settled_ps\""]
 }
 
-# The sample of mode_now's known samples that reaches furthest one way, as best_half, its phase within
-# the half period.
-proc inject::extreme_lines {extreme} {
-    set sign [expr {$extreme eq "delay" ? 1 : -1}]
-    return [list "let best_value = -1" "let best_half = 0" "let scan = 0" \
+# the end of mode_now's narrower side as best_half
+proc inject::narrower_lines {} {
+    return [list {*}[extreme_lines delay] "let delay_value = best_value" "let delay_half = best_half" \
+        {*}[extreme_lines advance] \
+        "if delay_value < best_value" "  let best_half = delay_half" "end"]
+}
+
+# Runs body for each end (end_index) of every stable chord of mode_now's known samples: a chord joins a
+# sample to the next one at least chord_gap further along the half period, and it is stable when its
+# slope lies between -2 and 0.
+proc inject::chord_lines {body} {
+    variable chord_gap
+    return [list "let scan = 0" \
         "while scan < sample" \
+        "  let partner = -1" \
         "  if sample_known\[scan\] > 0" \
         "    if sample_mode\[scan\] = mode_now" \
-        "      if $sign * sample_step\[scan\] > best_value" \
-        "        let best_value = $sign * sample_step\[scan\]" \
-        "        let best_phase = (sample_before\[scan\] - sample_edge\[scan\]) / period" \
-        "        let best_half = (2 * best_phase - floor(2 * best_phase)) / 2" \
+        "      let nearest = 1" "      let other = 0" \
+        "      while other < sample" \
+        "        if sample_known\[other\] > 0" \
+        "          if sample_mode\[other\] = mode_now" \
+        "            let gap = sample_half\[other\] - sample_half\[scan\]" \
+        "            let gap = gap - 0.5 * floor(2 * gap)" \
+        "            if gap > $chord_gap" \
+        "              if gap < nearest" "                let nearest = gap" "                let partner = other" \
+        "              end" \
+        "            end" \
+        "          end" \
+        "        end" \
+        "        let other = other + 1" \
+        "      end" \
+        "    end" \
+        "  end" \
+        "  if partner >= 0" \
+        "    let slope = (sample_step\[partner\] - sample_step\[scan\]) / nearest" \
+        "    if slope > -2" \
+        "      if slope < 0" \
+        "        let end_index = scan" {*}[lmap line $body {string cat "        " $line}] \
+        "        let end_index = partner" {*}[lmap line $body {string cat "        " $line}] \
         "      end" \
         "    end" \
         "  end" \
@@ -571,9 +649,19 @@ proc inject::extreme_lines {extreme} {
         "end"]
 }
 
+# the stable chord end of mode_now that reaches furthest one way, as best_half, its phase within the
+# half period
+proc inject::extreme_lines {extreme} {
+    set sign [expr {$extreme eq "delay" ? 1 : -1}]
+    return [list "let best_value = -1" "let best_half = 0.25" {*}[chord_lines [list \
+        "if $sign * sample_step\[end_index\] > best_value" \
+        "  let best_value = $sign * sample_step\[end_index\]" \
+        "  let best_half = sample_half\[end_index\]" \
+        "end"]]]
+}
+
 # Locked runs with both pulses at plus and minus the confirming detuning. Each enters at the phase of
-# the sample of both pulses whose step lies nearest the drift that the detuning asks for, taken from the
-# stable branch of the response (from its largest delay on to its largest advance).
+# the stable chord end of both pulses whose step lies nearest the drift that the detuning asks for.
 proc inject::confirm_lines {} {
     variable confirm
     variable confirm_edges
@@ -583,25 +671,10 @@ proc inject::confirm_lines {} {
     set remaining [llength {1 -1}]
     foreach side {1 -1} {
         incr remaining -1
-        lappend lines {*}[extreme_lines delay] "let delay_half = best_half" \
-            {*}[extreme_lines advance] "let advance_half = best_half" \
-            "let branch = advance_half - delay_half" "let branch = branch - 0.5 * floor(2 * branch)" \
-            "let wanted = 8 * $side * $confirm" "let best_error = 1" "let target_phase = 0.25" "let scan = 0" \
-            "while scan < sample" \
-            "  if sample_known\[scan\] > 0" \
-            "    if sample_mode\[scan\] = 2" \
-            "      let scan_phase = (sample_before\[scan\] - sample_edge\[scan\]) / period" \
-            "      let scan_phase = scan_phase - floor(scan_phase)" \
-            "      let along = scan_phase - delay_half" "      let along = along - 0.5 * floor(2 * along)" \
-            "      if along <= branch" \
-            "        if abs(sample_step\[scan\] - wanted) < best_error" \
-            "          let best_error = abs(sample_step\[scan\] - wanted)" "          let target_phase = scan_phase" \
-            "        end" \
-            "      end" \
-            "    end" \
-            "  end" \
-            "  let scan = scan + 1" \
-            "end" \
+        lappend lines "let wanted = 8 * $side * $confirm" "let best_error = 1" "let target_phase = 0.25" \
+            {*}[chord_lines [list "if abs(sample_step\[end_index\] - wanted) < best_error" \
+                "  let best_error = abs(sample_step\[end_index\] - wanted)" \
+                "  let target_phase = sample_phase\[end_index\]" "end"]] \
             "let period_now = 8 * (1 + $side * $confirm) * free_period" \
             {*}[place_lines] "let first_edge = edge_now" \
             "echo \"confirm_side = $side\"" "echo \"confirm_entry = \$&target_phase\"" \
@@ -635,7 +708,7 @@ proc inject::deck {dac_current dac_resistance} {
         ".ic v(xring.vrail)={vstart} v(xring.vrep)={vstart}" \
         ".control" "set num_threads=1" "let dac_current = $dac_current" "let dac_resistance = $dac_resistance" \
         "let faults = 0" "let starts = 0" "let rail_now = 1.15"
-    foreach name {sample_mode sample_edge sample_before sample_step sample_known} {
+    foreach name {sample_mode sample_before sample_phase sample_half sample_step sample_known} {
         lappend lines "let $name = vector(64) * 0"
     }
 

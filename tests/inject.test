@@ -176,14 +176,42 @@ test extremes-known {largest advance and delay, each positive} -body {
     list [inject::extremes $response] [inject::extremes [lreverse $response]]
 } -result {{0.16 0.2} {0.16 0.2}}
 
-test range-known {a slow ring takes the advance over N and a fast one the delay; the smaller is the figure} -body {
-    lmap value [inject::lock_range $response 8] {format %.4f $value}
-} -result {0.0200 0.0250 0.0200}
+# a pulse that resets the ring: a descending branch of slope -1 over most of the half period, both halves
+# sampled, and a steep rise back
+set branch {}
+foreach half {0.0 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.43} {
+    lappend branch [list [expr {$half + (int($half * 20) % 2) * 0.5}] [expr {0.2 - $half}]]
+}
+lappend branch {0.475 0.1}
 
-test range-other-side {with the sign of every step turned, the sides trade and the figure is the same} -body {
-    lmap value [inject::lock_range [lmap sample $response {list [lindex $sample 0] [expr {-[lindex $sample 1]}]}] 8] \
-        {format %.4f $value}
-} -result {0.0250 0.0200 0.0200}
+test stable-known {a branch of slope -1 is stable from its largest delay to its largest advance} -body {
+    lmap value [inject::stable_extremes $branch] {format %.3f $value}
+} -result {0.230 0.200}
+
+test stable-cusp {a step beyond a chord steeper than -2 is not a lock point, in both orders} -body {
+    set cusp [linsert $branch end {0.45 -0.30}]
+    list [lmap value [inject::stable_extremes $cusp] {format %.3f $value}] \
+        [lmap value [inject::stable_extremes [lreverse $cusp]] {format %.3f $value}] \
+        [lmap value [inject::extremes $cusp] {format %.3f $value}]
+} -result {{0.230 0.200} {0.230 0.200} {0.300 0.200}}
+
+test stable-close {two samples closer than the chord gap do not split the range with their scatter} -body {
+    set close [linsert $branch end {0.1001 0.0978}]
+    lmap value [inject::stable_extremes $close] {format %.3f $value}
+} -result {0.230 0.200}
+
+test stable-steep {a response that falls only faster than -2 has no stable lock point} -body {
+    inject::stable_extremes {{0.05 -0.2} {0.25 0.0} {0.45 0.2}}
+} -returnCodes error -match glob -result {*no stable lock point*}
+
+test range-known {a slow ring takes the advance over N and a fast one the delay; the smaller is the figure} -body {
+    lmap value [inject::lock_range $branch 8] {format %.5f $value}
+} -result {0.02875 0.02500 0.02500}
+
+test range-other-side {with the response mirrored, the sides trade and the figure is the same} -body {
+    set mirrored [lmap sample $branch {list [expr {1.0 - [lindex $sample 0]}] [expr {-[lindex $sample 1]}]}]
+    lmap value [inject::lock_range $mirrored 8] {format %.5f $value}
+} -result {0.02500 0.02875 0.02500}
 
 test range-short {a response of one sample fails} -body {
     inject::lock_range {{0.1 0.2}} 8
