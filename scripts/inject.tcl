@@ -582,7 +582,7 @@ proc inject::response_lines {} {
             "  let last_sample = sample - 1" \
             "  let change = (crossing_now - sample_before\[last_sample\]) / period" \
             "  let sample_step\[last_sample\] = change - floor(change + 0.5)" \
-            "  let sample_known\[last_sample\] = 1" \
+            {*}[insert_lines] \
             {*}[span_lines] \
             "end" \
             "let lead_ps = (edge_now - crossing_now) * 1e12" \
@@ -603,65 +603,107 @@ proc inject::span_lines {} {
         "  echo \"response_span_ps = \$&span_ps\"" "  echo \"response_period_ps = \$&settled_ps\""]
 }
 
-# the end of mode_now's narrower side as best_half
-proc inject::narrower_lines {} {
-    return [list {*}[extreme_lines delay] "let delay_value = best_value" "let delay_half = best_half" \
-        {*}[extreme_lines advance] \
-        "if delay_value < best_value" "  let best_half = delay_half" "end"]
+# The last sample, its step now known, goes into its mode's list of samples sorted by phase within the
+# half period (32 places a mode), so that the scans below take one pass.
+proc inject::insert_lines {} {
+    return [list "  let mode_was = sample_mode\[last_sample\]" "  let base = 32 * (mode_was - 1)" \
+        "  let position = sorted_count\[mode_was\]" "  let half_was = sample_half\[last_sample\]" \
+        "  while position > 0" \
+        "    let below = base + position - 1" \
+        "    if sorted_half\[below\] <= half_was" "      break" "    end" \
+        "    let above = below + 1" \
+        "    let sorted_half\[above\] = sorted_half\[below\]" "    let sorted_step\[above\] = sorted_step\[below\]" \
+        "    let sorted_phase\[above\] = sorted_phase\[below\]" \
+        "    let position = position - 1" \
+        "  end" \
+        "  let slot = base + position" "  let sorted_half\[slot\] = half_was" \
+        "  let sorted_step\[slot\] = sample_step\[last_sample\]" "  let sorted_phase\[slot\] = sample_phase\[last_sample\]" \
+        "  let sorted_count\[mode_was\] = sorted_count\[mode_was\] + 1"]
 }
 
-# Runs body for each end (end_index) of every stable chord of mode_now's known samples: a chord joins a
-# sample to the next one at least chord_gap further along the half period, and it is stable when its
-# slope lies between -2 and 0.
-proc inject::chord_lines {body} {
+# The sample at least chord_gap along the half period from the one at index from (a place in mode_now's
+# sorted list), as index to, with the gap between them; direction 1 looks ahead and -1 back. Without
+# one, gap stays at or under chord_gap.
+proc inject::neighbour_lines {from to direction} {
     variable chord_gap
-    return [list "let scan = 0" \
-        "while scan < sample" \
-        "  let partner = -1" \
-        "  if sample_known\[scan\] > 0" \
-        "    if sample_mode\[scan\] = mode_now" \
-        "      let nearest = 1" "      let other = 0" \
-        "      while other < sample" \
-        "        if sample_known\[other\] > 0" \
-        "          if sample_mode\[other\] = mode_now" \
-        "            let gap = sample_half\[other\] - sample_half\[scan\]" \
-        "            let gap = gap - 0.5 * floor(2 * gap)" \
-        "            if gap > $chord_gap" \
-        "              if gap < nearest" "                let nearest = gap" "                let partner = other" \
-        "              end" \
-        "            end" \
-        "          end" \
-        "        end" \
-        "        let other = other + 1" \
-        "      end" \
-        "    end" \
-        "  end" \
-        "  if partner >= 0" \
-        "    let slope = (sample_step\[partner\] - sample_step\[scan\]) / nearest" \
-        "    if slope > -2" \
-        "      if slope < 0" \
-        "        let end_index = scan" {*}[lmap line $body {string cat "        " $line}] \
-        "        let end_index = partner" {*}[lmap line $body {string cat "        " $line}] \
-        "      end" \
-        "    end" \
-        "  end" \
-        "  let scan = scan + 1" \
+    return [list "let step_count = 1" "let gap = 0" \
+        "while step_count < count" \
+        "  let $to = $from + $direction * step_count" "  let wrap = 0" \
+        "  if $to >= count" "    let $to = $to - count" "    let wrap = 0.5" "  end" \
+        "  if $to < 0" "    let $to = $to + count" "    let wrap = 0.5" "  end" \
+        "  let gap = $direction * (sorted_half\[base + $to\] - sorted_half\[base + $from\]) + wrap" \
+        "  if gap > $chord_gap" "    break" "  end" \
+        "  let step_count = step_count + 1" \
         "end"]
 }
 
-# the stable chord end of mode_now that reaches furthest one way, as best_half, its phase within the
-# half period
-proc inject::extreme_lines {extreme} {
-    set sign [expr {$extreme eq "delay" ? 1 : -1}]
-    return [list "let best_value = -1" "let best_half = 0.25" {*}[chord_lines [list \
-        "if $sign * sample_step\[end_index\] > best_value" \
-        "  let best_value = $sign * sample_step\[end_index\]" \
-        "  let best_half = sample_half\[end_index\]" \
-        "end"]]]
+# slope of the chord from index first to index second along the half period, and stable set to 1 when
+# it lies between -2 and 0
+proc inject::stable_lines {first second} {
+    return [list "let stable = 0" \
+        "let slope = (sorted_step\[base + $second\] - sorted_step\[base + $first\]) / gap" \
+        "if slope > -2" "  if slope < 0" "    let stable = 1" "  end" "end"]
+}
+
+proc inject::nearest_lines {index} {
+    return [list "if abs(sorted_step\[base + $index\] - wanted) < nearest_error" \
+        "  let nearest_error = abs(sorted_step\[base + $index\] - wanted)" \
+        "  let nearest_phase = sorted_phase\[base + $index\]" "end"]
+}
+
+# The stable range of mode_now's response that holds zero, as the scans of the bench's figure read it:
+# from the stable chord that crosses zero, ahead while the chords stay stable to the end of its
+# advance (advance_half, advance_value) and back to the end of its delay (delay_half, delay_value). The
+# sample in it whose step lies nearest wanted gives nearest_phase.
+proc inject::range_lines {} {
+    return [list "let base = 32 * (mode_now - 1)" "let count = sorted_count\[mode_now\]" \
+        "let delay_value = -1" "let delay_half = 0.25" "let advance_value = -1" "let advance_half = 0.25" \
+        "let nearest_error = 1" "let nearest_phase = 0.25" "let zero = -1" \
+        "let scan = 0" \
+        "while scan < count" \
+        {*}[lmap line [neighbour_lines scan next 1] {string cat "  " $line}] \
+        "  if gap > $inject::chord_gap" \
+        "    if sorted_step\[base + scan\] >= 0" "      if sorted_step\[base + next\] <= 0" \
+        {*}[lmap line [stable_lines scan next] {string cat "        " $line}] \
+        "        if stable > 0" "          let zero = scan" "          break" "        end" \
+        "      end" "    end" \
+        "  end" \
+        "  let scan = scan + 1" \
+        "end" \
+        "if zero >= 0" \
+        "  let current = zero" "  let walked = 0" \
+        "  while walked < count" \
+        {*}[lmap line [neighbour_lines current next 1] {string cat "    " $line}] \
+        "    if gap <= $inject::chord_gap" "      break" "    end" \
+        {*}[lmap line [stable_lines current next] {string cat "    " $line}] \
+        "    if stable < 1" "      break" "    end" \
+        {*}[lmap line [nearest_lines current] {string cat "    " $line}] \
+        "    let current = next" "    let walked = walked + 1" \
+        "  end" \
+        {*}[lmap line [nearest_lines current] {string cat "  " $line}] \
+        "  let advance_value = -sorted_step\[base + current\]" "  let advance_half = sorted_half\[base + current\]" \
+        "  let current = zero" "  let walked = 0" \
+        "  while walked < count" \
+        {*}[lmap line [neighbour_lines current next -1] {string cat "    " $line}] \
+        "    if gap <= $inject::chord_gap" "      break" "    end" \
+        {*}[lmap line [stable_lines next current] {string cat "    " $line}] \
+        "    if stable < 1" "      break" "    end" \
+        "    let current = next" "    let walked = walked + 1" \
+        {*}[lmap line [nearest_lines current] {string cat "    " $line}] \
+        "  end" \
+        "  let delay_value = sorted_step\[base + current\]" "  let delay_half = sorted_half\[base + current\]" \
+        "end"]
+}
+
+# the end of mode_now's narrower side as best_half
+proc inject::narrower_lines {} {
+    return [list "let wanted = 0" {*}[range_lines] "let best_half = advance_half" \
+        "if delay_value < advance_value" "  let best_half = delay_half" "end"]
 }
 
 # Locked runs with both pulses at plus and minus the confirming detuning. Each enters at the phase of
-# the stable chord end of both pulses whose step lies nearest the drift that the detuning asks for.
+# the sample in the stable range of both pulses whose step lies nearest the drift that the detuning asks
+# for.
 proc inject::confirm_lines {} {
     variable confirm
     variable confirm_edges
@@ -671,10 +713,7 @@ proc inject::confirm_lines {} {
     set remaining [llength {1 -1}]
     foreach side {1 -1} {
         incr remaining -1
-        lappend lines "let wanted = 8 * $side * $confirm" "let best_error = 1" "let target_phase = 0.25" \
-            {*}[chord_lines [list "if abs(sample_step\[end_index\] - wanted) < best_error" \
-                "  let best_error = abs(sample_step\[end_index\] - wanted)" \
-                "  let target_phase = sample_phase\[end_index\]" "end"]] \
+        lappend lines "let wanted = 8 * $side * $confirm" {*}[range_lines] "let target_phase = nearest_phase" \
             "let period_now = 8 * (1 + $side * $confirm) * free_period" \
             {*}[place_lines] "let first_edge = edge_now" \
             "echo \"confirm_side = $side\"" "echo \"confirm_entry = \$&target_phase\"" \
@@ -708,9 +747,10 @@ proc inject::deck {dac_current dac_resistance} {
         ".ic v(xring.vrail)={vstart} v(xring.vrep)={vstart}" \
         ".control" "set num_threads=1" "let dac_current = $dac_current" "let dac_resistance = $dac_resistance" \
         "let faults = 0" "let starts = 0" "let rail_now = 1.15"
-    foreach name {sample_mode sample_before sample_phase sample_half sample_step sample_known} {
+    foreach name {sample_mode sample_before sample_phase sample_half sample_step sorted_half sorted_step sorted_phase} {
         lappend lines "let $name = vector(64) * 0"
     }
+    lappend lines "let sorted_count = vector(3) * 0"
 
     # tuning line
     lappend lines "let current_now = dac_current" \
