@@ -468,7 +468,7 @@ proc inject::current_lines {target} {
 proc inject::replica_lines {ratio} {
     variable vdd
     set stop [expr {$ratio == 8 ? "500n" : "11n"}]
-    set lines [list "alterparam vstart = \$&rail_now" "reset" {*}[band_set_lines] {*}[current_set_lines] \
+    set lines [list "alterparam vstart = \$&rail_now" "reset" [save_line] {*}[band_set_lines] {*}[current_set_lines] \
         "alter @vref\[pulse\] = \[ 0 $vdd 3.5n 150p 150p 4.85n 1 \]"]
     if {$ratio == 8} {
         lappend lines "stop when time > 11.5n" "tran 20p $stop 0 20p"
@@ -493,6 +493,13 @@ proc inject::replica_lines {ratio} {
         "echo \"replica_delay_a_ps = \$&delay_a\"" "echo \"replica_delay_b_ps = \$&delay_b\"" \
         "echo \"replica_follower_offset_mv = \$&offset_mv\"" "echo \"replica_follower_droop_mv = \$&droop_mv\""
     return $lines
+}
+
+# Only the nodes that the control block reads are kept, because storing every node of a long transient
+# costs nearly as much as solving it. A reset forgets the list. The starting points that the bench
+# checks are printed whole all the same.
+proc inject::save_line {} {
+    return "save v(s1p) v(s1n) v(ref_p) v(ref_n) v(repa_p) v(repa_n) v(repb_p) v(repb_n) v(xring.vrail) v(xring.vrep)"
 }
 
 # Places the next falling edge so that the ring's last crossing ahead of it lies at target_phase of a
@@ -753,7 +760,7 @@ proc inject::deck {dac_current dac_resistance} {
     lappend lines "let sorted_count = vector(3) * 0"
 
     # tuning line
-    lappend lines "let current_now = dac_current" \
+    lappend lines [save_line] "let current_now = dac_current" \
         "let band_now = 0" {*}[frequency_lines band_a_mhz 900] \
         "let band_now = 12" {*}[frequency_lines band_b_mhz 550]
 

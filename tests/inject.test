@@ -90,6 +90,8 @@ test judge-continued {a continued probe of three phases: settling holds, a stead
 # starting points
 
 set cases [file join $here cases]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] inject_test_[pid]]
+file mkdir $scratch
 proc read_case {name} {
     global cases
     set handle [open [file join $cases $name]]
@@ -204,6 +206,38 @@ test stable-steep {a response that falls only faster than -2 has no stable lock 
     inject::stable_extremes {{0.05 -0.2} {0.25 0.0} {0.45 0.2}}
 } -returnCodes error -match glob -result {*no stable lock point*}
 
+# the deck's own scan, in ngspice's control language, against the figure's
+proc control_scan {samples wanted} {
+    global scratch
+    set lines [list "inject control scan" "vsource a 0 1" "rload a 0 1k" ".control" "op"]
+    foreach name {sample_mode sample_phase sample_half sample_step sorted_half sorted_step sorted_phase} {
+        lappend lines "let $name = vector(64) * 0"
+    }
+    lappend lines "let sorted_count = vector(3) * 0"
+    set index 0
+    foreach sample $samples {
+        lassign $sample phase step
+        lappend lines "let last_sample = $index" "let sample_mode\[$index\] = 2" "let sample_phase\[$index\] = $phase" \
+            "let sample_half\[$index\] = [expr {(2 * $phase - floor(2 * $phase)) / 2}]" \
+            "let sample_step\[$index\] = $step" {*}[inject::insert_lines]
+        incr index
+    }
+    lappend lines "let mode_now = 2" "let wanted = $wanted" {*}[inject::range_lines] \
+        "echo \"advance = \$&advance_value\"" "echo \"delay = \$&delay_value\"" \
+        "echo \"nearest = \$&nearest_phase\"" ".endc" ".end"
+    set deck [file join $scratch control_scan.sp]
+    set handle [open $deck w]
+    puts $handle [join $lines \n]
+    close $handle
+    set pairs [inject::values [exec ngspice -b $deck 2>@1]]
+    return [lmap name {advance delay nearest} {format %.3f [inject::one $pairs $name]}]
+}
+
+test control-scan {the deck's scan finds the same stable range, and the entry nearest a step} -body {
+    set cusp [linsert $branch end {0.45 -0.30} {0.1001 0.0978}]
+    list [control_scan $cusp -0.12] [control_scan [lreverse $cusp] 0.13]
+} -result {{0.230 0.200 0.300} {0.230 0.200 0.550}}
+
 test range-known {a slow ring takes the advance over N and a fast one the delay; the smaller is the figure} -body {
     lmap value [inject::lock_range $branch 8] {format %.5f $value}
 } -result {0.02875 0.02500 0.02500}
@@ -272,5 +306,6 @@ test values-missing {a value that was never printed fails} -body {
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
+file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
