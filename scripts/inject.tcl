@@ -526,8 +526,8 @@ proc inject::run_to_lines {time} {
 # Phase response of both pulses and of pulse 1 alone in the free-running transient at 800 MHz. Each
 # sample is one falling edge placed at a chosen phase of the ring, with the modes taking turns, and the
 # crossing ahead of the next edge is the one after the pulses. Coarse samples alternate between the two
-# halves of the period, and each refining round adds samples either side of each mode's extremes as far
-# as the samples so far show them.
+# halves of the period, and each refining round adds a sample either side of the end of each mode's
+# narrower side, as far as the samples so far show it.
 proc inject::response_lines {} {
     variable vdd
     variable coarse
@@ -540,9 +540,9 @@ proc inject::response_lines {} {
         "let free_period = (free_last - free_first) / 5" "let period = free_period" \
         "let period_guess = period" "let free_mhz = 1e-6 / free_period" "echo \"free_mhz = \$&free_mhz\"" \
         "let free_period_ps = free_period * 1e12" "echo \"free_period_ps = \$&free_period_ps\"" \
-        "let enable1_now = $vdd" "let switch_time = stop_time + 50p" \
+        "let switch_time = stop_time + 50p" \
         "alter @venable1\[pulse\] = \[ 0 $vdd \$&switch_time 100p 100p 1 2 \]" \
-        "let period_now = 1" "let level_was = 0" "let sample = 0" "let previous_edge = 0" \
+        "let period_now = 1" "let level_was = 0" "let sample = 0" \
         "let earliest = stop_time + ${high_ns}n + 50p"]
 
     # plan: mode (1 pulse 1 alone, 2 both) and half-period phase of each coarse sample; refining samples

@@ -16,3 +16,6 @@ from cycle to cycle in the solver. At tt with both pulses at -1.5%, a run entere
 point gave phases of 0.250, 0.397, 0.295, 0.3335, 0.3328 and 0.3339: the last step, +0.0012, was above 0.9 of the
 one before plus 0.0003, and the run counted as lost (inject bench, schematic). A step under 0.002 of a period now
 counts as held whatever the step before, so a ring that slips by less than that a reference cycle reads as held.
+
+The same test now judges the inject bench's locked runs at +1.5% and -1.5%, which enter at the lock point that
+the phase response predicts and run four reference edges (inject-phase-response.md).

@@ -1,5 +1,9 @@
 # Lock probes that continue a held transient
 
+The inject bench no longer bisects. It takes the lock range from the phase response of one free-running
+transient and confirms it with locked runs at +1.5% and -1.5% (inject-phase-response.md). This note records the
+bisection and the figures that it gave.
+
 The inject bench finds the lock range by bisection on locked transients. A probe after a held one continues the same
 transient: the run is stopped 1.5 ring periods after the last reference edge, while the reference is low, and the
 reference's next rising edge and its period are set to the new detuning. The ring then meets the new detuning at the
