@@ -55,12 +55,12 @@ the ring's nodes) and the fine DAC (210 devices), all of which must stay as the 
 The bisection was replaced by the phase response of one free-running transient (inject-phase-response.md), on a
 circuit whose fine DAC is a bench current source at the DAC's own output current and resistance. The bench takes
 11 transients, one of which holds the replica run at N = 8, 44 response samples and both locked runs, about
-500 ns of simulated time in all, with a single reload of the circuit. Its CPU a corner is in the table below
+450 ns of simulated time in all (by its schedule), with a single reload of the circuit. Its CPU a corner is in the table below
 (user and system time of the whole `signoff sim benches/blocks.toml inject --corner C` run, with seven or eight
 other simulations on the machine).
 
 | Corner | CPU (s) |
 |---|---|
-| tt | 280 |
-| ss | |
-| ff | |
+| tt | 254 |
+| ss | 192 |
+| ff | 324 |

@@ -11,4 +11,5 @@ its detuning each reference cycle, 1.5% of 8 ring periods or 150 ps at 1.5%, whi
 releases the stage near its crossing, so it delays a late ring more readily than it advances an early one.
 
 Not fixed here: the pulse width, the switch across the stage and the pulse timing belong to pulse_gen and the ring's
-stages. The bench prints phase_step_dual_ps_K and phase_step_single_ps_K for the model and for that work.
+stages. The bench prints its measured response, sorted by phase within the half period, as
+response_dual_phase_K and response_dual_step_ps_K and the same for pulse 1 alone (inject-phase-response.md).

@@ -2,8 +2,8 @@
 
 The inject bench takes the lock range and the injection gain from the phase response of the ring at 800 MHz,
 measured in one free-running transient. Each reference falling edge of that transient fires the pulses once,
-and the ring's step is read after it has settled. The lock range follows from the response over N = 8
-reference-to-ring cycles, and short locked runs at the specification's +1.5% and -1.5% confirm it.
+and the ring's step is read after it has settled. The lock range follows from the stable part of the response
+at N = 8, and short locked runs at the specification's +1.5% and -1.5% confirm it.
 
 ## Circuit
 
@@ -31,7 +31,7 @@ then injection is enabled and the samples follow, with pulse 1 alone and both pu
 | Edge placement | the crossing of stage 1 ahead of the edge is placed at the chosen phase, from the last crossing before the run was stopped |
 | Spacing | at least 4.5 ring periods from edge to edge, and the reference high for 3 ns before each falling edge |
 | Step | from the crossing ahead of the edge to the crossing ahead of the next edge, less whole periods, positive when the ring is delayed |
-| Settling | the period between the last two crossings ahead of the next edge differs from the free period by at most 0.10 ps at tt, 0.45 ps at ss and 0.16 ps at ff |
+| Settling | the period between the last two crossings ahead of the next edge differs from the free period by at most 0.09 ps at tt, 0.35 ps at ss and 0.08 ps at ff |
 
 The pulse shorts a stage, so the response repeats every half period and the samples of both halves are
 folded onto one.
@@ -47,13 +47,24 @@ largest delay. A slow ring needs the advance, so the slow side is the largest ad
 largest delay over N, and lock_range_pct is the smaller of the two. dual_gain is that figure over the same
 figure with pulse 1 alone.
 
-The rule follows from the response with both pulses. Its delay rises steeply past the lock point and then falls
-with a slope near -0.7 through its largest delay, but near its largest advance it falls at -2.6 to -3.8 before it
-turns, so the largest advance is no stable lock point. A study run at tt (schematic, the bench's deck with
-locked runs of eight edges at 2.8% entered at the response's lock point) held at +2.8% with the phase settled
-at 0.9734, and at -2.8% the phase went 0.3969, 0.3933, 0.3974, 0.3816, 0.4203, 0.8337, alternating with a
-growing swing until it slipped. The plain extremes of the responses of the same bench version gave 2.891% at
-tt, 2.454% at ss and 3.128% at ff, against the stable figures below.
+The rule follows from the response with both pulses. From its largest delay it falls with a slope of about
+-0.7 to -1.4, but in the last 0.02 of a period before its largest advance it falls at -2 to -3.8, so the largest
+advance is no stable lock point. The plain extremes of the final runs' samples give 2.571% at tt, 2.092% at ss and
+3.128% at ff, against the stable figures below.
+
+Study runs (schematic, the bench's deck with longer locked runs at plus and minus the detuning, each entered at
+the response's lock point nearest the detuning) test the rule. The tt run is from a first version of the bench,
+which placed its refining samples at the extremes and gave 2.891% from them. The ss runs are from the final
+bench, whose stable figure at ss is 1.784%.
+
+| Corner, detuning | Side | Phases of the crossings ahead of the edges (periods) | Lock test |
+|---|---|---|---|
+| tt, 2.8% | fast | settled at 0.9734 from 0.9856 | held |
+| tt, 2.8% | slow | 0.3969, 0.3933, 0.3974, 0.3816, 0.4203, 0.8337, 0.9421, 0.4268 | slipped |
+| ss, 1.75% | fast | 0.7351, 0.7310, 0.7268, 0.7254, 0.7248, 0.7245 | held |
+| ss, 1.75% | slow | 0.0091, 0.0072, 0.0064, 0.0061, 0.0059, 0.0059 | held |
+| ss, 2.0% | fast | 0.2040, 0.2133, 0.2078, 0.2063, 0.2056, 0.2054 | held |
+| ss, 2.0% | slow | 0.0082, 0.0270, 0.0001, 0.0300, 0.9942, 0.0319 | lost, alternating with a growing swing |
 
 The chord gap of 0.01 of a period keeps the scatter of neighbouring samples, about 2 ps, from setting a
 chord's slope, and makes the figure a little conservative. A ring a little beyond the limit of stability can
@@ -72,10 +83,17 @@ Schematic, `signoff sim benches/blocks.toml inject --corner C`, ring at 800 MHz 
 
 | Corner | Both pulses, slow and fast side (%) | Pulse 1 alone, slow and fast side (%) | lock_range_pct | dual_gain | Locked runs, last step at +1.5% and -1.5% (periods) |
 |---|---|---|---|---|---|
-| tt | | | | | |
-| ss | | | | | |
-| ff | | | | | |
+| tt | 2.318, 3.167 | 1.070, 2.338 | 2.318 | 2.165 | 0.00028, -0.00019 |
+| ss | 1.784, 3.531 | 0.907, 2.294 | 1.784 | 1.967 | -0.00187, -0.00026 |
+| ff | 2.569, 3.128 | 1.248, 2.312 | 2.569 | 2.058 | -0.00026, 0.00029 |
+
+Every locked run held. The slow side is the narrower one with both pulses at every corner, and so is it with
+pulse 1 alone. The same runs give the replicas against a ring stage at N = 6, 7 and 8 (worst 15.35 ps at tt,
+36.07 ps at ss and 18.88 ps at ff), with the ring within 0.03 MHz of each target.
 
 The bisection of locked transients that the bench ran before gave 2.281% held and 2.438% lost at tt on earlier
 blocks, 1.656% held and 1.812% lost at ss and 2.281% held and 2.438% lost at ff with both pulses, and 0.906 and
-0.963% at ss and 1.143 and 1.219% at ff with pulse 1 alone (inject-lock-probes.md).
+0.963% at ss and 1.143 and 1.219% at ff with pulse 1 alone (inject-lock-probes.md). The stable figures agree with
+it at tt and ss. At ff its lost probe at 2.438% was still shrinking when it was judged, and the stable figure
+lies above it. At ss its probe at -1.812% alternated between two phases from cycle to cycle, as a lock point
+just beyond the stable range does.
