@@ -108,6 +108,13 @@ def oscillator_lines(ports, vdd, injection_nets=("inj", "inj"), reference_nets=(
     return lines
 
 
+PLATE_NODES = [f"xring.xst{stage}.xbk{side}.m{bit}" for stage, side in ((1, "n"), (2, "p"), (3, "p"), (3, "n"))
+               for bit in range(5)]
+
+# slow nets of a running ring, whose values start the locked run near its steady state
+START_NODES = RING_NODES + ["vring", "xring.vrail"] + PLATE_NODES
+
+
 def ring_start(vdd):
     # a state the ring cannot hold, and the off band plates where a long run leaves them
     high = 0.62 * vdd
@@ -115,6 +122,22 @@ def ring_start(vdd):
     for stage, side, level in ((1, "n", 0.58), (2, "p", 0.58), (3, "p", 0.29), (3, "n", 0.29)):
         values = " ".join(f"v(xring.xst{stage}.xbk{side}.m{bit})={level * vdd:.3f}" for bit in range(5))
         lines.append(f".ic {values}")
+    return lines
+
+
+def steady_start(state):
+    missing = [node for node in START_NODES if node not in state]
+    if missing:
+        raise SimulationError(f"the start state lacks {', '.join(missing)}")
+    if not all(math.isfinite(state[node]) for node in START_NODES):
+        raise SimulationError("the start state holds a voltage that is not finite")
+    lines = []
+    for index in range(0, len(START_NODES), 6):
+        lines.append(".ic " + " ".join(f"v({node})={state[node]:.6f}" for node in START_NODES[index:index + 6]))
+
+    # The replica supply starts at the ring's rail, which its regulator tracks. Idle replicas leave it some 40 mV
+    # above the rail in a free-running ring, and with its 20 pF it would take over two reference cycles to return.
+    lines.append(f".ic v(xring.vrep)={state['xring.vrail']:.6f}")
     return lines
 
 
@@ -222,6 +245,7 @@ def tuning_deck(title, header, netlist, top, ports, vdd, target_hz, fine_bits, b
     lines.append(f"""
 .control
 set num_threads=1
+save v(ph0)
 let low = 0
 let high = {full_band}
 let middle = 0
@@ -362,7 +386,7 @@ def kick_source(name, node, schedule, charge, width):
     return [f"b{name} 0 {node} i={{{peak:.6e}*({'+'.join(terms)})}}"]
 
 
-WAVE_NODES = RING_NODES + ["vring"]
+WAVE_NODES = START_NODES
 
 
 def isf_run(folder, header, netlist, top, ports, vdd, codes, period, kicks=20, nulls=2, spacing=4, charge=4e-15,
@@ -418,23 +442,23 @@ def noise_deck(header, netlist, top, ports, vdd, codes, points, sweeps):
     lines += [f"rcalibration calibration 0 {CALIBRATION_OHMS:g}", "vprobe_calibration calibration held_calibration 0",
               "vhold_calibration held_calibration 0 0.5", "hread_calibration read_calibration 0 vprobe_calibration 1"]
 
-    # each noise analysis makes a spectrum plot and an integrated one, so the k-th spectrum is noise(2k-1)
     # The holds are changed by alter, which keeps the circuit as built, so each point costs one operating point
-    # and its sweep.
+    # and its sweep. Every point's plots are destroyed once written, so its spectrum is always noise1.
     def sweep(name):
         low, high, per_decade = sweeps[name]
         return f"dec {per_decade} {low:g} {high:g}"
 
     control = [".control", "set num_threads=1", "set sqrnoise"]
     control += [f"noise v(read_calibration) vsupply {sweep('calibration')}",
-                "wrdata noise_calibration.txt noise1.onoise_spectrum",
-                f"noise v(read_dac) vsupply {sweep('dac')}", "wrdata noise_dac.txt noise3.onoise_spectrum"]
+                "wrdata noise_calibration.txt noise1.onoise_spectrum", "destroy all",
+                f"noise v(read_dac) vsupply {sweep('dac')}", "wrdata noise_dac.txt noise1.onoise_spectrum",
+                "destroy all"]
     for index, point in enumerate(points):
         if index:
             for node in FORCED_NODES:
                 control.append(f"alter vhold_{node} dc = {point[node]:.6f}")
         control += [f"noise v(read_s1p) vsupply {sweep('node')}",
-                    f"wrdata noise_s1p_{index}.txt noise{2 * index + 5}.onoise_spectrum"]
+                    f"wrdata noise_s1p_{index}.txt noise1.onoise_spectrum", "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -525,14 +549,15 @@ LOCKED_NETS = ["s1p", "inj1"] + [net for net in RING_NODES + ["vring", "ref_in"]
 
 
 def locked_run(folder, header, netlist, top, ports, vdd, codes, reference_hz, charge, kick_times,
-               stop, steps_per_cycle=40, ratio=8):
-    """the ring locked to the reference by both pulses and kicked once it has locked"""
+               stop, steps_per_cycle=40, ratio=8, start=None):
+    """the ring locked to the reference by both pulses and kicked once it has locked; start, the slow nets of a
+    running ring, sets its initial state"""
     period = 1 / reference_hz
     edge = 150e-12
     source = f"pulse(0 {vdd} 2n {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})"
     lines = locked_lines(header, netlist, top, ports, vdd, codes, reference_hz, source,
                          "isovane noise budget: locked ring, kicked")
-    lines += ring_start(vdd)
+    lines += ring_start(vdd) if start is None else steady_start(start)
     width = 0.02 / (ratio * reference_hz)
     lines += kick_source("kick", "s1p", [(time - 2 * width, True) for time in kick_times], charge, width)
     step = 1 / (ratio * reference_hz * steps_per_cycle)
@@ -566,6 +591,9 @@ def injection_noise_deck(header, netlist, top, ports, vdd, codes, reference_hz, 
         lines += [f"vprobe{number} {net} held{number} 0", f"vhold{number} held{number} 0 dc {level:.6f}",
                   f"hread{number} read{number} 0 vprobe{number} 1"]
     low, high, per_decade = sweep
+
+    # ngspice slows down as plots pile up (0.26 s an edge at the first, 0.84 s at the 34th), so every edge's
+    # plots are destroyed once its spectrum is written
     control = [".control", "set num_threads=1", "set sqrnoise"]
     for index, point in enumerate(points):
         for number, net in enumerate(held):
@@ -574,7 +602,7 @@ def injection_noise_deck(header, netlist, top, ports, vdd, codes, reference_hz, 
         number = held.index(point["net"])
         control += ["op", f"let held = i(vprobe{number})", f'echo "edge_current_{index} = $&held"']
         control += [f"noise v(read{number}) vsupply dec {per_decade} {low:g} {high:g}",
-                    f"wrdata edge_noise_{index}.txt noise{2 * index + 1}.onoise_spectrum"]
+                    f"wrdata edge_noise_{index}.txt noise1.onoise_spectrum", "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
