@@ -21,6 +21,7 @@ REFERENCE_FLOOR_DBC = -160.0
 ISF_KICKS = 20
 ISF_NULLS = 2
 ISF_CHARGE = 4e-15
+ISF_SPACING = 3
 STEP_CURRENT = 20e-6
 CYCLE_POINTS = 12
 
@@ -70,14 +71,19 @@ def environment(corner):
 
 
 def waveform_analysis(run, period_guess):
+    """rising crossings of s1p with the grid before the first kick, and every other crossing of the six ring nodes"""
     time_axis = run["time"]
-    node = run["waves"][:, 0]
     settled = (time_axis > run["settle"] - 5 * period_guess) & (time_axis < run["kicks"][0][0])
-    level = 0.5 * (node[settled].max() + node[settled].min())
-    edges = spectra.crossings(time_axis, node, level)
+    crossings = []
+    for index, name in enumerate(decks.RING_NODES):
+        node = run["waves"][:, index]
+        level = 0.5 * (node[settled].max() + node[settled].min())
+        for rising in (True, False):
+            crossings.append(spectra.crossings(time_axis, node, level, rising=rising))
+    edges = crossings[0]
     reference = edges[(edges > run["settle"] - 5 * period_guess) & (edges < run["kicks"][0][0] - 0.1 * period_guess)]
     period, start = spectra.fit_grid(reference)
-    return edges, level, period, start, reference
+    return edges, crossings[1:], period, start, reference
 
 
 def supply_gain(edges, run, period):
@@ -192,12 +198,12 @@ def main():
 
         # impulse sensitivity and the supply's frequency gain, one transient
         run = decks.isf_run(folder, header, netlist, top, ports, vdd, codes, period_guess, kicks=options.kicks,
-                            nulls=ISF_NULLS, charge=ISF_CHARGE, step_current=STEP_CURRENT)
+                            nulls=ISF_NULLS, spacing=ISF_SPACING, charge=ISF_CHARGE, step_current=STEP_CURRENT)
         cpu["isf"] = run["cpu"]
-        edges, level, period, start, reference = waveform_analysis(run, period_guess)
+        edges, others, period, start, reference = waveform_analysis(run, period_guess)
         if abs(period * carrier - 1) > 0.03:
             raise spectra.AnalysisError(f"the ring runs at {1e-6 / period:.1f} MHz, over 3% from the carrier")
-        phases, isf, nulls = spectra.isf_from_kicks(edges, run["kicks"], run["charge"], period, start)
+        phases, isf, nulls = spectra.isf_from_kicks(edges, run["kicks"], run["charge"], period, start, others=others)
         isf_rms = math.sqrt(spectra.cycle_mean(phases, isf ** 2))
         null_rms = math.sqrt(numpy.mean(nulls ** 2)) if len(nulls) else 0.0
         if null_rms > 0.1 * isf_rms:

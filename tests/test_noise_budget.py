@@ -118,6 +118,42 @@ class ImpulseSensitivity(unittest.TestCase):
         numpy.testing.assert_allclose(isf, synthetic_isf(phases), rtol=0, atol=0.02e12)
         numpy.testing.assert_allclose(nulls, 0.0, atol=1e9)
 
+    def test_other_crossings_share_the_steps(self):
+        period = 1.25e-9
+        schedule = decks.kick_schedule(period, 20, 2, 3, 7)
+        kicks = [(start + 0.05 * period, live) for start, live in schedule]
+        edges = kicked_edges(kicks, 4e-15, period)
+        others = [edges + number * period / 12 + 0.3e-12 * number for number in range(1, 12)]
+        grid_period, start = spectra.fit_grid(edges[4:12])
+        phases, isf, nulls = spectra.isf_from_kicks(edges, kicks, 4e-15, grid_period, start, others=others)
+        numpy.testing.assert_allclose(isf, synthetic_isf(phases), rtol=0, atol=0.02e12)
+        numpy.testing.assert_allclose(nulls, 0.0, atol=1e9)
+
+    def test_other_crossings_average_the_timing_error(self):
+        period = 1.25e-9
+        schedule = decks.kick_schedule(period, 20, 2, 3, 7)
+        kicks = [(start + 0.05 * period, live) for start, live in schedule]
+        edges = kicked_edges(kicks, 4e-15, period)
+        generator = numpy.random.default_rng(7)
+        noisy = edges + generator.normal(0, 0.1e-12, len(edges))
+        others = [edges + number * period / 12 + generator.normal(0, 0.1e-12, len(edges)) for number in range(1, 12)]
+        grid_period, start = spectra.fit_grid(edges[4:12])
+        errors = []
+        for extra in ((), others):
+            phases, isf, _ = spectra.isf_from_kicks(noisy, kicks, 4e-15, grid_period, start, others=extra)
+            errors.append(numpy.sqrt(numpy.mean((isf - synthetic_isf(phases)) ** 2)))
+        self.assertLess(errors[1], 0.5 * errors[0])
+
+    def test_garbled_crossings_fail(self):
+        period = 1.25e-9
+        schedule = decks.kick_schedule(period, 20, 2, 3, 7)
+        kicks = [(start + 0.05 * period, live) for start, live in schedule]
+        edges = kicked_edges(kicks, 4e-15, period)
+        others = [edges + period / 2]
+        others[0][40] = numpy.nan
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.isf_from_kicks(edges, kicks, 4e-15, period, edges[0], others=others)
+
     def test_schedule_leaves_a_settled_edge(self):
         for kicks in (20, 21, 33, 50):
             times = numpy.array([start for start, _ in decks.kick_schedule(1.0, kicks, 2, 3, 7)])

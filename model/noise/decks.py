@@ -135,8 +135,9 @@ def steady_start(state):
     for index in range(0, len(START_NODES), 6):
         lines.append(".ic " + " ".join(f"v({node})={state[node]:.6f}" for node in START_NODES[index:index + 6]))
 
-    # The replica supply starts at the ring's rail, which its regulator tracks. Idle replicas leave it some 40 mV
-    # above the rail in a free-running ring, and with its 20 pF it would take over two reference cycles to return.
+    # The replica supply starts at the ring's rail, which its regulator tracks. With idle replicas it settles
+    # 42 mV above the rail at ss, against 17 mV below it in lock, and its 20 pF take several reference cycles to
+    # move that far.
     lines.append(f".ic v(xring.vrep)={state['xring.vrail']:.6f}")
     return lines
 

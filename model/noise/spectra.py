@@ -53,53 +53,80 @@ def fit_grid(times):
 
 
 def isf_from_kicks(edges, kicks, charge, period, start, settle_cycles=1.5, lead_cycles=4.0, corner_cycles=24.0,
-                   guard_cycles=0.1):
+                   guard_cycles=0.1, others=()):
     """phase shift per unit charge of each kick, against its phase after the reference crossing
 
     edges: rising crossings of the kicked node; kicks: (centre time, live) in time order; period and start: the
-    unperturbed grid. The grid offsets of the settled edges from lead_cycles before the first kick to lead_cycles
-    after the last are fitted by one least-squares model: a step at every kick and a slow drift, piecewise linear
-    with corners every corner_cycles. An edge less than settle_cycles after a kick, or guard_cycles before it, is
-    left out. Returns phases in
-    [0, 1) and sensitivities in rad/C of the live kicks, sorted by phase, and the sensitivities of the null kicks."""
-    edges = numpy.asarray(edges, dtype=float)
+    unperturbed grid; others: more crossings of the ring (other nodes, either direction), each set on a grid of its
+    own. The grid offsets of the settled crossings from lead_cycles before the first kick to lead_cycles after the
+    last are fitted by one least-squares model: a constant for each set, a step at every kick and a slow drift,
+    quadratic with a change of curvature every corner_cycles. A crossing less than settle_cycles after a kick, or
+    guard_cycles before it, is left out. Returns phases in [0, 1) and sensitivities in rad/C of the live kicks,
+    sorted by phase, and the sensitivities of the null kicks."""
+    sets = [numpy.asarray(edges, dtype=float)] + [numpy.asarray(other, dtype=float) for other in others]
     if charge <= 0:
         raise AnalysisError("the kick charge must be positive")
+    if not all(numpy.all(numpy.isfinite(crossing)) for crossing in sets):
+        raise AnalysisError("a crossing time is not finite")
     times = numpy.array([centre for centre, _ in kicks], dtype=float)
     if len(times) == 0 or numpy.any(numpy.diff(times) <= 0):
         raise AnalysisError("the kicks must be given in time order")
     begin = times[0] - lead_cycles * period
     end = times[-1] + lead_cycles * period
-    chosen = (edges > begin) & (edges < end)
-    for centre in times:
-        chosen &= ~((edges > centre - guard_cycles * period) & (edges < centre + settle_cycles * period))
 
-    # every stretch between kicks must hold a settled edge, or two steps cannot be told apart
+    def settled(crossing):
+        chosen = (crossing > begin) & (crossing < end)
+        for centre in times:
+            chosen &= ~((crossing > centre - guard_cycles * period) & (crossing < centre + settle_cycles * period))
+        return crossing[chosen]
+
+    sets = [settled(crossing) for crossing in sets]
+    if len(sets[0]) == 0:
+        raise AnalysisError("the kicked node has no settled crossing")
+    union = numpy.concatenate(sets)
+
+    # every stretch between kicks must hold a settled crossing, or two steps cannot be told apart
     bounds = numpy.concatenate([[begin], times, [end]])
     for index in range(len(bounds) - 1):
-        count = numpy.count_nonzero(chosen & (edges > bounds[index]) & (edges < bounds[index + 1]))
+        count = numpy.count_nonzero((union > bounds[index]) & (union < bounds[index + 1]))
         if count < (2 if index in (0, len(bounds) - 2) else 1):
             raise AnalysisError(f"too few settled edges around kick {min(index, len(times) - 1)}")
 
-    settled = edges[chosen]
-    offsets = settled - (start + numpy.round((settled - start) / period) * period)
-    cycles = (settled - begin) / period
+    # each set's offsets are taken around its own mean place in the cycle, so none wraps
+    offsets, cycles, owners = [], [], []
+    for number, crossing in enumerate(sets):
+        if len(crossing) == 0:
+            continue
+        raw = crossing - start
+        centre = 0.0
+        if number:
+            centre = period * numpy.angle(numpy.mean(numpy.exp(2j * math.pi * raw / period))) / (2 * math.pi)
+        offsets.append(raw - centre - numpy.round((raw - centre) / period) * period + centre)
+        cycles.append((crossing - begin) / period)
+        owners.append(numpy.full(len(crossing), number))
+    moments = numpy.concatenate(sets)
+    offsets = numpy.concatenate(offsets)
+    cycles = numpy.concatenate(cycles)
+    owners = numpy.concatenate(owners)
+    present = sorted(set(owners.tolist()))
+
     corners = numpy.arange(corner_cycles, (end - begin) / period, corner_cycles)
-    columns = [numpy.ones_like(cycles), cycles, cycles ** 2] + [numpy.maximum(cycles - corner, 0.0) ** 2
-                                                                  for corner in corners]
+    columns = [(owners == number).astype(float) for number in present]
+    columns += [cycles, cycles ** 2] + [numpy.maximum(cycles - corner, 0.0) ** 2 for corner in corners]
     drift_terms = len(columns)
-    columns += [(settled > centre).astype(float) for centre in times]
+    columns += [(moments > centre).astype(float) for centre in times]
     matrix = numpy.vstack(columns).T
     solution, _, rank, _ = numpy.linalg.lstsq(matrix, offsets, rcond=None)
     if rank < matrix.shape[1]:
         raise AnalysisError("the kick fit is singular")
     steps = solution[drift_terms:]
+    slow = solution[len(present):drift_terms]
 
     phases, sensitivities, nulls = [], [], []
     for index, (centre, live) in enumerate(kicks):
         cycle = (centre - begin) / period
-        drift = solution[0] + solution[1] * cycle + solution[2] * cycle ** 2 + sum(
-            solution[3 + number] * max(cycle - corner, 0.0) ** 2 for number, corner in enumerate(corners))
+        drift = solution[0] + slow[0] * cycle + slow[1] * cycle ** 2 + sum(
+            slow[2 + number] * max(cycle - corner, 0.0) ** 2 for number, corner in enumerate(corners))
         level = drift + numpy.sum(steps[:index])
         shift = -2 * math.pi * steps[index] / period
         if live:

@@ -37,7 +37,8 @@ current.
 Device noise comes from `.noise` with the sparse solver at 12 points of one unperturbed cycle. At each point the six
 ring nodes and vring are held at their voltages through zero-volt probes, and a unity transresistance reads each
 probe's current, so the output is the short-circuit noise current into s1p. The holds are moved from point to point
-by `alter`, so the circuit is built once. Each point's spectrum, two points a decade from 1 kHz to 100 MHz, is fitted
+by `alter`, so the circuit is built once, and each point's plots are destroyed once its spectrum is written, because
+ngspice slows down as plots pile up. Each point's spectrum, two points a decade from 1 kHz to 100 MHz, is fitted
 as a white part plus a flicker part falling as 1/f. The fine DAC's output is read the same way
 into the held supply, five points a decade, which gives the current noise of the bias and fine DAC together. A 10 kOhm resistor read the same
 way must give 4kT/R within 2%.
@@ -56,9 +57,12 @@ Below the supply's pole the DAC fixes the ring's mean current, so the ring's own
 rather than its current, and that path is left out.
 
 The injection's correction per reference edge, beta, comes from a short locked run with both pulses (reference buffer,
-both replica receivers, the three pulse generators, the oscillator). After three reference cycles of pull-in the ring
-takes three kicks of up to 0.1 rad, two reference cycles apart and a third of a ring period apart in phase, each
-1.2 ns after a pulse has ended. The ring's last edge before each pulse is sampled. The samples are fitted by a constant,
+both replica receivers, the three pulse generators, the oscillator). The run starts from the state of the
+impulse-sensitivity run a cycle before its supply step: the six ring nodes, vring, the ring's rail and the off band
+plates. The replica supply (xring.vrep) starts at the rail. With its replicas idle it settles 42 mV above the rail at ss,
+against 17 mV below it in lock, and its 20 pF take several reference cycles to move that far. After two reference
+cycles of pull-in the ring takes three kicks of up to 0.1 rad, two reference cycles apart and a third of a ring period
+apart in phase, each 1.2 ns after a pulse has ended. The ring's last edge before each pulse is sampled. The samples are fitted by a constant,
 a slow linear drift of the lock, what the pull-in left and each kick, the last two falling by 1 - beta a pulse, with
 beta searched and the rest found by least squares. The run fails if the largest kick is under
 1 ps, or if the drift or the misfit exceeds a tenth of it. Each reference edge removes beta of the ring's phase
