@@ -25,9 +25,8 @@ ISF_SPACING = 3
 STEP_CURRENT = 20e-6
 CYCLE_POINTS = 12
 
-# the locked run starts from the free-running ring's state, pulls in for two reference cycles, then takes
-# kicks of up to 0.1 rad two cycles apart
-LOCK_CYCLES = 2
+# the locked run pulls in for three reference cycles, then takes kicks of up to 0.1 rad two cycles apart
+LOCK_CYCLES = 3
 LOCKED_KICK_RAD = 0.1
 
 
@@ -75,7 +74,7 @@ def waveform_analysis(run, period_guess):
     time_axis = run["time"]
     settled = (time_axis > run["settle"] - 5 * period_guess) & (time_axis < run["kicks"][0][0])
     crossings = []
-    for index, name in enumerate(decks.RING_NODES):
+    for index in range(len(decks.RING_NODES)):
         node = run["waves"][:, index]
         level = 0.5 * (node[settled].max() + node[settled].min())
         for rising in (True, False):
@@ -97,18 +96,14 @@ def supply_gain(edges, run, period):
     return (1 / period_after - 1 / period_before) / run["step_current"]
 
 
-def state_at(run, moment):
-    return {name: float(numpy.interp(moment, run["time"], run["waves"][:, index]))
-            for index, name in enumerate(decks.WAVE_NODES)}
-
-
 def cycle_points(run, reference, period):
     last = reference[-2]
     phases = numpy.arange(CYCLE_POINTS) / CYCLE_POINTS
     points = []
     for phase in phases:
         moment = last + phase * period
-        points.append(state_at(run, moment))
+        points.append({name: float(numpy.interp(moment, run["time"], run["waves"][:, index]))
+                       for index, name in enumerate(decks.WAVE_NODES)})
     return phases, points
 
 
@@ -230,8 +225,7 @@ def main():
                       for index in range(3)]
         locked = decks.locked_run(folder, header, netlist, top, ports, vdd, codes, REFERENCE_HZ,
                                   LOCKED_KICK_RAD / numpy.max(numpy.abs(isf)), kick_times,
-                                  first + (LOCK_CYCLES + 6) / REFERENCE_HZ + 7e-9, ratio=options.ratio,
-                                  start=state_at(run, edges[edges < run["step_time"] - period][-1]))
+                                  first + (LOCK_CYCLES + 6) / REFERENCE_HZ + 7e-9, ratio=options.ratio)
         cpu["locked"] = locked["cpu"]
         locked_level = 0.5 * (locked["s1p"].max() + locked["s1p"].min())
         locked_edges = spectra.crossings(locked["time"], locked["s1p"], locked_level)

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -427,39 +426,6 @@ class InjectionPath(unittest.TestCase):
             self.worst(1e-23, 3e-23, slope=0.0)
 
 
-class SteadyStart(unittest.TestCase):
-    def state(self):
-        return {node: 0.01 * (index + 1) for index, node in enumerate(decks.START_NODES)}
-
-    def test_known_start(self):
-        state = self.state()
-        text = "\n".join(decks.steady_start(state))
-        for node in decks.START_NODES + ["xring.vrep"]:
-            values = re.findall(r"v\(" + re.escape(node) + r"\)=(\S+)", text)
-            self.assertEqual(len(values), 1, node)
-            expected = state["xring.vrail"] if node == "xring.vrep" else state[node]
-            self.assertAlmostEqual(float(values[0]), expected, places=6)
-        self.assertTrue(all(line.startswith(".ic ") for line in text.splitlines()))
-
-    def test_state_at_a_moment(self):
-        time = numpy.linspace(0, 10e-9, 101)
-        waves = numpy.outer(time / 10e-9, numpy.arange(1, len(decks.WAVE_NODES) + 1))
-        state = noise_budget.state_at({"time": time, "waves": waves}, 2.5e-9)
-        self.assertAlmostEqual(state["s1p"], 0.25, places=9)
-        self.assertAlmostEqual(state[decks.WAVE_NODES[1]], 0.5, places=9)
-        self.assertAlmostEqual(state["xring.vrail"], 0.25 * (decks.WAVE_NODES.index("xring.vrail") + 1), places=9)
-
-    def test_missing_or_garbled_state_fails(self):
-        state = self.state()
-        del state["xring.vrail"]
-        with self.assertRaises(decks.SimulationError):
-            decks.steady_start(state)
-        state = self.state()
-        state[decks.PLATE_NODES[3]] = float("nan")
-        with self.assertRaises(decks.SimulationError):
-            decks.steady_start(state)
-
-
 class NoiseDecks(unittest.TestCase):
     def ports(self):
         ports = {}
@@ -473,7 +439,9 @@ class NoiseDecks(unittest.TestCase):
         self.assertEqual(len(noise), analyses)
         for index in noise:
             self.assertRegex(control[index + 1], r"^wrdata \S+ noise1\.onoise_spectrum$")
-            self.assertEqual(control[index + 2], "destroy all")
+            self.assertIn("destroy all", control[index + 2:index + 6])
+            following = control[index + 1:]
+            self.assertNotIn("noise", [line.split()[0] for line in following[:following.index("destroy all")]])
 
     def test_node_noise_deck(self):
         codes = {"band": 2, "fine": 387, "band_bits": 5, "fine_bits": 10}
@@ -487,10 +455,18 @@ class NoiseDecks(unittest.TestCase):
         codes = {"band": 2, "fine": 387, "band_bits": 5, "fine_bits": 10}
         held = ["ref_in"] + decks.path_nets() + decks.RING_NODES + ["vring"]
         points = [{"net": net, "bias": {name: 0.5 for name in held}} for net in ("inj1", "xrxb.amp", "s2p")]
-        text = decks.injection_noise_deck("header.spice", "cells.spice", os.path.join(ROOT, "circuits", "isovane.spice"),
-                                          self.ports(), 1.71, codes, 100e6, points, (1e3, 1e8, 1))
+        top = os.path.join(ROOT, "circuits", "isovane.spice")
+        text = decks.injection_noise_deck("header.spice", "cells.spice", top, self.ports(), 1.71, codes, 100e6, points,
+                                          (1e3, 1e8, 1))
         self.assert_each_spectrum_read_alone(text, len(points))
-        self.assertEqual(text.count("\nop\n"), len(points))
+        self.assertNotIn("\nop\n", text)
+        self.assertIn("keepopinfo", text)
+        control = text[text.index(".control"):].splitlines()
+        for index, point in enumerate(points):
+            number = held.index(point["net"])
+            reading = control.index(f'echo "edge_current_{index} = $&held"')
+            self.assertEqual(control[reading - 2:reading], ["setplot op1", f"let held = i(vprobe{number})"])
+            self.assertEqual(control[reading + 1], "destroy all")
 
 
 class SimulatorOutput(unittest.TestCase):

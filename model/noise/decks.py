@@ -108,13 +108,6 @@ def oscillator_lines(ports, vdd, injection_nets=("inj", "inj"), reference_nets=(
     return lines
 
 
-PLATE_NODES = [f"xring.xst{stage}.xbk{side}.m{bit}" for stage, side in ((1, "n"), (2, "p"), (3, "p"), (3, "n"))
-               for bit in range(5)]
-
-# slow nets of a running ring, whose values start the locked run near its steady state
-START_NODES = RING_NODES + ["vring", "xring.vrail"] + PLATE_NODES
-
-
 def ring_start(vdd):
     # a state the ring cannot hold, and the off band plates where a long run leaves them
     high = 0.62 * vdd
@@ -122,23 +115,6 @@ def ring_start(vdd):
     for stage, side, level in ((1, "n", 0.58), (2, "p", 0.58), (3, "p", 0.29), (3, "n", 0.29)):
         values = " ".join(f"v(xring.xst{stage}.xbk{side}.m{bit})={level * vdd:.3f}" for bit in range(5))
         lines.append(f".ic {values}")
-    return lines
-
-
-def steady_start(state):
-    missing = [node for node in START_NODES if node not in state]
-    if missing:
-        raise SimulationError(f"the start state lacks {', '.join(missing)}")
-    if not all(math.isfinite(state[node]) for node in START_NODES):
-        raise SimulationError("the start state holds a voltage that is not finite")
-    lines = []
-    for index in range(0, len(START_NODES), 6):
-        lines.append(".ic " + " ".join(f"v({node})={state[node]:.6f}" for node in START_NODES[index:index + 6]))
-
-    # The replica supply starts at the ring's rail, which its regulator tracks. With idle replicas it settles
-    # 42 mV above the rail at ss, against 17 mV below it in lock, and its 20 pF take several reference cycles to
-    # move that far.
-    lines.append(f".ic v(xring.vrep)={state['xring.vrail']:.6f}")
     return lines
 
 
@@ -387,7 +363,7 @@ def kick_source(name, node, schedule, charge, width):
     return [f"b{name} 0 {node} i={{{peak:.6e}*({'+'.join(terms)})}}"]
 
 
-WAVE_NODES = START_NODES
+WAVE_NODES = RING_NODES + ["vring"]
 
 
 def isf_run(folder, header, netlist, top, ports, vdd, codes, period, kicks=20, nulls=2, spacing=4, charge=4e-15,
@@ -550,15 +526,14 @@ LOCKED_NETS = ["s1p", "inj1"] + [net for net in RING_NODES + ["vring", "ref_in"]
 
 
 def locked_run(folder, header, netlist, top, ports, vdd, codes, reference_hz, charge, kick_times,
-               stop, steps_per_cycle=40, ratio=8, start=None):
-    """the ring locked to the reference by both pulses and kicked once it has locked; start, the slow nets of a
-    running ring, sets its initial state"""
+               stop, steps_per_cycle=40, ratio=8):
+    """the ring locked to the reference by both pulses and kicked once it has locked"""
     period = 1 / reference_hz
     edge = 150e-12
     source = f"pulse(0 {vdd} 2n {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})"
     lines = locked_lines(header, netlist, top, ports, vdd, codes, reference_hz, source,
                          "isovane noise budget: locked ring, kicked")
-    lines += ring_start(vdd) if start is None else steady_start(start)
+    lines += ring_start(vdd)
     width = 0.02 / (ratio * reference_hz)
     lines += kick_source("kick", "s1p", [(time - 2 * width, True) for time in kick_times], charge, width)
     step = 1 / (ratio * reference_hz * steps_per_cycle)
@@ -585,7 +560,7 @@ def injection_noise_deck(header, netlist, top, ports, vdd, codes, reference_hz, 
     path; each point prints its net's held current and writes its net's short-circuit noise current"""
     lines = locked_lines(header, netlist, top, ports, vdd, codes, reference_hz, "dc 0",
                          "isovane noise budget: injection path noise at its edges", supply_ac=True)
-    lines.insert(3, ".option sparse")
+    lines.insert(3, ".option sparse keepopinfo")
     held = ["ref_in"] + path_nets() + [net for net in RING_NODES + ["vring"]]
     for number, net in enumerate(held):
         level = points[0]["bias"][net]
@@ -594,16 +569,17 @@ def injection_noise_deck(header, netlist, top, ports, vdd, codes, reference_hz, 
     low, high, per_decade = sweep
 
     # ngspice slows down as plots pile up (0.26 s an edge at the first, 0.84 s at the 34th), so every edge's
-    # plots are destroyed once its spectrum is written
+    # plots are destroyed once read. The held current then comes from the noise analysis's own operating point,
+    # always op1, which saves a second operating point an edge (each takes gmin stepping at ff).
     control = [".control", "set num_threads=1", "set sqrnoise"]
     for index, point in enumerate(points):
         for number, net in enumerate(held):
             if index:
                 control.append(f"alter vhold{number} dc = {point['bias'][net]:.6f}")
         number = held.index(point["net"])
-        control += ["op", f"let held = i(vprobe{number})", f'echo "edge_current_{index} = $&held"']
         control += [f"noise v(read{number}) vsupply dec {per_decade} {low:g} {high:g}",
-                    f"wrdata edge_noise_{index}.txt noise1.onoise_spectrum", "destroy all"]
+                    f"wrdata edge_noise_{index}.txt noise1.onoise_spectrum", "setplot op1",
+                    f"let held = i(vprobe{number})", f'echo "edge_current_{index} = $&held"', "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 

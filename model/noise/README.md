@@ -20,14 +20,16 @@ extracted blocks, for the labels. The oscillator in every deck is the bias, the 
 six phase buffers into 20 fF, the six tap buffers and the analog top's wire estimates.
 
 The impulse sensitivity function (ISF) of node s1p comes from one transient at 50 steps a cycle. After 7 cycles of
-settling, 20 Gaussian kicks of 4 fC (width 2% of a cycle) are placed four cycles apart, with two kicks of no charge
+settling, 20 Gaussian kicks of 4 fC (width 2% of a cycle) are placed three cycles apart, with two kicks of no charge
 among them. Each kick lands about 0.65 of a cycle later in phase than the one before, so the kicks cover the cycle
-and no two lie closer than 3.6 cycles. The grid offsets of all settled rising edges are fitted at once by a step at
-every kick and a slow drift (quadratic, with a change of curvature every 24 cycles), and each step gives its kick's
-phase shift. An edge less than 1.5 cycles after a kick, or less than 0.1 cycle before its centre, is left out,
-because the ring takes more than a cycle to settle after a kick and a kick's leading half already moves an edge just
-before its centre (the note "Kicks at the measured crossing"). The fit fails when a stretch between kicks holds no
-settled edge. Behavioural current sources carry the kicks, because breakpoints would themselves shift the phase.
+and no two lie closer than 2.6 cycles. The grid offsets of all settled crossings of the six ring nodes, rising and
+falling, are fitted at once by a constant for each of the twelve crossings of the cycle, a step at every kick and a
+slow drift (quadratic, with a change of curvature every 24 cycles), and each step gives its kick's phase shift. The
+twelve crossings share the ring's phase once it has settled and average out the timing error of any one of them,
+which leaves one or two settled s1p edges between kicks enough at ff. A crossing less than 1.5 cycles after a kick,
+or less than 0.1 cycle before its centre, is left out, because the ring takes more than a cycle to settle after a
+kick and a kick's leading half already moves an edge just before its centre (the note "Kicks at the measured
+crossing"). The fit fails when a stretch between kicks holds no settled crossing. Behavioural current sources carry the kicks, because breakpoints would themselves shift the phase.
 The run fails when the null kicks exceed 10% of the rms ISF. The six ring nodes are taken as equal, each a sixth of
 a period from the next.
 
