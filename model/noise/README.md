@@ -29,9 +29,9 @@ twelve crossings share the ring's phase once it has settled and average out the 
 which leaves one or two settled s1p edges between kicks enough at ff. A crossing less than 1.5 cycles after a kick,
 or less than 0.1 cycle before its centre, is left out, because the ring takes more than a cycle to settle after a
 kick and a kick's leading half already moves an edge just before its centre (the note "Kicks at the measured
-crossing"). The fit fails when a stretch between kicks holds no settled crossing. Behavioural current sources carry the kicks, because breakpoints would themselves shift the phase.
-The run fails when the null kicks exceed 10% of the rms ISF. The six ring nodes are taken as equal, each a sixth of
-a period from the next.
+crossing"). The fit fails when a stretch between kicks holds no settled crossing. Behavioural current sources carry
+the kicks, because breakpoints would themselves shift the phase. The run fails when the null kicks exceed 10% of the
+rms ISF. The six ring nodes are taken as equal, each a sixth of a period from the next.
 
 A 20 uA step into the ring's supply (vring) at the end of the same transient gives the frequency gain of the supply
 current.
@@ -59,12 +59,9 @@ Below the supply's pole the DAC fixes the ring's mean current, so the ring's own
 rather than its current, and that path is left out.
 
 The injection's correction per reference edge, beta, comes from a short locked run with both pulses (reference buffer,
-both replica receivers, the three pulse generators, the oscillator). The run starts from the state of the
-impulse-sensitivity run a cycle before its supply step: the six ring nodes, vring, the ring's rail and the off band
-plates. The replica supply (xring.vrep) starts at the rail. With its replicas idle it settles 42 mV above the rail at ss,
-against 17 mV below it in lock, and its 20 pF take several reference cycles to move that far. After two reference
-cycles of pull-in the ring takes three kicks of up to 0.1 rad, two reference cycles apart and a third of a ring period
-apart in phase, each 1.2 ns after a pulse has ended. The ring's last edge before each pulse is sampled. The samples are fitted by a constant,
+both replica receivers, the three pulse generators, the oscillator). After three reference cycles of pull-in the ring
+takes three kicks of up to 0.1 rad, two reference cycles apart and a third of a ring period apart in phase, each
+1.2 ns after a pulse has ended. The ring's last edge before each pulse is sampled. The samples are fitted by a constant,
 a slow linear drift of the lock, what the pull-in left and each kick, the last two falling by 1 - beta a pulse, with
 beta searched and the rest found by least squares. The run fails if the largest kick is under
 1 ps, or if the drift or the misfit exceeds a tenth of it. Each reference edge removes beta of the ring's phase
@@ -84,8 +81,9 @@ edge (pulse_b, the output) and for the trailing edge (d1, d2, late_b, pulse_b, t
 that its switch joins. For each net, the edge is its last crossing of its mid level before the pulse's leading or
 trailing edge, and for the ring nodes before a quarter period after the pulse. At each edge the locked circuit, with
 its reference held, has every net of both paths, the ring nodes and vring held at their voltages of that moment.
-The held net's probe gives the current I that charges the net at its crossing and its short-circuit noise current,
-fitted as white W plus flicker K/f. The net integrates its noise current from its rail to its crossing, a time
+The held net's probe gives the current I that charges the net at its crossing, read from the operating point that
+the noise analysis keeps (`keepopinfo`), and its short-circuit noise current, fitted as white W plus flicker K/f.
+The net integrates its noise current from its rail to its crossing, a time
 t = swing / (2 |slope|), and the charge reaches the crossing divided by I, so
 
 | Part | Timing error of one edge |
@@ -125,40 +123,44 @@ held current, noise and timing error) into the run folder.
 | cpu_PART_s, cpu_s | s | CPU time of each ngspice run (tune, isf, noise, locked, edges) and of all |
 | jitter_ps | ps | rms jitter of all sources |
 
-`model/noise/plot.py TABLE IMAGE` draws a table with gnuplot. doc/phase_noise.png is drawn from the ss run below.
+`model/noise/plot.py TABLE IMAGE` draws a table with gnuplot, and `make plot-noise` draws doc/phase_noise.png from an
+ss run's table.
 
 ## Results
 
-Schematic blocks, N = 8, an estimate. Each column is one run of a command bench that calls
-`python3 model/noise_budget.py --corner C --out "$SIGNOFF_DIR"` under `signoff sim ... --corner C`, on the circuits of
-the last commit. CPU time is that of the ngspice runs, one thread, and moves by a quarter or more with the load of
-the machine.
+Schematic blocks, N = 8, an estimate. Each column is one run of `python3 model/noise_budget.py --corner C --out DIR`
+with the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` from `signoff sim` of a command bench that calls it, on the
+circuits of the last commit. CPU time is that of the ngspice runs, one thread, and moved by a factor of two with the
+load of the machine during these runs (the note "CPU time of the noise budget's transients").
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, fine | 7, 434 | 2, 387 | 15, 490 |
 | ring_mhz | 800.4 | 800.8 | 800.0 |
-| isf_rms_rad_per_fc | 0.00173 | 0.00204 | 0.00150 |
-| isf_dc_rad_per_fc | 0.00105 | 0.00117 | 0.00080 |
-| isf_null_rad_per_fc | 0.00004 | 0.00007 | 0.00012 |
-| supply_gain_mhz_per_ma | 345 | 390 | 311 |
-| injection_correction | 0.79 | 1.03 | 1.14 |
-| injection_corner_mhz | 12.5 | 16.4 | 18.1 |
-| injection_path_edge_ps | 1.20 | 1.48 | 1.36 |
-| free_running_dbc_1mhz | -91.6 | -91.9 | -90.8 |
-| locked_dbc_1mhz | -113.2 | -115.2 | -115.1 |
-| jitter_ring_thermal_ps | 0.55 | 0.64 | 0.51 |
-| jitter_ring_flicker_ps | 0.08 | 0.02 | 0.09 |
-| jitter_ring_supply_ps | 2.91 | 2.40 | 2.51 |
-| jitter_injection_path_ps | 0.98 | 1.55 | 1.58 |
-| jitter_reference_ps | 0.13 | 0.17 | 0.18 |
-| jitter_ps | 3.13 | 2.93 | 3.01 |
-| cpu_s | 367 | 454 | 752 |
+| isf_rms_rad_per_fc | 0.00171 | 0.00202 | 0.00151 |
+| isf_dc_rad_per_fc | 0.00102 | 0.00116 | 0.00083 |
+| isf_null_rad_per_fc | 0.00008 | 0.00009 | 0.00006 |
+| supply_gain_mhz_per_ma | 345 | 392 | 312 |
+| injection_correction | 0.85 | 0.92 | 0.68 |
+| injection_corner_mhz | 13.6 | 14.7 | 10.8 |
+| injection_path_edge_ps | 1.21 | 1.48 | 1.34 |
+| free_running_dbc_1mhz | -91.7 | -91.9 | -90.8 |
+| locked_dbc_1mhz | -113.9 | -114.4 | -111.2 |
+| jitter_ring_thermal_ps | 0.53 | 0.65 | 0.58 |
+| jitter_ring_flicker_ps | 0.08 | 0.01 | 0.15 |
+| jitter_ring_supply_ps | 2.75 | 2.55 | 3.55 |
+| jitter_injection_path_ps | 1.06 | 1.39 | 0.99 |
+| jitter_reference_ps | 0.14 | 0.15 | 0.12 |
+| jitter_ps | 3.00 | 2.98 | 3.74 |
+| cpu_s | 320 | 285 | 514 |
 
 The bias and fine DAC current sets the jitter at every corner, and the injection path comes next, from replica b
-and its receiver (the note "Noise of the injection path"). The correction rests on the ring's locked phase, which
-moves with the fine code. At tt on the earlier search's codes (band 7, fine 443, 802.6 MHz) a run with kicks three
-cycles apart gave a correction of 1.03 and a supply part of 2.48 ps, where the earlier version of the budget gave
-1.02 and 2.51 ps, against 0.79 and 2.91 ps on the present search's codes at 800.4 MHz. At ff the null kicks are at
-8% of the rms, near the budget's 10%. The budget takes more than its 4 minutes of CPU at every corner (the note "CPU
-time of the noise budget's transients"), and at ff its injection path edges alone took 145 s.
+and its receiver (the note "Noise of the injection path"). On the same circuits and codes the budget with kicks four
+cycles apart, fitted on s1p's rising edges alone, gave 3.02, 2.96 and 3.51 ps at tt, ss and ff, with corrections of
+0.85, 0.94 and 0.75.
+
+The correction rests on the ring's locked phase, which moves with the fine code, and it is the least certain figure
+of the budget. The locked run's kicks are sized from the largest ISF, and the new fit moved that by a few percent, so
+the correction moved by 0.4% at tt, 2.3% at ss and 9% at ff, and the jitter by -0.4%, 0.7% and 6.4%. At ff the lock
+still wanders by 4 ps from pulse to pulse before the first kick, against kicks of 16 ps (the note "Settling of the
+locked run").
