@@ -130,7 +130,7 @@ ss run's table.
 
 Schematic blocks, N = 8, an estimate. Each column is one run of `python3 model/noise_budget.py --corner C --out DIR`
 with the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` from `signoff sim` of a command bench that calls it, on the
-circuits of the last commit. CPU time is that of the ngspice runs, one thread, and moved by a factor of two with the
+circuits of the last commit. CPU time is that of the ngspice runs, one thread, and moved by up to two thirds with the
 load of the machine during these runs (the note "CPU time of the noise budget's transients").
 
 | Figure | tt | ss | ff |
