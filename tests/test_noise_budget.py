@@ -117,6 +117,42 @@ class ImpulseSensitivity(unittest.TestCase):
         numpy.testing.assert_allclose(isf, synthetic_isf(phases), rtol=0, atol=0.02e12)
         numpy.testing.assert_allclose(nulls, 0.0, atol=1e9)
 
+    def test_other_crossings_share_the_steps(self):
+        period = 1.25e-9
+        schedule = decks.kick_schedule(period, 20, 2, 3, 7)
+        kicks = [(start + 0.05 * period, live) for start, live in schedule]
+        edges = kicked_edges(kicks, 4e-15, period)
+        others = [edges + number * period / 12 + 0.3e-12 * number for number in range(1, 12)]
+        grid_period, start = spectra.fit_grid(edges[4:12])
+        phases, isf, nulls = spectra.isf_from_kicks(edges, kicks, 4e-15, grid_period, start, others=others)
+        numpy.testing.assert_allclose(isf, synthetic_isf(phases), rtol=0, atol=0.02e12)
+        numpy.testing.assert_allclose(nulls, 0.0, atol=1e9)
+
+    def test_other_crossings_average_the_timing_error(self):
+        period = 1.25e-9
+        schedule = decks.kick_schedule(period, 20, 2, 3, 7)
+        kicks = [(start + 0.05 * period, live) for start, live in schedule]
+        edges = kicked_edges(kicks, 4e-15, period)
+        generator = numpy.random.default_rng(7)
+        noisy = edges + generator.normal(0, 0.1e-12, len(edges))
+        others = [edges + number * period / 12 + generator.normal(0, 0.1e-12, len(edges)) for number in range(1, 12)]
+        grid_period, start = spectra.fit_grid(edges[4:12])
+        errors = []
+        for extra in ((), others):
+            phases, isf, _ = spectra.isf_from_kicks(noisy, kicks, 4e-15, grid_period, start, others=extra)
+            errors.append(numpy.sqrt(numpy.mean((isf - synthetic_isf(phases)) ** 2)))
+        self.assertLess(errors[1], 0.5 * errors[0])
+
+    def test_garbled_crossings_fail(self):
+        period = 1.25e-9
+        schedule = decks.kick_schedule(period, 20, 2, 3, 7)
+        kicks = [(start + 0.05 * period, live) for start, live in schedule]
+        edges = kicked_edges(kicks, 4e-15, period)
+        others = [edges + period / 2]
+        others[0][40] = numpy.nan
+        with self.assertRaises(spectra.AnalysisError):
+            spectra.isf_from_kicks(edges, kicks, 4e-15, period, edges[0], others=others)
+
     def test_schedule_leaves_a_settled_edge(self):
         for kicks in (20, 21, 33, 50):
             times = numpy.array([start for start, _ in decks.kick_schedule(1.0, kicks, 2, 3, 7)])
@@ -388,6 +424,49 @@ class InjectionPath(unittest.TestCase):
             self.worst(1e-23, 3e-23, slope=-18e9)
         with self.assertRaises(spectra.AnalysisError):
             self.worst(1e-23, 3e-23, slope=0.0)
+
+
+class NoiseDecks(unittest.TestCase):
+    def ports(self):
+        ports = {}
+        for name in os.listdir(os.path.join(ROOT, "circuits")):
+            ports.update(decks.read_subcircuits(os.path.join(ROOT, "circuits", name)))
+        return ports
+
+    def assert_each_spectrum_read_alone(self, text, analyses):
+        control = text[text.index(".control"):].splitlines()
+        noise = [index for index, line in enumerate(control) if line.startswith("noise ")]
+        self.assertEqual(len(noise), analyses)
+        for index in noise:
+            self.assertRegex(control[index + 1], r"^wrdata \S+ noise1\.onoise_spectrum$")
+            self.assertIn("destroy all", control[index + 2:index + 6])
+            following = control[index + 1:]
+            self.assertNotIn("noise", [line.split()[0] for line in following[:following.index("destroy all")]])
+
+    def test_node_noise_deck(self):
+        codes = {"band": 2, "fine": 387, "band_bits": 5, "fine_bits": 10}
+        points = [{node: 0.1 * (index + 1) for node in decks.FORCED_NODES} for index in range(3)]
+        text = decks.noise_deck("header.spice", "cells.spice", os.path.join(ROOT, "circuits", "isovane.spice"),
+                                self.ports(), 1.71, codes, points, decks.NOISE_SWEEPS)
+        self.assert_each_spectrum_read_alone(text, 2 + len(points))
+        self.assertIn("alter vhold_s1p dc = 0.300000", text)
+
+    def test_injection_deck(self):
+        codes = {"band": 2, "fine": 387, "band_bits": 5, "fine_bits": 10}
+        held = ["ref_in"] + decks.path_nets() + decks.RING_NODES + ["vring"]
+        points = [{"net": net, "bias": {name: 0.5 for name in held}} for net in ("inj1", "xrxb.amp", "s2p")]
+        top = os.path.join(ROOT, "circuits", "isovane.spice")
+        text = decks.injection_noise_deck("header.spice", "cells.spice", top, self.ports(), 1.71, codes, 100e6, points,
+                                          (1e3, 1e8, 1))
+        self.assert_each_spectrum_read_alone(text, len(points))
+        self.assertNotIn("\nop\n", text)
+        self.assertIn("keepopinfo", text)
+        control = text[text.index(".control"):].splitlines()
+        for index, point in enumerate(points):
+            number = held.index(point["net"])
+            reading = control.index(f'echo "edge_current_{index} = $&held"')
+            self.assertEqual(control[reading - 2:reading], ["setplot op1", f"let held = i(vprobe{number})"])
+            self.assertEqual(control[reading + 1], "destroy all")
 
 
 class SimulatorOutput(unittest.TestCase):

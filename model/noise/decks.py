@@ -222,6 +222,7 @@ def tuning_deck(title, header, netlist, top, ports, vdd, target_hz, fine_bits, b
     lines.append(f"""
 .control
 set num_threads=1
+save v(ph0)
 let low = 0
 let high = {full_band}
 let middle = 0
@@ -418,23 +419,23 @@ def noise_deck(header, netlist, top, ports, vdd, codes, points, sweeps):
     lines += [f"rcalibration calibration 0 {CALIBRATION_OHMS:g}", "vprobe_calibration calibration held_calibration 0",
               "vhold_calibration held_calibration 0 0.5", "hread_calibration read_calibration 0 vprobe_calibration 1"]
 
-    # each noise analysis makes a spectrum plot and an integrated one, so the k-th spectrum is noise(2k-1)
     # The holds are changed by alter, which keeps the circuit as built, so each point costs one operating point
-    # and its sweep.
+    # and its sweep. Every point's plots are destroyed once written, so its spectrum is always noise1.
     def sweep(name):
         low, high, per_decade = sweeps[name]
         return f"dec {per_decade} {low:g} {high:g}"
 
     control = [".control", "set num_threads=1", "set sqrnoise"]
     control += [f"noise v(read_calibration) vsupply {sweep('calibration')}",
-                "wrdata noise_calibration.txt noise1.onoise_spectrum",
-                f"noise v(read_dac) vsupply {sweep('dac')}", "wrdata noise_dac.txt noise3.onoise_spectrum"]
+                "wrdata noise_calibration.txt noise1.onoise_spectrum", "destroy all",
+                f"noise v(read_dac) vsupply {sweep('dac')}", "wrdata noise_dac.txt noise1.onoise_spectrum",
+                "destroy all"]
     for index, point in enumerate(points):
         if index:
             for node in FORCED_NODES:
                 control.append(f"alter vhold_{node} dc = {point[node]:.6f}")
         control += [f"noise v(read_s1p) vsupply {sweep('node')}",
-                    f"wrdata noise_s1p_{index}.txt noise{2 * index + 5}.onoise_spectrum"]
+                    f"wrdata noise_s1p_{index}.txt noise1.onoise_spectrum", "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -559,22 +560,26 @@ def injection_noise_deck(header, netlist, top, ports, vdd, codes, reference_hz, 
     path; each point prints its net's held current and writes its net's short-circuit noise current"""
     lines = locked_lines(header, netlist, top, ports, vdd, codes, reference_hz, "dc 0",
                          "isovane noise budget: injection path noise at its edges", supply_ac=True)
-    lines.insert(3, ".option sparse")
+    lines.insert(3, ".option sparse keepopinfo")
     held = ["ref_in"] + path_nets() + [net for net in RING_NODES + ["vring"]]
     for number, net in enumerate(held):
         level = points[0]["bias"][net]
         lines += [f"vprobe{number} {net} held{number} 0", f"vhold{number} held{number} 0 dc {level:.6f}",
                   f"hread{number} read{number} 0 vprobe{number} 1"]
     low, high, per_decade = sweep
+
+    # ngspice slows down as plots pile up (0.26 s an edge at the first, 0.84 s at the 34th), so every edge's
+    # plots are destroyed once read. The held current then comes from the noise analysis's own operating point,
+    # always op1, which saves a second operating point an edge (each takes gmin stepping at ff).
     control = [".control", "set num_threads=1", "set sqrnoise"]
     for index, point in enumerate(points):
         for number, net in enumerate(held):
             if index:
                 control.append(f"alter vhold{number} dc = {point['bias'][net]:.6f}")
         number = held.index(point["net"])
-        control += ["op", f"let held = i(vprobe{number})", f'echo "edge_current_{index} = $&held"']
         control += [f"noise v(read{number}) vsupply dec {per_decade} {low:g} {high:g}",
-                    f"wrdata edge_noise_{index}.txt noise{2 * index + 1}.onoise_spectrum"]
+                    f"wrdata edge_noise_{index}.txt noise1.onoise_spectrum", "setplot op1",
+                    f"let held = i(vprobe{number})", f'echo "edge_current_{index} = $&held"', "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
