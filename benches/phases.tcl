@@ -12,59 +12,37 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_COR
 }
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
+set corner $env(SIGNOFF_CORNER)
 
-# with the argument systematic, the ring runs free on its fastest codes without
-# pulses, for the systematic spacing of the loads alone (run it without mismatch)
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "spacing"}]
-if {$mode ni {spacing systematic}} {
+if {$mode ni {spacing low systematic preset}} {
     puts stderr "phases.tcl: unknown mode \"$mode\""
     exit 2
 }
 
 set fref 100e6
-set ratios {8 7 6}
 set step 20p
+set tolerance 0.3e-12
+set ratios {8 7 6}
+set presets [file join $root benches phases]
 
-# timeline, seconds
-# N = 8 runs free for 24 cycles from free_start, then both pulses come on.
-# N = 7 and 6 get their own transients with the pulses on from the start, so
-# that no band plate or DAC filter has to settle after a code change. At tt a
-# free-running ring's locked spacing settles 5 ns after the first pulse (at
-# 42 ns) and a cold ring at 700 MHz locks about 20 ns in, but at ss the ring
-# still ran 0.06% fast 5 ns after the first pulse, so both wait 15 ns longer.
-set free_start 3e-9
-set inject_on 35e-9
-set inject_low 0.5e-9
-set settle_8 22e-9
-set settle_low 40e-9
-set window [expr {3.0 / $fref}]
-set locked_start [dict create 8 [expr {$inject_on + $settle_8}] 7 $settle_low 6 $settle_low]
-set stop [dict map {ratio start} $locked_start {format %.6g [expr {$start + $window + 2e-9}]}]
-
-# corner search: 1/f is near linear in the band code at mid fine, and the fine
-# code is stepped twice by a nominal 0.03% a code. No secant: a few codes
-# apart, two 12 ns runs differ by less than their own error.
-set search_bands {4 16}
-set fine_slope 0.00030
+set detunings {-0.13 0 0.13}
 
 # buffer inputs of each phase, so that the ring's own spacing can be read
 set phase_inputs {{s1p s1n} {s2n s2p} {s3p s3n} {s1n s1p} {s2p s2n} {s3n s3p}}
 
-proc circuit {} {
+proc circuit {reference {start ""}} {
     global env
     set bits {}
     foreach bit {0 1 2 3 4} {
         lappend bits "vb$bit b$bit 0 {vdd*bit(band,$bit)}"
     }
-    foreach bit {0 1 2 3 4 5 6 7 8 9} {
-        lappend bits "vf$bit f$bit 0 {vdd*bit(fine,$bit)}"
-    }
     return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @BITS@ [join $bits \n]] {.include @HEADER@
+        @BITS@ [join $bits \n] @REFERENCE@ $reference @START@ $start] {.include @HEADER@
 .include @NETLIST@
 
 .func bit(value, place) {floor(value/pow(2, place)) - 2*floor(value/pow(2, place+1))}
-.param band=8 fine=512 t_inject=1
+.param band=8 i_dac=2m v_dac=1.15 r_dac=10k enable1=1 enable2=1 scale=1
 
 * supplies, ring path apart from the buffers
 vring_supply vddr 0 {vdd}
@@ -72,29 +50,34 @@ vbuffer_supply vddb 0 {vdd}
 vss vss 0 0
 vsleep sleep 0 0
 
-* codes, one pair a transient
+* band code
 @BITS@
 
-* 100 MHz reference through 50 ohm, 50 ps edges
-vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+* The fine DAC is replaced by its Norton equivalent at the corner's operating
+* point: i_dac into the virtual supply at v_dac, and its output resistance.
+idac vddr vring {i_dac - (vdd - v_dac)/r_dac}
+rdac vddr vring {r_dac}
+
+* reference through 50 ohm, 50 ps edges
+vref ref_source 0 pwl(@REFERENCE@)
 rref ref_source ref_in 50
 cref_pad ref_in vss 50f
 
-* both pulses enabled by a 100 ps edge
-vinject inject 0 pwl(0 0 {t_inject} 0 {t_inject+100p} {vdd})
+* pulse enables
+vinject1 inject1 0 {vdd*enable1}
+vinject2 inject2 0 {vdd*enable2}
 
-* reference buffer and oscillator
+* reference buffer, bias and ring
 xref vddr vss ref_in vss ref_clk ref_p ref_n ref_buffer
 xbias vddr vss sleep vbn bias
-xdac vddr vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 vring fine_dac
 xring vddr vss vring vbn sleep b0 b1 b2 b3 b4 inj1 inj2 ref_p ref_n repa_p repa_n repb_p repb_n
 + s1p s1n s2p s2n s3p s3n ring_core
 
 * replica receivers and pulses
 xrxa vddb vss repa_p repa_n sleep trig_a phase_buffer
 xrxb vddb vss repb_p repb_n sleep trig_b phase_buffer
-xpulse1 vddr vss trig_a inject inj1 pulse_gen
-xpulse2 vddr vss trig_b inject inj2 pulse_gen
+xpulse1 vddr vss trig_a inject1 inj1 pulse_gen
+xpulse2 vddr vss trig_b inject2 inj2 pulse_gen
 
 * phases and taps, four buffer inputs on every ring node
 xph0 vddb vss s1p s1n sleep ph0 phase_buffer
@@ -110,7 +93,6 @@ xtap3 vddb vss s1n s1p sleep tap3 phase_buffer
 xtap4 vddb vss s2p s2n sleep tap4 phase_buffer
 xtap5 vddb vss s3n s3p sleep tap5 phase_buffer
 
-* loads
 * sampling flops on the phases
 cph0 ph0 vss 20f
 cph1 ph1 vss 20f
@@ -118,6 +100,7 @@ cph2 ph2 vss 20f
 cph3 ph3 vss 20f
 cph4 ph4 vss 20f
 cph5 ph5 vss 20f
+
 * the divider's clock mux gates on tap2 and tap5, the aligner's flop input on tap5
 xload2p load2 tap2 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 xload2n load2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
@@ -125,12 +108,12 @@ xload5p load5 tap5 vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.243
 xload5n load5 tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 xflop5p flop5 tap5 vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 xflop5n flop5 tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+
 * the aligner's restart clock on trig_a and its pol clock on trig_b
 xalignp align trig_a vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 xalignn align trig_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 xsamplep sample trig_b vddb vddb sky130_fd_pr__pfet_01v8 w=0.84 l=0.19 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 xsamplen sample trig_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-* logic clock
 cref_clk ref_clk vss 20f
 
 * wire, as in the analog top
@@ -159,243 +142,58 @@ cw_align align vss 1f
 cw_vring vring vss 10f
 cw_vbn vbn vss 10f
 
-* kick: stage 1 split, stage 3 at mid rail
-.ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=0.55 v(s3n)=0.55
-
-* Off band plates start where a long run leaves them, at 0.95 of their node.
-* From 0 V they are pumped through the off switch and the ring reads up to
-* 0.4% slow, which is as large as the search's fine steps.
-.ic v(xring.xst1.xbkn.m0)=1.045 v(xring.xst1.xbkn.m1)=1.045 v(xring.xst1.xbkn.m2)=1.045
-+ v(xring.xst1.xbkn.m3)=1.045 v(xring.xst1.xbkn.m4)=1.045
-.ic v(xring.xst2.xbkp.m0)=1.045 v(xring.xst2.xbkp.m1)=1.045 v(xring.xst2.xbkp.m2)=1.045
-+ v(xring.xst2.xbkp.m3)=1.045 v(xring.xst2.xbkp.m4)=1.045
-.ic v(xring.xst3.xbkp.m0)=0.52 v(xring.xst3.xbkp.m1)=0.52 v(xring.xst3.xbkp.m2)=0.52
-+ v(xring.xst3.xbkp.m3)=0.52 v(xring.xst3.xbkp.m4)=0.52
-.ic v(xring.xst3.xbkn.m0)=0.52 v(xring.xst3.xbkn.m1)=0.52 v(xring.xst3.xbkn.m2)=0.52
-+ v(xring.xst3.xbkn.m3)=0.52 v(xring.xst3.xbkn.m4)=0.52
-
+@START@
 }]
 }
 
-# the search runs on the corner's models with mismatch switched off, so that
-# every sample of a corner starts from the same codes
-proc search_deck {} {
-    global search_bands fine_slope fref ratios
-    set targets [join [lmap ratio $ratios {expr {$ratio * $fref}}] " "]
-    return "phases: code search of the corner\n[circuit]\n[string map [list @BAND_A@ [lindex $search_bands 0] \
-        @BAND_B@ [lindex $search_bands 1] @SLOPE@ $fine_slope @TARGETS@ $targets] {.control
-set num_threads=1
-option noinit
-save v(s1p) v(s1n)
-alterparam mc_mm_switch=0
-alterparam t_inject=1
-
-* vectors set inside the loops are made here, since a vector made after a
-* tran lives in that tran's plot
-compose targets values @TARGETS@
-let bands = vector(3)
-let fines = vector(3)
-let band_try = 0
-let fine_try = 0
-let f_meas = 0
-let mhz = 0
-let f_a = 0
-let f_b = 0
-let code = 0
-let a = 0
-let c = 0
-let k = 0
-let t_first = 0
-let t_last = 0
-
-* band fit at mid fine
-let band_try = @BAND_A@
-let fine_try = 512
-let step = 0
-while step lt 2
-  if step eq 1
-    let band_try = @BAND_B@
-  end
-  alterparam band=$&band_try
-  alterparam fine=$&fine_try
-  reset
-  tran 20p 12n
-  let vd = v(s1p) - v(s1n)
-  meas tran t_first when vd=0 rise=4
-  meas tran t_last when vd=0 rise=6
-  let f_meas = 2/(t_last - t_first)
-  let mhz = f_meas/1e6
-  echo search_mhz = $&mhz
-  if step eq 0
-    let f_a = f_meas
-  else
-    let f_b = f_meas
-  end
-  let step = step + 1
-end
-let c = (1/f_b - 1/f_a)/(@BAND_B@ - @BAND_A@)
-let a = 1/f_a - c*@BAND_A@
-
-* each target: band from the fit, then two fine steps
-let k = 0
-while k lt 3
-  let band_try = floor((1/targets[k] - a)/c + 0.5)
-  if band_try lt 0
-    let band_try = 0
-  end
-  if band_try gt 31
-    let band_try = 31
-  end
-  let fine_try = 512
-  let step = 0
-  while step lt 2
-    alterparam band=$&band_try
-    alterparam fine=$&fine_try
-    reset
-    tran 20p 12n
-    let vd = v(s1p) - v(s1n)
-    meas tran t_first when vd=0 rise=4
-    meas tran t_last when vd=0 rise=6
-    let f_meas = 2/(t_last - t_first)
-    let mhz = f_meas/1e6
-    echo search_mhz = $&mhz
-    let code = floor(fine_try + (targets[k]/f_meas - 1)/@SLOPE@ + 0.5)
-    let code = code*(code gt 0)
-    let code = code + (1023 - code)*(code gt 1023)
-    let fine_try = code
-    let step = step + 1
-  end
-  let bands[k] = band_try
-  let fines[k] = fine_try
-  let k = k + 1
-end
-let code = bands[0]
-echo code_band_8 = $&code
-let code = fines[0]
-echo code_fine_8 = $&code
-let code = bands[1]
-echo code_band_7 = $&code
-let code = fines[1]
-echo code_fine_7 = $&code
-let code = bands[2]
-echo code_band_6 = $&code
-let code = fines[2]
-echo code_fine_6 = $&code
-.endc
-.end
-}]"
-}
-
-# Two fine steps on the sample's own 800 MHz ring give the fine shift of this
-# sample, and each other ratio takes one more step from its corner code moved
-# by that shift. Then one transient a ratio, saving only the phases and the
-# ring nodes that drive them.
-proc sample_deck {codes} {
-    global fine_slope inject_on inject_low stop step ratios
-    set nodes {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n)}
-    set text "phases: ring, buffers and pulse path, free-running and locked\n[circuit]\n"
-    append text [string map [list @SLOPE@ $fine_slope @STEP@ $step \
-        @BANDS@ [join [lmap ratio $ratios {dict get $codes band_$ratio}] " "] \
-        @FINES@ [join [lmap ratio $ratios {dict get $codes fine_$ratio}] " "] \
-        @TARGETS@ [join [lmap ratio $ratios {expr {$ratio * 100e6}}] " "]] {.control
-set num_threads=1
-option noinit
-set wr_singlescale
-set wr_vecnames
-compose bands values @BANDS@
-compose fines values @FINES@
-compose targets values @TARGETS@
-let f_meas = 0
-let mhz = 0
-let shift = 0
-let code = 0
-let band = 0
-let k = 0
-let steps = 0
-let step = 0
-let t_first = 0
-let t_last = 0
-
-* fine steps of this sample
-let k = 0
-while k lt 3
-  let steps = 1
-  if k eq 0
-    let steps = 2
-  end
-  let step = 0
-  while step lt steps
-    let code = fines[k] + shift
-    let code = code*(code gt 0)
-    let code = code + (1023 - code)*(code gt 1023)
-    let band = bands[k]
-    alterparam band=$&band
-    alterparam fine=$&code
-    alterparam t_inject=1
-    reset
-    save v(s1p) v(s1n)
-    tran @STEP@ 8n
-    let vd = v(s1p) - v(s1n)
-    meas tran t_first when vd=0 rise=2
-    meas tran t_last when vd=0 rise=5
-    let f_meas = 3/(t_last - t_first)
-    let mhz = f_meas/1e6
-    echo trim_mhz = $&mhz
-    let code = code + floor((targets[k]/f_meas - 1)/@SLOPE@ + 0.5)
-    if k eq 0
-      let shift = code - fines[0]
-    end
-    let step = step + 1
-  end
-  let code = code*(code gt 0)
-  let code = code + (1023 - code)*(code gt 1023)
-  let fines[k] = code
-  let k = k + 1
-end
-echo fine_shift = $&shift
-}]
-    set index 0
-    foreach ratio $ratios {
-        set start [expr {$ratio == 8 ? $inject_on : $inject_low}]
-        append text [string map [list @N@ $ratio @K@ $index @BAND@ [dict get $codes band_$ratio] \
-            @INJECT@ $start @STEP@ $step @STOP@ [dict get $stop $ratio] @NODES@ [join $nodes " "]] {
-* N = @N@
-let code = fines[@K@]
-echo fine_@N@ = $&code
-alterparam band=@BAND@
-alterparam fine=$&code
-alterparam t_inject=@INJECT@
-reset
-save @NODES@
-tran @STEP@ @STOP@
-wrdata phases_@N@.txt @NODES@
-}]
-        incr index
+# A cold start: stage 1 split, stage 3 near mid rail, off band plates where a
+# long run leaves them (from 0 V they pump through the off switch and the ring
+# reads up to 0.4% slow). At ss some kicks leave an operating point from which
+# the first time step fails, so each variant moves stage 3 a little.
+proc cold_start {{variant 0}} {
+    set middle [lindex {0.55 0.5 0.6 0.45} $variant]
+    set lines [list ".ic v(s1p)=0 v(s1n)=1.1 v(s2p)=1.1 v(s2n)=0 v(s3p)=$middle v(s3n)=$middle"]
+    foreach {stage bank level} {1 n 1.045 2 p 1.045 3 p 0.52 3 n 0.52} {
+        lappend lines ".ic [join [lmap plate {0 1 2 3 4} {format v(xring.xst%d.xbk%s.m%d)=%s $stage $bank $plate $level}]]"
     }
-    append text ".endc\n.end\n"
-    return $text
+    # Newton can settle a buffer on the feedback resistor's second solution
+    # (fb near 74 V), so every fb is guided to its working range.
+    set buffers {xrxa xrxb xph0 xph1 xph2 xph3 xph4 xph5 xtap0 xtap1 xtap2 xtap3 xtap4 xtap5}
+    lappend lines ".nodeset [join [lmap buffer $buffers {format v(%s.fb)=0.6 $buffer}]]"
+    return [join $lines \n]
 }
 
-proc systematic_deck {} {
-    return "phases: fastest codes, free-running\n[circuit]\n.control
-set num_threads=1
-option noinit
-alterparam band=0
-alterparam fine=1023
-alterparam t_inject=1
-reset
-save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)
-tran 20p 36n
-set wr_singlescale
-set wr_vecnames
-wrdata phases_8.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)
-.endc
-.end
-"
+# a cold-started run, tried again from the next kick when its first step fails
+proc cold_run {name script} {
+    for {set variant 0} {$variant < 4} {incr variant} {
+        uplevel 1 [list set start [cold_start $variant]]
+        set text [uplevel 1 $script]
+        if {![catch {ngspice $name $text} output]} {
+            return $output
+        }
+        if {![string match "*Timestep too small*" $output]} {
+            error $output
+        }
+        puts "  $name: first step failed from kick $variant, trying the next"
+    }
+    error "$name failed from every kick"
+}
+
+# reference source text: low at 0, then 50 ps edges at each rise and 5 ns later
+proc reference {rises} {
+    global vdd
+    set points {0 0}
+    foreach rise $rises {
+        foreach {time level} [list $rise 0 [expr {$rise + 50e-12}] $vdd [expr {$rise + 5e-9}] $vdd \
+                [expr {$rise + 5.05e-9}] 0] {
+            lappend points "{scale*[format %.6e $time]}" $level
+        }
+    }
+    return [join $points " "]
 }
 
 proc ngspice {name text} {
-    global folder env
+    global folder env cpu_seconds
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     close $handle
@@ -411,15 +209,15 @@ proc ngspice {name text} {
     set failed [catch {exec bash -c {ngspice -b "$1" > "$2" 2>&1; status=$?; times > "$2.cpu"; exit $status} \
                            phases $path $log} message]
     cd $here
-    global cpu_seconds
-    set cpu_seconds 0
+    set seconds 0
     if {![catch {open $log.cpu} handle]} {
         set lines [split [string trim [read $handle]] \n]
         close $handle
         if {[regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s} [lindex $lines end] -> um us sm ss]} {
-            set cpu_seconds [expr {60 * $um + $us + 60 * $sm + $ss}]
+            set seconds [expr {60 * $um + $us + 60 * $sm + $ss}]
         }
     }
+    set cpu_seconds [expr {$cpu_seconds + $seconds}]
     set handle [open $log]
     set output [read $handle]
     close $handle
@@ -427,12 +225,13 @@ proc ngspice {name text} {
         error "ngspice $name failed: [string range $message 0 300]; see $log"
     }
     foreach line [split $output \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|interrupted due to error|no such vector} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|interrupted due to error|no such vector|measure.*failed} $line]} {
             error "ngspice $name: [string trim $line]; see $log"
         }
     }
     return $output
 }
+set cpu_seconds 0
 
 proc values {output} {
     set result {}
@@ -444,154 +243,538 @@ proc values {output} {
     return $result
 }
 
-# The corner's codes are kept beside the samples' folders under a key of the
-# netlist, the models without their seed and the search deck, and are searched
-# again whenever the key differs.
-proc corner_codes {} {
-    global env folder ratios cpu_seconds
-    set handle [open $env(SIGNOFF_HEADER)]
-    set header [regsub -all -line {^.*\y(seed|sample)\y.*$} [read $handle] ""]
-    close $handle
-    set handle [open $env(SIGNOFF_NETLIST)]
-    set netlist [read $handle]
-    close $handle
-    set deck [search_deck]
-    set paths [list $env(SIGNOFF_HEADER) header $env(SIGNOFF_NETLIST) netlist]
-    set key [lindex [exec sha256sum << "$header\n$netlist\n[string map $paths $deck]"] 0]
-    set path [file join [file dirname $folder] codes_$env(SIGNOFF_CORNER).txt]
-
-    if {[file exists $path]} {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        set codes [spacing::read_codes $text $ratios]
-        if {[dict get $codes key] eq $key} {
-            return $codes
-        }
+proc value {found name} {
+    if {![dict exists $found $name]} {
+        error "the run printed no $name"
     }
-
-    set found [values [ngspice search $deck]]
-    set text "key = $key\n"
-    foreach ratio $ratios {
-        foreach kind {band fine} {
-            if {![dict exists $found code_${kind}_$ratio]} {
-                error "the search printed no $kind code for N = $ratio"
-            }
-            set value [lindex [dict get $found code_${kind}_$ratio] end]
-            if {![string is double -strict $value]} {
-                error "the search printed $kind code \"$value\" for N = $ratio"
-            }
-            append text "${kind}_$ratio = [expr {int(round($value))}]\n"
-        }
+    set value [lindex [dict get $found $name] end]
+    if {![string is double -strict $value]} {
+        error "the run printed $name = \"$value\""
     }
-    puts "search_cpu_s = [format %.1f $cpu_seconds]"
-    set temporary $path.[pid]
-    set handle [open $temporary w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $temporary $path
-    return [spacing::read_codes $text $ratios]
+    return $value
 }
 
-# rising edges of the six phases, and of their buffers' inputs
-proc edges {path} {
+# the cells without their comments, which name the bench, and the circuit
+proc netlist_key {} {
+    global env
+    set handle [open $env(SIGNOFF_NETLIST)]
+    set netlist [join [lmap line [split [read $handle] \n] {expr {[string match {\**} $line] ? [continue] : $line}}] \n]
+    close $handle
+    set text [string map [list $env(SIGNOFF_HEADER) header $env(SIGNOFF_NETLIST) netlist] [circuit {0 0}]]
+    return [lindex [exec sha256sum << "$netlist\n$text"] 0]
+}
+
+proc load_preset {ratio} {
+    global presets corner
+    set path [file join $presets ${corner}_$ratio.txt]
+    if {![file exists $path]} {
+        error "no preset $path: run tclsh benches/phases.tcl preset at $corner (make phases-preset CORNER=$corner)"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set preset [spacing::read_preset $text {key band i_dac v_dac r_dac pulse_delay start_phase ring_period}]
+    if {[dict get $preset key] ne [netlist_key]} {
+        error "the preset $path was made from other circuits: run the preset again at $corner\
+            (make phases-preset CORNER=$corner)"
+    }
+    set start {}
+    foreach line [split $text \n] {
+        if {[string match .ic* $line] || [string match +* $line]} {
+            lappend start $line
+        }
+    }
+    if {![llength $start]} {
+        error "the preset $path holds no initial conditions"
+    }
+    dict set preset start [join $start \n]
+    return $preset
+}
+
+# rising edges of the six phases, their buffers' inputs, the pulse 1 starts
+# and the stage 1 difference
+proc waveforms {path} {
     global vdd phase_inputs
     set data [measure::read_wrdata $path]
     set time [dict get $data time]
     set outputs [lmap k {0 1 2 3 4 5} {measure::crossings $time [dict get $data v(ph$k)] [expr {$vdd / 2.0}] rise}]
-    if {![dict exists $data v(s1p)]} {
-        return [list $outputs {}]
-    }
     set inputs {}
     foreach pair $phase_inputs {
         lassign $pair plus minus
         set difference [lmap a [dict get $data v($plus)] b [dict get $data v($minus)] {expr {$a - $b}}]
         lappend inputs [measure::crossings $time $difference 0.0 rise]
     }
-    return [list $outputs $inputs]
+    set pulses [measure::crossings $time [dict get $data v(inj1)] [expr {$vdd / 2.0}] rise]
+    set stage1 [lmap a [dict get $data v(s1p)] b [dict get $data v(s1n)] {expr {$a - $b}}]
+    return [dict create time $time outputs $outputs inputs $inputs pulses $pulses stage1 $stage1]
 }
 
 proc ps {values} {
     lmap value $values {format %.2f [expr {$value * 1e12}]}
 }
 
-if {[catch {
-    if {$mode eq "systematic"} {
-        ngspice phases [systematic_deck]
-        puts "cpu_s = [format %.1f $cpu_seconds]"
-        lassign [edges [file join $folder phases_8.txt]] outputs
-        set span [spacing::window [lindex $outputs 0] $free_start 24]
-        set result [spacing::errors $outputs [expr {[dict get $span first] - [dict get $span period] / 4.0}] 24 \
-            [dict get $span period]]
-        puts "fastest_mhz = [format %.2f [expr {1e-6 / [dict get $span period]}]]"
-        puts "systematic_spacing_ps = [format %.3f [expr {abs([dict get $result worst]) * 1e12}]]"
-        puts "systematic spacing errors (ps): [ps [dict get $result errors]]"
-        exit 0
-    }
+proc saved {} {
+    return {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(inj1)}
+}
 
-    set codes [corner_codes]
-    set found [values [ngspice phases [sample_deck $codes]]]
-    puts "cpu_s = [format %.1f $cpu_seconds]"
-    foreach name {trim_mhz fine_shift} {
-        if {![dict exists $found $name]} {
-            error "the sample's fine step printed no $name"
+# Timeline of a run that starts from the preset state, a half ring period
+# after a pulse in the rise state. Each state gets four pulses: a reference
+# cycle to settle from the first, then the settled pair, which ends just after
+# the fourth. Without a free start the preset state stands for the first of
+# the rise state's pulses. With it, the first reference period is two ring
+# periods longer, so that eight cycles run free before the first pulse. The
+# fall state follows when the reference moves half a ring period.
+proc timeline {preset free} {
+    global fref
+    set period [expr {1.0 / $fref}]
+    set ring [dict get $preset ring_period]
+    set delay [dict get $preset pulse_delay]
+    set first [expr {$period - [dict get $preset start_phase]}]
+    set shifts {}
+    if {$free} {
+        dict set shifts 0 [expr {2.0 * $ring}]
+        set indices {0 1 2 3}
+    } else {
+        set indices {-1 0 1 2}
+    }
+    set next [expr {[lindex $indices end] + 1}]
+    dict set shifts $next [expr {$ring / 2.0}]
+    set count [expr {$next + 4}]
+    set rises [spacing::reference_rises $first $period $count $shifts]
+    set pulses [list rise [lmap index $indices {
+        expr {$index < 0 ? $first + $delay - $period : [lindex $rises $index] + $delay}
+    }]]
+    lappend pulses fall [lmap rise [lrange $rises $next end] {expr {$rise + $delay}}]
+    return [dict create rises $rises pulses $pulses]
+}
+
+# The reference cycles of one state, each from the first phase 0 edge half a
+# ring period after one of the state's pulses but the last. The last two are
+# the settled pair.
+proc locked_part {data ratio expected state label {scale 1.0}} {
+    global tolerance fref
+    set ring [expr {$scale / ($ratio * $fref)}]
+    set found {}
+    foreach pulse $expected {
+        if {$pulse < 0} {
+            continue
         }
+        set near [lmap time [dict get $data pulses] {expr {abs($time - $pulse) < $ring / 4.0 ? $time : [continue]}}]
+        if {[llength $near] != 1} {
+            error "$label: [llength $near] pulses near [ps $pulse] ps, one expected"
+        }
+        lappend found [lindex $near 0]
     }
-    set trims [dict get $found trim_mhz]
-    if {[llength $trims] != 4} {
-        error "the fine steps printed [llength $trims] frequencies, 4 expected"
+    set states [spacing::lock_states [dict get $data time] [dict get $data stage1] $found $ring]
+    if {[lsort -unique $states] ne $state} {
+        error "$label: the ring is locked in states $states, $state expected"
     }
-    puts "corner_codes_mhz = [format %.2f [lindex $trims 0]]"
-    puts "fine_shift = [dict get $found fine_shift]"
-    puts "trim runs (MHz): [lmap value $trims {format %.2f $value}]"
-    foreach ratio $ratios {
-        puts "band_$ratio = [dict get $codes band_$ratio]"
-        puts "fine_$ratio = [lindex [dict get $found fine_$ratio] end]"
+    set first [expr {[lindex $expected 0] < 0 ? [lindex $expected 0] : [lindex $found 0]}]
+    set start [expr {$first + 0.5 * $ring}]
+    set count [expr {[llength $expected] - 1}]
+    set phases [spacing::cycles [dict get $data outputs] $start $ratio $count]
+    set ring_part [spacing::cycles [dict get $data inputs] [expr {$start - 0.5 * $ring}] $ratio $count]
+    if {[dict get $phases last] > [lindex $found end] + 1.5 * $ring} {
+        error "$label: the settled pair ends [ps [expr {[dict get $phases last] - [lindex $found end]}]] ps after\
+            the state's last pulse"
     }
+    set detuning [expr {([dict get $phases period] / $ring - 1.0) * 100.0}]
+    puts "${label}_period_error_pct = [format %.4f $detuning]"
+    if {abs($detuning) > 0.05} {
+        error "$label: the ring is not locked, its period is [format %.3f $detuning]% from 1/(N fref)"
+    }
+    puts "  $label spacing errors, settled pair (ps): [ps [dict get $phases errors]]"
+    puts "  $label ring node spacing errors (ps): [ps [dict get $ring_part errors]]"
+    puts "  $label spacing errors by reference cycle (ps): [lmap cycle [dict get $phases each] {ps $cycle}]"
+    set agreement [dict get $phases agreement]
+    puts "${label}_agreement_ps = [format %.3f [expr {$agreement * 1e12}]]"
+    if {$agreement > $tolerance} {
+        error "$label: two reference cycles differ by [format %.2f [expr {$agreement * 1e12}]] ps, not settled"
+    }
+    return [expr {abs([dict get $phases worst])}]
+}
+
+proc free_part {data ratio end} {
+    set ring [expr {1.0 / ($ratio * $::fref)}]
+    set result [spacing::parts [dict get $data outputs] [dict get $data inputs] [expr {0.1 * $ring}] 8]
+    if {[dict get $result last] >= $end - 0.2 * $ring} {
+        error "the free-running window ends at [ps [dict get $result last]] ps, after the first pulse"
+    }
+    set early [lmap pulse [dict get $data pulses] {expr {$pulse < $end - $ring ? $pulse : [continue]}}]
+    if {[llength $early]} {
+        error "pulses at [ps $early] ps before injection was due"
+    }
+    set detuning [expr {([dict get $result period] * $ratio * $::fref - 1.0) * 100.0}]
+    puts "free_detuning_pct = [format %.3f $detuning]"
+    puts "  free spacing errors (ps): [ps [dict get $result phases errors]]"
+    puts "  free ring node spacing errors (ps): [ps [dict get $result ring errors]]"
+    if {abs($detuning) > 1.0} {
+        error "the free-running ring is [format %.2f $detuning]% from N fref"
+    }
+    puts "ring_spacing_free_ps = [format %.3f [expr {abs([dict get $result ring worst]) * 1e12}]]"
+    return [expr {abs([dict get $result phases worst])}]
+}
+
+proc preset_parameters {preset} {
+    set lines {}
+    foreach name {band i_dac v_dac r_dac} {
+        lappend lines "alterparam $name=[dict get $preset $name]"
+    }
+    return [join $lines \n]
+}
+
+# one sample at one ratio: both lock states, and at 800 MHz the free ring first
+proc sample {ratio} {
+    global folder step
+    set preset [load_preset $ratio]
+    set free [expr {$ratio == 8}]
+    set plan [timeline $preset $free]
+    set last [lindex [dict get $plan pulses] end end]
+    set stop [expr {$last + 2.0 * [dict get $preset ring_period]}]
+    set text "phases: ring, buffers and pulse path at N = $ratio, both lock states\n"
+    append text [circuit [reference [dict get $plan rises]] [dict get $preset start]]
+    append text ".control\nset num_threads=1\noption noinit\nset wr_singlescale\nset wr_vecnames\n"
+    append text "[preset_parameters $preset]\nreset\nsave [join [saved] " "]\n"
+    append text "tran $step [format %.6e $stop] 0 $step\nwrdata phases_$ratio.txt [join [saved] " "]\n.endc\n.end\n"
+    ngspice phases_$ratio $text
+    set data [waveforms [file join $folder phases_$ratio.txt]]
 
     set figures {}
-    set unlocked {}
+    if {$free} {
+        dict set figures free [free_part $data $ratio [lindex [dict get $plan pulses] 1 0]]
+    }
+    foreach {state pulses} [dict get $plan pulses] {
+        dict set figures $state [locked_part $data $ratio $pulses $state locked_${ratio}_$state]
+    }
+    return $figures
+}
+
+proc report_spacing {} {
+    global cpu_seconds
+    set figures [sample 8]
+    set locked [expr {max([dict get $figures rise], [dict get $figures fall])}]
+    puts "spacing_free_ps = [format %.3f [expr {[dict get $figures free] * 1e12}]]"
+    puts "spacing_locked_rise_ps = [format %.3f [expr {[dict get $figures rise] * 1e12}]]"
+    puts "spacing_locked_fall_ps = [format %.3f [expr {[dict get $figures fall] * 1e12}]]"
+    puts "spacing_locked_ps = [format %.3f [expr {$locked * 1e12}]]"
+    puts "spacing_error_ps = [format %.3f [expr {max([dict get $figures free], $locked) * 1e12}]]"
+    puts "cpu_s = [format %.1f $cpu_seconds]"
+}
+
+proc report_low {} {
+    global cpu_seconds
+    foreach ratio {7 6} {
+        set figures [sample $ratio]
+        set mhz [expr {$ratio * 100}]
+        puts "spacing_locked_${mhz}_rise_ps = [format %.3f [expr {[dict get $figures rise] * 1e12}]]"
+        puts "spacing_locked_${mhz}_fall_ps = [format %.3f [expr {[dict get $figures fall] * 1e12}]]"
+        puts "spacing_locked_${mhz}_ps = [format %.3f [expr {max([dict get $figures rise], [dict get $figures fall]) * 1e12}]]"
+    }
+    puts "cpu_s = [format %.1f $cpu_seconds]"
+}
+
+# Without mismatch, at 800 MHz: the reference period is scaled so that the
+# ring runs free at -0.13, 0 and +0.13% from N fref, with both pulses and
+# with pulse 1 alone, each from the preset state and settled over its first
+# two reference cycles.
+proc report_systematic {} {
+    global folder step cpu_seconds detunings fref
+    set preset [load_preset 8]
+    set ring [dict get $preset ring_period]
+    set period [expr {1.0 / $fref}]
+    set first [expr {$period - [dict get $preset start_phase]}]
+    set rises [spacing::reference_rises $first $period 5 {}]
+    set stop [expr {[lindex $rises end] + [dict get $preset pulse_delay] + 2.0 * $ring}]
+    set text "phases: ring, buffers and pulse path at N = 8, without mismatch, detuned\n"
+    append text [circuit [reference $rises] [dict get $preset start]]
+    append text ".control\nset num_threads=1\noption noinit\nset wr_singlescale\nset wr_vecnames\n"
+    append text "[preset_parameters $preset]\n"
+    set runs {}
+    foreach pulses {2 1} {
+        foreach detuning $detunings {
+            set name [format "%s_%s" [expr {$pulses == 2 ? "both" : "pulse1"}] [string map {- minus . p} $detuning]]
+            set scale [expr {1.0 + $detuning / 100.0}]
+            lappend runs $name $scale
+            append text "alterparam enable2=[expr {$pulses - 1}]\nalterparam scale=$scale\n"
+            append text "reset\nsave [join [saved] " "]\ntran $step [format %.6e [expr {$stop * $scale}]] 0 $step\n"
+            append text "wrdata $name.txt [join [saved] " "]\ndestroy all\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    ngspice systematic $text
+
+    set worst {}
+    foreach {name scale} $runs {
+        set data [waveforms [file join $folder $name.txt]]
+        set expected [lmap rise $rises {expr {$rise * $scale + [dict get $preset pulse_delay]}}]
+        set figure [expr {[locked_part $data 8 $expected rise $name $scale] * 1e12}]
+        puts "systematic_${name}_ps = [format %.3f $figure]"
+        dict lappend worst [lindex [split $name _] 0] $figure
+    }
+    puts "systematic_ps = [format %.3f [tcl::mathfunc::max {*}[dict get $worst both]]]"
+    puts "systematic_pulse1_ps = [format %.3f [tcl::mathfunc::max {*}[dict get $worst pulse1]]]"
+    puts "cpu_s = [format %.1f $cpu_seconds]"
+}
+
+# Preset of a corner, run without mismatch. The fine DAC and the bias are
+# solved at operating points over code and output voltage. The ring, fed from
+# their Norton equivalent, is searched for the band and current of each ratio
+# from free-running runs. A locked run from a cold start at each ratio then
+# moves its reference half a ring period, so that it holds both lock states,
+# and every node of the settled rise state is kept as the start of the
+# bench's runs.
+set dac_codes {0 128 256 384 512 640 768 896 1023}
+set dac_volts {1.0 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.6}
+
+proc dac_deck {} {
+    global dac_codes dac_volts
+    set bits {}
+    foreach bit {0 1 2 3 4 5 6 7 8 9} {
+        lappend bits "vf$bit f$bit 0 {vdd*bit(fine,$bit)}"
+    }
+    set text "phases: fine DAC output over code and voltage\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
+    append text [string map [list @BITS@ [join $bits \n]] {
+.func bit(value, place) {floor(value/pow(2, place)) - 2*floor(value/pow(2, place+1))}
+.param fine=512 v_out=1.15
+vsupply vdd 0 {vdd}
+vss vss 0 0
+vsleep sleep 0 0
+@BITS@
+xbias vdd vss sleep vbn bias
+xdac vdd vss vbn sleep f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 vring fine_dac
+vout vring 0 {v_out}
+.control
+set num_threads=1
+option noinit
+}]
+    foreach code $dac_codes {
+        foreach volt $dac_volts {
+            append text "alterparam fine=$code\nalterparam v_out=$volt\nreset\nop\n"
+            append text "let current = i(vout)\necho dac_${code}_[string map {. p} $volt] = \$&current\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# current of the DAC at a code and voltage, bilinear in the table
+proc dac_current {table code volt} {
+    global dac_codes dac_volts
+    foreach {axis value name} [list $dac_codes $code code $dac_volts $volt volt] {
+        set index [lsearch -real -sorted -bisect -increasing $axis $value]
+        set index [expr {min(max($index, 0), [llength $axis] - 2)}]
+        set low [lindex $axis $index]
+        set high [lindex $axis [expr {$index + 1}]]
+        set ${name}_index $index
+        set ${name}_weight [expr {double($value - $low) / ($high - $low)}]
+    }
+    set result 0.0
+    foreach {dc wc} [list 0 [expr {1 - $code_weight}] 1 $code_weight] {
+        foreach {dv wv} [list 0 [expr {1 - $volt_weight}] 1 $volt_weight] {
+            set c [lindex $dac_codes [expr {$code_index + $dc}]]
+            set v [lindex $dac_volts [expr {$volt_index + $dv}]]
+            set result [expr {$result + $wc * $wv * [dict get $table $c $v]}]
+        }
+    }
+    return $result
+}
+
+# code that gives a current at a voltage, by bisection over the table
+proc dac_code {table current volt} {
+    set low 0.0
+    set high 1023.0
+    if {$current < [dac_current $table $low $volt] || $current > [dac_current $table $high $volt]} {
+        error "[format %.4f [expr {$current * 1e3}]] mA at [format %.3f $volt] V is outside the fine DAC's range"
+    }
+    for {set k 0} {$k < 40} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[dac_current $table $middle $volt] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# free-running frequency and virtual supply of one band and current
+proc free_run {band current r_dac} {
+    global fref step search_count
+    incr search_count
+    set script [string map [list @BAND@ $band @CURRENT@ $current @R@ $r_dac @STEP@ $step] {
+        set text "phases: free-running ring, band @BAND@, @CURRENT@ A\n"
+        append text [circuit [reference [spacing::reference_rises 2e-9 1e-8 3 {}]] $start]
+        append text {.control
+set num_threads=1
+option noinit
+alterparam enable1=0
+alterparam enable2=0
+alterparam r_dac=@R@
+alterparam v_dac=1.15
+alterparam band=@BAND@
+alterparam i_dac=@CURRENT@
+reset
+save v(s1p) v(s1n) v(vring)
+tran @STEP@ 22n 0 @STEP@
+let vd = v(s1p) - v(s1n)
+meas tran t_first when vd=0 rise=4
+meas tran t_last when vd=0 rise=10
+meas tran volt avg v(vring) from=t_first to=t_last
+let mhz = 6/(t_last - t_first)/1e6
+echo free_mhz = $&mhz
+echo vring = $&volt
+.endc
+.end
+}
+    }]
+    set found [values [cold_run search_$search_count $script]]
+    return [list [value $found free_mhz] [value $found vring]]
+}
+set search_count 0
+
+# band from a fit of 1/f against the band code at the middle current, then
+# two currents far apart for the slope and two steps
+proc search {ratio r_dac i_low i_high i_middle} {
+    global fref band_fit
+    set target [expr {$ratio * $fref / 1e6}]
+    if {![info exists band_fit]} {
+        set a [lindex [free_run 4 $i_middle $r_dac] 0]
+        set b [lindex [free_run 16 $i_middle $r_dac] 0]
+        set slope [expr {(1.0 / $b - 1.0 / $a) / 12.0}]
+        set band_fit [list [expr {1.0 / $a - 4 * $slope}] $slope]
+    }
+    lassign $band_fit offset slope
+    set band [expr {min(max(int(round((1.0 / $target - $offset) / $slope)), 0), 31)}]
+    lassign [free_run $band $i_low $r_dac] f_low
+    lassign [free_run $band $i_high $r_dac] f_high
+    set gain [expr {($f_high - $f_low) / ($i_high - $i_low)}]
+    set current [expr {$i_low + ($target - $f_low) / $gain}]
+    lassign [free_run $band $current $r_dac] f_now
+    set current [expr {$current + ($target - $f_now) / $gain}]
+    lassign [free_run $band $current $r_dac] f_now volt
+    puts "  search N = $ratio: band $band, [format %.2f $f_low] and [format %.2f $f_high] MHz at the slope's\
+        currents, [format %.3f $f_now] MHz at the last"
+    return [list $band $current $f_now $volt]
+}
+
+proc run_preset {} {
+    global env fref ratios step folder dac_codes dac_volts presets corner cpu_seconds vdd
+    if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+        error "the preset is made without mismatch (--samples 0), not with seed $env(SIGNOFF_SEED)"
+    }
+
+    # fine DAC table
+    set found [values [ngspice dac [dac_deck]]]
+    set table {}
+    foreach code $dac_codes {
+        foreach volt $dac_volts {
+            dict set table $code $volt [value $found dac_${code}_[string map {. p} $volt]]
+        }
+    }
+    set r_guess [expr {0.1 / ([dac_current $table 512 1.1] - [dac_current $table 512 1.2])}]
+    puts "dac_middle_ma = [format %.4f [expr {[dac_current $table 512 1.15] * 1e3}]]"
+
+    # band and current of each ratio
+    set i_low [dac_current $table 256 1.15]
+    set i_high [dac_current $table 768 1.15]
+    set i_middle [dac_current $table 512 1.15]
     foreach ratio $ratios {
-        lassign [edges [file join $folder phases_$ratio.txt]] outputs inputs
-        set parts [list locked [dict get $locked_start $ratio] [expr {3 * $ratio}]]
-        if {$ratio == 8} {
-            set parts [linsert $parts 0 free $free_start 24]
-        }
-        foreach {part start cycles} $parts {
-            set result [spacing::parts $outputs $inputs $start $cycles]
-            set period [dict get $result period]
-            set ideal [expr {1.0 / ($ratio * $fref)}]
-            set detuning [expr {($period / $ideal - 1.0) * 100.0}]
-            if {$part eq "free"} {
-                if {[dict get $result last] >= $inject_on} {
-                    error "the ring gave fewer than $cycles cycles before the pulses"
-                }
-                puts "free_mhz = [format %.2f [expr {1e-6 / $period}]]"
-                if {abs($detuning) > 1.0} {
-                    error "the free-running ring is [format %.2f $detuning]% from 800 MHz"
-                }
-                set name free
-            } else {
-                puts "locked_detuning_${ratio}_pct = [format %.4f $detuning]"
-                if {abs($detuning) > 0.05} {
-                    lappend unlocked "the ring is not locked at N = $ratio: its period is [format %.3f $detuning]% from\
-                        1/(N fref)"
-                    continue
-                }
-                set name [expr {$ratio == 8 ? "locked" : "locked_[expr {$ratio * 100}]"}]
-            }
-            foreach {kind label} {phases "" ring ring_ buffers buffer_} {
-                set figure [expr {abs([dict get $result $kind worst]) * 1e12}]
-                puts "${label}spacing_${name}_ps = [format %.3f $figure]"
-                puts "  $kind spacing errors, $name (ps): [ps [dict get $result $kind errors]]"
-                dict set figures $label$name $figure
-            }
+        lassign [search $ratio $r_guess $i_low $i_high $i_middle] band i_run free_mhz volt
+        # the current that the Norton source gave at the run's own voltage
+        set i_dac [expr {$i_run + (1.15 - $volt) / $r_guess}]
+        set code [dac_code $table $i_dac $volt]
+        set r_dac [expr {0.1 / ([dac_current $table $code [expr {$volt - 0.05}]] - [dac_current $table $code [expr {$volt + 0.05}]])}]
+        dict set settings $ratio [dict create band $band i_dac $i_dac v_dac $volt r_dac $r_dac code $code free_mhz $free_mhz]
+        puts "preset_$ratio: band $band, [format %.4f [expr {$i_dac * 1e3}]] mA at [format %.4f $volt] V\
+            (fine code [format %.1f $code]), DAC output resistance [format %.0f $r_dac] ohm,\
+            free-running [format %.2f $free_mhz] MHz"
+        if {abs($free_mhz / ($ratio * $fref / 1e6) - 1.0) > 0.001} {
+            error "the search left N = $ratio at $free_mhz MHz"
         }
     }
-    if {[llength $unlocked]} {
-        error [join $unlocked "; "]
+
+    # both lock states from a cold start
+    set period [expr {1.0 / $fref}]
+    foreach ratio $ratios {
+        set ring [expr {1.0 / ($ratio * $fref)}]
+        set preset [dict get $settings $ratio]
+        set rises [spacing::reference_rises 2e-9 $period 10 [dict create 7 [expr {$ring / 2.0}]]]
+        set stop [expr {[lindex $rises end] + 9e-9}]
+        set script [string map [list @N@ $ratio] {
+            set text "phases: cold lock at N = @N@, both states\n"
+            append text [circuit [reference $rises] $start]
+            append text ".control\nset num_threads=1\noption noinit\n"
+            append text "[preset_parameters $preset]\nreset\ntran $step [format %.6e $stop] 0 $step\n"
+            append text "write lock_@N@.raw\n.endc\n.end\n"
+        }]
+        cold_run lock_$ratio $script
+        set raw [spacing::read_raw [file join $folder lock_$ratio.raw]]
+        set time [spacing::raw_vector $raw time]
+        set outputs [lmap k {0 1 2 3 4 5} {measure::crossings $time [spacing::raw_vector $raw ph$k] [expr {$vdd / 2.0}] rise}]
+        set pulses [measure::crossings $time [spacing::raw_vector $raw inj1] [expr {$vdd / 2.0}] rise]
+        set stage1 [lmap a [spacing::raw_vector $raw s1p] b [spacing::raw_vector $raw s1n] {expr {$a - $b}}]
+        set states [spacing::lock_states $time $stage1 $pulses $ring]
+        puts "lock_$ratio states: $states"
+
+        # the last rise pulse whose two reference cycles before it are settled
+        set last [lsearch -all -exact $states rise]
+        if {![llength $last]} {
+            error "N = $ratio locked in neither segment in the rise state"
+        }
+        set index [lindex $last end]
+        if {$index < 2 || [lindex $states [expr {$index - 2}]] ne "rise"} {
+            error "N = $ratio: fewer than three rise pulses in a row"
+        }
+        set pulse [lindex $pulses $index]
+        set pair [spacing::cycles $outputs [expr {[lindex $pulses [expr {$index - 2}]] + 0.5 * $ring}] $ratio 2]
+        set agreement [dict get $pair agreement]
+        set locked [expr {([dict get $pair period] / $ring - 1.0) * 100.0}]
+        puts "lock_$ratio: settled pair differs by [format %.3f [expr {$agreement * 1e12}]] ps, period error\
+            [format %.4f $locked]%, spacing errors [ps [dict get $pair errors]] ps"
+        if {$agreement > $::tolerance || abs($locked) > 0.02} {
+            error "N = $ratio is not settled in the rise state"
+        }
+        set rise [lindex [lmap edge $rises {expr {$edge < $pulse ? $edge : [continue]}}] end]
+        set delay [expr {$pulse - $rise}]
+        set moment [expr {$pulse + $ring / 2.0}]
+        set phase [expr {$moment - $rise}]
+        if {$phase < 5.2e-9 || $phase > $period - 0.2e-9} {
+            error "N = $ratio: the reference is not low a half ring period after pulse 1 ([ps $phase] ps after its rise)"
+        }
+        set state [spacing::raw_state $raw $moment]
+
+        set lines [list "* phases bench start at $corner, N = $ratio, generated by tclsh benches/phases.tcl preset" \
+            "* (signoff sim benches/blocks.toml phases --corner $corner --samples 0); do not edit" \
+            "key = [netlist_key]"]
+        foreach name {band i_dac v_dac r_dac} {
+            lappend lines "$name = [format %.6g [dict get $preset $name]]"
+        }
+        lappend lines "pulse_delay = [format %.6e $delay]" "start_phase = [format %.6e $phase]" \
+            "ring_period = [format %.6e $ring]" "* fine code [format %.1f [dict get $preset code]],\
+            free-running [format %.2f [dict get $preset free_mhz]] MHz"
+        set nodes [lsort [lmap name [dict keys $state] {expr {[string match *#* $name] ? [continue] : $name}}]]
+        foreach node $nodes {
+            lappend lines ".ic v($node)=[format %.6g [dict get $state $node]]"
+        }
+        file mkdir $presets
+        set path [file join $presets ${corner}_$ratio.txt]
+        set handle [open $path.[pid] w]
+        puts $handle [join $lines \n]
+        close $handle
+        file rename -force $path.[pid] $path
+        puts "preset_${ratio}_delay_ps = [format %.1f [expr {$delay * 1e12}]]"
+        puts "wrote $path ([llength $nodes] nodes)"
     }
-    puts "spacing_error_ps = [format %.3f [expr {max([dict get $figures free], [dict get $figures locked])}]]"
+    puts "cpu_s = [format %.1f $cpu_seconds]"
+}
+
+if {[catch {
+    switch $mode {
+        spacing {report_spacing}
+        low {report_low}
+        systematic {report_systematic}
+        preset {run_preset}
+    }
 } message]} {
     puts stderr "phases.tcl: $message"
     exit 1

@@ -1,7 +1,8 @@
 package require Tcl 8.6
 
 namespace eval spacing {
-    namespace export errors window parts read_codes
+    namespace export errors window parts cycles lock_states reference_rises read_raw raw_vector
+    namespace export raw_state read_preset
 }
 
 proc spacing::fail {message {caller errors}} {
@@ -139,34 +140,222 @@ proc spacing::parts {outputs inputs start cycles} {
         buffers [dict create errors $buffers worst [lindex $buffers $worst] worst_index $worst]]
 }
 
-# Codes of a corner as "name = value" lines: the key and a band and fine code
-# for each ratio, in their ranges.
-proc spacing::read_codes {text ratios} {
-    set codes {}
+# Spacing errors of consecutive reference cycles of ratio ring cycles each,
+# from the first phase 0 edge after start, over one mean ring period. The last
+# two cycles are the settled pair: agreement is the largest difference of one
+# spacing between them, and errors, worst and worst_index are their mean.
+proc spacing::cycles {outputs start ratio count} {
+    foreach {value name} [list $ratio ratio $count count] {
+        if {![string is integer -strict $value] || $value < 1} {
+            fail "$name must be a whole number above 0, not \"$value\"" cycles
+        }
+    }
+    if {$count < 2} {
+        fail "two reference cycles at least, not $count" cycles
+    }
+    if {[catch {llength $outputs} number] || $number != 6} {
+        fail "six edge lists needed" cycles
+    }
+    set span [window [lindex $outputs 0] $start [expr {$ratio * $count}]]
+    set period [dict get $span period]
+    set first [dict get $span first]
+
+    set each {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set t0 [expr {$first + ($cycle * $ratio - 0.25) * $period}]
+        lappend each [dict get [errors $outputs $t0 $ratio $period] errors]
+    }
+    set one [lindex $each end-1]
+    set two [lindex $each end]
+    set agreement 0.0
+    set mean {}
+    foreach a $one b $two {
+        set agreement [expr {max($agreement, abs($a - $b))}]
+        lappend mean [expr {($a + $b) / 2.0}]
+    }
+    set worst 0
+    for {set k 1} {$k < 6} {incr k} {
+        if {abs([lindex $mean $k]) > abs([lindex $mean $worst])} {
+            set worst $k
+        }
+    }
+    return [dict create each $each errors $mean worst [lindex $mean $worst] worst_index $worst \
+        agreement $agreement period $period first $first last [dict get $span last]]
+}
+
+# Lock state at each pulse, from the stage 1 difference (s1p - s1n) a quarter
+# ring period before it: rise where s1p is below s1n and the pulse meets its
+# rising crossing, fall where it meets the falling one.
+proc spacing::lock_states {times difference pulses period} {
+    if {[catch {llength $times} count] || $count < 2 || [catch {llength $difference} other] || $other != $count} {
+        fail "times and difference must be lists of equal length, two values at least" lock_states
+    }
+    if {![string is double -strict $period] || $period <= 0} {
+        fail "period must be a number above 0, not \"$period\"" lock_states
+    }
+    set previous -Inf
+    foreach time $times value $difference {
+        if {![string is double -strict $time] || ![string is double -strict $value] || $time < $previous} {
+            fail "times must ascend and values be numbers, not \"$time\" \"$value\"" lock_states
+        }
+        set previous $time
+    }
+    set states {}
+    foreach pulse $pulses {
+        if {![string is double -strict $pulse]} {
+            fail "pulse time is not a number: \"$pulse\"" lock_states
+        }
+        set time [expr {$pulse - $period / 4.0}]
+        set index [lsearch -real -sorted -bisect -increasing $times $time]
+        if {$index < 0 || $index >= $count - 1} {
+            fail "no waveform a quarter period before the pulse at [format %.6g $pulse] s" lock_states
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $difference $index]
+        set v1 [lindex $difference [expr {$index + 1}]]
+        set value [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0) : $v0}]
+        lappend states [expr {$value < 0 ? "rise" : "fall"}]
+    }
+    return $states
+}
+
+# Rising edges of the bench's reference: count edges one reference period
+# apart from first, each moved later by the sum of the shifts whose index is at
+# or below its own (shifts is a dict of edge index and delay).
+proc spacing::reference_rises {first period count shifts} {
+    foreach {value name} [list $first first $period period] {
+        if {![string is double -strict $value]} {
+            fail "$name is not a number: \"$value\"" reference_rises
+        }
+    }
+    if {$period <= 0} {
+        fail "period must be above 0" reference_rises
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        fail "count must be a whole number above 0, not \"$count\"" reference_rises
+    }
+    if {[catch {dict size $shifts}]} {
+        fail "shifts must be a dict of edge index and delay" reference_rises
+    }
+    dict for {index delay} $shifts {
+        if {![string is integer -strict $index] || ![string is double -strict $delay]} {
+            fail "shift \"$index $delay\" is not an edge index and a delay" reference_rises
+        }
+    }
+    set rises {}
+    for {set k 0} {$k < $count} {incr k} {
+        set time [expr {$first + $k * $period}]
+        dict for {index delay} $shifts {
+            if {$k >= $index} {
+                set time [expr {$time + $delay}]
+            }
+        }
+        lappend rises $time
+    }
+    return $rises
+}
+
+# An ngspice binary raw file of one real analysis: a dict of the variable
+# names, the point count and the data.
+proc spacing::read_raw {path} {
+    if {[catch {open $path rb} channel]} {
+        fail "cannot open $path" read_raw
+    }
+    set data [read $channel]
+    close $channel
+    set marker [string first "Binary:\n" $data]
+    if {$marker < 0} {
+        fail "$path has no binary section" read_raw
+    }
+    set header [string range $data 0 [expr {$marker - 1}]]
+    if {![regexp -line {^Flags:\s*real\s*$} $header]} {
+        fail "$path does not hold real data" read_raw
+    }
+    if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $header -> variables]
+        || ![regexp -line {^No\. Points:\s*(\d+)\s*$} $header -> points]} {
+        fail "$path gives no variable or point count" read_raw
+    }
+    set names {}
+    set listing [string range $header [string first "Variables:\n" $header] end]
+    foreach line [lrange [split $listing \n] 1 end] {
+        if {[regexp {^\s+(\d+)\s+(\S+)\s+\S+} $line -> index name]} {
+            if {$index != [llength $names]} {
+                fail "$path lists variable $index out of order" read_raw
+            }
+            lappend names [regsub {^v\((.*)\)$} $name {\1}]
+        }
+    }
+    if {[llength $names] != $variables || [lindex $names 0] ne "time"} {
+        fail "$path lists [llength $names] variables, not $variables starting with time" read_raw
+    }
+    set body [string range $data [expr {$marker + 8}] end]
+    if {[string length $body] < 8 * $variables * $points || $points < 2} {
+        fail "$path holds [string length $body] bytes of data, [expr {8 * $variables * $points}] expected" read_raw
+    }
+    return [dict create names $names points $points body $body]
+}
+
+proc spacing::raw_vector {raw name} {
+    set index [lsearch -exact [dict get $raw names] $name]
+    if {$index < 0} {
+        fail "no vector $name" raw_vector
+    }
+    set size [llength [dict get $raw names]]
+    set body [dict get $raw body]
+    set values {}
+    for {set point 0} {$point < [dict get $raw points]} {incr point} {
+        binary scan $body @[expr {8 * ($point * $size + $index)}]q value
+        lappend values $value
+    }
+    return $values
+}
+
+# every variable but time, interpolated at one time inside the run
+proc spacing::raw_state {raw time} {
+    set times [raw_vector $raw time]
+    set index [lsearch -real -sorted -bisect -increasing $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        fail "[format %.6g $time] s is outside the run" raw_state
+    }
+    set size [llength [dict get $raw names]]
+    set body [dict get $raw body]
+    binary scan $body @[expr {8 * $index * $size}]q$size row
+    binary scan $body @[expr {8 * ($index + 1) * $size}]q$size next
+    set t0 [lindex $row 0]
+    set t1 [lindex $next 0]
+    set weight [expr {($time - $t0) / ($t1 - $t0)}]
+    set state {}
+    foreach name [lrange [dict get $raw names] 1 end] a [lrange $row 1 end] b [lrange $next 1 end] {
+        dict set state $name [expr {$a + ($b - $a) * $weight}]
+    }
+    return $state
+}
+
+# A corner's preset as "name = value" lines, each a number, with the names
+# asked for all present. Lines that begin with * or .ic are skipped.
+proc spacing::read_preset {text names} {
+    set preset {}
     foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*" || [string match -nocase .ic* $line]
+                || [string index $line 0] eq "+"} {
             continue
         }
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            fail "unread line \"$line\"" read_codes
+        if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {
+            fail "unread line \"$line\"" read_preset
         }
-        dict set codes $name $value
+        if {$name ne "key" && ![string is double -strict $value]} {
+            fail "$name is not a number: \"$value\"" read_preset
+        }
+        dict set preset $name $value
     }
-    if {![dict exists $codes key] || ![regexp {^[0-9a-f]{64}$} [dict get $codes key]]} {
-        fail "no key" read_codes
-    }
-    foreach ratio $ratios {
-        foreach {kind top} {band 31 fine 1023} {
-            if {![dict exists $codes ${kind}_$ratio]} {
-                fail "no ${kind}_$ratio" read_codes
-            }
-            set value [dict get $codes ${kind}_$ratio]
-            if {![string is integer -strict $value] || $value < 0 || $value > $top} {
-                fail "${kind}_$ratio is not a code from 0 to $top: \"$value\"" read_codes
-            }
+    foreach name $names {
+        if {![dict exists $preset $name]} {
+            fail "no $name" read_preset
         }
     }
-    return $codes
+    return $preset
 }
 
 package provide spacing 1.0

@@ -174,35 +174,200 @@ test spacing-5.5 {five input lists fail} -body {
     spacing::parts $edges [lrange $edges 0 4] 1.5e-9 24
 } -returnCodes error -result {spacing::parts: six input edge lists needed}
 
-# read_codes: a corner's codes
+# cycles: reference cycles of a locked ring and their settled pair
+
+# phases whose spacing errors in ps change by drift for every reference cycle of 8 ring cycles
+proc drifting {errors drift cycles} {
+    set period 1.25e-9
+    set edges {{} {} {} {} {} {}}
+    set time 1e-9
+    for {set cycle 0} {$cycle <= $cycles + 1} {incr cycle} {
+        set reference [expr {$cycle / 8}]
+        set sum 0.0
+        for {set k 0} {$k < 6} {incr k} {
+            set list [lindex $edges $k]
+            lappend list $time
+            lset edges $k $list
+            set error [expr {[lindex $errors $k] + ($k == 5 ? -5 : 1) * $drift * $reference / 5.0}]
+            if {$k == 5} {
+                set error [expr {-$sum}]
+            }
+            set sum [expr {$sum + $error}]
+            set time [expr {$time + $period / 6.0 + $error * 1e-12}]
+        }
+    }
+    return $edges
+}
+
+test spacing-6.1 {each reference cycle and the mean of the last two} {
+    set result [spacing::cycles [phases {2 -1 0 0 -3 2} 40] 0.9e-9 8 3]
+    list [llength [dict get $result each]] [rounded [dict get $result errors]] \
+        [format %.3f [expr {[dict get $result worst] * 1e12}]] [dict get $result worst_index] \
+        [format %.3f [expr {[dict get $result agreement] * 1e12}]]
+} {3 {2.000 -1.000 0.000 0.000 -3.000 2.000} -3.000 4 0.000}
+
+test spacing-6.2 {a drift between the last two cycles is their agreement} {
+    set result [spacing::cycles [drifting {1 1 1 1 1 -5} 1.0 40] 0.9e-9 8 3]
+    list [rounded [lindex [dict get $result each] 0]] [format %.2f [expr {[dict get $result agreement] * 1e12}]]
+} {{1.000 1.000 1.000 1.000 1.000 -5.000} 1.00}
+
+test spacing-6.3 {the worst by size, larger one given second} {
+    dict get [spacing::cycles [phases {1 -2 0 0 0 1} 40] 0.9e-9 8 2] worst_index
+} 1
+
+test spacing-6.4 {the worst by size, larger one given first} {
+    dict get [spacing::cycles [phases {-3 2 0 0 0 1} 40] 0.9e-9 8 2] worst_index
+} 0
+
+test spacing-6.5 {one reference cycle is no pair} -body {
+    spacing::cycles [phases {0 0 0 0 0 0} 40] 0.9e-9 8 1
+} -returnCodes error -result {spacing::cycles: two reference cycles at least, not 1}
+
+test spacing-6.6 {too few ring cycles fail} -body {
+    spacing::cycles [phases {0 0 0 0 0 0} 12] 0.9e-9 8 2
+} -returnCodes error -match glob -result {spacing::window: fewer than 17 edges*}
+
+test spacing-6.7 {five phases fail} -body {
+    spacing::cycles [lrange [phases {0 0 0 0 0 0} 40] 0 4] 0.9e-9 8 2
+} -returnCodes error -result {spacing::cycles: six edge lists needed}
+
+# lock_states: which crossing of stage 1 the pulse meets
+
+# s1p - s1n of a 1.25 ns ring, rising through zero at 1 ns
+proc stage1 {} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set time [expr {$k * 10e-12}]
+        lappend times $time
+        lappend values [expr {sin(2 * acos(-1) * ($time - 1e-9) / 1.25e-9)}]
+    }
+    return [list $times $values]
+}
+
+test spacing-7.1 {pulses at rising and falling crossings} {
+    lassign [stage1] times values
+    spacing::lock_states $times $values {1.0e-9 1.625e-9 2.25e-9 2.875e-9} 1.25e-9
+} {rise fall rise fall}
+
+test spacing-7.2 {an inverted difference swaps the states} {
+    lassign [stage1] times values
+    spacing::lock_states $times [lmap value $values {expr {-$value}}] {1.0e-9 1.625e-9} 1.25e-9
+} {fall rise}
+
+test spacing-7.3 {a pulse before the waveform fails} -body {
+    lassign [stage1] times values
+    spacing::lock_states $times $values {0.2e-9} 1.25e-9
+} -returnCodes error -match glob -result {*no waveform a quarter period before*}
+
+test spacing-7.4 {a garbled value fails} -body {
+    lassign [stage1] times values
+    lset values 3 x
+    spacing::lock_states $times $values {1.0e-9} 1.25e-9
+} -returnCodes error -match glob -result {*must ascend and values be numbers*}
+
+test spacing-7.5 {unequal lengths fail} -body {
+    lassign [stage1] times values
+    spacing::lock_states $times [lrange $values 1 end] {1.0e-9} 1.25e-9
+} -returnCodes error -match glob -result {*equal length*}
+
+# reference_rises: the bench's reference timeline
+
+test spacing-8.1 {shifts add from their own edge on} {
+    lmap time [spacing::reference_rises 1e-9 10e-9 5 {1 2.5e-9 3 0.625e-9}] {format %.4f [expr {$time * 1e9}]}
+} {1.0000 13.5000 23.5000 34.1250 44.1250}
+
+test spacing-8.2 {no shift is a plain train} {
+    lmap time [spacing::reference_rises 2e-9 10e-9 3 {}] {format %.1f [expr {$time * 1e9}]}
+} {2.0 12.0 22.0}
+
+test spacing-8.3 {a garbled shift fails} -body {
+    spacing::reference_rises 1e-9 10e-9 3 {1 x}
+} -returnCodes error -match glob -result {*is not an edge index and a delay}
+
+test spacing-8.4 {a zero period fails} -body {
+    spacing::reference_rises 1e-9 0 3 {}
+} -returnCodes error -result {spacing::reference_rises: period must be above 0}
+
+# read_raw, raw_vector and raw_state: a binary raw file written here
+
+proc raw_file {path names points {flags real} {cut 0}} {
+    set header "Title: test\nDate: now\nPlotname: Transient Analysis\nFlags: $flags\n"
+    append header "No. Variables: [llength $names]\nNo. Points: [llength $points]\nVariables:\n"
+    set index 0
+    foreach name $names {
+        append header "\t$index\t$name\t[expr {$index ? "voltage" : "time"}]\n"
+        incr index
+    }
+    append header "Binary:\n"
+    set body ""
+    foreach point $points {
+        append body [binary format q* $point]
+    }
+    set handle [open $path wb]
+    puts -nonewline $handle $header[string range $body 0 end-$cut]
+    close $handle
+}
+
+set raw_path [file join [tcltest::temporaryDirectory] spacing_test.raw]
+
+test spacing-9.1 {a vector and the state between two points} {
+    raw_file $raw_path {time v(a) b#branch v(x.c)} {{0 0.0 1.0 0.5} {1e-9 1.0 3.0 0.7} {2e-9 1.5 2.0 0.9}}
+    set raw [spacing::read_raw $raw_path]
+    set state [spacing::raw_state $raw 1.25e-9]
+    list [spacing::raw_vector $raw a] [format %.3f [dict get $state a]] [format %.3f [dict get $state x.c]] \
+        [format %.3f [dict get $state b#branch]]
+} {{0.0 1.0 1.5} 1.125 0.750 2.750}
+
+test spacing-9.2 {a short file fails} -body {
+    raw_file $raw_path {time v(a)} {{0 0.0} {1e-9 1.0}} real 4
+    spacing::read_raw $raw_path
+} -returnCodes error -match glob -result {*bytes of data*}
+
+test spacing-9.3 {complex data fail} -body {
+    raw_file $raw_path {time v(a)} {{0 0.0} {1e-9 1.0}} complex
+    spacing::read_raw $raw_path
+} -returnCodes error -match glob -result {*does not hold real data}
+
+test spacing-9.4 {a state outside the run fails} -body {
+    raw_file $raw_path {time v(a)} {{0 0.0} {1e-9 1.0}}
+    spacing::raw_state [spacing::read_raw $raw_path] 2e-9
+} -returnCodes error -match glob -result {*outside the run}
+
+test spacing-9.5 {a missing vector fails} -body {
+    raw_file $raw_path {time v(a)} {{0 0.0} {1e-9 1.0}}
+    spacing::raw_vector [spacing::read_raw $raw_path] b
+} -returnCodes error -result {spacing::raw_vector: no vector b}
+
+test spacing-9.6 {no binary section fails} -body {
+    set handle [open $raw_path w]
+    puts $handle "Title: test\nFlags: real\nNo. Variables: 1\nNo. Points: 2\nValues:\n"
+    close $handle
+    spacing::read_raw $raw_path
+} -returnCodes error -match glob -result {*has no binary section}
+
+# read_preset: a corner's preset
 
 set key [string repeat 0123456789abcdef 4]
 
-test spacing-6.1 {codes read back} {
-    set codes [spacing::read_codes "key = $key\nband_8 = 9\nfine_8 = 242\nband_7 = 13\nfine_7 = 1023\n\nband_6 = 17\nfine_6 = 0\n" {8 7 6}]
-    list [dict get $codes band_7] [dict get $codes fine_7] [dict get $codes fine_6]
-} {13 1023 0}
+test spacing-10.1 {values read back, initial conditions and notes skipped} {
+    set preset [spacing::read_preset "* made here\nkey = $key\nband = 8\ni_dac = 1.9e-3\n.ic v(s1p)=0.2\n" {key band i_dac}]
+    list [dict get $preset band] [dict get $preset i_dac] [dict size $preset]
+} {8 1.9e-3 3}
 
-test spacing-6.2 {a missing code fails} -body {
-    spacing::read_codes "key = $key\nband_8 = 9\nfine_8 = 242\nband_7 = 13\nfine_7 = 300\nband_6 = 17\n" {8 7 6}
-} -returnCodes error -result {spacing::read_codes: no fine_6}
+test spacing-10.2 {a missing value fails} -body {
+    spacing::read_preset "key = $key\nband = 8\n" {key band r_dac}
+} -returnCodes error -result {spacing::read_preset: no r_dac}
 
-test spacing-6.3 {a fine code beyond ten bits fails} -body {
-    spacing::read_codes "key = $key\nband_8 = 9\nfine_8 = 1024\n" {8}
-} -returnCodes error -match glob -result {*fine_8 is not a code from 0 to 1023*}
+test spacing-10.3 {a garbled value fails} -body {
+    spacing::read_preset "key = $key\nband = 8x\n" {key band}
+} -returnCodes error -result {spacing::read_preset: band is not a number: "8x"}
 
-test spacing-6.4 {a garbled line fails} -body {
-    spacing::read_codes "key = $key\nband_8 9\nfine_8 = 242\n" {8}
+test spacing-10.4 {a garbled line fails} -body {
+    spacing::read_preset "key = $key\nband 8\n" {key band}
 } -returnCodes error -match glob -result {*unread line*}
 
-test spacing-6.5 {a fractional code fails} -body {
-    spacing::read_codes "key = $key\nband_8 = 9.5\nfine_8 = 242\n" {8}
-} -returnCodes error -match glob -result {*band_8 is not a code*}
-
-test spacing-6.6 {no key fails} -body {
-    spacing::read_codes "band_8 = 9\nfine_8 = 242\n" {8}
-} -returnCodes error -result {spacing::read_codes: no key}
-
+file delete $raw_path
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
