@@ -297,12 +297,12 @@ proc waveforms {path} {
     global vdd phase_inputs
     set data [measure::read_wrdata $path]
     set time [dict get $data time]
-    set outputs [lmap k {0 1 2 3 4 5} {measure::crossings $time [dict get $data v(ph$k)] [expr {$vdd / 2.0}] rise}]
+    set outputs [lmap k {0 1 2 3 4 5} {spacing::crossings $time [dict get $data v(ph$k)] [expr {$vdd / 2.0}]}]
     set inputs {}
     foreach pair $phase_inputs {
         lassign $pair plus minus
         set difference [lmap a [dict get $data v($plus)] b [dict get $data v($minus)] {expr {$a - $b}}]
-        lappend inputs [measure::crossings $time $difference 0.0 rise]
+        lappend inputs [spacing::crossings $time $difference 0.0]
     }
     set pulses [measure::crossings $time [dict get $data v(inj1)] [expr {$vdd / 2.0}] rise]
     set stage1 [lmap a [dict get $data v(s1p)] b [dict get $data v(s1n)] {expr {$a - $b}}]
@@ -372,8 +372,11 @@ proc locked_part {data ratio expected state label {scale 1.0}} {
     set first [expr {[lindex $expected 0] < 0 ? [lindex $expected 0] : [lindex $found 0]}]
     set start [expr {$first + 0.5 * $ring}]
     set count [expr {[llength $expected] - 1}]
-    set phases [spacing::cycles [dict get $data outputs] $start $ratio $count]
-    set ring_part [spacing::cycles [dict get $data inputs] [expr {$start - 0.5 * $ring}] $ratio $count]
+    if {[catch {spacing::cycles [dict get $data outputs] $start $ratio $count $tolerance} phases]} {
+        error "$label: $phases"
+    }
+    # the ring nodes' cycles are read whether or not they agree
+    set ring_part [spacing::cycles [dict get $data inputs] [expr {$start - 0.5 * $ring}] $ratio $count 1.0]
     if {[dict get $phases last] > [lindex $found end] + 1.5 * $ring} {
         error "$label: the settled pair ends [ps [expr {[dict get $phases last] - [lindex $found end]}]] ps after\
             the state's last pulse"
@@ -383,14 +386,13 @@ proc locked_part {data ratio expected state label {scale 1.0}} {
     if {abs($detuning) > 0.05} {
         error "$label: the ring is not locked, its period is [format %.3f $detuning]% from 1/(N fref)"
     }
-    puts "  $label spacing errors, settled pair (ps): [ps [dict get $phases errors]]"
-    puts "  $label ring node spacing errors (ps): [ps [dict get $ring_part errors]]"
     puts "  $label spacing errors by reference cycle (ps): [lmap cycle [dict get $phases each] {ps $cycle}]"
-    set agreement [dict get $phases agreement]
-    puts "${label}_agreement_ps = [format %.3f [expr {$agreement * 1e12}]]"
-    if {$agreement > $tolerance} {
-        error "$label: two reference cycles differ by [format %.2f [expr {$agreement * 1e12}]] ps, not settled"
-    }
+    puts "  $label spacing errors, settled pair from cycle [expr {[dict get $phases pair] + 1}] (ps):\
+        [ps [dict get $phases errors]]"
+    puts "  $label ring node spacing errors, same cycles (ps):\
+        [ps [lmap a [lindex [dict get $ring_part each] [dict get $phases pair]] \
+        b [lindex [dict get $ring_part each] [expr {[dict get $phases pair] + 1}]] {expr {($a + $b) / 2.0}}]]"
+    puts "${label}_agreement_ps = [format %.3f [expr {[dict get $phases agreement] * 1e12}]]"
     return [expr {abs([dict get $phases worst])}]
 }
 
@@ -710,7 +712,7 @@ proc run_preset {} {
         cold_run lock_$ratio $script
         set raw [spacing::read_raw [file join $folder lock_$ratio.raw]]
         set time [spacing::raw_vector $raw time]
-        set outputs [lmap k {0 1 2 3 4 5} {measure::crossings $time [spacing::raw_vector $raw ph$k] [expr {$vdd / 2.0}] rise}]
+        set outputs [lmap k {0 1 2 3 4 5} {spacing::crossings $time [spacing::raw_vector $raw ph$k] [expr {$vdd / 2.0}]}]
         set pulses [measure::crossings $time [spacing::raw_vector $raw inj1] [expr {$vdd / 2.0}] rise]
         set stage1 [lmap a [spacing::raw_vector $raw s1p] b [spacing::raw_vector $raw s1n] {expr {$a - $b}}]
         set states [spacing::lock_states $time $stage1 $pulses $ring]
@@ -726,13 +728,15 @@ proc run_preset {} {
             error "N = $ratio: fewer than three rise pulses in a row"
         }
         set pulse [lindex $pulses $index]
-        set pair [spacing::cycles $outputs [expr {[lindex $pulses [expr {$index - 2}]] + 0.5 * $ring}] $ratio 2]
-        set agreement [dict get $pair agreement]
+        set start [expr {[lindex $pulses [expr {$index - 2}]] + 0.5 * $ring}]
+        if {[catch {spacing::cycles $outputs $start $ratio 2 $::tolerance} pair]} {
+            error "N = $ratio is not settled in the rise state: $pair"
+        }
         set locked [expr {([dict get $pair period] / $ring - 1.0) * 100.0}]
-        puts "lock_$ratio: settled pair differs by [format %.3f [expr {$agreement * 1e12}]] ps, period error\
-            [format %.4f $locked]%, spacing errors [ps [dict get $pair errors]] ps"
-        if {$agreement > $::tolerance || abs($locked) > 0.02} {
-            error "N = $ratio is not settled in the rise state"
+        puts "lock_$ratio: settled pair differs by [format %.3f [expr {[dict get $pair agreement] * 1e12}]] ps,\
+            period error [format %.4f $locked]%, spacing errors [ps [dict get $pair errors]] ps"
+        if {abs($locked) > 0.02} {
+            error "N = $ratio is not locked in the rise state"
         }
         set rise [lindex [lmap edge $rises {expr {$edge < $pulse ? $edge : [continue]}}] end]
         set delay [expr {$pulse - $rise}]

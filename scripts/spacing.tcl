@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval spacing {
-    namespace export errors window parts cycles lock_states reference_rises read_raw raw_vector
+    namespace export errors window parts cycles crossings lock_states reference_rises read_raw raw_vector
     namespace export raw_state read_preset
 }
 
@@ -141,10 +141,11 @@ proc spacing::parts {outputs inputs start cycles} {
 }
 
 # Spacing errors of consecutive reference cycles of ratio ring cycles each,
-# from the first phase 0 edge after start, over one mean ring period. The last
-# two cycles are the settled pair: agreement is the largest difference of one
-# spacing between them, and errors, worst and worst_index are their mean.
-proc spacing::cycles {outputs start ratio count} {
+# from the first phase 0 edge after start, over one mean ring period. The
+# settled pair is the first two consecutive cycles whose errors all agree
+# within tolerance; errors, worst and worst_index are their mean, and pair is
+# the index of its first cycle.
+proc spacing::cycles {outputs start ratio count tolerance} {
     foreach {value name} [list $ratio ratio $count count] {
         if {![string is integer -strict $value] || $value < 1} {
             fail "$name must be a whole number above 0, not \"$value\"" cycles
@@ -152,6 +153,9 @@ proc spacing::cycles {outputs start ratio count} {
     }
     if {$count < 2} {
         fail "two reference cycles at least, not $count" cycles
+    }
+    if {![string is double -strict $tolerance] || $tolerance <= 0} {
+        fail "tolerance must be a number above 0, not \"$tolerance\"" cycles
     }
     if {[catch {llength $outputs} number] || $number != 6} {
         fail "six edge lists needed" cycles
@@ -165,14 +169,22 @@ proc spacing::cycles {outputs start ratio count} {
         set t0 [expr {$first + ($cycle * $ratio - 0.25) * $period}]
         lappend each [dict get [errors $outputs $t0 $ratio $period] errors]
     }
-    set one [lindex $each end-1]
-    set two [lindex $each end]
-    set agreement 0.0
-    set mean {}
-    foreach a $one b $two {
-        set agreement [expr {max($agreement, abs($a - $b))}]
-        lappend mean [expr {($a + $b) / 2.0}]
+    set closest Inf
+    for {set pair 0} {$pair < $count - 1} {incr pair} {
+        set agreement 0.0
+        foreach a [lindex $each $pair] b [lindex $each [expr {$pair + 1}]] {
+            set agreement [expr {max($agreement, abs($a - $b))}]
+        }
+        set closest [expr {min($closest, $agreement)}]
+        if {$agreement <= $tolerance} {
+            break
+        }
     }
+    if {$agreement > $tolerance} {
+        fail "no two consecutive reference cycles agree within [format %.3g $tolerance] s\
+            (closest [format %.3g $closest] s)" cycles
+    }
+    set mean [lmap a [lindex $each $pair] b [lindex $each [expr {$pair + 1}]] {expr {($a + $b) / 2.0}}]
     set worst 0
     for {set k 1} {$k < 6} {incr k} {
         if {abs([lindex $mean $k]) > abs([lindex $mean $worst])} {
@@ -180,7 +192,57 @@ proc spacing::cycles {outputs start ratio count} {
         }
     }
     return [dict create each $each errors $mean worst [lindex $mean $worst] worst_index $worst \
-        agreement $agreement period $period first $first last [dict get $span last]]
+        pair $pair agreement $agreement period $period first $first last [dict get $span last]]
+}
+
+# Rising crossings of a level, each placed on the cubic through the two
+# points either side of it. A linear fit between two points of a 40 ps edge
+# sampled every 20 ps moves the edge by a few tenths of a ps from cycle to
+# cycle, as large as the settling rule.
+proc spacing::crossings {times values level} {
+    if {[catch {llength $times} count] || $count < 4 || [catch {llength $values} other] || $other != $count} {
+        fail "times and values must be lists of equal length, four values at least" crossings
+    }
+    set previous -Inf
+    foreach time $times value $values {
+        if {![string is double -strict $time] || ![string is double -strict $value] || $time <= $previous} {
+            fail "times must ascend and values be numbers, not \"$time\" \"$value\"" crossings
+        }
+        set previous $time
+    }
+    set result {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set v0 [lindex $values $i]
+        set v1 [lindex $values [expr {$i + 1}]]
+        if {!($v0 < $level && $v1 >= $level)} {
+            continue
+        }
+        set base [expr {min(max($i - 1, 0), $count - 4)}]
+        set ts [lrange $times $base [expr {$base + 3}]]
+        set vs [lrange $values $base [expr {$base + 3}]]
+        set low [lindex $times $i]
+        set high [lindex $times [expr {$i + 1}]]
+        for {set step 0} {$step < 40} {incr step} {
+            set middle [expr {($low + $high) / 2.0}]
+            set sum 0.0
+            for {set j 0} {$j < 4} {incr j} {
+                set weight 1.0
+                for {set q 0} {$q < 4} {incr q} {
+                    if {$q != $j} {
+                        set weight [expr {$weight * ($middle - [lindex $ts $q]) / ([lindex $ts $j] - [lindex $ts $q])}]
+                    }
+                }
+                set sum [expr {$sum + $weight * [lindex $vs $j]}]
+            }
+            if {$sum < $level} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        lappend result [expr {($low + $high) / 2.0}]
+    }
+    return $result
 }
 
 # Lock state at each pulse, from the stage 1 difference (s1p - s1n) a quarter

@@ -176,60 +176,120 @@ test spacing-5.5 {five input lists fail} -body {
 
 # cycles: reference cycles of a locked ring and their settled pair
 
-# phases whose spacing errors in ps change by drift for every reference cycle of 8 ring cycles
-proc drifting {errors drift cycles} {
+# phases of a 1.25 ns ring whose spacing errors in ps are given for each
+# reference cycle of 8 ring cycles, the last set holding on
+proc by_cycle {sets cycles} {
     set period 1.25e-9
     set edges {{} {} {} {} {} {}}
     set time 1e-9
     for {set cycle 0} {$cycle <= $cycles + 1} {incr cycle} {
-        set reference [expr {$cycle / 8}]
-        set sum 0.0
+        set errors [lindex $sets [expr {min($cycle / 8, [llength $sets] - 1)}]]
         for {set k 0} {$k < 6} {incr k} {
             set list [lindex $edges $k]
             lappend list $time
             lset edges $k $list
-            set error [expr {[lindex $errors $k] + ($k == 5 ? -5 : 1) * $drift * $reference / 5.0}]
-            if {$k == 5} {
-                set error [expr {-$sum}]
-            }
-            set sum [expr {$sum + $error}]
-            set time [expr {$time + $period / 6.0 + $error * 1e-12}]
+            set time [expr {$time + $period / 6.0 + [lindex $errors $k] * 1e-12}]
         }
     }
     return $edges
 }
 
 test spacing-6.1 {each reference cycle and the mean of the last two} {
-    set result [spacing::cycles [phases {2 -1 0 0 -3 2} 40] 0.9e-9 8 3]
+    set result [spacing::cycles [phases {2 -1 0 0 -3 2} 40] 0.9e-9 8 3 0.3e-12]
     list [llength [dict get $result each]] [rounded [dict get $result errors]] \
         [format %.3f [expr {[dict get $result worst] * 1e12}]] [dict get $result worst_index] \
         [format %.3f [expr {[dict get $result agreement] * 1e12}]]
 } {3 {2.000 -1.000 0.000 0.000 -3.000 2.000} -3.000 4 0.000}
 
-test spacing-6.2 {a drift between the last two cycles is their agreement} {
-    set result [spacing::cycles [drifting {1 1 1 1 1 -5} 1.0 40] 0.9e-9 8 3]
-    list [rounded [lindex [dict get $result each] 0]] [format %.2f [expr {[dict get $result agreement] * 1e12}]]
-} {{1.000 1.000 1.000 1.000 1.000 -5.000} 1.00}
+test spacing-6.2 {a drift between every two cycles fails the settling rule} -body {
+    set sets {{1 1 1 1 1 -5} {2 1 1 1 1 -6} {3 1 1 1 1 -7} {4 1 1 1 1 -8}}
+    spacing::cycles [by_cycle $sets 40] 0.9e-9 8 3 0.3e-12
+} -returnCodes error -result {spacing::cycles: no two consecutive reference cycles agree within 3e-13 s (closest 1e-12 s)}
+
+test spacing-6.2a {the first pair that agrees, after cycles that do not} {
+    set sets {{1 1 1 1 1 -5} {2 1 1 1 1 -6} {3 1 1 1 1 -7} {3.2 1 1 1 1 -7.2}}
+    set result [spacing::cycles [by_cycle $sets 40] 0.9e-9 8 4 0.3e-12]
+    list [dict get $result pair] [rounded [dict get $result errors]] \
+        [format %.2f [expr {[dict get $result agreement] * 1e12}]]
+} {2 {3.100 1.000 1.000 1.000 1.000 -7.100} 0.20}
+
+test spacing-6.2b {the first pair is taken when it agrees} {
+    set sets {{1 1 1 1 1 -5} {1.1 1 1 1 1 -5.1} {3 1 1 1 1 -7}}
+    dict get [spacing::cycles [by_cycle $sets 40] 0.9e-9 8 3 0.3e-12] pair
+} 0
 
 test spacing-6.3 {the worst by size, larger one given second} {
-    dict get [spacing::cycles [phases {1 -2 0 0 0 1} 40] 0.9e-9 8 2] worst_index
+    dict get [spacing::cycles [phases {1 -2 0 0 0 1} 40] 0.9e-9 8 2 0.3e-12] worst_index
 } 1
 
 test spacing-6.4 {the worst by size, larger one given first} {
-    dict get [spacing::cycles [phases {-3 2 0 0 0 1} 40] 0.9e-9 8 2] worst_index
+    dict get [spacing::cycles [phases {-3 2 0 0 0 1} 40] 0.9e-9 8 2 0.3e-12] worst_index
 } 0
 
 test spacing-6.5 {one reference cycle is no pair} -body {
-    spacing::cycles [phases {0 0 0 0 0 0} 40] 0.9e-9 8 1
+    spacing::cycles [phases {0 0 0 0 0 0} 40] 0.9e-9 8 1 0.3e-12
 } -returnCodes error -result {spacing::cycles: two reference cycles at least, not 1}
 
 test spacing-6.6 {too few ring cycles fail} -body {
-    spacing::cycles [phases {0 0 0 0 0 0} 12] 0.9e-9 8 2
+    spacing::cycles [phases {0 0 0 0 0 0} 12] 0.9e-9 8 2 0.3e-12
 } -returnCodes error -match glob -result {spacing::window: fewer than 17 edges*}
 
 test spacing-6.7 {five phases fail} -body {
-    spacing::cycles [lrange [phases {0 0 0 0 0 0} 40] 0 4] 0.9e-9 8 2
+    spacing::cycles [lrange [phases {0 0 0 0 0 0} 40] 0 4] 0.9e-9 8 2 0.3e-12
 } -returnCodes error -result {spacing::cycles: six edge lists needed}
+
+test spacing-6.8 {a garbled tolerance fails} -body {
+    spacing::cycles [phases {0 0 0 0 0 0} 40] 0.9e-9 8 2 x
+} -returnCodes error -match glob -result {*tolerance must be a number above 0*}
+
+# crossings: an edge sampled coarsely, placed on the cubic
+
+# a 40 ps tanh edge at 1 ns, sampled every 20 ps from an offset
+proc edge_train {offset} {
+    set times {}
+    set values {}
+    for {set k 0} {$k < 100} {incr k} {
+        set time [expr {$offset + $k * 20e-12}]
+        lappend times $time
+        lappend values [expr {0.9 * (1 + tanh(($time - 1e-9) / 20e-12))}]
+    }
+    return [list $times $values]
+}
+
+test spacing-11.1 {an edge between samples, closer than a straight line puts it} {
+    set worst 0.0
+    set linear 0.0
+    foreach offset {3e-12 7e-12 11e-12 17e-12} {
+        lassign [edge_train $offset] times values
+        set found [spacing::crossings $times $values 0.9]
+        set worst [expr {max($worst, abs([lindex $found 0] - 1.0e-9))}]
+        for {set i 0} {[lindex $values $i+1] < 0.9} {incr i} {}
+        lassign [lrange $times $i $i+1] t0 t1
+        lassign [lrange $values $i $i+1] v0 v1
+        set linear [expr {max($linear, abs($t0 + (0.9 - $v0) * ($t1 - $t0) / ($v1 - $v0) - 1.0e-9))}]
+    }
+    list [llength $found] [expr {$worst < 0.4e-12}] [expr {$worst < 0.7 * $linear}]
+} {1 1 1}
+
+test spacing-11.2 {a level above the swing gives no crossing} {
+    lassign [edge_train 0] times values
+    spacing::crossings $times $values 2.0
+} {}
+
+test spacing-11.3 {a falling edge is no crossing} {
+    lassign [edge_train 0] times values
+    spacing::crossings $times [lmap value $values {expr {1.8 - $value}}] 0.9
+} {}
+
+test spacing-11.4 {a garbled value fails} -body {
+    lassign [edge_train 0] times values
+    lset values 10 1.0x
+    spacing::crossings $times $values 0.9
+} -returnCodes error -match glob -result {*must ascend and values be numbers*}
+
+test spacing-11.5 {too few points fail} -body {
+    spacing::crossings {0 1 2} {0 1 2} 0.5
+} -returnCodes error -match glob -result {*four values at least}
 
 # lock_states: which crossing of stage 1 the pulse meets
 
