@@ -21,7 +21,7 @@ if {$mode ni {spacing low systematic preset}} {
 }
 
 set fref 100e6
-set step 20p
+set step 10p
 set tolerance 0.3e-12
 set ratios {8 7 6}
 set presets [file join $root benches phases]

@@ -181,8 +181,9 @@ proc spacing::cycles {outputs start ratio count tolerance} {
         }
     }
     if {$agreement > $tolerance} {
+        set listing [lmap cycle $each {lmap value $cycle {format %.2f [expr {$value * 1e12}]}}]
         fail "no two consecutive reference cycles agree within [format %.3g $tolerance] s\
-            (closest [format %.3g $closest] s)" cycles
+            (closest [format %.3g $closest] s): $listing ps" cycles
     }
     set mean [lmap a [lindex $each $pair] b [lindex $each [expr {$pair + 1}]] {expr {($a + $b) / 2.0}}]
     set worst 0

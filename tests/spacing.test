@@ -204,7 +204,7 @@ test spacing-6.1 {each reference cycle and the mean of the last two} {
 test spacing-6.2 {a drift between every two cycles fails the settling rule} -body {
     set sets {{1 1 1 1 1 -5} {2 1 1 1 1 -6} {3 1 1 1 1 -7} {4 1 1 1 1 -8}}
     spacing::cycles [by_cycle $sets 40] 0.9e-9 8 3 0.3e-12
-} -returnCodes error -result {spacing::cycles: no two consecutive reference cycles agree within 3e-13 s (closest 1e-12 s)}
+} -returnCodes error -match glob -result {spacing::cycles: no two consecutive reference cycles agree within 3e-13 s (closest 1e-12 s): {1.00 1.00 *} {2.00 1.00 *} ps}
 
 test spacing-6.2a {the first pair that agrees, after cycles that do not} {
     set sets {{1 1 1 1 1 -5} {2 1 1 1 1 -6} {3 1 1 1 1 -7} {3.2 1 1 1 1 -7.2}}
