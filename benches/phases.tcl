@@ -222,7 +222,8 @@ proc ngspice {name text} {
     set output [read $handle]
     close $handle
     if {$failed} {
-        error "ngspice $name failed: [string range $message 0 300]; see $log"
+        set cause [lindex [regexp -inline -line {^.*Timestep too small.*$} $output] 0]
+        error "ngspice $name failed: [string range $message 0 300] $cause; see $log"
     }
     foreach line [split $output \n] {
         if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|interrupted due to error|no such vector|measure.*failed} $line]} {
@@ -477,8 +478,8 @@ proc report_low {} {
 
 # Without mismatch, at 800 MHz: the reference period is scaled so that the
 # ring runs free at -0.13, 0 and +0.13% from N fref, with both pulses and
-# with pulse 1 alone, each from the preset state and settled over its first
-# two reference cycles.
+# with pulse 1 alone, each from the preset state. The first reference cycle
+# settles, and the settled pair is sought in the three that follow.
 proc report_systematic {} {
     global folder step cpu_seconds detunings fref
     set preset [load_preset 8]
@@ -508,7 +509,7 @@ proc report_systematic {} {
     set worst {}
     foreach {name scale} $runs {
         set data [waveforms [file join $folder $name.txt]]
-        set expected [lmap rise $rises {expr {$rise * $scale + [dict get $preset pulse_delay]}}]
+        set expected [lmap rise [lrange $rises 1 end] {expr {$rise * $scale + [dict get $preset pulse_delay]}}]
         set figure [expr {[locked_part $data 8 $expected rise $name $scale] * 1e12}]
         puts "systematic_${name}_ps = [format %.3f $figure]"
         dict lappend worst [lindex [split $name _] 0] $figure

@@ -28,7 +28,15 @@ switch or a dummy pulse on stage 3 are the candidates, each against the lock ran
 ## Lock polarity
 
 The pulses short the stage's two outputs, so the ring can lock with either node of a pair leading. The N = 7 and N = 6
-transients start cold and may lock the other way from the N = 8 ring, which moves the ring's error from spacings 1 and
-5 to spacings 2 and 4. Without mismatch the worst figure is unchanged, but with mismatch each buffer's own delay then
-adds to a different ring spacing, so the two polarities give different figures for one sample (at tt, sample 2, the
-600 MHz window locked the other way and read 19.6 ps where 800 and 700 MHz read 11.1 and 13.1 ps).
+transients of the first bench started cold and could lock the other way from the N = 8 ring, which moves the ring's
+error from spacings 1 and 5 to spacings 2 and 4. Without mismatch the worst figure is unchanged, but with mismatch each
+buffer's own delay then adds to a different ring spacing, so the two states give different figures for one sample
+(at tt, sample 2, the 600 MHz window locked the other way and read 19.6 ps where 800 and 700 MHz read 11.1 and 13.1
+ps).
+
+Fix: every run starts from a preset state in the rise state (pulse 1 meets the rising crossing of s1p), and after
+three reference cycles its reference moves by half a ring period, which puts the ring at the fall state's lock point.
+Each state is judged on its own settled pair, and the figure is the worse of the two, so it no longer depends on
+which state a start reaches. A part can lock in either state, so both count. The 800 MHz run of tt sample 2
+(`signoff sim build/phases.toml phases --corner tt --samples 2`, schematic, 20 ps step) read 9.96 ps in the rise
+state and 12.96 ps in the fall state.

@@ -1,59 +1,70 @@
 # Phases bench over its CPU budget
 
-The architecture gives the phases bench 0.5 minutes of one core a sample. The circuit holds the bias, fine DAC, ring
-core with its replicas, reference buffer, both receivers and pulse generators and all fourteen phase buffers, about 600
-BSIM4 devices. At the 20 ps step limit ngspice takes 1.2 to 1.4 s of CPU for each nanosecond of simulated time on this
-machine with the other cores busy. The figure's own windows (24 free-running cycles at 800 MHz and three reference
-cycles locked at each of 800, 700 and 600 MHz) are 120 ns, so the budget cannot be met by cutting settling alone.
+The architecture gives the phases bench 0.6 minutes of one core a sample at 800 MHz and 0.8 minutes a sample at 600
+and 700 MHz. Its first form took 225 to 562 s a sample and a code search of 141 to 189 s a corner. It simulated the
+bias and the ten-bit fine DAC (210 devices) beside the ring and its buffers, searched the codes once a corner and
+stepped the fine code in every sample, started every transient cold, and timed 24 free-running cycles and three
+locked reference cycles at each ratio. Because signoff runs every sample as its own command, work done once a corner
+had to be kept in a cache beside the samples' folders.
 
 ## Present form
 
-| Part | Runs | Simulated time |
+The bench simulates the ring core with its replicas, the reference buffer, the bias, both replica receivers and pulse
+generators, and the six phase and six tap buffers with their loads. The fine DAC is replaced by its Norton
+equivalent, a bench current source at the DAC's output current with the DAC's output resistance in parallel, both
+taken at the ring's own supply voltage. Nothing is searched in a sample. Each transient starts from a preset state,
+which is committed in benches/phases/ with its generator.
+
+The preset is made once a corner, without mismatch, by `signoff sim benches/blocks.toml phases --corner C --samples
+0` (`tclsh benches/phases.tcl preset`, schematic). It solves the bias and the fine DAC at operating points over code
+and output voltage, and finds the band and current of each ratio from free-running runs of the bench's own circuit.
+The DAC's current and output resistance are then read from that table at the ring's voltage. A locked run from a cold
+start at each ratio holds the rise state and, after its reference moves by half a ring period, the fall state. Every
+node voltage of the settled rise state half a ring period after pulse 1 becomes the bench's start. A preset carries a
+key of the cells and the bench circuit, and the bench stops when the key no longer matches.
+
+| Corner | N | Band | Current (mA) | Virtual supply (V) | DAC output resistance (ohm) | Fine code |
+|---|---|---|---|---|---|---|
+@PRESETS@
+
+The preset's free-running ring is within 0.001% of N fref at every ratio and corner.
+
+## A sample
+
+A sample is one transient at 800 MHz and one at each of 700 and 600 MHz, each from the preset state with the sample's
+mismatch. The reference's first period is two ring periods longer in the 800 MHz run, so that eight cycles run free
+before the first pulse and the pulse still meets the ring at its lock point. Each lock state then gets three
+reference cycles, and its figure comes from the first two consecutive cycles whose six mean spacing errors agree
+within 0.3 ps. The reference then moves by half a ring period, which puts the ring at the other lock point at once,
+and the fall state gets three cycles in the same way.
+
+| Part of the 800 MHz run | From | To |
 |---|---|---|
-| code search, once a corner, mismatch switched off | 8 free-running runs of 12 ns | 96 ns |
-| fine steps of the sample: two at 800 MHz, one at 700 and one at 600 MHz from the 800 MHz shift | 4 runs of 8 ns | 32 ns |
-| N = 8: 24 free-running cycles from 3 ns, pulses enabled at 35 ns (first pulse at 42 ns), locked window from 57 ns | 1 | 89 ns |
-| N = 7 and N = 6: pulses from the first reference edge, locked window from 40 ns | 2 | 72 ns each |
+| free-running window, eight cycles from the first ph0 edge after 0.125 ns | 0.1 ns | 11 ns |
+| rise state, first pulse | 11.9 ns | |
+| rise state, three reference cycles | 12.5 ns | 42.5 ns |
+| fall state, first pulse after the half-period move | 52.5 ns | |
+| fall state, three reference cycles | 53 ns | 83 ns |
 
-The search's codes are kept beside the samples' run folders under a key of the netlist, the models without their seed
-and the search deck. The search with the mismatch switch at zero gave the same codes in a sample run as in a run
-without mismatch (band 8, 11 and 16, fine 570, 461 and 466 at tt). A sample at those codes ran 3.85% fast (830.8 MHz
-in the second tt sample), so each sample still finds its own fine shift. The shift found at 800 MHz left 700 and 600
-MHz within 0.13% before their own step.
+The 700 and 600 MHz runs start locked, so their rise state begins at 0 ns and their run is 72 to 73 ns long.
 
-## Settling
+## Time step
 
-A run without mismatch at tt with long windows (phases bench, `signoff sim benches/blocks.toml phases --corner tt
---samples 0`, schematic) gave the least settling. The free-running figure was the same from 2 ns as from 6 ns (0.22
-ps). With the pulses enabled on a free-running ring the locked figure was 4.16 ps in the window that starts 3 ns
-after the first pulse and 4.20 to 4.21 ps in every later one. A cold ring at 700 MHz with the pulses on from the first
-reference edge ran 0.23% slow in windows starting up to 16 ns and locked in those from 20 ns (4.62 ps), settling to
-4.52 to 4.54 ps from 28 ns.
+At a 20 ps step the mean spacing errors of settled reference cycles moved by 0.1 to 0.4 ps from cycle to cycle,
+because the phase edges (about 40 ps) are placed between points 20 ps apart. The settling rule then failed on settled
+rings (the fall state at 700 MHz of tt sample 1 came no closer than 0.30 ps in three cycles). A cubic through the two
+points either side of each crossing took the worst agreement of tt sample 1 from 0.29 to 0.24 ps, not enough. At a
+10 ps step the same sample's settled cycles agreed within 0.01 to 0.09 ps, and its figures moved by at most 0.11 ps
+(locked rise state 7.01 ps at 20 ps and 6.90 ps at 10 ps), for 1.4 times the CPU. The bench runs at 10 ps.
 
-The tt samples ran with the locked windows from 47 ns at N = 8 and from 30 ns at N = 7 and 6, and every window read
-within 0.011% of N fref. The first ss sample with those windows read 0.063% at N = 8, over the bench's 0.05% limit,
-so the ring was still pulling in 5 ns after the first pulse. Both waits were lengthened by 10 ns, which brings N = 8
-back to the 15 ns after the first pulse that the bench used before.
+## Cold starts at ss
 
-## Step limit
-
-The same run with a 40 ps limit took 4791 time points for the N = 8 transient against 6527 at 20 ps, because trap's
-error control already holds the step near 25 ps. The figures lost their accuracy: the free-running figure read 0.85
-ps against 0.22 ps, and the locked one wandered from 3.90 to 4.62 ps between windows where the 20 ps run stayed within
-0.05 ps. The limit stays at 20 ps.
+The preset's cold-started runs at ss failed at their first time step in some of the searched currents, from an
+operating point that Newton's method reached only through gmin stepping. A kick with stage 3 at another level gave a
+working start, so the preset tries up to four kicks. Every buffer's feedback node is guided to 0.6 V, because Newton
+can otherwise settle on the feedback resistor's second solution (described in the note on the inject bench's tt
+start). The samples start from the preset state and need neither.
 
 ## CPU
 
-| Bench form | Corner | CPU a sample | Search once a corner |
-|---|---|---|---|
-| one transient with the codes switched inside it, search in every sample | tt, sample 2 | 446 s | (in the sample) |
-| present form, locked windows from 47 and 30 ns | tt, samples 1 to 5 | 325 to 387 s | 143 to 150 s |
-| present form, locked windows from 57 and 40 ns | ss, samples 1 and 2 | 225 to 274 s | 141 s |
-| present form, locked windows from 57 and 40 ns | ff, samples 1 and 2 | 400 to 562 s | 189 s |
-
-The CPU of one deck varies by up to half with the load from other runs on the machine.
-
-The present form still takes ten times the budget or more, and 16 samples at three corners take about 4 to 5 hours
-of one core. The remaining cost is the transistor count and the windows, not the settling. Ways not tried: a locked window of
-two reference cycles, which would change the figure's definition, and a reduced copy of the fine DAC, which would put
-a second, unverified DAC in the bench.
+@CPU@
