@@ -382,7 +382,10 @@ proc locked_part {data ratio expected state label {scale 1.0}} {
         error "$label: the settled pair ends [ps [expr {[dict get $phases last] - [lindex $found end]}]] ps after\
             the state's last pulse"
     }
-    set detuning [expr {([dict get $phases period] / $ring - 1.0) * 100.0}]
+    set pair [dict get $phases pair]
+    set span [spacing::window [lindex [dict get $data outputs] 0] \
+        [expr {[dict get $phases first] + ($pair * $ratio - 0.25) * [dict get $phases period]}] [expr {2 * $ratio}]]
+    set detuning [expr {([dict get $span period] / $ring - 1.0) * 100.0}]
     puts "${label}_period_error_pct = [format %.4f $detuning]"
     if {abs($detuning) > 0.05} {
         error "$label: the ring is not locked, its period is [format %.3f $detuning]% from 1/(N fref)"

@@ -25,9 +25,20 @@ key of the cells and the bench circuit, and the bench stops when the key no long
 
 | Corner | N | Band | Current (mA) | Virtual supply (V) | DAC output resistance (ohm) | Fine code |
 |---|---|---|---|---|---|---|
-@PRESETS@
+| tt | 8 | 8 | 1.7665 | 1.3507 | 2044 | 567.4 |
+| tt | 7 | 11 | 1.6978 | 1.3379 | 2196 | 459.3 |
+| tt | 6 | 17 | 1.7610 | 1.3495 | 2059 | 558.4 |
+| ss | 8 | 3 | 1.4764 | 1.2715 | 2310 | 554.3 |
+| ss | 7 | 6 | 1.4815 | 1.2718 | 2297 | 563.4 |
+| ss | 6 | 9 | 1.4177 | 1.2568 | 2571 | 441.9 |
+| ff | 8 | 15 | 2.0114 | 1.3781 | 1970 | 493.0 |
+| ff | 7 | 21 | 2.0558 | 1.3846 | 1908 | 551.9 |
+| ff | 6 | 28 | 2.0467 | 1.3833 | 1920 | 539.9 |
 
-The preset's free-running ring is within 0.001% of N fref at every ratio and corner.
+The fine code is the DAC code that gives the current at that voltage, read from the same table. In the preset's last
+free-running run the ring was within 0.001% of N fref at every ratio and corner. The bench prints the free-running
+ring's offset from N fref in every sample at 800 MHz, which the ring's own mismatch sets (-0.31 to +0.11% over the 16
+tt samples).
 
 ## A sample
 
@@ -38,13 +49,14 @@ reference cycles, and its figure comes from the first two consecutive cycles who
 within 0.3 ps. The reference then moves by half a ring period, which puts the ring at the other lock point at once,
 and the fall state gets three cycles in the same way.
 
-| Part of the 800 MHz run | From | To |
+| Part of the 800 MHz run at tt | From (ns) | To (ns) |
 |---|---|---|
-| free-running window, eight cycles from the first ph0 edge after 0.125 ns | 0.1 ns | 11 ns |
-| rise state, first pulse | 11.9 ns | |
-| rise state, three reference cycles | 12.5 ns | 42.5 ns |
-| fall state, first pulse after the half-period move | 52.5 ns | |
-| fall state, three reference cycles | 53 ns | 83 ns |
+| free-running window, eight cycles from the first ph0 edge after 0.125 ns | 0.95 | 10.95 |
+| rise state, pulses | 11.87 | 41.87 |
+| rise state, three reference cycles | 12.5 | 42.5 |
+| fall state, pulses after the half-period move | 52.50 | 82.50 |
+| fall state, three reference cycles | 53.1 | 83.1 |
+| end of the run | | 85 |
 
 The 700 and 600 MHz runs start locked, so their rise state begins at 0 ns and their run is 72 to 73 ns long.
 

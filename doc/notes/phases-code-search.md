@@ -11,3 +11,7 @@ Fix: the plates start at 0.95 of their node, as in the oscillator bench, and the
 slope of 0.054% a code again in place of a secant, so a noisy pair of runs can no longer turn the step around. The
 bench still checks that the measured free-running ring is within 1% of 800 MHz and that every locked window runs at
 N fref within 0.05%, and prints no figure otherwise.
+
+The bench now searches only in its preset run, once a corner, and takes the slope from two currents a quarter and
+three quarters of the fine DAC's range apart, far beyond the error of a short run (the note on the bench's CPU
+budget).
