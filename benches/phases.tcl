@@ -319,12 +319,13 @@ proc saved {} {
 }
 
 # Timeline of a run that starts from the preset state, a half ring period
-# after a pulse in the rise state. Each state gets four pulses: a reference
-# cycle to settle from the first, then the settled pair, which ends just after
+# after a pulse in the rise state. The rise state gets four pulses, for three
+# reference cycles in which to find its settled pair, which ends just after
 # the fourth. Without a free start the preset state stands for the first of
-# the rise state's pulses. With it, the first reference period is two ring
-# periods longer, so that eight cycles run free before the first pulse. The
-# fall state follows when the reference moves half a ring period.
+# them. With it, the first reference period is two ring periods longer, so
+# that eight cycles run free before the first pulse. The fall state follows
+# when the reference moves half a ring period. It starts from the settled rise
+# state, and three pulses (two reference cycles) decide it.
 proc timeline {preset free} {
     global fref
     set period [expr {1.0 / $fref}]
@@ -340,7 +341,7 @@ proc timeline {preset free} {
     }
     set next [expr {[lindex $indices end] + 1}]
     dict set shifts $next [expr {$ring / 2.0}]
-    set count [expr {$next + 4}]
+    set count [expr {$next + 3}]
     set rises [spacing::reference_rises $first $period $count $shifts]
     set pulses [list rise [lmap index $indices {
         expr {$index < 0 ? $first + $delay - $period : [lindex $rises $index] + $delay}

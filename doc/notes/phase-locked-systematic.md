@@ -38,5 +38,5 @@ Fix: every run starts from a preset state in the rise state (pulse 1 meets the r
 three reference cycles its reference moves by half a ring period, which puts the ring at the fall state's lock point.
 Each state is judged on its own settled pair, and the figure is the worse of the two, so it no longer depends on
 which state a start reaches. A part can lock in either state, so both count. The 800 MHz run of tt sample 2
-(`signoff sim build/phases.toml phases --corner tt --samples 2`, schematic, 20 ps step) read 9.96 ps in the rise
-state and 12.96 ps in the fall state.
+(`signoff sim signoff/isovane.toml phases --corner tt --samples 2` on the bench's trial form, schematic, 20 ps step)
+read 9.96 ps in the rise state and 12.96 ps in the fall state.

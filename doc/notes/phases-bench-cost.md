@@ -79,4 +79,17 @@ start). The samples start from the preset state and need neither.
 
 ## CPU
 
-@CPU@
+CPU of one core, from each run's own count, with eight to nine runs sharing the machine's eight cores:
+
+| Run | tt | ss | ff | Share |
+|---|---|---|---|---|
+| 800 MHz sample, 85 ns | 70 to 87 s (16 samples) | 62 to 75 s (8) | 68 to 108 s (8) | 36 s |
+| 700 and 600 MHz sample, 72 and 73 ns | @LOWTT@ | 119 to 155 s (4) | @LOWFF@ | 48 s |
+| run without mismatch, six transients of 52 ns | 242 s | @SYSSS@ | @SYSFF@ | none |
+| preset, once a corner by hand | 594 s | 654 s | 739 s | |
+
+The bench takes two to three times its share. Both lock states and the 10 ps step account for most of it: the
+second state and its move add 41 ns to the 800 MHz run, and the 10 ps step costs 1.4 times the 20 ps one. No
+sample failed the settling rule on the 10 ps step. The first pair agreed in every state but the rise state of a few
+samples, whose first locked cycles still carried the pull-in from the free-running ring (within 0.28 ps at the
+worst).
