@@ -53,6 +53,11 @@ locked spacing without mismatch), and the buffers' part adds their mismatch to t
 buffer change can bring the free-running figure within the limit, but not the locked one while the ring's locked error
 stays as it is.
 
+The present bench runs the ring from the fine DAC's Norton equivalent on a 10 ps step and judges both lock states
+(the note on the bench's CPU budget). Over its samples the free-running ring nodes gave 0.96 to 2.33 ps at tt (16 samples), 0.90 to
+2.20 ps at ss and 1.65 to 2.62 ps at ff (8 each), while the phases gave 2.75 to 14.58, 3.60 to 17.50 and 3.10 to
+12.16 ps. The buffers' mismatch is still nearly the whole free-running figure.
+
 ## Variants on the buffer bench
 
 Copies of the buffer were run on the buffer bench at tt with 16 mismatch samples (`signoff sim benches/blocks.toml

@@ -25,6 +25,26 @@ property of the injection, not of the buffers: a buffer with less slope dependen
 Not fixed here, since the ring core and its switches are outside this bench's files. The pulse width, a narrower
 switch or a dummy pulse on stage 3 are the candidates, each against the lock range that set the 6 um width.
 
+## Detuning and pulse 1 alone
+
+The phases bench's run without mismatch (`phases_systematic`, schematic, 10 ps step) locks the ring at 800 MHz from
+its preset state with the reference period scaled, so that the free-running ring sits at -0.13, 0 and +0.13% of
+N fref, once with both pulses and once with pulse 2 disabled. The figure is the worst locked mean spacing error of the
+settled pair.
+
+| Corner | Both, -0.13% (ps) | Both, 0 (ps) | Both, +0.13% (ps) | Pulse 1 alone, -0.13% (ps) | Pulse 1 alone, 0 (ps) | Pulse 1 alone, +0.13% (ps) |
+|---|---|---|---|---|---|---|
+| tt | 5.15 | 4.31 | 3.79 | 4.82 | 4.54 | 4.90 |
+| ss | 7.99 | 7.27 | 6.54 | 6.51 | 5.95 | 6.25 |
+| ff | 1.00 | 0.30 | 0.76 | 3.43 | 3.28 | 3.79 |
+
+At tt and ss the locked error with pulse 1 alone stays near the figure with both pulses, far from the free-running
+ring's 0.22 ps in the first table, so the disagreement of the two pulses is not the main cause there. The hold of the
+pulsed stage itself moves the spacing next to the unpulsed stage 3, which is the case in which the architecture pulses
+stage 3's dummy switch as a third input (DR24). At ff both pulses give 0.30 ps and pulse 1 alone 3.28 ps, so there
+pulse 2 takes back what pulse 1 moves. That difference between the corners was not traced further. The replica chain
+and a third pulse are changes to the ring core, outside this bench.
+
 ## Lock polarity
 
 The pulses short the stage's two outputs, so the ring can lock with either node of a pair leading. The N = 7 and N = 6

@@ -44,21 +44,23 @@ tt samples).
 
 A sample is one transient at 800 MHz and one at each of 700 and 600 MHz, each from the preset state with the sample's
 mismatch. The reference's first period is two ring periods longer in the 800 MHz run, so that eight cycles run free
-before the first pulse and the pulse still meets the ring at its lock point. Each lock state then gets three
+before the first pulse and the pulse still meets the ring at its lock point. The rise state then gets three
 reference cycles, and its figure comes from the first two consecutive cycles whose six mean spacing errors agree
-within 0.3 ps. The reference then moves by half a ring period, which puts the ring at the other lock point at once,
-and the fall state gets three cycles in the same way.
+within 0.3 ps. The reference then moves by half a ring period, which puts the ring at the other lock point at once.
+The fall state starts from the settled rise state and gets two cycles, which must agree in the same way.
 
 | Part of the 800 MHz run at tt | From (ns) | To (ns) |
 |---|---|---|
 | free-running window, eight cycles from the first ph0 edge after 0.125 ns | 0.95 | 10.95 |
 | rise state, pulses | 11.87 | 41.87 |
 | rise state, three reference cycles | 12.5 | 42.5 |
-| fall state, pulses after the half-period move | 52.50 | 82.50 |
-| fall state, three reference cycles | 53.1 | 83.1 |
-| end of the run | | 85 |
+| fall state, pulses after the half-period move | 52.50 | 72.50 |
+| fall state, two reference cycles | 53.1 | 73.1 |
+| end of the run | | 75 |
 
-The 700 and 600 MHz runs start locked, so their rise state begins at 0 ns and their run is 72 to 73 ns long.
+The 700 and 600 MHz runs start locked, so their rise state begins at 0 ns and their run is 62 to 63 ns long. The
+rise state of those runs needs its first cycle to settle, because the preset state is the nominal ring's and every
+sample's own lock point lies a few ps away.
 
 ## Time step
 
@@ -79,17 +81,22 @@ start). The samples start from the preset state and need neither.
 
 ## CPU
 
-CPU of one core, from each run's own count, with eight to nine runs sharing the machine's eight cores:
+CPU of one core, from each run's own count, with eight to nine runs sharing the machine's eight cores. The 16 tt and
+8 ss and ff samples at 800 MHz, and the ss samples at 700 and 600 MHz, ran with three reference cycles in the fall
+state as well. Every one of their fall states was decided by its first two cycles, so the fall state now has two,
+and the tt samples 1 and 2 rerun in that form gave the same figures to the last digit.
 
 | Run | tt | ss | ff | Share |
 |---|---|---|---|---|
-| 800 MHz sample, 85 ns | 70 to 87 s (16 samples) | 62 to 75 s (8) | 68 to 108 s (8) | 36 s |
-| 700 and 600 MHz sample, 72 and 73 ns | @LOWTT@ | 119 to 155 s (4) | @LOWFF@ | 48 s |
-| run without mismatch, six transients of 52 ns | 242 s | @SYSSS@ | @SYSFF@ | none |
+| 800 MHz sample, 85 ns (fall state of three cycles) | 70 to 87 s (16 samples) | 62 to 75 s (8) | 68 to 108 s (8) | 36 s |
+| 800 MHz sample, 75 ns | 65 s (2) | | | 36 s |
+| 700 and 600 MHz sample, 72 and 73 ns (fall state of three cycles) | | 119 to 155 s (4) | | 48 s |
+| 700 and 600 MHz sample, 62 and 63 ns | 99 to 113 s (4) | | 100 to 139 s (4, two of them in the older form) | 48 s |
+| run without mismatch, six transients of 52 ns | 242 s | 244 s | 246 s | none |
 | preset, once a corner by hand | 594 s | 654 s | 739 s | |
 
-The bench takes two to three times its share. Both lock states and the 10 ps step account for most of it: the
-second state and its move add 41 ns to the 800 MHz run, and the 10 ps step costs 1.4 times the 20 ps one. No
-sample failed the settling rule on the 10 ps step. The first pair agreed in every state but the rise state of a few
-samples, whose first locked cycles still carried the pull-in from the free-running ring (within 0.28 ps at the
-worst).
+The bench takes about twice its share. Both lock states and the 10 ps step account for most of it: the fall state
+and the reference cycle before it add 31 ns to the 800 MHz run, and the 10 ps step costs 1.4 times the 20 ps one. No
+sample failed the settling rule on the 10 ps step. The first pair agreed in every state at 800 MHz (the rise state
+within 0.28 ps at the worst, the fall state within 0.02 ps). At 700 and 600 MHz the rise state was always decided by
+its second and third cycles.
