@@ -351,8 +351,8 @@ proc timeline {preset free} {
 }
 
 # The reference cycles of one state, each from the first phase 0 edge half a
-# ring period after one of the state's pulses but the last. The last two are
-# the settled pair.
+# ring period after one of the state's pulses but the last, and the first two
+# of them that agree.
 proc locked_part {data ratio expected state label {scale 1.0}} {
     global tolerance fref
     set ring [expr {$scale / ($ratio * $fref)}]
@@ -564,44 +564,14 @@ option noinit
     return $text
 }
 
-# current of the DAC at a code and voltage, bilinear in the table
 proc dac_current {table code volt} {
     global dac_codes dac_volts
-    foreach {axis value name} [list $dac_codes $code code $dac_volts $volt volt] {
-        set index [lsearch -real -sorted -bisect -increasing $axis $value]
-        set index [expr {min(max($index, 0), [llength $axis] - 2)}]
-        set low [lindex $axis $index]
-        set high [lindex $axis [expr {$index + 1}]]
-        set ${name}_index $index
-        set ${name}_weight [expr {double($value - $low) / ($high - $low)}]
-    }
-    set result 0.0
-    foreach {dc wc} [list 0 [expr {1 - $code_weight}] 1 $code_weight] {
-        foreach {dv wv} [list 0 [expr {1 - $volt_weight}] 1 $volt_weight] {
-            set c [lindex $dac_codes [expr {$code_index + $dc}]]
-            set v [lindex $dac_volts [expr {$volt_index + $dv}]]
-            set result [expr {$result + $wc * $wv * [dict get $table $c $v]}]
-        }
-    }
-    return $result
+    return [spacing::bilinear $table $dac_codes $dac_volts $code $volt]
 }
 
-# code that gives a current at a voltage, by bisection over the table
 proc dac_code {table current volt} {
-    set low 0.0
-    set high 1023.0
-    if {$current < [dac_current $table $low $volt] || $current > [dac_current $table $high $volt]} {
-        error "[format %.4f [expr {$current * 1e3}]] mA at [format %.3f $volt] V is outside the fine DAC's range"
-    }
-    for {set k 0} {$k < 40} {incr k} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[dac_current $table $middle $volt] < $current} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
+    global dac_codes dac_volts
+    return [spacing::inverse $table $dac_codes $dac_volts $current $volt]
 }
 
 # free-running frequency and virtual supply of one band and current

@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval spacing {
     namespace export errors window parts cycles crossings lock_states reference_rises read_raw raw_vector
-    namespace export raw_state read_preset
+    namespace export raw_state read_preset bilinear inverse
 }
 
 proc spacing::fail {message {caller errors}} {
@@ -419,6 +419,63 @@ proc spacing::read_preset {text names} {
         }
     }
     return $preset
+}
+
+# A value of a table (a dict of row and column keys, both ascending numbers)
+# at a point between its keys, bilinear in the cell around it and linear
+# beyond the outer keys.
+proc spacing::bilinear {table rows columns row column} {
+    foreach {axis value name} [list $rows $row row $columns $column column] {
+        if {[catch {llength $axis} count] || $count < 2} {
+            fail "two ${name}s at least" bilinear
+        }
+        if {![string is double -strict $value]} {
+            fail "$name is not a number: \"$value\"" bilinear
+        }
+        set index [lsearch -real -sorted -bisect -increasing $axis $value]
+        set index [expr {min(max($index, 0), $count - 2)}]
+        set low [lindex $axis $index]
+        set high [lindex $axis [expr {$index + 1}]]
+        if {!($high > $low)} {
+            fail "${name}s must ascend" bilinear
+        }
+        set ${name}_index $index
+        set ${name}_weight [expr {double($value - $low) / ($high - $low)}]
+    }
+    set result 0.0
+    foreach {dr wr} [list 0 [expr {1 - $row_weight}] 1 $row_weight] {
+        foreach {dc wc} [list 0 [expr {1 - $column_weight}] 1 $column_weight] {
+            set r [lindex $rows [expr {$row_index + $dr}]]
+            set c [lindex $columns [expr {$column_index + $dc}]]
+            if {[catch {dict get $table $r $c} value] || ![string is double -strict $value]} {
+                fail "no number at $r, $c" bilinear
+            }
+            set result [expr {$result + $wr * $wc * $value}]
+        }
+    }
+    return $result
+}
+
+# The row, between the first and last row keys, at which the table reaches a
+# value at one column, by bisection. The table must rise along its rows.
+proc spacing::inverse {table rows columns value column} {
+    set low [lindex $rows 0]
+    set high [lindex $rows end]
+    if {![string is double -strict $value]} {
+        fail "value is not a number: \"$value\"" inverse
+    }
+    if {$value < [bilinear $table $rows $columns $low $column] || $value > [bilinear $table $rows $columns $high $column]} {
+        fail "[format %.6g $value] is outside the table at [format %.6g $column]" inverse
+    }
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[bilinear $table $rows $columns $middle $column] < $value} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
 }
 
 package provide spacing 1.0

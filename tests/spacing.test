@@ -427,6 +427,46 @@ test spacing-10.4 {a garbled line fails} -body {
     spacing::read_preset "key = $key\nband 8\n" {key band}
 } -returnCodes error -match glob -result {*unread line*}
 
+# bilinear and inverse: the fine DAC's table
+
+# current of a plane, 1 mA + 1 uA a code - 0.2 mA a volt
+proc plane {} {
+    set table {}
+    foreach code {0 512 1023} {
+        foreach volt {1.0 1.2 1.4} {
+            dict set table $code $volt [expr {1e-3 + $code * 1e-6 - 0.2e-3 * $volt}]
+        }
+    }
+    return $table
+}
+
+test spacing-12.1 {a plane is read exactly between its keys} {
+    format %.4f [expr {[spacing::bilinear [plane] {0 512 1023} {1.0 1.2 1.4} 300 1.35] * 1e3}]
+} {1.0300}
+
+test spacing-12.2 {beyond the last column the outer cell is extended} {
+    format %.4f [expr {[spacing::bilinear [plane] {0 512 1023} {1.0 1.2 1.4} 512 1.5] * 1e3}]
+} {1.2120}
+
+test spacing-12.3 {the code for a current, and the current for that code} {
+    set code [spacing::inverse [plane] {0 512 1023} {1.0 1.2 1.4} 1.5e-3 1.25]
+    format %.3f $code
+} {750.000}
+
+test spacing-12.4 {a current beyond the table fails} -body {
+    spacing::inverse [plane] {0 512 1023} {1.0 1.2 1.4} 3e-3 1.25
+} -returnCodes error -match glob -result {*is outside the table*}
+
+test spacing-12.5 {a missing entry fails} -body {
+    set table [plane]
+    dict unset table 512 1.2
+    spacing::bilinear $table {0 512 1023} {1.0 1.2 1.4} 600 1.3
+} -returnCodes error -result {spacing::bilinear: no number at 512, 1.2}
+
+test spacing-12.6 {a garbled column fails} -body {
+    spacing::bilinear [plane] {0 512 1023} {1.0 1.2 1.4} 600 x
+} -returnCodes error -match glob -result {*column is not a number*}
+
 file delete $raw_path
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
