@@ -84,12 +84,12 @@ start). The samples start from the preset state and need neither.
 CPU of one core, from each run's own count, with eight to nine runs sharing the machine's eight cores. The 16 tt and
 8 ss and ff samples at 800 MHz, and the ss samples at 700 and 600 MHz, ran with three reference cycles in the fall
 state as well. Every one of their fall states was decided by its first two cycles, so the fall state now has two,
-and the tt samples 1 and 2 rerun in that form gave the same figures to the last digit.
+and samples 1 and 2 at each corner rerun in that form gave the same figures within 0.001 ps.
 
 | Run | tt | ss | ff | Share |
 |---|---|---|---|---|
 | 800 MHz sample, 85 ns (fall state of three cycles) | 70 to 87 s (16 samples) | 62 to 75 s (8) | 68 to 108 s (8) | 36 s |
-| 800 MHz sample, 75 ns | 65 s (2) | | | 36 s |
+| 800 MHz sample, 75 ns | 65 s (2) | 51 to 57 s (2) | 64 to 65 s (2) | 36 s |
 | 700 and 600 MHz sample, 72 and 73 ns (fall state of three cycles) | | 119 to 155 s (4) | | 48 s |
 | 700 and 600 MHz sample, 62 and 63 ns | 99 to 113 s (4) | | 100 to 139 s (4, two of them in the older form) | 48 s |
 | run without mismatch, six transients of 52 ns | 242 s | 244 s | 246 s | none |
