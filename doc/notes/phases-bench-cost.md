@@ -2,7 +2,7 @@
 
 The architecture gives the phases bench 0.6 minutes of one core a sample at 800 MHz and 0.8 minutes a sample at 600
 and 700 MHz. Its first form took 225 to 562 s a sample and a code search of 141 to 189 s a corner. It simulated the
-bias and the ten-bit fine DAC (210 devices) beside the ring and its buffers, searched the codes once a corner and
+bias and the ten-bit fine DAC (210 instances) beside the ring and its buffers, searched the codes once a corner and
 stepped the fine code in every sample, started every transient cold, and timed 24 free-running cycles and three
 locked reference cycles at each ratio. Because signoff runs every sample as its own command, work done once a corner
 had to be kept in a cache beside the samples' folders.
@@ -42,8 +42,8 @@ tt samples).
 
 ## A sample
 
-A sample is one transient at 800 MHz and one at each of 700 and 600 MHz, each from the preset state with the sample's
-mismatch. The reference's first period is two ring periods longer in the 800 MHz run, so that eight cycles run free
+A sample of the phases bench is one transient at 800 MHz, and a sample of phases_low one transient at each of 700 and
+600 MHz, each from the preset state with the sample's mismatch. The reference's first period is two ring periods longer in the 800 MHz run, so that eight cycles run free
 before the first pulse and the pulse still meets the ring at its lock point. The rise state then gets three
 reference cycles, and its figure comes from the first two consecutive cycles whose six mean spacing errors agree
 within 0.3 ps. The reference then moves by half a ring period, which puts the ring at the other lock point at once.
