@@ -64,6 +64,101 @@ proc standby::divided_count {divided taps samples after ring_period ratio} {
         worst_lead $worst_lead right $right]
 }
 
+# Mean frequency of the whole cycles in the settled tail of each segment, a segment being {start end} and its
+# tail what lies past start + settle.
+proc standby::segment_frequencies {cycles segments settle} {
+    wake::check_cycles segment_frequencies $cycles
+    measure::check_number segment_frequencies settle $settle
+    if {[llength $segments] == 0} {
+        error "standby::segment_frequencies: no segment"
+    }
+    set result {}
+    foreach segment $segments {
+        measure::check_numbers segment_frequencies segment $segment 2
+        lassign $segment first last
+        if {[llength $segment] != 2 || $first + $settle >= $last} {
+            error "standby::segment_frequencies: segment '$segment' has no tail past a settling time of $settle"
+        }
+        set count 0
+        set span 0.0
+        foreach start [dict get $cycles starts] end [dict get $cycles ends] {
+            if {$start >= $first + $settle && $end <= $last} {
+                incr count
+                set span [expr {$span + $end - $start}]
+            }
+        }
+        if {$count == 0} {
+            error "standby::segment_frequencies: no whole cycle in the tail of segment '$segment'"
+        }
+        lappend result [expr {$count / $span}]
+    }
+    return $result
+}
+
+# Codes for the target from four points, two bands at two fine codes each: {band fine frequency} in any order.
+# The period is taken as linear in the band code at each fine code, and the frequency as linear in the fine
+# code within a band. The band is the slowest that reaches the target at mid fine, as the sequencer picks it.
+proc standby::choose_codes {points target bands full} {
+    if {[llength $points] != 4} {
+        error "standby::choose_codes: [llength $points] points, 4 needed"
+    }
+    foreach point $points {
+        measure::check_numbers choose_codes point $point 3
+        if {[llength $point] != 3 || [lindex $point 2] <= 0} {
+            error "standby::choose_codes: point '$point' is not a band, a fine code and a positive frequency"
+        }
+    }
+    foreach {name value} [list target $target bands $bands full $full] {
+        measure::check_number choose_codes $name $value
+    }
+    set band_codes [lsort -integer -unique [lmap point $points {lindex $point 0}]]
+    set fine_codes [lsort -integer -unique [lmap point $points {lindex $point 1}]]
+    if {[llength $band_codes] != 2 || [llength $fine_codes] != 2} {
+        error "standby::choose_codes: the points must span two bands and two fine codes"
+    }
+    lassign $band_codes fast slow
+    lassign $fine_codes low high
+    foreach band $band_codes {
+        foreach fine $fine_codes {
+            set matches [lsearch -all -inline -regexp $points "^$band $fine "]
+            if {[llength $matches] != 1} {
+                error "standby::choose_codes: [llength $matches] points at band $band, fine $fine"
+            }
+            set period($band,$fine) [expr {1.0 / [lindex $matches 0 2]}]
+        }
+    }
+    foreach fine $fine_codes {
+        if {$period($slow,$fine) <= $period($fast,$fine)} {
+            error "standby::choose_codes: band $slow is not slower than band $fast at fine $fine"
+        }
+    }
+    foreach band $band_codes {
+        if {$period($band,$high) >= $period($band,$low)} {
+            error "standby::choose_codes: fine $high is not faster than fine $low at band $band"
+        }
+    }
+    set chosen ""
+    for {set band 0} {$band < $bands} {incr band} {
+        set share [expr {double($band - $fast) / ($slow - $fast)}]
+        foreach fine $fine_codes {
+            set frequency($fine) [expr {1.0 / ($period($fast,$fine) + $share * ($period($slow,$fine) - $period($fast,$fine)))}]
+        }
+        if {($frequency($low) + $frequency($high)) / 2 >= $target} {
+            set chosen $band
+            set at_low $frequency($low)
+            set at_high $frequency($high)
+        }
+    }
+    if {$chosen eq ""} {
+        error "standby::choose_codes: no band reaches [expr {$target / 1e6}] MHz at mid fine"
+    }
+    set fine [expr {round($low + ($high - $low) * ($target - $at_low) / ($at_high - $at_low))}]
+    if {$fine < 0 || $fine > $full} {
+        error "standby::choose_codes: [expr {$target / 1e6}] MHz needs fine code $fine at band $chosen, outside 0 to $full"
+    }
+    return [list $chosen $fine]
+}
+
 if {[info exists standby_procedures_only]} {
     return
 }
@@ -107,20 +202,26 @@ set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
 set target_mhz 800
+set search_bands {4 20}
+set search_first 7e-9
+set search_segment 8e-9
+set search_settle 4.5e-9
+set target_tolerance_pct 1.0
+set held_stop 16e-9
+set held_window 6e-9
+set end_window 10e-9
 set wake_at 5e-9
-set stop 185e-9
-set window 30e-9
+set wake_stop 115e-9
 set settle_tolerance_pct 0.05
 set wake_tolerance_pct 0.3
 set replica_tolerance 0.005
-set delays_ns {10 20 30 40 50 60 80 100 150}
+set delays_ns {10 20 30 40 50 60 80 100}
 set asleep_from 25e-9
 set asleep_to 45e-9
 set ratio 8
-set invert_injection 112.5e-9
-set invert_load 152.5e-9
-set invert_align 152.5e-9
-set invert_stop 190e-9
+set invert_load 22.5e-9
+set invert_align 22.5e-9
+set invert_stop 60e-9
 
 # CPU time of the finished child processes, from the kernel's account of this process
 proc children_seconds {} {
@@ -287,93 +388,101 @@ proc reference_lines {level} {
     return [list "vref ref_source 0 pulse(0 $level 2n 150p 150p 4.85n 10n)" "rref ref_source ref_in 50"]
 }
 
-# The oscillator with held codes: bias, fine DAC, ring core with its replica supply, the twelve buffers, the
-# replica receivers and the pulse generators, flattened from the analog top with its wire estimates.
-proc wake_deck {top} {
-    global vdd target_mhz wake_at stop env
-    set oscillator [oscillator $top {det_delay aligner divider bbpd}]
-    set lines [list "isovane standby: wake of the oscillator with held codes" \
-        ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
-    lappend lines {*}[lrange [dict get $oscillator lines] 1 end-1]
-    lappend lines ".param asleep=0 kick=1" "vsupply vdd 0 $vdd" "vground vss 0 0" {*}[reference_lines $vdd] \
-        "vsleep sleep_source 0 pwl(0 \{$vdd*asleep\} $wake_at \{$vdd*asleep\} [expr {$wake_at + 100e-12}] 0)" \
-        "rsleep sleep_source sleep 500"
-    foreach line [port_lines [dict get $oscillator ports] {det_trim 8 div_sel 2}] {
-        if {[regexp {^v(band|fine)(\d)\s} $line -> name bit]} {
-            set low [expr {1 << $bit}]
-            set line "v$name$bit $name$bit 0 \{$vdd*(floor($name/$low)-2*floor($name/[expr {2 * $low}]))\}"
+# Flattened blocks of the analog top with their wire estimates, the bench's supplies and reference, and the
+# ports that the bench holds or loads. Code ports are left to the caller.
+proc deck_lines {title top dropped} {
+    global vdd env
+    set blocks [oscillator $top $dropped]
+    set lines [list "isovane standby: $title" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+    lappend lines {*}[lrange [dict get $blocks lines] 1 end-1]
+    lappend lines "vsupply vdd 0 $vdd" "vground vss 0 0" {*}[reference_lines $vdd]
+    set ports {}
+    foreach line [port_lines [dict get $blocks ports] {det_trim 8 div_sel 2}] {
+        if {![regexp {^v(band|fine)\d} $line]} {
+            lappend ports $line
         }
-        lappend lines $line
     }
-    lappend lines ".param band=16 fine=[fine_scale $top middle]"
+    return [list $lines $ports]
+}
 
-    # The search runs start from this kick. The wake run holds the ring nodes at their parked level instead, so
-    # its operating point asleep is the state after a long sleep; a kick there would leave the gated rail charged.
-    lappend lines ".ic v(s1p)=0 v(s1n)=\{1.1*kick\} v(s2p)=\{1.1*kick\} v(s2n)=0 v(s3p)=\{0.55*kick\} v(s3n)=\{0.55*kick\}"
-    set saved {v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(vbn) v(vring) v(xring.vrail) v(xring.vrep) i(vsupply)}
-    lappend lines ".save [join $saved]"
-    set scale [list @LOW@ [fine_scale $top quarter] @HIGH@ [fine_scale $top three_quarters] @FULL@ [fine_scale $top full]]
-    lappend lines [string map [list @TARGET@ $target_mhz @STOP@ $stop @SAVED@ [join $saved] {*}$scale] {
+# one source for each code bit, stepping through the codes of the segments
+proc code_sources {name bits codes starts} {
+    global vdd
+    set lines {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set level [expr {(([lindex $codes 0] >> $bit) & 1) * $vdd}]
+        set points [list 0 $level]
+        foreach code [lrange $codes 1 end] start [lrange $starts 1 end] {
+            set next [expr {(($code >> $bit) & 1) * $vdd}]
+            lappend points $start $level [expr {$start + 100e-12}] $next
+            set level $next
+        }
+        lappend lines "v$name$bit $name$bit 0 pwl([join $points])"
+    }
+    return $lines
+}
+
+proc ring_kick {} {
+    return ".ic v(s1p)=0 v(s1n)=\{1.1*kick\} v(s2p)=\{1.1*kick\} v(s2n)=0 v(s3p)=\{0.55*kick\} v(s3n)=\{0.55*kick\}"
+}
+
+# The oscillator awake, its codes stepped through the search points in one transient, so one operating point
+# serves them all.
+proc search_deck {top points} {
+    global search_segment search_first
+    lassign [deck_lines "code search of the oscillator" $top {det_delay aligner divider bbpd}] lines ports
+    lappend lines {*}$ports "vsleep sleep 0 0" ".param kick=1" [ring_kick]
+    set starts [list 0]
+    for {set k 1} {$k < [llength $points]} {incr k} {
+        lappend starts [expr {$search_first + ($k - 1) * $search_segment}]
+    }
+    set bits [dict create band [llength [lsearch -all -regexp [dict get $top ports] {^band\d+$}]] \
+        fine [llength [lsearch -all -regexp [dict get $top ports] {^fine\d+$}]]]
+    lappend lines {*}[code_sources band [dict get $bits band] [lmap point $points {lindex $point 0}] $starts]
+    lappend lines {*}[code_sources fine [dict get $bits fine] [lmap point $points {lindex $point 1}] $starts]
+    # bypass moved these frequencies by up to 0.07% and saved a fifth of the CPU; the codes need no more
+    lappend lines ".option bypass=1"
+    set last [expr {$search_first + ([llength $points] - 1) * $search_segment}]
+    set stop [expr {$last + 0.6e-9}]
+    lappend lines ".save v(s1p) v(s1n)"
+    lappend lines [string map [list @STOP@ $stop] {
 .control
 set wr_singlescale
 set wr_vecnames
+tran 25p @STOP@ 0 25p
+wrdata search_waves.txt v(s1p) v(s1n)
+rusage tranpoints
+.endc
+.end}]
+    return [list [join $lines \n] [lmap start $starts end [concat [lrange $starts 1 end] $last] {list $start $end}]]
+}
 
-* a vector made after a tran lives in that tran's plot and is gone after the next, so the loop's are made here
-let low = 0
-let high = 31
-let middle = 0
-let mhz = 0
-let f_low = 0
-let f_high = 0
-let code = 0
-
-* band search at mid fine: the slowest band that still reaches the target
-while low < high
-  let middle = floor((low + high + 1) / 2)
-  alterparam band = $&middle
-  reset
-  tran 25p 5.5n 0 25p
-  meas tran first when v(s1p)=v(s1n) rise=2
-  meas tran last when v(s1p)=v(s1n) rise=3
-  let mhz = 1 / (last - first) / 1e6
-  echo "band_tried = $&middle"
-  echo "band_tried_mhz = $&mhz"
-  if mhz >= @TARGET@
-    let low = middle
-  else
-    let high = middle - 1
-  end
-end
-echo "band_chosen = $&low"
-alterparam band = $&low
-
-* fine code by interpolation between two points
-alterparam fine = @LOW@
-reset
-tran 25p 5.5n 0 25p
-meas tran first when v(s1p)=v(s1n) rise=2
-meas tran last when v(s1p)=v(s1n) rise=3
-let f_low = 1 / (last - first) / 1e6
-echo "fine_point_mhz = $&f_low"
-alterparam fine = @HIGH@
-reset
-tran 25p 5.5n 0 25p
-meas tran first when v(s1p)=v(s1n) rise=2
-meas tran last when v(s1p)=v(s1n) rise=3
-let f_high = 1 / (last - first) / 1e6
-echo "fine_point_mhz = $&f_high"
-let code = floor(@LOW@ + (@HIGH@ - @LOW@) * (@TARGET@ - f_low) / (f_high - f_low) + 0.5)
-echo "fine_wanted = $&code"
-if code < 0
-  let code = 0
-end
-if code > @FULL@
-  let code = @FULL@
-end
-echo "fine_chosen = $&code"
-
-* wake from sleep with the held codes
-alterparam fine = $&code
+# The oscillator and the aligner with the held codes. A first run awake from a kick gives the held frequency.
+# The wake run then starts from the operating point asleep with the ring nodes parked, which is the state after a
+# long sleep; a kick there would leave the gated rail charged. The aligner's restart is loaded by a copy of the
+# divider's retiming flop, its first stage being all that the restart reaches within one tap period.
+proc wake_deck {top band fine} {
+    global vdd wake_at held_stop wake_stop
+    lassign [deck_lines "wake of the oscillator with held codes" $top {det_delay divider bbpd}] lines ports
+    lappend lines {*}$ports ".param asleep=0 kick=1 band=$band fine=$fine" [ring_kick] \
+        "vsleep sleep_source 0 pwl(0 \{$vdd*asleep\} $wake_at \{$vdd*asleep\} [expr {$wake_at + 100e-12}] 0)" \
+        "rsleep sleep_source sleep 500" \
+        "xrestart_load vdd vss restart restart_load_clock vdd restart_load_q divider_tspc" \
+        "vrestart_load_clock restart_load_clock 0 0"
+    foreach {name code} [list band $band fine $fine] {
+        foreach port [lsearch -all -inline -regexp [dict get $top ports] "^$name\\d+\$"] {
+            set bit [string range $port [string length $name] end]
+            lappend lines "v$port $port 0 [expr {(($code >> $bit) & 1) * $vdd}]"
+        }
+    }
+    set saved {v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(vbn) v(xring.vrail) v(xring.vrep) v(restart)}
+    lappend lines ".save [join $saved]"
+    lappend lines [string map [list @HELD@ $held_stop @STOP@ $wake_stop @SAVED@ [join $saved]] {
+.control
+set wr_singlescale
+set wr_vecnames
+tran 25p @HELD@ 0 25p
+wrdata held_waves.txt @SAVED@
 alterparam asleep = 1
 alterparam kick = 0
 reset
@@ -416,28 +525,41 @@ rusage tranpoints
     return [join $lines \n]
 }
 
-# The same wake with the divider path and div_invert held at 1, as a part that slept counting the complement
-# tap. Injection comes on after the wake wait, a bench register standing in for the logic loads div_invert with
-# the inverse of pol, and div_align is armed one reference cycle ahead of the restart. det_delay is left out for
-# its CPU time, so the detector's clock is held low and the detector is only the divider's load.
-proc invert_deck {top band fine} {
-    global vdd wake_at invert_injection invert_load invert_align invert_stop env
-    set oscillator [oscillator $top {det_delay}]
-    set lines [list "isovane standby: wake with div_invert at 1" \
-        ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
-    lappend lines {*}[lrange [dict get $oscillator lines] 1 end-1]
-    lappend lines "vsupply vdd 0 $vdd" "vground vss 0 0" {*}[reference_lines $vdd] \
-        "vsleep sleep_source 0 pwl(0 $vdd $wake_at $vdd [expr {$wake_at + 100e-12}] 0)" "rsleep sleep_source sleep 500"
-    foreach line [port_lines [dict get $oscillator ports] [dict create band $band fine $fine div_sel 2]] {
+# The divider path with div_invert held at 1, as in a part that slept counting the complement tap, started
+# awake from a kick with injection on, so the ring locks within a few reference cycles. A bench register standing
+# in for the logic loads div_invert with the inverse of pol, and div_align is armed one reference cycle ahead of
+# the restart. det_delay is left out for its CPU time, so the detector's clock is held low and the detector is
+# only the divider's load.
+proc count_deck {top band fine} {
+    global vdd invert_load invert_align invert_stop
+    lassign [deck_lines "divider count with div_invert held at 1" $top {det_delay}] lines ports
+
+    # The divider's clock at 800 MHz costs more CPU than the oscillator, and the restart clears whatever it
+    # counted before, so its sleep is held until one reference cycle before the logic loads div_invert.
+    set divider [lsearch -all -regexp $lines {(?i)^xdiv\s.*\sdivider$}]
+    if {[llength $divider] != 1 || [llength [lsearch -all -exact [lindex $lines $divider] sleep]] != 1} {
+        error "the analog top has no single divider instance with one sleep pin"
+    }
+    lset lines $divider [lreplace [lindex $lines $divider] [lsearch -exact [lindex $lines $divider] sleep] \
+        [lsearch -exact [lindex $lines $divider] sleep] divider_sleep]
+    set divider_wake [expr {$invert_load - 10e-9}]
+    lappend lines "vdivider_sleep divider_sleep_source 0 pwl(0 $vdd $divider_wake $vdd [expr {$divider_wake + 100e-12}] 0)" \
+        "rdivider_sleep divider_sleep_source divider_sleep 500"
+    foreach line $ports {
         if {![regexp {^v(inj_en|inj2_en|div_invert|div_align)\s} $line]} {
             lappend lines $line
         }
     }
-    set injection [expr {$invert_injection + 100e-12}]
+    lappend lines ".param kick=1" [ring_kick] "vsleep sleep 0 0"
+    foreach {name code} [list band $band fine $fine] {
+        foreach port [lsearch -all -inline -regexp [dict get $top ports] "^$name\\d+\$"] {
+            set bit [string range $port [string length $name] end]
+            lappend lines "v$port $port 0 [expr {(($code >> $bit) & 1) * $vdd}]"
+        }
+    }
     set align_end [expr {$invert_align + 10e-9}]
     lappend lines \
-        "vinj_en injection_source 0 pwl(0 0 $invert_injection 0 $injection $vdd)" \
-        "rinj_en injection_source inj_en 500" "rinj2_en injection_source inj2_en 500" \
+        "vinj_en injection_source 0 $vdd" "rinj_en injection_source inj_en 500" "rinj2_en injection_source inj2_en 500" \
         "valign align_source 0 pwl(0 0 $invert_align 0 [expr {$invert_align + 100e-12}] $vdd $align_end $vdd [expr {$align_end + 100e-12}] 0)" \
         "ralign align_source div_align 500" \
         "vdet_clk det_clk 0 0"
@@ -454,16 +576,17 @@ proc invert_deck {top band fine} {
         "xlogic_polarity vdd vss pol logic_clock logic_clear logic_clear_b polarity aligner_flop" \
         "xlogic_invert vdd vss polarity div_invert divider_inv1" \
         "cw_polarity polarity vss 1f" "cw_div_invert div_invert vss 5f"
-    lappend lines ".ic v(s1p)=0 v(s1n)=0 v(s2p)=0 v(s2n)=0 v(s3p)=0 v(s3n)=0"
+    # bypass saves a fifth of the CPU, and the count is read on edges hundreds of picoseconds apart
+    lappend lines ".option bypass=1"
     set saved {v(s1p) v(s1n) v(trig_a) v(xalign.xpol.ck) v(tap5) v(tap2) v(div_out) v(pol) v(restart) v(div_invert)
-        v(div_align) v(inj_en)}
+        v(div_align)}
     lappend lines ".save [join $saved]"
     lappend lines [string map [list @STOP@ $invert_stop @SAVED@ [join $saved]] {
 .control
 set wr_singlescale
 set wr_vecnames
 tran 25p @STOP@ 0 25p
-wrdata invert_waves.txt @SAVED@
+wrdata count_waves.txt @SAVED@
 rusage tranpoints
 .endc
 .end}]
@@ -475,6 +598,7 @@ proc asleep_figures {top band fine} {
     global folder vdd asleep_from asleep_to
     set run [ngspice top [top_deck $top $band $fine]]
     puts "top_cpu_s = [format %.2f [dict get $run seconds]]"
+    set seconds [dict get $run seconds]
     set parked {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)}
     set clamped {v(div_out) v(early) v(pol)}
     foreach file {top_waves.txt top_still_waves.txt} name {current_ua leakage_ua} {
@@ -497,6 +621,7 @@ proc asleep_figures {top band fine} {
             puts "unparked_still_nodes: $free"
         }
     }
+    return $seconds
 }
 
 set top [read_top [file join $root circuits isovane.spice]]
@@ -508,20 +633,43 @@ if {$mode eq "asleep"} {
     exit 0
 }
 
-# wake
-set run [ngspice wake [wake_deck $top]]
-set log [dict get $run log]
-set values [printed $log]
-set band [found $values band_chosen "the band search"]
-set wanted [found $values fine_wanted "the fine search"]
-if {$wanted < 0 || $wanted > [fine_scale $top full]} {
-    error "$target_mhz MHz needs fine code $wanted at band $band, outside 0 to [fine_scale $top full]"
+# codes for 800 MHz
+lassign $search_bands fast slow
+set points {}
+foreach {band point} [list $fast quarter $fast three_quarters $slow three_quarters $slow quarter] {
+    lappend points [list $band [fine_scale $top $point]]
 }
-set fine [found $values fine_chosen "the fine search"]
+lassign [search_deck $top $points] text segments
+set run [ngspice search $text]
+set data [measure::read_wrdata [file join $folder search_waves.txt]]
+set difference [lmap p [dict get $data v(s1p)] n [dict get $data v(s1n)] {expr {$p - $n}}]
+set frequencies [standby::segment_frequencies [wake::cycles [dict get $data time] $difference 0 0.2] $segments $search_settle]
+foreach point $points frequency $frequencies {
+    puts "search_point: band [lindex $point 0], fine [lindex $point 1], [format %.2f [expr {$frequency / 1e6}]] MHz"
+}
+lassign [standby::choose_codes [lmap point $points frequency $frequencies {list {*}$point $frequency}] \
+    [expr {$target_mhz * 1e6}] 32 [fine_scale $top full]] band fine
 puts "band = $band"
 puts "fine = $fine"
+puts "search_cpu_s = [format %.2f [dict get $run seconds]]"
+set cpu [dict get $run seconds]
+
+# held frequency and wake
+set run [ngspice wake [wake_deck $top $band $fine]]
 puts "wake_cpu_s = [format %.2f [dict get $run seconds]]"
 puts "wake_points = [dict get $run points]"
+set cpu [expr {$cpu + [dict get $run seconds]}]
+set held [measure::read_wrdata [file join $folder held_waves.txt]]
+set difference [lmap p [dict get $held v(s1p)] n [dict get $held v(s1n)] {expr {$p - $n}}]
+set settled [wake::settled [wake::cycles [dict get $held time] $difference 0 0.2] $held_stop $held_window \
+    $settle_tolerance_pct]
+set frequency [dict get $settled frequency]
+if {abs(100.0 * ($frequency / ($target_mhz * 1e6) - 1)) > $target_tolerance_pct} {
+    error "band $band, fine $fine hold the ring at [format %.2f [expr {$frequency / 1e6}]] MHz, more than\
+        $target_tolerance_pct% from $target_mhz MHz"
+}
+puts "settled_mhz = [format %.3f [expr {$frequency / 1e6}]]"
+puts "settled_drift_pct = [format %.4f [dict get $settled drift_pct]]"
 
 set data [measure::read_wrdata [file join $folder wake_waves.txt]]
 set times [dict get $data time]
@@ -542,9 +690,6 @@ foreach {node limit what} {xring.vrail 0.3 "the ring's rail" vbn 0.02 "the bias"
 
 set difference [lmap p [dict get $data v(s1p)] n [dict get $data v(s1n)] {expr {$p - $n}}]
 set cycles [wake::cycles $times $difference 0 0.2]
-set settled [wake::settled $cycles [lindex $times end] $window $settle_tolerance_pct]
-set frequency [dict get $settled frequency]
-set wake_time [wake::wake_time $cycles $wake_at $frequency $wake_tolerance_pct]
 set first_edge ""
 foreach edge [dict get $cycles starts] {
     if {$edge >= $wake_at} {
@@ -552,59 +697,71 @@ foreach edge [dict get $cycles starts] {
         break
     }
 }
-puts "settled_mhz = [format %.3f [expr {$frequency / 1e6}]]"
-puts "settled_drift_pct = [format %.4f [dict get $settled drift_pct]]"
 puts "wake_start_ns = [format %.2f [expr {($first_edge - $wake_at) * 1e9}]]"
-puts "wake_ns = [format %.2f [expr {$wake_time * 1e9}]]"
 
-# The replicas' supply droops at each reference edge, so its settling is taken on its mean over each reference
-# period from the wake, to within 5 mV of its level.
-set means {}
-set ends {}
-for {set end [expr {$wake_at + 10e-9}]} {$end <= [lindex $times end]} {set end [expr {$end + 10e-9}]} {
-    lappend ends $end
-    lappend means [measure::average $times [dict get $data v(xring.vrep)] [expr {$end - 10e-9}] $end]
+# The fine DAC's filter holds the level its wake bypass left for microseconds, so the woken ring can end the run
+# off the held frequency. wake_ns is then the run's length after the wake, a bound that fails the row.
+set woken [lindex [standby::segment_frequencies $cycles [list [list [expr {$wake_stop - $end_window}] $wake_stop]] 0] 0]
+puts "woken_mhz = [format %.3f [expr {$woken / 1e6}]]"
+puts "woken_detuning_pct = [format %.3f [expr {100.0 * ($woken / $frequency - 1)}]]"
+if {[catch {wake::wake_time $cycles $wake_at $frequency $wake_tolerance_pct} wake_time]} {
+    if {![string match "*still outside*" $wake_time]} {
+        error $wake_time
+    }
+    set wake_time [expr {$wake_stop - $wake_at}]
+    puts "wake_in_run = 0"
+    puts "wake: the ring is still more than $wake_tolerance_pct% from the held frequency at the end of the run"
+} else {
+    puts "wake_in_run = 1"
 }
-set replica [wake::level_settle $ends $means $wake_at $window $replica_tolerance]
-puts "replica_supply_v = [format %.4f [dict get $replica final]]"
-puts "replica_wake_ns = [format %.2f [expr {[dict get $replica time] * 1e9}]]"
-
+puts "wake_ns = [format %.2f [expr {$wake_time * 1e9}]]"
+puts "wake_to_woken_ns = [format %.2f [expr {[wake::wake_time $cycles $wake_at $woken $wake_tolerance_pct] * 1e9}]]"
 set delays [lmap delay $delays_ns {expr {$delay * 1e-9}}]
 foreach delay $delays_ns detuning [wake::detuning $cycles $wake_at $frequency $delays] {
     puts "wake_f_${delay}ns_pct = [format %.3f $detuning]"
 }
 
-# wake with div_invert at 1: pol, the logic's inverse of it, no restart before the logic's, and the count
-set run [ngspice invert [invert_deck $top $band $fine]]
-puts "invert_cpu_s = [format %.2f [dict get $run seconds]]"
-set data [measure::read_wrdata [file join $folder invert_waves.txt]]
-set times [dict get $data time]
+# The replicas' supply droops at each reference edge, so it is compared on its mean over the last reference
+# period, against the same mean at the end of the awake run.
+set awake_level [measure::average [dict get $held time] [dict get $held v(xring.vrep)] [expr {$held_stop - 10e-9}] $held_stop]
+set woken_level [measure::average $times [dict get $data v(xring.vrep)] [expr {$wake_stop - 10e-9}] $wake_stop]
+puts "replica_supply_v = [format %.4f $woken_level]"
+puts "replica_wake_error_mv = [format %.2f [expr {1e3 * ($woken_level - $awake_level)}]]"
+
 set half [expr {$vdd / 2.0}]
+set wake_restarts [llength [measure::crossings $times [dict get $data v(restart)] $half rise]]
+
+# div_invert at 1: pol, the logic's inverse of it, no restart before the logic's, and the count
+set run [ngspice count [count_deck $top $band $fine]]
+puts "count_cpu_s = [format %.2f [dict get $run seconds]]"
+set cpu [expr {$cpu + [dict get $run seconds]}]
+set data [measure::read_wrdata [file join $folder count_waves.txt]]
+set times [dict get $data time]
 set restarts [measure::crossings $times [dict get $data v(restart)] $half rise]
-set foreign [llength [lmap edge $restarts {expr {$edge < $invert_align ? $edge : [continue]}}]]
+set early [llength [lmap edge $restarts {expr {$edge < $invert_align ? $edge : [continue]}}]]
 set own [lmap edge $restarts {expr {$edge >= $invert_align ? $edge : [continue]}}]
 if {[llength $own] == 0} {
     error "the aligner gave no restart after div_align rose at [expr {$invert_align * 1e9}] ns"
 }
 set polarity [expr {[measure::value_at $times [dict get $data v(pol)] $invert_load] > $half}]
 set inverted [expr {[measure::value_at $times [dict get $data v(div_invert)] [expr {$invert_load + 2e-9}]] > $half}]
-set held [wake::rail_state $times [dict get $data v(div_invert)] $vdd 0 [expr {$invert_load - 1e-9}]]
-if {$held ne "high"} {
-    error "div_invert is $held before the logic loads pol, not held at 1"
+set held_invert [wake::rail_state $times [dict get $data v(div_invert)] $vdd 0 [expr {$invert_load - 1e-9}]]
+if {$held_invert ne "high"} {
+    error "div_invert is $held_invert before the logic loads pol, not held at 1"
 }
 if {$inverted == $polarity} {
     error "the logic's register loaded div_invert = $inverted from pol = $polarity"
 }
 set counted [expr {$inverted ? "v(tap2)" : "v(tap5)"}]
 set ring_period [expr {10e-9 / $ratio}]
-set count [standby::divided_count [measure::crossings $times [dict get $data v(div_out)] $half rise] \
-    [measure::crossings $times [dict get $data $counted] $half rise] \
+set divided [measure::crossings $times [dict get $data v(div_out)] $half rise]
+set count [standby::divided_count $divided [measure::crossings $times [dict get $data $counted] $half rise] \
     [measure::crossings $times [dict get $data v(xalign.xpol.ck)] $half rise] \
     [expr {[lindex $own 0] + 3 * $ring_period}] $ring_period $ratio]
 set difference [lmap p [dict get $data v(s1p)] n [dict get $data v(s1n)] {expr {$p - $n}}]
 set locked [wake::cycles $times $difference 0 0.2]
-set first [lindex [measure::crossings $times [dict get $data v(div_out)] $half rise] end-2]
-set last [lindex [measure::crossings $times [dict get $data v(div_out)] $half rise] end]
+set first [lindex $divided end-2]
+set last [lindex $divided end]
 set spanned [lmap start [dict get $locked starts] {expr {$start >= $first && $start < $last ? $start : [continue]}}]
 if {[llength $spanned] < 2} {
     error "the ring made [llength $spanned] cycles between the last divided edges"
@@ -612,12 +769,15 @@ if {[llength $spanned] < 2} {
 puts "invert_pol = $polarity"
 puts "invert_div_invert = $inverted"
 puts "invert_restart_ns = [format %.2f [expr {[lindex $own 0] * 1e9}]]"
-puts "invert_foreign_restarts = $foreign"
+puts "invert_wake_restarts = $wake_restarts"
+puts "invert_early_restarts = $early"
+puts "invert_foreign_restarts = [expr {$wake_restarts + $early}]"
 puts "invert_divided_edges = [dict get $count edges]"
 puts "invert_worst_cycles = [format %.4f [dict get $count worst_cycles]]"
 puts "invert_sample_lead_ps = [format %.1f [expr {[dict get $count worst_lead] * 1e12}]]"
 puts "invert_ring_mhz = [format %.3f [expr {[llength $spanned] / ($last - $first) / 1e6}]]"
 puts "invert_count_right = [dict get $count right]"
 
-asleep_figures $top $band $fine
+set cpu [expr {$cpu + [asleep_figures $top $band $fine]}]
+puts "cpu_s = [format %.1f $cpu]"
 exit 0

@@ -392,6 +392,115 @@ test divided_count-2.5 {a zero ring period fails} -body {
     standby::divided_count $divided $taps $samples 15e-9 0 8
 } -returnCodes error -match glob -result {*must be positive*}
 
+# search points and codes
+
+# A ring whose frequency steps from 1 GHz to 500 MHz at 10 ns, phase continuous.
+proc stepped {time} {
+    if {$time < 10e-9} {
+        set phase [expr {1e9 * $time}]
+    } else {
+        set phase [expr {10 + 500e6 * ($time - 10e-9)}]
+    }
+    expr {sin(2 * acos(-1) * $phase)}
+}
+
+test segment_frequencies-1.1 {each segment's tail gives its own frequency, 1 GHz then 500 MHz} -body {
+    lassign [sample stepped 20e-9 10e-12 21] times values
+    set cycles [wake::cycles $times $values 0 0.2]
+    lmap frequency [standby::segment_frequencies $cycles {{0 10e-9} {10e-9 20e-9}} 2e-9] {format %.1f [expr {$frequency / 1e6}]}
+} -result {1000.0 500.0}
+
+test segment_frequencies-1.2 {segments given in the other order give their values in that order} -body {
+    lassign [sample stepped 20e-9 10e-12 22] times values
+    set cycles [wake::cycles $times $values 0 0.2]
+    lmap frequency [standby::segment_frequencies $cycles {{10e-9 20e-9} {0 10e-9}} 2e-9] {format %.1f [expr {$frequency / 1e6}]}
+} -result {500.0 1000.0}
+
+test segment_frequencies-1.3 {the settling time keeps the cycles of the step out} -body {
+    set cycles [given_cycles {20 0 0 0 0}]
+    format %.1f [expr {[lindex [standby::segment_frequencies $cycles {{0 6e-9}} 0.9e-9] 0] / 1e6}]
+} -result 1000.0
+
+test segment_frequencies-2.1 {a tail with no whole cycle fails} -body {
+    lassign [sample stepped 20e-9 10e-12 23] times values
+    standby::segment_frequencies [wake::cycles $times $values 0 0.2] {{10e-9 13e-9}} 2e-9
+} -returnCodes error -match glob -result {*no whole cycle*}
+
+test segment_frequencies-2.2 {a garbled segment fails} -body {
+    standby::segment_frequencies [given_cycles {0 0 0}] {{0 2e-9x}} 0
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test segment_frequencies-2.3 {a segment shorter than its settling time fails} -body {
+    standby::segment_frequencies [given_cycles {0 0 0}] {{0 2e-9}} 3e-9
+} -returnCodes error -match glob -result {*no tail*}
+
+test segment_frequencies-2.4 {no segment fails} -body {
+    standby::segment_frequencies [given_cycles {0 0 0}] {} 0
+} -returnCodes error -match glob -result {*no segment*}
+
+# A ring whose period is 1 + 0.05 band and whose frequency is linear in the fine code: 0.6 (1 + fine / 1024) GHz
+# at band 0. At mid fine, band 2 is the slowest at or above 800 MHz, and there 800 MHz needs fine 477.87.
+proc search_points {} {
+    set points {}
+    foreach {band fine} {4 256 4 768 20 768 20 256} {
+        lappend points [list $band $fine [expr {0.6e9 * (1 + $fine / 1024.0) / (1 + 0.05 * $band)}]]
+    }
+    return $points
+}
+
+test choose_codes-1.1 {known answer: band 2, fine 478 for 800 MHz} -body {
+    standby::choose_codes [search_points] 800e6 32 1023
+} -result {2 478}
+
+test choose_codes-1.2 {half the target: band 25, fine 512} -body {
+    standby::choose_codes [search_points] 400e6 32 1023
+} -result {25 512}
+
+test choose_codes-1.3 {the order of the points does not matter} -body {
+    standby::choose_codes [lreverse [search_points]] 800e6 32 1023
+} -result {2 478}
+
+test choose_codes-2.1 {bands swapped fail} -body {
+    set points [search_points]
+    set swapped {}
+    foreach point $points {
+        lappend swapped [lreplace $point 0 0 [expr {[lindex $point 0] == 4 ? 20 : 4}]]
+    }
+    standby::choose_codes $swapped 800e6 32 1023
+} -returnCodes error -match glob -result {*not slower*}
+
+test choose_codes-2.2 {fine codes swapped fail} -body {
+    set swapped {}
+    foreach point [search_points] {
+        lappend swapped [lreplace $point 1 1 [expr {[lindex $point 1] == 256 ? 768 : 256}]]
+    }
+    standby::choose_codes $swapped 800e6 32 1023
+} -returnCodes error -match glob -result {*not faster*}
+
+test choose_codes-2.3 {a target that no band reaches fails} -body {
+    standby::choose_codes [search_points] 2e9 32 1023
+} -returnCodes error -match glob -result {*no band reaches*}
+
+test choose_codes-2.4 {a fine code past full scale fails} -body {
+    standby::choose_codes [search_points] 800e6 32 400
+} -returnCodes error -match glob -result {*outside 0 to 400*}
+
+test choose_codes-2.5 {a garbled frequency fails} -body {
+    standby::choose_codes [lreplace [search_points] 2 2 {20 768 x}] 800e6 32 1023
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test choose_codes-2.6 {three points fail} -body {
+    standby::choose_codes [lrange [search_points] 0 2] 800e6 32 1023
+} -returnCodes error -match glob -result {*3 points*}
+
+test choose_codes-2.7 {a point repeated in place of another fails} -body {
+    standby::choose_codes [lreplace [search_points] 3 3 {20 768 5e8}] 800e6 32 1023
+} -returnCodes error -match glob -result {*0 points at band 20, fine 256*}
+
+test choose_codes-2.8 {a third band fails} -body {
+    standby::choose_codes [lreplace [search_points] 3 3 {12 256 5e8}] 800e6 32 1023
+} -returnCodes error -match glob -result {*two bands and two fine codes*}
+
 # summary
 
 set passed $tcltest::numTests(Passed)
