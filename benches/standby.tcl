@@ -159,6 +159,22 @@ proc standby::choose_codes {points target bands full} {
     return [list $chosen $fine]
 }
 
+# Wake time against the held frequency, or the run's length after the wake when the ring ends the run outside
+# the tolerance; the second element says which.
+proc standby::wake_figure {cycles t_wake t_end f_held tolerance_pct} {
+    measure::check_number wake_figure t_end $t_end
+    if {$t_end <= $t_wake} {
+        error "standby::wake_figure: the run ends at $t_end, not after the wake at $t_wake"
+    }
+    if {[catch {wake::wake_time $cycles $t_wake $f_held $tolerance_pct} time options]} {
+        if {[dict get $options -errorcode] ne {WAKE wake_time} || ![string match "*still outside*" $time]} {
+            return -options $options $time
+        }
+        return [list [expr {$t_end - $t_wake}] 0]
+    }
+    return [list $time 1]
+}
+
 if {[info exists standby_procedures_only]} {
     return
 }
@@ -526,7 +542,7 @@ rusage tranpoints
 }
 
 # The divider path with div_invert held at 1, as in a part that slept counting the complement tap, started
-# awake from a kick with injection on, so the ring locks within a few reference cycles. A bench register standing
+# awake from a kick with injection on, so the ring locks within two reference cycles. A bench register standing
 # in for the logic loads div_invert with the inverse of pol, and div_align is armed one reference cycle ahead of
 # the restart. det_delay is left out for its CPU time, so the detector's clock is held low and the detector is
 # only the divider's load.
@@ -576,7 +592,8 @@ proc count_deck {top band fine} {
         "xlogic_polarity vdd vss pol logic_clock logic_clear logic_clear_b polarity aligner_flop" \
         "xlogic_invert vdd vss polarity div_invert divider_inv1" \
         "cw_polarity polarity vss 1f" "cw_div_invert div_invert vss 5f"
-    # bypass saves a fifth of the CPU, and the count is read on edges hundreds of picoseconds apart
+    # bypass saved a quarter of the CPU at tt and moved the sample lead by 7 ps, against a window of half a ring
+    # period
     lappend lines ".option bypass=1"
     set saved {v(s1p) v(s1n) v(trig_a) v(xalign.xpol.ck) v(tap5) v(tap2) v(div_out) v(pol) v(restart) v(div_invert)
         v(div_align)}
@@ -704,15 +721,10 @@ puts "wake_start_ns = [format %.2f [expr {($first_edge - $wake_at) * 1e9}]]"
 set woken [lindex [standby::segment_frequencies $cycles [list [list [expr {$wake_stop - $end_window}] $wake_stop]] 0] 0]
 puts "woken_mhz = [format %.3f [expr {$woken / 1e6}]]"
 puts "woken_detuning_pct = [format %.3f [expr {100.0 * ($woken / $frequency - 1)}]]"
-if {[catch {wake::wake_time $cycles $wake_at $frequency $wake_tolerance_pct} wake_time]} {
-    if {![string match "*still outside*" $wake_time]} {
-        error $wake_time
-    }
-    set wake_time [expr {$wake_stop - $wake_at}]
-    puts "wake_in_run = 0"
+lassign [standby::wake_figure $cycles $wake_at $wake_stop $frequency $wake_tolerance_pct] wake_time in_run
+puts "wake_in_run = $in_run"
+if {!$in_run} {
     puts "wake: the ring is still more than $wake_tolerance_pct% from the held frequency at the end of the run"
-} else {
-    puts "wake_in_run = 1"
 }
 puts "wake_ns = [format %.2f [expr {$wake_time * 1e9}]]"
 puts "wake_to_woken_ns = [format %.2f [expr {[wake::wake_time $cycles $wake_at $woken $wake_tolerance_pct] * 1e9}]]"

@@ -392,6 +392,32 @@ test divided_count-2.5 {a zero ring period fails} -body {
     standby::divided_count $divided $taps $samples 15e-9 0 8
 } -returnCodes error -match glob -result {*must be positive*}
 
+# wake figure, within the run or bounded by it
+
+test wake_figure-1.1 {a ring within tolerance by the end gives its wake time} -body {
+    standby::wake_figure [given_cycles {5 0.1 0.2 -0.5 0.1 0 0.1}] 0 10e-9 1e9 0.3
+} -result [list [expr {(1 / 1.05 + 1 / 1.001 + 1 / 1.002 + 1 / 0.995) * 1e-9}] 1]
+
+test wake_figure-1.2 {a ring still outside at the end gives the run's length after the wake} -body {
+    standby::wake_figure [given_cycles {0 0 0.5}] 1e-9 110e-9 1e9 0.3
+} -result [list [expr {110e-9 - 1e-9}] 0]
+
+test wake_figure-1.3 {a held frequency off by twice the tolerance leaves every cycle outside} -body {
+    lindex [standby::wake_figure [given_cycles {0 0 0 0}] 0 4e-9 [expr {1e9 * 1.006}] 0.3] 1
+} -result 0
+
+test wake_figure-2.1 {garbled cycles fail} -body {
+    standby::wake_figure [dict create starts {0 1e-9} ends {1e-9 2e-9} frequencies {1e9 nan}] 0 2e-9 1e9 0.3
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test wake_figure-2.2 {a zero held frequency fails} -body {
+    standby::wake_figure [given_cycles {0 0 0}] 0 3e-9 0 0.3
+} -returnCodes error -match glob -result {*must be positive*}
+
+test wake_figure-2.3 {a run that ends before the wake fails} -body {
+    standby::wake_figure [given_cycles {0 0 0}] 5e-9 4e-9 1e9 0.3
+} -returnCodes error -match glob -result {*not after the wake*}
+
 # search points and codes
 
 # A ring whose frequency steps from 1 GHz to 500 MHz at 10 ns, phase continuous.
