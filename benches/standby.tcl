@@ -219,8 +219,7 @@ set vdd $env(SIGNOFF_VDD)
 
 set target_mhz 800
 set search_bands {4 20}
-set search_first 7e-9
-set search_segment 8e-9
+set search_lengths {7.5e-9 7.5e-9 9.5e-9 9.5e-9}
 set search_settle 4.5e-9
 set target_tolerance_pct 1.0
 set held_stop 16e-9
@@ -445,12 +444,17 @@ proc ring_kick {} {
 # The oscillator awake, its codes stepped through the search points in one transient, so one operating point
 # serves them all.
 proc search_deck {top points} {
-    global search_segment search_first
+    global search_lengths
+    if {[llength $search_lengths] != [llength $points]} {
+        error "[llength $points] search points and [llength $search_lengths] segment lengths"
+    }
     lassign [deck_lines "code search of the oscillator" $top {det_delay aligner divider bbpd}] lines ports
     lappend lines {*}$ports "vsleep sleep 0 0" ".param kick=1" [ring_kick]
-    set starts [list 0]
-    for {set k 1} {$k < [llength $points]} {incr k} {
-        lappend starts [expr {$search_first + ($k - 1) * $search_segment}]
+    set starts {}
+    set last 0.0
+    foreach length $search_lengths {
+        lappend starts $last
+        set last [expr {$last + $length}]
     }
     set bits [dict create band [llength [lsearch -all -regexp [dict get $top ports] {^band\d+$}]] \
         fine [llength [lsearch -all -regexp [dict get $top ports] {^fine\d+$}]]]
@@ -458,7 +462,6 @@ proc search_deck {top points} {
     lappend lines {*}[code_sources fine [dict get $bits fine] [lmap point $points {lindex $point 1}] $starts]
     # bypass moved these frequencies by up to 0.07% and saved a fifth of the CPU; the codes need no more
     lappend lines ".option bypass=1"
-    set last [expr {$search_first + ([llength $points] - 1) * $search_segment}]
     set stop [expr {$last + 0.6e-9}]
     lappend lines ".save v(s1p) v(s1n)"
     lappend lines [string map [list @STOP@ $stop] {

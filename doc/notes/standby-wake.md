@@ -1,63 +1,89 @@
 # Wake of the bias and ring with held codes
 
-The standby bench (benches/standby.tcl) wakes the oscillator on transistors with its codes held: the bias, the fine
-DAC, the ring core with its replica supply, the twelve phase and tap buffers, the replica receivers and the pulse
-generators, taken from the analog top with its wire estimates, with the reference running through 50 ohm and injection
-off. A short search in the same ngspice process picks the band and fine code for 800 MHz. The ring then starts asleep
-from its operating point with sleep held high, and sleep falls at 5 ns through 500 ohm with a 100 ps edge. The ring's
-frequency is taken cycle by cycle from the rising zero crossings of s1p against s1n, and the held frequency is the
-mean of the last 30 ns of the run, which must agree with the 30 ns before it within 0.05%.
+The standby bench (benches/standby.tcl) is one sign-off bench. It places the blocks of the analog top, flattened with
+their wire estimates, and runs four ngspice processes in turn at each corner. The reference runs through 50 ohm with
+150 ps edges throughout, and sleep and the bench's logic inputs are driven through 500 ohm with 100 ps edges.
 
-The figures below come from `signoff sim` of the standby bench at each corner, on the first-cut schematic blocks
-(before the temperature-flat bias, the thermometer DAC and the redrawn detector path).
+| Run | Blocks | Start | Simulated | Figures |
+|---|---|---|---|---|
+| search | bias, fine DAC, ring core, twelve buffers, replica receivers, pulse generators | awake, ring kicked | 34 ns, four code points | band, fine |
+| wake | as search, with the aligner and a copy of the divider's retiming flop on restart | awake, ring kicked; then asleep, ring parked | 16 ns held, then 115 ns with the wake at 5 ns | wake_ns, wake_f_*, invert_wake_restarts |
+| count | every block but det_delay, the divider asleep until 17.5 ns | awake, ring kicked, injection on | 60 ns | invert_count_right, invert_early_restarts |
+| top | the analog top | power-up asleep, uic | 45 ns, twice | current_ua, leakage_ua, unparked, powerup_restarts |
+
+## Codes
+
+The search steps band and fine through four points in one transient, so one operating point serves them all: bands
+4 and 20, each at a quarter and three quarters of the fine scale. Each point runs 7.5 or 9.5 ns, and its frequency
+is the mean of the whole ring cycles after the first 4.5 ns. The period is taken as linear in the band code at each
+fine code, and the frequency as linear in the fine code within a band. The band is the slowest that reaches 800 MHz
+at mid fine, and the fine code is interpolated there. The wake run fails the bench when the held frequency is more
+than 1% from 800 MHz, because the count needs the ring inside the lock range.
+
+## Held frequency and wake
+
+The held frequency is taken from the oscillator awake from its operating point at the held codes, where the fine
+DAC's filter node sits at the base mirror's level. It is the mean of the whole cycles of s1p against s1n over the
+last 6 ns of a 16 ns run, which must agree with the 6 ns before it within 0.05%. The same process then starts the
+oscillator from its operating point asleep with the ring nodes parked, which is the state after a long sleep, and
+sleep falls at 5 ns. The bench checks that the ring nodes, the rail and vbn are parked at the wake.
+
+wake_ns is the time from the wake to the first cycle after which every cycle stays within 0.3% of the held
+frequency. When the ring ends the run outside that band, wake_ns is printed as the run's 110 ns after the wake, a
+bound that fails the row, and wake_in_run reads 0. wake_to_woken_ns is the same time against the mean frequency of the
+last 10 ns of the run, which is what the bench reported as the wake before the held frequency was taken awake. The
+wake_f figures are the detuning from the held frequency at 10 to 100 ns after the wake (-100 before the ring starts),
+from which the model's relock run takes its curve.
+
+At every corner the woken ring ends the run fast of the held frequency, because the fine DAC's filter keeps the level
+that its wake bypass left for about 2 us (the note "Woken ring held off its frequency by the fine DAC's filter").
+
+The replica supply is compared on its mean over the last reference period of each run: replica_wake_error_mv is its
+level 105 to 115 ns after the wake less its level at the end of the awake run.
+
+## Divider count with div_invert held at 1
+
+The count run starts awake with injection on, so the ring locks from the second pulse. A bench register standing in
+for the logic holds div_invert at 1 until 22.5 ns, loads it with the inverse of pol there, and div_align is high from
+22.5 to 32.5 ns, so the aligner's restart follows on the next pulse. The divider's clock at 800 MHz costs more CPU
+than the whole oscillator, so the bench holds the divider's own sleep pin high until 17.5 ns, one reference cycle
+before the load. The restart clears whatever the divider counted before it. det_delay is left out, the detector's
+clock is held low, and the detector is only the divider's load.
+
+The count is right when every divided edge after the restart and three ring periods follows the one before by eight
+ring periods, and its clocking edge of the counted tap rose within half a ring period before the aligner sampled the
+tap. At least three such edges are needed. invert_foreign_restarts adds the restarts of the wake run, where
+div_align stays low, to those of the count run before div_align rises.
+
+The search and count runs take `option bypass=1`. In the search it moved the frequencies by up to 0.07%, and in the
+count at tt it moved the sample lead from 297.7 to 304.8 ps and the worst spacing from 8.0018 to 7.9967 ring periods,
+while saving a quarter of the CPU. In the wake run it moved the wake to the woken level from 75.2 to 66.7 ns at tt,
+so the wake run goes without it.
+
+## Results
+
+Figures from `signoff sim benches/blocks.toml standby --corner C`, schematic blocks.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, fine code | 8, 245 | 6, 225 | 13, 241 |
-| held frequency (MHz) | 804.18 | 804.74 | 803.35 |
-| first ring cycle after the wake (ns) | 24.0 | 33.3 | 17.4 |
-| wake to within 0.3% of the held frequency (ns) | 73.8 | 93.6 | 59.1 |
-| detuning at 30, 40, 60, 80 ns (%) | 31.3, 8.6, 1.1, 0.17 | -100, 16.4, 2.4, 0.63 | 13.0, 3.4, 0.28, -0.01 |
-| replica supply within 5 mV, period means (ns) | 90 | 140 | 70 |
+| band, fine code | | | |
+| held frequency (MHz) | | | |
+| woken frequency, last 10 ns (MHz) | | | |
+| wake_ns | | | |
+| wake_to_woken_ns | | | |
+| first ring cycle after the wake (ns) | | | |
+| detuning at 20, 30, 40, 50, 60, 80, 100 ns (%) | | | |
+| replica_wake_error_mv | | | |
+| pol, div_invert loaded | | | |
+| restart (ns), worst spacing (ring periods), sample lead (ps) | | | |
+| invert_count_right, invert_foreign_restarts | | | |
+| current_ua, leakage_ua | | | |
 
-The same bench, run by `signoff sim` on the redrawn blocks (the temperature-flat bias with its 1 pF on gy, the
-thermometer DAC, the redrawn replicas and detector path):
+## Earlier forms
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band, fine code | 7, 224 | 2, 182 | 15, 257 |
-| held frequency (MHz) | 804.38 | 800.18 | 802.71 |
-| first ring cycle after the wake (ns) | 13.4 | 19.9 | 9.2 |
-| wake to within 0.3% of the held frequency (ns) | 71.0 | 98.7 | 65.4 |
-| detuning at 20, 30, 40, 50, 60, 80 ns (%) | 54.6, -11.2, 7.9, -2.1, 1.1, 0.12 | 52.6, 43.8, 1.8, -6.4, 2.7, -0.50 | -15.2, 15.3, 1.4, -1.7, -0.07, -0.08 |
-| replica supply within 5 mV, period means (ns) | 90 | 120 | 70 |
-
-Before its 1 pF capacitor on gy the temperature-flat bias oscillated after the wake and no wake time existed (the note
-on the temperature-flat bias oscillating after a wake). With it, the ring starts sooner but its detuning rings with a
-period of about 20 ns, which the model's curve of a dead time and one exponential does not describe, and at ss it
-settles 1.3 ns inside the 100 ns budget.
-
-On the first-cut blocks the bias sets the curve. Its output vbn stays near 0 V for about 5 ns after the wake, reaches
-its level at about 20 ns and overshoots by 7%, and then settles with a time constant of about 9 ns. The DAC's base
-mirror does not conduct until vbn passes about 0.5 V, and then follows the overshoot, so the ring starts about 60%
-fast and its detuning decays with vbn's (9.7% at 40 ns with vbn 1.8% high, 1.3% at 60 ns with vbn 0.2% high). vbn
-carries the gates of every mirror of the bias current, about 590 units of 0.5 by 1 um, some 2.6 pF of gate, against a
-30 uA diode in the beta multiplier's loop. The replica supply follows the ring's rail with a slower tail: its 20 pF
-settles through the pass device at the bleed current.
-
-The ring's wake is inside the architecture's 10 reference cycles at every corner on both sets of blocks, with the
-least margin at ss. The replica supply is not: at ss it is still more than 5 mV from its level 100 ns after the wake
-and settles at 140 ns (120 ns on the redrawn blocks), so the first pulses after the wake wait are timed by replicas on
-a low supply. The bench prints that time (replica_wake_ns) but holds no row on it. The model's relock run takes the
-curve from the wake_f figures, which are printed at 10, 20, 30, 40, 50, 60, 80, 100 and 150 ns (-100 means the ring
-has not started).
-
-An operating point taken with the search runs' initial conditions held on the ring nodes leaves the gated rail charged
-to about 0.6 V at the wake, and a start from zero with uic leaves the bias start-up node low, which delays the ring by
-20 ns. The bench therefore holds the ring nodes at their parked level for the wake run's operating point, which is the
-state after a long sleep, and checks the parked nodes, the rail and vbn at the wake.
-
-The bench takes 222 s of one core at tt, 194 s at ss and 362 s at ff on the first-cut blocks, and 327, 344 and 417 s
-on the redrawn ones, against the architecture's 2 minutes. The wake deck (search and wake, 9500 to 11800 time points)
-takes 153 to 358 s of it, and the top asleep 35 to 57 s. The ring needs about 50 time points a nanosecond, and the
-wake run lasts 180 ns so that even at ss the ring holds its frequency for two 30 ns windows after it has settled.
+Before this form the bench ran a band search of seven operating points, a 185 ns wake whose held frequency was the
+mean of its last 30 ns, and a 190 ns wake of every block but det_delay with div_invert held at 1, and took 935 to
+about 1400 s of one core a corner. On the first-cut blocks the bias set the curve: vbn stayed near 0 V for about 5 ns
+after the wake, reached its level at about 20 ns, overshot by 7% and settled with a time constant of about 9 ns.
+With the temperature-flat bias and its 1 pF on gy the ring starts sooner, but its detuning rings with a period of
+about 20 ns, which a dead time and one exponential do not describe.
