@@ -554,14 +554,14 @@ proc count_deck {top band fine} {
     lassign [deck_lines "divider count with div_invert held at 1" $top {det_delay}] lines ports
 
     # The divider's clock at 800 MHz costs more CPU than the oscillator, and the restart clears whatever it
-    # counted before, so its sleep is held until one reference cycle before the logic loads div_invert.
+    # counted before, so its sleep is held until 5 ns (four tap periods) before the logic loads div_invert.
     set divider [lsearch -all -regexp $lines {(?i)^xdiv\s.*\sdivider$}]
     if {[llength $divider] != 1 || [llength [lsearch -all -exact [lindex $lines $divider] sleep]] != 1} {
         error "the analog top has no single divider instance with one sleep pin"
     }
     lset lines $divider [lreplace [lindex $lines $divider] [lsearch -exact [lindex $lines $divider] sleep] \
         [lsearch -exact [lindex $lines $divider] sleep] divider_sleep]
-    set divider_wake [expr {$invert_load - 10e-9}]
+    set divider_wake [expr {$invert_load - 5e-9}]
     lappend lines "vdivider_sleep divider_sleep_source 0 pwl(0 $vdd $divider_wake $vdd [expr {$divider_wake + 100e-12}] 0)" \
         "rdivider_sleep divider_sleep_source divider_sleep 500"
     foreach line $ports {
@@ -760,7 +760,8 @@ if {[llength $own] == 0} {
 }
 set polarity [expr {[measure::value_at $times [dict get $data v(pol)] $invert_load] > $half}]
 set inverted [expr {[measure::value_at $times [dict get $data v(div_invert)] [expr {$invert_load + 2e-9}]] > $half}]
-set held_invert [wake::rail_state $times [dict get $data v(div_invert)] $vdd 0 [expr {$invert_load - 1e-9}]]
+# the awake operating point can leave the latches near mid-rail for a few hundred picoseconds
+set held_invert [wake::rail_state $times [dict get $data v(div_invert)] $vdd 1e-9 [expr {$invert_load - 1e-9}]]
 if {$held_invert ne "high"} {
     error "div_invert is $held_invert before the logic loads pol, not held at 1"
 }

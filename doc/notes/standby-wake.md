@@ -46,8 +46,8 @@ level 105 to 115 ns after the wake less its level at the end of the awake run.
 The count run starts awake with injection on, so the ring locks from the second pulse. A bench register standing in
 for the logic holds div_invert at 1 until 22.5 ns, loads it with the inverse of pol there, and div_align is high from
 22.5 to 32.5 ns, so the aligner's restart follows on the next pulse. The divider's clock at 800 MHz costs more CPU
-than the whole oscillator, so the bench holds the divider's own sleep pin high until 17.5 ns, one reference cycle
-before the load. The restart clears whatever the divider counted before it. det_delay is left out, the detector's
+than the whole oscillator, so the bench holds the divider's own sleep pin high until 17.5 ns, four tap periods
+before the load, so the tap change at the load reaches a running divider. The restart clears whatever the divider counted before it. det_delay is left out, the detector's
 clock is held low, and the detector is only the divider's load.
 
 The count is right when every divided edge after the restart and three ring periods follows the one before by eight
