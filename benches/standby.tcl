@@ -668,7 +668,8 @@ foreach point $points frequency $frequencies {
     puts "search_point: band [lindex $point 0], fine [lindex $point 1], [format %.2f [expr {$frequency / 1e6}]] MHz"
 }
 lassign [standby::choose_codes [lmap point $points frequency $frequencies {list {*}$point $frequency}] \
-    [expr {$target_mhz * 1e6}] 32 [fine_scale $top full]] band fine
+    [expr {$target_mhz * 1e6}] [expr {1 << [llength [lsearch -all -regexp [dict get $top ports] {^band\d+$}]]}] \
+    [fine_scale $top full]] band fine
 puts "band = $band"
 puts "fine = $fine"
 puts "search_cpu_s = [format %.2f [dict get $run seconds]]"
