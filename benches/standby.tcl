@@ -403,6 +403,37 @@ proc reference_lines {level} {
     return [list "vref ref_source 0 pulse(0 $level 2n 150p 150p 4.85n 10n)" "rref ref_source ref_in 50"]
 }
 
+# node voltages of the first operating point that ngspice printed in a log
+proc first_operating_point {log} {
+    set lines [split $log \n]
+    set start [lsearch -regexp $lines {^\s*Initial Transient Solution\s*$}]
+    if {$start < 0} {
+        error "the log holds no operating point"
+    }
+    set nodes [dict create]
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[regexp {^\s*(Node|-+)\s} $line] || [regexp {^\s*-+\s*$} $line]} {
+            continue
+        }
+        if {[string trim $line] eq ""} {
+            if {[dict size $nodes] > 0} {
+                break
+            }
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "unparsed line in the operating point: $line"
+        }
+        if {[string first # $name] < 0} {
+            dict set nodes $name $value
+        }
+    }
+    if {[dict size $nodes] == 0} {
+        error "the operating point lists no node"
+    }
+    return $nodes
+}
+
 # Flattened blocks of the analog top with their wire estimates, the bench's supplies and reference, and the
 # ports that the bench holds or loads. Code ports are left to the caller.
 proc deck_lines {title top dropped} {
@@ -549,7 +580,7 @@ rusage tranpoints
 # in for the logic loads div_invert with the inverse of pol, and div_align is armed one reference cycle ahead of
 # the restart. det_delay is left out for its CPU time, so the detector's clock is held low and the detector is
 # only the divider's load.
-proc count_deck {top band fine} {
+proc count_deck {top band fine guess} {
     global vdd invert_load invert_align invert_stop
     lassign [deck_lines "divider count with div_invert held at 1" $top {det_delay}] lines ports
 
@@ -598,8 +629,35 @@ proc count_deck {top band fine} {
     # bypass saved a quarter of the CPU at tt and moved the sample lead by 7 ps, against a window of half a ring
     # period
     lappend lines ".option bypass=1"
+    # At ff Newton found an operating point with the bias off (vbn 0.27 V) and the reference buffer at mid-rail,
+    # so every node that the wake run's awake operating point shares with this deck is given as a guess.
+    set instances {}
+    set nets {}
+    foreach line $lines {
+        if {[regexp {^[a-zA-Z]} $line] && ![string match .* $line]} {
+            dict set instances [string tolower [lindex $line 0]] 1
+            foreach net [lrange $line 1 end] {
+                dict set nets [string tolower $net] 1
+            }
+        }
+    }
+    set kicked {s1p s1n s2p s2n s3p s3n}
+    set guessed 0
+    dict for {node value} $guess {
+        set parts [split $node .]
+        if {$node in $kicked} {
+            continue
+        }
+        if {[llength $parts] > 1 ? [dict exists $instances [lindex $parts 0]] : [dict exists $nets $node]} {
+            lappend lines ".nodeset v($node)=$value"
+            incr guessed
+        }
+    }
+    if {$guessed == 0} {
+        error "no node of the awake operating point is in the count deck"
+    }
     set saved {v(s1p) v(s1n) v(trig_a) v(xalign.xpol.ck) v(tap5) v(tap2) v(div_out) v(pol) v(restart) v(div_invert)
-        v(div_align)}
+        v(div_align) v(vbn)}
     lappend lines ".save [join $saved]"
     lappend lines [string map [list @STOP@ $invert_stop @SAVED@ [join $saved]] {
 .control
@@ -677,6 +735,7 @@ set cpu [dict get $run seconds]
 
 # held frequency and wake
 set run [ngspice wake [wake_deck $top $band $fine]]
+set wake_log [dict get $run log]
 puts "wake_cpu_s = [format %.2f [dict get $run seconds]]"
 puts "wake_points = [dict get $run points]"
 set cpu [expr {$cpu + [dict get $run seconds]}]
@@ -748,11 +807,16 @@ set half [expr {$vdd / 2.0}]
 set wake_restarts [llength [measure::crossings $times [dict get $data v(restart)] $half rise]]
 
 # div_invert at 1: pol, the logic's inverse of it, no restart before the logic's, and the count
-set run [ngspice count [count_deck $top $band $fine]]
+set awake [first_operating_point $wake_log]
+set run [ngspice count [count_deck $top $band $fine $awake]]
 puts "count_cpu_s = [format %.2f [dict get $run seconds]]"
 set cpu [expr {$cpu + [dict get $run seconds]}]
 set data [measure::read_wrdata [file join $folder count_waves.txt]]
 set times [dict get $data time]
+set bias [measure::value_at $times [dict get $data v(vbn)] 1e-9]
+if {abs($bias - [dict get $awake vbn]) > 0.02} {
+    error "vbn starts the count run at [format %.3f $bias] V against [format %.3f [dict get $awake vbn]] V awake"
+}
 set restarts [measure::crossings $times [dict get $data v(restart)] $half rise]
 set early [llength [lmap edge $restarts {expr {$edge < $invert_align ? $edge : [continue]}}]]
 set own [lmap edge $restarts {expr {$edge >= $invert_align ? $edge : [continue]}}]
