@@ -234,9 +234,9 @@ set delays_ns {10 20 30 40 50 60 80 100}
 set asleep_from 25e-9
 set asleep_to 45e-9
 set ratio 8
-set invert_load 22.5e-9
-set invert_align 22.5e-9
-set invert_stop 60e-9
+set invert_load 32.5e-9
+set invert_align 32.5e-9
+set invert_stop 70e-9
 
 # CPU time of the finished child processes, from the kernel's account of this process
 proc children_seconds {} {
@@ -822,6 +822,11 @@ set early [llength [lmap edge $restarts {expr {$edge < $invert_align ? $edge : [
 set own [lmap edge $restarts {expr {$edge >= $invert_align ? $edge : [continue]}}]
 if {[llength $own] == 0} {
     error "the aligner gave no restart after div_align rose at [expr {$invert_align * 1e9}] ns"
+}
+# the logic loads pol only once three reads in a row agree, four reference cycles into the injection
+set reads [wake::rail_state $times [dict get $data v(pol)] $vdd [expr {$invert_load - 21e-9}] $invert_load]
+if {$reads eq "free"} {
+    error "pol changes in the three reads before the load at [expr {$invert_load * 1e9}] ns"
 }
 set polarity [expr {[measure::value_at $times [dict get $data v(pol)] $invert_load] > $half}]
 set inverted [expr {[measure::value_at $times [dict get $data v(div_invert)] [expr {$invert_load + 2e-9}]] > $half}]

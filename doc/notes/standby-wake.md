@@ -8,7 +8,7 @@ their wire estimates, and runs four ngspice processes in turn at each corner. Th
 |---|---|---|---|---|
 | search | bias, fine DAC, ring core, twelve buffers, replica receivers, pulse generators | awake, ring kicked | 34 ns, four code points | band, fine |
 | wake | as search, with the aligner and a copy of the divider's retiming flop on restart | awake, ring kicked; then asleep, ring parked | 16 ns held, then 115 ns with the wake at 5 ns | wake_ns, wake_f_*, invert_wake_restarts |
-| count | every block but det_delay, the divider asleep until 17.5 ns | awake, ring kicked, injection on | 60 ns | invert_count_right, invert_early_restarts |
+| count | every block but det_delay, the divider asleep until 27.5 ns | awake, ring kicked, injection on | 70 ns | invert_count_right, invert_early_restarts |
 | top | the analog top | power-up asleep, uic | 45 ns, twice | current_ua, leakage_ua, unparked, powerup_restarts |
 
 ## Codes
@@ -43,20 +43,24 @@ level 105 to 115 ns after the wake less its level at the end of the awake run.
 
 ## Divider count with div_invert held at 1
 
-The count run starts awake with injection on, so the ring locks from the second pulse. A bench register standing in
-for the logic holds div_invert at 1 until 22.5 ns, loads it with the inverse of pol there, and div_align is high from
-22.5 to 32.5 ns, so the aligner's restart follows on the next pulse. The divider's clock at 800 MHz costs more CPU
-than the whole oscillator, so the bench holds the divider's own sleep pin high until 17.5 ns, four tap periods
-before the load, so the tap change at the load reaches a running divider. The restart clears whatever the divider counted before it. det_delay is left out, the detector's
-clock is held low, and the detector is only the divider's load.
+The count run starts awake with injection on, so the ring locks from the second pulse, and every node that the wake
+run's awake operating point shares with it is given as a guess (the note "Count run started on a second operating
+point at ff"). A bench register standing in for the logic holds div_invert at 1 until 32.5 ns, four reference cycles
+into the injection as the sequencer waits, and loads it there with the inverse of pol. The bench fails when pol
+changes in the 21 ns before the load, because the sequencer loads it only after three reads in a row agree. div_align
+is high from 32.5 to 42.5 ns, so the aligner's restart follows on the next pulse. The divider's clock at 800 MHz
+costs more CPU than the whole oscillator, so the bench holds the divider's own sleep pin high until 27.5 ns, four tap
+periods before the load, so the tap change at the load reaches a running divider. The restart clears whatever the
+divider counted before it. det_delay is left out, the detector's clock is held low, and the detector is only the
+divider's load.
 
 The count is right when every divided edge after the restart and three ring periods follows the one before by eight
 ring periods, and its clocking edge of the counted tap rose within half a ring period before the aligner sampled the
 tap. At least three such edges are needed. invert_foreign_restarts adds the restarts of the wake run, where
 div_align stays low, to those of the count run before div_align rises.
 
-The search and count runs take `option bypass=1`. In the search it moved the frequencies by up to 0.07%, and in the
-count at tt it moved the sample lead from 297.7 to 304.8 ps and the worst spacing from 8.0018 to 7.9967 ring periods,
+The search and count runs take `option bypass=1`. In the search it moved the frequencies by up to 0.07%, and in a
+count run at tt with the load at 22.5 ns it moved the sample lead from 297.7 to 304.8 ps and the worst spacing from 8.0018 to 7.9967 ring periods,
 while saving a quarter of the CPU. In the wake run it moved the wake to the woken level from 75.2 to 66.7 ns at tt,
 so the wake run goes without it.
 
