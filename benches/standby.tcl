@@ -509,8 +509,8 @@ rusage tranpoints
 
 # The oscillator and the aligner with the held codes. A first run awake from a kick gives the held frequency.
 # The wake run then starts from the operating point asleep with the ring nodes parked, which is the state after a
-# long sleep; a kick there would leave the gated rail charged. The aligner's restart is loaded by a copy of the
-# divider's retiming flop, its first stage being all that the restart reaches within one tap period.
+# long sleep; a kick there would leave the gated rail charged. restart is loaded by a copy of the divider's
+# retiming flop, whose input is all that it drives in the divider.
 proc wake_deck {top band fine} {
     global vdd wake_at held_stop wake_stop
     lassign [deck_lines "wake of the oscillator with held codes" $top {det_delay divider bbpd}] lines ports

@@ -60,9 +60,9 @@ tap. At least three such edges are needed. invert_foreign_restarts adds the rest
 div_align stays low, to those of the count run before div_align rises.
 
 The search and count runs take `option bypass=1`. In the search it moved the frequencies by up to 0.07%, and in a
-count run at tt with the load at 22.5 ns it moved the sample lead from 297.7 to 304.8 ps and the worst spacing from 8.0018 to 7.9967 ring periods,
-while saving a quarter of the CPU. In the wake run it moved the wake to the woken level from 75.2 to 66.7 ns at tt,
-so the wake run goes without it.
+count run at tt with the load at 22.5 ns it moved the sample lead from 297.7 to 304.8 ps and the worst spacing from
+8.0018 to 7.9967 ring periods, while saving a quarter of the CPU. In the wake run it moved the wake to the woken
+level from 75.2 to 66.7 ns at tt, so the wake run goes without it.
 
 ## Results
 
