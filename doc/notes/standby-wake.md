@@ -66,22 +66,26 @@ level from 75.2 to 66.7 ns at tt, so the wake run goes without it.
 
 ## Results
 
-Figures from `signoff sim benches/blocks.toml standby --corner C`, schematic blocks.
+Figures from `signoff sim benches/blocks.toml standby --corner C` on the merged tree, schematic blocks, one corner at
+a time with about eight runs sharing the machine.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, fine code | | | |
-| held frequency (MHz) | | | |
-| woken frequency, last 10 ns (MHz) | | | |
-| wake_ns | | | |
-| wake_to_woken_ns | | | |
-| first ring cycle after the wake (ns) | | | |
-| detuning at 20, 30, 40, 50, 60, 80, 100 ns (%) | | | |
-| replica_wake_error_mv | | | |
-| pol, div_invert loaded | | | |
-| restart (ns), worst spacing (ring periods), sample lead (ps) | | | |
-| invert_count_right, invert_foreign_restarts | | | |
-| current_ua, leakage_ua | | | |
+| band, fine code | 7, 468 | 2, 414 | 14, 432 |
+| held frequency (MHz) | 805.32 | 802.09 | 804.49 |
+| woken frequency, last 10 ns (MHz) | 810.28 | 807.77 | 810.07 |
+| woken against held (%) | 0.62 | 0.71 | 0.70 |
+| wake_ns (bound, the ring ends the run outside 0.3%) | 110 | 110 | 110 |
+| wake_to_woken_ns | 75.18 | 93.78 | 56.12 |
+| first ring cycle after the wake (ns) | 19.16 | 28.28 | 13.96 |
+| detuning at 20, 30, 40, 50, 60, 80, 100 ns (%) | -44.5, -69.3, -26.7, -6.6, -1.1, 0.43, 0.62 | -100, -48.5, -59.4, -41.2, -16.3, -1.05, 0.65 | -78.5, -29.4, -4.8, -0.63, 0.70, 0.69, 0.68 |
+| replica_wake_error_mv | -17.8 | -68.3 | -9.8 |
+| pol, div_invert loaded | 1, 0 | 1, 0 | 1, 0 |
+| restart (ns), worst spacing (ring periods), sample lead (ps) | 37.88, 7.9952, 301.9 | 38.07, 8.0015, 205.8 | 37.73, 7.9886, 346.3 |
+| invert_count_right, invert_foreign_restarts | 1, 0 | 1, 0 | 1, 0 |
+| current_ua, leakage_ua | 6.690, 1.106 | 7.407, 2.076 | 6.684, 0.852 |
+| CPU of search, wake, count, top (s) | 36, 136, 160, 41 | 35, 125, 121, 43 | 59, 182, 191, 50 |
+| CPU of the bench, one core (s) | 372 | 324 | 482 |
 
 ## Earlier forms
 

@@ -23,9 +23,10 @@ dummy device on pfilter driven by the inverse of the bypass gate so that it take
 release must come with a filter that settles within the wake. Neither has been tried. Until then the wake row is
 listed.
 
-| Figure (schematic) | tt | ss | ff |
+| Figure (schematic, `signoff sim benches/blocks.toml standby --corner C`) | tt | ss | ff |
 |---|---|---|---|
-| held frequency awake (MHz) | 805.32 | | |
-| woken frequency, last 10 ns of the run (MHz) | 810.28 | | |
-| woken against held (%) | 0.62 | | |
-| wake to within 0.3% of the woken level (ns) | 75.18 | | |
+| band, fine code | 7, 468 | 2, 414 | 14, 432 |
+| held frequency awake (MHz) | 805.32 | 802.09 | 804.49 |
+| woken frequency, last 10 ns of the run (MHz) | 810.28 | 807.77 | 810.07 |
+| woken against held (%) | 0.62 | 0.71 | 0.70 |
+| wake to within 0.3% of the woken level (ns) | 75.18 | 93.78 | 56.12 |
