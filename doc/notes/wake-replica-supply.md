@@ -25,3 +25,9 @@ a second pass device whose gate follows fout for a few tens of nanoseconds after
 otherwise. It has not been tried. Every part of this is in the ring core. The reference buffer, divider, aligner and
 detector do not load vrep, and vrep's level after a long sleep is set by leakage, whatever the reference buffer does
 asleep.
+
+The standby bench in its one-bench form ends the wake run 110 ns after the wake and prints replica_wake_error_mv,
+the replica supply's mean over the last reference period less the same mean at the end of the awake run at the
+held codes. On the merged tree (`signoff sim benches/blocks.toml standby --corner C`, schematic) it read -17.8 mV at
+tt, -68.3 mV at ss and -9.8 mV at ff, so 105 to 115 ns after the wake the replicas still run on a low supply at every
+corner. The awake run lasts 16 ns from its operating point, and its own level may still move by a few millivolts.
