@@ -229,7 +229,6 @@ set wake_at 5e-9
 set wake_stop 115e-9
 set settle_tolerance_pct 0.05
 set wake_tolerance_pct 0.3
-set replica_tolerance 0.005
 set delays_ns {10 20 30 40 50 60 80 100}
 set asleep_from 25e-9
 set asleep_to 45e-9
