@@ -6,11 +6,11 @@ source [file join $root model model.tcl]
 source [file join $root model fit.tcl]
 
 # usage: tclsh benches/loop.tcl MODE ?ARGUMENT?
-#   transistor ?step?      the sign-off run: tuning and the transistor run with the trim search; with step, the
-#                          reference then steps by T/8 and the model's response is compared, which takes the run
-#                          past 30 minutes
-#   loop ?quarter|wrong?   the transistor run, then the settling run from a start a quarter period from a lock point,
-#                          or at the wrong one; about 40 minutes of one core at ss
+#   transistor ?step?      the sign-off run: tuning with the phase response and a snapshot of the free ring, then
+#                          the transistor run started in lock, ten tracked cycles, a T/8 reference step and ten more,
+#                          compared with the model (step is accepted and changes nothing)
+#   loop ?quarter|wrong?   the transistor run from power-up, then the settling run from a start a quarter period
+#                          from a lock point, or at the wrong one, det_delay on transistors; over an hour of one core
 #   whole                  the settling run with every block on transistors, about an hour of one core
 #   align DELAY_NS         zero detuning with div_align delayed by the logic, first decisions after the restart
 # Outside signoff it runs at tt on the schematics, in build/loop-MODE.
@@ -71,26 +71,15 @@ set period [expr {1.0 / $target}]
 set vvp [file join $env(SIGNOFF_DIR) isovane_cosim.vvp]
 loopdeck::build_logic $root $vvp
 
-# codes for 800 MHz, free running
-set stepped [expr {$mode eq "transistor" && $argument eq "step"}]
-set tune [loopdeck::tune $target $stepped]
+# codes for 800 MHz, free running, with the injection's phase response and the snapshot at the code
+set transistor_mode [expr {$mode eq "transistor"}]
+set tune [loopdeck::tune $target $transistor_mode]
 dict with tune {}
 puts "band800 = $band"
 puts "fine800 = [format %.2f $fine]"
 puts "fine_lsb_pct = [format %.4f $lsb_pct]"
 puts "tune_points = $points"
-puts "tune_cpu_s = [format %.0f $seconds]"
-if {$stepped} {
-    foreach sample [dict get $tune response samples] {
-        puts "response_sample: [format %.4f [lindex $sample 0]] [format %.4f [lindex $sample 1]]"
-    }
-    puts "response_spread = [format %.4f [dict get $tune response spread]]"
-    puts "response_residual = [format %.4f [dict get $tune shape residual]]"
-    puts "response_gap = [format %.4f [dict get $tune shape gap]]"
-    dict for {name value} $pull {
-        puts "[expr {[string match pull_* $name] ? $name : "pull_$name"}] = [format %.5g $value]"
-    }
-}
+puts "tune_cpu_s = [format %.0f [expr {$::loopdeck::cpu_total}]]"
 
 # the logic's presets; the trim starts at mid scale and is searched in lock with the integrator frozen
 set zero [expr {int(round($fine))}]
@@ -109,45 +98,76 @@ if {$mode eq "align"} {
 }
 
 # The whole loop on transistors would take over 30 minutes a corner, so two runs stand in its place (the
-# specification's two-run form). The transistor run starts at the codes for zero detuning, searches the trim and
-# tracks 16 cycles, and with a step the reference then steps by T/8 and the run follows ph0 for 20 reference
-# cycles. The settling run starts 1% fast on the searched trim.
-set tracked 16
-set step_fraction 0.125
-set step_cycles 20
-set step [expr {$stepped ? [list [expr {$step_fraction * $period}] $step_cycles] : {}}]
-set transistor [loopdeck::transistor_figures [loopdeck::transistor_run $settings $tracked $step] $settings $ratio]
-dict for {name value} $transistor {
-    if {$name ne "step_delays_ps"} {
-        puts "$name = $value"
+# specification's two-run form). The transistor run starts in lock from the tuning run's snapshot at the
+# zero-detuning code, searches the trim, tracks ten cycles, and then follows a T/8 reference step for ten more.
+if {$transistor_mode} {
+    set response [dict get $tune response]
+    foreach sample [dict get $response samples] {
+        puts "response_sample: [format %.4f [lindex $sample 0]] [format %.4f [lindex $sample 1]]"
     }
-}
-set trim [dict get $transistor transistor_trim]
+    puts "response_spread = [format %.4f [dict get $response spread]]"
+    puts "response_residual = [format %.4f [dict get $tune shape residual]]"
+    dict for {name value} $pull {
+        puts "[expr {[string match pull_* $name] ? $name : "pull_$name"}] = [format %.5g $value]"
+    }
+    set zero $response_fine
+    dict set settings fine $zero
+    puts "fine_start = $zero"
+    puts "free_detuning_pct = [format %.4f $free_detuning_pct]"
+    puts "free_detuning_abs_pct = [format %.4f [expr {abs($free_detuning_pct)}]]"
 
-if {$stepped} {
+    set tracked 10
+    set step_fraction 0.125
+    set step_cycles 10
+    set earliest 3.0e-9
+    dict set settings trim_search 0
+    dict set settings trim_probe {16 31}
+    dict set settings trim_weights $model::trim_weights
+    set edge [loopdeck::lock_edge [dict get $snapshot crossings] [dict get $snapshot period] [dict get $pull phase_zero] \
+                  $::loopdeck::snapshot_time $earliest]
+    puts "start_edge_ns = [format %.4f [expr {$edge * 1e9}]]"
+    set run [loopdeck::lock_run $settings $snapshot $edge $tracked [list [expr {$step_fraction * $period}] $step_cycles]]
+    foreach name {trim_probe_skew_a trim_probe_skew_b trim_probe_unit} {
+        puts "${name}_ps = [format %.2f [expr {[dict get $run $name] * 1e12}]]"
+    }
+    puts "trim_estimate = [dict get $run trim_estimate]"
+    set transistor [loopdeck::transistor_figures $run $settings $ratio]
+    dict for {name value} $transistor {
+        if {$name ne "step_delays_ps"} {
+            puts "$name = $value"
+        }
+    }
     puts "step_delays_ps: [dict get $transistor step_delays_ps]"
 
     # the model's ring alone after the same step, its pull from the tuning run's phase response at this corner.
     # The model's step runs at zero detuning, and the transistor ring holds its own detuning in lock; in the phase
     # equation a detuning is a drift of N times it in each reference cycle, so it is taken off the pull's offset.
-    set pull [dict remove [dict get $tune pull] phase_zero]
-    dict set pull pull_offset [expr {[dict get $pull pull_offset] - $ratio * [dict get $transistor step_detuning_pct] / 100.0}]
+    set model_pull [dict remove $pull phase_zero]
+    dict set model_pull pull_offset [expr {[dict get $model_pull pull_offset] - $ratio * [dict get $transistor step_detuning_pct] / 100.0}]
     set built [model::build $root [file join $env(SIGNOFF_DIR) model]]
-    set response [model::step_response [file join $env(SIGNOFF_DIR) model] [dict get $built osdi] $pull $ratio \
-                      $step_fraction $step_cycles]
-    puts "model_step_delays_ps: [lmap value [dict get $response delay_ps] {format %.2f $value}]"
-    puts "model_step_cpu_s = [format %.0f [dict get $response cpu]]"
-    set error_pct [measure::step_error_pct [dict get $response delay_ps] [dict get $transistor step_delays_ps] \
-                       [dict get $response step_ps]]
-    puts "model_error_pct = [format %.2f $error_pct]"
-}
-
-# the settling run takes about 21 minutes of one core at ss, which with the transistor run is over the loop's share
-# of CPU
-if {$mode eq "transistor"} {
+    set model_step [model::step_response [file join $env(SIGNOFF_DIR) model] [dict get $built osdi] $model_pull $ratio \
+                        $step_fraction $step_cycles]
+    puts "model_step_delays_ps: [lmap value [dict get $model_step delay_ps] {format %.2f $value}]"
+    set model_cpu [dict get $model_step cpu]
+    puts "model_step_cpu_s = [format %.1f $model_cpu]"
+    set error_pct [measure::step_error_pct [dict get $model_step delay_ps] [dict get $transistor step_delays_ps] \
+                       [dict get $model_step step_ps]]
+    if {[dict get $transistor transistor_ok]} {
+        puts "model_error_pct = [format %.2f $error_pct]"
+    } else {
+        puts "model_error_pct_unlocked = [format %.2f $error_pct]"
+    }
+    puts "loop_cpu_s = [format %.0f [expr {$::loopdeck::cpu_total + $model_cpu}]]"
     puts "loop_bench_s = [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]]"
     exit 0
 }
+
+set tracked 16
+set transistor [loopdeck::transistor_figures [loopdeck::transistor_run $settings $tracked] $settings $ratio]
+dict for {name value} $transistor {
+    puts "$name = $value"
+}
+set trim [dict get $transistor transistor_trim]
 
 # preset 1% high, the transistor run's trim
 set fine_preset [expr {int(round($fine + 1.0 / $lsb_pct))}]
@@ -174,10 +194,9 @@ if {$mode eq "whole"} {
     exit 0
 }
 
-# settling run: the oscillator, the divider and det_delay behavioural, fitted to this corner's tuning run, with
-# the tap buffer's, the divider's and the detector clock's delays from the transistor run
-set delays [dict create phase_buffer [dict get $transistor tap_buffer_ps] divider [dict get $transistor divider_delay_ps] \
-                det_delay [dict get $transistor det_delay_ps]]
+# settling run: the oscillator and the divider behavioural, fitted to this corner's tuning run, with the tap
+# buffer's and the divider's delays from the transistor run; det_delay stays on transistors
+set delays [dict create phase_buffer [dict get $transistor tap_buffer_ps] divider [dict get $transistor divider_delay_ps]]
 set fit [loopdeck::fit_oscillator $root $tune $delays]
 puts "fit_span = [format %.4f [dict get $fit span]]"
 set ::loopdeck::netlist [loopdeck::settling_netlist $root [dict get $fit ibase] [dict get $fit span] $delays]

@@ -7,6 +7,14 @@ namespace eval loopdeck {
     variable vdd 1.8
     variable fref 100e6
     variable solver klu
+    variable cpu_total 0.0
+
+    # the tuning deck's reference rises at 2 ns and every 10 ns; 35 ns lies 2.9 ns into a high half, after the
+    # replica chain has settled
+    variable snapshot_time 35e-9
+    variable snapshot_from 20e-9
+    variable burst_clocks 22
+    variable burst_period 0.15e-9
 
     # logic outputs in the order of the cosim vector
     variable logic_outputs {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
@@ -53,7 +61,7 @@ proc loopdeck::ngspice {name text} {
     set begin [clock milliseconds]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log} message]
+    set failed [catch {exec /usr/bin/time -f "ngspice_cpu_seconds = %U %S" ngspice -b $deck >& $log} message]
     cd $here
     set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
     set handle [open $log]
@@ -65,7 +73,13 @@ proc loopdeck::ngspice {name text} {
     set reversals [check_log $name $output $log]
     set points 0
     regexp {Transient timepoints = (\d+)} $output -> points
-    return [dict create log $output seconds $seconds points $points reversals $reversals]
+    if {![regexp {ngspice_cpu_seconds = ([0-9.]+) ([0-9.]+)} $output -> user system]} {
+        error "ngspice $name: no CPU time in $log"
+    }
+    variable cpu_total
+    set cpu [expr {$user + $system}]
+    set cpu_total [expr {$cpu_total + $cpu}]
+    return [dict create log $output seconds $seconds cpu $cpu points $points reversals $reversals]
 }
 
 # any error line fails the run, except the Icarus shim's time reversal reports, which are counted: Icarus
@@ -276,6 +290,18 @@ proc loopdeck::tune {target {response 0}} {
 
     # bands 0 and 16 at mid fine, the band from 1/f linear in the band code, then two fine points on it;
     # eight cycles after 5 ns read within 0.05% of a longer run
+    # The tuning law bends, so the code from the two fine points missed 800 MHz by 0.27% at tt. One more point at
+    # that code moves it along the same slope. The free ring then runs at the new code up to a quiet point of the
+    # reference's high half, and every node is written for the start of the transistor run.
+    variable snapshot_time
+    variable snapshot_from
+    set snapshot_run [expr {$response ? [join [list \
+        [frequency_lines {fine $&code} $stop 8 f_code code_point_mhz] \
+        "let code = floor(code + ($target_mhz - f_code) / ((f_high - f_low) / 512) + 0.5)" \
+        "if code < 0" "  let code = 0" "end" "if code > 1023" "  let code = 1023" "end" \
+        "alterparam fine = \$&code" reset \
+        "tran 20p $snapshot_time $snapshot_from 20p" "wrdata snapshot_waves.txt v(ph0) v(ref_in)" \
+        "set filetype=binary" "write snapshot.raw"] \n] : ""}]
     set response_run [expr {$response ? [join [list "echo \"response_fine = \$&code\"" "alterparam fine = \$&code" \
         reset "alter vmode dc = 1" "alter venable dc = $vdd" [fit::response_control $ring_period]] \n] : ""}]
     set measures [list \
@@ -283,7 +309,7 @@ proc loopdeck::tune {target {response 0}} {
         @SLOW@ [frequency_lines {band 16} $slow_stop 4 f_slow band_point_mhz] \
         @LOW@ [frequency_lines {band $&chosen fine 256} $stop 8 f_low fine_point_mhz] \
         @HIGH@ [frequency_lines {fine 768} $stop 8 f_high fine_point_mhz]]
-    lappend lines [string map [list {*}$measures @TARGET@ $target_mhz @RESPONSE_RUN@ $response_run] {
+    lappend lines [string map [list {*}$measures @TARGET@ $target_mhz @RESPONSE_RUN@ [string trim "$snapshot_run\n$response_run"]] {
 .control
 set wr_singlescale
 set wr_vecnames
@@ -355,8 +381,10 @@ rusage tranpoints
     require $found {response_fine} "the tuning run"
     set samples [fit::response_read $folder [fit::response_edges $ring_period] $half]
     set shape [fit::shape [dict get $samples samples]]
+    set snapshot [snapshot_read $half]
+    set free_pct [expr {100.0 * ($ring_period / [dict get $snapshot period] - 1)}]
     return [dict merge $result [dict create pull [fit::pull_terms $shape] response_fine [dict get $found response_fine] \
-                                    response $samples shape $shape]]
+                                    response $samples shape $shape snapshot $snapshot free_detuning_pct $free_pct]]
 }
 
 # the logic through d_cosim, its pins bridged to the analog top; it starts from the presets of the settings,
@@ -370,11 +398,17 @@ proc loopdeck::logic_lines {settings} {
         ".model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=50p t_fall=50p)" \
         ".model logic_delay d_buffer(rise_delay=[dict get $settings logic_delay] fall_delay=[dict get $settings logic_delay])" \
         ".model align_delay d_buffer(rise_delay=[dict get $settings align_delay] fall_delay=[dict get $settings align_delay])" \
-        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $settings vvp]\"\] delay=1p" \
-        "vreset reset_source 0 pwl(0 0 25n 0 25.1n $vdd)" "rreset reset_source rst_n 1k"]
+        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $settings vvp]\"\] delay=1p"]
+    set burst [dict exists $settings hold]
+    if {$burst} {
+        lappend lines {*}[burst_lines [dict get $settings burst_start] [dict get $settings hold]]
+    } else {
+        lappend lines "vreset reset_source 0 pwl(0 0 25n 0 25.1n $vdd)" "rreset reset_source rst_n 1k"
+    }
     set inputs {}
     foreach name {ref_clk rst_n early pol div_out} {
-        lappend lines "a$name \[$name\] \[d_$name\] logic_in"
+        set node [expr {$burst && $name eq "ref_clk" ? "logic_clock" : $name}]
+        lappend lines "a$name \[$node\] \[d_$name\] logic_in"
         lappend inputs d_$name
     }
     set search [expr {[dict exists $settings trim_search] ? [dict get $settings trim_search] : 0}]
@@ -393,14 +427,69 @@ proc loopdeck::logic_lines {settings} {
     foreach name $logic_outputs {
         lappend outputs q_$name
         set model [expr {$name eq "div_align" ? "align_delay" : "logic_delay"}]
-        lappend lines "abuffer_$name q_$name r_$name $model" "adac_$name \[r_$name\] \[$name\] logic_out" \
-            "cload_$name $name 0 2f"
+        if {$burst && ![regexp {^(lock|cal_fail|rdata\d)$} $name]} {
+            lappend lines "abuffer_$name q_$name r_$name $model" "adac_$name \[r_$name\] \[h_$name\] logic_out" \
+                "bhold_$name $name 0 V = time < [dict get $settings hold] ? v(bench_$name) : v(h_$name)" \
+                "cload_$name $name 0 2f"
+            if {![dict exists $settings bench $name]} {
+                lappend lines "vbench_$name bench_$name 0 [hold_level $settings $name]"
+            }
+        } else {
+            lappend lines "abuffer_$name q_$name r_$name $model" "adac_$name \[r_$name\] \[$name\] logic_out" \
+                "cload_$name $name 0 2f"
+        }
+    }
+    if {$burst} {
+        lappend lines ".model flag_out dac_bridge(out_low=0 out_high=$vdd out_undef=0 t_rise=10p t_fall=10p)"
+        foreach bit {0 1 2 3} {
+            lappend lines "aflag$bit \[q_rdata$bit\] \[step$bit\] flag_out"
+        }
+        lappend lines "btrack_flag track_flag 0 V = $vdd*(v(step0)>$half)*(v(step3)>$half)*(v(step1)<$half)*(v(step2)<$half)"
+        dict for {name source} [expr {[dict exists $settings bench] ? [dict get $settings bench] : {}}] {
+            lappend lines "[string index $source 0]bench_$name bench_$name 0 [string range $source 2 end]"
+        }
     }
     lappend lines "alogic \[[join $inputs]\] \[[join $outputs]\] logic"
 
     # step 9, tracking, shows as rdata bits 0 and 3 with bits 1 and 2 low
     lappend lines "btracking tracking 0 V = $vdd*(v(rdata0)>$half)*(v(rdata3)>$half)*(v(rdata1)<$half)*(v(rdata2)<$half)"
     return [join $lines \n]
+}
+
+# A start in lock: the logic leaves reset at once and idles unclocked while the bench drives the analog top's pins.
+# From burst_start a burst of fast clocks takes it through its preset, power-up, injection, restart and settle
+# steps to tracking, and ref_clk clocks it from then on. The switch is taken from the step register (address 9),
+# which reads one clock late, so one burst clock falls in tracking. Each burst clock is high when the flag
+# switches the source, so the switch makes no rising edge.
+proc loopdeck::burst_lines {start hold} {
+    variable vdd
+    variable burst_clocks
+    variable burst_period
+    set half [expr {$vdd / 2.0}]
+    set points [list 0 0 $start 0]
+    for {set index 0} {$index < $burst_clocks} {incr index} {
+        set rise [expr {$start + 0.1e-9 + $index * $burst_period}]
+        lappend points $rise 0 [expr {$rise + 10e-12}] $vdd [expr {$rise + 0.5 * $burst_period}] $vdd \
+            [expr {$rise + 0.5 * $burst_period + 10e-12}] 0
+    }
+    if {[lindex $points end-1] + 0.6e-9 > $hold} {
+        error "the logic's burst of $burst_clocks clocks ends within 0.6 ns of the hold at [format %.2f [expr {$hold * 1e9}]] ns"
+    }
+    return [list "vreset reset_source 0 pwl(0 0 50p 0 60p $vdd)" "rreset reset_source rst_n 1k" \
+                "vburst burst 0 pwl([join [lmap value $points {format %.6g $value}]])" \
+                "blogic_clock logic_clock 0 V = v(track_flag) > $half ? v(ref_clk) : v(burst)"]
+}
+
+proc loopdeck::hold_level {settings name} {
+    variable vdd
+    set fields {band band 5 fine fine 10 det_trim trim 5 div_sel ratio_code 2}
+    foreach {prefix key count} $fields {
+        if {[regexp "^$prefix\\d\$" $name]} {
+            set bit [string range $name [string length $prefix] end]
+            return [expr {[lindex [bits [dict get $settings $key] $count] $bit] * $vdd}]
+        }
+    }
+    return 0
 }
 
 # the closed loop from power-up; the dc point of the latches is not found, so the run starts from zero with uic
@@ -438,13 +527,16 @@ proc loopdeck::loop_deck {title settings stop saved event after {step {}}} {
 
 # the reference's pulse source moved by the step's shift in the middle of a low half cycle, where the old and
 # the new waveform are both low, so the source does not jump
-proc loopdeck::step_lines {ref_delay step} {
+proc loopdeck::step_lines {ref_delay step {first 0} {second ""}} {
     variable vdd
     variable fref
     if {![llength $step]} {
         return {}
     }
     lassign $step shift cycles
+    if {$second eq ""} {
+        set second $vdd
+    }
     set period [expr {1.0 / $fref}]
     set edge 150e-12
     set high [expr {$period / 2 - $edge}]
@@ -460,7 +552,7 @@ proc loopdeck::step_lines {ref_delay step} {
         "  delete all" \
         "  stop when time > \$&step_at" \
         "  resume" \
-        "  alter @vref\[pulse\] = \[ [join [lmap value [list 0 $vdd [expr {$ref_delay + $shift}] $edge $edge $high $period] {format %.6g $value}]] \]" \
+        "  alter @vref\[pulse\] = \[ [join [lmap value [list $first $second [expr {$ref_delay + $shift}] $edge $edge $high $period] {format %.6g $value}]] \]" \
         "  let step_time = time\[length(time) - 1\]" \
         "  echo \"step_time = \$&step_time\"" \
         "  let step_end = step_time + [expr {$cycles * $period}]" \
@@ -1143,4 +1235,272 @@ proc loopdeck::transistor_figures {run settings ratio} {
     }
     dict set figures transistor_ok [expr {$count_ok && $sign_ok && [dict get $check locked]}]
     return $figures
+}
+
+# the transistor run started in lock
+
+# node voltages at the last point of an ngspice binary raw file, as a dict
+proc loopdeck::raw_last {path} {
+    if {![file exists $path]} {
+        error "no raw file $path"
+    }
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    set marker [string first "Binary:\n" $data]
+    if {$marker < 0} {
+        error "$path is not a binary raw file"
+    }
+    set header [encoding convertfrom ascii [string range $data 0 [expr {$marker - 1}]]]
+    if {![regexp -line {^Flags:\s*real} $header]} {
+        error "$path holds no real transient data"
+    }
+    if {![regexp -line {^No\. Variables:\s*(\d+)} $header -> count] || ![regexp -line {^No\. Points:\s*(\d+)} $header -> points]} {
+        error "$path has no variable or point count"
+    }
+    set names {}
+    set listing [string range $header [string first "Variables:" $header] end]
+    foreach line [lrange [split $listing \n] 1 end] {
+        if {[regexp {^\s*(\d+)\s+(\S+)\s+\S+} $line -> index name]} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] != $count} {
+        error "$path lists [llength $names] variables, not $count"
+    }
+    set body [expr {$marker + 8}]
+    set size [expr {8 * $count}]
+    if {$points < 1 || [string length $data] < $body + $points * $size} {
+        error "$path is cut short"
+    }
+    binary scan [string range $data [expr {$body + ($points - 1) * $size}] [expr {$body + $points * $size - 1}]] q$count values
+    set result {}
+    foreach name $names value $values {
+        if {[regexp {^v\((.+)\)$} $name -> node]} {
+            dict set result $node $value
+        }
+    }
+    return $result
+}
+
+# .ic lines that put the analog top where the tuning deck's snapshot left the same blocks. Nodes named in
+# skipped belong to the tuning deck's bench; a pin of the top keeps its name, the rest move under xdut.
+proc loopdeck::state_ic {state ports skipped} {
+    set lines {}
+    set terms {}
+    dict for {node value} $state {
+        if {[string first # $node] >= 0 || $node in $skipped} {
+            continue
+        }
+        if {![string is double -strict $value] || abs($value) > 10} {
+            error "the snapshot holds [list $value] V at $node"
+        }
+        set name [expr {$node in $ports ? $node : "xdut.$node"}]
+        lappend terms "v($name)=[format %.6g $value]"
+        if {[llength $terms] == 8} {
+            lappend lines ".ic [join $terms]"
+            set terms {}
+        }
+    }
+    if {[llength $terms]} {
+        lappend lines ".ic [join $terms]"
+    }
+    if {[llength $lines] < 10} {
+        error "the snapshot gave only [llength $lines] lines of initial conditions"
+    }
+    return $lines
+}
+
+# time after the snapshot of the first falling reference edge (its mid point) that meets the ring at the lock
+# point: phase_zero ring cycles after a rising crossing of ph0, within half a cycle from the earliest time
+proc loopdeck::lock_edge {crossings period phase_zero snapshot earliest} {
+    if {[llength $crossings] < 3} {
+        error "[llength $crossings] crossings of ph0 before the snapshot, 3 needed"
+    }
+    if {$period <= 0 || $phase_zero < 0 || $phase_zero >= 0.5} {
+        error "no lock edge from a period of $period s and a lock phase of $phase_zero"
+    }
+    set last [lindex $crossings end]
+    if {$last > $snapshot || $snapshot - $last > 1.5 * $period} {
+        error "the last crossing of ph0 lies [format %.3f [expr {($snapshot - $last) * 1e9}]] ns before the snapshot"
+    }
+    set edge [expr {$last + $phase_zero * $period - $snapshot}]
+    set halves [expr {ceil(($earliest - $edge) / (0.5 * $period))}]
+    return [expr {$edge + $halves * 0.5 * $period}]
+}
+
+# ph0's crossings and period in the snapshot run, and the state at its end
+proc loopdeck::snapshot_read {level} {
+    variable folder
+    variable snapshot_time
+    set data [measure::read_wrdata [file join $folder snapshot_waves.txt]]
+    set crossings [measure::crossings [wave $data time] [wave $data v(ph0)] $level rise]
+    if {[llength $crossings] < 8} {
+        error "the snapshot run gave [llength $crossings] crossings of ph0, 8 needed"
+    }
+    set period [expr {([lindex $crossings end] - [lindex $crossings 0]) / ([llength $crossings] - 1)}]
+    set high [measure::value_at [wave $data time] [wave $data v(ref_in)] $snapshot_time]
+    if {$high < 0.9 * $level * 2} {
+        error "the reference is not high at the snapshot ([format %.2f $high] V)"
+    }
+    return [dict create crossings $crossings period $period state [raw_last [file join $folder snapshot.raw]]]
+}
+
+# the analog top from the snapshot's state, the reference's first falling edge at edge (mid point). The bench holds
+# the pins at first: injection on, div_invert the complement of pol, the divider restarted from the second cycle,
+# and the trim at two codes over the third and fourth; the skews of those two cycles give the trim of equal
+# crossings, which the logic takes as its preset. The logic then bursts to tracking and takes the pins over. The run
+# goes on for the tracked cycles, and with a step {shift cycles} the reference then moves by shift in a high half
+# cycle and the run goes on.
+proc loopdeck::lock_deck {settings snapshot edge tracked step saved} {
+    variable vdd
+    variable fref
+    variable solver
+    variable waves
+    set half [expr {$vdd / 2.0}]
+    set period [expr {1.0 / $fref}]
+    set ramp 150e-12
+    set delay [expr {$edge - $ramp / 2}]
+    set pins [lmap port [top_ports] {expr {$port eq "vss" ? 0 : $port}}]
+    set skipped {vdd sleep enable mode clock_source edge_source edge_at ref_source}
+    foreach prefix {band fine} count {5 10} {
+        for {set bit 0} {$bit < $count} {incr bit} {
+            lappend skipped $prefix$bit
+        }
+    }
+
+    # bench pins before the logic takes over
+    set trim_switch [expr {$edge + 2.5 * $period}]
+    set trim_estimate [expr {$edge + 3.5 * $period}]
+    set measure [expr {$edge + 3.4 * $period}]
+    dict set settings burst_start [expr {$edge + 3.55 * $period}]
+    dict set settings hold [expr {$edge + 3.97 * $period}]
+    set align_on [expr {$edge + 0.55 * $period}]
+    set align_off [expr {$edge + 1.55 * $period}]
+    set bench [dict create inj_en "v $vdd" inj2_en "v $vdd" div_invert "b V = $vdd - v(pol)" \
+                   div_align "v pwl(0 0 $align_on 0 [expr {$align_on + 50e-12}] $vdd $align_off $vdd [expr {$align_off + 50e-12}] 0)"]
+    lassign [dict get $settings trim_probe] first second
+    set estimate_lines {}
+    foreach bit {0 1 2 3 4} a [bits $first 5] b [bits $second 5] {
+        dict set bench det_trim$bit "b V = time < $trim_switch ? [expr {$a * $vdd}] : (time < $trim_estimate ? [expr {$b * $vdd}] : v(trim_estimate$bit))"
+        lappend estimate_lines "vtrim_estimate$bit trim_estimate$bit 0 0"
+    }
+    dict set settings bench $bench
+
+    set lines [list [deck_head "isovane loop: transistor run started in lock"] \
+        "vsupply vdd 0 $vdd" \
+        "vref ref_source 0 pulse($vdd 0 [format %.6g $delay] $ramp $ramp [expr {$period / 2 - $ramp}] $period)" \
+        "rref ref_source ref_in 50" \
+        "xdut [join $pins] isovane" \
+        {*}[lmap index {0 1 2 3 4 5} {string cat "cph$index ph$index 0 20f"}] \
+        "clogic_clk ref_clk 0 20f" "clogic_div div_out 0 5f" "clogic_early early 0 5f" "clogic_pol pol 0 5f" \
+        {*}$estimate_lines \
+        {*}[state_ic [dict get $snapshot state] [top_ports] $skipped] \
+        [logic_lines $settings]]
+
+    set after [expr {($tracked + 1.5) / $fref}]
+    set stop [expr {$edge + (6 + $tracked + ([llength $step] ? [lindex $step 1] + 2 : 0)) * $period}]
+    lappend lines ".option xtrtol=7" {*}[expr {$solver eq "klu" ? {".option klu"} : {}}] \
+        ".save [join $saved]" ".control" "set wr_singlescale" "set wr_vecnames" \
+        "stop when time > [format %.6g $measure]" \
+        "tran 2p [format %.6g $stop] 0 25p" \
+        {*}[trim_estimate_lines $settings [expr {$edge + 1.5 * $period}] [expr {$edge + 2.5 * $period}] [expr {1.0 / ([dict get $settings ratio] * $fref)}]] \
+        "delete all" \
+        "stop when v(tracking) > $half" \
+        "resume" \
+        "let event_time = time\[length(time) - 1\]" \
+        "echo \"event_time = \$&event_time\"" \
+        "if event_time < [format %.6g [expr {$stop * 0.999}]]" \
+        "  delete all" \
+        "  let end_time = event_time + $after" \
+        "  stop when time > \$&end_time" \
+        "  resume" \
+        {*}[step_lines $delay $step $vdd 0] \
+        "end" \
+        "let end_time = time\[length(time) - 1\]" \
+        "echo \"end_time = \$&end_time\"" \
+        "wrdata $waves [join $saved]" "rusage tranpoints" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# control lines: the divided edge less the detector clock in the cycles from first and second (the detector
+# clock's first rise after each, the divided edge's first rise from half a ring period before it), the trim unit
+# from the two codes of trim_probe, and the code of equal crossings, built from the heaviest weight down and
+# rounded to the nearest unit; it goes to the bench's trim and the logic's preset
+proc loopdeck::trim_estimate_lines {settings first second ring_period} {
+    variable vdd
+    set half [expr {$vdd / 2.0}]
+    set weights [dict get $settings trim_weights]
+    lassign [dict get $settings trim_probe] code_a code_b
+    set units_a 0
+    set units_b 0
+    foreach weight $weights a [bits $code_a 5] b [bits $code_b 5] {
+        incr units_a [expr {$weight * $a}]
+        incr units_b [expr {$weight * $b}]
+    }
+    if {$units_a == $units_b} {
+        error "trim codes $code_a and $code_b load the same units"
+    }
+    set total [tcl::mathop::+ {*}$weights]
+    set lines {}
+    foreach name {a b} start [list $first $second] {
+        lappend lines "let clk_$name = 0" "let div_$name = 0" \
+            "meas tran clk_$name when v(xdut.det_clk)=$half rise=1 td=[format %.6g $start]" \
+            "let from_$name = clk_$name - [format %.6g [expr {$ring_period / 2}]]" \
+            "meas tran div_$name when v(div_out)=$half rise=1 td=\$&from_$name" \
+            "let skew_$name = div_$name - clk_$name" \
+            "echo \"trim_probe_skew_$name = \$&skew_$name\""
+    }
+    lappend lines "let trim_unit = (skew_a - skew_b) / [expr {$units_b - $units_a}]" \
+        "echo \"trim_probe_unit = \$&trim_unit\"" \
+        "if trim_unit < 1e-13" "  let trim_unit = 1e-13" "end" \
+        "let rest = $units_a + skew_a / trim_unit" \
+        "if rest < 0" "  let rest = 0" "end" "if rest > $total" "  let rest = $total" "end" \
+        "let trim_code = 0"
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set weight [lindex $weights $bit]
+        lappend lines "let level$bit = 0" "if rest + 0.5 >= $weight" "  let level$bit = $vdd" "  let rest = rest - $weight" \
+            "  let trim_code = trim_code + [expr {1 << $bit}]" "end" \
+            "alter vtrim_estimate$bit dc = \$&level$bit" "alter vpreset[expr {29 + $bit}] dc = \$&level$bit"
+    }
+    lappend lines "echo \"trim_estimate = \$&trim_code\""
+    return $lines
+}
+
+proc loopdeck::lock_run {settings snapshot edge tracked {step {}}} {
+    variable waves
+    variable fref
+    set waves transistor_waves.txt
+    set saved {v(ref_in) v(ph0) v(lock) v(early) v(div_out) v(div_align) v(div_invert) v(inj_en) v(tracking)
+        v(xdut.tap2) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
+        v(det_trim0) v(det_trim1) v(det_trim2) v(det_trim3) v(det_trim4) v(band0) v(band1) v(band2) v(band3) v(band4)
+        v(xdut.det_clk) v(xdut.inj1) v(xdut.tap5) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n)
+        v(xdut.ref_p) v(xdut.ref_n) v(pol) i(vsupply)}
+    set run [ngspice transistor [lock_deck $settings $snapshot $edge $tracked $step $saved]]
+    set found [values [dict get $run log]]
+    require $found {end_time event_time trim_probe_skew_a trim_probe_skew_b trim_probe_unit trim_estimate} "the transistor run"
+    foreach name {trim_probe_skew_a trim_probe_skew_b} {
+        if {abs([dict get $found $name]) > 0.5 / ([dict get $settings ratio] * $fref)} {
+            error "the transistor run's $name is [dict get $found $name] s, the divided edge not restarted onto the detector clock"
+        }
+    }
+    if {[dict get $found trim_probe_unit] <= 0} {
+        error "a larger trim did not delay the detector clock: [dict get $found trim_probe_unit] s a unit"
+    }
+    foreach name {trim_probe_skew_a trim_probe_skew_b trim_probe_unit trim_estimate} {
+        dict set run $name [dict get $found $name]
+    }
+    if {[dict get $found end_time] - [dict get $found event_time] < $tracked / $fref} {
+        error "the transistor run never reached tracking"
+    }
+    dict set run stop [dict get $found end_time]
+    dict set run tracking [dict get $found event_time]
+    dict set run tracked $tracked
+    if {[llength $step]} {
+        require $found {step_time} "the transistor run"
+        dict set run step_time [dict get $found step_time]
+        dict set run step_shift [lindex $step 0]
+        dict set run step_cycles [lindex $step 1]
+    }
+    return $run
 }

@@ -450,10 +450,10 @@ test tune-1.3 {the response reference falls at edge_at and stays high without an
     }
 } -result {1.80 0.00 1.80}
 
-test tune-1.2 {without the response the deck is the response deck less its edge source and response runs} -body {
+test tune-1.2 {without the response the deck is the response deck less its edge source, snapshot and response runs} -body {
     set plain [tune_deck 0]
     set stepped [tune_deck 1]
-    set first [lsearch -exact $stepped {echo "response_fine = $&code"}]
+    set first [lsearch -exact $stepped {alterparam fine = $&code}]
     set last [lsearch -exact $stepped {wrdata response_11.txt v(ph0)}]
     set stepped [lreplace $stepped $first $last {}]
     set at [lsearch -glob $stepped {vedge_at *}]
@@ -498,6 +498,38 @@ proc response_files {folder {garble 0}} {
     }
 }
 
+# the snapshot run: ph0 rising every period from 20.3 ns, the reference high, and a raw file of three nodes
+
+proc write_raw {path names points {cut 0}} {
+    set handle [open $path wb]
+    set header "Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: [llength $names]\n"
+    append header "No. Points: [llength $points]\nVariables:\n"
+    set index 0
+    foreach name $names {
+        append header "\t$index\t$name\tvoltage\n"
+        incr index
+    }
+    append header "Binary:\n"
+    puts -nonewline $handle $header
+    set body ""
+    foreach point $points {
+        append body [binary format q* $point]
+    }
+    puts -nonewline $handle [string range $body 0 end-$cut]
+    close $handle
+}
+
+proc snapshot_files {folder period} {
+    set handle [open [file join $folder snapshot_waves.txt] w]
+    puts $handle "time v(ph0) v(ref_in)"
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {20e-9 + $step * 5e-12}]
+        puts $handle "$time [expr {0.9 + 0.9 * sin(2 * acos(-1) * ($time - 20.3e-9) / $period)}] 1.8"
+    }
+    close $handle
+    write_raw [file join $folder snapshot.raw] {time v(s1p) v(xring.a) i(vsupply)} {{34e-9 0.1 0.2 -1e-3} {35e-9 1.1 0.4 -2e-3}}
+}
+
 proc tune_response {files} {
     global scratch
     set ::loopdeck::folder [file join $scratch response]
@@ -506,6 +538,7 @@ proc tune_response {files} {
     set ::loopdeck::top [file join $::here .. circuits isovane.spice]
     if {$files ne "none"} {
         response_files $::loopdeck::folder [expr {$files eq "garbled"}]
+        snapshot_files $::loopdeck::folder 1.2475e-9
     }
     tune_stub "band_point_mhz = 1000\nband_point_mhz = 700\nband_chosen = 5\nfine_point_mhz = 790\nfine_point_mhz = 810\nresponse_fine = 512\n"
     set failed [catch {loopdeck::tune 800e6 1} result]
@@ -522,6 +555,10 @@ test tune-2.1 {the pull from the response runs: its zero, amplitude and offset} 
     lmap name {phase_zero pull_sin1 pull_offset pull_steepness} {format %.3f [dict get $pull $name]}
 } -result {0.146 0.050 -0.010 0.000}
 
+test tune-2.4 {the free ring's detuning at the code from the snapshot run, fast positive} -body {
+    format %.3f [dict get [tune_response good] free_detuning_pct]
+} -result 0.200
+
 test tune-2.2 {a missing response file fails} -body {
     tune_response none
 } -returnCodes error -match glob -result {no */response_free.txt}
@@ -529,6 +566,168 @@ test tune-2.2 {a missing response file fails} -body {
 test tune-2.3 {a garbled response file fails} -body {
     tune_response garbled
 } -returnCodes error -match glob -result {*response_3.txt: 'nan' under v(ph0) is not a number}
+
+
+test raw-1.1 {node voltages of the last point, currents left out} -body {
+    set path [file join $scratch last.raw]
+    write_raw $path {time v(s1p) v(xring.a) i(vsupply)} {{1e-9 0.1 0.2 -1e-3} {2e-9 1.1 0.4 -2e-3}}
+    loopdeck::raw_last $path
+} -result {s1p 1.1 xring.a 0.4}
+
+test raw-2.1 {a raw file cut short fails} -body {
+    set path [file join $scratch short.raw]
+    write_raw $path {time v(s1p)} {{1e-9 0.1} {2e-9 1.1}} 4
+    loopdeck::raw_last $path
+} -returnCodes error -result "[file join $scratch short.raw] is cut short"
+
+test raw-2.2 {a missing raw file fails} -body {
+    loopdeck::raw_last [file join $scratch none.raw]
+} -returnCodes error -match glob -result {no raw file *}
+
+test raw-2.3 {a text file fails} -body {
+    set path [file join $scratch text.raw]
+    set handle [open $path w]
+    puts $handle "Title: test\nValues:\n0 1e-9 0.1"
+    close $handle
+    loopdeck::raw_last $path
+} -returnCodes error -match glob -result {* is not a binary raw file}
+
+proc ic_terms {lines} {
+    set terms {}
+    foreach line $lines {
+        lappend terms {*}[lrange $line 1 end]
+    }
+    return [lsort $terms]
+}
+
+test ic-1.1 {top pins keep their names, other nodes move under xdut, bench nodes and device nodes are left} -body {
+    set state {s1p 1.1 ph0 0.2 xring.a 0.4 vdd 1.8 enable 0 xring.m1#body 0.3 n1 0 n2 0 n3 0 n4 0 n5 0 n6 0 n7 0 n8 0
+        n9 0 n10 0 n11 0 n12 0 n13 0 n14 0 n15 0 n16 0 n17 0 n18 0 n19 0 n20 0 n21 0 n22 0 n23 0 n24 0 n25 0 n26 0
+        n27 0 n28 0 n29 0 n30 0 n31 0 n32 0 n33 0 n34 0 n35 0 n36 0 n37 0 n38 0 n39 0 n40 0 n41 0 n42 0 n43 0 n44 0
+        n45 0 n46 0 n47 0 n48 0 n49 0 n50 0 n51 0 n52 0 n53 0 n54 0 n55 0 n56 0 n57 0 n58 0 n59 0 n60 0 n61 0 n62 0
+        n63 0 n64 0 n65 0 n66 0 n67 0 n68 0 n69 0 n70 0 n71 0 n72 0 n73 0 n74 0 n75 0 n76 0 n77 0}
+    set terms [ic_terms [loopdeck::state_ic $state {vdd ph0 sleep} {vdd enable}]]
+    list [llength $terms] [lsearch -all -inline -not -glob $terms {v(xdut.n*}]
+} -result {80 {v(ph0)=0.2 v(xdut.s1p)=1.1 v(xdut.xring.a)=0.4}}
+
+test ic-2.1 {a snapshot of a few nodes fails} -body {
+    loopdeck::state_ic {s1p 1.1 s1n 0.2} {vdd} {vdd}
+} -returnCodes error -match glob -result {the snapshot gave only 1 lines *}
+
+test ic-2.2 {a runaway node fails} -body {
+    loopdeck::state_ic {s1p 74.1} {vdd} {vdd}
+} -returnCodes error -result {the snapshot holds 74.1 V at s1p}
+
+# crossings at 30.0 and 31.25 ns, period 1.25 ns, snapshot at 32 ns
+
+test edge-3.1 {the first lock edge after the earliest time, half a cycle at a time} -body {
+    set crossings {27.5e-9 28.75e-9 30e-9 31.25e-9}
+    lmap zero {0.1 0.4} {format %.4f [expr {[loopdeck::lock_edge $crossings 1.25e-9 $zero 32e-9 3e-9] * 1e9}]}
+} -result {3.1250 3.5000}
+
+test edge-3.2 {a longer period moves the edge, and a later earliest time moves it on by half a cycle} -body {
+    set crossings {27.5e-9 28.75e-9 30e-9 31.25e-9}
+    lmap earliest {3e-9 3.2e-9} {format %.4f [expr {[loopdeck::lock_edge $crossings 1.5e-9 0.1 32e-9 $earliest] * 1e9}]}
+} -result {3.1500 3.9000}
+
+test edge-3.3 {a lock phase outside the half cycle fails} -body {
+    loopdeck::lock_edge {27.5e-9 28.75e-9 30e-9} 1.25e-9 0.5 32e-9 3e-9
+} -returnCodes error -match glob -result {no lock edge *}
+
+test edge-3.4 {crossings that end long before the snapshot fail} -body {
+    loopdeck::lock_edge {25e-9 26.25e-9 27.5e-9} 1.25e-9 0.1 32e-9 3e-9
+} -returnCodes error -match glob -result {the last crossing of ph0 lies *}
+
+test edge-3.5 {too few crossings fail} -body {
+    loopdeck::lock_edge {30e-9 31.25e-9} 1.25e-9 0.1 32e-9 3e-9
+} -returnCodes error -match glob -result {2 crossings *}
+
+# the logic's start in lock
+
+test hold-1.1 {pins hold the presets bit by bit, the rest low} -body {
+    set settings {band 7 fine 442 trim 21 ratio_code 2}
+    lmap name {band0 band3 fine1 fine8 fine9 det_trim0 det_trim1 det_trim4 div_sel0 div_sel1 inj_en div_invert} {
+        format %.1f [loopdeck::hold_level $settings $name]
+    }
+} -result {1.8 0.0 1.8 1.8 0.0 1.8 0.0 1.8 0.0 1.8 0.0 0.0}
+
+test burst-1.1 {clocks from the burst start, each high for half its period, then none} -body {
+    set lines [loopdeck::burst_lines 30e-9 35e-9]
+    regexp {pwl\((.*)\)} [lsearch -inline -glob $lines {vburst *}] -> points
+    concat [lrange $points 0 11] [expr {([llength $points] - 4) / 8}]
+} -result {0 0 3e-08 0 3.01e-08 0 3.011e-08 1.8 3.0175e-08 1.8 3.0185e-08 0 22}
+
+test burst-1.2 {the logic's clock switches to ref_clk on the step register's tracking} -body {
+    lsearch -inline -glob [loopdeck::burst_lines 30e-9 35e-9] {blogic_clock *}
+} -result {blogic_clock logic_clock 0 V = v(track_flag) > 0.9 ? v(ref_clk) : v(burst)}
+
+test burst-2.1 {a burst that ends near the hold fails} -body {
+    loopdeck::burst_lines 30e-9 33.5e-9
+} -returnCodes error -match glob -result {the logic's burst of 22 clocks ends within 0.6 ns of the hold *}
+
+test logic-2.1 {with a hold the logic's clock comes from the burst and the pins from the bench until the hold} -body {
+    set lines [split [loopdeck::logic_lines {vvp x.vvp band 7 fine 442 trim 16 ratio_code 2 logic_delay 0.5e-9
+        align_delay 0.5e-9 burst_start 30e-9 hold 35e-9 bench {div_invert {b V = 1.8 - v(pol)}}}] \n]
+    list [lsearch -inline -glob $lines {aref_clk *}] [lsearch -inline -glob $lines {bhold_band0 *}] \
+        [lsearch -inline -glob $lines {vbench_band0 *}] [lsearch -inline -glob $lines {*bench_div_invert bench*}] \
+        [lsearch -inline -glob $lines {adac_lock *}] [llength [lsearch -all -glob $lines {bhold_*}]] \
+        [llength [lsearch -all -glob $lines {aflag*}]]
+} -result {{aref_clk [logic_clock] [d_ref_clk] logic_in} {bhold_band0 band0 0 V = time < 35e-9 ? v(bench_band0) : v(h_band0)} {vbench_band0 bench_band0 0 1.8} {bbench_div_invert bench_div_invert 0 V = 1.8 - v(pol)} {adac_lock [r_lock] [lock] logic_out} 27 4}
+
+# the trim of equal crossings from two probe cycles, in ngspice: the detector clock at 21.025 and 31.025 ns, the
+# divided edge 20 ps after the first and 8 ps before the second
+
+proc probe_run {div_a div_b {probe {16 31}}} {
+    global scratch
+    set folder [file join $scratch probe]
+    file mkdir $folder
+    set lines [list "trim probe test" ".subckt probe" "vclk det_clk 0 pwl(0 0 21n 0 21.05n 1.8 25n 1.8 25.05n 0 31n 0 31.05n 1.8)" \
+                   "rclk det_clk 0 1k" ".ends" "xdut probe" \
+                   "vdiv div_out 0 pwl(0 0 [expr {$div_a - 25e-12}] 0 [expr {$div_a + 25e-12}] 1.8 24n 1.8 24.05n 0 [expr {$div_b - 25e-12}] 0 [expr {$div_b + 25e-12}] 1.8)" \
+                   "rdiv div_out 0 1k"]
+    foreach bit {0 1 2 3 4} {
+        lappend lines "vtrim_estimate$bit trim_estimate$bit 0 0" "vpreset[expr {29 + $bit}] preset[expr {29 + $bit}] 0 0" \
+            "rpreset$bit preset[expr {29 + $bit}] 0 1k" "rtrim$bit trim_estimate$bit 0 1k"
+    }
+    lappend lines ".control" "tran 5p 35n" {*}[loopdeck::trim_estimate_lines [dict create trim_weights {1 2 4 7 14} trim_probe $probe] 15e-9 25e-9 1.25e-9] \
+        "op" "print v(trim_estimate0) v(trim_estimate1) v(trim_estimate2) v(trim_estimate3) v(trim_estimate4) v(preset33)" ".endc" ".end"
+    set deck [file join $folder probe.sp]
+    set handle [open $deck w]
+    puts $handle [join $lines \n]
+    close $handle
+    set failed [catch {exec ngspice -b $deck 2>@1} output]
+    file delete -force $folder
+    if {$failed || [regexp -line {^\s*Error} $output]} {
+        error "probe run failed: [string range $output end-300 end]"
+    }
+    set values [loopdeck::values $output]
+    foreach {- node value} [regexp -all -inline -line {^v\((\w+)\) = (\S+)$} $output] {
+        dict set values $node $value
+    }
+    set levels [lmap bit {0 1 2 3 4} {expr {[dict get $values trim_estimate$bit] > 0.9}}]
+    return [list [dict get $values trim_estimate] [format %.1f [expr {[dict get $values trim_probe_unit] * 1e12}]] $levels \
+                [expr {[dict get $values preset33] > 0.9}]]
+}
+
+test probe-1.1 {skews of +20 and -8 ps over 14 units: 2 ps a unit, equal crossings at 24 units, code 27} -body {
+    probe_run 21.045e-9 31.017e-9
+} -result {27 2.0 {1 1 0 1 1} 1}
+
+test probe-1.2 {the divided edge early in both: equal crossings at 4 units, code 4} -body {
+    probe_run 21.005e-9 30.977e-9
+} -result {4 2.0 {0 0 1 0 0} 0}
+
+test probe-1.3 {the probe codes in the other order give the same trim} -body {
+    probe_run 21.017e-9 31.045e-9 {31 16}
+} -result {27 2.0 {1 1 0 1 1} 1}
+
+test probe-2.1 {a missing detector clock fails} -body {
+    probe_run 21.045e-9 41.017e-9
+} -returnCodes error -match glob -result {probe run failed*}
+
+test probe-2.2 {two probe codes of equal load fail} -body {
+    loopdeck::trim_estimate_lines {trim_weights {1 2 4 7 14} trim_probe {7 8}} 15e-9 25e-9 1.25e-9
+} -returnCodes error -result {trim codes 7 and 8 load the same units}
 
 # summary
 
