@@ -42,7 +42,7 @@ measure-tests:
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the closed loop at the typical corner in the two-run form, about 40 minutes of one core, figures printed
+# the transistor run from power-up and the settling run with the behavioural ring at the typical corner, det_delay on transistors, over an hour of one core
 loop: build
 	tclsh benches/loop.tcl loop
 

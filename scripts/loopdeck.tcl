@@ -429,7 +429,7 @@ proc loopdeck::logic_lines {settings} {
         set model [expr {$name eq "div_align" ? "align_delay" : "logic_delay"}]
         if {$burst && ![regexp {^(lock|cal_fail|rdata\d)$} $name]} {
             lappend lines "abuffer_$name q_$name r_$name $model" "adac_$name \[r_$name\] \[h_$name\] logic_out" \
-                "bhold_$name $name 0 V = time < [dict get $settings hold] ? v(bench_$name) : v(h_$name)" \
+                "bhold_$name $name 0 V = v(bench_$name) * (1 - v(handover)) + v(h_$name) * v(handover)" \
                 "cload_$name $name 0 2f"
             if {![dict exists $settings bench $name]} {
                 lappend lines "vbench_$name bench_$name 0 [hold_level $settings $name]"
@@ -476,6 +476,7 @@ proc loopdeck::burst_lines {start hold} {
         error "the logic's burst of $burst_clocks clocks ends within 0.6 ns of the hold at [format %.2f [expr {$hold * 1e9}]] ns"
     }
     return [list "vreset reset_source 0 pwl(0 0 50p 0 60p $vdd)" "rreset reset_source rst_n 1k" \
+                "vhandover handover 0 pwl(0 0 [format %.6g $hold] 0 [format %.6g [expr {$hold + 50e-12}]] 1)" \
                 "vburst burst 0 pwl([join [lmap value $points {format %.6g $value}]])" \
                 "blogic_clock logic_clock 0 V = v(track_flag) > $half ? v(ref_clk) : v(burst)"]
 }
@@ -1347,7 +1348,8 @@ proc loopdeck::snapshot_read {level} {
 }
 
 # the analog top from the snapshot's state, the reference's first falling edge at edge (mid point). The bench holds
-# the pins at first: injection on, div_invert the complement of pol, the divider restarted from the second cycle,
+# the pins at first: injection on and div_invert the complement of pol from 1 ns (the operating point was not
+# found with either from the start), the divider restarted from the second cycle,
 # and the trim at two codes over the third and fourth; the skews of those two cycles give the trim of equal
 # crossings, which the logic takes as its preset. The logic then bursts to tracking and takes the pins over. The run
 # goes on for the tracked cycles, and with a step {shift cycles} the reference then moves by shift in a high half
@@ -1372,18 +1374,25 @@ proc loopdeck::lock_deck {settings snapshot edge tracked step saved} {
     # bench pins before the logic takes over
     set trim_switch [expr {$edge + 2.5 * $period}]
     set trim_estimate [expr {$edge + 3.5 * $period}]
-    set measure [expr {$edge + 3.4 * $period}]
+    set measure [probe_end $edge]
     dict set settings burst_start [expr {$edge + 3.55 * $period}]
     dict set settings hold [expr {$edge + 3.97 * $period}]
     set align_on [expr {$edge + 0.55 * $period}]
     set align_off [expr {$edge + 1.55 * $period}]
-    set bench [dict create inj_en "v $vdd" inj2_en "v $vdd" div_invert "b V = $vdd - v(pol)" \
+    set enable "v pwl(0 0 1n 0 1.05n $vdd)"
+    set bench [dict create inj_en $enable inj2_en $enable div_invert "b V = v(bench_inj_en) / $vdd * ($vdd - v(pol))" \
                    div_align "v pwl(0 0 $align_on 0 [expr {$align_on + 50e-12}] $vdd $align_off $vdd [expr {$align_off + 50e-12}] 0)"]
     lassign [dict get $settings trim_probe] first second
     set estimate_lines {}
+    set ramp_end [expr {$trim_switch + 50e-12}]
+    set estimate_end [expr {$trim_estimate + 50e-12}]
     foreach bit {0 1 2 3 4} a [bits $first 5] b [bits $second 5] {
-        dict set bench det_trim$bit "b V = time < $trim_switch ? [expr {$a * $vdd}] : (time < $trim_estimate ? [expr {$b * $vdd}] : v(trim_estimate$bit))"
-        lappend estimate_lines "vtrim_estimate$bit trim_estimate$bit 0 0"
+        set a [expr {$a * $vdd}]
+        set b [expr {$b * $vdd}]
+        dict set bench det_trim$bit "b V = v(trim_probe$bit) + v(trim_estimate$bit)"
+        lappend estimate_lines \
+            "vtrim_probe$bit trim_probe$bit 0 pwl([join [lmap value [list 0 $a $trim_switch $a $ramp_end $b $trim_estimate $b $estimate_end 0] {format %.6g $value}]])" \
+            "vtrim_estimate$bit trim_estimate$bit 0 pwl(0 0 [format %.6g $trim_estimate] 0 [format %.6g $estimate_end] 0)"
     }
     dict set settings bench $bench
 
@@ -1404,7 +1413,10 @@ proc loopdeck::lock_deck {settings snapshot edge tracked step saved} {
         ".save [join $saved]" ".control" "set wr_singlescale" "set wr_vecnames" \
         "stop when time > [format %.6g $measure]" \
         "tran 2p [format %.6g $stop] 0 25p" \
-        {*}[trim_estimate_lines $settings [expr {$edge + 1.5 * $period}] [expr {$edge + 2.5 * $period}] [expr {1.0 / ([dict get $settings ratio] * $fref)}]] \
+        "let probe_stop = time\[length(time) - 1\]" \
+        "echo \"probe_stop = \$&probe_stop\"" \
+        {*}[trim_estimate_lines $settings [expr {$edge + 1.5 * $period}] [expr {$edge + 2.5 * $period}] \
+                [expr {1.0 / ([dict get $settings ratio] * $fref)}] $trim_estimate] \
         "delete all" \
         "stop when v(tracking) > $half" \
         "resume" \
@@ -1427,7 +1439,7 @@ proc loopdeck::lock_deck {settings snapshot edge tracked step saved} {
 # clock's first rise after each, the divided edge's first rise from half a ring period before it), the trim unit
 # from the two codes of trim_probe, and the code of equal crossings, built from the heaviest weight down and
 # rounded to the nearest unit; it goes to the bench's trim and the logic's preset
-proc loopdeck::trim_estimate_lines {settings first second ring_period} {
+proc loopdeck::trim_estimate_lines {settings first second ring_period from} {
     variable vdd
     set half [expr {$vdd / 2.0}]
     set weights [dict get $settings trim_weights]
@@ -1461,10 +1473,17 @@ proc loopdeck::trim_estimate_lines {settings first second ring_period} {
         set weight [lindex $weights $bit]
         lappend lines "let level$bit = 0" "if rest + 0.5 >= $weight" "  let level$bit = $vdd" "  let rest = rest - $weight" \
             "  let trim_code = trim_code + [expr {1 << $bit}]" "end" \
-            "alter vtrim_estimate$bit dc = \$&level$bit" "alter vpreset[expr {29 + $bit}] dc = \$&level$bit"
+            "alter @vtrim_estimate$bit\[pwl\] = \[ 0 0 [format %.6g $from] 0 [format %.6g [expr {$from + 50e-12}]] \$&level$bit \]" \
+            "alter vpreset[expr {29 + $bit}] dc = \$&level$bit"
     }
     lappend lines "echo \"trim_estimate = \$&trim_code\""
     return $lines
+}
+
+# end of the probe cycles, where the first transient stops for the trim
+proc loopdeck::probe_end {edge} {
+    variable fref
+    return [expr {$edge + 3.4 / $fref}]
 }
 
 proc loopdeck::lock_run {settings snapshot edge tracked {step {}}} {
@@ -1477,8 +1496,12 @@ proc loopdeck::lock_run {settings snapshot edge tracked {step {}}} {
         v(xdut.det_clk) v(xdut.inj1) v(xdut.tap5) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n)
         v(xdut.ref_p) v(xdut.ref_n) v(pol) i(vsupply)}
     set run [ngspice transistor [lock_deck $settings $snapshot $edge $tracked $step $saved]]
+    dict set run measure [probe_end $edge]
     set found [values [dict get $run log]]
-    require $found {end_time event_time trim_probe_skew_a trim_probe_skew_b trim_probe_unit trim_estimate} "the transistor run"
+    require $found {end_time event_time probe_stop trim_probe_skew_a trim_probe_skew_b trim_probe_unit trim_estimate} "the transistor run"
+    if {[dict get $found probe_stop] < [dict get $run measure] - 1e-12} {
+        error "the transistor run stopped at [dict get $found probe_stop] s, before its probe cycles ended"
+    }
     foreach name {trim_probe_skew_a trim_probe_skew_b} {
         if {abs([dict get $found $name]) > 0.5 / ([dict get $settings ratio] * $fref)} {
             error "the transistor run's $name is [dict get $found $name] s, the divided edge not restarted onto the detector clock"

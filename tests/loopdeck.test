@@ -665,14 +665,14 @@ test burst-2.1 {a burst that ends near the hold fails} -body {
     loopdeck::burst_lines 30e-9 33.5e-9
 } -returnCodes error -match glob -result {the logic's burst of 22 clocks ends within 0.6 ns of the hold *}
 
-test logic-2.1 {with a hold the logic's clock comes from the burst and the pins from the bench until the hold} -body {
+test logic-2.1 {with a hold the logic's clock comes from the burst and the pins from the bench until the handover} -body {
     set lines [split [loopdeck::logic_lines {vvp x.vvp band 7 fine 442 trim 16 ratio_code 2 logic_delay 0.5e-9
         align_delay 0.5e-9 burst_start 30e-9 hold 35e-9 bench {div_invert {b V = 1.8 - v(pol)}}}] \n]
     list [lsearch -inline -glob $lines {aref_clk *}] [lsearch -inline -glob $lines {bhold_band0 *}] \
         [lsearch -inline -glob $lines {vbench_band0 *}] [lsearch -inline -glob $lines {*bench_div_invert bench*}] \
         [lsearch -inline -glob $lines {adac_lock *}] [llength [lsearch -all -glob $lines {bhold_*}]] \
         [llength [lsearch -all -glob $lines {aflag*}]]
-} -result {{aref_clk [logic_clock] [d_ref_clk] logic_in} {bhold_band0 band0 0 V = time < 35e-9 ? v(bench_band0) : v(h_band0)} {vbench_band0 bench_band0 0 1.8} {bbench_div_invert bench_div_invert 0 V = 1.8 - v(pol)} {adac_lock [r_lock] [lock] logic_out} 27 4}
+} -result {{aref_clk [logic_clock] [d_ref_clk] logic_in} {bhold_band0 band0 0 V = v(bench_band0) * (1 - v(handover)) + v(h_band0) * v(handover)} {vbench_band0 bench_band0 0 1.8} {bbench_div_invert bench_div_invert 0 V = 1.8 - v(pol)} {adac_lock [r_lock] [lock] logic_out} 27 4}
 
 # the trim of equal crossings from two probe cycles, in ngspice: the detector clock at 21.025 and 31.025 ns, the
 # divided edge 20 ps after the first and 8 ps before the second
@@ -686,11 +686,16 @@ proc probe_run {div_a div_b {probe {16 31}}} {
                    "vdiv div_out 0 pwl(0 0 [expr {$div_a - 25e-12}] 0 [expr {$div_a + 25e-12}] 1.8 24n 1.8 24.05n 0 [expr {$div_b - 25e-12}] 0 [expr {$div_b + 25e-12}] 1.8)" \
                    "rdiv div_out 0 1k"]
     foreach bit {0 1 2 3 4} {
-        lappend lines "vtrim_estimate$bit trim_estimate$bit 0 0" "vpreset[expr {29 + $bit}] preset[expr {29 + $bit}] 0 0" \
+        lappend lines "vtrim_estimate$bit trim_estimate$bit 0 pwl(0 0 36n 0 36.05n 0)" \
+            "vpreset[expr {29 + $bit}] preset[expr {29 + $bit}] 0 0" \
             "rpreset$bit preset[expr {29 + $bit}] 0 1k" "rtrim$bit trim_estimate$bit 0 1k"
     }
-    lappend lines ".control" "tran 5p 35n" {*}[loopdeck::trim_estimate_lines [dict create trim_weights {1 2 4 7 14} trim_probe $probe] 15e-9 25e-9 1.25e-9] \
-        "op" "print v(trim_estimate0) v(trim_estimate1) v(trim_estimate2) v(trim_estimate3) v(trim_estimate4) v(preset33)" ".endc" ".end"
+    lappend lines ".control" "tran 5p 35n" {*}[loopdeck::trim_estimate_lines [dict create trim_weights {1 2 4 7 14} trim_probe $probe] \
+                                                  15e-9 25e-9 1.25e-9 36e-9] "tran 0.5n 40n"
+    foreach node {trim_estimate0 trim_estimate1 trim_estimate2 trim_estimate3 trim_estimate4 preset33} {
+        lappend lines "meas tran ${node}_late find v($node) at=39n" "meas tran ${node}_early find v($node) at=35.5n"
+    }
+    lappend lines ".endc" ".end"
     set deck [file join $folder probe.sp]
     set handle [open $deck w]
     puts $handle [join $lines \n]
@@ -701,32 +706,30 @@ proc probe_run {div_a div_b {probe {16 31}}} {
         error "probe run failed: [string range $output end-300 end]"
     }
     set values [loopdeck::values $output]
-    foreach {- node value} [regexp -all -inline -line {^v\((\w+)\) = (\S+)$} $output] {
-        dict set values $node $value
-    }
-    set levels [lmap bit {0 1 2 3 4} {expr {[dict get $values trim_estimate$bit] > 0.9}}]
+    set levels [lmap bit {0 1 2 3 4} {expr {[dict get $values trim_estimate${bit}_late] > 0.9}}]
+    set early [lmap bit {0 1 2 3 4} {expr {[dict get $values trim_estimate${bit}_early] > 0.9}}]
     return [list [dict get $values trim_estimate] [format %.1f [expr {[dict get $values trim_probe_unit] * 1e12}]] $levels \
-                [expr {[dict get $values preset33] > 0.9}]]
+                [expr {[dict get $values preset33_late] > 0.9}] $early]
 }
 
 test probe-1.1 {skews of +20 and -8 ps over 14 units: 2 ps a unit, equal crossings at 24 units, code 27} -body {
     probe_run 21.045e-9 31.017e-9
-} -result {27 2.0 {1 1 0 1 1} 1}
+} -result {27 2.0 {1 1 0 1 1} 1 {0 0 0 0 0}}
 
 test probe-1.2 {the divided edge early in both: equal crossings at 4 units, code 4} -body {
     probe_run 21.005e-9 30.977e-9
-} -result {4 2.0 {0 0 1 0 0} 0}
+} -result {4 2.0 {0 0 1 0 0} 0 {0 0 0 0 0}}
 
 test probe-1.3 {the probe codes in the other order give the same trim} -body {
     probe_run 21.017e-9 31.045e-9 {31 16}
-} -result {27 2.0 {1 1 0 1 1} 1}
+} -result {27 2.0 {1 1 0 1 1} 1 {0 0 0 0 0}}
 
 test probe-2.1 {a missing detector clock fails} -body {
     probe_run 21.045e-9 41.017e-9
 } -returnCodes error -match glob -result {probe run failed*}
 
 test probe-2.2 {two probe codes of equal load fail} -body {
-    loopdeck::trim_estimate_lines {trim_weights {1 2 4 7 14} trim_probe {7 8}} 15e-9 25e-9 1.25e-9
+    loopdeck::trim_estimate_lines {trim_weights {1 2 4 7 14} trim_probe {7 8}} 15e-9 25e-9 1.25e-9 36e-9
 } -returnCodes error -result {trim codes 7 and 8 load the same units}
 
 # summary

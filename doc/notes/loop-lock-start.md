@@ -1,0 +1,60 @@
+# Transistor run started in lock
+
+The loop bench's transistor run is the specification's ten reference cycles on transistors, started in lock. It
+simulates the whole analog top on transistors with the logic in d_cosim, and it starts from a state of the ring
+taken from the tuning run, so neither the power-up nor a pull-in is simulated.
+
+## Start
+
+The tuning deck (the ring with its bias, DAC, buffers, replica chain and pulse generators) finds the code for
+800 MHz from two fine points on the chosen band. The tuning law bends, so one more point at that code moves it along
+the same slope. At tt the two points gave code 442, which ran at 802.0 MHz, and the code moved to 433, which ran at
+800.0 MHz. The free ring then runs at the new code up to 35 ns, 2.9 ns into a high half of the reference, where the
+replica chain has settled, and every node voltage at that point is written (the snapshot). Its ph0 crossings give
+the transistor ring's free-running detuning at the code (free_detuning_pct). The phase response runs follow at the
+same code, and their stable zero (pull_phase_zero) is the ring's phase at the firing edge in lock at zero detuning.
+
+The transistor deck sets an initial condition on every node that it shares with the tuning deck, and the operating
+point is solved with those nodes held, which gives the divider, the detector, the aligner and det_delay their DC
+states. The reference starts high, and its first falling edge is placed pull_phase_zero ring periods after a rising
+crossing of ph0, the first such point after 3 ns. The pulses therefore land at the lock point from the first cycle.
+
+## Bench pins and the logic
+
+Until the handover the bench drives the pins into the analog top, and the logic's own outputs are not connected.
+
+| Pin | Bench level before the handover |
+|---|---|
+| band, fine, div_sel | the presets |
+| inj_en, inj2_en | high from 1 ns |
+| div_invert | the complement of pol from 1 ns |
+| div_align | high from 0.55 to 1.55 reference periods after the first edge, so the aligner restarts the divider at the second pulse |
+| det_trim | code 16 to 2.5 periods, code 31 to 3.5 periods, then the estimate below |
+
+The operating point was not found with injection on or with div_invert tied to pol from the start, so both wait
+for 1 ns.
+
+The divided edge less the detector clock is read in the third cycle at code 16 and in the fourth at code 31. The two
+give the trim unit at the corner and, through the trim weights, the code at which the two crossings are equal. That
+code goes to the bench's trim and to the logic's trim preset. Note that the detector's decisions turn 11 to 16 ps from
+equal crossings (detector_offset), so from this trim the integrator moves the code until its decisions split. The
+logic's own trim search is not run. From code 16 it took 15 codes at tt, 30 reference cycles, which is more than the
+rest of the run.
+
+The logic leaves reset at 60 ps and idles unclocked. From 3.55 periods a burst of clocks 150 ps apart takes it
+through the preset, power-up, pull-in, restart and settle steps to tracking, and ref_clk clocks it from then on. The
+switch is taken from the step register, which reads one clock late, so one burst clock lands in tracking. That
+clock makes the integrator's first update, at most 2 LSB, from the decision of the fourth cycle. While the burst runs
+the pins stay with the bench, so the logic's restart pulse, 150 ps long, never reaches the aligner. The logic reads pol
+from the aligner, which by then samples a held ring, and sets the same div_invert as the bench. At 3.97 periods the
+pins pass to the logic over 50 ps, before the fifth firing edge.
+
+Because the restart and the polarity come from the bench, this run does not test the sequencer's polarity check
+(DR35). The logic bench and the settling run do.
+
+## Tracking and the step
+
+The run stops when the step register reads tracking, goes on for ten reference cycles, moves the reference by T/8 in
+the middle of a high half cycle, and follows ph0 for ten cycles more. The figures of the ten tracked cycles (count,
+sign of correction, skew, spur, power) and the step comparison with model::step_response are read as before (the
+notes "Two misreadings in the loop bench's transistor run" and "Model agreement on a reference phase step").
