@@ -519,12 +519,12 @@ proc write_raw {path names points {cut 0}} {
     close $handle
 }
 
-proc snapshot_files {folder period} {
+proc snapshot_files {folder period {reference 1.8}} {
     set handle [open [file join $folder snapshot_waves.txt] w]
     puts $handle "time v(ph0) v(ref_in)"
     for {set step 0} {$step <= 3000} {incr step} {
         set time [expr {20e-9 + $step * 5e-12}]
-        puts $handle "$time [expr {0.9 + 0.9 * sin(2 * acos(-1) * ($time - 20.3e-9) / $period)}] 1.8"
+        puts $handle "$time [expr {0.9 + 0.9 * sin(2 * acos(-1) * ($time - 20.3e-9) / $period)}] $reference"
     }
     close $handle
     write_raw [file join $folder snapshot.raw] {time v(s1p) v(xring.a) i(vsupply)} {{34e-9 0.1 0.2 -1e-3} {35e-9 1.1 0.4 -2e-3}}
@@ -731,6 +731,84 @@ test probe-2.1 {a missing detector clock fails} -body {
 test probe-2.2 {two probe codes of equal load fail} -body {
     loopdeck::trim_estimate_lines {trim_weights {1 2 4 7 14} trim_probe {7 8}} 15e-9 25e-9 1.25e-9 36e-9
 } -returnCodes error -result {trim codes 7 and 8 load the same units}
+
+test snapshot-1.1 {ph0's period and the crossings up to the snapshot} -body {
+    set ::loopdeck::folder [file join $scratch snapshot]
+    file mkdir $::loopdeck::folder
+    snapshot_files $::loopdeck::folder 1.25e-9
+    set snapshot [loopdeck::snapshot_read 0.9]
+    file delete -force $::loopdeck::folder
+    list [format %.2f [expr {[dict get $snapshot period] * 1e12}]] [llength [dict get $snapshot crossings]] \
+        [format %.3f [expr {[lindex [dict get $snapshot crossings] end] * 1e9}]] [dict get $snapshot state]
+} -result {1250.00 12 34.050 {s1p 1.1 xring.a 0.4}}
+
+test snapshot-2.1 {a snapshot taken with the reference low fails} -body {
+    set ::loopdeck::folder [file join $scratch snapshot]
+    file mkdir $::loopdeck::folder
+    snapshot_files $::loopdeck::folder 1.25e-9 0.0
+    set failed [catch {loopdeck::snapshot_read 0.9} result]
+    file delete -force $::loopdeck::folder
+    list $failed $result
+} -result {1 {the reference is not high at the snapshot (0.00 V)}}
+
+# the transistor run's own checks on what its deck echoed, edge at 3 ns so the probe ends at 37 ns
+
+proc lock_log {changes} {
+    set values [dict create probe_stop 37.002e-9 trim_probe_skew_a 37.4e-12 trim_probe_skew_b 14.4e-12 \
+                    trim_probe_unit 1.64e-12 trim_estimate 31 event_time 41.7e-9 end_time 160e-9]
+    set values [dict merge $values $changes]
+    set text ""
+    dict for {name value} $values {
+        if {$value ne "-"} {
+            append text "$name = $value\n"
+        }
+    }
+    return $text
+}
+
+proc lock_stub {changes} {
+    global scratch
+    set ::loopdeck::folder [file join $scratch lock]
+    file mkdir $::loopdeck::folder
+    set ::loopdeck::top [file join $::here .. circuits isovane.spice]
+    set state {}
+    for {set index 0} {$index < 100} {incr index} {
+        dict set state node$index 0.9
+    }
+    tune_stub [lock_log $changes]
+    set failed [catch {loopdeck::lock_run {vvp x.vvp band 7 fine 433 trim 16 ratio 8 ratio_code 2 logic_delay 0.5e-9
+        align_delay 0.5e-9 trim_probe {16 31} trim_weights {1 2 4 7 14}} [dict create state $state] 3e-9 10} result]
+    tune_restore
+    file delete -force $::loopdeck::folder
+    if {$failed} {
+        error $result
+    }
+    return [lmap name {tracking trim_estimate trim_probe_unit} {dict get $result $name}]
+}
+
+test lock-1.1 {a run that echoed its probe and reached tracking} -body {
+    lock_stub {}
+} -result {41.7e-9 31 1.64e-12}
+
+test lock-2.1 {a first transient stopped before the probe cycles ended fails} -body {
+    lock_stub {probe_stop 30e-9}
+} -returnCodes error -match glob -result {the transistor run stopped at 30e-9 s, before its probe cycles ended}
+
+test lock-2.2 {a trim that does not delay the detector clock fails} -body {
+    lock_stub {trim_probe_unit -0.5e-12}
+} -returnCodes error -match glob -result {a larger trim did not delay the detector clock*}
+
+test lock-2.3 {a divided edge half a ring period from the detector clock fails} -body {
+    lock_stub {trim_probe_skew_b -640e-12}
+} -returnCodes error -match glob -result {*trim_probe_skew_b is -640e-12 s, the divided edge not restarted*}
+
+test lock-2.4 {a missing probe figure fails} -body {
+    lock_stub {trim_estimate -}
+} -returnCodes error -result {the transistor run printed no trim_estimate}
+
+test lock-2.5 {a run that never reached tracking fails} -body {
+    lock_stub {event_time 155e-9}
+} -returnCodes error -result {the transistor run never reached tracking}
 
 # summary
 

@@ -58,10 +58,10 @@ counted the other crossing at ss" records, so it gave no lock_cycles.
 
 ## Status
 
-Open. At ss the transistor run with the trim search took 1053 s of ngspice after a 75 s tuning run, about 19 minutes,
-and the settling part 1281 s, so the loop mode takes about 40 minutes a corner against the loop's 28. The settling
-run would have to fall to about 9 minutes for lock_cycles to print in the sign-off run, so the sign-off command stays
-the transistor run alone. The behavioural ring's fit run can go, since the ring's tuning law is exact and the prerun
-already refits its current, which saves about 170 s. The rest needs fewer time points in the closed loop (52 a
-nanosecond now, against 40 from the step limit) or the aligner, the pulse generators or the detector behavioural as
-well, which the specification's two-run form does not name.
+Open. The fixed delay in place of det_delay is an ideal delay between transistor blocks, which the two-run form does
+not allow, so the make target's settling run now keeps det_delay on transistors, at about 30 ns of simulated time a
+minute, over an hour of one core a corner. It is not run on this release. The settling run of the architecture
+(the model's phase-domain ring in place of the oscillator and divider, with no carrier, so that the time step follows
+the transistor blocks' edges) is not built, and nothing stands in its place in CI: the bench prints no lock_cycles.
+The transistor run no longer waits for it and starts in lock from the tuning run (the note "Transistor run started
+in lock").
