@@ -106,9 +106,14 @@ if {$transistor_mode} {
         puts "response_sample: [format %.4f [lindex $sample 0]] [format %.4f [lindex $sample 1]]"
     }
     puts "response_spread = [format %.4f [dict get $response spread]]"
-    puts "response_residual = [format %.4f [dict get $tune shape residual]]"
-    dict for {name value} $pull {
-        puts "[expr {[string match pull_* $name] ? $name : "pull_$name"}] = [format %.5g $value]"
+    puts "lock_phase = [format %.4f $lock_phase]"
+    if {[info exists fit_error]} {
+        puts "model pull fit failed: $fit_error"
+    } else {
+        puts "response_residual = [format %.4f [dict get $tune shape residual]]"
+        dict for {name value} $pull {
+            puts "[expr {[string match pull_* $name] ? $name : "pull_$name"}] = [format %.5g $value]"
+        }
     }
     set zero $response_fine
     dict set settings fine $zero
@@ -123,7 +128,7 @@ if {$transistor_mode} {
     dict set settings trim_search 0
     dict set settings trim_probe {16 31}
     dict set settings trim_weights $model::trim_weights
-    set edge [loopdeck::lock_edge [dict get $snapshot crossings] [dict get $snapshot period] [dict get $pull phase_zero] \
+    set edge [loopdeck::lock_edge [dict get $snapshot crossings] [dict get $snapshot period] $lock_phase \
                   $::loopdeck::snapshot_time $earliest]
     puts "start_edge_ns = [format %.4f [expr {$edge * 1e9}]]"
     set run [loopdeck::lock_run $settings $snapshot $edge $tracked [list [expr {$step_fraction * $period}] $step_cycles]]
@@ -138,6 +143,12 @@ if {$transistor_mode} {
         }
     }
     puts "step_delays_ps: [dict get $transistor step_delays_ps]"
+    if {[info exists fit_error]} {
+        puts "model step not run: the model's pull has no fit at this corner"
+        puts "loop_cpu_s = [format %.0f $::loopdeck::cpu_total]"
+        puts "loop_bench_s = [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]]"
+        exit 0
+    }
 
     # the model's ring alone after the same step, its pull from the tuning run's phase response at this corner.
     # The model's step runs at zero detuning, and the transistor ring holds its own detuning in lock; in the phase

@@ -380,11 +380,52 @@ rusage tranpoints
     # the injection's pull on the ring against its phase, for the model's step response
     require $found {response_fine} "the tuning run"
     set samples [fit::response_read $folder [fit::response_edges $ring_period] $half]
-    set shape [fit::shape [dict get $samples samples]]
     set snapshot [snapshot_read $half]
     set free_pct [expr {100.0 * ($ring_period / [dict get $snapshot period] - 1)}]
-    return [dict merge $result [dict create pull [fit::pull_terms $shape] response_fine [dict get $found response_fine] \
-                                    response $samples shape $shape snapshot $snapshot free_detuning_pct $free_pct]]
+    dict set result response_fine [dict get $found response_fine]
+    dict set result response $samples
+    dict set result lock_phase [response_zero [dict get $samples samples]]
+    dict set result snapshot $snapshot
+    dict set result free_detuning_pct $free_pct
+
+    # the model's pull is fitted apart, so that a response the fit cannot follow leaves the transistor run standing
+    if {[catch {fit::shape [dict get $samples samples]} shape]} {
+        dict set result fit_error $shape
+        return $result
+    }
+    return [dict merge $result [dict create pull [fit::pull_terms $shape] shape $shape]]
+}
+
+# the stable zero of the phase response, from the two samples (phase, gained) that straddle it from above: of
+# every such pair around the half cycle, the one with the smallest step, which must be under 0.1 cycle, since a
+# pair across the reset also changes sign
+proc loopdeck::response_zero {samples} {
+    if {[llength $samples] < 8} {
+        error "[llength $samples] phase response samples, 8 needed for the lock point"
+    }
+    set folded {}
+    foreach sample $samples {
+        lassign $sample phase gained
+        if {![string is double -strict $phase] || ![string is double -strict $gained] || $phase != $phase || $gained != $gained} {
+            error "phase response sample '$sample' is not a phase and a gain"
+        }
+        lappend folded [list [expr {$phase - 0.5 * floor(2 * $phase)}] $gained]
+    }
+    set folded [lsort -real -index 0 $folded]
+    lappend folded [list [expr {[lindex $folded 0 0] + 0.5}] [lindex $folded 0 1]]
+    set best ""
+    foreach first [lrange $folded 0 end-1] second [lrange $folded 1 end] {
+        lassign $first x0 g0
+        lassign $second x1 g1
+        if {$g0 > 0 && $g1 <= 0 && $g0 - $g1 < 0.1 && ($best eq "" || $g0 - $g1 < [lindex $best 0])} {
+            set best [list [expr {$g0 - $g1}] [expr {$x0 + ($x1 - $x0) * $g0 / ($g0 - $g1)}]]
+        }
+    }
+    if {$best eq ""} {
+        error "the phase response falls through zero nowhere between neighbouring samples"
+    }
+    set zero [lindex $best 1]
+    return [expr {$zero - 0.5 * floor(2 * $zero)}]
 }
 
 # the logic through d_cosim, its pins bridged to the analog top; it starts from the presets of the settings,

@@ -732,6 +732,41 @@ test probe-2.2 {two probe codes of equal load fail} -body {
     loopdeck::trim_estimate_lines {trim_weights {1 2 4 7 14} trim_probe {7 8}} 15e-9 25e-9 1.25e-9 36e-9
 } -returnCodes error -result {trim codes 7 and 8 load the same units}
 
+test tune-2.5 {the lock phase from the samples that straddle the stable zero} -body {
+    format %.3f [dict get [tune_response good] lock_phase]
+} -result 0.146
+
+# phase response samples of the typical corner, and of the slow one with a wrapped sample across the reset
+set typical_samples {{0.0743 0.0556} {0.1160 0.0169} {0.1576 -0.0215} {0.1993 -0.0592} {0.2410 -0.0979} {0.2826 -0.1391}
+    {0.3243 -0.1827} {0.3660 -0.2228} {0.4076 0.2453} {0.4493 0.2127} {0.4909 0.1652} {0.5326 0.1023}}
+set slow_samples {{0.0746 -0.1500} {0.1163 -0.1916} {0.1580 -0.2344} {0.1997 0.2322} {0.2413 0.1951} {0.2830 -0.2230}
+    {0.3247 0.0907} {0.3664 0.0485} {0.4080 0.0101} {0.4497 -0.0291} {0.4914 -0.0678} {0.5331 -0.1097}}
+
+test zero-1.1 {the zero between the two samples around it} -body {
+    format %.4f [loopdeck::response_zero $typical_samples]
+} -result 0.1343
+
+test zero-1.2 {a sign change across the reset is not a lock point} -body {
+    format %.4f [loopdeck::response_zero $slow_samples]
+} -result 0.4187
+
+test zero-1.3 {samples in another order give the same zero} -body {
+    format %.4f [loopdeck::response_zero [lreverse $slow_samples]]
+} -result 0.4187
+
+test zero-1.4 {a zero between the last sample and the first of the next half cycle} -body {
+    format %.4f [loopdeck::response_zero {{0.02 -0.01} {0.08 -0.05} {0.14 -0.09} {0.20 -0.13} {0.26 0.2}
+        {0.32 0.15} {0.38 0.10} {0.44 0.05}}]
+} -result 0.0067
+
+test zero-2.1 {a response that turns the other way holds no lock point} -body {
+    loopdeck::response_zero [lmap sample $typical_samples {list [lindex $sample 0] [expr {-[lindex $sample 1]}]}]
+} -returnCodes error -result {the phase response falls through zero nowhere between neighbouring samples}
+
+test zero-2.2 {a garbled sample fails} -body {
+    loopdeck::response_zero [lreplace $typical_samples 3 3 {0.1993 nan}]
+} -returnCodes error -result {phase response sample '0.1993 nan' is not a phase and a gain}
+
 test snapshot-1.1 {ph0's period and the crossings up to the snapshot} -body {
     set ::loopdeck::folder [file join $scratch snapshot]
     file mkdir $::loopdeck::folder
