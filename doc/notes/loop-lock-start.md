@@ -12,11 +12,15 @@ the same slope. At tt the two points gave code 442, which ran at 802.0 MHz, and 
 800.0 MHz. The free ring then runs at the new code up to 35 ns, 2.9 ns into a high half of the reference, where the
 replica chain has settled, and every node voltage at that point is written (the snapshot). Its ph0 crossings give
 the transistor ring's free-running detuning at the code (free_detuning_pct). The phase response runs follow at the
-same code, and their stable zero (pull_phase_zero) is the ring's phase at the firing edge in lock at zero detuning.
+same code. Their stable zero, interpolated between the two samples that straddle it (lock_phase), is the ring's
+phase at the firing edge in lock at zero detuning. A sign change across the response's reset is also a pair of
+opposite samples, so the pair with the smallest step is taken, and it must be under 0.1 cycle. The model's pull is
+fitted to the same samples apart from this. Where the fit fails its own check, as at ss on this release's blocks,
+the transistor run still runs and the model's step response is not run, so loop.model_error_pct is not printed.
 
 The transistor deck sets an initial condition on every node that it shares with the tuning deck, and the operating
 point is solved with those nodes held, which gives the divider, the detector, the aligner and det_delay their DC
-states. The reference starts high, and its first falling edge is placed pull_phase_zero ring periods after a rising
+states. The reference starts high, and its first falling edge is placed lock_phase ring periods after a rising
 crossing of ph0, the first such point after 3 ns. The pulses therefore land at the lock point from the first cycle.
 
 ## Bench pins and the logic

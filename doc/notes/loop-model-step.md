@@ -112,3 +112,20 @@ transistor run into the tuning deck's process: the ring, its bias and DAC, the r
 buffers at the transistor run's final code, injected from the start, pulled in over 8 reference cycles and stepped,
 with the codes held as in the model's side. At the response run's 1.4 s of CPU a nanosecond that is about 7 minutes
 for 280 ns, and no logic runs in it.
+
+## Step in the sign-off run
+
+The transistor run now starts in lock (the note "Transistor run started in lock"), tracks ten cycles, takes the T/8
+step and follows ph0 for ten cycles more, so the comparison runs in CI at every corner. The model's pull comes from
+the same tuning process's response runs, at the code the run starts from. At tt
+(`signoff sim signoff/isovane.toml loop --corner tt`, schematic, before the logic's DR35 changes were merged):
+
+| Run | ph0 delay after the step, reference cycles 0 to 9 (ps) |
+|---|---|
+| transistors | 1.64, 164.67, 163.31, 159.31, 156.67, 157.85, 158.70, 157.33, 157.15, 155.60 |
+| model | 0.00, 149.66, 154.53, 155.80, 156.13, 156.22, 156.24, 156.25, 156.25, 156.25 |
+
+The transistor ring ran 0.053% detuned between the pulses before the step. The largest difference is 15.0 ps in cycle
+1, so loop.model_error_pct is 9.61%. The earlier 4.02% was taken from power-up, with the ring at code 443 after the
+trim search and 0.135% detuned. At ss the model's pull fit fails its own check on the response samples (the note "Phase response fit at
+the slow corner"), so the bench does not run the model's step there and prints no loop.model_error_pct.
