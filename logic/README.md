@@ -8,7 +8,7 @@ analog blocks to sleep and wakes them, and holds a small register block.
 |---|---|---|
 | isovane_logic.sv | isovane_logic | top: sleep_req synchroniser, sequencer, counter, integrator, lock detection, registers |
 | isovane_sequencer.sv | isovane_sequencer | power-up, band and fine search, injection, polarity and restart, trim search, tracking, standby |
-| isovane_counter.sv | isovane_counter | Gray counter clocked by div_out, two-flop synchroniser, count windows |
+| isovane_counter.sv | isovane_counter | Gray counter clocked by div_out, synchronisers on both reference edges, count windows, slip count in lock |
 | isovane_ftl.sv | isovane_ftl | frequency-tracking integrator driving the fine code |
 | isovane_lock.sv | isovane_lock | lock declaration and loss on the decisions |
 | isovane_registers.sv | isovane_registers | register port |
@@ -46,18 +46,25 @@ With use_presets low the sequencer calibrates by counting.
 | calibration start | 1 | band 16, fine 512, det_trim 16 (or the trim override), div_sel from the ratio register |
 | band search | 5 windows | successive approximation from the band MSB with the fine code at 512; a bit is kept while the ring runs at or above the target |
 | fine search | 9 windows | successive approximation from the fine MSB down to bit 1; a bit is kept while the ring runs at or below the target, and bit 0 is then set |
-| pull-in | 4 | inj_en and inj2_en high |
+| last count | 1 window | the code found, counted over 8192 cycles and moved by the error |
+| pull-in | 4 or more | inj_en and inj2_en high, until three pol reads in a row agree |
 | restart | 1 | div_invert = not pol, div_align high for this cycle only |
 | settle | 2 | integrator frozen |
 | trim search | 2 a code | in lock with the integrator frozen (below) |
 | tracking | until loss | integrator enabled, lock detection, count windows of 64 cycles in lock |
 
-Each code change waits 8 cycles before its count window. A window counts div_out edges against reference cycles over
-2048 cycles, which resolves 0.05%, so the target needs no ratio term: the ring is on target when the divided clock
-makes one edge a reference cycle. The window ends early, after 256, 512 or 1024 cycles, once the count lies more than
-two edges from the cycles elapsed, which no sampling phase can produce. A search at the 800 MHz codes of the
-architecture takes about 12500 cycles. One LSB of the fine code is about 0.03% of f, below what a window resolves, so
-the search stops after bit 1 and takes the odd code of the pair it found; tracking settles the rest.
+Each code change waits 8 cycles before its count window. A window counts div_out edges against reference cycles, so
+the target needs no ratio term: the ring is on target when the divided clock makes one edge a reference cycle. Band
+windows run 256 cycles and fine windows 2048 cycles (0.05%). A window ends early, at any power of two from 256 cycles,
+once the count lies more than two edges from the cycles elapsed, which no sampling phase can produce. One LSB of the
+fine code is about 0.03% of f, so the search stops after bit 1 and takes the odd code of the pair it found.
+
+A decision taken over 2048 cycles with the target within 0.05% of its trial code can go either way and leave the
+search up to about 2 LSB off. The trim is searched at the counted code, where a count error reads as skew, so the code
+found is counted once more over 8192 cycles (0.012%). The count error e, in edges, moves the code by e/2 LSB, rounded
+toward zero and limited to 8 LSB, which takes an LSB as 2 edges of 8192 (0.024%). A last window that ends early at
+4096 cycles or less scales the error by the cycles it missed. The calibrated code is then within about 0.012% plus
+half an LSB of the target.
 
 The fine search can end within 8 LSB of either end of the fine range (below 8 or above 1015). Below 8 the ring is fast
 even at the bottom of the range, so the band is raised by one (slower) and the fine search repeated; above 1015 it is
@@ -73,26 +80,48 @@ an end (status bit trim at end). From mid scale it takes at most about 32 cycles
 
 With use_presets high at reset release the searches are skipped: band, fine and det_trim come from the presets and
 div_sel from ratio_preset (11 is taken as 10), then power-up wait, pull-in, restart, the trim search only when
-trim_search is high, and tracking. The integrator is enabled 7 cycles after inj_en rises, and its first update lands
-on the next edge.
+trim_search is high, and tracking. The integrator is enabled 7 cycles after inj_en rises when pol agrees at once, and its first
+update lands on the next edge.
 
 pol is the raw divider tap sampled by the aligner at pulse 1, ahead of the div_invert selection, so div_invert = not
-pol does not depend on the div_invert held. div_align leaves a flip-flop one reference cycle before the aligner
-retimes it.
+pol does not depend on the div_invert held. It is taken only once the injection holds the ring. The read of the first
+pull-in cycle is dropped, because no pulse has acted on the ring yet, and the restart waits for three reads in a row
+that agree, two cycles apart at the ends. A ring that still slips through the pulses changes pol every half ring
+period of slip, so it keeps the sequencer in the pull-in step. With the ring held, the restart comes on the fourth
+pull-in cycle as before, so the wake spends no cycle on the check. div_align leaves a flip-flop one reference cycle
+before the aligner retimes it.
 
 ## Lock and recalibration
 
 | Condition | Rule |
 |---|---|
 | declared | two consecutive windows of 8 decisions, counted from the last gear change, each with decisions both ways and the fine code within 8 to 1015 throughout |
-| lost | 64 equal decisions in a row, fine at 0 or 1023, or a count window of 64 cycles more than one edge from 64 |
+| lost | 64 equal decisions in a row, fine at 0 or 1023, or a slip count of two in one direction within three 64-cycle windows |
+| watchdog | no lock within 256 cycles of the restart, or, before that lock, the fine code more than 64 LSB from the code at the restart |
 
-Count windows of 64 cycles run back to back from the cycle lock is declared, and only while it holds, because the ring
-may slip cycles while it is pulled in. One edge either way is the synchroniser's sampling phase.
+The Gray count is read by two synchronisers, one whose first flop samples on the falling reference edge and one on
+the rising edge. The count windows of the calibration use the first. The slip count uses both and runs from the
+cycle lock is declared, and only while it holds, because the ring may slip cycles while it is pulled in. Each cycle
+it adds the edges each synchroniser counted less one to the error of the current 64-cycle window, and keeps the
+errors of the two windows before it. Loss is declared in the cycle the sum of the three reaches two either way, so it
+is not held back to a window's end.
 
-On loss the sequencer turns injection off and calibrates again from the calibration start. With use_presets high it
-returns to the pull-in step with injection kept on and the codes held, and the count windows are not judged, so a
-bench that leaves div_out unconnected tracks as before.
+A divided edge that sits on one sampling edge can move that synchroniser's count by one at each end of the span, and
+the two ends together by one at most, while the other synchroniser, half a cycle away, reads it exactly. The
+sampling phase therefore never reaches two. A ring that slips is read once its divided edge has crossed both
+sampling edges, which takes at least half and at most one divided cycle of slip in either direction, wherever the
+locked edge sits against the reference. An added or a missing divided edge is read by both and is a loss at once.
+
+The watchdog runs from injection on, restarts its count at the divider restart and stops at lock. Its code range of
+64 LSB is about 2% of f at the 800 MHz codes (1.5% at the logic bench's ring law), near the lock range, and leaves
+room for a start 1% from the code counted. A divider left on the wrong crossing sees the divided
+edge half a ring period from the detector clock, so the decisions run one way, and the watchdog catches either the
+code leaving the range or the missing lock. Once locked, tracking moves the code freely.
+
+On loss, or when the watchdog fires, the sequencer turns injection off and calibrates again from the calibration start.
+With use_presets high a loss returns to the pull-in step with injection kept on and the codes held, and the slip count
+is not judged, so a bench that leaves div_out unconnected tracks as before. The watchdog with use_presets high returns
+to the preset step and reloads the presets.
 
 ## Standby
 
@@ -102,7 +131,7 @@ bench that leaves div_out unconnected tracks as before.
 | park | 1 | injection off, integrator frozen, lock low |
 | asleep | while sleep_req | sleep high; band, fine and det_trim held |
 | wake wait | wake register, 10 after reset | sleep low, the bias and ring settle |
-| pull-in, restart, settle | 7 | as in the sequencer, without the trim search |
+| pull-in, restart, settle | 7 with pol held | as in the sequencer, without the trim search |
 | tracking | | from the 4 LSB step |
 
 A sleep request is taken in any step. A wake before the calibration finished starts it again.
@@ -127,7 +156,7 @@ previous cycle. Unused addresses and bits read 0.
 | 11 | fine low | read | [7:0] fine output bits 7 to 0 | |
 | 12 | fine high | read | [1:0] fine output bits 9 and 8 | |
 | 13 | trim | read | [4:0] det_trim output | |
-| 14 | recalibrations | read | [7:0] losses of lock, saturating at 255 | 0 |
+| 14 | recalibrations | read | [7:0] losses of lock and watchdog firings, saturating at 255 | 0 |
 
 The ratio, single injection and trim search fields are taken when a calibration starts. The override codes apply
 with use_presets low.
@@ -233,8 +262,9 @@ cannot be compiled or run. Each test prints PASS and FAIL lines and ends with `N
 | test_ftl | frozen until enabled, 4 LSB steps, halvings to 1/4 LSB, midpoint loads, gear pulses, carries through bit 9, saturation, a static loop |
 | test_lock | declaration after two windows, restart at a gear change, guard on all ten bits, loss after 64 equal decisions and at either end |
 | test_sequencer | the preset start: step order for pol = 0 and 1, one-cycle div_align, tracking only after the restart, ratio codes, lock, loss and relock |
-| test_calibration | around a ring whose divided clock follows the codes: cold starts at N = 6, 7, 8, a slow and a fast target that no band reaches, the guard at the top of band 0 and a code just outside it, a guard move to the next band, a gap between bands, overrides, a frequency step with loss by count mismatch and recalibration, sleep and wake with the codes held, reset in the middle of the search |
-| test_counter | early ends at 256, 512 and 1024 cycles, whole windows near the target, 64-cycle windows, a stopped div_out, a restart mid-window, counter wrap, one bit a step of the Gray code |
+| test_watchdog | pol = 0 and 1 read after three agreeing reads with the ring held or slipping for 3 and 9 cycles, the code leaving the range both ways with either pol and the presets reloaded, no lock within 256 cycles, a ramp tracked beyond the range once locked, wakes with div_invert held at 0 and 1 restarting on the fourth pull-in cycle |
+| test_calibration | around a ring whose divided clock follows the codes: cold starts at N = 6, 7, 8, a slow and a fast target that no band reaches, the guard at the top of band 0 and a code just outside it, a guard move to the next band, a gap between bands, overrides, a frequency step with loss by the slip count and recalibration, sleep and wake with the codes held, reset in the middle of the search |
+| test_counter | early ends at 256 to 4096 cycles, whole 2048 and 8192-cycle windows near the target, a stopped div_out, a restart mid-window, counter wrap, one bit a step of the Gray code, the slip count (none on target with edges on either reference edge or 1 ns after the falling one, none with edges jittered about either reference edge, one added and one dropped edge, half-cycle phase steps late and back, two late or two early within three windows and two 280 cycles apart, rings 2% fast and slow from either reference edge, 5% and 0.5% fast, 0.2% fast beyond three windows, a stopped div_out) |
 | test_registers | reset values, write and read-back with reserved bits, the calibrate pulse, status and read-only fields, unused addresses |
 | test_reset | every output known in reset with unknown inputs and after release |
 | test_cosim | bit order of both vectors and their second ports, a register write, sleep, the preset trim search |
@@ -250,11 +280,14 @@ missing trace), the other cases still run and the bench then exits non-zero with
 
 | Case | Run |
 |---|---|
-| cold6, cold7 | the ratio written through the register port, cold start by counting, lock, the control register read back |
+| cold6, cold7 | the ratio written through the register port, cold start by counting, the last count's error, lock, the control register read back |
 | reset_cold8 | reset asserted during the band search, then a cold start at N = 8 |
 | unreachable | the ring at 0.35 of its speed: cal_fail at band 0 and fine 1023, injection never on |
 | guard | 800 MHz at fine 1019 of band 0, inside the guard: cal_fail |
-| standby_step | a start from the override registers, two sleeps in which the die warms by 5 C and cools back (0.5% each), each wake with the codes held, lock within 50 cycles of sleep_req falling and held for 1000, then a 3% frequency step: loss, recalibration by counting, lock at the new band |
+| standby_step | a start from the override registers, two sleeps in which the die warms by 5 C and cools back (0.5% each), each wake with the codes held, lock within 50 cycles of sleep_req falling and held for 1000, then a 3% frequency step: loss within 130 cycles, recalibration by counting, lock at the new band |
+| step2, step5 | a start from the override registers, a step of 2% or 5%, loss within 130 cycles, and a relock from override codes written for the new temperature before the step |
+| wrong_high, wrong_low, wrong_small | a start from the override registers with the fine code 1% high, 1% low or 0.3% high and the trim search off, then the reference delayed by half a ring period after the restart, which leaves the divider on the other crossing with the ring held: the watchdog calibrates again within 257 cycles, the next restart follows pol, lock, detuning within 0.13% |
+| wrong_high_ahead, wrong_low_ahead, wrong_large_ahead | as above with the reference advanced by half a ring period, which turns the decisions the other way, from 1% high, 1% low and 1.4% low |
 
 The model runs with a fixed ring law rather than a corner's fit (f_band0 1.504 GHz, band_slope 0.06, fine_span
 0.27), so the expected band and fine code of each case follow from that law, and with a pull of 0.12 ring cycles a
@@ -262,21 +295,28 @@ reference edge, which holds the specification's 1.5% of detuning at N = 8. The s
 degree. The bench limits ngspice's time step to 1 ns, so that div_out, up to about 240 MHz during a search, is
 resolved for the count. The reset test prints `unknown_outputs = N` first, from `logic/reset_bench.tcl`.
 
-The last run of the whole bench (`signoff sim signoff/isovane.toml logic`, model, 2026-12-21, with the 10-bit fine
-code) printed `unknown_outputs = 0` and `failures = 2`:
+The last run of the whole bench (`signoff sim signoff/isovane.toml logic --out build/full5`, model) printed
+`unknown_outputs = 0` and `failures = 0`:
 
 | Case | Checks | Failed | Simulated | Points | CPU (s) |
 |---|---|---|---|---|---|
-| cold6 | 9 | | 145 us | 152873 | 43.6 |
-| cold7 | 9 | | 145 us | 149033 | 43.1 |
-| reset_cold8 | 11 | | 150 us | 153338 | 46.8 |
-| unreachable | 5 | | 45 us | 45101 | 17.6 |
-| guard | 5 | | 125 us | 125101 | 37.5 |
-| standby_step | 21 | relock 52 cycles after each wake (warmed and cooled by 5 C), against 50 | 190 us | 205181 | 60.9 |
+| cold6 | 10 | | 212 us | 213779 | 32.4 |
+| cold7 | 10 | | 212 us | 213776 | 41.6 |
+| reset_cold8 | 12 | | 232 us | 233784 | 47.5 |
+| unreachable | 5 | | 45 us | 45101 | 12.5 |
+| guard | 5 | | 115 us | 115101 | 22.9 |
+| standby_step | 21 | | 245 us | 251272 | 46.7 |
+| step2 | 6 | | 7 us | 8145 | 1.7 |
+| step5 | 6 | | 7 us | 8033 | 1.7 |
+| wrong_high, wrong_low, wrong_small | 7 each | | 5 us each | 5935, 6025, 5917 | 1.3, 1.1, 1.1 |
+| wrong_high_ahead, wrong_low_ahead, wrong_large_ahead | 7 each | | 5 us each | 5868, 5982, 5985 | 1.2, 1.2, 1.2 |
 
-The cold starts settled at 0.062%, 0.072% and 0.094% of detuning at N = 6, 7 and 8. The relock miss is analysed in
-the design notes "Relock after a wake with a temperature shift" and "Relock after a wake against the wake budget":
-the logic runs the architecture's wake sequence and gear schedule without an idle cycle, and they add up to 52
-cycles for a 0.5% shift. The bench's simulations took 250 s of CPU, and the whole sign-off run 287 s (197 s user,
-90 s system) on a shared machine, above the 3 minutes planned for it, because one search takes 110 to 145 us of
-simulated time and the model with the logic costs about 0.3 s of CPU a simulated microsecond.
+Injection came on 201 us after reset in the cold starts, of which the last count takes 82 us. The last count left
+errors of 0.0146%, 0.0019% and 0.0001% at N = 6, 7 and 8, and the loops settled at 0.038%, 0.048% and -0.023% of
+detuning. The wakes relocked in 49 and 48 cycles. Lock was lost 42, 41 and 12 cycles after steps of 2, 3 and 5%,
+and the design note "Late loss of lock after a frequency step" gives the loss rule's figures over the sampling
+phase. The watchdog turned injection off 21 cycles after the restart when the decisions drove the code through zero
+detuning, and 73 cycles after it when they drove the code away and the ring slipped. The bench's simulations took
+214 s of CPU, and the whole sign-off run 253 s (210 s user, 42 s system) on a machine shared with about a dozen other
+ngspice runs. Every case ran the points of the run before, within 1.3% where the loss came earlier, so the rise
+from 145 s comes from the machine's load.
