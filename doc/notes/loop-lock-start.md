@@ -62,3 +62,42 @@ The run stops when the step register reads tracking, goes on for ten reference c
 the middle of a high half cycle, and follows ph0 for ten cycles more. The figures of the ten tracked cycles (count,
 sign of correction, skew, spur, power) and the step comparison with model::step_response are read as before (the
 notes "Two misreadings in the loop bench's transistor run" and "Model agreement on a reference phase step").
+
+## Figures
+
+`signoff sim signoff/isovane.toml loop --corner C` on the tree with the logic's DR35 changes, schematic blocks, N = 8.
+Skews are the divided edge less the detector clock. The probe skews are at trim codes 16 and 31, and the tracked
+figures are over the ten cycles before the step.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| start code (tuning run's two-point code) | 433 (442.27) | 382 (389.64) | 492 (499.99) |
+| free-running detuning at the start code (%) | -0.0004 | 0.0106 | 0.0238 |
+| lock phase (ring cycles) | 0.1343 | 0.4200 | 0.3309 |
+| probe skews at codes 16 and 31 (ps) | 37.28, 17.94 | 61.49, 23.50 | FF_PROBE |
+| trim | 31 | 31 | FF_TRIM |
+| divided cycles a reference cycle | 8.0006 | 7.9997 | FF_DIV |
+| code steps that follow their decision | 9 of 9 | 8 of 9 | FF_STEPS |
+| mean skew (ps) | 7.8 | 15.9 | FF_SKEW |
+| detuning between the pulses before the step (%) | 0.056 | 0.123 | FF_DET |
+| spur (dBc) | -38.44 | -34.26 | FF_SPUR |
+| power (mW) | 9.259 | 7.613 | FF_POWER |
+| model error after the T/8 step (%) | 9.38 | not run (pull fit) | FF_MODEL |
+
+At tt and ss the code of equal crossings lies beyond the trim's range, so the estimate ends at code 31 with the
+divided edge still late (the pending item trim_search).
+
+## Cost
+
+CPU is user plus system time of every ngspice process, one thread each, on the shared machine.
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| tuning, response runs and snapshot (s) | 263 | 217 | FF_TUNE |
+| transistor run (s) | 805 | 534 | FF_RUN |
+| its time points | 17105 | 14363 | FF_POINTS |
+| the bench (s) | 1067 | 751 | FF_TOTAL |
+
+The transistor run simulates about 260 ns, of which 42 ns come before tracking. On the tt deck `option bypass=1` took
+the run from 790 to 541 s (the same deck before the merge), but it moved the second probe skew from 14.4 to 7.1 ps, the mean skew from 7.4 to 15.0 ps
+and the spur from -38.3 to -41.2 dBc, so the decks do not take it.
