@@ -74,18 +74,20 @@ figures are over the ten cycles before the step.
 | start code (tuning run's two-point code) | 433 (442.27) | 382 (389.64) | 492 (499.99) |
 | free-running detuning at the start code (%) | -0.0004 | 0.0106 | 0.0238 |
 | lock phase (ring cycles) | 0.1343 | 0.4200 | 0.3309 |
-| probe skews at codes 16 and 31 (ps) | 37.28, 17.94 | 61.49, 23.50 | FF_PROBE |
-| trim | 31 | 31 | FF_TRIM |
-| divided cycles a reference cycle | 8.0006 | 7.9997 | FF_DIV |
-| code steps that follow their decision | 9 of 9 | 8 of 9 | FF_STEPS |
-| mean skew (ps) | 7.8 | 15.9 | FF_SKEW |
-| detuning between the pulses before the step (%) | 0.056 | 0.123 | FF_DET |
-| spur (dBc) | -38.44 | -34.26 | FF_SPUR |
-| power (mW) | 9.259 | 7.613 | FF_POWER |
-| model error after the T/8 step (%) | 9.38 | not run (pull fit) | FF_MODEL |
+| probe skews at codes 16 and 31 (ps) | 37.28, 17.94 | 61.49, 23.50 | -4.31, -11.70 |
+| trim | 31 | 31 | 6 |
+| divided cycles a reference cycle | 8.0006 | 7.9997 | 7.9986 |
+| code steps that follow their decision | 9 of 9 | 8 of 9 | 8 of 8 |
+| mean skew (ps) | 7.8 | 15.9 | 19.5 |
+| detuning between the pulses before the step (%) | 0.056 | 0.123 | 0.000 |
+| spur (dBc) | -38.44 | -34.26 | -54.59 |
+| power (mW) | 9.259 | 7.613 | 11.522 |
+| model error after the T/8 step (%) | 9.38 | not run (pull fit) | 39.47 |
 
 At tt and ss the code of equal crossings lies beyond the trim's range, so the estimate ends at code 31 with the
-divided edge still late (the pending item trim_search).
+divided edge still late (the pending item trim_search). At ff the model's response after the step reaches 105 ps at
+the first pulse pair against 167 ps on transistors, so model agreement misses the specification's 20% there. The ff
+run took about 95 ms a time point against 47 ms at tt, with the machine loaded by other runs.
 
 ## Cost
 
@@ -93,11 +95,11 @@ CPU is user plus system time of every ngspice process, one thread each, on the s
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| tuning, response runs and snapshot (s) | 263 | 217 | FF_TUNE |
-| transistor run (s) | 805 | 534 | FF_RUN |
-| its time points | 17105 | 14363 | FF_POINTS |
-| the bench (s) | 1067 | 751 | FF_TOTAL |
+| tuning, response runs and snapshot (s) | 263 | 217 | 405 |
+| transistor run (s) | 805 | 534 | 1662 |
+| its time points | 17105 | 14363 | 17502 |
+| the bench (s) | 1067 | 751 | 2065 |
 
-The transistor run simulates about 260 ns, of which 42 ns come before tracking. On the tt deck `option bypass=1` took
-the run from 790 to 541 s (the same deck before the merge), but it moved the second probe skew from 14.4 to 7.1 ps, the mean skew from 7.4 to 15.0 ps
-and the spur from -38.3 to -41.2 dBc, so the decks do not take it.
+The transistor run simulates about 260 ns, of which 42 ns come before tracking. On the tt deck `option bypass=1`
+took the run from 790 to 541 s (the same deck before the merge), but it moved the second probe skew from 14.4 to
+7.1 ps, the mean skew from 7.4 to 15.0 ps and the spur from -38.3 to -41.2 dBc, so the decks do not take it.
