@@ -87,7 +87,7 @@ figures are over the ten cycles before the step.
 At tt and ss the code of equal crossings lies beyond the trim's range, so the estimate ends at code 31 with the
 divided edge still late (the pending item trim_search). At ff the model's response after the step reaches 105 ps at
 the first pulse pair against 167 ps on transistors, so model agreement misses the specification's 20% there. The ff
-run took about 95 ms a time point against 47 ms at tt, with the machine loaded by other runs.
+run took about 95 ms a time point against 47 ms at tt; the cause was not separated.
 
 ## Cost
 
