@@ -10,6 +10,7 @@ namespace eval fit {
     variable response_start 3e-9
     variable response_settle 2.0
     variable response_cycles 2
+    variable turn_margin 0.05
 }
 
 # header and netlist of the typical corner, for runs outside signoff
@@ -136,7 +137,8 @@ set wr_singlescale
 set wr_vecnames
 
 * a tuning point: the period over two ring cycles after one settles, replica a's delay at the second edge;
-* a failed measure keeps its last value, so each is cleared first and a zero frequency marks a failure
+* a failed measure keeps its last value, so each is cleared first and a zero frequency marks a failure.
+* Band 0 is the fastest and band 16 the slowest point, so each run stops once it has its four crossings
 let fits = vector(8)
 let first = 0
 let last = 0
@@ -185,7 +187,14 @@ while point < 7
   end
 @SET_BAND@
 @SET_FINE@
-  tran 20p 7n 0 20p
+  let stop = 6e-9
+  if point = 0
+    let stop = 5e-9
+  end
+  if point = 1
+    let stop = 7e-9
+  end
+  tran 25p $&stop 0 25p
   let first = 0
   let last = 0
   let edge = 0
@@ -243,7 +252,7 @@ alter vmode dc = 0
 alter vinject dc = 0
 alter vedge_at dc = 1
 alter vwake dc = 1
-tran 20p 120n 0 20p
+tran 25p 120n 0 25p
 wrdata wake.txt v(ph0) v(sleep)
 rusage tranpoints
 .endc
@@ -514,21 +523,57 @@ proc fit::shape_value {shape x} {
     return [expr {$offset - $amplitude * sin($u) / (1 + $steepness * cos($u))}]
 }
 
-# least squares of offset and amplitude at one center and steepness, as {error offset amplitude}
+# least squares of offset and amplitude at one center and steepness, as {error offset amplitude}. A gain is known
+# only within half a cycle and is read between -0.25 and 0.25, so a ring that lands about a quarter cycle away
+# reads either sign from a rounding. A gain whose other reading lies within turn_margin of a quarter cycle is
+# turned where that reading lies nearer the line, and the line fitted again. A wider margin lets the fit turn
+# the whole steep side of a reset and understate the lock range.
 proc fit::shape_line {samples center steepness} {
     set four_pi [expr {4 * acos(-1)}]
-    set count 0
+    set zs {}
+    set ys {}
+    foreach sample $samples {
+        lassign $sample x y
+        set u [expr {$four_pi * ($x - $center)}]
+        lappend zs [expr {-sin($u) / (1 + $steepness * cos($u))}]
+        lappend ys $y
+    }
+    set found [least_squares $zs $ys]
+    if {![llength $found]} {
+        return {}
+    }
+    for {set pass 0} {$pass < 2} {incr pass} {
+        lassign $found offset amplitude
+        set ys [lmap z $zs y $ys {turn $y [expr {$offset + $amplitude * $z}]}]
+        set found [least_squares $zs $ys]
+    }
+    lassign $found offset amplitude
+    set error 0.0
+    foreach z $zs y $ys {
+        set error [expr {$error + ([turn $y [expr {$offset + $amplitude * $z}]] - $offset - $amplitude * $z) ** 2}]
+    }
+    return [list $error $offset $amplitude]
+}
+
+# a gain, or the same gain read from the other crossing when it lies within turn_margin of a quarter cycle and
+# the other reading is nearer the expected value
+proc fit::turn {gain expected} {
+    variable turn_margin
+    set other [expr {$gain - 0.5 * round(2 * $gain) + ($gain >= 0 ? -0.5 : 0.5)}]
+    if {abs($other) <= 0.25 + $turn_margin && abs($other - $expected) < abs($gain - $expected)} {
+        return $other
+    }
+    return $gain
+}
+
+# y = offset + amplitude z by least squares, as {offset amplitude}, or nothing when z does not vary
+proc fit::least_squares {zs ys} {
+    set count [llength $zs]
     set sz 0.0
     set szz 0.0
     set sy 0.0
     set szy 0.0
-    set terms {}
-    foreach sample $samples {
-        lassign $sample x y
-        set u [expr {$four_pi * ($x - $center)}]
-        set z [expr {-sin($u) / (1 + $steepness * cos($u))}]
-        lappend terms $z $y
-        incr count
+    foreach z $zs y $ys {
         set sz [expr {$sz + $z}]
         set szz [expr {$szz + $z * $z}]
         set sy [expr {$sy + $y}]
@@ -539,12 +584,15 @@ proc fit::shape_line {samples center steepness} {
         return {}
     }
     set amplitude [expr {($count * $szy - $sz * $sy) / $denominator}]
-    set offset [expr {($sy - $amplitude * $sz) / $count}]
-    set error 0.0
-    foreach {z y} $terms {
-        set error [expr {$error + ($y - $offset - $amplitude * $z) ** 2}]
+    return [list [expr {($sy - $amplitude * $sz) / $count}] $amplitude]
+}
+
+# the samples as the shape reads them
+proc fit::unwrap {shape samples} {
+    lmap sample $samples {
+        lassign $sample x y
+        list $x [turn $y [shape_value $shape $x]]
     }
-    return [list $error $offset $amplitude]
 }
 
 # the shape fitted to the samples: a grid over center and steepness, then a finer one about the best, with
@@ -552,10 +600,6 @@ proc fit::shape_line {samples center steepness} {
 # within half as much again as the largest sample and follow them within a quarter of it.
 proc fit::shape {samples} {
     set gap [coverage $samples]
-    set largest 0.0
-    foreach sample $samples {
-        set largest [expr {max($largest, abs([lindex $sample 1]))}]
-    }
     set best [shape_search $samples [steps 0 0.0025 200] [steps -0.9 0.05 38] {}]
     if {![llength $best]} {
         error "the phase response samples fit no shape with a stable zero"
@@ -568,6 +612,10 @@ proc fit::shape {samples} {
                    center [expr {$center - 0.5 * floor(2 * $center)}]]
 
     set residual [expr {sqrt($error / [llength $samples])}]
+    set largest 0.0
+    foreach sample [unwrap $shape $samples] {
+        set largest [expr {max($largest, abs([lindex $sample 1]))}]
+    }
     set peak 0.0
     for {set step 0} {$step < 2000} {incr step} {
         set peak [expr {max($peak, abs([shape_value $shape [expr {0.5 * $step / 2000}]]))}]

@@ -2,8 +2,9 @@ namespace eval model {
     variable vdd 1.8
     variable fref 100e6
 
-    # det_delay's trim loads in units, bit 0 first
-    variable trim_weights {1 2 4 7 14}
+    # det_delay's trim loads in units, bit 0 first, read from its schematic when this file is sourced
+    variable trim_weights {}
+    variable circuits [file join [file dirname [file dirname [file normalize [info script]]]] circuits]
 
     # delay of one trim unit at tt: the pulse bench's range over the 28 units of code 31 (56.7 ps, schematic).
     # Its printed mean step, 1.83 ps, is that range over 31 codes and is not a unit
@@ -65,6 +66,27 @@ proc model::trim_parameters {{weights {}} {unit {}}} {
     return $parameters
 }
 
+# the trim capacitors' multipliers in det_delay's schematic (xc0 to xc4 from trim_node to trim0 to trim4)
+proc model::circuit_trim_weights {path} {
+    if {![file exists $path]} {
+        error "model::circuit_trim_weights: no $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set weights {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set found [regexp -all -inline -line "^xc$bit\\s+trim_node\\s+trim$bit\\s+\\S+.*\\smult=(\\d+)\\s" "$text "]
+        if {[llength $found] != 2} {
+            error "model::circuit_trim_weights: $path holds [expr {[llength $found] / 2}] trim capacitors of bit $bit, not 1"
+        }
+        lappend weights [lindex $found 1]
+    }
+    return $weights
+}
+
+set model::trim_weights [model::circuit_trim_weights [file join $model::circuits det_delay.spice]]
+
 # load of a trim code in units
 proc model::trim_units {code {weights {}}} {
     variable trim_weights
@@ -96,19 +118,75 @@ proc model::bits {value count} {
     return $result
 }
 
-# the Verilog-A ring and the logic, compiled from source into the run folder
-proc model::build {root folder} {
+# the Verilog-A ring and the logic, compiled from source into the run folder. The logic is built for Icarus
+# (vvp) or, with simulator verilator, as a d_cosim library (library)
+proc model::build {root folder {simulator icarus}} {
     file mkdir $folder
     set osdi [file join $folder isovane_ring.osdi]
-    set vvp [file join $folder isovane_cosim.vvp]
     if {[catch {exec openvaf [file join $root model isovane_ring.va] -o $osdi 2>@1} message]} {
         error "openvaf failed: $message"
     }
     set sources [lsort [glob -directory [file join $root logic] isovane_*.sv]]
-    if {[catch {exec iverilog -g2012 -s isovane_cosim -o $vvp {*}$sources 2>@1} message]} {
-        error "iverilog failed: $message"
+    switch -- $simulator {
+        icarus {
+            set vvp [file join $folder isovane_cosim.vvp]
+            if {[catch {exec iverilog -g2012 -s isovane_cosim -o $vvp {*}$sources 2>@1} message]} {
+                error "iverilog failed: $message"
+            }
+            return [dict create osdi $osdi vvp $vvp]
+        }
+        verilator {
+            return [dict merge [dict create osdi $osdi] [verilate $root $folder $sources]]
+        }
+        default {
+            error "model::build: simulator \"$simulator\" is neither icarus nor verilator"
+        }
     }
-    return [dict create osdi $osdi vvp $vvp]
+}
+
+# the logic as a Verilator library for d_cosim, built by ngspice's vlnggen script in the folder
+proc model::verilate {root folder sources} {
+    set script [vlnggen]
+    set wrapper [file join $root logic isovane_vlng.v]
+    set library [file join $folder isovane_vlng.so]
+    file delete -force $library [file join $folder isovane_vlng_obj_dir]
+    set log [file join $folder verilator.log]
+    set timer [expr {[file executable /usr/bin/time] ? [list /usr/bin/time -f "build_cpu_seconds = %U %S"] : {}}]
+    set here [pwd]
+    cd $folder
+    set begin [clock milliseconds]
+
+    # --x-initial-edge, else Verilator applies the reset one clock late
+    set failed [catch {exec {*}$timer ngspice -b -- $script -Wno-ASCRANGE -Wno-fatal --x-initial-edge \
+        --top-module isovane_vlng $wrapper {*}$sources >& $log} message]
+    set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+    cd $here
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+
+    # vlnggen quits with status 0 after a failed step, so the library itself is the test
+    if {$failed || ![file exists $library] || [regexp -line {^%Error} $output]} {
+        error "the Verilator build failed; see $log"
+    }
+    if {[regexp {build_cpu_seconds = ([0-9.]+) ([0-9.]+)} $output -> user system]} {
+        set seconds [expr {$user + $system}]
+    }
+    return [dict create library $library build_cpu $seconds]
+}
+
+# vlnggen from ngspice's installed share/ngspice/scripts folder
+proc model::vlnggen {} {
+    set binary [auto_execok ngspice]
+    if {$binary eq ""} {
+        error "ngspice is not on the path"
+    }
+    set prefix [file dirname [file dirname [file normalize [lindex $binary 0]]]]
+    set script [file join $prefix share ngspice scripts vlnggen]
+    if {![file exists $script]} {
+        error "ngspice's vlnggen script is not at $script"
+    }
+    return $script
 }
 
 # ngspice in batch mode in the folder; an error line or a bad exit fails the run. cpu is user and system
@@ -179,9 +257,10 @@ proc model::require {values names what} {
 }
 
 # the model deck: the ring model and the logic through d_cosim.
-# settings: osdi vvp stop, and optionally parameters (of the model), inputs (logic input name to a level in
-# volts or a source such as pwl(...)), temperature and ref_delay (levels or sources, in C and ns), step (the
-# largest time step), saved, control (lines run after the transient), rdata (1 bridges rdata out)
+# settings: osdi, vvp or library (from model::build), stop, and optionally parameters (of the model), inputs
+# (logic input name to a level in volts or a source such as pwl(...)), temperature and ref_delay (levels or
+# sources, in C and ns), step (the largest time step), saved, control (lines run after the transient), rdata
+# (1 bridges rdata out)
 proc model::deck {title settings} {
     variable vdd
     variable fref
@@ -230,7 +309,7 @@ proc model::deck {title settings} {
         ".model logic_clock adc_bridge(in_low=$half in_high=$half rise_delay=100p fall_delay=100p)" \
         ".model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=2.45n t_fall=2.45n)" \
         ".model logic_high d_pullup(load=1f)" ".model logic_low d_pulldown(load=1f)" \
-        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $settings vvp]\"\] delay=2.5n"
+        [cosim_model $settings]
     set digital {}
     foreach name $logic_inputs {
         set value [expr {[dict exists $inputs $name] ? [dict get $inputs $name] : ""}]
@@ -244,14 +323,19 @@ proc model::deck {title settings} {
         }
         lappend digital d_$name
     }
+    # one dac_bridge instance for every output: separate instances cost a quarter more CPU a time point
     set outputs {}
     set bridged [expr {[dict exists $settings rdata] && [dict get $settings rdata] ? $logic_outputs
                        : [lsearch -all -inline -not -glob $logic_outputs rdata*]}]
     foreach name $logic_outputs {
         lappend outputs d_$name
-        if {$name in $bridged} {
-            lappend lines "adac_$name \[d_$name\] \[$name\] logic_out"
-        }
+    }
+    lappend lines "adac \[[join [lmap name $bridged {string cat d_$name}]]\] \[[join $bridged]\] logic_out"
+    # the Verilator wrapper pads each direction with one spare node
+    if {[dict exists $settings library]} {
+        lappend lines "aspare_in d_spare_in logic_low"
+        lappend digital d_spare_in
+        lappend outputs d_spare_out
     }
     lappend lines "alogic \[[join $digital]\] \[[join $outputs]\] logic"
 
@@ -264,6 +348,14 @@ proc model::deck {title settings} {
     }
     lappend lines "rusage tranpoints" ".endc" ".end"
     return [join $lines \n]
+}
+
+# the d_cosim model of the logic: the Verilator library when the settings name one, else Icarus on the vvp file
+proc model::cosim_model {settings} {
+    if {[dict exists $settings library]} {
+        return ".model logic d_cosim simulation=\"[dict get $settings library]\" delay=2.5n"
+    }
+    return ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[dict get $settings vvp]\"\] delay=2.5n"
 }
 
 # logic inputs for a start from presets

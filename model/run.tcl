@@ -40,8 +40,10 @@ dict for {name value} [dict get $fitted figures] {
 set law [dict get $fitted law]
 set parameters [dict get $fitted parameters]
 
-# the model with the logic
-set built [model::build $root $folder]
+# the model with the logic on Verilator
+set built [model::build $root $folder verilator]
+set cpu [expr {$cpu + [dict get $built build_cpu]}]
+report build_cpu_s [dict get $built build_cpu] %.0f
 
 # temperature ramp from -40 to 125 C in 2 ms at each ratio, from presets at -40 C with the trim searched in lock
 set ramp_start 3e-6

@@ -187,6 +187,38 @@ test shape-scattered {samples that no phase response follows fail} -body {
     fit::shape $samples
 } -returnCodes error -match glob -result {the fitted phase response misses the samples*}
 
+test shape-turn {a gain whose other reading lies within the margin of a quarter cycle is turned when that lies nearer} -body {
+    list [format %.4f [fit::turn -0.2212 0.2]] [format %.4f [fit::turn 0.2212 -0.2]] [format %.4f [fit::turn -0.2212 -0.2]] \
+        [format %.4f [fit::turn -0.19 0.3]] [format %.4f [fit::turn 0.19 -0.3]]
+} -result {0.2788 -0.2788 -0.2212 -0.1900 0.1900}
+
+# samples of two ss response runs on this release's blocks (model bench, schematic, reference held high, tuning
+# points at 20 and 25 ps steps): the edge at 0.27 left the ring 0.52 and 0.55 cycle on, between neighbours that
+# advance it by about 0.2 and 0.08, and the rounding read the second as a retard of 0.221
+set quarter_samples {
+    {{0.0590 -0.1548} {0.1006 -0.1953} {0.1423 -0.2378} {0.1839 0.2286} {0.2256 0.1983} {0.2673 -0.2447}
+        {0.3089 0.0855} {0.3506 0.0428} {0.3922 0.0043} {0.4339 -0.0338} {0.4756 -0.0737} {0.5172 -0.1139}}
+    {{0.0604 -0.1569} {0.1021 -0.1980} {0.1438 -0.2402} {0.1855 0.2271} {0.2271 0.1967} {0.2688 -0.2212}
+        {0.3105 0.0821} {0.3522 0.0405} {0.3939 0.0024} {0.4356 -0.0367} {0.4773 -0.0760} {0.5190 -0.1166}}
+}
+
+test shape-quarter-sample {a ring moved about a quarter cycle is read from the crossing that its neighbours suggest} -body {
+    lmap samples $quarter_samples {
+        set found [fit::shape $samples]
+        set pull [fit::pull_terms $found]
+        list [near [dict get $pull phase_zero] 0.408 0.01] [expr {[dict get $found residual] < 0.035}] \
+            [near [fit::lock_range $pull 8] 2.98 0.1]
+    }
+} -result {{1 1 1} {1 1 1}}
+
+test shape-quarter-unturned {without the turn the second run misses the fit's check} -body {
+    set saved $fit::turn_margin
+    set fit::turn_margin -1
+    set failed [catch {fit::shape [lindex $quarter_samples 1]} message]
+    set fit::turn_margin $saved
+    list $failed [string match {the fitted phase response misses the samples*} $message]
+} -result {1 1}
+
 test shape-no-lock {a response that never falls through zero holds no lock point} -body {
     fit::pull_terms {offset 0.2 amplitude 0.01 steepness 0 center 0.1}
 } -returnCodes error -match glob -result {*no stable zero*}
@@ -441,6 +473,18 @@ test named-garbled {a value that is not a number fails} -body {
 
 # trim weights
 
+test trim-circuit-weights {the weights are the multipliers of det_delay's trim capacitors} -body {
+    list $model::trim_weights [model::circuit_trim_weights [file join $root circuits det_delay.spice]]
+} -result {{1 2 4 7 14} {1 2 4 7 14}}
+
+test trim-circuit-garbled {a trim capacitor without its multiplier fails} -body {
+    model::circuit_trim_weights [file join $root tests cases det_delay_trim_garbled.spice]
+} -returnCodes error -match glob -result {*holds 0 trim capacitors of bit 3, not 1}
+
+test trim-circuit-missing {a missing schematic fails} -body {
+    model::circuit_trim_weights [file join $root tests cases no_such_det_delay.spice]
+} -returnCodes error -match glob -result {model::circuit_trim_weights: no *}
+
 test trim-known {code 21 (bits 0, 2 and 4) is 19 units, 38.475 ps at the tt unit} -body {
     list [model::trim_units 21] [near [model::trim_skew 21] 38.475e-12 1e-16]
 } -result {19 1}
@@ -603,6 +647,45 @@ test device-restart-free-run {a restart after a long free run lands on the cross
     set behind [restart_run restart2 [expr {-$lead - 20e-12}]]
     list [expr {$theta > 900}] [dict get $ahead early_end] [dict get $behind early_end]
 } -result {1 1.8 0}
+
+# the logic on Verilator against Icarus: the same short start from presets with the trim searched in lock
+
+proc logic_trace {folder built} {
+    set saved {v(lock) v(inj_en) v(div_invert) v(div_align) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine9)
+        v(det_trim0) v(det_trim1) v(det_trim2) v(det_trim3) v(det_trim4)}
+    set settings [dict merge $built [dict create stop 30u inputs [model::presets 8 504 16 8 1] saved $saved \
+        control [list "set wr_singlescale" "set wr_vecnames" "wrdata trace.txt [join $saved]"]]]
+    set run [model::ngspice $folder trace [model::deck "isovane model test: logic trace" $settings]]
+    set columns [fit::read_columns [file join $folder trace.txt]]
+    set times [dict get $columns time]
+
+    # every output once a reference cycle, after the dac_bridge ramps and before the next edge
+    set rows {}
+    set index 0
+    for {set cycle 1} {$cycle < 3000} {incr cycle} {
+        set at [expr {$cycle * 10e-9 + 9.5e-9}]
+        while {$index < [llength $times] - 1 && [lindex $times $index+1] <= $at} {
+            incr index
+        }
+        lappend rows [join [lmap name $saved {expr {[lindex [dict get $columns $name] $index] > 0.9}}] ""]
+    }
+    return [dict create rows $rows points [dict get $run points] cpu [dict get $run cpu]]
+}
+
+test cosim-verilator-icarus {the logic on Verilator gives the outputs of Icarus, cycle by cycle} -body {
+    set icarus_folder [file join $scratch icarus]
+    set verilator_folder [file join $scratch verilator]
+    set icarus [logic_trace $icarus_folder [model::build $root $icarus_folder]]
+    set verilator [logic_trace $verilator_folder [model::build $root $verilator_folder verilator]]
+    set rows [dict get $icarus rows]
+    set first [lsearch -glob $rows 1*]
+    list [expr {[llength $rows] == 2999}] [expr {$first > 0 && $first < 2000}] \
+        [expr {[llength [lsort -unique [lrange $rows $first end]]] > 1}] [expr {$rows eq [dict get $verilator rows]}]
+} -result {1 1 1 1}
+
+test cosim-simulator-unknown {a logic simulator other than icarus or verilator fails} -body {
+    model::build $root [file join $scratch unknown] nokit
+} -returnCodes error -match glob -result {*"nokit" is neither icarus nor verilator}
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
