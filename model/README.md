@@ -2,9 +2,12 @@
 
 The model is a phase-domain ring written in Verilog-A (isovane_ring.va), compiled by OpenVAF and loaded into ngspice as
 an OSDI device. Its state is the ring's phase in ring cycles, with no carrier, so a run costs a few time points a
-reference cycle whatever the ring's frequency. The logic runs beside it through d_cosim and Icarus Verilog with the
-wrapper logic/isovane_cosim.sv. The model bench (run.tcl) fits the model at its corner from short transistor runs of the
-blocks and then runs the temperature ramp and the standby relock on it.
+reference cycle whatever the ring's frequency. The logic runs beside it through d_cosim, on Verilator in the model
+bench and on Icarus Verilog in the logic and loop benches, whose checks need its unknown states. The Icarus wrapper is
+logic/isovane_cosim.sv. The Verilator wrapper, logic/isovane_vlng.v, places the same nodes in two inputs of 22 bits and
+two outputs of 19, because the Verilator shim takes at most 32 bits a port and orders ports by their storage width.
+The last node of each direction is spare. The model bench (run.tcl) fits the model at its corner from short transistor
+runs of the blocks and then runs the temperature ramp and the standby relock on it.
 
 ## Equations
 
@@ -82,7 +85,7 @@ between its two values. The device has four internal nodes (ring, held, count, a
 | single_share | | 0.6 | pull of pulse 1 alone over both (not fitted) | assumed |
 | skew_offset | s | -28.35e-12 | detector skew at det_trim 0 and 27 C, -14 units | assumed (see fits) |
 | skew_trim_unit | s | 2.025e-12 | detector skew a trim unit, tt | pulse bench, tt |
-| trim_weight0 to trim_weight4 | units | 1, 2, 4, 7, 14 | trim load of each bit | det_delay |
+| trim_weight0 to trim_weight4 | units | 1, 2, 4, 7, 14 | trim load of each bit | det_delay's schematic |
 | skew_slope | s/C | 0 | detector skew against temperature, trim frozen | detector fit |
 | skew_width | s | 0.5e-12 | width of the decision's threshold | |
 | wake_delay, wake_step, wake_tau | s, , s | 10e-9, 0.3, 20e-9 | wake curve | wake fit |
@@ -97,7 +100,7 @@ model.tcl holds the deck generator (namespace model), fit.tcl the transistor fit
 
 | Proc | Returns |
 |---|---|
-| `model::build ROOT FOLDER` | compiles isovane_ring.va and the logic into FOLDER; a dict with osdi and vvp |
+| `model::build ROOT FOLDER ?SIMULATOR?` | compiles isovane_ring.va and the logic into FOLDER; a dict with osdi and vvp (icarus, the default), or osdi, library and build_cpu (verilator, built by ngspice's vlnggen script with `--x-initial-edge`) |
 | `model::deck TITLE SETTINGS` | the text of a deck of the model with the logic through d_cosim |
 | `model::presets BAND FINE TRIM RATIO ?SEARCH?` | the logic inputs (a dict for SETTINGS inputs) of a start from presets, use_presets high and trim_search = SEARCH |
 | `model::ngspice FOLDER NAME TEXT` | runs a deck in FOLDER; a dict with log, seconds, points and cpu (ngspice's analysis time); fails on any error line or a bad exit |
@@ -109,13 +112,15 @@ model.tcl holds the deck generator (namespace model), fit.tcl the transistor fit
 | `fit::response_control PERIOD` | the control lines of the response runs, for a deck that has the sources vedge_at and vmode of `fit::deck` |
 | `fit::response_read FOLDER EDGES LEVEL` | a dict with samples (a list of {phase gained}), spread and period, from the runs' wrdata files |
 | `fit::shape SAMPLES` | the fitted shape (offset, amplitude, steepness, center) with residual, gap and peak; fails as listed under Fits |
+| `fit::turn GAIN EXPECTED` | the gain, or its reading from the other crossing when that lies within turn_margin (0.05) of a quarter cycle and nearer EXPECTED |
+| `model::circuit_trim_weights PATH` | the multipliers of det_delay's trim capacitors xc0 to xc4 in a schematic |
 | `fit::pull_terms SHAPE` | the model's pull_offset, pull_sin1, pull_steepness and pull_shift, and phase_zero |
 
 SETTINGS of `model::deck` is a dict:
 
 | Key | Default | Meaning |
 |---|---|---|
-| osdi, vvp | | from `model::build` |
+| osdi, vvp or library | | from `model::build` |
 | stop | | transient stop time |
 | parameters | | model parameters over the defaults (a dict) |
 | inputs | rst_n low until 20 ns, use_presets high, the rest low | logic inputs by wrapper name (ref_clk, early, pol and div_out come from the model), each a level in volts or a source such as `pwl(...)`; a level is tied digitally |
@@ -141,13 +146,13 @@ and det_delay are left off their nets.
 
 | Quantity | Run | Fit |
 |---|---|---|
-| band_slope | band 0 and band 16 at fine 512, then the band that puts 800 MHz nearest mid scale, at the corner's temperature | a line of 1/f against the band code |
+| band_slope | band 0 and band 16 at fine 512, then the band that puts 800 MHz nearest mid scale, at the corner's temperature, each run to its fourth ph0 crossing (5, 7 and 6 ns at 25 ps steps) | a line of 1/f against the band code |
 | fine_span | that band at fine 256 and 768 | the ratio of the two frequencies |
 | temp_linear, temp_square | that band at fine 512 at -40, 27 and 125 C | a quadratic through the three |
 | f_band0 | the above | the law referred to band 0, fine 0, 27 C |
 | pull terms | the ring at its 800 MHz code with both pulses on and the reference held high: one run without an edge, then twelve runs from the same start, each with one falling reference edge (the edge that fires the replicas), 3 ns plus k/24 of a ring period, so the edges fall across half a ring period | each run's ph0 crossings from two ring periods after the edge against the free run's give the phase gained, taken within a quarter cycle since the pulses act alike at both crossings, and the free run gives the phase at the edge; the shape of the Equations by least squares, then theta = 0 moved to the stable zero (below) |
 | skew_slope | replica A's delay from ref_p against a ring stage (T/6) at -40, 27 and 125 C | the slope of the difference, with sign reversed: det_delay copies the pulse path, tap buffer and divider, so what is left to drift is replica A against the stage that the tap's T/6 stands for |
-| wake_delay, wake_step, wake_tau | sleep released at 5 ns with the 800 MHz codes held, 120 ns | the frequency of each ring cycle against its end value (the last ten cycles): wake_delay where the cycles become regular, the other two from a line through the log of the error between 0.3% and 30% |
+| wake_delay, wake_step, wake_tau | sleep released at 5 ns with the 800 MHz codes held, 120 ns at 25 ps steps | the frequency of each ring cycle against its end value (the last ten cycles): wake_delay where the cycles become regular, the other two from a line through the log of the error between 0.3% and 30% |
 
 The response fit fails the bench, and with it every model figure, when the samples cannot support it: fewer than
 eight samples, a gap between their phases wider than 0.1 ring cycle (a fifth of the response's period), a ring whose
@@ -156,12 +161,20 @@ phase still moves by more than 0.03 cycle over the crossings read after an edge,
 the largest sample rms, or a shape with no stable zero. The samples, the residual (fit_pull_residual), the widest gap
 (fit_pull_gap) and the spread after the edges (fit_response_spread) are printed with the fit.
 
+A gain is read between -0.25 and 0.25 cycle, so a ring that a pulse moves about a quarter cycle reads either sign
+from a rounding, and both readings are the same state of the ring. While fitting, a sample whose other reading lies
+within 0.05 cycle of a quarter cycle is read from the crossing nearer the shape (fit::turn), and the checks above
+are made on the samples as the shape reads them. The margin is kept small because with 0.1 the fit turned the whole
+steep side of the ss reset response and put the lock range at 1.1% (design note "Phase response fit at the slow
+corner").
+
 skew_offset is not fitted: the model puts the detector's zero at det_trim 16 at 27 C (skew_offset = -14
 skew_trim_unit, code 16 being 14 units) and the bench searches the trim in lock (trim_search). skew_trim_unit is
 det_delay's delay a unit of trim load at tt, the pulse bench's range from code 0 to code 31 (56.7 ps on the
 schematic) over the 28 units of code 31. The same run prints 1.83 ps as its mean step, which is that range over 31
 codes. The unit is about 3.4 ps at ss and 1.2 ps at ff, and the model keeps the tt value at every corner.
-`model::trim_parameters` checks a weight list (five positive integers, each at most one more than the sum below it,
+The trim weights are read from det_delay's schematic (circuits/det_delay.spice, the multipliers of xc0 to xc4)
+when model.tcl is sourced, so the model follows the circuit. `model::trim_parameters` checks a weight list (five positive integers, each at most one more than the sum below it,
 so that the search from the top reaches every load) and gives the model's trim parameters. single_share is not fitted
 either.
 

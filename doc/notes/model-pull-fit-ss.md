@@ -65,8 +65,43 @@ a slope of -0.8 against the samples' -0.96.
 
 A model bench run at ss on this release's blocks after its verification run (`signoff sim benches/blocks.toml model
 --corner ss`, schematic, reference buffer gated asleep, trim of weighted bits) stopped at the fit's own check: the
-fitted response missed the samples by 0.0938 cycle rms against samples of at most 0.245. The check did what it is for,
-and no figure was printed. The samples of that run were not saved in its log, so whether the response run met the
-non-physical starting point of the receivers that the inject bench meets at tt (the note on the inject bench's tt
-start) was not read. The response run also starts with the reference held high, so the same start is the first
-thing to check.
+fitted response missed the samples by 0.0938 cycle rms against samples of at most 0.245.
+
+### Cause
+
+The receivers were not held by the non-physical start of the inject bench's tt runs (design note "Lock searches at tt
+without injection"). A run of the response deck at the failing edge (schematic, ss, 16 ns, build/dev) started both
+receivers with fb at 0.37 V and a1 at 1.67 V, and both pulses fired (inj1 from 4.13 to 4.38 ns, inj2 from 4.42 to
+4.68 ns). The ring then held a phase 0.221 cycle behind the free run from 5.7 ns to the run's end, within 0.0006
+cycle.
+
+The samples of the rerun, phase at the edge against the phase gained (ring cycles):
+
+| Phase | 0.060 | 0.102 | 0.144 | 0.186 | 0.227 | 0.269 | 0.311 | 0.352 | 0.394 | 0.436 | 0.477 | 0.519 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Gained | -0.157 | -0.198 | -0.240 | 0.227 | 0.197 | -0.221 | 0.082 | 0.041 | 0.002 | -0.037 | -0.076 | -0.117 |
+
+Eleven edges leave the ring between 0.393 and 0.424 (modulo half a cycle). The edge at 0.269 leaves it 0.145 cycle
+later, which is an advance of 0.279 or, read within a quarter cycle, a retard of 0.221. The same edge gave an advance
+of 0.231 on the blocks of the first ss fit above and 0.255 in the first run on this release's blocks: the late landing
+has grown with the blocks and has now crossed the quarter cycle, where the reading flips to a retard between two
+advances of 0.197 and 0.082. No shape of the Equations follows that flip, and the fit missed the samples by 0.087
+cycle rms. Both readings are the same state of the ring, because the pulses act alike at both crossings of a stage.
+
+### Fix
+
+The fit reads a gain from either crossing. A sample whose other reading lies within 0.05 cycle of a quarter cycle is
+read from the crossing nearer the fitted shape, and the fit's checks are unchanged and made on the samples as the shape
+reads them. With a margin of 0.1 the fit turned the whole steep side of the reset instead, put the offset at -0.124
+cycle and the lock range at 1.1%, so the margin is kept at 0.05. tests/model.test holds both ss runs as cases, and
+the second one fails the check without the turn.
+
+| Samples | Residual (cycle rms) | Stable zero | Lock range, N = 8 |
+|---|---|---|---|
+| first ss fit above (earlier blocks) | 0.020 | 0.406 | 2.90% |
+| this release, first run | 0.025 | 0.406 | 2.95% |
+| this release, rerun | 0.030 | 0.409 | 3.02% |
+
+The late landing of the ring at one edge phase is a property of the transistor response at ss and is not in the
+model, which follows the reset on either side of it. The model bench's ss figures on this fit are in the model's
+README.
