@@ -66,8 +66,28 @@ each at every corner where the earlier fit's ramps at tt took 1.8 million. Setti
 decision (design note "Detector decision racing the logic's clock") cut the ff ramp at N = 6 further, to 971000
 points and 193 s.
 
-Not met. The ramps are three 2 ms runs of the specification's ramp and the standby run holds 2 ms asleep, during
-which the logic's clock needs 2 time points a cycle. Left to try: Verilator through d_cosim, which calls the logic as a
-library without the thread handover. The wrapper's two ports of each direction would need a form that the Verilator
-shim reads (ports from bit 0, at most 32 bits, in the shim's order of port widths). The bench stays over its budget
-and is listed as pending.
+The ramps are three 2 ms runs of the specification's ramp and the standby run holds 2 ms asleep, during which the
+logic's clock needs 2 time points a cycle.
+
+## Logic on Verilator
+
+The model bench now runs the logic on Verilator through d_cosim, built in the run folder by ngspice's vlnggen script
+with `--x-initial-edge`, from the wrapper logic/isovane_vlng.v (two inputs of 22 bits and two outputs of 19, declared
+alike). All the logic's outputs reach the model through one dac_bridge instance. Runs of 100 us locked at N = 8 from
+presets (default parameters, build/dev), each pair on the same deck:
+
+| Logic | Bridges | Time points | CPU (s) | Outputs |
+|---|---|---|---|---|
+| Icarus | one instance an output | 55594 | 11.1 | |
+| Verilator | one instance an output | 55594 | 7.7 | the same file as Icarus |
+| Verilator | one instance for all outputs | 55594 | 5.9 | the same file as Icarus |
+| Verilator | the same, and one for the three bridged inputs | 55594 | 6.7 | the same file as Icarus |
+
+The point count does not change with the simulator: a locked ramp still takes about 5 points a reference cycle, and
+the saving is in the cost of a point. The input bridges are left as they were. tests/model.test compares the two
+builds cycle by cycle over a 30 us start with the trim search.
+
+The whole bench then took 541 s at ss without the noise budget, against 1060 s before (the model's README has the
+sign-off runs). The block fits are now the largest part, and at ff they take 458 s: in a dev run of the ff fit deck
+(build/dev) the seven tuning points took 93 s, the thirteen response runs 207 s and the wake 159 s, at 24 ms a
+point against 16 ms at ss. The bench stays over its share at tt and ff and is listed as pending.
