@@ -221,7 +221,11 @@ the detector sees the phase at the logic's sampling edge rather than one referen
 single_share are not fitted, and the detector's drift is replica A's alone (Fits). The pull is read from single
 edges on a free ring, so what a pulse does to a ring that a pulse moved one reference cycle earlier is taken to be the
 same. The wake curve starts at its fitted
-line, so cycles more than 30% away from the end frequency in the first nanoseconds after wake_delay are not followed.
+line, so cycles more than 30% away from the end frequency in the first nanoseconds after wake_delay are not followed,
+and the slow, irregular cycles that the transistor ring makes before wake_delay (20 to 65% of the end frequency at tt
+and ff) are held still. The ss response has one edge phase (0.27 cycle) after which the ring lands 0.15 cycle later
+than after every other edge (design note "Phase response fit at the slow corner"), and the fitted shape misses that
+sample by about 0.12 cycle.
 
 
 ## CPU
