@@ -212,6 +212,22 @@ each run, and the presets are the codes that the calibration aims at. The trim i
 The fit's own figures are printed too (f_band0, band_slope, fine_span, temp_linear, temp_square, the pull terms,
 skew_slope, wake_delay and wake_tau, the 800 MHz codes).
 
+## Results
+
+Model figures on the schematic blocks of this release (merged tree), from `signoff sim benches/blocks.toml model
+--corner C --out build/model_final_C`:
+
+| Figure | ss | tt | ff | Limit |
+|---|---|---|---|---|
+| ramp_detuning_pct (N = 6, 7, 8) | 0.337, 0.354, 0.336 | 0.0582, 0.0745, 0.0746 | @FF_RAMPFIG@ | 0.75 |
+| relock_cycles (first and second wake) | 50, 62 | 44, 48 | @FF_RELOCKFIG@ | 50 |
+| jitter_ps (noise budget, estimate) | 2.958 | | | 8 |
+| lock_range_pct (fitted pull, N = 8) | 3.02 | 2.80 | @FF_RANGE@ | |
+| fit_pull_residual (cycle rms) | 0.0299 | 0.0121 | @FF_RESID@ | |
+
+Every ramp declared lock before its start and held it to its end. The lock range is the fitted shape's largest pull
+and push over N, which at ss stands above the inject bench's figure from the stable part of the response.
+
 ## What the model leaves out
 
 The pull is fitted once, at the 800 MHz code of the corner and N = 8, and used at every code and ratio. The fine
@@ -230,21 +246,23 @@ sample by about 0.12 cycle.
 
 ## CPU
 
-CPU time (user and system, one thread for ngspice and one for Icarus) of the model bench on the schematic blocks,
-from `signoff sim benches/blocks.toml model --corner C`, measured on this machine while other runs shared it. The
-bench prints each part as fit_cpu_s, rampN_cpu_s, relock_cpu_s and noise_cpu_s, with the time points of each model run.
+CPU time (user and system, one thread) of the model bench on the schematic blocks, from `signoff sim
+benches/blocks.toml model --corner C --out build/model_final_C` on this release's merged tree, measured while other
+runs shared the machine. The logic runs on Verilator inside the ngspice process. The bench prints each part as
+fit_cpu_s, build_cpu_s, rampN_cpu_s, relock_cpu_s and noise_cpu_s, with the time points of each model run, and the
+sum as model_seconds.
 
 | Run | ss | tt | ff |
 |---|---|---|---|
-| block fits (seven tuning points, thirteen response runs, the wake) | 338 | 417 | 604 |
-| ramp at N = 6, 7, 8, 2 ms each | 224, 189, 200 | 199, 174, 234 | 317, 261, 210 |
-| time points a ramp | 1.36 million | 1.32 million | 1.34 million |
-| standby run, 2 ms asleep in two parts (406000 time points) | 109 | 155 | 116 |
-| noise budget (model/noise_budget.py, at ss only) | 422 | | |
-| whole bench | 1482 | 1179 | 1508 |
+| block fits (seven tuning points, thirteen response runs, the wake) | 305 | 316 | @FF_FIT@ |
+| Verilator build of the logic | 16 | 16 | @FF_BUILD@ |
+| ramp at N = 6, 7, 8, 2 ms each | 110, 116, 124 | 110, 95, 96 | @FF_RAMPS@ |
+| time points a ramp | 1.07 million | 0.99 million | @FF_POINTS@ |
+| standby run, 2 ms asleep in two parts (406000 time points) | 90 | 83 | @FF_RELOCK@ |
+| noise budget (model/noise_budget.py, at ss only) | 382 | | |
+| whole bench | 1141 | 718 | @FF_TOTAL@ |
 
-The table is from the sign-off runs before the clock bridge's delay was set apart (design note "Detector decision
-racing the logic's clock"). With it, the N = 6 ramp at ff took 971000 time points and 193 s. A locked model run takes
-2 time points a reference cycle without a change of a logic output and 7 to 12 with one, at about 0.15 ms each
-(design note "CPU time of the model bench with the logic in Icarus"). The bench stays over the architecture's
-8 minutes a corner. Before the response fit and the shorter fit runs, the bench took 1716 s at tt and 1598 s at ss.
+A locked ramp takes about 5 time points a reference cycle, at 0.08 to 0.12 ms each. The block fits are the largest
+part and cost most at ff, where a point of the fit deck takes about 24 ms against 16 ms at ss (design note "CPU time
+of the model bench with the logic in Icarus"). `option bypass=1` cut the ff fit deck's CPU by 22% in a dev run but
+left the first response run without a crossing after its edge, so it is not used.

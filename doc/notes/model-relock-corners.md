@@ -45,3 +45,23 @@ of 2.90% at N = 8 and a wake that stands still for 27.6 ns and starts 39% slow.
 | standby | relock in 46 and 47 cycles | 96 |
 
 The whole bench took 1169 s of CPU, the fit 534 s of it. Every ramp declared lock within 0.56 us and never lost it.
+
+## This release, logic on Verilator
+
+Sign-off runs on the merged tree with the logic's slip count, pol reads and watchdog (`signoff sim
+benches/blocks.toml model --corner C --out build/model_final_C`, schematic blocks, model):
+
+| Corner | First wake | Second wake | Wake fit: dead time, start, time constant |
+|---|---|---|---|
+| ss (cooled by 10 C, then back) | 50 | 62 | 45 ns, -69%, 9.3 ns |
+| tt | 44 | 48 | 35 ns, -54%, 7.3 ns |
+| ff | @FF_WAKE1@ | @FF_WAKE2@ | 28 ns, -38%, 6.1 ns |
+
+Not met at ss. The second ss wake is close to a step of the gear schedule. A dev rerun of the same standby run from
+the fit's printed parameters (four digits, build/dev) relocked in 50.0 and 50.9 cycles, on the logic before and after
+the merge alike. In that trace injection starts 13 cycles after the wake, the restart comes at 17, the code moves in
+steps of 4 LSB until the decisions turn at about 26, and lock is declared two 8-cycle windows after the last gear
+change, at 50 and 51. The sign-off run's second wake was not traced. One more reversal before the last gear change
+would cost another window and account for its 62. The wake curve is not the cause: at every corner the transistor ring is within 0.3% of its held
+frequency by 94 ns, before injection starts. Closing the 50 cycles at ss needs a shorter wake sequence or gear
+schedule in the logic (the logic's note "Relock after a wake against the wake budget").
