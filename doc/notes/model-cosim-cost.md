@@ -87,7 +87,7 @@ The point count does not change with the simulator: a locked ramp still takes ab
 the saving is in the cost of a point. The input bridges are left as they were. tests/model.test compares the two
 builds cycle by cycle over a 30 us start with the trim search.
 
-The whole bench then took 541 s at ss without the noise budget, against 1060 s before (the model's README has the
-sign-off runs). The block fits are now the largest part, and at ff they take 458 s: in a dev run of the ff fit deck
+Without the noise budget the whole bench then took 541 s at ss in a dev run, and 718 s at tt and 759 s at ss in the
+sign-off runs on a busier machine, against 1075 to 1169 s before (the model's README has the sign-off runs). The block fits are now the largest part, and at ff they take 458 s: in a dev run of the ff fit deck
 (build/dev) the seven tuning points took 93 s, the thirteen response runs 207 s and the wake 159 s, at 24 ms a
 point against 16 ms at ss. The bench stays over its share at tt and ff and is listed as pending.
