@@ -219,11 +219,11 @@ Model figures on the schematic blocks of this release (merged tree), from `signo
 
 | Figure | ss | tt | ff | Limit |
 |---|---|---|---|---|
-| ramp_detuning_pct (N = 6, 7, 8) | 0.337, 0.354, 0.336 | 0.0582, 0.0745, 0.0746 | @FF_RAMPFIG@ | 0.75 |
-| relock_cycles (first and second wake) | 50, 62 | 44, 48 | @FF_RELOCKFIG@ | 50 |
+| ramp_detuning_pct (N = 6, 7, 8) | 0.337, 0.354, 0.336 | 0.0582, 0.0745, 0.0746 | 0.0859, 0.0691, 0.0857 | 0.75 |
+| relock_cycles (first and second wake) | 50, 62 | 44, 48 | 46, 48 | 50 |
 | jitter_ps (noise budget, estimate) | 2.958 | | | 8 |
-| lock_range_pct (fitted pull, N = 8) | 3.02 | 2.80 | @FF_RANGE@ | |
-| fit_pull_residual (cycle rms) | 0.0299 | 0.0121 | @FF_RESID@ | |
+| lock_range_pct (fitted pull, N = 8) | 3.02 | 2.80 | 3.18 | |
+| fit_pull_residual (cycle rms) | 0.0299 | 0.0121 | 0.0146 | |
 
 Every ramp declared lock before its start and held it to its end. The lock range is the fitted shape's largest pull
 and push over N, which at ss stands above the inject bench's figure from the stable part of the response.
@@ -254,13 +254,13 @@ sum as model_seconds.
 
 | Run | ss | tt | ff |
 |---|---|---|---|
-| block fits (seven tuning points, thirteen response runs, the wake) | 305 | 316 | @FF_FIT@ |
-| Verilator build of the logic | 16 | 16 | @FF_BUILD@ |
-| ramp at N = 6, 7, 8, 2 ms each | 110, 116, 124 | 110, 95, 96 | @FF_RAMPS@ |
-| time points a ramp | 1.07 million | 0.99 million | @FF_POINTS@ |
-| standby run, 2 ms asleep in two parts (406000 time points) | 90 | 83 | @FF_RELOCK@ |
+| block fits (seven tuning points, thirteen response runs, the wake) | 305 | 316 | 521 |
+| Verilator build of the logic | 16 | 16 | 20 |
+| ramp at N = 6, 7, 8, 2 ms each | 110, 116, 124 | 110, 95, 96 | 138, 101, 100 |
+| time points a ramp | 1.07 million | 0.99 million | 0.99 million |
+| standby run, 2 ms asleep in two parts (406000 time points) | 90 | 83 | 71 |
 | noise budget (model/noise_budget.py, at ss only) | 382 | | |
-| whole bench | 1141 | 718 | @FF_TOTAL@ |
+| whole bench | 1141 | 718 | 952 |
 
 A locked ramp takes about 5 time points a reference cycle, at 0.08 to 0.12 ms each. The block fits are the largest
 part and cost most at ff, where a point of the fit deck takes about 24 ms against 16 ms at ss (design note "CPU time

@@ -55,7 +55,7 @@ benches/blocks.toml model --corner C --out build/model_final_C`, schematic block
 |---|---|---|---|
 | ss (cooled by 10 C, then back) | 50 | 62 | 45 ns, -69%, 9.3 ns |
 | tt | 44 | 48 | 35 ns, -54%, 7.3 ns |
-| ff | @FF_WAKE1@ | @FF_WAKE2@ | 28 ns, -38%, 6.1 ns |
+| ff | 46 | 48 | 28 ns, -38%, 6.1 ns |
 
 Not met at ss. The second ss wake is close to a step of the gear schedule. A dev rerun of the same standby run from
 the fit's printed parameters (four digits, build/dev) relocked in 50.0 and 50.9 cycles, on the logic before and after
