@@ -59,7 +59,7 @@ dr2: build
 # one bench at one corner while designing: make bench BENCH=osc CORNER=ss
 BENCH ?= osc
 CORNER ?= tt
-BLOCK_BENCHES := pulse divider detector buffer phases model skew
+BLOCK_BENCHES := pulse divider detector buffer phases skew
 bench: build
 	signoff sim $(if $(filter $(BENCH),$(BLOCK_BENCHES)),benches/blocks.toml,$(CONFIG)) $(BENCH) --corner $(CORNER)
 
