@@ -38,9 +38,11 @@ measure-tests:
 	python3 tests/test_noise_budget.py
 	tclsh benches/dac_step.tcl test
 
-# every configuration, each to its own verdict
+# every configuration, each to its own verdict; at most four runs at once, because a time point of ngspice costs
+# about half as much again when eight runs share the machine
+SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 # the transistor run from power-up and the settling run with the behavioural ring at the typical corner, det_delay on transistors, over an hour of one core
 loop: build
