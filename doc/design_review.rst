@@ -161,21 +161,24 @@ revised plan with the first loop's measured figures.
      - CI took 42 minutes on 8 cores with the first loop alone, and the plan adds as much again.
      - high
      - A CPU budget for the whole of CI; .ci/run prints its CPU and wall time.
-     - .ci/run prints its time: 2195 s of wall time and 6559 s of CPU on this release's verification run. The
-       benches that exceed their share (inject, phases, model, skew, the standby wakes) are not in the sign-off
-       configuration and are listed, with their logged CPU in the README; the standby bench's asleep part is.
+     - .ci/run prints its time (the README's budget table, from this release's verification run). Every bench
+       that holds a row of the specification is in the sign-off configuration; those over their share are listed
+       with their logged CPU (loop_cpu, model_cpu, phases_cpu, standby_cpu, noise_cpu).
    * - DR15
      - The model woke its ring at once, but no bench woke the bias, DAC, replica supply and ring on transistors.
      - high
      - A transistor wake with held codes at each corner records frequency against time.
-     - standby bench's wakes (run outside CI for its CPU share, blocks before the reference buffer's sleep gate): 75.6, 94.7 and 55.4 ns to within 0.3% at tt, ss and ff
-       against 100 ns (ss before the fine DAC's filter); the curve rings, which the model's wake fit of a dead
-       time and one exponential does not follow (listed, wake_fit).
+     - standby bench in the sign-off run: within 0.3% of the woken level 75.2, 93.8 and 56.1 ns after the wake at
+       tt, ss and ff, but the woken ring ends 0.62 to 0.71% fast of the awake ring at the held codes, because the
+       fine DAC's filter keeps the offset its wake bypass leaves for about 2 us; open and listed (wake,
+       doc/notes/wake-filter-offset.md). The model's relock run starts its ring from a fitted dead time and wake
+       curve (listed, wake_fit).
    * - DR16
      - Phase spacing judged free-running hides the pulses' disturbance next to stage 3.
      - medium
      - The figure is the larger of free-running and locked with both pulses, over whole reference cycles.
-     - The phases bench prints both from one transient a sample; run outside CI (listed).
+     - The phases bench in the sign-off run prints both from one transient a sample, locked in both lock states:
+       19.34 ps at tt over 16 samples; open and listed (phase_spacing).
    * - DR17
      - pol sampled after the div_invert selection would make a part that sleeps with div_invert at 1 count the wrong
        crossing.
@@ -189,22 +192,25 @@ revised plan with the first loop's measured figures.
      - high
      - The fixed node capacitors shrink and the band unit grows (2.2 um square), re-deriving the tuning with the flat
        bias.
-     - osc bench (schematic): 362 to 1280 MHz at tt, 284 to 1054 MHz at ss hot, 469 to 1570 MHz at ff cold with cap low, inside
+     - osc bench (schematic): 362 to 1280 MHz at tt, 284 to 1054 MHz at ss hot, 469 to 1570 MHz at ff cold with cap
+       low, inside
        the revised budget (375, 840 and 580 MHz).
    * - DR19
      - Replica B runs 35 ps slow at 591 MHz, and the spacing was judged at 800 MHz only.
      - high
      - Replicas A and B both from the reference, on stages scaled from the ring's, with the ring's loads and the
        follower supply; the phases bench runs locked at 600, 700 and 800 MHz.
-     - inject bench (run outside CI): replicas 15.7 to 35.9 ps off a ring stage at the worst N and corner, against
-       3 ps; open and listed (doc/notes/replica-corner-drift.md, doc/notes/replica-falling-edge.md).
+     - inject bench in the sign-off run: replicas 15.35, 36.07 and 18.88 ps off a ring stage at the worst N at tt,
+       ss and ff, against 3 ps; open and listed (replica_tracking, doc/notes/replica-corner-drift.md). The phases_low
+       bench runs 4 samples a corner locked at 700 and 600 MHz: 15.31 and 18.61 ps at tt (listed,
+       phase_spacing_700, phase_spacing_600).
    * - DR20
      - The locked spacing budget kept only the free-running terms.
      - high
      - A locked budget line, with the buffer inputs at twice the first cut's area.
-     - phases bench (run outside CI): locked at 800, 700 and 600 MHz, 11.77, 13.10 and 19.57 ps worst at tt over 5
-       samples, and 4.21, 4.53 and 6.62 ps without mismatch, the injection's own error on the 6 um switches; open and
-       listed (doc/notes/phase-locked-systematic.md).
+     - phases, phases_low and phases_systematic benches in the sign-off run: locked at 800, 700 and 600 MHz, 19.34,
+       15.31 and 18.61 ps worst at tt, in the worse of the two lock states, and 5.15 ps without mismatch at 800 MHz;
+       open and listed (doc/notes/phase-locked-systematic.md).
    * - DR21
      - The plan's own CPU table exceeded the cap once the measured loop was counted.
      - high
@@ -275,77 +281,98 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
      - Fix
      - Test or run
    * - DR23
-     - Replicas at 0.192 and 0.091 of a ring stage's drive, fed by the reference buffer's sharp edge, miss a ring stage
-       by up to 15.7 ps at tt, 35.9 at ss and 19.1 at ff, and replica B moves 30 to 52 ps from N = 6 to 8.
+     - Replicas at 0.192 and 0.091 of a ring stage's drive, fed by the reference buffer's sharp edge, miss a ring
+       stage by up to 15.7 ps at tt, 35.9 at ss and 19.1 at ff, and replica B moves 30 to 52 ps from N = 6 to 8.
      - high
      - A replica chain of full-size ring stages with the ring's loads on the follower supply, one or two shaping
        stages from the reference, then the stages that trigger pulse 1 and pulse 2.
-     - Not built yet; open and listed (replica_tracking). @DR23@
+     - Not built yet; open and listed (replica_tracking). The inject bench in the sign-off run prints both replicas'
+       error against a ring stage at N = 6, 7 and 8: worst 15.35, 36.07 and 18.88 ps at tt, ss and ff (schematic).
    * - DR24
      - Pulses that land at different points of the ring's cycle pull it in opposite directions every reference cycle
        and move two spacings by about 4 ps, 4.2, 4.5 and 6.6 ps at 800, 700 and 600 MHz without mismatch.
      - high
      - The replica chain (DR23); stage 3's dummy is pulsed as a third input if pulse 1 alone still moves the spacing.
-     - @DR24@
+     - phases_systematic bench in the sign-off run, no mismatch, 800 MHz at -0.13, 0 and +0.13% of detuning: 5.15,
+       7.99 and 1.00 ps at tt, ss and ff with both pulses, and 4.54, 5.95 and 3.28 ps at 0% with pulse 1 alone, so the
+       hold of the pulsed stage itself moves the spacing at tt and ss; open and listed (phase_systematic,
+       doc/notes/phase-locked-systematic.md).
    * - DR25
      - The phase buffer's first inverter decides on a node held near its threshold by the feedback resistor, 4.2 ps
        of delay sigma a buffer, and draws 326 uW.
      - high
      - An inverter-chain buffer whose first decision is made on a node that slews at the ring's own rate.
-     - Not built yet; open and listed (phase_buffer_speed, phase_spacing). @DR25@
+     - Not built yet; open and listed (phase_buffer_speed, phase_spacing). The phases bench in the sign-off run, 16
+       samples: 19.34 ps at tt, free-running almost all buffer mismatch (ring nodes at most 2.62 ps).
    * - DR26
      - det_delay copies gates only, while the divided edge carries ring time that grows with the period, so the
        search ends at the trim's end and cannot follow N.
      - high
      - det_delay starts from the replica chain at the stage that matches the counted crossing.
-     - Not built yet; open and listed (trim_search). @DR26@
+     - Not built yet; open and listed (trim_search). The loop bench's transistor run reads the divided edge 37.3 and
+       17.9 ps late at codes 16 and 31 at tt and 61.5 and 23.5 ps at ss, so equal crossings lie beyond the trim.
    * - DR27
      - The settling run left CI for its CPU and stood on an ideal delay line for det_delay.
      - high
      - The settling run's oscillator and divider are the model's phase-domain ring fitted at the corner, every other
        block transistors; the transistor run starts in lock and carries the T/8 step.
-     - @DR27@
+     - loop bench in the sign-off run at tt, ss and ff: the transistor run starts in lock from the tuning run's
+       snapshot and carries the T/8 step (model error 9.38% at tt, 39.47% at ff, no figure at ss; listed,
+       model_agreement). The settling run with the phase-domain ring is not built, so lock_cycles is not printed; open
+       and listed (lock_typical, lock_corners).
    * - DR28
      - A 3% step of the ring's frequency, just beyond the lock range, was declared lost after 185 cycles.
      - medium
      - The count check keeps the signed count error across windows: two edges of slip one way within three 64-cycle
        windows is loss.
-     - @DR28@
+     - The logic bench's step cases in the sign-off run (model): 2, 3 and 5% steps lost in 42, 41 and 12 cycles and
+       relocked, with the slip count read by synchronisers on both reference edges; logic unit tests of both
+       directions and of an edge on either sampling instant (doc/notes/logic-step-loss.md).
    * - DR29
      - The inject, phases, model, loop and standby benches took five to twenty times their CPU shares.
      - high
      - Each bench measures its rows with the shortest transient that decides them, on the blocks the rows name.
-     - @DR29@
+     - Every bench in the sign-off run prints its CPU; the README's budget table gives each bench's logged time
+       against its share. inject 192 to 324 s a corner, model 718 to 1141 s, loop 751 to 2065 s, phases about 28
+       minutes a corner, standby 324 to 486 s; the benches over their shares are listed (loop_cpu, model_cpu,
+       phases_cpu, standby_cpu, noise_cpu).
    * - DR30
      - No whole chain stage matches the counted crossing, 1.46 stage delays before pulse 1's trailing edge at N = 8.
      - high
      - An interpolator between two chain stages for the part of the skew that scales with the period.
-     - Not built yet; open and listed (trim_search). @DR30@
+     - Not built yet; open and listed (trim_search). Not measured at N = 6 and 7 yet.
    * - DR31
      - The trim searched away from zero detuning reads the phase offset of the detuning as skew.
      - high
      - The trim is searched only at the counted zero-detuning code, and the last fine count runs over 8192 cycles.
-     - @DR31@
+     - Logic unit tests of the 8192-cycle last count; the logic bench's cold starts end with count errors of 0.0146,
+       0.0019 and 0.0001% at N = 6, 7 and 8. The loop bench's settling run, which searches the trim at the tuning
+       run's code, is not built (listed, settled_detuning).
    * - DR32
      - The CPU shares were taken from smaller decks than the plan builds.
      - high
      - Each share is re-cut from a timed run at the bench's real size; runs that only a finding needs are make
        targets outside CI.
-     - @DR32@
+     - Each bench's share in the README's budget table is taken from its timed run at full size in this release;
+       .ci/run prints the total.
    * - DR33
      - The locked spacing was judged only at zero detuning, while 0.13% of detuning moves the pulsed spacings by about
        0.5 ps.
      - medium
      - The run without mismatch is taken at -0.13%, 0 and +0.13% of detuning and held to 1.5 ps.
-     - @DR33@
+     - phases_systematic bench in the sign-off run, as DR24; open and listed (phase_systematic).
    * - DR34
      - The settling run's divided clock came from a behavioural path whose error shifts the trim and the settled code.
      - medium
      - The model's divided clock carries the tap buffer's and divider's delays fitted on transistors, fit error
        printed; the transistor run prints the ring's free-running detuning at its codes.
-     - @DR34@
+     - The loop bench's transistor run prints the transistor ring's free-running detuning at its start code: -0.0004,
+       0.0106 and 0.0238% at tt, ss and ff. The settling run's fitted divided path is not built (listed,
+       lock_typical).
    * - DR35
      - A detuned pull-in read pol while the ring still slipped, counted the wrong crossing, and never recovered.
      - high
      - pol is read only from two agreeing reads once injection holds the ring, and a watchdog recalibrates.
-     - @DR35@
+     - Logic unit tests of the pol reads and the watchdog; the logic bench's six wrong-crossing starts from 1.4% low
+       to 1% high recover through the watchdog 21 to 73 cycles after the restart. No transistor run exercises the
+       polarity check yet (listed, settling_polarity).

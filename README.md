@@ -28,9 +28,11 @@ it. No block is drawn yet, so every transistor figure below is from the schemati
 
 ## Results
 
-Figures from the sign-off configuration's benches, each run with `signoff sim signoff/isovane.toml BENCH --corner C`
-on 2026-12-21 on the tree of this release (schematic blocks). Rows not met yet are listed with their reasons
-in `signoff/pending`, which CI prints.
+Every row of the specification except the logic's flow rows is measured by the sign-off run, on the schematic blocks
+with estimated wire loads, or on the model where the row says so. The figures below are from each bench run alone with
+`signoff sim signoff/isovane.toml BENCH --corner C` on 2026-12-21 on the benches of this release, before they were
+merged (the model and noise budget on the merged logic). Rows not met are listed with their reasons in
+`signoff/pending`, which CI prints.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -40,96 +42,78 @@ in `signoff/pending`, which CI prints.
 | ring slope at the 800 MHz codes (% per C) | osc | 0.025 | 0.014 | 0.021 | 0.05 (own row) |
 | fine span (%), LSB (%), ten bits | osc | 29.5, 0.031 | 27.5, 0.029 | 32.4, 0.034 | 26, 0.06 (own rows) |
 | largest ph0 kick of a fine step across 511/512 and 512/510 (ps) | dac_step | 2.70 | 2.54 | 2.54 | 3 (own row) |
-| div_invert set from pol; right count and sign of the correction | loop, transistor run | 1; yes | 1; yes | 0; yes | |
-| detector trim after the in-lock search from 16; crossings apart there (ps) | loop, transistor run | 31; 13.7 | 28; 15.6 | 29; 11.4 | |
-| reference spur on ph0 over the 16 tracked cycles (dBc) | loop, transistor run | -38.6 | -35.0 | -35.2 | -32 |
-| supply power of the analog blocks over the same cycles (mW) | loop, transistor run | 9.25 | 7.60 | 11.53 | 12 at tt |
-| reference cycles to lock, held 100 cycles | loop, settling run | not in CI | not in CI | not in CI | 100 |
-| supply current asleep, reference running and held low (uA) | standby, analog top asleep | 6.69, 1.10 | 7.35, 2.02 | 6.68, 0.85 | 5 at tt (stretch) |
-| phases not parked and outputs not clamped asleep; restarts at power-up | standby, analog top asleep | 0; 0 | 0; 0 | 0; 0 | 0; 0 (own rows) |
-| failed checks of the logic bench; outputs unknown after reset | logic | 1; 0 | | | 0; 0 |
+| lock range at N = 8, both pulses, stable part of the phase response (%) | inject | 2.318 | 1.784 | 2.569 | 1.5 |
+| lock range with both pulses over pulse 1 alone | inject | 2.165 | 1.967 | 2.058 | 1.6 (stretch) |
+| worst replica error against a ring stage, N = 6, 7, 8 (ps) | inject | 15.35 | 36.07 | 18.88 | 3 (listed) |
+| phase spacing error at 800 MHz, worst sample (ps) | phases, 16 samples at tt, 8 of 16 run at ss and ff | 19.34 | 24.84 | 12.46 | 6 |
+| the same, locked at 700 and 600 MHz (ps) | phases_low, 4 samples | 15.31, 18.61 | 23.38, 25.60 | 10.56, 11.75 | 6 (own rows) |
+| locked mean spacing error without mismatch, -0.13 to +0.13% (ps) | phases_systematic | 5.15 | 7.99 | 1.00 | 1.5 (own row) |
+| count and sign of the correction, ten locked cycles | loop, transistor run | 8.0006, 9 of 9 | 7.9997, 8 of 9 | 7.9986, 8 of 8 | |
+| reference spur on ph0 (dBc) | loop, transistor run | -38.44 | -34.26 | -54.59 | -32 |
+| supply power of the analog blocks (mW) | loop, transistor run | 9.259 | 7.613 | 11.522 | 12 at tt |
+| model against transistors after a T/8 reference step (%) | loop, transistor run and model | 9.38 | no figure | 39.47 | 20 |
+| reference cycles to lock, held 100 cycles | loop, settling run | not built | not built | not built | 100 |
+| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.075 | 0.354 | 0.086 | 0.75 |
+| cycles to lock after 1 ms asleep and 10 C, worst of +10 and -10 C | model | 48 | 62 | 48 | 50 |
+| rms jitter, 10 kHz to 50 MHz, N = 8 (ps, estimate) | model, noise budget | | 2.96 | | 8 at ss (stretch 6) |
+| wake to within 0.3% of the held frequency (ns) | standby | 110 (bound) | 110 (bound) | 110 (bound) | 100 (own row) |
+| the same against the woken level (ns, printed) | standby | 75.2 | 93.8 | 56.1 | |
+| wake with div_invert held at 1: right count, restarts other than the logic's | standby | yes, 0 | yes, 0 | yes, 0 | yes, 0 (own rows) |
+| supply current asleep, reference running and held low (uA) | standby | 6.69, 1.11 | 7.41 | 6.68 | 5 at tt (stretch) |
+| phases not parked and outputs not clamped asleep; restarts at power-up | standby | 0; 0 | 0; 0 | 0; 0 | 0; 0 (own rows) |
+| failed checks of the logic bench; outputs unknown after reset | logic | 0; 0 | | | 0; 0 |
 | ring core alone, band 0, 1.79 mA (MHz) | ring (ring_core configuration) | 1259 | 1175 | 1357 | 800 |
 
-The loop bench uses the specification's two-run form, because the whole loop on transistors takes over an hour of
-one core a corner. The sign-off run makes the first of the two runs. The settling run took 1281 s of one
-core at ss in its present form and the transistor run takes 1531 to 2191 s a corner, together over the loop's share,
-so the settling run is made by `make loop` outside CI and lock_cycles is listed.
+The osc, dac_step and ring figures are from the previous release's benches, which this release does not change. The
+model's rows are from the phase-domain model fitted at each corner to short transistor runs in the same bench, and the
+jitter is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its
+devices are silent in transient.
 
-- the transistor run: the whole analog top on transistors with the logic, from power-up at the codes for zero
-  detuning that the bench's own tuning run finds, through the injection pull-in, the polarity read and the divider
-  restart, the logic's search of the detector trim in lock with the integrator frozen, and 16 tracked reference
-  cycles. It checks the count (one divided edge a reference cycle, within half a ring period of the detector clock)
-  and the sign of the correction (the code follows the decisions and the divided edge moves onto the detector
-  clock), and gives power and spur over the 16 tracked cycles and the detector's skew.
-- the settling run: the oscillator (bias, fine DAC, ring core and its fourteen buffers) and the divider are the
-  behavioural models of benches/behavioural, fitted to the tuning run at the same corner, and det_delay is a fixed
-  delay at the transistor run's measured delay; ref_buffer, the pulse generators, the aligner and the detector stay
-  transistors. It starts with the fine code 1% high, the transistor run's trim, and the ring a quarter period from
-  a lock point, and runs until lock is declared and then held for 100 cycles, checked on the waveforms.
+### The loop bench
 
-The aligner reads pol on a clock taken from replica B's trigger, one ring stage after pulse 1's, so that the sample
-keeps clear of the counted tap's edges at every corner (doc/notes/loop-polarity-ss.md). The trim search ends at the
-range's end at tt, because the detector's decision turns with the crossings 11 to 16 ps apart (listed, trim_search
-and detector_offset).
+The whole loop on transistors takes over an hour of one core a corner, so the loop bench uses the specification's
+two-run form. Its transistor run is the whole analog top with the logic in d_cosim, started in lock from a snapshot of
+the free ring at the tuning run's zero-detuning code, with the first falling reference edge at the lock point read from
+the phase response (doc/notes/loop-lock-start.md). The bench drives the restart and the polarity for four cycles and
+estimates the trim from two probe cycles, and the logic then takes the pins and tracks ten reference cycles (count,
+sign of the correction, spur, power, skew), after which the reference steps by T/8 and ten more cycles are compared
+with the model's ring alone. The settling run, in which the oscillator and divider are the model's phase-domain ring
+and every other block transistors, is not built yet, so the loop bench prints no lock_cycles (listed, lock_typical and
+lock_corners). The transistor run's restart comes from the bench, so it does not exercise the sequencer's polarity
+check; the logic bench does.
 
-### Benches run outside CI
+The inject bench's lock range is the largest advance and retard within the stable part of the pulse pair's phase
+response (chord slopes between -2 and 0). Near the largest advance the response is steeper than that, and a locked run
+at tt at -2.8% slipped where the largest advance read 2.891% (doc/notes/inject-phase-response.md). Short locked runs at
++1.5% and -1.5% held at every corner.
 
-These benches measure rows of the specification but take many times their share of CI's CPU (table below), so they
-are run by hand (`make bench BENCH=NAME CORNER=C`, configuration benches/blocks.toml) and their rows stay listed.
-Every figure in this table is from the schematic blocks except the model rows and the noise budget, which are model
-and estimate; the Run column names the bench.
+The standby bench's wake row is now judged against the frequency of the awake ring at the held codes. The woken ring
+ends its run 0.62 to 0.71% fast of it, because the fine DAC's filter node keeps the offset that its wake bypass leaves
+for about 2 us (doc/notes/wake-filter-offset.md, listed).
 
-| Figure | Run | tt | ss | ff | Limit |
-|---|---|---|---|---|---|
-| wake to within 0.3% of the held frequency (ns) | standby | 75.6 | 94.7 | 55.4 | 100 (own row) |
-| wake with div_invert held at 1: right count, restarts other than the logic's | standby | yes, 0 | yes, 0 | yes, 0 | yes, 0 (own rows) |
-| lock range, N = 8, both pulses (%) | inject, probes entered before the pulses, five cycles | no lock (injection_start) | 1.66 | 2.28 | 1.5 |
-| the same, blocks before the reference buffer's sleep gate (%) | inject, probes from the last held phase | 2.28 | | | 1.5 |
-| lock range with both pulses over pulse 1 alone | inject, the runs above | 2.00 (before the gate) | 1.83 | 2.00 | 1.6 (stretch) |
-| worst replica error against a ring stage, N = 6, 7, 8 (ps) | inject | 15.7 | 35.9 | 19.1 | 3 (own row) |
-| phase spacing error, worst sample (ps) | phases, 5, 2 and 2 of 16 samples | 11.8 | 13.4 | 7.0 | 6 |
-| phase spacing locked at 700 and 600 MHz, worst sample (ps) | phases, same samples | 13.1, 19.6 | 23.9, 27.9 | 7.7, 12.3 | 6 (own row) |
-| phase spacing without mismatch, locked at 800, 700, 600 MHz (ps) | phases | 4.2, 4.5, 6.6 | | | 6 |
-| equal crossings of detector clock and divided edge, trim code | skew, N = 8, trim of 1, 2, 4, 7, 14 units | near 22 | near 20 | below 0 | |
-| largest trim step, trim range (ps) | pulse | 2.51, 56.7 | 4.15, 95.9 | 1.53, 33.0 | 5 (own row) |
-| det_delay power (mW), current asleep (uA) | pulse | 0.561, 0.075 | 0.468, 0.261 | 0.723, 0.056 | 0.3 at tt (own row) |
-| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.077 | 0.365 (earlier blocks; fit check fails now) | 0.083 | 0.75 |
-| cycles to lock after 1 ms asleep and 10 C (worst of +10, -10 C) | model | 47 | 62 (earlier blocks, before the clock bridge) | 47 | 50 |
-| rms jitter, 10 kHz to 50 MHz (ps, estimate) | model bench | not run | 2.54 | not run | 8 at ss |
-| the same, with the injection path from .noise (ps, estimate) | noise budget alone | 3.13 | 2.93 | 3.01 | 8 at ss |
-| model against transistors after a reference step of T/8 (%) | loop, transistor run with the step | 4.02 | 2412 (before the single-edge fit) | not run | 20 |
+### Benches outside the sign-off run
 
-The inject bench's probes after a lost one now start at the ring's phase before the pulses and run five cycles
-(doc/notes/inject-lock-probes.md). At tt on the present blocks its lock transients, which start with the reference
-high, find the receiver behind replica A stuck with trig_a high, so no pulse fires (doc/notes/inject-tt-start.md,
-listed as injection_start).
-
-The noise budget is an estimate from the impulse sensitivity of charge kicks in one transient and .noise at points of
-the cycle, shaped by the injection's measured correction; ngspice has no periodic noise analysis and its devices are
-silent in transient. Almost all of it is the current noise that the bias and fine DAC feed into the ring
-(doc/notes/noise-supply-current.md), and the injection path adds 1.2 to 1.5 ps an edge (doc/notes/noise-injection-path.md).
-doc/phase_noise.png shows the budget by source from its ss run.
-
-![Phase noise by source at ss](doc/phase_noise.png)
-
-The model's figures are from `signoff sim benches/blocks.toml model --corner C` on 2026-12-21, with the pull fitted
-from single edges on a free-running ring. The tt and ff runs were made on this release's blocks after the verification
-run, with a 100 ps bridge on the logic's clock, so that a decision no longer reaches the logic at the same instant as
-its clock (it had made every ff ramp lose lock, doc/notes/model-decision-clock-race.md), and with the trim's weighted
-bits. The ss figures are from the blocks before the reference buffer's sleep gate and before the clock bridge; on
-this release's blocks the ss run stopped at the fit's own check, the response missing its samples by 0.094 cycle rms
-(doc/notes/model-pull-fit-ss.md).
-
-Block benches (`make bench BENCH=NAME CORNER=C`, schematic blocks):
+These hold no row of the specification and run by hand (`make bench BENCH=NAME CORNER=C`, configuration
+benches/blocks.toml). Every figure is from the schematic blocks of earlier releases of the same circuits.
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | divider | clock to output at /8 (ps) | 525 | 697 | 408 |
-| divider | pol sample after the tap's rise (ps), aligner clocked from replica B | 365 | | |
 | buffer | delay, rise and fall into 20 fF (ps) | 202, 46, 41 | 256, 59, 54 | 154, 37, 33 |
 | detector | input-referred offset (ps) | -1.1 | 4.2 | -3.9 |
+| pulse | largest trim step, trim range (ps) | 2.51, 56.7 | 4.15, 95.9 | 1.53, 33.0 |
+| pulse | det_delay power (mW) | 0.561 | 0.468 | 0.723 |
+| skew | equal crossings of detector clock and divided edge, trim code | near 22 | near 20 | below 0 |
 
-The buffer and detector benches were not run again in this release; the phase buffer and bbpd are unchanged.
+`make bench BENCH=phases CORNER=C` writes the phases benches' starting states (benches/phases/), which the benches
+check against a key of the cells and deck, so a change in the ring, buffer or pulse path needs them written again.
+
+The noise budget is an estimate from the impulse sensitivity of charge kicks in one transient and .noise at points of
+the cycle, shaped by the injection's measured correction. Almost all of it is the current noise that the bias and fine
+DAC feed into the ring (doc/notes/noise-supply-current.md). doc/phase_noise.png shows the budget by source from an
+earlier ss run.
+
+![Phase noise by source at ss](doc/phase_noise.png)
 
 ## Sign-off
 
@@ -146,21 +130,23 @@ failed is on the pending list.
 
 ## Use
 
-On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, Yosys, Tcl, Python 3 with NumPy and
-the SKY130 kit under PDK_ROOT):
+On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, Verilator, OpenVAF, Yosys, Tcl, Python 3
+with NumPy and the SKY130 kit under PDK_ROOT):
 
 | Command | What it does |
 |---|---|
 | `make test` | the logic and measurement unit tests, then `signoff run` on each configuration (what CI runs) |
-| `make loop` | the loop bench at tt in its two-run form, transistor run and settling run, about 40 minutes of one core |
 | `make bench BENCH=osc CORNER=ss` | one bench at one corner, from the sign-off configuration or benches/blocks.toml |
-| `make loop-wrong` | the loop bench at tt started at the wrong-polarity lock point |
+| `make loop` | the loop bench at tt from power-up, then the settling run with det_delay on transistors, over an hour of one core |
+| `make loop-wrong` | the same, started at the wrong-polarity lock point |
 | `make loop-whole` | the settling run at tt with every block on transistors, about an hour |
 | `make dr2` | the transistor run at zero detuning with div_align delayed by 0.3, 1.0 and 2.0 ns |
 | `make plot-lock` | redraws doc/lock_transient.png from the lock.csv of `make loop-whole` (TRACE= names another) |
 | `make plot-noise` | redraws doc/phase_noise.png from a noise budget's table (NOISE_TABLE=) |
 
-`.ci/run` installs what the tests use (gnuplot-nox, Tcl), runs `make test` and prints its CPU and wall time.
+`.ci/run` installs what the tests use (gnuplot-nox, Tcl), runs `make test` and prints its CPU and wall time. The
+sign-off runs at most four simulations at once, because a time point of ngspice costs about half as much again when
+eight share the machine.
 
 ## Sources
 
@@ -175,28 +161,4 @@ the SKY130 kit under PDK_ROOT):
 | doc/ | design review, design notes, plots |
 | tests/ | measurement tests; tests/cases holds inputs the project wrote |
 
-## CPU budget
-
-CI must finish within 200 minutes of CPU, so that it also ends inside its 120 minutes on a 2-core machine. Logged CPU of
-one core a corner (user and system), from the runs above and the notes they name, on a loaded 8-core machine:
-
-| Bench | tt | ss | ff | In CI |
-|---|---|---|---|---|
-| osc | 151 s | 118 s | 206 s | yes |
-| dac_step | 81 s | 81 s | 87 s | yes |
-| loop, tuning, trim search and transistor run | 2024 s | 1531 s | 2191 s | yes |
-| standby, analog top asleep | 44 s | 44 s | 45 s | yes |
-| logic (once) | 182 s | | | yes |
-| ring (ring_core configuration) | 38 s | 36 s | 37 s | yes |
-| loop, transistor run with the T/8 step | 2534 s | 2181 s (before the single-edge fit) | not run | no |
-| loop, settling run | | 1281 s | | no |
-| standby, with the wakes | 962 s | 935 s | about 1400 s | no |
-| inject, both searches | 935 s (before the five-cycle entries) | 776 s | 1054 s | no |
-| phases, one of 16 samples, and the code search once a corner | 325 to 387 s, 141 to 189 s | 225 to 274 s | 400 to 562 s | no |
-| model, fits, ramps and standby run | 1075 s | 1060 s | 1169 s | no |
-| noise budget, inside the model bench at ss | 367 s | 422 to 454 s | 752 s | no |
-| skew, one case | 560 to 627 s | 559 s | 1163 s | no |
-
-.ci/run printed 2195 s of wall time and 6559 s of CPU (109 minutes, user and system) for the whole of CI, in a fresh
-clone of commit e743ea4 on this 8-core machine on 2026-12-21, with both configurations ending in SIGNOFF OPEN
-(isovane: 13 of 25 specification items passed). The commits after it change documents and a bench run outside CI.
+@CPU@
