@@ -87,7 +87,7 @@ figures are over the ten cycles before the step.
 At tt and ss the code of equal crossings lies beyond the trim's range, so the estimate ends at code 31 with the
 divided edge still late (the pending item trim_search). At ff the model's response after the step reaches 105 ps at
 the first pulse pair against 167 ps on transistors, so model agreement misses the specification's 20% there. The ff
-run took about 95 ms a time point against 47 ms at tt; the cause was not separated.
+run took about 95 ms a time point against 47 ms at tt, and most of the difference is its operating point (see Cost).
 
 ## Cost
 
@@ -103,3 +103,24 @@ CPU is user plus system time of every ngspice process, one thread each, on the s
 The transistor run simulates about 260 ns, of which 42 ns come before tracking. On the tt deck `option bypass=1`
 took the run from 790 to 541 s (the same deck before the merge), but it moved the second probe skew from 14.4 to
 7.1 ps, the mean skew from 7.4 to 15.0 ps and the spur from -38.3 to -41.2 dBc, so the decks do not take it.
+
+Most of the extra CPU at ff is spent before the first time point. The first 20 ns of the transistor decks of the
+runs in Figures were run again with `.option acct` (same decks, stop moved to 20 ns), two runs at once on the shared
+machine.
+
+| First 20 ns of the transistor deck | tt | ff |
+|---|---|---|
+| operating point (s) | 55 | 849 |
+| its Newton iterations | 567 | 7555 |
+| transient (s) | 47.7 | 69.8 |
+| time points (rejected) | 1304 (274) | 1352 (289) |
+| Newton iterations a time point | 4.5 | 5.0 |
+
+At ff the operating point with the snapshot's nodes held fails dynamic and true gmin stepping, and source stepping
+then finds it. The log shows the whole sequence twice before the first time point. The full ff run less the same
+849 s comes to about 46 ms a time point, against 44 ms at tt less 55 s, so the transient itself costs about the
+same at both corners.
+
+`.option gminsteps=0` (source stepping only) does not find the same start. At tt it flips the detector's latch
+(early, q and qb) and moves the divider's retime node c from 1.71 to 1.33 V in the operating point, and at ff the
+second pass fails source stepping and falls back to the transient operating point. The decks do not take it.
