@@ -121,6 +121,9 @@ then finds it. The log shows the whole sequence twice before the first time poin
 849 s comes to about 46 ms a time point, against 44 ms at tt less 55 s, so the transient itself costs about the
 same at both corners.
 
-`.option gminsteps=0` (source stepping only) does not find the same start. At tt it flips the detector's latch
-(early, q and qb) and moves the divider's retime node c from 1.71 to 1.33 V in the operating point, and at ff the
-second pass fails source stepping and falls back to the transient operating point. The decks do not take it.
+`.option gminsteps=0` (source stepping only) was tried on the same decks. At tt it found another operating point,
+with the detector's latch flipped (early, q and qb) and the divider's retime node c at 1.33 V instead of 1.71 V, and
+took 35 s against 64 s in a pair of runs to 30 ns. Over those 30 ns the ph0 crossings moved by under 0.01 ps and the
+first probe skew by 0.004 ps, because the aligner's restart and the detector clock overwrite both states. At ff the
+second pass failed source stepping and fell back to the transient operating point, which was still running after 10
+minutes of CPU, so the option saves nothing where the cost is. The decks keep the default gmin and source stepping.
