@@ -125,5 +125,6 @@ same at both corners.
 with the detector's latch flipped (early, q and qb) and the divider's retime node c at 1.33 V instead of 1.71 V, and
 took 35 s against 64 s in a pair of runs to 30 ns. Over those 30 ns the ph0 crossings moved by under 0.01 ps and the
 first probe skew by 0.004 ps, because the aligner's restart and the detector clock overwrite both states. At ff the
-second pass failed source stepping and fell back to the transient operating point, which was still running after 10
-minutes of CPU, so the option saves nothing where the cost is. The decks keep the default gmin and source stepping.
+second pass failed source stepping and fell back to the transient operating point, which had not finished after 875
+s of CPU (more than the default sequence's 849 s) when the run was stopped, so the option saves nothing where the
+cost is. The decks keep the default gmin and source stepping.
