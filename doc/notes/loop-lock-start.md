@@ -87,7 +87,7 @@ figures are over the ten cycles before the step.
 At tt and ss the code of equal crossings lies beyond the trim's range, so the estimate ends at code 31 with the
 divided edge still late (the pending item trim_search). At ff the model's response after the step reaches 105 ps at
 the first pulse pair against 167 ps on transistors, so model agreement misses the specification's 20% there. The ff
-run took about 95 ms a time point against 47 ms at tt; the cause was not separated.
+run took about 95 ms a time point against 47 ms at tt, and most of the difference is its operating point (see Cost).
 
 ## Cost
 
@@ -103,3 +103,28 @@ CPU is user plus system time of every ngspice process, one thread each, on the s
 The transistor run simulates about 260 ns, of which 42 ns come before tracking. On the tt deck `option bypass=1`
 took the run from 790 to 541 s (the same deck before the merge), but it moved the second probe skew from 14.4 to
 7.1 ps, the mean skew from 7.4 to 15.0 ps and the spur from -38.3 to -41.2 dBc, so the decks do not take it.
+
+Most of the extra CPU at ff is spent before the first time point. The first 20 ns of the transistor decks of the
+runs in Figures were run again with `.option acct` (same decks, stop moved to 20 ns), two runs at once on the shared
+machine.
+
+| First 20 ns of the transistor deck | tt | ff |
+|---|---|---|
+| operating point (s) | 55 | 849 |
+| its Newton iterations | 567 | 7555 |
+| transient (s) | 47.7 | 69.8 |
+| time points (rejected) | 1304 (274) | 1352 (289) |
+| Newton iterations a time point | 4.5 | 5.0 |
+
+At ff the operating point with the snapshot's nodes held fails dynamic and true gmin stepping, and source stepping
+then finds it. The log shows the whole sequence twice before the first time point. The full ff run less the same
+849 s comes to about 46 ms a time point, against 44 ms at tt less 55 s, so the transient itself costs about the
+same at both corners.
+
+`.option gminsteps=0` (source stepping only) was tried on the same decks. At tt it found another operating point,
+with the detector's latch flipped (early, q and qb) and the divider's retime node c at 1.33 V instead of 1.71 V, and
+took 35 s against 64 s in a pair of runs to 30 ns. Over those 30 ns the ph0 crossings moved by under 0.01 ps and the
+first probe skew by 0.004 ps, because the aligner's restart and the detector clock overwrite both states. At ff the
+second pass failed source stepping and fell back to the transient operating point, which had not finished after 875
+s of CPU (more than the default sequence's 849 s) when the run was stopped, so the option saves nothing where the
+cost is. The decks keep the default gmin and source stepping.
