@@ -161,4 +161,29 @@ eight share the machine.
 | doc/ | design review, design notes, plots |
 | tests/ | measurement tests; tests/cases holds inputs the project wrote |
 
-@CPU@
+## CPU budget
+
+CI must finish within 200 minutes of CPU, so that it also ends inside its 120 minutes on a 2-core machine. The table
+gives each bench's share a corner from the architecture's budget and its logged CPU of one core (user and system) from
+the runs named in the results, each made with eight to twelve other runs on the 8-core machine:
+
+| Bench | Share a corner | tt | ss | ff |
+|---|---|---|---|---|
+| osc | 3 min | 151 s | 118 s | 206 s |
+| dac_step | 1.5 min | 81 s | 81 s | 87 s |
+| loop, tuning and the transistor run with the step | 14 min | 1067 s | 751 s | 2065 s |
+| model, fits, ramps and relock | 10 min | 718 s | 759 s | 952 s |
+| noise budget, inside the model bench at ss | 5 min once | | 382 s | |
+| inject | 6 min | 254 s | 192 s | 324 s |
+| phases, 16 samples | 10 min | 16 x 65 s | 16 x 51 to 57 s | 16 x 64 to 65 s |
+| phases_low, 4 samples | 3 min | 4 x 99 to 113 s | 4 x 119 to 155 s | 4 x 100 to 139 s |
+| phases_systematic | | 242 s | 244 s | 246 s |
+| standby, asleep and wakes | 3 min | 375 s | 324 s | 486 s |
+| ring (ring_core configuration) | 0.6 min | 38 s | 36 s | 37 s |
+| logic (once) | 4 min | 253 s | | |
+
+The loop bench's ff run spends about 849 s of its transistor run in the operating point, where gmin stepping fails
+twice before source stepping finds it (doc/notes/loop-lock-start.md). A shorter tail after the last pulse saved about
+1% of the phases benches' points and is not applied.
+
+@CI@
