@@ -317,8 +317,8 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
      - The settling run's oscillator and divider are the model's phase-domain ring fitted at the corner, every other
        block transistors; the transistor run starts in lock and carries the T/8 step.
      - loop bench in the sign-off run at tt, ss and ff: the transistor run starts in lock from the tuning run's
-       snapshot and carries the T/8 step (model error 9.38% at tt, 39.47% at ff, no figure at ss; listed,
-       model_agreement). The settling run with the phase-domain ring is not built, so lock_cycles is not printed; open
+       snapshot and carries the T/8 step (model error 9.38, 17.69 and 11.03% at tt, ss and ff, the last two after
+       the model's ss fit repair). The settling run with the phase-domain ring is not built, so lock_cycles is not printed; open
        and listed (lock_typical, lock_corners).
    * - DR28
      - A 3% step of the ring's frequency, just beyond the lock range, was declared lost after 185 cycles.

@@ -31,8 +31,9 @@ it. No block is drawn yet, so every transistor figure below is from the schemati
 Every row of the specification except the logic's flow rows is measured by the sign-off run, on the schematic blocks
 with estimated wire loads, or on the model where the row says so. The figures below are from each bench run alone with
 `signoff sim signoff/isovane.toml BENCH --corner C` on 2026-12-21 on the benches of this release, before they were
-merged (the model and noise budget on the merged logic). Rows not met are listed with their reasons in
-`signoff/pending`, which CI prints.
+merged (the model and noise budget on the merged logic). The loop bench's ss and ff figures and the logic bench's are
+from runs of the merged tree, after the model's repair of its ss fit check, which also moved the ff step comparison
+from 39.47 to 11.03%. Rows not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -51,7 +52,7 @@ merged (the model and noise budget on the merged logic). Rows not met are listed
 | count and sign of the correction, ten locked cycles | loop, transistor run | 8.0006, 9 of 9 | 7.9997, 8 of 9 | 7.9986, 8 of 8 | |
 | reference spur on ph0 (dBc) | loop, transistor run | -38.44 | -34.26 | -54.59 | -32 |
 | supply power of the analog blocks (mW) | loop, transistor run | 9.259 | 7.613 | 11.522 | 12 at tt |
-| model against transistors after a T/8 reference step (%) | loop, transistor run and model | 9.38 | no figure | 39.47 | 20 |
+| model against transistors after a T/8 reference step (%) | loop, transistor run and model | 9.38 | 17.69 | 11.03 | 20 |
 | reference cycles to lock, held 100 cycles | loop, settling run | not built | not built | not built | 100 |
 | residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.075 | 0.354 | 0.086 | 0.75 |
 | cycles to lock after 1 ms asleep and 10 C, worst of +10 and -10 C | model | 48 | 62 | 48 | 50 |

@@ -84,9 +84,12 @@ figures are over the ten cycles before the step.
 | power (mW) | 9.259 | 7.613 | 11.522 |
 | model error after the T/8 step (%) | 9.38 | not run (pull fit) | 39.47 |
 
+On the merged tree, after the model's repair of its ss fit check (doc/notes/model-pull-fit-ss.md), the same bench gave
+17.69% at ss and 11.03% at ff, with the same count, trim, mean skew, spur and power at both corners.
+
 At tt and ss the code of equal crossings lies beyond the trim's range, so the estimate ends at code 31 with the
-divided edge still late (the pending item trim_search). At ff the model's response after the step reaches 105 ps at
-the first pulse pair against 167 ps on transistors, so model agreement misses the specification's 20% there. The ff
+divided edge still late (the pending item trim_search). Before the model's ss fit repair, the model's response at ff
+reached 105 ps at the first pulse pair against 167 ps on transistors (39.47%). The ff
 run took about 95 ms a time point against 47 ms at tt, and most of the difference is its operating point (see Cost).
 
 ## Cost
