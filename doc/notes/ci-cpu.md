@@ -1,0 +1,36 @@
+# CI's CPU against its cap
+
+CI must finish within 200 minutes of CPU, so that it also ends inside its 120 minutes on a 2-core machine. With every
+bench that holds a row of the specification in the sign-off run, the benches' logged CPU adds up to about 250 minutes
+on this 8-core machine, each bench timed with eight to twelve other runs beside it.
+
+| Bench | Minutes of CPU, three corners |
+|---|---|
+| loop, tuning and the transistor run with the step | 65 |
+| phases, 16 samples at 800 MHz | 49 |
+| model, with the noise budget at ss | 47 |
+| phases_low, 4 samples at 700 and 600 MHz | 24 |
+| standby, asleep and wakes | 20 |
+| inject | 13 |
+| phases_systematic | 12 |
+| osc | 8 |
+| dac_step, logic, ring and the unit tests | 11 |
+
+## Attempts
+
+1. Each bench was cut to the blocks its rows name, a start near steady state and the fewest cycles that decide the
+   figure: the loop's transistor run starts in lock from a snapshot of the free ring (1531 to 2191 s before, with the
+   step outside CI), the inject bench takes its phase response from one free-running transient (776 to 1054 s before),
+   the phases benches start from keyed presets with no code search (225 to 562 s a sample before, plus a search), the
+   model runs its logic on Verilator (1075 to 1482 s before), and the standby wakes run the blocks each figure names
+   (935 to 1400 s before).
+2. The two largest were timed again part by part. The loop's ff run spends about 849 s of its transistor run in the
+   operating point, where gmin stepping fails twice before source stepping finds it; skipping gmin stepping found
+   another operating point at tt and did not finish sooner at ff, so it was not kept. In the phases benches nearly all
+   of a sample is the transient that decides its figures; stopping 1.6 ring periods after the last pulse saved about 1%
+   of the points and was not applied.
+3. The sign-off run holds at most four simulations at once, because a time point of ngspice costs about half as much
+   again when eight runs share the machine.
+
+The README's budget table gives each bench's figures and CI's own total. What remains is the bench time itself: the
+loop's ff operating point, the second lock state and 10 ps step of the phases benches, and the model's fits.
