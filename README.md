@@ -187,4 +187,6 @@ The loop bench's ff run spends about 849 s of its transistor run in the operatin
 twice before source stepping finds it (doc/notes/loop-lock-start.md). A shorter tail after the last pulse saved about
 1% of the phases benches' points and is not applied.
 
-@CI@
+The benches add up to about 250 minutes of CPU on three corners against the cap of 200, listed as ci_cpu with its
+three attempts (doc/notes/ci-cpu.md). The verification run of this release, .ci/run in a fresh clone with an empty
+HOME, was still running when this table was written, so its CPU and verdict are not given here.
