@@ -3,34 +3,7 @@
 module test_calibration;
 
     `include "checks.svh"
-
-    logic       ref_clk = 1'b0;
-    logic       rst_n;
-    logic       early = 1'b0;
-    logic       pol = 1'b1;
-    logic       div_out = 1'b0;
-    logic       sleep_req = 1'b0;
-    logic       wr = 1'b0;
-    logic [3:0] addr = 4'd8;
-    logic [7:0] wdata = 8'd0;
-    logic       use_presets = 1'b0;
-    logic [4:0] band_preset = 5'd0;
-    logic [9:0] fine_preset = 10'd0;
-    logic [4:0] trim_preset = 5'd0;
-    logic [1:0] ratio_preset = 2'b10;
-    logic       trim_search = 1'b0;
-    logic [4:0] band;
-    logic [9:0] fine;
-    logic       inj_en;
-    logic       inj2_en;
-    logic [1:0] div_sel;
-    logic       div_invert;
-    logic       div_align;
-    logic [4:0] det_trim;
-    logic       sleep;
-    logic       lock;
-    logic       cal_fail;
-    logic [7:0] rdata;
+    `include "logic_harness.svh"
 
     // code-domain ring: frequency from the codes, locked to N x 100 MHz when injected within 1.5%
     real        top_hz = 1.5e9;
@@ -45,10 +18,6 @@ module test_calibration;
     // a ring running fast by bias during the counts of bits 2 and 1 only
     real        bias = 1.0;
     int         searched = -1;
-
-    isovane_logic dut (.*);
-
-    always #5 ref_clk = !ref_clk;
 
     function automatic real ratio_of(input logic [1:0] code);
         return code == 2'b00 ? 6.0 : code == 2'b01 ? 7.0 : 8.0;
@@ -192,6 +161,9 @@ module test_calibration;
         int   inject_seen;
         int   wake_lock;
         int   recalibrations;
+
+        set_inputs(4'd8, 1'b0, 5'd0, 10'd0, 5'd0, 2'b10);
+        {early, pol} = 2'b01;
 
         // cold starts at the three ratios
         cold_start(2'b10);

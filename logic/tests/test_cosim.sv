@@ -113,12 +113,12 @@ module test_cosim;
               field(from_logic, 20, 5) < 21);
 
         // div_out bit 4 clocks the edge counter
-        counted = dut.logic_top.counter.binary;
+        counted = dut.nodes.logic_top.counter.binary;
         repeat (5) begin
             #700 to_logic[4] = 1'b1;
             #700 to_logic[4] = 1'b0;
         end
-        counted = dut.logic_top.counter.binary - counted;
+        counted = dut.nodes.logic_top.counter.binary - counted;
         check($sformatf("div_out bit 4 clocks the counter (%0d edges of 5)", counted), counted == 13'd5);
         summary();
     end

@@ -90,28 +90,18 @@ module test_counter;
               taken == counted + 1 && cycles == 14'(counted) && edges >= 14'(low) && edges <= 14'(high));
     endtask
 
-    // slip watch from the next falling edge; returns the first cycle with slip high, or -1
-    task automatic watch_for(input int cycles, output int slipped);
-        slipped = -1;
-        @(negedge ref_clk) watch = 1'b1;
-        for (int i = 0; i < cycles; i++) begin
-            @(negedge ref_clk);
-            if (slip === 1'b1 && slipped < 0)
-                slipped = i;
-        end
-        watch = 1'b0;
-        repeat (2) @(negedge ref_clk);
-    endtask
-
-    // an added (+1) or left-out (-1) edge at each listed cycle of a watch
-    task automatic watch_events(input int cycles, input int first_at, input int first_sign, input int second_at,
-                                input int second_sign, output int slipped);
+    // slip watch from the next falling edge, which returns the first cycle with slip high or -1. At two of its
+    // cycles the divided clock gains (+1) or loses (-1) an edge and steps its phase by the given ns.
+    task automatic watch_disturbed(input int cycles, input int first_at, input int first_edges, input real first_step,
+                                   input int second_at, input int second_edges, input real second_step,
+                                   output int slipped);
         slipped = -1;
         @(negedge ref_clk) watch = 1'b1;
         for (int i = 0; i < cycles; i++) begin
             if (i == first_at || i == second_at) begin
-                adding = (i == first_at ? first_sign : second_sign) > 0;
-                dropping = (i == first_at ? first_sign : second_sign) < 0;
+                adding = (i == first_at ? first_edges : second_edges) > 0;
+                dropping = (i == first_at ? first_edges : second_edges) < 0;
+                next_rise += i == first_at ? first_step : second_step;
             end
             @(negedge ref_clk);
             if (slip === 1'b1 && slipped < 0)
@@ -121,22 +111,18 @@ module test_counter;
         repeat (2) @(negedge ref_clk);
     endtask
 
-    // phase steps of the divided edge, in ns, at two cycles of a watch
+    task automatic watch_for(input int cycles, output int slipped);
+        watch_disturbed(cycles, -1, 0, 0.0, -1, 0, 0.0, slipped);
+    endtask
+
+    task automatic watch_events(input int cycles, input int first_at, input int first_sign, input int second_at,
+                                input int second_sign, output int slipped);
+        watch_disturbed(cycles, first_at, first_sign, 0.0, second_at, second_sign, 0.0, slipped);
+    endtask
+
     task automatic watch_steps(input int cycles, input int first_at, input real first_step, input int second_at,
                                input real second_step, output int slipped);
-        slipped = -1;
-        @(negedge ref_clk) watch = 1'b1;
-        for (int i = 0; i < cycles; i++) begin
-            if (i == first_at)
-                next_rise += first_step;
-            if (i == second_at)
-                next_rise += second_step;
-            @(negedge ref_clk);
-            if (slip === 1'b1 && slipped < 0)
-                slipped = i;
-        end
-        watch = 1'b0;
-        repeat (2) @(negedge ref_clk);
+        watch_disturbed(cycles, first_at, 0, first_step, second_at, 0, second_step, slipped);
     endtask
 
     // edges offset ns after the rising reference edge, then the given period
@@ -147,6 +133,17 @@ module test_counter;
         next_rise = 10.0 * $ceil($realtime / 10.0) + 5.0 + offset;
         repeat (3) @(negedge ref_clk);
         div_period = period;
+    endtask
+
+    // a watch of edges locked at offset, then run at period with jitter. The first slip must come from cycle
+    // earliest to latest, or never for -1, and format prints it.
+    task automatic expect_slip(input string format, input real period, input real offset, input real jitter,
+                               input int cycles, input int earliest, input int latest);
+        int slipped;
+        lock_edges(period, offset);
+        div_jitter = jitter;
+        watch_for(cycles, slipped);
+        check($sformatf(format, slipped), slipped >= earliest && slipped <= latest);
     endtask
 
     initial begin
@@ -197,26 +194,13 @@ module test_counter;
         expect_window("after wraps, 3.5 times the target", 3.5, 2'd1, 256, 895, 897);
 
         // slip watch on target, the divided edge on either sampling edge or between them
-        lock_edges(10.0, 0.0);
-        watch_for(600, slipped);
-        check($sformatf("slip: none on target, edges on the rising edge (%0d)", slipped), slipped < 0);
-        lock_edges(10.0, 5.0);
-        watch_for(600, slipped);
-        check($sformatf("slip: none on target, edges on the falling edge (%0d)", slipped), slipped < 0);
-        lock_edges(10.0, 6.0);
-        watch_for(600, slipped);
-        check($sformatf("slip: none on target, edges 1 ns after the falling edge (%0d)", slipped), slipped < 0);
+        expect_slip("slip: none on target, edges on the rising edge (%0d)", 10.0, 0.0, 0.0, 600, -1, -1);
+        expect_slip("slip: none on target, edges on the falling edge (%0d)", 10.0, 5.0, 0.0, 600, -1, -1);
+        expect_slip("slip: none on target, edges 1 ns after the falling edge (%0d)", 10.0, 6.0, 0.0, 600, -1, -1);
 
         // edges jittered about one sampling edge, where that sampler can gain or lose one at each end
-        lock_edges(10.0, 0.0);
-        div_jitter = 0.3;
-        watch_for(2000, slipped);
-        check($sformatf("slip: none with edges jittered about the rising edge (%0d)", slipped), slipped < 0);
-        lock_edges(10.0, 5.0);
-        div_jitter = 0.3;
-        watch_for(2000, slipped);
-        check($sformatf("slip: none with edges jittered about the falling edge (%0d)", slipped), slipped < 0);
-        div_jitter = 0.0;
+        expect_slip("slip: none with edges jittered about the rising edge (%0d)", 10.0, 0.0, 0.3, 2000, -1, -1);
+        expect_slip("slip: none with edges jittered about the falling edge (%0d)", 10.0, 5.0, 0.3, 2000, -1, -1);
 
         // a whole divided cycle is read by both samplers
         lock_edges(10.0, 2.0);
@@ -245,32 +229,16 @@ module test_counter;
 
         // A ring slipping steadily is caught once its edge has crossed both sampling edges, so after
         // half a divided cycle at best and one at worst.
-        lock_edges(10.0 / 1.02, 0.2);
-        watch_for(300, slipped);
-        check($sformatf("slip: ring 2%% fast from the rising edge caught at cycle %0d", slipped),
-              slipped >= 24 && slipped <= 28);
-        lock_edges(10.0 / 0.98, 0.2);
-        watch_for(300, slipped);
-        check($sformatf("slip: ring 2%% slow from the rising edge caught at cycle %0d", slipped),
-              slipped >= 48 && slipped <= 52);
-        lock_edges(10.0 / 1.02, 6.0);
-        watch_for(300, slipped);
-        check($sformatf("slip: ring 2%% fast from the falling edge caught at cycle %0d", slipped),
-              slipped >= 28 && slipped <= 32);
-        lock_edges(10.0 / 0.98, 6.0);
-        watch_for(300, slipped);
-        check($sformatf("slip: ring 2%% slow from the falling edge caught at cycle %0d", slipped),
-              slipped >= 43 && slipped <= 47);
-        lock_edges(10.0 / 1.05, 0.2);
-        watch_for(300, slipped);
-        check($sformatf("slip: ring 5%% fast caught at cycle %0d", slipped), slipped >= 9 && slipped <= 13);
-        lock_edges(10.0 / 1.005, 0.2);
-        watch_for(300, slipped);
-        check($sformatf("slip: ring 0.5%% fast caught at cycle %0d", slipped), slipped >= 102 && slipped <= 106);
-        lock_edges(10.0 / 1.002, 0.2);
-        watch_for(600, slipped);
-        check($sformatf("slip: ring 0.2%% fast, half a cycle in 250 cycles, beyond three windows (%0d)", slipped),
-              slipped < 0);
+        expect_slip("slip: ring 2%% fast from the rising edge caught at cycle %0d", 10.0 / 1.02, 0.2, 0.0, 300, 24, 28);
+        expect_slip("slip: ring 2%% slow from the rising edge caught at cycle %0d", 10.0 / 0.98, 0.2, 0.0, 300, 48, 52);
+        expect_slip("slip: ring 2%% fast from the falling edge caught at cycle %0d", 10.0 / 1.02, 6.0,
+                    0.0, 300, 28, 32);
+        expect_slip("slip: ring 2%% slow from the falling edge caught at cycle %0d", 10.0 / 0.98, 6.0,
+                    0.0, 300, 43, 47);
+        expect_slip("slip: ring 5%% fast caught at cycle %0d", 10.0 / 1.05, 0.2, 0.0, 300, 9, 13);
+        expect_slip("slip: ring 0.5%% fast caught at cycle %0d", 10.0 / 1.005, 0.2, 0.0, 300, 102, 106);
+        expect_slip("slip: ring 0.2%% fast, half a cycle in 250 cycles, beyond three windows (%0d)", 10.0 / 1.002, 0.2,
+                    0.0, 600, -1, -1);
         div_running = 1'b0;
         watch_for(20, slipped);
         check($sformatf("slip: stopped div_out caught at cycle %0d", slipped), slipped >= 0 && slipped <= 3);

@@ -3,38 +3,7 @@
 module test_reset;
 
     `include "checks.svh"
-
-    logic       ref_clk = 1'b0;
-    logic       rst_n;
-    logic       early;
-    logic       pol;
-    logic       div_out;
-    logic       sleep_req;
-    logic       wr;
-    logic [3:0] addr;
-    logic [7:0] wdata;
-    logic       use_presets;
-    logic [4:0] band_preset;
-    logic [9:0] fine_preset;
-    logic [4:0] trim_preset;
-    logic [1:0] ratio_preset;
-    logic       trim_search;
-    logic [4:0] band;
-    logic [9:0] fine;
-    logic       inj_en;
-    logic       inj2_en;
-    logic [1:0] div_sel;
-    logic       div_invert;
-    logic       div_align;
-    logic [4:0] det_trim;
-    logic       sleep;
-    logic       lock;
-    logic       cal_fail;
-    logic [7:0] rdata;
-
-    isovane_logic dut (.*);
-
-    always #5 ref_clk = !ref_clk;
+    `include "logic_harness.svh"
 
     // names of the outputs holding an x or z bit, as ", unknown: band fine"
     // most unknown outputs over some cycles, toggling the detector or the divided clock

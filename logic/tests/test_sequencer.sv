@@ -6,33 +6,8 @@ module test_sequencer;
 
     localparam int CYCLES = 400;
 
-    logic       ref_clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       early = 1'b1;
-    logic       pol = 1'b0;
-    logic       div_out = 1'b0;
-    logic       sleep_req = 1'b0;
-    logic       wr = 1'b0;
-    logic [3:0] addr = 4'd0;
-    logic [7:0] wdata = 8'd0;
-    logic       use_presets = 1'b1;
-    logic       trim_search = 1'b0;
-    logic [4:0] band_preset = 5'd22;
-    logic [9:0] fine_preset = 10'd600;
-    logic [4:0] trim_preset = 5'd21;
-    logic [1:0] ratio_preset = 2'b01;
-    logic [4:0] band;
-    logic [9:0] fine;
-    logic       inj_en;
-    logic       inj2_en;
-    logic [1:0] div_sel;
-    logic       div_invert;
-    logic       div_align;
-    logic [4:0] det_trim;
-    logic       sleep;
-    logic       lock;
-    logic       cal_fail;
-    logic [7:0] rdata;
+    `include "logic_harness.svh"
+    `include "cycle_records.svh"
 
     // code-domain loop: the ring is fast when the fine code is above the target
     bit         loop_closed = 1'b0;
@@ -41,31 +16,14 @@ module test_sequencer;
     int         jump_target;
     logic       jump_pol;
 
-    // per-cycle record, cycle 0 is the first edge after reset release
-    logic [9:0] fine_at [CYCLES];
     logic [4:0] band_at [CYCLES];
-    logic [CYCLES-1:0] inj_at;
-    logic [CYCLES-1:0] align_at;
-    logic [CYCLES-1:0] invert_at;
-    logic [CYCLES-1:0] track_at;
-    logic [CYCLES-1:0] lock_at;
     bit         quiet_outputs;
-    int         cycle;
-
-    isovane_logic dut (.*);
-
-    always #5 ref_clk = !ref_clk;
 
     always @(posedge ref_clk) begin
         #1;
         if (rst_n && cycle < CYCLES) begin
-            fine_at[cycle] = fine;
+            record_cycle();
             band_at[cycle] = band;
-            inj_at[cycle] = inj_en;
-            align_at[cycle] = div_align;
-            invert_at[cycle] = div_invert;
-            track_at[cycle] = dut.sequencer.track;
-            lock_at[cycle] = lock;
             quiet_outputs &= inj2_en === inj_en && sleep === 1'b0 && cal_fail === 1'b0;
             cycle++;
         end
@@ -78,29 +36,9 @@ module test_sequencer;
     end
 
     task automatic run(input int cycles);
-        rst_n = 1'b0;
-        cycle = 0;
         quiet_outputs = 1'b1;
-        repeat (2) @(posedge ref_clk);
-        #2;
-        rst_n = 1'b1;
-        repeat (cycles) @(posedge ref_clk);
-        #2;
+        restart(cycles);
     endtask
-
-    function automatic int first_rise(input logic [CYCLES-1:0] trace, input int from);
-        for (int i = from; i < CYCLES; i++)
-            if (trace[i] === 1'b1)
-                return i;
-        return -1;
-    endfunction
-
-    function automatic int first_fall(input logic [CYCLES-1:0] trace, input int from);
-        for (int i = from; i < CYCLES; i++)
-            if (trace[i] === 1'b0)
-                return i;
-        return -1;
-    endfunction
 
     // order of one start with the ring held fast
     task automatic check_order(input logic pol_value);
@@ -154,6 +92,8 @@ module test_sequencer;
         int  realigned;
         int  relocked;
         bit  ok;
+
+        set_inputs(4'd0, 1'b1, 5'd22, 10'd600, 5'd21, 2'b01);
 
         // order, both polarities
         check_order(1'b0);

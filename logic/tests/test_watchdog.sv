@@ -6,33 +6,8 @@ module test_watchdog;
 
     localparam int CYCLES = 700;
 
-    logic       ref_clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       early = 1'b1;
-    logic       pol = 1'b0;
-    logic       div_out = 1'b0;
-    logic       sleep_req = 1'b0;
-    logic       wr = 1'b0;
-    logic [3:0] addr = 4'd14;
-    logic [7:0] wdata = 8'd0;
-    logic       use_presets = 1'b1;
-    logic       trim_search = 1'b0;
-    logic [4:0] band_preset = 5'd18;
-    logic [9:0] fine_preset = 10'd600;
-    logic [4:0] trim_preset = 5'd16;
-    logic [1:0] ratio_preset = 2'b10;
-    logic [4:0] band;
-    logic [9:0] fine;
-    logic       inj_en;
-    logic       inj2_en;
-    logic [1:0] div_sel;
-    logic       div_invert;
-    logic       div_align;
-    logic [4:0] det_trim;
-    logic       sleep;
-    logic       lock;
-    logic       cal_fail;
-    logic [7:0] rdata;
+    `include "logic_harness.svh"
+    `include "cycle_records.svh"
 
     // decisions: a code-domain loop around target, or a fixed pattern of runs
     typedef enum {LOOP, STUCK_EARLY, STUCK_LATE, RUNS} decisions_t;
@@ -46,28 +21,12 @@ module test_watchdog;
     int         pol_steady = 0;
     int         injected_for = 0;
 
-    logic [9:0] fine_at [CYCLES];
-    logic [CYCLES-1:0] inj_at;
-    logic [CYCLES-1:0] align_at;
-    logic [CYCLES-1:0] invert_at;
-    logic [CYCLES-1:0] track_at;
-    logic [CYCLES-1:0] lock_at;
     logic [CYCLES-1:0] sleep_at;
-    int         cycle;
-
-    isovane_logic dut (.*);
-
-    always #5 ref_clk = !ref_clk;
 
     always @(posedge ref_clk) begin
         #1;
         if (rst_n && cycle < CYCLES) begin
-            fine_at[cycle] = fine;
-            inj_at[cycle] = inj_en;
-            align_at[cycle] = div_align;
-            invert_at[cycle] = div_invert;
-            track_at[cycle] = dut.sequencer.track;
-            lock_at[cycle] = lock;
+            record_cycle();
             sleep_at[cycle] = sleep;
             cycle++;
         end
@@ -83,29 +42,9 @@ module test_watchdog;
     end
 
     task automatic run(input int cycles);
-        rst_n = 1'b0;
-        cycle = 0;
         target = 600.0;
-        repeat (2) @(posedge ref_clk);
-        #2;
-        rst_n = 1'b1;
-        repeat (cycles) @(posedge ref_clk);
-        #2;
+        restart(cycles);
     endtask
-
-    function automatic int first_rise(input logic [CYCLES-1:0] trace, input int from);
-        for (int i = from; i < CYCLES; i++)
-            if (trace[i] === 1'b1)
-                return i;
-        return -1;
-    endfunction
-
-    function automatic int first_fall(input logic [CYCLES-1:0] trace, input int from);
-        for (int i = from; i < CYCLES; i++)
-            if (trace[i] === 1'b0)
-                return i;
-        return -1;
-    endfunction
 
     function automatic int offset(input logic [9:0] code, input logic [9:0] from);
         return code > from ? int'(code) - int'(from) : int'(from) - int'(code);
@@ -171,6 +110,8 @@ module test_watchdog;
         int woken;
         int far;
         bit ok;
+
+        set_inputs(4'd14, 1'b1, 5'd18, 10'd600, 5'd16, 2'b10);
 
         // pol, both values, held from the first pulse and slipping through the pull-in
         for (int value = 0; value < 2; value++) begin
