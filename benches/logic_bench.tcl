@@ -107,6 +107,12 @@ proc logicbench::expected_codes {parameters ratio} {
     return [list $band $fine]
 }
 
+# band and fine code at N = 8 as written to the override registers
+proc logicbench::override_codes {parameters} {
+    lassign [expected_codes $parameters 8] band fine
+    return [list $band [expr {round($fine)}]]
+}
+
 # The band windows resolve 0.8% (two edges in 256), so a band whose mid-scale frequency lies that
 # close to the target may go either way. The fine code is then judged in the band chosen.
 proc logicbench::band_acceptable {parameters band ratio} {
@@ -181,6 +187,12 @@ proc logicbench::register_inputs {writes read_addr} {
     return $inputs
 }
 
+# band and fine into the override registers, a byte a cycle from cycle first
+proc logicbench::code_writes {first band fine} {
+    return [list [list $first 2 $band] [list [expr {$first + 1}] 3 [expr {$fine & 255}]] \
+                [list [expr {$first + 2}] 4 [expr {$fine >> 8}]]]
+}
+
 # codes and flags into the trace file
 proc logicbench::trace_lines {file} {
     variable vdd
@@ -235,6 +247,13 @@ proc logicbench::simulate {folder built name parameters inputs stop {temperature
     return $data
 }
 
+# a run's times, flags, inj_en and lock, and its end
+proc logicbench::traces {data} {
+    set times [dict get $data time]
+    set flags [dict get $data flags]
+    return [list $times $flags [flag $flags inj_en] [flag $flags lock] [lindex $times end]]
+}
+
 # An equals sign in a check's name would read as a figure, so it is replaced.
 proc logicbench::check {name ok} {
     upvar 1 results results
@@ -246,6 +265,22 @@ proc logicbench::time_text {time} {
         return never
     }
     return [format "%.2f us" [expr {$time * 1e6}]]
+}
+
+# Lock lost within 130 cycles of a frequency step of percent, injection off for the recalibration, and lock
+# again to the end. Returns the time of the relock.
+proc logicbench::step_checks {times injected locked step_at end percent} {
+    variable cycle
+    upvar 1 results results
+    set lost [first $times $locked == 0 $step_at]
+    check "lock lost [expr {$lost < 0 ? "never" : "[expr {round(($lost - $step_at) / $cycle)}] cycles"}] after a $percent% step" \
+        [expr {$lost > 0 && $lost - $step_at <= 130 * $cycle}]
+    set off [first $times $injected == 0 $step_at]
+    check "injection off for the recalibration at [time_text $off]" [expr {$off > 0}]
+    set back [first $times $locked == 1 [expr {max($lost, $step_at)}]]
+    check "lock again [expr {$back < 0 ? "never" : "[expr {round(($back - $step_at) / $cycle)}] cycles after the step"}], held to the end" \
+        [expr {$lost > 0 && $back > $lost && [holds $times $locked == 1 $back $end]}]
+    return $back
 }
 
 # cold start by counting, the ratio written through the register port. With reset_at, reset is
@@ -267,13 +302,9 @@ proc logicbench::cold_start {folder built name ratio stop {reset_at 0}} {
             [expr {$reset_at + 30e-9}] 0 [expr {$reset_at + 30.1e-9}] 1.8)"
     }
     set data [simulate $folder $built $name $parameters $inputs $stop]
-    set times [dict get $data time]
+    lassign [traces $data] times flags injected locked end
     set begin [expr {max([lindex $times 0], $reset_at)}]
-    set flags [dict get $data flags]
-    set injected [flag $flags inj_en]
-    set locked [flag $flags lock]
     set failed [flag $flags cal_fail]
-    set end [lindex $times end]
     set results {}
 
     if {$reset_at > 0} {
@@ -313,15 +344,13 @@ proc logicbench::no_band {folder built name scale fine_low fine_high stop} {
     variable ring
     set parameters [dict merge $ring [dict create frequency_scale $scale temperature 27]]
     set data [simulate $folder $built $name $parameters [dict create use_presets 0] $stop]
-    set times [dict get $data time]
-    set flags [dict get $data flags]
-    set end [lindex $times end]
+    lassign [traces $data] times flags injected locked end
     set results {}
     set failed_at [first $times [flag $flags cal_fail] == 1 [lindex $times 0]]
     check "cal_fail at [time_text $failed_at]" [expr {$failed_at > 0}]
     check "cal_fail held to the end" [expr {$failed_at > 0 && [holds $times [flag $flags cal_fail] == 1 $failed_at $end]}]
-    check "injection never on" [holds $times [flag $flags inj_en] == 0 [lindex $times 0] $end]
-    check "no lock" [holds $times [flag $flags lock] == 0 [lindex $times 0] $end]
+    check "injection never on" [holds $times $injected == 0 [lindex $times 0] $end]
+    check "no lock" [holds $times $locked == 0 [lindex $times 0] $end]
     set band [sample $times [dict get $data band] $end]
     set fine [sample $times [dict get $data fine] $end]
     check "band $band, fine $fine, within $fine_low to $fine_high of band 0" \
@@ -336,16 +365,15 @@ proc logicbench::standby_step {folder built} {
     variable ring
     variable cycle
     set parameters [dict merge $ring {temp_linear 1e-3 temperature 27}]
-    lassign [expected_codes $parameters 8] band fine_real
-    set fine [expr {round($fine_real)}]
     set stepped [dict replace $parameters temperature 57]
-    lassign [expected_codes $stepped 8] band_after
+    lassign [override_codes $parameters] band fine
+    lassign [override_codes $stepped] band_after
 
     set sleeps {3e-6 4e-6 32 15e-6 16e-6 27}
     set release_at 26e-6
     set step_at 27e-6
-    set writes [list [list 3 2 $band] [list 4 3 [expr {$fine & 255}]] [list 5 4 [expr {$fine >> 8}]] [list 6 1 3] \
-                    [list 7 6 10] [list [expr {int($release_at / $cycle)}] 1 0]]
+    set writes [list {*}[code_writes 3 $band $fine] [list 6 1 3] [list 7 6 10] \
+                    [list [expr {int($release_at / $cycle)}] 1 0]]
     set request {0 0}
     set temperature {0 27}
     foreach {sleep_at wake_at celsius} $sleeps {
@@ -357,12 +385,8 @@ proc logicbench::standby_step {folder built} {
     set inputs [dict merge [dict create use_presets 0] [register_inputs $writes 8] \
                     [dict create sleep_req "pwl($request)"]]
     set data [simulate $folder $built standby $parameters $inputs 245u "pwl($temperature)"]
-    set times [dict get $data time]
-    set flags [dict get $data flags]
-    set injected [flag $flags inj_en]
-    set locked [flag $flags lock]
+    lassign [traces $data] times flags injected locked end
     set asleep [flag $flags sleep]
-    set end [lindex $times end]
     set results {}
 
     set on [first $times $injected == 1 [lindex $times 0]]
@@ -404,13 +428,7 @@ proc logicbench::standby_step {folder built} {
     }
 
     # frequency step
-    set lost [first $times $locked == 0 $step_at]
-    check "lock lost [expr {$lost < 0 ? "never" : "[expr {round(($lost - $step_at) / $cycle)}] cycles"}] after a 3% step" \
-        [expr {$lost > 0 && $lost - $step_at <= 130 * $cycle}]
-    set counting [first $times $injected == 0 $step_at]
-    check "injection off for the recalibration at [time_text $counting]" [expr {$counting > 0}]
-    set back [first $times $locked == 1 [expr {max($lost, $step_at)}]]
-    check "lock again at [time_text $back]" [expr {$lost > 0 && $back > $lost && [holds $times $locked == 1 $back $end]}]
+    step_checks $times $injected $locked $step_at $end 3
     set band_now [sample $times [dict get $data band] $end]
     check "band $band_now after the step, $band_after by exact count" [band_acceptable $stepped $band_now 8]
     return [list $results $data]
@@ -423,36 +441,22 @@ proc logicbench::step_case {folder built name celsius} {
     variable ring
     variable cycle
     set parameters [dict merge $ring {temp_linear 1e-3 temperature 27}]
-    lassign [expected_codes $parameters 8] band fine_real
-    set fine [expr {round($fine_real)}]
     set stepped [dict replace $parameters temperature [expr {27 + $celsius}]]
-    lassign [expected_codes $stepped 8] band_after fine_after_real
-    set fine_after [expr {round($fine_after_real)}]
+    lassign [override_codes $parameters] band fine
+    lassign [override_codes $stepped] band_after fine_after
     set step_at 4e-6
-    set writes [list [list 3 2 $band] [list 4 3 [expr {$fine & 255}]] [list 5 4 [expr {$fine >> 8}]] [list 6 1 3] \
-                    [list 200 2 $band_after] [list 201 3 [expr {$fine_after & 255}]] [list 202 4 [expr {$fine_after >> 8}]]]
+    set writes [list {*}[code_writes 3 $band $fine] [list 6 1 3] {*}[code_writes 200 $band_after $fine_after]]
     set inputs [dict merge [dict create use_presets 0] [register_inputs $writes 14]]
     set temperature "pwl(0 27 $step_at 27 [expr {$step_at + 1e-9}] [expr {27 + $celsius}])"
     set data [simulate $folder $built $name $parameters $inputs 7u $temperature]
-    set times [dict get $data time]
-    set flags [dict get $data flags]
-    set injected [flag $flags inj_en]
-    set locked [flag $flags lock]
-    set end [lindex $times end]
+    lassign [traces $data] times flags injected locked end
     set results {}
     set percent [expr {round(0.1 * $celsius)}]
 
     set lock_at [first $times $locked == 1 [lindex $times 0]]
     check "lock at [time_text $lock_at], held to the step" \
         [expr {$lock_at > 0 && $lock_at < $step_at - 1e-6 && [holds $times $locked == 1 $lock_at $step_at]}]
-    set lost [first $times $locked == 0 $step_at]
-    check "lock lost [expr {$lost < 0 ? "never" : "[expr {round(($lost - $step_at) / $cycle)}] cycles"}] after a $percent% step" \
-        [expr {$lost > 0 && $lost - $step_at <= 130 * $cycle}]
-    set off [first $times $injected == 0 $step_at]
-    check "injection off for the recalibration at [time_text $off]" [expr {$off > 0}]
-    set back [first $times $locked == 1 [expr {max($lost, $step_at)}]]
-    check "lock again [expr {$back < 0 ? "never" : "[expr {round(($back - $step_at) / $cycle)}] cycles after the step"}], held to the end" \
-        [expr {$lost > 0 && $back > $lost && [holds $times $locked == 1 $back $end]}]
+    set back [step_checks $times $injected $locked $step_at $end $percent]
     set codes [lmap trace {band fine} {sample $times [dict get $data $trace] [expr {max($back, $step_at)}]}]
     check "codes at the relock, band and fine $codes (registers $band_after $fine_after)" \
         [expr {[lindex $codes 0] == $band_after && abs([lindex $codes 1] - $fine_after) <= 64}]
@@ -474,19 +478,14 @@ proc logicbench::wrong_crossing {folder built name percent {sign 1}} {
     set fine [expr {round([fine_for $parameters $band 8 $percent])}]
     set delay_at 0.17e-6
     set half_period [expr {$sign * 1e9 / (2 * 8 * $fref)}]
-    set writes [list [list 3 0 0x02] [list 4 2 $band] [list 5 3 [expr {$fine & 255}]] [list 6 4 [expr {$fine >> 8}]] \
-                    [list 7 1 3]]
+    set writes [list [list 3 0 0x02] {*}[code_writes 4 $band $fine] [list 7 1 3]]
     set inputs [dict merge [dict create use_presets 0] [register_inputs $writes 14]]
     set delay "pwl(0 0 $delay_at 0 [expr {$delay_at + 1e-9}] $half_period)"
     set data [simulate $folder $built $name $parameters $inputs 5u 27 $delay]
-    set times [dict get $data time]
-    set flags [dict get $data flags]
-    set injected [flag $flags inj_en]
-    set locked [flag $flags lock]
+    lassign [traces $data] times flags injected locked end
     set aligned [flag $flags div_align]
     set inverted [flag $flags div_invert]
     set tap [flag $flags pol]
-    set end [lindex $times end]
     set results {}
 
     # pol is read by the logic a cycle ahead of div_align
