@@ -5,10 +5,8 @@
 // direction are declared alike and padded to the same width. The last input
 // and the last output are spare.
 module isovane_vlng (
-    input  wire [21:0] to_logic_first,
-    input  wire [21:0] to_logic_second,
-    output wire [18:0] from_logic_first,
-    output wire [18:0] from_logic_second
+    input  wire [21:0] to_logic_first, to_logic_second,
+    output wire [18:0] from_logic_first, from_logic_second
 );
 
     wire [0:43] inputs;
@@ -28,11 +26,9 @@ module isovane_vlng (
 
     assign outputs[37] = 1'b0;
 
-    isovane_cosim cosim (
-        .to_logic(inputs[0:31]),
-        .to_logic_upper(inputs[32:42]),
-        .from_logic(outputs[0:31]),
-        .from_logic_upper(outputs[32:36])
+    isovane_nodes nodes (
+        .inputs(inputs[0:42]),
+        .outputs(outputs[0:36])
     );
 
 endmodule
