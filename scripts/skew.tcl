@@ -1,8 +1,12 @@
+if {[namespace which model::circuit_trim_weights] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] model model.tcl]
+}
+
 namespace eval skew {
     variable fref 100e6
     variable trim_bits 5
-    # det_delay's trim loads in units, bit 0 first
-    variable trim_weights {1 2 4 7 14}
+    # det_delay's trim loads in units, bit 0 first, from its schematic as the model reads them
+    variable trim_weights [model::circuit_trim_weights [file join $model::circuits det_delay.spice]]
     # det_delay alone is timed at these codes during the tuning runs; 31 checks that the steps add up
     variable table_codes {0 1 2 4 8 16 31}
     variable start_code 16

@@ -71,6 +71,10 @@ test units-1.4 {every bit weighs at most one unit more than the bits below it, s
     set gaps
 } -result 0
 
+test units-1.5 {the weights are det_delay's trim capacitors, read by the model's own reader} -body {
+    list $skew::trim_weights [expr {$skew::trim_weights eq $model::trim_weights}]
+} -result {{1 2 4 7 14} 1}
+
 # trim table
 
 test fit-1.1 {a linear trim gives its step and no residual} -body {
