@@ -34,6 +34,7 @@ measure-tests:
 	tclsh tests/model.test
 	tclsh tests/spacing.test
 	tclsh tests/skew.test
+	tclsh tests/osc.test
 	tclsh tests/det_delay_copies.test
 	python3 tests/test_noise_budget.py
 	tclsh benches/dac_step.tcl test

@@ -550,9 +550,11 @@ while busy > 0
       let bit = bit+1
     end
 
-* the run ends about 0.15 cycle after the crossing it needs, as rise 1 comes
+* half-cycle read
+* The run ends about 0.15 cycle after the crossing it needs, as rise 1 comes
 * 0.2 cycle after the kick. A run that holds too few crossings is made again
-* over a wider span, so no measure looks past its end.
+* over a wider span, so no measure looks past its end. A run that starts with
+* s1p above s1n has lost the kick, so its crossings are not counted.
     let fm = 0
     let tries = 0
     while fm = 0
@@ -566,6 +568,10 @@ while busy > 0
       let falls = above[0,$&prev] gt above[1,$&last]
       let rise_count = mean(rises)*last
       let fall_count = mean(falls)*last
+      if above[0] > 0
+        let rise_count = 0
+        let fall_count = 0
+      end
       if run_end > 2.9
         if rise_count > 2.5
           meas tran t_a when v(s1p)=v(s1n) fall=2
