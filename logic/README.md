@@ -12,7 +12,9 @@ analog blocks to sleep and wakes them, and holds a small register block.
 | isovane_ftl.sv | isovane_ftl | frequency-tracking integrator driving the fine code |
 | isovane_lock.sv | isovane_lock | lock declaration and loss on the decisions |
 | isovane_registers.sv | isovane_registers | register port |
-| isovane_cosim.sv | isovane_cosim | ngspice d_cosim wrapper |
+| isovane_nodes.sv | isovane_nodes | d_cosim node map around isovane_logic |
+| isovane_cosim.sv | isovane_cosim | ngspice d_cosim wrapper for Icarus Verilog |
+| isovane_vlng.v | isovane_vlng | ngspice d_cosim wrapper for Verilator (the model bench) |
 
 ## Ports
 
@@ -199,7 +201,9 @@ iverilog -g2012 -s isovane_cosim -o build/logic/isovane_cosim.vvp logic/isovane_
 d_cosim (simulation="ivlng") maps its input list onto to_logic and its output list onto from_logic, node k to bit [k].
 ngspice's Icarus shim carries at most 32 bits a port, so each vector continues in a second port (to_logic_upper,
 bits 32 to 42, and from_logic_upper, bits 32 to 36); d_cosim fills the ports in order, so the node lists are unchanged.
-Fine bit 9 is the last node of each list, so every other node keeps the place it had with a nine-bit code.
+Fine bit 9 is the last node of each list, so every other node keeps the place it had with a nine-bit code. The node
+map below is isovane_nodes, which both wrappers instantiate. Each wrapper only packs its shim's ports, and the
+Verilator wrapper's packing is given in Behavioural model.
 
 | to_logic bit | Signal |
 |---|---|
@@ -255,7 +259,9 @@ tclsh logic/run_tests.tcl [build folder, default build/logic]
 ```
 
 compiles and runs every logic/tests/test_*.sv in Icarus, writes a log per test, and exits non-zero if a test fails or
-cannot be compiled or run. Each test prints PASS and FAIL lines and ends with `N passed, M failed`.
+cannot be compiled or run. Each test prints PASS and FAIL lines and ends with `N passed, M failed`. The tests of the
+whole logic include logic_harness.svh (its ports, left unknown until a test sets them, the clock and the instance), and
+those that record each cycle also include cycle_records.svh.
 
 | Test | Covers |
 |---|---|
