@@ -6,76 +6,46 @@ module isovane_nodes (
     output logic [0:36] outputs
 );
 
-    logic [3:0] addr;
-    logic [7:0] wdata;
-    logic [4:0] band_preset;
-    logic [9:0] fine_preset;
-    logic [4:0] trim_preset;
-    logic [1:0] ratio_preset;
-    logic [4:0] band;
-    logic [9:0] fine;
-    logic [1:0] div_sel;
-    logic [4:0] det_trim;
-    logic [7:0] rdata;
+    // node k on bit k, so that each bus lies least significant bit first
+    wire [42:0] input_nodes;
+    wire [36:0] output_nodes;
 
-    // buses, least significant bit first
-    for (genvar k = 0; k < 4; k++) begin : addr_bits
-        assign addr[k] = inputs[7 + k];
+    for (genvar k = 0; k < 43; k++) begin : input_order
+        assign input_nodes[k] = inputs[k];
     end
-    for (genvar k = 0; k < 8; k++) begin : data_bits
-        assign wdata[k] = inputs[11 + k];
-        assign outputs[28 + k] = rdata[k];
-    end
-    for (genvar k = 0; k < 5; k++) begin : band_bits
-        assign band_preset[k] = inputs[20 + k];
-        assign outputs[k] = band[k];
-    end
-    for (genvar k = 0; k < 9; k++) begin : fine_bits
-        assign fine_preset[k] = inputs[25 + k];
-        assign outputs[5 + k] = fine[k];
+    for (genvar k = 0; k < 37; k++) begin : output_order
+        assign outputs[k] = output_nodes[k];
     end
 
-    // fine bit 9 sits at the end of each vector, so every other node keeps its place
-    assign fine_preset[9] = inputs[42];
-    assign outputs[36] = fine[9];
-
-    for (genvar k = 0; k < 5; k++) begin : trim_bits
-        assign trim_preset[k] = inputs[34 + k];
-        assign outputs[20 + k] = det_trim[k];
-    end
-    for (genvar k = 0; k < 2; k++) begin : ratio_bits
-        assign ratio_preset[k] = inputs[39 + k];
-        assign outputs[16 + k] = div_sel[k];
-    end
-
+    // fine bit 9 sits at the end of each list, so every other node keeps its place
     isovane_logic logic_top (
-        .ref_clk(inputs[0]),
-        .rst_n(inputs[1]),
-        .early(inputs[2]),
-        .pol(inputs[3]),
-        .div_out(inputs[4]),
-        .sleep_req(inputs[5]),
-        .wr(inputs[6]),
-        .addr,
-        .wdata,
-        .use_presets(inputs[19]),
-        .band_preset,
-        .fine_preset,
-        .trim_preset,
-        .ratio_preset,
-        .trim_search(inputs[41]),
-        .band,
-        .fine,
-        .inj_en(outputs[14]),
-        .inj2_en(outputs[15]),
-        .div_sel,
-        .div_invert(outputs[18]),
-        .div_align(outputs[19]),
-        .det_trim,
-        .sleep(outputs[25]),
-        .lock(outputs[26]),
-        .cal_fail(outputs[27]),
-        .rdata
+        .ref_clk(input_nodes[0]),
+        .rst_n(input_nodes[1]),
+        .early(input_nodes[2]),
+        .pol(input_nodes[3]),
+        .div_out(input_nodes[4]),
+        .sleep_req(input_nodes[5]),
+        .wr(input_nodes[6]),
+        .addr(input_nodes[10:7]),
+        .wdata(input_nodes[18:11]),
+        .use_presets(input_nodes[19]),
+        .band_preset(input_nodes[24:20]),
+        .fine_preset({input_nodes[42], input_nodes[33:25]}),
+        .trim_preset(input_nodes[38:34]),
+        .ratio_preset(input_nodes[40:39]),
+        .trim_search(input_nodes[41]),
+        .band(output_nodes[4:0]),
+        .fine({output_nodes[36], output_nodes[13:5]}),
+        .inj_en(output_nodes[14]),
+        .inj2_en(output_nodes[15]),
+        .div_sel(output_nodes[17:16]),
+        .div_invert(output_nodes[18]),
+        .div_align(output_nodes[19]),
+        .det_trim(output_nodes[24:20]),
+        .sleep(output_nodes[25]),
+        .lock(output_nodes[26]),
+        .cal_fail(output_nodes[27]),
+        .rdata(output_nodes[35:28])
     );
 
 endmodule
