@@ -439,7 +439,6 @@ proc logicbench::standby_step {folder built} {
 # recalibration relocks without a count, which the standby case covers.
 proc logicbench::step_case {folder built name celsius} {
     variable ring
-    variable cycle
     set parameters [dict merge $ring {temp_linear 1e-3 temperature 27}]
     set stepped [dict replace $parameters temperature [expr {27 + $celsius}]]
     lassign [override_codes $parameters] band fine
