@@ -175,6 +175,38 @@ proc standby::wake_figure {cycles t_wake t_end f_held tolerance_pct} {
     return [list $time 1]
 }
 
+# Norton equivalent of the fine DAC at volt, from its output current at the voltages around it: the current
+# there and the output resistance of a straight line through the points.
+proc standby::norton {volts currents volt} {
+    measure::check_numbers norton volts $volts 2
+    measure::check_numbers norton currents $currents [llength $volts]
+    measure::check_ascending norton volts $volts
+    measure::check_number norton volt $volt
+    if {[llength $currents] != [llength $volts]} {
+        error "standby::norton: [llength $volts] voltages and [llength $currents] currents"
+    }
+    if {$volt < [lindex $volts 0] || $volt > [lindex $volts end]} {
+        error "standby::norton: $volt V lies outside the points, [lindex $volts 0] to [lindex $volts end] V"
+    }
+    set count [llength $volts]
+    set mean_volt [expr {[tcl::mathop::+ {*}$volts] / $count}]
+    set mean_current [expr {[tcl::mathop::+ {*}$currents] / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach v $volts i $currents {
+        set covariance [expr {$covariance + ($v - $mean_volt) * ($i - $mean_current)}]
+        set variance [expr {$variance + ($v - $mean_volt) ** 2}]
+    }
+    if {$variance == 0} {
+        error "standby::norton: the voltages are all [lindex $volts 0] V"
+    }
+    set slope [expr {$covariance / $variance}]
+    if {$slope >= 0} {
+        error "standby::norton: the output current does not fall as the voltage rises"
+    }
+    return [dict create current [expr {$mean_current + $slope * ($volt - $mean_volt)}] resistance [expr {-1.0 / $slope}]]
+}
+
 if {[info exists standby_procedures_only]} {
     return
 }
@@ -232,10 +264,12 @@ set wake_tolerance_pct 0.3
 set delays_ns {10 20 30 40 50 60 80 100}
 set asleep_from 25e-9
 set asleep_to 45e-9
+set still_from 50e-9
+set still_to 60e-9
 set ratio 8
-set invert_load 32.5e-9
-set invert_align 32.5e-9
-set invert_stop 70e-9
+set invert_load 27.5e-9
+set invert_align 27.5e-9
+set invert_stop 65.5e-9
 
 # CPU time of the finished child processes, from the kernel's account of this process
 proc children_seconds {} {
@@ -491,7 +525,7 @@ proc search_deck {top points} {
     lappend lines {*}[code_sources band [dict get $bits band] [lmap point $points {lindex $point 0}] $starts]
     lappend lines {*}[code_sources fine [dict get $bits fine] [lmap point $points {lindex $point 1}] $starts]
     # bypass moved these frequencies by up to 0.07% and saved a fifth of the CPU; the codes need no more
-    lappend lines ".option bypass=1"
+    lappend lines ".option bypass=1 klu"
     set stop [expr {$last + 0.6e-9}]
     lappend lines ".save v(s1p) v(s1n)"
     lappend lines [string map [list @STOP@ $stop] {
@@ -524,7 +558,9 @@ proc wake_deck {top band fine} {
             lappend lines "v$port $port 0 [expr {(($code >> $bit) & 1) * $vdd}]"
         }
     }
-    set saved {v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(vbn) v(xring.vrail) v(xring.vrep) v(restart)}
+    # KLU took a sixth less CPU than the default solver at the same time points, with the same figures
+    lappend lines ".option klu"
+    set saved {v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(vbn) v(vring) v(xring.vrail) v(xring.vrep) v(restart)}
     lappend lines ".save [join $saved]"
     lappend lines [string map [list @HELD@ $held_stop @STOP@ $wake_stop @SAVED@ [join $saved]] {
 .control
@@ -543,34 +579,60 @@ rusage tranpoints
     return [join $lines \n]
 }
 
-# The analog top asleep from power-up, sleep held high by the logic. The reference runs, as the logic's clock
-# must; a second run holds it low for the leakage alone.
+# The analog top asleep from power-up, sleep held high by the logic. The reference runs until asleep_to, as the
+# logic's clock must, and then stays low, so the same run gives the leakage alone from still_from.
 proc top_deck {top band fine} {
-    global vdd asleep_to root env
+    global vdd asleep_to still_to root env
     set lines [list "isovane standby: analog top asleep" \
         ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\"" \
         ".include \"[file join $root circuits isovane.spice]\""]
-    lappend lines "vsupply vdd 0 pwl(0 0 1n $vdd)" ".param reference=$vdd" \
-        "vref ref_source 0 pulse(0 \{reference\} 2n 150p 150p 4.85n 10n)" "rref ref_source ref_in 50" \
+    set points {0 0}
+    for {set rise 2e-9} {$rise < $asleep_to} {set rise [expr {$rise + 10e-9}]} {
+        lappend points {*}[lmap value [list $rise 0 [expr {$rise + 150e-12}] $vdd [expr {$rise + 5e-9}] $vdd \
+            [expr {$rise + 5.15e-9}] 0] {format %.6g $value}]
+    }
+    lappend lines "vsupply vdd 0 pwl(0 0 1n $vdd)" "vref ref_source 0 pwl([join $points])" "rref ref_source ref_in 50" \
         "vsleep sleep_source 0 pwl(0 0 1n $vdd)" "rsleep sleep_source sleep 500"
     set ports [dict get $top ports]
     lappend lines {*}[port_lines $ports [dict create band $band fine $fine det_trim 8 div_sel 2]]
     lappend lines "xdut [lmap port $ports {expr {$port eq "vss" ? 0 : $port}}] isovane"
     set saved {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(div_out) v(early) v(pol) v(ref_clk) v(xdut.restart) i(vsupply)}
-    lappend lines ".save [join $saved]"
-    lappend lines [string map [list @STOP@ $asleep_to @SAVED@ [join $saved]] {
+    lappend lines ".option klu" ".save [join $saved]"
+    lappend lines [string map [list @STOP@ $still_to @SAVED@ [join $saved]] {
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10p @STOP@ 0 100p uic
 wrdata top_waves.txt @SAVED@
-alterparam reference = 0
-reset
-tran 10p @STOP@ 0 100p uic
-wrdata top_still_waves.txt @SAVED@
 rusage tranpoints
 .endc
 .end}]
+    return [join $lines \n]
+}
+
+# bias and fine DAC at the held fine code, their output held at each voltage in turn
+proc dac_deck {top fine volts} {
+    global vdd env
+    set lines [list "isovane standby: fine DAC output at the held code" ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$env(SIGNOFF_NETLIST)\""]
+    foreach name {bias fine_dac} {
+        set found [lsearch -all -inline -regexp [dict get $top body] "(?i)^x\\S+\\s.*\\s$name\$"]
+        if {[llength $found] != 1} {
+            error "the analog top has [llength $found] instances of $name"
+        }
+        lappend lines [lindex $found 0]
+    }
+    lappend lines "vsupply vdd 0 $vdd" "vground vss 0 0" "vsleep sleep 0 0" ".param volt=[lindex $volts 0]" \
+        "vout vring 0 \{volt\}"
+    foreach port [lsearch -all -inline -regexp [dict get $top ports] {^fine\d+$}] {
+        set bit [string range $port 4 end]
+        lappend lines "v$port $port 0 [expr {(($fine >> $bit) & 1) * $vdd}]"
+    }
+    lappend lines .control
+    foreach volt $volts {
+        lappend lines "alterparam volt=$volt" reset op "let current = i(vout)" "echo dac_current = \$&current"
+    }
+    lappend lines .endc .end
     return [join $lines \n]
 }
 
@@ -578,13 +640,30 @@ rusage tranpoints
 # awake from a kick with injection on, so the ring locks within two reference cycles. A bench register standing
 # in for the logic loads div_invert with the inverse of pol, and div_align is armed one reference cycle ahead of
 # the restart. det_delay is left out for its CPU time, so the detector's clock is held low and the detector is
-# only the divider's load.
-proc count_deck {top band fine guess} {
+# only the divider's load. The fine DAC, a third of the devices, is replaced by its Norton equivalent, because
+# nothing the run measures depends on it beyond the ring's current.
+proc count_deck {top band norton guess} {
     global vdd invert_load invert_align invert_stop
-    lassign [deck_lines "divider count with div_invert held at 1" $top {det_delay}] lines ports
+    lassign [deck_lines "divider count with div_invert held at 1" $top {det_delay fine_dac}] lines ports
+    # The reference's first high phase is cut to 1.8 ns, so the first pulse fires 2.7 ns in and the sequencer's
+    # reads begin at once. It still starts low, as a reference high at the operating point leaves restart high.
+    set points [list 0 0 0.2e-9 0 0.35e-9 $vdd 2e-9 $vdd 2.15e-9 0]
+    for {set rise 7e-9} {$rise < $invert_stop} {set rise [expr {$rise + 10e-9}]} {
+        lappend points {*}[lmap value [list $rise 0 [expr {$rise + 150e-12}] $vdd [expr {$rise + 5e-9}] $vdd \
+            [expr {$rise + 5.15e-9}] 0] {format %.6g $value}]
+    }
+    set reference [lsearch -regexp $lines {^vref\s}]
+    if {$reference < 0} {
+        error "the count deck has no reference source"
+    }
+    lset lines $reference "vref ref_source 0 pwl([join $points])"
+    set current [dict get $norton current]
+    set resistance [dict get $norton resistance]
+    lappend lines "idac vdd vring [expr {$current - ($vdd - [dict get $norton volt]) / $resistance}]" \
+        "rdac vdd vring $resistance"
 
-    # The divider's clock at 800 MHz costs more CPU than the oscillator, and the restart clears whatever it
-    # counted before, so its sleep is held until 5 ns (four tap periods) before the logic loads div_invert.
+    # The restart clears whatever the divider counted before it, so its sleep is held until 5 ns (four tap
+    # periods) before the logic loads div_invert, which saves simulating its clock at 800 MHz until then.
     set divider [lsearch -all -regexp $lines {(?i)^xdiv\s.*\sdivider$}]
     if {[llength $divider] != 1 || [llength [lsearch -all -exact [lindex $lines $divider] sleep]] != 1} {
         error "the analog top has no single divider instance with one sleep pin"
@@ -600,11 +679,9 @@ proc count_deck {top band fine guess} {
         }
     }
     lappend lines ".param kick=1" [ring_kick] "vsleep sleep 0 0"
-    foreach {name code} [list band $band fine $fine] {
-        foreach port [lsearch -all -inline -regexp [dict get $top ports] "^$name\\d+\$"] {
-            set bit [string range $port [string length $name] end]
-            lappend lines "v$port $port 0 [expr {(($code >> $bit) & 1) * $vdd}]"
-        }
+    foreach port [lsearch -all -inline -regexp [dict get $top ports] {^band\d+$}] {
+        set bit [string range $port 4 end]
+        lappend lines "v$port $port 0 [expr {(($band >> $bit) & 1) * $vdd}]"
     }
     set align_end [expr {$invert_align + 10e-9}]
     lappend lines \
@@ -627,7 +704,7 @@ proc count_deck {top band fine guess} {
         "cw_polarity polarity vss 1f" "cw_div_invert div_invert vss 5f"
     # bypass saved a quarter of the CPU at tt and moved the sample lead by 7 ps, against a window of half a ring
     # period
-    lappend lines ".option bypass=1"
+    lappend lines ".option bypass=1 klu"
     # At ff Newton found an operating point with the bias off (vbn 0.27 V) and the reference buffer at mid-rail,
     # so every node that the wake run's awake operating point shares with this deck is given as a guess.
     set instances {}
@@ -672,31 +749,32 @@ rusage tranpoints
 
 # asleep: supply current and parking in the analog top
 proc asleep_figures {top band fine} {
-    global folder vdd asleep_from asleep_to
+    global folder vdd asleep_from asleep_to still_from still_to
     set run [ngspice top [top_deck $top $band $fine]]
     puts "top_cpu_s = [format %.2f [dict get $run seconds]]"
     set seconds [dict get $run seconds]
     set parked {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)}
     set clamped {v(div_out) v(early) v(pol)}
-    foreach file {top_waves.txt top_still_waves.txt} name {current_ua leakage_ua} {
-        set data [measure::read_wrdata [file join $folder $file]]
-        set current [wake::supply_current [dict get $data time] [dict get $data i(vsupply)] $asleep_from $asleep_to]
+    set data [measure::read_wrdata [file join $folder top_waves.txt]]
+    set times [dict get $data time]
+    foreach {name from to} [list current_ua $asleep_from $asleep_to leakage_ua $still_from $still_to] {
+        set current [wake::supply_current $times [dict get $data i(vsupply)] $from $to]
         puts "$name = [format %.3f [expr {$current * 1e6}]]"
-        set free [wake::unclamped $data $parked $clamped $vdd $asleep_from $asleep_to]
-        if {$file eq "top_waves.txt"} {
-            set clock [wake::rail_state [dict get $data time] [dict get $data v(ref_clk)] $vdd $asleep_from $asleep_to]
-            if {$clock ne "free"} {
-                error "ref_clk stays $clock asleep, so the reference did not reach the logic"
-            }
-            set restarts [measure::crossings [dict get $data time] [dict get $data v(xdut.restart)] [expr {$vdd / 2.0}] rise]
-            puts "powerup_restarts = [llength $restarts]"
-            puts "unparked = [llength $free]"
-            foreach name $free {
-                puts "unparked_node: $name"
-            }
-        } elseif {[llength $free] > 0} {
-            puts "unparked_still_nodes: $free"
-        }
+    }
+    set clock [wake::rail_state $times [dict get $data v(ref_clk)] $vdd $asleep_from $asleep_to]
+    if {$clock ne "free"} {
+        error "ref_clk stays $clock asleep, so the reference did not reach the logic"
+    }
+    set restarts [measure::crossings $times [dict get $data v(xdut.restart)] [expr {$vdd / 2.0}] rise]
+    puts "powerup_restarts = [llength $restarts]"
+    set free [wake::unclamped $data $parked $clamped $vdd $asleep_from $asleep_to]
+    puts "unparked = [llength $free]"
+    foreach name $free {
+        puts "unparked_node: $name"
+    }
+    set still [wake::unclamped $data $parked $clamped $vdd $still_from $still_to]
+    if {[llength $still] > 0} {
+        puts "unparked_still_nodes: $still"
     }
     return $seconds
 }
@@ -805,9 +883,22 @@ puts "replica_wake_error_mv = [format %.2f [expr {1e3 * ($woken_level - $awake_l
 set half [expr {$vdd / 2.0}]
 set wake_restarts [llength [measure::crossings $times [dict get $data v(restart)] $half rise]]
 
+# fine DAC's Norton equivalent at the ring's mean supply awake
+set volt [measure::average [dict get $held time] [dict get $held v(vring)] [expr {$held_stop - $held_window}] $held_stop]
+set volts [list [expr {$volt - 0.05}] $volt [expr {$volt + 0.05}]]
+set run [ngspice dac [dac_deck $top $fine $volts]]
+puts "dac_cpu_s = [format %.2f [dict get $run seconds]]"
+set cpu [expr {$cpu + [dict get $run seconds]}]
+set currents [lmap pair [lsearch -all -inline -index 0 [printed [dict get $run log]] dac_current] {lindex $pair 1}]
+set norton [standby::norton $volts $currents $volt]
+dict set norton volt $volt
+puts "dac_volt = [format %.4f $volt]"
+puts "dac_current_ma = [format %.4f [expr {[dict get $norton current] * 1e3}]]"
+puts "dac_resistance_ohm = [format %.0f [dict get $norton resistance]]"
+
 # div_invert at 1: pol, the logic's inverse of it, no restart before the logic's, and the count
 set awake [first_operating_point $wake_log]
-set run [ngspice count [count_deck $top $band $fine $awake]]
+set run [ngspice count [count_deck $top $band $norton $awake]]
 puts "count_cpu_s = [format %.2f [dict get $run seconds]]"
 set cpu [expr {$cpu + [dict get $run seconds]}]
 set data [measure::read_wrdata [file join $folder count_waves.txt]]
@@ -822,7 +913,7 @@ set own [lmap edge $restarts {expr {$edge >= $invert_align ? $edge : [continue]}
 if {[llength $own] == 0} {
     error "the aligner gave no restart after div_align rose at [expr {$invert_align * 1e9}] ns"
 }
-# the logic loads pol only once three reads in a row agree, four reference cycles into the injection
+# the logic loads pol only once three reads in a row agree, three pulses into the injection
 set reads [wake::rail_state $times [dict get $data v(pol)] $vdd [expr {$invert_load - 21e-9}] $invert_load]
 if {$reads eq "free"} {
     error "pol changes in the three reads before the load at [expr {$invert_load * 1e9}] ns"

@@ -527,6 +527,55 @@ test choose_codes-2.8 {a third band fails} -body {
     standby::choose_codes [lreplace [search_points] 3 3 {12 256 5e8}] 800e6 32 1023
 } -returnCodes error -match glob -result {*two bands and two fine codes*}
 
+# Norton equivalent of the fine DAC
+
+# 1.5 mA at 1.35 V falling by 1 mA a volt, so 1 kohm
+proc dac_line {volt} {
+    expr {1.5e-3 - ($volt - 1.35) * 1e-3}
+}
+
+test norton-1.1 {a straight line: 1.5 mA at 1.35 V, 1 kohm} -body {
+    set norton [standby::norton {1.3 1.35 1.4} [lmap volt {1.3 1.35 1.4} {dac_line $volt}] 1.35]
+    list [near [dict get $norton current] 1.5e-3 1e-12] [near [dict get $norton resistance] 1000 1e-6]
+} -result {1 1}
+
+test norton-1.2 {the current is read at the voltage asked for, not at the middle point} -body {
+    set norton [standby::norton {1.3 1.35 1.4} [lmap volt {1.3 1.35 1.4} {dac_line $volt}] 1.32]
+    near [dict get $norton current] 1.53e-3 1e-12
+} -result 1
+
+test norton-1.3 {twice the slope gives half the resistance} -body {
+    set norton [standby::norton {1.3 1.4} {1.6e-3 1.4e-3} 1.35]
+    list [near [dict get $norton current] 1.5e-3 1e-12] [near [dict get $norton resistance] 500 1e-6]
+} -result {1 1}
+
+test norton-1.4 {a bent output is fitted by its line: the end points set 1 kohm, the mean of the three the current} -body {
+    set norton [standby::norton {1.3 1.35 1.4} {1.55e-3 1.5e-3 1.45e-3} 1.35]
+    set bent [standby::norton {1.3 1.35 1.4} {1.55e-3 1.525e-3 1.45e-3} 1.35]
+    list [near [dict get $norton resistance] 1000 1e-6] [near [dict get $bent resistance] 1000 1e-6] \
+        [near [dict get $bent current] [expr {(1.55e-3 + 1.525e-3 + 1.45e-3) / 3}] 1e-12]
+} -result {1 1 1}
+
+test norton-2.1 {a current that rises with the voltage fails} -body {
+    standby::norton {1.3 1.35 1.4} {1.45e-3 1.5e-3 1.55e-3} 1.35
+} -returnCodes error -match glob -result {*does not fall*}
+
+test norton-2.2 {a missing current fails} -body {
+    standby::norton {1.3 1.35 1.4} {1.55e-3 1.5e-3} 1.35
+} -returnCodes error -match glob -result {*currents has 2 values, at least 3 needed*}
+
+test norton-2.3 {a garbled current fails} -body {
+    standby::norton {1.3 1.35 1.4} {1.55e-3 x 1.45e-3} 1.35
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test norton-2.4 {a voltage outside the points fails} -body {
+    standby::norton {1.3 1.35 1.4} {1.55e-3 1.5e-3 1.45e-3} 1.5
+} -returnCodes error -match glob -result {*outside the points*}
+
+test norton-2.5 {equal voltages fail} -body {
+    standby::norton {1.35 1.35} {1.55e-3 1.5e-3} 1.35
+} -returnCodes error -match glob -result {*all 1.35 V*}
+
 # summary
 
 set passed $tcltest::numTests(Passed)

@@ -1,15 +1,17 @@
 # Wake of the bias and ring with held codes
 
 The standby bench (benches/standby.tcl) is one sign-off bench. It places the blocks of the analog top, flattened with
-their wire estimates, and runs four ngspice processes in turn at each corner. The reference runs through 50 ohm with
-150 ps edges throughout, and sleep and the bench's logic inputs are driven through 500 ohm with 100 ps edges.
+their wire estimates, and runs five ngspice processes in turn at each corner. The reference runs through 50 ohm with
+150 ps edges throughout, and sleep and the bench's logic inputs are driven through 500 ohm with 100 ps edges. Every
+transient uses the KLU solver.
 
 | Run | Blocks | Start | Simulated | Figures |
 |---|---|---|---|---|
 | search | bias, fine DAC, ring core, twelve buffers, replica receivers, pulse generators | awake, ring kicked | 34 ns, four code points | band, fine |
-| wake | as search, with the aligner and a copy of the divider's retiming flop on restart | awake, ring kicked; then asleep, ring parked | 16 ns held, then 115 ns with the wake at 5 ns | wake_ns, wake_f_*, invert_wake_restarts |
-| count | every block but det_delay, the divider asleep until 27.5 ns | awake, ring kicked, injection on | 70 ns | invert_count_right, invert_early_restarts |
-| top | the analog top | power-up asleep, uic | 45 ns, twice | current_ua, leakage_ua, unparked, powerup_restarts |
+| wake | as search, with the aligner and a copy of the divider's retiming flop on restart | awake, ring kicked; then asleep, ring parked | 16 ns held, then 115 ns with the wake at 5 ns | wake_ns, wake_f_*, replica_wake_error_mv, invert_wake_restarts |
+| dac | bias and fine DAC, output held | operating points | three points | the DAC's Norton equivalent for the count |
+| count | every block but det_delay, the fine DAC as its Norton equivalent, the divider asleep until 22.5 ns | awake, ring kicked, injection on | 65.5 ns | invert_count_right, invert_early_restarts |
+| top | the analog top | power-up asleep, uic | 60 ns, the reference stopped after 45 ns | current_ua, leakage_ua, unparked, powerup_restarts |
 
 ## Codes
 
@@ -45,14 +47,21 @@ level 105 to 115 ns after the wake less its level at the end of the awake run.
 
 The count run starts awake with injection on, so the ring locks from the second pulse, and every node that the wake
 run's awake operating point shares with it is given as a guess (the note "Count run started on a second operating
-point at ff"). A bench register standing in for the logic holds div_invert at 1 until 32.5 ns, four reference cycles
-into the injection as the sequencer waits, and loads it there with the inverse of pol. The bench fails when pol
-changes in the 21 ns before the load, because the sequencer loads it only after three reads in a row agree. div_align
-is high from 32.5 to 42.5 ns, so the aligner's restart follows on the next pulse. The divider's clock at 800 MHz
-costs more CPU than the whole oscillator, so the bench holds the divider's own sleep pin high until 27.5 ns, four tap
-periods before the load, so the tap change at the load reaches a running divider. The restart clears whatever the
-divider counted before it. det_delay is left out, the detector's clock is held low, and the detector is only the
-divider's load.
+point at ff"). The reference starts low, as in the other runs, but its first high phase lasts 1.8 ns, so the first
+pulse fires 2.7 ns into the run. A reference that is high at the operating point leaves restart high there. A bench
+register standing in for the logic holds div_invert at 1 until 27.5 ns, after three pulses, as the sequencer waits,
+and loads it there with the inverse of pol. The bench fails when pol changes in the 21 ns before the load, because
+the sequencer loads it only after three reads in a row agree. div_align is high from 27.5 to 37.5 ns, so the
+aligner's restart follows on the next pulse. The divider's clock at 800 MHz costs as much CPU as the rest of the
+run, so the bench holds the divider's own sleep pin high until 22.5 ns, four tap periods before the load, so the tap
+change at the load reaches a running divider. The restart clears whatever the divider counted before it. det_delay
+is left out, the detector's clock is held low, and the detector is only the divider's load.
+
+The count's figures do not depend on the fine DAC, which is a third of the deck's devices, so the ring's virtual
+supply is fed by the DAC's Norton equivalent. Its current and output resistance are fitted to the output of the bias
+and DAC at the held code, solved with the output held at the ring's mean supply over the last 6 ns of the held run
+and 50 mV either side. At tt the Norton equivalent moved the sample lead from 301.9 to 295.5 ps and the worst spacing
+from 7.9952 to 7.9996 ring periods, in a run that kept the former timing.
 
 The count is right when every divided edge after the restart and three ring periods follows the one before by eight
 ring periods, and its clocking edge of the counted tap rose within half a ring period before the aligner sampled the
@@ -63,6 +72,14 @@ The search and count runs take `option bypass=1`. In the search it moved the fre
 count run at tt with the load at 22.5 ns it moved the sample lead from 297.7 to 304.8 ps and the worst spacing from
 8.0018 to 7.9967 ring periods, while saving a quarter of the CPU. In the wake run it moved the wake to the woken
 level from 75.2 to 66.7 ns at tt, so the wake run goes without it.
+
+## Supply current asleep
+
+The top run powers the analog top up asleep with the reference running. current_ua is the mean supply current over
+25 to 45 ns, two whole reference periods. The reference then stops low after its falling edge at 47 ns, and
+leakage_ua is the mean over 50 to 60 ns. The current asleep is still falling there (0.66 uA over 50 to 55 ns and
+0.57 uA over 55 to 60 ns at tt), so leakage_ua reads less than the former separate run with the reference held low
+from power-up, which averaged 25 to 45 ns (1.106 against 0.614 uA at tt).
 
 ## Results
 
