@@ -706,7 +706,9 @@ proc count_deck {top band norton guess} {
     # period
     lappend lines ".option bypass=1 klu"
     # At ff Newton found an operating point with the bias off (vbn 0.27 V) and the reference buffer at mid-rail,
-    # so every node that the wake run's awake operating point shares with this deck is given as a guess.
+    # so every node that the wake run's awake operating point shares with this deck is held at its value there
+    # while the operating point is solved. As guesses (nodeset) they stopped holding the bias once the fine DAC
+    # became its Norton equivalent.
     set instances {}
     set nets {}
     foreach line $lines {
@@ -725,7 +727,7 @@ proc count_deck {top band norton guess} {
             continue
         }
         if {[llength $parts] > 1 ? [dict exists $instances [lindex $parts 0]] : [dict exists $nets $node]} {
-            lappend lines ".nodeset v($node)=$value"
+            lappend lines ".ic v($node)=$value"
             incr guessed
         }
     }

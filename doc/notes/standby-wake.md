@@ -46,8 +46,8 @@ level 105 to 115 ns after the wake less its level at the end of the awake run.
 ## Divider count with div_invert held at 1
 
 The count run starts awake with injection on, so the ring locks from the second pulse, and every node that the wake
-run's awake operating point shares with it is given as a guess (the note "Count run started on a second operating
-point at ff"). The reference starts low, as in the other runs, but its first high phase lasts 1.8 ns, so the first
+run's awake operating point shares with it is held at its value there while the operating point is solved (the note
+"Count run started on a second operating point at ff"). The reference starts low, as in the other runs, but its first high phase lasts 1.8 ns, so the first
 pulse fires 2.7 ns into the run. A reference that is high at the operating point leaves restart high there. A bench
 register standing in for the logic holds div_invert at 1 until 27.5 ns, after three pulses, as the sequencer waits,
 and loads it there with the inverse of pol. The bench fails when pol changes in the 21 ns before the load, because
