@@ -83,26 +83,32 @@ from power-up, which averaged 25 to 45 ns (1.106 against 0.614 uA at tt).
 
 ## Results
 
-Figures from `signoff sim benches/blocks.toml standby --corner C` on the merged tree, schematic blocks, one corner at
-a time with about eight runs sharing the machine.
+Figures from `signoff sim signoff/isovane.toml standby --corner C` on the schematic blocks, one corner at a time with
+nine to eleven other single-thread jobs on the eight cores.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, fine code | 7, 468 | 2, 414 | 14, 432 |
-| held frequency (MHz) | 805.32 | 802.09 | 804.49 |
-| woken frequency, last 10 ns (MHz) | 810.28 | 807.77 | 810.07 |
-| woken against held (%) | 0.62 | 0.71 | 0.70 |
+| band, fine code | 7, 468 | 2, 415 | 14, 431 |
+| held frequency (MHz) | 805.32 | 802.29 | 804.11 |
+| woken frequency, last 10 ns (MHz) | 810.28 | 807.97 | 809.68 |
+| woken against held (%) | 0.62 | 0.71 | 0.69 |
 | wake_ns (bound, the ring ends the run outside 0.3%) | 110 | 110 | 110 |
-| wake_to_woken_ns | 75.18 | 93.78 | 56.12 |
-| first ring cycle after the wake (ns) | 19.16 | 28.28 | 13.96 |
-| detuning at 20, 30, 40, 50, 60, 80, 100 ns (%) | -44.5, -69.3, -26.7, -6.6, -1.1, 0.43, 0.62 | -100, -48.5, -59.4, -41.2, -16.3, -1.05, 0.65 | -78.5, -29.4, -4.8, -0.63, 0.70, 0.69, 0.68 |
-| replica_wake_error_mv | -17.8 | -68.3 | -9.8 |
+| wake_to_woken_ns | 75.18 | 93.78 | 56.20 |
+| first ring cycle after the wake (ns) | 19.16 | 28.31 | 14.06 |
+| detuning at 20, 30, 40, 50, 60, 80, 100 ns (%) | -44.5, -69.3, -26.7, -6.6, -1.1, 0.43, 0.62 | -100, -48.5, -62.2, -41.1, -16.3, -1.05, 0.66 | -78.8, -28.9, -4.7, -0.62, 0.70, 0.70, 0.68 |
+| replica_wake_error_mv | -17.8 | -68.4 | -9.8 |
+| fine DAC's Norton equivalent: supply (V), current (mA), resistance (ohm) | 1.339, 1.702, 2194 | 1.255, 1.402, 2641 | 1.371, 1.964, 2046 |
 | pol, div_invert loaded | 1, 0 | 1, 0 | 1, 0 |
-| restart (ns), worst spacing (ring periods), sample lead (ps) | 37.88, 7.9952, 301.9 | 38.07, 8.0015, 205.8 | 37.73, 7.9886, 346.3 |
+| restart (ns), worst spacing (ring periods), sample lead (ps) | 32.88, 8.0025, 293.9 | 33.07, 8.0029, 207.1 | 32.73, 8.0048, 321.3 |
 | invert_count_right, invert_foreign_restarts | 1, 0 | 1, 0 | 1, 0 |
-| current_ua, leakage_ua | 6.690, 1.106 | 7.407, 2.076 | 6.684, 0.852 |
-| CPU of search, wake, count, top (s) | 36, 136, 160, 41 | 35, 125, 121, 43 | 59, 182, 191, 50 |
-| CPU of the bench, one core (s) | 372 | 324 | 482 |
+| current_ua, leakage_ua | 6.686, 0.614 | 7.422, 1.628 | 6.704, 0.364 |
+| CPU of search, wake, dac, count, top (s) | 44, 187, 4, 103, 30 | 31, 150, 2, 71, 24 | 60, 217, 3, 130, 31 |
+| CPU of the bench, one core (s) | 367 | 278 | 441 |
+
+The former form gave the same wake figures within 0.01% and 0.1 ns, although ss and ff now choose a fine code one
+step lower, and took 372, 324 and 482 s of one core with about eight runs sharing the machine. The restart comes 5 ns
+sooner with the count run's earlier first pulse, and the sample lead moved from 301.9, 205.8 and 346.3 ps with the
+DAC's Norton equivalent. The note "Standby bench CPU" compares the two forms in the same state of the machine.
 
 ## Earlier forms
 
