@@ -645,6 +645,7 @@ proc dac_deck {top fine volts} {
 proc count_deck {top band norton guess} {
     global vdd invert_load invert_align invert_stop
     lassign [deck_lines "divider count with div_invert held at 1" $top {det_delay fine_dac}] lines ports
+
     # The reference's first high phase is cut to 1.8 ns, so the first pulse fires 2.7 ns in and the sequencer's
     # reads begin at once. It still starts low, as a reference high at the operating point leaves restart high.
     set points [list 0 0 0.2e-9 0 0.35e-9 $vdd 2e-9 $vdd 2.15e-9 0]
@@ -657,6 +658,8 @@ proc count_deck {top band norton guess} {
         error "the count deck has no reference source"
     }
     lset lines $reference "vref ref_source 0 pwl([join $points])"
+
+    # fine DAC's Norton equivalent
     set current [dict get $norton current]
     set resistance [dict get $norton resistance]
     lappend lines "idac vdd vring [expr {$current - ($vdd - [dict get $norton volt]) / $resistance}]" \
