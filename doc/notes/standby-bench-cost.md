@@ -55,12 +55,12 @@ same state of the machine the former bench's search, wake, count and top took 79
 
 | CPU (s) | tt | ss | ff |
 |---|---|---|---|
-| search | 44 | 31 | 60 |
-| wake | 187 | 150 | 217 |
-| dac | 4 | 2 | 3 |
-| count | 103 | 71 | 130 |
-| top | 30 | 24 | 31 |
-| bench | 367 | 278 | 441 |
+| search | 42 | 36 | 57 |
+| wake | 178 | 137 | 207 |
+| dac | 3 | 2 | 3 |
+| count | 106 | 82 | 130 |
+| top | 30 | 28 | 33 |
+| bench | 359 | 284 | 429 |
 
-Against the former bench in the same state of the machine the CPU at tt fell by about 45%. The wake run alone is over the
-share of 180 s at tt and ff, so the bench does not meet it in these runs.
+Against the former bench in the same state of the machine the CPU at tt fell by about 45%. The wake run alone takes
+137 to 207 s, about the whole share, so the bench does not meet it in these runs.

@@ -102,8 +102,8 @@ nine to eleven other single-thread jobs on the eight cores.
 | restart (ns), worst spacing (ring periods), sample lead (ps) | 32.88, 8.0025, 293.9 | 33.07, 8.0029, 207.1 | 32.73, 8.0048, 321.3 |
 | invert_count_right, invert_foreign_restarts | 1, 0 | 1, 0 | 1, 0 |
 | current_ua, leakage_ua | 6.686, 0.614 | 7.422, 1.628 | 6.704, 0.364 |
-| CPU of search, wake, dac, count, top (s) | 44, 187, 4, 103, 30 | 31, 150, 2, 71, 24 | 60, 217, 3, 130, 31 |
-| CPU of the bench, one core (s) | 367 | 278 | 441 |
+| CPU of search, wake, dac, count, top (s) | 42, 178, 3, 106, 30 | 36, 137, 2, 82, 28 | 57, 207, 3, 130, 33 |
+| CPU of the bench, one core (s) | 359 | 284 | 429 |
 
 The former form gave the same wake figures within 0.01% and 0.1 ns, although ss and ff now choose a fine code one
 step lower, and took 372, 324 and 482 s of one core with about eight runs sharing the machine. The restart comes 5 ns
