@@ -11,8 +11,8 @@ The wake run decides the wake row, the replica supply after the wake and the res
 figures name with their next stages: bias, fine DAC, ring core with its twelve buffers, the replica receivers with
 the pulse generators that load them, and the aligner with a copy of the divider's retiming flop. It runs at 50 steps
 a ring cycle (6440 time points at tt) and without device bypass, which moved the wake to the woken level from 75.2
-to 66.7 ns. Its length and blocks are therefore set by its rows, and it alone takes more than the share at every
-corner in these runs.
+to 66.7 ns. Its length and blocks are therefore set by its rows, and it alone takes 137 to 207 s of the 180 s share in
+these runs.
 
 The count run follows the sequencer: three pulses of polarity reads, the load of div_invert, a restart on the next
 pulse and three divided edges, about seven reference cycles of the ring locked by injection, of which the divider
