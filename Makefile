@@ -28,6 +28,7 @@ logic-tests:
 measure-tests:
 	tclsh tests/measure.test
 	tclsh tests/loopdeck.test
+	tclsh tests/settling.test
 	tclsh tests/logic_bench.test
 	tclsh tests/inject.test
 	tclsh tests/standby.test

@@ -62,6 +62,49 @@ set ::loopdeck::top [file join $root circuits isovane.spice]
 set ::loopdeck::vdd $env(SIGNOFF_VDD)
 set begin [clock milliseconds]
 
+proc settle {root tune transistor run built settings ratio target zero lsb_pct} {
+    global env
+    set ::loopdeck::waves transistor_waves.txt
+    set divided [loopdeck::divided_fit $transistor $run [dict get $tune pull phase_zero] $ratio]
+    puts "settle_divided_delay_ps = [format %.1f [expr {[dict get $divided divided_delay] * 1e12}]]"
+    puts "settle_divided_fit_error_ps = [format %.2f [expr {[dict get $divided fit_error] * 1e12}]]"
+    puts "settle_divided_edge_ps = [format %.1f [expr {[dict get $divided divided_edge] * 1e12}]]"
+    puts "settle_tap_phase = [format %.4f [dict get $divided tap_phase]]"
+    puts "settle_tap_edge_ps = [format %.1f [expr {[dict get $divided tap_edge] * 1e12}]]"
+    if {[dict get $divided fit_error] > 5e-12} {
+        puts "settling run not run: the divided clock's fit misses a transistor cycle by more than 5 ps"
+        return {}
+    }
+    set parameters [loopdeck::settle_parameters $tune $target]
+    puts "settle_f_band0 = [format %.6g [dict get $parameters f_band0]]"
+    puts "settle_fine_span = [format %.5f [dict get $parameters fine_span]]"
+
+    # the trim starts where the transistor run left it and is searched again at the zero-detuning code
+    set step_code [expr {int(round($zero + 1.0 / $lsb_pct))}]
+    if {$step_code > 1023} {
+        error "the 1% step needs fine code $step_code, past full scale"
+    }
+    dict set settings trim [dict get $transistor transistor_trim]
+    dict set settings trim_search 1
+    dict set settings fine_step $step_code
+    dict set settings osdi [dict get $built osdi]
+    dict set settings temperature [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}]
+    set period [expr {1.0 / 100e6}]
+    set hold 100
+    set run [loopdeck::settle_run $settings $parameters $divided [dict get $tune snapshot state] \
+                 [list [expr {60 * $period}] [expr {15 * $period}] [expr {300 * $period}] $hold]]
+    set figures [loopdeck::settle_figures $run $ratio $hold]
+    foreach name {search_end step_time settle_theta_before settle_shift} {
+        if {[dict exists $run $name]} {
+            puts "settle_run_$name = [dict get $run $name]"
+        }
+    }
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+    return $figures
+}
+
 set fref 100e6
 set ratio 8
 set target [expr {$ratio * $fref}]
@@ -167,6 +210,12 @@ if {$transistor_mode} {
         puts "model_error_pct = [format %.2f $error_pct]"
     } else {
         puts "model_error_pct_unlocked = [format %.2f $error_pct]"
+    }
+
+    # the settling run on the model's ring, fitted here, with the transistor run's divided clock and trim
+    set settle [settle $root $tune $transistor $run $built $settings $ratio $target $zero $lsb_pct]
+    if {[dict get $transistor transistor_ok] && [dict exists $settle settle_ok] && [dict get $settle settle_ok]} {
+        puts "lock_cycles = [dict get $settle settle_lock_cycles]"
     }
     puts "loop_cpu_s = [format %.0f [expr {$::loopdeck::cpu_total + $model_cpu}]]"
     puts "loop_bench_s = [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]]"

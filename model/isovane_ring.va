@@ -66,6 +66,10 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
     parameter real edge_share = 0.02;
     parameter real hold_tau = 20e-12;
     parameter real divider_points = 0;
+
+    // div_out's rising edge this long after the divided phase's zero, with edges set by divided_gain
+    parameter real divided_delay = 0;
+    parameter real divided_gain = 2 from (0:inf);
     parameter real state_scale = 1e-9;
 
     real awake, band, fine, trim, ratio, invert, align, enable, celsius;
@@ -148,7 +152,7 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
         skew = skew_offset + skew_trim_unit * trim + skew_slope * celsius;
         V(early) <+ awake * vdd * 0.5 * (1 + tanh((divided / (ratio * fref) + skew) / skew_width));
         V(pol) <+ awake * vdd * 0.5 * (1 + tanh(10 * cos(2 * `M_PI * relative)));
-        V(div_out) <+ awake * vdd * 0.5 * (1 + tanh(2 * sin(2 * `M_PI * (cycle + divided / ratio))));
+        V(div_out) <+ awake * vdd * 0.5 * (1 + tanh(divided_gain * sin(2 * `M_PI * (cycle + divided / ratio - fref * divided_delay))));
         V(phase) <+ ring_now;
         V(detuning) <+ 100 * (free_hz * wake_ratio / (ratio * fref) - 1);
     end

@@ -1568,3 +1568,348 @@ proc loopdeck::lock_run {settings snapshot edge tracked {step {}}} {
     }
     return $run
 }
+
+# the settling run on the model's ring: reference buffer, replica stages, receivers, pulse generators, det_delay,
+# aligner and detector on transistors, the oscillator and divider the phase-domain ring of model/isovane_ring.va
+
+namespace eval loopdeck {
+    variable settle_first_edge 5e-9
+    variable settle_step 250e-12
+    variable settle_window {0.2e-9 2.4e-9}
+    variable settle_source 200
+    variable replica_prefixes {xf xsl xrep xcrep xcfa xcfb xpka xpkb xda xdb xdl xdm xba xbb cvrep cf csleep_n cdl_ cda_ crep}
+}
+
+# the replica stages of ring_core with their follower supply and loads, as a subcircuit whose ring rail is a port
+proc loopdeck::replica_subcircuit {} {
+    variable netlist
+    variable replica_prefixes
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set body {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+ring_core\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {![llength $body]} {
+        error "the netlist holds no ring_core subcircuit"
+    }
+    set kept {}
+    foreach line $body {
+        set name [string tolower [lindex [string trim $line] 0]]
+        foreach prefix $replica_prefixes {
+            if {[string match $prefix* $name]} {
+                lappend kept [string trim $line]
+                break
+            }
+        }
+    }
+    foreach name {xrepa xrepb xfpass xcrep xdap xbap} {
+        if {[lsearch -glob $kept "$name *"] < 0} {
+            error "ring_core in the netlist has no $name"
+        }
+    }
+    return [join [list ".subckt settle_replicas vdd vss vrail vbn sleep b0 b1 b2 b3 b4 ref_p ref_n repa_p repa_n repb_p repb_n" \
+                      {*}$kept ".ends"] \n]
+}
+
+# the model's ring law near the start code and its pull, both from the tuning run: f = f_band0 (1 + fine_span F/1023)
+# through the start code's own frequency with the slope of the two fine points
+proc loopdeck::settle_parameters {tune target} {
+    set code [dict get $tune response_fine]
+    set slope [expr {[dict get $tune slope_mhz] * 1e6}]
+    set at_code [expr {$target * (1 + [dict get $tune free_detuning_pct] / 100.0)}]
+    set base [expr {$at_code - $slope * $code}]
+    if {$base <= 0 || $slope <= 0} {
+        error "no ring law from [format %.4g $at_code] Hz at code $code and [format %.4g $slope] Hz a code"
+    }
+    set parameters [dict create f_band0 $base band_slope 0 fine_span [expr {$slope * 1023 / $base}] \
+                        temp_linear 0 temp_square 0 frequency_scale 1 wake_delay 0 wake_step 0 sampled 0]
+    dict for {name value} [dict get $tune pull] {
+        if {$name ne "phase_zero"} {
+            dict set parameters $name $value
+        }
+    }
+    return $parameters
+}
+
+# 10 to 90% rise time, mean over the rising edges of a waveform
+proc loopdeck::rise_time {time values vdd} {
+    set lows [measure::crossings $time $values [expr {0.1 * $vdd}] rise]
+    set highs [measure::crossings $time $values [expr {0.9 * $vdd}] rise]
+    set rises {}
+    foreach high $highs {
+        set low ""
+        foreach candidate $lows {
+            if {$candidate < $high} {
+                set low $candidate
+            }
+        }
+        if {$low ne "" && $high - $low < 0.5e-9} {
+            lappend rises [expr {$high - $low}]
+        }
+    }
+    if {[llength $rises] < 3} {
+        error "[llength $rises] clean rising edges, 3 needed for a rise time"
+    }
+    return [mean $rises]
+}
+
+# The divided clock and the aligner's tap from the transistor run's tracked cycles. At a firing edge the ring stands
+# at theta = (ph0's phase there) - phase_zero; a divided edge that lags the edge by tau puts the model's divided edge
+# theta T + tau after its own zero. The fit's error is the largest miss of that mean over the cycles.
+proc loopdeck::divided_fit {figures run phase_zero ratio} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2.0}]
+    set data [read_waves]
+    set time [wave $data time]
+    set period [expr {1.0 / ($ratio * $fref)}]
+    set start [dict get $run tracking]
+    set stop [expr {[dict exists $run step_time] ? [dict get $run step_time] : [dict get $run stop]}]
+    set firing [lmap edge [measure::crossings $time [wave $data v(ref_in)] $half fall] {
+        expr {$edge > $start && $edge < $stop - 3e-9 ? $edge : [continue]}}]
+    if {[llength $firing] < 4} {
+        error "[llength $firing] tracked firing edges in the transistor run, 4 needed for the divided clock's fit"
+    }
+    set rings [measure::crossings $time [wave $data v(ph0)] $half rise]
+    set divided [measure::crossings $time [wave $data v(div_out)] $half rise]
+    set taps [measure::crossings $time [wave $data v(xdut.tap5)] $half rise]
+    set delays {}
+    set tap_sin 0.0
+    set tap_cos 0.0
+    set pi [expr {acos(-1)}]
+    foreach edge $firing {
+        set phase [expr {($edge - [last_before $rings $edge]) / $period}]
+        set theta [expr {$phase - $phase_zero}]
+        set theta [expr {$theta - round($theta)}]
+        set lag [expr {[first_after $divided $edge] - $edge}]
+        if {$lag > 0.5 / $fref} {
+            error "the divided edge lags a firing edge by [format %.3f [expr {$lag * 1e9}]] ns"
+        }
+        lappend delays [expr {$theta * $period + $lag}]
+        set tap [expr {$theta + ([first_after $taps $edge] - $edge) / $period}]
+        set tap_sin [expr {$tap_sin + sin(2 * $pi * $tap)}]
+        set tap_cos [expr {$tap_cos + cos(2 * $pi * $tap)}]
+    }
+    set delay [mean $delays]
+    set error [tcl::mathfunc::max {*}[lmap value $delays {expr {abs($value - $delay)}}]]
+    set tap_phase [expr {atan2($tap_sin, $tap_cos) / (2 * $pi)}]
+    return [dict create divided_delay $delay fit_error $error tap_phase [expr {$tap_phase - floor($tap_phase)}] \
+                tap_edge [rise_time $time [wave $data v(xdut.tap5)] $vdd] \
+                divided_edge [rise_time $time [wave $data v(div_out)] $vdd] \
+                invert [dict get $figures transistor_div_invert] cycles [llength $firing]]
+}
+
+# snapshot nodes of the blocks that the settling deck keeps, under the same names
+proc loopdeck::settle_ic {state} {
+    set lines {}
+    set terms {}
+    set top {ref_p ref_n ref_clk vbn repa_p repa_n repb_p repb_n trig_a trig_b inj1 inj2}
+    dict for {node value} $state {
+        set kept [expr {$node in $top || [regexp {^x(ref|bias|rxa|rxb|pulse1|pulse2)\.} $node]
+                        || [regexp {^xring\.(vrep|ftail|fout|fdiode|sleep_n|da_[pn]|dl_[pn]|xrep[ab]\..*)$} $node]}]
+        if {!$kept || [string first # $node] >= 0} {
+            continue
+        }
+        if {![string is double -strict $value] || abs($value) > 10} {
+            error "the snapshot holds [list $value] V at $node"
+        }
+        lappend terms "v($node)=[format %.6g $value]"
+        if {[llength $terms] == 8} {
+            lappend lines ".ic [join $terms]"
+            set terms {}
+        }
+    }
+    if {[llength $terms]} {
+        lappend lines ".ic [join $terms]"
+    }
+    if {[llength $lines] < 5} {
+        error "the snapshot gave only [llength $lines] lines of initial conditions for the settling deck"
+    }
+    return $lines
+}
+
+# The settling deck. The logic starts from presets at the zero-detuning code and searches the trim in lock; at
+# tracking it is reset with the fine code stepped high and that trim. When it turns injection on again the reference
+# is moved so that the ring stands a quarter period from a lock point, and the run goes on to lock and hold cycles.
+proc loopdeck::settle_deck {settings parameters divided state limits} {
+    variable vdd
+    variable fref
+    variable solver
+    variable waves
+    variable settle_first_edge
+    variable settle_step
+    variable settle_window
+    variable settle_source
+    set half [expr {$vdd / 2.0}]
+    set period [expr {1.0 / $fref}]
+    set ratio [dict get $settings ratio]
+    set ring_period [expr {$period / $ratio}]
+    set ramp 150e-12
+    set delay [expr {$settle_first_edge - $ramp / 2}]
+    set model_delay [expr {($settle_first_edge - 0.25 * $period) * 1e9}]
+    lassign $settle_window open shut
+
+    # ring phase against the reference at time 0: the zero-detuning lock point
+    dict set parameters phase_start [expr {-$ratio * $fref * $model_delay * 1e-9}]
+    dict set parameters divided_delay [dict get $divided divided_delay]
+    dict set parameters divided_gain [expr {2.1972245773362196 / (2 * acos(-1) * $fref * [dict get $divided divided_edge])}]
+    set tap_gain [expr {2.1972245773362196 / (2 * acos(-1) * [dict get $divided tap_edge] / $ring_period)}]
+    set model_line ".model isovane_ring_model isovane_ring vdd=$vdd fref=$fref"
+    dict for {name value} $parameters {
+        append model_line " $name=[format %.10g $value]"
+    }
+
+    set blocks [list \
+        "xref vdd 0 ref_in sleep ref_clk ref_p ref_n ref_buffer" \
+        "xbias vdd 0 sleep vbn bias" \
+        "xring vdd 0 vrail vbn sleep band0 band1 band2 band3 band4 ref_p ref_n repa_p repa_n repb_p repb_n settle_replicas" \
+        "xrxa vdd 0 repa_p repa_n sleep trig_a phase_buffer" "xrxb vdd 0 repb_p repb_n sleep trig_b phase_buffer" \
+        "xpulse1 vdd 0 trig_a inj_en inj1 pulse_gen" "xpulse2 vdd 0 trig_b inj2_en inj2 pulse_gen" \
+        "xdet vdd 0 ref_p ref_n sleep det_trim0 det_trim1 det_trim2 det_trim3 det_trim4 det_clk det_delay" \
+        "xalign vdd 0 trig_a trig_b tap5 div_align rst_n sleep pol restart aligner" \
+        "xbbpd vdd 0 det_clk div_out div_outb early bbpd"]
+    set invert [expr {[dict get $divided invert] ? "$vdd - v(div_invert)" : "v(div_invert)"}]
+    set lines [list [deck_head "isovane loop: settling run on the model's ring"] [replica_subcircuit] \
+        "vsupply vdd 0 $vdd" \
+        "vref ref_source 0 pulse($vdd 0 [format %.6g $delay] $ramp $ramp [expr {$period / 2 - $ramp}] $period)" \
+        "rref ref_source ref_in 50" \
+        {*}$blocks {*}[top_wires $blocks] \
+        "clogic_clk ref_clk 0 20f" "clogic_div div_out 0 5f" "clogic_early early 0 5f" "clogic_pol pol 0 5f" \
+        "crestart_load restart 0 2f" \
+        "vrail_model vrail 0 [format %.6g [dict get $state xring.vrail]]" \
+        "vcommon common 0 [format %.6g [expr {0.5 * [dict get $state xring.vrail]}]]" \
+        "xload1 common inj1 common 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1" \
+        "xload2 common inj2 common 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1" \
+        "vmodel_delay model_delay 0 [format %.6g $model_delay]" \
+        "vmodel_temp model_temp 0 [dict get $settings temperature]" \
+        "binvert model_invert 0 V = $invert" \
+        "nring model_delay model_temp sleep inj_en inj2_en band0 band1 band2 band3 band4" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 div_sel0 div_sel1 model_invert restart" \
+        "+ 0 0 0 0 0 model_clk model_early model_pol model_div phase detuning isovane_ring_model" \
+        $model_line \
+        "rdivided model_div div_out $settle_source" \
+        "bdivided_b model_div_b 0 V = $vdd - v(model_div)" \
+        "rdivided_b model_div_b div_outb $settle_source" \
+        "vwindow window 0 pulse(0 1 [format %.6g [expr {$settle_first_edge + $open}]] 100p 100p [format %.6g [expr {$shut - $open - 100e-12}]] $period)" \
+        "btap tap_model 0 V = v(window) * $vdd * 0.5 * (1 + tanh([format %.6g $tap_gain] * sin(6.283185307179586 * ($ratio * ($fref * time - 0.25) + v(phase) - [format %.6g [dict get $divided tap_phase]]))))" \
+        "rtap tap_model tap5 $settle_source" \
+        "btheta theta 0 V = v(phase) + [expr {$ratio * $fref * 1e-9}] * v(model_delay)" \
+        {*}[settle_ic $state] \
+        [settle_reset [logic_lines $settings]]]
+
+    # presets of the second part: fine stepped high, trim from the search, no search
+    set fine_bits [bits [dict get $settings fine_step] 10]
+    set preset_lines {}
+    foreach bit {0 1 2 3 4 5 6 7 8} {
+        lappend preset_lines "alter vpreset[expr {20 + $bit}] dc = [expr {[lindex $fine_bits $bit] * $vdd}]"
+    }
+    lappend preset_lines "alter vpreset37 dc = [expr {[lindex $fine_bits 9] * $vdd}]" "alter vpreset36 dc = 0"
+    foreach bit {0 1 2 3 4} {
+        lappend preset_lines "let trim_level = (v(det_trim$bit)\[length(time) - 1\] > $half) * $vdd" \
+            "alter vpreset[expr {29 + $bit}] dc = \$&trim_level"
+    }
+
+    # the reference moves earlier by shift, in the middle of a flat part of its waveform, so no edge is made
+    set move [list \
+        "let theta_now = v(theta)\[length(time) - 1\]" \
+        "let offset = theta_now - 0.25" \
+        "let shift = (offset - 0.5 * floor(2 * offset)) * $ring_period" \
+        "echo \"settle_theta_before = \$&theta_now\"" \
+        "echo \"settle_shift = \$&shift\"" \
+        "let moved = $delay - shift" \
+        "alter @vref\[pulse\] = \[ $vdd 0 \$&moved $ramp $ramp [expr {$period / 2 - $ramp}] $period \]" \
+        "let moved = [expr {$settle_first_edge + $open}] - shift" \
+        "alter @vwindow\[pulse\] = \[ 0 1 \$&moved 100p 100p [format %.6g [expr {$shut - $open - 100e-12}]] $period \]" \
+        "let moved = $model_delay - shift * 1e9" \
+        "alter vmodel_delay dc = \$&moved"]
+
+    lassign $limits search_limit inject_limit lock_limit hold
+    set total [expr {$search_limit + 2e-9 + $inject_limit + $lock_limit + ($hold + 2) * $period}]
+    set saved {v(ref_in) v(lock) v(inj_en) v(tracking) v(div_out) v(det_clk) v(early) v(pol) v(div_invert) v(restart)
+        v(theta) v(tap5) v(rst_n) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9)
+        v(det_trim0) v(det_trim1) v(det_trim2) v(det_trim3) v(det_trim4)}
+    lappend lines ".option xtrtol=7" {*}[expr {$solver eq "klu" ? {".option klu"} : {}}] \
+        ".save [join $saved]" ".control" "set wr_singlescale" "set wr_vecnames" \
+        "pre_osdi [dict get $settings osdi]" \
+        "stop when v(tracking) > $half" \
+        "stop when time > [format %.6g $search_limit]" \
+        "tran 10p [format %.6g $total] 0 [format %.6g $settle_step] uic" \
+        "let search_end = time\[length(time) - 1\]" \
+        "echo \"search_end = \$&search_end\"" \
+        "let tracking_now = v(tracking)\[length(time) - 1\]" \
+        "if tracking_now > $half" \
+        {*}[lmap line $preset_lines {string cat "  " $line}] \
+        "  let reset_low = search_end + 0.2n" \
+        "  let reset_fall = search_end + 0.25n" \
+        "  let reset_high = search_end + 1.2n" \
+        "  let reset_rise = search_end + 1.25n" \
+        "  alter @vreset\[pwl\] = \[ 0 0 50p 0 60p $vdd \$&reset_low $vdd \$&reset_fall 0 \$&reset_high 0 \$&reset_rise $vdd \]" \
+        "  delete all" \
+        "  let reset_end = reset_rise + 1n" \
+        "  stop when time > \$&reset_end" \
+        "  resume" \
+        "  delete all" \
+        "  let give_up = reset_end + [format %.6g $inject_limit]" \
+        "  stop when v(inj_en) > $half" \
+        "  stop when time > \$&give_up" \
+        "  resume" \
+        "  let step_time = time\[length(time) - 1\]" \
+        "  let inject_now = v(inj_en)\[length(time) - 1\]" \
+        "  if inject_now > $half" \
+        "    echo \"step_time = \$&step_time\"" \
+        {*}[lmap line $move {string cat "    " $line}] \
+        "    delete all" \
+        "    let give_up = step_time + [format %.6g $lock_limit]" \
+        "    stop when v(lock) > $half" \
+        "    stop when time > \$&give_up" \
+        "    resume" \
+        "    let lock_stop = time\[length(time) - 1\]" \
+        "    echo \"lock_stop = \$&lock_stop\"" \
+        "    let lock_now = v(lock)\[length(time) - 1\]" \
+        "    if lock_now > $half" \
+        "      delete all" \
+        "      let end_time = lock_stop + [format %.6g [expr {($hold + 1.5) * $period}]]" \
+        "      stop when time > \$&end_time" \
+        "      resume" \
+        "    end" \
+        "  end" \
+        "end" \
+        "let end_time = time\[length(time) - 1\]" \
+        "echo \"end_time = \$&end_time\"" \
+        "wrdata $waves [join $saved]" "rusage tranpoints" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The logic leaves reset at once and a burst of eight fast clocks takes it through its preset and most of its
+# power-up wait; ref_clk clocks it from its first rise, which turns injection on. The reset source has three more
+# points far beyond the run, so that the control can place the second reset.
+proc loopdeck::settle_reset {text} {
+    variable vdd
+    variable settle_first_edge
+    set old_reset "vreset reset_source 0 pwl(0 0 25n 0 25.1n $vdd)"
+    set old_clock {aref_clk [ref_clk] [d_ref_clk]}
+    if {[string first $old_reset $text] < 0 || [string first $old_clock $text] < 0} {
+        error "the logic lines hold no reset source or clock bridge of the known form"
+    }
+    set points {0 0 0.3n 0}
+    for {set index 0} {$index < 8} {incr index} {
+        set rise [expr {0.4e-9 + $index * 0.15e-9}]
+        lappend points [format %.6g $rise] 0 [format %.6g [expr {$rise + 10e-12}]] $vdd \
+            [format %.6g [expr {$rise + 75e-12}]] $vdd [format %.6g [expr {$rise + 85e-12}]] 0
+    }
+    set switch [format %.6g [expr {$settle_first_edge + 2.5e-9}]]
+    return [string map [list $old_reset "vreset reset_source 0 pwl(0 0 50p 0 60p $vdd 1 $vdd 1.1 $vdd 1.2 $vdd 1.3 $vdd)" \
+                            $old_clock {aref_clk [logic_clock] [d_ref_clk]}] $text]\n[join [list \
+                "vburst burst 0 pwl([join $points])" \
+                "blogic_clock logic_clock 0 V = time < $switch ? v(burst) : v(ref_clk)"] \n]
+}
