@@ -1913,3 +1913,103 @@ proc loopdeck::settle_reset {text} {
                 "vburst burst 0 pwl([join $points])" \
                 "blogic_clock logic_clock 0 V = time < $switch ? v(burst) : v(ref_clk)"] \n]
 }
+
+proc loopdeck::settle_run {settings parameters divided state limits} {
+    variable waves
+    set waves settle_waves.txt
+    set run [ngspice settle [settle_deck $settings $parameters $divided $state $limits]]
+    set found [values [dict get $run log]]
+    require $found {search_end end_time} "the settling run"
+    foreach name {search_end step_time settle_theta_before settle_shift lock_stop end_time} {
+        if {[dict exists $found $name]} {
+            dict set run $name [dict get $found $name]
+        }
+    }
+    return $run
+}
+
+# Lock from the settling run's waveforms: declared by the logic after the step and never lost, held for hold
+# reference cycles, the divided edge keeping its phase against the reference (the ring locked) and lying within a
+# quarter ring period of the detector clock (the right crossing) over every held cycle. lock_cycles counts reference
+# cycles from the step to the declaration.
+proc loopdeck::lock_count {step stop rises falls reference divided clocks ratio hold} {
+    variable fref
+    foreach {name values} [list rises $rises falls $falls reference $reference divided $divided clocks $clocks] {
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "lock_count: $name holds [list $value], not a time"
+            }
+        }
+    }
+    foreach {name value} [list step $step stop $stop] {
+        if {![string is double -strict $value]} {
+            error "lock_count: $name is [list $value], not a time"
+        }
+    }
+    if {$stop <= $step} {
+        error "lock_count: the run stops at $stop s, not after the step at $step s"
+    }
+    set ring_period [expr {1.0 / ($ratio * $fref)}]
+    set rises [lmap edge $rises {expr {$edge > $step ? $edge : [continue]}}]
+    set falls [lmap edge $falls {expr {$edge > $step ? $edge : [continue]}}]
+    set result [dict create declared 0 losses [llength $falls] ok 0]
+    if {![llength $rises] || ([llength $falls] && [lindex $falls end] > [lindex $rises end])} {
+        return $result
+    }
+    set lock_time [lindex $rises end]
+    dict set result declared 1
+    dict set result lock_cycles [expr {int(ceil(($lock_time - $step) * $fref))}]
+    set held [expr {int(floor(($stop - $lock_time) * $fref))}]
+    dict set result held_cycles $held
+
+    set held_reference [lmap edge $reference {expr {$edge >= $lock_time && $edge < $stop - 0.5 / $fref ? $edge : [continue]}}]
+    set check [measure::lock_check $held_reference $divided $lock_time $ratio -divided 1]
+    dict set result waveform_locked [dict get $check locked]
+    dict set result phase_wander_ps [format %.2f [dict get $check max_phase_dev_ps]]
+
+    set held_clocks [lmap edge $clocks {expr {$edge >= $lock_time && $edge < $stop ? $edge : [continue]}}]
+    if {[llength $held_clocks] < max($held - 1, 2)} {
+        error "lock_count: [llength $held_clocks] detector clocks in $held held cycles"
+    }
+    set skews [skews $divided $held_clocks]
+    set worst [lindex [measure::worst $skews] 0]
+    dict set result worst_skew_ps [format %.1f [expr {$worst * 1e12}]]
+    dict set result mean_skew_ps [format %.1f [expr {[mean $skews] * 1e12}]]
+    set right [expr {abs($worst) < $ring_period / 4}]
+    dict set result right_crossing $right
+    dict set result ok [expr {$held >= $hold && [dict get $check locked] && $right}]
+    return $result
+}
+
+proc loopdeck::settle_figures {run ratio hold} {
+    variable vdd
+    variable fref
+    set half [expr {$vdd / 2.0}]
+    set data [read_waves]
+    set time [wave $data time]
+    set figures [dict create settle_points [dict get $run points] settle_cpu_s [format %.0f [dict get $run cpu]]]
+    set search_end [dict get $run search_end]
+    dict set figures settle_trim [code $data det_trim 5 [lsearch -sorted -real -bisect $time $search_end]]
+    if {![dict exists $run step_time]} {
+        return $figures
+    }
+    set step [dict get $run step_time]
+    dict set figures settle_step_ns [format %.3f [expr {$step * 1e9}]]
+    dict set figures settle_fine_step [code $data fine 10 [lsearch -sorted -real -bisect $time [expr {$step + 1e-9}]]]
+    dict set figures settle_theta_start [format %.4f [measure::value_at $time [wave $data v(theta)] [expr {$step + 0.1e-9}]]]
+    set rises [measure::crossings $time [wave $data v(lock)] $half rise]
+    set falls [measure::crossings $time [wave $data v(lock)] $half fall]
+    set reference [measure::crossings $time [wave $data v(ref_in)] $half rise]
+    set divided [measure::crossings $time [wave $data v(div_out)] $half rise]
+    set clocks [measure::crossings $time [wave $data v(det_clk)] $half rise]
+    set restarts [measure::crossings $time [wave $data v(restart)] $half rise]
+    dict set figures settle_restarts [llength [lmap edge $restarts {expr {$edge > $step ? $edge : [continue]}}]]
+    set count [lock_count $step [dict get $run end_time] $rises $falls $reference $divided $clocks $ratio $hold]
+    dict for {name value} $count {
+        dict set figures settle_$name $value
+    }
+    set end [lsearch -sorted -real -bisect $time [dict get $run end_time]]
+    dict set figures settle_fine_end [code $data fine 10 $end]
+    dict set figures settle_invert_end [expr {[lindex [wave $data v(div_invert)] $end] > $half}]
+    return $figures
+}
