@@ -8,7 +8,8 @@ source [file join $root model fit.tcl]
 # usage: tclsh benches/loop.tcl MODE ?ARGUMENT?
 #   transistor ?step?      the sign-off run: tuning with the phase response and a snapshot of the free ring, then
 #                          the transistor run started in lock, ten tracked cycles, a T/8 reference step and ten more,
-#                          compared with the model (step is accepted and changes nothing)
+#                          compared with the model, then the settling run on the model's ring from the 1% step
+#                          (step is accepted and changes nothing)
 #   loop ?quarter|wrong?   the transistor run from power-up, then the settling run from a start a quarter period
 #                          from a lock point, or at the wrong one, det_delay on transistors; over an hour of one core
 #   whole                  the settling run with every block on transistors, about an hour of one core
@@ -71,10 +72,6 @@ proc settle {root tune transistor run built settings ratio target zero lsb_pct} 
     puts "settle_divided_edge_ps = [format %.1f [expr {[dict get $divided divided_edge] * 1e12}]]"
     puts "settle_tap_phase = [format %.4f [dict get $divided tap_phase]]"
     puts "settle_tap_edge_ps = [format %.1f [expr {[dict get $divided tap_edge] * 1e12}]]"
-    if {[dict get $divided fit_error] > 5e-12} {
-        puts "settling run not run: the divided clock's fit misses a transistor cycle by more than 5 ps"
-        return {}
-    }
     set parameters [loopdeck::settle_parameters $tune $target]
     puts "settle_f_band0 = [format %.6g [dict get $parameters f_band0]]"
     puts "settle_fine_span = [format %.5f [dict get $parameters fine_span]]"
@@ -101,6 +98,10 @@ proc settle {root tune transistor run built settings ratio target zero lsb_pct} 
     }
     dict for {name value} $figures {
         puts "$name = $value"
+    }
+    if {[dict get $divided fit_error] > 5e-12} {
+        puts "no lock_cycles: the divided clock's fit misses a transistor cycle by more than 5 ps"
+        dict set figures settle_ok 0
     }
     return $figures
 }

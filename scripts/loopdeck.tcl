@@ -1815,7 +1815,7 @@ proc loopdeck::settle_deck {settings parameters divided state limits} {
     }
     lappend preset_lines "alter vpreset37 dc = [expr {[lindex $fine_bits 9] * $vdd}]" "alter vpreset36 dc = 0"
     foreach bit {0 1 2 3 4} {
-        lappend preset_lines "let trim_level = (v(det_trim$bit)\[length(time) - 1\] > $half) * $vdd" \
+        lappend preset_lines "let trim_level = (v(det_trim$bit)\[length(time) - 1\] gt $half) * $vdd" \
             "alter vpreset[expr {29 + $bit}] dc = \$&trim_level"
     }
 

@@ -93,6 +93,8 @@ between its two values. The device has four internal nodes (ring, held, count, a
 | sampled | | 0 | phase equation (table above) | bench |
 | edge_share, hold_tau | cycles, s | 0.02, 20e-12 | span of the pull and hold of the phase when sampled = 1 | |
 | divider_points | | 0 | with a value above 0, at least this many time points a reference cycle, so that div_out's edges are resolved for the logic's counter | bench |
+| divided_delay | s | 0 | div_out's rising edge this long after the divided phase's zero | loop bench's divided-clock fit |
+| divided_gain | | 2 | steepness of div_out, the tanh of this times the sine of the divided phase | loop bench, from the divided edge's 10-90% time |
 
 ## Tcl procs
 
@@ -193,6 +195,18 @@ set response [model::step_response $folder [dict get $built osdi] [dict get $fit
 `dict get $response delay_ps` is the output's delay after the step, one value a reference cycle over 20 cycles, for
 a step of `dict get $response step_ps` (T/8 at N = 8, 156.25 ps). The model runs exactly at 800 MHz with the codes
 held, so the tracking loop, which moves the code by at most 2 LSB a cycle, is left out of the comparison.
+
+## Use in the loop bench's settling run
+
+The settling run puts the ring in place of the analog top's oscillator and divider, beside transistor blocks
+(benches/loop.tcl, scripts/loopdeck.tcl). The law and the pull come from the same bench's tuning run: the
+frequency is a line through the start code's own frequency with the slope of the two fine points (band_slope 0,
+so the band is held), and the pull terms are those of the tuning run's phase response. The run uses the averaged
+form (sampled = 0) with the wake curve off.
+
+The ring's absolute phase in ring cycles is N (fref t - 0.25) + v(phase), whatever ref_delay holds. The bench makes
+the aligner's tap from it, and div_out carries divided_delay, so that its edge falls where the transistor divider's
+does for the same phase. The detector's own output, early, is not used there.
 
 ## Model bench
 
