@@ -70,6 +70,10 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
     // div_out's rising edge this long after the divided phase's zero, with edges set by divided_gain
     parameter real divided_delay = 0;
     parameter real divided_gain = 2 from (0:inf);
+
+    // the time step is held to edge_step for edge_window after each reference edge (0 for no hold)
+    parameter real edge_window = 0 from [0:inf);
+    parameter real edge_step = 25e-12 from (0:inf);
     parameter real state_scale = 1e-9;
 
     real awake, band, fine, trim, ratio, invert, align, enable, celsius;
@@ -144,6 +148,8 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
         step = min(step, next_edge);
         if (divider_points > 0)
             step = min(step, 1 / divider_points);
+        if (cycle_part < edge_window * fref)
+            step = min(step, edge_step * fref);
         $bound_step(step / fref);
 
         // detector decision, pol (the raw tap at pulse 1) and the divided clock

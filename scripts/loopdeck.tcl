@@ -1575,6 +1575,10 @@ proc loopdeck::lock_run {settings snapshot edge tracked {step {}}} {
 namespace eval loopdeck {
     variable settle_first_edge 5e-9
     variable settle_step 250e-12
+
+    # det_delay's clock came 30 ps late at ss with the 250 ps step, so the step is held to the transistor run's
+    # 25 ps from each firing edge until the tap's window closes
+    variable settle_edge_step 25e-12
     variable settle_window {0.2e-9 2.4e-9}
     variable settle_source 200
     variable replica_prefixes {xf xsl xrep xcrep xcfa xcfb xpka xpkb xda xdb xdl xdm xba xbb cvrep cf csleep_n cdl_ cda_ crep}
@@ -1750,6 +1754,7 @@ proc loopdeck::settle_deck {settings parameters divided state limits} {
     variable settle_step
     variable settle_window
     variable settle_source
+    variable settle_edge_step
     set half [expr {$vdd / 2.0}]
     set period [expr {1.0 / $fref}]
     set ratio [dict get $settings ratio]
@@ -1762,6 +1767,8 @@ proc loopdeck::settle_deck {settings parameters divided state limits} {
     # ring phase against the reference at time 0: the zero-detuning lock point
     dict set parameters phase_start [expr {-$ratio * $fref * $model_delay * 1e-9}]
     dict set parameters divided_delay [dict get $divided divided_delay]
+    dict set parameters edge_window $shut
+    dict set parameters edge_step $settle_edge_step
     dict set parameters divided_gain [expr {2.1972245773362196 / (2 * acos(-1) * $fref * [dict get $divided divided_edge])}]
     set tap_gain [expr {2.1972245773362196 / (2 * acos(-1) * [dict get $divided tap_edge] / $ring_period)}]
     set model_line ".model isovane_ring_model isovane_ring vdd=$vdd fref=$fref"

@@ -2,7 +2,7 @@
 
 Each file holds a behavioural model of one analog block with the same subcircuit name and ports, in the same order, as
 its transistor version in circuits/, so that a deck includes either. The models use B-sources and XSPICE
-digital parts and never go into circuits/. The loop bench's settling run takes the oscillator (bias, fine_dac,
+digital parts and never go into circuits/. The older settling run of `make loop` takes the oscillator (bias, fine_dac,
 ring_core, phase_buffer) and the divider from here, fitted at its corner to the transistor runs of the same bench,
 with every other block on transistors except det_delay. The loop deck writes det_delay's stand-in itself: a lossless
 line that delays the reference's falling crossing to the detector clock by the delay measured on the same bench's

@@ -46,3 +46,37 @@ second reset, or lock within 300 cycles of the step prints no lock_cycles.
 
 ## Cost
 
+CPU is user plus system time of the ngspice process, one thread, on the shared 8-core machine with eight to twelve
+other runs beside it. The deck uses the KLU solver, as every loop deck does.
+
+The trials below ran the settling deck's first 120 ns at tt, with the tt netlist and header but placeholder fits (a
+divided delay of 1.5 ns, the logic searching the trim from code 20), so their time steps follow the same edges as the
+full run. Points are ngspice's transient time points, rejected ones included; a reference cycle is 10 ns.
+
+| Attempt | Simulated (ns) | Points | CPU (s) | Note |
+|---|---|---|---|---|
+| behavioural oscillator and divider, det_delay an ideal line (earlier form, ss) | 1765 | 90788 | 1281 | an ideal delay between transistor blocks, not allowed; about 109 ns a minute |
+| the same with det_delay on transistors (earlier form, tt) | | | over 3600 | about 30 ns a minute, time step at most 25 ps |
+| model ring, largest step 100 ps (trial) | 30 | 694 | 20.4 | |
+| model ring, largest step 100 ps (trial) | 120 | 2773 | 75.5 | 189 accepted points a reference cycle |
+| model ring, largest step 250 ps (trial) | 120 | 2509 | 71.9 | 160 a cycle |
+| model ring, largest step 1 ns (trial) | 120 | 2456 | 66.2 | 154 a cycle |
+| model ring, largest step 250 ps, `option bypass=1` (trial) | 120 | 2513 | 52.4 | not kept, below |
+| model ring, largest step 250 ps, whole run at tt | 1575 | 32672 | 700 | 207 points a reference cycle, 0.44 s a simulated ns |
+
+In the 100 ps trial a reference cycle took about 50 points in the 1.5 ns after the firing edge (reference buffer,
+replica stages, receivers, pulse generators, det_delay, the aligner's sample and the detector), about 20 from 2 to 3 ns
+(det_delay's divider copies and the tap's window closing), about 50 from 4.5 to 6.5 ns (the reference's rising edge
+through the buffer and replicas, the logic's clock and its outputs) and 5 in each other half nanosecond, set by the
+largest step. With a 250 ps step the quiet half nanoseconds take 2 to 3 points. The model ring itself adds no points
+beyond its reference edges, so the transistor blocks' own edges now set the time step.
+
+`option bypass=1` took 27% off the trial, but on the transistor run it moved the detector's skew by 7 ps
+(doc/notes/loop-lock-start.md), so the deck does not take it. Starting the logic past its power-up wait with a burst of
+fast clocks saves about 8 reference cycles of the first part. The second part still waits out the logic's power-up
+wait of 9 cycles after the reset, and the 100 held cycles are the figure's own definition. Verilator for the logic was
+not tried here: the transistor blocks, not the logic's events, set the points.
+
+The whole run at tt took 700 s, under 15 minutes but over the 8 to 10 minutes aimed at, so the loop bench at tt takes
+about 2100 s of one core with its tuning and transistor runs.
+
