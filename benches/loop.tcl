@@ -69,6 +69,7 @@ proc settle {root tune transistor run built settings ratio target zero lsb_pct} 
     set divided [loopdeck::divided_fit $transistor $run [dict get $tune pull phase_zero] $ratio]
     puts "settle_divided_delay_ps = [format %.1f [expr {[dict get $divided divided_delay] * 1e12}]]"
     puts "settle_divided_fit_error_ps = [format %.2f [expr {[dict get $divided fit_error] * 1e12}]]"
+    puts "settle_lock_offset_ps = [format %.1f [expr {[dict get $divided lock_offset] * 1e12}]]"
     puts "settle_divided_edge_ps = [format %.1f [expr {[dict get $divided divided_edge] * 1e12}]]"
     puts "settle_tap_phase = [format %.4f [dict get $divided tap_phase]]"
     puts "settle_tap_edge_ps = [format %.1f [expr {[dict get $divided tap_edge] * 1e12}]]"

@@ -1667,9 +1667,11 @@ proc loopdeck::rise_time {time values vdd} {
     return [mean $rises]
 }
 
-# The divided clock and the aligner's tap from the transistor run's tracked cycles. At a firing edge the ring stands
-# at theta = (ph0's phase there) - phase_zero; a divided edge that lags the edge by tau puts the model's divided edge
-# theta T + tau after its own zero. The fit's error is the largest miss of that mean over the cycles.
+# The divided clock and the aligner's tap from the transistor run's tracked cycles, placed against the firing edge as
+# they lie in the transistor lock. The model's ring locks at its own phase, which is not the transistor ring's
+# (theta_tr, ph0's phase at the firing edge less the pull's zero), so the edges are referred to the model's lock
+# point rather than to the ring's phase. The fit's error is the largest miss, over the cycles, of the lag that the
+# ring's phase in that cycle gives.
 proc loopdeck::divided_fit {figures run phase_zero ratio} {
     variable vdd
     variable fref
@@ -1688,6 +1690,7 @@ proc loopdeck::divided_fit {figures run phase_zero ratio} {
     set divided [measure::crossings $time [wave $data v(div_out)] $half rise]
     set taps [measure::crossings $time [wave $data v(xdut.tap5)] $half rise]
     set delays {}
+    set thetas {}
     set tap_sin 0.0
     set tap_cos 0.0
     set pi [expr {acos(-1)}]
@@ -1699,15 +1702,17 @@ proc loopdeck::divided_fit {figures run phase_zero ratio} {
         if {$lag > 0.5 / $fref} {
             error "the divided edge lags a firing edge by [format %.3f [expr {$lag * 1e9}]] ns"
         }
-        lappend delays [expr {$theta * $period + $lag}]
-        set tap [expr {$theta + ([first_after $taps $edge] - $edge) / $period}]
+        lappend thetas $theta
+        lappend delays $lag
+        set tap [expr {([first_after $taps $edge] - $edge) / $period}]
         set tap_sin [expr {$tap_sin + sin(2 * $pi * $tap)}]
         set tap_cos [expr {$tap_cos + cos(2 * $pi * $tap)}]
     }
     set delay [mean $delays]
-    set error [tcl::mathfunc::max {*}[lmap value $delays {expr {abs($value - $delay)}}]]
+    set offset [expr {[mean $thetas] * $period}]
+    set error [tcl::mathfunc::max {*}[lmap value $delays theta $thetas {expr {abs($value + $theta * $period - $delay - $offset)}}]]
     set tap_phase [expr {atan2($tap_sin, $tap_cos) / (2 * $pi)}]
-    return [dict create divided_delay $delay fit_error $error tap_phase [expr {$tap_phase - floor($tap_phase)}] \
+    return [dict create divided_delay $delay fit_error $error lock_offset $offset tap_phase [expr {$tap_phase - floor($tap_phase)}] \
                 tap_edge [rise_time $time [wave $data v(xdut.tap5)] $vdd] \
                 divided_edge [rise_time $time [wave $data v(div_out)] $vdd] \
                 invert [dict get $figures transistor_div_invert] cycles [llength $firing]]

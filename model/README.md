@@ -95,6 +95,7 @@ between its two values. The device has four internal nodes (ring, held, count, a
 | divider_points | | 0 | with a value above 0, at least this many time points a reference cycle, so that div_out's edges are resolved for the logic's counter | bench |
 | divided_delay | s | 0 | div_out's rising edge this long after the divided phase's zero | loop bench's divided-clock fit |
 | divided_gain | | 2 | steepness of div_out, the tanh of this times the sine of the divided phase | loop bench, from the divided edge's 10-90% time |
+| edge_window, edge_step | s, s | 0, 25e-12 | the time step is held to edge_step for edge_window after each reference edge | loop bench's settling run |
 
 ## Tcl procs
 

@@ -55,7 +55,7 @@ full run. Points are ngspice's transient time points, rejected ones included; a 
 
 | Attempt | Simulated (ns) | Points | CPU (s) | Note |
 |---|---|---|---|---|
-| behavioural oscillator and divider, det_delay an ideal line (earlier form, ss) | 1765 | 90788 | 1281 | an ideal delay between transistor blocks, not allowed; about 109 ns a minute |
+| behavioural oscillator and divider, det_delay an ideal line (earlier form, ss) | 1765 | 90788 | 1281 | with its own tuning and fit; an ideal delay between transistor blocks, which the two-run form does not allow |
 | the same with det_delay on transistors (earlier form, tt) | | | over 3600 | about 30 ns a minute, time step at most 25 ps |
 | model ring, largest step 100 ps (trial) | 30 | 694 | 20.4 | |
 | model ring, largest step 100 ps (trial) | 120 | 2773 | 75.5 | 189 accepted points a reference cycle |
@@ -63,6 +63,9 @@ full run. Points are ngspice's transient time points, rejected ones included; a 
 | model ring, largest step 1 ns (trial) | 120 | 2456 | 66.2 | 154 a cycle |
 | model ring, largest step 250 ps, `option bypass=1` (trial) | 120 | 2513 | 52.4 | not kept, below |
 | model ring, largest step 250 ps, whole run at tt | 1575 | 32672 | 700 | 207 points a reference cycle, 0.44 s a simulated ns |
+| model ring, largest step 250 ps, whole run at ss | 1606 | 30045 | 617 | det_delay's clock 30 to 36 ps late, below |
+| first 62 ns at ss, largest step 25 ps | 62 | 2839 | 49.1 | |
+| first 62 ns at ss, 250 ps, held to 25 ps for 2.4 ns after each firing edge | 62 | 1559 | 30.2 | det_delay's clock as with 25 ps |
 
 In the 100 ps trial a reference cycle took about 50 points in the 1.5 ns after the firing edge (reference buffer,
 replica stages, receivers, pulse generators, det_delay, the aligner's sample and the detector), about 20 from 2 to 3 ns
@@ -77,6 +80,15 @@ fast clocks saves about 8 reference cycles of the first part. The second part st
 wait of 9 cycles after the reset, and the 100 held cycles are the figure's own definition. Verilator for the logic was
 not tried here: the transistor blocks, not the logic's events, set the points.
 
-The whole run at tt took 700 s, under 15 minutes but over the 8 to 10 minutes aimed at, so the loop bench at tt takes
-about 2100 s of one core with its tuning and transistor runs.
+## Time step in det_delay
+
+With a largest step of 250 ps throughout, det_delay's clock came 10 to 24 ps later than in the transistor run at tt,
+varying by 7 ps from cycle to cycle, and 30 to 36 ps later at ss, with the same trim (31) and blocks. The loop then
+settled with the divided edge early and the fine code 22 LSB (0.64%) above the zero-detuning code at ss. The first
+62 ns of the ss deck were run again with a 25 ps step, the transistor run's, and the detector clock's six delays after
+the reference's falling edge agreed with the transistor run's approach to 1755 ps (1926, 1828, 1796, 1779, 1772 and
+1766 ps, against 1960, 1856, 1835, 1800, 1804 and 1799 ps with 250 ps). The model ring therefore holds the step to
+25 ps (edge_step) from each firing edge until the tap's window closes 2.4 ns later (edge_window), which gave the same
+six delays to 1 ps at 0.61 of the CPU of a 25 ps step throughout.
+
 

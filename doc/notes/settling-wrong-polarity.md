@@ -21,3 +21,14 @@ the ring's phase over the pull-in cycles. If the ring is still slipping at the r
 pulled in first, which the logic's four pull-in cycles do not ensure from the specification's start.
 
 While lock is declared on a ring that slips, the bench prints no lock_cycles, because it checks lock on the waveforms.
+
+## Settling run on the model's ring
+
+The settling run now holds the model's phase-domain ring in place of the oscillator and divider, with the replica
+stages, pulse generators, det_delay, the aligner and the detector on transistors, and the logic with its three
+agreeing pol reads and its watchdog (doc/notes/settling-run-cost.md). From the 1% step with the ring a quarter period
+from a lock point, the ss run (`signoff sim signoff/isovane.toml loop --corner ss`, its settling part run again from
+the same folder) read pol once, restarted the divider once after the step and locked on the right crossing: the
+divided edge stayed within 20 ps of the detector clock over the 100 held cycles, the ring locked at the other lock
+point from the start (the model's phase 0.56 cycle), and the watchdog did not fire. The recovery through the
+watchdog was therefore not exercised on transistor blocks; the logic bench's wrong-crossing cases still cover it.
