@@ -13,14 +13,22 @@ run of that corner.
 |---|---|---|
 | ring law | the tuning run's start code, its free-running frequency there and the slope of its two fine points | f_band0 and fine_span, band held |
 | pull | the tuning run's phase response, fitted by model/fit.tcl | pull_offset, pull_sin1, pull_steepness, pull_shift |
-| divided clock | the transistor run's tracked cycles: the divided edge's lag on each firing reference edge plus the ring's phase there (ph0's phase less the pull's zero) times the ring period | divided_delay; its spread over the cycles is printed as settle_divided_fit_error_ps and must be at most 5 ps |
+| divided clock | the transistor run's tracked cycles: the divided edge's mean lag on the firing reference edge | divided_delay, the lag at the model's lock point |
+| fit error | the same cycles: the largest miss of the lag that each cycle's ring phase gives (ph0's phase at the firing edge less the pull's zero, times the ring period) | printed as settle_divided_fit_error_ps, at most 5 ps |
+| lock offset | the mean of that phase over the cycles | printed as settle_lock_offset_ps |
 | divided and tap edges | 10-90% rise of div_out and tap5 in the same run | divided_gain and the tap's steepness |
-| tap phase | tap5's rising crossing against the ring's phase, circular mean over the same cycles | the aligner's tap |
+| tap phase | tap5's rising crossing after the firing edge, circular mean over the same cycles | the aligner's tap |
 | crossing | div_invert in the transistor run's lock | the model's div_invert is the logic's inverse where the transistor run counted tap2 |
 | replica rail | the ring rail in the tuning run's snapshot | the replica follower's input, held |
 
 The divided clock carries the tap buffer's and the divider's delays together with the ring time between the firing
 edge and the counted crossing. The ring's phase comes from v(phase) of the model as N (fref t - 0.25) + v(phase).
+The transistor ring locks 95.7 ps (tt) and 82.3 ps (ss) later in its cycle than the model's fitted lock point. The pull is
+fitted from single edges on a free ring, which is one candidate for the offset, not separated. The first settling runs placed the divided edge and the tap by
+the ring's phase, so at the model's lock point both came that much late: at tt the divided edge sat 93 ps after the
+detector clock during the trim search, and at ss the aligner read the other polarity and the trim was searched on the
+wrong crossing (the divided edge 690 ps after the clock). Both are now placed as they lie in the transistor lock, and
+the offset is printed.
 
 The aligner samples the tap once a reference cycle. The model's tap therefore reaches it only from 0.2 to 2.4 ns
 after each firing edge and is held low elsewhere, because an 800 MHz tap with its real 50 ps edge would put time
@@ -44,6 +52,37 @@ period of its mean phase over the held cycles, and within a quarter ring period 
 cycle (the right crossing). A run that does not reach tracking within 60 cycles, injection within 15 cycles of the
 second reset, or lock within 300 cycles of the step prints no lock_cycles.
 
+## Figures
+
+Schematic blocks, N = 8. The transistor run and the tuning run are those of `signoff sim signoff/isovane.toml loop
+--corner C` (tt, ss); the settling part was run again from the same folders with the code of this release, because the
+sign-off run at ss was stopped by the bench's 45-minute time-out while its settling part ran. The first two columns
+are the first form (largest step 250 ps everywhere, divided edge and tap placed by the ring's phase).
+
+| Figure | tt, first form | ss, first form | tt | ss |
+|---|---|---|---|---|
+| divided clock's fit error (ps) | 3.45 | 4.16 | 3.45 | 4.16 |
+| model's lock point against the transistor lock (ps) | | | 95.7 | 82.3 |
+| trim after the search at the zero-detuning code | 31 | 31 | 31 | 31 |
+| divided edge after the detector clock during the search (ps) | 93 | 690 (other crossing) | 3 to 8 | 9 to 15 |
+| fine code at the step (zero-detuning code) | 467 (433) | 418 (382) | 467 (433) | 418 (382) |
+| restarts after the step | 1 | 1 | 1 | 1 |
+| lock_cycles | 36 | 38 | 43 | 44 |
+| held cycles, phase wander over them (ps) | 101, 2.28 | 101, 4.43 | 101, 2.77 | 101, 2.35 |
+| divided edge against the detector clock over the held cycles, mean and worst (ps) | -11.1, -16.4 | -8.7, -19.8 | -9.6, -12.0 | -3.7, -6.1 |
+| fine code at the end | 458 | 405 | 438 | 388 |
+| CPU (s), time points | 678, 32672 | 617, 30045 | 742, 38892 | 700, 36942 |
+
+The first form's ss run locked at the model's other lock point after the step, where the late tap of the first form
+put the aligner's polarity right, so its lock stood on the waveforms although its trim search had run on the other
+crossing. In this release's runs the trim search ends at code 31 at tt and ss with the divided edge still 3 to 15 ps
+late, as in the transistor run (the pending trim_search). The logic declared lock 43 and 44 cycles after the step, and
+at the end of the 100 held cycles the fine code was 5 and 6 LSB above the zero-detuning code (0.16 and 0.17%) and still
+moving in the integrator's slow gear, so the held run does not give the settled detuning.
+
+The ff corner was not run: its transistor run alone takes about 1700 s of one core, and the sign-off run at ff was
+stopped to leave the machine's share to the tt and ss settling runs.
+
 ## Cost
 
 CPU is user plus system time of the ngspice process, one thread, on the shared 8-core machine with eight to twelve
@@ -64,6 +103,8 @@ full run. Points are ngspice's transient time points, rejected ones included; a 
 | model ring, largest step 250 ps, `option bypass=1` (trial) | 120 | 2513 | 52.4 | not kept, below |
 | model ring, largest step 250 ps, whole run at tt | 1575 | 32672 | 700 | 207 points a reference cycle, 0.44 s a simulated ns |
 | model ring, largest step 250 ps, whole run at ss | 1606 | 30045 | 617 | det_delay's clock 30 to 36 ps late, below |
+| whole run at tt, step held to 25 ps for 2.4 ns after each firing edge | 1645 | 38892 | 742 | 236 points a reference cycle, 0.45 s a simulated ns |
+| whole run at ss, the same | 1656 | 36942 | 700 | |
 | first 62 ns at ss, largest step 25 ps | 62 | 2839 | 49.1 | |
 | first 62 ns at ss, 250 ps, held to 25 ps for 2.4 ns after each firing edge | 62 | 1559 | 30.2 | det_delay's clock as with 25 ps |
 
@@ -92,3 +133,11 @@ the reference's falling edge agreed with the transistor run's approach to 1755 p
 six delays to 1 ps at 0.61 of the CPU of a 25 ps step throughout.
 
 
+## Status
+
+The loop bench prints loop.lock_cycles from the settling run at every corner it runs. Its transistor run still comes
+first, at the tuning run's code and with its own trim estimate, because the settling run takes its divided clock and
+its starting trim from it, so the transistor run does not start at the settling run's codes and trim. The settling run takes 700 to 742 s of one core a corner, under 15 minutes
+but over the 8 to 10 minutes aimed at. With it the loop bench takes about 2150 s of one core at tt (tuning 436 s,
+transistor run 978 s) and about 1750 s at ss (342 and 714 s), and an estimated 2800 s at ff, which is over the bench's
+45-minute time-out on the shared machine and over the loop's share of CI's CPU.
