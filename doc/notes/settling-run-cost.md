@@ -23,9 +23,9 @@ run of that corner.
 
 The divided clock carries the tap buffer's and the divider's delays together with the ring time between the firing
 edge and the counted crossing. The ring's phase comes from v(phase) of the model as N (fref t - 0.25) + v(phase).
-The transistor ring locks 95.7 ps (tt) and 82.3 ps (ss) later in its cycle than the model's fitted lock point. The pull is
-fitted from single edges on a free ring, which is one candidate for the offset, not separated. The first settling runs placed the divided edge and the tap by
-the ring's phase, so at the model's lock point both came that much late: at tt the divided edge sat 93 ps after the
+The transistor ring locks 95.7 ps (tt) and 82.3 ps (ss) later in its cycle than the model's fitted lock point. The
+pull is fitted from single edges on a free ring, which is one candidate for the offset, not separated. The first
+settling runs placed the divided edge and the tap by the ring's phase, so at the model's lock point both came that much late: at tt the divided edge sat 93 ps after the
 detector clock during the trim search, and at ss the aligner read the other polarity and the trim was searched on the
 wrong crossing (the divided edge 690 ps after the clock). Both are now placed as they lie in the transistor lock, and
 the offset is printed.
@@ -105,7 +105,7 @@ full run. Points are ngspice's transient time points, rejected ones included; a 
 | model ring, largest step 250 ps, whole run at ss | 1606 | 30045 | 617 | det_delay's clock 30 to 36 ps late, below |
 | whole run at tt, step held to 25 ps for 2.4 ns after each firing edge | 1645 | 38892 | 742 | 236 points a reference cycle, 0.45 s a simulated ns |
 | whole run at ss, the same | 1656 | 36942 | 700 | |
-| first 62 ns at ss, largest step 25 ps | 62 | 2839 | 49.1 | |
+| first 62 ns at ss, largest step 25 ps | 62 | 2839 | 49.4 | |
 | first 62 ns at ss, 250 ps, held to 25 ps for 2.4 ns after each firing edge | 62 | 1559 | 30.2 | det_delay's clock as with 25 ps |
 
 In the 100 ps trial a reference cycle took about 50 points in the 1.5 ns after the firing edge (reference buffer,
@@ -118,26 +118,24 @@ beyond its reference edges, so the transistor blocks' own edges now set the time
 `option bypass=1` took 27% off the trial, but on the transistor run it moved the detector's skew by 7 ps
 (doc/notes/loop-lock-start.md), so the deck does not take it. Starting the logic past its power-up wait with a burst of
 fast clocks saves about 8 reference cycles of the first part. The second part still waits out the logic's power-up
-wait of 9 cycles after the reset, and the 100 held cycles are the figure's own definition. Verilator for the logic was
-not tried here: the transistor blocks, not the logic's events, set the points.
+wait of 9 cycles after the reset, and the 100 held cycles are the figure's own definition. Verilator for the logic and
+KLU against the default solver were not tried on this deck.
 
 ## Time step in det_delay
 
 With a largest step of 250 ps throughout, det_delay's clock came 10 to 24 ps later than in the transistor run at tt,
-varying by 7 ps from cycle to cycle, and 30 to 36 ps later at ss, with the same trim (31) and blocks. The loop then
-settled with the divided edge early and the fine code 22 LSB (0.64%) above the zero-detuning code at ss. The first
-62 ns of the ss deck were run again with a 25 ps step, the transistor run's, and the detector clock's six delays after
-the reference's falling edge agreed with the transistor run's approach to 1755 ps (1926, 1828, 1796, 1779, 1772 and
-1766 ps, against 1960, 1856, 1835, 1800, 1804 and 1799 ps with 250 ps). The model ring therefore holds the step to
+varying by 7 ps from cycle to cycle, and 30 to 36 ps later at ss, with the same trim (31) and blocks. The first
+62 ns of the ss deck were run again with a 25 ps step, the transistor run's. The detector clock's first six delays
+after the reference's falling edge came 19 to 38 ps earlier (1926, 1828, 1796, 1779, 1772 and 1766 ps, against 1960,
+1856, 1835, 1800, 1804 and 1799 ps with 250 ps), settling toward the transistor run's 1755 ps. The model ring therefore holds the step to
 25 ps (edge_step) from each firing edge until the tap's window closes 2.4 ns later (edge_window), which gave the same
 six delays to 1 ps at 0.61 of the CPU of a 25 ps step throughout.
-
 
 ## Status
 
 The loop bench prints loop.lock_cycles from the settling run at every corner it runs. Its transistor run still comes
 first, at the tuning run's code and with its own trim estimate, because the settling run takes its divided clock and
-its starting trim from it, so the transistor run does not start at the settling run's codes and trim. The settling run takes 700 to 742 s of one core a corner, under 15 minutes
-but over the 8 to 10 minutes aimed at. With it the loop bench takes about 2150 s of one core at tt (tuning 436 s,
+its starting trim from it, so the transistor run does not start at the settling run's codes and trim. The settling run takes 700 to 742 s of
+one core a corner, under 15 minutes but over the 8 to 10 minutes aimed at. With it the loop bench takes about 2150 s of one core at tt (tuning 436 s,
 transistor run 978 s) and about 1750 s at ss (342 and 714 s), and an estimated 2800 s at ff, which is over the bench's
 45-minute time-out on the shared machine and over the loop's share of CI's CPU.
