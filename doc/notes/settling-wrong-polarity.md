@@ -28,7 +28,8 @@ The settling run now holds the model's phase-domain ring in place of the oscilla
 stages, pulse generators, det_delay, the aligner and the detector on transistors, and the logic with its three
 agreeing pol reads and its watchdog (doc/notes/settling-run-cost.md). From the 1% step with the ring a quarter period
 from a lock point, the ss run (`signoff sim signoff/isovane.toml loop --corner ss`, its settling part run again from
-the same folder) read pol once, restarted the divider once after the step and locked on the right crossing: the
-divided edge stayed within 20 ps of the detector clock over the 100 held cycles, the ring locked at the other lock
-point from the start (the model's phase 0.56 cycle), and the watchdog did not fire. The recovery through the
+the same folder) restarted the divider once after the step and locked on the right crossing, 44 reference cycles
+after the step: over the 100 held cycles the divided edge stayed within 6.1 ps of the detector clock, with div_invert
+at 0 where the trim search before the step had set it to 1, so the ring locked at its other lock point. The watchdog
+did not fire. The recovery through the
 watchdog was therefore not exercised on transistor blocks; the logic bench's wrong-crossing cases still cover it.
