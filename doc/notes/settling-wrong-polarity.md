@@ -21,3 +21,15 @@ the ring's phase over the pull-in cycles. If the ring is still slipping at the r
 pulled in first, which the logic's four pull-in cycles do not ensure from the specification's start.
 
 While lock is declared on a ring that slips, the bench prints no lock_cycles, because it checks lock on the waveforms.
+
+## Settling run on the model's ring
+
+The settling run now holds the model's phase-domain ring in place of the oscillator and divider, with the replica
+stages, pulse generators, det_delay, the aligner and the detector on transistors, and the logic with its three
+agreeing pol reads and its watchdog (doc/notes/settling-run-cost.md). From the 1% step with the ring a quarter period
+from a lock point, the ss run (`signoff sim signoff/isovane.toml loop --corner ss`, its settling part run again from
+the same folder) restarted the divider once after the step and locked on the right crossing, 44 reference cycles
+after the step: over the 100 held cycles the divided edge stayed within 6.1 ps of the detector clock, with div_invert
+at 0 where the trim search before the step had set it to 1, so the ring locked at its other lock point. The watchdog
+did not fire. The recovery through the
+watchdog was therefore not exercised on transistor blocks; the logic bench's wrong-crossing cases still cover it.
