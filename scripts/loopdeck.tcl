@@ -1353,6 +1353,82 @@ proc loopdeck::state_ic {state ports skipped} {
     return $lines
 }
 
+# instance lines of the analog top, continuations joined, for the given instance names
+proc loopdeck::top_instances {names} {
+    variable top
+    set handle [open $top]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set found {}
+    foreach line [split $text \n] {
+        set name [lindex [regexp -all -inline {\S+} $line] 0]
+        if {$name in $names} {
+            dict set found $name [regexp -all -inline {\S+} $line]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "the analog top has no instance $name"
+        }
+    }
+    return [lmap name $names {dict get $found $name}]
+}
+
+# The blocks that the tuning deck leaves out (aligner, divider, detector and det_delay) alone at the transistor
+# run's start: their inputs from the ring held at the snapshot, the pins at the bench's levels at time zero. The
+# whole top's operating point with only the snapshot held needs gmin and source stepping at ff (about 850 s), so
+# the transistor run holds these nodes as well.
+proc loopdeck::path_start {settings snapshot} {
+    variable vdd
+    variable folder
+    set state [dict get $snapshot state]
+    set levels [dict create vdd $vdd sleep 0 rst_n 0 div_invert 0 div_align 0]
+    foreach bit {0 1} level [bits [dict get $settings ratio_code] 2] {
+        dict set levels div_sel$bit [expr {$level * $vdd}]
+    }
+    foreach bit {0 1 2 3 4} level [bits [lindex [dict get $settings trim_probe] 0] 5] {
+        dict set levels det_trim$bit [expr {$level * $vdd}]
+    }
+
+    set lines [list [deck_head "isovane loop: divider path at the transistor run's start"]]
+    set held {}
+    foreach instance [top_instances {xalign xdiv xbbpd xdet}] {
+        lappend lines [join [lmap net $instance {expr {$net eq "vss" ? 0 : $net}}]]
+        foreach net [lrange $instance 1 end-1] {
+            if {$net eq "vss" || [dict exists $held $net]} {
+                continue
+            }
+            if {[dict exists $levels $net]} {
+                dict set held $net [dict get $levels $net]
+            } elseif {[dict exists $state $net]} {
+                dict set held $net [dict get $state $net]
+            }
+        }
+    }
+    foreach net {trig_a trig_b tap5 tap2 ref_p ref_n} {
+        if {![dict exists $held $net]} {
+            error "the snapshot holds no $net for the divider path's start"
+        }
+    }
+    dict for {net level} $held {
+        lappend lines "vheld_$net $net 0 [format %.6g $level]"
+    }
+    # det_delay's copy of the pol flop is never clocked, so its slave keeps whatever the operating point gives;
+    # start it where the whole top's operating point left it at tt (q high)
+    lappend lines ".nodeset v(xdet.xtap_pol.s)=0" \
+        ".control" "op" "set filetype=binary" "write path_start.raw" ".endc" ".end"
+    ngspice path_start [join $lines \n]
+
+    set result {}
+    dict for {node value} [raw_last [file join $folder path_start.raw]] {
+        if {![dict exists $held $node]} {
+            dict set result $node $value
+        }
+    }
+    return $result
+}
+
 # time after the snapshot of the first falling reference edge (its mid point) that meets the ring at the lock
 # point: phase_zero ring cycles after a rising crossing of ph0, within half a cycle from the earliest time
 proc loopdeck::lock_edge {crossings period phase_zero snapshot earliest} {
@@ -1446,6 +1522,7 @@ proc loopdeck::lock_deck {settings snapshot edge tracked step saved} {
         "clogic_clk ref_clk 0 20f" "clogic_div div_out 0 5f" "clogic_early early 0 5f" "clogic_pol pol 0 5f" \
         {*}$estimate_lines \
         {*}[state_ic [dict get $snapshot state] [top_ports] $skipped] \
+        {*}[expr {[dict exists $snapshot path] ? [state_ic [dict get $snapshot path] [top_ports] {}] : {}}] \
         [logic_lines $settings]]
 
     set after [expr {($tracked + 1.5) / $fref}]
@@ -1536,6 +1613,7 @@ proc loopdeck::lock_run {settings snapshot edge tracked {step {}}} {
         v(det_trim0) v(det_trim1) v(det_trim2) v(det_trim3) v(det_trim4) v(band0) v(band1) v(band2) v(band3) v(band4)
         v(xdut.det_clk) v(xdut.inj1) v(xdut.tap5) v(xdut.s1p) v(xdut.s1n) v(xdut.s3p) v(xdut.s3n)
         v(xdut.ref_p) v(xdut.ref_n) v(pol) i(vsupply)}
+    dict set snapshot path [path_start $settings $snapshot]
     set run [ngspice transistor [lock_deck $settings $snapshot $edge $tracked $step $saved]]
     dict set run measure [probe_end $edge]
     set found [values [dict get $run log]]

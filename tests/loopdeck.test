@@ -408,6 +408,9 @@ proc tune_stub {log} {
         set handle [open [file join $::loopdeck::folder $name.sp] w]
         puts -nonewline $handle $text
         close $handle
+        if {$name eq "path_start"} {
+            path_raw [file join $::loopdeck::folder path_start.raw]
+        }
         return [dict create log $::stub_log seconds 1 points 100 reversals 0]
     }
 }
@@ -618,6 +621,90 @@ test ic-2.2 {a runaway node fails} -body {
     loopdeck::state_ic {s1p 74.1} {vdd} {vdd}
 } -returnCodes error -result {the snapshot holds 74.1 V at s1p}
 
+# the divider path's start: its inputs from the snapshot, an operating point of 80 nodes
+
+set path_inputs {trig_a 1.79 trig_b 0.02 tap5 1.61 tap2 0.13 ref_p 1.8 ref_n 0.0}
+
+proc path_raw {path} {
+    set names {v(vdd) v(tap5) v(restart) v(div_out) v(pol)}
+    set values {1.8 1.61 0.0 1.7 0.1}
+    for {set index 0} {$index < 75} {incr index} {
+        lappend names v(xdiv.n$index)
+        lappend values [expr {$index % 2 ? 1.8 : 0.0}]
+    }
+    write_raw $path $names [list $values]
+}
+
+proc path_stub {state settings} {
+    global scratch here
+    set ::loopdeck::folder [file join $scratch path]
+    file mkdir $::loopdeck::folder
+    set ::loopdeck::top [file join $here .. circuits isovane.spice]
+    tune_stub ""
+    set failed [catch {loopdeck::path_start $settings [dict create state $state]} result]
+    tune_restore
+    set deck ""
+    if {[file exists [file join $::loopdeck::folder path_start.sp]]} {
+        set handle [open [file join $::loopdeck::folder path_start.sp]]
+        set deck [read $handle]
+        close $handle
+    }
+    file delete -force $::loopdeck::folder
+    if {$failed} {
+        error $result
+    }
+    return [list $result $deck]
+}
+
+test path-1.1 {inputs held at the snapshot, pins at the bench's start levels, ratio code 2 and trim 16} -body {
+    lassign [path_stub [dict merge {sleep 1.8 s1p 0.4} $path_inputs] {ratio_code 2 trim_probe {16 31}}] state deck
+    lsort [regexp -all -inline -line {^vheld_\S+ \S+ 0 \S+$} $deck]
+} -result {{vheld_det_trim0 det_trim0 0 0} {vheld_det_trim1 det_trim1 0 0} {vheld_det_trim2 det_trim2 0 0} {vheld_det_trim3 det_trim3 0 0} {vheld_det_trim4 det_trim4 0 1.8} {vheld_div_align div_align 0 0} {vheld_div_invert div_invert 0 0} {vheld_div_sel0 div_sel0 0 0} {vheld_div_sel1 div_sel1 0 1.8} {vheld_ref_n ref_n 0 0} {vheld_ref_p ref_p 0 1.8} {vheld_rst_n rst_n 0 0} {vheld_sleep sleep 0 0} {vheld_tap2 tap2 0 0.13} {vheld_tap5 tap5 0 1.61} {vheld_trig_a trig_a 0 1.79} {vheld_trig_b trig_b 0 0.02} {vheld_vdd vdd 0 1.8}}
+
+test path-1.2 {the other ratio and trim codes reach their pins, bit 0 first} -body {
+    lassign [path_stub $path_inputs {ratio_code 1 trim_probe {3 31}}] state deck
+    lmap pin {div_sel0 div_sel1 det_trim0 det_trim1 det_trim2} {
+        regexp -line "^vheld_$pin $pin 0 (\\S+)\$" $deck -> level
+        set level
+    }
+} -result {1.8 0 1.8 1.8 0}
+
+test path-1.3 {the solved nodes come back, the held ones are left out, and the top's instances are in the deck} -body {
+    lassign [path_stub $path_inputs {ratio_code 2 trim_probe {16 31}}] state deck
+    list [dict size $state] [dict get $state restart] [dict get $state xdiv.n1] [dict exists $state tap5] \
+        [llength [regexp -all -inline -line {^x(?:align|div|bbpd|det) vdd 0 } $deck]]
+} -result {78 0.0 1.8 0 4}
+
+test path-1.4 {the start's lines keep top pins by name and move the rest under xdut} -body {
+    lassign [path_stub $path_inputs {ratio_code 2 trim_probe {16 31}}] state deck
+    set terms [ic_terms [loopdeck::state_ic $state [loopdeck::top_ports] {}]]
+    lsearch -all -inline -not -glob $terms {v(xdut.xdiv.n*}
+} -result {v(div_out)=1.7 v(pol)=0.1 v(xdut.restart)=0}
+
+test path-2.1 {a snapshot without the ring's taps fails} -body {
+    path_stub [dict remove $path_inputs tap5] {ratio_code 2 trim_probe {16 31}}
+} -returnCodes error -result {the snapshot holds no tap5 for the divider path's start}
+
+test path-2.2 {a missing operating point fails} -body {
+    rename path_raw path_raw_kept
+    proc path_raw {path} {}
+    set failed [catch {path_stub $path_inputs {ratio_code 2 trim_probe {16 31}}} result]
+    rename path_raw {}
+    rename path_raw_kept path_raw
+    list $failed [string match {no raw file *path_start.raw} $result]
+} -result {1 1}
+
+test path-2.3 {a garbled operating point fails} -body {
+    rename path_raw path_raw_kept
+    proc path_raw {path} {
+        write_raw $path {v(vdd) v(restart)} {{1.8 0.0}} 3
+    }
+    set failed [catch {path_stub $path_inputs {ratio_code 2 trim_probe {16 31}}} result]
+    rename path_raw {}
+    rename path_raw_kept path_raw
+    list $failed [string match {* is cut short} $result]
+} -result {1 1}
+
 # crossings at 30.0 and 31.25 ns, period 1.25 ns, snapshot at 32 ns
 
 test edge-3.1 {the first lock edge after the earliest time, half a cycle at a time} -body {
@@ -810,6 +897,7 @@ proc lock_stub {changes} {
     for {set index 0} {$index < 100} {incr index} {
         dict set state node$index 0.9
     }
+    set state [dict merge $state $::path_inputs]
     tune_stub [lock_log $changes]
     set failed [catch {loopdeck::lock_run {vvp x.vvp band 7 fine 433 trim 16 ratio 8 ratio_code 2 logic_delay 0.5e-9
         align_delay 0.5e-9 trim_probe {16 31} trim_weights {1 2 4 7 14}} [dict create state $state] 3e-9 10} result]
