@@ -681,6 +681,22 @@ test path-1.4 {the start's lines keep top pins by name and move the rest under x
     lsearch -all -inline -not -glob $terms {v(xdut.xdiv.n*}
 } -result {v(div_out)=1.7 v(pol)=0.1 v(xdut.restart)=0}
 
+test path-1.5 {the transistor deck holds the divider path after the snapshot, and the nodeset is in the path deck} -body {
+    lassign [path_stub $path_inputs {ratio_code 2 trim_probe {16 31}}] state deck
+    set ::loopdeck::top [file join $here .. circuits isovane.spice]
+    set snapshot_state {}
+    for {set index 0} {$index < 100} {incr index} {
+        dict set snapshot_state node$index 0.9
+    }
+    set lines [split [loopdeck::lock_deck {vvp x.vvp band 7 fine 433 trim 16 ratio 8 ratio_code 2 logic_delay 0.5e-9
+        align_delay 0.5e-9 trim_probe {16 31} trim_weights {1 2 4 7 14}} \
+        [dict create state $snapshot_state path $state] 3e-9 10 {} {v(ph0)}] \n]
+    set first_path [lsearch -glob $lines {*v(xdut.xdiv.n*}]
+    set last_snapshot [lindex [lsearch -all -glob $lines {*v(xdut.node*}] end]
+    list [expr {$first_path > $last_snapshot}] [llength [lsearch -all -regexp $lines {^\.ic .*xdut\.xdiv\.n}]] \
+        [regexp -line {^\.nodeset v\(xdet\.xtap_pol\.s\)=0$} $deck]
+} -result {1 10 1}
+
 test path-2.1 {a snapshot without the ring's taps fails} -body {
     path_stub [dict remove $path_inputs tap5] {ratio_code 2 trim_probe {16 31}}
 } -returnCodes error -result {the snapshot holds no tap5 for the divider path's start}

@@ -31,6 +31,15 @@ on this 8-core machine, each bench timed with eight to twelve other runs beside 
    of the points and was not applied.
 3. The sign-off run holds at most four simulations at once, because a time point of ngspice costs about half as much
    again when eight runs share the machine.
+4. The loop's transistor run starts its divider path (the aligner, the divider, the detector and det_delay) from an
+   operating point of those blocks alone, solved with their inputs held at the tuning run's snapshot, so the whole
+   top's operating point starts with every node held and needs no gmin or source stepping. On the first 4 ps of
+   the decks the operating point took 1010 s of CPU before and 19 s after at ff (the path's own 6.5 s included),
+   and 116 and 15 s at tt. The transistor run's time points are unchanged (17086 at tt, 17488 at ff). With about
+   ten runs on the machine the bench took 1464 s at tt before and 1276 s after, and 1567 s at ff (2065 s in the
+   earlier, lighter-loaded run). The 42 ns before tracking and the tuning run's 7370 to 8741 points were left as
+   they are, because the restart and the two probe cycles set the trim, and the phase response runs feed the
+   model's pull.
 
 The README's budget table gives each bench's figures and CI's own total. What remains is the bench time itself: the
-loop's ff operating point, the second lock state and 10 ps step of the phases benches, and the model's fits.
+loop's transient and tuning run, the second lock state and 10 ps step of the phases benches, and the model's fits.

@@ -18,9 +18,14 @@ opposite samples, so the pair with the smallest step is taken, and it must be un
 fitted to the same samples apart from this. Where the fit fails its own check, as at ss on this release's blocks,
 the transistor run still runs and the model's step response is not run, so loop.model_error_pct is not printed.
 
-The transistor deck sets an initial condition on every node that it shares with the tuning deck, and the operating
-point is solved with those nodes held, which gives the divider, the detector, the aligner and det_delay their DC
-states. The reference starts high, and its first falling edge is placed lock_phase ring periods after a rising
+The transistor deck sets an initial condition on every node that it shares with the tuning deck. The blocks that the
+tuning deck leaves out (the aligner, the divider, the detector and det_delay) take theirs from an operating point of
+those four blocks alone, solved first in a deck of their own. Their inputs from the ring and the reference buffer
+(trig_a, trig_b, tap5, tap2, ref_p and ref_n) are held there at the snapshot, and their pins at the bench's levels at
+time zero. The whole top's operating point then starts with every node held and needs no gmin or source stepping.
+det_delay's copy of the aligner's pol flop is never clocked, so its slave latch keeps whichever state the operating
+point gives it. A nodeset starts it with q high, where the whole top's operating point with only the snapshot held
+leaves it at tt. The reference starts high, and its first falling edge is placed lock_phase ring periods after a rising
 crossing of ph0, the first such point after 3 ns. The pulses therefore land at the lock point from the first cycle.
 
 ## Bench pins and the logic
@@ -130,4 +135,29 @@ took 35 s against 64 s in a pair of runs to 30 ns. Over those 30 ns the ph0 cros
 first probe skew by 0.004 ps, because the aligner's restart and the detector clock overwrite both states. At ff the
 second pass failed source stepping and fell back to the transient operating point, which had not finished after 875
 s of CPU (more than the default sequence's 849 s) when the run was stopped, so the option saves nothing where the
-cost is. The decks keep the default gmin and source stepping.
+cost is.
+
+### Start of the divider path
+
+The transistor deck now holds the divider path at its own operating point as well (see Start), so the whole top's
+operating point needs no stepping at any corner. The first 4 ps of the tt and ff transistor decks of the runs below
+were run again with `.option acct`, with and without the divider path's lines, one run at a time beside the bench
+runs.
+
+| First 4 ps of the transistor deck | tt, snapshot held | tt, all held | ff, snapshot held | ff, all held |
+|---|---|---|---|---|
+| CPU of the deck (s) | 116.3 | 12.3 | 1009.9 | 12.2 |
+| operating point's Newton iterations | 567 | 15 | 7555 | 15 |
+| divider path's own operating point (s) | | 3.1 | | 6.5 |
+
+At tt every one of the 3946 node voltages of the two operating points agrees within 5 uV, once the nodeset on
+det_delay's pol flop copy is in place (without it that latch alone started the other way). At ff the divider and
+det_delay agree within 31 uV, but the whole top's operating point held the detector's SR latch at its balanced
+point (q and qb both at 0.84 V, early at 1.31 V), while the divider path's own operating point resolves it (q low,
+early low). The first rise of the detector clock sets that latch, and the probe skews at ff came out the same to
+0.01 ps.
+
+The loop's decisions near zero skew magnify any small change into another run of the integrator's codes. At tt,
+where the two starts agree within 5 uV, the run with the divider path's start moved the spur from -38.44 to
+-38.39 dBc, the mean skew from 7.8 to 7.6 ps and the model error from 30.60 to 30.18%, with 17086 time points
+against 17105.
