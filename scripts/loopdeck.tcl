@@ -1464,10 +1464,10 @@ proc loopdeck::snapshot_read {level} {
     return [dict create crossings $crossings period $period state [raw_last [file join $folder snapshot.raw]]]
 }
 
-# the analog top from the snapshot's state, the reference's first falling edge at edge (mid point). The bench holds
-# the pins at first: injection on and div_invert the complement of pol from 1 ns (the operating point was not
-# found with either from the start), the divider restarted from the second cycle,
-# and the trim at two codes over the third and fourth; the skews of those two cycles give the trim of equal
+# the analog top from the snapshot's state and the divider path's start, the first falling reference edge at edge
+# (mid point). The bench holds the pins at first: injection on and div_invert the complement of pol from 1 ns (the
+# operating point was not found with either from the start), the divider restarted from the second cycle, and the
+# trim at two codes over the third and fourth; the skews of those two cycles give the trim of equal
 # crossings, which the logic takes as its preset. The logic then bursts to tracking and takes the pins over. The run
 # goes on for the tracked cycles, and with a step {shift cycles} the reference then moves by shift in a high half
 # cycle and the run goes on.
