@@ -25,7 +25,7 @@ those four blocks alone, solved first in a deck of their own. Their inputs from 
 time zero. The whole top's operating point then starts with every node held and needs no gmin or source stepping.
 det_delay's copy of the aligner's pol flop is never clocked, so its slave latch keeps whichever state the operating
 point gives it. A nodeset starts it with q high, where the whole top's operating point with only the snapshot held
-leaves it at tt. The reference starts high, and its first falling edge is placed lock_phase ring periods after a rising
+leaves it at tt and ff. The reference starts high, and its first falling edge is placed lock_phase ring periods after a rising
 crossing of ph0, the first such point after 3 ns. The pulses therefore land at the lock point from the first cycle.
 
 ## Bench pins and the logic
@@ -151,11 +151,34 @@ runs.
 | divider path's own operating point (s) | | 3.1 | | 6.5 |
 
 At tt every one of the 3946 node voltages of the two operating points agrees within 5 uV, once the nodeset on
-det_delay's pol flop copy is in place (without it that latch alone started the other way). At ff the divider and
-det_delay agree within 31 uV, but the whole top's operating point held the detector's SR latch at its balanced
+det_delay's pol flop copy is in place (without it that latch alone started the other way). At ff the divider,
+the aligner and det_delay agree within 31 uV, but the whole top's operating point held the detector's SR latch at its balanced
 point (q and qb both at 0.84 V, early at 1.31 V), while the divider path's own operating point resolves it (q low,
 early low). The first rise of the detector clock sets that latch, and the probe skews at ff came out the same to
 0.01 ps.
+
+`signoff sim signoff/isovane.toml loop --corner C` with the divider path's start, schematic blocks, N = 8, each run
+with about ten other runs on the machine. The tt run of the earlier deck (before) was made at the same time.
+
+| Figure | tt before | tt | ss | ff |
+|---|---|---|---|---|
+| divided cycles a reference cycle | 8.0006 | 8.0007 | 7.9997 | 7.9985 |
+| code steps that follow their decision | 9 of 9 | 9 of 9 | 8 of 9 | 8 of 8 |
+| trim | 31 | 31 | 31 | 6 |
+| probe skews at codes 16 and 31 (ps) | 37.28, 17.94 | 37.28, 17.94 | 61.49, 23.50 | -4.31, -11.70 |
+| mean skew (ps) | 7.8 | 7.6 | 15.9 | 19.5 |
+| detuning between the pulses before the step (%) | 0.056 | 0.058 | 0.123 | 0.004 |
+| spur (dBc) | -38.44 | -38.39 | -34.26 | -56.84 |
+| power (mW) | 9.259 | 9.259 | 7.613 | 11.521 |
+| model error after the T/8 step (%) | 30.60 | 30.18 | 17.69 | 5.44 |
+| tuning run (s) | 444 | 393 | 295 | 574 |
+| divider path's operating point (s) | | 3.1 | 2.8 | 6.5 |
+| transistor run (s) | 1020 | 880 | 688 | 986 |
+| its time points | 17105 | 17086 | 14363 | 17488 |
+| the bench (s) | 1464 | 1276 | 985 | 1567 |
+
+The ss run gave every figure of the earlier ss run and the same 14363 time points. The free-running detuning, lock
+phase and start code are the tuning run's and did not change at any corner.
 
 The loop's decisions near zero skew magnify any small change into another run of the integrator's codes. At tt,
 where the two starts agree within 5 uV, the run with the divider path's start moved the spur from -38.44 to
