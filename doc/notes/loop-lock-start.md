@@ -151,11 +151,11 @@ runs.
 | divider path's own operating point (s) | | 3.1 | | 6.5 |
 
 At tt every one of the 3946 node voltages of the two operating points agrees within 5 uV, once the nodeset on
-det_delay's pol flop copy is in place (without it that latch alone started the other way). At ff the divider,
-the aligner and det_delay agree within 31 uV, but the whole top's operating point held the detector's SR latch at its balanced
-point (q and qb both at 0.84 V, early at 1.31 V), while the divider path's own operating point resolves it (q low,
-early low). The first rise of the detector clock sets that latch, and the probe skews at ff came out the same to
-0.01 ps.
+det_delay's pol flop copy is in place (without it that latch alone started the other way). At ff the divider, the
+aligner and det_delay agree within 31 uV, but the whole top's operating point held the detector's SR latch at its
+balanced point (q and qb both at 0.84 V, early at 1.31 V), while the divider path's own operating point resolves it
+(q low, early low). The first rise of the detector clock sets that latch, and the probe skews at ff came out the
+same to 0.01 ps.
 
 `signoff sim signoff/isovane.toml loop --corner C` with the divider path's start, schematic blocks, N = 8, each run
 with about ten other runs on the machine. The tt run of the earlier deck (before) was made at the same time.
@@ -183,4 +183,8 @@ phase and start code are the tuning run's and did not change at any corner.
 The loop's decisions near zero skew magnify any small change into another run of the integrator's codes. At tt,
 where the two starts agree within 5 uV, the run with the divider path's start moved the spur from -38.44 to
 -38.39 dBc, the mean skew from 7.8 to 7.6 ps and the model error from 30.60 to 30.18%, with 17086 time points
-against 17105.
+against 17105. At ff the earlier run gave -54.59 dBc and 11.03% against -56.84 dBc and 5.44% here. The ff run was made
+again from a patched copy of the bench in which the detector's latch started at the balanced point of the earlier
+operating point (every other node as here, within 31 uV of it). It gave -57.87 dBc and 2.97%, with a count of 7.9986,
+8 of 8 steps, trim 6, a mean skew of 19.3 ps and 11.519 mW. So at ff starts that differ by microvolts spread the spur
+over -54.6 to -57.9 dBc and the model error over 3.0 to 11.0%, and the count, sign, trim, skew and power hold.
