@@ -35,11 +35,11 @@ on this 8-core machine, each bench timed with eight to twelve other runs beside 
    operating point of those blocks alone, solved with their inputs held at the tuning run's snapshot, so the whole
    top's operating point starts with every node held and needs no gmin or source stepping. On the first 4 ps of
    the decks the operating point took 1010 s of CPU before and 19 s after at ff (the path's own 6.5 s included),
-   and 116 and 15 s at tt. The transistor run's time points are unchanged (17086 at tt, 14363 at ss, 17488 at ff).
-   With about ten runs on the machine the bench took 1464 s at tt before and 1276 s after, 985 s at ss and 1567 s at
-   ff (751 and 2065 s in the earlier, lighter-loaded runs). The 42 ns before tracking and the tuning run's 7370 to 8741 points were left as
-   they are, because the restart and the two probe cycles set the trim, and the phase response runs feed the
-   model's pull.
+   and 116 and 15 s at tt. The transistor run keeps about the same time points (17086 against 17105 at tt, 14363
+   at ss as before, 17488 against 17502 at ff). With about ten runs on the machine the bench took 1464 s at tt
+   before and 1276 s after, 985 s at ss and 1567 s at ff (751 and 2065 s in the earlier, lighter-loaded runs). The
+   42 ns before tracking and the tuning run's 6151 to 8741 points were left as they are, because the restart and
+   the two probe cycles set the trim, and the phase response runs feed the model's pull.
 
 The README's budget table gives each bench's figures and CI's own total. What remains is the bench time itself: the
 loop's transient and tuning run, the second lock state and 10 ps step of the phases benches, and the model's fits.
