@@ -18,9 +18,14 @@ opposite samples, so the pair with the smallest step is taken, and it must be un
 fitted to the same samples apart from this. Where the fit fails its own check, as at ss on this release's blocks,
 the transistor run still runs and the model's step response is not run, so loop.model_error_pct is not printed.
 
-The transistor deck sets an initial condition on every node that it shares with the tuning deck, and the operating
-point is solved with those nodes held, which gives the divider, the detector, the aligner and det_delay their DC
-states. The reference starts high, and its first falling edge is placed lock_phase ring periods after a rising
+The transistor deck sets an initial condition on every node that it shares with the tuning deck. The blocks that the
+tuning deck leaves out (the aligner, the divider, the detector and det_delay) take theirs from an operating point of
+those four blocks alone, solved first in a deck of their own. Their inputs from the ring and the reference buffer
+(trig_a, trig_b, tap5, tap2, ref_p and ref_n) are held there at the snapshot, and their pins at the bench's levels at
+time zero. The whole top's operating point then starts with every node held and needs no gmin or source stepping.
+det_delay's copy of the aligner's pol flop is never clocked, so its slave latch keeps whichever state the operating
+point gives it. A nodeset starts it with q high, where the whole top's operating point with only the snapshot held
+leaves it at tt and ff. The reference starts high, and its first falling edge is placed lock_phase ring periods after a rising
 crossing of ph0, the first such point after 3 ns. The pulses therefore land at the lock point from the first cycle.
 
 ## Bench pins and the logic
@@ -130,4 +135,56 @@ took 35 s against 64 s in a pair of runs to 30 ns. Over those 30 ns the ph0 cros
 first probe skew by 0.004 ps, because the aligner's restart and the detector clock overwrite both states. At ff the
 second pass failed source stepping and fell back to the transient operating point, which had not finished after 875
 s of CPU (more than the default sequence's 849 s) when the run was stopped, so the option saves nothing where the
-cost is. The decks keep the default gmin and source stepping.
+cost is.
+
+### Start of the divider path
+
+The transistor deck now holds the divider path at its own operating point as well (see Start), so the whole top's
+operating point needs no stepping at any corner. The first 4 ps of the tt and ff transistor decks of the runs below
+were run again with `.option acct`, with and without the divider path's lines, one run at a time beside the bench
+runs.
+
+| First 4 ps of the transistor deck | tt, snapshot held | tt, all held | ff, snapshot held | ff, all held |
+|---|---|---|---|---|
+| CPU of the deck (s) | 116.3 | 12.3 | 1009.9 | 12.2 |
+| operating point's Newton iterations | 567 | 15 | 7555 | 15 |
+| divider path's own operating point (s) | | 3.1 | | 6.5 |
+
+At tt every one of the 3946 node voltages of the two operating points agrees within 5 uV, once the nodeset on
+det_delay's pol flop copy is in place (without it that latch alone started the other way). At ff the divider, the
+aligner and det_delay agree within 31 uV, but the whole top's operating point held the detector's SR latch at its
+balanced point (q and qb both at 0.84 V, early at 1.31 V), while the divider path's own operating point resolves it
+(q low, early low). The first rise of the detector clock sets that latch, and the probe skews at ff came out the
+same to 0.01 ps.
+
+`signoff sim signoff/isovane.toml loop --corner C` with the divider path's start, schematic blocks, N = 8, each run
+with about ten other runs on the machine. The tt run of the earlier deck (before) was made at the same time.
+
+| Figure | tt before | tt | ss | ff |
+|---|---|---|---|---|
+| divided cycles a reference cycle | 8.0006 | 8.0007 | 7.9997 | 7.9985 |
+| code steps that follow their decision | 9 of 9 | 9 of 9 | 8 of 9 | 8 of 8 |
+| trim | 31 | 31 | 31 | 6 |
+| probe skews at codes 16 and 31 (ps) | 37.28, 17.94 | 37.28, 17.94 | 61.49, 23.50 | -4.31, -11.70 |
+| mean skew (ps) | 7.8 | 7.6 | 15.9 | 19.5 |
+| detuning between the pulses before the step (%) | 0.056 | 0.058 | 0.123 | 0.004 |
+| spur (dBc) | -38.44 | -38.39 | -34.26 | -56.84 |
+| power (mW) | 9.259 | 9.259 | 7.613 | 11.521 |
+| model error after the T/8 step (%) | 30.60 | 30.18 | 17.69 | 5.44 |
+| tuning run (s) | 444 | 393 | 295 | 574 |
+| divider path's operating point (s) | | 3.1 | 2.8 | 6.5 |
+| transistor run (s) | 1020 | 880 | 688 | 986 |
+| its time points | 17105 | 17086 | 14363 | 17488 |
+| the bench (s) | 1464 | 1276 | 985 | 1567 |
+
+The ss run gave every figure of the earlier ss run and the same 14363 time points. The free-running detuning, lock
+phase and start code are the tuning run's and did not change at any corner.
+
+The loop's decisions near zero skew magnify any small change into another run of the integrator's codes. At tt,
+where the two starts agree within 5 uV, the run with the divider path's start moved the spur from -38.44 to
+-38.39 dBc, the mean skew from 7.8 to 7.6 ps and the model error from 30.60 to 30.18%, with 17086 time points
+against 17105. At ff the earlier run gave -54.59 dBc and 11.03% against -56.84 dBc and 5.44% here. The ff run was made
+again from a patched copy of the bench in which the detector's latch started at the balanced point of the earlier
+operating point (every other node as here, within 31 uV of it). It gave -57.87 dBc and 2.97%, with a count of 7.9986,
+8 of 8 steps, trim 6, a mean skew of 19.3 ps and 11.519 mW. So at ff starts that differ by microvolts spread the spur
+over -54.6 to -57.9 dBc and the model error over 3.0 to 11.0%, and the count, sign, trim, skew and power hold.
