@@ -514,56 +514,69 @@ proc fit::coverage {samples} {
     return $widest
 }
 
-# gained = offset - amplitude sin u / (1 + steepness cos u), u = 4 pi (x - center): a response that repeats every
-# half cycle, is bounded, and falls through a zero for any steepness within 1 (the steep side is the unstable one
-# for a positive steepness, as in a ring that the pulse resets to its end)
+# gained = offset - amplitude saw(u), u = 4 pi (x - center): a response that repeats every half cycle, is bounded,
+# and falls through a zero for any steepness within 1
 proc fit::shape_value {shape x} {
     dict with shape {}
-    set u [expr {4 * acos(-1) * ($x - $center)}]
-    return [expr {$offset - $amplitude * sin($u) / (1 + $steepness * cos($u))}]
+    return [expr {$offset - $amplitude * [sawtooth [expr {4 * acos(-1) * ($x - $center)}] $steepness]}]
 }
 
-# least squares of offset and amplitude at one center and steepness, as {error offset amplitude}. A gain is known
-# only within half a cycle and is read between -0.25 and 0.25, so a ring that lands about a quarter cycle away
-# reads either sign from a rounding. A gain whose other reading lies within turn_margin of a quarter cycle is
-# turned where that reading lies nearer the line, and the line fitted again. A wider margin lets the fit turn
-# the whole steep side of a reset and understate the lock range.
+# arg(1 + b e^iu) / b: sin u at b = 0, and toward b = 1 a straight fall through the zero with a return at u = pi,
+# the reset of a ring that the pulses move most of the way to its lock point. Its slope stays even over the
+# half cycle, so an offset moves the zero without bending the response about it.
+proc fit::sawtooth {u steepness} {
+    if {abs($steepness) < 1e-9} {
+        return [expr {sin($u)}]
+    }
+    return [expr {atan2($steepness * sin($u), 1 + $steepness * cos($u)) / $steepness}]
+}
+
+# least squares of offset and amplitude at one center and steepness, as {error offset amplitude}
 proc fit::shape_line {samples center steepness} {
     set four_pi [expr {4 * acos(-1)}]
     set zs {}
     set ys {}
     foreach sample $samples {
         lassign $sample x y
-        set u [expr {$four_pi * ($x - $center)}]
-        lappend zs [expr {-sin($u) / (1 + $steepness * cos($u))}]
+        lappend zs [expr {-[sawtooth [expr {$four_pi * ($x - $center)}] $steepness]}]
         lappend ys $y
     }
     set found [least_squares $zs $ys]
     if {![llength $found]} {
         return {}
     }
-    for {set pass 0} {$pass < 2} {incr pass} {
-        lassign $found offset amplitude
-        set ys [lmap z $zs y $ys {turn $y [expr {$offset + $amplitude * $z}]}]
-        set found [least_squares $zs $ys]
-    }
     lassign $found offset amplitude
     set error 0.0
     foreach z $zs y $ys {
-        set error [expr {$error + ([turn $y [expr {$offset + $amplitude * $z}]] - $offset - $amplitude * $z) ** 2}]
+        set error [expr {$error + ($y - $offset - $amplitude * $z) ** 2}]
     }
     return [list $error $offset $amplitude]
 }
 
-# a gain, or the same gain read from the other crossing when it lies within turn_margin of a quarter cycle and
-# the other reading is nearer the expected value
-proc fit::turn {gain expected} {
+# A gain is known only within half a cycle and is read between -0.25 and 0.25, so a ring that lands about a
+# quarter cycle away reads either sign from a rounding. A sample is turned to its other reading only when that
+# lies within turn_margin of a quarter cycle and both neighbours in phase have its sign. A sample next to the
+# reset has a neighbour of each sign and stays as read, because turning it moves the fitted reset and, through
+# the shape's fixed quarter cycle from reset to stable zero, the slope about the lock point.
+proc fit::turn {samples} {
     variable turn_margin
-    set other [expr {$gain - 0.5 * round(2 * $gain) + ($gain >= 0 ? -0.5 : 0.5)}]
-    if {abs($other) <= 0.25 + $turn_margin && abs($other - $expected) < abs($gain - $expected)} {
-        return $other
+    set order [lsort -real -indices [lmap sample $samples {
+        set x [lindex $sample 0]
+        expr {$x - 0.5 * floor(2 * $x)}
+    }]]
+    set count [llength $order]
+    set result $samples
+    for {set rank 0} {$rank < $count} {incr rank} {
+        set index [lindex $order $rank]
+        set gain [lindex $samples $index 1]
+        set other [expr {$gain >= 0 ? $gain - 0.5 : $gain + 0.5}]
+        set before [lindex $samples [lindex $order [expr {($rank + $count - 1) % $count}]] 1]
+        set after [lindex $samples [lindex $order [expr {($rank + 1) % $count}]] 1]
+        if {abs($other) <= 0.25 + $turn_margin && $before * $other > 0 && $after * $other > 0} {
+            lset result $index 1 $other
+        }
     }
-    return $gain
+    return $result
 }
 
 # y = offset + amplitude z by least squares, as {offset amplitude}, or nothing when z does not vary
@@ -587,19 +600,12 @@ proc fit::least_squares {zs ys} {
     return [list [expr {($sy - $amplitude * $sz) / $count}] $amplitude]
 }
 
-# the samples as the shape reads them
-proc fit::unwrap {shape samples} {
-    lmap sample $samples {
-        lassign $sample x y
-        list $x [turn $y [shape_value $shape $x]]
-    }
-}
-
 # the shape fitted to the samples: a grid over center and steepness, then a finer one about the best, with
 # offset and amplitude by least squares at each point. The samples must cover the period, and the fit must stay
 # within half as much again as the largest sample and follow them within a quarter of it.
 proc fit::shape {samples} {
     set gap [coverage $samples]
+    set samples [turn $samples]
     set best [shape_search $samples [steps 0 0.0025 200] [steps -0.9 0.05 38] {}]
     if {![llength $best]} {
         error "the phase response samples fit no shape with a stable zero"
@@ -613,7 +619,7 @@ proc fit::shape {samples} {
 
     set residual [expr {sqrt($error / [llength $samples])}]
     set largest 0.0
-    foreach sample [unwrap $shape $samples] {
+    foreach sample $samples {
         set largest [expr {max($largest, abs([lindex $sample 1]))}]
     }
     set peak 0.0
@@ -652,7 +658,7 @@ proc fit::shape_search {samples centers steepnesses best} {
 
 # the model's pull from the fitted shape: the stable zero (the gain falling through zero) becomes theta = 0 and
 # the sign is turned, since the model subtracts the pull:
-# pull(theta) = pull_offset + pull_sin1 sin v / (1 + pull_steepness cos v), v = 4 pi (theta + pull_shift)
+# pull(theta) = pull_offset + pull_sin1 saw(v), v = 4 pi (theta + pull_shift)
 proc fit::pull_terms {shape} {
     set steps 4000
     set zero ""
@@ -678,8 +684,7 @@ proc fit::pull_terms {shape} {
 # the model's pull at a phase (ring cycles), as the Verilog-A ring computes it
 proc fit::pull_value {pull theta} {
     set v [expr {4 * acos(-1) * ($theta + [dict get $pull pull_shift])}]
-    return [expr {[dict get $pull pull_offset]
-                  + [dict get $pull pull_sin1] * sin($v) / (1 + [dict get $pull pull_steepness] * cos($v))}]
+    return [expr {[dict get $pull pull_offset] + [dict get $pull pull_sin1] * [sawtooth $v [dict get $pull pull_steepness]]}]
 }
 
 # lock range (%) at a ratio from the pull: the smaller of the largest pull and the largest push, over N

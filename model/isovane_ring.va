@@ -33,7 +33,8 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
     parameter real frequency_scale = 1;
 
     // injection: phase pull at each reference edge in ring cycles, a function of the phase that repeats
-    // every half cycle; single_share is the pull of pulse 1 alone as a share of both
+    // every half cycle, a sine at pull_steepness 0 and a sawtooth toward 1; single_share is the pull of
+    // pulse 1 alone as a share of both
     parameter real pull_offset = 0;
     parameter real pull_sin1 = 0.06;
     parameter real pull_steepness = 0 from (-1:1);
@@ -117,7 +118,11 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
             kick = fref;
         end
         pull_angle = 4 * `M_PI * (at_edge + pull_shift);
-        pull = pull_offset + pull_sin1 * sin(pull_angle) / (1 + pull_steepness * cos(pull_angle));
+        if (abs(pull_steepness) < 1e-9)
+            pull = pull_offset + pull_sin1 * sin(pull_angle);
+        else
+            pull = pull_offset + pull_sin1 * atan2(pull_steepness * sin(pull_angle), 1 + pull_steepness * cos(pull_angle))
+                 / pull_steepness;
 
         // phase equation: free-running detuning less the injection's pull
         I(ring) <+ state_scale * ddt(V(ring))

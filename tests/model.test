@@ -187,37 +187,85 @@ test shape-scattered {samples that no phase response follows fail} -body {
     fit::shape $samples
 } -returnCodes error -match glob -result {the fitted phase response misses the samples*}
 
-test shape-turn {a gain whose other reading lies within the margin of a quarter cycle is turned when that lies nearer} -body {
-    list [format %.4f [fit::turn -0.2212 0.2]] [format %.4f [fit::turn 0.2212 -0.2]] [format %.4f [fit::turn -0.2212 -0.2]] \
-        [format %.4f [fit::turn -0.19 0.3]] [format %.4f [fit::turn 0.19 -0.3]]
-} -result {0.2788 -0.2788 -0.2212 -0.1900 0.1900}
+test shape-turn {a sample flipped between two neighbours of the other sign is turned, in any order} -body {
+    set samples {{0.05 0.10} {0.10 0.15} {0.15 -0.2212} {0.20 0.12} {0.25 -0.19} {0.30 0.16} {0.35 0.05}
+        {0.40 -0.05} {0.45 -0.12} {0.50 -0.15}}
+    list [lmap sample [fit::turn $samples] {format %.4f [lindex $sample 1]}] \
+        [lmap sample [fit::turn [lreverse $samples]] {format %.4f [lindex $sample 1]}]
+} -result {{0.1000 0.1500 0.2788 0.1200 -0.1900 0.1600 0.0500 -0.0500 -0.1200 -0.1500} {-0.1500 -0.1200 -0.0500 0.0500 0.1600 -0.1900 0.1200 0.2788 0.1500 0.1000}}
 
-# samples of two ss response runs on this release's blocks (model bench, schematic, reference held high, tuning
-# points at 20 and 25 ps steps): the edge at 0.27 left the ring 0.52 and 0.55 cycle on, between neighbours that
-# advance it by about 0.2 and 0.08, and the rounding read the second as a retard of 0.221
-set quarter_samples {
-    {{0.0590 -0.1548} {0.1006 -0.1953} {0.1423 -0.2378} {0.1839 0.2286} {0.2256 0.1983} {0.2673 -0.2447}
-        {0.3089 0.0855} {0.3506 0.0428} {0.3922 0.0043} {0.4339 -0.0338} {0.4756 -0.0737} {0.5172 -0.1139}}
-    {{0.0604 -0.1569} {0.1021 -0.1980} {0.1438 -0.2402} {0.1855 0.2271} {0.2271 0.1967} {0.2688 -0.2212}
-        {0.3105 0.0821} {0.3522 0.0405} {0.3939 0.0024} {0.4356 -0.0367} {0.4773 -0.0760} {0.5190 -0.1166}}
+test shape-turn-negative {a positive sample flipped between two retards is turned to a retard} -body {
+    lindex [fit::turn {{0.05 -0.10} {0.10 -0.15} {0.15 0.2212} {0.20 -0.12} {0.25 -0.05} {0.30 0.0} {0.35 0.05}
+        {0.40 0.10} {0.45 0.05}}] 2 1
+} -result -0.2788
+
+test shape-turn-reset {the samples either side of a reset stay as read} -body {
+    set samples {{0.05 0.05} {0.10 0.01} {0.15 -0.03} {0.20 -0.07} {0.25 -0.11} {0.30 -0.15} {0.35 -0.19}
+        {0.40 -0.23} {0.45 0.24} {0.50 0.20}}
+    expr {[fit::turn $samples] eq $samples}
+} -result 1
+
+# loop bench runs at tt, ss and ff on this release's blocks (schematic, N = 8): the response samples, the ring's
+# detuning in lock before the step (%) and ph0's delay (ps) before each of the ten firing edges after a T/8 step
+set corner_steps {
+    tt {{0.0743 0.0556} {0.1160 0.0169} {0.1576 -0.0215} {0.1993 -0.0592} {0.2410 -0.0979} {0.2826 -0.1391}
+        {0.3243 -0.1827} {0.3660 -0.2228} {0.4076 0.2453} {0.4493 0.2127} {0.4909 0.1652} {0.5326 0.1023}}
+       0.056 {0.97 164.61 163.26 159.28 156.65 155.95 154.09 153.75 153.33 156.04}
+    ss {{0.0759 -0.1500} {0.1176 -0.1916} {0.1593 -0.2344} {0.2010 0.2321} {0.2426 0.1951} {0.2843 -0.2231}
+        {0.3260 0.0907} {0.3677 0.0484} {0.4093 0.0101} {0.4510 -0.0291} {0.4927 -0.0679} {0.5344 -0.1097}}
+       0.123 {16.80 170.30 176.48 171.42 170.55 166.36 167.35 168.20 168.19 167.60}
+    ff {{0.1047 -0.2480} {0.1464 0.2427} {0.1880 0.1508} {0.2297 0.0925} {0.2714 0.0461} {0.3131 0.0154}
+        {0.3548 -0.0207} {0.3964 -0.0591} {0.4381 -0.1006} {0.4798 -0.1465} {0.5215 -0.1809} {0.5631 -0.2103}}
+       0.000 {1.57 167.02 154.78 159.63 157.21 159.47 157.22 156.71 151.60 155.42}
 }
 
-test shape-quarter-sample {a ring moved about a quarter cycle is read from the crossing that its neighbours suggest} -body {
-    lmap samples $quarter_samples {
-        set found [fit::shape $samples]
-        set pull [fit::pull_terms $found]
-        list [near [dict get $pull phase_zero] 0.408 0.01] [expr {[dict get $found residual] < 0.035}] \
-            [near [fit::lock_range $pull 8] 2.98 0.1]
+# the sampled model's step response from a pull: one pull an edge, the detuning taken off its offset
+proc pull_step {pull detuning} {
+    dict set pull pull_offset [expr {[dict get $pull pull_offset] - 8 * $detuning / 100.0}]
+    set theta 0.0
+    for {set edge 0} {$edge < 200} {incr edge} {
+        set theta [expr {$theta - [fit::pull_value $pull $theta]}]
     }
-} -result {{1 1 1} {1 1 1}}
+    set start [expr {$theta + 0.125}]
+    set theta $start
+    set delays {0.0}
+    for {set edge 1} {$edge < 10} {incr edge} {
+        set theta [expr {$theta - [fit::pull_value $pull $theta]}]
+        lappend delays [expr {($start - $theta) * 1250.0}]
+    }
+    return $delays
+}
 
-test shape-quarter-unturned {without the turn the second run misses the fit's check} -body {
-    set saved $fit::turn_margin
-    set fit::turn_margin -1
-    set failed [catch {fit::shape [lindex $quarter_samples 1]} message]
-    set fit::turn_margin $saved
-    list $failed [string match {the fitted phase response misses the samples*} $message]
-} -result {1 1}
+test shape-corner-step {the fitted pull follows the transistors' step within 20% at tt, ss and ff} -body {
+    lmap {corner samples detuning transistor} $corner_steps {
+        set pull [fit::pull_terms [fit::shape $samples]]
+        set worst 0.0
+        foreach model [pull_step $pull $detuning] measured $transistor {
+            set worst [expr {max($worst, abs($model - $measured))}]
+        }
+        list $corner [expr {$worst < 0.2 * 156.25}]
+    }
+} -result {{tt 1} {ss 1} {ff 1}}
+
+test shape-corner-zero {the fitted stable zero lies within 0.02 cycle of the samples' own} -body {
+    lmap {corner samples detuning transistor} $corner_steps {
+        set sorted [lsort -real -index 0 $samples]
+        foreach first [lrange $sorted 0 end-1] second [lrange $sorted 1 end] {
+            lassign $first x0 g0
+            lassign $second x1 g1
+            if {$g0 > 0 && $g1 <= 0 && $g0 - $g1 < 0.1} {
+                set zero [expr {$x0 + ($x1 - $x0) * $g0 / ($g0 - $g1)}]
+            }
+        }
+        list $corner [near [dict get [fit::pull_terms [fit::shape $samples]] phase_zero] $zero 0.02]
+    }
+} -result {{tt 1} {ss 1} {ff 1}}
+
+test shape-sawtooth {the response is a sine at steepness 0 and nearly straight toward 1} -body {
+    list [near [fit::sawtooth 0.7 0] [expr {sin(0.7)}] 1e-12] [near [fit::sawtooth [expr {acos(-1) / 2}] 0.5] 0.92730 1e-5] \
+        [near [fit::sawtooth -1.0 0.999] -0.5003 1e-3] [near [fit::sawtooth 2.5 0.999] 1.2497 1e-3] \
+        [near [fit::sawtooth 1.0 -0.5] [expr {-[fit::sawtooth [expr {1.0 + acos(-1)}] 0.5]}] 1e-12]
+} -result {1 1 1 1 1}
 
 test shape-no-lock {a response that never falls through zero holds no lock point} -body {
     fit::pull_terms {offset 0.2 amplitude 0.01 steepness 0 center 0.1}
@@ -233,8 +281,8 @@ test response-lock-range-uneven {an offset pull is judged on its weaker side, wh
     list [near [fit::lock_range $strong 8] 1.0 1e-3] [near [fit::lock_range $weak 8] 1.0 1e-3]
 } -result {1 1}
 
-test response-lock-range-steep {a steep pull reaches a / sqrt(1 - b^2) either way} -body {
-    near [fit::lock_range {pull_offset 0 pull_sin1 0.06 pull_steepness 0.8 pull_shift 0} 8] 1.25 2e-3
+test response-lock-range-steep {a steep pull reaches a asin(b) / b either way} -body {
+    near [fit::lock_range {pull_offset 0 pull_sin1 0.06 pull_steepness 0.8 pull_shift 0} 8] 0.8693 2e-3
 } -result 1
 
 # rising crossings of a ring of the given period from 1 ns to stop, moved by gain cycles (advance positive)
@@ -576,11 +624,11 @@ test device-static-sampled {the sampled model holds it too, just before each edg
     near [dict get [static_phase 1] phase_end] 0.0322 1e-3
 } -result 1
 
-# with pull_steepness 0.5 the pull 0.05 sin v / (1 + 0.5 cos v) meets the drift at v / (4 pi) = 0.04778 cycles,
-# and pull_shift moves the phase back by as much as it adds to v
+# with pull_steepness 0.5 the pull 0.05 atan2(0.5 sin v, 1 + 0.5 cos v) / 0.5 meets the drift at
+# v / (4 pi) = 0.04843 cycles, and pull_shift moves the phase back by as much as it adds to v
 test device-static-steep {the steep pull and its shift hold the phase where they meet the drift} -body {
-    list [near [dict get [static_phase 0 "pull_steepness=0.5"] phase_end] 0.04778 2e-4] \
-        [near [dict get [static_phase 0 "pull_steepness=0.5 pull_shift=0.01"] phase_end] 0.03778 2e-4]
+    list [near [dict get [static_phase 0 "pull_steepness=0.5"] phase_end] 0.04843 2e-4] \
+        [near [dict get [static_phase 0 "pull_steepness=0.5 pull_shift=0.01"] phase_end] 0.03843 2e-4]
 } -result {1 1}
 
 # theta = 0.0327 cycles puts the divided edge 41 ps ahead; the detector's zero is moved by skew_offset
