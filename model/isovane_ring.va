@@ -108,10 +108,15 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
         if (sampled) begin
             I(held) <+ state_scale * ddt(V(held)) - state_scale * tracking * (relative - V(held)) / hold_tau;
             at_edge = V(held);
-            if (cycle_part > 1 - 3 * edge_share || cycle_part < edge_share)
-                step = 0.05 * edge_share;
-            else
-                step = max(1 - 3 * edge_share - cycle_part, 0.05 * edge_share);
+
+            // the fine steps about each edge are taken only while a pulse can act, so a ring asleep costs
+            // two points a cycle
+            if (enable * awake > 0) begin
+                if (cycle_part > 1 - 3 * edge_share || cycle_part < edge_share)
+                    step = 0.05 * edge_share;
+                else
+                    step = max(1 - 3 * edge_share - cycle_part, 0.05 * edge_share);
+            end
         end else begin
             I(held) <+ V(held);
             at_edge = relative;

@@ -96,7 +96,10 @@ if {[dict get $fitted wake_problem] ne ""} {
 if {[llength $codes]} {
     lassign $codes band fine
     set plan [figures::relock_plan $corner_temperature $shift]
-    set settings [dict merge $built [dict create stop [dict get $plan stop] parameters $parameters \
+
+    # the pull is applied at each edge, as the transistor ring takes it: averaged, the phase trails the code by a
+    # continuous decay and the first reversal of the slew comes late
+    set settings [dict merge $built [dict create stop [dict get $plan stop] parameters [dict merge $parameters {sampled 1}] \
         inputs [dict merge [model::presets $band [expr {int(round($fine))}] 16 8 1] [dict create sleep_req [dict get $plan sleep_req]]] \
         temperature [dict get $plan temperature] control [dict get $plan control]]]
     set run [model::ngspice $folder relock [model::deck "isovane model: standby and relock" $settings]]
