@@ -23,12 +23,13 @@ The ring phase against the reference (theta, ring cycles) moves by the detuning 
 injection at each reference edge. The pull is a function of the phase that repeats every half ring cycle, because a
 pulse shorts a stage's true and complement nodes alike at both of its crossings (DR1):
 
-pull(theta) = pull_offset + pull_sin1 sin(v) / (1 + pull_steepness cos(v)), v = 4 pi (theta + pull_shift)
+pull(theta) = pull_offset + pull_sin1 arg(1 + b e^(iv)) / b, b = pull_steepness, v = 4 pi (theta + pull_shift)
 
-The shape is bounded by |pull_offset| + pull_sin1 / sqrt(1 - pull_steepness^2) and crosses zero once each way in a
-half cycle. With pull_steepness 0 it is the sine of a weak injection. Toward 1 it becomes the sawtooth of a pulse that
-resets the stage to the pulse's end: a nearly straight fall through the lock point and a steep return at the unstable
-point a quarter cycle away.
+The shape is bounded by |pull_offset| + pull_sin1 asin(b) / b and crosses zero once each way in a half cycle. With
+pull_steepness 0 it is the sine of a weak injection. Toward 1 it becomes the sawtooth of a pulse that resets the stage
+to the pulse's end: a straight fall through the lock point and a rounded return at the unstable point a quarter cycle
+away. Its slope is nearly even between the two, so pull_offset moves the lock point along the fall without bending
+the pull about it (design note "Phase response shape and the step comparison at tt").
 
 theta = 0 is the stable lock point at zero detuning. With inj2_en low the pull is scaled by single_share. Two forms of
 the phase equation are selected by the parameter sampled:
@@ -36,7 +37,7 @@ the phase equation are selected by the parameter sampled:
 | sampled | Phase equation | Use |
 |---|---|---|
 | 0 | d theta/dt = f - N fref - fref pull(theta) | long runs with the logic: the pull is spread evenly over the cycle, which keeps the lock points, the lock range and the static phase exact but not the cycle-by-cycle settling |
-| 1 | theta jumps by -pull(theta before the edge) at each reference edge, spread over the first edge_share of the cycle while the phase before the edge is held | the reference phase step, compared with the transistors cycle by cycle |
+| 1 | theta jumps by -pull(theta before the edge) at each reference edge, spread over the first edge_share of the cycle while the phase before the edge is held | the reference phase step, compared with the transistors cycle by cycle, and the standby run, whose lock count follows the settling cycle by cycle; the time step is held short about each edge only while injection is on and the ring is awake |
 
 The divider counts the ring's phase. Its count offset c (ring cycles) is loaded at a reference edge while div_align is
 high with the crossing nearest the edge, round(theta - div_invert/2). The count relaxes toward that crossing modulo N,
@@ -112,7 +113,7 @@ model.tcl holds the deck generator (namespace model), fit.tcl the transistor fit
 | `fit::response_control PERIOD` | the control lines of the response runs, for a deck that has the sources vedge_at and vmode of `fit::deck` |
 | `fit::response_read FOLDER EDGES LEVEL` | a dict with samples (a list of {phase gained}), spread and period, from the runs' wrdata files |
 | `fit::shape SAMPLES` | the fitted shape (offset, amplitude, steepness, center) with residual, gap and peak; fails as listed under Fits |
-| `fit::turn GAIN EXPECTED` | the gain, or its reading from the other crossing when that lies within turn_margin (0.05) of a quarter cycle and nearer EXPECTED |
+| `fit::turn SAMPLES` | the samples, each gain read from the other crossing where that lies within turn_margin (0.05) of a quarter cycle and both neighbours in phase have its sign |
 | `model::circuit_trim_weights PATH` | the multipliers of det_delay's trim capacitors xc0 to xc4 in a schematic |
 | `fit::pull_terms SHAPE` | the model's pull_offset, pull_sin1, pull_steepness and pull_shift, and phase_zero |
 
@@ -162,11 +163,11 @@ the largest sample rms, or a shape with no stable zero. The samples, the residua
 (fit_pull_gap) and the spread after the edges (fit_response_spread) are printed with the fit.
 
 A gain is read between -0.25 and 0.25 cycle, so a ring that a pulse moves about a quarter cycle reads either sign
-from a rounding, and both readings are the same state of the ring. While fitting, a sample whose other reading lies
-within 0.05 cycle of a quarter cycle is read from the crossing nearer the shape (fit::turn), and the checks above
-are made on the samples as the shape reads them. The margin is kept small because with 0.1 the fit turned the whole
-steep side of the ss reset response and put the lock range at 1.1% (design note "Phase response fit at the slow
-corner").
+from a rounding, and both readings are the same state of the ring. Before fitting, a sample is read from its other
+crossing when that reading lies within 0.05 cycle of a quarter cycle and both neighbours in phase have its sign
+(fit::turn), and the checks above are made on the samples as turned. A sample next to the reset has a neighbour of
+each sign and stays as read, because turning it moves the fitted reset and with it the pull about the lock point
+(design note "Phase response shape and the step comparison at tt").
 
 skew_offset is not fitted: the model puts the detector's zero at det_trim 16 at 27 C (skew_offset = -14
 skew_trim_unit, code 16 being 14 units) and the bench searches the trim in lock (trim_search). skew_trim_unit is
@@ -201,7 +202,7 @@ held, so the tracking loop, which moves the code by at most 2 LSB a cycle, is le
 | Figure | Definition |
 |---|---|
 | ramp_detuning_pct | for N = 6, 7 and 8: the logic starts from presets at -40 C (the band and fine code that the fitted law gives for N fref at -40 C, trim searched in lock), holds -40 C until 3 us, then the temperature ramps to 125 C in 2 ms. The largest free-running detuning (the detuning output) during the ramp, over the three ratios, printed only if lock stayed high from the ramp's start to its end at every ratio |
-| relock_cycles | N = 8 from presets at the corner's temperature: lock, then 1 ms asleep (sleep_req high) with the temperature moved by 10 C (down at ss, where 125 C is the top), wake, relock, then 1 ms asleep moving it back, wake and relock. Reference cycles from sleep_req falling to lock rising, the worse of the two wakes. Not printed when the loop does not lock again within 3 us of a wake, or when the wake fit failed |
+| relock_cycles | N = 8 from presets at the corner's temperature, with the pull applied at each edge (sampled = 1): lock, then 1 ms asleep (sleep_req high) with the temperature moved by 10 C (down at ss, where 125 C is the top), wake, relock, then 1 ms asleep moving it back, wake and relock. Reference cycles from sleep_req falling to lock rising, the worse of the two wakes. Not printed when the loop does not lock again within 3 us of a wake, or when the wake fit failed |
 | jitter_ps | what `python3 model/noise_budget.py --corner C --out DIR` prints as jitter_ps; nothing when the budget is absent |
 | lock_range_pct | from the fitted pull: the smaller of the largest pull and the largest push, over N = 8 |
 
@@ -232,8 +233,10 @@ and push over N, which at ss stands above the inject bench's figure from the sta
 
 The pull is fitted once, at the 800 MHz code of the corner and N = 8, and used at every code and ratio. The fine
 DAC is taken as linear, so its carry kicks (DR13, DR22) are absent, and 1/f is taken as linear in the band code. In
-the averaged form (sampled = 0) a phase error settles as a continuous first-order decay rather than cycle by cycle, and
-the detector sees the phase at the logic's sampling edge rather than one reference cycle earlier. skew_offset and
+the averaged form (sampled = 0), which the ramps use, a phase error settles as a continuous first-order decay rather
+than cycle by cycle, and the detector sees the phase at the logic's sampling edge rather than one reference cycle
+earlier. Its decisions trail the code by about a cycle more than the transistors' do, which cost the standby run at
+ss 12 cycles before it took the pull at each edge (design note "Relock at ss with the averaged pull"). skew_offset and
 single_share are not fitted, and the detector's drift is replica A's alone (Fits). The pull is read from single
 edges on a free ring, so what a pulse does to a ring that a pulse moved one reference cycle earlier is taken to be the
 same. The wake curve starts at its fitted
@@ -241,7 +244,7 @@ line, so cycles more than 30% away from the end frequency in the first nanosecon
 and the slow, irregular cycles that the transistor ring makes before wake_delay (20 to 65% of the end frequency at tt
 and ff) are held still. The ss response has one edge phase (0.27 cycle) after which the ring lands 0.15 cycle later
 than after every other edge (design note "Phase response fit at the slow corner"), and the fitted shape misses that
-sample by about 0.12 cycle.
+sample by about 0.1 cycle.
 
 
 ## CPU
