@@ -514,7 +514,7 @@ proc fit::coverage {samples} {
     return $widest
 }
 
-# gained = offset - amplitude saw(u), u = 4 pi (x - center): a response that repeats every half cycle, is bounded,
+# gained = offset - amplitude sawtooth(u), u = 4 pi (x - center): a response that repeats every half cycle, is bounded,
 # and falls through a zero for any steepness within 1
 proc fit::shape_value {shape x} {
     dict with shape {}
@@ -556,8 +556,8 @@ proc fit::shape_line {samples center steepness} {
 # A gain is known only within half a cycle and is read between -0.25 and 0.25, so a ring that lands about a
 # quarter cycle away reads either sign from a rounding. A sample is turned to its other reading only when that
 # lies within turn_margin of a quarter cycle and both neighbours in phase have its sign. A sample next to the
-# reset has a neighbour of each sign and stays as read, because turning it moves the fitted reset and, through
-# the shape's fixed quarter cycle from reset to stable zero, the slope about the lock point.
+# reset has a neighbour of each sign and stays as read, because turning it moves the fitted reset and with it
+# the pull about the lock point.
 proc fit::turn {samples} {
     variable turn_margin
     set order [lsort -real -indices [lmap sample $samples {
@@ -658,7 +658,7 @@ proc fit::shape_search {samples centers steepnesses best} {
 
 # the model's pull from the fitted shape: the stable zero (the gain falling through zero) becomes theta = 0 and
 # the sign is turned, since the model subtracts the pull:
-# pull(theta) = pull_offset + pull_sin1 saw(v), v = 4 pi (theta + pull_shift)
+# pull(theta) = pull_offset + pull_sin1 sawtooth(v), v = 4 pi (theta + pull_shift)
 proc fit::pull_terms {shape} {
     set steps 4000
     set zero ""

@@ -631,6 +631,25 @@ test device-static-steep {the steep pull and its shift hold the phase where they
         [near [dict get [static_phase 0 "pull_steepness=0.5 pull_shift=0.01"] phase_end] 0.03843 2e-4]
 } -result {1 1}
 
+# the sampled ring takes its short steps about the edges only while a pulse can act: 100 reference cycles injected
+# take about 80 points a cycle, and the same run with injection off or asleep a few
+proc sampled_points {inject sleep} {
+    global device_folder
+    set osdi [file join $device_folder isovane_ring.osdi]
+    set lines [list "isovane model test: sampled time steps" "vdelay ref_delay 0 0" "vtemp temp 0 27" "vzero zero 0 0" \
+                   "vhigh high 0 1.8" \
+                   "nring ref_delay temp $sleep $inject high zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
+                   "+ zero high zero zero zero zero zero zero zero ref_clk early pol div_out phase detuning ring" \
+                   ".model ring isovane_ring f_band0=802e6 pull_sin1=0.05 wake_delay=0 wake_tau=1p sampled=1" \
+                   ".control" "pre_osdi $osdi" "tran 0.1n 1u 0 1n uic" "rusage tranpoints" ".endc" ".end"]
+    dict get [model::ngspice $device_folder points_$inject$sleep [join $lines \n]] points
+}
+
+test device-sampled-steps {short steps about the edges only while injecting and awake} -body {
+    set injected [sampled_points high zero]
+    list [expr {$injected > 5000}] [expr {[sampled_points zero zero] < 500}] [expr {[sampled_points high high] < 500}]
+} -result {1 1 1}
+
 # theta = 0.0327 cycles puts the divided edge 41 ps ahead; the detector's zero is moved by skew_offset
 test device-early {the decision turns with the skew: early when the divided edge leads, late when it trails} -body {
     list [dict get [static_phase 0 "count_start=0 skew_offset=-20e-12"] early_end] \
