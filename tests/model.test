@@ -632,7 +632,7 @@ test device-static-steep {the steep pull and its shift hold the phase where they
 } -result {1 1}
 
 # the sampled ring takes its short steps about the edges only while a pulse can act: 100 reference cycles injected
-# take about 80 points a cycle, and the same run with injection off or asleep a few
+# take about 127 points a cycle, and the same run with injection off or asleep about 2.5
 proc sampled_points {inject sleep} {
     global device_folder
     set osdi [file join $device_folder isovane_ring.osdi]
@@ -641,7 +641,7 @@ proc sampled_points {inject sleep} {
                    "nring ref_delay temp $sleep $inject high zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero" \
                    "+ zero high zero zero zero zero zero zero zero ref_clk early pol div_out phase detuning ring" \
                    ".model ring isovane_ring f_band0=802e6 pull_sin1=0.05 wake_delay=0 wake_tau=1p sampled=1" \
-                   ".control" "pre_osdi $osdi" "tran 0.1n 1u 0 1n uic" "rusage tranpoints" ".endc" ".end"]
+                   ".control" "pre_osdi $osdi" "tran 0.1n 1u 0 10n uic" "rusage tranpoints" ".endc" ".end"]
     dict get [model::ngspice $device_folder points_$inject$sleep [join $lines \n]] points
 }
 

@@ -37,7 +37,7 @@ Each cycle that the decision trails the code is another 4 LSB of overshoot in th
 The standby run now sets sampled = 1, the form that the loop bench's step comparison uses: the phase is held just
 before each edge and the pull is applied over the first 2% of the cycle. The Verilog-A ring takes its fine time steps
 about the edges only while injection is on and the ring is awake, so the 2 ms asleep cost no more points than before.
-The ramps keep the averaged form: a 2 ms ramp with the fine steps would take about 16 million points.
+The ramps keep the averaged form, because a 2 ms ramp with the fine steps would take about 25 million points.
 
 Reruns of the same standby run (build/model_ss0 parameters, CPU of one core on the shared machine):
 
@@ -51,3 +51,7 @@ Reruns of the same standby run (build/model_ss0 parameters, CPU of one core on t
 With the pull at each edge the second wake's slew turns at 576, 3 LSB past the code where it settles. The margin to
 50 cycles stays about one cycle, which is the logic's wake sequence and gear schedule (design note "Relock after a
 wake against the wake budget").
+
+The model bench at ss on the new fit and the standby run with the pull at each edge (`tclsh model/run.tcl` in the
+folder and environment that `signoff sim signoff/isovane.toml model --corner ss` sets up, build/model_ss1, model on
+schematic fits) relocked in 48.9 and 48.9 cycles, in 514501 time points and 106 s of CPU.
