@@ -52,13 +52,14 @@ a / sqrt(1 - b^2). On the model bench's ss samples it is 2.94% at N = 8 against 
 
 The loop bench on the new fit gave 5.09% at tt (`tclsh benches/loop.tcl transistor` in the folder and environment
 that `signoff sim signoff/isovane.toml loop --corner tt` sets up, build/loop_tt1, run outside signoff's time limit on
-the shared machine) and 15.62% at ss (`signoff sim signoff/isovane.toml loop --corner ss --out build/loop_ss1`), both
-on the schematic. The transistor runs of both are unchanged, since the fit does not enter them.
+the shared machine) and 15.62% at ss (`signoff sim signoff/isovane.toml loop --corner ss --out build/loop_ss1`) and 2.98% at ff (build/loop_ff1, run as
+at tt), all on the schematic. The transistor runs are unchanged, since the fit does not enter them.
 
 | Corner | Transistors after 1 and 2 pulse pairs (ps) | Model (ps) | Model error |
 |---|---|---|---|
 | tt | 164.61, 163.26 | 167.52, 155.30 | 5.09% |
 | ss | 170.30, 176.48 | 180.65, 152.07 | 15.62% |
+| ff | 167.02, 154.78 | 165.45, 155.67 | 2.98% |
 
 On the model bench at ss (build/model_ss1, model on schematic fits) the new fit gave a lock range of 2.94% at N = 8
 and a largest ramp detuning of 0.472% over N = 6, 7 and 8, against 3.02% and 0.354% before, within the

@@ -54,4 +54,5 @@ wake against the wake budget").
 
 The model bench at ss on the new fit and the standby run with the pull at each edge (`tclsh model/run.tcl` in the
 folder and environment that `signoff sim signoff/isovane.toml model --corner ss` sets up, build/model_ss1, model on
-schematic fits) relocked in 48.9 and 48.9 cycles, in 514501 time points and 106 s of CPU.
+schematic fits) relocked in 48.9 and 48.9 cycles, in 514501 time points and 106 s of CPU. At tt the same bench
+(build/model_tt1) relocked in 44.9 and 44.9 cycles. The ff bench was not run on this change.
