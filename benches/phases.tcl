@@ -23,6 +23,7 @@ if {$mode ni {spacing low systematic preset}} {
 set fref 100e6
 set step 10p
 set tolerance 0.3e-12
+set lead 1.0
 set ratios {8 7 6}
 set presets [file join $root benches phases]
 
@@ -265,31 +266,112 @@ proc netlist_key {} {
     return [lindex [exec sha256sum << "$netlist\n$text"] 0]
 }
 
-proc load_preset {ratio} {
+proc load_preset {ratio state} {
     global presets corner
-    set path [file join $presets ${corner}_$ratio.txt]
+    set path [file join $presets ${corner}_${ratio}_$state.txt]
     if {![file exists $path]} {
-        error "no preset $path: run tclsh benches/phases.tcl preset at $corner (make phases-preset CORNER=$corner)"
+        error "no preset $path: run tclsh benches/phases.tcl preset at $corner (make bench BENCH=phases CORNER=$corner)"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set preset [spacing::read_preset $text {key band i_dac v_dac r_dac pulse_delay start_phase ring_period}]
+    set preset [spacing::read_preset $text {key band i_dac v_dac r_dac pulse_delay first_pulse ring_period}]
     if {[dict get $preset key] ne [netlist_key]} {
         error "the preset $path was made from other circuits: run the preset again at $corner\
-            (make phases-preset CORNER=$corner)"
+            (make bench BENCH=phases CORNER=$corner)"
     }
-    set start {}
-    foreach line [split $text \n] {
-        if {[string match .ic* $line] || [string match +* $line]} {
-            lappend start $line
+    if {[catch {spacing::read_start $text} start]} {
+        error "the preset $path: $start"
+    }
+    dict set preset start $start
+    dict set preset state $state
+    dict set preset ratio $ratio
+    return $preset
+}
+
+# Every run of a deck starts from its own preset, so each node's .ic is a sum
+# over the deck's presets weighted by selectors, of which alterparam sets one
+# to 1 before each run.
+proc initial_conditions {presets} {
+    set nodes [lsort [dict keys [dict get [lindex $presets 0] start]]]
+    set selectors [lmap preset $presets {format start_%d [incr index]}]
+    set lines [list ".param ref_first=0 [join [lmap name $selectors {format %s=0 $name}]]"]
+    foreach preset $presets {
+        if {[lsort [dict keys [dict get $preset start]]] ne $nodes} {
+            error "the presets of one deck hold different nodes"
         }
     }
-    if {![llength $start]} {
-        error "the preset $path holds no initial conditions"
+    foreach node $nodes {
+        set terms [lmap preset $presets name $selectors {format "%s*(%s)" $name [dict get $preset start $node]}]
+        lappend lines ".ic v($node)={[join $terms +]}"
     }
-    dict set preset start [join $start \n]
-    return $preset
+    return [join $lines \n]
+}
+
+# A preset is taken inside the reference's high half, while its edge is still
+# on the way to pulse 1. A run's reference therefore starts high and falls at
+# ref_first + 5 ns, where ref_first is that edge's (negative) time, and then
+# rises once a period.
+proc preset_reference {count} {
+    global vdd fref
+    set points [list 0 $vdd "{scale*(ref_first+5e-9)}" $vdd "{scale*(ref_first+5.05e-9)}" 0]
+    for {set k 1} {$k < $count} {incr k} {
+        set rise [format %.6e [expr {$k / $fref}]]
+        foreach {offset level} [list 0 0 50e-12 $vdd 5e-9 $vdd 5.05e-9 0] {
+            lappend points "{scale*(ref_first+$rise+$offset)}" $level
+        }
+    }
+    return [join $points " "]
+}
+
+proc expected_pulses {preset count {scale 1.0}} {
+    spacing::pulse_times [dict get $preset first_pulse] [dict get $preset pulse_delay] [expr {1.0 / $::fref}] $count $scale
+}
+
+proc preset_parameters {preset} {
+    set lines {}
+    foreach name {band i_dac v_dac r_dac} {
+        lappend lines "alterparam $name=[dict get $preset $name]"
+    }
+    return [join $lines \n]
+}
+
+# One ngspice process for a list of runs, each a dict of name, preset, edges,
+# stop and optionally scale and enable2.
+proc run_deck {name title runs} {
+    global folder step
+    set presets {}
+    set keys {}
+    foreach run $runs {
+        set key [dict get $run preset ratio]_[dict get $run preset state]
+        if {$key ni $keys} {
+            lappend keys $key
+            lappend presets [dict get $run preset]
+        }
+    }
+    set edges [tcl::mathfunc::max {*}[lmap run $runs {dict get $run edges}]]
+    set text "$title\n"
+    append text [circuit [preset_reference $edges] [initial_conditions $presets]]
+    append text ".control\nset num_threads=1\noption noinit\nset wr_singlescale\nset wr_vecnames\n"
+    foreach run $runs {
+        set preset [dict get $run preset]
+        set index [expr {[lsearch -exact $keys [dict get $preset ratio]_[dict get $preset state]] + 1}]
+        append text "[preset_parameters $preset]\n"
+        append text "alterparam ref_first=[format %.6e [expr {[dict get $preset first_pulse] - [dict get $preset pulse_delay]}]]\n"
+        for {set k 1} {$k <= [llength $presets]} {incr k} {
+            append text "alterparam start_$k=[expr {$k == $index}]\n"
+        }
+        foreach {parameter fallback} {scale 1 enable2 1} {
+            append text "alterparam $parameter=[expr {[dict exists $run $parameter] ? [dict get $run $parameter] : $fallback}]\n"
+        }
+        append text "reset\nsave [join [saved] " "]\n"
+        append text "tran $step [format %.6e [dict get $run stop]] 0 $step\n"
+        append text "wrdata [dict get $run name].txt [join [saved] " "]\ndestroy all\n"
+    }
+    append text ".endc\n.end\n"
+    file delete {*}[lmap run $runs {file join $folder [dict get $run name].txt}]
+    ngspice $name $text
+    return [lmap run $runs {waveforms [file join $folder [dict get $run name].txt]}]
 }
 
 # rising edges of the six phases, their buffers' inputs, the pulse 1 starts
@@ -316,38 +398,6 @@ proc ps {values} {
 
 proc saved {} {
     return {v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(inj1)}
-}
-
-# Timeline of a run that starts from the preset state, a half ring period
-# after a pulse in the rise state. The rise state gets four pulses, for three
-# reference cycles in which to find its settled pair, which ends just after
-# the fourth. Without a free start the preset state stands for the first of
-# them. With it, the first reference period is two ring periods longer, so
-# that eight cycles run free before the first pulse. The fall state follows
-# when the reference moves half a ring period. It starts from the settled rise
-# state, and three pulses (two reference cycles) decide it.
-proc timeline {preset free} {
-    global fref
-    set period [expr {1.0 / $fref}]
-    set ring [dict get $preset ring_period]
-    set delay [dict get $preset pulse_delay]
-    set first [expr {$period - [dict get $preset start_phase]}]
-    set shifts {}
-    if {$free} {
-        dict set shifts 0 [expr {2.0 * $ring}]
-        set indices {0 1 2 3}
-    } else {
-        set indices {-1 0 1 2}
-    }
-    set next [expr {[lindex $indices end] + 1}]
-    dict set shifts $next [expr {$ring / 2.0}]
-    set count [expr {$next + 3}]
-    set rises [spacing::reference_rises $first $period $count $shifts]
-    set pulses [list rise [lmap index $indices {
-        expr {$index < 0 ? $first + $delay - $period : [lindex $rises $index] + $delay}
-    }]]
-    lappend pulses fall [lmap rise [lrange $rises $next end] {expr {$rise + $delay}}]
-    return [dict create rises $rises pulses $pulses]
 }
 
 # The reference cycles of one state, each from the first phase 0 edge half a
@@ -401,15 +451,17 @@ proc locked_part {data ratio expected state label {scale 1.0}} {
     return [expr {abs([dict get $phases worst])}]
 }
 
-proc free_part {data ratio end} {
+# The free-running ring: eight cycles from the first phase 0 edge after start,
+# with no pulse from half a ring period before it to the end of the run.
+proc free_part {data ratio start stop} {
     set ring [expr {1.0 / ($ratio * $::fref)}]
-    set result [spacing::parts [dict get $data outputs] [dict get $data inputs] [expr {0.1 * $ring}] 8]
-    if {[dict get $result last] >= $end - 0.2 * $ring} {
-        error "the free-running window ends at [ps [dict get $result last]] ps, after the first pulse"
+    set late [lmap pulse [dict get $data pulses] {expr {$pulse > $start - 0.5 * $ring ? $pulse : [continue]}}]
+    if {[llength $late]} {
+        error "pulses at [ps $late] ps in the free-running window"
     }
-    set early [lmap pulse [dict get $data pulses] {expr {$pulse < $end - $ring ? $pulse : [continue]}}]
-    if {[llength $early]} {
-        error "pulses at [ps $early] ps before injection was due"
+    set result [spacing::parts [dict get $data outputs] [dict get $data inputs] $start 8]
+    if {[dict get $result last] >= $stop - 0.2 * $ring} {
+        error "the free-running window ends at [ps [dict get $result last]] ps, at the end of the run"
     }
     set detuning [expr {([dict get $result period] * $ratio * $::fref - 1.0) * 100.0}]
     puts "free_detuning_pct = [format %.3f $detuning]"
@@ -422,43 +474,44 @@ proc free_part {data ratio end} {
     return [expr {abs([dict get $result phases worst])}]
 }
 
-proc preset_parameters {preset} {
-    set lines {}
-    foreach name {band i_dac v_dac r_dac} {
-        lappend lines "alterparam $name=[dict get $preset $name]"
+# Both lock states of one ratio, each from its own preset and decided by three
+# pulses (two reference cycles). At 800 MHz the ring then runs free after the
+# rise state's last pulse, for the eight cycles of the free-running figure.
+proc sample_runs {ratio} {
+    set runs {}
+    foreach state {rise fall} {
+        set preset [load_preset $ratio $state]
+        set ring [dict get $preset ring_period]
+        set last [lindex [expected_pulses $preset 3] end]
+        set tail [expr {$ratio == 8 && $state eq "rise" ? 10.0 : 2.0}]
+        lappend runs [dict create name phases_${ratio}_$state preset $preset edges 3 \
+            stop [expr {$last + $tail * $ring}]]
     }
-    return [join $lines \n]
+    return $runs
 }
 
-# one sample at one ratio: both lock states, and at 800 MHz the free ring first
-proc sample {ratio} {
-    global folder step
-    set preset [load_preset $ratio]
-    set free [expr {$ratio == 8}]
-    set plan [timeline $preset $free]
-    set last [lindex [dict get $plan pulses] end end]
-    set stop [expr {$last + 2.0 * [dict get $preset ring_period]}]
-    set text "phases: ring, buffers and pulse path at N = $ratio, both lock states\n"
-    append text [circuit [reference [dict get $plan rises]] [dict get $preset start]]
-    append text ".control\nset num_threads=1\noption noinit\nset wr_singlescale\nset wr_vecnames\n"
-    append text "[preset_parameters $preset]\nreset\nsave [join [saved] " "]\n"
-    append text "tran $step [format %.6e $stop] 0 $step\nwrdata phases_$ratio.txt [join [saved] " "]\n.endc\n.end\n"
-    ngspice phases_$ratio $text
-    set data [waveforms [file join $folder phases_$ratio.txt]]
-
+proc sample {ratios} {
+    set runs [concat {*}[lmap ratio $ratios {sample_runs $ratio}]]
+    set title "phases: ring, buffers and pulse path at N = [join $ratios {, }], both lock states"
+    set waves [run_deck phases_[join $ratios _] $title $runs]
     set figures {}
-    if {$free} {
-        dict set figures free [free_part $data $ratio [lindex [dict get $plan pulses] 1 0]]
-    }
-    foreach {state pulses} [dict get $plan pulses] {
-        dict set figures $state [locked_part $data $ratio $pulses $state locked_${ratio}_$state]
+    foreach run $runs data $waves {
+        set preset [dict get $run preset]
+        set ratio [dict get $preset ratio]
+        set state [dict get $preset state]
+        set pulses [expected_pulses $preset 3]
+        dict set figures $ratio $state [locked_part $data $ratio $pulses $state locked_${ratio}_$state]
+        if {$ratio == 8 && $state eq "rise"} {
+            set start [expr {[lindex $pulses end] + 0.6 * [dict get $preset ring_period]}]
+            dict set figures $ratio free [free_part $data $ratio $start [dict get $run stop]]
+        }
     }
     return $figures
 }
 
 proc report_spacing {} {
     global cpu_seconds
-    set figures [sample 8]
+    set figures [dict get [sample 8] 8]
     set locked [expr {max([dict get $figures rise], [dict get $figures fall])}]
     puts "spacing_free_ps = [format %.3f [expr {[dict get $figures free] * 1e12}]]"
     puts "spacing_locked_rise_ps = [format %.3f [expr {[dict get $figures rise] * 1e12}]]"
@@ -470,8 +523,9 @@ proc report_spacing {} {
 
 proc report_low {} {
     global cpu_seconds
+    set all [sample {7 6}]
     foreach ratio {7 6} {
-        set figures [sample $ratio]
+        set figures [dict get $all $ratio]
         set mhz [expr {$ratio * 100}]
         puts "spacing_locked_${mhz}_rise_ps = [format %.3f [expr {[dict get $figures rise] * 1e12}]]"
         puts "spacing_locked_${mhz}_fall_ps = [format %.3f [expr {[dict get $figures fall] * 1e12}]]"
@@ -480,41 +534,32 @@ proc report_low {} {
     puts "cpu_s = [format %.1f $cpu_seconds]"
 }
 
-# Without mismatch, at 800 MHz: the reference period is scaled so that the
-# ring runs free at -0.13, 0 and +0.13% from N fref, with both pulses and
-# with pulse 1 alone, each from the preset state. The first reference cycle
-# settles, and the settled pair is sought in the three that follow.
+# Without mismatch, at 800 MHz and in the rise state: the reference period is
+# scaled so that the ring runs free at -0.13, 0 and +0.13% from N fref, with
+# both pulses and with pulse 1 alone. Four pulses give three reference cycles
+# in which to find the settled pair, because the preset's lock point is that
+# of zero detuning.
 proc report_systematic {} {
-    global folder step cpu_seconds detunings fref
-    set preset [load_preset 8]
+    global cpu_seconds detunings
+    set preset [load_preset 8 rise]
     set ring [dict get $preset ring_period]
-    set period [expr {1.0 / $fref}]
-    set first [expr {$period - [dict get $preset start_phase]}]
-    set rises [spacing::reference_rises $first $period 5 {}]
-    set stop [expr {[lindex $rises end] + [dict get $preset pulse_delay] + 2.0 * $ring}]
-    set text "phases: ring, buffers and pulse path at N = 8, without mismatch, detuned\n"
-    append text [circuit [reference $rises] [dict get $preset start]]
-    append text ".control\nset num_threads=1\noption noinit\nset wr_singlescale\nset wr_vecnames\n"
-    append text "[preset_parameters $preset]\n"
     set runs {}
     foreach pulses {2 1} {
         foreach detuning $detunings {
             set name [format "%s_%s" [expr {$pulses == 2 ? "both" : "pulse1"}] [string map {- minus . p} $detuning]]
             set scale [expr {1.0 + $detuning / 100.0}]
-            lappend runs $name $scale
-            append text "alterparam enable2=[expr {$pulses - 1}]\nalterparam scale=$scale\n"
-            append text "reset\nsave [join [saved] " "]\ntran $step [format %.6e [expr {$stop * $scale}]] 0 $step\n"
-            append text "wrdata $name.txt [join [saved] " "]\ndestroy all\n"
+            set last [lindex [expected_pulses $preset 4 $scale] end]
+            lappend runs [dict create name $name preset $preset edges 4 scale $scale enable2 [expr {$pulses - 1}] \
+                stop [expr {$last + 2.0 * $ring * $scale}]]
         }
     }
-    append text ".endc\n.end\n"
-    ngspice systematic $text
+    set waves [run_deck systematic "phases: ring, buffers and pulse path at N = 8, without mismatch, detuned" $runs]
 
     set worst {}
-    foreach {name scale} $runs {
-        set data [waveforms [file join $folder $name.txt]]
-        set expected [lmap rise [lrange $rises 1 end] {expr {$rise * $scale + [dict get $preset pulse_delay]}}]
-        set figure [expr {[locked_part $data 8 $expected rise $name $scale] * 1e12}]
+    foreach run $runs data $waves {
+        set name [dict get $run name]
+        set scale [dict get $run scale]
+        set figure [expr {[locked_part $data 8 [expected_pulses $preset 4 $scale] rise $name $scale] * 1e12}]
         puts "systematic_${name}_ps = [format %.3f $figure]"
         dict lappend worst [lindex [split $name _] 0] $figure
     }
@@ -528,8 +573,8 @@ proc report_systematic {} {
 # their Norton equivalent, is searched for the band and current of each ratio
 # from free-running runs. A locked run from a cold start at each ratio then
 # moves its reference half a ring period, so that it holds both lock states,
-# and every node of the settled rise state is kept as the start of the
-# bench's runs.
+# and every node of each settled state, one ring period before a pulse, is
+# kept as the start of the bench's runs in that state.
 set dac_codes {0 128 256 384 512 640 768 896 1023}
 set dac_volts {1.0 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.6}
 
@@ -670,12 +715,12 @@ proc run_preset {} {
         }
     }
 
-    # both lock states from a cold start
+    # both lock states from a cold start, each kept one ring period before a settled pulse
     set period [expr {1.0 / $fref}]
     foreach ratio $ratios {
         set ring [expr {1.0 / ($ratio * $fref)}]
         set preset [dict get $settings $ratio]
-        set rises [spacing::reference_rises 2e-9 $period 10 [dict create 7 [expr {$ring / 2.0}]]]
+        set rises [spacing::reference_rises 2e-9 $period 11 [dict create 7 [expr {$ring / 2.0}]]]
         set stop [expr {[lindex $rises end] + 9e-9}]
         set script [string map [list @N@ $ratio] {
             set text "phases: cold lock at N = @N@, both states\n"
@@ -692,57 +737,65 @@ proc run_preset {} {
         set stage1 [lmap a [spacing::raw_vector $raw s1p] b [spacing::raw_vector $raw s1n] {expr {$a - $b}}]
         set states [spacing::lock_states $time $stage1 $pulses $ring]
         puts "lock_$ratio states: $states"
+        if {[llength $pulses] != 11} {
+            error "N = $ratio: [llength $pulses] pulses in the cold lock, 11 expected"
+        }
 
-        # the last rise pulse whose two reference cycles before it are settled
-        set last [lsearch -all -exact $states rise]
-        if {![llength $last]} {
-            error "N = $ratio locked in neither segment in the rise state"
-        }
-        set index [lindex $last end]
-        if {$index < 2 || [lindex $states [expr {$index - 2}]] ne "rise"} {
-            error "N = $ratio: fewer than three rise pulses in a row"
-        }
-        set pulse [lindex $pulses $index]
-        set start [expr {[lindex $pulses [expr {$index - 2}]] + 0.5 * $ring}]
-        if {[catch {spacing::cycles $outputs $start $ratio 2 $::tolerance} pair]} {
-            error "N = $ratio is not settled in the rise state: $pair"
-        }
-        set locked [expr {([dict get $pair period] / $ring - 1.0) * 100.0}]
-        puts "lock_$ratio: settled pair differs by [format %.3f [expr {[dict get $pair agreement] * 1e12}]] ps,\
-            period error [format %.4f $locked]%, spacing errors [ps [dict get $pair errors]] ps"
-        if {abs($locked) > 0.02} {
-            error "N = $ratio is not locked in the rise state"
-        }
-        set rise [lindex [lmap edge $rises {expr {$edge < $pulse ? $edge : [continue]}}] end]
-        set delay [expr {$pulse - $rise}]
-        set moment [expr {$pulse + $ring / 2.0}]
-        set phase [expr {$moment - $rise}]
-        if {$phase < 5.2e-9 || $phase > $period - 0.2e-9} {
-            error "N = $ratio: the reference is not low a half ring period after pulse 1 ([ps $phase] ps after its rise)"
-        }
-        set state [spacing::raw_state $raw $moment]
+        # The cold start can lock in either state, so each state is kept at
+        # its last pulse that ends three in a row in that state.
+        foreach state {rise fall} {
+            set index -1
+            for {set k [expr {[llength $states] - 1}]} {$k >= 2} {incr k -1} {
+                if {[lrange $states [expr {$k - 2}] $k] eq [list $state $state $state]} {
+                    set index $k
+                    break
+                }
+            }
+            if {$index < 0} {
+                error "N = $ratio: fewer than three pulses in a row in the $state state"
+            }
+            set pulse [lindex $pulses $index]
+            set start [expr {[lindex $pulses [expr {$index - 2}]] + 0.5 * $ring}]
+            if {[catch {spacing::cycles $outputs $start $ratio 2 $::tolerance} pair]} {
+                error "N = $ratio is not settled in the $state state: $pair"
+            }
+            set locked [expr {([dict get $pair period] / $ring - 1.0) * 100.0}]
+            puts "lock_${ratio}_$state: settled pair differs by [format %.3f [expr {[dict get $pair agreement] * 1e12}]] ps,\
+                period error [format %.4f $locked]%, spacing errors [ps [dict get $pair errors]] ps"
+            if {abs($locked) > 0.02} {
+                error "N = $ratio is not locked in the $state state"
+            }
+            set rise [lindex [lmap edge $rises {expr {$edge < $pulse ? $edge : [continue]}}] end]
+            set delay [expr {$pulse - $rise}]
+            set moment [expr {$pulse - $::lead * $ring}]
+            set phase [expr {$moment - $rise}]
+            if {$phase < 0.15e-9 || $phase > 4.9e-9} {
+                error "N = $ratio: the reference is not high $::lead ring periods before pulse 1 ([ps $phase] ps after its rise)"
+            }
+            set snapshot [spacing::raw_state $raw $moment]
 
-        set lines [list "* phases bench start at $corner, N = $ratio, generated by tclsh benches/phases.tcl preset" \
-            "* (signoff sim benches/blocks.toml phases --corner $corner --samples 0); do not edit" \
-            "key = [netlist_key]"]
-        foreach name {band i_dac v_dac r_dac} {
-            lappend lines "$name = [format %.6g [dict get $preset $name]]"
+            set lines [list "* phases bench start at $corner, N = $ratio, $state state, generated by tclsh benches/phases.tcl preset" \
+                "* (signoff sim benches/blocks.toml phases --corner $corner --samples 0); do not edit" \
+                "key = [netlist_key]"]
+            foreach name {band i_dac v_dac r_dac} {
+                lappend lines "$name = [format %.6g [dict get $preset $name]]"
+            }
+            lappend lines "pulse_delay = [format %.6e $delay]" "first_pulse = [format %.6e [expr {$pulse - $moment}]]" \
+                "ring_period = [format %.6e $ring]" "* fine code [format %.1f [dict get $preset code]],\
+                free-running [format %.2f [dict get $preset free_mhz]] MHz"
+            set nodes [lsort [lmap name [dict keys $snapshot] {expr {[string match *#* $name] || [string match i(* $name] ? [continue] : $name}}]]
+            foreach node $nodes {
+                lappend lines ".ic v($node)=[format %.6g [dict get $snapshot $node]]"
+            }
+            file mkdir $presets
+            set path [file join $presets ${corner}_${ratio}_$state.txt]
+            set handle [open $path.[pid] w]
+            puts $handle [join $lines \n]
+            close $handle
+            file rename -force $path.[pid] $path
+            puts "preset_${ratio}_${state}_delay_ps = [format %.1f [expr {$delay * 1e12}]]"
+            puts "wrote $path ([llength $nodes] nodes)"
         }
-        lappend lines "pulse_delay = [format %.6e $delay]" "start_phase = [format %.6e $phase]" \
-            "ring_period = [format %.6e $ring]" "* fine code [format %.1f [dict get $preset code]],\
-            free-running [format %.2f [dict get $preset free_mhz]] MHz"
-        set nodes [lsort [lmap name [dict keys $state] {expr {[string match *#* $name] ? [continue] : $name}}]]
-        foreach node $nodes {
-            lappend lines ".ic v($node)=[format %.6g [dict get $state $node]]"
-        }
-        file mkdir $presets
-        set path [file join $presets ${corner}_$ratio.txt]
-        set handle [open $path.[pid] w]
-        puts $handle [join $lines \n]
-        close $handle
-        file rename -force $path.[pid] $path
-        puts "preset_${ratio}_delay_ps = [format %.1f [expr {$delay * 1e12}]]"
-        puts "wrote $path ([llength $nodes] nodes)"
     }
     puts "cpu_s = [format %.1f $cpu_seconds]"
 }

@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval spacing {
     namespace export errors window parts cycles crossings lock_states reference_rises read_raw raw_vector
-    namespace export raw_state read_preset bilinear inverse
+    namespace export raw_state read_preset read_start pulse_times bilinear inverse
 }
 
 proc spacing::fail {message {caller errors}} {
@@ -419,6 +419,55 @@ proc spacing::read_preset {text names} {
         }
     }
     return $preset
+}
+
+# A preset's initial conditions, one ".ic v(node)=value" line each, as a dict
+# of node and value. Any other .ic line fails.
+proc spacing::read_start {text} {
+    set start {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match -nocase .ic* $line]} {
+            continue
+        }
+        if {![regexp {^\.ic v\(([^()\s]+)\)=(\S+)$} $line -> node value]} {
+            fail "unread line \"$line\"" read_start
+        }
+        if {![string is double -strict $value]} {
+            fail "$node is not a number: \"$value\"" read_start
+        }
+        if {[dict exists $start $node]} {
+            fail "$node is given twice" read_start
+        }
+        dict set start $node $value
+    }
+    if {![dict size $start]} {
+        fail "no initial conditions" read_start
+    }
+    return $start
+}
+
+# Pulse 1 times of a run from a preset: the preset's own first pulse, whose
+# reference edge came before the run, then one for each later edge, a
+# reference period apart before the scale and the pulse delay after it.
+proc spacing::pulse_times {first_pulse delay period count {scale 1.0}} {
+    foreach {value name} [list $first_pulse first_pulse $delay delay $period period $scale scale] {
+        if {![string is double -strict $value]} {
+            fail "$name is not a number: \"$value\"" pulse_times
+        }
+    }
+    if {$period <= 0 || $scale <= 0} {
+        fail "period and scale must be above 0" pulse_times
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        fail "count must be a whole number above 0, not \"$count\"" pulse_times
+    }
+    set rise [expr {$first_pulse - $delay}]
+    set pulses [list $first_pulse]
+    for {set k 1} {$k < $count} {incr k} {
+        lappend pulses [expr {$scale * ($rise + $k * $period) + $delay}]
+    }
+    return $pulses
 }
 
 # A value of a table (a dict of row and column keys, both ascending numbers)

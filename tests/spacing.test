@@ -427,6 +427,59 @@ test spacing-10.4 {a garbled line fails} -body {
     spacing::read_preset "key = $key\nband 8\n" {key band}
 } -returnCodes error -match glob -result {*unread line*}
 
+# read_start: a preset's initial conditions
+
+test spacing-13.1 {nodes and values read back, other lines skipped} {
+    set start [spacing::read_start "key = 0a\nband = 8\n.ic v(s1p)=0.25\n.ic v(xring.xst1.m0)=-1.5e-3\n"]
+    list [dict get $start s1p] [dict get $start xring.xst1.m0] [dict size $start]
+} {0.25 -1.5e-3 2}
+
+test spacing-13.2 {a branch current as a node fails} -body {
+    spacing::read_start ".ic v(s1p)=0.25\n.ic v(i(vb0))=1.5e-07\n"
+} -returnCodes error -match glob -result {*unread line*i(vb0)*}
+
+test spacing-13.3 {a garbled value fails} -body {
+    spacing::read_start ".ic v(s1p)=0.2x5\n"
+} -returnCodes error -result {spacing::read_start: s1p is not a number: "0.2x5"}
+
+test spacing-13.4 {a node given twice fails} -body {
+    spacing::read_start ".ic v(s1p)=0.25\n.ic v(s1p)=0.3\n"
+} -returnCodes error -result {spacing::read_start: s1p is given twice}
+
+test spacing-13.5 {no initial conditions fail} -body {
+    spacing::read_start "key = 0a\nband = 8\n"
+} -returnCodes error -result {spacing::read_start: no initial conditions}
+
+# pulse_times: pulse 1 of a run from a preset
+
+proc nanoseconds {times} {
+    lmap time $times {format %.4f [expr {$time * 1e9}]}
+}
+
+test spacing-14.1 {the preset's pulse, then one a period later each} {
+    nanoseconds [spacing::pulse_times 1.25e-9 5.69e-9 10e-9 3]
+} {1.2500 11.2500 21.2500}
+
+test spacing-14.2 {the scale stretches the reference and not the pulse delay} {
+    nanoseconds [spacing::pulse_times 1.25e-9 5.69e-9 10e-9 3 1.01]
+} {1.2500 11.3056 21.4056}
+
+test spacing-14.3 {a shorter scale moves the pulses earlier} {
+    nanoseconds [spacing::pulse_times 1.25e-9 5.69e-9 10e-9 2 0.99]
+} {1.2500 11.1944}
+
+test spacing-14.4 {a garbled delay fails} -body {
+    spacing::pulse_times 1.25e-9 5.69x 10e-9 3
+} -returnCodes error -result {spacing::pulse_times: delay is not a number: "5.69x"}
+
+test spacing-14.5 {no pulse fails} -body {
+    spacing::pulse_times 1.25e-9 5.69e-9 10e-9 0
+} -returnCodes error -match glob -result {*count must be a whole number above 0*}
+
+test spacing-14.6 {a zero period fails} -body {
+    spacing::pulse_times 1.25e-9 5.69e-9 0 3
+} -returnCodes error -result {spacing::pulse_times: period and scale must be above 0}
+
 # bilinear and inverse: the fine DAC's table
 
 # current of a plane, 1 mA + 1 uA a code - 0.2 mA a volt
