@@ -474,36 +474,61 @@ proc free_part {data ratio start stop} {
     return [expr {abs([dict get $result phases worst])}]
 }
 
-# Both lock states of one ratio, each from its own preset and decided by three
-# pulses (two reference cycles). At 800 MHz the ring then runs free after the
-# rise state's last pulse, for the eight cycles of the free-running figure.
-proc sample_runs {ratio} {
-    set runs {}
-    foreach state {rise fall} {
-        set preset [load_preset $ratio $state]
-        set ring [dict get $preset ring_period]
-        set last [lindex [expected_pulses $preset 3] end]
-        set tail [expr {$ratio == 8 && $state eq "rise" ? 10.0 : 2.0}]
-        lappend runs [dict create name phases_${ratio}_$state preset $preset edges 3 \
-            stop [expr {$last + $tail * $ring}]]
-    }
-    return $runs
+# One lock state of one ratio from its own preset, with count pulses. At
+# 800 MHz the reference stops after the rise state's last pulse, and the ring
+# then runs free for the eight cycles of the free-running figure.
+proc state_run {ratio state count} {
+    set preset [load_preset $ratio $state]
+    set last [lindex [expected_pulses $preset $count] end]
+    set tail [expr {$ratio == 8 && $state eq "rise" ? 10.0 : 2.0}]
+    return [dict create name phases_${ratio}_${state}_$count preset $preset edges $count \
+        stop [expr {$last + $tail * [dict get $preset ring_period]}]]
 }
 
+proc state_figures {run data} {
+    set preset [dict get $run preset]
+    set ratio [dict get $preset ratio]
+    set state [dict get $preset state]
+    set pulses [expected_pulses $preset [dict get $run edges]]
+    set figures [dict create locked [locked_part $data $ratio $pulses $state locked_${ratio}_$state]]
+    if {$ratio == 8 && $state eq "rise"} {
+        set start [expr {[lindex $pulses end] + 0.6 * [dict get $preset ring_period]}]
+        dict set figures free [free_part $data $ratio $start [dict get $run stop]]
+    }
+    return $figures
+}
+
+# Both lock states of each ratio, decided by three pulses (two reference
+# cycles) each. A state whose two cycles disagree is run again with four
+# pulses in a second process, which costs a second start only where needed.
 proc sample {ratios} {
-    set runs [concat {*}[lmap ratio $ratios {sample_runs $ratio}]]
+    set runs {}
+    foreach ratio $ratios {
+        foreach state {rise fall} {
+            lappend runs [state_run $ratio $state 3]
+        }
+    }
     set title "phases: ring, buffers and pulse path at N = [join $ratios {, }], both lock states"
     set waves [run_deck phases_[join $ratios _] $title $runs]
     set figures {}
+    set again {}
     foreach run $runs data $waves {
-        set preset [dict get $run preset]
-        set ratio [dict get $preset ratio]
-        set state [dict get $preset state]
-        set pulses [expected_pulses $preset 3]
-        dict set figures $ratio $state [locked_part $data $ratio $pulses $state locked_${ratio}_$state]
-        if {$ratio == 8 && $state eq "rise"} {
-            set start [expr {[lindex $pulses end] + 0.6 * [dict get $preset ring_period]}]
-            dict set figures $ratio free [free_part $data $ratio $start [dict get $run stop]]
+        set ratio [dict get $run preset ratio]
+        set state [dict get $run preset state]
+        if {[catch {state_figures $run $data} result]} {
+            if {![string match "*no two consecutive reference cycles agree*" $result]} {
+                error $result
+            }
+            puts "  locked_${ratio}_$state: two reference cycles did not settle, run again with three"
+            lappend again [state_run $ratio $state 4]
+            continue
+        }
+        dict set figures $ratio $state $result
+    }
+    if {[llength $again]} {
+        set waves [run_deck phases_[join $ratios _]_again "$title, three reference cycles" $again]
+        foreach run $again data $waves {
+            dict set figures [dict get $run preset ratio] [dict get $run preset state] [state_figures $run $data]
         }
     }
     return $figures
@@ -512,12 +537,15 @@ proc sample {ratios} {
 proc report_spacing {} {
     global cpu_seconds
     set figures [dict get [sample 8] 8]
-    set locked [expr {max([dict get $figures rise], [dict get $figures fall])}]
-    puts "spacing_free_ps = [format %.3f [expr {[dict get $figures free] * 1e12}]]"
-    puts "spacing_locked_rise_ps = [format %.3f [expr {[dict get $figures rise] * 1e12}]]"
-    puts "spacing_locked_fall_ps = [format %.3f [expr {[dict get $figures fall] * 1e12}]]"
+    set rise [dict get $figures rise locked]
+    set fall [dict get $figures fall locked]
+    set free [dict get $figures rise free]
+    set locked [expr {max($rise, $fall)}]
+    puts "spacing_free_ps = [format %.3f [expr {$free * 1e12}]]"
+    puts "spacing_locked_rise_ps = [format %.3f [expr {$rise * 1e12}]]"
+    puts "spacing_locked_fall_ps = [format %.3f [expr {$fall * 1e12}]]"
     puts "spacing_locked_ps = [format %.3f [expr {$locked * 1e12}]]"
-    puts "spacing_error_ps = [format %.3f [expr {max([dict get $figures free], $locked) * 1e12}]]"
+    puts "spacing_error_ps = [format %.3f [expr {max($free, $locked) * 1e12}]]"
     puts "cpu_s = [format %.1f $cpu_seconds]"
 }
 
@@ -525,11 +553,12 @@ proc report_low {} {
     global cpu_seconds
     set all [sample {7 6}]
     foreach ratio {7 6} {
-        set figures [dict get $all $ratio]
+        set rise [dict get $all $ratio rise locked]
+        set fall [dict get $all $ratio fall locked]
         set mhz [expr {$ratio * 100}]
-        puts "spacing_locked_${mhz}_rise_ps = [format %.3f [expr {[dict get $figures rise] * 1e12}]]"
-        puts "spacing_locked_${mhz}_fall_ps = [format %.3f [expr {[dict get $figures fall] * 1e12}]]"
-        puts "spacing_locked_${mhz}_ps = [format %.3f [expr {max([dict get $figures rise], [dict get $figures fall]) * 1e12}]]"
+        puts "spacing_locked_${mhz}_rise_ps = [format %.3f [expr {$rise * 1e12}]]"
+        puts "spacing_locked_${mhz}_fall_ps = [format %.3f [expr {$fall * 1e12}]]"
+        puts "spacing_locked_${mhz}_ps = [format %.3f [expr {max($rise, $fall) * 1e12}]]"
     }
     puts "cpu_s = [format %.1f $cpu_seconds]"
 }

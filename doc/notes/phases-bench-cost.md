@@ -12,16 +12,19 @@ had to be kept in a cache beside the samples' folders.
 The bench simulates the ring core with its replicas, the reference buffer, the bias, both replica receivers and pulse
 generators, and the six phase and six tap buffers with their loads. The fine DAC is replaced by its Norton
 equivalent, a bench current source at the DAC's output current with the DAC's output resistance in parallel, both
-taken at the ring's own supply voltage. Nothing is searched in a sample. Each transient starts from a preset state,
+taken at the ring's own supply voltage. Nothing is searched in a sample. Every transient starts from a preset state,
 which is committed in benches/phases/ with its generator.
 
-The preset is made once a corner, without mismatch, by `signoff sim benches/blocks.toml phases --corner C --samples
-0` (`tclsh benches/phases.tcl preset`, schematic). It solves the bias and the fine DAC at operating points over code
-and output voltage, and finds the band and current of each ratio from free-running runs of the bench's own circuit.
-The DAC's current and output resistance are then read from that table at the ring's voltage. A locked run from a cold
-start at each ratio holds the rise state and, after its reference moves by half a ring period, the fall state. Every
-node voltage of the settled rise state half a ring period after pulse 1 becomes the bench's start. A preset carries a
-key of the cells and the bench circuit, and the bench stops when the key no longer matches.
+The presets are made once a corner, without mismatch, by `signoff sim benches/blocks.toml phases --corner C
+--samples 0` (`tclsh benches/phases.tcl preset`, schematic). The generator solves the bias and the fine DAC at
+operating points over code and output voltage, and finds the band and current of each ratio from free-running runs
+of the bench's own circuit. The DAC's current and output resistance are then read from that table at the ring's
+voltage. A locked run from a cold start at each ratio holds one lock state for seven pulses and, after its reference
+moves by half a ring period, the other for four. The cold start can reach either state first. For each state, every
+node voltage one ring period before a pulse that ends three settled pulses in that state is written to
+benches/phases/C_N_STATE.txt (for example tt_8_rise.txt). At that moment the reference edge of the pulse is already
+on its way through the replica chain, so a run from the preset meets its first pulse one ring period after it starts.
+Each preset carries a key of the cells and the bench circuit, and the bench stops when the key no longer matches.
 
 | Corner | N | Band | Current (mA) | Virtual supply (V) | DAC output resistance (ohm) | Fine code |
 |---|---|---|---|---|---|---|
@@ -36,31 +39,32 @@ key of the cells and the bench circuit, and the bench stops when the key no long
 | ff | 6 | 28 | 2.0467 | 1.3833 | 1920 | 539.9 |
 
 The fine code is the DAC code that gives the current at that voltage, read from the same table. In the preset's last
-free-running run the ring was within 0.001% of N fref at every ratio and corner. The bench prints the free-running
-ring's offset from N fref in every sample at 800 MHz, which the ring's own mismatch sets (-0.31 to +0.11% over the 16
-tt samples).
+free-running run the ring was within 0.001% of N fref at every ratio and corner.
 
 ## A sample
 
-A sample of the phases bench is one transient at 800 MHz, and a sample of phases_low one transient at each of 700 and
-600 MHz, each from the preset state with the sample's mismatch. The reference's first period is two ring periods longer in the 800 MHz run, so that eight cycles run free
-before the first pulse and the pulse still meets the ring at its lock point. The rise state then gets three
-reference cycles, and its figure comes from the first two consecutive cycles whose six mean spacing errors agree
-within 0.3 ps. The reference then moves by half a ring period, which puts the ring at the other lock point at once.
-The fall state starts from the settled rise state and gets two cycles, which must agree in the same way.
+A sample is one ngspice process. At each of its ratios it runs the rise state from its preset and then the fall state
+from its own, with the sample's mismatch in both. Each state gets three pulses, and its figure comes from the two
+reference cycles that they bound, each from the first phase 0 edge half a ring period after a pulse, which must agree
+within 0.3 ps in all six mean spacing errors. A state whose two cycles do not agree is run again with four pulses in
+a second process, and its settled pair is then sought in three cycles. The initial conditions of all the runs in one
+deck are written as sums over the presets, weighted by parameters that alterparam sets before each run, so that one
+netlist serves them all.
 
-| Part of the 800 MHz run at tt | From (ns) | To (ns) |
-|---|---|---|
-| free-running window, eight cycles from the first ph0 edge after 0.125 ns | 0.95 | 10.95 |
-| rise state, pulses | 11.87 | 41.87 |
-| rise state, three reference cycles | 12.5 | 42.5 |
-| fall state, pulses after the half-period move | 52.50 | 72.50 |
-| fall state, two reference cycles | 53.1 | 73.1 |
-| end of the run | | 75 |
+At 800 MHz the reference stops after the rise state's third pulse, and the ring then runs free. The free-running
+figure is taken over eight cycles from the first phase 0 edge 0.6 ring periods after that pulse, the same place
+relative to a pulse that the earlier form used from its nominal preset. The bench prints the free-running ring's
+offset from N fref, which the ring's own mismatch sets.
 
-The 700 and 600 MHz runs start locked, so their rise state begins at 0 ns and their run is 62 to 63 ns long. The
-rise state of those runs needs its first cycle to settle, because the preset state is the nominal ring's and every
-sample's own lock point lies a few ps away.
+| Run of a sample at 800 MHz, tt sample 1 | Pulses (ns) | Reference cycles (ns) | Free-running window (ns) | End (ns) |
+|---|---|---|---|---|
+| rise state, then free-running | 1.25, 11.25, 21.25 | 2.83 to 22.83 | 22.83 to 32.83 | 33.75 |
+| fall state | 1.25, 11.25, 21.25 | 2.21 to 22.21 | | 23.75 |
+
+At 700 and 600 MHz both runs of a ratio end two ring periods after their third pulse (24.3 and 25.0 ns). The run
+without mismatch (`phases_systematic`) makes its six transients from the 800 MHz rise preset in one process, each
+with four pulses and three reference cycles in which to find the settled pair, because the preset's lock point is
+that of zero detuning, and each ends at 33.75 ns times its scale.
 
 ## Time step
 
@@ -77,26 +81,12 @@ The preset's cold-started runs at ss failed at their first time step in some of 
 operating point that Newton's method reached only through gmin stepping. A kick with stage 3 at another level gave a
 working start, so the preset tries up to four kicks. Every buffer's feedback node is guided to 0.6 V, because Newton
 can otherwise settle on the feedback resistor's second solution (described in the note on the inject bench's tt
-start). The samples start from the preset state and need neither.
+start). The samples start from the preset states and need neither.
 
 ## CPU
 
-CPU of one core, from each run's own count, with eight to nine runs sharing the machine's eight cores. The 16 tt and
-8 ss and ff samples at 800 MHz, and the ss samples at 700 and 600 MHz, ran with three reference cycles in the fall
-state as well. Every one of their fall states was decided by its first two cycles, so the fall state now has two,
-and samples 1 and 2 at each corner rerun in that form gave the same figures within 0.001 ps.
+@CPU@
 
-| Run | tt | ss | ff | Share |
-|---|---|---|---|---|
-| 800 MHz sample, 85 ns (fall state of three cycles) | 70 to 87 s (16 samples) | 62 to 75 s (8) | 68 to 108 s (8) | 36 s |
-| 800 MHz sample, 75 ns | 65 s (2) | 51 to 57 s (2) | 64 to 65 s (2) | 36 s |
-| 700 and 600 MHz sample, 72 and 73 ns (fall state of three cycles) | | 119 to 155 s (4) | | 48 s |
-| 700 and 600 MHz sample, 62 and 63 ns | 99 to 113 s (4) | | 100 to 139 s (4, two of them in the older form) | 48 s |
-| run without mismatch, six transients of 52 ns | 242 s | 244 s | 246 s | none |
-| preset, once a corner by hand | 594 s | 654 s | 739 s | |
+## Attempts
 
-The bench takes about twice its share. Both lock states and the 10 ps step account for most of it: the fall state
-and the reference cycle before it add 31 ns to the 800 MHz run, and the 10 ps step costs 1.4 times the 20 ps one. No
-sample failed the settling rule on the 10 ps step. The first pair agreed in every state at 800 MHz (the rise state
-within 0.28 ps at the worst, the fall state within 0.02 ps). At 700 and 600 MHz the rise state was always decided by
-its second and third cycles.
+@ATTEMPTS@
