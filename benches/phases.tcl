@@ -565,32 +565,61 @@ proc report_low {} {
 
 # Without mismatch, at 800 MHz and in the rise state: the reference period is
 # scaled so that the ring runs free at -0.13, 0 and +0.13% from N fref, with
-# both pulses and with pulse 1 alone. Four pulses give three reference cycles
-# in which to find the settled pair, because the preset's lock point is that
-# of zero detuning.
+# both pulses and with pulse 1 alone. Each run gets three pulses, as a state of
+# a sample does, and one whose two cycles disagree is run again with four.
+proc systematic_run {preset label detuning enable2 count} {
+    set scale [expr {1.0 + $detuning / 100.0}]
+    set last [lindex [expected_pulses $preset $count $scale] end]
+    return [dict create name ${label}_$count label $label detuning $detuning preset $preset edges $count \
+        scale $scale enable2 $enable2 stop [expr {$last + 2.0 * [dict get $preset ring_period] * $scale}]]
+}
+
+proc systematic_figure {run data} {
+    set preset [dict get $run preset]
+    set scale [dict get $run scale]
+    locked_part $data 8 [expected_pulses $preset [dict get $run edges] $scale] rise [dict get $run label] $scale
+}
+
 proc report_systematic {} {
     global cpu_seconds detunings
     set preset [load_preset 8 rise]
-    set ring [dict get $preset ring_period]
     set runs {}
     foreach pulses {2 1} {
         foreach detuning $detunings {
-            set name [format "%s_%s" [expr {$pulses == 2 ? "both" : "pulse1"}] [string map {- minus . p} $detuning]]
-            set scale [expr {1.0 + $detuning / 100.0}]
-            set last [lindex [expected_pulses $preset 4 $scale] end]
-            lappend runs [dict create name $name preset $preset edges 4 scale $scale enable2 [expr {$pulses - 1}] \
-                stop [expr {$last + 2.0 * $ring * $scale}]]
+            set label [format "%s_%s" [expr {$pulses == 2 ? "both" : "pulse1"}] [string map {- minus . p} $detuning]]
+            lappend runs [systematic_run $preset $label $detuning [expr {$pulses - 1}] 3]
         }
     }
-    set waves [run_deck systematic "phases: ring, buffers and pulse path at N = 8, without mismatch, detuned" $runs]
+    set title "phases: ring, buffers and pulse path at N = 8, without mismatch, detuned"
+    set waves [run_deck systematic $title $runs]
+
+    set figures {}
+    set again {}
+    foreach run $runs data $waves {
+        set label [dict get $run label]
+        if {[catch {systematic_figure $run $data} result]} {
+            if {![string match "*no two consecutive reference cycles agree*" $result]} {
+                error $result
+            }
+            puts "  $label: two reference cycles did not settle, run again with three"
+            lappend again [systematic_run $preset $label [dict get $run detuning] [dict get $run enable2] 4]
+            continue
+        }
+        dict set figures $label $result
+    }
+    if {[llength $again]} {
+        set waves [run_deck systematic_again "$title, three reference cycles" $again]
+        foreach run $again data $waves {
+            dict set figures [dict get $run label] [systematic_figure $run $data]
+        }
+    }
 
     set worst {}
-    foreach run $runs data $waves {
-        set name [dict get $run name]
-        set scale [dict get $run scale]
-        set figure [expr {[locked_part $data 8 [expected_pulses $preset 4 $scale] rise $name $scale] * 1e12}]
-        puts "systematic_${name}_ps = [format %.3f $figure]"
-        dict lappend worst [lindex [split $name _] 0] $figure
+    foreach run $runs {
+        set label [dict get $run label]
+        set figure [expr {[dict get $figures $label] * 1e12}]
+        puts "systematic_${label}_ps = [format %.3f $figure]"
+        dict lappend worst [lindex [split $label _] 0] $figure
     }
     puts "systematic_ps = [format %.3f [tcl::mathfunc::max {*}[dict get $worst both]]]"
     puts "systematic_pulse1_ps = [format %.3f [tcl::mathfunc::max {*}[dict get $worst pulse1]]]"
