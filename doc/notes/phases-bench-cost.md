@@ -63,8 +63,8 @@ offset from N fref, which the ring's own mismatch sets.
 
 At 700 and 600 MHz both runs of a ratio end two ring periods after their third pulse (24.3 and 25.0 ns). The run
 without mismatch (`phases_systematic`) makes its six transients from the 800 MHz rise preset in one process, each
-with four pulses and three reference cycles in which to find the settled pair, because the preset's lock point is
-that of zero detuning, and each ends at 33.75 ns times its scale.
+with three pulses like a state of a sample, and each ends at 23.75 ns times its scale. A transient whose two cycles
+disagree is run again with four pulses, as in a sample.
 
 ## Time step
 
@@ -85,8 +85,65 @@ start). The samples start from the preset states and need neither.
 
 ## CPU
 
-@CPU@
+CPU of one core, from each run's own count, schematic. The earlier form's figures from the sign-off run were taken
+with eight to nine runs sharing the machine's eight cores. The present form was timed with ten to twelve runs
+sharing it, which costs about 1.9 times as much a point: the earlier form's tt samples 1 and 2, rerun beside the
+present form's runs, took 124.4 and 123.5 s against 65 s in the sign-off run, and its 700 and 600 MHz tt sample 1
+took 208.9 s. Its run without mismatch did not finish inside the bench's ten minutes at that load.
+
+| Run | Earlier form, sign-off run | Earlier form, same load | Present form, same load |
+|---|---|---|---|
+| 800 MHz sample, tt | 65 s | 123.5 to 124.4 s (samples 1, 2) | 58.5 to 89.6 s, 1164 s for 16 samples |
+| 800 MHz sample, ss | 51 to 57 s | | 63.9 to 81.1 s (8 samples) |
+| 800 MHz sample, ff | 64 to 65 s | | 77.0 to 79.4 s (samples 1, 2) |
+| 700 and 600 MHz sample, tt | 99 to 113 s | 208.9 s (sample 1) | 114.1 to 134.1 s (4 samples) |
+| 700 and 600 MHz sample, ss | 119 to 155 s (three fall cycles) | | 128.9 to 131.9 s (samples 1, 2) |
+| 700 and 600 MHz sample, ff | 100 to 139 s | | 112.6 to 137.1 s (samples 1, 2) |
+| run without mismatch, tt | 242 s | over 600 s of wall time | 169.9 s |
+| run without mismatch, ss | 244 s | | 236.6 s (trial form, four pulses a transient) |
+| run without mismatch, ff | 246 s | | 281.6 s (three transients run again) |
+| presets, once a corner by hand | 594 s tt, 654 s ss, 739 s ff | | 962.5 s tt, 1018.6 s ss, 997.8 s ff |
+
+Against the earlier form at the same load, a sample takes about 0.65 of its CPU at 800 MHz and 0.6 at 700 and
+600 MHz. The simulated time gives the same ratios: 57.5 ns at 800 MHz for 75 ns before, 98.6 ns in one process for
+125 ns in two at 700 and 600 MHz, and six transients of 23.75 ns for six of 52 ns without mismatch. At the sign-off
+run's load that is about 42 s a sample at 800 MHz against a share of 36 s, and about 65 s at 700 and 600 MHz against
+48 s. Every state of every sample run settled within its three pulses, with agreements of at most 0.224 ps, so no
+state of a sample was run again.
 
 ## Attempts
 
-@ATTEMPTS@
+1. The fall state was given its own preset, taken like the rise state's one ring period before a settled pulse, so
+   that it no longer follows a reference move and a cycle with no figure (31 ns of the 800 MHz run). Each state of a
+   sample then needs three pulses from its preset, because the first cycle after the first pulse agreed with the
+   next at every ratio and corner. At 700 and 600 MHz this removes the unsettled first cycle that the earlier start,
+   half a ring period after a nominal pulse, needed.
+2. The free-running figure was moved from the start of the 800 MHz run to the eight cycles after the rise state's
+   last pulse, where the reference stops. Its window starts at the same place relative to a pulse as before. On tt
+   samples 1 and 2 the free-running figure moved by 0.013 and -0.003 ps.
+3. Both states of a sample, and at 700 and 600 MHz both ratios, run in one ngspice process, with the presets'
+   initial conditions selected by parameters, which saves one start of the models a sample at 700 and 600 MHz.
+4. The run without mismatch was cut from a settling cycle and three cycles to two cycles a transient. Every one of its
+   transients at tt and ss was decided by its first two cycles (at most 0.284 ps apart, ss, pulse 1 alone at
+   +0.13%, in a trial form with three cycles). At ff the three transients with pulse 1 alone still move by about
+   1 ps from the first cycle to the second, so they are run again with four pulses and decided by their second and
+   third cycles. That second process made the ff run 281.6 s against 169.9 s at tt.
+
+Tolerances and `option bypass` were not tried, and the step stays at 10 ps for the reason above.
+
+## Figures against the earlier form
+
+Schematic, this bench's own runs (`signoff sim signoff/isovane.toml BENCH --corner C --samples S -j 1`).
+
+| Figure (ps) | tt, earlier | tt, present | ss, earlier | ss, present | ff, earlier | ff, present |
+|---|---|---|---|---|---|---|
+| phases.spacing_error_ps, worst sample | 19.34 (16) | 19.385 (16) | 24.84 (8) | 24.901 (8) | 12.46 (8) | 9.445 (2) |
+| phases_low.spacing_locked_700_ps, worst sample | 15.31 (4) | 15.334 (4) | 23.38 (4) | 21.298 (2) | 10.56 (4) | 10.497 (2) |
+| phases_low.spacing_locked_600_ps, worst sample | 18.61 (4) | 18.660 (4) | 25.60 (4) | 23.804 (2) | 11.75 (4) | 11.697 (2) |
+| phases_systematic.systematic_ps | 5.15 | 5.105 | 7.99 | 7.951 (trial form) | 1.00 | 0.980 |
+
+The number of samples is in parentheses. Sample by sample, with both forms run on the same seeds at tt, the 800 MHz
+figures moved by at most 0.072 ps (sample 2, fall state, 12.901 to 12.973 ps), the 700 and 600 MHz figures of
+sample 1 by at most 0.069 ps, and the figures without mismatch by at most 0.05 ps. With pulse 1 alone at ff, which
+is printed and judged by no row, the figures moved by up to 0.12 ps, because those transients still settle slowly
+in the cycles that the settling rule accepts.
