@@ -100,7 +100,7 @@ took 208.9 s. Its run without mismatch did not finish inside the bench's ten min
 | 700 and 600 MHz sample, ss | 119 to 155 s (three fall cycles) | | 128.9 to 131.9 s (samples 1, 2) |
 | 700 and 600 MHz sample, ff | 100 to 139 s | | 112.6 to 137.1 s (samples 1, 2) |
 | run without mismatch, tt | 242 s | over 600 s of wall time | 169.9 s |
-| run without mismatch, ss | 244 s | | 236.6 s (trial form, four pulses a transient) |
+| run without mismatch, ss | 244 s | | 188.6 s |
 | run without mismatch, ff | 246 s | | 281.6 s (three transients run again) |
 | presets, once a corner by hand | 594 s tt, 654 s ss, 739 s ff | | 962.5 s tt, 1018.6 s ss, 997.8 s ff |
 
@@ -125,7 +125,7 @@ state of a sample was run again.
    initial conditions selected by parameters, which saves one start of the models a sample at 700 and 600 MHz.
 4. The run without mismatch was cut from a settling cycle and three cycles to two cycles a transient. Every one of its
    transients at tt and ss was decided by its first two cycles (at most 0.284 ps apart, ss, pulse 1 alone at
-   +0.13%, in a trial form with three cycles). At ff the three transients with pulse 1 alone still move by about
+   +0.13%), and a trial form with a third cycle gave the same pairs (236.6 s at ss). At ff the three transients with pulse 1 alone still move by about
    1 ps from the first cycle to the second, so they are run again with four pulses and decided by their second and
    third cycles. That second process made the ff run 281.6 s against 169.9 s at tt.
 
@@ -140,7 +140,7 @@ Schematic, this bench's own runs (`signoff sim signoff/isovane.toml BENCH --corn
 | phases.spacing_error_ps, worst sample | 19.34 (16) | 19.385 (16) | 24.84 (8) | 24.901 (8) | 12.46 (8) | 9.445 (2) |
 | phases_low.spacing_locked_700_ps, worst sample | 15.31 (4) | 15.334 (4) | 23.38 (4) | 21.298 (2) | 10.56 (4) | 10.497 (2) |
 | phases_low.spacing_locked_600_ps, worst sample | 18.61 (4) | 18.660 (4) | 25.60 (4) | 23.804 (2) | 11.75 (4) | 11.697 (2) |
-| phases_systematic.systematic_ps | 5.15 | 5.105 | 7.99 | 7.951 (trial form) | 1.00 | 0.980 |
+| phases_systematic.systematic_ps | 5.15 | 5.105 | 7.99 | 7.954 | 1.00 | 0.980 |
 
 The number of samples is in parentheses. Sample by sample, with both forms run on the same seeds at tt, the 800 MHz
 figures moved by at most 0.072 ps (sample 2, fall state, 12.901 to 12.973 ps), the 700 and 600 MHz figures of
