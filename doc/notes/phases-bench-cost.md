@@ -95,7 +95,7 @@ took 208.9 s. Its run without mismatch did not finish inside the bench's ten min
 |---|---|---|---|
 | 800 MHz sample, tt | 65 s | 123.5 to 124.4 s (samples 1, 2) | 58.5 to 89.6 s, 1164 s for 16 samples |
 | 800 MHz sample, ss | 51 to 57 s | | 63.9 to 81.1 s (8 samples) |
-| 800 MHz sample, ff | 64 to 65 s | | 60.1 to 86.0 s (samples 1 to 5) |
+| 800 MHz sample, ff | 64 to 65 s | | 60.1 to 86.0 s (samples 1 to 7 but 6), 183.9 s (sample 6) |
 | 700 and 600 MHz sample, tt | 99 to 113 s | 208.9 s (sample 1) | 114.1 to 134.1 s (4 samples) |
 | 700 and 600 MHz sample, ss | 119 to 155 s (three fall cycles) | | 128.9 to 131.9 s (samples 1, 2) |
 | 700 and 600 MHz sample, ff | 100 to 139 s | | 112.6 to 137.1 s (samples 1, 2) |
@@ -108,8 +108,9 @@ Against the earlier form at the same load, a sample takes about 0.65 of its CPU 
 600 MHz. The simulated time gives the same ratios: 57.5 ns at 800 MHz for 75 ns before, 98.6 ns in one process for
 125 ns in two at 700 and 600 MHz, and six transients of 23.75 ns for six of 52 ns without mismatch. At the sign-off
 run's load that is about 42 s a sample at 800 MHz against a share of 36 s, and about 65 s at 700 and 600 MHz against
-48 s. Every state of every sample run settled within its three pulses, with agreements of at most 0.224 ps, so no
-state of a sample was run again.
+48 s. Every state of every sample run settled within its three pulses, with agreements of at most 0.224 ps, except
+ff sample 6 at 800 MHz. Both of its states were run again with four pulses, settled within 0.071 ps in their second
+and third cycles, and took 183.9 s in all.
 
 ## Attempts
 
@@ -137,7 +138,7 @@ Schematic, this bench's own runs (`signoff sim signoff/isovane.toml BENCH --corn
 
 | Figure (ps) | tt, earlier | tt, present | ss, earlier | ss, present | ff, earlier | ff, present |
 |---|---|---|---|---|---|---|
-| phases.spacing_error_ps, worst sample | 19.34 (16) | 19.385 (16) | 24.84 (8) | 24.901 (8) | 12.46 (8) | 12.474 (5) |
+| phases.spacing_error_ps, worst sample | 19.34 (16) | 19.385 (16) | 24.84 (8) | 24.901 (8) | 12.46 (8) | 12.474 (7) |
 | phases_low.spacing_locked_700_ps, worst sample | 15.31 (4) | 15.334 (4) | 23.38 (4) | 21.298 (2) | 10.56 (4) | 10.497 (2) |
 | phases_low.spacing_locked_600_ps, worst sample | 18.61 (4) | 18.660 (4) | 25.60 (4) | 23.804 (2) | 11.75 (4) | 11.697 (2) |
 | phases_systematic.systematic_ps | 5.15 | 5.105 | 7.99 | 7.954 | 1.00 | 0.980 |
