@@ -89,8 +89,11 @@ proc settle {root tune transistor run built settings ratio target zero lsb_pct} 
     dict set settings temperature [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}]
     set period [expr {1.0 / 100e6}]
     set hold 100
+
+    # the logic's search moves the trim one code each two reference cycles, so the window holds a walk over the
+    # whole range from any start
     set run [loopdeck::settle_run $settings $parameters $divided [dict get $tune snapshot state] \
-                 [list [expr {60 * $period}] [expr {15 * $period}] [expr {300 * $period}] $hold]]
+                 [list [expr {80 * $period}] [expr {15 * $period}] [expr {300 * $period}] $hold]]
     set figures [loopdeck::settle_figures $run $ratio $hold]
     foreach name {search_end step_time settle_theta_before settle_shift} {
         if {[dict exists $run $name]} {
