@@ -32,7 +32,9 @@ First review
        later at every corner (doc/notes/loop-polarity-ss.md). Sign-off run's transistor runs of this release:
        div_invert 1, 1 and 0 at tt, ss and ff, each counting the crossing the detector clock is set for, 11 to 16 ps
        from it after the trim search. Logic unit test of pol to div_invert for both values. The settling run at ss
-       counted the wrong crossing from its 1% preset (listed, settling_polarity). Not run at N = 6, 7.
+       on the earlier logic counted the wrong crossing from its 1% preset; the sign-off run's settling run of this
+       release, on the model's ring, counted the right one at tt and ss with div_invert 1 (DR35). Not run at
+       N = 6, 7.
    * - DR2
      - div_align leaves a logic flip-flop 0.5 to 1.8 ns after the reference edge, more than a ring period, so the
        restart cycle, and with it the divided edge, depends on the corner.
@@ -317,9 +319,10 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
      - The settling run's oscillator and divider are the model's phase-domain ring fitted at the corner, every other
        block transistors; the transistor run starts in lock and carries the T/8 step.
      - loop bench in the sign-off run at tt, ss and ff: the transistor run starts in lock from the tuning run's
-       snapshot and carries the T/8 step (model error 9.38, 17.69 and 11.03% at tt, ss and ff, the last two after
-       the model's ss fit repair). The settling run with the phase-domain ring is not built, so lock_cycles is not printed; open
-       and listed (lock_typical, lock_corners).
+       snapshot and carries the T/8 step (model error 4.62, 15.62 and 4.37% at tt, ss and ff, schematic against the
+       model with its sawtooth pull, doc/notes/model-pull-shape.md). The settling run on the model's ring with
+       det_delay and the detector path on transistors locks in 42 cycles at tt and 68 at ss and holds 100 cycles
+       (doc/notes/settling-run-cost.md). FFDR27
    * - DR28
      - A 3% step of the ring's frequency, just beyond the lock range, was declared lost after 185 cycles.
      - medium
@@ -333,9 +336,8 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
      - high
      - Each bench measures its rows with the shortest transient that decides them, on the blocks the rows name.
      - Every bench in the sign-off run prints its CPU; the README's budget table gives each bench's logged time
-       against its share. inject 192 to 324 s a corner, model 718 to 1141 s, loop 751 to 2065 s, phases about 28
-       minutes a corner, standby 324 to 486 s; the benches over their shares are listed (loop_cpu, model_cpu,
-       phases_cpu, standby_cpu, noise_cpu).
+       against its share. The benches over their shares are listed (loop_cpu, model_cpu, phases_cpu, standby_cpu,
+       noise_cpu) and CI's total with them (ci_cpu).
    * - DR30
      - No whole chain stage matches the counted crossing, 1.46 stage delays before pulse 1's trailing edge at N = 8.
      - high
@@ -346,8 +348,9 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
      - high
      - The trim is searched only at the counted zero-detuning code, and the last fine count runs over 8192 cycles.
      - Logic unit tests of the 8192-cycle last count; the logic bench's cold starts end with count errors of 0.0146,
-       0.0019 and 0.0001% at N = 6, 7 and 8. The loop bench's settling run, which searches the trim at the tuning
-       run's code, is not built (listed, settled_detuning).
+       0.0019 and 0.0001% at N = 6, 7 and 8. The loop bench's settling run searches the trim at the tuning run's code;
+       100 held cycles after lock its code lies 0.18 and 0.28% above that code at tt and ss, with the trim at the
+       end of its range (listed, settled_detuning, trim_search).
    * - DR32
      - The CPU shares were taken from smaller decks than the plan builds.
      - high
@@ -367,12 +370,14 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
      - The model's divided clock carries the tap buffer's and divider's delays fitted on transistors, fit error
        printed; the transistor run prints the ring's free-running detuning at its codes.
      - The loop bench's transistor run prints the transistor ring's free-running detuning at its start code: -0.0004,
-       0.0106 and 0.0238% at tt, ss and ff. The settling run's fitted divided path is not built (listed,
-       lock_typical).
+       0.0106 and 0.0238% at tt, ss and ff. The settling run's divided clock carries the tap buffer's and divider's
+       delays fitted from the transistor run, with fit errors of 3.48, 4.16 and 4.39 ps at tt, ss and ff against
+       5 ps.
    * - DR35
      - A detuned pull-in read pol while the ring still slipped, counted the wrong crossing, and never recovered.
      - high
      - pol is read only from two agreeing reads once injection holds the ring, and a watchdog recalibrates.
      - Logic unit tests of the pol reads and the watchdog; the logic bench's six wrong-crossing starts from 1.4% low
-       to 1% high recover through the watchdog 21 to 73 cycles after the restart. No transistor run exercises the
-       polarity check yet (listed, settling_polarity).
+       to 1% high recover through the watchdog 21 to 73 cycles after the restart. The loop bench's settling run,
+       with the restart and the polarity read from the logic, counted the right crossing from the 1% start at tt
+       and ss; the watchdog did not act there.

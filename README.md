@@ -29,11 +29,10 @@ it. No block is drawn yet, so every transistor figure below is from the schemati
 ## Results
 
 Every row of the specification except the logic's flow rows is measured by the sign-off run, on the schematic blocks
-with estimated wire loads, or on the model where the row says so. The figures below are from each bench run alone with
-`signoff sim signoff/isovane.toml BENCH --corner C` on 2026-12-21 on the benches of this release, before they were
-merged (the model and noise budget on the merged logic). The loop bench's ss and ff figures and the logic bench's are
-from runs of the merged tree, after the model's repair of its ss fit check, which also moved the ff step comparison
-from 39.47 to 11.03%. Rows not met are listed with their reasons in `signoff/pending`, which CI prints.
+with estimated wire loads, or on the model where the row says so. The loop and model figures at tt, ss and ff and the 800 MHz
+phases figures at ff are from `signoff sim signoff/isovane.toml BENCH --corner C` on the merged tree of this release on 2026-12-21. The other
+figures are from the same command on each bench's own branch before the merge, on the same circuits. Rows not met are
+listed with their reasons in `signoff/pending`, which CI prints.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -46,21 +45,21 @@ from 39.47 to 11.03%. Rows not met are listed with their reasons in `signoff/pen
 | lock range at N = 8, both pulses, stable part of the phase response (%) | inject | 2.318 | 1.784 | 2.569 | 1.5 |
 | lock range with both pulses over pulse 1 alone | inject | 2.165 | 1.967 | 2.058 | 1.6 (stretch) |
 | worst replica error against a ring stage, N = 6, 7, 8 (ps) | inject | 15.35 | 36.07 | 18.88 | 3 (listed) |
-| phase spacing error at 800 MHz, worst sample (ps) | phases, 16 samples at tt, 8 of 16 run at ss and ff | 19.34 | 24.84 | 12.46 | 6 |
-| the same, locked at 700 and 600 MHz (ps) | phases_low, 4 samples | 15.31, 18.61 | 23.38, 25.60 | 10.56, 11.75 | 6 (own rows) |
-| locked mean spacing error without mismatch, -0.13 to +0.13% (ps) | phases_systematic | 5.15 | 7.99 | 1.00 | 1.5 (own row) |
-| count and sign of the correction, ten locked cycles | loop, transistor run | 8.0006, 9 of 9 | 7.9997, 8 of 9 | 7.9986, 8 of 8 | |
-| reference spur on ph0 (dBc) | loop, transistor run | -38.44 | -34.26 | -54.59 | -32 |
-| supply power of the analog blocks (mW) | loop, transistor run | 9.259 | 7.613 | 11.522 | 12 at tt |
-| model against transistors after a T/8 reference step (%) | loop, transistor run and model | 9.38 | 17.69 | 11.03 | 20 |
-| reference cycles to lock, held 100 cycles | loop, settling run | not built | not built | not built | 100 |
-| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.075 | 0.354 | 0.086 | 0.75 |
-| cycles to lock after 1 ms asleep and 10 C, worst of +10 and -10 C | model | 48 | 62 | 48 | 50 |
-| rms jitter, 10 kHz to 50 MHz, N = 8 (ps, estimate) | model, noise budget | | 2.96 | | 8 at ss (stretch 6) |
+| phase spacing error at 800 MHz, worst sample (ps) | phases, 16 samples at tt and ff, 8 of 16 run at ss | 19.39 | 24.90 | 12.47 | 6 |
+| the same, locked at 700 and 600 MHz (ps) | phases_low, 4 samples at tt, 2 of 4 run at ss and ff | 15.33, 18.66 | 21.30, 23.80 | 10.50, 11.70 | 6 (own rows) |
+| locked mean spacing error without mismatch, -0.13 to +0.13% (ps) | phases_systematic | 5.11 | 7.95 | 0.98 | 1.5 (own row) |
+| count and sign of the correction, ten locked cycles | loop, transistor run | 8.0007, 9 of 9 | 7.9997, 8 of 9 | 7.9985, 8 of 8 | |
+| reference spur on ph0 (dBc) | loop, transistor run | -38.39 | -34.26 | -56.84 | -32 |
+| supply power of the analog blocks (mW) | loop, transistor run | 9.259 | 7.613 | 11.521 | 12 at tt |
+| model against transistors after a T/8 reference step (%) | loop, transistor run and model | 4.62 | 15.62 | 4.37 | 20 |
+| reference cycles to lock, held 100 cycles | loop, settling run (model ring, other blocks transistors) | 42 | 68 | FFLOCK | 100 |
+| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.093 | 0.472 | 0.105 | 0.75 |
+| cycles to lock after 1 ms asleep and 10 C, worst of +10 and -10 C | model | 44.9 | 48.9 | 47 | 50 |
+| rms jitter, 10 kHz to 50 MHz, N = 8 (ps, estimate) | model, noise budget | | 2.98 | | 8 at ss (stretch 6) |
 | wake to within 0.3% of the held frequency (ns) | standby | 110 (bound) | 110 (bound) | 110 (bound) | 100 (own row) |
-| the same against the woken level (ns, printed) | standby | 75.2 | 93.8 | 56.1 | |
+| the same against the woken level (ns, printed) | standby | 75.2 | 93.8 | 56.2 | |
 | wake with div_invert held at 1: right count, restarts other than the logic's | standby | yes, 0 | yes, 0 | yes, 0 | yes, 0 (own rows) |
-| supply current asleep, reference running and held low (uA) | standby | 6.69, 1.11 | 7.41 | 6.68 | 5 at tt (stretch) |
+| supply current asleep with the reference running (uA) | standby | 6.69 | 7.42 | 6.70 | 5 at tt (stretch) |
 | phases not parked and outputs not clamped asleep; restarts at power-up | standby | 0; 0 | 0; 0 | 0; 0 | 0; 0 (own rows) |
 | failed checks of the logic bench; outputs unknown after reset | logic | 0; 0 | | | 0; 0 |
 | ring core alone, band 0, 1.79 mA (MHz) | ring (ring_core configuration) | 1259 | 1175 | 1357 | 800 |
@@ -78,10 +77,21 @@ the free ring at the tuning run's zero-detuning code, with the first falling ref
 the phase response (doc/notes/loop-lock-start.md). The bench drives the restart and the polarity for four cycles and
 estimates the trim from two probe cycles, and the logic then takes the pins and tracks ten reference cycles (count,
 sign of the correction, spur, power, skew), after which the reference steps by T/8 and ten more cycles are compared
-with the model's ring alone. The settling run, in which the oscillator and divider are the model's phase-domain ring
-and every other block transistors, is not built yet, so the loop bench prints no lock_cycles (listed, lock_typical and
-lock_corners). The transistor run's restart comes from the bench, so it does not exercise the sequencer's polarity
-check; the logic bench does.
+with the model's ring alone. The transistor run first solves the aligner, divider, detector and det_delay alone at
+their held inputs, so the whole top's operating point starts with every node given and needs no gmin or source
+stepping (19 s at ff, where it took 1010 s).
+
+The settling run follows. Its oscillator and divider are the model's phase-domain ring, fitted at the corner from the
+tuning run, with a divided clock that carries the tap buffer's and divider's delays fitted from the transistor run
+(fit error 3.48, 4.16 and 4.39 ps at tt, ss and ff, against 5 ps). The reference buffer, bias, replica stages with
+their follower supply, receivers, pulse generators, det_delay, aligner and detector are transistors, and the logic
+runs in d_cosim. The logic searches the trim at the zero-detuning code, and is then restarted with the fine code 1%
+high while the reference is moved so that the ring stands a quarter period from a lock point. lock_cycles counts from
+that step to the logic's lock, and 100 held cycles are checked on the waveforms: the divided edge keeps its phase and
+lies on the counted crossing. The model holds its time step to 25 ps for 2.4 ns after each firing edge, so the step
+follows the transistor blocks' edges (doc/notes/settling-run-cost.md). The restart and the polarity read in this run
+come from the logic. At tt and ss it restarted once and locked on the counted crossing, so the watchdog did not act;
+the logic bench's wrong-crossing starts exercise it.
 
 The inject bench's lock range is the largest advance and retard within the stable part of the pulse pair's phase
 response (chord slopes between -2 and 0). Near the largest advance the response is steeper than that, and a locked run
@@ -166,27 +176,29 @@ eight share the machine.
 
 CI must finish within 200 minutes of CPU, so that it also ends inside its 120 minutes on a 2-core machine. The table
 gives each bench's share a corner from the architecture's budget and its logged CPU of one core (user and system) from
-the runs named in the results, each made with eight to twelve other runs on the 8-core machine:
+the runs named in the results. The loop, model and standby runs of this release were made with eight to ten other
+runs on the 8-core machine, which costs a time point about half as much again as the sign-off run's four:
 
 | Bench | Share a corner | tt | ss | ff |
 |---|---|---|---|---|
 | osc | 3 min | 151 s | 118 s | 206 s |
 | dac_step | 1.5 min | 81 s | 81 s | 87 s |
-| loop, tuning and the transistor run with the step | 14 min | 1067 s | 751 s | 2065 s |
-| model, fits, ramps and relock | 10 min | 718 s | 759 s | 952 s |
-| noise budget, inside the model bench at ss | 5 min once | | 382 s | |
+| loop, tuning, transistor run with the step, settling run | 14 min | 1928 s | 1804 s | FFCPU |
+| of it the settling run | | 753 s | 833 s | FFSET |
+| model, fits, ramps and relock | 10 min | 1283 s | 1244 s | 1378 s |
+| noise budget, inside the model bench at ss | 5 min once | | 383 s | |
 | inject | 6 min | 254 s | 192 s | 324 s |
-| phases, 16 samples | 10 min | 16 x 65 s | 16 x 51 to 57 s | 16 x 64 to 65 s |
-| phases_low, 4 samples | 3 min | 4 x 99 to 113 s | 4 x 119 to 155 s | 4 x 100 to 139 s |
-| phases_systematic | | 242 s | 244 s | 246 s |
-| standby, asleep and wakes | 3 min | 375 s | 324 s | 486 s |
+| phases, 16 samples | 10 min | 16 x 59 to 90 s | 8 x 64 to 81 s | 16 x 72 to 189 s |
+| phases_low, 4 samples | 3 min | 4 x 114 to 134 s | 2 x 129 to 132 s | 2 x 113 to 137 s |
+| phases_systematic | | 170 s | 189 s | 282 s |
+| standby, asleep and wakes | 3 min | 359 s | 284 s | 429 s |
 | ring (ring_core configuration) | 0.6 min | 38 s | 36 s | 37 s |
-| logic (once) | 4 min | 253 s | | |
+| logic (once) | 4 min | 287 s | | |
 
-The loop bench's ff run spends about 849 s of its transistor run in the operating point, where gmin stepping fails
-twice before source stepping finds it (doc/notes/loop-lock-start.md). A shorter tail after the last pulse saved about
-1% of the phases benches' points and is not applied.
+The phases benches start each lock state from its own preset one ring period before a pulse, which took their CPU to
+about 0.6 of the earlier form side by side on the same load (doc/notes/phases-bench-cost.md). The standby bench runs
+on KLU with the fine DAC as its Norton equivalent in the count run (doc/notes/standby-bench-cost.md).
 
-The benches add up to about 250 minutes of CPU on three corners against the cap of 200, listed as ci_cpu with its
-three attempts (doc/notes/ci-cpu.md). The verification run of this release, .ci/run in a fresh clone with an empty
-HOME, was still running when this table was written, so its CPU and verdict are not given here.
+The settling run adds about 13 minutes of CPU a corner, and with it the benches stay over the cap of 200 minutes,
+listed as ci_cpu with its attempts (doc/notes/ci-cpu.md). CIRUN
+

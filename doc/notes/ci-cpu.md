@@ -41,5 +41,14 @@ on this 8-core machine, each bench timed with eight to twelve other runs beside 
    42 ns before tracking and the tuning run's 6151 to 8741 points were left as they are, because the restart and
    the two probe cycles set the trim, and the phase response runs feed the model's pull.
 
-The README's budget table gives each bench's figures and CI's own total. What remains is the bench time itself: the
+5. The phases benches start each lock state from its own preset, taken one ring period before a settled pulse, and
+   run three pulses a state, with both states and the free-running cycles in one ngspice process a sample. Side by
+   side on the same load the earlier form took 124 s for an 800 MHz sample at tt and the new one 59 to 90 s; about
+   53 minutes over three corners at the sign-off run's load against 85 (doc/notes/phases-bench-cost.md). The standby
+   bench runs on KLU with the fine DAC as its Norton equivalent in the count run and its top asleep in one run:
+   359, 284 and 429 s at tt, ss and ff against 375, 324 and 486 s (doc/notes/standby-bench-cost.md).
+
+The settling run then came into the loop bench (753 and 833 s at tt and ss with about nine runs on the machine), so
+the loop bench is larger than before these attempts. The README's budget table gives each bench's figures and CI's
+own total. What remains is the bench time itself: the
 loop's transient and tuning run, the second lock state and 10 ps step of the phases benches, and the model's fits.

@@ -49,7 +49,9 @@ half of the reference, so that the ring stands a quarter ring period from a lock
 cycles from that step to the lock declaration. The run stops 101.5 cycles after the declaration, and the lock is
 judged on the waveforms: declared and never lost after the step, held for 100 cycles, the divided edge within 0.05 ring
 period of its mean phase over the held cycles, and within a quarter ring period of the detector clock in every held
-cycle (the right crossing). A run that does not reach tracking within 60 cycles, injection within 15 cycles of the
+cycle (the right crossing). The logic's search moves the trim one code each two reference cycles, and at ff it walked from code 6 to 31 and
+was cut off by a first window of 60 cycles, so the window is 80 cycles, which holds a walk over the whole range. A run
+that does not reach tracking within 80 cycles, injection within 15 cycles of the
 second reset, or lock within 300 cycles of the step prints no lock_cycles.
 
 ## Figures
