@@ -33,7 +33,7 @@ First review
        div_invert 1, 1 and 0 at tt, ss and ff, each counting the crossing the detector clock is set for, 11 to 16 ps
        from it after the trim search. Logic unit test of pol to div_invert for both values. The settling run at ss
        on the earlier logic counted the wrong crossing from its 1% preset; the sign-off run's settling run of this
-       release, on the model's ring, counted the right one at tt and ss with div_invert 1 (DR35). Not run at
+       release, on the model's ring, counted the right one at tt, ss and ff (DR35). Not run at
        N = 6, 7.
    * - DR2
      - div_align leaves a logic flip-flop 0.5 to 1.8 ns after the reference edge, more than a ring period, so the
@@ -321,8 +321,8 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
      - loop bench in the sign-off run at tt, ss and ff: the transistor run starts in lock from the tuning run's
        snapshot and carries the T/8 step (model error 4.62, 15.62 and 4.37% at tt, ss and ff, schematic against the
        model with its sawtooth pull, doc/notes/model-pull-shape.md). The settling run on the model's ring with
-       det_delay and the detector path on transistors locks in 42 cycles at tt and 68 at ss and holds 100 cycles
-       (doc/notes/settling-run-cost.md). FFDR27
+       det_delay and the detector path on transistors locks in 42, 68 and 44 cycles at tt, ss and ff and holds 100
+       cycles (doc/notes/settling-run-cost.md).
    * - DR28
      - A 3% step of the ring's frequency, just beyond the lock range, was declared lost after 185 cycles.
      - medium
@@ -349,7 +349,7 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
      - The trim is searched only at the counted zero-detuning code, and the last fine count runs over 8192 cycles.
      - Logic unit tests of the 8192-cycle last count; the logic bench's cold starts end with count errors of 0.0146,
        0.0019 and 0.0001% at N = 6, 7 and 8. The loop bench's settling run searches the trim at the tuning run's code;
-       100 held cycles after lock its code lies 0.18 and 0.28% above that code at tt and ss, with the trim at the
+       100 held cycles after lock its code lies 0.18, 0.28 and 0.03% above that code at tt, ss and ff, with the trim at the
        end of its range (listed, settled_detuning, trim_search).
    * - DR32
      - The CPU shares were taken from smaller decks than the plan builds.
@@ -379,5 +379,5 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
      - pol is read only from two agreeing reads once injection holds the ring, and a watchdog recalibrates.
      - Logic unit tests of the pol reads and the watchdog; the logic bench's six wrong-crossing starts from 1.4% low
        to 1% high recover through the watchdog 21 to 73 cycles after the restart. The loop bench's settling run,
-       with the restart and the polarity read from the logic, counted the right crossing from the 1% start at tt
-       and ss; the watchdog did not act there.
+       with the restart and the polarity read from the logic, counted the right crossing from the 1% start at tt,
+       ss and ff; the watchdog did not act there.

@@ -52,7 +52,7 @@ listed with their reasons in `signoff/pending`, which CI prints.
 | reference spur on ph0 (dBc) | loop, transistor run | -38.39 | -34.26 | -56.84 | -32 |
 | supply power of the analog blocks (mW) | loop, transistor run | 9.259 | 7.613 | 11.521 | 12 at tt |
 | model against transistors after a T/8 reference step (%) | loop, transistor run and model | 4.62 | 15.62 | 4.37 | 20 |
-| reference cycles to lock, held 100 cycles | loop, settling run (model ring, other blocks transistors) | 42 | 68 | FFLOCK | 100 |
+| reference cycles to lock, held 100 cycles | loop, settling run (model ring, other blocks transistors) | 42 | 68 | 44 | 100 |
 | residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.093 | 0.472 | 0.105 | 0.75 |
 | cycles to lock after 1 ms asleep and 10 C, worst of +10 and -10 C | model | 44.9 | 48.9 | 47 | 50 |
 | rms jitter, 10 kHz to 50 MHz, N = 8 (ps, estimate) | model, noise budget | | 2.98 | | 8 at ss (stretch 6) |
@@ -90,7 +90,7 @@ high while the reference is moved so that the ring stands a quarter period from 
 that step to the logic's lock, and 100 held cycles are checked on the waveforms: the divided edge keeps its phase and
 lies on the counted crossing. The model holds its time step to 25 ps for 2.4 ns after each firing edge, so the step
 follows the transistor blocks' edges (doc/notes/settling-run-cost.md). The restart and the polarity read in this run
-come from the logic. At tt and ss it restarted once and locked on the counted crossing, so the watchdog did not act;
+come from the logic. At tt, ss and ff it restarted once and locked on the counted crossing, so the watchdog did not act;
 the logic bench's wrong-crossing starts exercise it.
 
 The inject bench's lock range is the largest advance and retard within the stable part of the pulse pair's phase
@@ -177,14 +177,14 @@ eight share the machine.
 CI must finish within 200 minutes of CPU, so that it also ends inside its 120 minutes on a 2-core machine. The table
 gives each bench's share a corner from the architecture's budget and its logged CPU of one core (user and system) from
 the runs named in the results. The loop, model and standby runs of this release were made with eight to ten other
-runs on the 8-core machine, which costs a time point about half as much again as the sign-off run's four:
+runs on the 8-core machine (the loop at ff alone), which costs a time point about half as much again as the sign-off run's four:
 
 | Bench | Share a corner | tt | ss | ff |
 |---|---|---|---|---|
 | osc | 3 min | 151 s | 118 s | 206 s |
 | dac_step | 1.5 min | 81 s | 81 s | 87 s |
-| loop, tuning, transistor run with the step, settling run | 14 min | 1928 s | 1804 s | FFCPU |
-| of it the settling run | | 753 s | 833 s | FFSET |
+| loop, tuning, transistor run with the step, settling run | 14 min | 1928 s | 1804 s | 2473 s |
+| of it the settling run | | 753 s | 833 s | 1095 s |
 | model, fits, ramps and relock | 10 min | 1283 s | 1244 s | 1378 s |
 | noise budget, inside the model bench at ss | 5 min once | | 383 s | |
 | inject | 6 min | 254 s | 192 s | 324 s |
@@ -200,5 +200,5 @@ about 0.6 of the earlier form side by side on the same load (doc/notes/phases-be
 on KLU with the fine DAC as its Norton equivalent in the count run (doc/notes/standby-bench-cost.md).
 
 The settling run adds about 13 minutes of CPU a corner, and with it the benches stay over the cap of 200 minutes,
-listed as ci_cpu with its attempts (doc/notes/ci-cpu.md). CIRUN
+listed as ci_cpu with its attempts (doc/notes/ci-cpu.md).
 

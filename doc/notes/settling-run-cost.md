@@ -85,6 +85,22 @@ moving in the integrator's slow gear, so the held run does not give the settled 
 The ff corner was not run: its transistor run alone takes about 1700 s of one core, and the sign-off run at ff was
 stopped to leave the machine's share to the tt and ss settling runs.
 
+On the merged tree of this release, with the model's sawtooth pull and the 80-cycle search window, `signoff sim
+signoff/isovane.toml loop --corner C` gave, schematic blocks:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_cycles | 42 | 68 | 44 |
+| held cycles, phase wander (ps) | 101, 2.00 | 101, 3.54 | 101, 3.44 |
+| divided edge against detector clock over the held cycles, mean and worst (ps) | -9.6, -11.4 | -4.9, -8.6 | -8.7, -12.6 |
+| divided-clock fit error (ps) | 3.48 | 4.16 | 4.39 |
+| trim after the search | 31 | 31 | 31 |
+| fine code at the end (zero-detuning code) | 439 (433) | 392 (382) | 493 (492) |
+| settling run CPU (s), time points | 753, 38828 | 833, 42033 | 1095, 55138 |
+
+The tt and ss runs had about nine other runs beside them and the ff run none. At tt and ss the search ended at 110 ns,
+inside the earlier 60-cycle window, so their figures do not depend on the window.
+
 ## Cost
 
 CPU is user plus system time of the ngspice process, one thread, on the shared 8-core machine with eight to twelve
