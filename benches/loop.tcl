@@ -100,12 +100,12 @@ proc settle {root tune transistor run built settings ratio target zero lsb_pct} 
             puts "settle_run_$name = [dict get $run $name]"
         }
     }
-    dict for {name value} $figures {
-        puts "$name = $value"
-    }
     if {[dict get $divided fit_error] > 5e-12} {
         puts "no lock_cycles: the divided clock's fit misses a transistor cycle by more than 5 ps"
         dict set figures settle_ok 0
+    }
+    dict for {name value} $figures {
+        puts "$name = $value"
     }
     return $figures
 }

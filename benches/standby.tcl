@@ -159,6 +159,35 @@ proc standby::choose_codes {points target bands full} {
     return [list $chosen $fine]
 }
 
+# The fine code moved along the search's fine slope, the mean of both bands' relative slopes, so that a ring held
+# at the given frequency comes to the target.
+proc standby::refine_fine {fine held target points full} {
+    foreach {name value} [list fine $fine held $held target $target full $full] {
+        measure::check_number refine_fine $name $value
+    }
+    if {$held <= 0 || $target <= 0} {
+        error "standby::refine_fine: held and target frequencies must be positive"
+    }
+    set slopes {}
+    foreach band [lsort -integer -unique [lmap point $points {lindex $point 0}]] {
+        set pair [lsort -integer -index 1 [lsearch -all -inline -index 0 $points $band]]
+        if {[llength $pair] != 2} {
+            error "standby::refine_fine: band $band has [llength $pair] search points, 2 needed"
+        }
+        lassign $pair low high
+        lappend slopes [expr {([lindex $high 2] / [lindex $low 2] - 1) / ([lindex $high 1] - [lindex $low 1])}]
+    }
+    set slope [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
+    if {$slope <= 0} {
+        error "standby::refine_fine: the fine code does not raise the frequency"
+    }
+    set refined [expr {round($fine + ($target / $held - 1) / $slope)}]
+    if {$refined < 0 || $refined > $full} {
+        error "standby::refine_fine: fine code $refined is outside 0 to $full"
+    }
+    return $refined
+}
+
 # Wake time against the held frequency, or the run's length after the wake when the ring ends the run outside
 # the tolerance; the second element says which.
 proc standby::wake_figure {cycles t_wake t_end f_held tolerance_pct} {
@@ -258,7 +287,7 @@ set held_stop 16e-9
 set held_window 6e-9
 set end_window 10e-9
 set wake_at 5e-9
-set wake_stop 115e-9
+set wake_stop 160e-9
 set settle_tolerance_pct 0.05
 set wake_tolerance_pct 0.3
 set delays_ns {10 20 30 40 50 60 80 100}
@@ -501,19 +530,30 @@ proc code_sources {name bits codes starts} {
     return $lines
 }
 
-proc ring_kick {} {
-    return ".ic v(s1p)=0 v(s1n)=\{1.1*kick\} v(s2p)=\{1.1*kick\} v(s2n)=0 v(s3p)=\{0.55*kick\} v(s3n)=\{0.55*kick\}"
+proc ring_kick {{plates 1}} {
+    set lines [list ".ic v(s1p)=0 v(s1n)=\{1.1*kick\} v(s2p)=\{1.1*kick\} v(s2n)=0 v(s3p)=\{0.55*kick\} v(s3n)=\{0.55*kick\}"]
+
+    # The off band capacitors' floating plates start where a long run leaves them, else the ring reads up to 0.6%
+    # slow and creeps up for microseconds. Without the kick they start low with the parked ring.
+    if {!$plates} {
+        return $lines
+    }
+    foreach {stage side level} {1 n 1.045 2 p 1.045 3 p 0.52 3 n 0.52} {
+        lappend lines ".ic [join [lmap bit {0 1 2 3 4} {string cat "v(xring.xst$stage.xbk$side.m$bit)=\{$level*kick\}"}]]"
+    }
+    return $lines
 }
 
 # The oscillator awake, its codes stepped through the search points in one transient, so one operating point
-# serves them all.
+# serves them all. The plates of the bits that switch cannot start settled, so the search is coarse and the held
+# run refines its fine code.
 proc search_deck {top points} {
     global search_lengths
     if {[llength $search_lengths] != [llength $points]} {
         error "[llength $points] search points and [llength $search_lengths] segment lengths"
     }
     lassign [deck_lines "code search of the oscillator" $top {det_delay aligner divider bbpd}] lines ports
-    lappend lines {*}$ports "vsleep sleep 0 0" ".param kick=1" [ring_kick]
+    lappend lines {*}$ports "vsleep sleep 0 0" ".param kick=1" {*}[ring_kick 0]
     set starts {}
     set last 0.0
     foreach length $search_lengths {
@@ -524,8 +564,9 @@ proc search_deck {top points} {
         fine [llength [lsearch -all -regexp [dict get $top ports] {^fine\d+$}]]]
     lappend lines {*}[code_sources band [dict get $bits band] [lmap point $points {lindex $point 0}] $starts]
     lappend lines {*}[code_sources fine [dict get $bits fine] [lmap point $points {lindex $point 1}] $starts]
-    # bypass moved these frequencies by up to 0.07% and saved a fifth of the CPU; the codes need no more
-    lappend lines ".option bypass=1 klu"
+    # no device bypass: with it and KLU the operating point at ff settled with the bias off and the DAC's wake
+    # one-shot half on, and the search read the ring up to 24% fast
+    lappend lines ".option klu"
     set stop [expr {$last + 0.6e-9}]
     lappend lines ".save v(s1p) v(s1n)"
     lappend lines [string map [list @STOP@ $stop] {
@@ -544,10 +585,10 @@ rusage tranpoints
 # The wake run then starts from the operating point asleep with the ring nodes parked, which is the state after a
 # long sleep; a kick there would leave the gated rail charged. restart is loaded by a copy of the divider's
 # retiming flop, whose input is all that it drives in the divider.
-proc wake_deck {top band fine} {
+proc wake_deck {top band fine {held_only 0}} {
     global vdd wake_at held_stop wake_stop
     lassign [deck_lines "wake of the oscillator with held codes" $top {det_delay divider bbpd}] lines ports
-    lappend lines {*}$ports ".param asleep=0 kick=1 band=$band fine=$fine" [ring_kick] \
+    lappend lines {*}$ports ".param asleep=0 kick=1 band=$band fine=$fine" {*}[ring_kick] \
         "vsleep sleep_source 0 pwl(0 \{$vdd*asleep\} $wake_at \{$vdd*asleep\} [expr {$wake_at + 100e-12}] 0)" \
         "rsleep sleep_source sleep 500" \
         "xrestart_load vdd vss restart restart_load_clock vdd restart_load_q divider_tspc" \
@@ -560,19 +601,22 @@ proc wake_deck {top band fine} {
     }
     # KLU took a sixth less CPU than the default solver at the same time points, with the same figures
     lappend lines ".option klu"
-    set saved {v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(vbn) v(vring) v(xring.vrail) v(xring.vrep) v(restart)}
+    set saved {v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(vbn) v(vring) v(xring.vrail) v(xring.vrep) v(restart)
+        v(xdac.wake)}
     lappend lines ".save [join $saved]"
-    lappend lines [string map [list @HELD@ $held_stop @STOP@ $wake_stop @SAVED@ [join $saved]] {
+    set wake [expr {$held_only ? "" : [string map [list @STOP@ $wake_stop @SAVED@ [join $saved]] {
+alterparam asleep = 1
+alterparam kick = 0
+reset
+tran 25p @STOP@ 0 25p
+wrdata wake_waves.txt @SAVED@}]}]
+    lappend lines [string map [list @HELD@ $held_stop @SAVED@ [join $saved] @WAKE@ $wake] {
 .control
 set wr_singlescale
 set wr_vecnames
 tran 25p @HELD@ 0 25p
 wrdata held_waves.txt @SAVED@
-alterparam asleep = 1
-alterparam kick = 0
-reset
-tran 25p @STOP@ 0 25p
-wrdata wake_waves.txt @SAVED@
+@WAKE@
 rusage tranpoints
 .endc
 .end}]
@@ -681,7 +725,7 @@ proc count_deck {top band norton guess} {
             lappend lines $line
         }
     }
-    lappend lines ".param kick=1" [ring_kick] "vsleep sleep 0 0"
+    lappend lines ".param kick=1" {*}[ring_kick] "vsleep sleep 0 0"
     foreach port [lsearch -all -inline -regexp [dict get $top ports] {^band\d+$}] {
         set bit [string range $port 4 end]
         lappend lines "v$port $port 0 [expr {(($band >> $bit) & 1) * $vdd}]"
@@ -815,6 +859,19 @@ puts "fine = $fine"
 puts "search_cpu_s = [format %.2f [dict get $run seconds]]"
 set cpu [dict get $run seconds]
 
+# the fine code refined on the settled ring at the searched codes
+set run [ngspice refine [wake_deck $top $band $fine 1]]
+puts "refine_cpu_s = [format %.2f [dict get $run seconds]]"
+set cpu [expr {$cpu + [dict get $run seconds]}]
+set held [measure::read_wrdata [file join $folder held_waves.txt]]
+set difference [lmap p [dict get $held v(s1p)] n [dict get $held v(s1n)] {expr {$p - $n}}]
+set settled [wake::settled [wake::cycles [dict get $held time] $difference 0 0.2] $held_stop $held_window \
+    $settle_tolerance_pct]
+puts "searched_mhz = [format %.3f [expr {[dict get $settled frequency] / 1e6}]]"
+set fine [standby::refine_fine $fine [dict get $settled frequency] [expr {$target_mhz * 1e6}] \
+    [lmap point $points frequency $frequencies {list {*}$point $frequency}] [fine_scale $top full]]
+puts "fine_refined = $fine"
+
 # held frequency and wake
 set run [ngspice wake [wake_deck $top $band $fine]]
 set wake_log [dict get $run log]
@@ -860,6 +917,15 @@ foreach edge [dict get $cycles starts] {
     }
 }
 puts "wake_start_ns = [format %.2f [expr {($first_edge - $wake_at) * 1e9}]]"
+
+# The fine DAC's wake bypass lets go of its filter 58 to 122 ns after the wake at ff, tt and ss, and the woken
+# frequency is read after that
+set releases [measure::crossings $times [dict get $data v(xdac.wake)] [expr {$vdd / 2.0}] fall]
+set releases [lmap release $releases {expr {$release > $wake_at ? $release : [continue]}}]
+if {![llength $releases] || [lindex $releases 0] > $wake_stop - $end_window - 10e-9} {
+    error "the fine DAC's wake bypass lets go less than [expr {($end_window + 10e-9) * 1e9}] ns before the run ends"
+}
+puts "wake_release_ns = [format %.2f [expr {([lindex $releases 0] - $wake_at) * 1e9}]]"
 
 # The fine DAC's filter holds the level its wake bypass left for microseconds, so the woken ring can end the run
 # off the held frequency. wake_ns is then the run's length after the wake, a bound that fails the row.

@@ -25,6 +25,10 @@ xbyp pbase wake_n pfilter vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as
 xhd hmid pfilter vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 * carries no current once the copy is balanced, so pfilter sees xhd's drain
 xhw hmid wake pfilter vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* charge-cancelling dummy on pfilter
+* The opening switches leave their channel charge on the 5 pF, where the filter
+* keeps it for microseconds. The dummy turns on as they turn off and takes it back.
+xbyd pfilter wake_n pfilter vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
 xhs hmid hgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=200 m=200
 * The copy's sink is switched at its gate, not its drain. Switched at the drain,
 * its falling drain pulled vbn down 20 mV through the gate overlap at release.

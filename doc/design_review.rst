@@ -170,11 +170,9 @@ revised plan with the first loop's measured figures.
      - The model woke its ring at once, but no bench woke the bias, DAC, replica supply and ring on transistors.
      - high
      - A transistor wake with held codes at each corner records frequency against time.
-     - standby bench in the sign-off run: within 0.3% of the woken level 75.2, 93.8 and 56.1 ns after the wake at
-       tt, ss and ff, but the woken ring ends 0.62 to 0.71% fast of the awake ring at the held codes, because the
-       fine DAC's filter keeps the offset its wake bypass leaves for about 2 us; open and listed (wake,
-       doc/notes/wake-filter-offset.md). The model's relock run starts its ring from a fitted dead time and wake
-       curve (listed, wake_fit).
+     - standby bench in the sign-off run: within 0.3% of the held frequency 69.9, 92.4 and 59.1 ns after the wake at tt, ss
+       and ff, the woken ring ending -0.032, -0.061 and 0.143% from it (doc/notes/wake-filter-offset.md). The model's relock
+       run starts its ring from a fitted dead time, wake curve and filter offset (listed, wake_fit).
    * - DR16
      - Phase spacing judged free-running hides the pulses' disturbance next to stage 3.
      - medium
@@ -271,7 +269,8 @@ Review of the corners
 ---------------------
 
 DR23 to DR29 come from the schematic runs of the replicas, the phase buffer, the detector path and the benches' CPU at
-three corners, and DR30 to DR35 from a further reading of the plan revised by them, with the figures measured so far.
+three corners, DR30 to DR35 from a further reading of the plan revised by them, with the figures measured so far, and
+DR36 and DR37 from later runs.
 
 .. list-table::
    :header-rows: 1
@@ -319,9 +318,9 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
      - The settling run's oscillator and divider are the model's phase-domain ring fitted at the corner, every other
        block transistors; the transistor run starts in lock and carries the T/8 step.
      - loop bench in the sign-off run at tt, ss and ff: the transistor run starts in lock from the tuning run's
-       snapshot and carries the T/8 step (model error 4.62, 15.62 and 4.37% at tt, ss and ff, schematic against the
+       snapshot and carries the T/8 step (model error 4.89, 11.49 and 2.10% at tt, ss and ff, schematic against the
        model with its sawtooth pull, doc/notes/model-pull-shape.md). The settling run on the model's ring with
-       det_delay and the detector path on transistors locks in 42, 68 and 44 cycles at tt, ss and ff and holds 100
+       det_delay and the detector path on transistors locks in 42, 45 and 47 cycles at tt, ss and ff and holds 100
        cycles (doc/notes/settling-run-cost.md).
    * - DR28
      - A 3% step of the ring's frequency, just beyond the lock range, was declared lost after 185 cycles.
@@ -371,7 +370,7 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
        printed; the transistor run prints the ring's free-running detuning at its codes.
      - The loop bench's transistor run prints the transistor ring's free-running detuning at its start code: -0.0004,
        0.0106 and 0.0238% at tt, ss and ff. The settling run's divided clock carries the tap buffer's and divider's
-       delays fitted from the transistor run, with fit errors of 3.48, 4.16 and 4.39 ps at tt, ss and ff against
+       delays fitted from the transistor run, with fit errors of 3.53, 4.42 and 3.29 ps at tt, ss and ff against
        5 ps.
    * - DR35
      - A detuned pull-in read pol while the ring still slipped, counted the wrong crossing, and never recovered.
@@ -381,3 +380,13 @@ three corners, and DR30 to DR35 from a further reading of the plan revised by th
        to 1% high recover through the watchdog 21 to 73 cycles after the restart. The loop bench's settling run,
        with the restart and the polarity read from the logic, counted the right crossing from the 1% start at tt,
        ss and ff; the watchdog did not act there.
+   * - DR36
+     - The model's wake ended at the woken level and dropped the fine DAC's filter offset.
+     - medium
+     - A 3 um dummy on pfilter takes back the bypass charge; the model carries the offset.
+     - Model bench: relock 44, 47, 46 cycles at tt, ss, ff.
+   * - DR37
+     - rst_n released as vdd arrives after a 2 us ramp: calibration ends near fine's bottom.
+     - medium
+     - The logic document holds rst_n low 25 us after vdd is in range.
+     - Bias and fine DAC runs after a 2 us ramp.

@@ -11,6 +11,8 @@ namespace eval fit {
     variable response_settle 2.0
     variable response_cycles 2
     variable turn_margin 0.05
+    variable filter_step_at 50e-9
+    variable filter_stop 8e-6
 }
 
 # header and netlist of the typical corner, for runs outside signoff
@@ -83,7 +85,7 @@ proc fit::response_edges {period {count 12}} {
 }
 
 # ring with its bias, DAC, buffers and loads, the reference buffer and the injection path, as in the analog top.
-# One ngspice process: the tuning points, the phase response run, then the wake run.
+# One ngspice process: the tuning points, the phase response run, the held run, then the wake run.
 proc fit::deck {} {
     variable vdd
     variable temperature
@@ -247,13 +249,17 @@ alter vmode dc = 1
 alter vinject dc = @VDD@
 @RESPONSE@
 
-* wake: sleep released at 5 ns with the codes held, injection off
+* held: awake at the same codes, injection off
 alter vmode dc = 0
 alter vinject dc = 0
 alter vedge_at dc = 1
+tran 25p 30n 0 25p
+wrdata held.txt v(ph0) v(vring)
+
+* wake: sleep released at 5 ns with the codes held, until well after the fine DAC's bypass lets go
 alter vwake dc = 1
-tran 25p 120n 0 25p
-wrdata wake.txt v(ph0) v(sleep)
+tran 25p 165n 0 25p
+wrdata wake.txt v(ph0) v(sleep) v(xdac.wake)
 rusage tranpoints
 .endc
 .end}]
@@ -699,11 +705,21 @@ proc fit::lock_range {pull ratio} {
     return [expr {100.0 * min($most, -$least) / $ratio}]
 }
 
-# the wake curve from ph0 after sleep falls at the given time, as a ratio to the end frequency (the mean of the
-# last ten cycles): no ring before wake_delay, where the cycles become regular (each shorter than twice the end
-# period), then 1 + wake_step exp(-(t - wake_delay) / wake_tau), from a line through the log of the error
-# where it lies between 0.3% and 30%
-proc fit::wake {crossings released} {
+# the wake curve from ph0 after sleep falls at released, against the ring's held frequency at the same codes.
+# The fast part is a ratio to the end frequency (the mean of the last ten cycles): no ring before wake_delay, where
+# the cycles become regular (each shorter than twice the end period), then 1 + wake_step exp(-(t - wake_delay) /
+# wake_tau), from a line through the log of the error where it lies between 0.3% and 30%. The end frequency's
+# offset from the held one is left by the fine DAC's bypass, which lets go at release, and it decays with the
+# filter's time constant offset_tau; wake_offset is its size at release.
+proc fit::wake {crossings released held release offset_tau} {
+    foreach {name value} [list "held frequency" $held "release time" $release "filter time constant" $offset_tau] {
+        if {![is_number $value] || $value <= 0} {
+            error "the wake fit needs a positive $name, not \"$value\""
+        }
+    }
+    if {$release <= $released} {
+        error "the fine DAC's bypass lets go before the wake"
+    }
     set crossings [lmap crossing $crossings {expr {$crossing > $released ? $crossing : [continue]}}]
     if {[llength $crossings] < 30} {
         error "the ring made [llength $crossings] cycles after wake, 30 needed"
@@ -717,6 +733,9 @@ proc fit::wake {crossings released} {
     set final 0.0
     foreach rate [lrange $rates end-9 end] {
         set final [expr {$final + $rate / 10.0}]
+    }
+    if {[lindex $crossings end-10] <= $release} {
+        error "the wake run's last ten cycles begin before the fine DAC's bypass lets go"
     }
     set ratios [lmap rate $rates {expr {$rate / $final}}]
     set xs {}
@@ -746,8 +765,103 @@ proc fit::wake {crossings released} {
     }
     set start [expr {$start - $released}]
     set step [expr {($signs > 0 ? 1 : -1) * exp($intercept + $slope * $start)}]
+
+    # the offset at the end, taken back to the release along the filter's decay
+    set end_time [expr {([lindex $crossings end-10] + [lindex $crossings end]) / 2.0}]
+    set end_offset [expr {$final / $held - 1}]
+    set offset [expr {$end_offset * exp(($end_time - $release) / $offset_tau)}]
     return [dict create wake_delay $start wake_step $step wake_tau $tau \
-                wake_settle_ns [expr {[settle_time $times $ratios 0.003] * 1e9}] wake_end_mhz [expr {$final / 1e6}]]
+                wake_offset $offset wake_release [expr {$release - $released}] wake_offset_tau $offset_tau \
+                wake_settle_ns [expr {[settle_time $times $ratios 0.003] * 1e9}] wake_end_mhz [expr {$final / 1e6}] \
+                wake_end_offset_pct [expr {100.0 * $end_offset}] wake_offset_pct [expr {100.0 * $offset}]]
+}
+
+# the ring's frequency from its crossings between two times
+proc fit::held_frequency {crossings from to} {
+    set inside [lmap crossing $crossings {expr {$crossing >= $from && $crossing <= $to ? $crossing : [continue]}}]
+    if {[llength $inside] < 8} {
+        error "the held run gave [llength $inside] ring cycles between [format %.1f [expr {$from * 1e9}]] and\
+            [format %.1f [expr {$to * 1e9}]] ns, 8 needed"
+    }
+    return [expr {1.0 / [mean_period $inside]}]
+}
+
+# a waveform's time average between two times, by trapezoids over its samples there
+proc fit::mean_between {times values from to} {
+    set area 0.0
+    set span 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t0 >= $from && $t1 <= $to} {
+            set area [expr {$area + ($v0 + $v1) * ($t1 - $t0) / 2.0}]
+            set span [expr {$span + $t1 - $t0}]
+        }
+    }
+    if {$span < 0.5 * ($to - $from)} {
+        error "the waveform covers [format %.1f [expr {$span * 1e9}]] ns of the [format %.1f [expr {($to - $from) * 1e9}]] ns to average"
+    }
+    return [expr {$area / $span}]
+}
+
+# the first time after a start at which a waveform falls through a level
+proc fit::first_fall {times values level after} {
+    foreach time [rising $times [lmap value $values {expr {-$value}}] [expr {-$level}]] {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    error "the waveform never falls through $level after [format %.1f [expr {$after * 1e9}]] ns"
+}
+
+# bias and fine DAC awake at a fine code, their output held at the ring's mean supply, and a step of current into
+# vbn through a kit resistor at step_at: pbase follows the step at once and pfilter with the filter's time constant
+proc fit::filter_deck {fine volt} {
+    variable vdd
+    variable header
+    variable netlist
+    variable filter_step_at
+    variable filter_stop
+    set lines [list "isovane model: fine DAC filter" ".include \"$header\"" ".include \"$netlist\"" \
+                   "vsupply vdd 0 $vdd" "vsleep sleep 0 0" "vout vring 0 $volt" \
+                   "vstep step_source 0 pwl(0 0 $filter_step_at 0 [expr {$filter_step_at + 1e-9}] 0.5)" \
+                   "xstep step_source vbn 0 sky130_fd_pr__res_xhigh_po_0p35 l=70 mult=1 m=1" \
+                   "xbias vdd 0 sleep vbn bias" \
+                   "xdac vdd 0 vbn sleep fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring fine_dac"]
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend lines "vfine$bit fine$bit 0 [expr {(($fine >> $bit) & 1) * $vdd}]"
+    }
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran 1n $filter_stop 0 10n" "wrdata filter.txt v(xdac.pfilter) v(xdac.pbase)" "rusage tranpoints" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# the filter's time constant from pfilter - pbase after the step: a line through its log from one to six
+# tenths of the run after the step, where it must keep one sign
+proc fit::filter_tau {times differences step_at stop} {
+    set span [expr {$stop - $step_at}]
+    set xs {}
+    set ys {}
+    set signs 0
+    foreach time $times difference $differences {
+        if {$time >= $step_at + 0.1 * $span && $time <= $step_at + 0.6 * $span} {
+            if {abs($difference) < 1e-6} {
+                error "pfilter is within 1 uV of pbase [format %.2f [expr {($time - $step_at) * 1e6}]] us after the step"
+            }
+            lappend xs $time
+            lappend ys [expr {log(abs($difference))}]
+            incr signs [expr {$difference > 0 ? 1 : -1}]
+        }
+    }
+    if {[llength $xs] < 10} {
+        error "the filter run has [llength $xs] points to fit, 10 needed"
+    }
+    if {abs($signs) != [llength $xs]} {
+        error "pfilter crosses pbase after the step"
+    }
+    lassign [line $xs $ys] intercept slope
+    if {$slope >= 0} {
+        error "pfilter does not approach pbase after the step"
+    }
+    return [expr {-1.0 / $slope}]
 }
 
 # the time after which the ratio stays within the share of 1, interpolated, or the first sample's time
@@ -811,10 +925,25 @@ proc fit::corner {folder corner_temperature} {
     dict set figures lock_range_pct [lock_range $pull 8]
     dict unset pull phase_zero
 
+    # the held frequency at the wake's codes, and the filter's time constant at the ring's mean supply there
+    set columns [read_columns [file join $folder held.txt]]
+    set held [held_frequency [rising [dict get $columns time] [dict get $columns v(ph0)] [expr {$vdd / 2}]] 12e-9 30e-9]
+    dict set figures fit_held_mhz [expr {$held / 1e6}]
+    set volt [mean_between [dict get $columns time] [dict get $columns v(vring)] 12e-9 30e-9]
+    variable filter_step_at
+    variable filter_stop
+    set filter [model::ngspice $folder filter [filter_deck [dict get $found fine_chosen] $volt]]
+    set filter_columns [read_columns [file join $folder filter.txt]]
+    set offset_tau [filter_tau [dict get $filter_columns time] [lmap high [dict get $filter_columns v(xdac.pfilter)] \
+        low [dict get $filter_columns v(xdac.pbase)] {expr {$high - $low}}] $filter_step_at $filter_stop]
+    dict set figures fit_filter_tau_us [expr {$offset_tau * 1e6}]
+
     # a ring that does not settle after wake leaves the model without a wake curve, and the standby run is skipped
     set columns [read_columns [file join $folder wake.txt]]
+    set release [first_fall [dict get $columns time] [dict get $columns v(xdac.wake)] [expr {$vdd / 2}] 5.05e-9]
     set wake_problem ""
-    if {[catch {wake [rising [dict get $columns time] [dict get $columns v(ph0)] [expr {$vdd / 2}]] 5.05e-9} wake]} {
+    if {[catch {wake [rising [dict get $columns time] [dict get $columns v(ph0)] [expr {$vdd / 2}]] 5.05e-9 \
+                    $held $release $offset_tau} wake]} {
         set wake_problem $wake
         set wake {}
     }
@@ -830,7 +959,8 @@ proc fit::corner {folder corner_temperature} {
     set lags [lmap delay [lrange $replica 4 6] period [lrange $periods 4 6] {expr {($delay - $period / 6.0) * 1e-12}}]
     lassign [line {27 -40 125} $lags] lag_intercept lag_slope
     dict set figures fit_skew_slope_ps_per_c [expr {-$lag_slope * 1e12}]
-    set parameters [dict merge $law $pull [dict filter $wake key wake_delay wake_step wake_tau] \
+    set parameters [dict merge $law $pull [dict filter $wake key wake_delay wake_step wake_tau wake_offset wake_release wake_offset_tau] \
         [model::trim_parameters] [dict create skew_slope [expr {-$lag_slope}]]]
-    return [dict create law $law parameters $parameters figures $figures cpu [dict get $run cpu] wake_problem $wake_problem]
+    return [dict create law $law parameters $parameters figures $figures \
+                cpu [expr {[dict get $run cpu] + [dict get $filter cpu]}] wake_problem $wake_problem]
 }

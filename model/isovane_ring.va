@@ -53,10 +53,14 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
     parameter real skew_slope = 0;
     parameter real skew_width = 0.5e-12;
 
-    // wake: no ring until wake_delay after sleep falls, then the frequency ratio 1 + wake_step exp(-(t - wake_delay) / wake_tau)
+    // wake: no ring until wake_delay after sleep falls, then the frequency ratio 1 + wake_step exp(-(t - wake_delay) / wake_tau),
+    // times 1 + wake_offset exp(-(t - wake_release) / wake_offset_tau) once the fine DAC's bypass lets go
     parameter real wake_delay = 10e-9;
     parameter real wake_step = 0.3;
     parameter real wake_tau = 20e-9;
+    parameter real wake_offset = 0;
+    parameter real wake_release = 0 from [0:inf);
+    parameter real wake_offset_tau = 2e-6 from (0:inf);
 
     // starting state, ring cycles
     parameter real phase_start = 0.2;
@@ -78,7 +82,7 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
     parameter real state_scale = 1e-9;
 
     real awake, band, fine, trim, ratio, invert, align, enable, celsius;
-    real free_hz, wake_ratio, ring_now, relative, at_edge, pull_angle, pull, target, jump, divided, skew;
+    real free_hz, awake_for, wake_ratio, ring_now, relative, at_edge, pull_angle, pull, target, jump, divided, skew;
     real cycle, cycle_part, kick, tracking, step, next_edge;
 
     analog begin
@@ -98,7 +102,10 @@ module isovane_ring(ref_delay, temp, sleep, inj_en, inj2_en,
         // free-running frequency and its wake curve
         free_hz = frequency_scale * f_band0 * (1 + fine_span * fine / 1023) / (1 + band_slope * band)
                 * (1 + temp_linear * celsius + temp_square * celsius * celsius);
-        wake_ratio = V(awake_time) * 1e-6 < wake_delay ? 0 : 1 + wake_step * exp(-(V(awake_time) * 1e-6 - wake_delay) / wake_tau);
+        awake_for = V(awake_time) * 1e-6;
+        wake_ratio = awake_for < wake_delay ? 0 : 1 + wake_step * exp(-(awake_for - wake_delay) / wake_tau);
+        if (awake_for >= wake_release)
+            wake_ratio = wake_ratio * (1 + wake_offset * exp(-(awake_for - wake_release) / wake_offset_tau));
         I(awake_time) <+ state_scale * ddt(V(awake_time))
                        - state_scale * (awake * 1e6 - (1 - awake) * V(awake_time) / 1e-9);
 

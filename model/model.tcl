@@ -15,7 +15,8 @@ namespace eval model {
         f_band0 1.05e9 band_slope 0.06 fine_span 0.27 temp_linear 0 temp_square 0 frequency_scale 1
         pull_offset 0 pull_sin1 0.06 pull_steepness 0 pull_shift 0 single_share 0.6
         skew_slope 0
-        wake_delay 10e-9 wake_step 0.3 wake_tau 20e-9 phase_start 0.2 count_start 3
+        wake_delay 10e-9 wake_step 0.3 wake_tau 20e-9 wake_offset 0 wake_release 0 wake_offset_tau 2e-6
+        phase_start 0.2 count_start 3
     }
 
     # wrapper inputs in the order of to_logic, and outputs in the order of from_logic
@@ -387,6 +388,7 @@ proc model::step_response {folder osdi parameters {ratio 8} {step_fraction 0.125
     dict set parameters sampled 1
     dict set parameters wake_delay 0
     dict set parameters wake_step 0
+    dict set parameters wake_offset 0
 
     # the step is taken in the middle of the reference cycle before edge 10
     set first 10

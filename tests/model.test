@@ -378,14 +378,18 @@ test response-read-missing {a missing run fails} -body {
 
 # wake curve
 
-# a ring that starts after a delay at 1 + step times its end frequency and settles with tau
-proc wake_crossings {delay step tau frequency released stop} {
+# a ring that starts after a delay at 1 + step times its end frequency and settles with tau, times
+# 1 + offset exp(-(t - release) / offset_tau) from the release on
+proc wake_crossings {delay step tau frequency released stop {offset 0} {release 60e-9} {offset_tau 2e-6}} {
     set crossings {}
     set phase 0.0
     set time_step 2e-12
     for {set time $released} {$time < $stop} {set time [expr {$time + $time_step}]} {
         set age [expr {$time - $released - $delay}]
         set rate [expr {$age >= 0 ? $frequency * (1 + $step * exp(-$age / $tau)) : 0}]
+        if {$time >= $release} {
+            set rate [expr {$rate * (1 + $offset * exp(-($time - $release) / $offset_tau))}]
+        }
         set before $phase
         set phase [expr {$phase + $rate * $time_step}]
         if {floor($phase) > floor($before)} {
@@ -396,24 +400,104 @@ proc wake_crossings {delay step tau frequency released stop} {
 }
 
 test wake-known {delay, step and time constant are read back} -body {
-    set found [fit::wake [wake_crossings 20e-9 0.4 12e-9 800e6 5e-9 160e-9] 5e-9]
+    set found [fit::wake [wake_crossings 20e-9 0.4 12e-9 800e6 5e-9 160e-9] 5e-9 800e6 60e-9 2e-6]
     list [near [dict get $found wake_tau] 12e-9 1e-9] [near [dict get $found wake_delay] 20e-9 1.5e-9] \
-        [near [dict get $found wake_step] 0.4 0.05]
-} -result {1 1 1}
+        [near [dict get $found wake_step] 0.4 0.05] [near [dict get $found wake_offset] 0 1e-4]
+} -result {1 1 1 1}
 
 test wake-slow-start {a ring that starts slow has a negative step} -body {
-    set found [fit::wake [wake_crossings 20e-9 -0.2 12e-9 800e6 5e-9 160e-9] 5e-9]
+    set found [fit::wake [wake_crossings 20e-9 -0.2 12e-9 800e6 5e-9 160e-9] 5e-9 800e6 60e-9 2e-6]
     near [dict get $found wake_step] -0.2 0.03
 } -result 1
 
 test wake-double-tau {a time constant twice as long is found twice as long} -body {
-    set found [fit::wake [wake_crossings 20e-9 0.4 24e-9 800e6 5e-9 300e-9] 5e-9]
+    set found [fit::wake [wake_crossings 20e-9 0.4 24e-9 800e6 5e-9 300e-9] 5e-9 800e6 60e-9 2e-6]
     near [dict get $found wake_tau] 24e-9 2e-9
 } -result 1
 
 test wake-too-short {a wake with too few cycles fails} -body {
-    fit::wake [wake_crossings 8e-9 0.4 12e-9 800e6 5e-9 30e-9] 5e-9
+    fit::wake [wake_crossings 8e-9 0.4 12e-9 800e6 5e-9 30e-9] 5e-9 800e6 10e-9 2e-6
 } -returnCodes error -match glob -result {*cycles after wake, 30 needed}
+
+test wake-offset {the offset from the held frequency is read back at the release, with its sign} -body {
+    set fast [fit::wake [wake_crossings 20e-9 0.4 12e-9 800e6 5e-9 200e-9 0.005 100e-9 2e-6] 5e-9 800e6 100e-9 2e-6]
+    set slow [fit::wake [wake_crossings 20e-9 0.4 12e-9 800e6 5e-9 200e-9 -0.002 100e-9 2e-6] 5e-9 800e6 100e-9 2e-6]
+    list [near [dict get $fast wake_offset] 0.005 2e-4] [near [dict get $slow wake_offset] -0.002 2e-4] \
+        [near [dict get $fast wake_release] 95e-9 1e-12] [dict get $fast wake_offset_tau]
+} -result {1 1 1 2e-6}
+
+test wake-offset-decay {the offset at the end is taken back to the release along the filter's decay} -body {
+    set found [fit::wake [wake_crossings 20e-9 0.4 12e-9 800e6 5e-9 300e-9 0.005 100e-9 200e-9] 5e-9 800e6 100e-9 200e-9]
+    list [near [dict get $found wake_offset] 0.005 5e-4] [expr {[dict get $found wake_end_offset_pct] < 0.25}]
+} -result {1 1}
+
+test wake-held-order {a held frequency above or below the end gives an offset of the matching sign} -body {
+    set crossings [wake_crossings 20e-9 0.4 12e-9 800e6 5e-9 200e-9]
+    list [expr {[dict get [fit::wake $crossings 5e-9 796e6 100e-9 2e-6] wake_offset] > 0}] \
+        [expr {[dict get [fit::wake $crossings 5e-9 804e6 100e-9 2e-6] wake_offset] < 0}]
+} -result {1 1}
+
+test wake-release-late {a release inside the last ten cycles fails} -body {
+    fit::wake [wake_crossings 20e-9 0.4 12e-9 800e6 5e-9 160e-9] 5e-9 800e6 150e-9 2e-6
+} -returnCodes error -match glob -result {*last ten cycles begin before*}
+
+test wake-held-missing {a missing held frequency fails} -body {
+    fit::wake [wake_crossings 20e-9 0.4 12e-9 800e6 5e-9 160e-9] 5e-9 "" 60e-9 2e-6
+} -returnCodes error -match glob -result {*positive held frequency*}
+
+test held-frequency-known {the held frequency from crossings inside the window} -body {
+    set crossings [lmap index [lsort -integer [concat 0 [lsearch -all [lrepeat 40 x] x]]] {expr {2e-9 + $index * 1.25e-9}}]
+    near [fit::held_frequency $crossings 12e-9 30e-9] 800e6 1e3
+} -result 1
+
+test held-frequency-short {too few cycles in the window fail} -body {
+    fit::held_frequency {13e-9 14.25e-9 15.5e-9} 12e-9 30e-9
+} -returnCodes error -match glob -result {*3 ring cycles*8 needed}
+
+# pfilter - pbase after a step at 50 ns, relaxing with a time constant
+proc filter_wave {tau size {stop 8e-6}} {
+    set times {}
+    set values {}
+    for {set time 0.0} {$time <= $stop} {set time [expr {$time + 10e-9}]} {
+        lappend times $time
+        lappend values [expr {$time < 50e-9 ? 0 : $size * exp(-($time - 50e-9) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+test filter-tau-known {the filter's time constant is read back, twice as long when it is} -body {
+    lassign [filter_wave 2e-6 -2e-3] times values
+    lassign [filter_wave 4e-6 2e-3] times_long values_long
+    list [near [fit::filter_tau $times $values 50e-9 8e-6] 2e-6 2e-8] \
+        [near [fit::filter_tau $times_long $values_long 50e-9 8e-6] 4e-6 4e-8]
+} -result {1 1}
+
+test filter-tau-crossing {a difference that changes sign fails} -body {
+    lassign [filter_wave 2e-6 2e-3] times values
+    set values [lmap time $times value $values {expr {$time > 2e-6 ? -$value : $value}}]
+    fit::filter_tau $times $values 50e-9 8e-6
+} -returnCodes error -match glob -result {*crosses pbase*}
+
+test filter-tau-flat {no step fails} -body {
+    lassign [filter_wave 2e-6 0] times values
+    fit::filter_tau $times $values 50e-9 8e-6
+} -returnCodes error -match glob -result {*within 1 uV*}
+
+test first-fall-known {the first fall after the start, not one before it} -body {
+    near [fit::first_fall {0 1 2 3 4 5 6} {1 0 1 1 1 0 0} 0.5 2] 4.5 1e-12
+} -result 1
+
+test first-fall-never {a waveform that stays high fails} -body {
+    fit::first_fall {0 1 2 3} {1 1 1 1} 0.5 0
+} -returnCodes error -match glob -result {*never falls*}
+
+test mean-between-known {a ramp's average over a window} -body {
+    near [fit::mean_between {0 1 2 3 4} {0 1 2 3 4} 1 3] 2 1e-12
+} -result 1
+
+test mean-between-short {a window the waveform does not cover fails} -body {
+    fit::mean_between {0 1 2} {0 1 2} 1 10
+} -returnCodes error -match glob -result {*covers*}
 
 # wrdata files
 

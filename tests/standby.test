@@ -474,6 +474,24 @@ proc search_points {} {
     return $points
 }
 
+test refine_fine-1.1 {a fast held ring lowers the code, a slow one raises it, in proportion} -body {
+    list [standby::refine_fine 478 804e6 800e6 [search_points] 1023] \
+        [standby::refine_fine 478 796e6 800e6 [search_points] 1023] \
+        [standby::refine_fine 478 808e6 800e6 [search_points] 1023]
+} -result {472 484 465}
+
+test refine_fine-2.1 {a band with one search point fails} -body {
+    standby::refine_fine 478 804e6 800e6 [lrange [search_points] 0 2] 1023
+} -returnCodes error -match glob -result {*band 20 has 1 search points*}
+
+test refine_fine-2.2 {a code beyond the range fails} -body {
+    standby::refine_fine 1020 700e6 800e6 [search_points] 1023
+} -returnCodes error -match glob -result {*outside 0 to 1023}
+
+test refine_fine-2.3 {a garbled held frequency fails} -body {
+    standby::refine_fine 478 fast 800e6 [search_points] 1023
+} -returnCodes error -match glob -result {*held is not a finite number*}
+
 test choose_codes-1.1 {known answer: band 2, fine 478 for 800 MHz} -body {
     standby::choose_codes [search_points] 800e6 32 1023
 } -result {2 478}

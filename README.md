@@ -29,9 +29,10 @@ it. No block is drawn yet, so every transistor figure below is from the schemati
 ## Results
 
 Every row of the specification except the logic's flow rows is measured by the sign-off run, on the schematic blocks
-with estimated wire loads, or on the model where the row says so. The loop and model figures at tt, ss and ff and the 800 MHz
-phases figures at ff are from `signoff sim signoff/isovane.toml BENCH --corner C` on the merged tree of this release on 2026-12-21. The other
-figures are from the same command on each bench's own branch before the merge, on the same circuits. Rows not met are
+with estimated wire loads, or on the model where the row says so. The loop, model and standby figures at tt, ss and ff
+are from `signoff sim signoff/isovane.toml BENCH --corner C` on the circuits of this release on 2026-12-22, as are
+the osc, dac_step and inject figures at ff, which the earlier figures matched. The other figures are from the same
+command on the circuits of the previous release, whose only change since is the fine DAC's wake dummy. Rows not met are
 listed with their reasons in `signoff/pending`, which CI prints.
 
 | Figure | Bench | tt | ss | ff | Limit |
@@ -49,17 +50,17 @@ listed with their reasons in `signoff/pending`, which CI prints.
 | the same, locked at 700 and 600 MHz (ps) | phases_low, 4 samples at tt, 2 of 4 run at ss and ff | 15.33, 18.66 | 21.30, 23.80 | 10.50, 11.70 | 6 (own rows) |
 | locked mean spacing error without mismatch, -0.13 to +0.13% (ps) | phases_systematic | 5.11 | 7.95 | 0.98 | 1.5 (own row) |
 | count and sign of the correction, ten locked cycles | loop, transistor run | 8.0007, 9 of 9 | 7.9997, 8 of 9 | 7.9985, 8 of 8 | |
-| reference spur on ph0 (dBc) | loop, transistor run | -38.39 | -34.26 | -56.84 | -32 |
-| supply power of the analog blocks (mW) | loop, transistor run | 9.259 | 7.613 | 11.521 | 12 at tt |
-| model against transistors after a T/8 reference step (%) | loop, transistor run and model | 4.62 | 15.62 | 4.37 | 20 |
-| reference cycles to lock, held 100 cycles | loop, settling run (model ring, other blocks transistors) | 42 | 68 | 44 | 100 |
-| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.093 | 0.472 | 0.105 | 0.75 |
-| cycles to lock after 1 ms asleep and 10 C, worst of +10 and -10 C | model | 44.9 | 48.9 | 47 | 50 |
-| rms jitter, 10 kHz to 50 MHz, N = 8 (ps, estimate) | model, noise budget | | 2.98 | | 8 at ss (stretch 6) |
-| wake to within 0.3% of the held frequency (ns) | standby | 110 (bound) | 110 (bound) | 110 (bound) | 100 (own row) |
-| the same against the woken level (ns, printed) | standby | 75.2 | 93.8 | 56.2 | |
+| reference spur on ph0 (dBc) | loop, transistor run | -38.38 | -33.05 | -45.06 | -32 |
+| supply power of the analog blocks (mW) | loop, transistor run | 9.259 | 7.614 | 11.537 | 12 at tt |
+| model against transistors after a T/8 reference step (%) | loop, transistor run and model | 4.89 | 11.49 | 2.10 | 20 |
+| reference cycles to lock, held 100 cycles | loop, settling run (model ring, other blocks transistors) | 42 | 45 | 47 | 100 |
+| residual detuning through -40 to 125 C in 2 ms, N = 6, 7, 8 (%) | model | 0.088 | 0.429 | 0.191 | 0.75 |
+| cycles to lock after 1 ms asleep and 10 C, worst of +10 and -10 C | model, woken ring with the fitted filter offset | 44 | 47 | 46 | 50 |
+| rms jitter, 10 kHz to 50 MHz, N = 8 (ps, estimate) | model, noise budget | | 2.94 | | 8 at ss (stretch 6) |
+| wake to within 0.3% of the held frequency (ns) | standby | 69.9 | 92.4 | 59.1 | 100 (own row) |
+| woken ring against the held frequency at the end of the run (%) | standby | -0.032 | -0.061 | 0.143 | |
 | wake with div_invert held at 1: right count, restarts other than the logic's | standby | yes, 0 | yes, 0 | yes, 0 | yes, 0 (own rows) |
-| supply current asleep with the reference running (uA) | standby | 6.69 | 7.42 | 6.70 | 5 at tt (stretch) |
+| supply current asleep with the reference running (uA) | standby | 6.69 | 7.43 | 6.71 | 5 at tt (stretch) |
 | phases not parked and outputs not clamped asleep; restarts at power-up | standby | 0; 0 | 0; 0 | 0; 0 | 0; 0 (own rows) |
 | failed checks of the logic bench; outputs unknown after reset | logic | 0; 0 | | | 0; 0 |
 | ring core alone, band 0, 1.79 mA (MHz) | ring (ring_core configuration) | 1259 | 1175 | 1357 | 800 |
@@ -83,7 +84,7 @@ stepping (19 s at ff, where it took 1010 s).
 
 The settling run follows. Its oscillator and divider are the model's phase-domain ring, fitted at the corner from the
 tuning run, with a divided clock that carries the tap buffer's and divider's delays fitted from the transistor run
-(fit error 3.48, 4.16 and 4.39 ps at tt, ss and ff, against 5 ps). The reference buffer, bias, replica stages with
+(fit error 3.53, 4.42 and 3.29 ps at tt, ss and ff, against 5 ps). The reference buffer, bias, replica stages with
 their follower supply, receivers, pulse generators, det_delay, aligner and detector are transistors, and the logic
 runs in d_cosim. The logic searches the trim at the zero-detuning code, and is then restarted with the fine code 1%
 high while the reference is moved so that the ring stands a quarter period from a lock point. lock_cycles counts from
@@ -98,9 +99,11 @@ response (chord slopes between -2 and 0). Near the largest advance the response 
 at tt at -2.8% slipped where the largest advance read 2.891% (doc/notes/inject-phase-response.md). Short locked runs at
 +1.5% and -1.5% held at every corner.
 
-The standby bench's wake row is now judged against the frequency of the awake ring at the held codes. The woken ring
-ends its run 0.62 to 0.71% fast of it, because the fine DAC's filter node keeps the offset that its wake bypass leaves
-for about 2 us (doc/notes/wake-filter-offset.md, listed).
+The standby bench's wake row is judged against the frequency of the awake ring at the held codes, started with the
+off band capacitors' plates at their settled levels. When the fine DAC's wake bypass lets go of its filter, 58 to 122
+ns after the wake, a dummy on the filter node takes back the switches' charge, so the woken ring ends its run within
+0.15% of the held frequency. The model carries what is left as an offset that decays with the filter's time constant
+(doc/notes/wake-filter-offset.md).
 
 ### Benches outside the sign-off run
 
@@ -176,22 +179,23 @@ eight share the machine.
 
 CI must finish within 200 minutes of CPU, so that it also ends inside its 120 minutes on a 2-core machine. The table
 gives each bench's share a corner from the architecture's budget and its logged CPU of one core (user and system) from
-the runs named in the results. The loop, model and standby runs of this release were made with eight to ten other
-runs on the 8-core machine (the loop at ff alone), which costs a time point about half as much again as the sign-off run's four:
+the runs named in the results. The loop, model and standby runs and the dac_step run at ff of this release were made
+with six to nine other runs on the 8-core machine; the other figures are from the previous release's runs, made with
+eight to ten other runs on a machine that took two to three times as long for the same runs:
 
 | Bench | Share a corner | tt | ss | ff |
 |---|---|---|---|---|
 | osc | 3 min | 151 s | 118 s | 206 s |
-| dac_step | 1.5 min | 81 s | 81 s | 87 s |
-| loop, tuning, transistor run with the step, settling run | 14 min | 1928 s | 1804 s | 2473 s |
-| of it the settling run | | 753 s | 833 s | 1095 s |
-| model, fits, ramps and relock | 10 min | 1283 s | 1244 s | 1378 s |
-| noise budget, inside the model bench at ss | 5 min once | | 383 s | |
+| dac_step | 1.5 min | 81 s | 81 s | 37 s |
+| loop, tuning, transistor run with the step, settling run | 14 min | 566 s | 488 s | 782 s |
+| of it the settling run | | 190 s | 179 s | 324 s |
+| model, fits, ramps and relock | 10 min | 475 s | 452 s | 507 s |
+| noise budget, inside the model bench at ss | 5 min once | | 97 s | |
 | inject | 6 min | 254 s | 192 s | 324 s |
 | phases, 16 samples | 10 min | 16 x 59 to 90 s | 8 x 64 to 81 s | 16 x 72 to 189 s |
 | phases_low, 4 samples | 3 min | 4 x 114 to 134 s | 2 x 129 to 132 s | 2 x 113 to 137 s |
 | phases_systematic | | 170 s | 189 s | 282 s |
-| standby, asleep and wakes | 3 min | 359 s | 284 s | 429 s |
+| standby, asleep and wakes | 3 min | 148 s | 115 s | 178 s |
 | ring (ring_core configuration) | 0.6 min | 38 s | 36 s | 37 s |
 | logic (once) | 4 min | 287 s | | |
 

@@ -20,7 +20,7 @@ analog blocks to sleep and wakes them, and holds a small register block.
 
 | Port | Dir | Width | Use |
 |---|---|---|---|
-| ref_clk, rst_n | in | 1 | clock, asynchronous reset |
+| ref_clk, rst_n | in | 1 | clock, asynchronous reset; rst_n stays low until the fine DAC has settled, at least 25 us after vdd is within its range |
 | early | in | 1 | detector decision: 1 when the divided edge came before the detector clock (ring fast) |
 | pol | in | 1 | raw divider tap sampled by the aligner at pulse 1 |
 | div_out | in | 1 | divided ring, counted by the Gray counter |
@@ -44,7 +44,7 @@ With use_presets low the sequencer calibrates by counting.
 | Step | Cycles | Action |
 |---|---|---|
 | preset | 1 | div_sel from the ratio register, injection off |
-| power-up wait | 8 | the bias and ring settle |
+| power-up wait | 8 | the bias and ring settle; it covers only a reset released with the fine DAC settled, at least 25 us after vdd is within its range |
 | calibration start | 1 | band 16, fine 512, det_trim 16 (or the trim override), div_sel from the ratio register |
 | band search | 5 windows | successive approximation from the band MSB with the fine code at 512; a bit is kept while the ring runs at or above the target |
 | fine search | 9 windows | successive approximation from the fine MSB down to bit 1; a bit is kept while the ring runs at or below the target, and bit 0 is then set |
@@ -54,6 +54,15 @@ With use_presets low the sequencer calibrates by counting.
 | settle | 2 | integrator frozen |
 | trim search | 2 a code | in lock with the integrator frozen (below) |
 | tracking | until loss | integrator enabled, lock detection, count windows of 64 cycles in lock |
+
+The power-up wait does not cover the fine DAC's filter. Its wake bypass fires only when sleep falls, and the logic
+resets with sleep low, so after a slow supply ramp the filter node, tied to vdd by its 5 pF, relaxes through the
+filter resistor with a time constant of about 2 us. After a 2 us ramp from 0 with sleep low, the DAC's output current
+is 0.18 to 0.19 of its final value 50 ns after the ramp and comes within 1% of it 16.7, 21.0 and 12.8 us after the ramp
+at tt, ss and ff (one transient of the schematic bias and fine DAC at each corner's held fine code, output at the
+ring's mean supply), which sets the 25 us of the port table. A reset released as the supply arrives after a
+slow ramp fails: the calibration counts the ring while its current is still rising, ends in a faster band near the
+bottom of the fine range, and a 2 ms temperature ramp then drives the fine code to its end and loses lock.
 
 Each code change waits 8 cycles before its count window. A window counts div_out edges against reference cycles, so
 the target needs no ratio term: the ring is on target when the divided clock makes one edge a reference cycle. Band

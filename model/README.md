@@ -16,8 +16,10 @@ The free-running frequency follows the band code B, the fine code F and the temp
 f = f_band0 (1 + fine_span F/1023) / (1 + band_slope B) (1 + temp_linear (T - 27) + temp_square (T - 27)^2) x frequency_scale
 
 After the sleep input falls the ring stands still until wake_delay, and its frequency is then multiplied by the wake
-curve 1 + wake_step exp(-(t - wake_delay)/wake_tau). While sleep is high the phase stands still and the outputs to the
-logic are low.
+curve 1 + wake_step exp(-(t - wake_delay)/wake_tau). From wake_release on, when the fine DAC's wake bypass lets go of
+its filter, it is also multiplied by 1 + wake_offset exp(-(t - wake_release)/wake_offset_tau), the offset that the
+bypass leaves on the filter node and its decay through the filter. While sleep is high the phase stands still and
+the outputs to the logic are low.
 
 The ring phase against the reference (theta, ring cycles) moves by the detuning f - N fref and is pulled back by the
 injection at each reference edge. The pull is a function of the phase that repeats every half ring cycle, because a
@@ -90,6 +92,7 @@ between its two values. The device has four internal nodes (ring, held, count, a
 | skew_slope | s/C | 0 | detector skew against temperature, trim frozen | detector fit |
 | skew_width | s | 0.5e-12 | width of the decision's threshold | |
 | wake_delay, wake_step, wake_tau | s, , s | 10e-9, 0.3, 20e-9 | wake curve | wake fit |
+| wake_offset, wake_release, wake_offset_tau | , s, s | 0, 0, 2e-6 | offset left by the fine DAC's wake bypass, from its release | wake fit, filter run |
 | phase_start, count_start | ring cycles | 0.2, 3 | phase and divider count at time 0 | bench |
 | sampled | | 0 | phase equation (table above) | bench |
 | edge_share, hold_tau | cycles, s | 0.02, 20e-12 | span of the pull and hold of the phase when sampled = 1 | |
@@ -156,7 +159,11 @@ and det_delay are left off their nets.
 | f_band0 | the above | the law referred to band 0, fine 0, 27 C |
 | pull terms | the ring at its 800 MHz code with both pulses on and the reference held high: one run without an edge, then twelve runs from the same start, each with one falling reference edge (the edge that fires the replicas), 3 ns plus k/24 of a ring period, so the edges fall across half a ring period | each run's ph0 crossings from two ring periods after the edge against the free run's give the phase gained, taken within a quarter cycle since the pulses act alike at both crossings, and the free run gives the phase at the edge; the shape of the Equations by least squares, then theta = 0 moved to the stable zero (below) |
 | skew_slope | replica A's delay from ref_p against a ring stage (T/6) at -40, 27 and 125 C | the slope of the difference, with sign reversed: det_delay copies the pulse path, tap buffer and divider, so what is left to drift is replica A against the stage that the tap's T/6 stands for |
-| wake_delay, wake_step, wake_tau | sleep released at 5 ns with the 800 MHz codes held, 120 ns at 25 ps steps | the frequency of each ring cycle against its end value (the last ten cycles): wake_delay where the cycles become regular, the other two from a line through the log of the error between 0.3% and 30% |
+| wake_delay, wake_step, wake_tau | sleep released at 5 ns with the 800 MHz codes held, 160 ns at 25 ps steps | the frequency of each ring cycle against its end value (the last ten cycles): wake_delay where the cycles become regular, the other two from a line through the log of the error between 0.3% and 30% |
+| held frequency | the ring awake at the same codes for 30 ns, started with the off band plates at their settled levels | the mean frequency of the cycles from 12 to 30 ns |
+| wake_release | the wake run | the fine DAC's wake signal falling through vdd/2 |
+| wake_offset_tau | bias and fine DAC alone, awake at the 800 MHz fine code, output held at the ring's mean supply in the held run, 0.5 V stepped into vbn through a 400 kOhm kit resistor, 8 us | a line through the log of pfilter - pbase from 0.8 to 4.8 us after the step |
+| wake_offset | the above | the end value against the held frequency, taken back to wake_release along exp(-t/wake_offset_tau) |
 
 The response fit fails the bench, and with it every model figure, when the samples cannot support it: fewer than
 eight samples, a gap between their phases wider than 0.1 ring cycle (a fifth of the response's period), a ring whose
@@ -226,20 +233,23 @@ counting take about fourteen windows of 2048 reference cycles, some 0.3 ms of mo
 each run, and the presets are the codes that the calibration aims at. The trim is still searched in lock.
 
 The fit's own figures are printed too (f_band0, band_slope, fine_span, temp_linear, temp_square, the pull terms,
-skew_slope, wake_delay and wake_tau, the 800 MHz codes).
+skew_slope, the wake curve with fit_wake_offset_pct, the held frequency, the filter's time constant, the 800 MHz
+codes).
 
 ## Results
 
-Model figures on the schematic blocks of this release (merged tree), from `signoff sim benches/blocks.toml model
---corner C --out build/model_final_C`:
+Model figures on the schematic blocks of this release, from `signoff sim signoff/isovane.toml model --corner C` on
+2026-12-22:
 
 | Figure | ss | tt | ff | Limit |
 |---|---|---|---|---|
-| ramp_detuning_pct (N = 6, 7, 8) | 0.337, 0.354, 0.336 | 0.0582, 0.0745, 0.0746 | 0.0859, 0.0691, 0.0857 | 0.75 |
-| relock_cycles (first and second wake) | 50, 62 | 44, 48 | 46, 48 | 50 |
-| jitter_ps (noise budget, estimate) | 2.958 | | | 8 |
-| lock_range_pct (fitted pull, N = 8) | 3.02 | 2.80 | 3.18 | |
-| fit_pull_residual (cycle rms) | 0.0299 | 0.0121 | 0.0146 | |
+| ramp_detuning_pct (N = 6, 7, 8) | 0.404, 0.429, 0.404 | 0.0880, 0.0869, 0.0875 | 0.191, 0.169, 0.191 | 0.75 |
+| relock_cycles (first and second wake) | 47, 47 | 44, 42.9 | 46, 43.9 | 50 |
+| fit_wake_offset_pct (at the bypass release) | -0.062 | -0.059 | 0.094 | |
+| fit_filter_tau_us | 3.46 | 2.76 | 2.10 | |
+| jitter_ps (noise budget, estimate) | 2.94 | | | 8 |
+| lock_range_pct (fitted pull, N = 8) | 2.95 | 2.68 | 2.35 | |
+| fit_pull_residual (cycle rms) | 0.0379 | 0.0112 | 0.0186 | |
 
 Every ramp declared lock before its start and held it to its end. The lock range is the fitted shape's largest pull
 and push over N, which at ss stands above the inject bench's figure from the stable part of the response.

@@ -8,7 +8,8 @@ transient uses the KLU solver.
 | Run | Blocks | Start | Simulated | Figures |
 |---|---|---|---|---|
 | search | bias, fine DAC, ring core, twelve buffers, replica receivers, pulse generators | awake, ring kicked | 34 ns, four code points | band, fine |
-| wake | as search, with the aligner and a copy of the divider's retiming flop on restart | awake, ring kicked; then asleep, ring parked | 16 ns held, then 115 ns with the wake at 5 ns | wake_ns, wake_f_*, replica_wake_error_mv, invert_wake_restarts |
+| refine | as wake | awake, ring kicked | 16 ns | the refined fine code |
+| wake | as search, with the aligner and a copy of the divider's retiming flop on restart | awake, ring kicked; then asleep, ring parked | 16 ns held, then 160 ns with the wake at 5 ns | wake_ns, wake_f_*, replica_wake_error_mv, invert_wake_restarts |
 | dac | bias and fine DAC, output held | operating points | three points | the DAC's Norton equivalent for the count |
 | count | every block but det_delay, the fine DAC as its Norton equivalent, the divider asleep until 22.5 ns | awake, ring kicked, injection on | 65.5 ns | invert_count_right, invert_early_restarts |
 | top | the analog top | power-up asleep, uic | 60 ns, the reference stopped after 45 ns | current_ua, leakage_ua, unparked, powerup_restarts |
@@ -19,29 +20,34 @@ The search steps band and fine through four points in one transient, so one oper
 4 and 20, each at a quarter and three quarters of the fine scale. Each point runs 7.5 or 9.5 ns, and its frequency
 is the mean of the whole ring cycles after the first 4.5 ns. The period is taken as linear in the band code at each
 fine code, and the frequency as linear in the fine code within a band. The band is the slowest that reaches 800 MHz
-at mid fine, and the fine code is interpolated there. The wake run fails the bench when the held frequency is more
-than 1% from 800 MHz, because the count needs the ring inside the lock range.
+at mid fine, and the fine code is interpolated there. The band capacitors whose switches change between the points
+cannot start at their settled plate levels, so the search reads the ring up to 1% slow. A held run at the searched
+codes, with the plates settled, refines the fine code along the mean relative fine slope of the two bands. The wake
+run fails the bench when the held frequency is more than 1% from 800 MHz, because the count needs the ring inside
+the lock range.
 
 ## Held frequency and wake
 
 The held frequency is taken from the oscillator awake from its operating point at the held codes, where the fine
-DAC's filter node sits at the base mirror's level. It is the mean of the whole cycles of s1p against s1n over the
+DAC's filter node sits at the base mirror's level, with the off band capacitors' floating plates started where a long
+run leaves them. It is the mean of the whole cycles of s1p against s1n over the
 last 6 ns of a 16 ns run, which must agree with the 6 ns before it within 0.05%. The same process then starts the
 oscillator from its operating point asleep with the ring nodes parked, which is the state after a long sleep, and
 sleep falls at 5 ns. The bench checks that the ring nodes, the rail and vbn are parked at the wake.
 
 wake_ns is the time from the wake to the first cycle after which every cycle stays within 0.3% of the held
-frequency. When the ring ends the run outside that band, wake_ns is printed as the run's 110 ns after the wake, a
+frequency. When the ring ends the run outside that band, wake_ns is printed as the run's 155 ns after the wake, a
 bound that fails the row, and wake_in_run reads 0. wake_to_woken_ns is the same time against the mean frequency of the
 last 10 ns of the run, which is what the bench reported as the wake before the held frequency was taken awake. The
 wake_f figures are the detuning from the held frequency at 10 to 100 ns after the wake (-100 before the ring starts),
 from which the model's relock run takes its curve.
 
-At every corner the woken ring ends the run fast of the held frequency, because the fine DAC's filter keeps the level
-that its wake bypass left for about 2 us (the note "Woken ring held off its frequency by the fine DAC's filter").
+The fine DAC's wake bypass lets go of its filter 58 to 122 ns after the wake, and the run lasts until well after
+that, so the woken level includes what the release leaves on the filter (the note "Woken ring held off its frequency
+by the fine DAC's filter"). The bench fails when the release comes less than 20 ns before the run ends.
 
 The replica supply is compared on its mean over the last reference period of each run: replica_wake_error_mv is its
-level 105 to 115 ns after the wake less its level at the end of the awake run.
+level over the last 10 ns of the wake run less its level at the end of the awake run.
 
 ## Divider count with div_invert held at 1
 
@@ -68,10 +74,11 @@ ring periods, and its clocking edge of the counted tap rose within half a ring p
 tap. At least three such edges are needed. invert_foreign_restarts adds the restarts of the wake run, where
 div_align stays low, to those of the count run before div_align rises.
 
-The search and count runs take `option bypass=1`. In the search it moved the frequencies by up to 0.07%, and in a
-count run at tt with the load at 22.5 ns it moved the sample lead from 297.7 to 304.8 ps and the worst spacing from
+The count run takes `option bypass=1`. In a count run at tt with the load at 22.5 ns it moved the sample lead from 297.7 to 304.8 ps and the worst spacing from
 8.0018 to 7.9967 ring periods, while saving a quarter of the CPU. In the wake run it moved the wake to the woken
-level from 75.2 to 66.7 ns at tt, so the wake run goes without it.
+level from 75.2 to 66.7 ns at tt, so the wake run goes without it. The search goes without it too, because with it
+and KLU the operating point at ff settled with the bias off and the DAC's wake one-shot half on once the fine DAC
+carried its wake dummy, and the search read the ring up to 24% fast.
 
 ## Supply current asleep
 
@@ -83,32 +90,32 @@ from power-up, which averaged 25 to 45 ns (1.106 against 0.614 uA at tt).
 
 ## Results
 
-Figures from `signoff sim signoff/isovane.toml standby --corner C` on the schematic blocks, one corner at a time with
-nine to eleven other single-thread jobs on the eight cores.
+Figures from `signoff sim signoff/isovane.toml standby --corner C` on the schematic blocks, the three corners at once
+with three to six other single-thread jobs on the eight cores.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, fine code | 7, 468 | 2, 415 | 14, 431 |
-| held frequency (MHz) | 805.32 | 802.29 | 804.11 |
-| woken frequency, last 10 ns (MHz) | 810.28 | 807.97 | 809.68 |
-| woken against held (%) | 0.62 | 0.71 | 0.69 |
-| wake_ns (bound, the ring ends the run outside 0.3%) | 110 | 110 | 110 |
-| wake_to_woken_ns | 75.18 | 93.78 | 56.20 |
-| first ring cycle after the wake (ns) | 19.16 | 28.31 | 14.06 |
-| detuning at 20, 30, 40, 50, 60, 80, 100 ns (%) | -44.5, -69.3, -26.7, -6.6, -1.1, 0.43, 0.62 | -100, -48.5, -62.2, -41.1, -16.3, -1.05, 0.66 | -78.8, -28.9, -4.7, -0.62, 0.70, 0.70, 0.68 |
-| replica_wake_error_mv | -17.8 | -68.4 | -9.8 |
-| fine DAC's Norton equivalent: supply (V), current (mA), resistance (ohm) | 1.339, 1.702, 2194 | 1.255, 1.402, 2641 | 1.371, 1.964, 2046 |
+| band, searched fine code, refined fine code | 7, 468, 434 | 2, 412, 382 | 14, 432, 410 |
+| ring at the searched codes, plates settled (MHz) | 808.47 | 806.67 | 806.02 |
+| held frequency (MHz) | 800.32 | 799.73 | 799.98 |
+| fine DAC's bypass release after the wake (ns) | 83.82 | 121.71 | 58.51 |
+| woken frequency, last 10 ns (MHz) | 800.06 | 799.24 | 801.12 |
+| woken against held (%) | -0.032 | -0.061 | 0.143 |
+| wake_ns | 69.92 | 92.42 | 59.14 |
+| wake_to_woken_ns | 67.42 | 92.42 | 54.15 |
+| first ring cycle after the wake (ns) | 19.60 | 28.90 | 14.26 |
+| detuning at 20, 30, 40, 50, 60, 80, 100 ns (%) | -49.6, -67.6, -31.7, -7.6, -1.2, 0.05, -0.03 | -100, -52.3, -63.2, -39.1, -15.4, -1.54, 0.04 | -80.1, -27.1, -6.6, -0.78, 0.29, 0.13, 0.14 |
+| replica_wake_error_mv | -18.0 | -48.0 | -10.5 |
+| fine DAC's Norton equivalent: supply (V), current (mA), resistance (ohm) | 1.335, 1.681, 2246 | 1.251, 1.385, 2709 | 1.369, 1.948, 2070 |
 | pol, div_invert loaded | 1, 0 | 1, 0 | 1, 0 |
-| restart (ns), worst spacing (ring periods), sample lead (ps) | 32.88, 8.0025, 293.9 | 33.07, 8.0029, 207.1 | 32.73, 8.0048, 321.3 |
+| restart (ns), worst spacing (ring periods), sample lead (ps) | 32.88, 8.0025, 227.7 | 33.07, 8.0040, 169.5 | 32.73, 8.0021, 271.6 |
 | invert_count_right, invert_foreign_restarts | 1, 0 | 1, 0 | 1, 0 |
-| current_ua, leakage_ua | 6.686, 0.614 | 7.422, 1.628 | 6.704, 0.364 |
-| CPU of search, wake, dac, count, top (s) | 42, 178, 3, 106, 30 | 36, 137, 2, 82, 28 | 57, 207, 3, 130, 33 |
-| CPU of the bench, one core (s) | 359 | 284 | 429 |
+| current_ua, leakage_ua | 6.691, 0.617 | 7.428, 1.630 | 6.708, 0.366 |
+| CPU of search, refine, wake, dac, count, top (s) | 18, 12, 80, 1, 26, 11 | 17, 10, 56, 2, 21, 10 | 25, 15, 87, 2, 40, 9 |
+| CPU of the bench, one core (s) | 148 | 115 | 178 |
 
-The former form gave the same wake figures within 0.01% and 0.1 ns, although ss and ff now choose a fine code one
-step lower, and took 372, 324 and 482 s of one core with about eight runs sharing the machine. The restart comes 5 ns
-sooner with the count run's earlier first pulse, and the sample lead moved from 301.9, 205.8 and 346.3 ps with the
-DAC's Norton equivalent. The note "Standby bench CPU" compares the two forms in the same state of the machine.
+The count run now starts with the plates settled too, and at the refined code, which moved the sample lead from
+293.9, 207.1 and 321.3 ps. The note "Standby bench CPU" compares earlier forms in the same state of the machine.
 
 ## Earlier forms
 

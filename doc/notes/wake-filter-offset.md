@@ -1,32 +1,63 @@
 # Woken ring held off its frequency by the fine DAC's filter
 
-The standby bench now takes the held frequency from a run of the oscillator awake from its operating point at the
-held codes, where the fine DAC's filter node (pfilter) sits at the base mirror's level (pbase). The woken ring does
-not come back to that frequency within the run. At tt (band 7, fine 468, schematic, `signoff sim
-benches/blocks.toml standby --corner tt`) the ring held 805.32 MHz awake and settled at 810.28 MHz after the wake,
-0.62% fast, so the wake to within 0.3% of the held frequency is longer than the 110 ns that the run lasts after the
-wake.
+For about 90 ns after sleep falls the fine DAC's filter is shorted and a copy of the base branch charges its 5 pF.
+When the bypass lets go, its switches leave their channel charge on the filter node (pfilter), and the output
+mirror's gate then returns to pbase through the filter resistor with the filter's time constant of 2 to 3.5 us. The
+woken ring ran fast of the frequency it held before the sleep for that long, and the relock, about 500 ns, lies
+wholly inside it.
 
-The cause is the filter's wake bypass. For about 90 ns after sleep falls, a copy of the base branch is switched onto
-pfilter and charges its 5 pF. In the same tt wake, saved on a copy of the deck, pfilter ended 0.7 mV below pbase
-(0.5609 against 0.5616 V) once the bypass let go at about 88 ns after the wake, and the ring's frequency stepped by
-0.2% at that instant. The output mirror's gate then relaxes towards pbase through the filter's resistor with the
-filter's time constant of about 2 us, so at tt the ring comes within 0.3% about 1.4 us after the wake. The fine DAC's
-own note on the wake release puts the charge that the opening switches inject at about 0.4 mV.
+## Cause
 
-The bench's former held frequency, the mean of the last 30 ns of a 185 ns wake run, measured the level that the
-bypass left and could not see a drift of 2 us. Measured against that level the same wake takes 75.2 ns at tt
-(printed as wake_to_woken_ns), against the 75.6 ns recorded before.
+The standby bench gave the woken ring 0.62, 0.71 and 0.69% fast of the held frequency at tt, ss and ff, and the model's
+relock run at ss was taken to miss 50 cycles once that offset was modelled. Most of those figures came from the
+bench, not the DAC. Its held run started the awake ring from its operating point with the off band capacitors'
+floating plates low, so the held ring read slow and crept up for microseconds (the note "Off band capacitors creep
+after start-up"). The woken ring, started parked, has its plates pumped to their own level within about 60 ns.
 
-The fix is in the fine DAC. Either the bypass must leave pfilter within about 0.2 mV of pbase, for example with a
-dummy device on pfilter driven by the inverse of the bypass gate so that it takes back the injected charge, or the
-release must come with a filter that settles within the wake. Neither has been tried. Until then the wake row is
-listed.
+Copies of the bench's wake deck at the same codes, with the plates started where a long run leaves them, separate the
+two (schematic, one run at each corner):
 
-| Figure (schematic, `signoff sim benches/blocks.toml standby --corner C`) | tt | ss | ff |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| band, fine code | 7, 468 | 2, 414 | 14, 432 |
-| held frequency awake (MHz) | 805.32 | 802.09 | 804.49 |
-| woken frequency, last 10 ns of the run (MHz) | 810.28 | 807.77 | 810.07 |
-| woken against held (%) | 0.62 | 0.71 | 0.70 |
-| wake to within 0.3% of the woken level (ns) | 75.18 | 93.78 | 56.12 |
+| band, fine code | 7, 468 | 2, 415 | 14, 431 |
+| held frequency, plates from the operating point (MHz) | 805.32 | 802.29 | 804.11 |
+| held frequency, plates settled (MHz) | 808.62 | 807.34 | 805.71 |
+| woken against the settled held frequency (%) | 0.20 | 0.11 | 0.48 |
+| pfilter - pbase after the release (mV) | -0.6 | -0.4 | -1.2 |
+| bypass release after the wake (ns) | 83.7 | 121.5 | 58.4 |
+
+The DAC's part is 0.11 to 0.48%. At ff the bypass lets go while pbase still moves by about 1 mV with the bias
+settling, so the filter also keeps pbase's level of that instant.
+
+## Fix
+
+An nfet dummy on pfilter, source and drain both on the node, gate on wake_n, turns on as the bypass switches turn off
+and takes their channel charge back. In the same wake deck copies the woken ring stood against the settled held
+frequency at:
+
+| Dummy width (um, l = 0.15) | tt | ss | ff |
+|---|---|---|---|
+| 2.0 | | -0.004% | 0.24% |
+| 2.5 | -0.005% | -0.036% | 0.18% |
+| 3.0 | -0.049% | -0.067% | 0.12% |
+
+3 um gives the smallest worst case and is in the schematic. The part that ff keeps comes from the bias, not the
+switches, and a wider dummy would only move tt and ss the other way.
+
+The standby bench's held run now starts the plates settled, and its code search, whose plates cannot start settled
+because the codes change within one transient, is refined by one held run along the searched fine slope. Its wake run
+lasts 155 ns after the wake, past the release at ss, and fails when the release comes later than 20 ns before the end.
+The model's fit run takes the held frequency from its own held run at the wake's codes, with the plates settled, and
+carries the offset from the release with the filter's time constant, which a run of the bias and DAC alone gives.
+
+## Results
+
+| Figure (schematic, `signoff sim signoff/isovane.toml BENCH --corner C`) | tt | ss | ff |
+|---|---|---|---|
+| standby: woken against held (%) | -0.032 | -0.061 | 0.143 |
+| standby: wake to within 0.3% of the held frequency (ns) | 69.92 | 92.42 | 59.14 |
+| model: fitted offset at the release (%) | -0.059 | -0.062 | 0.094 |
+| model: filter time constant (us) | 2.76 | 3.46 | 2.10 |
+| model: relock, first and second wake (cycles) | 44, 42.9 | 47, 47 | 46, 43.9 |
+
+The model bench at ss with the former DAC and the offset carried fitted +0.115% and relocked in 48 cycles.
