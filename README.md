@@ -119,8 +119,9 @@ benches/blocks.toml). Every figure is from the schematic blocks of earlier relea
 | pulse | det_delay power (mW) | 0.561 | 0.468 | 0.723 |
 | skew | equal crossings of detector clock and divided edge, trim code | near 22 | near 20 | below 0 |
 
-`make bench BENCH=phases CORNER=C` writes the phases benches' starting states (benches/phases/), which the benches
-check against a key of the cells and deck, so a change in the ring, buffer or pulse path needs them written again.
+`signoff sim benches/blocks.toml phases --corner C --samples 0` writes the phases benches' starting states
+(benches/phases/), which the benches check against a key of the cells and deck, so a change in any of their cells,
+the fine DAC among them, needs them written again.
 
 The noise budget is an estimate from the impulse sensitivity of charge kicks in one transient and .noise at points of
 the cycle, shaped by the injection's measured correction. Almost all of it is the current noise that the bias and fine
