@@ -623,6 +623,16 @@ rusage tranpoints
     return [join $lines \n]
 }
 
+# the held run's waves and its settled ring, from the last run of the wake deck
+proc held_read {} {
+    global folder held_stop held_window settle_tolerance_pct
+    set held [measure::read_wrdata [file join $folder held_waves.txt]]
+    set difference [lmap p [dict get $held v(s1p)] n [dict get $held v(s1n)] {expr {$p - $n}}]
+    set settled [wake::settled [wake::cycles [dict get $held time] $difference 0 0.2] $held_stop $held_window \
+        $settle_tolerance_pct]
+    return [list $held $settled]
+}
+
 # The analog top asleep from power-up, sleep held high by the logic. The reference runs until asleep_to, as the
 # logic's clock must, and then stays low, so the same run gives the leakage alone from still_from.
 proc top_deck {top band fine} {
@@ -863,10 +873,7 @@ set cpu [dict get $run seconds]
 set run [ngspice refine [wake_deck $top $band $fine 1]]
 puts "refine_cpu_s = [format %.2f [dict get $run seconds]]"
 set cpu [expr {$cpu + [dict get $run seconds]}]
-set held [measure::read_wrdata [file join $folder held_waves.txt]]
-set difference [lmap p [dict get $held v(s1p)] n [dict get $held v(s1n)] {expr {$p - $n}}]
-set settled [wake::settled [wake::cycles [dict get $held time] $difference 0 0.2] $held_stop $held_window \
-    $settle_tolerance_pct]
+lassign [held_read] held settled
 puts "searched_mhz = [format %.3f [expr {[dict get $settled frequency] / 1e6}]]"
 set fine [standby::refine_fine $fine [dict get $settled frequency] [expr {$target_mhz * 1e6}] \
     [lmap point $points frequency $frequencies {list {*}$point $frequency}] [fine_scale $top full]]
@@ -878,10 +885,7 @@ set wake_log [dict get $run log]
 puts "wake_cpu_s = [format %.2f [dict get $run seconds]]"
 puts "wake_points = [dict get $run points]"
 set cpu [expr {$cpu + [dict get $run seconds]}]
-set held [measure::read_wrdata [file join $folder held_waves.txt]]
-set difference [lmap p [dict get $held v(s1p)] n [dict get $held v(s1n)] {expr {$p - $n}}]
-set settled [wake::settled [wake::cycles [dict get $held time] $difference 0 0.2] $held_stop $held_window \
-    $settle_tolerance_pct]
+lassign [held_read] held settled
 set frequency [dict get $settled frequency]
 if {abs(100.0 * ($frequency / ($target_mhz * 1e6) - 1)) > $target_tolerance_pct} {
     error "band $band, fine $fine hold the ring at [format %.2f [expr {$frequency / 1e6}]] MHz, more than\

@@ -208,6 +208,5 @@ The verification run of this release, .ci/run in a fresh clone of 5d831c9 with s
 empty HOME and CI=true, exited 0 with both configurations SIGNOFF OPEN (isovane 24 of 31 spec items passed, every miss
 on the pending list) and took 1681 s of wall time and 6432 s of CPU (107 minutes), inside the cap of 200 minutes. In it
 the phases benches gave 24.90 ps at ss over 16 samples, and phases_low 23.29 and 26.86 ps at ss over 4 samples at 700
-and 600 MHz. The pending list still carries ci_cpu with the previous release's 253 minutes, because the list is an
-input of that run.
+and 600 MHz.
 
