@@ -204,9 +204,9 @@ The phases benches start each lock state from its own preset one ring period bef
 about 0.6 of the earlier form side by side on the same load (doc/notes/phases-bench-cost.md). The standby bench runs
 on KLU with the fine DAC as its Norton equivalent in the count run (doc/notes/standby-bench-cost.md).
 
-The verification run of this release, .ci/run in a fresh clone of 5d831c9 with shared/ copied read-only beside it, an
+The verification run of this release, .ci/run in a fresh clone of 53ad665 with shared/ copied read-only beside it, an
 empty HOME and CI=true, exited 0 with both configurations SIGNOFF OPEN (isovane 24 of 31 spec items passed, every miss
-on the pending list) and took 1681 s of wall time and 6432 s of CPU (107 minutes), inside the cap of 200 minutes. In it
+on the pending list) and took 1709 s of wall time and 6504 s of CPU (108 minutes), inside the cap of 200 minutes. In it
 the phases benches gave 24.90 ps at ss over 16 samples, and phases_low 23.29 and 26.86 ps at ss over 4 samples at 700
 and 600 MHz.
 
